@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------------------
+# Makefile    saplock builds, benches and sign-off
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CORNER  ?= typical
+RATIO   ?= 18
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+RTL_SOURCES  := rtl/track.sv rtl/lock_logic.sv
+RTL_BENCH    := tests/rtl/track_tb.sv
+RTL_BUILD    := build/rtl
+
+.PHONY: test unit signoff pending lock blocks rtl-sim rtl-synth clean
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "---- signoff/pending: open rows and parts ----"
+	@cat signoff/pending
+
+signoff: pending
+	@for config in $(CONFIGS); do \
+	    echo "---- signoff run $$config ----"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Benches outside sign-off
+# ------------------------------------------------------------------------------
+
+lock:
+	$(PYTHON) -m saplock lock --corner $(CORNER) --ratio $(RATIO)
+
+blocks:
+	$(PYTHON) -m saplock blocks --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+rtl-sim: $(RTL_SOURCES) $(RTL_BENCH)
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -s track_tb -o $(RTL_BUILD)/track_tb.vvp $(RTL_BENCH) $(RTL_SOURCES)
+	vvp -n $(RTL_BUILD)/track_tb.vvp | tee $(RTL_BUILD)/track_tb.log
+	grep -q '^track_tb: PASS' $(RTL_BUILD)/track_tb.log
+
+# A latch in the netlist fails the target
+rtl-synth: $(RTL_SOURCES)
+	mkdir -p $(RTL_BUILD)
+	yosys -p "read_slang $(RTL_SOURCES); synth -top lock_logic; stat" > $(RTL_BUILD)/synth.log
+	! grep -qiE '^ +[0-9]+ +\$$_?dlatch' $(RTL_BUILD)/synth.log
+	sed -n '/Printing statistics/,$$p' $(RTL_BUILD)/synth.log | tail -30
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+// -----------------------------------------------------------------------------
+// track.sv    fine-code tracking integrator
+// -----------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module track #(
+    parameter int         FRAC       = 2,
+    parameter logic [7:0] RESET_CODE = 8'd128
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       load,
+    input  logic       enable,
+    input  logic       lead,
+    input  logic [7:0] preset,
+    output logic [7:0] fine
+);
+
+    localparam int                 WIDTH = 8 + FRAC;
+    localparam logic [WIDTH-1:0]   HALF  = (FRAC > 0) ? WIDTH'(1) << (FRAC - 1) : '0;
+    localparam logic [WIDTH-1:0]   TOP   = '1;
+
+    logic [WIDTH-1:0] accumulator;
+
+    // lead = 1 means the ring is slow, so the code steps down to remove capacitance
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            accumulator <= (WIDTH'(RESET_CODE) << FRAC) | HALF;
+        else if (load)
+            accumulator <= (WIDTH'(preset) << FRAC) | HALF;
+        else if (enable) begin
+            if (lead && accumulator != '0)
+                accumulator <= accumulator - 1'b1;
+            else if (!lead && accumulator != TOP)
+                accumulator <= accumulator + 1'b1;
+        end
+    end
+
+    assign fine = accumulator[WIDTH-1 -: 8];
+
+endmodule

@@ -1,0 +1,227 @@
+# ------------------------------------------------------------------------------
+# spice.py    ngspice runs, corner headers and netlists
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "saplock.limits.toml"
+SPICE = ROOT / "spice"
+KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_L.sp"
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+
+LEAF_CELLS = ["bias", "ring_stage", "band_bank", "fine_bank", "inj_switch", "ring_stop",
+              "refbuf", "pulser", "divider", "detector", "outbuf"]
+PARENTS = ["ring", "saplock"]
+KIT_CELLS = ["INVx1_ASAP7_75t_L"]
+
+# Lines of an ngspice log that void a run
+FATAL = re.compile(r"^[ \t]*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|Unable to open input file|Too (few|many) parameters|"
+                   r"could not find a valid modelname|unknown subckt|Cannot open", re.M)
+FAILED_MEASURE = re.compile(r"^\s*(?:\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|Error: measure\s+(\S+))", re.M | re.I)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that cannot be trusted: it aborted, failed a measure or never ran."""
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner_header(name):
+    """The lines that signoff's header holds, for a run outside signoff."""
+    known = corners()
+    if name not in known:
+        raise SystemExit(f"saplock: unknown corner '{name}'; the corners are {', '.join(known)}")
+    corner = known[name]
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / f"7nm_{corner['process'].upper()}.pm"
+    lines = [f"* {name}", f".include {models}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def kit_subcircuits(names):
+    """The kit's subcircuits of these cells, with the parasitic subcircuits that they call."""
+    text = KIT_NETLIST.read_text()
+    blocks = {match[1]: match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)}
+    wanted, done = list(names), []
+    while wanted:
+        name = wanted.pop()
+        if name in done:
+            continue
+        done.append(name)
+        body = blocks[name]
+        joined = re.sub(r"\n\+", " ", body)
+        wanted += [called for called in re.findall(r"(?im)^x\S*\s.*?\s(\S+)\s*$", joined) if called in blocks]
+    body = "\n".join(blocks[name] for name in reversed(done))
+    # OSDI devices need instance names that begin with N
+    return re.sub(r"(?im)^M(\S+)(.*?)\s+W=\S+", r"NM\1\2", body)
+
+
+# ------------------------------------------------------------------------------
+# Run set-up
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Setup:
+    """Where a bench finds its corner and its cells."""
+
+    corner: str
+    header: Path
+    netlist: Path
+    folder: Path
+    under_signoff: bool = False
+    params: dict = field(default_factory=dict)
+
+    def includes(self, parents=()):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {SPICE / (parent + '.sp')}" for parent in parents]
+        return "\n".join(lines)
+
+
+def setup(folder=None, corner=None):
+    """Inside signoff, the header and netlist that it gives; elsewhere, files written here from the project."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        if not netlist.exists():
+            raise SimulationError(f"the netlist {netlist} is missing")
+        here = Path(folder or os.environ["SIGNOFF_DIR"])
+        here.mkdir(parents=True, exist_ok=True)
+        name = os.environ.get("SIGNOFF_CORNER", "")
+        return Setup(name, header, netlist, here, True, _params(header.read_text()))
+    name = corner or os.environ.get("SAPLOCK_CORNER", "typical")
+    here = Path(folder or ROOT / "build" / "runs" / name)
+    here.mkdir(parents=True, exist_ok=True)
+    text = corner_header(name)
+    (here / "header.spice").write_text(text)
+    cells = [(SPICE / f"{cell}.sp") for cell in LEAF_CELLS]
+    missing = [str(path) for path in cells if not path.exists()]
+    if missing:
+        raise SimulationError(f"missing netlists: {', '.join(missing)}")
+    (here / "cells.spice").write_text("\n".join(path.read_text() for path in cells) + "\n" + kit_subcircuits(KIT_CELLS) + "\n")
+    return Setup(name, here / "header.spice", here / "cells.spice", here, False, _params(text))
+
+
+def _params(text):
+    found = {}
+    for name, value in re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)", text):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            pass
+    found.setdefault("cap_scale", 1.0)
+    found.setdefault("wire_scale", 1.0)
+    found.setdefault("res_scale", 1.0)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Result:
+    log: str
+    values: dict
+    folder: Path
+    name: str
+
+    def waves(self, stem=None):
+        return read_waves(self.folder / f"{stem or self.name}.dat")
+
+
+def _init_file(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", f"osdi {OSDI}"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name, minutes=60, expect=()):
+    """Run one deck. Any abort, error or failed measure raises SimulationError; expect names values that must appear."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        _init_file(folder)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout.decode(errors="replace")
+    log_path.write_text(log)
+    return check(log, name, folder, done.returncode, expect)
+
+
+def check(log, name, folder=Path("."), returncode=0, expect=()):
+    """Values of a finished run, or SimulationError with the first line that voids it."""
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {returncode}; see {Path(folder) / (name + '.log')}")
+    fatal = FATAL.search(log)
+    if fatal:
+        begin = log.rfind("\n", 0, fatal.end() - 1) + 1
+        line = log[begin:].split("\n", 1)[0].strip()
+        raise SimulationError(f"{name}: ngspice: {line}; see {Path(folder) / (name + '.log')}")
+    failed = [one or two for one, two in FAILED_MEASURE.findall(log)]
+    if failed:
+        raise SimulationError(f"{name}: measure {', '.join(failed)} failed; see {Path(folder) / (name + '.log')}")
+    values = {key.lower(): float(value) for key, value in VALUE.findall(log)}
+    missing = [key for key in expect if key.lower() not in values]
+    if missing:
+        raise SimulationError(f"{name}: no value for {', '.join(missing)}; the run ended early; see {Path(folder) / (name + '.log')}")
+    return Result(log, values, Path(folder), name)
+
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or any(_is_number(name) for name in names):
+        raise SimulationError(f"{path}: the first line holds no vector names (wrdata needs wr_vecnames)")
+    if len({name.lower() for name in names}) != len(names):
+        raise SimulationError(f"{path}: repeated vector names {' '.join(names)} (wrdata needs wr_singlescale)")
+    rows = [line for line in lines[1:] if line.strip()]
+    if not rows:
+        raise SimulationError(f"{path}: no waveform data under the names")
+    try:
+        data = np.loadtxt(rows, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable waveform data ({error})") from None
+    if data.size == 0 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: the waveform data hold NaN or infinite values")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+WAVE_CONTROL = "set wr_singlescale\nset wr_vecnames\noption numdgt=10"

@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------------------
+# test_spice.py    ngspice log checks, waveform files, corner headers
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from saplock import spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def log(name):
+    return (CASES / f"spice_{name}.log").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Log checks
+# ------------------------------------------------------------------------------
+
+def test_good_log_gives_its_values():
+    result = spice.check(log("good"), "ring", CASES, 0, expect=("tperiod", "IDD", "f_ghz"))
+    assert result.values["tperiod"] == pytest.approx(2.498731e-10, rel=1e-12)
+    assert result.values["idd"] == pytest.approx(-2.114587e-03, rel=1e-12)
+    assert result.values["f_ghz"] == pytest.approx(4.002031, rel=1e-12)
+    assert result.name == "ring"
+    assert result.folder == CASES
+
+
+def test_timestep_abort_with_exit_code_zero_fails():
+    with pytest.raises(spice.SimulationError, match="Timestep too small") as caught:
+        spice.check(log("timestep"), "lock", CASES, 0, expect=("tperiod",))
+    assert "doAnalyses: TRAN:" in str(caught.value)
+    assert "lock.log" in str(caught.value)
+
+
+def test_aborted_simulation_fails():
+    with pytest.raises(spice.SimulationError, match=r"run simulation\(s\) aborted"):
+        spice.check(log("aborted"), "lock", CASES, 0)
+
+
+def test_failed_measure_fails_despite_a_stale_value():
+    # The log still prints tperiod from an earlier run, which must not be read
+    with pytest.raises(spice.SimulationError, match="tperiod"):
+        spice.check(log("meas_failed"), "ring", CASES, 0, expect=("tperiod",))
+
+
+def test_measure_error_fails():
+    with pytest.raises(spice.SimulationError, match="tperiod"):
+        spice.check(log("meas_error"), "ring", CASES, 0)
+
+
+def test_missing_value_fails():
+    with pytest.raises(spice.SimulationError, match="no value for f_mhz"):
+        spice.check(log("good"), "ring", CASES, 0, expect=("tperiod", "f_mhz"))
+
+
+def test_nonzero_exit_code_fails_even_with_a_good_log():
+    with pytest.raises(spice.SimulationError, match="exited with 1"):
+        spice.check(log("good"), "ring", CASES, 1)
+
+
+def test_empty_log_fails_when_values_are_expected():
+    with pytest.raises(spice.SimulationError):
+        spice.check("", "ring", CASES, 0, expect=("tperiod",))
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def test_read_waves_by_lowercase_name():
+    waves = spice.read_waves(CASES / "waves_clock.dat")
+    assert sorted(waves) == ["i(vdd)", "time", "v(clk_out)"]
+    assert waves["time"].size == 1001
+    assert waves["time"][1] == pytest.approx(2e-12, rel=1e-12)
+    assert waves["v(clk_out)"][0] == pytest.approx(0.13125, rel=1e-12)
+    assert waves["i(vdd)"][0] == pytest.approx(-1.09375e-3, rel=1e-12)
+    assert np.all(np.diff(waves["time"]) > 0)
+
+
+def test_read_waves_refuses_a_missing_file(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no waveform file"):
+        spice.read_waves(tmp_path / "absent.dat")
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("truncated",   "unreadable"),
+    ("garbled",     "unreadable"),
+    ("empty",       "no vector names"),
+    ("header_only", "no waveform data"),
+    ("no_names",    "wr_vecnames"),
+    ("split_time",  "wr_singlescale"),
+])
+def test_read_waves_refuses_a_garbled_file(name, reason):
+    with pytest.raises(spice.SimulationError, match=reason):
+        spice.read_waves(CASES / f"waves_{name}.dat")
+
+
+def test_read_waves_refuses_nan(tmp_path):
+    path = tmp_path / "nan.dat"
+    path.write_text(" time v(out)\n 0.0 0.1\n 1e-12 nan\n")
+    with pytest.raises(spice.SimulationError, match="NaN"):
+        spice.read_waves(path)
+
+
+# ------------------------------------------------------------------------------
+# Corner headers
+# ------------------------------------------------------------------------------
+
+def test_corner_header_of_the_slow_corner():
+    header = spice.corner_header("slow")
+    assert "7nm_SS.pm" in header
+    assert ".temp 125" in header
+    assert ".param vdd=0.665" in header
+    assert ".param cap_scale=1.2" in header
+    assert ".param res_scale=1.2" in header
+
+
+def test_unknown_corner_exits_with_a_clear_message():
+    with pytest.raises(SystemExit) as caught:
+        spice.corner_header("nokit")
+    message = str(caught.value)
+    assert "unknown corner 'nokit'" in message
+    assert "typical, slow, fast" in message
