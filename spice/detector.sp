@@ -1,0 +1,147 @@
+* ------------------------------------------------------------------------------
+* detector.sp    TSPC phase-frequency detector with lead sampler
+* ------------------------------------------------------------------------------
+
+.subckt detector refd div restart lead up dn vdd vss
+
+* ------------------------------------------------------------------------------
+* Phase-frequency detector
+* ------------------------------------------------------------------------------
+Xup   refd rst up vdd vss detector_edge
+Xdn   div  rst dn vdd vss detector_edge
+Np1   vdd   div   vdd   vdd  pmos_lvt l=20n nfin=3 ; dummy gate, matches the sync flop clock on refd
+Nn1   vss   div   vss   vss  nmos_lvt l=20n nfin=4 ; dummy gate, matches the sync flop clock on refd
+
+* ------------------------------------------------------------------------------
+* Reset path
+* ------------------------------------------------------------------------------
+* Three gates of delay before the reset let the arbiter settle and keep the
+* detector out of its dead zone.
+Np2   nr    up    vdd   vdd  pmos_lvt l=20n nfin=1 ; both-high detect
+Np3   nr    dn    vdd   vdd  pmos_lvt l=20n nfin=1 ; both-high detect
+Nn2   nr    up    s1    vss  nmos_lvt l=20n nfin=1 ; both-high detect
+Nn3   s1    dn    vss   vss  nmos_lvt l=20n nfin=1 ; both-high detect
+Np4   both  nr    vdd   vdd  pmos_lvt l=20n nfin=1 ; reset delay
+Nn4   both  nr    vss   vss  nmos_lvt l=20n nfin=1 ; reset delay
+Np5   nrd   both  vdd   vdd  pmos_lvt l=20n nfin=1 ; reset delay
+Nn5   nrd   both  vss   vss  nmos_lvt l=20n nfin=1 ; reset delay
+Np6   sample nrd  vdd   vdd  pmos_lvt l=20n nfin=1 ; clocks the lead flop with the reset
+Nn6   sample nrd  vss   vss  nmos_lvt l=20n nfin=1 ; clocks the lead flop with the reset
+
+Np7   rst   nrd   vdd   vdd  pmos_lvt l=20n nfin=2 ; drives four reset gates
+Np8   rst   restartb vdd vdd pmos_lvt l=20n nfin=2 ; drives four reset gates
+Np9   rst   armed vdd   vdd  pmos_lvt l=20n nfin=2 ; drives four reset gates
+Nn7   rst   nrd   s2    vss  nmos_lvt l=20n nfin=2 ; NAND3 stack
+Nn8   s2    restartb s3 vss  nmos_lvt l=20n nfin=2 ; NAND3 stack
+Nn9   s3    armed vss   vss  nmos_lvt l=20n nfin=2 ; NAND3 stack
+
+* ------------------------------------------------------------------------------
+* Restart
+* ------------------------------------------------------------------------------
+* held is restart sampled by refd. The reset is held until the refd edge that
+* follows the fall of restart, which is the edge that releases the ring, so the
+* first pair compared is the next refd edge against the first div edge. The
+* flop samples restartb because its output then rests low, where the TSPC
+* output stage has no glitch at the clock edge.
+Np10   restartb restart vdd vdd pmos_lvt l=20n nfin=1 ; static
+Nn10   restartb restart vss vss nmos_lvt l=20n nfin=1 ; static
+Xsync refd restartb held vdd vss detector_flop
+Np11  armed held  vdd   vdd  pmos_lvt l=20n nfin=1 ; static
+Nn11  armed held  vss   vss  nmos_lvt l=20n nfin=1 ; static
+
+* ------------------------------------------------------------------------------
+* Arbiter
+* ------------------------------------------------------------------------------
+* first_up falls when up rose first, first_dn when dn rose first. Both carry
+* the same load, so the decision has no systematic offset of its own.
+Np12  first_up up   vdd   vdd  pmos_lvt l=20n nfin=1 ; arbiter NAND, symmetric
+Np13  first_up first_dn vdd vdd pmos_lvt l=20n nfin=1 ; arbiter NAND, symmetric
+Nn12  first_up up   s4    vss  nmos_lvt l=20n nfin=1 ; arbiter NAND, symmetric
+Nn13  s4    first_dn vss  vss  nmos_lvt l=20n nfin=1 ; arbiter NAND, symmetric
+Np14  first_dn dn   vdd   vdd  pmos_lvt l=20n nfin=1 ; arbiter NAND, symmetric
+Np15  first_dn first_up vdd vdd pmos_lvt l=20n nfin=1 ; arbiter NAND, symmetric
+Nn14  first_dn dn   s5    vss  nmos_lvt l=20n nfin=1 ; arbiter NAND, symmetric
+Nn15  s5    first_up vss  vss  nmos_lvt l=20n nfin=1 ; arbiter NAND, symmetric
+Np16  vdd   first_up vdd  vdd  pmos_lvt l=20n nfin=1 ; dummy gate, matches the lead flop input
+Nn16  vss   first_up vss  vss  nmos_lvt l=20n nfin=1 ; dummy gate, matches the lead flop input
+
+* ------------------------------------------------------------------------------
+* Lead flop
+* ------------------------------------------------------------------------------
+Xlead sample first_dn late vdd vss detector_flop
+Np17  s6    late  vdd   vdd  pmos_lvt l=20n nfin=1 ; NOR, clears lead with restart
+Np18  lead  restart s6  vdd  pmos_lvt l=20n nfin=1 ; NOR, clears lead with restart
+Nn17  lead  late  vss   vss  nmos_lvt l=20n nfin=1 ; NOR, clears lead with restart
+Nn18  lead  restart vss vss  nmos_lvt l=20n nfin=1 ; NOR, clears lead with restart
+Np19  late  lead  vdd   vdd  pmos_lvt l=100n nfin=1 ; weak keeper, holds the decision for a cycle
+Nn19  late  lead  vss   vss  nmos_lvt l=100n nfin=1 ; weak keeper, holds the decision for a cycle
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cup   up    vss   {0.15f*cap_scale*wire_scale}
+Cdn   dn    vss   {0.15f*cap_scale*wire_scale}
+Crst  rst   vss   {0.15f*cap_scale*wire_scale}
+Cnr   nr    vss   {0.15f*cap_scale*wire_scale}
+Cboth both  vss   {0.15f*cap_scale*wire_scale}
+Cnrd  nrd   vss   {0.15f*cap_scale*wire_scale}
+Csmp  sample vss  {0.15f*cap_scale*wire_scale}
+Cs1   s1    vss   {0.15f*cap_scale*wire_scale}
+Cs2   s2    vss   {0.15f*cap_scale*wire_scale}
+Cs3   s3    vss   {0.15f*cap_scale*wire_scale}
+Cs4   s4    vss   {0.15f*cap_scale*wire_scale}
+Cs5   s5    vss   {0.15f*cap_scale*wire_scale}
+Cs6   s6    vss   {0.15f*cap_scale*wire_scale}
+Crb   restartb vss {0.15f*cap_scale*wire_scale}
+Cheld held  vss   {0.15f*cap_scale*wire_scale}
+Carm  armed vss   {0.15f*cap_scale*wire_scale}
+Cfu   first_up vss {0.15f*cap_scale*wire_scale}
+Cfd   first_dn vss {0.15f*cap_scale*wire_scale}
+Clate late  vss   {0.15f*cap_scale*wire_scale}
+
+.ends detector
+
+* ------------------------------------------------------------------------------
+* Edge flop with reset
+* ------------------------------------------------------------------------------
+* An edge that arrives while rst is high is lost: x stays low until ck falls.
+.subckt detector_edge ck rst q vdd vss
+
+Np1  a    rst  vdd  vdd  pmos_lvt l=20n nfin=1 ; precharge of x, off in reset
+Np2  x    ck   a    vdd  pmos_lvt l=20n nfin=1 ; precharge of x while ck is low
+Nn1  x    rst  vss  vss  nmos_lvt l=20n nfin=1 ; reset
+Np3  y    x    vdd  vdd  pmos_lvt l=20n nfin=1 ; sets y in reset
+Nn2  y    ck   b    vss  nmos_lvt l=20n nfin=2 ; evaluate on the rising edge
+Nn3  b    x    vss  vss  nmos_lvt l=20n nfin=2 ; evaluate on the rising edge
+Np4  q    y    vdd  vdd  pmos_lvt l=20n nfin=2 ; drives reset NAND, arbiter and probe
+Nn4  q    y    vss  vss  nmos_lvt l=20n nfin=2 ; drives reset NAND, arbiter and probe
+
+Ca   a    vss  {0.15f*cap_scale*wire_scale}
+Cx   x    vss  {0.15f*cap_scale*wire_scale}
+Cy   y    vss  {0.15f*cap_scale*wire_scale}
+Cb   b    vss  {0.15f*cap_scale*wire_scale}
+
+.ends detector_edge
+
+* ------------------------------------------------------------------------------
+* TSPC flop, inverting
+* ------------------------------------------------------------------------------
+.subckt detector_flop ck d qb vdd vss
+
+Np1  a    d    vdd  vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
+Np2  x    ck   a    vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
+Nn1  x    d    vss  vss  nmos_lvt l=20n nfin=1 ; TSPC input stage
+Np3  y    ck   vdd  vdd  pmos_lvt l=20n nfin=2 ; precharge
+Nn2  y    x    c    vss  nmos_lvt l=20n nfin=3 ; fast evaluate keeps the output dip shallow
+Nn3  c    ck   vss  vss  nmos_lvt l=20n nfin=3 ; fast evaluate keeps the output dip shallow
+Np4  qb   y    vdd  vdd  pmos_lvt l=20n nfin=2 ; output stage, overrides the keeper
+Nn4  qb   ck   e    vss  nmos_lvt l=20n nfin=1 ; output stage, slower than the evaluate
+Nn5  e    y    vss  vss  nmos_lvt l=20n nfin=2 ; output stage, overrides the keeper
+
+Ca   a    vss  {0.15f*cap_scale*wire_scale}
+Cx   x    vss  {0.15f*cap_scale*wire_scale}
+Cy   y    vss  {0.15f*cap_scale*wire_scale}
+Cc   c    vss  {0.15f*cap_scale*wire_scale}
+Ce   e    vss  {0.15f*cap_scale*wire_scale}
+
+.ends detector_flop

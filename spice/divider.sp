@@ -1,0 +1,172 @@
+* ------------------------------------------------------------------------------
+* divider.sp    programmable TSPC divider, N = 12 to 18
+* ------------------------------------------------------------------------------
+
+.subckt divider clk n0 n1 n2 n3 n4 restart div vdd vss
+
+* ------------------------------------------------------------------------------
+* Clock buffers
+* ------------------------------------------------------------------------------
+Np1   clkb  clk   vdd   vdd  pmos_lvt l=20n nfin=2 ; tap buffer, light load on the ring node
+Nn1   clkb  clk   vss   vss  nmos_lvt l=20n nfin=2 ; tap buffer, light load on the ring node
+Np2   ckr   clkb  vdd   vdd  pmos_lvt l=20n nfin=2 ; retiming flop clock, copied in the pulser
+Nn2   ckr   clkb  vss   vss  nmos_lvt l=20n nfin=2 ; retiming flop clock, copied in the pulser
+Np3   ck0   clkb  vdd   vdd  pmos_lvt l=20n nfin=2 ; first counter bit clock
+Nn3   ck0   clkb  vss   vss  nmos_lvt l=20n nfin=2 ; first counter bit clock
+
+* ------------------------------------------------------------------------------
+* First bit, synchronous
+* ------------------------------------------------------------------------------
+* The terminal count forces this bit to one instead of toggling it, which
+* makes up one of the two clock edges lost while the upper bits are cleared.
+* There are no keepers. While restart is high every node of the divider is
+* driven, so the load state holds through standby for any length of time.
+Np4   e1    q0    vdd   vdd  pmos_lvt l=20n nfin=2 ; NOR input stack, settles in half a 6 GHz cycle
+Np5   e2    t     e1    vdd  pmos_lvt l=20n nfin=2 ; NOR input stack, settles in half a 6 GHz cycle
+Np6   x0    ck0   e2    vdd  pmos_lvt l=20n nfin=2 ; NOR input stack, settles in half a 6 GHz cycle
+Nn4   x0    q0    vss   vss  nmos_lvt l=20n nfin=1 ; NOR pull-down
+Nn5   x0    t     vss   vss  nmos_lvt l=20n nfin=1 ; NOR pull-down
+Np7   f0    restart vdd vdd  pmos_lvt l=20n nfin=2 ; blocks the precharge while held
+Np8   y0    ck0   f0    vdd  pmos_lvt l=20n nfin=2 ; precharge within half a 6 GHz cycle
+Nn6   y0    x0    g0    vss  nmos_lvt l=20n nfin=2 ; evaluate within half a 6 GHz cycle
+Nn7   g0    ck0   vss   vss  nmos_lvt l=20n nfin=2 ; evaluate within half a 6 GHz cycle
+Nn8   y0    restart vss vss  nmos_lvt l=20n nfin=1 ; holds the bit at zero
+Np9   q0    y0    vdd   vdd  pmos_lvt l=20n nfin=2 ; output stage, drives bit 1 clock
+Nn9   q0    ck0   h0    vss  nmos_lvt l=20n nfin=2 ; output stage, drives bit 1 clock
+Nn10  h0    y0    vss   vss  nmos_lvt l=20n nfin=2 ; output stage, drives bit 1 clock
+
+* ------------------------------------------------------------------------------
+* Ripple bits
+* ------------------------------------------------------------------------------
+Xbit1 q0 q1 clr vdd vss divider_bit
+Xbit2 q1 q2 clr vdd vss divider_bit
+Xbit3 q2 q3 clr vdd vss divider_bit
+Xbit4 q3 q4 clr vdd vss divider_bit
+
+* ------------------------------------------------------------------------------
+* Terminal count
+* ------------------------------------------------------------------------------
+* t is high when every bit set in N is set in the count. Counting up from
+* zero, that first happens at N itself. The pull-up conducts only at the
+* terminal count, so the ratioed gate draws no current otherwise.
+Np10  t1    q4    vdd   vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
+Np11  t1    n4    vdd   vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
+Np12  t2    q3    t1    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
+Np13  t2    n3    t1    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
+Np14  t3    q2    t2    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
+Np15  t3    n2    t2    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
+Np16  t4    q1    t3    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
+Np17  t4    n1    t3    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
+Np18  t     q0    t4    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
+Np19  t     n0    t4    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
+Nn11  t     clr   vss   vss  nmos_lvt l=20n nfin=1 ; discharges t with the clear
+Nn12  t     vdd   w1    vss  nmos_lvt l=100n nfin=1 ; weak holder, stacked
+Nn13  w1    vdd   vss   vss  nmos_lvt l=100n nfin=1 ; weak holder, stacked
+Np20  tb    t     vdd   vdd  pmos_lvt l=20n nfin=1 ; retiming flop data
+Nn14  tb    t     vss   vss  nmos_lvt l=20n nfin=1 ; retiming flop data
+
+* ------------------------------------------------------------------------------
+* Retiming and clear
+* ------------------------------------------------------------------------------
+* After restart falls, the first rising clk edge is edge 0. div rises on
+* edge N, one clk period later falls, and rises again on every N-th edge.
+* y of the retiming flop is low only in the clock-high half after the
+* terminal count, which clears the ripple bits between two ring edges.
+Xretime ckr tb q y restart vdd vss divider_flop
+
+Np21  restartb restart vdd vdd pmos_lvt l=20n nfin=1 ; static
+Nn15  restartb restart vss vss nmos_lvt l=20n nfin=1 ; static
+Np22  clr   y     vdd   vdd  pmos_lvt l=20n nfin=2 ; drives eight clear gates in half a cycle
+Np23  clr   restartb vdd vdd pmos_lvt l=20n nfin=2 ; drives eight clear gates in half a cycle
+Nn16  clr   y     s3    vss  nmos_lvt l=20n nfin=2 ; NAND stack
+Nn17  s3    restartb vss vss nmos_lvt l=20n nfin=2 ; NAND stack
+
+Np24  qb    q     vdd   vdd  pmos_lvt l=20n nfin=1 ; output buffer, copied in the pulser
+Nn18  qb    q     vss   vss  nmos_lvt l=20n nfin=1 ; output buffer, copied in the pulser
+Np25  div   qb    vdd   vdd  pmos_lvt l=20n nfin=2 ; output buffer, copied in the pulser
+Nn19  div   qb    vss   vss  nmos_lvt l=20n nfin=2 ; output buffer, copied in the pulser
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cclkb clkb  vss   {0.15f*cap_scale*wire_scale}
+Cckr  ckr   vss   {0.15f*cap_scale*wire_scale}
+Cck0  ck0   vss   {0.15f*cap_scale*wire_scale}
+Ce1   e1    vss   {0.15f*cap_scale*wire_scale}
+Ce2   e2    vss   {0.15f*cap_scale*wire_scale}
+Cx0   x0    vss   {0.15f*cap_scale*wire_scale}
+Cf0   f0    vss   {0.15f*cap_scale*wire_scale}
+Cy0   y0    vss   {0.15f*cap_scale*wire_scale}
+Cg0   g0    vss   {0.15f*cap_scale*wire_scale}
+Ch0   h0    vss   {0.15f*cap_scale*wire_scale}
+Cq0   q0    vss   {0.15f*cap_scale*wire_scale}
+Cq1   q1    vss   {0.15f*cap_scale*wire_scale}
+Cq2   q2    vss   {0.15f*cap_scale*wire_scale}
+Cq3   q3    vss   {0.15f*cap_scale*wire_scale}
+Cq4   q4    vss   {0.15f*cap_scale*wire_scale}
+Ct1   t1    vss   {0.15f*cap_scale*wire_scale}
+Ct2   t2    vss   {0.15f*cap_scale*wire_scale}
+Ct3   t3    vss   {0.15f*cap_scale*wire_scale}
+Ct4   t4    vss   {0.15f*cap_scale*wire_scale}
+Cw1   w1    vss   {0.15f*cap_scale*wire_scale}
+Ct    t     vss   {0.15f*cap_scale*wire_scale}
+Ctb   tb    vss   {0.15f*cap_scale*wire_scale}
+Cq    q     vss   {0.15f*cap_scale*wire_scale}
+Cy    y     vss   {0.15f*cap_scale*wire_scale}
+Crb   restartb vss {0.15f*cap_scale*wire_scale}
+Cclr  clr   vss   {0.15f*cap_scale*wire_scale}
+Cs3   s3    vss   {0.15f*cap_scale*wire_scale}
+Cqb   qb    vss   {0.15f*cap_scale*wire_scale}
+
+.ends divider
+
+* ------------------------------------------------------------------------------
+* Ripple counter bit
+* ------------------------------------------------------------------------------
+* q is the inverted bit and toggles on each rising ck. clr holds y low, so q
+* stays high (bit zero) and no toggle is left pending when clr falls.
+.subckt divider_bit ck q clr vdd vss
+
+Np1  a    q    vdd  vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
+Np2  x    ck   a    vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
+Nn1  x    q    vss  vss  nmos_lvt l=20n nfin=1 ; TSPC input stage
+Np3  b    clr  vdd  vdd  pmos_lvt l=20n nfin=2 ; blocks the precharge while cleared
+Np4  y    ck   b    vdd  pmos_lvt l=20n nfin=2 ; precharge
+Nn2  y    x    c    vss  nmos_lvt l=20n nfin=1 ; evaluate, at most 2.25 GHz here
+Nn3  c    ck   vss  vss  nmos_lvt l=20n nfin=1 ; evaluate, at most 2.25 GHz here
+Nn4  y    clr  vss  vss  nmos_lvt l=20n nfin=1 ; clear
+Np5  q    y    vdd  vdd  pmos_lvt l=20n nfin=2 ; drives the next bit clock and the count gate
+Nn5  q    ck   e    vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
+Nn6  e    y    vss  vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
+
+Ca   a    vss  {0.15f*cap_scale*wire_scale}
+Cx   x    vss  {0.15f*cap_scale*wire_scale}
+Cb   b    vss  {0.15f*cap_scale*wire_scale}
+Cy   y    vss  {0.15f*cap_scale*wire_scale}
+Cc   c    vss  {0.15f*cap_scale*wire_scale}
+Ce   e    vss  {0.15f*cap_scale*wire_scale}
+
+.ends divider_bit
+
+* ------------------------------------------------------------------------------
+* Retiming flop
+* ------------------------------------------------------------------------------
+.subckt divider_flop ck d q y clr vdd vss
+
+Np1  a    d    vdd  vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
+Np2  x    ck   a    vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
+Nn1  x    d    vss  vss  nmos_lvt l=20n nfin=1 ; TSPC input stage
+Np3  y    ck   vdd  vdd  pmos_lvt l=20n nfin=2 ; precharge within half a 6 GHz cycle
+Nn2  y    x    c    vss  nmos_lvt l=20n nfin=2 ; evaluate within half a 6 GHz cycle
+Nn3  c    ck   vss  vss  nmos_lvt l=20n nfin=2 ; evaluate within half a 6 GHz cycle
+Np4  q    y    vdd  vdd  pmos_lvt l=20n nfin=2 ; sets the rising edge of the output
+Nn4  q    ck   e    vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
+Nn5  e    y    vss  vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
+Nn6  q    clr  vss  vss  nmos_lvt l=20n nfin=1 ; clear
+
+Ca   a    vss  {0.15f*cap_scale*wire_scale}
+Cx   x    vss  {0.15f*cap_scale*wire_scale}
+Cc   c    vss  {0.15f*cap_scale*wire_scale}
+Ce   e    vss  {0.15f*cap_scale*wire_scale}
+
+.ends divider_flop

@@ -1,0 +1,117 @@
+* ------------------------------------------------------------------------------
+* pulser.sp    delay-and-NAND injection pulser with refd replica
+* ------------------------------------------------------------------------------
+
+.subckt pulser refb inj_en pulse rel refd vdd vss
+
+* ------------------------------------------------------------------------------
+* Delay line
+* ------------------------------------------------------------------------------
+* Stages 1 and 3 fall through a device biased near threshold from a resistor
+* ratio. Its current rises with temperature, which cancels most of the spread
+* of the plain stages between the slow (hot) and fast (cold) corners. Stage 1
+* is starved harder than stage 3, which moves the tap onto the pulse centre
+* without changing the width.
+Rtop  vdd   vb    {67.5k*res_scale}
+Rbot  vb    vss   {32.5k*res_scale}
+Cvb   vb    vss   {20f*cap_scale}
+Np1   d1    refb  vdd   vdd  pmos_lvt l=20n nfin=1 ; starved stage, restores on the falling reference edge
+Nn1   d1    refb  m1    vss  nmos_lvt l=20n nfin=2 ; starved stage, first half of the width
+Nn2   m1    vb    vss   vss  nmos_lvt l=20n nfin=26 ; near-threshold starving, slow corner runs hot and fast
+Np2   d2    d1    vdd   vdd  pmos_lvt l=20n nfin=1 ; plain stage between the starved halves
+Nn3   d2    d1    vss   vss  nmos_lvt l=20n nfin=1 ; plain stage between the starved halves
+Np3   d3    d2    vdd   vdd  pmos_lvt l=20n nfin=1 ; starved stage, restores on the falling reference edge
+Nn4   d3    d2    m3    vss  nmos_lvt l=20n nfin=2 ; starved stage, second half of the width
+Nn5   m3    vb    vss   vss  nmos_lvt l=20n nfin=40 ; near-threshold starving, slow corner runs hot and fast
+
+* ------------------------------------------------------------------------------
+* One-shot and outputs
+* ------------------------------------------------------------------------------
+Np4   pb    refb  vdd   vdd  pmos_lvt l=20n nfin=2 ; NAND pull-up, ends the pulse
+Np5   pb    d3    vdd   vdd  pmos_lvt l=20n nfin=2 ; NAND pull-up, ends the pulse
+Nn6   pb    refb  s1    vss  nmos_lvt l=20n nfin=3 ; NAND stack, starts the pulse
+Nn7   s1    d3    vss   vss  nmos_lvt l=20n nfin=3 ; NAND stack, starts the pulse
+
+Np6   rel   pb    vdd   vdd  pmos_lvt l=20n nfin=2 ; strong rise, weak fall, widens rel to match pulse
+Nn8   rel   pb    vss   vss  nmos_lvt l=20n nfin=1 ; weak fall holds rel on past the pulse end
+
+Np7   enb   inj_en vdd  vdd  pmos_lvt l=20n nfin=1 ; static enable
+Nn9   enb   inj_en vss  vss  nmos_lvt l=20n nfin=1 ; static enable
+Np8   s2    enb   vdd   vdd  pmos_lvt l=20n nfin=6 ; NOR pull-up stack, 4 fins of switch gate and 1 fF
+Np9   pulse pb    s2    vdd  pmos_lvt l=20n nfin=6 ; NOR pull-up stack, 4 fins of switch gate and 1 fF
+Nn10  pulse pb    vss   vss  nmos_lvt l=20n nfin=2 ; NOR pull-down, ends the pulse
+Nn11  pulse enb   vss   vss  nmos_lvt l=20n nfin=2 ; holds the switch off when disabled
+
+* ------------------------------------------------------------------------------
+* Mid-width tap and refd replica
+* ------------------------------------------------------------------------------
+* The tap rises at the pulse centre with the edge of a 3-fin driver into 1 fF,
+* so that the replica tap buffer sees the same input as the divider's does.
+Np10  tapn  d2    vdd   vdd  pmos_lvt l=20n nfin=2 ; sets the tap at mid-width
+Nn12  tapn  d2    vss   vss  nmos_lvt l=20n nfin=2 ; sets the tap at mid-width
+Np11  tap   tapn  vdd   vdd  pmos_lvt l=20n nfin=3 ; drive of a kit INVx1 on the ring tap
+Nn13  tap   tapn  vss   vss  nmos_lvt l=20n nfin=3 ; drive of a kit INVx1 on the ring tap
+Ctap  tap   vss   {1f*cap_scale*wire_scale}
+
+Np12  clkb  tap   vdd   vdd  pmos_lvt l=20n nfin=2 ; replica of the divider tap buffer
+Nn14  clkb  tap   vss   vss  nmos_lvt l=20n nfin=2 ; replica of the divider tap buffer
+Np13  ck    clkb  vdd   vdd  pmos_lvt l=20n nfin=2 ; replica of the retiming clock driver
+Nn15  ck    clkb  vss   vss  nmos_lvt l=20n nfin=2 ; replica of the retiming clock driver
+Np14  ckx   clkb  vdd   vdd  pmos_lvt l=20n nfin=2 ; dummy counter clock driver, tap buffer load
+Nn16  ckx   clkb  vss   vss  nmos_lvt l=20n nfin=2 ; dummy counter clock driver, tap buffer load
+
+Xflop ck vss q y d1 vdd vss pulser_flop
+Np15  vdd   y     vdd   vdd  pmos_lvt l=20n nfin=2 ; dummy gate, loads y like the divider reset NAND
+Nn17  vss   y     vss   vss  nmos_lvt l=20n nfin=2 ; dummy gate, loads y like the divider reset NAND
+
+Np16  qb    q     vdd   vdd  pmos_lvt l=20n nfin=1 ; same output buffer as div
+Nn18  qb    q     vss   vss  nmos_lvt l=20n nfin=1 ; same output buffer as div
+Np17  refd  qb    vdd   vdd  pmos_lvt l=20n nfin=2 ; same output buffer as div
+Nn19  refd  qb    vss   vss  nmos_lvt l=20n nfin=2 ; same output buffer as div
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cm1   m1    vss   {0.15f*cap_scale*wire_scale}
+Cd1   d1    vss   {0.15f*cap_scale*wire_scale}
+Cd2   d2    vss   {0.15f*cap_scale*wire_scale}
+Cm3   m3    vss   {0.15f*cap_scale*wire_scale}
+Cd3   d3    vss   {0.15f*cap_scale*wire_scale}
+Cpb   pb    vss   {0.15f*cap_scale*wire_scale}
+Cs1   s1    vss   {0.15f*cap_scale*wire_scale}
+Cs2   s2    vss   {0.15f*cap_scale*wire_scale}
+Cenb  enb   vss   {0.15f*cap_scale*wire_scale}
+Ctapn tapn  vss   {0.15f*cap_scale*wire_scale}
+Cclkb clkb  vss   {0.15f*cap_scale*wire_scale}
+Cck   ck    vss   {0.15f*cap_scale*wire_scale}
+Cckx  ckx   vss   {0.15f*cap_scale*wire_scale}
+Cq    q     vss   {0.15f*cap_scale*wire_scale}
+Cy    y     vss   {0.15f*cap_scale*wire_scale}
+Cqb   qb    vss   {0.15f*cap_scale*wire_scale}
+
+.ends pulser
+
+* ------------------------------------------------------------------------------
+* Replica of the divider retiming flop
+* ------------------------------------------------------------------------------
+* Same devices as divider_flop. The clear input is driven by the inverted
+* delay line here, so q returns low at every falling reference edge.
+.subckt pulser_flop ck d q y clr vdd vss
+
+Np1  a    d    vdd  vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
+Np2  x    ck   a    vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
+Nn1  x    d    vss  vss  nmos_lvt l=20n nfin=1 ; TSPC input stage
+Np3  y    ck   vdd  vdd  pmos_lvt l=20n nfin=2 ; precharge within half a 6 GHz cycle
+Nn2  y    x    c    vss  nmos_lvt l=20n nfin=2 ; evaluate within half a 6 GHz cycle
+Nn3  c    ck   vss  vss  nmos_lvt l=20n nfin=2 ; evaluate within half a 6 GHz cycle
+Np4  q    y    vdd  vdd  pmos_lvt l=20n nfin=2 ; sets the rising edge of the output
+Nn4  q    ck   e    vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
+Nn5  e    y    vss  vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
+Nn6  q    clr  vss  vss  nmos_lvt l=20n nfin=1 ; clear
+
+Ca   a    vss  {0.15f*cap_scale*wire_scale}
+Cx   x    vss  {0.15f*cap_scale*wire_scale}
+Cc   c    vss  {0.15f*cap_scale*wire_scale}
+Ce   e    vss  {0.15f*cap_scale*wire_scale}
+
+.ends pulser_flop
