@@ -1,0 +1,48 @@
+* ------------------------------------------------------------------------------
+* fine_bank.sp    scaled-cell fine capacitors on one ring node
+* ------------------------------------------------------------------------------
+
+.subckt fine_bank node fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 vdd vss
+
+* switched capacitors
+* Every cell is a scaled copy with the same plate shunt ratio (0.555) and the same R*C, so its
+* plate swing and its share of switch loss are the same and the weights stay binary at every corner.
+* Bits 0 and 1 weigh the same here, because bit 0 is wired on one of the two fine nodes only.
+C0       node   plate0 {0.2907f*cap_scale}
+C1       node   plate1 {0.2907f*cap_scale}
+C2       node   plate2 {0.5815f*cap_scale}
+C3       node   plate3 {1.1630f*cap_scale}
+C4       node   plate4 {2.3260f*cap_scale}
+C5       node   plate5 {4.6519f*cap_scale}
+C6       node   plate6 {9.3038f*cap_scale}
+C7       node   plate7 {18.6076f*cap_scale}
+
+* plate shunts
+Cshunt2  plate2 vss    {0.1500f*cap_scale}
+Cshunt3  plate3 vss    {0.4500f*cap_scale}
+Cshunt4  plate4 vss    {1.0500f*cap_scale}
+Cshunt5  plate5 vss    {2.2500f*cap_scale}
+Cshunt6  plate6 vss    {4.6500f*cap_scale}
+Cshunt7  plate7 vss    {9.4500f*cap_scale}
+
+* switches
+Nsw0     plate0 fine0 vss vss nmos_lvt l=20n nfin=1   ; unit cell, its plate wire and drain are its whole shunt
+Nsw1     plate1 fine1 vss vss nmos_lvt l=20n nfin=1   ; unit cell, like bit 0
+Nsw2     plate2 fine2 vss vss nmos_lvt l=20n nfin=2   ; 2 unit cells
+Nsw3     plate3 fine3 vss vss nmos_lvt l=20n nfin=4   ; 4 unit cells
+Nsw4     plate4 fine4 vss vss nmos_lvt l=20n nfin=8   ; 8 unit cells
+Nsw5     plate5 fine5 vss vss nmos_lvt l=20n nfin=16  ; 16 unit cells
+Nsw6     plate6 fine6 vss vss nmos_lvt l=20n nfin=32  ; 32 unit cells
+Nsw7     plate7 fine7 vss vss nmos_lvt l=20n nfin=64  ; 64 unit cells
+
+* wire loads
+Cplate0  plate0 vss    {0.15f*cap_scale*wire_scale}
+Cplate1  plate1 vss    {0.15f*cap_scale*wire_scale}
+Cplate2  plate2 vss    {0.15f*cap_scale*wire_scale}
+Cplate3  plate3 vss    {0.15f*cap_scale*wire_scale}
+Cplate4  plate4 vss    {0.15f*cap_scale*wire_scale}
+Cplate5  plate5 vss    {0.15f*cap_scale*wire_scale}
+Cplate6  plate6 vss    {0.15f*cap_scale*wire_scale}
+Cplate7  plate7 vss    {0.15f*cap_scale*wire_scale}
+
+.ends fine_bank
