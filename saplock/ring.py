@@ -17,7 +17,9 @@ FINES = 2**FINE_BITS
 EDGE = 20e-12                # source edges ahead of the kit inverters
 T_ARM = 1.5e-9               # arm rises once the bias has settled
 T_RELEASE = 2.0e-9           # centre of the releasing rel pulse
-PULSE_WIDTH = 30e-12         # injection and rel pulse width at the source
+PULSE_WIDTH = 30e-12         # stand-in rel pulse width at the source
+REF_HIGH = 0.5e-9            # high time of each reference edge fed to the pulser
+REF_TO_PULSE = 50e-12        # first guess of the source edge to pulse centre delay
 MAX_STEP = 1.5e-12
 
 
@@ -74,9 +76,11 @@ def _kit_cells(setup):
 # Deck
 # ------------------------------------------------------------------------------
 
-def ring_deck(setup, band, fine, windows=None, settle=1.0e-9, stop=None, pulses=(), release=T_RELEASE,
-              arm_low=None, waves=("tap_p",), max_step=MAX_STEP, name="ring"):
-    """Ring, bias and loads, released by ring_stop. windows is a list of (band, fine, start) code steps."""
+def ring_deck(setup, band, fine, windows=None, settle=1.0e-9, stop=None, references=(), release=T_RELEASE,
+              rel_from_pulser=False, arm_low=None, waves=("tap_p",), max_step=MAX_STEP, name="ring"):
+    """Ring, bias and loads, released by ring_stop. windows is a list of (band, fine, start) code steps.
+    references are the rise times of the reference source that feeds refbuf and the pulser, with inj_en high.
+    With rel_from_pulser the ring takes rel from the pulser, otherwise from a stand-in pulse at release."""
     vdd = setup.params.get("vdd", 0.7)
     steps = windows or [(band, fine, 0.0)]
     if steps[0][2] != 0.0:
@@ -101,8 +105,34 @@ def ring_deck(setup, band, fine, windows=None, settle=1.0e-9, stop=None, pulses=
     arm = [(0.0, 0.0), (T_ARM, vdd)] + ([(arm_low, 0.0)] if arm_low else [])
     lines.append(_driven("en", "en", [(0.0, vdd)], "2f", vdd))
     lines.append(_driven("arm", "arm", arm, "2f", vdd))
-    lines.append(_driven("rel", "rel", pulse_levels([release], PULSE_WIDTH, vdd, False), "1f", vdd))
-    lines.append(_driven("pulse", "pulse", pulse_levels(pulses, PULSE_WIDTH, vdd, False), "1f", vdd))
+    if not rel_from_pulser:
+        lines.append(_driven("rel", "rel", pulse_levels([release], PULSE_WIDTH, vdd, False), "1f", vdd))
+
+    # reference path
+    if references or rel_from_pulser:
+        reference = [(0.0, 0.0)]
+        for rise in sorted(references):
+            reference += [(rise, vdd), (rise + REF_HIGH, 0.0)]
+        lines.append(_driven("ref", "ref", reference, "1f", vdd))
+        lines.append(_driven("inj_en", "inj_en", [(0.0, vdd)], "2f", vdd))
+        pulser_rel = "rel" if rel_from_pulser else "rel_spare"
+        lines += [
+            "Xrefbuf ref refb vdd_aux 0 refbuf",
+            f"Xpulser refb inj_en pulse {pulser_rel} refd vdd_aux 0 pulser",
+            "Crefb refb 0 {1f*cap_scale*wire_scale}",
+            "Cpulse pulse 0 {1f*cap_scale*wire_scale}",
+            "Crefd refd 0 {1f*cap_scale*wire_scale}",
+            "Nrefd_p refd_x refd vdd_aux vdd_aux pmos_lvt l=20n nfin=1",
+            "Nrefd_n refd_x refd 0 0 nmos_lvt l=20n nfin=1",
+            "Crefd_x refd_x 0 {0.15f*cap_scale*wire_scale}",
+        ]
+        if rel_from_pulser:
+            lines.append("Crel rel 0 {1f*cap_scale*wire_scale}")
+        else:
+            lines += ["Nrel_spare 0 rel_spare 0 0 nmos_lvt l=20n nfin=12",
+                      "Crel_spare rel_spare 0 {1f*cap_scale*wire_scale}"]
+    else:
+        lines.append(_driven("pulse", "pulse", [(0.0, 0.0)], "1f", vdd))
 
     # blocks
     bands = " ".join(f"band{bit}" for bit in range(BAND_BITS))
@@ -322,14 +352,16 @@ def tuning(setup, fine_codes=None):
 
 
 def release(setup, frequency=4e9):
-    """Delay from the rel pulse centre to the first tap_p rise, the stop before it and after arm falls, ring power."""
+    """Delay from the rel pulse centre and from the pulse centre to the first tap_p rise, with rel and pulse from
+    one reference edge through refbuf and the pulser, the stop before it and after arm falls, ring power."""
     ends = _ends(setup)
     band = band_for(ends, frequency)
     arm_low = T_RELEASE + 3e-9
     stop = arm_low + 1.5e-9
-    deck = ring_deck(setup, band, FINES // 2, stop=stop, arm_low=arm_low, waves=("tap_p", "tap_n", "rel", "arm"),
-                     name=f"{setup.corner}_release")
-    waves = spice.run(deck, setup.folder, f"{setup.corner}_release").waves()
+    name = f"{setup.corner}_release"
+    deck = ring_deck(setup, band, FINES // 2, stop=stop, references=[T_RELEASE - REF_TO_PULSE], rel_from_pulser=True,
+                     arm_low=arm_low, waves=("tap_p", "tap_n", "rel", "arm", "pulse"), name=name)
+    waves = spice.run(deck, setup.folder, name).waves()
     time, level = waves["time"], _level(setup)
 
     rel_up = measure.crossings(time, waves["v(rel)"], level, "rise")
@@ -337,6 +369,9 @@ def release(setup, frequency=4e9):
     if rel_up.size != 1 or rel_down.size != 1:
         raise spice.SimulationError(f"the rel line shows {rel_up.size} rises and {rel_down.size} falls, not one pulse")
     centre = (rel_up[0] + rel_down[0]) / 2
+    pulses, _ = _pulse_centres(time, waves["v(pulse)"], level)
+    if pulses.size != 1:
+        raise spice.SimulationError(f"the pulse line shows {pulses.size} pulses, not one")
     edges = measure.crossings(time, waves["v(tap_p)"], level, "rise")
     before = edges[edges < centre]
     after = edges[edges >= centre]
@@ -351,6 +386,8 @@ def release(setup, frequency=4e9):
     power = measure.power(time, waves["i(vring)"], setup.params.get("vdd", 0.7), free[1], free[-1])
     return {
         "release_delay_ps": (after[0] - centre) * 1e12,
+        "release_after_pulse_ps": (after[0] - pulses[0]) * 1e12,
+        "rel_lead_ps": (pulses[0] - centre) * 1e12,
         "edges_before_release": int(before.size),
         "tap_p_held_max_v": float(waves["v(tap_p)"][held & (time > T_ARM)].max()),
         "edges_after_arm_low": int(late.size),
@@ -382,9 +419,40 @@ def injection_shifts(time, tap, pulse, level, period, before=(-4, -2), after=(2,
     return np.array(delays), np.array(shifts)
 
 
-def injection(setup, n=18, points=16, fine_points=7, f_ref=250e6, spacing=6):
-    """Phase correction of one injection pulse over the whole ring cycle near N times the reference, then
-    a closer sweep around the stable neutral point for beta."""
+def stable_peaks(delays, shifts, period, neutral):
+    """Largest correction (s) on each side of a stable neutral point, walking away from it until the sign turns.
+    The early side gives the pull-in of a ring that runs slow, the late side of one that runs fast."""
+    delays, shifts = np.asarray(delays, float), np.asarray(shifts, float)
+    if delays.ndim != 1 or delays.shape != shifts.shape or delays.size < 2:
+        raise ValueError("stable_peaks needs equal lists of at least two points")
+    if not np.all(np.isfinite(delays)) or not np.all(np.isfinite(shifts)) or not period > 0:
+        raise ValueError("delays, shifts and period must be finite, with a positive period")
+    offset = (delays - neutral + period / 2) % period - period / 2
+    order = np.argsort(offset)
+    offset, shifts = offset[order], shifts[order]
+
+    late, early = 0.0, 0.0
+    for value in shifts[offset > 0]:
+        if value <= 0:
+            break
+        late = max(late, value)
+    for value in shifts[offset < 0][::-1]:
+        if value >= 0:
+            break
+        early = max(early, -value)
+    return early, late
+
+
+def _pulse_centres(time, pulse, level):
+    up, down = measure.crossings(time, pulse, level, "rise"), measure.crossings(time, pulse, level, "fall")
+    if up.size == 0 or up.size != down.size or np.any(down < up):
+        raise spice.SimulationError(f"the pulse line shows {up.size} rises and {down.size} falls, not whole pulses")
+    return (up + down) / 2, down - up
+
+
+def injection(setup, n=18, points=16, fine_points=9, f_ref=250e6, spacing=6, reach=0.1):
+    """Phase correction of one pulse from the real refbuf and pulser over the whole ring cycle near N times
+    the reference, then a closer sweep within reach cycles of the stable neutral point for beta and the peaks."""
     ends = _ends(setup)
     band = band_for(ends, n * f_ref)
     level = _level(setup)
@@ -397,6 +465,7 @@ def injection(setup, n=18, points=16, fine_points=7, f_ref=250e6, spacing=6):
     rises = rises[rises > start - 0.5e-9]
     period = 1 / measure.frequency(rises)
     first = rises[0] + 4 * period
+    pulse = {"lag": REF_TO_PULSE, "width": [], "height": [], "refd": []}
 
     def sweep(fractions, name, expected=None):
         # Each pulse moves the ring for good, so later pulses are placed after the shifts the earlier ones should cause.
@@ -404,10 +473,24 @@ def injection(setup, n=18, points=16, fine_points=7, f_ref=250e6, spacing=6):
         for k, fraction in enumerate(fractions):
             centres.append(first + (k * spacing + fraction % 1) * period + moved)
             moved += expected(fraction % 1) if expected else 0.0
+        sources = [centre - pulse["lag"] for centre in centres]
         stop = centres[-1] + (spacing + 1) * period
-        deck = ring_deck(setup, band, FINES // 2, stop=stop, pulses=centres, waves=("tap_p", "pulse"),
+        deck = ring_deck(setup, band, FINES // 2, stop=stop, references=sources, waves=("tap_p", "pulse", "refd"),
                          max_step=2e-12, name=name)
         waves = spice.run(deck, setup.folder, name).waves()
+        found, widths = _pulse_centres(waves["time"], waves["v(pulse)"], level)
+        if found.size != len(sources):
+            raise spice.SimulationError(f"{name}: {found.size} pulses for {len(sources)} reference edges")
+        pulse["lag"] = float(np.mean(found - np.array(sources)))
+        pulse["width"] += list(widths)
+        refd = measure.crossings(waves["time"], waves["v(refd)"], level, "rise")
+        for centre in found:
+            window = np.abs(waves["time"] - centre) < 0.1e-9
+            pulse["height"].append(float(waves["v(pulse)"][window].max()))
+            after = refd[(refd > centre - 0.1e-9) & (refd < centre + 0.3e-9)]
+            if after.size != 1:
+                raise spice.SimulationError(f"{name}: {after.size} refd rises near the pulse at {centre * 1e9:.3f} ns")
+            pulse["refd"].append(after[0] - centre)
         return injection_shifts(waves["time"], waves["v(tap_p)"], waves["v(pulse)"], level, period)
 
     # whole cycle, then around the neutral point
@@ -420,22 +503,29 @@ def injection(setup, n=18, points=16, fine_points=7, f_ref=250e6, spacing=6):
     cycle = np.concatenate([delays[order] - period, delays[order], delays[order] + period]) / period
     curve = np.tile(shifts[order], 3)
     half = (fine_points - 1) / 2
-    near = [coarse["neutral_s"] / period + (k - half) / (16 * half) for k in range(fine_points)]
+    near = [coarse["neutral_s"] / period + reach * (k - half) / half for k in range(fine_points)]
     close_delays, close_shifts = sweep(near, f"{setup.corner}_neutral", lambda x: np.interp(x, cycle, curve))
     delays, shifts = np.concatenate([delays, close_delays]), np.concatenate([shifts, close_shifts])
     try:
         figures = injection_figures(delays, shifts, period)
     except ValueError as error:
         raise spice.SimulationError(f"injection sweep at {setup.corner}: {error}") from None
-    hold = max(shifts.max(), -shifts.min()) / (n * period)
+    early, late = stable_peaks(delays, shifts, period, figures["neutral_s"])
     return {
         "beta": figures["beta"],
         "neutral_ps": figures["neutral_s"] * 1e12,
         "neutral_cycle": figures["neutral_s"] / period,
+        "neutral_lead_ps": (period / 2 - figures["neutral_s"] % (period / 2)) * 1e12,
         "correction_max_ps": figures["correction_max_s"] * 1e12,
+        "correction_early_ps": early * 1e12,
+        "correction_late_ps": late * 1e12,
         "sign_changes": figures["sign_changes"],
         "hold_range_pct": 100 * measure.hold_range(figures["beta"], n) if 0 < figures["beta"] <= 1 else 0.0,
-        "hold_range_peak_pct": 100 * hold,
+        "hold_range_peak_pct": 100 * min(early, late) / (n * period),
+        "pulse_width_ps": float(np.mean(pulse["width"])) * 1e12,
+        "pulse_height_v": float(np.min(pulse["height"])),
+        "pulse_lag_ps": pulse["lag"] * 1e12,
+        "refd_after_pulse_ps": float(np.mean(pulse["refd"])) * 1e12,
         "inject_band": band,
         "inject_freq_ghz": 1e-9 / period,
         "curve": sorted(zip(delays / period, shifts * 1e12)),

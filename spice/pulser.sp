@@ -9,20 +9,22 @@
 * ------------------------------------------------------------------------------
 * Stages 1 and 3 fall through a device biased near threshold from a resistor
 * ratio. Its current rises with temperature, which cancels most of the spread
-* of the plain stages between the slow (hot) and fast (cold) corners. Stage 1
-* is starved harder than stage 3, which moves the tap onto the pulse centre
-* without changing the width.
-Rtop  vdd   vb    {67.5k*res_scale}
-Rbot  vb    vss   {32.5k*res_scale}
+* of the plain stages between the slow (hot) and fast (cold) corners. The
+* bias sits at 30.5% of vdd, a little below full cancellation, so the fast
+* corner keeps a pulse near 38 ps and its injection a usable late-side peak.
+* Stage 1 is starved harder than stage 3, which moves the tap onto the pulse
+* centre without changing the width.
+Rtop  vdd   vb    {69.5k*res_scale}
+Rbot  vb    vss   {30.5k*res_scale}
 Cvb   vb    vss   {20f*cap_scale}
 Np1   d1    refb  vdd   vdd  pmos_lvt l=20n nfin=1 ; starved stage, restores on the falling reference edge
 Nn1   d1    refb  m1    vss  nmos_lvt l=20n nfin=2 ; starved stage, first half of the width
-Nn2   m1    vb    vss   vss  nmos_lvt l=20n nfin=26 ; near-threshold starving, slow corner runs hot and fast
+Nn2   m1    vb    vss   vss  nmos_lvt l=20n nfin=30 ; near-threshold starving, slow corner runs hot and fast
 Np2   d2    d1    vdd   vdd  pmos_lvt l=20n nfin=1 ; plain stage between the starved halves
 Nn3   d2    d1    vss   vss  nmos_lvt l=20n nfin=1 ; plain stage between the starved halves
 Np3   d3    d2    vdd   vdd  pmos_lvt l=20n nfin=1 ; starved stage, restores on the falling reference edge
 Nn4   d3    d2    m3    vss  nmos_lvt l=20n nfin=2 ; starved stage, second half of the width
-Nn5   m3    vb    vss   vss  nmos_lvt l=20n nfin=40 ; near-threshold starving, slow corner runs hot and fast
+Nn5   m3    vb    vss   vss  nmos_lvt l=20n nfin=46 ; near-threshold starving, slow corner runs hot and fast
 
 * ------------------------------------------------------------------------------
 * One-shot and outputs
@@ -37,9 +39,9 @@ Nn8   rel   pb    vss   vss  nmos_lvt l=20n nfin=1 ; weak fall holds rel on past
 
 Np7   enb   inj_en vdd  vdd  pmos_lvt l=20n nfin=1 ; static enable
 Nn9   enb   inj_en vss  vss  nmos_lvt l=20n nfin=1 ; static enable
-Np8   s2    enb   vdd   vdd  pmos_lvt l=20n nfin=6 ; NOR pull-up stack, 4 fins of switch gate and 1 fF
-Np9   pulse pb    s2    vdd  pmos_lvt l=20n nfin=6 ; NOR pull-up stack, 4 fins of switch gate and 1 fF
-Nn10  pulse pb    vss   vss  nmos_lvt l=20n nfin=2 ; NOR pull-down, ends the pulse
+Np8   s2    enb   vdd   vdd  pmos_lvt l=20n nfin=16 ; NOR pull-up stack, full height into the 23-fin switch at slow
+Np9   pulse pb    s2    vdd  pmos_lvt l=20n nfin=16 ; NOR pull-up stack, full height into the 23-fin switch at slow
+Nn10  pulse pb    vss   vss  nmos_lvt l=20n nfin=4 ; NOR pull-down, ends the pulse into the 23-fin switch
 Nn11  pulse enb   vss   vss  nmos_lvt l=20n nfin=2 ; holds the switch off when disabled
 
 * ------------------------------------------------------------------------------

@@ -243,3 +243,31 @@ def test_injection_shifts_refuse_a_cut_pulse():
         ring.injection_shifts(time[cut], tap[cut], pulse[cut], 0.35, period)
     with pytest.raises(spice.SimulationError):
         ring.injection_shifts(time[time < 9 * period], tap[time < 9 * period], pulse[time < 9 * period], 0.35, period)
+
+
+def test_stable_peaks_known_answer():
+    period = 200 * PS
+    delays = np.arange(40) / 40 * period
+    offset = (delays - 0.9 * period + period / 2) % period - period / 2
+    shifts = np.where(offset < 0, 3.0, 2.0) * np.sin(4 * np.pi * offset / period) * PS
+    early, late = ring.stable_peaks(delays, shifts, period, 0.9 * period)
+    assert early == pytest.approx(3 * PS, rel=0.01)
+    assert late == pytest.approx(2 * PS, rel=0.01)
+    assert ring.stable_peaks(delays[::-1], shifts[::-1], period, 0.9 * period) == pytest.approx((early, late))
+
+
+def test_stable_peaks_stop_where_the_sign_turns():
+    period = 200 * PS
+    delays = np.array([-30, -20, -10, 10, 20, 30, 40]) * PS % period
+    shifts = np.array([-9, -1, -0.5, 0.5, 1.5, -0.2, 8]) * PS
+    assert ring.stable_peaks(delays, shifts, period, 0.0) == pytest.approx((9 * PS, 1.5 * PS))
+
+
+def test_stable_peaks_refuse_short_or_garbled_data():
+    period = 200 * PS
+    with pytest.raises(ValueError):
+        ring.stable_peaks([10 * PS], [1 * PS], period, 0.0)
+    with pytest.raises(ValueError):
+        ring.stable_peaks([10 * PS, 20 * PS], [1 * PS, np.nan], period, 0.0)
+    with pytest.raises(ValueError):
+        ring.stable_peaks([10 * PS, 20 * PS, 30 * PS], [1 * PS, 2 * PS], period, 0.0)
