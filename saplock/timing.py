@@ -142,6 +142,7 @@ Vdd  vdd  0 pwl(0 0 100p {{vdd}})
 {spice.WAVE_CONTROL}
 run
 wrdata {title}.dat {' '.join(vectors)}
+quit
 .endc
 .end
 """
@@ -372,9 +373,9 @@ Cw_rst restart vss {{2f*cap_scale*wire_scale}}
 
 Vdut   vdut vss pwl(0 0 100p {{vdd}})
 Xdetector refd div restart lead up dn vdut vss detector
-Cw_lead lead vss {{1f*cap_scale*wire_scale}}
 
-* load: a logic input on lead
+* load on lead as in the loop: 2 fF of wire and a logic input
+Cw_lead lead vss {{2f*cap_scale*wire_scale}}
 Nload1 lead_x lead vss vss nmos_lvt l=20n nfin=1
 Nload2 lead_x lead vdd vdd pmos_lvt l=20n nfin=1
 Cload  lead_x vss {{0.15f*cap_scale*wire_scale}}
@@ -476,9 +477,12 @@ Cw_rel   rel   vss {{1f*cap_scale*wire_scale}}
 Cw_refd  refd  vss {{1f*cap_scale*wire_scale}}
 Cw_tap   tap_p vss {{1f*cap_scale*wire_scale}}
 Cw_div   div   vss {{1f*cap_scale*wire_scale}}
-Cw_lead  lead  vss {{1f*cap_scale*wire_scale}}
+Cw_lead  lead  vss {{2f*cap_scale*wire_scale}}
 Cw_rst   restart vss {{2f*cap_scale*wire_scale}}
 Cw_en    inj_en vss {{2f*cap_scale*wire_scale}}
+Nload3 lead_x lead vss vss nmos_lvt l=20n nfin=1
+Nload4 lead_x lead vdd vdd pmos_lvt l=20n nfin=1
+Cload  lead_x vss {{0.15f*cap_scale*wire_scale}}
 """
     waves = _run(setup, "skew", _deck(setup, "skew", body, stop,
                                       ["v(ref)", "v(pulse)", "v(tap_p)", "v(refd)", "v(div)", "v(lead)"],

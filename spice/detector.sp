@@ -68,13 +68,22 @@ Nn16  vss   first_up vss  vss  nmos_lvt l=20n nfin=1 ; dummy gate, matches the l
 * ------------------------------------------------------------------------------
 * Lead flop
 * ------------------------------------------------------------------------------
+* The NOR drives only the keeper and the output buffer. It must turn within
+* the sample pulse (about 37 ps), because late floats once sample falls and the
+* keeper then restores whatever hold shows.
 Xlead sample first_dn late vdd vss detector_flop
-Np17  s6    late  vdd   vdd  pmos_lvt l=20n nfin=1 ; NOR, clears lead with restart
-Np18  lead  restart s6  vdd  pmos_lvt l=20n nfin=1 ; NOR, clears lead with restart
-Nn17  lead  late  vss   vss  nmos_lvt l=20n nfin=1 ; NOR, clears lead with restart
-Nn18  lead  restart vss vss  nmos_lvt l=20n nfin=1 ; NOR, clears lead with restart
-Np19  late  lead  vdd   vdd  pmos_lvt l=100n nfin=1 ; weak keeper, holds the decision for a cycle
-Nn19  late  lead  vss   vss  nmos_lvt l=100n nfin=1 ; weak keeper, holds the decision for a cycle
+Np17  s6    late  vdd   vdd  pmos_lvt l=20n nfin=2 ; NOR, turns within the sample pulse
+Np18  hold  restart s6  vdd  pmos_lvt l=20n nfin=2 ; NOR, turns within the sample pulse
+Nn17  hold  late  vss   vss  nmos_lvt l=20n nfin=1 ; NOR, clears the decision with restart
+Nn18  hold  restart vss vss  nmos_lvt l=20n nfin=1 ; NOR, clears the decision with restart
+Np19  late  hold  vdd   vdd  pmos_lvt l=100n nfin=1 ; weak keeper, holds the decision for a cycle
+Nn19  late  hold  vss   vss  nmos_lvt l=100n nfin=1 ; weak keeper, holds the decision for a cycle
+
+* Output buffer
+Np20  holdb hold  vdd   vdd  pmos_lvt l=20n nfin=1 ; light load on hold
+Nn20  holdb hold  vss   vss  nmos_lvt l=20n nfin=1 ; light load on hold
+Np21  lead  holdb vdd   vdd  pmos_lvt l=20n nfin=2 ; drives 2 fF of wire and a logic input
+Nn21  lead  holdb vss   vss  nmos_lvt l=20n nfin=2 ; drives 2 fF of wire and a logic input
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -98,6 +107,8 @@ Carm  armed vss   {0.15f*cap_scale*wire_scale}
 Cfu   first_up vss {0.15f*cap_scale*wire_scale}
 Cfd   first_dn vss {0.15f*cap_scale*wire_scale}
 Clate late  vss   {0.15f*cap_scale*wire_scale}
+Chold hold  vss   {0.15f*cap_scale*wire_scale}
+Choldb holdb vss  {0.15f*cap_scale*wire_scale}
 
 .ends detector
 

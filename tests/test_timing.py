@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from saplock import timing
+from saplock import spice, timing
 
 
 # ------------------------------------------------------------------------------
@@ -120,3 +120,30 @@ def test_logic_level_refuses_moving_or_missing_level():
         timing.logic_level([0.35], 0.7)
     with pytest.raises(ValueError):
         timing.logic_level([], 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Detector netlist
+# ------------------------------------------------------------------------------
+
+def _detector_devices():
+    text = (spice.SPICE / "detector.sp").read_text()
+    body = text.split(".subckt detector ", 1)[1].split(".ends detector", 1)[0]
+    devices = []
+    for line in body.splitlines():
+        fields = line.split(";", 1)[0].split()
+        if fields and fields[0].startswith("N"):
+            drain, gate, source = fields[1:4]
+            devices.append({"name": fields[0], "drain": drain, "gate": gate, "source": source, "model": fields[5]})
+    return devices
+
+
+def test_detector_lead_has_no_gate_inside_the_cell():
+    # The keeper lost the decision when it was driven from the loaded lead line
+    assert all(device["gate"] != "lead" for device in _detector_devices())
+
+
+def test_detector_lead_is_driven_by_one_inverter():
+    drivers = [device for device in _detector_devices() if "lead" in (device["drain"], device["source"])]
+    assert sorted(device["model"] for device in drivers) == ["nmos_lvt", "pmos_lvt"]
+    assert len({device["gate"] for device in drivers}) == 1

@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------------------
+# __main__.py    blocks and lock benches from the command line
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import resource
+import sys
+import time as clock
+
+from saplock import cosim, lock, spice
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulator it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def report(figures):
+    for name, value in figures.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def blocks(setup):
+    from saplock import blocks as bench
+    return bench.run(setup)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m saplock")
+    parser.add_argument("bench", choices=["blocks", "lock"])
+    parser.add_argument("--corner", help="corner outside signoff (default typical)")
+    parser.add_argument("--ratio", type=int, default=int(os.environ.get("SAPLOCK_RATIO", 18)))
+    parser.add_argument("--folder", help="run folder outside signoff")
+    args = parser.parse_args(argv)
+    if os.environ.get("SIGNOFF_HEADER") and args.corner:
+        parser.error("--corner is set by signoff inside a sign-off run")
+    lock.check_ratio(args.ratio)
+
+    started = cpu_seconds()
+    try:
+        setup = spice.setup(args.folder, args.corner)
+        if args.bench == "blocks":
+            figures = blocks(setup)
+        else:
+            figures = lock.run(setup, args.ratio)
+    except (spice.SimulationError, lock.LockError, cosim.CosimError, ValueError) as error:
+        print(f"saplock {args.bench}: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = cpu_seconds() - started
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
