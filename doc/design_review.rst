@@ -57,14 +57,17 @@ row says so, and the part stands on the pending list (signoff/pending).
      - misses a row
      - refd is taken from the pulser's delay line at mid-width through a
        replica of the tap buffer and retiming flop; beta held at 0.2 to 0.25.
-     - Blocks bench figures ``detector_zero_ps``, ``neutral_ps`` and
-       ``skew_ps``; lock bench row residual. Mismatch waits for its bench.
+     - Blocks bench figures ``detector_flip_ps``, ``neutral_lead_ps`` and
+       ``skew_ps`` (their difference); lock bench row residual. Mismatch
+       waits for its bench.
    * - DR-6
      - Lock run started 8 LSB off, outside the hold range, and slipped.
      - misses a row
      - Lock run starts 2 to 4 LSB off, inside the hold range measured by
        the injection bench.
-     - Lock bench figures ``preset_offset_lsb`` and ``hold_range_pct``.
+     - Lock bench figure ``preset_offset_lsb`` against the blocks bench
+       figure ``hold_range_peak_pct`` (the hold range from the smaller
+       correction peak).
    * - DR-7
      - ring_en from a logic flop started the ring at an unbudgeted phase on
        wake, near the injection's null.
@@ -85,7 +88,7 @@ row says so, and the part stands on the pending list (signoff/pending).
      - misses a row
      - Ring budget 3.6 mW at typical.
      - Not built yet: the jitter estimate of the model. Ring power is
-       printed by the lock bench.
+       printed by the blocks bench (``ring_power_mw``).
    * - DR-10
      - Lock run CPU time was understated, 40 to 100 minutes a corner.
      - degrades margin
