@@ -15,8 +15,8 @@ T_FIRST = 2e-9               # first reference edge
 T_RESET = 0.5e-9             # rst_n rises between edges
 RELEASE_EDGE = 6             # the pulse of this edge releases the ring
 TRACK_EDGE = 22              # first tracking decision of the logic
-STEP_EDGE = 8                # first edge after the start-up phase step
-PRESET_OFFSET = 3            # fine LSB between the preset and the lock code
+STEP_EDGE = 12               # first edge after the start-up phase step, once the release offset is pulled in
+PRESET_OFFSET = 4            # fine LSB between the preset and the lock code, on the slow side
 FINAL_CYCLES = 10
 MAX_STEP = 2e-12
 
@@ -227,7 +227,7 @@ def power_run(setup, ratio=16, cycles=16, settle_edge=10):
     return measure.power(waves["time"], waves["i(vdd)"], vdd, rises[settle_edge - 1], rises[-2])
 
 
-def run(setup, ratio=18, cycles=56, step=60e-12):
+def run(setup, ratio=18, cycles=72, step=80e-12):
     """The whole transistor loop at this ratio: lock codes, the lock run and its figures."""
     ratio = check_ratio(ratio)
     band, fine = lock_codes(setup, ratio * F_REF)

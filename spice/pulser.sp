@@ -54,6 +54,10 @@ Nn12  tapn  d2    vss   vss  nmos_lvt l=20n nfin=2 ; sets the tap at mid-width
 Np11  tap   tapn  vdd   vdd  pmos_lvt l=20n nfin=3 ; drive of a kit INVx1 on the ring tap
 Nn13  tap   tapn  vss   vss  nmos_lvt l=20n nfin=3 ; drive of a kit INVx1 on the ring tap
 Ctap  tap   vss   {1f*cap_scale*wire_scale}
+* Slows the replica tap edge towards the ring's own, whose slow swing delays the
+* divider's tap buffer by about 6 ps more than a sharp edge, and moves refd
+* onto the injection's neutral point, 4 to 5 ps after the pulse centre.
+Cslew tap   vss   {1.1f*cap_scale}
 
 Np12  clkb  tap   vdd   vdd  pmos_lvt l=20n nfin=2 ; replica of the divider tap buffer
 Nn14  clkb  tap   vss   vss  nmos_lvt l=20n nfin=2 ; replica of the divider tap buffer
