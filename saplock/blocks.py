@@ -41,6 +41,8 @@ def run(setup):
 
     # The detector flips when the ring edge is detector_flip_ps after the pulse centre, and the injection is
     # neutral when it is neutral_lead_ps after; their difference is the skew that leaves a residual error in lock.
-    figures["detector_flip_ps"] = timing.skew_bench(setup, pulser["pulse_centre_ps"])["skew_ps"]
+    # The replica tap edge is slowed to the ring's own, so against this bench's sharp clock edge the flip
+    # moves up to about 11 ps late at slow; the sweep is widened to hold it.
+    figures["detector_flip_ps"] = timing.skew_bench(setup, pulser["pulse_centre_ps"], step_ps=1.5, span_ps=15.0)["skew_ps"]
     figures["skew_ps"] = figures["detector_flip_ps"] - injection["neutral_lead_ps"]
     return figures

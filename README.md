@@ -35,7 +35,42 @@ begins with the ring's edge at the injected edge.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below are schematic (transistor) results from ngspice with the
+stated wire loads. No figure comes from a layout, and the model figures do not
+exist yet. The block figures come from `signoff sim signoff/saplock.toml blocks`
+at each corner, run on the design as it stood before the replica slew
+capacitor was added to the pulser; that change moves only the refd delay. The
+lock figures come from the lock bench of a whole `signoff run` through
+`.ci/run` on a clean clone of commit e8d1328. At fast the lock run stopped at
+its tracking check, so it gave no figures there, and those rows stand on the
+pending list.
+
+| Row (specification) | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|
+| Lowest frequency, last band (GHz) | at most 3.0 | 1.59 | 0.90 | 2.83 | blocks bench, ring tuning |
+| Highest frequency, first band (GHz) | at least 4.5 | 6.58 | 4.81 | 8.49 | blocks bench, ring tuning |
+| Band overlap (%) | at least 0.5 | 0.78 | 0.83 | 0.68 | blocks bench, ring tuning |
+| Lock, phase error over the last 10 cycles (ps) | at most 10 | 2.6 | 2.5 | not measured | lock bench, N = 18 |
+| Start of the lock run (ps) | at least 40 | 61.9 | 9.7 (missed) | not measured | lock bench |
+| Residual free-running error (%) | at most 0.1 | 0.084 | 0.003 | not measured | lock bench, ring bench at the final codes |
+| Reference spur (dBc) | at most -30 | -46.3 | -44.3 | not measured | lock bench, N = 18 |
+| Power at 4 GHz (mW) | at most 10 | 3.6 | | | lock bench, N = 16 |
+| Relock, cold start, tracking bandwidth, jitter | | open | open | open | model not built |
+
+Other block figures, from the same runs, are given below.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Band step, largest (%) | 2.05 | 2.73 | 1.36 |
+| Fine LSB, largest (%) | 0.020 | 0.027 | 0.013 |
+| Fine step, smallest over mean step | 0.92 | 0.88 | 0.95 |
+| Injection strength beta | 0.32 | 0.34 | 0.26 |
+| Hold range from the smaller correction peak, N = 18 (%) | 0.100 | 0.103 | 0.079 |
+| Release delay, rel centre to first tap_p rise (ps) | 19.6 | 35.3 | 15.5 |
+| Pulse width (ps) | 37.8 | 37.9 | 37.0 |
+| Ring power near 4 GHz (mW) | 3.47 | 2.02 | 6.05 |
+| Divider count errors, N = 12 to 18 | 0 | 0 | 0 |
+
 
 ## 3. Running it
 
