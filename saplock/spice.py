@@ -154,22 +154,8 @@ def run(deck, folder, name, minutes=60, expect=()):
     """Run one deck. Any abort, error or failed measure raises SimulationError; expect names values that must appear."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
-    path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        _init_file(folder)
-        environment["SPICE_USERINIT_DIR"] = str(folder)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    log = done.stdout.decode(errors="replace")
-    log_path.write_text(log)
-    return check(log, name, folder, done.returncode, expect)
+    (folder / f"{name}.sp").write_text(deck if deck.endswith("\n") else deck + "\n")
+    return run_file(folder, f"{name}.sp", name, minutes, expect)
 
 
 def check(log, name, folder=Path("."), returncode=0, expect=()):
@@ -225,3 +211,56 @@ def _is_number(text):
 
 
 WAVE_CONTROL = "set wr_singlescale\nset wr_vecnames\noption numdgt=10"
+
+
+# ------------------------------------------------------------------------------
+# Plain bench decks
+# ------------------------------------------------------------------------------
+
+BENCH = ROOT / "bench"
+
+
+def corner_file(setup, parents=()):
+    """corner.spice of a run folder: the corner header, the cells, the parents and the kit cells they call."""
+    text = setup.includes(parents) + "\n"
+    if "INVX1_ASAP7_75T_L" not in setup.netlist.read_text().upper():
+        text += kit_subcircuits(KIT_CELLS) + "\n"
+    return text
+
+
+def run_bench(setup, bench, name, stimulus, parents=(), minutes=60, expect=()):
+    """Run the plain deck bench/BENCH.sp in its own folder, setup.folder/NAME.
+
+    The folder receives corner.spice (corner and cells) and stimulus.spice (codes,
+    sources and .param values of this run), which the deck includes, so the same
+    deck can be run there again by hand: cd into the folder, ngspice BENCH.sp.
+    The deck writes its waveforms to waves.dat.
+    """
+    deck = BENCH / f"{bench}.sp"
+    if not deck.exists():
+        raise SimulationError(f"no bench deck {deck}")
+    folder = Path(setup.folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(corner_file(setup, parents))
+    (folder / "stimulus.spice").write_text(stimulus if stimulus.endswith("\n") else stimulus + "\n")
+    (folder / "waves.dat").unlink(missing_ok=True)
+    return run_file(folder, str(deck), "waves", minutes, expect)
+
+
+def run_file(folder, deck, name, minutes=60, expect=()):
+    """Run a deck file with folder as the working folder; the log is NAME.log and the waveforms NAME.dat."""
+    folder = Path(folder)
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        _init_file(folder)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder.name}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout.decode(errors="replace")
+    (folder / f"{name}.log").write_text(log)
+    return check(log, name, folder, done.returncode, expect)
