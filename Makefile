@@ -11,7 +11,7 @@ RTL_SOURCES  := rtl/track.sv rtl/lock_logic.sv
 RTL_BENCH    := tests/rtl/track_tb.sv
 RTL_BUILD    := build/rtl
 
-.PHONY: test unit signoff pending lock blocks rtl-sim rtl-synth clean
+.PHONY: test unit signoff pending cost lock lock-seed settle blocks mismatch rtl-sim rtl-synth clean
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -29,7 +29,18 @@ pending:
 signoff: pending
 	@for config in $(CONFIGS); do \
 	    echo "---- signoff run $$config ----"; \
-	    signoff run $$config || exit 1; \
+	    signoff run $$config || { $(MAKE) --no-print-directory cost; exit 1; }; \
+	done
+	@$(MAKE) --no-print-directory cost
+
+# CPU and wall seconds that each bench printed at each corner
+cost:
+	@echo "---- bench cost (seconds) ----"
+	@for log in build/signoff/*/spec/*/*/command.log; do \
+	    [ -f "$$log" ] || continue; \
+	    bench=$$(basename $$(dirname $$(dirname $$log))); corner=$$(basename $$(dirname $$log)); \
+	    cpu=$$(sed -n 's/^cpu_s = //p' $$log | tail -1); wall=$$(sed -n 's/^wall_s = //p' $$log | tail -1); \
+	    printf '%-10s %-8s cpu %8s  wall %8s\n' $$bench $$corner "$${cpu:-none}" "$${wall:-none}"; \
 	done
 
 # ------------------------------------------------------------------------------
@@ -41,6 +52,18 @@ lock:
 
 blocks:
 	$(PYTHON) -m saplock blocks --corner $(CORNER)
+
+mismatch:
+	$(PYTHON) -m saplock mismatch --corner typical
+
+# The lock bench on the cells of one mismatch seed, the worst by default
+SEED ?= m01
+lock-seed:
+	$(PYTHON) -m saplock lock --corner typical --seed $(SEED) --folder build/runs/lock_$(SEED) | tee build/lock_$(SEED).log
+
+# The behavioural settling run alone, from a committed fit
+settle:
+	$(PYTHON) -m saplock.behavioural tests/cases/behavioural_$(CORNER).json --folder build/runs/settle_$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Logic

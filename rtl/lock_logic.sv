@@ -16,6 +16,9 @@
 `ifndef TRACK_FRAC
 `define TRACK_FRAC 2
 `endif
+`ifndef TRACK_HOLD
+`define TRACK_HOLD 16
+`endif
 
 // The co-simulation bridge maps ports by position, so the module keeps one
 // input vector and one output vector.
@@ -25,14 +28,14 @@ module lock_logic #(
     parameter logic [6:0] PRESET_BAND = 7'(`PRESET_BAND),
     parameter logic [7:0] PRESET_FINE = 8'(`PRESET_FINE),
     parameter logic [4:0] RATIO       = 5'(`RATIO),
-    parameter int         FRAC        = `TRACK_FRAC
+    parameter int         FRAC        = `TRACK_FRAC,
+    parameter int         HOLD_CYCLES = `TRACK_HOLD
 ) (
     input  logic [2:0]  din,
     output logic [23:0] dout
 );
 
     localparam int ARM_CYCLES  = 4;
-    localparam int HOLD_CYCLES = 16;
 
     typedef enum logic [1:0] {
         RESET,
@@ -54,7 +57,7 @@ module lock_logic #(
     // ---------------------------------------------------------------------------
 
     phase_t     phase;
-    logic [3:0] count;
+    logic [7:0] count;
     logic       bias_en, ring_en, inj_en, restart;
     logic [7:0] fine;
 
@@ -77,7 +80,7 @@ module lock_logic #(
 
                 // ring_en only arms the ring, so the pulse after this edge releases it
                 START: begin
-                    if (count == 4'(ARM_CYCLES - 1)) begin
+                    if (count == 8'(ARM_CYCLES - 1)) begin
                         phase   <= ARMED;
                         count   <= '0;
                         ring_en <= 1'b1;
@@ -87,7 +90,7 @@ module lock_logic #(
                 end
 
                 ARMED: begin
-                    if (count == 4'(HOLD_CYCLES - 1))
+                    if (count == 8'(HOLD_CYCLES - 1))
                         phase <= TRACK;
                     else
                         count <= count + 1'b1;

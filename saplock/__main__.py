@@ -29,28 +29,42 @@ def blocks(setup):
     return bench.run(setup)
 
 
+def mismatch(setup):
+    from saplock import mismatch as bench
+    return bench.run(setup, jobs=2)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m saplock")
-    parser.add_argument("bench", choices=["blocks", "lock"])
+    parser.add_argument("bench", choices=["blocks", "lock", "mismatch"])
     parser.add_argument("--corner", help="corner outside signoff (default typical)")
     parser.add_argument("--ratio", type=int, default=int(os.environ.get("SAPLOCK_RATIO", 18)))
     parser.add_argument("--folder", help="run folder outside signoff")
+    parser.add_argument("--seed", help="lock bench on the cells of one mismatch seed (m01 to m16)")
     args = parser.parse_args(argv)
     if os.environ.get("SIGNOFF_HEADER") and args.corner:
         parser.error("--corner is set by signoff inside a sign-off run")
     lock.check_ratio(args.ratio)
 
-    started = cpu_seconds()
+    started, began = cpu_seconds(), clock.time()
     try:
         setup = spice.setup(args.folder, args.corner)
+        if args.seed:
+            from saplock import mismatch as offsets
+            if args.seed not in offsets.SEEDS:
+                parser.error(f"unknown seed {args.seed}; the seeds are m01 to m16")
+            setup = offsets.seed_setup(setup, args.seed, offsets.SEEDS[args.seed])
         if args.bench == "blocks":
             figures = blocks(setup)
+        elif args.bench == "mismatch":
+            figures = mismatch(setup)
         else:
             figures = lock.run(setup, args.ratio)
     except (spice.SimulationError, lock.LockError, cosim.CosimError, ValueError) as error:
         print(f"saplock {args.bench}: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = cpu_seconds() - started
+    figures["wall_s"] = clock.time() - began
     report(figures)
     return 0
 

@@ -6,43 +6,55 @@ from saplock import ring, timing
 
 RATIOS = range(12, 19)
 
+# The detector's zero serves the calibration windows only, so a coarser sweep than its own bench's will do
+DETECTOR_SWEEP_PS = [-20, -2, -1, -0.5, 0, 0.5, 1, 2, 20]
+
 
 def divider_figures(setup):
-    """Count errors of the divider over every ratio, and its clock-to-output delay at ratio 16."""
+    """Count errors of the divider over every ratio (first edge and one period), its clock-to-output delay at
+    ratio 16, and at the slow corner, where leakage is worst, the count kept through a 1 us clock pause."""
     errors, delay = 0, None
     for n in RATIOS:
-        result = timing.divider_bench(setup, n)
+        result = timing.divider_bench(setup, n, outputs=2)
         errors += int(result["first_count"] != n) + int(result["period_min"] != n) + int(result["period_max"] != n)
         if n == 16:
             delay = result["delay_ps"]
-    return {"divider_count_errors": errors, "divider_delay_ps": delay}
+    figures = {"divider_count_errors": errors, "divider_delay_ps": delay}
+    if setup.corner == "slow":
+        figures["divider_pause_errors"] = timing.divider_pause(setup)["divider_pause_errors"]
+    return figures
 
 
 def run(setup):
-    figures = {}
+    figures, cpu = {}, {}
 
-    # ring tuning, release and injection
-    tuning = ring.tuning(setup)
+    def timed(label, bench, *args, **options):
+        started = timing.cpu_seconds()
+        result = bench(setup, *args, **options)
+        cpu[label] = timing.cpu_seconds() - started
+        return result
+
+    # ring tuning, injection and release
+    tuning = timed("tuning", ring.tuning)
     figures.update({key: tuning[key] for key in ("f_high_ghz", "f_low_ghz", "overlap_pct", "band_step_max_pct",
                                                  "fine_lsb_max_pct", "fine_range_steps", "fine_step_worst")})
-    release = ring.release(setup)
-    figures.update({key: release[key] for key in ("release_delay_ps", "edges_before_release", "edges_after_arm_low",
-                                                  "ring_power_mw")})
-    injection = ring.injection(setup)
-    figures.update({key: injection[key] for key in ("beta", "neutral_lead_ps", "hold_range_pct", "hold_range_peak_pct",
-                                                    "sign_changes")})
+    injection = timed("injection", ring.injection)
+    figures.update({key: value for key, value in injection.items() if isinstance(value, (int, float))})
+    release = ring.release(setup, injection)
+    figures.update({key: release[key] for key in ("release_offset_ps", "release_delay_ps", "edges_before_release",
+                                                  "edges_after_arm_low", "ring_power_mw")})
 
     # reference path, divider and detector
-    pulser = timing.pulser_bench(setup)
+    pulser = timed("pulser", timing.pulser_bench)
     figures.update({key: pulser[key] for key in ("pulse_width_ps", "pulse_centre_ps", "refd_delay_ps",
-                                                 "rel_width_disabled_ps")})
-    figures.update(divider_figures(setup))
-    figures["detector_zero_ps"] = timing.detector_bench(setup)["zero_ps"]
+                                                 "rel_width_ps")})
+    figures.update(timed("divider", divider_figures))
+    figures["detector_zero_ps"] = timed("detector", timing.detector_bench, DETECTOR_SWEEP_PS)["zero_ps"]
 
-    # The detector flips when the ring edge is detector_flip_ps after the pulse centre, and the injection is
-    # neutral when it is neutral_lead_ps after; their difference is the skew that leaves a residual error in lock.
-    # The replica tap edge is slowed to the ring's own, so against this bench's sharp clock edge the flip
-    # moves up to about 11 ps late at slow; the sweep is widened to hold it.
-    figures["detector_flip_ps"] = timing.skew_bench(setup, pulser["pulse_centre_ps"], step_ps=1.5, span_ps=15.0)["skew_ps"]
-    figures["skew_ps"] = figures["detector_flip_ps"] - injection["neutral_lead_ps"]
+    # Ring edge lateness against the pulse centre at which the detector's lead flips, from the block figures.
+    # It sets the calibration windows' start, not the tracking loop's equilibrium, which rests on the sensor.
+    figures["detector_flip_ps"] = (figures["detector_zero_ps"] + pulser["refd_delay_ps"] - pulser["pulse_centre_ps"]
+                                   - figures["divider_delay_ps"])
+
+    figures.update({f"{label}_cpu_s": seconds for label, seconds in cpu.items()})
     return figures

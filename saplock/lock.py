@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------------------
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from saplock import cosim, measure, ring, spice
+from saplock.timing import cpu_seconds
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -16,9 +18,19 @@ T_RESET = 0.5e-9             # rst_n rises between edges
 RELEASE_EDGE = 6             # the pulse of this edge releases the ring
 TRACK_EDGE = 22              # first tracking decision of the logic
 STEP_EDGE = 12               # first edge after the start-up phase step, once the release offset is pulled in
-PRESET_OFFSET = 4            # fine LSB between the preset and the lock code, on the slow side
+PRESET_MIN = 2               # fine LSB between the preset and the lock code, at least
+PRESET_MAX = 4               # and at most
 FINAL_CYCLES = 10
 MAX_STEP = 2e-12
+TRACK_HOLD = 16              # cycles between release and the first tracking decision
+SETTLE_CYCLES = (70, 140)    # settling runs tried in turn until the code dithers
+DITHER_WINDOW = 16           # cycles at the end of the settling run read as the dither
+LOCKED_EDGES = 18            # reference edges of the transistor run started in lock
+LOCKED_HOLD = 3              # cycles between release and its first tracking decision
+# The transistor run starts this many codes fast of the dither, so that its first decisions and the code's
+# first move have a known sign. Three codes also clear the ring's slowing by the run's 2 ps time step, which
+# measured up to 0.035% against the ring bench's 1 ps at typical.
+LOCKED_OFFSET = 3
 
 BAND = [f"band{bit}" for bit in range(7)]
 FINE = [f"fine{bit}" for bit in range(8)]
@@ -72,51 +84,29 @@ def reference_pwl(rises, vdd, edge=EDGE):
 
 
 # ------------------------------------------------------------------------------
-# Deck
+# Transistor deck
 # ------------------------------------------------------------------------------
 
-PROBES = ("v(xdut.tap_p)", "v(xdut.pulse)", "v(xdut.refd)", "v(xdut.div)")
-
-
-def lock_deck(setup, plan, compiled, name, waves=PROBES):
-    vdd = setup.params.get("vdd", 0.7)
-    rises = reference_edges(plan.cycles, plan.step)
-    stop = rises[-1]
-    outputs = {bit: f"{bit}_b" for bit in BAND + FINE + RATIO + ENABLES}
-    inverted = ["band", "fine", "n"] + ENABLES
-    ports = " ".join(f"{bit}_b" for bit in BAND + FINE + RATIO + ENABLES)
-    lines = [
-        f"* saplock lock run {name} at {setup.corner}",
-        setup.includes(["ring", "saplock"]),
-        ring._kit_cells(setup),
-        ".options method=trap",
-        "",
-        "* supplies",
-        "Vdd vdd 0 {vdd}",
-        "Vbench vdd_bench 0 {vdd}",
-        "",
-        "* reference through two kit inverters",
+def stimulus(rises, vdd, stop, max_step=MAX_STEP):
+    """stimulus.spice of bench/lock.sp: the reference source, the reset and the run length."""
+    return "\n".join([
+        f"* reference rises at {len(rises)} edges, reset released at {T_RESET * 1e9:.3g} ns",
+        f".param tstop={stop:.9g} maxstep={max_step:.3g}",
         f"Vref ref_source 0 PWL({reference_pwl(rises, vdd)})",
-        "Xref1 0 vdd_bench ref_source ref_mid INVx1_ASAP7_75t_L",
-        "Xref2 0 vdd_bench ref_mid ref INVx1_ASAP7_75t_L",
-        "Cref ref 0 {1f*cap_scale*wire_scale}",
         f"Vreset rst_n 0 PWL(0 0 {T_RESET:.6g} 0 {T_RESET + EDGE:.6g} {{vdd}})",
-        "",
-        "* the multiplier",
-        f"Xdut ref {ports} lead clk_out vdd 0 saplock",
-        "Cload clk_out 0 {10f*cap_scale}",
-        "Clead lead 0 {1f*cap_scale*wire_scale}",
-        "",
-        cosim.instance(compiled, "ref", "rst_n", "lead", outputs, inverted=inverted),
-    ]
-    if not plan.injection:
-        lines.append("* injection held off for the free-running run")
-    vectors = " ".join(["v(clk_out)", "v(ref)", "v(lead)", *(f"v({bit}_b)" for bit in FINE), "i(vdd)", *waves])
-    lines += [
-        f".tran 1p {stop:.9g} 0 {MAX_STEP:.3g} uic",
-        ".control", "run", spice.WAVE_CONTROL, f"wrdata {name}.dat {vectors}", "quit", ".endc", ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    ]) + "\n"
+
+
+def transistor_run(setup, plan, name, hold, rises):
+    """bench/lock.sp with the logic preset to plan's codes, tracking after hold cycles, on these reference rises."""
+    folder = Path(setup.folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    compiled = cosim.build(folder, band=plan.band, fine=plan.preset, ratio=plan.ratio, hold=hold)
+    compiled.replace(folder / "logic.vvp")
+    vdd = setup.params.get("vdd", 0.7)
+    result = spice.run_bench(setup, "lock", name, stimulus(rises, vdd, rises[-1], MAX_STEP), parents=["ring", "saplock"],
+                             minutes=90)
+    return result.waves()
 
 
 # ------------------------------------------------------------------------------
@@ -148,31 +138,89 @@ def tracking_proof(codes, leads, preset, target, track_from, final_from):
     return moved, both
 
 
-def lock_figures(waves, plan, vdd):
-    """Figures of one lock run from its waveforms."""
+def locked_figures(waves, ratio, rises, window_from, vdd):
+    """Figures of a transistor run started in lock: phase error and spur over the reference periods from
+    window_from on, and the divider's count (ring edges between divided edges) in every one of them."""
     time, level = waves["time"], vdd / 2
-    rises = reference_edges(plan.cycles, plan.step)
     edges = measure.crossings(time, waves["v(clk_out)"], level, "rise")
-    edges = edges[edges > rises[STEP_EDGE - 1]]
-    t_ref0 = edges[-1]
-    settled = edges[edges > rises[-1] - (FINAL_CYCLES + 0.5) * T_REF]
+    edges = edges[edges > rises[window_from]]
+    cycles = len(rises) - 1 - window_from
+    window = edges[edges > rises[-1] - (cycles + 0.5) * T_REF]
     figures = {
-        "initial_error_ps": measure.initial_error(edges, F_REF, plan.ratio, t_ref0, FINAL_CYCLES) * 1e12,
-        "error_ps": measure.peak_error(edges, F_REF, plan.ratio, t_ref0, FINAL_CYCLES) * 1e12,
-        "spur_dbc": measure.spur_dbc(settled, F_REF, plan.ratio),
-        "locked_freq_ghz": measure.frequency(settled) * 1e-9,
+        "error_ps": measure.peak_error(window, F_REF, ratio, window[-1], cycles) * 1e12,
+        "spur_dbc": measure.spur_dbc(window, F_REF, ratio),
+        "locked_freq_ghz": measure.frequency(window) * 1e-9,
     }
 
-    # codes and decisions half a period after each reference edge
-    moments = rises[:-1] + T_REF / 2
-    lines = [waves[f"v({bit}_b)"] for bit in FINE]
-    codes = codes_at(time, lines, moments, level)
-    leads = decisions_at(time, waves["v(lead)"], moments, level)
-    final_from = plan.cycles - FINAL_CYCLES
-    moved, both = tracking_proof(codes, leads, plan.preset, plan.fine, TRACK_EDGE - 1, final_from)
-    figures.update(fine_start=int(plan.preset), fine_end=int(codes[-1]), fine_moved_lsb=moved,
-                   lead_both=int(both))
-    return figures, codes, leads
+    taps = measure.crossings(time, waves["v(xdut.tap_p)"], level, "rise")
+    divided = measure.crossings(time, waves["v(xdut.div)"], level, "rise")
+    divided = divided[divided > rises[window_from]]
+    counts = [int(np.sum((taps > first) & (taps <= second))) for first, second in zip(divided[:-1], divided[1:])]
+    if len(counts) < cycles - 1:
+        raise LockError(f"{len(divided)} divided edges in a window of {cycles} reference periods")
+    figures["count_errors"] = int(sum(count != ratio for count in counts))
+    return figures
+
+
+def correction_proof(codes, decisions, preset, direction, track_from):
+    """Whether the loop, started a few codes off its dither on a known side, corrects with the right sign: the first
+    decision after tracking starts has the expected value (0 when the ring runs fast, direction +1) and the code
+    then moves by at least one step that way. Returns (moved, first decision right)."""
+    codes, decisions = np.asarray(codes), np.asarray(decisions)
+    if direction not in (1, -1):
+        raise ValueError("direction must be +1 (code up, ring fast) or -1 (code down, ring slow)")
+    if codes.shape != decisions.shape or not 0 <= track_from < codes.size:
+        raise ValueError("codes and decisions must be equal lists that reach the first tracking cycle")
+    moved = int(np.max((codes[track_from:] - preset) * direction))
+    expected = 0 if direction == 1 else 1
+    return moved, bool(decisions[track_from] == expected)
+
+
+def code_turns(codes):
+    """Turns of a code sequence: reversals of its direction, with repeated values passed over.
+
+    The first run away from the preset is the approach, so a code that only walks
+    to its target has no turn, and a dither between two codes turns at each change.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0 or not np.issubdtype(codes.dtype, np.integer):
+        raise ValueError("codes must be a non-empty list of integers")
+    steps = np.sign(np.diff(codes))
+    steps = steps[steps != 0]
+    return int(np.sum(steps[1:] != steps[:-1]))
+
+
+def dither(codes, window):
+    """Centre (mean) and the two codes around it over the last window codes.
+
+    The loop dithers between neighbouring codes, so the window must span at most
+    three codes; a wider spread means the loop has not settled.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or not np.issubdtype(codes.dtype, np.integer):
+        raise ValueError("codes must be a list of integers")
+    if not 2 <= window <= codes.size:
+        raise ValueError(f"a window of {window} codes does not fit {codes.size} codes")
+    tail = codes[-window:]
+    if int(tail.max()) - int(tail.min()) > 2:
+        raise LockError(f"the fine code spans {tail.min()} to {tail.max()} over the last {window} cycles, "
+                        "it has not settled to a dither")
+    centre = float(tail.mean())
+    low = int(np.floor(centre))
+    return centre, (low, low + 1)
+
+
+def equilibrium(centre, codes, frequencies, target):
+    """Free-running error (%) at the dither centre, interpolated between the frequencies of its two codes,
+    and the worse error of the two codes."""
+    (low, high), (f_low, f_high) = codes, frequencies
+    if high != low + 1 or not low <= centre <= high:
+        raise ValueError(f"the centre {centre} does not lie between the codes {low} and {high}")
+    if not (target > 0 and f_low > 0 and f_high > 0):
+        raise ValueError("frequencies must be positive")
+    errors = [100 * (f / target - 1) for f in (f_low, f_high)]
+    at_centre = errors[0] + (errors[1] - errors[0]) * (centre - low)
+    return at_centre, max(abs(error) for error in errors)
 
 
 # ------------------------------------------------------------------------------
@@ -180,21 +228,30 @@ def lock_figures(waves, plan, vdd):
 # ------------------------------------------------------------------------------
 
 def lock_codes(setup, frequency):
-    """Band and fine code whose free-running ring frequency is nearest the target, by a search on the ring bench."""
-    ends = ring._ends(setup)
+    """Band and fine code whose free-running ring frequency is nearest the target, by a search on the ring bench,
+    with the (fine code, Hz) points measured at that band. The band is taken so that the target lies in the middle
+    half of its fine range, which leaves the tracking loop room on both sides."""
+    ends = ring.ends(setup)
     band = ring.band_for(ends, frequency)
-
-    # band with the target near fine midscale
-    for _ in range(4):
-        fast_end, slow_end = ring._sweep(setup, [(band, 0), (band, ring.FINES - 1)],
-                                [ring._period_estimate(ends, band, 0), ring._period_estimate(ends, band, ring.FINES - 1)],
-                                f"{setup.corner}_band{band}", settle_periods=1.5, measure_periods=6)[0]
+    measured = {}
+    for _ in range(6):
+        if band not in measured:
+            periods = [ring.period_estimate(ends, band, 0), ring.period_estimate(ends, band, ring.FINES - 1)]
+            measured[band] = ring.sweep(setup, [(band, 0), (band, ring.FINES - 1)], periods,
+                                        f"{setup.corner}_band{band}", settle_periods=1.5, measure_periods=6)[0]
+        fast_end, slow_end = measured[band]
         if frequency > fast_end:
             band -= max(1, int(round((frequency / fast_end - 1) / 0.01)))
         elif frequency < slow_end:
             band += max(1, int(round((1 - frequency / slow_end) / 0.01)))
         else:
-            break
+            share = (1 / frequency - 1 / fast_end) / (1 / slow_end - 1 / fast_end)
+            if share > 0.75 and band < ring.BANDS - 1 and band + 1 not in measured:
+                band += 1
+            elif share < 0.25 and band > 0 and band - 1 not in measured:
+                band -= 1
+            else:
+                break
         band = min(ring.BANDS - 1, max(0, band))
     else:
         raise LockError(f"no band covers {frequency * 1e-9:.4g} GHz near band {band}")
@@ -202,47 +259,154 @@ def lock_codes(setup, frequency):
     # fine code from the two ends, period taken linear in the code, then the nearest of five codes
     estimate = int(round((1 / frequency - 1 / fast_end) / (1 / slow_end - 1 / fast_end) * (ring.FINES - 1)))
     codes = [(band, fine) for fine in range(estimate - 2, estimate + 3) if 0 <= fine < ring.FINES]
-    found = ring._sweep(setup, codes, [1 / frequency] * len(codes), f"{setup.corner}_fine{estimate}",
-                        settle_periods=1.5, measure_periods=10, max_step=1e-12)[0]
-    return band, codes[int(np.argmin(np.abs(found - frequency)))][1]
+    found = ring.sweep(setup, codes, [1 / frequency] * len(codes), f"{setup.corner}_fine{estimate}",
+                       settle_periods=1.5, measure_periods=10, max_step=1e-12)[0]
+    points = [(0, float(fast_end)), (ring.FINES - 1, float(slow_end))]
+    points += [(fine, float(hz)) for (_, fine), hz in zip(codes, found)]
+    return band, codes[int(np.argmin(np.abs(found - frequency)))][1], sorted(points)
 
 
 def free_running(setup, band, fine, frequency):
     """Free-running frequency (Hz) on the ring bench at these codes, over a long window for 0.01% resolution."""
-    found = ring._sweep(setup, [(band, fine)], [1 / frequency], f"{setup.corner}_residual",
+    found = ring.sweep(setup, [(band, fine)], [1 / frequency], f"{setup.corner}_residual",
                         settle_periods=2, measure_periods=24, max_step=1e-12)[0]
     return float(found[0])
 
 
-def power_run(setup, ratio=16, cycles=16, settle_edge=10):
-    """Supply power (W) of the locked loop at this ratio, over whole reference periods after lock."""
-    band, fine = lock_codes(setup, ratio * F_REF)
+def settling_figures(result, ratio, preset, target, window=DITHER_WINDOW):
+    """Figures of the behavioural settling run: phase error at the start (first reference period after the
+    start-up step) and over the last ten periods, the code's turns after its approach, and its dither."""
+    edges, rises = np.asarray(result["edges"]), np.asarray(result["rises"])
+    edges = edges[edges > rises[STEP_EDGE - 1]]
+    codes = np.asarray(result["codes"])
+    tracked = codes[TRACK_EDGE - 1:]
+    centre, pair = dither(tracked, window)
+    moved, both = tracking_proof(codes, np.asarray(result["leads"]), preset, target, TRACK_EDGE - 1, codes.size)
+    return {
+        "initial_error_ps": measure.initial_error(edges, F_REF, ratio, edges[-1], FINAL_CYCLES) * 1e12,
+        "settle_error_ps": measure.peak_error(edges, F_REF, ratio, edges[-1], FINAL_CYCLES) * 1e12,
+        "track_turns": code_turns(tracked),
+        "fine_moved_lsb": moved,
+        "lead_both": int(both),
+        "dither_centre": centre,
+        "dither_low": pair[0],
+        "dither_high": pair[1],
+    }
+
+
+def power_codes(setup, frequency):
+    """Band and fine code near the target from one sweep of the band's two fine ends, the period taken linear in
+    the code. That lands within a few fine LSB, well inside the hold range, which is all a power run needs."""
+    ends = ring.ends(setup)
+    band = ring.band_for(ends, frequency)
+    periods = [ring.period_estimate(ends, band, 0), ring.period_estimate(ends, band, ring.FINES - 1)]
+    fast_end, slow_end = ring.sweep(setup, [(band, 0), (band, ring.FINES - 1)], periods,
+                                    f"{setup.corner}_power_band{band}", settle_periods=1.5, measure_periods=6)[0]
+    if not slow_end <= frequency <= fast_end:
+        raise LockError(f"band {band} runs {slow_end * 1e-9:.4g} to {fast_end * 1e-9:.4g} GHz, "
+                        f"not across {frequency * 1e-9:.4g} GHz")
+    share = (1 / frequency - 1 / fast_end) / (1 / slow_end - 1 / fast_end)
+    return band, int(round(share * (ring.FINES - 1)))
+
+
+def power_run(setup, ratio=16, cycles=10, window=2):
+    """Supply power (W) of the loop at this ratio on transistors, over the last whole reference periods."""
+    band, fine = power_codes(setup, ratio * F_REF)
     plan = Plan(ratio, band, fine, fine, 0.0, cycles)
-    compiled = cosim.build(setup.folder / f"logic{ratio}", band=band, fine=fine, ratio=ratio)
-    name = f"{setup.corner}_power{ratio}"
-    spice.run(lock_deck(setup, plan, compiled, name), setup.folder, name)
-    waves = spice.read_waves(setup.folder / f"{name}.dat")
     rises = reference_edges(cycles)
+    waves = transistor_run(setup, plan, f"{setup.corner}_power{ratio}", TRACK_HOLD, rises)
     vdd = setup.params.get("vdd", 0.7)
-    return measure.power(waves["time"], waves["i(vdd)"], vdd, rises[settle_edge - 1], rises[-2])
+    return measure.power(waves["time"], waves["i(vdd)"], vdd, rises[-1 - window], rises[-1])
 
 
-def run(setup, ratio=18, cycles=72, step=80e-12):
-    """The whole transistor loop at this ratio: lock codes, the lock run and its figures."""
+def preset_offset(hold_range_pct, lsb_pct):
+    """Fine LSB between the preset and the lock code: as many as fit in three quarters of the hold range, from 2
+    to 4."""
+    if not (hold_range_pct > 0 and lsb_pct > 0):
+        raise ValueError("the hold range and the fine LSB must be positive")
+    offset = int(np.floor(0.75 * hold_range_pct / lsb_pct))
+    if offset < PRESET_MIN:
+        raise LockError(f"a hold range of {hold_range_pct:.3g}% holds fewer than {PRESET_MIN} fine LSB of "
+                        f"{lsb_pct:.3g}%, so the run cannot start off its code inside it")
+    return min(offset, PRESET_MAX)
+
+
+def run(setup, ratio=18):
+    """The two-run lock bench: the behavioural settling run from a preset off the lock code and a start-up phase
+    step, the ring bench at the codes it dithers between, and ten reference cycles on transistors started in
+    lock a few codes fast of the dither, that show the count and the sign of the correction."""
+    from saplock import behavioural
+
     ratio = check_ratio(ratio)
-    band, fine = lock_codes(setup, ratio * F_REF)
-    preset = min(ring.FINES - 1, fine + PRESET_OFFSET)
-    plan = Plan(ratio, band, fine, preset, step, cycles)
-    compiled = cosim.build(setup.folder / "logic", band=band, fine=preset, ratio=ratio)
-    name = f"{setup.corner}_lock{ratio}"
-    spice.run(lock_deck(setup, plan, compiled, name), setup.folder, name)
-    waves = spice.read_waves(setup.folder / f"{name}.dat")
-    figures, codes, leads = lock_figures(waves, plan, setup.params.get("vdd", 0.7))
-    figures.update(lock_band=band, lock_fine=fine, preset_offset_lsb=preset - fine)
-    if figures["fine_moved_lsb"] < 2 or not figures["lead_both"]:
-        raise LockError(f"tracking did not correct the frequency: the fine code moved {figures['fine_moved_lsb']} LSB "
-                        f"towards {fine} from {preset}, and lead took {'both values' if figures['lead_both'] else 'one value'}")
-    final = free_running(setup, band, figures["fine_end"], ratio * F_REF)
-    figures["residual_pct"] = 100 * abs(final / (ratio * F_REF) - 1)
-    figures["power_mw"] = power_run(setup) * 1e3
+    target = ratio * F_REF
+    figures = {}
+    clock = [cpu_seconds()]
+
+    def lap(label):
+        now = cpu_seconds()
+        figures[f"{label}_cpu_s"] = now - clock[0]
+        clock[0] = now
+
+    # fits at this corner
+    band, fine, points = lock_codes(setup, target)
+    injection = ring.injection(setup, n=ratio)
+    fit = behavioural.fit_from_benches(setup, ratio, points, injection)
+    lsb_pct = 100 * abs(points[-1][1] / points[0][1] - 1) / (ring.FINES - 1)
+    hold_pct = injection["hold_range_peak_pct"]
+    figures.update(lock_band=band, lock_fine=fine, fine_lsb_pct=lsb_pct, hold_range_peak_pct=hold_pct,
+                   sense_skew_ps=injection["sense_skew_ps"])
+    lap("fit")
+
+    # settling run, behavioural ring and divider
+    # The preset and the start-up step are chosen together, because the preset's drift moves the point where
+    # the step lands; the slow side is taken first.
+    preset, step = behavioural.start_plan(fit, preset_offset(hold_pct, lsb_pct))
+    for cycles in SETTLE_CYCLES:
+        result = behavioural.settle(setup, fit, band, preset, cycles, f"{setup.corner}_settle{ratio}_{cycles}", step)
+        try:
+            settled = settling_figures(result, ratio, preset, fine)
+        except LockError:
+            continue
+        if settled["track_turns"] >= 2:
+            break
+    else:
+        raise LockError(f"the settling run did not turn twice and dither within {SETTLE_CYCLES[-1]} cycles")
+    figures.update(settled, settle_cycles=cycles, preset_offset_lsb=preset - fine, start_step_ps=step * 1e12,
+                   settle_cpu_s_per_cycle=result["cpu_s_per_cycle"])
+    lap("settle")
+
+    # ring bench at the two dither codes
+    low, high = settled["dither_low"], settled["dither_high"]
+    frequencies = (free_running(setup, band, low, target), free_running(setup, band, high, target))
+    at_centre, worse = equilibrium(settled["dither_centre"], (low, high), frequencies, target)
+    figures.update(equilibrium_pct=at_centre, residual_pct=worse, equilibrium_ratio=abs(at_centre) / hold_pct)
+    lap("residual")
+
+    # ten cycles on transistors, a few codes fast of the dither
+    start = max(0, low - LOCKED_OFFSET)
+    plan = Plan(ratio, band, fine, start, 0.0, LOCKED_EDGES)
+    rises = reference_edges(LOCKED_EDGES)
+    began = cpu_seconds()
+    waves = transistor_run(setup, plan, f"{setup.corner}_locked{ratio}", LOCKED_HOLD, rises)
+    seconds = cpu_seconds() - began
+    vdd = setup.params.get("vdd", 0.7)
+    figures.update(locked_figures(waves, ratio, rises, len(rises) - 1 - FINAL_CYCLES, vdd))
+    moments = rises[:-1] + T_REF / 2
+    codes = codes_at(waves["time"], [waves[f"v({bit}_b)"] for bit in FINE], moments, vdd / 2)
+    decisions = decisions_at(waves["time"], waves["v(late)"], moments, vdd / 2)
+    moved, right = correction_proof(codes, decisions, start, 1, RELEASE_EDGE + LOCKED_HOLD - 1)
+    figures.update(locked_start=start, locked_end=int(codes[-1]), locked_moved_lsb=moved, locked_sign_right=int(right))
+    running = len(rises) - RELEASE_EDGE
+    figures["transistor_s_per_cycle"] = seconds / running
+    figures["settled_transistor_minutes"] = seconds / running * (RELEASE_EDGE + cycles) / 60
+    lap("locked")
+    if figures["count_errors"] or not right or moved < 1:
+        raise LockError(f"the transistor run started in lock did not show the right count and correction: "
+                        f"{figures['count_errors']} count errors, first decision {'right' if right else 'wrong'}, "
+                        f"code moved {moved} towards the dither")
+
+    # power at 4 GHz, at the corner that the specification names
+    if setup.corner == "typical":
+        figures["power_mw"] = power_run(setup) * 1e3
+        lap("power")
     return figures

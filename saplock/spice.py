@@ -18,7 +18,7 @@ KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist"
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 
 LEAF_CELLS = ["bias", "ring_stage", "band_bank", "fine_bank", "inj_switch", "ring_stop",
-              "refbuf", "pulser", "divider", "detector", "outbuf"]
+              "refbuf", "pulser", "divider", "detector", "corr_sense", "outbuf"]
 PARENTS = ["ring", "saplock"]
 KIT_CELLS = ["INVx1_ASAP7_75t_L"]
 
@@ -87,11 +87,16 @@ class Setup:
     folder: Path
     under_signoff: bool = False
     params: dict = field(default_factory=dict)
+    parent_files: dict = field(default_factory=dict)
 
     def includes(self, parents=()):
         lines = [f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {SPICE / (parent + '.sp')}" for parent in parents]
+        lines += [f".include {self.parent(name)}" for name in parents]
         return "\n".join(lines)
+
+    def parent(self, name):
+        """The netlist of a parent block, a per-run copy where one is given."""
+        return Path(self.parent_files.get(name, SPICE / f"{name}.sp"))
 
 
 def setup(folder=None, corner=None):

@@ -2,9 +2,9 @@
 # timing.py    benches of the reference path, divider and detector
 # ------------------------------------------------------------------------------
 
-import re
+import argparse
+import resource
 import sys
-import time
 
 import numpy as np
 
@@ -13,6 +13,9 @@ from saplock import measure, spice
 F_REF = 250e6
 RATIOS = range(12, 19)
 EDGE = 20e-12
+
+# Breakpoint spacing while a paused divider clock runs
+PACE = 10e-12
 
 
 # ------------------------------------------------------------------------------
@@ -95,12 +98,54 @@ def logic_level(samples, vdd):
     raise ValueError(f"the level moves between {samples.min():.3f} V and {samples.max():.3f} V")
 
 
+def pause_errors(clock, output, start, pause, n):
+    """Count errors of a divider whose clock stops for a while mid-count, 0 when right.
+
+    clock holds the clock rises, output the div rises, start the fall of
+    restart and pause the (begin, end) of the stop, which must fall between
+    edge 0 and edge n. Counted across the stop, div must rise after edges n,
+    2n and so on up to the last clock edge but one, so the first div rise
+    comes after exactly the edges left of the first count. A div rise during
+    the stop, a missing or extra rise, and a rise after any other edge each
+    count one error.
+    """
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 2:
+        raise ValueError(f"the ratio must be an integer of at least 2, not {n!r}")
+    begin, end = (float(value) for value in pause)
+    if not end > begin:
+        raise ValueError("the pause must end after it begins")
+    clock, output = np.asarray(clock, dtype=float), np.asarray(output, dtype=float)
+    if clock.ndim != 1 or output.ndim != 1 or not (np.all(np.isfinite(clock)) and np.all(np.isfinite(output))):
+        raise ValueError("edge times must be one-dimensional lists of numbers")
+    if np.any(np.diff(clock) <= 0) or np.any(np.diff(output) <= 0):
+        raise ValueError("edge times must be strictly increasing")
+    clock = clock[clock > start]
+    if clock.size == 0:
+        raise ValueError("no clock edge after the start")
+    if np.any((clock > begin) & (clock < end)):
+        raise ValueError("the clock rises during the pause")
+    before = int(np.count_nonzero(clock < begin)) - 1
+    if not 0 <= before < n:
+        raise ValueError(f"the pause comes after clock edge {before}, not inside the first count of {n}")
+
+    output = output[output > clock[0]]
+    paused = (output > begin) & (output < end)
+    counts = np.searchsorted(clock, output[~paused], side="left") - 1
+    expected = np.arange(n, clock.size - 1, n)
+    if expected.size < 2:
+        raise ValueError(f"{clock.size} clock edges cover fewer than two counts of {n}")
+    shared = min(counts.size, expected.size)
+    wrong = int(np.count_nonzero(counts[:shared] != expected[:shared]))
+    return int(np.count_nonzero(paused)) + abs(counts.size - expected.size) + wrong
+
+
 # ------------------------------------------------------------------------------
-# Deck parts
+# Stimulus
 # ------------------------------------------------------------------------------
 
-def _pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+def _pwl(name, node, points):
+    """A PWL source line; values are volts or ngspice expressions."""
+    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
 
 
 def _steps(times, start_high, stop):
@@ -112,7 +157,7 @@ def _steps(times, start_high, stop):
         level ^= 1
         points.append((moment + EDGE, "{vdd}" if level else "0"))
     points.append((stop, "{vdd}" if level else "0"))
-    return _pwl(points)
+    return points
 
 
 def _clock_points(edges, high, stop):
@@ -123,34 +168,23 @@ def _clock_points(edges, high, stop):
                    (rise + high - EDGE / 2, "{vdd}"), (rise + high + EDGE / 2, "0")]
     points = [point for point in points if point[0] < stop]
     points.append((stop, points[-1][1]))
-    return _pwl(points)
+    return points
 
 
-def _deck(setup, title, body, stop, vectors, method="trap"):
-    # The bench ground is node 0 itself, because a 0 V source in its place
-    # stopped runs with "timestep too small" at close source breakpoints.
-    body = re.sub(r"\bvss\b", "0", body)
-    return f"""* {title}
-{setup.includes()}
-
-Vdd  vdd  0 pwl(0 0 100p {{vdd}})
-{body}
-
-.options method={method}
-.tran 0.5p {stop:.6e} 0 1p uic
-.control
-{spice.WAVE_CONTROL}
-run
-wrdata {title}.dat {' '.join(vectors)}
-quit
-.endc
-.end
-"""
+def _stimulus(sources, **params):
+    lines = [f".param {key}={value:.6g}" if isinstance(value, float) else f".param {key}={value}"
+             for key, value in params.items()]
+    return "\n".join(lines + sources) + "\n"
 
 
-def _run(setup, name, deck):
-    result = spice.run(deck, setup.folder, name)
-    return result.waves(name)
+def _code(n):
+    return {f"code{bit}": value for bit, value in enumerate(ratio_bits(n))}
+
+
+def _run(setup, bench, name, stimulus, parents=()):
+    """Run bench/BENCH.sp in setup.folder/NAME and return its waveforms."""
+    result = spice.run_bench(setup, bench, name, stimulus, parents=parents)
+    return result.waves()
 
 
 def _vdd(setup):
@@ -160,12 +194,23 @@ def _vdd(setup):
         raise spice.SimulationError("the corner header gives no vdd") from None
 
 
+def cpu_seconds():
+    """CPU time of every finished child process (the ngspice runs) so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 # ------------------------------------------------------------------------------
 # Pulser
 # ------------------------------------------------------------------------------
 
-def pulser_bench(setup):
-    """Pulse width, centre, refd delay and power; rel is checked with inj_en low."""
+def pulser_bench(setup, name="pulser"):
+    """Pulse width, centre, refd delay and power under the loop's load; rel is checked with inj_en low.
+
+    pulse drives the injection switch and rel the stop release. arm rises
+    before every reference edge and falls between them, so each rel pulse must
+    release the stop again.
+    """
     vdd = _vdd(setup)
     period = 1 / F_REF
     first = 1e-9
@@ -174,39 +219,21 @@ def pulser_bench(setup):
 
     # Injection is enabled for the first three edges and disabled for the last two
     enable_off = first + 2.5 * period
-    ref_source = _clock_points(rises, period / 2, stop)
-    body = f"""
-Vref   ref_src vss {ref_source}
-Xref1  vss vdd ref_src ref_b INVx1_ASAP7_75t_L
-Xref2  vss vdd ref_b ref INVx1_ASAP7_75t_L
-Ven    en_src vss {_steps([enable_off], True, stop)}
-Xen1   vss vdd en_src en_b INVx1_ASAP7_75t_L
-Xen2   vss vdd en_b inj_en INVx1_ASAP7_75t_L
-Cw_en  inj_en vss {{2f*cap_scale*wire_scale}}
-
-Vdut   vdut vss pwl(0 0 100p {{vdd}})
-Xrefbuf ref refb vdut vss refbuf
-Xpulser refb inj_en pulse rel refd vdut vss pulser
-Cw_refb  refb  vss {{1f*cap_scale*wire_scale}}
-Cw_pulse pulse vss {{1f*cap_scale*wire_scale}}
-Cw_rel   rel   vss {{1f*cap_scale*wire_scale}}
-Cw_refd  refd  vss {{1f*cap_scale*wire_scale}}
-
-* loads: injection switch gate, ring_stop release gate, detector input
-Nload1 vss pulse vss vss nmos_lvt l=20n nfin=4
-Nload2 vss rel   vss vss nmos_lvt l=20n nfin=2
-Nload3 refd_b refd vss vss nmos_lvt l=20n nfin=1
-Nload4 refd_b refd vdd vdd pmos_lvt l=20n nfin=1
-Cload4 refd_b vss {{0.15f*cap_scale*wire_scale}}
-"""
-    waves = _run(setup, "pulser", _deck(setup, "pulser", body, stop,
-                                        ["v(ref)", "v(pulse)", "v(rel)", "v(refd)", "i(vdut)"]))
+    arm_times = []
+    for rise in rises:
+        arm_times += [rise - 1.0e-9, rise + 1.0e-9]
+    sources = [
+        _pwl("Vref", "ref_src", _clock_points(rises, period / 2, stop)),
+        _pwl("Ven", "en_src", _steps([enable_off], True, stop)),
+        _pwl("Varm", "arm_src", _steps(arm_times, True, stop)),
+    ]
+    waves = _run(setup, "pulser", name, _stimulus(sources, tstop=stop, tmax=1e-12))
     t = waves["time"]
     level = vdd / 2
     ref = measure.crossings(t, waves["v(ref)"], level, "rise")
     ref = ref[ref > first - 0.1e-9]
     if ref.size != 5:
-        raise spice.SimulationError(f"pulser: {ref.size} reference edges, 5 expected")
+        raise spice.SimulationError(f"{name}: {ref.size} reference edges, 5 expected")
 
     # The first edge comes while the bias of the delay line still settles
     ref = ref[1:]
@@ -219,14 +246,14 @@ Cload4 refd_b vss {{0.15f*cap_scale*wire_scale}}
     for edge in enabled:
         rise = pulse_rise[(pulse_rise > edge) & (pulse_rise < edge + 0.3e-9)]
         if rise.size != 1:
-            raise spice.SimulationError(f"pulser: {rise.size} pulses after the reference edge at {edge:.4g} s")
+            raise spice.SimulationError(f"{name}: {rise.size} pulses after the reference edge at {edge:.4g} s")
         width = pulse_widths(rise, pulse_fall)[0]
         widths.append(width)
         centres.append(rise[0] + width / 2 - edge)
     for edge in disabled:
         window = (t > edge) & (t < edge + 0.3e-9)
         if waves["v(pulse)"][window].max() > 0.1 * vdd:
-            raise spice.SimulationError("pulser: pulse rises with inj_en low")
+            raise spice.SimulationError(f"{name}: pulse rises with inj_en low")
 
     rel_rise = measure.crossings(t, waves["v(rel)"], level, "rise")
     rel_fall = measure.crossings(t, waves["v(rel)"], level, "fall")
@@ -234,15 +261,26 @@ Cload4 refd_b vss {{0.15f*cap_scale*wire_scale}}
     for edge in ref:
         rise = rel_rise[(rel_rise > edge) & (rel_rise < edge + 0.3e-9)]
         if rise.size != 1:
-            raise spice.SimulationError(f"pulser: {rise.size} rel pulses after the reference edge at {edge:.4g} s")
+            raise spice.SimulationError(f"{name}: {rise.size} rel pulses after the reference edge at {edge:.4g} s")
         rel_widths.append(pulse_widths(rise, rel_fall)[0])
+
+        # The stop latch must be set before the edge and released by this rel pulse
+        before = (t > edge - 0.3e-9) & (t < edge - 0.05e-9)
+        after = (t > edge + 0.3e-9) & (t < edge + 0.8e-9)
+        try:
+            released = (logic_level(waves["v(xstop.run)"][before], vdd),
+                        logic_level(waves["v(xstop.run)"][after], vdd))
+        except ValueError as error:
+            raise spice.SimulationError(f"{name}: stop latch around the edge at {edge:.4g} s: {error}") from None
+        if released != (0, 1):
+            raise spice.SimulationError(f"{name}: rel does not release the stop at the edge at {edge:.4g} s")
 
     refd = measure.crossings(t, waves["v(refd)"], level, "rise")
     delays = []
     for edge in ref:
         after = refd[(refd > edge) & (refd < edge + 0.5e-9)]
         if after.size != 1:
-            raise spice.SimulationError(f"pulser: {after.size} refd edges after the reference edge at {edge:.4g} s")
+            raise spice.SimulationError(f"{name}: {after.size} refd edges after the reference edge at {edge:.4g} s")
         delays.append(after[0] - edge)
 
     start, stop_power = ref[0], ref[1]
@@ -262,50 +300,28 @@ Cload4 refd_b vss {{0.15f*cap_scale*wire_scale}}
 # Divider
 # ------------------------------------------------------------------------------
 
-def divider_bench(setup, n, frequency=None, outputs=3):
-    """Clock edges from release to the first div edge, the period in clock edges, and the clock-to-div delay.
+def divider_stimulus(n, edges, period, release, stop, max_step, pause=None):
+    """stimulus.spice of the divider bench: clock rises at edges, restart falling at release.
 
-    The first rising clk edge after restart falls is edge 0. The divider is
-    right when div first rises on edge N and then on every N-th edge.
+    With a pause (begin, end), a breakpoint source paces the run every PACE
+    seconds outside the pause, and max_step is the step allowed within it.
     """
-    bits = ratio_bits(n)
-    vdd = _vdd(setup)
-    frequency = frequency or n * F_REF
-    period = 1 / frequency
-    release = 1e-9
-    first = release + 0.5e-9
-    edges = [first + k * period for k in range(outputs * n + 3)]
-    stop = edges[-1] + period / 2
+    sources = [
+        _pwl("Vclk", "clk_src", _clock_points(edges, period / 2, stop)),
+        _pwl("Vrst", "rst_src", _steps([release], False, stop)),
+    ]
+    if pause is not None:
+        begin, end = pause
+        running = [moment for moment in np.arange(0.0, stop, PACE)
+                   if not begin + 2 * PACE < moment < end - 2 * PACE]
+        sources.append(_pwl("Vpace", "pace", [(moment, "0") for moment in running]))
+    return _stimulus(sources, tstop=stop, tmax=max_step, **_code(n))
 
-    code = "\n".join(
-        f"Vn{bit} n{bit}_src vss {{{'0' if value else 'vdd'}}}\n"
-        f"Xn{bit} vss vdd n{bit}_src n{bit} INVx1_ASAP7_75t_L\n"
-        f"Cw_n{bit} n{bit} vss {{2f*cap_scale*wire_scale}}"
-        for bit, value in enumerate(bits))
-    body = f"""
-Vclk   clk_src vss {_clock_points(edges, period / 2, stop)}
-Xclk1  vss vdd clk_src clk_b INVx1_ASAP7_75t_L
-Xclk2  vss vdd clk_b clk INVx1_ASAP7_75t_L
-Cw_clk clk vss {{1f*cap_scale*wire_scale}}
 
-Vrst   rst_src vss {_steps([release], False, stop)}
-Xrst   vss vdd rst_src restart INVx1_ASAP7_75t_L
-Cw_rst restart vss {{2f*cap_scale*wire_scale}}
-{code}
-
-Vdut   vdut vss pwl(0 0 100p {{vdd}})
-Xdivider clk n0 n1 n2 n3 n4 restart div vdut vss divider
-Cw_div div vss {{1f*cap_scale*wire_scale}}
-
-* load: detector edge flop clock input
-Nload1 div_x div vss vss nmos_lvt l=20n nfin=2
-Nload2 div_x div vdd vdd pmos_lvt l=20n nfin=1
-Cload  div_x vss {{0.15f*cap_scale*wire_scale}}
-"""
-    name = f"divider_{n}_{frequency / 1e9:.2f}ghz"
-    waves = _run(setup, name, _deck(setup, name, body, stop, ["v(clk)", "v(div)", "v(restart)", "i(vdut)"]))
+def _divider_waves(setup, n, edges, period, release, stop, name, max_step, pause=None):
+    waves = _run(setup, "divider", name, divider_stimulus(n, edges, period, release, stop, max_step, pause))
     t = waves["time"]
-    level = vdd / 2
+    level = _vdd(setup) / 2
     restart_fall = measure.crossings(t, waves["v(restart)"], level, "fall")
     if restart_fall.size != 1:
         raise spice.SimulationError(f"{name}: restart fell {restart_fall.size} times")
@@ -314,16 +330,36 @@ Cload  div_x vss {{0.15f*cap_scale*wire_scale}}
     early = div[div < clock[clock > restart_fall[0]][0]]
     if early.size:
         raise spice.SimulationError(f"{name}: div rose before the first clock edge")
+    return waves, restart_fall[0], clock, div
+
+
+def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12):
+    """Clock edges from release to the first div edge, the period in clock edges, and the clock-to-div delay.
+
+    The first rising clk edge after restart falls is edge 0. The divider is
+    right when div first rises on edge N and then on every N-th edge.
+    """
+    ratio_bits(n)
+    vdd = _vdd(setup)
+    frequency = frequency or n * F_REF
+    period = 1 / frequency
+    release = 1e-9
+    first = release + 0.5e-9
+    edges = [first + k * period for k in range(outputs * n + 3)]
+    stop = edges[-1] + period / 2
+
+    name = f"divider_{n}_{frequency / 1e9:.2f}ghz"
+    waves, start, clock, div = _divider_waves(setup, n, edges, period, release, stop, name, max_step)
     try:
-        counts, delays = edge_counts(clock, div, restart_fall[0])
+        counts, delays = edge_counts(clock, div, start)
     except ValueError as error:
         raise spice.SimulationError(f"{name}: {error}") from None
     if counts.size < outputs:
         raise spice.SimulationError(f"{name}: {counts.size} div edges, {outputs} expected")
     spans = np.diff(counts)
 
-    start, stop_power = clock[clock > restart_fall[0]][0], clock[-1]
-    power = measure.power(t, waves["i(vdut)"], vdd, start, stop_power)
+    first_edge = clock[clock > start][0]
+    power = measure.power(waves["time"], waves["i(vdut)"], vdd, first_edge, clock[-1])
     return {
         "first_count": int(counts[0]),
         "period_min": int(spans.min()),
@@ -333,6 +369,35 @@ Cload  div_x vss {{0.15f*cap_scale*wire_scale}}
     }
 
 
+def divider_pause(setup, n=16, stopped_after=8, pause=1e-6, max_step=200e-12):
+    """divider_pause_errors of a count whose clock stops low for pause seconds after edge stopped_after.
+
+    The ring stops with tap_p clamped low, so the clock rests low. The count
+    must carry on across the stop: div rises after exactly the clock edges
+    left of the first count, and then every N edges.
+    """
+    ratio_bits(n)
+    if not 0 <= stopped_after < n - 1:
+        raise ValueError(f"the stop must come after one of edges 0 to {n - 2}, not {stopped_after}")
+    period = 1 / (n * F_REF)
+    release = 1e-9
+    first = release + 0.5e-9
+    edges = [first + k * period for k in range(stopped_after + 1)]
+    begin = edges[-1] + period / 2 + EDGE
+    end = begin + pause
+    resume = end + period / 2
+    edges += [resume + k * period for k in range(2 * n + 2 - stopped_after)]
+    stop = edges[-1] + period / 2
+
+    name = f"divider_pause_{n}"
+    _, start, clock, div = _divider_waves(setup, n, edges, period, release, stop, name, max_step, (begin, end))
+    try:
+        errors = pause_errors(clock, div, start, (begin, end), n)
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error}") from None
+    return {"divider_pause_errors": errors, "stopped_after": stopped_after, "pause_us": pause * 1e6}
+
+
 # ------------------------------------------------------------------------------
 # Detector
 # ------------------------------------------------------------------------------
@@ -340,7 +405,7 @@ Cload  div_x vss {{0.15f*cap_scale*wire_scale}}
 SWEEP_PS = [-400, -20, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3, 20, 400]
 
 
-def detector_bench(setup, offsets_ps=SWEEP_PS):
+def detector_bench(setup, offsets_ps=SWEEP_PS, name="detector", max_step=1e-12):
     """lead against the div edge less the refd edge, the zero of the detector, and the clear by restart.
 
     restart falls just after refd edge 0, as it does after the reference edge
@@ -357,43 +422,22 @@ def detector_bench(setup, offsets_ps=SWEEP_PS):
     restart_again = refd_edges[-2] + 2.5e-9
     stop = refd_edges[-1] + 0.5e-9
 
-    body = f"""
-Vrefd  refd_src vss {_clock_points(refd_edges, period / 2, stop)}
-Xrefd1 vss vdd refd_src refd_b INVx1_ASAP7_75t_L
-Xrefd2 vss vdd refd_b refd INVx1_ASAP7_75t_L
-Cw_refd refd vss {{1f*cap_scale*wire_scale}}
-Vdiv   div_src vss {_clock_points(div_edges, 0.25e-9, stop)}
-Xdiv1  vss vdd div_src div_b INVx1_ASAP7_75t_L
-Xdiv2  vss vdd div_b div INVx1_ASAP7_75t_L
-Cw_div div vss {{1f*cap_scale*wire_scale}}
-
-Vrst   rst_src vss {_steps([release, restart_again], False, stop)}
-Xrst   vss vdd rst_src restart INVx1_ASAP7_75t_L
-Cw_rst restart vss {{2f*cap_scale*wire_scale}}
-
-Vdut   vdut vss pwl(0 0 100p {{vdd}})
-Xdetector refd div restart lead up dn vdut vss detector
-
-* load on lead as in the loop: 2 fF of wire and a logic input
-Cw_lead lead vss {{2f*cap_scale*wire_scale}}
-Nload1 lead_x lead vss vss nmos_lvt l=20n nfin=1
-Nload2 lead_x lead vdd vdd pmos_lvt l=20n nfin=1
-Cload  lead_x vss {{0.15f*cap_scale*wire_scale}}
-"""
-    # Gear integration, because trapezoidal steps collapse where the two
-    # sources have breakpoints a fraction of a picosecond apart.
-    waves = _run(setup, "detector", _deck(setup, "detector", body, stop,
-                                          ["v(refd)", "v(div)", "v(lead)", "v(up)", "i(vdut)"], method="gear"))
+    sources = [
+        _pwl("Vrefd", "refd_src", _clock_points(refd_edges, period / 2, stop)),
+        _pwl("Vdiv", "div_src", _clock_points(div_edges, 0.25e-9, stop)),
+        _pwl("Vrst", "rst_src", _steps([release, restart_again], False, stop)),
+    ]
+    waves = _run(setup, "detector", name, _stimulus(sources, tstop=stop, tmax=max_step))
     t = waves["time"]
     level = vdd / 2
     refd = measure.crossings(t, waves["v(refd)"], level, "rise")
     div = measure.crossings(t, waves["v(div)"], level, "rise")
     up = measure.crossings(t, waves["v(up)"], level, "rise")
     if refd.size != len(refd_edges) or div.size != len(div_edges):
-        raise spice.SimulationError(f"detector: {refd.size} refd and {div.size} div edges, "
+        raise spice.SimulationError(f"{name}: {refd.size} refd and {div.size} div edges, "
                                     f"{len(refd_edges)} and {len(div_edges)} expected")
     if np.any((up > refd[1] - 0.1e-9) & (up < refd[1] + 0.2e-9)):
-        raise spice.SimulationError("detector: the refd edge that releases the ring set up")
+        raise spice.SimulationError(f"{name}: the refd edge that releases the ring set up")
 
     # lead must hold one level from 1 ns after the later edge until the next pair
     leads, offsets = [], []
@@ -403,16 +447,16 @@ Cload  lead_x vss {{0.15f*cap_scale*wire_scale}}
         try:
             leads.append(logic_level(waves["v(lead)"][window], vdd))
         except ValueError as error:
-            raise spice.SimulationError(f"detector: lead after offset {offsets_ps[k]} ps: {error}") from None
+            raise spice.SimulationError(f"{name}: lead after offset {offsets_ps[k]} ps: {error}") from None
         offsets.append((div[k] - refd[k + 2]) * 1e12)
     try:
         zero = lead_zero(offsets, leads)
     except ValueError as error:
-        raise spice.SimulationError(f"detector: {error}; leads {leads}") from None
+        raise spice.SimulationError(f"{name}: {error}; leads {leads}") from None
 
     cleared = (t > restart_again + 0.2e-9) & (t < refd_edges[-1] - 0.05e-9)
     if leads[-1] != 1 or logic_level(waves["v(lead)"][cleared], vdd) != 0:
-        raise spice.SimulationError("detector: restart does not clear lead")
+        raise spice.SimulationError(f"{name}: restart does not clear lead")
     power = measure.power(t, waves["i(vdut)"], vdd, refd[2], refd[-2])
     return {
         "zero_ps": zero,
@@ -427,7 +471,7 @@ Cload  lead_x vss {{0.15f*cap_scale*wire_scale}}
 # Loop skew
 # ------------------------------------------------------------------------------
 
-def skew_bench(setup, centre_ps, n=16, step_ps=0.5, span_ps=5.0):
+def skew_bench(setup, centre_ps, n=16, step_ps=0.5, span_ps=5.0, name="skew", max_step=2e-12):
     """Ring-edge lateness against the pulse centre at which lead flips, through refbuf, pulser, divider and detector.
 
     The ring clock stands still until the releasing pulse and then runs a little
@@ -435,7 +479,6 @@ def skew_bench(setup, centre_ps, n=16, step_ps=0.5, span_ps=5.0):
     later by step_ps over about -span_ps to +span_ps around the pulse centre.
     The lateness of every cycle is read from the waveforms.
     """
-    bits = ratio_bits(n)
     vdd = _vdd(setup)
     period = 1 / F_REF
     first = 1e-9
@@ -447,46 +490,12 @@ def skew_bench(setup, centre_ps, n=16, step_ps=0.5, span_ps=5.0):
     stop = ref_edges[-1] + 0.3e-9
     clock_edges = list(np.arange(start, stop - clock_period, clock_period))
 
-    code = "\n".join(
-        f"Vn{bit} n{bit}_src vss {{{'0' if value else 'vdd'}}}\n"
-        f"Xn{bit} vss vdd n{bit}_src n{bit} INVx1_ASAP7_75t_L\n"
-        f"Cw_n{bit} n{bit} vss {{2f*cap_scale*wire_scale}}"
-        for bit, value in enumerate(bits))
-    body = f"""
-Vref   ref_src vss {_clock_points(ref_edges, period / 2, stop)}
-Xref1  vss vdd ref_src ref_b INVx1_ASAP7_75t_L
-Xref2  vss vdd ref_b ref INVx1_ASAP7_75t_L
-Ven    en_src vss 0
-Xen    vss vdd en_src inj_en INVx1_ASAP7_75t_L
-Vclk   clk_src vss {_clock_points(clock_edges, clock_period / 2, stop)}
-Xclk1  vss vdd clk_src clk_b INVx1_ASAP7_75t_L
-Xclk2  vss vdd clk_b tap_p INVx1_ASAP7_75t_L
-Vrst   rst_src vss {_steps([first + 0.15e-9], False, stop)}
-Xrst   vss vdd rst_src restart INVx1_ASAP7_75t_L
-{code}
-
-Xrefbuf ref refb vdd vss refbuf
-Xpulser refb inj_en pulse rel refd vdd vss pulser
-Xdivider tap_p n0 n1 n2 n3 n4 restart div vdd vss divider
-Xdetector refd div restart lead up dn vdd vss detector
-Nload1 vss pulse vss vss nmos_lvt l=20n nfin=4
-Nload2 vss rel   vss vss nmos_lvt l=20n nfin=2
-Cw_refb  refb  vss {{1f*cap_scale*wire_scale}}
-Cw_pulse pulse vss {{1f*cap_scale*wire_scale}}
-Cw_rel   rel   vss {{1f*cap_scale*wire_scale}}
-Cw_refd  refd  vss {{1f*cap_scale*wire_scale}}
-Cw_tap   tap_p vss {{1f*cap_scale*wire_scale}}
-Cw_div   div   vss {{1f*cap_scale*wire_scale}}
-Cw_lead  lead  vss {{2f*cap_scale*wire_scale}}
-Cw_rst   restart vss {{2f*cap_scale*wire_scale}}
-Cw_en    inj_en vss {{2f*cap_scale*wire_scale}}
-Nload3 lead_x lead vss vss nmos_lvt l=20n nfin=1
-Nload4 lead_x lead vdd vdd pmos_lvt l=20n nfin=1
-Cload  lead_x vss {{0.15f*cap_scale*wire_scale}}
-"""
-    waves = _run(setup, "skew", _deck(setup, "skew", body, stop,
-                                      ["v(ref)", "v(pulse)", "v(tap_p)", "v(refd)", "v(div)", "v(lead)"],
-                                      method="gear"))
+    sources = [
+        _pwl("Vref", "ref_src", _clock_points(ref_edges, period / 2, stop)),
+        _pwl("Vclk", "clk_src", _clock_points(clock_edges, clock_period / 2, stop)),
+        _pwl("Vrst", "rst_src", _steps([first + 0.15e-9], False, stop)),
+    ]
+    waves = _run(setup, "skew", name, _stimulus(sources, tstop=stop, tmax=max_step, **_code(n)))
     t = waves["time"]
     level = vdd / 2
     ref = measure.crossings(t, waves["v(ref)"], level, "rise")
@@ -495,29 +504,29 @@ Cload  lead_x vss {{0.15f*cap_scale*wire_scale}}
     tap = measure.crossings(t, waves["v(tap_p)"], level, "rise")
     div = measure.crossings(t, waves["v(div)"], level, "rise")
     if ref.size != len(ref_edges) or div.size < pairs:
-        raise spice.SimulationError(f"skew: {ref.size} reference and {div.size} div edges")
+        raise spice.SimulationError(f"{name}: {ref.size} reference and {div.size} div edges")
 
     late, leads = [], []
     for k in range(pairs):
         edge = ref[k + 2]
         rise = rises[(rises > edge) & (rises < edge + 0.3e-9)]
         if rise.size != 1:
-            raise spice.SimulationError(f"skew: no pulse after the reference edge at {edge:.4g} s")
+            raise spice.SimulationError(f"{name}: no pulse after the reference edge at {edge:.4g} s")
         centre = rise[0] + pulse_widths(rise, falls)[0] / 2
         nearest = tap[np.argmin(np.abs(tap - centre))]
         paired = div[(div > edge) & (div < edge + 0.5e-9)]
         if paired.size != 1:
-            raise spice.SimulationError(f"skew: div does not pair with the reference edge at {edge:.4g} s")
+            raise spice.SimulationError(f"{name}: div does not pair with the reference edge at {edge:.4g} s")
         window = (t > max(paired[0], edge) + 1e-9) & (t < ref[k + 3] - 0.05e-9)
         try:
             leads.append(logic_level(waves["v(lead)"][window], vdd))
         except ValueError as error:
-            raise spice.SimulationError(f"skew: lead in cycle {k}: {error}") from None
+            raise spice.SimulationError(f"{name}: lead in cycle {k}: {error}") from None
         late.append((nearest - centre) * 1e12)
     try:
         zero = lead_zero(late, leads)
     except ValueError as error:
-        raise spice.SimulationError(f"skew: {error}; leads {leads}") from None
+        raise spice.SimulationError(f"{name}: {error}; leads {leads}") from None
     return {"skew_ps": zero, "lateness_ps": late, "leads": leads}
 
 
@@ -526,27 +535,43 @@ Cload  lead_x vss {{0.15f*cap_scale*wire_scale}}
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    corner = argv[1] if len(argv) > 1 else "typical"
-    setup = spice.setup(corner=corner)
-    started = time.time()
-    figures = {}
+    parser = argparse.ArgumentParser(prog="python3 -m saplock.timing")
+    parser.add_argument("corner", nargs="?", default="typical")
+    parser.add_argument("--folder", help="run folder, build/runs/CORNER by default")
+    args = parser.parse_args(argv[1:])
+    setup = spice.setup(args.folder, corner=args.corner)
+    figures, cpu = {}, {}
 
-    pulser = pulser_bench(setup)
+    def timed(label, bench, *args, **options):
+        started = cpu_seconds()
+        result = bench(setup, *args, **options)
+        cpu[label] = cpu.get(label, 0.0) + cpu_seconds() - started
+        return result
+
+    pulser = timed("pulser", pulser_bench)
     figures.update({f"pulser.{key}": value for key, value in pulser.items()})
 
+    # divider over every ratio, and at 6 GHz at the fast corner
+    errors = 0
     frequencies = [None] + ([6e9] if setup.corner == "fast" else [])
     for n in RATIOS:
         for frequency in frequencies:
-            result = divider_bench(setup, n, frequency)
+            result = timed("divider" if frequency is None else "divider_6ghz", divider_bench, n, frequency)
             tag = f"{n}" if frequency is None else f"{n}_{frequency / 1e9:.0f}ghz"
             figures[f"divider.first_count_{tag}"] = result["first_count"]
             low, high = result["period_min"], result["period_max"]
             figures[f"divider.period_{tag}"] = low if low == high else f"{low} to {high}"
+            errors += int(result["first_count"] != n) + int(low != n) + int(high != n)
             if frequency is None and n == 16:
                 figures["divider.delay_ps"] = result["delay_ps"]
                 figures["divider.power_mw"] = result["power_mw"]
+    figures["divider_count_errors"] = errors
 
-    detector = detector_bench(setup)
+    # Leakage is worst hot, so the clock pause runs at the slow corner alone
+    if setup.corner == "slow":
+        figures["divider_pause_errors"] = timed("pause", divider_pause)["divider_pause_errors"]
+
+    detector = timed("detector", detector_bench)
     figures["detector.zero_ps"] = detector["zero_ps"]
     figures["detector.restart_clears"] = detector["restart_clears"]
     figures["detector.power_mw"] = detector["power_mw"]
@@ -555,10 +580,17 @@ def main(argv):
     # block figures and then from one run through all four blocks
     figures["skew_sum_ps"] = (detector["zero_ps"] + pulser["refd_delay_ps"]
                               - pulser["pulse_centre_ps"] - figures["divider.delay_ps"])
-    figures["skew_ps"] = skew_bench(setup, pulser["pulse_centre_ps"])["skew_ps"]
-    figures["run_minutes"] = (time.time() - started) / 60
+    figures["skew_ps"] = timed("skew", skew_bench, pulser["pulse_centre_ps"], step_ps=1.5, span_ps=15.0)["skew_ps"]
+
+    figures.update({f"cpu.{label}_s": seconds for label, seconds in cpu.items()})
+    figures["cpu.blocks_s"] = sum(seconds for label, seconds in cpu.items() if label != "divider_6ghz")
     for key, value in figures.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"folder = {setup.folder}")
+
+    failed = [key for key in ("divider_count_errors", "divider_pause_errors") if figures.get(key, 0) != 0]
+    if failed:
+        raise SystemExit(f"saplock.timing: {', '.join(failed)} not 0 at {setup.corner}")
 
 
 if __name__ == "__main__":

@@ -6,13 +6,13 @@
 
 * switched capacitors
 * Each capacitor is trimmed up by what its open plate load takes away, so the switched weights are binary.
-C0   node   plate0 {2.8227f*cap_scale}
-C1   node   plate1 {5.5095f*cap_scale}
-C2   node   plate2 {10.8783f*cap_scale}
-C3   node   plate3 {21.6131f*cap_scale}
-C4   node   plate4 {43.0814f*cap_scale}
-C5   node   plate5 {86.0173f*cap_scale}
-C6   node   plate6 {171.8887f*cap_scale}
+C0   node   plate0 {2.4840f*cap_scale}
+C1   node   plate1 {4.8484f*cap_scale}
+C2   node   plate2 {9.5729f*cap_scale}
+C3   node   plate3 {19.0195f*cap_scale}
+C4   node   plate4 {37.9116f*cap_scale}
+C5   node   plate5 {75.6952f*cap_scale}
+C6   node   plate6 {151.2621f*cap_scale}
 
 * switches
 Nsw0   plate0 band0 vss vss nmos_lvt l=20n nfin=3   ; 3 fins a unit keep R*C near 4 ps

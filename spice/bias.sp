@@ -4,7 +4,8 @@
 
 .subckt bias en vbp vdd vss
 
-Ndiode  vbp  vbp vdd vdd pmos_lvt l=40n nfin=8 ; vbp near 0.15 V, same length as the starving PMOS
+Ndiode1 dm   vbp vdd vdd pmos_lvt l=20n nfin=8 ; two-gate stack, the length of the starving PMOS it mirrors
+Ndiode2 vbp  vbp dm  vdd pmos_lvt l=20n nfin=8
 Nenable tail en  vss vss nmos_lvt l=20n nfin=16 ; under 10 mV drop at 130 uA
 Noff    vbp  en  vdd vdd pmos_lvt l=20n nfin=4 ; pulls vbp to vdd so the starving PMOS are off
 
@@ -12,5 +13,6 @@ Rref    vbp  tail {1k*res_scale}
 
 * wire loads
 Ctail   tail vss {0.15f*cap_scale*wire_scale}
+Cdm     dm   vss {0.15f*cap_scale*wire_scale}
 
 .ends bias

@@ -76,8 +76,16 @@ Np17  s6    late  vdd   vdd  pmos_lvt l=20n nfin=2 ; NOR, turns within the sampl
 Np18  hold  restart s6  vdd  pmos_lvt l=20n nfin=2 ; NOR, turns within the sample pulse
 Nn17  hold  late  vss   vss  nmos_lvt l=20n nfin=1 ; NOR, clears the decision with restart
 Nn18  hold  restart vss vss  nmos_lvt l=20n nfin=1 ; NOR, clears the decision with restart
-Np19  late  hold  vdd   vdd  pmos_lvt l=100n nfin=1 ; weak keeper, holds the decision for a cycle
-Nn19  late  hold  vss   vss  nmos_lvt l=100n nfin=1 ; weak keeper, holds the decision for a cycle
+* The keeper is a stack of four 20 nm gates on each side, so the flop's output
+* stage overturns it well within the sample pulse.
+Np19  late  hold  u1    vdd  pmos_lvt l=20n nfin=1 ; weak keeper, stack of four
+Np22  u1    hold  u2    vdd  pmos_lvt l=20n nfin=1 ; weak keeper, stack of four
+Np23  u2    hold  u3    vdd  pmos_lvt l=20n nfin=1 ; weak keeper, stack of four
+Np24  u3    hold  vdd   vdd  pmos_lvt l=20n nfin=1 ; weak keeper, stack of four
+Nn19  late  hold  v1    vss  nmos_lvt l=20n nfin=1 ; weak keeper, stack of four
+Nn22  v1    hold  v2    vss  nmos_lvt l=20n nfin=1 ; weak keeper, stack of four
+Nn23  v2    hold  v3    vss  nmos_lvt l=20n nfin=1 ; weak keeper, stack of four
+Nn24  v3    hold  vss   vss  nmos_lvt l=20n nfin=1 ; weak keeper, stack of four
 
 * Output buffer
 Np20  holdb hold  vdd   vdd  pmos_lvt l=20n nfin=1 ; light load on hold
@@ -109,6 +117,12 @@ Cfd   first_dn vss {0.15f*cap_scale*wire_scale}
 Clate late  vss   {0.15f*cap_scale*wire_scale}
 Chold hold  vss   {0.15f*cap_scale*wire_scale}
 Choldb holdb vss  {0.15f*cap_scale*wire_scale}
+Cu1   u1    vss   {0.15f*cap_scale*wire_scale}
+Cu2   u2    vss   {0.15f*cap_scale*wire_scale}
+Cu3   u3    vss   {0.15f*cap_scale*wire_scale}
+Cv1   v1    vss   {0.15f*cap_scale*wire_scale}
+Cv2   v2    vss   {0.15f*cap_scale*wire_scale}
+Cv3   v3    vss   {0.15f*cap_scale*wire_scale}
 
 .ends detector
 

@@ -19,8 +19,6 @@ Nn3   ck0   clkb  vss   vss  nmos_lvt l=20n nfin=2 ; first counter bit clock
 * ------------------------------------------------------------------------------
 * The terminal count forces this bit to one instead of toggling it, which
 * makes up one of the two clock edges lost while the upper bits are cleared.
-* There are no keepers. While restart is high every node of the divider is
-* driven, so the load state holds through standby for any length of time.
 Np4   e1    q0    vdd   vdd  pmos_lvt l=20n nfin=2 ; NOR input stack, settles in half a 6 GHz cycle
 Np5   e2    t     e1    vdd  pmos_lvt l=20n nfin=2 ; NOR input stack, settles in half a 6 GHz cycle
 Np6   x0    ck0   e2    vdd  pmos_lvt l=20n nfin=2 ; NOR input stack, settles in half a 6 GHz cycle
@@ -35,6 +33,18 @@ Np9   q0    y0    vdd   vdd  pmos_lvt l=20n nfin=2 ; output stage, drives bit 1 
 Nn9   q0    ck0   h0    vss  nmos_lvt l=20n nfin=2 ; output stage, drives bit 1 clock
 Nn10  h0    y0    vss   vss  nmos_lvt l=20n nfin=2 ; output stage, drives bit 1 clock
 
+* q0 keeper
+* The ring stops with tap_p clamped low, so this bit and the retiming flop
+* rest with their clock low, where only q floats. The keeper acts in that
+* phase alone: its pull-up is gated by ck0 and its pull-down by clkb, which
+* falls one gate before ck0 rises.
+Np26  qk0   q0    vdd   vdd  pmos_lvt l=20n nfin=1 ; keeper sense, light load on the 6 GHz node
+Nn20  qk0   q0    vss   vss  nmos_lvt l=20n nfin=1 ; keeper sense, light load on the 6 GHz node
+Np27  k1    qk0   vdd   vdd  pmos_lvt l=20n nfin=1 ; keeps q0 high, clock low only
+Np28  q0    ck0   k1    vdd  pmos_lvt l=20n nfin=1 ; keeps q0 high, clock low only
+Nn21  q0    qk0   k2    vss  nmos_lvt l=20n nfin=1 ; keeps q0 low, clock low only
+Nn22  k2    clkb  vss   vss  nmos_lvt l=20n nfin=1 ; keeps q0 low, clock low only
+
 * ------------------------------------------------------------------------------
 * Ripple bits
 * ------------------------------------------------------------------------------
@@ -48,7 +58,7 @@ Xbit4 q3 q4 clr vdd vss divider_bit
 * ------------------------------------------------------------------------------
 * t is high when every bit set in N is set in the count. Counting up from
 * zero, that first happens at N itself. The pull-up conducts only at the
-* terminal count, so the ratioed gate draws no current otherwise.
+* terminal count, so the gate draws no current otherwise.
 Np10  t1    q4    vdd   vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
 Np11  t1    n4    vdd   vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
 Np12  t2    q3    t1    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
@@ -60,8 +70,14 @@ Np17  t4    n1    t3    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises
 Np18  t     q0    t4    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
 Np19  t     n0    t4    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
 Nn11  t     clr   vss   vss  nmos_lvt l=20n nfin=1 ; discharges t with the clear
-Nn12  t     vdd   w1    vss  nmos_lvt l=100n nfin=1 ; weak holder, stacked
-Nn13  w1    vdd   vss   vss  nmos_lvt l=100n nfin=1 ; weak holder, stacked
+* The holder is a stack of five 20 nm gates, gated by tb. Once the pull-up
+* chain lifts t past the threshold of tb, the holder lets go and t reaches
+* the rail.
+Nn12  t     tb    w1    vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
+Nn13  w1    vdd   w2    vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
+Nn23  w2    vdd   w3    vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
+Nn24  w3    vdd   w4    vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
+Nn25  w4    vdd   vss   vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
 Np20  tb    t     vdd   vdd  pmos_lvt l=20n nfin=1 ; retiming flop data
 Nn14  tb    t     vss   vss  nmos_lvt l=20n nfin=1 ; retiming flop data
 
@@ -72,7 +88,7 @@ Nn14  tb    t     vss   vss  nmos_lvt l=20n nfin=1 ; retiming flop data
 * edge N, one clk period later falls, and rises again on every N-th edge.
 * y of the retiming flop is low only in the clock-high half after the
 * terminal count, which clears the ripple bits between two ring edges.
-Xretime ckr tb q y restart vdd vss divider_flop
+Xretime ckr clkb tb q y restart vdd vss divider_flop
 
 Np21  restartb restart vdd vdd pmos_lvt l=20n nfin=1 ; static
 Nn15  restartb restart vss vss nmos_lvt l=20n nfin=1 ; static
@@ -109,6 +125,12 @@ Ct2   t2    vss   {0.15f*cap_scale*wire_scale}
 Ct3   t3    vss   {0.15f*cap_scale*wire_scale}
 Ct4   t4    vss   {0.15f*cap_scale*wire_scale}
 Cw1   w1    vss   {0.15f*cap_scale*wire_scale}
+Cw2   w2    vss   {0.15f*cap_scale*wire_scale}
+Cw3   w3    vss   {0.15f*cap_scale*wire_scale}
+Cw4   w4    vss   {0.15f*cap_scale*wire_scale}
+Cqk0  qk0   vss   {0.15f*cap_scale*wire_scale}
+Ck1   k1    vss   {0.15f*cap_scale*wire_scale}
+Ck2   k2    vss   {0.15f*cap_scale*wire_scale}
 Ct    t     vss   {0.15f*cap_scale*wire_scale}
 Ctb   tb    vss   {0.15f*cap_scale*wire_scale}
 Cq    q     vss   {0.15f*cap_scale*wire_scale}
@@ -125,6 +147,11 @@ Cqb   qb    vss   {0.15f*cap_scale*wire_scale}
 * ------------------------------------------------------------------------------
 * q is the inverted bit and toggles on each rising ck. clr holds y low, so q
 * stays high (bit zero) and no toggle is left pending when clr falls.
+* ck is the previous bit and can rest high or low for as long as the ring is
+* stopped, so every dynamic node has a keeper. x and y each hold only the
+* level they already have, sensed through their own inverter, so no keeper
+* acts against the evaluation of y. The clock-high keepers are cut by ck, so
+* none of them acts against the precharge either.
 .subckt divider_bit ck q clr vdd vss
 
 Np1  a    q    vdd  vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
@@ -139,19 +166,54 @@ Np5  q    y    vdd  vdd  pmos_lvt l=20n nfin=2 ; drives the next bit clock and t
 Nn5  q    ck   e    vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
 Nn6  e    y    vss  vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
 
+* keeper senses
+Np6  xb   x    vdd  vdd  pmos_lvt l=20n nfin=1 ; keeper sense, minimum load on x
+Nn7  xb   x    vss  vss  nmos_lvt l=20n nfin=1 ; keeper sense, minimum load on x
+Np7  yb   y    vdd  vdd  pmos_lvt l=20n nfin=1 ; keeper sense, minimum load on y
+Nn8  yb   y    vss  vss  nmos_lvt l=20n nfin=1 ; keeper sense, minimum load on y
+Np8  qk   q    vdd  vdd  pmos_lvt l=20n nfin=1 ; keeper sense
+Nn9  qk   q    vss  vss  nmos_lvt l=20n nfin=1 ; keeper sense
+Np9  ckb  ck   vdd  vdd  pmos_lvt l=20n nfin=1 ; keeper clock, minimum load on the previous bit
+Nn10 ckb  ck   vss  vss  nmos_lvt l=20n nfin=1 ; keeper clock, minimum load on the previous bit
+
+* clock-high keepers
+Nn11 x    xb   f    vss  nmos_lvt l=20n nfin=1 ; holds x low, clock high only
+Nn12 f    ck   vss  vss  nmos_lvt l=20n nfin=1 ; holds x low, clock high only
+Np10 g    x    vdd  vdd  pmos_lvt l=20n nfin=1 ; holds y high while x is low
+Np11 y    yb   g    vdd  pmos_lvt l=20n nfin=1 ; holds y high while x is low
+Nn13 y    yb   h    vss  nmos_lvt l=20n nfin=1 ; holds y low, clock high only
+Nn14 h    ck   vss  vss  nmos_lvt l=20n nfin=1 ; holds y low, clock high only
+
+* clock-low keeper
+Np12 j    qk   vdd  vdd  pmos_lvt l=20n nfin=1 ; keeps q high, clock low only
+Np13 q    ck   j    vdd  pmos_lvt l=20n nfin=1 ; keeps q high, clock low only
+Nn15 q    qk   k    vss  nmos_lvt l=20n nfin=1 ; keeps q low, clock low only
+Nn16 k    ckb  vss  vss  nmos_lvt l=20n nfin=1 ; keeps q low, clock low only
+
 Ca   a    vss  {0.15f*cap_scale*wire_scale}
 Cx   x    vss  {0.15f*cap_scale*wire_scale}
 Cb   b    vss  {0.15f*cap_scale*wire_scale}
 Cy   y    vss  {0.15f*cap_scale*wire_scale}
 Cc   c    vss  {0.15f*cap_scale*wire_scale}
 Ce   e    vss  {0.15f*cap_scale*wire_scale}
+Cxb  xb   vss  {0.15f*cap_scale*wire_scale}
+Cyb  yb   vss  {0.15f*cap_scale*wire_scale}
+Cqk  qk   vss  {0.15f*cap_scale*wire_scale}
+Cckb ckb  vss  {0.15f*cap_scale*wire_scale}
+Cf   f    vss  {0.15f*cap_scale*wire_scale}
+Cg   g    vss  {0.15f*cap_scale*wire_scale}
+Ch   h    vss  {0.15f*cap_scale*wire_scale}
+Cj   j    vss  {0.15f*cap_scale*wire_scale}
+Ck   k    vss  {0.15f*cap_scale*wire_scale}
 
 .ends divider_bit
 
 * ------------------------------------------------------------------------------
 * Retiming flop
 * ------------------------------------------------------------------------------
-.subckt divider_flop ck d q y clr vdd vss
+* q rests low between terminal counts and floats while ck is low, so it has
+* the same clock-low keeper as the first bit, with ckb taken from clkb.
+.subckt divider_flop ck ckb d q y clr vdd vss
 
 Np1  a    d    vdd  vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
 Np2  x    ck   a    vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
@@ -164,9 +226,20 @@ Nn4  q    ck   e    vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
 Nn5  e    y    vss  vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
 Nn6  q    clr  vss  vss  nmos_lvt l=20n nfin=1 ; clear
 
+* clock-low keeper
+Np5  qk   q    vdd  vdd  pmos_lvt l=20n nfin=1 ; keeper sense
+Nn7  qk   q    vss  vss  nmos_lvt l=20n nfin=1 ; keeper sense
+Np6  j    qk   vdd  vdd  pmos_lvt l=20n nfin=1 ; keeps q high, clock low only
+Np7  q    ck   j    vdd  pmos_lvt l=20n nfin=1 ; keeps q high, clock low only
+Nn8  q    qk   k    vss  nmos_lvt l=20n nfin=1 ; keeps q low, clock low only
+Nn9  k    ckb  vss  vss  nmos_lvt l=20n nfin=1 ; keeps q low, clock low only
+
 Ca   a    vss  {0.15f*cap_scale*wire_scale}
 Cx   x    vss  {0.15f*cap_scale*wire_scale}
 Cc   c    vss  {0.15f*cap_scale*wire_scale}
 Ce   e    vss  {0.15f*cap_scale*wire_scale}
+Cqk  qk   vss  {0.15f*cap_scale*wire_scale}
+Cj   j    vss  {0.15f*cap_scale*wire_scale}
+Ck   k    vss  {0.15f*cap_scale*wire_scale}
 
 .ends divider_flop

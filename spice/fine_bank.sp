@@ -5,17 +5,19 @@
 .subckt fine_bank node fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 vdd vss
 
 * switched capacitors
-* Every cell is a scaled copy with the same plate shunt ratio (0.555) and the same R*C, so its
+* Every cell is a scaled copy with the same plate shunt ratio (0.60) and the same R*C, so its
 * plate swing and its share of switch loss are the same and the weights stay binary at every corner.
+* The shunt of bits 0 and 1 is their plate wire and drain alone, so the capacitors were scaled down
+* for a smaller LSB with the ideal shunts kept, which keeps the ratio equal.
 * Bits 0 and 1 weigh the same here, because bit 0 is wired on one of the two fine nodes only.
-C0       node   plate0 {0.2907f*cap_scale}
-C1       node   plate1 {0.2907f*cap_scale}
-C2       node   plate2 {0.5815f*cap_scale}
-C3       node   plate3 {1.1630f*cap_scale}
-C4       node   plate4 {2.3260f*cap_scale}
-C5       node   plate5 {4.6519f*cap_scale}
-C6       node   plate6 {9.3038f*cap_scale}
-C7       node   plate7 {18.6076f*cap_scale}
+C0       node   plate0 {0.2674f*cap_scale}
+C1       node   plate1 {0.2674f*cap_scale}
+C2       node   plate2 {0.5350f*cap_scale}
+C3       node   plate3 {1.0700f*cap_scale}
+C4       node   plate4 {2.1399f*cap_scale}
+C5       node   plate5 {4.2797f*cap_scale}
+C6       node   plate6 {8.5595f*cap_scale}
+C7       node   plate7 {17.1190f*cap_scale}
 
 * plate shunts
 Cshunt2  plate2 vss    {0.1500f*cap_scale}

@@ -4,6 +4,6 @@
 
 .subckt inj_switch outp outn pulse vdd vss
 
-Ninj  outp pulse outn vss nmos_lvt l=20n nfin=23 ; beta 0.32 at typical and 0.26 at fast, under 0.35 at slow
+Ninj  outp pulse outn vss nmos_lvt l=20n nfin=23 ; beta 0.32 to 0.34 over the corners, under 0.35 at slow
 
 .ends inj_switch

@@ -5,6 +5,37 @@
 .subckt pulser refb inj_en pulse rel refd vdd vss
 
 * ------------------------------------------------------------------------------
+* Release and delay ahead of the pulse
+* ------------------------------------------------------------------------------
+* rel rises one gate after refb, and the pulse, the tap and refd all follow
+* the delayed edge late. The stop latch and clamps then let the ring go while
+* the pulse is still on its way, so the first released edge lands on the
+* injection's neutral point. The delay is of plain gates, which track the
+* gates of the release chain over the corners.
+Npa1  a1    refb  vdd   vdd  pmos_lvt l=20n nfin=2 ; drives the delay and the rel NOR
+Nna1  a1    refb  vss   vss  nmos_lvt l=20n nfin=2
+Npa2  a2    a1    vdd   vdd  pmos_lvt l=20n nfin=1 ; delay ahead of the pulse
+Nna2  a2    a1    vss   vss  nmos_lvt l=20n nfin=1
+Npa3  a3    a2    vdd   vdd  pmos_lvt l=20n nfin=1 ; delay ahead of the pulse
+Nna3  a3    a2    vss   vss  nmos_lvt l=20n nfin=1
+Npa4  late  a3    vdd   vdd  pmos_lvt l=20n nfin=4 ; same drive as refbuf, which keeps the pulse width
+Nna4  late  a3    vss   vss  nmos_lvt l=20n nfin=4
+
+* rel from refb high until late is four gates on, ungated by inj_en
+Npe1  e1    late  vdd   vdd  pmos_lvt l=20n nfin=1 ; sets the rel width
+Nne1  e1    late  vss   vss  nmos_lvt l=20n nfin=1
+Npe2  e2    e1    vdd   vdd  pmos_lvt l=20n nfin=1 ; sets the rel width
+Nne2  e2    e1    vss   vss  nmos_lvt l=20n nfin=1
+Npe3  e3    e2    vdd   vdd  pmos_lvt l=20n nfin=1 ; sets the rel width
+Nne3  e3    e2    vss   vss  nmos_lvt l=20n nfin=1
+Npe4  e4    e3    vdd   vdd  pmos_lvt l=20n nfin=1 ; sets the rel width
+Nne4  e4    e3    vss   vss  nmos_lvt l=20n nfin=1
+Npr1  sr    a1    vdd   vdd  pmos_lvt l=20n nfin=4 ; NOR stack into the stop latch release pair
+Npr2  rel   e4    sr    vdd  pmos_lvt l=20n nfin=4
+Nnr1  rel   a1    vss   vss  nmos_lvt l=20n nfin=2 ; NOR pull-down, ends rel
+Nnr2  rel   e4    vss   vss  nmos_lvt l=20n nfin=2
+
+* ------------------------------------------------------------------------------
 * Delay line
 * ------------------------------------------------------------------------------
 * Stages 1 and 3 fall through a device biased near threshold from a resistor
@@ -17,8 +48,8 @@
 Rtop  vdd   vb    {69.5k*res_scale}
 Rbot  vb    vss   {30.5k*res_scale}
 Cvb   vb    vss   {20f*cap_scale}
-Np1   d1    refb  vdd   vdd  pmos_lvt l=20n nfin=1 ; starved stage, restores on the falling reference edge
-Nn1   d1    refb  m1    vss  nmos_lvt l=20n nfin=2 ; starved stage, first half of the width
+Np1   d1    late  vdd   vdd  pmos_lvt l=20n nfin=1 ; starved stage, restores on the falling reference edge
+Nn1   d1    late  m1    vss  nmos_lvt l=20n nfin=2 ; starved stage, first half of the width
 Nn2   m1    vb    vss   vss  nmos_lvt l=20n nfin=30 ; near-threshold starving, slow corner runs hot and fast
 Np2   d2    d1    vdd   vdd  pmos_lvt l=20n nfin=1 ; plain stage between the starved halves
 Nn3   d2    d1    vss   vss  nmos_lvt l=20n nfin=1 ; plain stage between the starved halves
@@ -29,13 +60,10 @@ Nn5   m3    vb    vss   vss  nmos_lvt l=20n nfin=46 ; near-threshold starving, s
 * ------------------------------------------------------------------------------
 * One-shot and outputs
 * ------------------------------------------------------------------------------
-Np4   pb    refb  vdd   vdd  pmos_lvt l=20n nfin=2 ; NAND pull-up, ends the pulse
+Np4   pb    late  vdd   vdd  pmos_lvt l=20n nfin=2 ; NAND pull-up, ends the pulse
 Np5   pb    d3    vdd   vdd  pmos_lvt l=20n nfin=2 ; NAND pull-up, ends the pulse
-Nn6   pb    refb  s1    vss  nmos_lvt l=20n nfin=3 ; NAND stack, starts the pulse
+Nn6   pb    late  s1    vss  nmos_lvt l=20n nfin=3 ; NAND stack, starts the pulse
 Nn7   s1    d3    vss   vss  nmos_lvt l=20n nfin=3 ; NAND stack, starts the pulse
-
-Np6   rel   pb    vdd   vdd  pmos_lvt l=20n nfin=2 ; strong rise, weak fall, widens rel to match pulse
-Nn8   rel   pb    vss   vss  nmos_lvt l=20n nfin=1 ; weak fall holds rel on past the pulse end
 
 Np7   enb   inj_en vdd  vdd  pmos_lvt l=20n nfin=1 ; static enable
 Nn9   enb   inj_en vss  vss  nmos_lvt l=20n nfin=1 ; static enable
@@ -78,6 +106,15 @@ Nn19  refd  qb    vss   vss  nmos_lvt l=20n nfin=2 ; same output buffer as div
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
+Ca1   a1    vss   {0.15f*cap_scale*wire_scale}
+Ca2   a2    vss   {0.15f*cap_scale*wire_scale}
+Ca3   a3    vss   {0.15f*cap_scale*wire_scale}
+Clate late  vss   {0.15f*cap_scale*wire_scale}
+Ce1   e1    vss   {0.15f*cap_scale*wire_scale}
+Ce2   e2    vss   {0.15f*cap_scale*wire_scale}
+Ce3   e3    vss   {0.15f*cap_scale*wire_scale}
+Ce4   e4    vss   {0.15f*cap_scale*wire_scale}
+Csr   sr    vss   {0.15f*cap_scale*wire_scale}
 Cm1   m1    vss   {0.15f*cap_scale*wire_scale}
 Cd1   d1    vss   {0.15f*cap_scale*wire_scale}
 Cd2   d2    vss   {0.15f*cap_scale*wire_scale}

@@ -12,8 +12,12 @@ Narmed    series  arm     vss    vss nmos_lvt l=20n nfin=12  ; matches Nrelease
 * latch
 Nrunp     run     stop    vdd    vdd pmos_lvt l=20n nfin=8   ; fan-out of 3 into the clamp driver
 Nrunn     run     stop    vss    vss nmos_lvt l=20n nfin=8   ; matches Nrunp
-Nkeepp    stop    run     vdd    vdd pmos_lvt l=60n nfin=1   ; weak keeper, lost to Nrelease
-Nkeepn    stop    run     vss    vss nmos_lvt l=60n nfin=1   ; weak keeper, lost to Nset
+Nkeepp1   kp1     run     vdd    vdd pmos_lvt l=20n nfin=1   ; weak keeper, three gates so Nrelease wins
+Nkeepp2   kp2     run     kp1    vdd pmos_lvt l=20n nfin=1
+Nkeepp3   stop    run     kp2    vdd pmos_lvt l=20n nfin=1
+Nkeepn1   stop    run     kn1    vss nmos_lvt l=20n nfin=1   ; weak keeper, three gates so Nset wins
+Nkeepn2   kn1     run     kn2    vss nmos_lvt l=20n nfin=1
+Nkeepn3   kn2     run     vss    vss nmos_lvt l=20n nfin=1
 
 * clamp drivers
 * clamp_b is taken straight from stop, so the tap_n clamp lets go first and the cross pair of stage 1
@@ -33,5 +37,9 @@ Cseries   series  vss {0.15f*cap_scale*wire_scale}
 Crun      run     vss {0.15f*cap_scale*wire_scale}
 Cclamp    clamp   vss {0.15f*cap_scale*wire_scale}
 Cclamp_b  clamp_b vss {0.15f*cap_scale*wire_scale}
+Ckp1      kp1     vss {0.15f*cap_scale*wire_scale}
+Ckp2      kp2     vss {0.15f*cap_scale*wire_scale}
+Ckn1      kn1     vss {0.15f*cap_scale*wire_scale}
+Ckn2      kn2     vss {0.15f*cap_scale*wire_scale}
 
 .ends ring_stop

@@ -82,3 +82,94 @@ def test_dead_tracking_is_not_proven():
 def test_preset_equal_to_target_fails():
     with pytest.raises(lock.LockError):
         lock.tracking_proof(np.full(5, 7), np.zeros(5, int), 7, 7, 1, 4)
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def test_code_turns_counts_reversals_after_the_approach():
+    approach = [212, 212, 211, 210, 209, 208, 208]
+    assert lock.code_turns(approach) == 0
+    assert lock.code_turns(approach + [209, 209, 208]) == 2
+    assert lock.code_turns(approach + [209, 208, 209, 208]) == 4
+
+
+def test_code_turns_from_below_and_refuses_garbage():
+    assert lock.code_turns([100, 101, 102, 101]) == 1
+    assert lock.code_turns([5]) == 0
+    with pytest.raises(ValueError):
+        lock.code_turns([])
+    with pytest.raises(ValueError):
+        lock.code_turns([1.5, 2.5])
+
+
+def test_dither_centre_and_codes():
+    centre, codes = lock.dither(np.array([212, 210, 208, 209, 208, 209, 209, 208]), 6)
+    assert centre == pytest.approx(8.5 / 1 + 200)
+    assert codes == (208, 209)
+
+
+def test_dither_refuses_a_ramp():
+    with pytest.raises(lock.LockError):
+        lock.dither(np.array([212, 211, 210, 209, 208]), 5)
+    with pytest.raises(ValueError):
+        lock.dither(np.array([1, 2]), 3)
+
+
+def test_equilibrium_interpolates_and_takes_the_worse_code():
+    target = 4.5e9
+    at_centre, worse = lock.equilibrium(208.25, (208, 209), (target * 1.0004, target * 0.9998), target)
+    assert at_centre == pytest.approx(0.04 - 0.25 * 0.06)
+    assert worse == pytest.approx(0.04)
+    at_centre, worse = lock.equilibrium(208.25, (208, 209), (target * 0.9998, target * 1.0004), target)
+    assert worse == pytest.approx(0.04)
+    assert at_centre == pytest.approx(-0.02 + 0.25 * 0.06)
+
+
+def test_equilibrium_refuses_a_centre_outside_its_codes():
+    with pytest.raises(ValueError):
+        lock.equilibrium(210.5, (208, 209), (4.5e9, 4.5e9), 4.5e9)
+    with pytest.raises(ValueError):
+        lock.equilibrium(208.5, (208, 209), (0.0, 4.5e9), 4.5e9)
+
+
+# ------------------------------------------------------------------------------
+# Start and proof of the transistor run
+# ------------------------------------------------------------------------------
+
+def test_preset_offset_fills_three_quarters_of_the_hold_range():
+    assert lock.preset_offset(0.100, 0.020) == 3
+    assert lock.preset_offset(0.200, 0.020) == 4
+    assert lock.preset_offset(0.060, 0.020) == 2
+
+
+def test_preset_offset_refuses_a_narrow_hold_range_or_garbage():
+    with pytest.raises(lock.LockError):
+        lock.preset_offset(0.030, 0.020)
+    with pytest.raises(ValueError):
+        lock.preset_offset(0.1, 0.0)
+
+
+def test_correction_proof_up_and_down():
+    codes = [240] * 8 + [241, 241, 242, 242]
+    decisions = [0] * 12
+    assert lock.correction_proof(codes, decisions, 240, 1, 8) == (2, True)
+    codes = [240] * 8 + [239, 238, 238, 237]
+    decisions = [0] * 8 + [1] * 4
+    assert lock.correction_proof(codes, decisions, 240, -1, 8) == (3, True)
+
+
+def test_correction_proof_sees_a_wrong_sign():
+    codes = [240] * 8 + [239, 238, 237, 236]
+    decisions = [0] * 8 + [1] * 4
+    moved, right = lock.correction_proof(codes, decisions, 240, 1, 8)
+    assert moved <= 0
+    assert not right
+
+
+def test_correction_proof_refuses_garbage():
+    with pytest.raises(ValueError):
+        lock.correction_proof([1, 2], [0], 1, 1, 0)
+    with pytest.raises(ValueError):
+        lock.correction_proof([1, 2], [0, 0], 1, 0, 0)

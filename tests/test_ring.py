@@ -155,11 +155,11 @@ def test_fine_step_ratios_refuse_a_reversed_code():
 
 def test_period_estimate_and_band_for_agree():
     ends = (1 / 6e9, 1 / 2e9)
-    assert ring._period_estimate(ends, 0, 0) == pytest.approx(1 / 6e9)
-    assert ring._period_estimate(ends, 127, 255) == pytest.approx(1 / 2e9)
+    assert ring.period_estimate(ends, 0, 0) == pytest.approx(1 / 6e9)
+    assert ring.period_estimate(ends, 127, 255) == pytest.approx(1 / 2e9)
     assert ring.band_for(ends, 6e9, fine=0) == 0
     assert ring.band_for(ends, 2e9, fine=255) == 127
-    middle = ring._period_estimate(ends, 40, 128)
+    middle = ring.period_estimate(ends, 40, 128)
     assert ring.band_for(ends, 1 / middle, fine=128) == 40
     assert ring.band_for(ends, 1e9) == 127
 
@@ -271,3 +271,294 @@ def test_stable_peaks_refuse_short_or_garbled_data():
         ring.stable_peaks([10 * PS, 20 * PS], [1 * PS, np.nan], period, 0.0)
     with pytest.raises(ValueError):
         ring.stable_peaks([10 * PS, 20 * PS, 30 * PS], [1 * PS, 2 * PS], period, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Carry sweeps
+# ------------------------------------------------------------------------------
+
+def test_carry_codes_hold_both_sides_of_every_carry():
+    assert ring.carry_bands() == [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127]
+    assert ring.carry_bands([40, 4]) == [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 40, 63, 64, 127]
+    assert ring.carry_fines()[-4:] == [64, 127, 128, 255]
+    assert len(ring.carry_fines()) == 16
+
+
+def test_tuning_figures_on_a_subset_of_bands():
+    fast, slow = band_table(bands=128)
+    bands = ring.carry_bands()
+    slow = slow.copy()
+    slow[63] = fast[64] * 1.004
+    figures = ring.tuning_figures(fast[bands], slow[bands], bands)
+    assert figures["f_high_ghz"] == pytest.approx(6.0)
+    assert figures["f_low_ghz"] == pytest.approx(slow[127] * 1e-9)
+    assert figures["overlap_pct"] == pytest.approx(100 * (1 / 1.004 - 1))
+    assert figures["overlap_band"] == 63
+    assert figures["band_step_max_pct"] == pytest.approx(100 * (1.004 * 1.05 - 1))
+    assert figures["band_step_min_pct"] == pytest.approx(2.0)
+
+
+def test_tuning_figures_refuse_bands_without_neighbours_or_out_of_order():
+    fast, slow = band_table(bands=128)
+    with pytest.raises(ValueError):
+        ring.tuning_figures(fast[[0, 2, 4]], slow[[0, 2, 4]], [0, 2, 4])
+    with pytest.raises(ValueError):
+        ring.tuning_figures(fast[[1, 0, 2]], slow[[1, 0, 2]], [1, 0, 2])
+    with pytest.raises(ValueError):
+        ring.tuning_figures(fast[[0, 1]], slow[[0, 1]], [0, 1, 2])
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def test_stimulus_drives_every_line_inverted():
+    text = ring.stimulus(0.7, [(5, 3, 0.0), (6, 3, 3e-9)], 5e-9, references=[1.9e-9], inj_en=True)
+    lines = text.splitlines()
+    assert lines[0] == ".param tstop=5e-09 tmax=1.5e-12"
+    names = [line.split()[0] for line in lines[1:]]
+    assert names == [f"Vsrc_band{b}" for b in range(7)] + [f"Vsrc_fine{b}" for b in range(8)] + \
+        ["Vsrc_en", "Vsrc_arm", "Vsrc_inj_en", "Vsrc_ref", "Vsrc_restart"]
+    # restart clears the sensor for the first nanosecond, through an inverting driver
+    assert "Vsrc_restart src_restart 0 PWL(0 0 9.9e-10 0 1.01e-09 0.7)" in lines
+    # band 5 has bit 0 high, so its source starts low; the step to 6 turns it high
+    assert "Vsrc_band0 src_band0 0 PWL(0 0 2.99e-09 0 3.01e-09 0.7)" in lines
+    assert "Vsrc_inj_en src_inj_en 0 PWL(0 0)" in lines
+
+
+def test_stimulus_refuses_a_ring_that_is_never_released():
+    with pytest.raises(ValueError):
+        ring.stimulus(0.7, [(0, 0, 0.0)], 5e-9)
+    with pytest.raises(ValueError):
+        ring.stimulus(0.7, [(0, 0, 1e-9)], 5e-9, references=[1e-9])
+
+
+# ------------------------------------------------------------------------------
+# Release against the neutral point
+# ------------------------------------------------------------------------------
+
+def test_release_offset_known_answer_and_sign():
+    period = 222 * PS
+    neutral = period - 4.5 * PS
+    assert ring.release_offset(1010 * PS, 1000 * PS, neutral, period) == pytest.approx(5.5 * PS)
+    assert ring.release_offset(996 * PS, 1000 * PS, neutral, period) == pytest.approx(-8.5 * PS)
+    assert ring.release_offset(1010 * PS, 1000 * PS, 3 * PS, period) == pytest.approx(13 * PS)
+
+
+def test_release_offset_refuses_the_tap_n_point():
+    period = 222 * PS
+    with pytest.raises(ValueError):
+        ring.release_offset(1010 * PS, 1000 * PS, period / 2 - 4.5 * PS, period)
+    with pytest.raises(ValueError):
+        ring.release_offset(np.nan, 1000 * PS, period - 4.5 * PS, period)
+    with pytest.raises(ValueError):
+        ring.release_offset(1010 * PS, 1000 * PS, 4.5 * PS, 0.0)
+
+
+def test_injection_figures_near_takes_the_tap_p_point():
+    period = 200 * PS
+    delays = np.arange(48) / 48 * period
+    # stable points at 0.05 and 0.55 of the cycle; the one at 0.55 is steeper
+    phase = delays / period - 0.05
+    strong = (phase % 1 >= 0.25) & (phase % 1 < 0.75)
+    shifts = np.sin(4 * np.pi * phase) * np.where(strong, 2.0, 1.0) * PS
+    assert ring.injection_figures(delays, shifts, period)["neutral_s"] == pytest.approx(0.55 * period, abs=0.5 * PS)
+    near = ring.injection_figures(delays, shifts, period, near=0.0)
+    assert near["neutral_s"] == pytest.approx(0.05 * period, abs=0.5 * PS)
+    assert near["stable_points"] == 2
+
+
+def release_waves(first=2.05e-9, period=220 * PS, arm_fall=8e-9, rel=(1.95e-9, 2.0e-9), late_edge=None):
+    """A ring held low until first, running until arm falls, with one rel and one injection pulse."""
+    time = np.arange(0, 10e-9, 0.5 * PS)
+    running = (time >= first) & (time < arm_fall)
+    tap = np.where(running, clock(time - first, period, level=0.35), 0.0)
+    if late_edge is not None:
+        tap = np.where(np.abs(time - late_edge) < 40 * PS, 0.7, tap)
+    return {
+        "time": time,
+        "v(tap_p)": tap,
+        "v(rel)": np.where((time > rel[0]) & (time < rel[1]), 0.7, 0.0),
+        "v(pulse)": np.where((time > 2.02e-9) & (time < 2.06e-9), 0.7, 0.0),
+        "v(arm)": np.where((time > 1.5e-9) & (time < arm_fall), 0.7, 0.0),
+        "i(vring)": np.where(running, -4e-3, -1e-3),
+    }
+
+
+def test_released_edges_known_answer():
+    found = ring.released_edges(release_waves(), 0.35, 0.7, 4e-9, 220 * PS)
+    assert found["first_rise"] == pytest.approx(2.05e-9, abs=0.5 * PS)
+    assert found["pulse_centre"] == pytest.approx(2.04e-9, abs=0.5 * PS)
+    assert found["rel_rise"] == pytest.approx(1.95e-9, abs=0.5 * PS)
+    assert found["rel_width_ps"] == pytest.approx(50, abs=1)
+    assert found["edges_before_release"] == 0 and found["edges_after_arm_low"] == 0
+    assert found["power_freq_ghz"] == pytest.approx(1 / 0.22, rel=1e-3)
+    assert found["ring_power_mw"] == pytest.approx(2.8, rel=1e-3)
+
+
+def test_released_edges_count_an_edge_after_arm_falls():
+    found = ring.released_edges(release_waves(late_edge=9e-9), 0.35, 0.7, 4e-9, 220 * PS)
+    assert found["edges_after_arm_low"] == 1
+
+
+def test_released_edges_refuse_a_missing_rel_pulse():
+    waves = release_waves()
+    waves["v(rel)"] = np.zeros_like(waves["time"])
+    with pytest.raises(spice.SimulationError):
+        ring.released_edges(waves, 0.35, 0.7, 4e-9, 220 * PS)
+
+
+def test_injection_runs_once_for_the_same_cells(monkeypatch, tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* typical\n")
+    netlist.write_text("* cells\n")
+    setup = spice.Setup("typical", header, netlist, tmp_path)
+    calls = []
+
+    def fake(*args):
+        calls.append(args)
+        return {"beta": 0.3, "release": {"release_offset_ps": -2.0}}
+
+    monkeypatch.setattr(ring, "_injection", fake)
+    monkeypatch.setattr(ring, "_INJECTED", {})
+    assert ring.release(setup) == {"release_offset_ps": -2.0}
+    assert ring.injection(setup)["beta"] == 0.3
+    assert len(calls) == 1
+    netlist.write_text("* cells with offsets\n")
+    ring.injection(setup)
+    assert len(calls) == 2
+
+
+# ------------------------------------------------------------------------------
+# Correction sensor
+# ------------------------------------------------------------------------------
+
+def lead_line(time, steps, vdd=0.7):
+    """A lead waveform that takes level k at steps[k][0], with a 20 ps edge."""
+    lead = np.zeros_like(time)
+    for start, level in steps:
+        lead = np.where(time >= start, level * vdd, lead)
+    return lead
+
+
+def test_sense_decisions_read_each_level():
+    time = np.arange(0, 6e-9, 1 * PS)
+    lead = lead_line(time, [(1.1e-9, 1.0), (3.1e-9, 0.0), (5.1e-9, 1.0)])
+    falls = np.array([1.0e-9, 3.0e-9, 5.0e-9])
+    ends = np.array([2.9e-9, 4.9e-9, 6e-9])
+    assert ring.sense_decisions(time, lead, falls, ends, 0.7).tolist() == [1, 0, 1]
+
+
+def test_sense_decisions_refuse_a_level_in_between_or_a_late_settle():
+    time = np.arange(0, 4e-9, 1 * PS)
+    falls, ends = np.array([1.0e-9, 3.0e-9]), np.array([2.9e-9, 4e-9])
+    half = lead_line(time, [(1.1e-9, 0.5)])
+    with pytest.raises(spice.SimulationError, match="logic level"):
+        ring.sense_decisions(time, half, falls, ends, 0.7)
+    # lead that only turns 0.6 ns after the fall is inside the read window
+    late = lead_line(time, [(1.6e-9, 1.0)])
+    with pytest.raises(spice.SimulationError, match="logic level"):
+        ring.sense_decisions(time, late, falls, ends, 0.7)
+    with pytest.raises(spice.SimulationError, match="no time"):
+        ring.sense_decisions(time, half, falls, np.array([1.2e-9, 4e-9]), 0.7)
+    with pytest.raises(ValueError):
+        ring.sense_decisions(time, half[:-1], falls, ends, 0.7)
+
+
+def sensor_sweep(zero, neutral=214 * PS, period=220 * PS, beta=0.3, step=1 * PS):
+    """A linear correction through neutral and leads that turn from 1 to 0 at zero, on a grid step apart."""
+    offsets = np.arange(-8, 9) * step
+    delays = (neutral + offsets) % period
+    shifts = beta * offsets
+    leads = np.where(((neutral + offsets) - zero) < 0, 1.0, 0.0)
+    return delays, shifts, leads
+
+
+@pytest.mark.parametrize("skew", [-2.3, 1.6])
+def test_sense_zero_and_skew_known_answer_and_sign(skew):
+    period, neutral = 220 * PS, 214 * PS
+    delays, shifts, leads = sensor_sweep(neutral + skew * PS)
+    zero, gap = ring.sense_zero(delays, leads, neutral, period)
+    # the flip is placed midway between the two points either side of it
+    assert (zero - neutral) / PS == pytest.approx(np.floor(skew) + 0.5)
+    assert gap == pytest.approx(1 * PS)
+    assert ring.sense_neutral(delays, shifts, neutral + 2 * PS, period) == pytest.approx(neutral, abs=1e-16)
+
+
+def test_sense_zero_wraps_across_the_tap_p_rise():
+    period, neutral = 220 * PS, 219 * PS
+    delays, _, leads = sensor_sweep(neutral + 2.5 * PS, neutral=neutral)
+    zero, _ = ring.sense_zero(delays, leads, neutral, period)
+    assert zero == pytest.approx(neutral + 2.5 * PS)
+
+
+def test_sense_zero_takes_the_turn_nearest_the_neutral_point_in_either_order():
+    period, neutral = 220 * PS, 100 * PS
+    offsets = np.arange(-8, 9) * PS
+    near = np.where(offsets < 1.5 * PS, 1, 0)
+    far = np.where(offsets < -5.5 * PS, 1, 0)
+    both = np.where((offsets < -5.5 * PS) | ((offsets > -2 * PS) & (offsets < 1.5 * PS)), 1, 0)
+    assert ring.sense_zero(neutral + offsets, near, neutral, period)[0] == pytest.approx(neutral + 1.5 * PS)
+    assert ring.sense_zero(neutral + offsets, far, neutral, period)[0] == pytest.approx(neutral - 5.5 * PS)
+    assert ring.sense_zero(neutral + offsets, both, neutral, period)[0] == pytest.approx(neutral + 1.5 * PS)
+    assert ring.sense_zero((neutral + offsets)[::-1], both[::-1], neutral, period)[0] == \
+        pytest.approx(neutral + 1.5 * PS)
+
+
+def test_sense_zero_refuses_garbled_or_unturned_leads():
+    period, neutral = 220 * PS, 100 * PS
+    delays = neutral + np.arange(-4, 5) * PS
+    with pytest.raises(ValueError, match="never turns"):
+        ring.sense_zero(delays, np.ones(9), neutral, period)
+    # a sensor of the wrong sign turns from 0 to 1
+    with pytest.raises(ValueError, match="never turns"):
+        ring.sense_zero(delays, (delays > neutral).astype(float), neutral, period)
+    with pytest.raises(ValueError, match="0 or 1"):
+        ring.sense_zero(delays, np.full(9, 0.5), neutral, period)
+    with pytest.raises(ValueError):
+        ring.sense_zero(delays[:-1], np.ones(9), neutral, period)
+    with pytest.raises(ValueError):
+        ring.sense_zero(np.where(delays == delays[3], np.nan, delays), np.ones(9), neutral, period)
+
+
+def test_sense_sign_errors_count_wrong_leads_between_the_peaks():
+    period, neutral = 220 * PS, 100 * PS
+    offsets = np.arange(-30, 31, 3) * PS
+    shifts = np.where(np.abs(offsets) <= 15 * PS, offsets, np.sign(offsets) * (30 * PS - np.abs(offsets))) * 0.3
+    leads = (offsets < 0).astype(float)
+    # the point at the neutral point itself lies between neutral and zero, so ten are judged
+    assert ring.sense_sign_errors(neutral + offsets, shifts, leads, neutral, neutral, period) == (0, 10)
+    wrong = leads.copy()
+    wrong[offsets == 9 * PS] = 1
+    wrong[offsets == -30 * PS] = 0          # beyond the early peak, so not judged
+    assert ring.sense_sign_errors(neutral + offsets, shifts, wrong, neutral, neutral, period) == (1, 10)
+    # the points between the neutral point and the zero are left out
+    assert ring.sense_sign_errors(neutral + offsets, shifts, leads, neutral, neutral + 4 * PS, period) == (0, 9)
+    with pytest.raises(ValueError):
+        ring.sense_sign_errors(neutral + offsets, shifts[:-1], leads, neutral, neutral, period)
+
+
+def test_sense_equilibrium_known_answer_and_sign():
+    period, neutral = 220 * PS, 214 * PS
+    delays, shifts, _ = sensor_sweep(0.0, neutral=neutral)
+    # a zero 2.5 ps early of neutral meets a correction of -0.75 ps, which holds back a ring running slow
+    correction, error, ratio = ring.sense_equilibrium(delays, shifts, neutral - 2.5 * PS, period, 4 * PS, 3 * PS,
+                                                      18 * period)
+    assert correction == pytest.approx(-0.75 * PS)
+    assert error == pytest.approx(-100 * 0.75 / (18 * 220))
+    assert ratio == pytest.approx(0.25)
+    # across the tap_p rise the curve wraps, and a late zero gives the other sign
+    correction, error, _ = ring.sense_equilibrium(delays, shifts, (neutral + 7.5 * PS) % period, period,
+                                                  4 * PS, 3 * PS, 18 * period)
+    assert correction == pytest.approx(2.25 * PS) and error > 0
+
+
+def test_sense_equilibrium_refuses_garbled_input():
+    period, neutral = 220 * PS, 214 * PS
+    delays, shifts, _ = sensor_sweep(0.0, neutral=neutral)
+    with pytest.raises(ValueError):
+        ring.sense_equilibrium(delays, shifts, float("nan"), period, 4 * PS, 3 * PS, 4e-9)
+    with pytest.raises(ValueError):
+        ring.sense_equilibrium(delays, shifts, neutral, period, 0.0, 3 * PS, 4e-9)
+    with pytest.raises(ValueError):
+        ring.sense_equilibrium(delays, shifts[:-1], neutral, period, 4 * PS, 3 * PS, 4e-9)

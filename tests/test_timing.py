@@ -147,3 +147,112 @@ def test_detector_lead_is_driven_by_one_inverter():
     drivers = [device for device in _detector_devices() if "lead" in (device["drain"], device["source"])]
     assert sorted(device["model"] for device in drivers) == ["nmos_lvt", "pmos_lvt"]
     assert len({device["gate"] for device in drivers}) == 1
+
+
+# ------------------------------------------------------------------------------
+# Divider count across a clock pause
+# ------------------------------------------------------------------------------
+
+def _paused_clock(n=16, stopped_after=8, period=0.25e-9, pause=1e-6):
+    """Clock rises of a count that stops after edge stopped_after, and the pause window."""
+    before = 1.5e-9 + period * np.arange(stopped_after + 1)
+    begin = before[-1] + period / 2
+    end = begin + pause
+    after = end + period / 2 + period * np.arange(2 * n + 2 - stopped_after)
+    return np.concatenate([before, after]), (begin, end)
+
+
+def test_pause_errors_zero_when_the_count_carries_on():
+    clock, pause = _paused_clock()
+    output = [clock[16] + 30e-12, clock[32] + 30e-12]
+    assert timing.pause_errors(clock, output, 1.0e-9, pause, 16) == 0
+
+
+def test_pause_errors_see_one_edge_too_many_or_too_few():
+    clock, pause = _paused_clock()
+    late = [clock[17] + 30e-12, clock[33] + 30e-12]
+    early = [clock[15] + 30e-12, clock[31] + 30e-12]
+    assert timing.pause_errors(clock, late, 1.0e-9, pause, 16) == 2
+    assert timing.pause_errors(clock, early, 1.0e-9, pause, 16) == 2
+
+
+def test_pause_errors_see_a_lost_count_and_an_edge_in_the_pause():
+    clock, pause = _paused_clock()
+
+    # A count restarted by the pause ends 16 edges after it, not 16 after edge 0
+    restarted = [clock[9 + 16] + 30e-12]
+    assert timing.pause_errors(clock, restarted, 1.0e-9, pause, 16) == 2
+    during = [pause[0] + 0.5e-6, clock[16] + 30e-12, clock[32] + 30e-12]
+    assert timing.pause_errors(clock, during, 1.0e-9, pause, 16) == 1
+    assert timing.pause_errors(clock, [], 1.0e-9, pause, 16) == 2
+
+
+def test_pause_errors_refuse_garbled_input():
+    clock, pause = _paused_clock()
+    output = [clock[16] + 30e-12, clock[32] + 30e-12]
+    with pytest.raises(ValueError):
+        timing.pause_errors(clock, output, 1.0e-9, (pause[1], pause[0]), 16)
+    with pytest.raises(ValueError):
+        timing.pause_errors(clock[::-1], output, 1.0e-9, pause, 16)
+    with pytest.raises(ValueError):
+        timing.pause_errors(clock, output, 1.0e-9, (clock[2], clock[30]), 16)
+    with pytest.raises(ValueError):
+        timing.pause_errors(clock, output, 1.0e-9, pause, 8)
+    with pytest.raises(ValueError):
+        timing.pause_errors(clock[:20], output, 1.0e-9, pause, 16)
+    with pytest.raises(ValueError):
+        timing.pause_errors(clock, ["x"], 1.0e-9, pause, 16)
+    for ratio in (16.0, True, "16"):
+        with pytest.raises(ValueError):
+            timing.pause_errors(clock, output, 1.0e-9, pause, ratio)
+
+
+# ------------------------------------------------------------------------------
+# Drawable devices
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("block", ["divider", "detector", "refbuf"])
+def test_every_gate_is_20_nm(block):
+    devices = [line.split(";", 1)[0] for line in (spice.SPICE / f"{block}.sp").read_text().splitlines()
+               if line.startswith("N")]
+    assert devices
+    assert all(" l=20n " in f"{device} " for device in devices)
+
+
+# ------------------------------------------------------------------------------
+# Bench decks and their stimulus
+# ------------------------------------------------------------------------------
+
+def _source_nodes(deck):
+    """Nodes named *_src that a deck reads, which the stimulus must drive."""
+    import re
+    return set(re.findall(r"\b(\w+_src)\b", deck))
+
+
+@pytest.mark.parametrize("bench", ["pulser", "divider", "detector", "skew"])
+def test_bench_deck_reads_its_includes_and_writes_waves(bench):
+    deck = (spice.BENCH / f"{bench}.sp").read_text()
+    assert ".include corner.spice" in deck and ".include stimulus.spice" in deck
+    assert "wrdata waves.dat" in deck
+    assert "{tstop}" in deck and "{tmax}" in deck
+
+
+def test_divider_stimulus_drives_every_source_of_the_deck():
+    deck = (spice.BENCH / "divider.sp").read_text()
+    stimulus = timing.divider_stimulus(16, [1.5e-9 + 0.25e-9 * k for k in range(10)], 0.25e-9, 1e-9, 4.5e-9, 2e-12)
+    driven = {line.split()[1] for line in stimulus.splitlines() if line.startswith("V")}
+    assert _source_nodes(deck) - {f"n{bit}_src" for bit in range(5)} <= driven
+    assert ".param code4=1" in stimulus and ".param code0=0" in stimulus
+    assert ".param tstop=" in stimulus and ".param tmax=" in stimulus
+
+
+def test_divider_stimulus_paces_the_run_but_not_the_pause():
+    edges = [1.5e-9 + 0.25e-9 * k for k in range(9)] + [1.01e-6 + 0.25e-9 * k for k in range(26)]
+    stimulus = timing.divider_stimulus(16, edges, 0.25e-9, 1e-9, edges[-1] + 0.125e-9, 200e-12,
+                                       pause=(3.7e-9, 1.0037e-6))
+    pace = next(line for line in stimulus.splitlines() if line.startswith("Vpace"))
+    moments = np.array([float(value) for value in pace.split("(", 1)[1].rstrip(")").split()[0::2]])
+    assert np.all(np.diff(moments) > 0)
+    assert not np.any((moments > 3.8e-9) & (moments < 1.0036e-6))
+    assert np.max(np.diff(moments[moments < 3.7e-9])) == pytest.approx(timing.PACE)
+    assert ".param tmax=2e-10" in stimulus

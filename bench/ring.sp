@@ -1,0 +1,129 @@
+* ring bench: ring, bias, stop, injection and correction sensor
+
+* ------------------------------------------------------------------------------
+* ring.sp    ring oscillator testbench
+* ------------------------------------------------------------------------------
+* corner.spice holds the corner and the cells. stimulus.spice holds the PWL
+* sources src_<line> of every code and control line (levels inverted, since a
+* kit inverter drives each line) and the run length, .param tstop and tmax.
+
+.include corner.spice
+.include stimulus.spice
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+* Both supplies ramp up over 100 ps, because a step at zero time with uic
+* stopped the fast corner with a time step too small in the kit drivers.
+Vring    vdd_ring 0 PWL(0 0 100p {vdd})
+Vaux     vdd_aux  0 PWL(0 0 100p {vdd})
+
+* ------------------------------------------------------------------------------
+* Code and control drivers
+* ------------------------------------------------------------------------------
+Xdrv_band0  0 vdd_aux src_band0  band0  INVx1_ASAP7_75t_L
+Xdrv_band1  0 vdd_aux src_band1  band1  INVx1_ASAP7_75t_L
+Xdrv_band2  0 vdd_aux src_band2  band2  INVx1_ASAP7_75t_L
+Xdrv_band3  0 vdd_aux src_band3  band3  INVx1_ASAP7_75t_L
+Xdrv_band4  0 vdd_aux src_band4  band4  INVx1_ASAP7_75t_L
+Xdrv_band5  0 vdd_aux src_band5  band5  INVx1_ASAP7_75t_L
+Xdrv_band6  0 vdd_aux src_band6  band6  INVx1_ASAP7_75t_L
+Xdrv_fine0  0 vdd_aux src_fine0  fine0  INVx1_ASAP7_75t_L
+Xdrv_fine1  0 vdd_aux src_fine1  fine1  INVx1_ASAP7_75t_L
+Xdrv_fine2  0 vdd_aux src_fine2  fine2  INVx1_ASAP7_75t_L
+Xdrv_fine3  0 vdd_aux src_fine3  fine3  INVx1_ASAP7_75t_L
+Xdrv_fine4  0 vdd_aux src_fine4  fine4  INVx1_ASAP7_75t_L
+Xdrv_fine5  0 vdd_aux src_fine5  fine5  INVx1_ASAP7_75t_L
+Xdrv_fine6  0 vdd_aux src_fine6  fine6  INVx1_ASAP7_75t_L
+Xdrv_fine7  0 vdd_aux src_fine7  fine7  INVx1_ASAP7_75t_L
+Xdrv_en     0 vdd_aux src_en     en     INVx1_ASAP7_75t_L
+Xdrv_arm    0 vdd_aux src_arm    arm    INVx1_ASAP7_75t_L
+Xdrv_inj_en 0 vdd_aux src_inj_en inj_en INVx1_ASAP7_75t_L
+Xdrv_ref    0 vdd_aux src_ref    ref    INVx1_ASAP7_75t_L
+Xdrv_restart 0 vdd_aux src_restart restart INVx1_ASAP7_75t_L
+
+Cw_band0    band0   0 {2f*cap_scale*wire_scale}
+Cw_band1    band1   0 {2f*cap_scale*wire_scale}
+Cw_band2    band2   0 {2f*cap_scale*wire_scale}
+Cw_band3    band3   0 {2f*cap_scale*wire_scale}
+Cw_band4    band4   0 {2f*cap_scale*wire_scale}
+Cw_band5    band5   0 {2f*cap_scale*wire_scale}
+Cw_band6    band6   0 {2f*cap_scale*wire_scale}
+Cw_fine0    fine0   0 {2f*cap_scale*wire_scale}
+Cw_fine1    fine1   0 {2f*cap_scale*wire_scale}
+Cw_fine2    fine2   0 {2f*cap_scale*wire_scale}
+Cw_fine3    fine3   0 {2f*cap_scale*wire_scale}
+Cw_fine4    fine4   0 {2f*cap_scale*wire_scale}
+Cw_fine5    fine5   0 {2f*cap_scale*wire_scale}
+Cw_fine6    fine6   0 {2f*cap_scale*wire_scale}
+Cw_fine7    fine7   0 {2f*cap_scale*wire_scale}
+Cw_en       en      0 {2f*cap_scale*wire_scale}
+Cw_arm      arm     0 {2f*cap_scale*wire_scale}
+Cw_inj_en   inj_en  0 {2f*cap_scale*wire_scale}
+Cw_ref      ref     0 {1f*cap_scale*wire_scale}
+Cw_restart  restart 0 {2f*cap_scale*wire_scale}
+
+* ------------------------------------------------------------------------------
+* Reference path
+* ------------------------------------------------------------------------------
+Xrefbuf  ref refb vdd_aux 0 refbuf
+Xpulser  refb inj_en pulse rel refd vdd_aux 0 pulser
+
+Cw_refb  refb  0 {1f*cap_scale*wire_scale}
+Cw_pulse pulse 0 {1f*cap_scale*wire_scale}
+Cw_rel   rel   0 {1f*cap_scale*wire_scale}
+Cw_refd  refd  0 {1f*cap_scale*wire_scale}
+
+* detector input on refd
+Nrefd_p  refd_x refd vdd_aux vdd_aux pmos_lvt l=20n nfin=1
+Nrefd_n  refd_x refd 0       0       nmos_lvt l=20n nfin=1
+Cw_refd_x refd_x 0 {0.15f*cap_scale*wire_scale}
+
+* ------------------------------------------------------------------------------
+* Oscillator
+* ------------------------------------------------------------------------------
+Xbias    en vbp vdd_aux 0 bias
+Xring    band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++        vbp pulse rel arm tap_p tap_n vdd_ring 0 ring
+Xoutbuf  tap_n clk_out vdd_aux 0 outbuf
+
+Cw_vbp   vbp     0 {1f*cap_scale*wire_scale}
+Cw_tap_p tap_p   0 {1f*cap_scale*wire_scale}
+Cw_tap_n tap_n   0 {1f*cap_scale*wire_scale}
+Cclk_out clk_out 0 {10f*cap_scale}
+
+* divider input inverter on tap_p
+Ndiv_p   div_in tap_p vdd_aux vdd_aux pmos_lvt l=20n nfin=2
+Ndiv_n   div_in tap_p 0       0       nmos_lvt l=20n nfin=2
+Cw_div_in div_in 0 {1f*cap_scale*wire_scale}
+
+* ------------------------------------------------------------------------------
+* Correction sensor
+* ------------------------------------------------------------------------------
+* The sensor loads the taps, pulse and refb as in the top level, and its output
+* drives a wire and one logic input.
+Xsense   tap_p tap_n pulse refb restart lead_sense vdd_aux 0 corr_sense
+Cw_lead  lead_sense 0 {1f*cap_scale*wire_scale}
+Xlogic   0 vdd_aux lead_sense lead_x INVx1_ASAP7_75t_L
+Cw_lead_x lead_x 0 {0.15f*cap_scale*wire_scale}
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+* The stop latch and the open bank plates keep the DC solution from
+* converging, so the run starts from zero with uic.
+.meas tran rel_rise when v(rel)={vdd/2} rise=1
+
+.options method=trap
+.tran 1p {tstop} 0 {tmax} uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+run
+wrdata waves.dat v(tap_p) v(tap_n) v(pulse) v(rel) v(refd) v(arm) v(lead_sense) i(vring)
+quit
+.endc
+
+.end

@@ -10,4 +10,4 @@ rel is the inverse of the NAND output, so it rises together with the pulse, and 
 
 ## 3. Fix
 
-None in this revision. The edge is left to the injection, which removes a share beta (0.26 to 0.34) of the error on each reference edge, so the 36 ps at slow falls below 10 ps within four cycles. Alignment within 10 ps needs the pulse and the refd tap delayed together behind the point where rel is taken, which adds gates to the reference path and was not tried.
+rel now rises one gate after refb, from a NOR of the first delay inverter and a four-inverter chain that ends it, and is not gated by inj_en. The pulse, the mid-width tap and refd follow a delayed copy of the edge (late), four plain inverters behind refb, so refd keeps its place against the pulse centre. The release chain therefore starts about 40 to 55 ps before the pulse centre, and the plain gates of the delay track the gates of the stop latch and clamp drivers over the corners. The injection bench reports the signed offset of the first tap_p rise from the rise that the tap_p neutral point puts at the releasing pulse (release_offset_ps). It is -2.3, -2.3 and -0.9 ps at typical, slow and fast (`python3 -m saplock.ring CORNER --folder build/work/ring/CORNER`), and the stopped ring still holds tap_p under 0.05 V with no edge before release or after arm falls.

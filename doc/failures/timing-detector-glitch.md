@@ -15,3 +15,7 @@ The synchroniser samples restartb, so its output rests low, where the TSPC stage
 ## 4. Note
 
 The synchroniser holds the detector in reset only if restart is high across at least one refd edge. The bench first released restart before any refd edge, and the edge that releases the ring was then counted.
+
+## 5. Note
+
+The keeper is now a stack of four 20 nm gates on each side, because the kit draws only 20 nm gates.

@@ -11,3 +11,7 @@ The input-stage node is the complement of the output only while the clock is low
 ## 3. Fix
 
 The keeper was removed. While restart is high every node of the counter is driven, which covers standby. A dynamic node floats only between the fall of restart and the releasing pulse, one reference period.
+
+## 4. Note
+
+Keepers that hold without fighting the evaluation were added later. They are described in the note "Divider keeper discharged x before y evaluated".
