@@ -295,18 +295,19 @@ def settling_figures(result, ratio, preset, target, window=DITHER_WINDOW):
 
 
 def power_codes(setup, frequency):
-    """Band and fine code near the target from one sweep of the band's two fine ends, the period taken linear in
-    the code. That lands within a few fine LSB, well inside the hold range, which is all a power run needs."""
+    """Band and fine code near the target from sweeps of a band's two fine ends, the period taken linear in the
+    code. That lands within a few fine LSB, well inside the hold range, which is all a power run needs."""
     ends = ring.ends(setup)
     band = ring.band_for(ends, frequency)
-    periods = [ring.period_estimate(ends, band, 0), ring.period_estimate(ends, band, ring.FINES - 1)]
-    fast_end, slow_end = ring.sweep(setup, [(band, 0), (band, ring.FINES - 1)], periods,
-                                    f"{setup.corner}_power_band{band}", settle_periods=1.5, measure_periods=6)[0]
-    if not slow_end <= frequency <= fast_end:
-        raise LockError(f"band {band} runs {slow_end * 1e-9:.4g} to {fast_end * 1e-9:.4g} GHz, "
-                        f"not across {frequency * 1e-9:.4g} GHz")
-    share = (1 / frequency - 1 / fast_end) / (1 / slow_end - 1 / fast_end)
-    return band, int(round(share * (ring.FINES - 1)))
+    for _ in range(4):
+        periods = [ring.period_estimate(ends, band, 0), ring.period_estimate(ends, band, ring.FINES - 1)]
+        fast_end, slow_end = ring.sweep(setup, [(band, 0), (band, ring.FINES - 1)], periods,
+                                        f"{setup.corner}_power_band{band}", settle_periods=1.5, measure_periods=6)[0]
+        if slow_end <= frequency <= fast_end:
+            share = (1 / frequency - 1 / fast_end) / (1 / slow_end - 1 / fast_end)
+            return band, int(round(share * (ring.FINES - 1)))
+        band = min(ring.BANDS - 1, max(0, band + (1 if frequency < slow_end else -1)))
+    raise LockError(f"no band near {band} runs across {frequency * 1e-9:.4g} GHz")
 
 
 def power_run(setup, ratio=16, cycles=10, window=2):
