@@ -9,26 +9,36 @@ saplock is an injection-locked clock multiplier. A 250 MHz reference is
 multiplied by an integer ratio N of 12 to 18 into a 3.0 to 4.5 GHz clock on the
 ASAP7 low-threshold FinFET models, at 0.7 V ±5% from -40 to 125 °C. This
 datasheet describes the pre-layout design. Every figure below is from a
-schematic (transistor) simulation in ngspice unless it is marked as a model
-figure, and no figure comes from a layout.
+schematic (transistor) simulation in ngspice unless it is marked as coming from
+the behavioural settling run, and no figure comes from a layout.
 
-A four-stage pseudo-differential ring sets the frequency. Its band bank (7
-bits, all eight ring nodes) and fine bank (8 bits, stage 3 only) are ideal
-capacitors scaled by cap_scale behind NMOS switches, so a band step is worth the
-same number of fine steps at every corner. Each rising reference edge makes a
-pulse of about 38 ps that shorts stage 1's outputs through a 23-fin NMOS switch
-and pulls the ring edge towards the reference. A TSPC divider counts the ring's
-rising edges, and a TSPC phase-frequency detector with an arbiter compares the
-divided edge with refd, a copy of the pulse centre delayed like the divider.
-Its decision, lead, moves the fine code once a reference cycle through the
-tracking integrator, so the free-running frequency stays at N times the
-reference and the injection corrects almost nothing in steady state.
+A four-stage pseudo-differential ring sets the frequency. Every device is at the
+kit's 20 nm gate length; the ring's inverters, cross-coupled pairs and starving
+PMOS are stacks of two gates. Its band bank (7 bits, all eight ring nodes) and
+fine bank (8 bits, stage 3 only) are ideal capacitors scaled by cap_scale behind
+NMOS switches, so a band step is worth the same number of fine steps at every
+corner. Each rising reference edge makes a pulse of about 40 ps that shorts
+stage 1's outputs through a 23-fin NMOS switch and pulls the ring edge towards
+the reference.
+
+The free-running frequency is kept at N times the reference by a tracking
+integrator that moves the fine code once a reference cycle. Its decision comes
+from corr_sense, which integrates stage 1's differential voltage over each
+injection pulse and latches the sign at the pulse's fall. The decision (late)
+is 1 when the ring's edge came after the point where one pulse moves the ring
+by nothing, so the loop settles where the injection corrects almost nothing,
+and its equilibrium rests on no delay matched between two paths. A TSPC
+divider and a TSPC phase-frequency detector compare the divided ring with
+refd, a copy of the pulse centre, and give lead, which serves the calibration
+windows with injection off.
 
 The ring is held by a stop device while ring_en is low. Once ring_en rises the
-ring is armed, and the next reference pulse (rel, which is never gated by
-inj_en) releases it. The divider and detector leave restart on the edge before,
-so the divider counts from the released edge and the detector ignores that one
-reference edge.
+ring is armed, and the next reference edge releases it through rel, which
+rises one gate after the buffered reference and is never gated by inj_en. The
+pulse and refd follow a copy of the same edge four inverters later, so the
+released edge lands within a few picoseconds of the injection's neutral point.
+The divider and detector leave restart on the edge before, so the divider
+counts from the released edge.
 
 2. Pins
 =======
@@ -60,7 +70,13 @@ restores it at the block.
      - Enables, inverted
    * - lead
      - out
-     - 1 when the reference edge came first (ring too slow)
+     - Detector decision, 1 when the reference edge came first (ring too
+       slow); used by the calibration windows
+   * - late
+     - out
+     - Correction sensor decision, 1 when the ring edge came after the
+       injection's neutral point (ring too slow); used by the tracking
+       integrator
    * - clk_out
      - out
      - Multiplied clock into 10 fF
@@ -73,7 +89,7 @@ restores it at the block.
 
 The logic runs on the reference clock. For the transistor lock run it is
 lock_logic (rtl/lock_logic.sv), a wake sequence from preset codes around the
-tracking integrator (rtl/track.sv). The start-up sequencer with band search,
+tracking integrator (rtl/track.sv), whose input is the sensor's late. The start-up sequencer with band search,
 the lock detector and the code registers are not built yet.
 
 .. list-table::
@@ -87,134 +103,330 @@ the lock detector and the code registers are not built yet.
      - ring_en rises (arms the ring), restart falls
    * - 6
      - the pulse of this edge releases the ring
-   * - 22 onward
-     - one tracking decision per edge; lead = 1 moves the fine code down, one
-       LSB per four decisions
+   * - 6 + HOLD_CYCLES onward
+     - one tracking decision per edge from late; late = 1 moves the fine code
+       down, one LSB per four decisions. HOLD_CYCLES is 16 after a wake and 3
+       in the transistor run that starts in lock
 
 4. Results
 ==========
 
-The block figures come from ``signoff sim signoff/saplock.toml blocks`` at
-each corner, before the replica slew capacitor was added to the pulser (it
-moves only the refd delay and the bench's skew figure). The lock figures come
-from the lock bench of a whole ``signoff run`` (``.ci/run`` on a clean clone of
-commit e8d1328). All are schematic figures.
+All figures in this section come from one whole sign-off run, `.ci/run` on a
+clean clone of commit 447f284 (its spec check ended open, with every miss on the pending list), and are schematic
+(transistor) figures unless a row says that it comes from the behavioural
+settling run. The blocks and mismatch figures are printed by those benches
+(`signoff sim signoff/saplock.toml blocks --corner CORNER` gives the same
+figures at one corner).
 
-The range, the injection and the blocks are summarised in the next table.
+4.1 Oscillator and injection
+----------------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Typical
-     - Slow
-     - Fast
-   * - Highest frequency, band 0, fine 0 (GHz)
-     - 6.58
-     - 4.81
-     - 8.49
-   * - Lowest frequency, band 127, fine 255 (GHz)
-     - 1.59
-     - 0.90
-     - 2.83
-   * - Smallest band overlap (%)
-     - 0.78
-     - 0.83
-     - 0.68
-   * - Largest band step (%)
-     - 2.05
-     - 2.73
-     - 1.36
-   * - Largest fine LSB (%)
-     - 0.020
-     - 0.027
-     - 0.013
-   * - Injection strength beta
-     - 0.32
-     - 0.34
-     - 0.26
-   * - Hold range from the smaller correction peak, N = 18 (%)
-     - 0.100
-     - 0.103
-     - 0.079
-   * - Release delay, rel centre to first tap_p rise (ps)
-     - 19.6
-     - 35.3
-     - 15.5
-   * - Pulse width (ps)
-     - 37.8
-     - 37.9
-     - 37.0
-   * - Ring power near 4 GHz (mW)
-     - 3.47
-     - 2.02
-     - 6.05
-
-The lock run at N = 18 gave the figures below. It starts from codes found on
-the ring bench, with the fine code 4 LSB on the slow side, releases the ring on
-the sixth reference edge, shifts the reference by 80 ps on the twelfth, and
-runs 72 reference cycles. The run took about 25 minutes of one core on a
-loaded machine, and the whole lock bench 35 minutes (``cpu_s`` = 2099 at
-typical), so the two-run scheme is not used.
+The ring bench gives the range, the steps of the banks, the injection's
+strength and the release, at every corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (blocks bench)
      - Limit
      - Typical
      - Slow
      - Fast
-   * - Peak phase error, last 10 cycles (ps)
-     - at most 10
-     - 2.6
-     - 2.5
-     - no figure
-   * - Phase error at the start (ps)
-     - at least 40
-     - 61.9
-     - 9.7
-     - no figure
-   * - Residual free-running error (%)
-     - at most 0.1
-     - 0.084
-     - 0.003
-     - no figure
-   * - Reference spur (dBc)
-     - at most -30
-     - -46.3
-     - -44.3
-     - no figure
-   * - Fine code, preset to end
-     - 
-     - 212 to 202
-     - 170 to 166
-     - 234 to 231
-   * - Power at 4 GHz, N = 16 (mW)
-     - at most 10
-     - 3.6
-     - 2.1
-     - no figure
+   * - Highest frequency, band 0, fine 0 (GHz)
+     - at least 4.5
+     - 6.93
+     - 5.04
+     - 8.95
+   * - Lowest frequency, band 127, fine 255 (GHz)
+     - at most 3.0
+     - 1.69
+     - 1.01
+     - 2.81
+   * - Smallest band overlap (%)
+     - at least 0.5
+     - 1.21
+     - 1.32
+     - 1.02
+   * - Largest band step (%)
+     -
+     - 2.15
+     - 2.68
+     - 1.62
+   * - Largest fine LSB (%)
+     -
+     - 0.0198
+     - 0.0248
+     - 0.0148
+   * - Smallest fine step over the mean step
+     -
+     - 0.92
+     - 0.92
+     - 0.88
+   * - Injection strength beta
+     -
+     - 0.344
+     - 0.333
+     - 0.309
+   * - Hold range from the smaller correction peak, N = 18 (%)
+     -
+     - 0.099
+     - 0.100
+     - 0.094
+   * - Released edge against the neutral point (ps, late positive)
+     - within ±10
+     - -2.84
+     - -2.85
+     - -2.11
+   * - Ring power near 4 GHz (mW)
+     -
+     - 3.32
+     - 2.10
+     - 5.25
 
-At typical the fine code walked from 212 down to 202 and lead first returned
-to 0 on the last cycle, so the loop reached its equilibrium only at the end of
-the run. In the loop the detector's zero sits 5.4 ps before the injection's
-neutral point (the replica slew capacitor was trimmed for about 4 ps), which
-accounts for most of the 0.084% residual. At fast the run stopped at its own
-tracking check: the 80 ps start-up step was
-pulled in only by edge 39, the integrator was driven the wrong way meanwhile,
-and the fine code was still returning at the end. At slow the released edge
-landed about 50 ps late and drifted, and the start-up step brought it back near
-the neutral point, so the start was only 9.7 ps off. Both stand on the pending
-list.
+4.2 Tracking detection
+----------------------
+
+The sensor's zero and the injection's neutral point are read from the same
+injection sweep on the ring's own edges, with the sensor loading the taps and
+the pulse line as in the top level. The equilibrium is the free-running error
+at N = 18 that the injection's correction at the sensor's zero balances, and
+its ratio to the smaller correction peak must stay at or under 0.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (blocks bench)
+     - Typical
+     - Slow
+     - Fast
+   * - Sensor zero less neutral point (ps)
+     - -1.36
+     - +0.16
+     - -1.68
+   * - Equilibrium error (%, ring fast positive)
+     - -0.012
+     - +0.002
+     - -0.014
+   * - Equilibrium over the smaller-side hold range
+     - 0.12
+     - 0.02
+     - 0.15
+
+4.3 Reference path and divider
+------------------------------
+
+The pulser bench loads pulse with the injection switch and rel with the ring
+stop. The divider counts right at every ratio, and at slow it keeps its count
+through a 1 µs pause of its clock mid-count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (blocks bench)
+     - Typical
+     - Slow
+     - Fast
+   * - Pulse width (ps)
+     - 39.4
+     - 40.4
+     - 37.8
+   * - Pulse centre after the reference edge (ps)
+     - 63.8
+     - 83.1
+     - 51.1
+   * - Divider count errors, N = 12 to 18
+     - 0
+     - 0
+     - 0
+   * - Divider count errors after a 1 µs pause
+     -
+     - 0
+     -
+   * - Divider clock-to-output delay, N = 16 (ps)
+     - 42.7
+     - 63.0
+     - 30.7
+
+4.4 Mismatch
+------------
+
+The mismatch bench gives every transistor of corr_sense, the calibration
+detector, the pulser, the divider's timing path, ring stage 1 and the
+injection switch a threshold offset drawn at 20 mV sigma, for 16 fixed seeds
+at typical, and reads each seed's sensor zero and neutral point from its own
+injection sweep. The residual adds one fine LSB (0.020%) for the dither.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mismatch bench, typical)
+     - Limit
+     - Value
+   * - Worst residual over 16 seeds (%)
+     - at most 0.1
+     - 0.0455 (m04)
+   * - Sensor skew range over the seeds (ps)
+     -
+     - -4.01 (m01) to +1.32 (m03)
+   * - Worst equilibrium over the smaller-side hold range
+     - at most 0.5
+     - 0.28 (m04)
+   * - Residual without offsets (%)
+     -
+     - 0.037
+
+The replica detector that set the equilibrium before spread from -9.7 to
++16.2 ps over the same kind of seeds, which is why tracking now rests on the
+sensor (doc/failures/lock-replica-skew.md).
+
+4.5 Closed loop
+---------------
+
+A settled closed-loop run on transistors would take 123,
+112 and 124 CPU minutes at
+typical, slow and fast (one transistor cycle costs 97,
+88 and 98 CPU seconds), so the lock
+bench uses the two-run scheme at every corner. Each run is named in the table.
+
+The settling run has a behavioural ring, divider and correction sensor,
+fitted at the same corner in the same run to the ring bench (frequency at
+five fine codes and the band's two ends, the whole-cycle injection curve, the
+release delay and the sensor's zero) and to the divider bench (clock-to-output
+delay), with the refbuf and pulser on transistors and the logic co-simulated.
+It starts from a fine code 2 to 4 LSB off the lock code inside the hold range,
+and a start-up step of the reference phase chosen so that the run starts more
+than 40 ps off while the step stays inside the tap_p point's basin. It runs
+by count until the fine code has turned at least twice after its approach and
+dithers, and its figures are read over the last 16 cycles. The ring bench is
+then run at the dither's two codes. The transistor run restarts the whole
+loop on transistors at the dither, three codes fast of its lower code, and
+runs ten reference cycles after the release has settled; it must show the
+divider's count in every cycle and a first decision and code move of the
+right sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lock bench, N = 18)
+     - Run
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - Phase error at the start (ps)
+     - settling
+     - at least 40
+     - 44.9
+     - 43.7
+     - 44.3
+   * - Turns of the fine code after its approach
+     - settling
+     - at least 2
+     - 4
+     - 7
+     - 6
+   * - Fine code: preset, dither codes
+     - settling
+     -
+     - 140, 136/137
+     - 183, 186/187
+     - 102, 99/100
+   * - Peak phase error, last 10 cycles (ps)
+     - settling
+     -
+     - 2.0
+     - 2.1
+     - 1.6
+   * - Equilibrium error at the dither centre (%, ring fast positive)
+     - ring bench
+     -
+     - -0.010
+     - -0.002
+     - -0.014
+   * - Smaller-side hold range (%)
+     - ring bench
+     -
+     - 0.099
+     - 0.100
+     - 0.094
+   * - Residual free-running error, worse dither code (%)
+     - ring bench
+     - at most 0.1
+     - 0.016
+     - 0.016
+     - 0.018
+   * - Peak phase error, last 10 cycles (ps)
+     - transistors
+     - at most 10
+     - 2.0
+     - 2.4
+     - 1.3
+   * - Reference spur (dBc)
+     - transistors
+     - at most -30
+     - -56.4
+     - -49.3
+     - -47.7
+   * - Divider count errors
+     - transistors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Fine code from start to end, first decision right
+     - transistors
+     -
+     - 133 to 136, 1
+     - 183 to 186, 1
+     - 96 to 95, 1
+   * - Power at 4 GHz, N = 16 (mW)
+     - transistors
+     - at most 10
+     - 3.44
+     -
+     -
+   * - CPU of the lock bench (s)
+     -
+     -
+     - 3254
+     - 2319
+     - 2951
+
+The loop was designed from the measured oscillator gain: one fine LSB is
+0.0137, 0.0226 and 0.0076% at the lock band,
+which at beta of about 0.33 moves the ring's phase in lock by about 2.4 ps. The
+integrator takes four decisions a code step, so the dither spans one or two
+codes and its phase stays within a few picoseconds. The preset offset is as many
+LSB as fit in three quarters of the smaller-side hold range, from 2 to 4.
 
 .. image:: img/lock_typical.png
 
-5. Open items
+The plot above shows the settling run of the same sign-off run at typical.
+
+
+5. Design choices after the first loop
+======================================
+
+The replica detector that set the tracking loop's equilibrium rested on two
+chains of matched delays, and over 16 mismatch seeds its zero spread by 26 ps.
+The correction sensor that replaces it for tracking integrates the ring's own
+differential voltage over the injection pulse itself, so its zero moves only
+with the offsets of its own pair and latch, which are built from separate
+unit devices. Its spread over the same 16 seeds is 5.3 ps. The replica
+detector stays for the calibration windows, where injection is off and lead
+gives the sign of a frequency error after 16 restarted cycles. The change was
+reviewed as an architecture change, and its open findings (a windowed coarse
+detector in LOCKED among them) stand on the pending list with the sequencer
+and lock detector (doc/design_review.rst, section 4).
+
+6. Open items
 =============
 
 The rows and parts not met or not built yet are kept in signoff/pending,
 which CI prints. The chief ones are the phase-domain model (relock, cold
 start, tracking bandwidth, jitter and the model comparison), the start-up
-sequencer and its logic bench, the mismatch bench, the OpenROAD flow and the
-planted faults.
+sequencer, lock detector and registers with their logic bench, the OpenROAD
+flow, three of the four planted faults, the doubled wire loads and the
+crossings of the specification's ranges. The blocks bench takes about 20 CPU
+minutes a corner against its 15-minute aim, and the whole CI run more than
+200 CPU minutes.

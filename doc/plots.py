@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
-# plots.py    datasheet plots from a lock run
+# plots.py    datasheet plots from a lock bench run
 # ------------------------------------------------------------------------------
-# Writes doc/img/lock_CORNER.png from the waveforms of one lock run, for example
-#   python3 doc/plots.py build/signoff/saplock.sim.lock/spec/lock/typical/typical_lock18.dat typical
+# Writes doc/img/lock_CORNER.png from the lock bench's run folder, for example
+#   python3 doc/plots.py build/signoff/saplock/spec/lock/typical typical
 
 import sys
 from pathlib import Path
@@ -14,24 +14,34 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from saplock import lock, measure, spice  # noqa: E402
+from saplock import behavioural, lock, measure, spice  # noqa: E402
 
 
-def main(path, corner, ratio=18, cycles=72, step=80e-12):
-    waves = spice.read_waves(path)
-    time, vdd = waves["time"], float(np.max(waves["v(ref)"]))
-    rises = lock.reference_edges(cycles, step)
-    edges = measure.crossings(time, waves["v(clk_out)"], vdd / 2, "rise")
+def settling(folder, ratio):
+    """Phase error and fine code per cycle of the longest settling run in the folder."""
+    runs = sorted(Path(folder).glob(f"*_settle{ratio}_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not runs:
+        raise SystemExit(f"no settling run in {folder}")
+    cycles = int(runs[-1].name.rsplit("_", 1)[1])
+    return spice.read_waves(runs[-1] / "waves.dat"), cycles
+
+
+def main(folder, corner, ratio=18):
+    waves, cycles = settling(folder, ratio)
+    time = waves["time"]
+    vdd = float(np.max(waves["v(ref)"])) if "v(ref)" in waves else 0.7
+    edges = behavioural.phase_edges(time, waves["v(phi)"])
+    rises = lock.reference_edges(cycles)
     edges = edges[edges > rises[lock.STEP_EDGE - 1]]
     moments, errors = measure.phase_error(edges, lock.F_REF, ratio, edges[-1], lock.FINAL_CYCLES)
-    codes = lock.codes_at(time, [waves[f"v({bit}_b)"] for bit in lock.FINE], rises[:-1] + lock.T_REF / 2, vdd / 2)
+    codes, _ = behavioural.cycle_figures(waves, rises, vdd)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     upper.plot(moments * 1e9, errors * 1e12, lw=0.8)
     upper.axhline(10, color="grey", lw=0.6, ls="--")
     upper.axhline(-10, color="grey", lw=0.6, ls="--")
     upper.set_ylabel("phase error (ps)")
-    upper.set_title(f"saplock lock run, {corner}, N = {ratio} (schematic)")
+    upper.set_title(f"saplock settling run, {corner}, N = {ratio} (behavioural ring and divider)")
     lower.step((rises[:-1] + lock.T_REF / 2) * 1e9, codes, where="post")
     lower.set_ylabel("fine code")
     lower.set_xlabel("time (ns)")

@@ -4,73 +4,84 @@ saplock is an injection-locked clock multiplier IP for the clock generator of a
 system on chip. It multiplies a 250 MHz reference by an integer ratio of 12 to
 18 into a 3.0 to 4.5 GHz clock. It is designed pre-layout on the ASAP7
 low-threshold FinFET models (nmos_lvt, pmos_lvt) at 0.7 V ±5% from -40 to
-125 °C.
+125 °C, with every transistor at the kit's 20 nm gate length.
 
 A four-stage pseudo-differential ring with a 7-bit band bank and an 8-bit fine
 bank of switched capacitors is realigned on every reference edge. A
 delay-and-NAND pulser turns the edge into a short pulse that shorts stage 1's
-outputs through an NMOS switch. A TSPC divider and phase-frequency detector
-decide once a reference cycle whether the ring runs slow or fast, and a
-tracking integrator in SystemVerilog moves the fine code so that the
-free-running frequency stays on target. The ring is stopped by a stop device,
-armed, and released by the first pulse, with the divider and detector
-restarted on the same edge. Every start, wake and calibration window therefore
-begins with the ring's edge at the injected edge.
+outputs through an NMOS switch. A correction sensor on stage 1 integrates the
+ring's differential voltage over that same pulse and decides whether the ring's
+edge came before or after the point where the pulse moves it by nothing; a
+tracking integrator in SystemVerilog moves the fine code on that decision, so
+the free-running frequency stays on target and the loop's equilibrium rests on
+no matched delays. A TSPC divider and phase-frequency detector give the
+frequency sign for calibration windows with injection off. The ring is stopped
+by a stop device, armed, and released by the first reference edge, with the
+divider and detector restarted on the same edge, so every start, wake and
+calibration window begins with the ring's edge on the injection's neutral
+point.
 
 ## 1. Block diagram
 
 ```
- ref -> refbuf -> pulser ------ pulse (gated by inj_en) ------> inj_switch across stage 1
-                   |  |-------- rel (ungated) ---------------> ring_stop (armed by ring_en)
+ ref -> refbuf -> pulser ------ pulse (gated by inj_en) -------> inj_switch across stage 1
+                   |  |-------- rel (ungated, one gate after ref) -> ring_stop (armed by ring_en)
                    |  '-------- refd (mid-width tap, replica) --.
-                   |                                            v
-    bias -> vbp -> ring: 4 stages, band bank 7 b, fine bank 8 b   detector (TSPC PFD) -> lead
-                     | tap_p                      | tap_n         ^                        |
-                     v                            v               |                        v
-                   divider /N (TSPC) -- div ------+--->-----------'     logic: tracking integrator
-                                                  outbuf -> clk_out (10 fF)       |  fine code
-                                                                                  v
-                                                                   kit inverters -> fine bank
+                   |                                             v
+    bias -> vbp -> ring: 4 stages, band bank 7 b, fine bank 8 b    detector (TSPC PFD) -> lead
+                     | tap_p          | tap_n        ^                  (calibration windows)
+                     |                |              |
+                     +--> corr_sense <+--- pulse     |
+                     |        | late                 |
+                     v        v                      |
+                   divider /N (TSPC, keepers) - div -'
+                                      logic: tracking integrator <- late
+                     tap_n -> outbuf -> clk_out (10 fF)       | fine code
+                                                              v
+                                               kit inverters -> fine bank
 ```
 
 ## 2. Results
 
-The figures below are schematic (transistor) results from ngspice with the
-stated wire loads. No figure comes from a layout, and the model figures do not
-exist yet. The block figures come from `signoff sim signoff/saplock.toml blocks`
-at each corner, run on the design as it stood before the replica slew
-capacitor was added to the pulser; that change moves only the refd delay. The
-lock figures come from the lock bench of a whole `signoff run` through
-`.ci/run` on a clean clone of commit e8d1328. At fast the lock run stopped at
-its tracking check, so it gave no figures there, and those rows stand on the
-pending list.
+The figures below come from one whole sign-off run, `.ci/run` on a clean clone
+of commit 447f284, whose spec check ended open, with every miss on the pending list. They are schematic (transistor)
+figures from ngspice with the stated wire loads, except the settling-run rows,
+which come from the lock bench's behavioural settling run fitted to the
+transistor benches at the same corner. No figure comes from a layout, and the
+model rows have no figure yet.
 
-| Row (specification) | Limit | Typical | Slow | Fast | Source |
+| Row (specification) | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, last band (GHz) | at most 3.0 | 1.59 | 0.90 | 2.83 | blocks bench, ring tuning |
-| Highest frequency, first band (GHz) | at least 4.5 | 6.58 | 4.81 | 8.49 | blocks bench, ring tuning |
-| Band overlap (%) | at least 0.5 | 0.78 | 0.83 | 0.68 | blocks bench, ring tuning |
-| Lock, phase error over the last 10 cycles (ps) | at most 10 | 2.6 | 2.5 | not measured | lock bench, N = 18 |
-| Start of the lock run (ps) | at least 40 | 61.9 | 9.7 (missed) | not measured | lock bench |
-| Residual free-running error (%) | at most 0.1 | 0.084 | 0.003 | not measured | lock bench, ring bench at the final codes |
-| Reference spur (dBc) | at most -30 | -46.3 | -44.3 | not measured | lock bench, N = 18 |
-| Power at 4 GHz (mW) | at most 10 | 3.6 | | | lock bench, N = 16 |
-| Relock, cold start, tracking bandwidth, jitter | | open | open | open | model not built |
+| Lowest frequency, last band (GHz) | at most 3.0 | 1.69 | 1.01 | 2.81 | blocks bench, ring tuning |
+| Highest frequency, first band (GHz) | at least 4.5 | 6.93 | 5.04 | 8.95 | blocks bench, ring tuning |
+| Band overlap (%) | at least 0.5 | 1.21 | 1.32 | 1.02 | blocks bench, ring tuning |
+| Start of the lock run (ps) | at least 40 | 44.9 | 43.7 | 44.3 | lock bench, settling run |
+| Lock, phase error over the last 10 cycles (ps) | at most 10 | 2.0 | 2.4 | 1.3 | lock bench, ten cycles on transistors |
+| Residual free-running error (%) | at most 0.1 | 0.016 | 0.016 | 0.018 | lock bench, ring bench at the dither's worse code |
+| Reference spur at N = 18 (dBc) | at most -30 | -56.4 | -49.3 | -47.7 | lock bench, ten cycles on transistors |
+| Power at 4 GHz (mW) | at most 10 | 3.44 | | | lock bench, N = 16 on transistors |
+| Mismatch residual, worst of 16 seeds (%) | at most 0.1 | 0.0455 | | | mismatch bench |
+| Relock, cold start, tracking bandwidth, jitter, model agreement | | open | open | open | model not built |
 
-Other block figures, from the same runs, are given below.
+Other figures from the same run are given below.
 
-| Figure | Typical | Slow | Fast |
-|---|---|---|---|
-| Band step, largest (%) | 2.05 | 2.73 | 1.36 |
-| Fine LSB, largest (%) | 0.020 | 0.027 | 0.013 |
-| Fine step, smallest over mean step | 0.92 | 0.88 | 0.95 |
-| Injection strength beta | 0.32 | 0.34 | 0.26 |
-| Hold range from the smaller correction peak, N = 18 (%) | 0.100 | 0.103 | 0.079 |
-| Release delay, rel centre to first tap_p rise (ps) | 19.6 | 35.3 | 15.5 |
-| Pulse width (ps) | 37.8 | 37.9 | 37.0 |
-| Ring power near 4 GHz (mW) | 3.47 | 2.02 | 6.05 |
-| Divider count errors, N = 12 to 18 | 0 | 0 | 0 |
+| Figure | Typical | Slow | Fast | Run |
+|---|---|---|---|---|
+| Turns of the fine code after its approach | 4 | 7 | 6 | lock bench, settling run |
+| Equilibrium error at the dither centre (%) | -0.010 | -0.002 | -0.014 | lock bench, ring bench |
+| Smaller-side hold range, N = 18 (%) | 0.099 | 0.100 | 0.094 | lock bench, injection sweep |
+| Sensor zero less neutral point (ps) | -1.36 | +0.16 | -1.68 | blocks bench, injection sweep |
+| Released edge against the neutral point (ps) | -2.84 | -2.85 | -2.11 | blocks bench, release run |
+| Injection strength beta | 0.344 | 0.333 | 0.309 | blocks bench, injection sweep |
+| Pulse width (ps) | 39.4 | 40.4 | 37.8 | blocks bench, pulser under its loop load |
+| Divider count errors, N = 12 to 18 (after a 1 µs pause at slow) | 0 | 0 (0) | 0 | blocks bench |
+| Ring power near 4 GHz (mW) | 3.32 | 2.10 | 5.25 | blocks bench, release run |
+| CPU seconds, blocks bench | 1157 | 1192 | 1371 | |
+| CPU seconds, lock bench | 3254 | 2319 | 2951 | |
 
+The mismatch bench took 2268 CPU seconds for its 16 seeds. The datasheet
+(doc/datasheet.rst) gives the rest, and the design review findings
+(doc/design_review.rst) the cases behind the design's changes.
 
 ## 3. Running it
 
@@ -85,20 +96,33 @@ Two commands set up and run a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `python3 -m pip install -r requirements.txt && make lock` | The closed loop at the typical corner, ratio 18, all blocks as transistors, printing its figures |
-| `bash .ci/run` | Installs what it uses, then runs the test command `make test`: the unit tests, then `signoff run` on each configuration in signoff/ |
+| `python3 -m pip install -r requirements.txt && make lock` | The closed loop at the typical corner, ratio 18: the behavioural settling run, the ring bench at its dither codes, ten cycles on transistors started in lock, and power at 4 GHz, printing its figures |
+| `bash .ci/run` | Installs what it uses, then runs the test command `make test`: the unit tests, then `signoff run` on each configuration in signoff/, then the CPU seconds of every bench |
 
-`make lock CORNER=slow RATIO=16` runs another corner or ratio. A ratio
-outside 12 to 18, or a corner that the specification does not name, is
-refused with a message.
+Other make targets are given below.
+
+| Target | What it does |
+|---|---|
+| `make lock CORNER=slow RATIO=16` | The lock bench at another corner or ratio; a ratio outside 12 to 18 or an unknown corner is refused |
+| `make blocks CORNER=fast` | The block benches at one corner |
+| `make mismatch` | The mismatch bench, 16 fixed seeds at typical |
+| `make lock-seed SEED=m04` | The lock bench on the cells of one mismatch seed |
+| `make settle CORNER=slow` | The behavioural settling run alone, from the committed fit of that corner |
+| `make cost` | The CPU and wall seconds of each bench of the last sign-off run |
+
+Every bench is a plain ngspice deck under bench/. A run leaves a folder per
+deck run under build/runs/CORNER/ (or the sign-off folder), holding
+corner.spice and stimulus.spice next to the results, so the same run can be
+repeated by hand there with `ngspice -b $ROOT/bench/DECK.sp`.
 
 ## 4. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a block, and the parents ring and saplock |
+| bench/ | Plain ngspice decks, one a bench |
 | rtl/ | SystemVerilog logic |
-| saplock/ | The bench script (blocks and lock benches), measurements, co-simulation |
+| saplock/ | The bench scripts (blocks, lock and mismatch benches), measurements, co-simulation, behavioural fit |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | Unit tests; tests/cases holds inputs written here |
+| tests/ | Unit tests; tests/cases holds inputs written here, tests/faults the planted fault |
 | doc/ | Datasheet, design review findings, design failure notes |

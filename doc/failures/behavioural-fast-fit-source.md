@@ -10,4 +10,4 @@ Not found. The ring bench deck gained the correction sensor on its taps shortly 
 
 ## 3. Fix
 
-Not fixed in the ring bench. The fast fit (tests/cases/behavioural_fast.json) takes its correction curve, neutral point, release delay and pulse area from the waveforms of the earlier fast ring bench run (build/work/ring/fast, read by build/work/behav2/fast_from_runs.py through ring.injection_shifts and ring.injection_figures, which give back its printed neutral point of 0.98676 cycle). The fine points and the divider delay come from the current benches, and the sensor skew from the sensor bench at fast. The ring bench must pass its release run at fast before the lock bench can build this fit at run time.
+Not fixed in the ring bench. The fast fit (tests/cases/behavioural_fast.json) takes its correction curve, neutral point, release delay and pulse area from the waveforms of the earlier fast ring bench run (build/work/ring/fast, read by build/work/behav2/fast_from_runs.py through ring.injection_shifts and ring.injection_figures, which give back its printed neutral point of 0.98676 cycle). The fine points and the divider delay come from the current benches, and the sensor skew from the sensor bench at fast. The ring bench now retries a run that stops on its time step once at a 2 ps step (doc/failures/inject-sense-timestep.md), so the lock bench builds its fast fit from the current benches at run time; the committed fast fit serves the settling run alone (make settle) and its tests.
