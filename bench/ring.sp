@@ -4,8 +4,11 @@
 * ring.sp    ring oscillator testbench
 * ------------------------------------------------------------------------------
 * corner.spice holds the corner and the cells. stimulus.spice holds the PWL
-* sources src_<line> of every code and control line (levels inverted, since a
-* kit inverter drives each line) and the run length, .param tstop and tmax.
+* sources src_<line> of every code and control line and the run length, .param
+* tstop and tmax. The static lines (band, fine, en, inj_en) take their level
+* straight from the source through the output resistance of a kit inverter; the
+* lines that move in a run (arm, ref, restart) are driven by kit inverters, so
+* their sources carry inverted levels.
 
 .include corner.spice
 .include stimulus.spice
@@ -21,24 +24,28 @@ Vaux     vdd_aux  0 PWL(0 0 100p {vdd})
 * ------------------------------------------------------------------------------
 * Code and control drivers
 * ------------------------------------------------------------------------------
-Xdrv_band0  0 vdd_aux src_band0  band0  INVx1_ASAP7_75t_L
-Xdrv_band1  0 vdd_aux src_band1  band1  INVx1_ASAP7_75t_L
-Xdrv_band2  0 vdd_aux src_band2  band2  INVx1_ASAP7_75t_L
-Xdrv_band3  0 vdd_aux src_band3  band3  INVx1_ASAP7_75t_L
-Xdrv_band4  0 vdd_aux src_band4  band4  INVx1_ASAP7_75t_L
-Xdrv_band5  0 vdd_aux src_band5  band5  INVx1_ASAP7_75t_L
-Xdrv_band6  0 vdd_aux src_band6  band6  INVx1_ASAP7_75t_L
-Xdrv_fine0  0 vdd_aux src_fine0  fine0  INVx1_ASAP7_75t_L
-Xdrv_fine1  0 vdd_aux src_fine1  fine1  INVx1_ASAP7_75t_L
-Xdrv_fine2  0 vdd_aux src_fine2  fine2  INVx1_ASAP7_75t_L
-Xdrv_fine3  0 vdd_aux src_fine3  fine3  INVx1_ASAP7_75t_L
-Xdrv_fine4  0 vdd_aux src_fine4  fine4  INVx1_ASAP7_75t_L
-Xdrv_fine5  0 vdd_aux src_fine5  fine5  INVx1_ASAP7_75t_L
-Xdrv_fine6  0 vdd_aux src_fine6  fine6  INVx1_ASAP7_75t_L
-Xdrv_fine7  0 vdd_aux src_fine7  fine7  INVx1_ASAP7_75t_L
-Xdrv_en     0 vdd_aux src_en     en     INVx1_ASAP7_75t_L
+* A code or enable line holds its level through every window that a run
+* measures, so a resistor of a kit inverter's output resistance stands in for
+* its driver, and the run evaluates 34 transistors fewer at each step.
+.param rdrv=2k
+Rdrv_band0   src_band0   band0   {rdrv}
+Rdrv_band1   src_band1   band1   {rdrv}
+Rdrv_band2   src_band2   band2   {rdrv}
+Rdrv_band3   src_band3   band3   {rdrv}
+Rdrv_band4   src_band4   band4   {rdrv}
+Rdrv_band5   src_band5   band5   {rdrv}
+Rdrv_band6   src_band6   band6   {rdrv}
+Rdrv_fine0   src_fine0   fine0   {rdrv}
+Rdrv_fine1   src_fine1   fine1   {rdrv}
+Rdrv_fine2   src_fine2   fine2   {rdrv}
+Rdrv_fine3   src_fine3   fine3   {rdrv}
+Rdrv_fine4   src_fine4   fine4   {rdrv}
+Rdrv_fine5   src_fine5   fine5   {rdrv}
+Rdrv_fine6   src_fine6   fine6   {rdrv}
+Rdrv_fine7   src_fine7   fine7   {rdrv}
+Rdrv_en      src_en      en      {rdrv}
+Rdrv_inj_en  src_inj_en  inj_en  {rdrv}
 Xdrv_arm    0 vdd_aux src_arm    arm    INVx1_ASAP7_75t_L
-Xdrv_inj_en 0 vdd_aux src_inj_en inj_en INVx1_ASAP7_75t_L
 Xdrv_ref    0 vdd_aux src_ref    ref    INVx1_ASAP7_75t_L
 Xdrv_restart 0 vdd_aux src_restart restart INVx1_ASAP7_75t_L
 

@@ -19,6 +19,11 @@
 `ifndef TRACK_HOLD
 `define TRACK_HOLD 16
 `endif
+// Reference cycles from bias_en to ring_en. The bias settles within about
+// 1 ns on the ring bench, so one cycle is enough; the settling run keeps four.
+`ifndef ARM_CYCLES
+`define ARM_CYCLES 4
+`endif
 
 // The co-simulation bridge maps ports by position, so the module keeps one
 // input vector and one output vector.
@@ -29,13 +34,13 @@ module lock_logic #(
     parameter logic [7:0] PRESET_FINE = 8'(`PRESET_FINE),
     parameter logic [4:0] RATIO       = 5'(`RATIO),
     parameter int         FRAC        = `TRACK_FRAC,
-    parameter int         HOLD_CYCLES = `TRACK_HOLD
+    parameter int         HOLD_CYCLES = `TRACK_HOLD,
+    parameter int         ARM_CYCLES  = `ARM_CYCLES
 ) (
     input  logic [2:0]  din,
     output logic [23:0] dout
 );
 
-    localparam int ARM_CYCLES  = 4;
 
     typedef enum logic [1:0] {
         RESET,

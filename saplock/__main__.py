@@ -31,7 +31,8 @@ def blocks(setup):
 
 def mismatch(setup):
     from saplock import mismatch as bench
-    return bench.run(setup, jobs=2)
+    # One seed at a time: the other benches of a sign-off run share the cores, and a ninth simulator slows all.
+    return bench.run(setup, jobs=1)
 
 
 def main(argv=None):

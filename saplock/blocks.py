@@ -4,25 +4,13 @@
 
 from saplock import ring, timing
 
-RATIOS = range(12, 19)
-
 # The detector's zero serves the calibration windows only, so a coarser sweep than its own bench's will do
 DETECTOR_SWEEP_PS = [-20, -2, -1, -0.5, 0, 0.5, 1, 2, 20]
 
 
-def divider_figures(setup):
-    """Count errors of the divider over every ratio (first edge and one period), its clock-to-output delay at
-    ratio 16, and at the slow corner, where leakage is worst, the count kept through a 1 us clock pause."""
-    errors, delay = 0, None
-    for n in RATIOS:
-        result = timing.divider_bench(setup, n, outputs=2)
-        errors += int(result["first_count"] != n) + int(result["period_min"] != n) + int(result["period_max"] != n)
-        if n == 16:
-            delay = result["delay_ps"]
-    figures = {"divider_count_errors": errors, "divider_delay_ps": delay}
-    if setup.corner == "slow":
-        figures["divider_pause_errors"] = timing.divider_pause(setup)["divider_pause_errors"]
-    return figures
+# The divider's delay is read at ratio 16, which the model and the calibration windows take. Its count at every
+# ratio is the lock bench's, next to the loop that it closes.
+DELAY_RATIO = 16
 
 
 def run(setup):
@@ -35,9 +23,10 @@ def run(setup):
         return result
 
     # ring tuning, injection and release
-    tuning = timed("tuning", ring.tuning)
+    # The fine steps around each carry are the lock bench's, since no row or model parameter reads them.
+    tuning = timed("tuning", ring.tuning, fine_steps=False)
     figures.update({key: tuning[key] for key in ("f_high_ghz", "f_low_ghz", "overlap_pct", "band_step_max_pct",
-                                                 "fine_lsb_max_pct", "fine_range_steps", "fine_step_worst")})
+                                                 "fine_lsb_max_pct", "fine_range_steps")})
     injection = timed("injection", ring.injection)
     figures.update({key: value for key, value in injection.items() if isinstance(value, (int, float))})
     release = ring.release(setup, injection)
@@ -48,7 +37,7 @@ def run(setup):
     pulser = timed("pulser", timing.pulser_bench)
     figures.update({key: pulser[key] for key in ("pulse_width_ps", "pulse_centre_ps", "refd_delay_ps",
                                                  "rel_width_ps")})
-    figures.update(timed("divider", divider_figures))
+    figures["divider_delay_ps"] = timed("divider", timing.divider_bench, DELAY_RATIO, outputs=2)["delay_ps"]
     figures["detector_zero_ps"] = timed("detector", timing.detector_bench, DETECTOR_SWEEP_PS)["zero_ps"]
 
     # Ring edge lateness against the pulse centre at which the detector's lead flips, from the block figures.

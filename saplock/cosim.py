@@ -36,14 +36,14 @@ class CosimError(RuntimeError):
 # Build
 # ------------------------------------------------------------------------------
 
-def build(folder, band=64, fine=128, ratio=18, frac=2, hold=16, simulator="icarus"):
+def build(folder, band=64, fine=128, ratio=18, frac=2, hold=16, arm=4, simulator="icarus"):
     """Compile lock_logic with these preset codes into folder.
 
     Returns lock_logic.vvp for Icarus or lock_logic.so for Verilator. Verilator
     costs far less per accepted time step inside ngspice.
     """
     checks = [("band", band, 0, 127), ("fine", fine, 0, 255), ("ratio", ratio, 12, 18), ("frac", frac, 0, 8),
-              ("hold", hold, 1, 255)]
+              ("hold", hold, 1, 255), ("arm", arm, 1, 255)]
     for name, value, low, high in checks:
         if not isinstance(value, int) or not low <= value <= high:
             raise CosimError(f"{name} = {value!r} is outside {low} to {high}")
@@ -53,7 +53,7 @@ def build(folder, band=64, fine=128, ratio=18, frac=2, hold=16, simulator="icaru
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     defines = [f"-DPRESET_BAND={band}", f"-DPRESET_FINE={fine}", f"-DRATIO={ratio}", f"-DTRACK_FRAC={frac}",
-               f"-DTRACK_HOLD={hold}"]
+               f"-DTRACK_HOLD={hold}", f"-DARM_CYCLES={arm}"]
     if simulator == "verilator":
         return _build_verilator(folder, defines)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from saplock import cosim, measure, ring, spice
+from saplock import cosim, measure, ring, spice, timing
 from saplock.timing import cpu_seconds
 
 F_REF = 250e6
@@ -18,6 +18,10 @@ T_RESET = 0.5e-9             # rst_n rises between edges
 RELEASE_EDGE = 6             # the pulse of this edge releases the ring
 TRACK_EDGE = 22              # first tracking decision of the logic
 STEP_EDGE = 12               # first edge after the start-up phase step, once the release offset is pulled in
+FINE_NEAR = 1                # codes measured on each side of the lock code's estimate
+# Periods over which the residual is read. A line through the rises of a 1 ps run resolves the period to well
+# under 0.001% over 12 periods (2.7 ns at 4.5 GHz), against a residual limit of 0.1% and a fine LSB near 0.02%.
+RESIDUAL_PERIODS = 12
 PRESET_MIN = 2               # fine LSB between the preset and the lock code, at least
 PRESET_MAX = 4               # and at most
 FINAL_CYCLES = 10
@@ -25,8 +29,15 @@ MAX_STEP = 2e-12
 TRACK_HOLD = 16              # cycles between release and the first tracking decision
 SETTLE_CYCLES = (70, 140)    # settling runs tried in turn until the code dithers
 DITHER_WINDOW = 16           # cycles at the end of the settling run read as the dither
-LOCKED_EDGES = 18            # reference edges of the transistor run started in lock
 LOCKED_HOLD = 3              # cycles between release and its first tracking decision
+# The transistor runs arm the ring one cycle after bias_en, where the settling run waits four, since each
+# reference cycle on transistors costs about a minute of CPU. Their release comes on the third edge.
+TRANSISTOR_ARM = 1
+TRANSISTOR_RELEASE = TRANSISTOR_ARM + 2
+LOCKED_LEAD = 2              # reference periods from the release to the final window
+LOCKED_EDGES = TRANSISTOR_RELEASE - 1 + LOCKED_LEAD + FINAL_CYCLES    # reference periods of the run started in lock
+POWER_LEAD = 1               # reference periods from the release to the power window
+POWER_WINDOW = 1             # reference periods that the power is read over, each holding one pulse
 # The transistor run starts this many codes fast of the dither, so that its first decisions and the code's
 # first move have a known sign. Three codes also clear the ring's slowing by the run's 2 ps time step, which
 # measured up to 0.035% against the ring bench's 1 ps at typical.
@@ -101,11 +112,12 @@ def transistor_run(setup, plan, name, hold, rises):
     """bench/lock.sp with the logic preset to plan's codes, tracking after hold cycles, on these reference rises."""
     folder = Path(setup.folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    compiled = cosim.build(folder, band=plan.band, fine=plan.preset, ratio=plan.ratio, hold=hold)
+    compiled = cosim.build(folder, band=plan.band, fine=plan.preset, ratio=plan.ratio, hold=hold, arm=TRANSISTOR_ARM)
     compiled.replace(folder / "logic.vvp")
     vdd = setup.params.get("vdd", 0.7)
-    result = spice.run_bench(setup, "lock", name, stimulus(rises, vdd, rises[-1], MAX_STEP), parents=["ring", "saplock"],
-                             minutes=90)
+    # The run goes on one source edge past the last rise, so that a window that ends on it lies inside the waves.
+    result = spice.run_bench(setup, "lock", name, stimulus(rises, vdd, rises[-1] + EDGE, MAX_STEP),
+                             parents=["ring", "saplock"], minutes=90)
     return result.waves()
 
 
@@ -256,20 +268,20 @@ def lock_codes(setup, frequency):
     else:
         raise LockError(f"no band covers {frequency * 1e-9:.4g} GHz near band {band}")
 
-    # fine code from the two ends, period taken linear in the code, then the nearest of five codes
+    # fine code from the two ends, period taken linear in the code, then the nearest of the codes around it
     estimate = int(round((1 / frequency - 1 / fast_end) / (1 / slow_end - 1 / fast_end) * (ring.FINES - 1)))
-    codes = [(band, fine) for fine in range(estimate - 2, estimate + 3) if 0 <= fine < ring.FINES]
+    codes = [(band, fine) for fine in range(estimate - FINE_NEAR, estimate + FINE_NEAR + 1) if 0 <= fine < ring.FINES]
     found = ring.sweep(setup, codes, [1 / frequency] * len(codes), f"{setup.corner}_fine{estimate}",
-                       settle_periods=1.5, measure_periods=10, max_step=1e-12)[0]
+                       settle_periods=1.5, measure_periods=RESIDUAL_PERIODS / 2, max_step=1e-12)[0]
     points = [(0, float(fast_end)), (ring.FINES - 1, float(slow_end))]
     points += [(fine, float(hz)) for (_, fine), hz in zip(codes, found)]
     return band, codes[int(np.argmin(np.abs(found - frequency)))][1], sorted(points)
 
 
 def free_running(setup, band, fine, frequency):
-    """Free-running frequency (Hz) on the ring bench at these codes, over a long window for 0.01% resolution."""
+    """Free-running frequency (Hz) on the tuning bench at these codes, over RESIDUAL_PERIODS periods."""
     found = ring.sweep(setup, [(band, fine)], [1 / frequency], f"{setup.corner}_residual",
-                        settle_periods=2, measure_periods=24, max_step=1e-12)[0]
+                        settle_periods=2, measure_periods=RESIDUAL_PERIODS, max_step=1e-12)[0]
     return float(found[0])
 
 
@@ -310,9 +322,11 @@ def power_codes(setup, frequency):
     raise LockError(f"no band near {band} runs across {frequency * 1e-9:.4g} GHz")
 
 
-def power_run(setup, ratio=16, cycles=10, window=2):
-    """Supply power (W) of the loop at this ratio on transistors, over the last whole reference periods."""
+def power_run(setup, ratio=16, lead=POWER_LEAD, window=POWER_WINDOW):
+    """Supply power (W) of the loop at this ratio on transistors, over window whole reference periods that start
+    lead periods after the release."""
     band, fine = power_codes(setup, ratio * F_REF)
+    cycles = TRANSISTOR_RELEASE - 1 + lead + window
     plan = Plan(ratio, band, fine, fine, 0.0, cycles)
     rises = reference_edges(cycles)
     waves = transistor_run(setup, plan, f"{setup.corner}_power{ratio}", TRACK_HOLD, rises)
@@ -395,16 +409,21 @@ def run(setup, ratio=18):
     moments = rises[:-1] + T_REF / 2
     codes = codes_at(waves["time"], [waves[f"v({bit}_b)"] for bit in FINE], moments, vdd / 2)
     decisions = decisions_at(waves["time"], waves["v(late)"], moments, vdd / 2)
-    moved, right = correction_proof(codes, decisions, start, 1, RELEASE_EDGE + LOCKED_HOLD - 1)
+    moved, right = correction_proof(codes, decisions, start, 1, TRANSISTOR_RELEASE + LOCKED_HOLD - 1)
     figures.update(locked_start=start, locked_end=int(codes[-1]), locked_moved_lsb=moved, locked_sign_right=int(right))
-    running = len(rises) - RELEASE_EDGE
-    figures["transistor_s_per_cycle"] = seconds / running
-    figures["settled_transistor_minutes"] = seconds / running * (RELEASE_EDGE + cycles) / 60
+    figures["transistor_s_per_cycle"] = seconds / LOCKED_EDGES
+    figures["settled_transistor_minutes"] = seconds / LOCKED_EDGES * (RELEASE_EDGE + cycles) / 60
     lap("locked")
     if figures["count_errors"] or not right or moved < 1:
         raise LockError(f"the transistor run started in lock did not show the right count and correction: "
                         f"{figures['count_errors']} count errors, first decision {'right' if right else 'wrong'}, "
                         f"code moved {moved} towards the dither")
+
+    # the divider's count at every ratio and the ring's fine steps around each carry
+    figures.update(timing.divider_counts(setup))
+    lap("divider")
+    figures.update(ring.fine_step_figures(setup))
+    lap("fine_steps")
 
     # power at 4 GHz, at the corner that the specification names
     if setup.corner == "typical":

@@ -30,7 +30,8 @@ def _edges(edges):
     return edges
 
 
-def _number(value, name):
+def number(value, name):
+    """value as a finite float, or ValueError naming it."""
     try:
         value = float(value)
     except (TypeError, ValueError):
@@ -41,7 +42,7 @@ def _number(value, name):
 
 
 def _positive(value, name):
-    value = _number(value, name)
+    value = number(value, name)
     if value <= 0:
         raise ValueError(f"{name} must be positive, not {value}")
     return value
@@ -70,7 +71,7 @@ def crossings(time, value, level, edge="rise"):
         raise ValueError("a waveform needs at least 2 points")
     if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         raise ValueError("time is not increasing")
-    level = _number(level, "level")
+    level = number(level, "level")
 
     # A sample exactly at the level counts as high, so rises and falls alternate
     high = value >= level
@@ -90,9 +91,9 @@ def frequency(edges, start=None, stop=None):
     edges = _edges(edges)
     keep = np.ones(edges.size, dtype=bool)
     if start is not None:
-        keep &= edges >= _number(start, "start")
+        keep &= edges >= number(start, "start")
     if stop is not None:
-        keep &= edges <= _number(stop, "stop")
+        keep &= edges <= number(stop, "stop")
     inside = edges[keep]
     if inside.size < 3:
         raise ValueError(f"{inside.size} edges in the window, at least 3 are needed")
@@ -119,7 +120,7 @@ def _grid(edges, f_ref, ratio, t_ref0):
         raise ValueError("no edges")
     f_ref = _positive(f_ref, "f_ref")
     ratio = _count(ratio, "ratio")
-    t_ref0 = _number(t_ref0, "t_ref0")
+    t_ref0 = number(t_ref0, "t_ref0")
 
     period = 1.0 / (ratio * f_ref)
     slots = np.rint((edges - t_ref0) / period)
@@ -208,7 +209,7 @@ def power(time, current, vdd, start, stop):
     if time.size < 2 or np.any(np.diff(time) < 0):
         raise ValueError("time must hold at least 2 points and not decrease")
     vdd = _positive(vdd, "vdd")
-    start, stop = _number(start, "start"), _number(stop, "stop")
+    start, stop = number(start, "start"), number(stop, "stop")
     if not start < stop:
         raise ValueError(f"the window [{start}, {stop}] is empty")
     if start < time[0] or stop > time[-1]:

@@ -253,16 +253,6 @@ def seed_netlists(netlist_text, ring_text, seed):
 # ring.injection_shifts. The free-running error is positive when the ring runs
 # fast.
 
-def _finite(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} must be a number, not {value!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{name} must be finite, not {value}")
-    return value
-
-
 def lateness(delays, period):
     """Lateness (s) of the tap_p rise nearest each pulse: minus the delay, wrapped into half a period."""
     delays = np.asarray(delays, dtype=float)
@@ -325,11 +315,11 @@ def equilibrium(delays, shifts, zero, neutral, period, early, late, lsb_pct=FINE
     one reference period (positive when the ring runs fast), and the dither over two fine codes adds one LSB
     to the residual. early and late are the correction peaks (s).
     """
-    zero, neutral, period = _finite(zero, "zero"), _finite(neutral, "neutral"), _finite(period, "period")
-    early, late, lsb_pct = _finite(early, "early"), _finite(late, "late"), _finite(lsb_pct, "lsb_pct")
+    zero, neutral, period = measure.number(zero, "zero"), measure.number(neutral, "neutral"), measure.number(period, "period")
+    early, late, lsb_pct = measure.number(early, "early"), measure.number(late, "late"), measure.number(lsb_pct, "lsb_pct")
     if lsb_pct < 0:
         raise ValueError("the fine LSB cannot be negative")
-    reference = 1 / _finite(f_ref, "f_ref")
+    reference = 1 / measure.number(f_ref, "f_ref")
     correction, error, ratio = ring.sense_equilibrium(delays, shifts, zero, period, early, late, reference)
     return {
         "skew_ps": ((zero - neutral + period / 2) % period - period / 2) * 1e12,
@@ -439,7 +429,7 @@ def sweep_points(points_ps, width_ps, nominal_width_ps=None):
     """Sweep points with those beyond FIT_REACH_PS scaled by the pulse width over the nominal width."""
     if nominal_width_ps is None:
         return list(points_ps)
-    scale = _finite(width_ps, "width_ps") / _finite(nominal_width_ps, "nominal_width_ps")
+    scale = measure.number(width_ps, "width_ps") / measure.number(nominal_width_ps, "nominal_width_ps")
     if not 0.25 < scale < 4:
         raise ValueError(f"a pulse of {width_ps:.3g} ps against {nominal_width_ps:.3g} ps without offsets")
     return [point if abs(point) <= FIT_REACH_PS else point * scale for point in points_ps]
@@ -447,7 +437,7 @@ def sweep_points(points_ps, width_ps, nominal_width_ps=None):
 
 def grid_points(centre_ps, reach_ps=GRID_REACH_PS, step_ps=GRID_STEP_PS):
     """Points step_ps apart within reach_ps of centre_ps, in rising order."""
-    centre_ps, reach_ps, step_ps = (_finite(value, name) for value, name in
+    centre_ps, reach_ps, step_ps = (measure.number(value, name) for value, name in
                                     ((centre_ps, "centre_ps"), (reach_ps, "reach_ps"), (step_ps, "step_ps")))
     if step_ps <= 0 or reach_ps < 0:
         raise ValueError("the grid needs a positive step and a reach of at least zero")

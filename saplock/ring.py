@@ -20,12 +20,19 @@ EDGE = 20e-12                # source edges ahead of the kit inverters
 T_ARM = 1.5e-9               # arm rises once the bias has settled
 T_RELEASE = 2.0e-9           # centre of the releasing pulse
 REF_HIGH = 0.5e-9            # high time of each reference edge fed to the pulser
+SUPPLY_RAMP = 0.1e-9         # the bench supplies ramp up over this time
 REF_TO_PULSE = 75e-12        # first guess of the source edge to pulse centre delay
 T_RESTART = 1.0e-9           # restart clears the sensor until here
 SENSE_SETTLE = 400e-12       # lead is read from this long after the pulse falls
 RETRY_STEP = 2e-12           # largest step of an injection run repeated after a stalled step
 MAX_STEP = 1.5e-12
+# A pulse just after a tap_p rise disturbs that rise, and one just before a rise disturbs the rise after it. The
+# injection sweep fits its line through the fourth to second rises before a pulse and reads the shift on the second
+# to fourth rises after it, so pulses five periods apart leave each other's rises alone.
+SHIFT_BEFORE, SHIFT_AFTER = (-4, -2), (1, 3)
 BENCH = "ring"
+TUNING_BENCH = "tuning"
+REL_WIDTH = 38e-12           # the pulser's rel pulse, as its bench measures it at typical
 
 
 # ------------------------------------------------------------------------------
@@ -70,6 +77,16 @@ def _source(name, levels, vdd):
     return f"Vsrc_{name} src_{name} 0 PWL({pwl(inverted)})"
 
 
+def _direct(name, levels, vdd):
+    """PWL source of a line that the source drives through a resistor, at its own levels. It rises with the
+    supplies, from 0 V to its first level around SUPPLY_RAMP."""
+    merged = _merge(levels)
+    if merged[0][1] != 0.0 and len(merged) > 1 and merged[1][0] - EDGE / 2 < SUPPLY_RAMP + EDGE / 2:
+        raise ValueError(f"the {name} line steps before the supplies have ramped")
+    ramped = [(0.0, 0.0)] + ([(SUPPLY_RAMP, merged[0][1])] if merged[0][1] != 0.0 else []) + merged[1:]
+    return f"Vsrc_{name} src_{name} 0 PWL({pwl(_merge(ramped))})"
+
+
 def kit_cells(setup):
     text = setup.netlist.read_text().upper()
     return "" if "INVX1_ASAP7_75T_L" in text else spice.kit_subcircuits(["INVx1_ASAP7_75t_L"])
@@ -89,25 +106,47 @@ def stimulus(vdd, steps, stop, references=(), inj_en=False, arm_low=None, max_st
     lines = [f".param tstop={stop:.6g} tmax={max_step:.3g}"]
 
     # codes
-    for bit in range(BAND_BITS):
-        lines.append(_source(f"band{bit}", [(start, vdd * code_bits(b, BAND_BITS)[bit]) for b, _, start in steps], vdd))
-    for bit in range(FINE_BITS):
-        lines.append(_source(f"fine{bit}", [(start, vdd * code_bits(f, FINE_BITS)[bit]) for _, f, start in steps], vdd))
+    lines += code_sources(vdd, steps)
 
     # enables, arm and reference
     arm = [(0.0, 0.0), (T_ARM, vdd)] + ([(arm_low, 0.0)] if arm_low else [])
     reference = [(0.0, 0.0)]
     for rise in sorted(references):
         reference += [(rise, vdd), (rise + REF_HIGH, 0.0)]
-    lines += [_source("en", [(0.0, vdd)], vdd), _source("arm", arm, vdd),
-              _source("inj_en", [(0.0, vdd if inj_en else 0.0)], vdd), _source("ref", reference, vdd),
+    lines += [_direct("en", [(0.0, vdd)], vdd), _source("arm", arm, vdd),
+              _direct("inj_en", [(0.0, vdd if inj_en else 0.0)], vdd), _source("ref", reference, vdd),
               _source("restart", [(0.0, vdd), (T_RESTART, 0.0)], vdd)]
     return "\n".join(lines) + "\n"
 
 
-def run(setup, name, text):
-    """Waveforms of one ring bench run in setup.folder/name."""
-    return spice.run_bench(setup, BENCH, name, text, parents=["ring"]).waves()
+def code_sources(vdd, steps):
+    """Sources of the band and fine lines for a list of (band, fine, start) code steps."""
+    lines = []
+    for bit in range(BAND_BITS):
+        lines.append(_direct(f"band{bit}", [(start, vdd * code_bits(b, BAND_BITS)[bit]) for b, _, start in steps], vdd))
+    for bit in range(FINE_BITS):
+        lines.append(_direct(f"fine{bit}", [(start, vdd * code_bits(f, FINE_BITS)[bit]) for _, f, start in steps], vdd))
+    return lines
+
+
+def tuning_stimulus(vdd, steps, stop, release=T_RELEASE, max_step=MAX_STEP):
+    """stimulus.spice of the tuning bench: the code steps as for stimulus(), the ring armed at T_ARM and released
+    by one rel pulse centred on release, and the sensor cleared by restart."""
+    if not steps or steps[0][2] != 0.0:
+        raise ValueError("the first code step must start at 0")
+    if not (T_ARM + EDGE < release - REL_WIDTH / 2 and release + REL_WIDTH / 2 + EDGE < stop):
+        raise ValueError("the ring must be released after it is armed and before the run ends")
+    lines = [f".param tstop={stop:.6g} tmax={max_step:.3g}"]
+    lines += code_sources(vdd, steps)
+    lines += [_direct("en", [(0.0, vdd)], vdd), _source("arm", [(0.0, 0.0), (T_ARM, vdd)], vdd),
+              _source("rel", pulse_levels([release], REL_WIDTH, vdd, active_low=False), vdd),
+              _source("restart", [(0.0, vdd), (T_RESTART, 0.0)], vdd)]
+    return "\n".join(lines) + "\n"
+
+
+def run(setup, name, text, bench=BENCH):
+    """Waveforms of one ring bench (or tuning bench) run in setup.folder/name."""
+    return spice.run_bench(setup, bench, name, text, parents=["ring"]).waves()
 
 
 def _merge(levels):
@@ -367,7 +406,8 @@ def _vdd(setup):
 
 
 def sweep(setup, codes, periods, name, settle_periods=1.2, measure_periods=2.3, max_step=MAX_STEP, lead=1.0e-9):
-    """f (Hz) of each (band, fine) code, stepped in one transient, with windows sized from estimated periods."""
+    """f (Hz) of each (band, fine) code, stepped in one transient of the tuning bench, with windows sized from
+    estimated periods."""
     start = T_RELEASE + lead
     steps, windows, settle = [(codes[0][0], codes[0][1], 0.0)], [], []
     for k, (code, period) in enumerate(zip(codes, periods)):
@@ -381,8 +421,8 @@ def sweep(setup, codes, periods, name, settle_periods=1.2, measure_periods=2.3, 
         windows.append((start, start + length))
         settle.append(wait * period if k else 0.0)
         start += length
-    text = stimulus(_vdd(setup), steps, start, references=[T_RELEASE - REF_TO_PULSE], max_step=max_step)
-    waves = run(setup, name, text)
+    text = tuning_stimulus(_vdd(setup), steps, start, max_step=max_step)
+    waves = run(setup, name, text, bench=TUNING_BENCH)
     return window_frequencies(waves["time"], waves["v(tap_p)"], _level(setup), windows, settle)
 
 
@@ -429,9 +469,9 @@ def carry_fines():
     return sorted({0, FINES - 1} | {code for bit in range(FINE_BITS) for code in (2**bit - 1, 2**bit)})
 
 
-def tuning(setup, fine_codes=None, ratios=(12, 18), f_ref=250e6):
+def tuning(setup, fine_codes=None, ratios=(12, 18), f_ref=250e6, fine_steps=True):
     """Both fine ends of the bands around every band carry and of the bands where the end ratios land, and
-    fine steps at band 0 around each fine carry."""
+    with fine_steps, the fine steps of fine_step_figures."""
     period_ends = ends(setup)
 
     # bands, snaking between the fine ends
@@ -447,6 +487,15 @@ def tuning(setup, fine_codes=None, ratios=(12, 18), f_ref=250e6):
     figures = tuning_figures([measured[(b, 0)] for b in bands], [measured[(b, FINES - 1)] for b in bands], bands)
     figures["settle_drift_pct"] = drift
     figures["bands_measured"] = len(bands)
+    if fine_steps:
+        figures.update(fine_step_figures(setup, fine_codes))
+    return figures
+
+
+def fine_step_figures(setup, fine_codes=None):
+    """Fine steps at band 0 around each fine carry, against the mean step from code 0 to the last code."""
+    period_ends = ends(setup)
+    figures = {}
 
     # fine carries at band 0, long windows because one LSB is under 0.03 ps of period
     fine_codes = fine_codes or carry_fines()
@@ -560,7 +609,7 @@ def _pulse_centres(time, pulse, level):
     return (up + down) / 2, down - up
 
 
-def injection(setup, n=18, points=12, fine_points=7, f_ref=250e6, spacing=6, reach=0.1, power_frequency=4e9,
+def injection(setup, n=18, points=12, fine_points=7, f_ref=250e6, spacing=5, reach=0.1, power_frequency=4e9,
               sense_points=3, sense_step=1e-12):
     """Phase correction of one pulse from the real refbuf and pulser over the whole ring cycle near N times
     the reference, then a closer sweep within reach cycles of the tap_p neutral point for beta and the peaks,
@@ -638,7 +687,7 @@ def _injection(setup, n, points, fine_points, f_ref, spacing, reach, power_frequ
         # lead is read up to the next reference edge
         edges = np.append(np.array(sources[1:]), time[-1])
         leads = sense_decisions(time, waves["v(lead_sense)"], found + widths / 2, edges, vdd)
-        delays, shifts = injection_shifts(time[keep], tap[keep], line[keep], level, period)
+        delays, shifts = injection_shifts(time[keep], tap[keep], line[keep], level, period, SHIFT_BEFORE, SHIFT_AFTER)
         return delays, shifts, leads
 
     # whole cycle, then around the tap_p neutral point

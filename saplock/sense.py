@@ -107,22 +107,8 @@ def pulse_edges(time, pulse, level):
 def decisions(time, lead, up, down, vdd, settle=400e-12, stop=None):
     """lead after each pulse, read from its fall plus settle up to the next pulse; it must hold one full level.
     The logic takes lead at the next reference edge, so settle is generous; lead_settle_ps gives the real time."""
-    time, lead = np.asarray(time, float), np.asarray(lead, float)
-    ends = list(up[1:] - 20e-12) + [stop if stop is not None else time[-1]]
-    read = []
-    for fall, end in zip(down, ends):
-        window = (time >= fall + settle) & (time <= end)
-        if window.sum() < 2:
-            raise spice.SimulationError(f"no time to read lead after the pulse at {fall * 1e9:.3f} ns")
-        low, high = lead[window].min(), lead[window].max()
-        if high < 0.1 * vdd:
-            read.append(0)
-        elif low > 0.9 * vdd:
-            read.append(1)
-        else:
-            raise spice.SimulationError(f"lead moves from {low:.3f} to {high:.3f} V after the pulse at "
-                                        f"{fall * 1e9:.3f} ns instead of holding a logic level")
-    return np.array(read)
+    ends = np.append(np.asarray(up, float)[1:] - 20e-12, stop if stop is not None else np.asarray(time, float)[-1])
+    return ring.sense_decisions(time, lead, down, ends, vdd, settle)
 
 
 def stable_points(delays, shifts, period):

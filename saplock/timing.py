@@ -204,7 +204,7 @@ def cpu_seconds():
 # Pulser
 # ------------------------------------------------------------------------------
 
-def pulser_bench(setup, name="pulser"):
+def pulser_bench(setup, name="pulser", max_step=1e-12):
     """Pulse width, centre, refd delay and power under the loop's load; rel is checked with inj_en low.
 
     pulse drives the injection switch and rel the stop release. arm rises
@@ -227,7 +227,7 @@ def pulser_bench(setup, name="pulser"):
         _pwl("Ven", "en_src", _steps([enable_off], True, stop)),
         _pwl("Varm", "arm_src", _steps(arm_times, True, stop)),
     ]
-    waves = _run(setup, "pulser", name, _stimulus(sources, tstop=stop, tmax=1e-12))
+    waves = _run(setup, "pulser", name, _stimulus(sources, tstop=stop, tmax=max_step))
     t = waves["time"]
     level = vdd / 2
     ref = measure.crossings(t, waves["v(ref)"], level, "rise")
@@ -369,6 +369,26 @@ def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12):
     }
 
 
+# A count needs no fine time step: at 3 ps its edges stay where 2 ps puts them, and the delay moves by under
+# 1 ps. At 4 ps and more the fast corner stops with a time step too small in the kit's clock inverter as restart
+# falls.
+COUNT_STEP = 3e-12
+COUNT_RATIOS = range(12, 19)
+
+
+def divider_counts(setup, ratios=COUNT_RATIOS, max_step=COUNT_STEP):
+    """Count errors of the divider over every ratio (its first edge after restart and one period), and at the
+    slow corner, where leakage is worst, the count kept through a 1 us clock pause."""
+    errors = 0
+    for n in ratios:
+        result = divider_bench(setup, n, outputs=2, max_step=max_step)
+        errors += int(result["first_count"] != n) + int(result["period_min"] != n) + int(result["period_max"] != n)
+    figures = {"divider_count_errors": errors}
+    if setup.corner == "slow":
+        figures["divider_pause_errors"] = divider_pause(setup)["divider_pause_errors"]
+    return figures
+
+
 def divider_pause(setup, n=16, stopped_after=8, pause=1e-6, max_step=200e-12):
     """divider_pause_errors of a count whose clock stops low for pause seconds after edge stopped_after.
 
@@ -405,21 +425,31 @@ def divider_pause(setup, n=16, stopped_after=8, pause=1e-6, max_step=200e-12):
 SWEEP_PS = [-400, -20, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3, 20, 400]
 
 
-def detector_bench(setup, offsets_ps=SWEEP_PS, name="detector", max_step=1e-12):
+# The detector's pairs come 3 ns apart: lead settles within 1 ns of the later edge and is read until the next
+# pair, and the run spends the rest of a reference period at a 1 ps step with nothing moving.
+DETECTOR_SPACING = 3e-9
+# Its edges are ideal sources, whose corners hold the step short where the edges race, so a 3 ps longest step
+# moves the zero by under 0.04 ps against 1 ps at every corner, at half the cost.
+DETECTOR_STEP = 3e-12
+
+
+def detector_bench(setup, offsets_ps=SWEEP_PS, name="detector", max_step=DETECTOR_STEP, period=DETECTOR_SPACING):
     """lead against the div edge less the refd edge, the zero of the detector, and the clear by restart.
 
     restart falls just after refd edge 0, as it does after the reference edge
     that precedes the releasing pulse. Edge 1 must be absorbed, and from edge 2
-    on each refd edge meets one div edge at the next offset of the sweep.
+    on each refd edge meets one div edge at the next offset of the sweep. The
+    pairs come period apart, which leaves lead time to settle and be read.
     """
+    if not period >= 2e-9:
+        raise ValueError("the detector's pairs need at least 2 ns each to settle, be read and be cleared")
     vdd = _vdd(setup)
-    period = 1 / F_REF
     first = 1e-9
     release = first + 0.15e-9
     cycles = len(offsets_ps) + 4
     refd_edges = [first + k * period for k in range(cycles)]
     div_edges = [refd_edges[k + 2] + offset * 1e-12 for k, offset in enumerate(offsets_ps)]
-    restart_again = refd_edges[-2] + 2.5e-9
+    restart_again = refd_edges[-2] + 0.6 * period
     stop = refd_edges[-1] + 0.5e-9
 
     sources = [

@@ -173,3 +173,12 @@ def test_correction_proof_refuses_garbage():
         lock.correction_proof([1, 2], [0], 1, 1, 0)
     with pytest.raises(ValueError):
         lock.correction_proof([1, 2], [0, 0], 1, 0, 0)
+
+
+def test_transistor_run_reads_ten_cycles_that_start_after_the_release():
+    rises = lock.reference_edges(lock.LOCKED_EDGES)
+    window_from = len(rises) - 1 - lock.FINAL_CYCLES
+    release = lock.TRANSISTOR_RELEASE - 1
+    assert window_from - release == lock.LOCKED_LEAD >= 1
+    # the first tracking decision falls inside the run, with room for the code to move
+    assert lock.TRANSISTOR_RELEASE + lock.LOCKED_HOLD - 1 <= len(rises) - 4

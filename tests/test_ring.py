@@ -312,7 +312,7 @@ def test_tuning_figures_refuse_bands_without_neighbours_or_out_of_order():
 # Stimulus
 # ------------------------------------------------------------------------------
 
-def test_stimulus_drives_every_line_inverted():
+def test_stimulus_drives_moving_lines_inverted_and_code_lines_direct():
     text = ring.stimulus(0.7, [(5, 3, 0.0), (6, 3, 3e-9)], 5e-9, references=[1.9e-9], inj_en=True)
     lines = text.splitlines()
     assert lines[0] == ".param tstop=5e-09 tmax=1.5e-12"
@@ -321,9 +321,18 @@ def test_stimulus_drives_every_line_inverted():
         ["Vsrc_en", "Vsrc_arm", "Vsrc_inj_en", "Vsrc_ref", "Vsrc_restart"]
     # restart clears the sensor for the first nanosecond, through an inverting driver
     assert "Vsrc_restart src_restart 0 PWL(0 0 9.9e-10 0 1.01e-09 0.7)" in lines
-    # band 5 has bit 0 high, so its source starts low; the step to 6 turns it high
-    assert "Vsrc_band0 src_band0 0 PWL(0 0 2.99e-09 0 3.01e-09 0.7)" in lines
-    assert "Vsrc_inj_en src_inj_en 0 PWL(0 0)" in lines
+    # band 5 has bit 0 high: the direct source rises with the supplies and falls on the step to 6
+    assert "Vsrc_band0 src_band0 0 PWL(0 0 9e-11 0 1.1e-10 0.7 2.99e-09 0.7 3.01e-09 0)" in lines
+    # bit 1 turns high on the step; bit 3 is low in both bands and stays at 0 V
+    assert "Vsrc_band1 src_band1 0 PWL(0 0 2.99e-09 0 3.01e-09 0.7)" in lines
+    assert "Vsrc_band3 src_band3 0 PWL(0 0)" in lines
+    assert "Vsrc_inj_en src_inj_en 0 PWL(0 0 9e-11 0 1.1e-10 0.7)" in lines
+    assert "Vsrc_en src_en 0 PWL(0 0 9e-11 0 1.1e-10 0.7)" in lines
+
+
+def test_direct_line_refuses_a_step_during_the_supply_ramp():
+    with pytest.raises(ValueError):
+        ring.stimulus(0.7, [(1, 0, 0.0), (0, 0, 0.1e-9)], 5e-9, references=[1.9e-9])
 
 
 def test_stimulus_refuses_a_ring_that_is_never_released():
@@ -562,3 +571,26 @@ def test_sense_equilibrium_refuses_garbled_input():
         ring.sense_equilibrium(delays, shifts, neutral, period, 0.0, 3 * PS, 4e-9)
     with pytest.raises(ValueError):
         ring.sense_equilibrium(delays, shifts[:-1], neutral, period, 4 * PS, 3 * PS, 4e-9)
+
+
+def test_tuning_stimulus_releases_once_with_rel_and_drives_codes_direct():
+    text = ring.tuning_stimulus(0.7, [(5, 3, 0.0), (6, 3, 3e-9)], 5e-9)
+    lines = text.splitlines()
+    assert lines[0] == ".param tstop=5e-09 tmax=1.5e-12"
+    names = [line.split()[0] for line in lines[1:]]
+    assert names == [f"Vsrc_band{b}" for b in range(7)] + [f"Vsrc_fine{b}" for b in range(8)] + \
+        ["Vsrc_en", "Vsrc_arm", "Vsrc_rel", "Vsrc_restart"]
+    assert "Vsrc_band0 src_band0 0 PWL(0 0 9e-11 0 1.1e-10 0.7 2.99e-09 0.7 3.01e-09 0)" in lines
+    # rel is high for 38 ps around the release at 2 ns, through an inverting driver
+    assert "Vsrc_rel src_rel 0 PWL(0 0.7 1.971e-09 0.7 1.991e-09 0 2.009e-09 0 2.029e-09 0.7)" in lines
+    # arm rises at 1.5 ns, through an inverting driver
+    assert "Vsrc_arm src_arm 0 PWL(0 0.7 1.49e-09 0.7 1.51e-09 0)" in lines
+
+
+def test_tuning_stimulus_refuses_a_release_before_the_arm_or_after_the_end():
+    with pytest.raises(ValueError):
+        ring.tuning_stimulus(0.7, [(0, 0, 0.0)], 5e-9, release=1.5e-9)
+    with pytest.raises(ValueError):
+        ring.tuning_stimulus(0.7, [(0, 0, 0.0)], 2.0e-9)
+    with pytest.raises(ValueError):
+        ring.tuning_stimulus(0.7, [(0, 0, 1e-9)], 5e-9)

@@ -256,3 +256,9 @@ def test_divider_stimulus_paces_the_run_but_not_the_pause():
     assert not np.any((moments > 3.8e-9) & (moments < 1.0036e-6))
     assert np.max(np.diff(moments[moments < 3.7e-9])) == pytest.approx(timing.PACE)
     assert ".param tmax=2e-10" in stimulus
+
+
+def test_detector_bench_refuses_pairs_too_close_to_settle(tmp_path):
+    setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path)
+    with pytest.raises(ValueError):
+        timing.detector_bench(setup, period=1.5e-9)

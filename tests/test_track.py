@@ -55,7 +55,7 @@ MUTATIONS = {
     "wrap": ("track.sv", "if (lead && accumulator != '0)", "if (lead)"),
     "step": ("track.sv", "accumulator[WIDTH-1 -: 8]", "accumulator[WIDTH-2 -: 8]"),
     "unknown": ("track.sv", "accumulator <= (WIDTH'(RESET_CODE) << FRAC) | HALF;", "accumulator <= 'x;"),
-    "arm_edge": ("lock_logic.sv", "localparam int ARM_CYCLES  = 4;", "localparam int ARM_CYCLES  = 3;"),
+    "arm_edge": ("lock_logic.sv", "`define ARM_CYCLES 4", "`define ARM_CYCLES 3"),
     "hold": ("lock_logic.sv", "`define TRACK_HOLD 16", "`define TRACK_HOLD 15"),
     "bit_order": ("lock_logic.sv", "assign {lead, rst_n, clk} = din;", "assign {rst_n, lead, clk} = din;"),
 }

@@ -1,0 +1,25 @@
+# Sign-off run over its CPU budget
+
+## 1. Failure
+
+The whole CI run of 447f284 took about 290 CPU minutes, against 200. The sign-off run printed these CPU seconds: blocks 1157, 1192 and 1371 at typical, slow and fast, lock 3254, 2319 and 2951, mismatch 2268, and the band_weight fault reran the blocks bench at three corners for about 2980 more (its three logs under build/signoff/saplock/faults).
+
+## 2. Cause
+
+Read from the ngspice statistics (`rusage all`) of single runs and from the run folders of that sign-off run:
+
+- Almost all of a run's time is the load of the BSIM-CMG devices: 85 s of 98 in the band sweep at typical, about 11 to 18 us for each transistor at each Newton iteration. The cost of a run is its time points times its transistors.
+- The ring bench carried the pulser, the reference buffer and 20 kit inverters on its code lines in every run, including the frequency sweeps, which use none of them: about 110 of its 342 transistors.
+- The lock bench's transistor runs stepped 2 ps through the five reference cycles before release as well, since the logic armed the ring four cycles after bias_en; a cycle before release cost as much as one after it.
+- The divider bench ran its seven counts at a 2 ps step, the detector bench spent most of its 52 ns at 1 ps with nothing moving, and the residual run read 24 periods where 12 resolve the period to under 0.001% (the 24-period runs of that sign-off run, split in halves, agree to 0.0005%).
+- The band_weight fault reruns the whole blocks bench at every corner, so every second of the blocks bench is paid twice.
+
+## 3. Fix
+
+- A tuning bench (bench/tuning.sp) for every frequency run: the ring with every load of its taps, released by one rel pulse, without the reference path; about 240 transistors. At typical, band 22 measures 4.568626 GHz there against 4.568567 GHz on the old ring bench (0.0013%), for 79 CPU seconds against 123.
+- The code and enable lines of both ring decks take their level through a 2 kOhm resistor in place of a kit inverter.
+- The lock bench's transistor runs arm the ring one cycle after bias_en (ARM_CYCLES of the logic), release it on the third edge, and start the final ten-cycle window two cycles after release; the power run reads its two periods two cycles after release.
+- The divider's counts run at 3 ps (4 ps and more stop the fast corner in the kit's clock inverter as restart falls); the delay at ratio 16 keeps 2 ps.
+- The detector's pairs come 3 ns apart (2 and 2.5 ns stopped the fast corner with a time step too small).
+- The injection sweep spaces its pulses five periods apart with the line through the fourth to second rises before a pulse and the shift on the second to fourth after it.
+- The residual is read over 12 periods and the lock code's neighbours over 6.
