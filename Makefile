@@ -33,15 +33,19 @@ signoff: pending
 	done
 	@$(MAKE) --no-print-directory cost
 
-# CPU and wall seconds that each bench printed at each corner
+# CPU and wall seconds that each bench printed at each corner, in the sign-off run and in the reruns of its
+# planted faults, and their sum
 cost:
 	@echo "---- bench cost (seconds) ----"
-	@for log in build/signoff/*/spec/*/*/command.log; do \
+	@total=0; for log in build/signoff/*/spec/*/*/command.log build/signoff/*/faults/*/run/spec/*/*/command.log; do \
 	    [ -f "$$log" ] || continue; \
 	    bench=$$(basename $$(dirname $$(dirname $$log))); corner=$$(basename $$(dirname $$log)); \
+	    case $$log in */faults/*) fault=$$(echo $$log | sed 's|.*/faults/\([^/]*\)/.*|\1|'); bench="$$bench ($$fault)";; esac; \
 	    cpu=$$(sed -n 's/^cpu_s = //p' $$log | tail -1); wall=$$(sed -n 's/^wall_s = //p' $$log | tail -1); \
-	    printf '%-10s %-8s cpu %8s  wall %8s\n' $$bench $$corner "$${cpu:-none}" "$${wall:-none}"; \
-	done
+	    printf '%-24s %-8s cpu %8s  wall %8s\n' "$$bench" $$corner "$${cpu:-none}" "$${wall:-none}"; \
+	    total=$$(awk -v a=$$total -v b="$${cpu:-0}" 'BEGIN { print a + b }'); \
+	done; \
+	awk -v t=$$total 'BEGIN { printf "benches in all: %.0f CPU seconds, %.1f CPU minutes\n", t, t / 60 }'
 
 # ------------------------------------------------------------------------------
 # Benches outside sign-off

@@ -279,6 +279,18 @@ The replica detector that set the equilibrium before spread from -9.7 to
 +16.2 ps over the same kind of seeds, which is why tracking now rests on the
 sensor (doc/failures/lock-replica-skew.md).
 
+The lock bench was run once on the cells of the worst seed, m04, with
+``make lock-seed SEED=m04`` on commit 8da29c5 at typical, outside the
+sign-off run (log build/lock_m04.log, not committed). Its settling run started
+44.6 ps off, turned 5 times and dithered between fine codes 126 and 127, at an
+equilibrium of -0.020% (0.22 of the smaller-side hold range of 0.092%), and the
+tuning bench at the worse of the two codes gave a residual of 0.025%, against
+the mismatch bench's prediction of -0.025% and 0.045% (the latter adds one
+fine LSB). The ten cycles on transistors, started at code 123, ended at 125
+with the first decision right, no count error, a peak phase error of 1.96 ps
+and a reference spur of -51.6 dBc. The sensor's zero lay -2.15 ps from the
+neutral point there, against -2.61 ps in the mismatch bench's own sweep.
+
 4.5 Closed loop
 ---------------
 
@@ -289,20 +301,24 @@ typical, slow and fast (one transistor cycle costs 97,
 bench uses the two-run scheme at every corner. Each run is named in the table.
 
 The settling run has a behavioural ring, divider and correction sensor,
-fitted at the same corner in the same run to the ring bench (frequency at
-five fine codes and the band's two ends, the whole-cycle injection curve, the
-release delay and the sensor's zero) and to the divider bench (clock-to-output
-delay), with the refbuf and pulser on transistors and the logic co-simulated.
+fitted at the same corner in the same run to the tuning bench (frequency at
+three fine codes around the lock code and the band's two ends), to the ring
+bench (the whole-cycle injection curve, the release delay and the sensor's
+zero) and to the divider bench (clock-to-output delay), with the refbuf and
+pulser on transistors and the logic co-simulated.
 It starts from a fine code 2 to 4 LSB off the lock code inside the hold range,
 and a start-up step of the reference phase chosen so that the run starts more
 than 40 ps off while the step stays inside the tap_p point's basin. It runs
 by count until the fine code has turned at least twice after its approach and
-dithers, and its figures are read over the last 16 cycles. The ring bench is
-then run at the dither's two codes. The transistor run restarts the whole
-loop on transistors at the dither, three codes fast of its lower code, and
-runs ten reference cycles after the release has settled; it must show the
-divider's count in every cycle and a first decision and code move of the
-right sign.
+dithers, and its figures are read over the last 16 cycles. The tuning bench
+is then run at the dither's two codes. The transistor run restarts the whole
+loop on transistors at the dither, three codes fast of its lower code, with
+the ring armed together with the bias and released by the second reference
+edge, and reads ten reference cycles from two cycles after the release; it
+must show the divider's count in every cycle and a first decision and code
+move of the right sign. The lock bench then runs the divider bench at every
+ratio from 12 to 18 (and at slow, the 1 µs clock pause), and at typical the
+fine steps around each carry of the fine code.
 
 .. list-table::
    :header-rows: 1

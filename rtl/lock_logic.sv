@@ -19,8 +19,9 @@
 `ifndef TRACK_HOLD
 `define TRACK_HOLD 16
 `endif
-// Reference cycles from bias_en to ring_en. The bias settles within about
-// 1 ns on the ring bench, so one cycle is enough; the settling run keeps four.
+// Reference cycles from bias_en to ring_en, 0 to arm the ring with bias_en.
+// The bias settles within about 1.5 ns on the ring bench, well inside the
+// cycle to the releasing edge; the settling run keeps four.
 `ifndef ARM_CYCLES
 `define ARM_CYCLES 4
 `endif
@@ -76,11 +77,17 @@ module lock_logic #(
             restart <= 1'b1;
         end else begin
             case (phase)
+                // With no arming cycles the ring is armed with bias_en, and the next edge releases it
                 RESET: begin
-                    phase   <= START;
                     count   <= '0;
                     bias_en <= 1'b1;
                     inj_en  <= 1'b1;
+                    if (ARM_CYCLES == 0) begin
+                        phase   <= ARMED;
+                        ring_en <= 1'b1;
+                        restart <= 1'b0;
+                    end else
+                        phase <= START;
                 end
 
                 // ring_en only arms the ring, so the pulse after this edge releases it

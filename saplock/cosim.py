@@ -43,7 +43,7 @@ def build(folder, band=64, fine=128, ratio=18, frac=2, hold=16, arm=4, simulator
     costs far less per accepted time step inside ngspice.
     """
     checks = [("band", band, 0, 127), ("fine", fine, 0, 255), ("ratio", ratio, 12, 18), ("frac", frac, 0, 8),
-              ("hold", hold, 1, 255), ("arm", arm, 1, 255)]
+              ("hold", hold, 1, 255), ("arm", arm, 0, 255)]
     for name, value, low, high in checks:
         if not isinstance(value, int) or not low <= value <= high:
             raise CosimError(f"{name} = {value!r} is outside {low} to {high}")

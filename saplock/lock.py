@@ -30,12 +30,15 @@ TRACK_HOLD = 16              # cycles between release and the first tracking dec
 SETTLE_CYCLES = (70, 140)    # settling runs tried in turn until the code dithers
 DITHER_WINDOW = 16           # cycles at the end of the settling run read as the dither
 LOCKED_HOLD = 3              # cycles between release and its first tracking decision
-# The transistor runs arm the ring one cycle after bias_en, where the settling run waits four, since each
-# reference cycle on transistors costs about a minute of CPU. Their release comes on the third edge.
-TRANSISTOR_ARM = 1
+# The transistor runs arm the ring with bias_en, where the settling run waits four cycles, since each reference
+# cycle on transistors costs about a minute of CPU. Their release comes on the second edge, 3.9 ns after bias_en.
+TRANSISTOR_ARM = 0
 TRANSISTOR_RELEASE = TRANSISTOR_ARM + 2
 LOCKED_LEAD = 2              # reference periods from the release to the final window
 LOCKED_EDGES = TRANSISTOR_RELEASE - 1 + LOCKED_LEAD + FINAL_CYCLES    # reference periods of the run started in lock
+# The fine steps are ratios of the fine bank's capacitors, which every corner scales alike, so they are read at
+# typical alone.
+FINE_STEP_CORNER = "typical"
 POWER_LEAD = 1               # reference periods from the release to the power window
 POWER_WINDOW = 1             # reference periods that the power is read over, each holding one pulse
 # The transistor run starts this many codes fast of the dither, so that its first decisions and the code's
@@ -422,8 +425,9 @@ def run(setup, ratio=18):
     # the divider's count at every ratio and the ring's fine steps around each carry
     figures.update(timing.divider_counts(setup))
     lap("divider")
-    figures.update(ring.fine_step_figures(setup))
-    lap("fine_steps")
+    if setup.corner == FINE_STEP_CORNER:
+        figures.update(ring.fine_step_figures(setup))
+        lap("fine_steps")
 
     # power at 4 GHz, at the corner that the specification names
     if setup.corner == "typical":

@@ -108,7 +108,7 @@ Other make targets are given below.
 | `make mismatch` | The mismatch bench, 16 fixed seeds at typical |
 | `make lock-seed SEED=m04` | The lock bench on the cells of one mismatch seed |
 | `make settle CORNER=slow` | The behavioural settling run alone, from the committed fit of that corner |
-| `make cost` | The CPU and wall seconds of each bench of the last sign-off run |
+| `make cost` | The CPU and wall seconds of each bench of the last sign-off run and of the planted faults' reruns, and their sum |
 
 Every bench is a plain ngspice deck under bench/. A run leaves a folder per
 deck run under build/runs/CORNER/ (or the sign-off folder), holding
