@@ -99,20 +99,25 @@ the lock detector and the code registers are not built yet.
      - Action
    * - 1
      - bias_en and inj_en rise, ring held, restart high
-   * - 5
+   * - 1 + ARM_CYCLES
      - ring_en rises (arms the ring), restart falls
-   * - 6
+   * - 2 + ARM_CYCLES
      - the pulse of this edge releases the ring
-   * - 6 + HOLD_CYCLES onward
+   * - 2 + ARM_CYCLES + HOLD_CYCLES onward
      - one tracking decision per edge from late; late = 1 moves the fine code
-       down, one LSB per four decisions. HOLD_CYCLES is 16 after a wake and 3
-       in the transistor run that starts in lock
+       down, one LSB per four decisions
+
+ARM_CYCLES is 4 and HOLD_CYCLES 16 in the settling run after a wake. The
+transistor runs, where each reference cycle costs about a minute of CPU, arm
+the ring with the bias (ARM_CYCLES 0, so bias_en, inj_en and ring_en rise
+together and the second edge releases the ring, 3.9 ns after bias_en) and
+take their first decision three cycles after release (HOLD_CYCLES 3).
 
 4. Results
 ==========
 
 All figures in this section come from one whole sign-off run, `.ci/run` on a
-clean clone of commit 447f284 (its spec check ended open, with every miss on the pending list), and are schematic
+clean clone of commit 305d3a6 (its spec check ended open, with every miss on the pending list), and are schematic
 (transistor) figures unless a row says that it comes from the behavioural
 settling run. The blocks and mismatch figures are printed by those benches
 (`signoff sim signoff/saplock.toml blocks --corner CORNER` gives the same
@@ -121,8 +126,10 @@ figures at one corner).
 4.1 Oscillator and injection
 ----------------------------
 
-The ring bench gives the range, the steps of the banks, the injection's
-strength and the release, at every corner.
+The tuning bench (the ring with every load of its taps, released by one rel
+pulse) gives the range and the steps of the banks, and the ring bench (with
+the reference buffer, pulser and sensor) the injection's strength and the
+release, at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +141,7 @@ strength and the release, at every corner.
      - Fast
    * - Highest frequency, band 0, fine 0 (GHz)
      - at least 4.5
-     - 6.93
+     - 6.94
      - 5.04
      - 8.95
    * - Lowest frequency, band 127, fine 255 (GHz)
@@ -144,39 +151,39 @@ strength and the release, at every corner.
      - 2.81
    * - Smallest band overlap (%)
      - at least 0.5
-     - 1.21
+     - 1.20
      - 1.32
-     - 1.02
+     - 1.03
    * - Largest band step (%)
      -
-     - 2.15
-     - 2.68
-     - 1.62
+     - 2.13
+     - 2.57
+     - 1.75
    * - Largest fine LSB (%)
      -
-     - 0.0198
-     - 0.0248
-     - 0.0148
-   * - Smallest fine step over the mean step
+     - 0.0201
+     - 0.0247
+     - 0.0150
+   * - Smallest fine step over the mean step (lock bench, typical only)
      -
-     - 0.92
-     - 0.92
-     - 0.88
+     - 0.79
+     - not run
+     - not run
    * - Injection strength beta
      -
-     - 0.344
-     - 0.333
-     - 0.309
+     - 0.337
+     - 0.338
+     - 0.310
    * - Hold range from the smaller correction peak, N = 18 (%)
      -
      - 0.099
-     - 0.100
+     - 0.099
      - 0.094
    * - Released edge against the neutral point (ps, late positive)
      - within ±10
-     - -2.84
-     - -2.85
-     - -2.11
+     - -2.82
+     - -2.76
+     - -1.97
    * - Ring power near 4 GHz (mW)
      -
      - 3.32
@@ -200,24 +207,25 @@ its ratio to the smaller correction peak must stay at or under 0.5.
      - Slow
      - Fast
    * - Sensor zero less neutral point (ps)
-     - -1.36
-     - +0.16
-     - -1.68
+     - -1.30
+     - +0.01
+     - -1.48
    * - Equilibrium error (%, ring fast positive)
      - -0.012
-     - +0.002
-     - -0.014
+     - +0.001
+     - -0.012
    * - Equilibrium over the smaller-side hold range
      - 0.12
-     - 0.02
-     - 0.15
+     - 0.01
+     - 0.13
 
 4.3 Reference path and divider
 ------------------------------
 
 The pulser bench loads pulse with the injection switch and rel with the ring
 stop. The divider counts right at every ratio, and at slow it keeps its count
-through a 1 µs pause of its clock mid-count.
+through a 1 µs pause of its clock mid-count; these counts run in the lock
+bench, and the blocks bench keeps the delay at N = 16.
 
 .. list-table::
    :header-rows: 1
@@ -234,11 +242,11 @@ through a 1 µs pause of its clock mid-count.
      - 63.8
      - 83.1
      - 51.1
-   * - Divider count errors, N = 12 to 18
+   * - Divider count errors, N = 12 to 18 (lock bench, at a 3 ps step)
      - 0
      - 0
      - 0
-   * - Divider count errors after a 1 µs pause
+   * - Divider count errors after a 1 µs pause (lock bench)
      -
      - 0
      -
@@ -264,10 +272,10 @@ injection sweep. The residual adds one fine LSB (0.020%) for the dither.
      - Value
    * - Worst residual over 16 seeds (%)
      - at most 0.1
-     - 0.0455 (m04)
+     - 0.0450 (m04)
    * - Sensor skew range over the seeds (ps)
      -
-     - -4.01 (m01) to +1.32 (m03)
+     - -3.94 (m01) to +1.37 (m03)
    * - Worst equilibrium over the smaller-side hold range
      - at most 0.5
      - 0.28 (m04)
@@ -294,10 +302,10 @@ neutral point there, against -2.61 ps in the mismatch bench's own sweep.
 4.5 Closed loop
 ---------------
 
-A settled closed-loop run on transistors would take 123,
-112 and 124 CPU minutes at
-typical, slow and fast (one transistor cycle costs 97,
-88 and 98 CPU seconds), so the lock
+A settled closed-loop run on transistors would take 84,
+78 and 93 CPU minutes at
+typical, slow and fast (one transistor cycle costs 66,
+62 and 73 CPU seconds), so the lock
 bench uses the two-run scheme at every corner. Each run is named in the table.
 
 The settling run has a behavioural ring, divider and correction sensor,
@@ -333,13 +341,13 @@ fine steps around each carry of the fine code.
      - settling
      - at least 40
      - 44.9
-     - 43.7
+     - 43.4
      - 44.3
    * - Turns of the fine code after its approach
      - settling
      - at least 2
-     - 4
-     - 7
+     - 5
+     - 6
      - 6
    * - Fine code: preset, dither codes
      - settling
@@ -350,39 +358,39 @@ fine steps around each carry of the fine code.
    * - Peak phase error, last 10 cycles (ps)
      - settling
      -
-     - 2.0
      - 2.1
+     - 2.4
      - 1.6
    * - Equilibrium error at the dither centre (%, ring fast positive)
-     - ring bench
+     - tuning bench
      -
-     - -0.010
-     - -0.002
-     - -0.014
+     - -0.009
+     - +0.003
+     - -0.012
    * - Smaller-side hold range (%)
-     - ring bench
+     - injection sweep
      -
      - 0.099
-     - 0.100
+     - 0.099
      - 0.094
    * - Residual free-running error, worse dither code (%)
-     - ring bench
+     - tuning bench
      - at most 0.1
-     - 0.016
-     - 0.016
-     - 0.018
+     - 0.014
+     - 0.017
+     - 0.017
    * - Peak phase error, last 10 cycles (ps)
      - transistors
      - at most 10
+     - 1.7
      - 2.0
-     - 2.4
-     - 1.3
+     - 1.7
    * - Reference spur (dBc)
      - transistors
      - at most -30
-     - -56.4
-     - -49.3
-     - -47.7
+     - -62.7
+     - -48.1
+     - -48.4
    * - Divider count errors
      - transistors
      - 0
@@ -392,8 +400,8 @@ fine steps around each carry of the fine code.
    * - Fine code from start to end, first decision right
      - transistors
      -
-     - 133 to 136, 1
-     - 183 to 186, 1
+     - 133 to 135, 1
+     - 183 to 185, 1
      - 96 to 95, 1
    * - Power at 4 GHz, N = 16 (mW)
      - transistors
@@ -404,9 +412,9 @@ fine steps around each carry of the fine code.
    * - CPU of the lock bench (s)
      -
      -
-     - 3254
-     - 2319
-     - 2951
+     - 2200
+     - 1735
+     - 2075
 
 The loop was designed from the measured oscillator gain: one fine LSB is
 0.0137, 0.0226 and 0.0076% at the lock band,
@@ -443,6 +451,7 @@ which CI prints. The chief ones are the phase-domain model (relock, cold
 start, tracking bandwidth, jitter and the model comparison), the start-up
 sequencer, lock detector and registers with their logic bench, the OpenROAD
 flow, three of the four planted faults, the doubled wire loads and the
-crossings of the specification's ranges. The blocks bench takes about 20 CPU
-minutes a corner against its 15-minute aim, and the whole CI run more than
-200 CPU minutes.
+crossings of the specification's ranges. In the sign-off run above, the blocks
+bench took 7 to 9 CPU minutes a corner, and all the benches of the run, with
+the band_weight fault's rerun of the blocks bench, 177 CPU minutes
+(doc/failures/ci-cost.md).

@@ -213,10 +213,11 @@ of section 4 of the datasheet, with the run named there.
        bench sweeps only the bands next to each carry and where N = 12 and
        18 land, and leaves out the skew sweep of the calibration detector.
        Frequency runs use a tuning deck without the reference path, the
-       transistor runs release the ring on the third reference edge, and the
-       divider's counts and the fine steps, which no row or model parameter
-       reads, run in the lock bench, so that the band_weight fault does not
-       pay for them again (doc/failures/ci-cost.md).
+       transistor runs arm the ring with the bias and release it on the
+       second reference edge, and the divider's counts and the fine steps,
+       which no row or model parameter reads, run in the lock bench, so that
+       the band_weight fault does not pay for them again
+       (doc/failures/ci-cost.md).
      - Every bench prints ``cpu_s`` and ``wall_s``, and ``make cost``
        prints them after a sign-off run. The lock bench prints
        ``transistor_s_per_cycle`` and ``settled_transistor_minutes``.

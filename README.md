@@ -44,44 +44,48 @@ point.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `.ci/run` on a clean clone
-of commit 447f284, whose spec check ended open, with every miss on the pending list. They are schematic (transistor)
-figures from ngspice with the stated wire loads, except the settling-run rows,
-which come from the lock bench's behavioural settling run fitted to the
-transistor benches at the same corner. No figure comes from a layout, and the
-model rows have no figure yet.
+of commit 305d3a6, whose spec check ended open, with every miss on the pending
+list. They are schematic (transistor) figures from ngspice with the stated wire
+loads, except the settling-run rows, which come from the lock bench's
+behavioural settling run fitted to the transistor benches at the same corner.
+No figure comes from a layout, and the model rows have no figure yet.
 
 | Row (specification) | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, last band (GHz) | at most 3.0 | 1.69 | 1.01 | 2.81 | blocks bench, ring tuning |
-| Highest frequency, first band (GHz) | at least 4.5 | 6.93 | 5.04 | 8.95 | blocks bench, ring tuning |
-| Band overlap (%) | at least 0.5 | 1.21 | 1.32 | 1.02 | blocks bench, ring tuning |
-| Start of the lock run (ps) | at least 40 | 44.9 | 43.7 | 44.3 | lock bench, settling run |
-| Lock, phase error over the last 10 cycles (ps) | at most 10 | 2.0 | 2.4 | 1.3 | lock bench, ten cycles on transistors |
-| Residual free-running error (%) | at most 0.1 | 0.016 | 0.016 | 0.018 | lock bench, ring bench at the dither's worse code |
-| Reference spur at N = 18 (dBc) | at most -30 | -56.4 | -49.3 | -47.7 | lock bench, ten cycles on transistors |
+| Lowest frequency, last band (GHz) | at most 3.0 | 1.69 | 1.01 | 2.81 | blocks bench, tuning sweep |
+| Highest frequency, first band (GHz) | at least 4.5 | 6.94 | 5.04 | 8.95 | blocks bench, tuning sweep |
+| Band overlap (%) | at least 0.5 | 1.20 | 1.32 | 1.03 | blocks bench, tuning sweep |
+| Start of the lock run (ps) | at least 40 | 44.9 | 43.4 | 44.3 | lock bench, settling run |
+| Lock, phase error over the last 10 cycles (ps) | at most 10 | 1.7 | 2.0 | 1.7 | lock bench, ten cycles on transistors |
+| Residual free-running error (%) | at most 0.1 | 0.014 | 0.017 | 0.017 | lock bench, tuning bench at the dither's worse code |
+| Reference spur at N = 18 (dBc) | at most -30 | -62.7 | -48.1 | -48.4 | lock bench, ten cycles on transistors |
 | Power at 4 GHz (mW) | at most 10 | 3.44 | | | lock bench, N = 16 on transistors |
-| Mismatch residual, worst of 16 seeds (%) | at most 0.1 | 0.0455 | | | mismatch bench |
+| Mismatch residual, worst of 16 seeds (%) | at most 0.1 | 0.0450 | | | mismatch bench |
 | Relock, cold start, tracking bandwidth, jitter, model agreement | | open | open | open | model not built |
 
 Other figures from the same run are given below.
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Turns of the fine code after its approach | 4 | 7 | 6 | lock bench, settling run |
-| Equilibrium error at the dither centre (%) | -0.010 | -0.002 | -0.014 | lock bench, ring bench |
-| Smaller-side hold range, N = 18 (%) | 0.099 | 0.100 | 0.094 | lock bench, injection sweep |
-| Sensor zero less neutral point (ps) | -1.36 | +0.16 | -1.68 | blocks bench, injection sweep |
-| Released edge against the neutral point (ps) | -2.84 | -2.85 | -2.11 | blocks bench, release run |
-| Injection strength beta | 0.344 | 0.333 | 0.309 | blocks bench, injection sweep |
+| Turns of the fine code after its approach | 5 | 6 | 6 | lock bench, settling run |
+| Equilibrium error at the dither centre (%) | -0.009 | +0.003 | -0.012 | lock bench, tuning bench |
+| Smaller-side hold range, N = 18 (%) | 0.099 | 0.099 | 0.094 | blocks and lock benches, injection sweep |
+| Sensor zero less neutral point (ps) | -1.30 | +0.01 | -1.48 | blocks and lock benches, injection sweep |
+| Released edge against the neutral point (ps) | -2.82 | -2.76 | -1.97 | blocks bench, release run |
+| Injection strength beta | 0.337 | 0.338 | 0.310 | blocks bench, injection sweep |
 | Pulse width (ps) | 39.4 | 40.4 | 37.8 | blocks bench, pulser under its loop load |
-| Divider count errors, N = 12 to 18 (after a 1 µs pause at slow) | 0 | 0 (0) | 0 | blocks bench |
+| Divider count errors, N = 12 to 18 (after a 1 µs pause at slow) | 0 | 0 (0) | 0 | lock bench, divider bench |
 | Ring power near 4 GHz (mW) | 3.32 | 2.10 | 5.25 | blocks bench, release run |
-| CPU seconds, blocks bench | 1157 | 1192 | 1371 | |
-| CPU seconds, lock bench | 3254 | 2319 | 2951 | |
+| CPU seconds, blocks bench | 424 | 407 | 521 | |
+| CPU seconds, lock bench | 2200 | 1735 | 2075 | |
 
-The mismatch bench took 2268 CPU seconds for its 16 seeds. The datasheet
-(doc/datasheet.rst) gives the rest, and the design review findings
-(doc/design_review.rst) the cases behind the design's changes.
+The mismatch bench took 1670 CPU seconds for its 16 seeds, and the band_weight
+fault's rerun of the blocks bench 499, 479 and 634 at typical, slow and fast
+(it caught the fault: overlap fell to -1.04, -1.17 and -0.84%). The benches of
+the whole sign-off run took 10645 CPU seconds, 177 CPU minutes (`make cost`),
+and the unit tests 54 s; the run took 52 minutes on 8 cores. The datasheet (doc/datasheet.rst)
+gives the rest, and the design review findings (doc/design_review.rst) the
+cases behind the design's changes.
 
 ## 3. Running it
 
@@ -96,7 +100,7 @@ Two commands set up and run a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `python3 -m pip install -r requirements.txt && make lock` | The closed loop at the typical corner, ratio 18: the behavioural settling run, the ring bench at its dither codes, ten cycles on transistors started in lock, and power at 4 GHz, printing its figures |
+| `python3 -m pip install -r requirements.txt && make lock` | The closed loop at the typical corner, ratio 18: the behavioural settling run, the tuning bench at its dither codes, ten cycles on transistors started in lock, the divider at every ratio, the fine steps, and power at 4 GHz, printing its figures |
 | `bash .ci/run` | Installs what it uses, then runs the test command `make test`: the unit tests, then `signoff run` on each configuration in signoff/, then the CPU seconds of every bench |
 
 Other make targets are given below.

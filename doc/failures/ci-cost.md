@@ -18,8 +18,12 @@ Read from the ngspice statistics (`rusage all`) of single runs and from the run 
 
 - A tuning bench (bench/tuning.sp) for every frequency run: the ring with every load of its taps, released by one rel pulse, without the reference path; about 240 transistors. At typical, band 22 measures 4.568626 GHz there against 4.568567 GHz on the old ring bench (0.0013%), for 79 CPU seconds against 123.
 - The code and enable lines of both ring decks take their level through a 2 kOhm resistor in place of a kit inverter.
-- The lock bench's transistor runs arm the ring one cycle after bias_en (ARM_CYCLES of the logic), release it on the third edge, and start the final ten-cycle window two cycles after release; the power run reads its two periods two cycles after release.
+- The lock bench's transistor runs arm the ring together with bias_en (ARM_CYCLES = 0 in the logic) and release it on the second reference edge, 3.9 ns after bias_en, where the ring bench's bias settles in 1.5 ns. The final ten-cycle window starts two cycles after release, and the power run reads one reference period, one period after release (3.438 mW at typical, as the two periods read before).
+- The divider's counts at every ratio and, at typical, the fine steps around each carry run in the lock bench, which the band_weight fault does not rerun; the blocks bench keeps the divider's delay at ratio 16, which the model takes.
 - The divider's counts run at 3 ps (4 ps and more stop the fast corner in the kit's clock inverter as restart falls); the delay at ratio 16 keeps 2 ps.
-- The detector's pairs come 3 ns apart (2 and 2.5 ns stopped the fast corner with a time step too small).
+- The detector's pairs come 3 ns apart (2 and 2.5 ns stopped the fast corner with a time step too small), at a 3 ps longest step, which moves its zero by under 0.04 ps against 1 ps at every corner.
 - The injection sweep spaces its pulses five periods apart with the line through the fourth to second rises before a pulse and the shift on the second to fourth after it.
 - The residual is read over 12 periods and the lock code's neighbours over 6.
+- The mismatch bench runs one seed at a time, since the other benches share the cores.
+
+In the sign-off run of `.ci/run` on a clean clone of 305d3a6 the blocks bench took 424, 407 and 521 CPU seconds at typical, slow and fast, the lock bench 2200, 1735 and 2075, the mismatch bench 1670, and the band_weight fault's rerun of the blocks bench 499, 479 and 634: 10645 CPU seconds, 177 CPU minutes, for the benches of the whole run (`make cost`), and 52 minutes of wall time on 8 cores. The lock bench is now the largest part, and in it the ten cycles on transistors (804 to 952 s a corner).
