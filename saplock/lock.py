@@ -19,8 +19,8 @@ RELEASE_EDGE = 6             # the pulse of this edge releases the ring
 TRACK_EDGE = 22              # first tracking decision of the logic
 STEP_EDGE = 12               # first edge after the start-up phase step, once the release offset is pulled in
 FINE_NEAR = 1                # codes measured on each side of the lock code's estimate
-# Periods over which the residual is read. A line through the rises of a 1 ps run resolves the period to well
-# under 0.001% over 12 periods (2.7 ns at 4.5 GHz), against a residual limit of 0.1% and a fine LSB near 0.02%.
+# Periods over which the residual is read. The two halves of 24-period runs at a 1 ps step agreed to 0.0005%,
+# against a residual limit of 0.1% and a fine LSB near 0.02%.
 RESIDUAL_PERIODS = 12
 PRESET_MIN = 2               # fine LSB between the preset and the lock code, at least
 PRESET_MAX = 4               # and at most

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import re
 import resource
@@ -315,8 +314,10 @@ def equilibrium(delays, shifts, zero, neutral, period, early, late, lsb_pct=FINE
     one reference period (positive when the ring runs fast), and the dither over two fine codes adds one LSB
     to the residual. early and late are the correction peaks (s).
     """
-    zero, neutral, period = measure.number(zero, "zero"), measure.number(neutral, "neutral"), measure.number(period, "period")
-    early, late, lsb_pct = measure.number(early, "early"), measure.number(late, "late"), measure.number(lsb_pct, "lsb_pct")
+    zero, neutral, period = (measure.number(value, name) for value, name in
+                             ((zero, "zero"), (neutral, "neutral"), (period, "period")))
+    early, late, lsb_pct = (measure.number(value, name) for value, name in
+                            ((early, "early"), (late, "late"), (lsb_pct, "lsb_pct")))
     if lsb_pct < 0:
         raise ValueError("the fine LSB cannot be negative")
     reference = 1 / measure.number(f_ref, "f_ref")

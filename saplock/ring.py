@@ -99,14 +99,9 @@ def kit_cells(setup):
 def stimulus(vdd, steps, stop, references=(), inj_en=False, arm_low=None, max_step=MAX_STEP):
     """stimulus.spice of the ring bench. steps is a list of (band, fine, start) code steps, references the rise
     times of the reference source; the first reference edge releases the ring."""
-    if not steps or steps[0][2] != 0.0:
-        raise ValueError("the first code step must start at 0")
     if not references:
         raise ValueError("the ring needs a reference edge to release it")
-    lines = [f".param tstop={stop:.6g} tmax={max_step:.3g}"]
-
-    # codes
-    lines += code_sources(vdd, steps)
+    lines = code_lines(vdd, steps, stop, max_step)
 
     # enables, arm and reference
     arm = [(0.0, 0.0), (T_ARM, vdd)] + ([(arm_low, 0.0)] if arm_low else [])
@@ -119,9 +114,12 @@ def stimulus(vdd, steps, stop, references=(), inj_en=False, arm_low=None, max_st
     return "\n".join(lines) + "\n"
 
 
-def code_sources(vdd, steps):
-    """Sources of the band and fine lines for a list of (band, fine, start) code steps."""
-    lines = []
+def code_lines(vdd, steps, stop, max_step):
+    """The run length and the sources of the band and fine lines for a list of (band, fine, start) code steps,
+    the first of which starts at 0."""
+    if not steps or steps[0][2] != 0.0:
+        raise ValueError("the first code step must start at 0")
+    lines = [f".param tstop={stop:.6g} tmax={max_step:.3g}"]
     for bit in range(BAND_BITS):
         lines.append(_direct(f"band{bit}", [(start, vdd * code_bits(b, BAND_BITS)[bit]) for b, _, start in steps], vdd))
     for bit in range(FINE_BITS):
@@ -132,12 +130,9 @@ def code_sources(vdd, steps):
 def tuning_stimulus(vdd, steps, stop, release=T_RELEASE, max_step=MAX_STEP):
     """stimulus.spice of the tuning bench: the code steps as for stimulus(), the ring armed at T_ARM and released
     by one rel pulse centred on release, and the sensor cleared by restart."""
-    if not steps or steps[0][2] != 0.0:
-        raise ValueError("the first code step must start at 0")
     if not (T_ARM + EDGE < release - REL_WIDTH / 2 and release + REL_WIDTH / 2 + EDGE < stop):
         raise ValueError("the ring must be released after it is armed and before the run ends")
-    lines = [f".param tstop={stop:.6g} tmax={max_step:.3g}"]
-    lines += code_sources(vdd, steps)
+    lines = code_lines(vdd, steps, stop, max_step)
     lines += [_direct("en", [(0.0, vdd)], vdd), _source("arm", [(0.0, 0.0), (T_ARM, vdd)], vdd),
               _source("rel", pulse_levels([release], REL_WIDTH, vdd, active_low=False), vdd),
               _source("restart", [(0.0, vdd), (T_RESTART, 0.0)], vdd)]

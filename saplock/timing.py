@@ -369,9 +369,8 @@ def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12):
     }
 
 
-# A count needs no fine time step: at 3 ps its edges stay where 2 ps puts them, and the delay moves by under
-# 1 ps. At 4 ps and more the fast corner stops with a time step too small in the kit's clock inverter as restart
-# falls.
+# A count needs no fine time step, and the delay is read elsewhere at 2 ps. At 4 ps and more the fast corner stops
+# with a time step too small in the kit's clock inverter as restart falls.
 COUNT_STEP = 3e-12
 COUNT_RATIOS = range(12, 19)
 
@@ -425,8 +424,8 @@ def divider_pause(setup, n=16, stopped_after=8, pause=1e-6, max_step=200e-12):
 SWEEP_PS = [-400, -20, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3, 20, 400]
 
 
-# The detector's pairs come 3 ns apart: lead settles within 1 ns of the later edge and is read until the next
-# pair, and the run spends the rest of a reference period at a 1 ps step with nothing moving.
+# The detector's pairs come 3 ns apart, not a reference period, since lead settles within 1 ns of the later edge
+# and nothing moves after that. At 2 and 2.5 ns the fast corner stopped with a time step too small.
 DETECTOR_SPACING = 3e-9
 # Its edges are ideal sources, whose corners hold the step short where the edges race, so a 3 ps longest step
 # moves the zero by under 0.04 ps against 1 ps at every corner, at half the cost.
