@@ -24,6 +24,7 @@ Read from the ngspice statistics (`rusage all`) of single runs and from the run 
 - The detector's pairs come 3 ns apart (2 and 2.5 ns stopped the fast corner with a time step too small), at a 3 ps longest step, which moves its zero by under 0.04 ps against 1 ps at every corner.
 - The injection sweep spaces its pulses five periods apart with the line through the fourth to second rises before a pulse and the shift on the second to fourth after it.
 - The residual is read over 12 periods and the lock code's neighbours over 6.
+- The first shortened power run failed: its window ended on the last reference rise, which lay 5e-24 s past the run's end in floating point. The transistor runs now go on one source edge (20 ps) past their last rise.
 - The mismatch bench runs one seed at a time, since the other benches share the cores.
 
 In the sign-off run of `.ci/run` on a clean clone of 305d3a6 the blocks bench took 424, 407 and 521 CPU seconds at typical, slow and fast, the lock bench 2200, 1735 and 2075, the mismatch bench 1670, and the band_weight fault's rerun of the blocks bench 499, 479 and 634: 10645 CPU seconds, 177 CPU minutes, for the benches of the whole run (`make cost`), and 52 minutes of wall time on 8 cores. The lock bench is now the largest part, and in it the ten cycles on transistors (804 to 952 s a corner).
