@@ -7,11 +7,11 @@ CORNER  ?= typical
 RATIO   ?= 18
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-RTL_SOURCES  := rtl/track.sv rtl/lock_logic.sv
-RTL_BENCH    := tests/rtl/track_tb.sv
+RTL_SOURCES  := rtl/track.sv rtl/registers.sv rtl/lock_detect.sv rtl/sequencer.sv rtl/saplock_logic.sv rtl/saplock_cosim.sv
+RTL_BENCH    := tests/rtl/track_tb.sv tests/rtl/lock_logic.sv
 RTL_BUILD    := build/rtl
 
-.PHONY: test unit signoff pending cost lock lock-seed settle blocks mismatch rtl-sim rtl-synth clean
+.PHONY: test unit signoff pending cost lock lock-seed settle blocks mismatch logic rtl-sim rtl-reset rtl-synth clean
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -65,26 +65,36 @@ SEED ?= m04
 lock-seed:
 	$(PYTHON) -m saplock lock --corner typical --seed $(SEED) --folder build/runs/lock_$(SEED) | tee build/lock_$(SEED).log
 
-# The behavioural settling run alone, from a committed fit
+# The settling run alone, the logic around the model at a committed fit, from kept codes BAND and PRESET
+BAND   ?= 22
+PRESET ?= 237
 settle:
-	$(PYTHON) -m saplock.behavioural tests/cases/behavioural_$(CORNER).json --folder build/runs/settle_$(CORNER)
+	$(PYTHON) -m saplock.settle --parameters tests/cases/model_$(CORNER).json --band $(BAND) --preset $(PRESET) --folder build/runs/settle_$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
 
+# The integrator's own bench, then the directed bench of the whole logic in each configuration
 rtl-sim: $(RTL_SOURCES) $(RTL_BENCH)
 	mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -s track_tb -o $(RTL_BUILD)/track_tb.vvp $(RTL_BENCH) $(RTL_SOURCES)
+	iverilog -g2012 -s track_tb -o $(RTL_BUILD)/track_tb.vvp tests/rtl/track_tb.sv rtl/track.sv tests/rtl/lock_logic.sv
 	vvp -n $(RTL_BUILD)/track_tb.vvp | tee $(RTL_BUILD)/track_tb.log
 	grep -q '^track_tb: PASS' $(RTL_BUILD)/track_tb.log
+	for config in product gap kept_arm4 kept_arm0; do \
+	    $(PYTHON) -m saplock.rtl bench --config $$config --folder $(RTL_BUILD)/bench || exit 1; \
+	done
 
-# A latch in the netlist fails the target
+rtl-reset: $(RTL_SOURCES)
+	$(PYTHON) -m saplock.rtl reset --folder $(RTL_BUILD)/reset
+
+# A latch or a logic loop in the netlist fails the target
 rtl-synth: $(RTL_SOURCES)
-	mkdir -p $(RTL_BUILD)
-	yosys -p "read_slang $(RTL_SOURCES); synth -top lock_logic; stat" > $(RTL_BUILD)/synth.log
-	! grep -qiE '^ +[0-9]+ +\$$_?dlatch' $(RTL_BUILD)/synth.log
-	sed -n '/Printing statistics/,$$p' $(RTL_BUILD)/synth.log | tail -30
+	$(PYTHON) -m saplock.rtl synth --folder $(RTL_BUILD)/synth
+
+# The reset test and the self-checking cases around the model at typical
+logic:
+	$(PYTHON) -m saplock logic --folder build/runs/logic
 
 clean:
 	rm -rf build

@@ -144,6 +144,8 @@ Clead_x  lead_x 0 {0.15f*cap_scale*wire_scale}
 * ------------------------------------------------------------------------------
 * The stop latch and the open bank plates keep the DC solution from converging,
 * so the run starts from zero. quit keeps batch mode from running .tran again.
+* Only the vectors written out are kept, which cuts the run's memory and time.
+.save v(tap_p) v(tap_n) v(pulse) v(refb) v(lead) v(xsense.a) v(xsense.b) i(vsense)
 .tran 1p {t_stop} 0 {t_step} uic
 
 .control

@@ -1,4 +1,4 @@
-* detector bench: lead against the div edge less the refd edge, and the restart clear
+* detector bench: lead and the window flag against the div edge less the refd edge, and the restart clear
 
 * ------------------------------------------------------------------------------
 * detector.sp    detector testbench
@@ -25,18 +25,24 @@ Xrst   0 vdd rst_src  restart INVx1_ASAP7_75t_L
 * ------------------------------------------------------------------------------
 * Detector and its load
 * ------------------------------------------------------------------------------
-Xdetector refd div restart lead up dn vdut 0 detector
+Xdetector refd div restart lead up dn outside vdut 0 detector
 
 * lead carries 2 fF of wire and a logic input, as in the loop
 Nload1 lead_x lead 0   0   nmos_lvt l=20n nfin=1
 Nload2 lead_x lead vdd vdd pmos_lvt l=20n nfin=1
 
+* outside carries the same
+Nload3 outside_x outside 0   0   nmos_lvt l=20n nfin=1
+Nload4 outside_x outside vdd vdd pmos_lvt l=20n nfin=1
+
 * wire loads
-Cw_refd refd    0 {1f*cap_scale*wire_scale}
-Cw_div  div     0 {1f*cap_scale*wire_scale}
-Cw_rst  restart 0 {2f*cap_scale*wire_scale}
-Cw_lead lead    0 {2f*cap_scale*wire_scale}
-Cload   lead_x  0 {0.15f*cap_scale*wire_scale}
+Cw_refd refd      0 {1f*cap_scale*wire_scale}
+Cw_div  div       0 {1f*cap_scale*wire_scale}
+Cw_rst  restart   0 {2f*cap_scale*wire_scale}
+Cw_lead lead      0 {2f*cap_scale*wire_scale}
+Cload   lead_x    0 {0.15f*cap_scale*wire_scale}
+Cw_out  outside   0 {2f*cap_scale*wire_scale}
+Cload2  outside_x 0 {0.15f*cap_scale*wire_scale}
 
 * ------------------------------------------------------------------------------
 * Run
@@ -51,7 +57,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata waves.dat v(refd) v(div) v(lead) v(up) i(vdut)
+wrdata waves.dat v(refd) v(div) v(lead) v(up) v(outside) i(vdut)
 quit
 .endc
 .end

@@ -65,6 +65,8 @@ Cload    refd_b   0 {0.15f*cap_scale*wire_scale}
 * Run
 * ------------------------------------------------------------------------------
 .options method=trap
+* Only the vectors written out are kept, which cuts the run's memory and time.
+.save v(ref) v(pulse) v(rel) v(refd) v(arm) v(xstop.run) i(vdut)
 .tran 0.5p {tstop} 0 {tmax} uic
 
 .control

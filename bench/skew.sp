@@ -40,7 +40,7 @@ Xn4   0 vdd n4_src n4 INVx1_ASAP7_75t_L
 Xrefbuf   ref refb vdd 0 refbuf
 Xpulser   refb inj_en pulse rel refd vdd 0 pulser
 Xdivider  tap_p n0 n1 n2 n3 n4 restart div vdd 0 divider
-Xdetector refd div restart lead up dn vdd 0 detector
+Xdetector refd div restart lead up dn outside vdd 0 detector
 
 * ------------------------------------------------------------------------------
 * Loads as in the loop
@@ -60,6 +60,10 @@ Xband_off 0 vdd vdd band_off INVx1_ASAP7_75t_L
 Nload1 lead_x lead 0   0   nmos_lvt l=20n nfin=1
 Nload2 lead_x lead vdd vdd pmos_lvt l=20n nfin=1
 
+* outside carries the same
+Nload3 outside_x outside 0   0   nmos_lvt l=20n nfin=1
+Nload4 outside_x outside vdd vdd pmos_lvt l=20n nfin=1
+
 * wire loads
 Cw_refb  refb     0 {1f*cap_scale*wire_scale}
 Cw_pulse pulse    0 {1f*cap_scale*wire_scale}
@@ -68,6 +72,8 @@ Cw_refd  refd     0 {1f*cap_scale*wire_scale}
 Cw_tap   tap_p    0 {1f*cap_scale*wire_scale}
 Cw_div   div      0 {1f*cap_scale*wire_scale}
 Cw_lead  lead     0 {2f*cap_scale*wire_scale}
+Cw_out   outside  0 {2f*cap_scale*wire_scale}
+Cw_out_x outside_x 0 {0.15f*cap_scale*wire_scale}
 Cw_rst   restart  0 {2f*cap_scale*wire_scale}
 Cw_en    inj_en   0 {2f*cap_scale*wire_scale}
 Cw_arm   arm      0 {2f*cap_scale*wire_scale}

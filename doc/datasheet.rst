@@ -77,6 +77,10 @@ restores it at the block.
      - Correction sensor decision, 1 when the ring edge came after the
        injection's neutral point (ring too slow); used by the tracking
        integrator
+   * - outside
+     - out
+     - Detector window flag, 1 when the divider's edge came more than about
+       50 ps (typical) before or after refd; used by the lock detector
    * - clk_out
      - out
      - Multiplied clock into 10 fF
@@ -87,31 +91,106 @@ restores it at the block.
 3. Logic
 ========
 
-The logic runs on the reference clock. For the transistor lock run it is
-lock_logic (rtl/lock_logic.sv), a wake sequence from preset codes around the
-tracking integrator (rtl/track.sv), whose input is the sensor's late. The start-up sequencer with band search,
-the lock detector and the code registers are not built yet.
+The logic (rtl/) runs on the reference clock with an asynchronous active-low
+reset. It holds four parts: the sequencer (rtl/sequencer.sv), the tracking
+integrator (rtl/track.sv), the lock detector (rtl/lock_detect.sv) and the
+code registers (rtl/registers.sv), under the top level saplock_logic. Every
+output is a flop on the rising reference edge and reaches the blocks about
+150 ps later, after that edge's own injection pulse. Its ports are given
+below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Reference edge after reset
-     - Action
-   * - 1
-     - bias_en and inj_en rise, ring held, restart high
-   * - 1 + ARM_CYCLES
-     - ring_en rises (arms the ring), restart falls
-   * - 2 + ARM_CYCLES
-     - the pulse of this edge releases the ring
-   * - 2 + ARM_CYCLES + HOLD_CYCLES onward
-     - one tracking decision per edge from late; late = 1 moves the fine code
-       down, one LSB per four decisions
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - in
+     - Reference clock, asynchronous reset
+   * - standby
+     - in
+     - 1 stops the ring and keeps every code
+   * - ratio[4:0]
+     - in
+     - N, 12 to 18; another value is refused and raises cal_fail
+   * - lead
+     - in
+     - Detector decision, 1 when the ring is slow; read by the calibration
+       windows
+   * - late
+     - in
+     - Sensor decision, 1 when the ring edge is late; read by the tracking
+       integrator and the loss rule
+   * - outside
+     - in
+     - Detector window flag, 1 when the divider's edge lies more than the
+       window from refd; read by the lock detector
+   * - band[6:0], fine[7:0], n[4:0]
+     - out
+     - Codes; a higher band or fine code adds capacitance
+   * - bias_en, ring_en, inj_en, restart
+     - out
+     - Block enables
+   * - locked, lost, cal_fail
+     - out
+     - Status
 
-ARM_CYCLES is 4 and HOLD_CYCLES 16 in the settling run after a wake. The
-transistor runs, where each reference cycle costs about a minute of CPU, arm
-the ring with the bias (ARM_CYCLES 0, so bias_en, inj_en and ring_en rise
-together and the second edge releases the ring, 3.9 ns after bias_en) and
-take their first decision three cycles after release (HOLD_CYCLES 3).
+3.1 Operating modes
+-------------------
+
+After reset the codes are not valid, and the sequencer makes a cold start.
+START turns the bias on and waits four cycles. BAND finds the band by
+successive approximation over seven windows with the fine code at midscale
+and injection off, and FINE the fine code over eight windows. Every window
+stops the ring for one cycle with the divider and detector in restart, arms
+the ring and drops restart on the next edge, so that the following pulse (the
+ungated release) starts the ring, and reads lead after 16 cycles. INJECT
+starts with the same stop, arm and release with injection on, so that its
+first edge lands on the injection's neutral point, loads the integrator with
+the FINE result and holds it for 16 cycles. The integrator then moves its
+13-bit accumulator by one for each decision of late, and its top eight bits
+are the fine code, one LSB per 32 decisions. The lock detector declares
+locked when the fine code stays within ±2 LSB for 64 cycles, late turns at
+least twice and outside stays low throughout. Cold start takes about 370
+reference cycles (1.5 µs, section 4.6).
+
+In LOCKED a fine code that reaches an end moves the band by one and the fine
+code by 113 LSB (one band step) the other way, with injection and tracking
+kept on. Standby turns the bias, ring and injection off and keeps the band,
+fine code and ratio. On wake with valid codes and the same ratio the bias
+starts, the ring is armed after four cycles and released by the next pulse
+with the divider restarted and injection on, and the integrator is held for
+16 cycles. A ratio changed in standby is searched for on wake, and a new
+valid ratio outside standby starts a new search at once.
+
+lost is raised when outside stays high for eight cycles in a row, or late
+stays one-sided for 256 cycles, in INJECT or LOCKED after the hold. A loop on
+the second stable point half a ring cycle away, a slip or a beat puts the
+divider a ring period or half of one off refd, so outside rises. lost starts
+a new BAND and FINE search with the divider restarted.
+
+cal_fail is raised in three cases. The first is FINE ending saturated
+outward at an end band (band 0 with fine 0 and the last window slow, or band
+127 with fine 255 and the last window fast), which leaves the codes there.
+The second is a band hop in LOCKED that returns to the band just left, or a
+loss of lock, within 8192 cycles of the previous hop. After a loss the codes
+go back to the end of the band left, the nearest that the ring reached. The
+third is a refused ratio, which keeps the old ratio and codes. In the first
+two cases injection stays on and the integrator holds, and the flag stays
+until reset, a new valid ratio or a wake. A refused ratio clears the flag
+when a valid ratio comes back.
+
+3.2 Bench presets
+-----------------
+
+The lock bench on transistors runs the same logic through d_cosim, compiled
+with the defines KEPT_BAND, KEPT_FINE and KEPT_RATIO, so that its registers
+leave reset holding the codes as kept through standby and its first start is
+the wake. Its transistor runs arm the ring with the bias (ARM_CYCLES 0, so
+the second edge releases the ring, 3.9 ns after bias_en) and take their first
+decision three cycles after the release (TRACK_HOLD 3), because each
+reference cycle on transistors costs about a minute of CPU.
 
 4. Results
 ==========

@@ -27,22 +27,27 @@ row says so, and the part stands on the pending list (signoff/pending).
      - blocks the design
      - FINE is a successive-approximation search over eight restarted
        windows; with injection on, injection is the proportional path.
-     - Not built yet: the sequencer and the model's cold-start run.
+     - Logic bench cases cold_start_12 and cold_start_18 (the logic around
+       the phase-domain model), the blocks bench's ``cold_start_us`` (row
+       cold_start) and the directed bench's search windows
+       (tests/rtl/logic_tb.sv).
    * - DR-2
      - Band search read the detector's memory of earlier windows, not the
        frequency, and ended at band 0 with cal_fail.
      - blocks the design
      - Every window stops the ring, restarts divider and detector and
        releases the ring with the next pulse.
-     - Release bench (blocks bench, ``release_delay_ps``). The windows
-       themselves wait for the sequencer.
+     - Release bench (blocks bench, ``release_delay_ps``). The directed
+       bench checks every window's stop, arm, release and decision edge; the
+       logic bench's cold starts run the windows in the model.
    * - DR-3
      - Band search judged at fine midscale while the range rows count the
        fine end, so a working ring sets cal_fail.
      - misses a row
      - cal_fail is decided after FINE, only when the fine code ends
        saturated outward at an end band.
-     - Not built yet: the sequencer and its logic bench.
+     - Logic bench cases range_slow and range_fast (cal_fail with the codes
+       at the end band) and the cold starts at N = 12 and 18 (no cal_fail).
    * - DR-4
      - Bank ratio ignored the spread of the bank capacitors and of the bias
        resistor; the fast corner could not reach 3.0 GHz.
@@ -75,20 +80,26 @@ row says so, and the part stands on the pending list (signoff/pending).
      - ring_en only arms the ring and the first pulse releases it; the
        divider restarts on the same edge and the integrator is held for
        16 cycles.
-     - Release bench, and the lock run, which starts by this release.
+     - Release bench, the blocks bench's ``relock_cycles`` (row relock,
+       the logic's wake in the model over every ratio and wake phase), the
+       logic bench case wake_kept, and the lock run, which starts by this
+       release through the same logic.
    * - DR-8
      - A band hop in lock dropped injection, and a gap between bands hopped
        forever.
      - blocks the design as a chip clock
      - Hops keep injection and tracking on; a hop that returns to the band
        just left sets cal_fail.
-     - Not built yet: the sequencer and its logic bench.
+     - Logic bench cases drift_slow_return (no cal_fail), drift_fast_return
+       and band_gap (cal_fail); the directed bench's hop and gap cases. The
+       hop window is 8192 cycles (finding ML-2 below).
    * - DR-9
      - The ring's jitter share needed a best-in-class figure of merit.
      - misses a row
      - Ring budget 3.6 mW at typical.
-     - Not built yet: the jitter estimate of the model. Ring power is
-       printed by the blocks bench (``ring_power_mw``).
+     - The blocks bench's ``jitter_ps`` at slow (row jitter), an estimate
+       from the ring's ISF and .noise at the cycle's bias points, with
+       ``ring_fom_dbc`` and the phase noise by source (datasheet section 6).
    * - DR-10
      - Lock run CPU time was understated, 40 to 100 minutes a corner.
      - degrades margin
@@ -120,7 +131,9 @@ state in this design.
      - A ring that slips whole cycles against the divider on wake is never
        recovered; lost is raised but nothing acts on it.
      - lost restarts BAND and FINE with the divider restarted.
-     - Not built yet (sequencer); listed on the pending list.
+     - Logic bench cases wake_fast and wake_slow (ring 1% off its kept
+       frequency on wake) and second_point; the directed bench's loss
+       cases.
    * - R2-3
      - The lock run could pass with tracking dead, since injection alone
        holds the ring inside the hold range.
@@ -130,7 +143,8 @@ state in this design.
    * - R2-4
      - A ratio changed in standby keeps the codes of the old ratio.
      - Store the ratio the codes belong to and recalibrate on a change.
-     - Not built yet (sequencer); listed on the pending list.
+     - Logic bench case ratio_in_standby; the directed bench's ratio
+       cases.
    * - R2-5
      - A band hop in lock can jump beyond the hold range where the two
        banks scale differently over corners.
@@ -140,9 +154,10 @@ state in this design.
        hold range waits for the ring bench's hop figure, listed as pending.
    * - R2-6
      - Ordinary drift sets cal_fail on a returning hop.
-     - A returning hop sets cal_fail only within a stated time of the
-       previous hop, in one rule with the FINE end condition.
-     - Not built yet (sequencer); listed on the pending list.
+     - A returning hop sets cal_fail only within 8192 reference cycles of
+       the previous hop, in one rule with the FINE end condition.
+     - Logic bench case drift_slow_return (a return after the window, no
+       cal_fail).
 
 3. Findings on the first loop
 =============================
@@ -230,13 +245,15 @@ of section 4 of the datasheet, with the run named there.
    * - LR-8
      - A loop that lands on the tap_n stable point, half a ring cycle away,
        goes unnoticed.
-     - corr_sense reads the wrong sign around the tap_n point, so tracking
-       pushes the ring off it. The start-up step of the lock run is chosen
-       to stay inside the tap_p point's basin. Loss-of-lock detection waits
-       for the lock detector.
-     - Sensor bench figures ``second_early_leads`` and
-       ``second_late_leads``; the lock detector's case is on the pending
-       list (half_cycle_lock).
+     - The detector's window flag (outside) is 1 while the divider's edge
+       lies more than about 50 ps from refd, which the tap_n point's half
+       ring cycle always does, and eight such cycles raise lost, which
+       restarts the search. The start-up step of the lock run is chosen to
+       stay inside the tap_p point's basin.
+     - Logic bench case second_point; the directed bench's case released on
+       the second point; sensor bench figures ``second_early_leads`` and
+       ``second_late_leads``; detector bench figures ``window_late_ps`` and
+       ``window_early_ps``.
 
 4. Review of the change to the tracking detection
 =================================================
@@ -268,8 +285,13 @@ which are not built yet, it stands on the pending list.
      - Keep the TSPC detector running in LOCKED as a windowed coarse
        detector (about ±T_ring/4): outside the window the integrator takes
        its lead and lost counts; lock needs the window held for 64 cycles.
-     - Open: belongs to the sequencer and lock detector (pending rows
-       coarse_detector and lock_detector).
+     - Built as a window flag in the detector (outside), from the PFD's own
+       up and dn pulses sampled a delay after refd and after div. Lock
+       needs the flag low for all 64 cycles of its window, and eight
+       cycles in a row with the flag high raise lost, which restarts the
+       search. The integrator does not take lead outside the window; the
+       new search does the coarse work instead. Logic bench cases
+       wake_fast and wake_slow.
    * - SR-2
      - A lost rule that reads the replica detector's one-sided lead raises
        false loss of lock once the loop settles on the sensor's zero, which
@@ -277,7 +299,9 @@ which are not built yet, it stands on the pending list.
      - blocks the design
      - State which signal each lock rule reads, and use the windowed
        detector of SR-1 in place of a one-sided count.
-     - Open (pending row coarse_detector).
+     - Lost reads the window flag (eight cycles in a row) and the sensor's
+       own decision one-sided for 256 cycles, never the replica's lead.
+       Lead serves the calibration windows only.
    * - SR-3
      - Eight seeds moved the sensor's zero by up to 5 ps, which gives a
        sigma near 2.9 ps. A 3 sigma seed at slow would put the loop at
@@ -298,14 +322,20 @@ which are not built yet, it stands on the pending list.
      - INJECT starts with a stop, arm and release, so that its first edge
        lands on the tap_p point; any one-sided count must exceed the
        longest escape.
-     - Open: belongs to the sequencer (pending row sequencer).
+     - Built: INJECT starts with a stop, arm and release with inj_en on
+       (directed bench, INJECT release edge); the one-sided count is 256
+       cycles.
    * - SR-5
      - The phase-domain model and lock detector must carry the sensor's fit
        at every ratio and corner, its mismatch spread, and cases for a free
        beat, INJECT in the tap_n basin and wake with drift.
      - misses the model rows
      - Add these to the model and the logic bench.
-     - Open (pending rows model and sequencer).
+     - The logic bench has the free beat (wake_fast, wake_slow), INJECT on
+       the tap_n point (second_point) and wake with drift. The model takes
+       the correction curve measured at N = 18 as the same fraction of the
+       ring period at every ratio and carries no mismatch spread of the
+       sensor's zero; both stand on the pending list (model_sensor_fit).
 
 The reviewer found no fault in the sensor's kickback onto the taps (about
 0.03 ps a pulse), its timing at 250 MHz at every corner, its behaviour with
@@ -314,3 +344,136 @@ figures that are not printed yet: the latch's input common mode at the pulse
 fall at fast and cold, the sensor's zero at the crossings of the
 specification's ranges, and a synchroniser or falling-edge sampling of the
 decision in the tracking integrator.
+
+5. Findings of the logic and model benches
+==========================================
+
+The logic bench closes the RTL around the phase-domain model fitted at each
+corner, and its first runs showed the faults below in the plan's logic. Each
+was fixed in the design, and each fix changes the plan's numbers or rules, so
+the changed logic was read again as an architecture change (section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - ML-1
+     - At one fine LSB per four decisions the model gave a tracking
+       bandwidth of 25 to 26 MHz at every corner, against 5 MHz.
+     - One LSB per 32 decisions (TRACK_FRAC 5): 2.6 to 3.3 MHz. The
+       sensor's one-sided loss count rose to 256 cycles, above the
+       approach from a FINE result.
+     - Blocks bench ``tracking_bw_mhz`` (row tracking_bandwidth) at every
+       ratio and corner.
+   * - ML-2
+     - A band hop lands 142 LSB from the other end, so no return can come
+       within the plan's 256 cycles, and a band gap hopped for ever.
+     - The return window is 8192 cycles, above the fastest return (4544
+       cycles) and far below any real drift.
+     - Logic bench cases drift_slow_return and drift_fast_return; directed
+       bench configurations product and gap.
+   * - ML-3
+     - A hop into a band gap slips the ring, lost starts a search that finds
+       the same band, and the loop hops into the gap again every 376
+       cycles without cal_fail.
+     - A loss of lock within the window of a hop sets cal_fail and puts the
+       codes back at the end of the band just left.
+     - Logic bench case band_gap; directed bench configuration gap_product.
+   * - ML-4
+     - A wake 1% off and a loop released on the second stable point were
+       declared locked while the ring beat (the sensor's decision
+       alternates, design review SR-1).
+     - The detector's window flag outside: lock needs it low for 64 cycles,
+       eight cycles high raise lost.
+     - Logic bench cases wake_fast, wake_slow and second_point; detector
+       bench ``window_late_ps`` and ``window_early_ps``.
+   * - ML-5
+     - After a FINE cal_fail, tracking moved the fine code off its end.
+     - The FAILED state holds the integrator, with injection on.
+     - Logic bench cases range_slow and range_fast.
+   * - ML-6
+     - The transistor run's 2 ps time step slows the ring by about 0.035%
+       against the tuning bench's 1 ps, 1.4 ps a reference period at
+       typical, more than the start code's own drift, so the model, taking
+       the tuning bench's period, ran away from a 30 ps step that the
+       transistors closed (agreement 182%).
+     - The model comparison takes the ring's period at the start code from
+       the tuning bench at the transistor run's own step, and the lock
+       bench prints the drift that the run's edges show between pulses
+       beside it.
+     - Lock bench ``step_model_drift_ps`` against ``step_run_drift_ps``, and
+       row model_agreement.
+
+6. Review of the logic and model changes
+========================================
+
+The changes of section 5, the detector's window flag and the settling run
+in the model were read as an architecture change by a reviewer who had no
+part in them and was given the specification, the plan and the changed
+files. The reviewer ran the logic around the model in cocotb at the fitted
+parameters of every corner, and no transistor run. Its findings and their
+state are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - RL-1
+     - A hop loads fine 113 or 142 whatever the band, but the binary band
+       bank's carries change the real band step, so in the fitted model a
+       hop lands up to 14.7, 21.7 and 15.4 LSB off at typical, slow and
+       fast. The ring is still held, but the sensor's decision stays
+       one-sided while the code walks back, and the one-sided loss count of
+       256 cycles raised lost inside the hop window, so the logic failed on
+       ordinary drift (typical N = 13, fast N = 14). A ring scaled by 0.08%
+       in standby at fast N = 12, inside the hold range, also raised a
+       false lost and a search. At slow N = 14 the hop from band 15 to 16
+       lands 0.39% off, beyond the hold range.
+     - blocks the design as a chip clock
+     - Raise the one-sided count above a walk across the whole hold range,
+       which the window flag makes safe; show the hop's landing error on
+       the ring bench for every band.
+     - The one-sided count is 2048 cycles (a walk across 40 LSB is 1280),
+       and the 16 logic cases pass at every corner with it. A hop that lands
+       beyond the hold range still slips, loses lock inside the window and
+       fails; that rests on the hop size, which stands on the pending list
+       (hop_size) for the ring bench to measure.
+   * - RL-2
+     - The transistor run started three LSB fast takes a +30 ps step, and
+       both push the ring early onto the weak flank of the correction curve.
+       In the model with the tuning bench's period the step stalled near
+       -34 ps at typical and slipped to the second stable point at slow.
+     - misses a row
+     - Start on the dither code, or check the plan in the model before the
+       transistor run.
+     - The stall came from the model's ring period: the transistor run's
+       ring is slower by its 2 ps time step (finding ML-6). With the period
+       taken at that step the model follows the transistor run within the
+       figure of row model_agreement (section 4.5 of the datasheet).
+   * - RL-3
+     - The settling run has no transistor block left: ring, divider, pulser
+       and sensor are all the model's, where the two-run scheme names the
+       oscillator and dividers.
+     - misses a row
+     - Keep the reference path on transistors, or list the deviation.
+     - Listed on the pending list (settle_pulser). The pulser's effect
+       enters the model through the correction curve, measured with the
+       pulser on transistors under its loop load.
+
+The reviewer found the bandwidth definition conservative (a sinusoidal
+drift in the time-domain model gave a -3 dB point of 2.3 to 2.6 MHz against
+the linearised 2.9 to 3.2 MHz), the worst cold start at 1.98 µs, relock at
+six cycles at every corner, tracking fast enough for any die temperature
+ramp (0.04 to 0.11% a microsecond), the hop window out of reach of ordinary
+drift, outside low everywhere inside the hold range (7.4 ps of margin at
+worst), and no sequence of standby, ratio change, reset, loss and hop that
+leaves the logic stuck.

@@ -29,6 +29,18 @@ def blocks(setup):
     return bench.run(setup)
 
 
+def logic(folder):
+    """The reset test of the whole logic, then its self-checking cases around the model at typical."""
+    from pathlib import Path
+
+    from saplock import logicbench, rtl
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / "logic").resolve()
+    reset = rtl.reset_test(folder / "reset")
+    figures = {"reset_unknown": reset.unknown}
+    figures.update(logicbench.run(folder / "cases", parameters=logicbench.PARAMETERS))
+    return figures
+
+
 def mismatch(setup):
     from saplock import mismatch as bench
     # One seed at a time: the other benches of a sign-off run share the cores, and a ninth simulator slows all.
@@ -37,7 +49,7 @@ def mismatch(setup):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m saplock")
-    parser.add_argument("bench", choices=["blocks", "lock", "mismatch"])
+    parser.add_argument("bench", choices=["blocks", "lock", "mismatch", "logic"])
     parser.add_argument("--corner", help="corner outside signoff (default typical)")
     parser.add_argument("--ratio", type=int, default=int(os.environ.get("SAPLOCK_RATIO", 18)))
     parser.add_argument("--folder", help="run folder outside signoff")
@@ -48,6 +60,19 @@ def main(argv=None):
     lock.check_ratio(args.ratio)
 
     started, began = cpu_seconds(), clock.time()
+    if args.bench == "logic":
+        from saplock import logicbench, rtl
+        if args.corner or args.seed:
+            parser.error("the logic bench runs no transistor corner and no mismatch seed")
+        try:
+            figures = logic(args.folder)
+        except (rtl.RtlError, logicbench.LogicBenchError, ValueError) as error:
+            print(f"saplock logic: {error}", file=sys.stderr)
+            return 1
+        figures["cpu_s"] = cpu_seconds() - started
+        figures["wall_s"] = clock.time() - began
+        report(figures)
+        return 0
     try:
         setup = spice.setup(args.folder, args.corner)
         if args.seed:

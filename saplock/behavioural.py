@@ -1,29 +1,16 @@
 # ------------------------------------------------------------------------------
-# behavioural.py    settling run on behavioural ring and divider
+# behavioural.py    lock-band fit and start-up step of the lock run
 # ------------------------------------------------------------------------------
 
-import argparse
 import json
 import math
-import resource
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from saplock import cosim, lock, measure, ring, spice, timing
+from saplock import lock, measure, ring, spice, timing
 
-BENCH = "lock_behavioural"
-FINE_SLOTS = 8               # (code, period) pairs in the deck's frequency table
-SHIFT_SLOTS = 40             # (delay, shift) pairs in the deck's correction table
-MAX_STEP = 5e-12
-RETRY_STEP = 3e-12           # longest step of a second try after the run stops on its time step
-HELD = 255                   # reference cycles before tracking starts, in the fit checks
-SWEEP_SPACING = 6            # ring cycles between pulses of the injection sweep
-SWEEP_HIGH = 0.5e-9          # reference high time during the sweep
-PULSE_LAG = 60e-12           # first guess of the reference source edge to pulse centre
-WAKE_EDGES = lock.RELEASE_EDGE
 GENERATOR = "saplock.behavioural.fit_from_benches"
 START_ERROR = 45e-12         # least phase step at the start of tracking
 START_REACH = 0.75           # share of the way to the unstable zero that a start-up step may go
@@ -192,8 +179,6 @@ def check(fit):
         raise FitError("fine codes must be integers from 0 to 255")
     if len(set(codes.tolist())) != codes.size:
         raise FitError("a fine code is given twice")
-    if codes.size > FINE_SLOTS:
-        raise FitError(f"{codes.size} fine points, at most {FINE_SLOTS}")
     if np.any(array[:, 1] < 1e9) or np.any(array[:, 1] > 20e9):
         raise FitError("fine point frequencies must lie between 1 and 20 GHz (give Hz)")
     order = np.argsort(codes)
@@ -205,8 +190,6 @@ def check(fit):
     if np.any(raw[:, 0] < 0) or np.any(raw[:, 0] >= 1):
         raise FitError("correction delays are fractions of the period, 0 to below 1")
     delays, shifts = correction_points(fit)
-    if delays.size > SHIFT_SLOTS:
-        raise FitError(f"{delays.size} correction points, at most {SHIFT_SLOTS}")
     gaps = np.diff(np.append(delays, delays[0] + 1))
     if gaps.max() > 0.25:
         raise FitError(f"the correction leaves {gaps.max():.2f} of the cycle without a point")
@@ -499,110 +482,6 @@ def fit_from_benches(setup, ratio=18, points=None, injected=None, sense_skew=Non
     return fit
 
 
-# ------------------------------------------------------------------------------
-# Tables and stimulus
-# ------------------------------------------------------------------------------
-
-def _pad(x, y, slots):
-    """x and y with points added at the middle of the widest gaps until there are slots of them."""
-    x, y = list(map(float, x)), list(map(float, y))
-    while len(x) < slots:
-        gaps = np.diff(x)
-        widest = int(np.argmax(gaps))
-        x.insert(widest + 1, (x[widest] + x[widest + 1]) / 2)
-        y.insert(widest + 1, (y[widest] + y[widest + 1]) / 2)
-    return x, y
-
-
-def tables(fit):
-    """The deck's period table (code, s) and correction table (delay over period, s), padded to their slots."""
-    codes, periods = fine_points(fit)
-    delays, shifts = correction_points(fit)
-    # The wrap point closes the widest gap of a cycle, so padding keeps the curve as fitted
-    if delays[0] + 1 - delays[-1] > np.diff(delays).max():
-        wrap = (delays[-1] + delays[0] + 1) / 2
-        between = np.interp(wrap, [delays[-1], delays[0] + 1], [shifts[-1], shifts[0]])
-        if wrap >= 1:
-            delays, shifts = np.insert(delays, 0, wrap - 1), np.insert(shifts, 0, between)
-        else:
-            delays, shifts = np.append(delays, wrap), np.append(shifts, between)
-    return _pad(codes, periods, FINE_SLOTS), _pad(delays, shifts, SHIFT_SLOTS)
-
-
-def reference_source(rises, high, vdd, edge=lock.EDGE):
-    """PWL points of a reference that rises at each of rises and stays high for high."""
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (rise + high - edge / 2, vdd),
-                   (rise + high + edge / 2, 0.0)]
-    times = [point[0] for point in points]
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("reference edges overlap")
-    return " ".join(f"{t:.12g} {v:.6g}" for t, v in points)
-
-
-def stimulus(fit, rises, high, stop, vdd, injection=True, max_step=MAX_STEP, title="settling run"):
-    """stimulus.spice: the reference source, the run length and the fit values."""
-    (codes, periods), (delays, shifts) = tables(fit)
-    lines = [
-        f"* {title}, fit {fit.corner} ratio {fit.ratio}",
-        f".param tstop={stop:.12g} maxstep={max_step:.6g}",
-        f".param ratio={fit.ratio} div_delay={fit.div_delay:.6g} release_delay={fit.release_delay:.6g}",
-        f".param rel_width={fit.rel_width:.6g} pulse_area={fit.pulse_area:.6g} inj_gain={1 if injection else 0}",
-        f".param sense_flip={fit.flip():.6f} sense_settle={fit.sense_settle:.6g}",
-    ]
-    lines += [f".param fit_code{k}={code:.6f} fit_period{k}={period:.9g}" for k, (code, period) in enumerate(zip(codes, periods))]
-    lines += [f".param inj_x{k}={delay:.6f} inj_w{k}={delay - 1:.6f} inj_s{k}={shift:.6g}"
-              for k, (delay, shift) in enumerate(zip(delays, shifts))]
-    lines.append(f"Vref ref_source 0 PWL({reference_source(rises, high, vdd)})")
-    return "\n".join(lines) + "\n"
-
-
-# ------------------------------------------------------------------------------
-# Waveform figures
-# ------------------------------------------------------------------------------
-
-def phase_edges(time, phase, start=0):
-    """Times (s) at which the phase first reaches each whole cycle from start on."""
-    time, phase = np.asarray(time, float), np.asarray(phase, float)
-    if time.ndim != 1 or time.shape != phase.shape or time.size < 2:
-        raise ValueError("time and phase must be equal one-dimensional arrays of at least 2 points")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(phase)):
-        raise ValueError("time and phase must be finite")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time is not increasing")
-    reached = np.maximum.accumulate(phase)
-    top = math.floor(reached[-1])
-    first = max(int(start), math.floor(reached[0]) + 1)
-    if top < first:
-        return np.array([])
-    cycles = np.arange(first, top + 1)
-    after = np.searchsorted(reached, cycles, side="left")
-    before = after - 1
-    share = (cycles - phase[before]) / (phase[after] - phase[before])
-    edges = time[before] + share * (time[after] - time[before])
-    if np.any(np.diff(edges) <= 0):
-        raise ValueError("two whole cycles fall at one time; the phase jumps")
-    return edges
-
-
-def pulse_shifts(edges, centres, before=(-4, -2), after=(2, 4)):
-    """Delay over the period of each pulse centre after the edge it follows, and the shift (s, later
-    positive) of the edges after it against a line through the edges before it, as on the ring bench."""
-    edges, centres = np.asarray(edges, float), np.asarray(centres, float)
-    delays, shifts = [], []
-    for centre in centres:
-        first = int(np.searchsorted(edges, centre))
-        if first + before[0] < 0 or first + after[1] >= edges.size:
-            raise ValueError(f"too few edges around the pulse at {centre * 1e9:.3f} ns")
-        index = np.arange(before[0], before[1] + 1)
-        slope, intercept = np.polyfit(index, edges[first + index], 1)
-        later = np.arange(after[0], after[1] + 1)
-        shifts.append(float(np.mean(edges[first + later] - (intercept + slope * later))))
-        delays.append(float(((centre - (intercept - slope)) % slope) / slope))
-    return np.array(delays), np.array(shifts)
-
-
 def pulses(time, pulse, level):
     """50% centre (s) and area (V*s) of every pulse."""
     up, down = measure.crossings(time, pulse, level, "rise"), measure.crossings(time, pulse, level, "fall")
@@ -614,234 +493,3 @@ def pulses(time, pulse, level):
         inside = (time > rise - width) & (time < fall + width)
         areas.append(float(np.trapezoid(pulse[inside], time[inside])))
     return (up + down) / 2, np.array(areas)
-
-
-def cycle_figures(waves, rises, vdd):
-    """Fine code and the sensor's decision half a reference period after each reference edge but the last."""
-    time, level = waves["time"], vdd / 2
-    moments = np.asarray(rises[:-1]) + lock.T_REF / 2
-    lines = [waves[f"v(fine{bit}_b)"] for bit in range(8)]
-    return lock.codes_at(time, lines, moments, level), lock.decisions_at(time, waves["v(late)"], moments, level)
-
-
-def turns(codes):
-    """How often the code changes direction."""
-    steps = np.sign(np.diff(np.asarray(codes, int)))
-    steps = steps[steps != 0]
-    return int(np.sum(steps[1:] != steps[:-1]))
-
-
-# ------------------------------------------------------------------------------
-# Runs
-# ------------------------------------------------------------------------------
-
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def _vdd(setup, fit):
-    vdd = setup.params.get("vdd")
-    if vdd is None:
-        raise spice.SimulationError("the corner header gives no vdd")
-    if abs(vdd - fit.vdd) > 1e-6:
-        raise FitError(f"the fit is for vdd = {fit.vdd} V, the corner runs at {vdd} V")
-    return vdd
-
-
-def run(setup, fit, name, rises, high, stop, band, preset, hold=16, injection=True, max_step=MAX_STEP):
-    """One run of the deck; the waveforms, the CPU seconds of ngspice and the longest step it ran on."""
-    vdd = _vdd(setup, fit)
-    folder = Path(setup.folder) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    compiled = cosim.build(folder / "logic", band=band, fine=preset, ratio=fit.ratio, hold=hold)
-    shutil.copy(compiled, folder / "logic.vvp")
-
-    # The pulser's first edges at fast stopped runs on 5 ps steps, so a run that stops on its time step is
-    # tried again once on shorter steps, and the CPU seconds count both tries.
-    began = _cpu()
-    for step in (max_step, RETRY_STEP):
-        text = stimulus(fit, rises, high, stop, vdd, injection, step, title=name)
-        try:
-            result = spice.run_bench(setup, BENCH, name, text)
-            break
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or step <= RETRY_STEP:
-                raise
-    return result.waves(), _cpu() - began, step
-
-
-def settle(setup, fit, band, preset, cycles, name, step, max_step=MAX_STEP):
-    """The settling run: codes and lead decisions per reference cycle, the ring's rising edge times and CPU seconds."""
-    rises = lock.reference_edges(cycles, step)
-    waves, seconds, used = run(setup, fit, name, rises, lock.T_REF / 2, rises[-1], band, preset, max_step=max_step)
-    vdd = _vdd(setup, fit)
-    codes, leads = cycle_figures(waves, rises, vdd)
-    edges = phase_edges(waves["time"], waves["v(phi)"])
-    release = release_error(waves, edges, fit, vdd)
-    centres, areas = pulses(waves["time"], waves["v(pulse)"], vdd / 2)
-    return {
-        "codes": codes,
-        "leads": leads,
-        "flip_offsets_ps": flip_offsets(edges, centres, fit) * 1e12,
-        "edges": edges,
-        "rises": rises,
-        "cpu_s": seconds,
-        "cpu_s_per_cycle": seconds / cycles,
-        "max_step": used,
-        "release_error_ps": release * 1e12,
-        "area_ratio": float(np.mean(areas[centres > rises[WAKE_EDGES - 1]]) / fit.pulse_area),
-        "turns": turns(codes[lock.TRACK_EDGE - 1:]),
-    }
-
-
-def flip_offsets(edges, centres, fit):
-    """Delay (s) of each pulse centre after the ring edge before it, less the sensor's flip, for the pulses
-    after the first ring edge. Negative means the ring edge was late of the flip."""
-    edges, centres = np.asarray(edges, float), np.asarray(centres, float)
-    centres = centres[(centres > edges[1]) & (centres < edges[-1])] if edges.size > 2 else centres[:0]
-    index = np.searchsorted(edges, centres) - 1
-    period = edges[index] - edges[index - 1]
-    delays = (centres - edges[index]) / period
-    return np.array([_wrap(delay - fit.flip()) for delay in delays]) * period
-
-
-def release_error(waves, edges, fit, vdd):
-    """First tap_p rise less the rel centre and the fitted release delay (s)."""
-    time, level = waves["time"], vdd / 2
-    up, down = measure.crossings(time, waves["v(rel)"], level, "rise"), measure.crossings(time, waves["v(rel)"], level, "fall")
-    if edges.size == 0:
-        raise spice.SimulationError("the behavioural ring never ran")
-    before = up[up < edges[0]]
-    if before.size == 0:
-        raise spice.SimulationError("no rel pulse before the first ring edge")
-    fall = down[down > before[-1]][0]
-    return edges[0] - (before[-1] + fall) / 2 - fit.release_delay
-
-
-# ------------------------------------------------------------------------------
-# Fit checks
-# ------------------------------------------------------------------------------
-
-def wake_edges():
-    return lock.T_FIRST + lock.T_REF * np.arange(WAKE_EDGES)
-
-
-def injection_check(setup, fit, code, name, points=24):
-    """Injection sweep over the whole cycle on the behavioural ring, tracking held: the largest miss of the
-    fitted curve scaled by each pulse's area, as a share of the curve's peak."""
-    vdd = _vdd(setup, fit)
-    period = fit.period(code)
-    wake = wake_edges()
-    release = wake[-1] + PULSE_LAG + fit.release_delay
-    first = release + 2 * SWEEP_SPACING * period
-
-    # Each pulse moves the ring for good, so later pulses are placed after the shifts the earlier ones cause
-    centres, moved = [], 0.0
-    for k in range(points):
-        fraction = k / points
-        centres.append(first + (k * SWEEP_SPACING + fraction) * period + moved)
-        moved += fit.shift(fraction)
-    rises = np.concatenate([wake, np.array(centres) - PULSE_LAG])
-    stop = centres[-1] + (SWEEP_SPACING + 1) * period
-    waves, seconds, _ = run(setup, fit, name, rises, SWEEP_HIGH, stop, 0, code, hold=HELD)
-
-    found, areas = pulses(waves["time"], waves["v(pulse)"], vdd / 2)
-    sweep = found > wake[-1] + SWEEP_HIGH
-    found, areas = found[sweep], areas[sweep]
-    if found.size != points:
-        raise spice.SimulationError(f"{name}: {found.size} sweep pulses for {points} reference edges")
-    edges = phase_edges(waves["time"], waves["v(phi)"])
-    delays, shifts = pulse_shifts(edges, found)
-    expected = np.array([fit.shift(delay) for delay in delays]) * areas / fit.pulse_area
-    peak = np.max(np.abs(correction_points(fit)[1]))
-    miss = np.abs(shifts - expected)
-    worst, index = measure.worst(miss / peak)
-    return {
-        "miss_of_peak": worst,
-        "miss_delay": float(delays[index]),
-        "area_ratio_min": float(areas.min() / fit.pulse_area),
-        "area_ratio_max": float(areas.max() / fit.pulse_area),
-        "cpu_s": seconds,
-        "curve": sorted(zip(delays.tolist(), shifts.tolist(), expected.tolist())),
-    }
-
-
-def frequency_check(setup, fit, code, name, cycles=4):
-    """Free-running frequency with the injection held off, against the fit (relative error)."""
-    wake = wake_edges()
-    rises = np.concatenate([wake, wake[-1] + lock.T_REF * np.arange(1, cycles + 1)])
-    waves, seconds, _ = run(setup, fit, name, rises, lock.T_REF / 2, rises[-1], 0, code, hold=HELD, injection=False)
-    edges = phase_edges(waves["time"], waves["v(phi)"])
-    found = measure.frequency(edges, start=wake[-1] + lock.T_REF / 2)
-    return {"frequency_hz": found, "error": found / fit.frequency(code) - 1, "cpu_s": seconds}
-
-
-def fit_checks(setup, fit, codes=None, prefix="check"):
-    """Both checks of the behavioural ring against its fit. Raises FitError on a miss."""
-    lock_code = fit.lock_code()
-    codes = codes or [max(0, lock_code - 8), min(255, lock_code + 8)]
-    figures = {}
-    sweep = injection_check(setup, fit, lock_code, f"{prefix}_injection")
-    figures.update(injection_miss_pct=100 * sweep["miss_of_peak"], injection_area_min=sweep["area_ratio_min"],
-                   injection_area_max=sweep["area_ratio_max"], injection_cpu_s=sweep["cpu_s"])
-    for code in codes:
-        free = frequency_check(setup, fit, code, f"{prefix}_free{code}")
-        figures[f"free{code}_error_pct"] = 100 * free["error"]
-        figures[f"free{code}_cpu_s"] = free["cpu_s"]
-    if figures["injection_miss_pct"] > 10:
-        raise FitError(f"the behavioural injection misses the fit by {figures['injection_miss_pct']:.3g}% of its peak")
-    for code in codes:
-        if abs(figures[f"free{code}_error_pct"]) > 0.01:
-            raise FitError(f"the behavioural ring at fine {code} is off the fit by {figures[f'free{code}_error_pct']:.3g}%")
-    return figures, sweep["curve"]
-
-
-# ------------------------------------------------------------------------------
-# Command line
-# ------------------------------------------------------------------------------
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m saplock.behavioural", description="settling run, behavioural ring")
-    parser.add_argument("fit", help="fit file (JSON)")
-    parser.add_argument("--folder", default=None, help="run folder, build/runs/CORNER when not given")
-    parser.add_argument("--build", metavar="CORNER", default=None, help="write the fit file from the benches and stop")
-    parser.add_argument("--skew-ps", type=float, default=None, help="sensor skew for --build (ps)")
-    parser.add_argument("--settle-ps", type=float, default=None, help="sensor settling time for --build (ps)")
-    parser.add_argument("--source", default=None, help="where the sensor figures for --build come from")
-    parser.add_argument("--cycles", type=int, default=72)
-    parser.add_argument("--offset", type=int, default=None, help="preset fine LSB slow of the lock code")
-    parser.add_argument("--step", type=float, default=None, help="reference phase step (s), chosen from the fit when not given")
-    parser.add_argument("--checks", action="store_true", help="run the fit checks before the settling run")
-    args = parser.parse_args(argv)
-
-    if args.build:
-        setup = spice.setup(folder=args.folder, corner=args.build)
-        fit = fit_from_benches(setup, sense_skew=None if args.skew_ps is None else args.skew_ps * 1e-12,
-                               sense_settle=None if args.settle_ps is None else args.settle_ps * 1e-12,
-                               sense_source=args.source)
-        save(fit, args.fit)
-        print(f"wrote {args.fit}")
-        return
-
-    fit = load(args.fit)
-    setup = spice.setup(folder=args.folder, corner=fit.corner)
-    if args.checks:
-        figures, _ = fit_checks(setup, fit)
-        for key, value in figures.items():
-            print(f"{key} = {value:.6g}")
-    code = fit.lock_code()
-    offset = lock.preset_offset(fit.hold_range_pct(), fit.lsb_pct()) if args.offset is None else args.offset
-    preset, step = start_plan(fit, offset)
-    step = step if args.step is None else args.step
-    result = settle(setup, fit, 0, preset, args.cycles, f"{fit.corner}_settle{fit.ratio}", step)
-    print(f"lock_code = {code}\npreset = {preset}\nstep_ps = {step * 1e12:.4g}")
-    for cycle, (fine, lead) in enumerate(zip(result["codes"], result["leads"]), start=1):
-        print(f"cycle {cycle:3d}  fine {fine:3d}  lead {lead}")
-    for key, value in result.items():
-        if np.isscalar(value):
-            print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-
-
-if __name__ == "__main__":
-    main()

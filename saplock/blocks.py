@@ -2,7 +2,11 @@
 # blocks.py    block benches of one corner
 # ------------------------------------------------------------------------------
 
-from saplock import ring, timing
+import json
+import resource
+from pathlib import Path
+
+from saplock import jitter, logicbench, model, ring, spice, timing
 
 # The detector's zero serves the calibration windows only, so a coarser sweep than its own bench's will do
 DETECTOR_SWEEP_PS = [-20, -2, -1, -0.5, 0, 0.5, 1, 2, 20]
@@ -11,6 +15,9 @@ DETECTOR_SWEEP_PS = [-20, -2, -1, -0.5, 0, 0.5, 1, 2, 20]
 # The divider's delay is read at ratio 16, which the model and the calibration windows take. Its count at every
 # ratio is the lock bench's, next to the loop that it closes.
 DELAY_RATIO = 16
+
+# The specification states jitter at the slow corner, and the estimate costs about two CPU minutes, so it runs there
+JITTER_CORNER = "slow"
 
 
 def run(setup):
@@ -38,12 +45,51 @@ def run(setup):
     figures.update({key: pulser[key] for key in ("pulse_width_ps", "pulse_centre_ps", "refd_delay_ps",
                                                  "rel_width_ps")})
     figures["divider_delay_ps"] = timed("divider", timing.divider_bench, DELAY_RATIO, outputs=2)["delay_ps"]
-    figures["detector_zero_ps"] = timed("detector", timing.detector_bench, DETECTOR_SWEEP_PS)["zero_ps"]
+    detector = timed("detector", timing.detector_bench, DETECTOR_SWEEP_PS)
+    figures["detector_zero_ps"] = detector["zero_ps"]
 
-    # Ring edge lateness against the pulse centre at which the detector's lead flips, from the block figures.
-    # It sets the calibration windows' start, not the tracking loop's equilibrium, which rests on the sensor.
-    figures["detector_flip_ps"] = (figures["detector_zero_ps"] + pulser["refd_delay_ps"] - pulser["pulse_centre_ps"]
-                                   - figures["divider_delay_ps"])
+    # The detector's flip and window as the lateness of the counted ring edge against the pulse centre. The flip
+    # sets the calibration windows' start and the window the loss rule, while the tracking loop's equilibrium rests
+    # on the sensor.
+    try:
+        lateness = model.detector_lateness(detector, pulser, figures["divider_delay_ps"])
+    except model.ModelError as error:
+        raise spice.SimulationError(f"detector bench at {setup.corner}: {error}") from None
+    figures.update(window_late_ps=detector["window_late_ps"], window_early_ps=detector["window_early_ps"],
+                   detector_flip_ps=lateness["flip_ps"])
+
+    # phase-domain model fitted to the figures above, then run alone and around the logic
+    began = _cpu_seconds()
+    parameters = model.fit(tuning, injection, release, pulser, lateness, setup.corner, setup.params["vdd"],
+                           setup.folder)
+    path = Path(setup.folder) / f"model_{setup.corner}.json"
+    model.save(parameters, path)
+    figures.update(band_fit_error_pct=parameters.tuning_error_pct,
+                   band_fit_residual_pct=model.tuning_error(parameters, tuning["points"]))
+    figures.update(model.tracking_figures(parameters))
+    cpu["model"] = _cpu_seconds() - began
+    try:
+        found = logicbench.figures(Path(setup.folder) / "logic", path)
+    except logicbench.LogicBenchError as error:
+        raise spice.SimulationError(f"logic around the model: {error}") from None
+    cpu["logic"] = found.pop("logic_cpu_s")
+    figures.update(found)
+
+    # random jitter, a model estimate from the ring's ISF and .noise at its bias points, with the model's dither
+    if setup.corner == JITTER_CORNER:
+        dither = {ratio: figures[f"dither_rms_ps_{ratio}"] for ratio in model.RATIOS}
+        codes = {18: (figures["lock_band_18"], figures["lock_fine_18"])}
+        found = jitter.figures(setup, injection["beta"], dither, codes=codes)
+        record = jitter.spectra_record(found, setup.folder, "saplock.blocks.run (python3 -m saplock blocks)")
+        (Path(setup.folder) / f"phase_noise_{setup.corner}.json").write_text(json.dumps(record, indent=1) + "\n")
+        figures.update({key: value for key, value in found.items()
+                        if isinstance(value, (int, float)) and not isinstance(value, bool)})
 
     figures.update({f"{label}_cpu_s": seconds for label, seconds in cpu.items()})
     return figures
+
+
+def _cpu_seconds():
+    """CPU time of this process and of the simulators it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

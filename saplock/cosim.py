@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# cosim.py    lock_logic inside ngspice through d_cosim
+# cosim.py    saplock logic inside ngspice through d_cosim
 # ------------------------------------------------------------------------------
 
 import os
@@ -8,18 +8,19 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from saplock import rtl
+
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "track.sv", ROOT / "rtl" / "lock_logic.sv"]
-TOP = "lock_logic"
+TOP = rtl.WRAPPER
 LIBVVP = Path(os.environ.get("NGSPICE_LIB_DIR", "/usr/local/lib/ngspice")) / "libvvp.so"
 VERSION = re.compile(rb"(\d+\.\d+ \((?:stable|devel)\))")
 
 # d_cosim lists a vector port most significant bit first
-INPUTS = ("lead", "rst_n", "clk")
+INPUTS = ("outside", "late", "lead", "standby", "rst_n", "clk")
 OUTPUTS = (tuple(f"band{bit}" for bit in range(6, -1, -1))
            + tuple(f"fine{bit}" for bit in range(7, -1, -1))
            + tuple(f"n{bit}" for bit in range(4, -1, -1))
-           + ("bias_en", "ring_en", "inj_en", "restart"))
+           + ("bias_en", "ring_en", "inj_en", "restart", "locked", "lost", "cal_fail"))
 GROUPS = {"band": 7, "fine": 8, "n": 5}
 
 # Bridge timing
@@ -29,21 +30,23 @@ CLOCK_TO_OUTPUT = "150p"
 
 
 class CosimError(RuntimeError):
-    """lock_logic could not be built or wired for a co-simulation."""
+    """The logic could not be built or wired for a co-simulation."""
 
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
 
-def build(folder, band=64, fine=128, ratio=18, frac=2, hold=16, arm=4, simulator="icarus"):
-    """Compile lock_logic with these preset codes into folder.
+def build(folder, band=64, fine=128, ratio=18, frac=None, hold=16, arm=4, simulator="icarus"):
+    """Compile the logic with these codes kept in its registers into folder, so that its first start after
+    reset is a wake from standby.
 
-    Returns lock_logic.vvp for Icarus or lock_logic.so for Verilator. Verilator
+    frac left at None keeps the logic's own tracking fraction. Returns
+    saplock_cosim.vvp for Icarus or saplock_cosim.so for Verilator. Verilator
     costs far less per accepted time step inside ngspice.
     """
-    checks = [("band", band, 0, 127), ("fine", fine, 0, 255), ("ratio", ratio, 12, 18), ("frac", frac, 0, 8),
-              ("hold", hold, 1, 255), ("arm", arm, 0, 255)]
+    checks = [("band", band, 0, 127), ("fine", fine, 0, 255), ("ratio", ratio, 12, 18), ("hold", hold, 1, 255),
+              ("arm", arm, 0, 255)] + ([("frac", frac, 0, 8)] if frac is not None else [])
     for name, value, low, high in checks:
         if not isinstance(value, int) or not low <= value <= high:
             raise CosimError(f"{name} = {value!r} is outside {low} to {high}")
@@ -52,13 +55,17 @@ def build(folder, band=64, fine=128, ratio=18, frac=2, hold=16, arm=4, simulator
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    defines = [f"-DPRESET_BAND={band}", f"-DPRESET_FINE={fine}", f"-DRATIO={ratio}", f"-DTRACK_FRAC={frac}",
-               f"-DTRACK_HOLD={hold}", f"-DARM_CYCLES={arm}"]
+    defines = [f"-DKEPT_BAND={band}", f"-DKEPT_FINE={fine}", f"-DKEPT_RATIO={ratio}", f"-DRATIO={ratio}",
+               f"-DTRACK_HOLD={hold}", f"-DARM_CYCLES={arm}"] + ([f"-DTRACK_FRAC={frac}"] if frac is not None else [])
+    try:
+        sources = rtl.sources()
+    except rtl.RtlError as error:
+        raise CosimError(str(error)) from None
     if simulator == "verilator":
-        return _build_verilator(folder, defines)
+        return _build_verilator(folder, defines, sources)
 
     target = folder / f"{TOP}.vvp"
-    command = [_compiler(), "-g2012", "-s", TOP, "-o", str(target), *defines, *map(str, SOURCES)]
+    command = [_compiler(), "-g2012", "-s", TOP, "-o", str(target), *defines, *map(str, sources)]
     done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if done.returncode != 0 or not target.exists():
         raise CosimError(f"iverilog failed:\n{done.stdout}")
@@ -66,7 +73,7 @@ def build(folder, band=64, fine=128, ratio=18, frac=2, hold=16, arm=4, simulator
     return target
 
 
-def _build_verilator(folder, defines):
+def _build_verilator(folder, defines, sources):
     ngspice = shutil.which("ngspice")
     if ngspice is None or shutil.which("verilator") is None:
         raise CosimError("ngspice and verilator must both be on the PATH")
@@ -77,7 +84,7 @@ def _build_verilator(folder, defines):
     # vlnggen names its library after the first .v file, so the sources are copied under .v names
     # with the top level first.
     copies = []
-    for source in sorted(SOURCES, key=lambda path: path.stem != TOP):
+    for source in sorted(sources, key=lambda path: path.stem != TOP):
         copy = folder / f"{source.stem}.v"
         copy.write_text(source.read_text())
         copies.append(copy.name)
@@ -123,16 +130,18 @@ def _expand(names):
         elif name in OUTPUTS:
             bits.append(name)
         else:
-            raise CosimError(f"lock_logic has no output {name}")
+            raise CosimError(f"the logic has no output {name}")
     return set(bits)
 
 
-def instance(compiled, clk, rst_n, lead, outputs, name="logic", inverted=(), clock_to_output=CLOCK_TO_OUTPUT):
-    """SPICE lines for lock_logic between analog nodes.
+def instance(compiled, inputs, outputs, name="logic", inverted=(), clock_to_output=CLOCK_TO_OUTPUT):
+    """SPICE lines for the logic between analog nodes.
 
-    outputs maps output bits (fine3, ring_en) to analog nodes; bits left out stay
-    digital. inverted names bits or whole groups (band, fine, n) that are sent out
-    inverted, for lines that go through a kit inverter before the bank.
+    inputs maps every input port (outside, late, lead, standby, rst_n, clk) to an analog
+    node. outputs maps output bits (fine3, ring_en) to analog nodes; bits left
+    out stay digital. inverted names bits or whole groups (band, fine, n) that
+    are sent out inverted, for lines that go through a kit inverter before the
+    bank.
     """
     compiled = Path(compiled).resolve()
     if not compiled.exists():
@@ -145,12 +154,14 @@ def instance(compiled, clk, rst_n, lead, outputs, name="logic", inverted=(), clo
         raise CosimError(f"{compiled.name} is neither an Icarus .vvp nor a Verilator .so")
     unknown = sorted(set(outputs) - set(OUTPUTS))
     if unknown:
-        raise CosimError(f"lock_logic has no output {', '.join(unknown)}")
-    flipped = _expand(inverted)
-    analog_in = {"lead": lead, "rst_n": rst_n, "clk": clk}
-    for port, node in analog_in.items():
-        if not node:
+        raise CosimError(f"the logic has no output {', '.join(unknown)}")
+    extra = sorted(set(inputs) - set(INPUTS))
+    if extra:
+        raise CosimError(f"the logic has no input {', '.join(extra)}")
+    for port in INPUTS:
+        if not inputs.get(port):
             raise CosimError(f"no analog node given for {port}")
+    flipped = _expand(inverted)
 
     digital_in = [f"{name}_d_{port}" for port in INPUTS]
     digital_out = [f"{name}_d_{port}" for port in OUTPUTS]
@@ -161,11 +172,11 @@ def instance(compiled, clk, rst_n, lead, outputs, name="logic", inverted=(), clo
     # Outputs move clock_to_output after the edge, so ring_en arms the ring only after that
     # edge's own injection pulse has ended.
     lines = [
-        f"* {name}: lock_logic co-simulation",
+        f"* {name}: saplock logic co-simulation",
         f".model {name}_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={DELAY} fall_delay={DELAY}",
         f".model {name}_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE} t_fall={EDGE}",
         f".model {name}_vlog d_cosim {simulation} delay={clock_to_output}",
-        f"A{name}_in [{' '.join(analog_in[port] for port in INPUTS)}] [{' '.join(digital_in)}] {name}_adc",
+        f"A{name}_in [{' '.join(inputs[port] for port in INPUTS)}] [{' '.join(digital_in)}] {name}_adc",
         f"A{name} [{' '.join(digital_in)}] [{' '.join(cosim_out)}] {name}_vlog",
     ]
     if driven:

@@ -2,6 +2,7 @@
 # lock.py    closed-loop lock run on transistors
 # ------------------------------------------------------------------------------
 
+import json
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,24 +28,30 @@ PRESET_MAX = 4               # and at most
 FINAL_CYCLES = 10
 MAX_STEP = 2e-12
 TRACK_HOLD = 16              # cycles between release and the first tracking decision
-SETTLE_CYCLES = (70, 140)    # settling runs tried in turn until the code dithers
+# Settling runs tried in turn until the code dithers. At one fine LSB per 32 decisions a preset 3 LSB off takes
+# about 100 cycles to reach its code.
+SETTLE_CYCLES = (300, 600)
+SETTLE_ARM = 4               # reference cycles from bias_en to ring_en in the settling run, the product's own
 DITHER_WINDOW = 16           # cycles at the end of the settling run read as the dither
 LOCKED_HOLD = 3              # cycles between release and its first tracking decision
 # The transistor runs arm the ring with bias_en, where the settling run waits four cycles, since each reference
 # cycle on transistors costs about a minute of CPU. Their release comes on the second edge, 3.9 ns after bias_en.
 TRANSISTOR_ARM = 0
 TRANSISTOR_RELEASE = TRANSISTOR_ARM + 2
-LOCKED_LEAD = 2              # reference periods from the release to the final window
-LOCKED_EDGES = TRANSISTOR_RELEASE - 1 + LOCKED_LEAD + FINAL_CYCLES    # reference periods of the run started in lock
+# The transistor run started in lock takes a reference phase step two periods after its release and runs 20 periods
+# past it, for the comparison with the model. Its final window is the last ten of those, where the step has decayed
+# to (1 - beta)^10 of itself, under 2% at every corner.
+STEP = 30e-12                # later reference edges, so the ring starts early of the new grid
+STEP_LEAD = 2                # reference periods from the release to the step
+STEP_CYCLES = 20             # reference periods compared with the model after the step
+STEP_EDGE_LOCKED = TRANSISTOR_RELEASE + STEP_LEAD
+STEP_SKIP = 0.5e-9           # clk_out edges this soon after a reference edge are left out, the pulse moves them
+LOCKED_EDGES = TRANSISTOR_RELEASE - 1 + STEP_LEAD + STEP_CYCLES    # reference periods of the run started in lock
 # The fine steps are ratios of the fine bank's capacitors, which every corner scales alike, so they are read at
 # typical alone.
 FINE_STEP_CORNER = "typical"
 POWER_LEAD = 1               # reference periods from the release to the power window
 POWER_WINDOW = 1             # reference periods that the power is read over, each holding one pulse
-# The transistor run starts this many codes fast of the dither, so that its first decisions and the code's
-# first move have a known sign. Three codes also clear the ring's slowing by the run's 2 ps time step, which
-# measured up to 0.035% against the ring bench's 1 ps at typical.
-LOCKED_OFFSET = 3
 
 BAND = [f"band{bit}" for bit in range(7)]
 FINE = [f"fine{bit}" for bit in range(8)]
@@ -177,10 +184,64 @@ def locked_figures(waves, ratio, rises, window_from, vdd):
     return figures
 
 
+def step_errors(edges, rises, ratio, first, cycles, final_cycles=FINAL_CYCLES, skip=STEP_SKIP):
+    """Phase error (s) in each of cycles reference periods from rises[first] on: the mean TIE of the edges from skip
+    after the period's reference edge to the next one, against the grid through the last of those reference edges,
+    less its mean over the last final_cycles periods. An edge is late when positive."""
+    edges, rises = np.asarray(edges, float), np.asarray(rises, float)
+    if not 0 <= first or first + cycles >= rises.size:
+        raise ValueError(f"{cycles} periods from reference edge {first} do not fit {rises.size} reference edges")
+    if not 1 <= final_cycles <= cycles:
+        raise ValueError("the final window must lie inside the periods read")
+    edges = edges[edges > rises[first]]
+    tie = measure.time_interval_error(edges, F_REF, ratio, rises[first + cycles])
+    errors = []
+    for k in range(first, first + cycles):
+        inside = (edges > rises[k] + skip) & (edges < rises[k + 1])
+        if inside.sum() < ratio // 2:
+            raise ValueError(f"{int(inside.sum())} edges in the reference period from {rises[k] * 1e9:.4g} ns")
+        errors.append(float(tie[inside].mean()))
+    errors = np.array(errors)
+    return errors - errors[-final_cycles:].mean()
+
+
+def agreement_pct(model, transistor, step):
+    """100 * max |e_model - e_transistor| / |step| over the periods given."""
+    model, transistor = np.asarray(model, float), np.asarray(transistor, float)
+    if model.ndim != 1 or model.shape != transistor.shape or model.size == 0:
+        raise ValueError("the model and the transistor run need the same number of periods")
+    if not np.all(np.isfinite(model)) or not np.all(np.isfinite(transistor)):
+        raise ValueError("phase errors must be finite")
+    if not (np.isfinite(step) and step != 0):
+        raise ValueError("the step must be finite and not zero")
+    return float(100 * np.max(np.abs(model - transistor)) / abs(step))
+
+
+def model_step(parameters, ratio, band, start, scale=1.0, hold=LOCKED_HOLD, cycles=STEP_CYCLES, skip=STEP_SKIP):
+    """The model's phase error (s) in each of cycles reference periods after the step of the transistor run
+    started in lock, read as step_errors reads the transistor run.
+
+    The model starts at the pulse after the release, with the released edge's offset and one period of the
+    preset code's drift, and takes the step on its second pulse. Its integrator takes its first decision hold
+    pulses after the release, as the logic does. A period's error is the lateness after its pulse's correction
+    plus the share of the period's drift that the mean position of the edges read gives (edges from skip after
+    the reference edge to the next one). scale multiplies the model's ring period at every code."""
+    from saplock import model
+
+    drift = ratio * parameters.period(band, start) * scale - T_REF
+    found = model.run(parameters, ratio, band, start, cycles + 2, start_error=parameters.release_offset + drift,
+                      steps={STEP_LEAD - 1: STEP}, hold=hold - 1, scale=scale)
+    corrected, arrival = found["corrected"], found["arrival"]
+    share = (skip + T_REF) / (2 * T_REF)
+    first = STEP_LEAD - 1
+    errors = np.array([corrected[k] + share * (arrival[k + 1] - corrected[k]) for k in range(first, first + cycles)])
+    return errors - errors[-FINAL_CYCLES:].mean()
+
+
 def correction_proof(codes, decisions, preset, direction, track_from):
-    """Whether the loop, started a few codes off its dither on a known side, corrects with the right sign: the first
-    decision after tracking starts has the expected value (0 when the ring runs fast, direction +1) and the code
-    then moves by at least one step that way. Returns (moved, first decision right)."""
+    """Whether the loop, started with its ring off on a known side, corrects with the right sign: the first decision
+    after tracking starts has the expected value (0 when the ring is early or fast, direction +1), and how far the
+    code then moves that way. Returns (moved, first decision right)."""
     codes, decisions = np.asarray(codes), np.asarray(decisions)
     if direction not in (1, -1):
         raise ValueError("direction must be +1 (code up, ring fast) or -1 (code down, ring slow)")
@@ -281,31 +342,66 @@ def lock_codes(setup, frequency):
     return band, codes[int(np.argmin(np.abs(found - frequency)))][1], sorted(points)
 
 
-def free_running(setup, band, fine, frequency):
+def free_running(setup, band, fine, frequency, max_step=1e-12, name="residual"):
     """Free-running frequency (Hz) on the tuning bench at these codes, over RESIDUAL_PERIODS periods."""
-    found = ring.sweep(setup, [(band, fine)], [1 / frequency], f"{setup.corner}_residual",
-                        settle_periods=2, measure_periods=RESIDUAL_PERIODS, max_step=1e-12)[0]
+    found = ring.sweep(setup, [(band, fine)], [1 / frequency], f"{setup.corner}_{name}",
+                        settle_periods=2, measure_periods=RESIDUAL_PERIODS, max_step=max_step)[0]
     return float(found[0])
 
 
+def interval_drift(edges, rises, ratio, first, cycles, skip=STEP_SKIP):
+    """Mean drift (s) of the ring over a reference period, from the slope of its edges' TIE between pulses in
+    cycles periods from rises[first] on; positive when the free-running ring is slow."""
+    edges, rises = np.asarray(edges, float), np.asarray(rises, float)
+    edges = edges[edges > rises[first]]
+    tie = measure.time_interval_error(edges, F_REF, ratio, rises[first + cycles])
+    slopes = []
+    for k in range(first, first + cycles):
+        inside = (edges > rises[k] + skip) & (edges < rises[k + 1])
+        if inside.sum() < 3:
+            raise ValueError(f"{int(inside.sum())} edges in the reference period from {rises[k] * 1e9:.4g} ns")
+        slopes.append(np.polyfit(edges[inside], tie[inside], 1)[0])
+    return float(np.mean(slopes) * T_REF)
+
+
+def segment_errors(arrival, corrected, window=FINAL_CYCLES):
+    """The settling run's phase error, as two arrays over its reference periods: the error just after each pulse's
+    correction and just before the next pulse, both less the mean error of the last window periods. The ring
+    drifts linearly between pulses, so a period's largest error is at one of its two ends."""
+    arrival, corrected = np.asarray(arrival, float), np.asarray(corrected, float)
+    if arrival.ndim != 1 or arrival.shape != corrected.shape or arrival.size < window + 1:
+        raise ValueError(f"the run needs at least {window + 1} pulses, with an arrival and a correction for each")
+    if not (np.all(np.isfinite(arrival)) and np.all(np.isfinite(corrected))):
+        raise ValueError("the run holds pulses without a running ring")
+    start, end = corrected[:-1], arrival[1:]
+    final = (start[-window:] + end[-window:]).mean() / 2
+    return start - final, end - final
+
+
 def settling_figures(result, ratio, preset, target, window=DITHER_WINDOW):
-    """Figures of the behavioural settling run: phase error at the start (first reference period after the
+    """Figures of the settling run in the model: phase error at the start (the first reference period after the
     start-up step) and over the last ten periods, the code's turns after its approach, and its dither."""
-    edges, rises = np.asarray(result["edges"]), np.asarray(result["rises"])
-    edges = edges[edges > rises[STEP_EDGE - 1]]
-    codes = np.asarray(result["codes"])
+    released = int(result["released"])
+    if released >= STEP_EDGE:
+        raise LockError(f"the ring was released on edge {released}, not before the start-up step on edge {STEP_EDGE}")
+    after, before = segment_errors(result["arrival"][released - 1:], result["corrected"][released - 1:])
+    step = STEP_EDGE - released
+    codes = np.asarray(result["fine"])
     tracked = codes[TRACK_EDGE - 1:]
     centre, pair = dither(tracked, window)
-    moved, both = tracking_proof(codes, np.asarray(result["leads"]), preset, target, TRACK_EDGE - 1, codes.size)
+    moved, both = tracking_proof(codes, np.asarray(result["late"]), preset, target, TRACK_EDGE - 1, codes.size)
     return {
-        "initial_error_ps": measure.initial_error(edges, F_REF, ratio, edges[-1], FINAL_CYCLES) * 1e12,
-        "settle_error_ps": measure.peak_error(edges, F_REF, ratio, edges[-1], FINAL_CYCLES) * 1e12,
+        "initial_error_ps": max(abs(after[step]), abs(before[step])) * 1e12,
+        "settle_error_ps": float(np.max(np.abs(np.concatenate([after[-FINAL_CYCLES:],
+                                                               before[-FINAL_CYCLES:]])))) * 1e12,
         "track_turns": code_turns(tracked),
         "fine_moved_lsb": moved,
         "lead_both": int(both),
         "dither_centre": centre,
         "dither_low": pair[0],
         "dither_high": pair[1],
+        "settle_lost": int(np.max(result["lost"])),
+        "settle_locked_edge": int(np.argmax(result["locked"]) + 1) if np.any(result["locked"]) else 0,
     }
 
 
@@ -353,7 +449,7 @@ def run(setup, ratio=18):
     """The two-run lock bench: the behavioural settling run from a preset off the lock code and a start-up phase
     step, the ring bench at the codes it dithers between, and ten reference cycles on transistors started in
     lock a few codes fast of the dither, that show the count and the sign of the correction."""
-    from saplock import behavioural
+    from saplock import behavioural, settle
 
     ratio = check_ratio(ratio)
     target = ratio * F_REF
@@ -369,18 +465,24 @@ def run(setup, ratio=18):
     band, fine, points = lock_codes(setup, target)
     injection = ring.injection(setup, n=ratio)
     fit = behavioural.fit_from_benches(setup, ratio, points, injection)
+    vdd = setup.params.get("vdd", 0.7)
+    parameters = settle.parameters_from_lock(points, injection, setup.corner, vdd, setup.folder)
     lsb_pct = 100 * abs(points[-1][1] / points[0][1] - 1) / (ring.FINES - 1)
     hold_pct = injection["hold_range_peak_pct"]
     figures.update(lock_band=band, lock_fine=fine, fine_lsb_pct=lsb_pct, hold_range_peak_pct=hold_pct,
                    sense_skew_ps=injection["sense_skew_ps"])
     lap("fit")
 
-    # settling run, behavioural ring and divider
+    # settling run, the logic around the phase-domain model
     # The preset and the start-up step are chosen together, because the preset's drift moves the point where
     # the step lands; the slow side is taken first.
     preset, step = behavioural.start_plan(fit, preset_offset(hold_pct, lsb_pct))
     for cycles in SETTLE_CYCLES:
-        result = behavioural.settle(setup, fit, band, preset, cycles, f"{setup.corner}_settle{ratio}_{cycles}", step)
+        name = f"{setup.corner}_settle{ratio}_{cycles}"
+        result = settle.run(Path(setup.folder) / name, parameters, ratio, band, preset, step, STEP_EDGE, cycles,
+                            hold=TRACK_HOLD, arm=SETTLE_ARM)
+        record = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in result.items()}
+        (Path(setup.folder) / name / "settle.json").write_text(json.dumps(record) + "\n")
         try:
             settled = settling_figures(result, ratio, preset, fine)
         except LockError:
@@ -390,7 +492,7 @@ def run(setup, ratio=18):
     else:
         raise LockError(f"the settling run did not turn twice and dither within {SETTLE_CYCLES[-1]} cycles")
     figures.update(settled, settle_cycles=cycles, preset_offset_lsb=preset - fine, start_step_ps=step * 1e12,
-                   settle_cpu_s_per_cycle=result["cpu_s_per_cycle"])
+                   settle_run_cpu_s=result["cpu_s"])
     lap("settle")
 
     # ring bench at the two dither codes
@@ -400,15 +502,31 @@ def run(setup, ratio=18):
     figures.update(equilibrium_pct=at_centre, residual_pct=worse, equilibrium_ratio=abs(at_centre) / hold_pct)
     lap("residual")
 
-    # ten cycles on transistors, a few codes fast of the dither
-    start = max(0, low - LOCKED_OFFSET)
-    plan = Plan(ratio, band, fine, start, 0.0, LOCKED_EDGES)
-    rises = reference_edges(LOCKED_EDGES)
+    # transistors alone, on the dither's nearer code, with a reference phase step two periods after the release
+    # A start a few codes fast of the dither left the slow corner on the weak flank of the correction curve, still
+    # 15 ps off in the final window, because the step and the fast code both push the ring early. The step's
+    # first decision has a known sign instead: the ring is 30 ps early, so late must be 0.
+    start = int(round(settled["dither_centre"]))
+    plan = Plan(ratio, band, fine, start, STEP, LOCKED_EDGES)
+    rises = reference_edges(LOCKED_EDGES, step=STEP, step_edge=STEP_EDGE_LOCKED)
     began = cpu_seconds()
     waves = transistor_run(setup, plan, f"{setup.corner}_locked{ratio}", LOCKED_HOLD, rises)
     seconds = cpu_seconds() - began
-    vdd = setup.params.get("vdd", 0.7)
     figures.update(locked_figures(waves, ratio, rises, len(rises) - 1 - FINAL_CYCLES, vdd))
+
+    # the step against the model at the same corner and codes
+    # The transistor run's 2 ps step slows the ring by up to 0.04% against the tuning bench's 1 ps, which over a
+    # reference period is more than the drift of the start code itself, so the model's ring takes its period at
+    # the start code from the tuning bench at the transistor run's own step.
+    edges = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2, "rise")
+    transistor = step_errors(edges, rises, ratio, STEP_EDGE_LOCKED - 1, STEP_CYCLES)
+    at_step = free_running(setup, band, start, target, max_step=MAX_STEP, name="step_start")
+    scale = 1 / (at_step * parameters.period(band, start))
+    modelled = model_step(parameters, ratio, band, start, scale=scale)
+    figures.update(model_error_pct=agreement_pct(modelled, transistor, STEP),
+                   step_first_error_ps=transistor[0] * 1e12, step_model_first_error_ps=modelled[0] * 1e12,
+                   step_model_drift_ps=(ratio / at_step - T_REF) * 1e12,
+                   step_run_drift_ps=interval_drift(edges, rises, ratio, STEP_EDGE_LOCKED - 1, FINAL_CYCLES) * 1e12)
     moments = rises[:-1] + T_REF / 2
     codes = codes_at(waves["time"], [waves[f"v({bit}_b)"] for bit in FINE], moments, vdd / 2)
     decisions = decisions_at(waves["time"], waves["v(late)"], moments, vdd / 2)
@@ -417,10 +535,9 @@ def run(setup, ratio=18):
     figures["transistor_s_per_cycle"] = seconds / LOCKED_EDGES
     figures["settled_transistor_minutes"] = seconds / LOCKED_EDGES * (RELEASE_EDGE + cycles) / 60
     lap("locked")
-    if figures["count_errors"] or not right or moved < 1:
+    if figures["count_errors"] or not right:
         raise LockError(f"the transistor run started in lock did not show the right count and correction: "
-                        f"{figures['count_errors']} count errors, first decision {'right' if right else 'wrong'}, "
-                        f"code moved {moved} towards the dither")
+                        f"{figures['count_errors']} count errors, first decision {'right' if right else 'wrong'}")
 
     # the divider's count at every ratio and the ring's fine steps around each carry
     figures.update(timing.divider_counts(setup))

@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import sys
+import zlib
 from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
 from dataclasses import dataclass, field, replace
@@ -101,17 +102,16 @@ def _with_offset(line, value):
 
 @dataclass
 class Draws:
-    """Offsets drawn one a device, in the order the devices are met."""
+    """Offsets drawn one a device, each from the seed and the device's own path, so that a device added to a
+    block leaves the offsets of every other device as they were."""
 
     seed: int
     sigma: float = SIGMA_V
     devices: list = field(default_factory=list)
 
-    def __post_init__(self):
-        self.generator = np.random.default_rng(self.seed)
-
     def next(self, path):
-        value = float(self.generator.normal(0.0, self.sigma))
+        generator = np.random.default_rng([self.seed, zlib.crc32(path.lower().encode())])
+        value = float(generator.normal(0.0, self.sigma))
         self.devices.append((path, value))
         return value
 

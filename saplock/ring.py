@@ -470,7 +470,8 @@ def tuning(setup, fine_codes=None, ratios=(12, 18), f_ref=250e6, fine_steps=True
     period_ends = ends(setup)
 
     # bands, snaking between the fine ends
-    bands = carry_bands(band_for(period_ends, n * f_ref) for n in ratios)
+    ratio_bands = {n: band_for(period_ends, n * f_ref) for n in ratios}
+    bands = carry_bands(ratio_bands.values())
     codes = []
     for k, band in enumerate(bands):
         pair = [(band, 0), (band, FINES - 1)]
@@ -482,6 +483,9 @@ def tuning(setup, fine_codes=None, ratios=(12, 18), f_ref=250e6, fine_steps=True
     figures = tuning_figures([measured[(b, 0)] for b in bands], [measured[(b, FINES - 1)] for b in bands], bands)
     figures["settle_drift_pct"] = drift
     figures["bands_measured"] = len(bands)
+    # raw points for the phase-domain model's fit, not figures
+    figures["points"] = [(band, fine, float(hz)) for (band, fine), hz in zip(codes, freqs)]
+    figures["ratio_bands"] = ratio_bands
     if fine_steps:
         figures.update(fine_step_figures(setup, fine_codes))
     return figures
@@ -804,7 +808,7 @@ def main(argv=None):
         began, cpu = clock.time(), _cpu_seconds()
         found[name] = release(setup, found["injection"]) if name == "release" else globals()[name](setup)
         for key, value in found[name].items():
-            if key not in ("curve", "release"):
+            if key not in ("curve", "release", "points", "ratio_bands"):
                 print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
         spent = _cpu_seconds() - cpu
         total += spent

@@ -2,10 +2,14 @@
 # spice.py    ngspice runs, corner headers and netlists
 # ------------------------------------------------------------------------------
 
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
+import time
 import tomllib
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -252,6 +256,42 @@ def run_bench(setup, bench, name, stimulus, parents=(), minutes=60, expect=()):
     return run_file(folder, str(deck), "waves", minutes, expect)
 
 
+# Simulators that the project's benches run at once on this machine. A sign-off run starts every bench and corner
+# together, and with eight simulators on eight cores each one ran at about half speed (a 10 ns lock deck took 45 CPU
+# s alone and 95 CPU s with eight), so the benches share this many slots.
+SIMULATORS = int(os.environ.get("SAPLOCK_SIMULATORS", "3"))
+SLOT_DIR = Path(os.environ.get("SAPLOCK_SLOT_DIR", Path(tempfile.gettempdir()) / f"saplock-slots-{os.getuid()}"))
+SLOT_WAIT = 0.2              # seconds between tries while every slot is taken
+
+
+@contextmanager
+def simulator_slot(slots=None, folder=None):
+    """Hold one of the machine's simulator slots (lock files under SLOT_DIR) while the block runs."""
+    slots = SIMULATORS if slots is None else slots
+    if not (isinstance(slots, int) and slots >= 1):
+        raise SimulationError(f"SAPLOCK_SIMULATORS must be a whole number of at least 1, not {slots!r}")
+    folder = Path(folder or SLOT_DIR)
+    folder.mkdir(parents=True, exist_ok=True)
+    held = None
+    while held is None:
+        for index in range(slots):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            held = handle
+            break
+        else:
+            time.sleep(SLOT_WAIT)
+    try:
+        yield
+    finally:
+        fcntl.flock(held, fcntl.LOCK_UN)
+        held.close()
+
+
 def run_file(folder, deck, name, minutes=60, expect=()):
     """Run a deck file with folder as the working folder; the log is NAME.log and the waveforms NAME.dat."""
     folder = Path(folder)
@@ -260,8 +300,9 @@ def run_file(folder, deck, name, minutes=60, expect=()):
         _init_file(folder)
         environment["SPICE_USERINIT_DIR"] = str(folder)
     try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
+        with simulator_slot():
+            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on the PATH") from None
     except subprocess.TimeoutExpired:

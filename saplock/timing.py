@@ -86,6 +86,63 @@ def lead_zero(offsets, leads):
     return float((offsets[step] + offsets[step + 1]) / 2)
 
 
+def window_brackets(offsets, flags):
+    """For each side, the largest offset with the window flag low and the smallest with it high (ps, positive).
+
+    offsets are div minus refd, so div late is positive. On each side the flag
+    must step once from 0 to 1 as the offset grows, and a zero offset counts on
+    both sides. A side where the flag never rises, is set next to zero or
+    steps more than once is refused.
+    """
+    offsets, flags = np.asarray(offsets, dtype=float), np.asarray(flags)
+    if offsets.ndim != 1 or offsets.shape != flags.shape:
+        raise ValueError("offsets and flags must be equal one-dimensional lists")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("every offset must be a finite number")
+    if not np.all(np.isin(flags, (0, 1))):
+        raise ValueError("every flag must be 0 or 1")
+    if np.unique(offsets).size != offsets.size:
+        raise ValueError("an offset is repeated")
+    brackets = {}
+    for side, sign in (("late", 1), ("early", -1)):
+        chosen = sign * offsets >= 0
+        distance, level = sign * offsets[chosen], flags[chosen].astype(int)
+        order = np.argsort(distance)
+        distance, level = distance[order], level[order]
+        if not np.any(level == 1):
+            raise ValueError(f"the flag never rises with div {side}")
+        if not np.any(level == 0):
+            raise ValueError(f"the flag is set at every offset with div {side}")
+        steps = np.flatnonzero(np.diff(level))
+        if steps.size != 1 or level[0] != 0:
+            raise ValueError(f"the flag does not step once from 0 to 1 with div {side}: {level.tolist()}")
+        brackets[side] = (float(distance[steps[0]]), float(distance[steps[0] + 1]))
+    return brackets
+
+
+def window_figures(offsets, flags):
+    """window_late_ps and window_early_ps, the midpoints of the brackets around each step, and window_step_ps,
+    the wider of the two brackets."""
+    brackets = window_brackets(offsets, flags)
+    return {
+        "window_late_ps": sum(brackets["late"]) / 2,
+        "window_early_ps": sum(brackets["early"]) / 2,
+        "window_step_ps": max(outside - inside for inside, outside in brackets.values()),
+    }
+
+
+def window_points(brackets, count):
+    """count offsets inside each side's bracket, evenly spaced, the two sides interleaved (ps, div late positive)."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"the number of points must be a positive integer, not {count!r}")
+    points = []
+    for k in range(1, count + 1):
+        for side, sign in (("late", 1), ("early", -1)):
+            inside, outside = brackets[side]
+            points.append(sign * (inside + (outside - inside) * k / (count + 1)))
+    return points
+
+
 def logic_level(samples, vdd):
     """0 or 1 for samples that all sit within 20% of one rail, or ValueError."""
     samples = np.asarray(samples, dtype=float)
@@ -432,8 +489,27 @@ DETECTOR_SPACING = 3e-9
 DETECTOR_STEP = 3e-12
 
 
+# ngspice can stall on a time step too small some 70 ps after a pair of edges, mostly at the fast corner, and a small
+# change of the step sequence moves the stall. A stalled run is repeated with a shorter longest step, at most twice.
+STALL_RETRIES = 2
+STALL_SHRINK = 0.9
+
+
+def _run_detector(setup, name, sources, stop, max_step):
+    """Waveforms of one detector deck run, repeated at a shorter longest step where ngspice stalls, and the number
+    of stalled attempts."""
+    for attempt in range(STALL_RETRIES + 1):
+        try:
+            return _run(setup, "detector", name, _stimulus(sources, tstop=stop, tmax=max_step)), attempt
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == STALL_RETRIES:
+                raise
+            max_step *= STALL_SHRINK
+
+
 def detector_bench(setup, offsets_ps=SWEEP_PS, name="detector", max_step=DETECTOR_STEP, period=DETECTOR_SPACING):
-    """lead against the div edge less the refd edge, the zero of the detector, and the clear by restart.
+    """lead against the div edge less the refd edge, the zero of the detector, the clear by restart, and the
+    window of the outside flag (window_bench, at its own step).
 
     restart falls just after refd edge 0, as it does after the reference edge
     that precedes the releasing pulse. Edge 1 must be absorbed, and from edge 2
@@ -456,7 +532,7 @@ def detector_bench(setup, offsets_ps=SWEEP_PS, name="detector", max_step=DETECTO
         _pwl("Vdiv", "div_src", _clock_points(div_edges, 0.25e-9, stop)),
         _pwl("Vrst", "rst_src", _steps([release, restart_again], False, stop)),
     ]
-    waves = _run(setup, "detector", name, _stimulus(sources, tstop=stop, tmax=max_step))
+    waves, stalls = _run_detector(setup, name, sources, stop, max_step)
     t = waves["time"]
     level = vdd / 2
     refd = measure.crossings(t, waves["v(refd)"], level, "rise")
@@ -487,13 +563,114 @@ def detector_bench(setup, offsets_ps=SWEEP_PS, name="detector", max_step=DETECTO
     if leads[-1] != 1 or logic_level(waves["v(lead)"][cleared], vdd) != 0:
         raise spice.SimulationError(f"{name}: restart does not clear lead")
     power = measure.power(t, waves["i(vdut)"], vdd, refd[2], refd[-2])
-    return {
+    figures = {
         "zero_ps": zero,
         "offsets_ps": offsets,
         "leads": leads,
         "restart_clears": 1,
         "power_mw": power * 1e3,
     }
+    window = window_bench(setup, f"{name}_window")
+    window["stalled_runs"] += stalls
+    figures.update(window)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Window flag
+# ------------------------------------------------------------------------------
+
+# The coarse sweep brackets each edge of the window, which should lie between 30 and 90 ps. Inside and outside
+# offsets alternate, so a flag that is not clocked in some pair breaks the single step and is refused.
+WINDOW_SWEEP_PS = [120, -20, -120, 20, 80, -40, -80, 40, 60, -60]
+WINDOW_ROUNDS = 2
+WINDOW_POINTS = 1
+
+# The pairs come closer than the lead sweep's. The flag is read over WINDOW_READ before the next pair, at least
+# WINDOW_SETTLE after the first edge of its own. At slow it moves up to 0.3 ns after that edge where the offset
+# lies close to the window's edge.
+WINDOW_SPACING = 0.7e-9
+WINDOW_SETTLE = 0.4e-9
+WINDOW_READ = 0.15e-9
+WINDOW_HIGH = 0.15e-9
+
+# At 3 ps every window run stalled at the fast corner (see _run_detector), and at 2.7 ps none did at any corner.
+WINDOW_STEP = 2.7e-12
+
+
+def window_run(setup, offsets_ps, name, max_step=WINDOW_STEP, spacing=WINDOW_SPACING):
+    """The window flag for each div offset (ps, div late positive), one pair per spacing after the release.
+
+    restart falls after refd edge 0 as in the lead sweep, and edge 1, which
+    comes sooner here, is absorbed. The flag must hold a rail over its read
+    window.
+    """
+    reach = spacing - WINDOW_SETTLE - WINDOW_READ
+    if not offsets_ps or any(abs(offset) * 1e-12 > reach for offset in offsets_ps):
+        raise ValueError(f"offsets must stay within {reach * 1e12:.0f} ps at a {spacing * 1e9:g} ns spacing")
+    vdd = _vdd(setup)
+    first = 0.3e-9
+    release = first + 0.15e-9
+    refd_edges = [first, first + WINDOW_HIGH * 2] + [first + WINDOW_HIGH * 2 + (k + 1) * spacing
+                                                     for k in range(len(offsets_ps))]
+    div_edges = [refd_edges[k + 2] + offset * 1e-12 for k, offset in enumerate(offsets_ps)]
+    stop = refd_edges[-1] + spacing - 0.1e-9
+
+    sources = [
+        _pwl("Vrefd", "refd_src", _clock_points(refd_edges, WINDOW_HIGH, stop)),
+        _pwl("Vdiv", "div_src", _clock_points(div_edges, WINDOW_HIGH, stop)),
+        _pwl("Vrst", "rst_src", _steps([release], False, stop)),
+    ]
+    waves, stalls = _run_detector(setup, name, sources, stop, max_step)
+    t = waves["time"]
+    level = vdd / 2
+    refd = measure.crossings(t, waves["v(refd)"], level, "rise")
+    div = measure.crossings(t, waves["v(div)"], level, "rise")
+    if refd.size != len(refd_edges) or div.size != len(div_edges):
+        raise spice.SimulationError(f"{name}: {refd.size} refd and {div.size} div edges, "
+                                    f"{len(refd_edges)} and {len(div_edges)} expected")
+
+    firsts = np.minimum(refd[2:], div)
+    ends = list(firsts[1:]) + [t[-1]]
+    offsets, flags = [], []
+    for k, offset in enumerate(offsets_ps):
+        begin = ends[k] - WINDOW_READ
+        if begin < firsts[k] + WINDOW_SETTLE:
+            raise spice.SimulationError(f"{name}: the pair at {offset} ps leaves the flag no time to settle")
+        window = (t > begin) & (t < ends[k] - 0.05e-9)
+        try:
+            flags.append(logic_level(waves["v(outside)"][window], vdd))
+        except ValueError as error:
+            raise spice.SimulationError(f"{name}: outside after offset {offset} ps: {error}") from None
+        offsets.append((div[k] - refd[k + 2]) * 1e12)
+    return offsets, flags, stalls
+
+
+def window_bench(setup, name="window", rounds=WINDOW_ROUNDS, points=WINDOW_POINTS, max_step=WINDOW_STEP):
+    """window_late_ps and window_early_ps: the offsets at which outside rises with div late and with div early.
+
+    A coarse sweep brackets both edges, and each round then runs points
+    offsets evenly inside both brackets. The figures are the midpoints of the
+    last brackets, window_step_ps the wider of the two and stalled_runs the
+    number of runs repeated at a shorter step.
+    """
+    if isinstance(rounds, bool) or not isinstance(rounds, int) or rounds < 0:
+        raise ValueError(f"the number of rounds must be a whole number, not {rounds!r}")
+    offsets, flags, stalls = window_run(setup, WINDOW_SWEEP_PS, f"{name}_coarse", max_step)
+    for round_number in range(1, rounds + 1):
+        try:
+            brackets = window_brackets(offsets, flags)
+        except ValueError as error:
+            raise spice.SimulationError(f"{name}: {error}; offsets {offsets}, flags {flags}") from None
+        more, found, stalled = window_run(setup, window_points(brackets, points), f"{name}_round{round_number}",
+                                          max_step)
+        offsets, flags, stalls = offsets + more, flags + found, stalls + stalled
+    try:
+        figures = window_figures(offsets, flags)
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error}; offsets {offsets}, flags {flags}") from None
+    figures.update(window_offsets_ps=offsets, window_flags=flags, stalled_runs=stalls)
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -604,6 +781,9 @@ def main(argv):
     figures["detector.zero_ps"] = detector["zero_ps"]
     figures["detector.restart_clears"] = detector["restart_clears"]
     figures["detector.power_mw"] = detector["power_mw"]
+    figures["detector.window_late_ps"] = detector["window_late_ps"]
+    figures["detector.window_early_ps"] = detector["window_early_ps"]
+    figures["detector.stalled_runs"] = detector["stalled_runs"]
 
     # Ring edge lateness against the pulse centre at which lead flips, from the
     # block figures and then from one run through all four blocks

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt saplock ref band0_b band1_b band2_b band3_b band4_b band5_b band6_b fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b fine6_b fine7_b
-+ n0_b n1_b n2_b n3_b n4_b bias_en_b ring_en_b inj_en_b restart_b lead late clk_out vdd vss
++ n0_b n1_b n2_b n3_b n4_b bias_en_b ring_en_b inj_en_b restart_b lead late outside clk_out vdd vss
 
 * ------------------------------------------------------------------------------
 * Code and enable drivers
@@ -77,7 +77,7 @@ Xoutbuf  tap_n clk_out vdd vss outbuf
 * Frequency tracking
 * ------------------------------------------------------------------------------
 Xdivider tap_p n0 n1 n2 n3 n4 restart div vdd vss divider
-Xdetect  refd div restart lead up dn vdd vss detector
+Xdetect  refd div restart lead up dn outside vdd vss detector
 
 * The tracking decision comes from the sign of the injection's own correction,
 * so its zero needs no delays matched between the reference and ring paths.
@@ -97,5 +97,6 @@ Cw_tap_n    tap_n    vss {1f*cap_scale*wire_scale}
 Cw_div      div      vss {1f*cap_scale*wire_scale}
 Cw_lead     lead     vss {1f*cap_scale*wire_scale}
 Cw_late     late     vss {1f*cap_scale*wire_scale}
+Cw_outside  outside  vss {1f*cap_scale*wire_scale}
 
 .ends saplock

@@ -1,15 +1,14 @@
 # ------------------------------------------------------------------------------
-# test_behavioural.py    fit, tables and phase figures of the settling run
+# test_behavioural.py    lock-band fit and start-up step
 # ------------------------------------------------------------------------------
 
 import json
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from saplock import behavioural, lock, spice
+from saplock import behavioural
 
 CASES = Path(__file__).parent / "cases"
 TYPICAL = CASES / "behavioural_typical.json"
@@ -153,16 +152,6 @@ def test_sensor_is_late_on_the_early_pulse_side_of_the_flip():
     assert fit.lead(-0.05 - 1e-3) == 0
 
 
-def test_flip_offsets_are_negative_for_a_late_ring_edge():
-    fit = simple_fit(sense_skew=-2e-12)
-    period = 222e-12
-    edges = 1e-9 + period * np.arange(20)
-    centres = [1e-9 + (5 + fit.flip() + 0.01) * period, 1e-9 + (8 + fit.flip() - 0.02) * period, 0.5e-9]
-    offsets = behavioural.flip_offsets(edges, centres, fit)
-    assert offsets == pytest.approx([0.01 * period, -0.02 * period], abs=1e-15)
-    assert [fit.lead(fit.flip() + offset / period) for offset in offsets] == [0, 1]
-
-
 def test_stable_side_and_unstable_zeros_of_a_sine():
     fit = simple_fit()
     assert behavioural.nearest_zero(fit) == pytest.approx(-0.05, abs=1e-3)
@@ -253,100 +242,8 @@ def test_monotonic_fine_keeps_falling_points_and_lines_the_rest():
 
 
 # ------------------------------------------------------------------------------
-# Tables and stimulus
+# Pulses
 # ------------------------------------------------------------------------------
-
-def test_tables_fill_their_slots_and_keep_every_point():
-    fit = behavioural.load(TYPICAL)
-    (codes, periods), (delays, shifts) = behavioural.tables(fit)
-    assert len(codes) == behavioural.FINE_SLOTS and len(delays) == behavioural.SHIFT_SLOTS
-    assert np.all(np.diff(codes) > 0) and np.all(np.diff(delays) > 0)
-    assert 0 <= delays[0] and delays[-1] < 1
-    for code, hz in fit.fine:
-        assert np.interp(code, codes, periods) == pytest.approx(1 / hz)
-    for delay, shift in fit.correction:
-        assert fit.shift(delay) == pytest.approx(shift, abs=1e-16)
-        assert np.interp(delay, delays, shifts) == pytest.approx(fit.shift(delay), abs=1e-16)
-
-
-def test_stimulus_names_every_parameter_of_the_models():
-    fit = behavioural.load(TYPICAL)
-    text = behavioural.stimulus(fit, lock.reference_edges(4), lock.T_REF / 2, 20e-9, 0.7)
-    names = set(word.split("=")[0] for line in text.splitlines() if line.startswith(".param")
-                for word in line.split()[1:])
-    deck = (spice.ROOT / "bench" / "behavioural_ring.sp").read_text()
-    used = {"ratio", "div_delay", "release_delay", "rel_width", "pulse_area", "inj_gain", "tstop", "maxstep",
-            "sense_flip", "sense_settle"}
-    used |= {f"fit_code{k}" for k in range(behavioural.FINE_SLOTS)} | {f"fit_period{k}" for k in range(behavioural.FINE_SLOTS)}
-    used |= {f"inj_x{k}" for k in range(behavioural.SHIFT_SLOTS)} | {f"inj_s{k}" for k in range(behavioural.SHIFT_SLOTS)}
-    assert used <= names
-    assert "inj_x39" in deck and "fit_period7" in deck and "sense_flip" in deck and "sense_settle" in deck
-    assert "inj_gain=1" in text
-    assert "inj_gain=0" in behavioural.stimulus(fit, lock.reference_edges(4), lock.T_REF / 2, 20e-9, 0.7, injection=False)
-    assert text.count("Vref ref_source 0 PWL(") == 1
-
-
-def test_reference_source_rises_at_the_edges_and_refuses_overlap():
-    values = [float(word) for word in behavioural.reference_source([2e-9, 3e-9], 0.5e-9, 0.7).split()]
-    points = list(zip(values[::2], values[1::2]))
-    assert points[1] == (pytest.approx(1.99e-9), 0.0)
-    assert points[2] == (pytest.approx(2.01e-9), 0.7)
-    assert points[4] == (pytest.approx(2.51e-9), 0.0)
-    with pytest.raises(ValueError):
-        behavioural.reference_source([2e-9, 2.3e-9], 0.5e-9, 0.7)
-
-
-# ------------------------------------------------------------------------------
-# Phase figures
-# ------------------------------------------------------------------------------
-
-def test_phase_edges_interpolate_whole_cycles():
-    time = np.array([0.0, 1e-9, 2e-9])
-    phase = np.array([-0.5, 1.5, 3.5])
-    assert np.allclose(behavioural.phase_edges(time, phase), [0.25e-9, 0.75e-9, 1.25e-9, 1.75e-9])
-
-
-def test_phase_edges_take_the_first_arrival_when_the_phase_steps_back():
-    time = np.array([0.0, 1.0, 2.0, 3.0])
-    phase = np.array([0.5, 1.5, 0.9, 2.5])
-    edges = behavioural.phase_edges(time, phase)
-    assert edges[0] == pytest.approx(0.5)
-    assert edges[1] == pytest.approx(2.0 + 1.1 / 1.6)
-    assert np.all(np.diff(edges) > 0)
-
-
-def test_phase_edges_refuse_bad_input():
-    with pytest.raises(ValueError):
-        behavioural.phase_edges([0.0, 1.0], [0.0])
-    with pytest.raises(ValueError):
-        behavioural.phase_edges([1.0, 0.0], [0.0, 1.0])
-    with pytest.raises(ValueError):
-        behavioural.phase_edges([0.0, 1.0], [0.0, float("nan")])
-
-
-def ring_edges(period, pulses, count=60, start=1e-9):
-    """Edges of a ring that moves later by shift right after each (time, shift) pulse."""
-    edges = start + period * np.arange(count)
-    for when, shift in pulses:
-        edges[edges > when] += shift
-    return edges
-
-
-def test_pulse_shifts_give_back_delay_and_sign():
-    period = 222e-12
-    edges = ring_edges(period, [(1e-9 + 10.25 * period, 3e-12), (1e-9 + 30.6 * period, -2e-12)])
-    delays, shifts = behavioural.pulse_shifts(edges, [1e-9 + 10.25 * period, 1e-9 + 30.6 * period])
-    # the first pulse moved the edges that the second one is placed against
-    assert delays == pytest.approx([0.25, 0.6 - 3e-12 / period], abs=1e-6)
-    assert shifts == pytest.approx([3e-12, -2e-12], rel=1e-6)
-
-
-def test_pulse_shifts_need_edges_on_both_sides():
-    period = 222e-12
-    edges = ring_edges(period, [], count=8)
-    with pytest.raises(ValueError):
-        behavioural.pulse_shifts(edges, [1e-9 + 1.5 * period])
-
 
 def test_pulses_give_centre_and_area():
     time = np.linspace(0, 1e-9, 1001)
@@ -357,84 +254,3 @@ def test_pulses_give_centre_and_area():
     assert areas == pytest.approx([0.7 * 60e-12], rel=0.01)
     with pytest.raises(ValueError):
         behavioural.pulses(time, np.zeros_like(time), 0.35)
-
-
-def test_turns_count_changes_of_direction():
-    assert behavioural.turns([219, 219, 218, 217, 216, 216, 217, 216, 217]) == 3
-    assert behavioural.turns([219, 218, 217, 216]) == 0
-    assert behavioural.turns([216, 217, 218, 217]) == 1
-
-
-def test_cycle_figures_read_code_and_lead_half_a_period_late():
-    rises = lock.reference_edges(3)
-    time = np.array([0.0, rises[1] + 1e-9, rises[1] + 1.01e-9, rises[-1]])
-    waves = {"time": time, "v(late)": np.array([0.0, 0.0, 0.7, 0.7])}
-    for bit in range(8):
-        waves[f"v(fine{bit}_b)"] = np.full(time.size, 0.7)
-    waves["v(fine0_b)"] = np.array([0.0, 0.0, 0.7, 0.7])
-    codes, leads = behavioural.cycle_figures(waves, rises, 0.7)
-    assert codes.tolist() == [1, 0, 0]
-    assert leads.tolist() == [0, 1, 1]
-
-
-# ------------------------------------------------------------------------------
-# Deck, with ngspice
-# ------------------------------------------------------------------------------
-
-def test_free_running_ring_matches_its_fit(tmp_path):
-    fit = behavioural.load(TYPICAL)
-    setup = spice.setup(folder=tmp_path, corner="typical")
-    code = fit.lock_code() - 8
-    found = behavioural.frequency_check(setup, fit, code, "free")
-    assert abs(found["error"]) < 1e-4
-
-
-def test_checks_refuse_a_fit_for_another_supply(tmp_path):
-    fit = replace(behavioural.load(TYPICAL), vdd=0.735)
-    setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path, params={"vdd": 0.7})
-    with pytest.raises(behavioural.FitError, match="vdd"):
-        behavioural.frequency_check(setup, fit, 200, "free")
-
-
-def test_release_error_is_measured_from_the_rel_centre():
-    fit = simple_fit()
-    time = np.array([0.0, 1.99e-9, 2.01e-9, 2.03e-9, 2.05e-9, 3e-9])
-    rel = np.array([0.0, 0.0, 0.7, 0.7, 0.0, 0.0])
-    waves = {"time": time, "v(rel)": rel}
-    edges = np.array([2.02e-9 + 20e-12 + 3e-12, 2.3e-9])
-    assert behavioural.release_error(waves, edges, fit, 0.7) == pytest.approx(3e-12, abs=1e-15)
-    with pytest.raises(spice.SimulationError):
-        behavioural.release_error(waves, np.array([]), fit, 0.7)
-    with pytest.raises(spice.SimulationError):
-        behavioural.release_error(waves, np.array([1e-9]), fit, 0.7)
-
-
-def test_command_line_refuses_a_missing_fit(tmp_path):
-    with pytest.raises(behavioural.FitError, match="no fit file"):
-        behavioural.main([str(tmp_path / "none.json"), "--folder", str(tmp_path)])
-
-
-def test_run_retries_once_on_shorter_steps(monkeypatch, tmp_path):
-    steps = []
-
-    def stopped(setup, bench, name, text):
-        steps.append(float(text.split("maxstep=")[1].split()[0]))
-        raise spice.SimulationError(message)
-
-    monkeypatch.setattr(behavioural.spice, "run_bench", stopped)
-    fit = simple_fit()
-    setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path, params={"vdd": 0.7})
-    rises = lock.reference_edges(4)
-    message = "waves: ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.07e-09"
-    with pytest.raises(spice.SimulationError, match="Timestep too small"):
-        behavioural.run(setup, fit, "run", rises, 2e-9, rises[-1], 0, 210)
-    assert steps == [behavioural.MAX_STEP, behavioural.RETRY_STEP] == [5e-12, 3e-12]
-    steps.clear()
-    with pytest.raises(spice.SimulationError):
-        behavioural.run(setup, fit, "run", rises, 2e-9, rises[-1], 0, 210, max_step=3e-12)
-    assert steps == [3e-12]
-    steps.clear()
-    message = "waves: ngspice exited with 1"
-    with pytest.raises(spice.SimulationError, match="exited"):
-        behavioural.run(setup, fit, "run", rises, 2e-9, rises[-1], 0, 210)
-    assert steps == [5e-12]

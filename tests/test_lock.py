@@ -179,6 +179,96 @@ def test_transistor_run_reads_ten_cycles_that_start_after_the_release():
     rises = lock.reference_edges(lock.LOCKED_EDGES)
     window_from = len(rises) - 1 - lock.FINAL_CYCLES
     release = lock.TRANSISTOR_RELEASE - 1
-    assert window_from - release == lock.LOCKED_LEAD >= 1
+    step = lock.STEP_EDGE_LOCKED - 1
+    assert step - release == lock.STEP_LEAD >= 1
+    assert window_from - step == lock.STEP_CYCLES - lock.FINAL_CYCLES == 10
+    assert len(rises) - 1 - step == lock.STEP_CYCLES
     # the first tracking decision falls inside the run, with room for the code to move
     assert lock.TRANSISTOR_RELEASE + lock.LOCKED_HOLD - 1 <= len(rises) - 4
+
+
+# ------------------------------------------------------------------------------
+# Step response
+# ------------------------------------------------------------------------------
+
+def step_run(errors, ratio=18, skip_jitter=0.0):
+    """Reference rises and output edges whose TIE in reference period k is errors[k] (s)."""
+    rises = lock.reference_edges(len(errors))
+    period = lock.T_REF / ratio
+    edges = []
+    for k, error in enumerate(errors):
+        slots = rises[k] + period * (np.arange(ratio) + 0.3)
+        # edges right after the reference edge carry the pulse's disturbance and must be left out
+        disturbed = np.where(np.arange(ratio) < 2, skip_jitter, 0.0)
+        edges += list(slots + error + disturbed)
+    return np.array(edges), rises
+
+
+def test_step_errors_read_each_period_less_the_final_mean():
+    errors = [-30e-12 * 0.66**k + 2e-12 for k in range(20)]
+    edges, rises = step_run(errors + [2e-12], skip_jitter=7e-12)
+    found = lock.step_errors(edges, rises, 18, 0, 20)
+    expected = np.array(errors) - np.mean(errors[-10:])
+    assert np.allclose(found, expected, atol=1e-15)
+    assert found[0] == pytest.approx(-30e-12 - np.mean(errors[-10:]) + 2e-12, abs=1e-15)
+
+
+def test_step_errors_sign_follows_late_edges():
+    edges, rises = step_run([5e-12] + [0.0] * 12)
+    found = lock.step_errors(edges, rises, 18, 0, 12)
+    assert found[0] == pytest.approx(5e-12, abs=1e-15)
+    assert np.allclose(found[1:], 0.0, atol=1e-15)
+
+
+def test_step_errors_refuse_a_short_run_or_missing_edges():
+    edges, rises = step_run([0.0] * 6)
+    with pytest.raises(ValueError):
+        lock.step_errors(edges, rises, 18, 0, 10)
+    with pytest.raises(ValueError):
+        lock.step_errors(edges[: 18 * 2], rises, 18, 0, 5, final_cycles=2)
+
+
+def test_agreement_is_the_largest_difference_over_the_step():
+    transistor = np.array([-20e-12, -13e-12, -9e-12, 0.0])
+    model = np.array([-21e-12, -10e-12, -9e-12, 0.0])
+    assert lock.agreement_pct(model, transistor, 30e-12) == pytest.approx(10.0)
+    assert lock.agreement_pct(transistor, model, -30e-12) == pytest.approx(10.0)
+    assert lock.agreement_pct(model[::-1], transistor[::-1], 30e-12) == pytest.approx(10.0)
+
+
+def test_agreement_refuses_garbage():
+    with pytest.raises(ValueError):
+        lock.agreement_pct([0.0, 1.0], [0.0], 30e-12)
+    with pytest.raises(ValueError):
+        lock.agreement_pct([0.0], [np.nan], 30e-12)
+    with pytest.raises(ValueError):
+        lock.agreement_pct([0.0], [0.0], 0.0)
+
+
+def test_interval_drift_reads_the_slope_between_pulses():
+    ratio, drift = 18, -0.5e-12
+    rises = lock.reference_edges(12)
+    period = (lock.T_REF + drift) / ratio
+    edges = []
+    for k in range(12):
+        # each pulse puts the ring back on the grid, so only the slope within a period tells the drift
+        edges += list(rises[k] + 0.3 * lock.T_REF / ratio + period * np.arange(ratio))
+    found = lock.interval_drift(np.array(edges), rises, ratio, 1, 8)
+    assert found == pytest.approx(drift, rel=1e-6)
+    slow = [edge + 0.4e-12 * ((edge - rises[0]) % lock.T_REF) / lock.T_REF for edge in edges]
+    assert lock.interval_drift(np.array(slow), rises, ratio, 1, 8) == pytest.approx(drift + 0.4e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        lock.interval_drift(np.array(edges[:40]), rises, ratio, 1, 8)
+
+
+def test_segment_errors_give_both_ends_of_each_period_less_the_final_mean():
+    arrival = np.array([0.0, -10.0, -8.0, -6.0, -4.0]) * 1e-12
+    corrected = np.array([0.0, -9.0, -7.0, -5.0, -3.0]) * 1e-12
+    after, before = lock.segment_errors(arrival, corrected, window=2)
+    final = (-7.0 - 5.0 - 6.0 - 4.0) / 4 * 1e-12
+    assert after == pytest.approx((corrected[:-1] - final).tolist())
+    assert before == pytest.approx((arrival[1:] - final).tolist())
+    with pytest.raises(ValueError):
+        lock.segment_errors(arrival, corrected[:-1], window=2)
+    with pytest.raises(ValueError):
+        lock.segment_errors(np.array([np.nan, 1.0, 2.0, 3.0]), np.zeros(4), window=2)

@@ -116,11 +116,18 @@ def test_offsets_repeat_for_a_seed_and_differ_between_seeds():
     assert len(set(mismatch.SEEDS.values())) == 16 and list(mismatch.SEEDS)[0] == "m01"
 
 
-def test_offsets_are_one_normal_draw_a_device_in_order():
+def test_offsets_are_one_normal_draw_a_device_from_the_seed_and_its_path():
+    import zlib
+
     _, _, devices = mismatch.seed_netlists(NETLIST, RING, 1234)
-    expected = np.random.default_rng(1234).normal(0.0, 0.020, len(TIMING_PATH))
+    expected = [np.random.default_rng([1234, zlib.crc32(path.lower().encode())]).normal(0.0, 0.020)
+                for path in TIMING_PATH]
     assert [path for path, _ in devices] == TIMING_PATH
     assert [value for _, value in devices] == pytest.approx(expected, rel=1e-12)
+    values = np.array([value for _, value in devices])
+    assert 0.01 < values.std() < 0.03 and len(set(values.tolist())) == values.size
+    _, _, other = mismatch.seed_netlists(NETLIST, RING, 1235)
+    assert [value for _, value in other] != [value for _, value in devices]
 
 
 def test_only_the_timing_path_gets_offsets():

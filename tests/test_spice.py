@@ -125,3 +125,49 @@ def test_unknown_corner_exits_with_a_clear_message():
     message = str(caught.value)
     assert "unknown corner 'nokit'" in message
     assert "typical, slow, fast" in message
+
+
+# ------------------------------------------------------------------------------
+# Simulator slots
+# ------------------------------------------------------------------------------
+
+def run_jobs(folder, slots, jobs, hold):
+    """Most simulators at once, and the wall time, of jobs that each hold a slot for hold seconds."""
+    import threading
+    import time
+
+    inside, most, lock = [0], [0], threading.Lock()
+
+    def job():
+        with spice.simulator_slot(slots, folder):
+            with lock:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            time.sleep(hold)
+            with lock:
+                inside[0] -= 1
+
+    threads = [threading.Thread(target=job) for _ in range(jobs)]
+    began = time.monotonic()
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    return most[0], time.monotonic() - began
+
+
+def test_one_slot_runs_one_simulator_at_a_time(tmp_path):
+    most, took = run_jobs(tmp_path, 1, 3, 0.3)
+    assert most == 1 and took >= 0.85
+
+
+def test_two_slots_run_two_at_once(tmp_path):
+    most, took = run_jobs(tmp_path, 2, 2, 0.4)
+    assert most == 2 and took < 0.75
+
+
+def test_slot_count_must_be_whole_and_positive(tmp_path):
+    for slots in (0, -1, 1.5, "4"):
+        with pytest.raises(spice.SimulationError):
+            with spice.simulator_slot(slots, tmp_path):
+                pass

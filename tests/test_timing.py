@@ -105,6 +105,130 @@ def test_lead_zero_refuses_garbled_input():
 
 
 # ------------------------------------------------------------------------------
+# Window flag
+# ------------------------------------------------------------------------------
+
+# Late edge between 40 and 60 ps, early edge between 20 and 40 ps
+WINDOW_OFFSETS = [20, 40, 60, 80, -20, -40, -60, 0]
+WINDOW_FLAGS = [0, 0, 1, 1, 0, 1, 1, 0]
+
+
+def test_window_brackets_known_answer():
+    brackets = timing.window_brackets(WINDOW_OFFSETS, WINDOW_FLAGS)
+    assert brackets["late"] == pytest.approx((40, 60))
+    assert brackets["early"] == pytest.approx((20, 40))
+
+
+def test_window_figures_are_midpoints_and_positive():
+    figures = timing.window_figures(WINDOW_OFFSETS, WINDOW_FLAGS)
+    assert figures["window_late_ps"] == pytest.approx(50)
+    assert figures["window_early_ps"] == pytest.approx(30)
+    assert figures["window_step_ps"] == pytest.approx(20)
+
+
+def test_window_figures_ignore_sample_order():
+    order = [5, 2, 7, 0, 3, 6, 1, 4]
+    figures = timing.window_figures([WINDOW_OFFSETS[k] for k in order], [WINDOW_FLAGS[k] for k in order])
+    assert figures["window_late_ps"] == pytest.approx(50)
+    assert figures["window_early_ps"] == pytest.approx(30)
+
+
+def test_window_step_is_the_wider_bracket_on_either_side():
+    late_wide = timing.window_figures([10, 30, -10, -15], [0, 1, 0, 1])
+    early_wide = timing.window_figures([10, 15, -10, -30], [0, 1, 0, 1])
+    assert late_wide["window_step_ps"] == pytest.approx(20)
+    assert early_wide["window_step_ps"] == pytest.approx(20)
+    assert late_wide["window_late_ps"] == pytest.approx(20) and late_wide["window_early_ps"] == pytest.approx(12.5)
+    assert early_wide["window_late_ps"] == pytest.approx(12.5) and early_wide["window_early_ps"] == pytest.approx(20)
+
+
+@pytest.mark.parametrize("flags", [
+    [0, 0, 0, 0, 0, 1, 1, 0],
+    [0, 0, 1, 1, 0, 0, 0, 0],
+    [0, 0, 0, 0, 0, 0, 0, 0],
+])
+def test_window_refuses_a_flag_that_never_rises(flags):
+    with pytest.raises(ValueError, match="never rises"):
+        timing.window_figures(WINDOW_OFFSETS, flags)
+
+
+@pytest.mark.parametrize("flags", [
+    [0, 1, 0, 1, 0, 1, 1, 0],
+    [1, 1, 1, 1, 0, 1, 1, 1],
+    [0, 0, 1, 1, 1, 1, 1, 1],
+    [0, 0, 1, 0, 0, 1, 1, 0],
+])
+def test_window_refuses_a_flag_that_does_not_step_once(flags):
+    with pytest.raises(ValueError):
+        timing.window_figures(WINDOW_OFFSETS, flags)
+
+
+def test_window_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        timing.window_figures(WINDOW_OFFSETS, WINDOW_FLAGS[:-1])
+    with pytest.raises(ValueError):
+        timing.window_figures(WINDOW_OFFSETS, [0, 0, 2, 1, 0, 1, 1, 0])
+    with pytest.raises(ValueError):
+        timing.window_figures([20, 40, 60, 80, -20, -40, float("nan"), 0], WINDOW_FLAGS)
+    with pytest.raises(ValueError):
+        timing.window_figures([20, 40, 60, 60, -20, -40, -60, 0], WINDOW_FLAGS)
+    with pytest.raises(ValueError):
+        timing.window_figures([], [])
+    with pytest.raises(ValueError):
+        timing.window_figures(["a"] * 8, WINDOW_FLAGS)
+
+
+def test_window_points_split_each_bracket_evenly():
+    points = timing.window_points({"late": (40.0, 70.0), "early": (20.0, 50.0)}, 2)
+    assert points == pytest.approx([50, -30, 60, -40])
+
+
+@pytest.mark.parametrize("count", [0, -1, 2.0, True, None])
+def test_window_points_refuse_a_bad_count(count):
+    with pytest.raises(ValueError):
+        timing.window_points({"late": (40.0, 70.0), "early": (20.0, 50.0)}, count)
+
+
+def _stalling_run(stalls, message="doAnalyses: TRAN:  Timestep too small; time = 1e-08"):
+    """A stand-in for timing._run that stalls a given number of times and records the steps asked for."""
+    steps = []
+
+    def run(setup, bench, name, stimulus, parents=()):
+        steps.append(float(stimulus.split(".param tmax=", 1)[1].split()[0]))
+        if len(steps) <= stalls:
+            raise spice.SimulationError(f"{name}: ngspice: {message}")
+        return {"time": np.array([0.0])}
+    return run, steps
+
+
+def test_a_stalled_detector_run_is_repeated_at_a_shorter_step(monkeypatch):
+    run, steps = _stalling_run(2)
+    monkeypatch.setattr(timing, "_run", run)
+    _, stalls = timing._run_detector(None, "detector", [], 1e-9, 3e-12)
+    assert stalls == 2
+    assert steps == pytest.approx([3e-12, 2.7e-12, 2.43e-12])
+
+
+def test_a_detector_run_that_keeps_stalling_or_fails_otherwise_fails(monkeypatch):
+    run, steps = _stalling_run(3)
+    monkeypatch.setattr(timing, "_run", run)
+    with pytest.raises(spice.SimulationError):
+        timing._run_detector(None, "detector", [], 1e-9, 3e-12)
+    assert len(steps) == 3
+    run, steps = _stalling_run(1, message="Error: unknown subckt detector")
+    monkeypatch.setattr(timing, "_run", run)
+    with pytest.raises(spice.SimulationError):
+        timing._run_detector(None, "detector", [], 1e-9, 3e-12)
+    assert len(steps) == 1
+
+
+def test_window_run_refuses_offsets_that_reach_the_next_pair(tmp_path):
+    setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path)
+    with pytest.raises(ValueError):
+        timing.window_run(setup, [20, -400], "window")
+
+
+# ------------------------------------------------------------------------------
 # Logic levels
 # ------------------------------------------------------------------------------
 
@@ -147,6 +271,25 @@ def test_detector_lead_is_driven_by_one_inverter():
     drivers = [device for device in _detector_devices() if "lead" in (device["drain"], device["source"])]
     assert sorted(device["model"] for device in drivers) == ["nmos_lvt", "pmos_lvt"]
     assert len({device["gate"] for device in drivers}) == 1
+
+
+def test_detector_outside_has_no_gate_inside_the_cell():
+    assert all(device["gate"] != "outside" for device in _detector_devices())
+
+
+def test_detector_outside_is_driven_by_one_inverter():
+    drivers = [device for device in _detector_devices() if "outside" in (device["drain"], device["source"])]
+    assert sorted(device["model"] for device in drivers) == ["nmos_lvt", "pmos_lvt"]
+    assert len({device["gate"] for device in drivers}) == 1
+
+
+def test_outside_follows_dn_in_the_detector_and_late_at_the_top_level():
+    detector = (spice.SPICE / "detector.sp").read_text()
+    assert ".subckt detector refd div restart lead up dn outside vdd vss\n" in detector
+    top = (spice.SPICE / "saplock.sp").read_text().split(".subckt saplock ", 1)[1]
+    ports = top.replace("\n+", " ").split("\n", 1)[0].split()
+    assert ports[ports.index("late") + 1] == "outside"
+    assert ports[-3:] == ["clk_out", "vdd", "vss"]
 
 
 # ------------------------------------------------------------------------------

@@ -14,7 +14,7 @@ from saplock import cosim
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "rtl" / "track_tb.sv"
 TRACK = ROOT / "rtl" / "track.sv"
-LOCK_LOGIC = ROOT / "rtl" / "lock_logic.sv"
+LOCK_LOGIC = ROOT / "tests" / "rtl" / "lock_logic.sv"
 PASS_LINE = re.compile(r"^track_tb: PASS (\d+) checks$", re.M)
 
 
@@ -78,39 +78,29 @@ def test_bench_catches_planted_bug(tmp_path, name):
 
 
 # ------------------------------------------------------------------------------
-# Synthesis
-# ------------------------------------------------------------------------------
-
-def test_synthesis_has_no_latch():
-    done = subprocess.run([tool("yosys"), "-p", f"read_slang {TRACK} {LOCK_LOGIC}; synth -top lock_logic; stat"],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout[-3000:]
-    cells = re.findall(r"^\s+(\d+)\s+\$_(\w+)_\s*$", done.stdout, re.M)
-    assert cells, done.stdout[-3000:]
-    assert not [kind for _, kind in cells if "LATCH" in kind.upper()]
-    flops = sum(int(count) for count, kind in cells if kind.startswith(("DFF", "SDFF")))
-    assert flops >= 20
-
-
-# ------------------------------------------------------------------------------
 # Co-simulation netlist
 # ------------------------------------------------------------------------------
 
+INPUTS = {"outside": "ou", "late": "lt", "lead": "ld", "standby": "sb", "rst_n": "rn", "clk": "ck"}
+
+
 def test_cosim_bit_order_and_inversion(tmp_path):
     vvp = cosim.build(tmp_path, band=37, fine=200, ratio=18)
-    outputs = {"fine0": "bank_f0", "fine7": "bank_f7", "ring_en": "arm", "band6": "bank_b6"}
-    text = cosim.instance(vvp, "ck", "rn", "ld", outputs, name="seq", inverted=["fine"])
+    outputs = {"fine0": "bank_f0", "fine7": "bank_f7", "ring_en": "arm", "band6": "bank_b6", "locked": "lk"}
+    text = cosim.instance(vvp, INPUTS, outputs, name="seq", inverted=["fine"])
     lines = {line.split()[0]: line for line in text.splitlines() if line and not line.startswith(("*", "."))}
 
-    assert "[ck rn ld]" not in lines["Aseq_in"]
-    assert "[ld rn ck] [seq_d_lead seq_d_rst_n seq_d_clk]" in lines["Aseq_in"]
+    assert ("[ou lt ld sb rn ck] [seq_d_outside seq_d_late seq_d_lead seq_d_standby seq_d_rst_n seq_d_clk]"
+            in lines["Aseq_in"])
     digital_out = re.search(r"\] \[(.*?)\] seq_vlog", lines["Aseq"])[1].split()
-    assert len(digital_out) == 24
+    assert len(digital_out) == 27
     assert digital_out[0] == "seq_d_band6" and digital_out[6] == "seq_d_band0"
     assert digital_out[7] == "~seq_d_fine7" and digital_out[14] == "~seq_d_fine0"
     assert digital_out[15] == "seq_d_n4" and digital_out[19] == "seq_d_n0"
-    assert digital_out[20:] == ["seq_d_bias_en", "seq_d_ring_en", "seq_d_inj_en", "seq_d_restart"]
-    assert "[seq_d_band6 seq_d_fine7 seq_d_fine0 seq_d_ring_en] [bank_b6 bank_f7 bank_f0 arm]" in lines["Aseq_out"]
+    assert digital_out[20:24] == ["seq_d_bias_en", "seq_d_ring_en", "seq_d_inj_en", "seq_d_restart"]
+    assert digital_out[24:] == ["seq_d_locked", "seq_d_lost", "seq_d_cal_fail"]
+    assert ("[seq_d_band6 seq_d_fine7 seq_d_fine0 seq_d_ring_en seq_d_locked] [bank_b6 bank_f7 bank_f0 arm lk]"
+            in lines["Aseq_out"])
     assert re.search(r"delay=150p", text) and "t_rise=5p" in text and "in_low={vdd/2}" in text
 
 
@@ -122,14 +112,18 @@ def test_cosim_refuses_bad_input(tmp_path):
     with pytest.raises(cosim.CosimError):
         cosim.build(tmp_path, simulator="questa")
     with pytest.raises(cosim.CosimError):
-        cosim.instance(tmp_path / "missing.vvp", "ck", "rn", "ld", {})
+        cosim.instance(tmp_path / "missing.vvp", INPUTS, {})
     vvp = cosim.build(tmp_path)
     with pytest.raises(cosim.CosimError):
-        cosim.instance(vvp, "ck", "rn", "ld", {"fine8": "x"})
+        cosim.instance(vvp, INPUTS, {"fine8": "x"})
     with pytest.raises(cosim.CosimError):
-        cosim.instance(vvp, "ck", "rn", "ld", {}, inverted=["coarse"])
+        cosim.instance(vvp, INPUTS, {}, inverted=["coarse"])
     with pytest.raises(cosim.CosimError):
-        cosim.instance(vvp, "ck", "", "ld", {})
+        cosim.instance(vvp, {**INPUTS, "rst_n": ""}, {})
+    with pytest.raises(cosim.CosimError):
+        cosim.instance(vvp, {key: value for key, value in INPUTS.items() if key != "late"}, {})
+    with pytest.raises(cosim.CosimError):
+        cosim.instance(vvp, {**INPUTS, "ratio": "r"}, {})
 
 
 @pytest.mark.parametrize("simulator", ["icarus", "verilator"])
@@ -138,22 +132,27 @@ def test_cosim_in_ngspice(tmp_path, simulator):
     tool("iverilog" if simulator == "icarus" else "verilator")
     from saplock import spice
 
-    vvp = cosim.build(tmp_path, band=37, fine=200, ratio=18, simulator=simulator)
+    vvp = cosim.build(tmp_path, band=37, fine=200, ratio=18, frac=2, simulator=simulator)
     outputs = {port: f"q_{port}" for port in cosim.OUTPUTS}
     samples = {"before": 99e-9, "after": 103e-9}
     deck = [
-        "lock_logic bridge check",
+        "saplock logic bridge check",
         ".param vdd=0.7",
         "Vck ckin 0 PULSE(0 {vdd} 1n 20p 20p 1.98n 4n)",
         "Vrs rsin 0 PWL(0 0 7n 0 7.02n {vdd})",
         "Vld ldin 0 {vdd}",
+        "Vsb sbin 0 0",
         "Rck ckin clk 100",
         "Rrs rsin rst_n 100",
         "Rld ldin lead 100",
+        "Rsb sbin standby 100",
         "Cck clk 0 1f",
         "Crs rst_n 0 1f",
         "Cld lead 0 1f",
-        cosim.instance(vvp, "clk", "rst_n", "lead", outputs, inverted=["fine"]),
+        "Csb standby 0 1f",
+        cosim.instance(vvp, {"outside": "standby", "late": "lead", "lead": "lead", "standby": "standby",
+                             "rst_n": "rst_n", "clk": "clk"},
+                       outputs, inverted=["fine"]),
         *[f"C{node} {node} 0 2f" for node in outputs.values()],
         ".options method=trap",
         ".control",

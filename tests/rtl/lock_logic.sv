@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// lock_logic.sv    wake sequence and tracking for the lock run
+// lock_logic.sv    first-loop wake sequence, reference for the logic
 // -----------------------------------------------------------------------------
 
 `timescale 1ps / 1ps

@@ -1,0 +1,76 @@
+* pulse noise bench: refbuf and pulser held at the switching point of one gate
+
+* ------------------------------------------------------------------------------
+* pulse_noise.sp    noise of one gate that places the injection pulse
+* ------------------------------------------------------------------------------
+* The reference path with one gate edge held. The gate's input is held at the
+* level it has just reached and its output at the switching level, so the
+* current through the output hold is the current that moves the edge, and its
+* noise is the noise that moves the edge in time. The next stage's output is
+* held at the level it goes to, because a chain of gates left between their
+* rails slows the DC solution or stops it at the fast corner. Every other node
+* finds its own DC level with ref high. The script runs the deck once for each
+* of the thirteen gate edges from the reference to the two edges of pulse.
+*
+* corner.spice holds the corner and the cells. stimulus.spice holds the holds
+* of one edge, which reach the nodes by their flattened names: the input holds,
+* Vout on the output at the switching level with ac 1, and the next-stage
+* holds.
+
+.include corner.spice
+.include stimulus.spice
+
+.options sparse
+
+Vdd     vdd   0 {vdd}
+Vtap_p  tap_p 0 0
+Vtap_n  tap_n 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Reference path under the loop's load
+* ------------------------------------------------------------------------------
+* pulse drives the injection switch across the held taps and refd the
+* detector's input, as on the pulser bench. rel drives the 12-fin gate of the
+* stop release alone, because the stop latch and its clamps leave the DC
+* solution singular, and rel does not place the pulse.
+Xrefbuf  vdd refb vdd 0 refbuf
+Xpulser  refb vdd pulse rel refd vdd 0 pulser
+Xinject  tap_p tap_n pulse vdd 0 inj_switch
+Nrel     vdd    rel  0   0   nmos_lvt l=20n nfin=12
+Nload1   refd_b refd 0   0   nmos_lvt l=20n nfin=1
+Nload2   refd_b refd vdd vdd pmos_lvt l=20n nfin=1
+
+Cw_refb  refb   0 {1f*cap_scale*wire_scale}
+Cw_pulse pulse  0 {1f*cap_scale*wire_scale}
+Cw_rel   rel    0 {1f*cap_scale*wire_scale}
+Cw_refd  refd   0 {1f*cap_scale*wire_scale}
+Cload    refd_b 0 {0.15f*cap_scale*wire_scale}
+
+* The refd replica's flop is held in precharge, because its dynamic nodes have
+* no DC path while its clock is high. It lies off the path of the pulse.
+Vck      xpulser.ck 0 0
+
+* noise current into the held output, 1 V for 1 A
+Hsense   sense 0 Vout 1
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+* The DC current of the output hold drives the edge, and its AC current at
+* 1 GHz gives the node's capacitance. KLU gives wrong noise, so the deck runs
+* on the sparse solver, and a summary count keeps each device's share.
+.control
+set filetype=binary
+set wr_singlescale
+set wr_vecnames
+op
+wrdata current.dat i(vout)
+ac lin 1 1g 1g
+wrdata admittance.dat i(vout)
+noise v(sense) vout dec 1 1k 1t 1
+setplot noise1
+write pulse.raw
+quit
+.endc
+
+.end

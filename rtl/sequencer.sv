@@ -1,0 +1,333 @@
+// -----------------------------------------------------------------------------
+// sequencer.sv    start-up, band and fine search, band hops
+// -----------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module sequencer #(
+    parameter int ARM_CYCLES    = 4,
+    parameter int HOLD_CYCLES   = 16,
+    parameter int WINDOW_CYCLES = 16,
+    parameter int HOP_FINE      = 113,
+    parameter int HOP_CYCLES    = 8192
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       standby,
+    input  logic       lead,
+    input  logic       take,
+    input  logic       have_ratio,
+    input  logic       valid,
+    input  logic [6:0] band,
+    input  logic [7:0] fine,
+    input  logic       declare,
+    input  logic       lose,
+    output logic       bias_en,
+    output logic       ring_en,
+    output logic       inj_en,
+    output logic       restart,
+    output logic       failed_next,
+    output logic       band_load,
+    output logic [6:0] band_next,
+    output logic       fine_load,
+    output logic [7:0] fine_next,
+    output logic       store,
+    output logic       discard,
+    output logic       track_enable,
+    output logic       detect_enable,
+    output logic       detect_clear
+);
+
+    typedef enum logic [2:0] {
+        IDLE,
+        STANDBY,
+        START,
+        BAND,
+        FINE,
+        INJECT,
+        LOCKED,
+        FAILED
+    } state_t;
+
+    localparam logic [7:0] ARM_LAST    = 8'(ARM_CYCLES - 1);
+    localparam logic [7:0] DECISION    = 8'(WINDOW_CYCLES + 1);
+    localparam logic [7:0] HOLD        = 8'(HOLD_CYCLES);
+    localparam logic [7:0] MIDSCALE    = 8'd128;
+    localparam logic [7:0] HOP_UP_FINE = 8'(255 - HOP_FINE);
+    localparam int         AGE_BITS    = $clog2(HOP_CYCLES) + 1;
+    localparam logic [AGE_BITS-1:0] HOP_WINDOW = AGE_BITS'(HOP_CYCLES - 1);
+
+    state_t     state, state_d;
+    logic       armed, armed_d;
+    logic [7:0] count, count_d;
+    logic [2:0] bit_index, bit_index_d;
+    logic       bias_d, ring_d, inj_d, restart_d, failed_d;
+    logic       failed;
+    logic [6:0] hop_from, hop_from_d;
+    logic [AGE_BITS-1:0] hop_age, hop_age_d;
+    logic       hopped, hopped_d;
+    logic       hop_old;
+
+    logic       tracking;
+    logic       decision;
+    logic [6:0] band_kept;
+    logic [7:0] fine_kept;
+    logic       outward;
+    logic       hop_down, hop_up;
+    logic [6:0] hop_band;
+
+    // ---------------------------------------------------------------------------
+    // Window timing
+    // ---------------------------------------------------------------------------
+
+    // count is cleared on the arming edge, so the releasing edge sees 0 and the
+    // edge that reads the window's last decision sees WINDOW_CYCLES + 1.
+    // FAILED keeps injection on but holds the integrator, so the codes stay at
+    // the end that failed.
+    assign tracking      = armed && count >= HOLD && (state == INJECT || state == LOCKED);
+    assign track_enable  = tracking;
+    assign detect_enable = tracking;
+    assign decision      = armed && count == DECISION;
+    assign failed_next   = failed_d;
+
+    assign band_kept = lead ? band & ~(7'd1 << bit_index) : band;
+    assign fine_kept = lead ? fine & ~(8'd1 << bit_index) : fine;
+    assign outward   = (band == 7'd0 && fine_kept == 8'd0 && lead) || (band == 7'd127 && fine_kept == 8'd255 && !lead);
+
+    assign hop_down = fine == 8'd0 && band != 7'd0;
+    assign hop_up   = fine == 8'd255 && band != 7'd127;
+    assign hop_band = hop_down ? band - 7'd1 : band + 7'd1;
+    assign hop_old  = hop_age[AGE_BITS-1];
+
+    // ---------------------------------------------------------------------------
+    // Next state
+    // ---------------------------------------------------------------------------
+
+    always_comb begin
+        state_d     = state;
+        armed_d     = armed;
+        count_d     = (count == '1) ? count : count + 8'd1;
+        bit_index_d = bit_index;
+        bias_d      = bias_en;
+        ring_d      = ring_en;
+        inj_d       = inj_en;
+        restart_d   = restart;
+        failed_d    = failed;
+        hop_from_d  = hop_from;
+        hop_age_d   = hop_old ? hop_age : hop_age + 1'b1;
+        hopped_d    = hopped;
+
+        band_load    = 1'b0;
+        band_next    = band;
+        fine_load    = 1'b0;
+        fine_next    = fine;
+        store        = 1'b0;
+        discard      = 1'b0;
+        detect_clear = 1'b0;
+
+        // Codes that lost lock are never woken, even when standby comes on the same edge
+        if (lose)
+            discard = 1'b1;
+
+        if (standby) begin
+            state_d      = STANDBY;
+            armed_d      = 1'b0;
+            count_d      = '0;
+            bias_d       = 1'b0;
+            ring_d       = 1'b0;
+            inj_d        = 1'b0;
+            restart_d    = 1'b1;
+            detect_clear = 1'b1;
+
+        // Cold start or wake, bias first
+        end else if (state == IDLE || state == STANDBY || (state == START && take)) begin
+            if (have_ratio || take) begin
+                state_d      = START;
+                armed_d      = 1'b0;
+                count_d      = '0;
+                bias_d       = 1'b1;
+                ring_d       = 1'b0;
+                restart_d    = 1'b1;
+                detect_clear = 1'b1;
+                hopped_d     = 1'b0;
+
+                if (valid && !take) begin
+                    inj_d     = 1'b1;
+                    fine_load = 1'b1;
+                end else begin
+                    inj_d       = 1'b0;
+                    failed_d    = 1'b0;
+                    discard     = 1'b1;
+                    band_load   = 1'b1;
+                    band_next   = 7'd64;
+                    fine_load   = 1'b1;
+                    fine_next   = MIDSCALE;
+                    bit_index_d = 3'd6;
+                end
+
+                if (ARM_CYCLES == 0) begin
+                    state_d   = state_t'((valid && !take) ? INJECT : BAND);
+                    armed_d   = 1'b1;
+                    ring_d    = 1'b1;
+                    restart_d = 1'b0;
+                end
+            end
+
+        // New search with the bias already on
+        // A loss within the window of a hop means the band hopped to cannot hold the ring, so the logic fails on
+        // the end of the band it left, the nearest code it had, instead of searching into the same gap again.
+        end else if (lose && !take && hopped && hop_age <= HOP_WINDOW) begin
+            state_d      = FAILED;
+            failed_d     = 1'b1;
+            discard      = 1'b1;
+            detect_clear = 1'b1;
+            band_load    = 1'b1;
+            band_next    = hop_from;
+            fine_load    = 1'b1;
+            fine_next    = (hop_from < band) ? 8'd255 : 8'd0;
+
+        end else if (take || lose) begin
+            state_d      = BAND;
+            armed_d      = 1'b0;
+            count_d      = '0;
+            ring_d       = 1'b0;
+            restart_d    = 1'b1;
+            inj_d        = 1'b0;
+            failed_d     = 1'b0;
+            hopped_d     = 1'b0;
+            discard      = 1'b1;
+            detect_clear = 1'b1;
+            band_load    = 1'b1;
+            band_next    = 7'd64;
+            fine_load    = 1'b1;
+            fine_next    = MIDSCALE;
+            bit_index_d  = 3'd6;
+
+        // Arming edge, one edge after the stop
+        end else if (!armed && state != START) begin
+            armed_d   = 1'b1;
+            count_d   = '0;
+            ring_d    = 1'b1;
+            restart_d = 1'b0;
+
+        end else begin
+            case (state)
+                START: begin
+                    if (count == ARM_LAST) begin
+                        state_d   = state_t'(valid ? INJECT : BAND);
+                        armed_d   = 1'b1;
+                        count_d   = '0;
+                        ring_d    = 1'b1;
+                        restart_d = 1'b0;
+                    end
+                end
+
+                BAND: begin
+                    if (decision) begin
+                        armed_d   = 1'b0;
+                        count_d   = '0;
+                        ring_d    = 1'b0;
+                        restart_d = 1'b1;
+                        band_load = 1'b1;
+                        if (bit_index != 3'd0) begin
+                            band_next   = band_kept | (7'd1 << (bit_index - 3'd1));
+                            bit_index_d = bit_index - 3'd1;
+                        end else begin
+                            state_d     = FINE;
+                            band_next   = band_kept;
+                            fine_load   = 1'b1;
+                            fine_next   = MIDSCALE;
+                            bit_index_d = 3'd7;
+                        end
+                    end
+                end
+
+                FINE: begin
+                    if (decision) begin
+                        armed_d   = 1'b0;
+                        count_d   = '0;
+                        ring_d    = 1'b0;
+                        restart_d = 1'b1;
+                        fine_load = 1'b1;
+                        if (bit_index != 3'd0) begin
+                            fine_next   = fine_kept | (8'd1 << (bit_index - 3'd1));
+                            bit_index_d = bit_index - 3'd1;
+                        end else begin
+                            fine_next = fine_kept;
+                            inj_d     = 1'b1;
+                            if (outward) begin
+                                state_d  = FAILED;
+                                failed_d = 1'b1;
+                            end else begin
+                                state_d = INJECT;
+                                store   = 1'b1;
+                            end
+                        end
+                    end
+                end
+
+                INJECT: begin
+                    if (declare)
+                        state_d = LOCKED;
+                end
+
+                // The fine code moves one band step the other way, and injection and tracking stay on
+                LOCKED: begin
+                    if (tracking && (hop_down || hop_up)) begin
+                        band_load  = 1'b1;
+                        band_next  = hop_band;
+                        fine_load  = 1'b1;
+                        fine_next  = hop_down ? 8'(HOP_FINE) : HOP_UP_FINE;
+                        hop_from_d = band;
+                        hop_age_d  = '0;
+                        hopped_d   = 1'b1;
+                        // A return within the window fails on the codes it hopped to
+                        if (hopped && hop_band == hop_from && hop_age <= HOP_WINDOW) begin
+                            state_d      = FAILED;
+                            failed_d     = 1'b1;
+                            discard      = 1'b1;
+                            detect_clear = 1'b1;
+                        end
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Registers
+    // ---------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= IDLE;
+            armed     <= 1'b0;
+            count     <= '0;
+            bit_index <= '0;
+            bias_en   <= 1'b0;
+            ring_en   <= 1'b0;
+            inj_en    <= 1'b0;
+            restart   <= 1'b1;
+            failed    <= 1'b0;
+            hop_from  <= '0;
+            hop_age   <= '0;
+            hopped    <= 1'b0;
+        end else begin
+            state     <= state_d;
+            armed     <= armed_d;
+            count     <= count_d;
+            bit_index <= bit_index_d;
+            bias_en   <= bias_d;
+            ring_en   <= ring_d;
+            inj_en    <= inj_d;
+            restart   <= restart_d;
+            failed    <= failed_d;
+            hop_from  <= hop_from_d;
+            hop_age   <= hop_age_d;
+            hopped    <= hopped_d;
+        end
+    end
+
+endmodule

@@ -1,0 +1,261 @@
+# ------------------------------------------------------------------------------
+# logicbench.py    logic testbench around the phase-domain model
+# ------------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import shutil
+import sys
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
+from pathlib import Path
+
+from saplock import model, rtl
+from saplock.timing import cpu_seconds
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = "saplock_logic"
+MODULE = "saplock.logic_cases"
+PARAMETERS = model.CASES / "model_typical.json"
+COLD_LIMIT = 1250            # 5 us of reference cycles, the cold start row's limit
+WAKE_CYCLES = 160            # cycles run after each wake of the relock figure
+HOP_CYCLES = 8192            # the logic's hop window, within which a hop back sets cal_fail
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    expected: str
+    limit: int               # reference cycles from the case's trigger
+
+
+# The design's expectations, each checked on the logic's outputs and on the model's ring
+CASES = [
+    Case("cold_start_12", "locked within the limit of reset release, lost and cal_fail low, n = 12, the ring held on "
+                          "the tap_p point", COLD_LIMIT),
+    Case("cold_start_18", "locked within the limit of reset release, lost and cal_fail low, n = 18, the ring held on "
+                          "the tap_p point", COLD_LIMIT),
+    Case("wake_kept", "codes kept through standby: phase error within 10 ps of its final mean within 40 cycles of "
+                      "wake, band kept, no search window, no lost or cal_fail, locked again and held", 200),
+    Case("wake_fast", "ring 1% fast of its kept frequency on wake: lost, a new search, locked again and held, no "
+                      "cal_fail", 1500),
+    Case("wake_slow", "ring 1% slow of its kept frequency on wake: lost, a new search, locked again and held, no "
+                      "cal_fail", 1500),
+    Case("ratio_in_standby", "ratio 18 changed to 12 in standby: a new search on wake, locked and held at n = 12, no "
+                             "cal_fail", 1500),
+    Case("drift_slow_return", "drift at a third of the tracking slew: a band hop, then a hop back more than "
+                              f"{HOP_CYCLES} cycles later, cal_fail low, locked and held at the end", 40000),
+    Case("drift_fast_return", "drift that turns after a band hop at 0.9 of the tracking slew: the hop back comes "
+                              f"within {HOP_CYCLES} cycles and sets cal_fail", 30000),
+    Case("band_gap", "a gap of 0.5% between the lock band's fine range and the next band's, and a drift that forces "
+                     "a hop into it: the hop returns to the band just left and sets cal_fail", 30000),
+    Case("range_slow", "ring 5% slower than the target at its fastest code: cal_fail, band 0 and fine 0 at the end, "
+                       "locked low", COLD_LIMIT),
+    Case("range_fast", "ring 5% faster than the target at its slowest code: cal_fail, band 127 and fine 255 at the "
+                       "end, locked low", COLD_LIMIT),
+    Case("ratio_11", "ratio 11 given in lock: refused within 3 cycles with cal_fail, n and band kept, fine within 2 "
+                     "LSB of its dither, the ring held", 100),
+    Case("ratio_19", "ratio 19 given in lock: refused within 3 cycles with cal_fail, n and band kept, fine within 2 "
+                     "LSB of its dither, the ring held", 100),
+    Case("reset_in_band", "reset in the middle of BAND: reset values while rst_n is low, then a whole search and "
+                          "lock within the limit of release, no cal_fail", COLD_LIMIT),
+    Case("standby_in_fine", "standby in the middle of FINE: a whole search from the middle band on wake, locked and "
+                            "held within the limit, no cal_fail", COLD_LIMIT),
+    Case("second_point", "INJECT released on the tap_n point, half a ring cycle off: lost, a new search, locked at "
+                         "the end on the tap_p point with the divider's edge there", 1500),
+]
+
+
+class LogicBenchError(RuntimeError):
+    """The logic bench could not run, or its results could not be read."""
+
+
+# ------------------------------------------------------------------------------
+# Simulator session
+# ------------------------------------------------------------------------------
+
+def _runner():
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError:
+        raise LogicBenchError("cocotb is not installed (pip install -r requirements.txt)") from None
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise LogicBenchError(f"{tool} is not on the PATH")
+    return get_runner("icarus")
+
+
+def session(folder, job, parameters, environment=None, defines=None):
+    """One Icarus session of the cocotb test job (model_figures, logic_cases or settling_run) on the logic built with
+    these defines; its results (dict)."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = Path(parameters).resolve()
+    model.load(parameters)
+    runner = _runner()
+    try:
+        sources = rtl.sources(wrapper=False)
+    except rtl.RtlError as error:
+        raise LogicBenchError(str(error)) from None
+    build = folder / "logic_build"
+    results = folder / f"{job}.json"
+    results.unlink(missing_ok=True)
+    (folder / f"{job}.xml").unlink(missing_ok=True)
+    log = folder / f"{job}.log"
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build, always=True, timescale=("1ps", "1ps"),
+                     defines=dict(defines or {}), log_file=folder / "logic_build.log")
+    except (RuntimeError, SystemExit) as error:
+        raise LogicBenchError(f"the logic did not build; see {folder / 'logic_build.log'} ({error})") from None
+    environment = dict(environment or {}, SAPLOCK_MODEL_PARAMETERS=str(parameters), SAPLOCK_LOGIC_RESULTS=str(results),
+                       PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
+    try:
+        xml = runner.test(test_module=MODULE, hdl_toplevel=TOP, testcase=job, build_dir=build, test_dir=folder,
+                          extra_env=environment, results_xml=str(folder / f"{job}.xml"), log_file=log)
+    except (RuntimeError, SystemExit) as error:
+        raise LogicBenchError(f"the simulator stopped; see {log} ({error})") from None
+    _check_xml(Path(xml), job, log)
+    return read_results(results, job)
+
+
+def _check_xml(path, job, log):
+    """LogicBenchError unless the cocotb result file shows the job run and passed."""
+    if not path.is_file():
+        raise LogicBenchError(f"no cocotb result file {path}; see {log}")
+    try:
+        cases = ElementTree.parse(path).getroot().iter("testcase")
+    except ElementTree.ParseError as error:
+        raise LogicBenchError(f"{path}: unreadable ({error})") from None
+    found = [case for case in cases if case.get("name") == job]
+    if not found:
+        raise LogicBenchError(f"{path}: the test {job} did not run; see {log}")
+    if any(case.find("failure") is not None or case.find("error") is not None for case in found):
+        raise LogicBenchError(f"the test {job} stopped on an error; see {log}")
+
+
+def read_results(path, job):
+    path = Path(path)
+    if not path.is_file():
+        raise LogicBenchError(f"no results file {path}")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LogicBenchError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or data.get("job") != job:
+        raise LogicBenchError(f"{path}: not the results of {job}")
+    return data
+
+
+# ------------------------------------------------------------------------------
+# Figures for the blocks bench
+# ------------------------------------------------------------------------------
+
+def figures(folder, parameters, ratios=model.RATIOS):
+    """Cold start and relock from the logic around the model, worst over the ratios and the wake phases."""
+    began = cpu_seconds()
+    data = session(folder, "model_figures", parameters, {"SAPLOCK_RATIOS": ",".join(map(str, ratios))})
+    return relock_figures(data, ratios) | {"logic_cpu_s": cpu_seconds() - began}
+
+
+def relock_figures(data, ratios, cold_limit_us=None, wake_cycles=None):
+    """The worst cold start (us) and relock (cycles) over the ratios, from the results of model_figures. A ratio
+    that never locked or a wake that never settled counts as the whole run it was given."""
+    cold_limit_us = cold_limit_us or 2 * COLD_LIMIT * model.T_REF * 1e6
+    wake_cycles = wake_cycles or WAKE_CYCLES
+    entries = data.get("ratios")
+    if not isinstance(entries, list) or sorted(entry.get("ratio") for entry in entries) != sorted(ratios):
+        raise LogicBenchError(f"the figures hold ratios {[entry.get('ratio') for entry in entries or []]}, "
+                              f"not {list(ratios)}")
+    cold, relock, found = {}, {}, {}
+    for entry in entries:
+        ratio = entry["ratio"]
+        cold[ratio] = cold_limit_us if entry.get("cold_start_us") is None else float(entry["cold_start_us"])
+        wakes = entry.get("relock") or []
+        if entry.get("cold_start_us") is not None and len(wakes) != 6:
+            raise LogicBenchError(f"ratio {ratio}: {len(wakes)} wakes, 6 expected")
+        relock[ratio] = max([wake_cycles if wake["cycles"] is None else wake["cycles"] for wake in wakes] or
+                            [wake_cycles])
+        if ratio in (12, 18):
+            found[f"lock_band_{ratio}"] = entry.get("lock_band", -1)
+            found[f"lock_fine_{ratio}"] = entry.get("lock_fine", -1)
+    worst_cold, cold_ratio = model.worst_over(cold)
+    worst_relock, relock_ratio = model.worst_over(relock)
+    return {"relock_cycles": worst_relock, "relock_ratio": relock_ratio, "cold_start_us": worst_cold,
+            "cold_start_ratio": cold_ratio, **found}
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+def run(folder, parameters=PARAMETERS, cases=None, noise_rms=0.0, echo=print):
+    """The logic bench: every case (or those named) around the model at these parameters. Echoes each case's
+    expectation before the run and its result after, and returns the count of cases, of failed cases and the
+    results."""
+    chosen = [case for case in CASES if cases is None or case.name in cases]
+    unknown = set(cases or []) - {case.name for case in CASES}
+    if unknown or not chosen:
+        raise LogicBenchError(f"unknown cases {', '.join(sorted(unknown)) or '(none chosen)'}")
+    for case in chosen:
+        echo(f"expect  {case.name:18s} {case.expected} (limit {case.limit} cycles)")
+    began = cpu_seconds()
+    data = session(folder, "logic_cases", parameters,
+                   {"SAPLOCK_CASES": ",".join(case.name for case in chosen), "SAPLOCK_NOISE_RMS": repr(noise_rms)})
+    results = case_results(data, [case.name for case in chosen])
+    for result in results:
+        echo(f"{'pass' if result['passed'] else 'miss':7s} {result['name']:18s} {result['detail']} "
+             f"({result['cycles']} cycles)")
+    failures = sum(not result["passed"] for result in results)
+    return {"cases": len(results), "failures": failures, "results": results, "cases_cpu_s": cpu_seconds() - began}
+
+
+def case_results(data, names):
+    """The case results of a logic_cases session, one for each name in order; LogicBenchError on a missing case or
+    a garbled entry."""
+    found = data.get("cases")
+    if not isinstance(found, list):
+        raise LogicBenchError("the results hold no case list")
+    by_name = {}
+    for entry in found:
+        if not (isinstance(entry, dict) and isinstance(entry.get("name"), str) and isinstance(entry.get("passed"), bool)
+                and isinstance(entry.get("detail"), str) and isinstance(entry.get("cycles"), int)):
+            raise LogicBenchError(f"unreadable case result {entry!r}")
+        by_name[entry["name"]] = entry
+    missing = [name for name in names if name not in by_name]
+    if missing:
+        raise LogicBenchError(f"no result for {', '.join(missing)}")
+    return [by_name[name] for name in names]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m saplock.logicbench", description="logic bench around the model")
+    parser.add_argument("--parameters", default=str(PARAMETERS), help="model parameter file (JSON)")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")),
+                        help="run folder (SIGNOFF_DIR inside signoff, build/logic outside)")
+    parser.add_argument("--case", action="append", help="run only this case (repeat for more)")
+    parser.add_argument("--noise-ps", type=float, default=0.0, help="random phase of the ring a cycle, rms (ps)")
+    parser.add_argument("--figures", action="store_true", help="cold start and relock figures instead of the cases")
+    args = parser.parse_args(argv)
+    began = cpu_seconds()
+    try:
+        if args.figures:
+            for key, value in figures(args.folder, args.parameters).items():
+                print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+        else:
+            found = run(args.folder, args.parameters, args.case, args.noise_ps * 1e-12)
+            print(f"cases = {found['cases']}")
+            print(f"failures = {found['failures']}")
+    except (LogicBenchError, model.ModelError) as error:
+        print(f"saplock logic: {error}", file=sys.stderr)
+        return 1
+    print(f"cpu_s = {cpu_seconds() - began:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

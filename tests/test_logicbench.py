@@ -1,0 +1,197 @@
+# ------------------------------------------------------------------------------
+# test_logicbench.py    logic bench runner, its figures and its checks
+# ------------------------------------------------------------------------------
+
+import json
+import shutil
+import sys
+
+import pytest
+
+from saplock import logicbench, model
+
+cocotb = pytest.importorskip("cocotb", reason="cocotb is a requirement of the logic bench")
+from saplock import logic_cases  # noqa: E402
+
+
+def wakes(cycles):
+    return [{"side": side, "phase": phase, "cycles": value} for side, phase, value in
+            zip((10, 10, 10, 11, 11, 11), (0.1, 0.5, 0.9) * 2, cycles)]
+
+
+def figures_data(cold, relock):
+    return {"job": "model_figures", "ratios": [
+        {"ratio": ratio, "cold_start_us": cold[ratio], "lock_band": 20 + ratio, "lock_fine": 100 + ratio,
+         "relock": wakes(relock[ratio])} for ratio in cold]}
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_worst_relock_and_cold_start_in_both_orders():
+    cold = {12: 1.2, 18: 1.6}
+    relock = {12: [6, 6, 7, 6, 6, 6], 18: [6, 9, 6, 6, 6, 6]}
+    found = logicbench.relock_figures(figures_data(cold, relock), [12, 18])
+    assert (found["cold_start_us"], found["cold_start_ratio"]) == (1.6, 18)
+    assert (found["relock_cycles"], found["relock_ratio"]) == (9, 18)
+    assert (found["lock_band_12"], found["lock_fine_18"]) == (32, 118)
+
+    cold = {12: 1.6, 18: 1.2}
+    relock = {12: [6, 9, 6, 6, 6, 6], 18: [6, 6, 7, 6, 6, 6]}
+    found = logicbench.relock_figures(figures_data(cold, relock), [12, 18])
+    assert (found["cold_start_us"], found["cold_start_ratio"]) == (1.6, 12)
+    assert (found["relock_cycles"], found["relock_ratio"]) == (9, 12)
+
+
+def test_a_ratio_that_never_locks_or_settles_counts_as_its_whole_run():
+    cold = {12: None, 18: 1.2}
+    relock = {12: [], 18: [6, None, 6, 6, 6, 6]}
+    data = figures_data(cold, relock)
+    found = logicbench.relock_figures(data, [12, 18], cold_limit_us=10.0, wake_cycles=160)
+    assert (found["cold_start_us"], found["cold_start_ratio"]) == (10.0, 12)
+    assert (found["relock_cycles"], found["relock_ratio"]) == (160, 12)
+
+
+def test_figures_with_a_missing_ratio_or_wake_fail():
+    data = figures_data({12: 1.2, 18: 1.3}, {12: [6] * 6, 18: [6] * 6})
+    with pytest.raises(logicbench.LogicBenchError, match="ratios"):
+        logicbench.relock_figures(data, [12, 13, 18])
+    data["ratios"][1]["relock"] = data["ratios"][1]["relock"][:4]
+    with pytest.raises(logicbench.LogicBenchError, match="4 wakes"):
+        logicbench.relock_figures(data, [12, 18])
+
+
+# ------------------------------------------------------------------------------
+# Result files
+# ------------------------------------------------------------------------------
+
+def test_results_file_missing_garbled_or_of_another_job_fails(tmp_path):
+    with pytest.raises(logicbench.LogicBenchError, match="no results file"):
+        logicbench.read_results(tmp_path / "none.json", "logic_cases")
+    (tmp_path / "cut.json").write_text('{"job": "logic_ca')
+    with pytest.raises(logicbench.LogicBenchError, match="not JSON"):
+        logicbench.read_results(tmp_path / "cut.json", "logic_cases")
+    (tmp_path / "other.json").write_text(json.dumps({"job": "model_figures"}))
+    with pytest.raises(logicbench.LogicBenchError, match="not the results"):
+        logicbench.read_results(tmp_path / "other.json", "logic_cases")
+
+
+def test_case_results_keep_order_and_refuse_missing_or_garbled_cases():
+    data = {"cases": [{"name": "b", "passed": False, "detail": "why", "cycles": 9},
+                      {"name": "a", "passed": True, "detail": "ok", "cycles": 5}]}
+    found = logicbench.case_results(data, ["a", "b"])
+    assert [(case["name"], case["passed"]) for case in found] == [("a", True), ("b", False)]
+    with pytest.raises(logicbench.LogicBenchError, match="no result for c"):
+        logicbench.case_results(data, ["a", "c"])
+    data["cases"][0]["passed"] = "no"
+    with pytest.raises(logicbench.LogicBenchError, match="unreadable"):
+        logicbench.case_results(data, ["a", "b"])
+    with pytest.raises(logicbench.LogicBenchError, match="no case list"):
+        logicbench.case_results({}, ["a"])
+
+
+def test_cocotb_result_file_must_show_the_job_passed(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite><testcase name="logic_cases"/></testsuite></testsuites>')
+    logicbench._check_xml(path, "logic_cases", "log")
+    with pytest.raises(logicbench.LogicBenchError, match="did not run"):
+        logicbench._check_xml(path, "model_figures", "log")
+    path.write_text('<testsuites><testsuite><testcase name="logic_cases"><failure/></testcase></testsuite></testsuites>')
+    with pytest.raises(logicbench.LogicBenchError, match="error"):
+        logicbench._check_xml(path, "logic_cases", "log")
+    path.write_text("<testsuites><testsu")
+    with pytest.raises(logicbench.LogicBenchError, match="unreadable"):
+        logicbench._check_xml(path, "logic_cases", "log")
+    with pytest.raises(logicbench.LogicBenchError, match="no cocotb result"):
+        logicbench._check_xml(tmp_path / "none.xml", "logic_cases", "log")
+
+
+# ------------------------------------------------------------------------------
+# Missing tools and inputs
+# ------------------------------------------------------------------------------
+
+def test_missing_parameter_file_fails_before_the_simulator(tmp_path):
+    with pytest.raises(model.ModelError, match="no parameter file"):
+        logicbench.run(tmp_path / "run", tmp_path / "none.json", echo=lambda text: None)
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    real = shutil.which
+    monkeypatch.setattr(shutil, "which", lambda name: None if name == "iverilog" else real(name))
+    with pytest.raises(logicbench.LogicBenchError, match="iverilog is not on the PATH"):
+        logicbench.run(tmp_path / "run", logicbench.PARAMETERS, echo=lambda text: None)
+
+
+def test_missing_cocotb_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "cocotb_tools.runner", None)
+    with pytest.raises(logicbench.LogicBenchError, match="cocotb is not installed"):
+        logicbench.run(tmp_path / "run", logicbench.PARAMETERS, echo=lambda text: None)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus; the bench itself fails without it")
+def test_logic_that_does_not_build_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module saplock_logic (input logic clk\n")
+    monkeypatch.setattr(logicbench.rtl, "sources", lambda wrapper=False: [broken])
+    with pytest.raises(logicbench.LogicBenchError, match="did not build"):
+        logicbench.run(tmp_path / "run", logicbench.PARAMETERS, echo=lambda text: None)
+
+
+def test_unknown_case_is_refused(tmp_path):
+    with pytest.raises(logicbench.LogicBenchError, match="unknown cases nothing"):
+        logicbench.run(tmp_path / "run", logicbench.PARAMETERS, cases=["nothing"], echo=lambda text: None)
+
+
+# ------------------------------------------------------------------------------
+# Phase error checks of the cases
+# ------------------------------------------------------------------------------
+
+def entries(lateness, first=0):
+    return [{"cycle": first + k, "arrival": value, "corrected": value} for k, value in enumerate(lateness)]
+
+
+def test_settle_cycle_is_the_first_cycle_that_stays_within_the_limit():
+    ps = 1e-12
+    # none, then 30 ps closing by half a cycle, settling at 2 ps
+    values = [None, None, 30 * ps, 15 * ps, 9 * ps, 5 * ps] + [2 * ps] * 20
+    assert logic_cases.settle_cycle(entries(values, first=100)) == 104
+    # a cycle that leaves the band again moves the answer after it
+    values[8] = 14 * ps
+    assert logic_cases.settle_cycle(entries(values, first=100)) == 109
+    # a late edge counts like an early one
+    values = [None, -30 * ps, -11 * ps, -7 * ps] + [0.0] * 20
+    assert logic_cases.settle_cycle(entries(values)) == 3
+    # a ring still stopped at the end never settles
+    assert logic_cases.settle_cycle(entries([0.0] * 20 + [None])) is None
+
+
+def test_held_needs_a_running_ring_inside_its_span():
+    ps = 1e-12
+    assert logic_cases.held(entries([1 * ps, -1 * ps] * 20))
+    assert not logic_cases.held(entries([1 * ps, -1 * ps] * 15 + [12 * ps] * 4))
+    assert not logic_cases.held(entries([0.0] * 31 + [None]))
+    assert not logic_cases.held(entries([0.0] * 10))
+
+
+# ------------------------------------------------------------------------------
+# One short case in Icarus
+# ------------------------------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus; the bench itself fails without it")
+def test_unreachable_range_case_runs_in_icarus(tmp_path):
+    lines = []
+    found = logicbench.run(tmp_path / "run", logicbench.PARAMETERS, cases=["range_slow"], echo=lines.append)
+    assert found["cases"] == 1
+    assert lines[0].startswith("expect  range_slow") and lines[1].startswith("pass    range_slow")
+    result = found["results"][0]
+    assert result["passed"], result["detail"]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus; the bench itself fails without it")
+def test_ring_on_the_second_point_is_lost_through_outside_in_icarus(tmp_path):
+    found = logicbench.run(tmp_path / "run", logicbench.PARAMETERS, cases=["second_point"], echo=lambda text: None)
+    result = found["results"][0]
+    assert result["passed"], result["detail"]
+    # the one-sided rule alone would take 256 cycles
+    assert result["detail"].startswith("lost ") and int(result["detail"].split()[1]) < 64

@@ -100,7 +100,7 @@ Two commands set up and run a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `python3 -m pip install -r requirements.txt && make lock` | The closed loop at the typical corner, ratio 18: the behavioural settling run, the tuning bench at its dither codes, ten cycles on transistors started in lock, the divider at every ratio, the fine steps, and power at 4 GHz, printing its figures |
+| `python3 -m pip install -r requirements.txt && make lock` | The closed loop at the typical corner, ratio 18: the settling run (the logic around the phase-domain model), the tuning bench at its dither codes, 23 cycles on transistors started in lock with a 30 ps reference step compared with the model, the divider at every ratio, the fine steps, and power at 4 GHz, printing its figures |
 | `bash .ci/run` | Installs what it uses, then runs the test command `make test`: the unit tests, then `signoff run` on each configuration in signoff/, then the CPU seconds of every bench |
 
 Other make targets are given below.
@@ -111,7 +111,9 @@ Other make targets are given below.
 | `make blocks CORNER=fast` | The block benches at one corner |
 | `make mismatch` | The mismatch bench, 16 fixed seeds at typical |
 | `make lock-seed SEED=m04` | The lock bench on the cells of one mismatch seed |
-| `make settle CORNER=slow` | The behavioural settling run alone, from the committed fit of that corner |
+| `make settle CORNER=slow BAND=3 PRESET=167` | The settling run alone (the logic around the model at the committed fit of that corner), from kept codes BAND and PRESET |
+| `make logic` | The logic bench: the reset test of the whole logic in Icarus and its self-checking cases around the model at typical |
+| `make rtl-sim`, `make rtl-reset`, `make rtl-synth` | The directed logic benches, the reset test alone, and Yosys synthesis (fails on a latch) |
 | `make cost` | The CPU and wall seconds of each bench of the last sign-off run and of the planted faults' reruns, and their sum |
 
 Every bench is a plain ngspice deck under bench/. A run leaves a folder per
@@ -126,7 +128,7 @@ repeated by hand there with `ngspice -b $ROOT/bench/DECK.sp`.
 | spice/ | One subcircuit a block, and the parents ring and saplock |
 | bench/ | Plain ngspice decks, one a bench |
 | rtl/ | SystemVerilog logic |
-| saplock/ | The bench scripts (blocks, lock and mismatch benches), measurements, co-simulation, behavioural fit |
+| saplock/ | The bench scripts (blocks, lock, mismatch and logic benches), measurements, co-simulation, the phase-domain model (model.py), the jitter estimate (jitter.py), the cocotb logic bench (logicbench.py, logic_cases.py) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | Unit tests; tests/cases holds inputs written here, tests/faults the planted fault |
+| tests/ | Unit tests; tests/cases holds inputs written here (among them the model parameters that the logic bench reads, copied from blocks bench runs), tests/rtl the logic's testbenches, tests/faults the planted faults |
 | doc/ | Datasheet, design review findings, design failure notes |
