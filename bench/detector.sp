@@ -50,6 +50,8 @@ Cload2  outside_x 0 {0.15f*cap_scale*wire_scale}
 * Gear integration, because trapezoidal steps collapse where the two sources
 * have breakpoints a fraction of a picosecond apart.
 .options method=gear
+* Only the vectors written out are kept, which cuts the run's memory and time.
+.save v(refd) v(div) v(lead) v(up) v(outside) i(vdut)
 .tran 0.5p {tstop} 0 {tmax} uic
 
 .control

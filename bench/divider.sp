@@ -62,6 +62,8 @@ Cload   div_x   0 {0.15f*cap_scale*wire_scale}
 * drivers with a time step too small, so tmax stays at 2 ps while the clock
 * runs.
 .options method=gear
+* Only the vectors written out are kept, which cuts the run's memory and time.
+.save v(clk) v(div) v(restart) i(vdut)
 .tran 0.5p {tstop} 0 {tmax} uic
 
 .control

@@ -122,6 +122,8 @@ Cw_lead_x lead_x 0 {0.15f*cap_scale*wire_scale}
 .meas tran rel_rise when v(rel)={vdd/2} rise=1
 
 .options method=trap
+* Only the vectors written out are kept, which cuts the run's memory and time.
+.save v(tap_p) v(tap_n) v(pulse) v(rel) v(refd) v(arm) v(lead_sense) i(vring)
 .tran 1p {tstop} 0 {tmax} uic
 
 .control

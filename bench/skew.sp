@@ -92,6 +92,8 @@ Cload    lead_x   0 {0.15f*cap_scale*wire_scale}
 * Run
 * ------------------------------------------------------------------------------
 .options method=gear
+* Only the vectors written out are kept, which cuts the run's memory and time.
+.save v(ref) v(pulse) v(tap_p) v(refd) v(div) v(lead)
 .tran 0.5p {tstop} 0 {tmax} uic
 
 .control

@@ -381,31 +381,36 @@ neutral point there, against -2.61 ps in the mismatch bench's own sweep.
 4.5 Closed loop
 ---------------
 
-A settled closed-loop run on transistors would take 84,
-78 and 93 CPU minutes at
-typical, slow and fast (one transistor cycle costs 66,
-62 and 73 CPU seconds), so the lock
-bench uses the two-run scheme at every corner. Each run is named in the table.
+A settled closed-loop run on transistors would take several CPU hours a
+corner (one transistor cycle costs 40 to 50 CPU seconds, and the settling run
+needs about 300 cycles at one fine LSB per 32 decisions), so the lock bench
+uses the specification's two-run scheme at every corner. Each figure below
+names its run.
 
-The settling run has a behavioural ring, divider and correction sensor,
-fitted at the same corner in the same run to the tuning bench (frequency at
-three fine codes around the lock code and the band's two ends), to the ring
-bench (the whole-cycle injection curve, the release delay and the sensor's
-zero) and to the divider bench (clock-to-output delay), with the refbuf and
-pulser on transistors and the logic co-simulated.
-It starts from a fine code 2 to 4 LSB off the lock code inside the hold range,
-and a start-up step of the reference phase chosen so that the run starts more
-than 40 ps off while the step stays inside the tap_p point's basin. It runs
-by count until the fine code has turned at least twice after its approach and
-dithers, and its figures are read over the last 16 cycles. The tuning bench
-is then run at the dither's two codes. The transistor run restarts the whole
-loop on transistors at the dither, three codes fast of its lower code, with
-the ring armed together with the bias and released by the second reference
-edge, and reads ten reference cycles from two cycles after the release; it
-must show the divider's count in every cycle and a first decision and code
-move of the right sign. The lock bench then runs the divider bench at every
-ratio from 12 to 18 (and at slow, the 1 µs clock pause), and at typical the
-fine steps around each carry of the fine code.
+The settling run closes the logic (the RTL in Icarus through cocotb) around
+the phase-domain model, fitted at the same corner in the same run to the
+tuning bench (the period against the fine code at the lock band) and to the
+injection bench (the whole-cycle correction curve, the sensor's zero and the
+release). It starts from the wake path with the fine code 2 to 4 LSB off the
+lock code, inside the hold range, and a start-up step of the reference phase
+chosen so that the run starts more than 40 ps off while the step stays inside
+the tap_p point's basin. It runs by count until the fine code has turned at
+least twice after its approach and dithers, and its figures are read over
+the last 16 cycles. The tuning bench is then run at the dither's two codes.
+
+The transistor run restarts the whole loop on transistors through the same
+logic, from kept codes at the dither's nearer code, with the ring armed
+together with the bias and released by the second reference edge. Two cycles
+after the release the reference steps 30 ps later, and the run goes on for
+20 cycles. Its phase error in those 20 cycles is compared with the model's
+at the same codes (row model_agreement), whose ring takes its period at the
+start code from the tuning bench at the transistor run's own 2 ps step
+(design review ML-6). The last ten cycles are the lock-error window, by which
+the step has decayed to a few picoseconds. The run must show the divider's
+count in every cycle and a first tracking decision of the right sign. The
+lock bench then runs the divider bench at every ratio from 12 to 18 (and at
+slow, the 1 µs clock pause), at typical the fine steps around each carry of
+the fine code, and a short run at N = 16 for power.
 
 .. list-table::
    :header-rows: 1

@@ -28,3 +28,15 @@ Read from the ngspice statistics (`rusage all`) of single runs and from the run 
 - The mismatch bench runs one seed at a time, since the other benches share the cores.
 
 In the sign-off run of `.ci/run` on a clean clone of 305d3a6 the blocks bench took 424, 407 and 521 CPU seconds at typical, slow and fast, the lock bench 2200, 1735 and 2075, the mismatch bench 1670, and the band_weight fault's rerun of the blocks bench 499, 479 and 634: 10645 CPU seconds, 177 CPU minutes, for the benches of the whole run (`make cost`), and 52 minutes of wall time on 8 cores. The lock bench is now the largest part, and in it the ten cycles on transistors (804 to 952 s a corner).
+
+## 4. Second failure: the model, the logic and the step on transistors
+
+The model and logic added their own cost: the transistor run started in lock grew from 13 to 23 reference periods to take the 30 ps reference step and compare 20 cycles with the model, the detector bench grew with its window flag (about 25 to 50 CPU s a corner), the blocks bench runs the jitter estimate at slow (about 130 CPU s), and two more planted faults (stop_swapped reruns the blocks bench at every corner, logic_reset the logic bench). At one fine LSB per 32 decisions the behavioural settling run in ngspice would have needed 300 cycles instead of 70, about 1.2 CPU s each.
+
+A 10 ns piece of the lock deck took 45 to 48 CPU s alone, 58 to 66 CPU s with four simulators running, and 92 to 97 CPU s with eight (/tmp runs of bench/lock.sp with .save and without, made outside the sign-off run), so most of the earlier sign-off run's CPU was simulators slowing each other down. Keeping only the written vectors (.save) cut the deck's memory from 129 MB to 26 MB and its CPU by 7% alone, and by nothing with eight at once.
+
+## 5. Fix of the second failure
+
+- The benches share three simulator slots on the machine (lock files under the system's temporary folder, saplock/spice.py); a bench waits for a free slot before it starts ngspice. The benches' minutes in signoff/saplock.toml were raised to cover the waits.
+- Every transient deck keeps only the vectors that it writes out or measures.
+- The settling run closes the logic around the phase-domain model in cocotb (saplock/settle.py) in about 9 CPU s instead of the behavioural ring in ngspice.
