@@ -61,7 +61,7 @@ mismatch:
 	$(PYTHON) -m saplock mismatch --corner typical
 
 # The lock bench on the cells of one mismatch seed, the worst by default
-SEED ?= m04
+SEED ?= m01
 lock-seed:
 	$(PYTHON) -m saplock lock --corner typical --seed $(SEED) --folder build/runs/lock_$(SEED) | tee build/lock_$(SEED).log
 

@@ -10,7 +10,8 @@ multiplied by an integer ratio N of 12 to 18 into a 3.0 to 4.5 GHz clock on the
 ASAP7 low-threshold FinFET models, at 0.7 V ±5% from -40 to 125 °C. This
 datasheet describes the pre-layout design. Every figure below is from a
 schematic (transistor) simulation in ngspice unless it is marked as coming from
-the behavioural settling run, and no figure comes from a layout.
+the phase-domain model (fitted to those simulations), and no figure comes
+from a layout.
 
 A four-stage pseudo-differential ring sets the frequency. Every device is at the
 kit's 20 nm gate length; the ring's inverters, cross-coupled pairs and starving
@@ -195,12 +196,14 @@ reference cycle on transistors costs about a minute of CPU.
 4. Results
 ==========
 
-All figures in this section come from one whole sign-off run, `.ci/run` on a
-clean clone of commit 305d3a6 (its spec check ended open, with every miss on the pending list), and are schematic
-(transistor) figures unless a row says that it comes from the behavioural
-settling run. The blocks and mismatch figures are printed by those benches
-(`signoff sim signoff/saplock.toml blocks --corner CORNER` gives the same
-figures at one corner).
+Sections 4.1 to 4.3 give the figures of the whole sign-off run of commit
+305d3a6 (`.ci/run` on a clean clone), whose ring, pulser, sensor and divider
+are the circuits of this release; the detector has since gained its window
+flag. Sections 4.4 to 4.7 come from the whole sign-off run of commit
+bfbd448, whose spec check ended open (18 of 21 rows met, the three misses the flow's rows on the pending list). Figures are schematic (transistor) figures
+unless a row names the phase-domain model. The blocks and mismatch figures are
+printed by those benches (`signoff sim signoff/saplock.toml blocks --corner
+CORNER` gives the same figures at one corner).
 
 4.1 Oscillator and injection
 ----------------------------
@@ -351,24 +354,29 @@ injection sweep. The residual adds one fine LSB (0.020%) for the dither.
      - Value
    * - Worst residual over 16 seeds (%)
      - at most 0.1
-     - 0.0450 (m04)
+     - 0.0477 (m01)
    * - Sensor skew range over the seeds (ps)
      -
-     - -3.94 (m01) to +1.37 (m03)
+     - -4.32 (m11) to +1.32 (m10)
    * - Worst equilibrium over the smaller-side hold range
      - at most 0.5
-     - 0.28 (m04)
+     - 0.31 (m01)
    * - Residual without offsets (%)
      -
      - 0.037
+
+Each seed's offsets are drawn from the seed and the device's own path, so a
+device added to a block leaves every other device's offset as it was; the
+draws of this run differ from those of earlier runs, which drew in the order
+the devices were met.
 
 The replica detector that set the equilibrium before spread from -9.7 to
 +16.2 ps over the same kind of seeds, which is why tracking now rests on the
 sensor (doc/failures/lock-replica-skew.md).
 
-The lock bench was run once on the cells of the worst seed, m04, with
-``make lock-seed SEED=m04`` on commit 8da29c5 at typical, outside the
-sign-off run (log build/lock_m04.log, not committed). Its settling run started
+Under the earlier draws, the lock bench was run once on the cells of the then
+worst seed, m04, with ``make lock-seed SEED=m04`` on commit 8da29c5 at typical,
+outside the sign-off run (log build/lock_m04.log, not committed). Its settling run started
 44.6 ps off, turned 5 times and dithered between fine codes 126 and 127, at an
 equilibrium of -0.020% (0.22 of the smaller-side hold range of 0.092%), and the
 tuning bench at the worse of the two codes gave a residual of 0.025%, against
@@ -412,6 +420,8 @@ lock bench then runs the divider bench at every ratio from 12 to 18 (and at
 slow, the 1 µs clock pause), at typical the fine steps around each carry of
 the fine code, and a short run at N = 16 for power.
 
+The lock bench gave the figures below.
+
 .. list-table::
    :header-rows: 1
 
@@ -422,95 +432,290 @@ the fine code, and a short run at N = 16 for power.
      - Slow
      - Fast
    * - Phase error at the start (ps)
-     - settling
+     - settling (model)
      - at least 40
-     - 44.9
-     - 43.4
      - 44.3
+     - 42.8
+     - 43.4
    * - Turns of the fine code after its approach
-     - settling
+     - settling (model)
      - at least 2
-     - 5
-     - 6
-     - 6
-   * - Fine code: preset, dither codes
-     - settling
-     -
-     - 140, 136/137
-     - 183, 186/187
-     - 102, 99/100
-   * - Peak phase error, last 10 cycles (ps)
-     - settling
-     -
-     - 2.1
-     - 2.4
-     - 1.6
-   * - Equilibrium error at the dither centre (%, ring fast positive)
+     - 27
+     - 33
+     - 48
+   * - Dither centre (fine code)
+     - settling (model)
+     - 
+     - 136.81
+     - 186.25
+     - 99.38
+   * - Settling run locked at edge
+     - settling (model)
+     - 
+     - 148
+     - 148
+     - 148
+   * - Equilibrium error at the dither centre (%)
      - tuning bench
-     -
-     - -0.009
-     - +0.003
-     - -0.012
-   * - Smaller-side hold range (%)
-     - injection sweep
-     -
-     - 0.099
-     - 0.099
-     - 0.094
+     - 
+     - -0.0113
+     - -0.0000
+     - -0.0126
    * - Residual free-running error, worse dither code (%)
      - tuning bench
      - at most 0.1
-     - 0.014
-     - 0.017
-     - 0.017
+     - 0.0140
+     - 0.0171
+     - 0.0174
+   * - Smaller-side hold range (%)
+     - injection sweep
+     - 
+     - 0.099
+     - 0.099
+     - 0.094
    * - Peak phase error, last 10 cycles (ps)
      - transistors
      - at most 10
-     - 1.7
-     - 2.0
-     - 1.7
+     - 1.29
+     - 2.00
+     - 1.42
    * - Reference spur (dBc)
      - transistors
      - at most -30
-     - -62.7
-     - -48.1
-     - -48.4
-   * - Divider count errors
+     - -41.0
+     - -46.1
+     - -41.9
+   * - Divider count errors in the run
      - transistors
      - 0
      - 0
      - 0
      - 0
-   * - Fine code from start to end, first decision right
+   * - First phase error after the 30 ps step (ps)
      - transistors
-     -
-     - 133 to 135, 1
-     - 183 to 185, 1
-     - 96 to 95, 1
+     - 
+     - -28.4
+     - -28.3
+     - -29.1
+   * - The same in the model (ps)
+     - model
+     - 
+     - -29.5
+     - -29.9
+     - -29.5
+   * - Model against transistors over 20 cycles (%)
+     - model and transistors
+     - at most 20
+     - 5.9
+     - 7.0
+     - 3.3
+   * - Ring drift a period at the start code, model (ps)
+     - tuning bench at 2 ps
+     - 
+     - +1.99
+     - +1.20
+     - +1.80
+   * - Ring drift a period, read between pulses (ps)
+     - transistors
+     - 
+     - +2.04
+     - +1.08
+     - +1.87
+   * - Divider count errors, N = 12 to 18
+     - divider bench
+     - 0
+     - 0
+     - 0
+     - 0
    * - Power at 4 GHz, N = 16 (mW)
      - transistors
      - at most 10
      - 3.44
-     -
-     -
+     - 
+     - 
    * - CPU of the lock bench (s)
-     -
-     -
-     - 2200
-     - 1735
-     - 2075
+     - 
+     - 
+     - 1887
+     - 1588
+     - 1785
 
 The loop was designed from the measured oscillator gain: one fine LSB is
 0.0137, 0.0226 and 0.0076% at the lock band,
 which at beta of about 0.33 moves the ring's phase in lock by about 2.4 ps. The
-integrator takes four decisions a code step, so the dither spans one or two
-codes and its phase stays within a few picoseconds. The preset offset is as many
+integrator takes 32 decisions a code step, so the dither spans one or two
+codes and its phase stays within a picosecond or so. The preset offset is as many
 LSB as fit in three quarters of the smaller-side hold range, from 2 to 4.
 
 .. image:: img/lock_typical.png
 
 The plot above shows the settling run of the same sign-off run at typical.
 
+
+4.6 Phase-domain model
+----------------------
+
+The phase-domain model (saplock/model.py) follows the ring's phase once a
+reference cycle: its free drift at the codes that the logic drives (the
+period against the band and fine codes fitted to the tuning bench's carry
+bands), the injection's correction from the whole-cycle curve of the
+injection bench (both stable points), the sensor's decision at its measured
+zero, the divider counting ring edges from the released edge, the
+detector's lead and window flag at their measured offsets, the release at
+its measured offset, and optionally a random phase term. The blocks bench
+fits it at each corner in the same run and runs the logic around it in
+Icarus through cocotb for relock and cold start, over N = 12 to 18. The
+tracking bandwidth is the -3 dB point of the tracking loop with the sensor's
+bang-bang decision linearised by its gain 2/(πA) on the model's own
+noiseless dither of amplitude A, and the injection as the loop's
+proportional path. Random jitter is an estimate: the ring's impulse
+sensitivity function from 30 small charge kicks in one transient, the
+device noise from .noise at 24 bias points of the cycle, and the timing
+noise of the refbuf and pulser gates, shaped per reference cycle by the
+injection's measured beta and integrated from 10 kHz to 100 MHz. The
+tracking dither, a deterministic limit cycle of the noiseless model, is
+added in quadrature. ngspice has no periodic noise analysis and its devices
+are silent in transient, so no figure here is the jitter of a noisy run.
+
+The model figures of the blocks bench are given below. The jitter estimate
+runs at slow, the corner that the specification names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (blocks bench)
+     - Run
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - Relock from wake, worst ratio and wake phase (cycles)
+     - model around the RTL
+     - at most 40
+     - 6
+     - 6
+     - 6
+   * - Cold start, worst ratio (µs)
+     - model around the RTL
+     - at most 5
+     - 1.73
+     - 1.48
+     - 1.98
+   * - Tracking bandwidth, worst ratio (MHz)
+     - model, linearised
+     - at most 5
+     - 3.22
+     - 3.22
+     - 3.31
+   * - Tracking dither, worst ratio (ps rms)
+     - model, noiseless
+     - 
+     - 0.35
+     - 0.66
+     - 0.24
+   * - Band fit error on held-out bands (%)
+     - model fit
+     - 
+     - 0.101
+     - 0.170
+     - 0.132
+   * - Detector window, late and early (ps)
+     - detector bench
+     - 
+     - 47.9
+     - 77.9
+     - 37.8
+   * - 
+     - detector bench
+     - 
+     - 52.1
+     - 77.1
+     - 37.2
+   * - Random jitter 10 kHz to 100 MHz, worst ratio (ps rms)
+     - model estimate
+     - at most 3 (slow)
+     - 
+     - 0.75
+     - 
+   * - Ring part after injection (ps)
+     - model estimate
+     - 
+     - 
+     - 0.32
+     - 
+   * - Pulser and reference path part (ps)
+     - model estimate
+     - 
+     - 
+     - 0.16
+     - 
+   * - Tracking dither part (ps)
+     - model, noiseless
+     - 
+     - 
+     - 0.66
+     - 
+   * - Ring phase noise at 1 MHz (dBc/Hz)
+     - model estimate
+     - 
+     - 
+     - -91.0
+     - 
+   * - Ring figure of merit (dBc/Hz)
+     - model estimate
+     - 
+     - 
+     - -160.9
+     - 
+   * - CPU of the blocks bench (s)
+     - 
+     - 
+     - 325
+     - 400
+     - 371
+
+.. image:: img/phase_noise_slow.png
+
+The plot above shows the output phase noise by source at slow, from the
+blocks bench of the same sign-off run (generator saplock.jitter.plot).
+
+4.7 Logic
+---------
+
+The logic bench runs the reset test of the whole logic in Icarus and 16
+self-checking cases of the logic around the model at the typical corner's
+fitted parameters (tests/cases/model_typical.json, copied from a blocks bench
+run). Every case states its expected result before it runs.
+
+The logic bench gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (logic bench)
+     - Limit
+     - Value
+   * - Cases run
+     - at least 6
+     - 16
+   * - Failed cases
+     - 0
+     - 0
+   * - Output bits unknown after reset
+     - 0
+     - 0
+
+The cases are cold start at N = 12 and 18, wake with the codes kept, wake
+with the ring 1% fast and 1% slow of its kept frequency (lost, a new search,
+locked), a ratio changed in standby, a slow drift whose returning hop comes
+after the window (no cal_fail) and a faster one inside it (cal_fail), a band
+gap (cal_fail on the band left), a ring that cannot reach the target at
+either end (cal_fail at the end band), ratios 11 and 19 (refused), reset in
+the middle of BAND, standby in the middle of FINE, and INJECT released on the
+second stable point (lost, a new search, locked on the right point). All 16
+also pass at the slow and fast corners' parameters (runs outside the sign-off
+run, saplock.logicbench with tests/cases/model_slow.json and
+model_fast.json).
 
 5. Design choices after the first loop
 ======================================
@@ -523,19 +728,25 @@ with the offsets of its own pair and latch, which are built from separate
 unit devices. Its spread over the same 16 seeds is 5.3 ps. The replica
 detector stays for the calibration windows, where injection is off and lead
 gives the sign of a frequency error after 16 restarted cycles. The change was
-reviewed as an architecture change, and its open findings (a windowed coarse
-detector in LOCKED among them) stand on the pending list with the sequencer
-and lock detector (doc/design_review.rst, section 4).
+reviewed as an architecture change (doc/design_review.rst, section 4).
+
+The sensor cannot tell a beat from lock, and the detector's lead cannot
+either, so the detector also samples its own up and dn pulses a delay after
+refd and after div and gives a window flag (outside) that the lock detector
+reads. The tracking integrator takes 32 decisions a fine LSB, because at
+four the model's tracking bandwidth was 25 MHz. A band hop's return window
+is 8192 cycles, above the fastest return that tracking can make, and a loss
+of lock inside it fails on the end of the band left. These changes were
+reviewed again as an architecture change (doc/design_review.rst, sections 5
+and 6).
 
 6. Open items
 =============
 
 The rows and parts not met or not built yet are kept in signoff/pending,
-which CI prints. The chief ones are the phase-domain model (relock, cold
-start, tracking bandwidth, jitter and the model comparison), the start-up
-sequencer, lock detector and registers with their logic bench, the OpenROAD
-flow, three of the four planted faults, the doubled wire loads and the
-crossings of the specification's ranges. In the sign-off run above, the blocks
-bench took 7 to 9 CPU minutes a corner, and all the benches of the run, with
-the band_weight fault's rerun of the blocks bench, 177 CPU minutes
-(doc/failures/ci-cost.md).
+which CI prints. The chief ones are the OpenROAD flow with its planted
+layout fault, the doubled wire loads, the crossings of the specification's
+ranges, the hop size on the ring bench (a hop loads a fixed 113 LSB, and a
+landing beyond the hold range ends in cal_fail), the model's correction curve
+at ratios other than 18 and the sensor's mismatch spread in the model, and a
+settling run whose pulser and sensor are the model's.

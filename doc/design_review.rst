@@ -455,10 +455,15 @@ state are given below.
      - misses a row
      - Start on the dither code, or check the plan in the model before the
        transistor run.
-     - The stall came from the model's ring period: the transistor run's
-       ring is slower by its 2 ps time step (finding ML-6). With the period
-       taken at that step the model follows the transistor run within the
-       figure of row model_agreement (section 4.5 of the datasheet).
+     - Part of the stall came from the model's ring period: the transistor
+       run's ring is slower by its 2 ps time step (finding ML-6). The rest
+       was real: a lock bench run at slow from three codes fast still held
+       15.3 ps of error in its last ten cycles. The transistor run now
+       starts on the dither's nearer code and takes the sign of its first
+       decision from the step; at slow its last ten cycles hold 2.0 ps and
+       the model follows it within 7% (a transistor run of that plan outside
+       the sign-off run). Row model_agreement and rows lock_typical and
+       lock_corners cover it.
    * - RL-3
      - The settling run has no transistor block left: ring, divider, pulser
        and sensor are all the model's, where the two-run scheme names the

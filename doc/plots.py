@@ -39,7 +39,7 @@ def main(folder, corner, ratio=18):
     upper.axhline(10, color="grey", lw=0.6, ls="--")
     upper.axhline(-10, color="grey", lw=0.6, ls="--")
     upper.set_ylabel("phase error (ps)")
-    upper.set_title(f"saplock settling run, {corner}, N = {ratio} (logic around the phase-domain model)")
+    upper.set_title(f"settling run, {corner}, N = {ratio} (logic around the model)")
     lower.step(record["edges"], record["fine"], where="post")
     lower.set_ylabel("fine code")
     lower.set_xlabel("reference cycle")

@@ -78,7 +78,10 @@ def run(setup):
     # random jitter, a model estimate from the ring's ISF and .noise at its bias points, with the model's dither
     if setup.corner == JITTER_CORNER:
         dither = {ratio: figures[f"dither_rms_ps_{ratio}"] for ratio in model.RATIOS}
-        codes = {18: (figures["lock_band_18"], figures["lock_fine_18"])}
+        # A ratio that never locked in the model gives no lock codes, and the ring is then measured where its end
+        # periods put the ratio.
+        locked = figures["lock_band_18"] >= 0 and figures["lock_fine_18"] >= 0
+        codes = {18: (figures["lock_band_18"], figures["lock_fine_18"])} if locked else None
         found = jitter.figures(setup, injection["beta"], dither, codes=codes)
         record = jitter.spectra_record(found, setup.folder, "saplock.blocks.run (python3 -m saplock blocks)")
         (Path(setup.folder) / f"phase_noise_{setup.corner}.json").write_text(json.dumps(record, indent=1) + "\n")

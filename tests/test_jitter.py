@@ -415,4 +415,4 @@ def test_read_spectra_refuses_a_missing_or_garbled_file(tmp_path):
 def test_committed_record_reads():
     record = jitter.read_spectra(Path(__file__).parent / "cases" / "phase_noise_slow.json")
     assert record["corner"] == "slow"
-    assert "saplock.jitter" in record["generator"]
+    assert "saplock.blocks" in record["generator"] or "saplock.jitter" in record["generator"]

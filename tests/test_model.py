@@ -468,3 +468,14 @@ def test_window_that_misses_the_detector_flip_is_refused():
         make_parameters(detector_flip=60e-12, window_late=50e-12)
     with pytest.raises(model.ModelError, match="window_early"):
         make_parameters(window_early=0.0)
+
+
+def test_a_loop_without_dither_reports_half_the_reference_rate(monkeypatch):
+    parameters = model.load(model.CASES / "model_typical.json")
+    monkeypatch.setattr(model, "dither", lambda p, ratio, frac=model.FRAC: {
+        "rms": 0.0, "amplitude": 0.0 if ratio == 13 else 0.5e-12, "mean": 0.0, "band": 22, "fine": 200,
+        "codes": [200]})
+    found = model.tracking_figures(parameters, ratios=[12, 13])
+    assert found["tracking_bw_mhz"] == pytest.approx(125.0)
+    assert found["tracking_bw_ratio"] == 13
+    assert found["tracking_bw_mhz_12"] < 125.0

@@ -15,7 +15,13 @@ edge came before or after the point where the pulse moves it by nothing; a
 tracking integrator in SystemVerilog moves the fine code on that decision, so
 the free-running frequency stays on target and the loop's equilibrium rests on
 no matched delays. A TSPC divider and phase-frequency detector give the
-frequency sign for calibration windows with injection off. The ring is stopped
+frequency sign for calibration windows with injection off, and a window flag
+that tells lock from a beat or a slip. The SystemVerilog logic holds the
+start-up sequencer with band and fine search, the tracking integrator, the
+lock detector and the code registers that keep the codes through standby. A
+phase-domain model in Python, fitted to the transistor benches at each corner,
+gives cold start, relock, tracking bandwidth and an estimate of random
+jitter. The ring is stopped
 by a stop device, armed, and released by the first reference edge, with the
 divider and detector restarted on the same edge, so every start, wake and
 calibration window begins with the ring's edge on the injection's neutral
@@ -28,14 +34,14 @@ point.
                    |  |-------- rel (ungated, one gate after ref) -> ring_stop (armed by ring_en)
                    |  '-------- refd (mid-width tap, replica) --.
                    |                                             v
-    bias -> vbp -> ring: 4 stages, band bank 7 b, fine bank 8 b    detector (TSPC PFD) -> lead
-                     | tap_p          | tap_n        ^                  (calibration windows)
+    bias -> vbp -> ring: 4 stages, band bank 7 b, fine bank 8 b    detector (TSPC PFD) -> lead, outside
+                     | tap_p          | tap_n        ^                  (calibration windows, lock detector)
                      |                |              |
                      +--> corr_sense <+--- pulse     |
                      |        | late                 |
                      v        v                      |
                    divider /N (TSPC, keepers) - div -'
-                                      logic: tracking integrator <- late
+                      logic: sequencer, integrator <- late, lock detector, registers
                      tap_n -> outbuf -> clk_out (10 fF)       | fine code
                                                               v
                                                kit inverters -> fine bank
@@ -44,48 +50,41 @@ point.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `.ci/run` on a clean clone
-of commit 305d3a6, whose spec check ended open, with every miss on the pending
-list. They are schematic (transistor) figures from ngspice with the stated wire
-loads, except the settling-run rows, which come from the lock bench's
-behavioural settling run fitted to the transistor benches at the same corner.
-No figure comes from a layout, and the model rows have no figure yet.
+of commit bfbd448, whose spec check ended open (18 of 21 rows met, the three misses the flow's rows on the pending list). They are schematic
+(transistor) figures from ngspice with the stated wire loads, except the rows
+marked model, which come from the phase-domain model fitted in the same run
+to the transistor benches at the same corner (cold start and relock run the
+logic itself around it), and the settling-run rows of the lock bench, which
+close the logic around the same model. No figure comes from a layout.
 
 | Row (specification) | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
 | Lowest frequency, last band (GHz) | at most 3.0 | 1.69 | 1.01 | 2.81 | blocks bench, tuning sweep |
 | Highest frequency, first band (GHz) | at least 4.5 | 6.94 | 5.04 | 8.95 | blocks bench, tuning sweep |
 | Band overlap (%) | at least 0.5 | 1.20 | 1.32 | 1.03 | blocks bench, tuning sweep |
-| Start of the lock run (ps) | at least 40 | 44.9 | 43.4 | 44.3 | lock bench, settling run |
-| Lock, phase error over the last 10 cycles (ps) | at most 10 | 1.7 | 2.0 | 1.7 | lock bench, ten cycles on transistors |
+| Relock from standby, codes kept (cycles) | at most 40 | 6 | 6 | 6 | blocks bench, model around the logic |
+| Cold start with band search (µs) | at most 5 | 1.73 | 1.48 | 1.98 | blocks bench, model around the logic |
+| Tracking bandwidth (MHz) | at most 5 | 3.22 | 3.22 | 3.31 | blocks bench, model, linearised |
+| Random jitter, 10 kHz to 100 MHz (ps rms) | at most 3 (stretch 2.5) | | 0.75 | | blocks bench, model estimate from ISF and .noise |
+| Start of the lock run (ps) | at least 40 | 44.3 | 42.8 | 43.4 | lock bench, settling run (model around the logic) |
+| Lock, phase error over the last 10 cycles (ps) | at most 10 | 1.29 | 2.00 | 1.42 | lock bench, transistors |
 | Residual free-running error (%) | at most 0.1 | 0.014 | 0.017 | 0.017 | lock bench, tuning bench at the dither's worse code |
-| Reference spur at N = 18 (dBc) | at most -30 | -62.7 | -48.1 | -48.4 | lock bench, ten cycles on transistors |
+| Reference spur at N = 18 (dBc) | at most -30 | -41.0 | -46.1 | -41.9 | lock bench, transistors |
 | Power at 4 GHz (mW) | at most 10 | 3.44 | | | lock bench, N = 16 on transistors |
-| Mismatch residual, worst of 16 seeds (%) | at most 0.1 | 0.0450 | | | mismatch bench |
-| Relock, cold start, tracking bandwidth, jitter, model agreement | | open | open | open | model not built |
+| Model against transistors, 30 ps step (%) | at most 20 | 5.9 | 7.0 | 3.3 | lock bench, transistors and model |
+| Mismatch residual, worst of 16 seeds (%) | at most 0.1 | 0.0477 | | | mismatch bench |
+| Logic cases, failures, unknown outputs after reset | at least 6, 0, 0 | 16, 0, 0 | | | logic bench (Icarus, cocotb) |
+| Flow violations and slack | | open | | | the OpenROAD flow is not run yet |
 
-Other figures from the same run are given below.
-
-| Figure | Typical | Slow | Fast | Run |
-|---|---|---|---|---|
-| Turns of the fine code after its approach | 5 | 6 | 6 | lock bench, settling run |
-| Equilibrium error at the dither centre (%) | -0.009 | +0.003 | -0.012 | lock bench, tuning bench |
-| Smaller-side hold range, N = 18 (%) | 0.099 | 0.099 | 0.094 | blocks and lock benches, injection sweep |
-| Sensor zero less neutral point (ps) | -1.30 | +0.01 | -1.48 | blocks and lock benches, injection sweep |
-| Released edge against the neutral point (ps) | -2.82 | -2.76 | -1.97 | blocks bench, release run |
-| Injection strength beta | 0.337 | 0.338 | 0.310 | blocks bench, injection sweep |
-| Pulse width (ps) | 39.4 | 40.4 | 37.8 | blocks bench, pulser under its loop load |
-| Divider count errors, N = 12 to 18 (after a 1 µs pause at slow) | 0 | 0 (0) | 0 | lock bench, divider bench |
-| Ring power near 4 GHz (mW) | 3.32 | 2.10 | 5.25 | blocks bench, release run |
-| CPU seconds, blocks bench | 424 | 407 | 521 | |
-| CPU seconds, lock bench | 2200 | 1735 | 2075 | |
-
-The mismatch bench took 1670 CPU seconds for its 16 seeds, and the band_weight
-fault's rerun of the blocks bench 499, 479 and 634 at typical, slow and fast
-(it caught the fault: overlap fell to -1.04, -1.17 and -0.84%). The benches of
-the whole sign-off run took 10645 CPU seconds, 177 CPU minutes (`make cost`),
-and the unit tests 54 s; the run took 52 minutes on 8 cores. The datasheet (doc/datasheet.rst)
-gives the rest, and the design review findings (doc/design_review.rst) the
-cases behind the design's changes.
+The benches of the whole sign-off run, with the planted faults' reruns, took
+8819 CPU seconds, 147 CPU minutes (`make cost`), and the run took 59 minutes
+on 8 cores. Two of the faults' reruns (band_weight and stop_swapped at slow)
+stopped early and are not in that sum: the blocks bench itself failed on the
+faulty circuits there, so the faults check of that run failed. The fix came
+after the run (doc/failures/blocks-fault-crash.md), and the whole run has not
+been repeated since. The
+datasheet (doc/datasheet.rst) gives the rest, and the design review findings
+(doc/design_review.rst) the cases behind the design's changes.
 
 ## 3. Running it
 
@@ -110,7 +109,7 @@ Other make targets are given below.
 | `make lock CORNER=slow RATIO=16` | The lock bench at another corner or ratio; a ratio outside 12 to 18 or an unknown corner is refused |
 | `make blocks CORNER=fast` | The block benches at one corner |
 | `make mismatch` | The mismatch bench, 16 fixed seeds at typical |
-| `make lock-seed SEED=m04` | The lock bench on the cells of one mismatch seed |
+| `make lock-seed SEED=m01` | The lock bench on the cells of one mismatch seed |
 | `make settle CORNER=slow BAND=3 PRESET=167` | The settling run alone (the logic around the model at the committed fit of that corner), from kept codes BAND and PRESET |
 | `make logic` | The logic bench: the reset test of the whole logic in Icarus and its self-checking cases around the model at typical |
 | `make rtl-sim`, `make rtl-reset`, `make rtl-synth` | The directed logic benches, the reset test alone, and Yosys synthesis (fails on a latch) |

@@ -40,3 +40,5 @@ A 10 ns piece of the lock deck took 45 to 48 CPU s alone, 58 to 66 CPU s with fo
 - The benches share three simulator slots on the machine (lock files under the system's temporary folder, saplock/spice.py); a bench waits for a free slot before it starts ngspice. The benches' minutes in signoff/saplock.toml were raised to cover the waits.
 - Every transient deck keeps only the vectors that it writes out or measures.
 - The settling run closes the logic around the phase-domain model in cocotb (saplock/settle.py) in about 9 CPU s instead of the behavioural ring in ngspice.
+
+In the sign-off run of `.ci/run` on a clean clone of bfbd448 the blocks bench took 325, 400 and 371 CPU seconds at typical, slow and fast (the slow one with the jitter estimate), the lock bench 1887, 1588 and 1785, the mismatch bench 1060 and the logic bench 16. The faults' reruns took 293 and 385 (band_weight at typical and fast), 302 and 399 (stop_swapped at typical and fast) and 9 (logic_reset); the two reruns at slow stopped early (doc/failures/blocks-fault-crash.md) and, run whole, would add about 800 more. In all 8819 CPU seconds, 147 CPU minutes, with about 160 expected once those two reruns complete, and 59 minutes of wall time, 46 of them for the spec check.
