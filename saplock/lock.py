@@ -39,8 +39,8 @@ LOCKED_HOLD = 3              # cycles between release and its first tracking dec
 TRANSISTOR_ARM = 0
 TRANSISTOR_RELEASE = TRANSISTOR_ARM + 2
 # The transistor run started in lock takes a reference phase step two periods after its release and runs 20 periods
-# past it, for the comparison with the model. Its final window is the last ten of those, where the step has decayed
-# to (1 - beta)^10 of itself, under 2% at every corner.
+# past it, for the comparison with the model. Its final window is the last ten of those; the step closes at the
+# correction curve's slew, and the sign-off run of bfbd448 left 1.3 to 2.0 ps of peak error there.
 STEP = 30e-12                # later reference edges, so the ring starts early of the new grid
 STEP_LEAD = 2                # reference periods from the release to the step
 STEP_CYCLES = 20             # reference periods compared with the model after the step
@@ -188,21 +188,29 @@ def step_errors(edges, rises, ratio, first, cycles, final_cycles=FINAL_CYCLES, s
     """Phase error (s) in each of cycles reference periods from rises[first] on: the mean TIE of the edges from skip
     after the period's reference edge to the next one, against the grid through the last of those reference edges,
     less its mean over the last final_cycles periods. An edge is late when positive."""
-    edges, rises = np.asarray(edges, float), np.asarray(rises, float)
+    rises = np.asarray(rises, float)
     if not 0 <= first or first + cycles >= rises.size:
         raise ValueError(f"{cycles} periods from reference edge {first} do not fit {rises.size} reference edges")
     if not 1 <= final_cycles <= cycles:
         raise ValueError("the final window must lie inside the periods read")
+    errors = np.array([float(tie.mean()) for _, tie in _periods(edges, rises, ratio, first, cycles, skip, ratio // 2)])
+    return errors - errors[-final_cycles:].mean()
+
+
+def _periods(edges, rises, ratio, first, cycles, skip, least):
+    """(edge times, TIE) of the edges from skip after each of cycles reference edges from rises[first] on to the
+    next one, against the grid through the reference edge after the last; ValueError for a period with fewer
+    than least edges."""
+    edges, rises = np.asarray(edges, float), np.asarray(rises, float)
     edges = edges[edges > rises[first]]
     tie = measure.time_interval_error(edges, F_REF, ratio, rises[first + cycles])
-    errors = []
+    found = []
     for k in range(first, first + cycles):
         inside = (edges > rises[k] + skip) & (edges < rises[k + 1])
-        if inside.sum() < ratio // 2:
+        if inside.sum() < least:
             raise ValueError(f"{int(inside.sum())} edges in the reference period from {rises[k] * 1e9:.4g} ns")
-        errors.append(float(tie[inside].mean()))
-    errors = np.array(errors)
-    return errors - errors[-final_cycles:].mean()
+        found.append((edges[inside], tie[inside]))
+    return found
 
 
 def agreement_pct(model, transistor, step):
@@ -352,15 +360,7 @@ def free_running(setup, band, fine, frequency, max_step=1e-12, name="residual"):
 def interval_drift(edges, rises, ratio, first, cycles, skip=STEP_SKIP):
     """Mean drift (s) of the ring over a reference period, from the slope of its edges' TIE between pulses in
     cycles periods from rises[first] on; positive when the free-running ring is slow."""
-    edges, rises = np.asarray(edges, float), np.asarray(rises, float)
-    edges = edges[edges > rises[first]]
-    tie = measure.time_interval_error(edges, F_REF, ratio, rises[first + cycles])
-    slopes = []
-    for k in range(first, first + cycles):
-        inside = (edges > rises[k] + skip) & (edges < rises[k + 1])
-        if inside.sum() < 3:
-            raise ValueError(f"{int(inside.sum())} edges in the reference period from {rises[k] * 1e9:.4g} ns")
-        slopes.append(np.polyfit(edges[inside], tie[inside], 1)[0])
+    slopes = [np.polyfit(times, tie, 1)[0] for times, tie in _periods(edges, rises, ratio, first, cycles, skip, 3)]
     return float(np.mean(slopes) * T_REF)
 
 
