@@ -43,8 +43,8 @@ def logic(folder):
 
 def mismatch(setup):
     from saplock import mismatch as bench
-    # One seed at a time: the other benches of a sign-off run share the cores, and a ninth simulator slows all.
-    return bench.run(setup, jobs=1)
+    # A seed a simulator slot; the slots, one a core, keep the other benches of a sign-off run in their share.
+    return bench.run(setup, jobs=spice.SIMULATORS)
 
 
 def main(argv=None):

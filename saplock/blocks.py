@@ -4,6 +4,7 @@
 
 import json
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from saplock import jitter, logicbench, model, ring, spice, timing
@@ -24,28 +25,38 @@ def run(setup):
     figures, cpu = {}, {}
 
     def timed(label, bench, *args, **options):
-        started = timing.cpu_seconds()
-        result = bench(setup, *args, **options)
-        cpu[label] = timing.cpu_seconds() - started
+        with spice.tally() as spent:
+            result = bench(setup, *args, **options)
+        cpu[label] = spent.seconds
         return result
 
+    # The block benches run side by side, each in its own simulator slot, once the ring's end periods that
+    # they all place their codes from are known.
+    ring.ends(setup)
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        # The fine steps around each carry are the lock bench's, since no row or model parameter reads them.
+        started = {
+            "tuning": pool.submit(timed, "tuning", ring.tuning, fine_steps=False),
+            "injection": pool.submit(timed, "injection", ring.injection),
+            "pulser": pool.submit(timed, "pulser", timing.pulser_bench),
+            "divider": pool.submit(timed, "divider", timing.divider_bench, DELAY_RATIO, outputs=2),
+            "detector": pool.submit(timed, "detector", timing.detector_bench, DETECTOR_SWEEP_PS),
+        }
+        done = {name: job.result() for name, job in started.items()}
+    tuning, injection, pulser, detector = (done[name] for name in ("tuning", "injection", "pulser", "detector"))
+
     # ring tuning, injection and release
-    # The fine steps around each carry are the lock bench's, since no row or model parameter reads them.
-    tuning = timed("tuning", ring.tuning, fine_steps=False)
     figures.update({key: tuning[key] for key in ("f_high_ghz", "f_low_ghz", "overlap_pct", "band_step_max_pct",
                                                  "fine_lsb_max_pct", "fine_range_steps")})
-    injection = timed("injection", ring.injection)
     figures.update({key: value for key, value in injection.items() if isinstance(value, (int, float))})
     release = ring.release(setup, injection)
     figures.update({key: release[key] for key in ("release_offset_ps", "release_delay_ps", "edges_before_release",
                                                   "edges_after_arm_low", "ring_power_mw")})
 
     # reference path, divider and detector
-    pulser = timed("pulser", timing.pulser_bench)
     figures.update({key: pulser[key] for key in ("pulse_width_ps", "pulse_centre_ps", "refd_delay_ps",
                                                  "rel_width_ps")})
-    figures["divider_delay_ps"] = timed("divider", timing.divider_bench, DELAY_RATIO, outputs=2)["delay_ps"]
-    detector = timed("detector", timing.detector_bench, DETECTOR_SWEEP_PS)
+    figures["divider_delay_ps"] = done["divider"]["delay_ps"]
     figures["detector_zero_ps"] = detector["zero_ps"]
 
     # The detector's flip and window as the lateness of the counted ring edge against the pulse centre. The flip

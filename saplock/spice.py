@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import tempfile
+import threading
 import time
 import tomllib
 from contextlib import contextmanager
@@ -256,10 +257,10 @@ def run_bench(setup, bench, name, stimulus, parents=(), minutes=60, expect=()):
     return run_file(folder, str(deck), "waves", minutes, expect)
 
 
-# Simulators that the project's benches run at once on this machine. A sign-off run starts every bench and corner
-# together, and with eight simulators on eight cores each one ran at about half speed (a 10 ns lock deck took 45 CPU
-# s alone and 95 CPU s with eight), so the benches share this many slots.
-SIMULATORS = int(os.environ.get("SAPLOCK_SIMULATORS", "3"))
+# Simulators that the project's benches run at once on this machine, one a core. A sign-off run starts every
+# bench and corner together, and the benches share these slots. Six tuning decks run together on eight cores took
+# 48 to 58 CPU s each against 58 s alone, so a slot a core costs little CPU.
+SIMULATORS = int(os.environ.get("SAPLOCK_SIMULATORS") or os.cpu_count() or 1)
 SLOT_DIR = Path(os.environ.get("SAPLOCK_SLOT_DIR", Path(tempfile.gettempdir()) / f"saplock-slots-{os.getuid()}"))
 SLOT_WAIT = 0.2              # seconds between tries while every slot is taken
 
@@ -292,6 +293,52 @@ def simulator_slot(slots=None, folder=None):
         held.close()
 
 
+_ledger = threading.local()
+
+
+@contextmanager
+def tally():
+    """CPU seconds of the simulator runs that this thread makes inside the block, as tally().seconds."""
+    outer = getattr(_ledger, "open", None)
+    counter = _Counter()
+    _ledger.open = counter
+    try:
+        yield counter
+    finally:
+        _ledger.open = outer
+        if outer is not None:
+            outer.seconds += counter.seconds
+
+
+class _Counter:
+    def __init__(self):
+        self.seconds = 0.0
+
+
+def _simulate(arguments, folder, environment, minutes):
+    """Output, exit code and CPU seconds of one simulator run, killed past minutes."""
+    process = subprocess.Popen(arguments, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(minutes * 60, expire)
+    timer.start()
+    try:
+        output = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+        process.stdout.close()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise subprocess.TimeoutExpired(arguments, minutes * 60)
+    return output, process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_file(folder, deck, name, minutes=60, expect=()):
     """Run a deck file with folder as the working folder; the log is NAME.log and the waveforms NAME.dat."""
     folder = Path(folder)
@@ -301,12 +348,14 @@ def run_file(folder, deck, name, minutes=60, expect=()):
         environment["SPICE_USERINIT_DIR"] = str(folder)
     try:
         with simulator_slot():
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
+            output, returncode, seconds = _simulate(["ngspice", "-b", deck], folder, environment, minutes)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on the PATH") from None
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{folder.name}: ngspice ran past {minutes} minutes") from None
-    log = done.stdout.decode(errors="replace")
+    counter = getattr(_ledger, "open", None)
+    if counter is not None:
+        counter.seconds += seconds
+    log = output.decode(errors="replace")
     (folder / f"{name}.log").write_text(log)
-    return check(log, name, folder, done.returncode, expect)
+    return check(log, name, folder, returncode, expect)

@@ -2,6 +2,7 @@
 # test_spice.py    ngspice log checks, waveform files, corner headers
 # ------------------------------------------------------------------------------
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -171,3 +172,41 @@ def test_slot_count_must_be_whole_and_positive(tmp_path):
         with pytest.raises(spice.SimulationError):
             with spice.simulator_slot(slots, tmp_path):
                 pass
+
+
+# ------------------------------------------------------------------------------
+# Simulator runs and their CPU
+# ------------------------------------------------------------------------------
+
+def _fake_simulator(folder, body):
+    """An executable named ngspice in folder that runs body under sh."""
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(0o755)
+    return folder
+
+
+def test_tally_counts_the_cpu_of_each_run(tmp_path, monkeypatch):
+    bin_dir = _fake_simulator(tmp_path, 'i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done; echo "x = 1"')
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with spice.tally() as outer:
+        with spice.tally() as inner:
+            spice.run_file(tmp_path, "deck.sp", "one", minutes=1, expect=["x"])
+        spice.run_file(tmp_path, "deck.sp", "two", minutes=1, expect=["x"])
+    assert inner.seconds > 0.05
+    # the outer count holds both runs, the inner one only the first
+    assert outer.seconds > 1.5 * inner.seconds
+    assert outer.seconds < 3.0 * inner.seconds
+
+
+def test_a_run_past_its_minutes_fails(tmp_path, monkeypatch):
+    bin_dir = _fake_simulator(tmp_path, "exec sleep 30")
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(spice.SimulationError, match="ran past"):
+        spice.run_file(tmp_path, "deck.sp", "slow", minutes=0.02)
+
+
+def test_slots_default_to_the_cores():
+    assert spice.SIMULATORS == int(os.environ.get("SAPLOCK_SIMULATORS") or os.cpu_count())
