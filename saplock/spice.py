@@ -258,8 +258,9 @@ def run_bench(setup, bench, name, stimulus, parents=(), minutes=60, expect=()):
 
 
 # Simulators that the project's benches run at once on this machine, one a core. A sign-off run starts every
-# bench and corner together, and the benches share these slots. Six tuning decks run together on eight cores took
-# 48 to 58 CPU s each against 58 s alone, so a slot a core costs little CPU.
+# bench and corner together, and the benches share these slots. A 10 ns piece of the lock deck took 130.7 CPU s
+# alone and 129.8 to 132.6 CPU s each with six copies and three other simulators running on eight cores, so a
+# slot a core costs no CPU.
 SIMULATORS = int(os.environ.get("SAPLOCK_SIMULATORS") or os.cpu_count() or 1)
 SLOT_DIR = Path(os.environ.get("SAPLOCK_SLOT_DIR", Path(tempfile.gettempdir()) / f"saplock-slots-{os.getuid()}"))
 SLOT_WAIT = 0.2              # seconds between tries while every slot is taken
