@@ -75,7 +75,7 @@ def accumulator(found, fine, frac):
     # accumulator must give the run's own fine codes, so a change of the integrator's timing or a code that
     # reached its end stops here rather than giving a figure.
     moves = np.where(np.asarray(found["late"]) == 1, -1, 1)
-    total = (fine << frac) + (1 << (frac - 1) if frac > 0 else 0) + np.concatenate([[0], np.cumsum(moves)[:-1]])
+    total = (fine << frac) + (1 << (frac - 1)) + np.concatenate([[0], np.cumsum(moves)[:-1]])
     codes = np.asarray(found["codes"])
     if total.shape != codes.shape or np.any(total >> frac != codes):
         first = int(np.flatnonzero(total >> frac != codes)[0]) if total.shape == codes.shape else 0
@@ -128,8 +128,9 @@ def step_response(parameters, ratio, noise_rms=0.0, step_lsb=STEP_LSB, runs=RUNS
 
     # Step pattern: held windows of +d and of none in turn. Each run sets the ring a share of one fine LSB slow,
     # evenly spread over the runs, so that the lock point's place between two codes is averaged as on silicon.
-    # A ring settled under +d is then the same set of runs as one settled under none (the shares move by half an
-    # LSB onto each other), so the falling steps serve as the negative steps.
+    # A ring settled under +d is then the same set of runs as one settled under none, because +d moves the
+    # shares onto each other (exactly so when the step is a whole number of their spacing, as half an LSB over an
+    # even count is), so the falling steps serve as the negative steps.
     cycles = settle + steps * window
     onsets = [settle + k * window for k in range(steps)]
     pattern = {cycle: -ratio * step_lsb * lsb for k, onset in enumerate(onsets) if k % 2 == 0
