@@ -7,7 +7,7 @@ import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from saplock import jitter, logicbench, model, ring, spice, timing
+from saplock import jitter, logicbench, model, ring, spice, timing, tracking
 
 # The detector's zero serves the calibration windows only, so a coarser sweep than its own bench's will do
 DETECTOR_SWEEP_PS = [-20, -2, -1, -0.5, 0, 0.5, 1, 2, 20]
@@ -77,7 +77,8 @@ def run(setup):
     model.save(parameters, path)
     figures.update(band_fit_error_pct=parameters.tuning_error_pct,
                    band_fit_residual_pct=model.tuning_error(parameters, tuning["points"]))
-    figures.update(model.tracking_figures(parameters))
+    linear = model.tracking_figures(parameters)
+    figures.update(linear)
     cpu["model"] = _cpu_seconds() - began
     try:
         found = logicbench.figures(Path(setup.folder) / "logic", path)
@@ -98,6 +99,17 @@ def run(setup):
         (Path(setup.folder) / f"phase_noise_{setup.corner}.json").write_text(json.dumps(record, indent=1) + "\n")
         figures.update({key: value for key, value in found.items()
                         if isinstance(value, (int, float)) and not isinstance(value, bool)})
+
+    # tracking bandwidth from the model's response to a step of the ring's period, with the ring's walk over a
+    # reference cycle from the jitter estimate where it runs. Elsewhere the walk is left out, which gives the
+    # fastest response and so the largest bandwidth against the row's maximum.
+    noise = figures["jitter_within_cycle_ps"] * 1e-12 if setup.corner == JITTER_CORNER else 0.0
+    began = _cpu_seconds()
+    try:
+        figures.update(tracking.figures(parameters, noise, linear=linear))
+    except tracking.TrackingError as error:
+        raise spice.SimulationError(f"tracking response at {setup.corner}: {error}") from None
+    cpu["tracking"] = _cpu_seconds() - began
 
     figures.update({f"{label}_cpu_s": seconds for label, seconds in cpu.items()})
     return figures
