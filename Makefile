@@ -71,6 +71,17 @@ PRESET ?= 237
 settle:
 	$(PYTHON) -m saplock.settle --parameters tests/cases/model_$(CORNER).json --band $(BAND) --preset $(PRESET) --folder build/runs/settle_$(CORNER)
 
+# The random jitter at slow with the ring measured at N = 12 and 18, and with every device's flicker raised 10 and
+# 100 times. The beta of each ratio and the dither are given, as the blocks bench at slow printed them.
+BETA   ?= 18=0.33,15=0.33,12=0.33
+DITHER ?= 0.66
+.PHONY: jitter-flicker
+jitter-flicker:
+	mkdir -p build
+	$(PYTHON) -m saplock.jitter run --corner slow --beta $(BETA) --dither-ps $(DITHER) --measured 12 18 \
+	    --flicker 10,100 --folder build/runs/jitter_flicker > build/jitter_flicker.log 2>&1; \
+	    status=$$?; cat build/jitter_flicker.log; exit $$status
+
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------

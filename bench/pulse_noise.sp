@@ -12,10 +12,19 @@
 * finds its own DC level with ref high. The script runs the deck once for each
 * of the thirteen gate edges from the reference to the two edges of pulse.
 *
-* corner.spice holds the corner and the cells. stimulus.spice holds the holds
-* of one edge, which reach the nodes by their flattened names: the input holds,
-* Vout on the output at the switching level with ac 1, and the next-stage
-* holds.
+* The same deck with no holds and a reference edge through kit inverters runs
+* one transient, whose edges give each gate edge its own noise window.
+*
+* corner.spice holds the corner and the cells. stimulus.spice sets the
+* constant transient (1 for the transient, 0 for a held edge) and drives ref.
+* For a held edge it holds ref high and the nodes of the edge by their
+* flattened names: the input holds, Vout on the output at the switching level
+* with ac 1, Hsense giving the noise current into Vout (1 V for 1 A) and the
+* next-stage holds. It also holds the refd replica's clock low, because the
+* replica flop's dynamic nodes have no DC path while its clock is high, and
+* the flop lies off the path of the pulse. For the transient it drives ref
+* from the reference source ref_src through two kit inverters and sets the
+* constant tstop.
 
 .include corner.spice
 .include stimulus.spice
@@ -33,7 +42,7 @@ Vtap_n  tap_n 0 {vdd}
 * detector's input, as on the pulser bench. rel drives the 12-fin gate of the
 * stop release alone, because the stop latch and its clamps leave the DC
 * solution singular, and rel does not place the pulse.
-Xrefbuf  vdd refb vdd 0 refbuf
+Xrefbuf  ref refb vdd 0 refbuf
 Xpulser  refb vdd pulse rel refd vdd 0 pulser
 Xinject  tap_p tap_n pulse vdd 0 inj_switch
 Nrel     vdd    rel  0   0   nmos_lvt l=20n nfin=12
@@ -46,30 +55,31 @@ Cw_rel   rel    0 {1f*cap_scale*wire_scale}
 Cw_refd  refd   0 {1f*cap_scale*wire_scale}
 Cload    refd_b 0 {0.15f*cap_scale*wire_scale}
 
-* The refd replica's flop is held in precharge, because its dynamic nodes have
-* no DC path while its clock is high. It lies off the path of the pulse.
-Vck      xpulser.ck 0 0
-
-* noise current into the held output, 1 V for 1 A
-Hsense   sense 0 Vout 1
-
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 * The DC current of the output hold drives the edge, and its AC current at
 * 1 GHz gives the node's capacitance. KLU gives wrong noise, so the deck runs
-* on the sparse solver, and a summary count keeps each device's share.
+* on the sparse solver, and a summary count keeps each device's share. The
+* transient starts from the DC point with ref low and keeps the nodes of the
+* thirteen edges.
 .control
 set filetype=binary
 set wr_singlescale
 set wr_vecnames
-op
-wrdata current.dat i(vout)
-ac lin 1 1g 1g
-wrdata admittance.dat i(vout)
-noise v(sense) vout dec 1 1k 1t 1
-setplot noise1
-write pulse.raw
+option numdgt=10
+if transient = 1
+  tran 0.2p $&tstop 0 0.2p
+  wrdata edges.dat v(ref) v(xrefbuf.mid) v(refb) v(xpulser.a1) v(xpulser.a2) v(xpulser.a3) v(xpulser.late) v(xpulser.d1) v(xpulser.d2) v(xpulser.d3) v(xpulser.pb) v(pulse)
+else
+  op
+  wrdata current.dat i(vout)
+  ac lin 1 1g 1g
+  wrdata admittance.dat i(vout)
+  noise v(sense) vout dec 1 1k 1t 1
+  setplot noise1
+  write pulse.raw
+end
 quit
 .endc
 

@@ -13,6 +13,10 @@ import numpy as np
 
 from saplock import measure, ring, spice
 
+# The kit's model cards leave their noise section empty, so the flicker noise of every device is the BSIM-CMG
+# model's default (its noia, noib and noic). The flicker scale of figures() multiplies each device's flicker
+# density to show how the figure rests on it.
+
 F_REF = 250e6
 RATIOS = tuple(range(12, 19))
 BAND = (10e3, 100e6)
@@ -221,8 +225,9 @@ def figure_of_merit(noise_dbc, carrier, offset, power_w):
 # pulls the ring towards the pulse, once a reference period T:
 #     e[n+1] = (1 - beta) (e[n] + w[n]) + beta p[n]
 # w[n] is the ring's free-running walk over the period and p[n] the timing
-# error of the pulse. The output is read at the injections, so the walk within
-# one period is not added, and beta is taken as constant for small errors.
+# error of the pulse, and beta is taken as constant for small errors. e[n] is
+# the edge that the pulse lands on. The k-th edge after it, k = 1 to N - 1,
+# adds the walk over k/N of the period, e[n] + w_k[n].
 
 def increment_spectrum(frequency, white, coloured=None, period=1 / F_REF, terms=400):
     """Two-sided density (s^2/Hz) of the walk w[n] over one period from the rate's density, white plus
@@ -262,6 +267,79 @@ def integrated_jitter(frequency, timing, low=BAND[0], high=BAND[1]):
     return float(np.sqrt(2 * np.trapezoid(density, grid)))
 
 
+def edge_spectra(frequency, beta, edges, white, coloured=None, period=1 / F_REF, terms=400):
+    """Two-sided density (s^2/Hz) of the ring's part of each output edge as a sequence at the reference rate,
+    one row an edge, the injected edge first.
+
+    The rate's density is white plus coloured(f). A rate component at f moves
+    edge k by H_k(f) = (1 - beta)(z - 1) / ((z - 1 + beta) j 2 pi f) +
+    (exp(j 2 pi f k T / N) - 1) / (j 2 pi f) with z = exp(j 2 pi f T), and
+    every alias of the reference folds in. The white part has the closed form
+    c T^2 ((1 - k/N)(1 - beta)^2 + k/N) / |z - 1 + beta|^2, because the walk
+    up to edge k also enters the next injected edge.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    beta = measure.number(beta, "beta")
+    if frequency.ndim != 1 or np.any(frequency <= 0) or np.any(frequency > 0.5 / period * (1 + 1e-9)):
+        raise ValueError("offsets must lie between 0 and half the reference frequency")
+    if not 0 <= beta <= 1:
+        raise ValueError(f"beta must lie between 0 and 1, not {beta}")
+    if int(edges) != edges or edges < 1:
+        raise ValueError(f"a reference period needs a whole number of edges, not {edges}")
+    if white < 0:
+        raise ValueError("the white rate density cannot be negative")
+    fractions = np.arange(int(edges)) / int(edges)
+    z = np.exp(2j * np.pi * frequency * period)
+    result = white * period**2 * ((1 - fractions[:, None]) * (1 - beta)**2 + fractions[:, None]) \
+        / np.abs(z - 1 + beta)[None, :]**2
+    if coloured is not None:
+        held = (1 - beta) * (z - 1) / (z - 1 + beta)
+        m = np.arange(-terms, terms + 1)
+        shifted = frequency[:, None] + m[None, :] / period
+        omega = 2j * np.pi * shifted
+        density = coloured(np.abs(shifted))
+        for k, fraction in enumerate(fractions):
+            gain = (held[:, None] + np.exp(omega * fraction * period) - 1) / omega
+            result[k] += np.sum(np.abs(gain)**2 * density, axis=-1)
+    return result
+
+
+def edge_jitter(frequency, spectra, low=BAND[0], high=BAND[1]):
+    """Integrated jitter (s) of each edge from its row of spectra, and the rms over the edges and the worst edge.
+
+    The rms over the edges is what clk_out's phase noise integrates to, since a
+    spectrum analyser averages the spectrum over every edge, so it is the
+    figure. The worst edge is printed beside it.
+    """
+    spectra = np.atleast_2d(np.asarray(spectra, dtype=float))
+    each = np.array([integrated_jitter(frequency, row, low, high) for row in spectra])
+    return each, float(np.sqrt(np.mean(each**2))), float(np.max(each))
+
+
+def ratio_values(values, ratios=RATIOS, name="value"):
+    """A value for each ratio: one number for all, or values at some ratios, linear in N between them.
+
+    A ratio outside the span of the given ratios has no value, because
+    nothing measured holds there.
+    """
+    ratios = [int(n) for n in ratios]
+    if not isinstance(values, dict):
+        value = measure.number(values, name)
+        return {n: value for n in ratios}
+    if not values:
+        raise ValueError(f"{name} gives no ratio")
+    given = sorted((int(n), measure.number(value, f"{name} at {n}")) for n, value in values.items())
+    known = np.array([n for n, _ in given], dtype=float)
+    if np.any(np.diff(known) == 0):
+        raise ValueError(f"{name} gives one ratio twice")
+    outside = [n for n in ratios if n < known[0] or n > known[-1]]
+    if outside:
+        raise ValueError(f"{name} gives ratios {', '.join(map(str, known.astype(int)))}, which do not span "
+                         f"{', '.join(map(str, outside))}")
+    levels = np.array([value for _, value in given])
+    return {n: float(np.interp(n, known, levels)) for n in ratios}
+
+
 def offsets(points_per_decade=40):
     return np.geomspace(BAND[0], BAND[1], int(4 * points_per_decade) + 1)
 
@@ -270,14 +348,53 @@ def offsets(points_per_decade=40):
 # Pulse timing
 # ------------------------------------------------------------------------------
 
-def edge_response(frequency, current, capacitance, swing):
-    """|H(f)| (s/C) of an edge's time to a noise current: the charge over the edge's window
-    tau = C swing / I divided by I."""
-    current, capacitance = abs(measure.number(current, "current")), measure.number(capacitance, "capacitance")
-    if current == 0 or capacitance <= 0 or not swing > 0:
-        raise ValueError("an edge needs a current, a positive capacitance and a positive swing")
-    window = capacitance * swing / current
-    return window / current * np.abs(np.sinc(np.asarray(frequency, dtype=float) * window)), window
+def edge_response(frequency, window, drive):
+    """|H(f)| (s/C) of an edge's time to a noise current: the charge over the edge's window (s), divided by its
+    drive (A, the node's capacitance times its slope at the switching level)."""
+    window, drive = measure.number(window, "window"), abs(measure.number(drive, "drive"))
+    if window <= 0 or drive == 0:
+        raise ValueError("an edge needs a positive window and a drive")
+    return window / drive * np.abs(np.sinc(np.asarray(frequency, dtype=float) * window))
+
+
+def edge_window(time, voltage, vdd, edge, after):
+    """Switching time (s), noise window (s) and slope (V/s) of the first edge of one direction after a time.
+
+    The window is the time that the edge would take from the level it leaves
+    to half the supply at its mean slope over that swing less its first 10 %
+    of vdd. Noise before the edge leaves its level is restored by the gate
+    that holds it. The level left is the extreme since the edge before, which
+    for a short pulse can stop short of the rail.
+    """
+    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
+    vdd = measure.number(vdd, "vdd")
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    other = "fall" if edge == "rise" else "rise"
+    found = measure.crossings(time, voltage, vdd / 2, edge)
+    found = found[found > after]
+    if found.size == 0:
+        raise ValueError(f"no {edge} after {after:.6g} s")
+    middle = found[0]
+    before = measure.crossings(time, voltage, vdd / 2, other)
+    before = before[(before > after) & (before < middle)]
+    begin = before[-1] if before.size else after
+    span = (time >= begin) & (time <= middle)
+    if not np.any(span):
+        raise ValueError(f"no sample between {begin:.6g} s and the {edge} at {middle:.6g} s")
+    sign = 1.0 if edge == "rise" else -1.0
+    level = sign * np.min(sign * voltage[span])
+    swing = abs(vdd / 2 - level)
+    if swing <= 0.1 * vdd:
+        raise ValueError(f"the {edge} at {middle:.6g} s leaves a level within 10 % of vdd of the middle")
+    leaving = measure.crossings(time, voltage, level + sign * 0.1 * vdd, edge)
+    leaving = leaving[(leaving >= begin) & (leaving <= middle)]
+    if leaving.size == 0:
+        raise ValueError(f"the {edge} at {middle:.6g} s does not leave its level after {begin:.6g} s")
+    slope = abs(np.interp(middle, time, np.gradient(voltage, time)))
+    if slope <= 0:
+        raise ValueError(f"the {edge} at {middle:.6g} s has no slope")
+    return float(middle), float((middle - leaving[-1]) * swing / (swing - 0.1 * vdd)), float(slope)
 
 
 def pulse_spectrum(frequency, devices, responses, weights, reference=F_REF, aliases=4000):
@@ -530,8 +647,8 @@ def noise_run(setup, isf, name):
     for k in range(CYCLE_POINTS):
         lines.append(".param " + " ".join(f"{key}_{k + 1}={isf['bias'][key][k]:.6g}"
                                           for key in ("inp", "inn", "outp", "outn", "vbp")))
-    for name, code, bits in (("band", isf["band"], ring.BAND_BITS), ("fine", isf["fine"], ring.FINE_BITS)):
-        lines += [f"V{name}{bit} {name}{bit} 0 {vdd * level}" for bit, level in enumerate(ring.code_bits(code, bits))]
+    for bank, code, bits in (("band", isf["band"], ring.BAND_BITS), ("fine", isf["fine"], ring.FINE_BITS)):
+        lines += [f"V{bank}{bit} {bank}{bit} 0 {vdd * level}" for bit, level in enumerate(ring.code_bits(code, bits))]
     result = spice.run_bench(setup, "noise", name, "\n".join(lines) + "\n")
     folder = result.folder
 
@@ -556,56 +673,118 @@ def noise_run(setup, isf, name):
             flicker[kind].setdefault(device, np.zeros(CYCLE_POINTS))[k] = entry["flicker"][0]**2 * frequency[0]
 
     # vbp's noise is the share of the bias block and of its load stages
-    bias_noise = np.zeros_like(frequency)
+    bias_noise, bias_flicker = np.zeros_like(frequency), np.zeros_like(frequency)
     for prefix in ["xbias"] + [f"xload{k}" for k in range(1, 5)]:
         devices = device_noise(names, values, prefix)
         if prefix == "xbias" and not devices:
             raise spice.SimulationError(f"{folder / 'noise.raw'}: no noise of the bias block")
         bias_noise += sum(entry["total"]**2 for entry in devices.values())
+        bias_flicker += sum(entry["flicker"]**2 for entry in devices.values())
     return {"white": white, "flicker": {kind: np.array(list(rows.values())) for kind, rows in flicker.items()},
-            "gain": gain, "frequency": frequency, "bias_noise": bias_noise}
+            "gain": gain, "frequency": frequency, "bias_noise": bias_noise, "bias_flicker": bias_flicker}
+
+
+# The reference edge of the transient, its length and the rise time of its source
+EDGE_START = 50e-12
+EDGE_STOP = 400e-12
+EDGE_RISE = 20e-12
 
 
 def pulse_stimulus(vdd, output, inputs, following, swing):
     """stimulus.spice of the pulse noise bench for one gate edge."""
-    lines = [f"Vin{k} {node} 0 {vdd * level:.6g}" for k, (node, level) in enumerate(inputs.items())]
+    lines = [".csparam transient=0", f"Vref ref 0 {vdd:.6g}", "Vck xpulser.ck 0 0", "Hsense sense 0 Vout 1"]
+    lines += [f"Vin{k} {node} 0 {vdd * level:.6g}" for k, (node, level) in enumerate(inputs.items())]
     lines.append(f"Vout {output} 0 {swing:.6g} ac 1")
     lines += [f"Vnext{k} {node} 0 {vdd * level:.6g}" for k, (node, level) in enumerate(following.items())]
     return "\n".join(lines) + "\n"
 
 
+def edges_stimulus(vdd, start=EDGE_START, stop=EDGE_STOP, rise=EDGE_RISE):
+    """stimulus.spice of the pulse noise bench's transient: one rising reference edge through kit inverters."""
+    return "\n".join([
+        ".csparam transient=1",
+        f".csparam tstop={stop:.6g}",
+        f"Vref_src ref_src 0 pwl(0 0 {start - rise / 2:.6g} 0 {start + rise / 2:.6g} {vdd:.6g} {stop:.6g} {vdd:.6g})",
+        "Xref1 0 vdd ref_src ref_b INVx1_ASAP7_75t_L",
+        "Xref2 0 vdd ref_b ref INVx1_ASAP7_75t_L",
+    ]) + "\n"
+
+
+def pulse_edges(waves, vdd):
+    """Switching time (s) after ref, noise window (s) and slope (V/s) of each gate edge, from the transient."""
+    time = waves["time"]
+    try:
+        start = measure.crossings(time, waves["v(ref)"], vdd / 2, "rise")
+        if start.size != 1:
+            raise ValueError(f"{start.size} reference edges, 1 expected")
+        found = {}
+        for edge, _, output, _, _ in PULSE_EDGES:
+            vector = f"v({output})"
+            if vector not in waves:
+                raise ValueError(f"no vector {vector}")
+            direction = edge.split()[-1]
+            middle, window, slope = edge_window(time, waves[vector], vdd, direction, start[0])
+            found[edge] = (middle - start[0], window, slope)
+    except ValueError as error:
+        raise spice.SimulationError(f"pulse edges: {error}") from None
+    return found
+
+
 def pulse_run(setup, name):
-    """The pulse centre's timing spectrum from the gates of the reference path, one run a gate edge."""
+    """Each gate edge's window and slope from one transient, and its capacitance and device noise from its held
+    point, for the pulse centre's timing spectrum."""
     vdd = _vdd(setup)
     swing = vdd / 2
-    devices, responses, windows = {}, {}, {}
+    result = spice.run_bench(setup, "pulse_noise", f"{name}_edges", edges_stimulus(vdd))
+    edges = pulse_edges(spice.read_waves(result.folder / "edges.dat"), vdd)
+
+    devices, capacitances, currents = {}, {}, {}
+    frequency = None
     for k, (edge, _, output, inputs, following) in enumerate(PULSE_EDGES):
         result = spice.run_bench(setup, "pulse_noise", f"{name}_{k + 1}",
                                  pulse_stimulus(vdd, output, inputs, following, swing))
         folder = result.folder
-        current = read_table(folder / "current.dat", 2)[0, 1]
+        currents[edge] = read_table(folder / "current.dat", 2)[0, 1]
         admittance = read_table(folder / "admittance.dat", 3)[0]
-        capacitance = -admittance[2] / (2 * np.pi * admittance[0])
+        capacitances[edge] = -admittance[2] / (2 * np.pi * admittance[0])
+        if capacitances[edge] <= 0:
+            raise spice.SimulationError(f"{folder}: the held node shows no capacitance")
         names, values = read_raw(folder / "pulse.raw")
-        frequency = values[:, 0]
-        _, windows[edge] = edge_response(frequency, current, capacitance, swing)
-        responses[edge] = (lambda f, i=current, c=capacitance: edge_response(f, i, c, swing)[0])
+        if frequency is None:
+            frequency = values[:, 0]
+        elif values.shape[0] != frequency.size or not np.allclose(values[:, 0], frequency):
+            raise spice.SimulationError(f"{folder / 'pulse.raw'}: other noise frequencies than the first edge's")
         found = device_noise(names, values)
         if not found:
             raise spice.SimulationError(f"{folder / 'pulse.raw'}: no device noise")
         for device, entry in found.items():
-            devices.setdefault(device, {})[edge] = entry["total"]
+            devices.setdefault(device, {})[edge] = entry
+    return {"frequency": frequency, "devices": devices, "edges": edges, "capacitance": capacitances,
+            "current": currents}
+
+
+def pulse_model(pulse, flicker_scale=1.0):
+    """Timing spectrum of the pulse centre from a pulse run, with every device's flicker scaled."""
+    if not flicker_scale > 0:
+        raise ValueError(f"the flicker scale must be positive, not {flicker_scale}")
+    responses = {edge: (lambda f, w=window, d=pulse["capacitance"][edge] * slope: edge_response(f, w, d))
+                 for edge, (_, window, slope) in pulse["edges"].items()}
+    devices = {device: {edge: np.sqrt(entry["total"]**2 + (flicker_scale - 1) * entry["flicker"]**2)
+                        for edge, entry in shares.items()}
+               for device, shares in pulse["devices"].items()}
     weights = {edge: weight for edge, weight, *_ in PULSE_EDGES}
-    return {"spectrum": pulse_spectrum(frequency, devices, responses, weights), "windows": windows}
+    return pulse_spectrum(pulse["frequency"], devices, responses, weights)
 
 
 # ------------------------------------------------------------------------------
 # Ring model from the runs
 # ------------------------------------------------------------------------------
 
-def ring_model(isf, noise):
+def ring_model(isf, noise, flicker_scale=1.0):
     """Rate densities of the free-running ring by source: white c and flicker a (two-sided, c + a/|f|) for
-    each device kind, and a function of f for the bias mirror."""
+    each device kind, and a function of f for the bias mirror, with every device's flicker scaled."""
+    if not flicker_scale > 0:
+        raise ValueError(f"the flicker scale must be positive, not {flicker_scale}")
     h = isf["h"]
     height, width = isf["height"], isf["width"]
 
@@ -615,12 +794,13 @@ def ring_model(isf, noise):
     sources = {}
     for kind, _ in KINDS:
         white_scale = sum(2 * height[s]**2 * width[s] for s in nodes[kind])
-        flicker_scale = sum(2 * (height[s] * width[s])**2 for s in nodes[kind])
+        shape_scale = sum(2 * (height[s] * width[s])**2 for s in nodes[kind])
         rows = noise["flicker"][kind]
         sources[kind] = (white_rate(h, noise["white"][kind]) * white_scale,
-                         (flicker_rate(h, rows) if rows.size else 0.0) * flicker_scale)
+                         (flicker_rate(h, rows) if rows.size else 0.0) * flicker_scale * shape_scale)
     coherent = sum(2 * height[s] * width[s] for s in every) * float(np.mean(h * noise["gain"]))
-    grid, density = noise["frequency"], noise["bias_noise"]
+    grid = noise["frequency"]
+    density = noise["bias_noise"] + (flicker_scale - 1) * noise["bias_flicker"]
 
     def bias(f):
         f = np.asarray(f, dtype=float)
@@ -638,11 +818,19 @@ def free_running(model, frequency):
     return spectra
 
 
-def walk(model, frequency, period=1 / F_REF):
-    """Two-sided density of the ring's walk over one reference period by source."""
-    spectra = {kind: increment_spectrum(frequency, white, (lambda f, a=flicker: a / f) if flicker else None, period)
+def rates(model):
+    """White rate density of the ring summed over its sources, and its coloured density as a function of f."""
+    white = sum(white for white, _ in model["sources"].values())
+    flicker = sum(flicker for _, flicker in model["sources"].values())
+    return white, (lambda f: flicker / np.asarray(f, dtype=float) + model["bias"](f))
+
+
+def every_edge(model, frequency, beta, ratio, period=1 / F_REF):
+    """Two-sided density of the ring's part of clk_out by source, the mean over the ratio's edges."""
+    spectra = {kind: np.mean(edge_spectra(frequency, beta, ratio, white,
+                                          (lambda f, a=flicker: a / f) if flicker else None, period), axis=0)
                for kind, (white, flicker) in model["sources"].items()}
-    spectra[BIAS] = increment_spectrum(frequency, 0.0, model["bias"], period)
+    spectra[BIAS] = np.mean(edge_spectra(frequency, beta, ratio, 0.0, model["bias"], period), axis=0)
     return spectra
 
 
@@ -662,14 +850,6 @@ def pulse_rms(spectrum, f_ref=F_REF):
     return float(np.sqrt(2 * np.trapezoid(spectrum(grid), grid)))
 
 
-def _per_ratio(value, ratio, name):
-    if isinstance(value, dict):
-        if ratio not in value:
-            raise ValueError(f"{name} gives no value for ratio {ratio}")
-        value = value[ratio]
-    return measure.number(value, name)
-
-
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -679,85 +859,139 @@ def _cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def figures(setup, beta, dither_rms_ps, ratios=RATIOS, measured=(18,), codes=None, f_ref=F_REF):
-    """Integrated random jitter of clk_out (model estimate) at the worst ratio, with its parts, the ring's
-    free-running phase noise and figure of merit, and the spectra by source for the plot.
+def random_parts(models, pulse_timing, frequency, betas, ratios, measured, f_ref=F_REF):
+    """Random jitter of clk_out (s) at each ratio: the ring's and the pulser's parts, read at every edge.
 
-    beta and dither_rms_ps are numbers or dicts by ratio. The ring is measured at the code where each ratio
-    of measured lands (codes maps a ratio to its (band, fine), or the band is estimated from the ring's end
-    periods at fine midscale), and every other ratio takes the nearest measured ratio's ring noise in seconds.
+    models holds the ring model of each measured ratio, and every other ratio
+    takes the nearest one's ring noise in seconds (the higher on a tie).
+    pulse_timing is the pulse centre's timing density at frequency. The
+    figure is the rms over the N edges of a reference period, the worst edge
+    and the injected edge alone are kept beside it.
+    """
+    period = 1 / f_ref
+    found = {}
+    for n in ratios:
+        nearest = min(measured, key=lambda m: (abs(m - n), -m))
+        white, coloured = rates(models[nearest])
+        ring_each, _, _ = edge_jitter(frequency, edge_spectra(frequency, betas[n], n, white, coloured, period))
+        _, shaped_pulse = injection_shaping(frequency, betas[n], period)
+        pulser = integrated_jitter(frequency, shaped_pulse * pulse_timing)
+        each = np.sqrt(ring_each**2 + pulser**2)
+        found[n] = {"random": float(np.sqrt(np.mean(each**2))), "ring": float(np.sqrt(np.mean(ring_each**2))),
+                    "pulser": pulser, "worst_edge": float(np.max(each)), "worst_edge_index": int(np.argmax(each)),
+                    "injected_edge": float(each[0]), "model": nearest}
+    return found
+
+
+# The ring is measured at N = 18 alone in the blocks bench: each ratio's ISF run costs about 100 CPU seconds at
+# slow, and the estimate must stay under four CPU minutes. The flicker run outside CI measures N = 12 as well.
+MEASURED = (18,)
+
+
+def figures(setup, beta, dither_rms_ps, ratios=RATIOS, measured=MEASURED, codes=None, f_ref=F_REF,
+            flicker_scales=()):
+    """Integrated jitter of clk_out at the worst ratio: the random part (model estimate) and the tracking dither
+    apart and their sum in quadrature, the ring's free-running phase noise and figure of merit, and the spectra
+    by source for the plot.
+
+    beta and dither_rms_ps are numbers, or dicts by ratio that are linear in N
+    between the ratios they give. The ring is measured at the code of each
+    ratio of measured (codes maps a ratio to its (band, fine), or the band is
+    estimated from the ring's end periods at fine midscale). flicker_scales
+    adds the random part with every device's flicker multiplied by each scale.
     """
     started = _cpu_seconds()
     ratios = [int(n) for n in ratios]
+    measured = sorted({int(n) for n in measured})
     if not ratios or not measured:
         raise ValueError("at least one ratio and one measured ratio are needed")
-    models, isfs = {}, {}
+    betas = ratio_values(beta, ratios, "beta")
+    dithers = ratio_values(dither_rms_ps, ratios, "dither_rms_ps")
+    if any(value < 0 for value in dithers.values()):
+        raise ValueError("the dither rms cannot be negative")
+
+    # ring at each measured ratio and the pulser
+    isfs, noises, used = {}, {}, {}
     for n in measured:
         band, fine = (codes or {}).get(n) or (ring.band_for(ring.ends(setup), n * f_ref), ring.FINES // 2)
+        used[n] = (int(band), int(fine))
         label = f"{setup.corner}_jitter_n{n}"
         isfs[n] = isf_run(setup, band, fine, f"{label}_isf")
-        models[n] = ring_model(isfs[n], noise_run(setup, isfs[n], f"{label}_noise"))
+        noises[n] = noise_run(setup, isfs[n], f"{label}_noise")
     pulse = pulse_run(setup, f"{setup.corner}_jitter_pulse")
 
     grid = offsets()
-    pulse_timing = pulse["spectrum"](grid)
-    by_ratio = {}
-    for n in ratios:
-        nearest = min(measured, key=lambda m: (abs(m - n), -m))
-        shaped_ring, shaped_pulse = injection_shaping(grid, _per_ratio(beta, n, "beta"), 1 / f_ref)
-        walks = walk(models[nearest], grid, 1 / f_ref)
-        ring_density = shaped_ring * sum(walks.values())
-        parts = {
-            "ring": integrated_jitter(grid, ring_density) * 1e12,
-            "pulser": integrated_jitter(grid, shaped_pulse * pulse_timing) * 1e12,
-            "dither": _per_ratio(dither_rms_ps, n, "dither_rms_ps"),
-        }
-        if parts["dither"] < 0:
-            raise ValueError("the dither rms cannot be negative")
-        total = float(np.sqrt(sum(value**2 for value in parts.values())))
-        by_ratio[n] = {"total": total, **parts, "walks": walks, "shaped_ring": shaped_ring,
-                       "shaped_pulse": shaped_pulse, "model": nearest}
-    worst = worst_ratio({n: entry["total"] for n, entry in by_ratio.items()}, measured)
+    models = {n: ring_model(isfs[n], noises[n]) for n in measured}
+    pulse_spectrum_of = pulse_model(pulse)
+    pulse_timing = pulse_spectrum_of(grid)
+    parts = random_parts(models, pulse_timing, grid, betas, ratios, measured, f_ref)
+    totals = {n: float(np.hypot(entry["random"] * 1e12, dithers[n])) for n, entry in parts.items()}
+    worst = worst_ratio(totals, measured)
+    chosen = parts[worst]
 
-    # free-running ring at the first measured ratio's band
-    reference = measured[0]
+    # the same with every device's flicker raised
+    raised = {}
+    for scale in flicker_scales:
+        scaled = random_parts({n: ring_model(isfs[n], noises[n], scale) for n in measured},
+                              pulse_model(pulse, scale)(grid), grid, betas, ratios, measured, f_ref)
+        raised[scale] = max(scaled.items(), key=lambda item: (item[1]["random"], item[0]))
+
+    # free-running ring at the highest measured ratio
+    reference = measured[-1]
     model, isf = models[reference], isfs[reference]
     carrier = 1 / model["period"]
     free = free_running(model, np.array([OFFSET]))
     noise_1mhz = float(phase_noise_dbc(sum(free.values()), carrier)[0])
     white_total = sum(white for white, _ in model["sources"].values())
 
-    # output spectra by source at the worst ratio
-    chosen = by_ratio[worst]
+    # output spectra by source at the worst ratio, averaged over its edges
     output = worst * f_ref
-    spectra = {kind: phase_noise_dbc(np.maximum(chosen["shaped_ring"] * density, 1e-300), output).tolist()
-               for kind, density in chosen["walks"].items()}
-    spectra[PULSER] = phase_noise_dbc(chosen["shaped_pulse"] * pulse_timing, output).tolist()
-    spectra["total"] = phase_noise_dbc(chosen["shaped_ring"] * sum(chosen["walks"].values())
-                                       + chosen["shaped_pulse"] * pulse_timing, output).tolist()
+    _, shaped_pulse = injection_shaping(grid, betas[worst], 1 / f_ref)
+    ring_spectra = every_edge(models[chosen["model"]], grid, betas[worst], worst, 1 / f_ref)
+    spectra = {kind: phase_noise_dbc(np.maximum(density, 1e-300), output).tolist()
+               for kind, density in ring_spectra.items()}
+    spectra[PULSER] = phase_noise_dbc(np.maximum(shaped_pulse * pulse_timing, 1e-300), output).tolist()
+    spectra["total"] = phase_noise_dbc(sum(ring_spectra.values()) + shaped_pulse * pulse_timing, output).tolist()
     spectra["free-running ring"] = phase_noise_dbc(sum(free_running(models[chosen["model"]], grid).values()),
                                                    output).tolist()
 
+    windows = [window for _, window, _ in pulse["edges"].values()]
+    edges = pulse["edges"]
     found = {
-        "jitter_ps": chosen["total"],
-        "jitter_ring_ps": chosen["ring"],
-        "jitter_pulser_ps": chosen["pulser"],
-        "jitter_dither_ps": chosen["dither"],
+        "jitter_ps": totals[worst],
+        "jitter_random_ps": chosen["random"] * 1e12,
+        "jitter_dither_ps": dithers[worst],
+        "jitter_ring_ps": chosen["ring"] * 1e12,
+        "jitter_pulser_ps": chosen["pulser"] * 1e12,
+        "jitter_worst_edge_ps": chosen["worst_edge"] * 1e12,
+        "jitter_worst_edge": chosen["worst_edge_index"],
+        "jitter_injected_edge_ps": chosen["injected_edge"] * 1e12,
         "jitter_ratio": worst,
-        "jitter_best_ps": min(entry["total"] for entry in by_ratio.values()),
+        "jitter_beta": betas[worst],
+        "jitter_best_ps": min(totals.values()),
         "jitter_within_cycle_ps": float(np.sqrt(white_total / f_ref / 2)) * 1e12,
         "ring_noise_1mhz_dbc": noise_1mhz,
         "ring_fom_dbc": figure_of_merit(noise_1mhz, carrier, OFFSET, model["power"]),
         "ring_freq_ghz": carrier * 1e-9,
         "ring_power_mw": model["power"] * 1e3,
-        "isf_band": isf["band"],
         "isf_kicks": len(isf["labels"]),
         "isf_residual_fs": isf["residual"] * 1e15,
         "isf_kick_share_pct": 100 * KICK_CHARGE / isf["node_charge"],
         "isf_linearity_pct": 100 * isf["linearity"],
         "isf_mean_s_per_c": float(np.mean(isf["h"])),
-        "pulse_rms_fs": pulse_rms(pulse["spectrum"], f_ref) * 1e15,
+        "pulse_rms_fs": pulse_rms(pulse_spectrum_of, f_ref) * 1e15,
+        "pulse_window_min_ps": min(windows) * 1e12,
+        "pulse_window_max_ps": max(windows) * 1e12,
+        "pulse_edges_width_ps": (edges["pulse fall"][0] - edges["pulse rise"][0]) * 1e12,
     }
+    for scale, (n, entry) in raised.items():
+        found[f"jitter_random_flicker{scale:g}_ps"] = entry["random"] * 1e12
+        found[f"jitter_random_flicker{scale:g}_ratio"] = n
+    for n in measured:
+        found[f"isf_band_n{n}"], found[f"isf_fine_n{n}"] = used[n]
+        free_n = free_running(models[n], np.array([OFFSET]))
+        noise_n = float(phase_noise_dbc(sum(free_n.values()), 1 / models[n]["period"])[0])
+        found[f"ring_fom_dbc_n{n}"] = figure_of_merit(noise_n, 1 / models[n]["period"], OFFSET, models[n]["power"])
     for stage, _, _ in STAGES:
         if stage != REFERENCE_STAGE:
             found[f"isf_height_{stage}"] = isf["height"][stage]
@@ -768,8 +1002,9 @@ def figures(setup, beta, dither_rms_ps, ratios=RATIOS, measured=(18,), codes=Non
                                                               carrier))
     found["ring_1mhz_bias_dbc"] = float(phase_noise_dbc(free[BIAS], carrier)[0])
     found["spectra"] = {"offsets_hz": grid.tolist(), "ratio": worst, "carrier_hz": output, "dbc_hz": spectra}
-    found["by_ratio"] = {n: {key: entry[key] for key in ("total", "ring", "pulser", "dither")}
-                         for n, entry in by_ratio.items()}
+    found["by_ratio"] = {n: {"total": totals[n], "random": entry["random"] * 1e12, "ring": entry["ring"] * 1e12,
+                             "pulser": entry["pulser"] * 1e12, "dither": dithers[n], "beta": betas[n]}
+                         for n, entry in parts.items()}
     found["corner"] = setup.corner
     found["jitter_cpu_s"] = _cpu_seconds() - started
     return found
@@ -867,7 +1102,8 @@ def main(argv=None):
     run.add_argument("--folder", default=None, help="run folder, build/runs/CORNER when not given")
     run.add_argument("--beta", required=True, help="injection strength, one number or RATIO=VALUE,...")
     run.add_argument("--dither-ps", required=True, help="tracking dither rms (ps), one number or RATIO=VALUE,...")
-    run.add_argument("--measured", type=int, nargs="+", default=[18], help="ratios whose band is measured")
+    run.add_argument("--measured", type=int, nargs="+", default=list(MEASURED), help="ratios whose ring is measured")
+    run.add_argument("--flicker", default="", help="flicker scales for the raised figures, as 10,100")
     run.add_argument("--spectra", default=None, help="write the phase-noise record for the plot here")
     drawn = commands.add_parser("plot", help="draw a phase-noise record")
     drawn.add_argument("source")
@@ -884,8 +1120,9 @@ def main(argv=None):
 
     try:
         setup = spice.setup(args.folder, args.corner)
+        scales = [float(part) for part in args.flicker.split(",") if part.strip()]
         found = figures(setup, _ratio_values(args.beta, "beta"), _ratio_values(args.dither_ps, "dither"),
-                        measured=tuple(args.measured))
+                        measured=tuple(args.measured), flicker_scales=scales)
     except (spice.SimulationError, ValueError) as error:
         print(f"saplock jitter: {error}", file=sys.stderr)
         return 1
@@ -894,6 +1131,7 @@ def main(argv=None):
             print(f"{name} = {value:.6g}")
     for ratio, parts in found["by_ratio"].items():
         print(f"jitter_n{ratio}_ps = {parts['total']:.6g}")
+        print(f"jitter_random_n{ratio}_ps = {parts['random']:.6g}")
     if args.spectra:
         command = "python3 -m saplock.jitter " + " ".join(argv if argv is not None else sys.argv[1:])
         Path(args.spectra).write_text(json.dumps(spectra_record(found, setup.folder, command), indent=1) + "\n")
