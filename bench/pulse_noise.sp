@@ -5,8 +5,8 @@
 * ------------------------------------------------------------------------------
 * The reference path with one gate edge held. The gate's input is held at the
 * level it has just reached and its output at the switching level, so the
-* current through the output hold is the current that moves the edge, and its
-* noise is the noise that moves the edge in time. The next stage's output is
+* noise current through the output hold is the noise that moves the edge in
+* time. The next stage's output is
 * held at the level it goes to, because a chain of gates left between their
 * rails slows the DC solution or stops it at the fast corner. Every other node
 * finds its own DC level with ref high. The script runs the deck once for each
@@ -58,11 +58,10 @@ Cload    refd_b 0 {0.15f*cap_scale*wire_scale}
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* The DC current of the output hold drives the edge, and its AC current at
-* 1 GHz gives the node's capacitance. KLU gives wrong noise, so the deck runs
-* on the sparse solver, and a summary count keeps each device's share. The
-* transient starts from the DC point with ref low and keeps the nodes of the
-* thirteen edges.
+* The AC current of the output hold at 1 GHz gives the node's capacitance.
+* KLU gives wrong noise, so the deck runs on the sparse solver, and a summary
+* count keeps each device's share. The transient starts from the DC point
+* with ref low and keeps the nodes of the thirteen edges.
 .control
 set filetype=binary
 set wr_singlescale
@@ -72,8 +71,6 @@ if transient = 1
   tran 0.2p $&tstop 0 0.2p
   wrdata edges.dat v(ref) v(xrefbuf.mid) v(refb) v(xpulser.a1) v(xpulser.a2) v(xpulser.a3) v(xpulser.late) v(xpulser.d1) v(xpulser.d2) v(xpulser.d3) v(xpulser.pb) v(pulse)
 else
-  op
-  wrdata current.dat i(vout)
   ac lin 1 1g 1g
   wrdata admittance.dat i(vout)
   noise v(sense) vout dec 1 1k 1t 1

@@ -309,7 +309,9 @@ def edge_jitter(frequency, spectra, low=BAND[0], high=BAND[1]):
 
     The rms over the edges is what clk_out's phase noise integrates to, since a
     spectrum analyser averages the spectrum over every edge, so it is the
-    figure. The worst edge is printed beside it.
+    figure. The worst edge is printed beside it. Each edge's sequence folds the
+    walk's noise above half the reference into the band, where an analyser
+    would see part of it above the band, so the figure errs high.
     """
     spectra = np.atleast_2d(np.asarray(spectra, dtype=float))
     each = np.array([integrated_jitter(frequency, row, low, high) for row in spectra])
@@ -738,13 +740,12 @@ def pulse_run(setup, name):
     result = spice.run_bench(setup, "pulse_noise", f"{name}_edges", edges_stimulus(vdd))
     edges = pulse_edges(spice.read_waves(result.folder / "edges.dat"), vdd)
 
-    devices, capacitances, currents = {}, {}, {}
+    devices, capacitances = {}, {}
     frequency = None
     for k, (edge, _, output, inputs, following) in enumerate(PULSE_EDGES):
         result = spice.run_bench(setup, "pulse_noise", f"{name}_{k + 1}",
                                  pulse_stimulus(vdd, output, inputs, following, swing))
         folder = result.folder
-        currents[edge] = read_table(folder / "current.dat", 2)[0, 1]
         admittance = read_table(folder / "admittance.dat", 3)[0]
         capacitances[edge] = -admittance[2] / (2 * np.pi * admittance[0])
         if capacitances[edge] <= 0:
@@ -759,8 +760,7 @@ def pulse_run(setup, name):
             raise spice.SimulationError(f"{folder / 'pulse.raw'}: no device noise")
         for device, entry in found.items():
             devices.setdefault(device, {})[edge] = entry
-    return {"frequency": frequency, "devices": devices, "edges": edges, "capacitance": capacitances,
-            "current": currents}
+    return {"frequency": frequency, "devices": devices, "edges": edges, "capacitance": capacitances}
 
 
 def pulse_model(pulse, flicker_scale=1.0):

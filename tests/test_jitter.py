@@ -627,7 +627,7 @@ def fake_runs(monkeypatch, pulse_flicker=1e-18):
         edges = {edge: (10 * PS * k, 8 * PS, 0.05 / PS) for k, (edge, *_) in enumerate(jitter.PULSE_EDGES)}
         noise = {"total": np.sqrt(4e-24 + pulse_flicker / frequency), "flicker": np.sqrt(pulse_flicker / frequency)}
         return {"frequency": frequency, "devices": {"n1": {"late rise": noise}}, "edges": edges,
-                "capacitance": {edge: 1 * FS for edge in edges}, "current": {edge: 50e-6 for edge in edges}}
+                "capacitance": {edge: 1 * FS for edge in edges}}
 
     monkeypatch.setattr(jitter, "isf_run", isf_run)
     monkeypatch.setattr(jitter, "noise_run", noise_run)
