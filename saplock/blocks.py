@@ -97,6 +97,8 @@ def run(setup):
         found = jitter.figures(setup, injection["beta"], dither, codes=codes)
         record = jitter.spectra_record(found, setup.folder, "saplock.blocks.run (python3 -m saplock blocks)")
         (Path(setup.folder) / f"phase_noise_{setup.corner}.json").write_text(json.dumps(record, indent=1) + "\n")
+        # The estimate's ring power is the free-running ring's at the jitter code, not the release bench's
+        found["jitter_ring_power_mw"] = found.pop("ring_power_mw")
         figures.update({key: value for key, value in found.items()
                         if isinstance(value, (int, float)) and not isinstance(value, bool)})
 
