@@ -36,7 +36,7 @@ def test_crossings_of_a_sine():
 def test_crossings_interpolate_between_samples():
     time = np.array([0.0, 10.0, 20.0, 30.0]) * PS
     value = np.array([0.0, 0.2, 0.6, 0.0])
-    assert measure.crossings(time, value, 0.35) == pytest.approx([13.75 * PS])
+    assert measure.crossings(time, value, 0.35) == pytest.approx([13.75 * PS], abs=1e-4 * PS)
     assert measure.crossings(time, value, 0.35, "fall") == pytest.approx([24.1667 * PS], abs=1e-4 * PS)
     assert measure.crossings(time, value, 0.7).size == 0
 
@@ -46,8 +46,8 @@ def test_crossings_alternate_when_a_sample_sits_on_the_level():
     value = np.array([0.0, 0.35, 0.35, 0.7, 0.35, 0.0, 0.35])
     rises = measure.crossings(time, value, 0.35, "rise")
     falls = measure.crossings(time, value, 0.35, "fall")
-    assert rises == pytest.approx([1 * PS, 6 * PS])
-    assert falls == pytest.approx([4.5 * PS])
+    assert rises == pytest.approx([1 * PS, 6 * PS], abs=1e-4 * PS)
+    assert falls == pytest.approx([4 * PS], abs=1e-4 * PS)
 
 
 def test_crossings_of_a_wrdata_file():

@@ -219,7 +219,7 @@ def test_neutral_lateness_and_beta_have_known_answers():
 
 def test_lateness_sign_follows_the_tap_p_rise():
     # A pulse 5 ps before a tap_p rise has that rise 5 ps late, one 5 ps after it has it 5 ps early
-    assert mismatch.lateness([PERIOD - 5e-12, 5e-12], PERIOD) == pytest.approx([5e-12, -5e-12])
+    assert mismatch.lateness([PERIOD - 5e-12, 5e-12], PERIOD) == pytest.approx([5e-12, -5e-12], rel=1e-6, abs=0)
 
 
 def test_neutral_point_on_the_tap_n_side_is_not_taken():
@@ -251,7 +251,7 @@ def test_garbled_curves_fail():
 def test_peaks_are_read_on_each_side_and_must_be_bracketed():
     delays, shifts = curve(np.arange(-40.0, 41.0, 4.0), early_reach=24.0, late_reach=16.0)
     early, late = mismatch.bracketed_peaks(delays, shifts, PERIOD, PERIOD - 5e-12)
-    assert early == pytest.approx(0.3 * 24e-12) and late == pytest.approx(0.3 * 16e-12)
+    assert early == pytest.approx(0.3 * 24e-12, rel=1e-6, abs=0) and late == pytest.approx(0.3 * 16e-12, rel=1e-6, abs=0)
     short = np.arange(-40.0, 17.0, 4.0)
     with pytest.raises(ValueError, match="late correction peak"):
         mismatch.bracketed_peaks(*curve(short), PERIOD, PERIOD - 5e-12)
