@@ -13,6 +13,14 @@
 `ifndef TRACK_FRAC
 `define TRACK_FRAC 5
 `endif
+// Tracking gear after a wake: GEAR_FRAC fraction bits for GEAR_CYCLES decisions, so that a ring that drifted across
+// the hold range in standby is back within 10 ps in 40 cycles. The bandwidth in lock is that of TRACK_FRAC.
+`ifndef GEAR_FRAC
+`define GEAR_FRAC 0
+`endif
+`ifndef GEAR_CYCLES
+`define GEAR_CYCLES 24
+`endif
 `ifndef LOCK_CYCLES
 `define LOCK_CYCLES 64
 `endif
@@ -52,6 +60,8 @@ module saplock_logic #(
     parameter int         ARM_CYCLES     = `ARM_CYCLES,
     parameter int         HOLD_CYCLES    = `TRACK_HOLD,
     parameter int         FRAC           = `TRACK_FRAC,
+    parameter int         GEAR_FRAC      = `GEAR_FRAC,
+    parameter int         GEAR_CYCLES    = `GEAR_CYCLES,
     parameter int         WINDOW_CYCLES  = 16,
     parameter int         LOCK_CYCLES    = `LOCK_CYCLES,
     parameter int         LOST_CYCLES    = `LOST_CYCLES,
@@ -86,7 +96,7 @@ module saplock_logic #(
     logic       band_load, fine_load, store, discard;
     logic [6:0] band_next;
     logic [7:0] fine_next;
-    logic       track_enable, detect_enable, detect_clear;
+    logic       track_enable, track_gear, detect_enable, detect_clear;
     logic       declare, lose, failed_next;
 
     // ---------------------------------------------------------------------------
@@ -123,6 +133,7 @@ module saplock_logic #(
     sequencer #(
         .ARM_CYCLES    (ARM_CYCLES),
         .HOLD_CYCLES   (HOLD_CYCLES),
+        .GEAR_CYCLES   (GEAR_CYCLES),
         .WINDOW_CYCLES (WINDOW_CYCLES),
         .HOP_FINE      (HOP_FINE),
         .HOP_CYCLES    (HOP_CYCLES)
@@ -150,6 +161,7 @@ module saplock_logic #(
         .store         (store),
         .discard       (discard),
         .track_enable  (track_enable),
+        .track_gear    (track_gear),
         .detect_enable (detect_enable),
         .detect_clear  (detect_clear)
     );
@@ -162,12 +174,14 @@ module saplock_logic #(
     // standby because it is then neither loaded nor enabled.
     track #(
         .FRAC       (FRAC),
+        .GEAR_FRAC  (GEAR_FRAC),
         .RESET_CODE (KEPT_FINE)
     ) integrator (
         .clk    (clk),
         .rst_n  (rst_n),
         .load   (fine_load),
         .enable (track_enable),
+        .gear   (track_gear),
         .lead   (late),
         .preset (fine_next),
         .fine   (fine)

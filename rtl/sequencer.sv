@@ -7,6 +7,7 @@
 module sequencer #(
     parameter int ARM_CYCLES    = 4,
     parameter int HOLD_CYCLES   = 16,
+    parameter int GEAR_CYCLES   = 24,
     parameter int WINDOW_CYCLES = 16,
     parameter int HOP_FINE      = 113,
     parameter int HOP_CYCLES    = 8192
@@ -34,6 +35,7 @@ module sequencer #(
     output logic       store,
     output logic       discard,
     output logic       track_enable,
+    output logic       track_gear,
     output logic       detect_enable,
     output logic       detect_clear
 );
@@ -52,6 +54,7 @@ module sequencer #(
     localparam logic [7:0] ARM_LAST    = 8'(ARM_CYCLES - 1);
     localparam logic [7:0] DECISION    = 8'(WINDOW_CYCLES + 1);
     localparam logic [7:0] HOLD        = 8'(HOLD_CYCLES);
+    localparam logic [7:0] GEAR_END    = 8'(HOLD_CYCLES + GEAR_CYCLES);
     localparam logic [7:0] MIDSCALE    = 8'd128;
     localparam logic [7:0] HOP_UP_FINE = 8'(255 - HOP_FINE);
     localparam int         AGE_BITS    = $clog2(HOP_CYCLES) + 1;
@@ -67,6 +70,7 @@ module sequencer #(
     logic [AGE_BITS-1:0] hop_age, hop_age_d;
     logic       hopped, hopped_d;
     logic       hop_old;
+    logic       woke, woke_d;
 
     logic       tracking;
     logic       decision;
@@ -75,6 +79,7 @@ module sequencer #(
     logic       outward;
     logic       hop_down, hop_up;
     logic [6:0] hop_band;
+    logic       hop_followed;
 
     // ---------------------------------------------------------------------------
     // Window timing
@@ -86,6 +91,7 @@ module sequencer #(
     // the end that failed.
     assign tracking      = armed && count >= HOLD && (state == INJECT || state == LOCKED);
     assign track_enable  = tracking;
+    assign track_gear    = tracking && woke && state == INJECT && count < GEAR_END;
     assign detect_enable = tracking;
     assign decision      = armed && count == DECISION;
     assign failed_next   = failed_d;
@@ -98,6 +104,9 @@ module sequencer #(
     assign hop_up   = fine == 8'd255 && band != 7'd127;
     assign hop_band = hop_down ? band - 7'd1 : band + 7'd1;
     assign hop_old  = hop_age[AGE_BITS-1];
+
+    // The fine code went on past the code the hop loaded, so the ring followed into the band hopped to
+    assign hop_followed = (hop_from > band) ? fine < 8'(HOP_FINE) : fine > HOP_UP_FINE;
 
     // ---------------------------------------------------------------------------
     // Next state
@@ -116,6 +125,7 @@ module sequencer #(
         hop_from_d  = hop_from;
         hop_age_d   = hop_old ? hop_age : hop_age + 1'b1;
         hopped_d    = hopped;
+        woke_d      = woke;
 
         band_load    = 1'b0;
         band_next    = band;
@@ -154,8 +164,10 @@ module sequencer #(
                 if (valid && !take) begin
                     inj_d     = 1'b1;
                     fine_load = 1'b1;
+                    woke_d    = 1'b1;
                 end else begin
                     inj_d       = 1'b0;
+                    woke_d      = 1'b0;
                     failed_d    = 1'b0;
                     discard     = 1'b1;
                     band_load   = 1'b1;
@@ -174,17 +186,21 @@ module sequencer #(
             end
 
         // New search with the bias already on
-        // A loss within the window of a hop means the band hopped to cannot hold the ring, so the logic fails on
-        // the end of the band it left, the nearest code it had, instead of searching into the same gap again.
+        // A loss within the window of a hop fails instead of searching into the same gap again. The codes left are
+        // the nearest to the ring that the loop reached: the band hopped to if the fine code went on past the code
+        // the hop loaded, otherwise the end of the band it left.
         end else if (lose && !take && hopped && hop_age <= HOP_WINDOW) begin
             state_d      = FAILED;
             failed_d     = 1'b1;
+            woke_d       = 1'b0;
             discard      = 1'b1;
             detect_clear = 1'b1;
-            band_load    = 1'b1;
-            band_next    = hop_from;
-            fine_load    = 1'b1;
-            fine_next    = (hop_from < band) ? 8'd255 : 8'd0;
+            if (!hop_followed) begin
+                band_load = 1'b1;
+                band_next = hop_from;
+                fine_load = 1'b1;
+                fine_next = (hop_from < band) ? 8'd255 : 8'd0;
+            end
 
         end else if (take || lose) begin
             state_d      = BAND;
@@ -195,6 +211,7 @@ module sequencer #(
             inj_d        = 1'b0;
             failed_d     = 1'b0;
             hopped_d     = 1'b0;
+            woke_d       = 1'b0;
             discard      = 1'b1;
             detect_clear = 1'b1;
             band_load    = 1'b1;
@@ -314,6 +331,7 @@ module sequencer #(
             hop_from  <= '0;
             hop_age   <= '0;
             hopped    <= 1'b0;
+            woke      <= 1'b0;
         end else begin
             state     <= state_d;
             armed     <= armed_d;
@@ -327,6 +345,7 @@ module sequencer #(
             hop_from  <= hop_from_d;
             hop_age   <= hop_age_d;
             hopped    <= hopped_d;
+            woke      <= woke_d;
         end
     end
 

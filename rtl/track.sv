@@ -6,12 +6,14 @@
 
 module track #(
     parameter int         FRAC       = 2,
+    parameter int         GEAR_FRAC  = 0,
     parameter logic [7:0] RESET_CODE = 8'd128
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       load,
     input  logic       enable,
+    input  logic       gear,
     input  logic       lead,
     input  logic [7:0] preset,
     output logic [7:0] fine
@@ -20,8 +22,13 @@ module track #(
     localparam int                 WIDTH = 8 + FRAC;
     localparam logic [WIDTH-1:0]   HALF  = (FRAC > 0) ? WIDTH'(1) << (FRAC - 1) : '0;
     localparam logic [WIDTH-1:0]   TOP   = '1;
+    localparam int                 SHIFT = (FRAC > GEAR_FRAC) ? FRAC - GEAR_FRAC : 0;
 
     logic [WIDTH-1:0] accumulator;
+    logic [WIDTH-1:0] stride;
+
+    // The gear steps GEAR_FRAC fraction bits at a time, so one decision moves the code 2^-GEAR_FRAC LSB
+    assign stride = gear ? WIDTH'(1) << SHIFT : WIDTH'(1);
 
     // lead = 1 means the ring is slow, so the code steps down to remove capacitance
     always_ff @(posedge clk or negedge rst_n) begin
@@ -30,10 +37,10 @@ module track #(
         else if (load)
             accumulator <= (WIDTH'(preset) << FRAC) | HALF;
         else if (enable) begin
-            if (lead && accumulator != '0)
-                accumulator <= accumulator - 1'b1;
-            else if (!lead && accumulator != TOP)
-                accumulator <= accumulator + 1'b1;
+            if (lead)
+                accumulator <= (accumulator > stride) ? accumulator - stride : '0;
+            else
+                accumulator <= (accumulator < TOP - stride) ? accumulator + stride : TOP;
         end
     end
 

@@ -37,16 +37,19 @@ class CosimError(RuntimeError):
 # Build
 # ------------------------------------------------------------------------------
 
-def build(folder, band=64, fine=128, ratio=18, frac=None, hold=16, arm=4, simulator="icarus"):
+def build(folder, band=64, fine=128, ratio=18, frac=None, hold=16, arm=4, gear=0, simulator="icarus"):
     """Compile the logic with these codes kept in its registers into folder, so that its first start after
     reset is a wake from standby.
 
-    frac left at None keeps the logic's own tracking fraction. Returns
+    frac left at None keeps the logic's own tracking fraction. gear is the
+    count of decisions of the wake gear, off by default because the runs built
+    here start a loop in lock from its codes; None keeps the logic's own. Returns
     saplock_cosim.vvp for Icarus or saplock_cosim.so for Verilator. Verilator
     costs far less per accepted time step inside ngspice.
     """
     checks = [("band", band, 0, 127), ("fine", fine, 0, 255), ("ratio", ratio, 12, 18), ("hold", hold, 1, 255),
-              ("arm", arm, 0, 255)] + ([("frac", frac, 0, 8)] if frac is not None else [])
+              ("arm", arm, 0, 255)] + ([("frac", frac, 0, 8)] if frac is not None else []) \
+        + ([("gear", gear, 0, 200)] if gear is not None else [])
     for name, value, low, high in checks:
         if not isinstance(value, int) or not low <= value <= high:
             raise CosimError(f"{name} = {value!r} is outside {low} to {high}")
@@ -56,7 +59,8 @@ def build(folder, band=64, fine=128, ratio=18, frac=None, hold=16, arm=4, simula
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     defines = [f"-DKEPT_BAND={band}", f"-DKEPT_FINE={fine}", f"-DKEPT_RATIO={ratio}", f"-DRATIO={ratio}",
-               f"-DTRACK_HOLD={hold}", f"-DARM_CYCLES={arm}"] + ([f"-DTRACK_FRAC={frac}"] if frac is not None else [])
+               f"-DTRACK_HOLD={hold}", f"-DARM_CYCLES={arm}"] + ([f"-DTRACK_FRAC={frac}"] if frac is not None else []) \
+        + ([f"-DGEAR_CYCLES={gear}"] if gear is not None else [])
     try:
         sources = rtl.sources()
     except rtl.RtlError as error:

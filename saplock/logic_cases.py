@@ -12,18 +12,15 @@ import numpy as np
 from cocotb.triggers import Timer
 
 from saplock import model
-from saplock.logicbench import COLD_LIMIT, HOP_CYCLES, WAKE_CYCLES
+from saplock.logicbench import (COLD_LIMIT, DRIFT_GRID, DRIFT_STEPS, DRIFT_TOP, HOP_CYCLES, RELOCK_LIMIT,
+                                WAKE_PHASES, WAKE_RUN)
 
 PERIOD_PS = 4000
 OUTPUTS = ("band", "fine", "n", "bias_en", "ring_en", "inj_en", "restart", "locked", "lost", "cal_fail")
 PHASE_LIMIT = 10e-12         # the relock row's phase error
-SETTLED_WINDOW = 16          # cycles at the end of a run whose mean the phase error is read against
 HELD_WINDOW = 32             # cycles over which a held ring must stay within HELD_SPAN
 HELD_SPAN = 10e-12
 STANDBY_CYCLES = 20
-WAKE_PHASES = (0.1, 0.5, 0.9)
-RELOCK_LOCK_LIMIT = 400
-SIDE_LIMIT = 128
 
 
 class UnknownOutput(RuntimeError):
@@ -51,6 +48,7 @@ class Bench:
         self.history = []
         self.drift = None
         self.steps = {}              # reference phase steps (s) by the step whose pulse they reach first
+        self.stuck = {}              # decisions held at a value whatever the model gives, by input name
 
     async def begin(self, ratio):
         self.dut.clk.value = 0
@@ -101,9 +99,8 @@ class Bench:
         if self.drift is not None:
             self.ring.scale = self.drift(self.cycle)
         self.ring.interval(acting, current)
-        self.dut.lead.value = self.ring.lead
-        self.dut.late.value = self.ring.late
-        self.dut.outside.value = self.ring.outside
+        for name in ("lead", "late", "outside"):
+            getattr(self.dut, name).value = self.stuck.get(name, getattr(self.ring, name))
         self.acting = current
         entry = dict(current, cycle=self.cycle, arrival=record["arrival"], corrected=record["corrected"],
                      divider=record["divider"], released=record["released"], lead_in=self.ring.lead,
@@ -131,22 +128,6 @@ class Bench:
 
     def since(self, cycle):
         return [entry for entry in self.history if entry["cycle"] >= cycle]
-
-
-def settle_cycle(entries, limit=PHASE_LIMIT, window=SETTLED_WINDOW):
-    """The first cycle from which the ring's lateness, as each edge arrives and after its correction, stays within
-    limit of its mean over the last window cycles, or None. Cycles without a running ring never count."""
-    if len(entries) < window or any(entry["arrival"] is None for entry in entries[-window:]):
-        return None
-    mean = np.mean([(entry["arrival"] + entry["corrected"]) / 2 for entry in entries[-window:]])
-    found = None
-    for entry in entries:
-        inside = entry["arrival"] is not None and max(abs(entry["arrival"] - mean), abs(entry["corrected"] - mean)) <= limit
-        if inside and found is None:
-            found = entry["cycle"]
-        elif not inside:
-            found = None
-    return found
 
 
 def held(entries, window=HELD_WINDOW, span=HELD_SPAN):
@@ -187,8 +168,59 @@ def on_tap_p(entry):
 # Figures for the blocks bench
 # ------------------------------------------------------------------------------
 
+def relock_cycle(entries, fall, pulse_centre, limit=PHASE_LIMIT):
+    """Cycles from the wake (fall, in cycles) to the first pulse from which every edge to the end of entries lies
+    within limit of the reference grid, as it arrives and after its correction, or None. A loop that lost lock, or
+    moved its band, never relocked."""
+    if not entries or any(entry["lost"] for entry in entries):
+        return None
+    if any(entry["band"] != entries[0]["band"] for entry in entries):
+        return None
+    found = None
+    for entry in entries:
+        inside = entry["arrival"] is not None and max(abs(entry["arrival"]), abs(entry["corrected"])) <= limit
+        if inside and found is None:
+            found = entry["cycle"]
+        elif not inside:
+            found = None
+    return None if found is None else math.ceil(found + pulse_centre / model.T_REF - fall)
+
+
+async def wake_trial(bench, ratio, drift, phase):
+    """Standby, then a wake at phase of a cycle with the ring's free frequency at the kept codes drift (a fraction,
+    positive fast) off ratio times the reference. Cycles from wake to relock, or None."""
+    await bench.step([(0.5, "standby", 1)])
+    await bench.run(STANDBY_CYCLES - 1)
+    kept = bench.history[-1]
+    scale = model.T_REF / ratio / (bench.parameters.period(kept["band"], kept["fine"]) * (1 + drift))
+    bench.drift = lambda cycle: scale
+    fall = bench.cycle + phase
+    first = bench.cycle
+    await bench.step([(phase, "standby", 0)])
+    await bench.run(WAKE_RUN - 1)
+    cycles = relock_cycle(bench.since(first), fall, bench.parameters.pulse_centre)
+
+    # A loop that lost lock searches again, and the next trial starts from its new lock
+    if bench.history[-1]["lost"] or any(entry["lost"] for entry in bench.since(first)) or not bench.history[-1]["inj_en"]:
+        await bench.run(2 * COLD_LIMIT, until=lambda entry: entry["locked"])
+    return cycles
+
+
+async def drift_passes(bench, ratio, drift, trials):
+    """Relock within RELOCK_LIMIT at every wake phase, stopping at the first that fails. Each wake is followed by
+    one with the opposite drift, which walks the fine code back, so that the codes stay near the lock codes."""
+    for phase in WAKE_PHASES:
+        cycles = await wake_trial(bench, ratio, drift, phase)
+        back = await wake_trial(bench, ratio, -drift, phase)
+        trials.append({"drift": drift, "phase": phase, "cycles": cycles, "back": back})
+        if cycles is None or cycles > RELOCK_LIMIT:
+            return False
+    return True
+
+
 async def ratio_figures(bench, ratio):
-    """Cold start from reset and relock from standby at both sides of the dither and at each wake phase."""
+    """Cold start from reset, relock from standby over the wake phases and a standby drift of the ring across the
+    hold range, and the largest drift on each side that relocks within RELOCK_LIMIT."""
     found = {"ratio": ratio}
     released = await bench.reset(ratio)
     taken = await bench.run(COLD_LIMIT * 2, until=lambda entry: entry["locked"])
@@ -198,28 +230,30 @@ async def ratio_figures(bench, ratio):
     locked = bench.history[-1]
     found.update(cold_start_us=(locked["cycle"] - released) * model.T_REF * 1e6, lock_band=locked["band"],
                  lock_fine=locked["fine"], cal_fail=locked["cal_fail"])
-    await bench.run(64)
-    codes = [entry["fine"] for entry in bench.history[-64:]]
-    found["dither"] = [min(codes), max(codes)]
+    hold = model.hold_range_pct(bench.parameters, ratio) / 100
+    found["hold_range_pct"] = hold * 100
 
-    relocks = []
-    for side in found["dither"]:
-        for phase in WAKE_PHASES:
-            if await bench.run(SIDE_LIMIT, until=lambda entry: entry["fine"] == side and entry["locked"]) is None:
-                relocks.append({"side": side, "phase": phase, "cycles": None, "reason": "never at that code"})
-                continue
-            await bench.step([(0.5, "standby", 1)])
-            await bench.run(STANDBY_CYCLES - 1)
-            fall = bench.cycle + phase
-            first = bench.cycle
-            await bench.step([(phase, "standby", 0)])
-            await bench.run(WAKE_CYCLES - 1)
-            settled = settle_cycle(bench.since(first))
-            relock = None if settled is None else math.ceil(settled + bench.parameters.pulse_centre / model.T_REF - fall)
-            relocks.append({"side": side, "phase": phase, "cycles": relock, "kept": bench.since(first)[0]["fine"],
-                            "band_kept": all(entry["band"] == locked["band"] for entry in bench.since(first))})
-            await bench.run(RELOCK_LOCK_LIMIT, until=lambda entry: entry["locked"])
+    # Relock over the grid of drifts, each at every wake phase
+    # The grid's drifts come in opposite pairs, so the fine code walks back after each pair
+    relocks, passed = [], dict.fromkeys(DRIFT_GRID, True)
+    for phase in WAKE_PHASES:
+        for share in DRIFT_GRID:
+            cycles = await wake_trial(bench, ratio, share * hold, phase)
+            relocks.append({"drift_share": share, "phase": phase, "cycles": cycles})
+            passed[share] = passed[share] and cycles is not None and cycles <= RELOCK_LIMIT
     found["relock"] = relocks
+
+    # Largest drift on each side that relocks, by bisection from the grid's results
+    trials, drifts = [], {}
+    for sign in (1, -1):
+        low, high = 0.0, DRIFT_TOP
+        for _ in range(DRIFT_STEPS):
+            middle = (low + high) / 2
+            known = passed.get(sign * middle)
+            ok = known if known is not None else await drift_passes(bench, ratio, sign * middle * hold, trials)
+            low, high = (middle, high) if ok else (low, middle)
+        drifts["fast" if sign > 0 else "slow"] = low * hold * 100 if passed[0.0] else 0.0
+    found.update(drift_trials=trials, relock_drift_fast_pct=drifts["fast"], relock_drift_slow_pct=drifts["slow"])
     return found
 
 
@@ -319,10 +353,9 @@ async def case_wake_kept(bench, limit):
     await bench.step([(0.5, "standby", 0)])
     await bench.run(limit - 1)
     entries = bench.since(first)
-    settled = settle_cycle(entries)
-    expect(settled is not None, "the phase error never settles within 10 ps")
-    cycles = math.ceil(settled + bench.parameters.pulse_centre / model.T_REF - fall)
-    expect(cycles <= 40, f"the phase error settles within 10 ps {cycles} cycles after wake, the limit is 40")
+    cycles = relock_cycle(entries, fall, bench.parameters.pulse_centre)
+    expect(cycles is not None, "the phase error never settles within 10 ps of the reference grid")
+    expect(cycles <= RELOCK_LIMIT, f"the phase error settles within 10 ps {cycles} cycles after wake, the limit is 40")
     expect(all(entry["band"] == before["band"] for entry in entries), "the band code moved")
     expect(not releases(entries, injection=0), "a search window ran")
     expect(not any(entry["lost"] or entry["cal_fail"] for entry in entries), "lost or cal_fail was set")
@@ -331,9 +364,10 @@ async def case_wake_kept(bench, limit):
     return f"phase error within 10 ps {cycles} cycles after wake, locked again"
 
 
-async def case_wake_off(bench, limit, scale):
+async def case_wake_off(bench, limit, scale, stuck=None):
     await cold(bench, 18)
     await after_lock(bench)
+    bench.stuck = dict(stuck or {})
     await bench.step([(0.5, "standby", 1)])
     bench.ring.scale = scale
     bench.drift = lambda cycle: scale
@@ -430,6 +464,35 @@ async def case_drift_fast_return(bench, limit):
     expect(hops[1] - hops[0] <= HOP_CYCLES, f"the hop back came {hops[1] - hops[0]} cycles after the first")
     expect(failed, "cal_fail was not set")
     return f"hop back {how} {hops[1] - hops[0]} cycles after the first, cal_fail set"
+
+
+async def case_drift_past_end(bench, limit):
+    """The ring locked at band 1 drifts slow at 0.9 of the tracking slew, past the fastest code. The codes left at
+    cal_fail must be band 0, fine 0, the nearest to the ring that the loop reached."""
+    p = bench.parameters
+    scale = model.T_REF / 18 / p.period(1, 150)
+    bench.ring.scale = scale
+    bench.drift = lambda cycle: scale
+    await cold(bench, 18)
+    entry = (await after_lock(bench))[-1]
+    expect(entry["band"] == 1, f"locked at band {entry['band']} fine {entry['fine']}, not at band 1")
+    first = bench.cycle
+    slew = fine_rate(bench, entry) / 2**model.FRAC
+    out = await ramp(bench, 0.9 * slew, limit, lambda entry: entry["cal_fail"])
+    expect(out is not None, f"cal_fail not set within {limit} cycles of the drift's start")
+    hold(bench)
+    entries = bench.since(first)
+    hop = next((entry["cycle"] for entry in entries if entry["band"] == 0), None)
+    expect(hop is not None, "no hop to band 0 before cal_fail")
+    expect(not releases(entries, injection=0), "a search window ran before cal_fail")
+    reached = any(entry["band"] == 0 and entry["fine"] == 0 for entry in entries)
+    entries += await after_lock(bench, 32)
+    last = entries[-1]
+    expect((last["band"], last["fine"]) == (0, 0),
+           f"codes left at band {last['band']} fine {last['fine']} with cal_fail, "
+           f"{'after' if reached else 'and never'} reaching band 0 fine 0")
+    expect(last["cal_fail"] and not last["locked"], "cal_fail low or locked high at the end")
+    return f"hop to band 0 {hop - first} cycles into the drift, cal_fail {out - hop} cycles later at band 0 fine 0"
 
 
 async def case_band_gap(bench, limit):
@@ -589,9 +652,11 @@ CASE_RUNS = {
     "wake_kept": case_wake_kept,
     "wake_fast": lambda bench, limit: case_wake_off(bench, limit, 0.99),
     "wake_slow": lambda bench, limit: case_wake_off(bench, limit, 1.01),
+    "wake_outside_stuck": lambda bench, limit: case_wake_off(bench, limit, 1 / 1.015, {"outside": 0}),
     "ratio_in_standby": case_ratio_in_standby,
     "drift_slow_return": case_drift_slow_return,
     "drift_fast_return": case_drift_fast_return,
+    "drift_past_end": case_drift_past_end,
     "band_gap": case_band_gap,
     "range_slow": lambda bench, limit: case_range(bench, limit, range_scale(bench.parameters, slow=True), 0, 0),
     "range_fast": lambda bench, limit: case_range(bench, limit, range_scale(bench.parameters, slow=False), 127,
@@ -628,7 +693,7 @@ async def logic_cases(dut):
         if chosen and case.name not in chosen.split(","):
             continue
         bench.ring = model.Ring(parameters, noise)
-        bench.acting, bench.drift, bench.history = None, None, []
+        bench.acting, bench.drift, bench.history, bench.stuck = None, None, [], {}
         dut._log.info(f"case {case.name}: expect {case.expected} (limit {case.limit} cycles)")
         first = bench.cycle
         try:

@@ -19,7 +19,13 @@ TOP = "saplock_logic"
 MODULE = "saplock.logic_cases"
 PARAMETERS = model.CASES / "model_typical.json"
 COLD_LIMIT = 1250            # 5 us of reference cycles, the cold start row's limit
-WAKE_CYCLES = 160            # cycles run after each wake of the relock figure
+WAKE_PHASES = (0.1, 0.5, 0.9)
+WAKE_RUN = 80                # cycles run after each wake of the relock figures
+RELOCK_LIMIT = 40            # the relock row's limit, which the drift search holds to
+# Standby drifts of the relock figure, in hold ranges at the ratio (positive is a fast ring)
+DRIFT_GRID = (0.0, 0.5, -0.5, 1.0, -1.0)
+DRIFT_TOP = 2.0              # the drift search spans 0 to this many hold ranges in DRIFT_STEPS halvings
+DRIFT_STEPS = 4
 HOP_CYCLES = 8192            # the logic's hop window, within which a hop back sets cal_fail
 
 
@@ -28,6 +34,7 @@ class Case:
     name: str
     expected: str
     limit: int               # reference cycles from the case's trigger
+    known_miss: str = ""     # why the design misses this case, for a case listed as a miss
 
 
 # The design's expectations, each checked on the logic's outputs and on the model's ring
@@ -42,12 +49,19 @@ CASES = [
                       "cal_fail", 1500),
     Case("wake_slow", "ring 1% slow of its kept frequency on wake: lost, a new search, locked again and held, no "
                       "cal_fail", 1500),
+    Case("wake_outside_stuck", "window flag stuck low, ring 1.5% fast of its kept frequency on wake: lost, a new "
+                               "search, locked again and held, no cal_fail", 1500,
+         "the ring beats with the fine code within 2 LSB of its kept code and late turning, so only the window flag "
+         "tells a beat from lock"),
     Case("ratio_in_standby", "ratio 18 changed to 12 in standby: a new search on wake, locked and held at n = 12, no "
                              "cal_fail", 1500),
     Case("drift_slow_return", "drift at a third of the tracking slew: a band hop, then a hop back more than "
                               f"{HOP_CYCLES} cycles later, cal_fail low, locked and held at the end", 40000),
     Case("drift_fast_return", "drift that turns after a band hop at 0.9 of the tracking slew: the hop back comes "
                               f"within {HOP_CYCLES} cycles and sets cal_fail", 30000),
+    Case("drift_past_end", "ring locked at band 1 drifting slow at 0.9 of the tracking slew: a hop to band 0, cal_fail "
+                           "without a search, and the codes left at band 0 and fine 0, the nearest the loop reached",
+         16000),
     Case("band_gap", "a gap of 0.5% between the lock band's fine range and the next band's, and a drift that forces "
                      "a hop into it: the hop returns to the band just left and sets cal_fail", 30000),
     Case("range_slow", "ring 5% slower than the target at its fastest code: cal_fail, band 0 and fine 0 at the end, "
@@ -151,29 +165,40 @@ def read_results(path, job):
 # Figures for the blocks bench
 # ------------------------------------------------------------------------------
 
-def figures(folder, parameters, ratios=model.RATIOS):
-    """Cold start and relock from the logic around the model, worst over the ratios and the wake phases."""
+def figures(folder, parameters, ratios=model.RATIOS, defines=None):
+    """Cold start and relock from the logic around the model, worst over the ratios, the wake phases and the
+    standby drifts."""
     began = cpu_seconds()
-    data = session(folder, "model_figures", parameters, {"SAPLOCK_RATIOS": ",".join(map(str, ratios))})
+    data = session(folder, "model_figures", parameters, {"SAPLOCK_RATIOS": ",".join(map(str, ratios))}, defines)
     return relock_figures(data, ratios) | {"logic_cpu_s": cpu_seconds() - began}
 
 
 def relock_figures(data, ratios, cold_limit_us=None, wake_cycles=None):
-    """The worst cold start (us) and relock (cycles) over the ratios, from the results of model_figures. A ratio
-    that never locked or a wake that never settled counts as the whole run it was given."""
+    """The worst cold start (us) and relock (cycles) over the ratios, and the smallest drift that still relocks on
+    either side (%), from the results of model_figures. A ratio that never locked or a wake that never relocked
+    counts as the whole run it was given, and such a ratio relocks at no drift."""
     cold_limit_us = cold_limit_us or 2 * COLD_LIMIT * model.T_REF * 1e6
-    wake_cycles = wake_cycles or WAKE_CYCLES
+    wake_cycles = wake_cycles or WAKE_RUN
     entries = data.get("ratios")
     if not isinstance(entries, list) or sorted(entry.get("ratio") for entry in entries) != sorted(ratios):
         raise LogicBenchError(f"the figures hold ratios {[entry.get('ratio') for entry in entries or []]}, "
                               f"not {list(ratios)}")
-    cold, relock, found = {}, {}, {}
+    wakes_expected = len(DRIFT_GRID) * len(WAKE_PHASES)
+    cold, relock, drift, hold, found = {}, {}, {}, {}, {}
     for entry in entries:
         ratio = entry["ratio"]
         cold[ratio] = cold_limit_us if entry.get("cold_start_us") is None else float(entry["cold_start_us"])
         wakes = entry.get("relock") or []
-        if entry.get("cold_start_us") is not None and len(wakes) != 6:
-            raise LogicBenchError(f"ratio {ratio}: {len(wakes)} wakes, 6 expected")
+        if entry.get("cold_start_us") is not None:
+            if len(wakes) != wakes_expected:
+                raise LogicBenchError(f"ratio {ratio}: {len(wakes)} wakes, {wakes_expected} expected")
+            for name in ("hold_range_pct", "relock_drift_fast_pct", "relock_drift_slow_pct"):
+                if not isinstance(entry.get(name), (int, float)):
+                    raise LogicBenchError(f"ratio {ratio}: no {name}")
+            drift[ratio] = min(entry["relock_drift_fast_pct"], entry["relock_drift_slow_pct"])
+            hold[ratio] = entry["hold_range_pct"]
+        else:
+            drift[ratio] = 0.0
         relock[ratio] = max([wake_cycles if wake["cycles"] is None else wake["cycles"] for wake in wakes] or
                             [wake_cycles])
         if ratio in (12, 18):
@@ -181,8 +206,10 @@ def relock_figures(data, ratios, cold_limit_us=None, wake_cycles=None):
             found[f"lock_fine_{ratio}"] = entry.get("lock_fine", -1)
     worst_cold, cold_ratio = model.worst_over(cold)
     worst_relock, relock_ratio = model.worst_over(relock)
-    return {"relock_cycles": worst_relock, "relock_ratio": relock_ratio, "cold_start_us": worst_cold,
-            "cold_start_ratio": cold_ratio, **found}
+    worst_drift, drift_ratio = model.worst_over(drift, bigger_is_worse=False)
+    return {"relock_cycles": worst_relock, "relock_ratio": relock_ratio, "relock_drift_pct": worst_drift,
+            "relock_drift_ratio": drift_ratio, "relock_hold_pct": hold.get(drift_ratio, 0.0),
+            "cold_start_us": worst_cold, "cold_start_ratio": cold_ratio, **found}
 
 
 # ------------------------------------------------------------------------------
@@ -203,11 +230,16 @@ def run(folder, parameters=PARAMETERS, cases=None, noise_rms=0.0, echo=print):
     data = session(folder, "logic_cases", parameters,
                    {"SAPLOCK_CASES": ",".join(case.name for case in chosen), "SAPLOCK_NOISE_RMS": repr(noise_rms)})
     results = case_results(data, [case.name for case in chosen])
+    known = {case.name: case.known_miss for case in chosen}
     for result in results:
-        echo(f"{'pass' if result['passed'] else 'miss':7s} {result['name']:18s} {result['detail']} "
-             f"({result['cycles']} cycles)")
-    failures = sum(not result["passed"] for result in results)
-    return {"cases": len(results), "failures": failures, "results": results, "cases_cpu_s": cpu_seconds() - began}
+        verdict = "pass" if result["passed"] else "listed" if known[result["name"]] else "miss"
+        echo(f"{verdict:7s} {result['name']:18s} {result['detail']} ({result['cycles']} cycles)")
+        if verdict == "listed":
+            echo(f"{'':7s} {'':18s} listed as a miss: {known[result['name']]}")
+    failures = sum(not result["passed"] and not known[result["name"]] for result in results)
+    listed = sum(not result["passed"] and bool(known[result["name"]]) for result in results)
+    return {"cases": len(results), "failures": failures, "listed_misses": listed, "results": results,
+            "cases_cpu_s": cpu_seconds() - began}
 
 
 def case_results(data, names):
@@ -250,6 +282,7 @@ def main(argv=None):
             found = run(args.folder, args.parameters, args.case, args.noise_ps * 1e-12)
             print(f"cases = {found['cases']}")
             print(f"failures = {found['failures']}")
+            print(f"listed_misses = {found['listed_misses']}")
     except (LogicBenchError, model.ModelError) as error:
         print(f"saplock logic: {error}", file=sys.stderr)
         return 1

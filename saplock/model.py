@@ -634,6 +634,27 @@ def loop_bandwidth(beta, gain, f_ref=F_REF, points=20001):
     return float(frequencies[k - 1] + share * (frequencies[k] - frequencies[k - 1]))
 
 
+def hold_range_pct(parameters, ratio):
+    """Smaller-side hold range (%) at a ratio: the smaller of the correction's peaks on the early and late side of
+    the stable neutral point, over ratio free-running periods."""
+    delays, shifts = correction_points(parameters.correction)
+    offset = _wrap(delays - parameters.neutral)
+    order = np.argsort(offset)
+    offset, shifts = offset[order], shifts[order]
+    late = early = 0.0
+    for value in shifts[offset > 0]:
+        if value <= 0:
+            break
+        late = max(late, value)
+    for value in shifts[offset < 0][::-1]:
+        if value >= 0:
+            break
+        early = max(early, -value)
+    if not (early > 0 and late > 0):
+        raise ModelError("the correction has no peak on one side of its neutral point")
+    return float(100 * min(early, late) / int(ratio))
+
+
 def worst_over(values, bigger_is_worse=True):
     """The worst of a {ratio: value} table and its ratio."""
     if not values:

@@ -5,6 +5,7 @@
 import json
 import shutil
 import sys
+from dataclasses import replace
 
 import pytest
 
@@ -15,14 +16,17 @@ from saplock import logic_cases  # noqa: E402
 
 
 def wakes(cycles):
-    return [{"side": side, "phase": phase, "cycles": value} for side, phase, value in
-            zip((10, 10, 10, 11, 11, 11), (0.1, 0.5, 0.9) * 2, cycles)]
+    """Fifteen wakes over the drift grid and the phases, all at 6 cycles but the given {index: cycles}."""
+    grid = [(share, phase) for phase in logicbench.WAKE_PHASES for share in logicbench.DRIFT_GRID]
+    return [{"drift_share": share, "phase": phase, "cycles": cycles.get(k, 6)} for k, (share, phase) in enumerate(grid)]
 
 
-def figures_data(cold, relock):
+def figures_data(cold, relock, drift=None):
+    drift = drift or {ratio: (0.15, 0.15) for ratio in cold}
     return {"job": "model_figures", "ratios": [
         {"ratio": ratio, "cold_start_us": cold[ratio], "lock_band": 20 + ratio, "lock_fine": 100 + ratio,
-         "relock": wakes(relock[ratio])} for ratio in cold]}
+         "relock": wakes(relock[ratio]), "hold_range_pct": 1.8 / ratio, "relock_drift_fast_pct": drift[ratio][0],
+         "relock_drift_slow_pct": drift[ratio][1]} for ratio in cold]}
 
 
 # ------------------------------------------------------------------------------
@@ -31,35 +35,82 @@ def figures_data(cold, relock):
 
 def test_worst_relock_and_cold_start_in_both_orders():
     cold = {12: 1.2, 18: 1.6}
-    relock = {12: [6, 6, 7, 6, 6, 6], 18: [6, 9, 6, 6, 6, 6]}
+    relock = {12: {2: 7}, 18: {14: 9}}
     found = logicbench.relock_figures(figures_data(cold, relock), [12, 18])
     assert (found["cold_start_us"], found["cold_start_ratio"]) == (1.6, 18)
     assert (found["relock_cycles"], found["relock_ratio"]) == (9, 18)
     assert (found["lock_band_12"], found["lock_fine_18"]) == (32, 118)
 
     cold = {12: 1.6, 18: 1.2}
-    relock = {12: [6, 9, 6, 6, 6, 6], 18: [6, 6, 7, 6, 6, 6]}
+    relock = {12: {14: 9}, 18: {2: 7}}
     found = logicbench.relock_figures(figures_data(cold, relock), [12, 18])
     assert (found["cold_start_us"], found["cold_start_ratio"]) == (1.6, 12)
     assert (found["relock_cycles"], found["relock_ratio"]) == (9, 12)
 
 
-def test_a_ratio_that_never_locks_or_settles_counts_as_its_whole_run():
+def test_relock_drift_is_the_smallest_side_over_the_ratios_in_both_orders():
+    relock = {12: {}, 18: {}}
+    cold = {12: 1.2, 18: 1.3}
+    found = logicbench.relock_figures(figures_data(cold, relock, {12: (0.16, 0.07), 18: (0.11, 0.12)}), [12, 18])
+    assert (found["relock_drift_pct"], found["relock_drift_ratio"]) == (0.07, 12)
+    assert found["relock_hold_pct"] == pytest.approx(0.15)
+    found = logicbench.relock_figures(figures_data(cold, relock, {12: (0.16, 0.17), 18: (0.05, 0.12)}), [12, 18])
+    assert (found["relock_drift_pct"], found["relock_drift_ratio"]) == (0.05, 18)
+    assert found["relock_hold_pct"] == pytest.approx(0.1)
+
+
+def test_a_ratio_that_never_locks_or_relocks_counts_as_its_whole_run():
     cold = {12: None, 18: 1.2}
-    relock = {12: [], 18: [6, None, 6, 6, 6, 6]}
-    data = figures_data(cold, relock)
-    found = logicbench.relock_figures(data, [12, 18], cold_limit_us=10.0, wake_cycles=160)
+    data = figures_data(cold, {12: {}, 18: {4: None}})
+    data["ratios"][0]["relock"] = []
+    found = logicbench.relock_figures(data, [12, 18], cold_limit_us=10.0, wake_cycles=80)
     assert (found["cold_start_us"], found["cold_start_ratio"]) == (10.0, 12)
-    assert (found["relock_cycles"], found["relock_ratio"]) == (160, 12)
+    assert (found["relock_cycles"], found["relock_ratio"]) == (80, 12)
+    assert (found["relock_drift_pct"], found["relock_drift_ratio"]) == (0.0, 12)
 
 
-def test_figures_with_a_missing_ratio_or_wake_fail():
-    data = figures_data({12: 1.2, 18: 1.3}, {12: [6] * 6, 18: [6] * 6})
+def test_figures_with_a_missing_ratio_wake_or_drift_fail():
+    data = figures_data({12: 1.2, 18: 1.3}, {12: {}, 18: {}})
     with pytest.raises(logicbench.LogicBenchError, match="ratios"):
         logicbench.relock_figures(data, [12, 13, 18])
     data["ratios"][1]["relock"] = data["ratios"][1]["relock"][:4]
-    with pytest.raises(logicbench.LogicBenchError, match="4 wakes"):
+    with pytest.raises(logicbench.LogicBenchError, match="4 wakes, 15 expected"):
         logicbench.relock_figures(data, [12, 18])
+    data = figures_data({12: 1.2, 18: 1.3}, {12: {}, 18: {}})
+    del data["ratios"][0]["relock_drift_slow_pct"]
+    with pytest.raises(logicbench.LogicBenchError, match="no relock_drift_slow_pct"):
+        logicbench.relock_figures(data, [12, 18])
+
+
+def test_hold_range_is_the_smaller_peak_over_the_ratio():
+    parameters = model.load(model.CASES / "model_typical.json")
+    # the injection bench's own figure at N = 18, and the same peak over 12 periods
+    assert model.hold_range_pct(parameters, 18) == pytest.approx(parameters.hold_range_pct, rel=1e-3)
+    assert model.hold_range_pct(parameters, 12) == pytest.approx(1.5 * parameters.hold_range_pct, rel=1e-3)
+    # a curve with the late peak the smaller, then the same curve mirrored so the early peak is
+    curve = [[0.0, 0.0], [0.05, 0.02], [0.2, 0.005], [0.4, 0.0], [0.6, -0.002], [0.8, -0.004], [0.95, -0.036]]
+    late = model.hold_range_pct(replace(parameters, correction=curve, neutral=0.0), 10)
+    mirrored = [[(1 - delay) % 1.0, -shift] for delay, shift in curve]
+    early = model.hold_range_pct(replace(parameters, correction=mirrored, neutral=0.0), 10)
+    assert late == pytest.approx(0.2) and early == pytest.approx(0.2)
+    swapped = [[delay, 2 * shift if shift > 0 else shift / 2] for delay, shift in curve]
+    assert model.hold_range_pct(replace(parameters, correction=swapped, neutral=0.0), 10) == pytest.approx(0.18)
+
+
+def test_listed_miss_is_reported_apart_from_the_failures(tmp_path, monkeypatch):
+    listed = next(case for case in logicbench.CASES if case.known_miss)
+    other = next(case for case in logicbench.CASES if not case.known_miss)
+    results = {"job": "logic_cases", "cases": [
+        {"name": listed.name, "passed": False, "detail": "lost never rose", "cycles": 10},
+        {"name": other.name, "passed": True, "detail": "ok", "cycles": 10}]}
+    monkeypatch.setattr(logicbench, "session", lambda *args, **kwargs: results)
+    lines = []
+    found = logicbench.run(tmp_path, cases=[listed.name, other.name], echo=lines.append)
+    assert (found["failures"], found["listed_misses"]) == (0, 1)
+    assert any(line.startswith(f"listed  {listed.name}") for line in lines)
+    results["cases"][1]["passed"] = False
+    found = logicbench.run(tmp_path, cases=[listed.name, other.name], echo=lines.append)
+    assert (found["failures"], found["listed_misses"]) == (1, 1)
 
 
 # ------------------------------------------------------------------------------
@@ -151,19 +202,32 @@ def entries(lateness, first=0):
     return [{"cycle": first + k, "arrival": value, "corrected": value} for k, value in enumerate(lateness)]
 
 
-def test_settle_cycle_is_the_first_cycle_that_stays_within_the_limit():
+def relock_entries(lateness, first=0, band=22, lost=()):
+    return [{"cycle": first + k, "arrival": value, "corrected": value, "band": band, "lost": int(k in lost)}
+            for k, value in enumerate(lateness)]
+
+
+def test_relock_is_read_against_the_reference_grid():
     ps = 1e-12
-    # none, then 30 ps closing by half a cycle, settling at 2 ps
+    centre = 0.5 * model.T_REF
+    # none, then 30 ps closing by half a cycle to 2 ps: within 10 ps from entry 4, whose pulse centre
+    # is 6 cycles after a wake 1.5 cycles before entry 0
     values = [None, None, 30 * ps, 15 * ps, 9 * ps, 5 * ps] + [2 * ps] * 20
-    assert logic_cases.settle_cycle(entries(values, first=100)) == 104
+    assert logic_cases.relock_cycle(relock_entries(values, first=100), 98.5, centre) == 6
     # a cycle that leaves the band again moves the answer after it
     values[8] = 14 * ps
-    assert logic_cases.settle_cycle(entries(values, first=100)) == 109
+    assert logic_cases.relock_cycle(relock_entries(values, first=100), 98.5, centre) == 11
     # a late edge counts like an early one
     values = [None, -30 * ps, -11 * ps, -7 * ps] + [0.0] * 20
-    assert logic_cases.settle_cycle(entries(values)) == 3
-    # a ring still stopped at the end never settles
-    assert logic_cases.settle_cycle(entries([0.0] * 20 + [None])) is None
+    assert logic_cases.relock_cycle(relock_entries(values), 0.0, 0.0) == 3
+    # a ring that rests 12 ps off the grid never relocked, however still it is
+    assert logic_cases.relock_cycle(relock_entries([12 * ps] * 30), 0.0, 0.0) is None
+    # nor a ring still stopped at the end, a loop that lost lock or one that moved its band
+    assert logic_cases.relock_cycle(relock_entries([0.0] * 20 + [None]), 0.0, 0.0) is None
+    assert logic_cases.relock_cycle(relock_entries([0.0] * 20, lost=(15,)), 0.0, 0.0) is None
+    moved = relock_entries([0.0] * 20)
+    moved[-1]["band"] = 23
+    assert logic_cases.relock_cycle(moved, 0.0, 0.0) is None
 
 
 def test_held_needs_a_running_ring_inside_its_span():

@@ -125,6 +125,7 @@ module lock_logic #(
         .rst_n  (rst_n),
         .load   (phase == RESET),
         .enable (phase == TRACK),
+        .gear   (1'b0),
         .lead   (lead),
         .preset (PRESET_FINE),
         .fine   (fine)

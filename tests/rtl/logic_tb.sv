@@ -13,6 +13,12 @@
 `ifndef TRACK_FRAC
 `define TRACK_FRAC 5
 `endif
+`ifndef GEAR_FRAC
+`define GEAR_FRAC 0
+`endif
+`ifndef GEAR_CYCLES
+`define GEAR_CYCLES 24
+`endif
 `ifndef LOCK_CYCLES
 `define LOCK_CYCLES 64
 `endif
@@ -29,6 +35,8 @@ module logic_tb;
     localparam int ARM      = `ARM_CYCLES;
     localparam int HOLD     = `TRACK_HOLD;
     localparam int FRAC     = `TRACK_FRAC;
+    localparam int GEAR     = `GEAR_CYCLES;
+    localparam int GEAR_LSB = `GEAR_FRAC;
     localparam int LOCK     = `LOCK_CYCLES;
     localparam int LOST     = `LOST_CYCLES;
     localparam int OUTSIDE  = `OUTSIDE_CYCLES;
@@ -309,6 +317,32 @@ module logic_tb;
         force_late = 1'b0;
     endtask
 
+    // After a wake the first GEAR decisions step the accumulator 2^-GEAR_LSB of a code each, then TRACK_FRAC
+    // returns. Each edge's step follows the late it sampled, which is still on the line when the outputs are read.
+    // The decisions are forced down for the first half of the gear and up after it, then down at the normal gain,
+    // with the stand-in's hold widened so that the walk does not slip the ring.
+    task automatic expect_gear(string what, int release_edge, int code);
+        int total = (code << FRAC) | ((FRAC > 0) ? 1 << (FRAC - 1) : 0);
+        int stride;
+        hold_lsb    = 1 << 20;
+        force_late  = 1'b1;
+        force_value = 1'b1;
+        while (pulse < release_edge + HOLD) begin
+            expect_equal($sformatf("%s: fine held at edge %0d", what, pulse), fine, code);
+            step();
+        end
+        for (int decision = 1; decision <= GEAR + (1 << FRAC); decision++) begin
+            stride = (decision <= GEAR) ? 1 << (FRAC - GEAR_LSB) : 1;
+            total += late ? -stride : stride;
+            expect_equal($sformatf("%s: fine after decision %0d", what, decision), fine, total >> FRAC);
+            force_value = decision < GEAR / 2 || decision >= GEAR;
+            step();
+        end
+        expect_true({what, ": the gear walked the code down and back"}, (total >> FRAC) < code);
+        force_late = 1'b0;
+        hold_lsb   = 6;
+    endtask
+
     task automatic expect_outputs(string what, logic bias_wanted, logic ring_wanted, logic inj_wanted,
                                   logic restart_wanted);
         expect_equal({what, ": bias_en"}, bias_en, bias_wanted);
@@ -412,7 +446,7 @@ module logic_tb;
         end
         step();
         expect_equal("wake released on the edge after arming", last_inject, first + ARM + 1);
-        expect_hold("wake", first + ARM + 1, kept_fine);
+        expect_gear("wake", first + ARM + 1, kept_fine);
         wait_locked("wake", LOCK + 64, taken);
         $display("wake to locked: %0d edges", pulse - first + 1);
         expect_equal("search windows on wake", search_releases, 0);

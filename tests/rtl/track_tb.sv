@@ -33,12 +33,12 @@ module track_tb;
     logic [23:0] dout;
 
     track #(.FRAC(2), .RESET_CODE(8'd128)) narrow (
-        .clk(clk), .rst_n(rst_n), .load(load), .enable(enable), .lead(lead),
+        .clk(clk), .rst_n(rst_n), .load(load), .enable(enable), .gear(1'b0), .lead(lead),
         .preset(preset), .fine(fine_narrow)
     );
 
     track #(.FRAC(4), .RESET_CODE(8'd17)) wide (
-        .clk(clk), .rst_n(rst_n), .load(load), .enable(enable), .lead(lead),
+        .clk(clk), .rst_n(rst_n), .load(load), .enable(enable), .gear(1'b0), .lead(lead),
         .preset(preset), .fine(fine_wide)
     );
 
