@@ -161,10 +161,12 @@ module sequencer #(
                 detect_clear = 1'b1;
                 hopped_d     = 1'b0;
 
+                // The gear is for a wake from standby, so a bench preset that starts from reset with kept codes
+                // starts at the normal gain
                 if (valid && !take) begin
                     inj_d     = 1'b1;
                     fine_load = 1'b1;
-                    woke_d    = 1'b1;
+                    woke_d    = state == STANDBY;
                 end else begin
                     inj_d       = 1'b0;
                     woke_d      = 1'b0;

@@ -186,9 +186,14 @@ def relock_cycle(entries, fall, pulse_centre, limit=PHASE_LIMIT):
     return None if found is None else math.ceil(found + pulse_centre / model.T_REF - fall)
 
 
+class Unlocked(Exception):
+    """The loop did not lock again after a wake that lost lock."""
+
+
 async def wake_trial(bench, ratio, drift, phase):
     """Standby, then a wake at phase of a cycle with the ring's free frequency at the kept codes drift (a fraction,
-    positive fast) off ratio times the reference. Cycles from wake to relock, or None."""
+    positive fast) off ratio times the reference. Cycles from wake to relock, or None. Unlocked when a loop that
+    lost lock does not lock again within its search limit."""
     await bench.step([(0.5, "standby", 1)])
     await bench.run(STANDBY_CYCLES - 1)
     kept = bench.history[-1]
@@ -201,17 +206,37 @@ async def wake_trial(bench, ratio, drift, phase):
     cycles = relock_cycle(bench.since(first), fall, bench.parameters.pulse_centre)
 
     # A loop that lost lock searches again, and the next trial starts from its new lock
-    if bench.history[-1]["lost"] or any(entry["lost"] for entry in bench.since(first)) or not bench.history[-1]["inj_en"]:
-        await bench.run(2 * COLD_LIMIT, until=lambda entry: entry["locked"])
+    if any(entry["lost"] for entry in bench.since(first)) or not bench.history[-1]["inj_en"]:
+        if await bench.run(2 * COLD_LIMIT, until=lambda entry: entry["locked"]) is None:
+            last = bench.history[-1]
+            searches = sum(entry["band"] == 64 and entry["released"] and not entry["inj_en"]
+                           for entry in bench.since(first))
+            raise Unlocked(f"not locked within {2 * COLD_LIMIT} cycles of a wake at {drift * 100:+.4f}% that lost "
+                           f"lock: {searches} searches, ending at band {last['band']} fine {last['fine']} with "
+                           f"cal_fail {last['cal_fail']}")
     return cycles
+
+
+async def trial(bench, ratio, drift, phase):
+    """wake_trial, where a loop that cannot lock again after the wake is reset and locked at the ring's own
+    frequency, and the wake counts as never relocked. Unlocked when even that fails."""
+    try:
+        return await wake_trial(bench, ratio, drift, phase)
+    except Unlocked:
+        bench.drift = lambda cycle: 1.0
+        await bench.reset(ratio)
+        if await bench.run(2 * COLD_LIMIT, until=lambda entry: entry["locked"]) is None:
+            raise Unlocked(f"not locked within {2 * COLD_LIMIT} cycles of the reset after a wake at "
+                           f"{drift * 100:+.4f}% that lost lock") from None
+        return None
 
 
 async def drift_passes(bench, ratio, drift, trials):
     """Relock within RELOCK_LIMIT at every wake phase, stopping at the first that fails. Each wake is followed by
     one with the opposite drift, which walks the fine code back, so that the codes stay near the lock codes."""
     for phase in WAKE_PHASES:
-        cycles = await wake_trial(bench, ratio, drift, phase)
-        back = await wake_trial(bench, ratio, -drift, phase)
+        cycles = await trial(bench, ratio, drift, phase)
+        back = await trial(bench, ratio, -drift, phase)
         trials.append({"drift": drift, "phase": phase, "cycles": cycles, "back": back})
         if cycles is None or cycles > RELOCK_LIMIT:
             return False
@@ -234,26 +259,31 @@ async def ratio_figures(bench, ratio):
     found["hold_range_pct"] = hold * 100
 
     # Relock over the grid of drifts, each at every wake phase
-    # The grid's drifts come in opposite pairs, so the fine code walks back after each pair
-    relocks, passed = [], dict.fromkeys(DRIFT_GRID, True)
-    for phase in WAKE_PHASES:
-        for share in DRIFT_GRID:
-            cycles = await wake_trial(bench, ratio, share * hold, phase)
-            relocks.append({"drift_share": share, "phase": phase, "cycles": cycles})
-            passed[share] = passed[share] and cycles is not None and cycles <= RELOCK_LIMIT
-    found["relock"] = relocks
+    # The grid's drifts come in opposite pairs, so the fine code walks back after each pair. A loop that cannot
+    # lock again ends the ratio's trials, and the wakes left count as never relocked.
+    relocks, passed, trials = [], dict.fromkeys(DRIFT_GRID, True), []
+    found.update(relock=relocks, drift_trials=trials, relock_drift_fast_pct=0.0, relock_drift_slow_pct=0.0)
+    try:
+        for phase in WAKE_PHASES:
+            for share in DRIFT_GRID:
+                cycles = await trial(bench, ratio, share * hold, phase)
+                relocks.append({"drift_share": share, "phase": phase, "cycles": cycles})
+                passed[share] = passed[share] and cycles is not None and cycles <= RELOCK_LIMIT
 
-    # Largest drift on each side that relocks, by bisection from the grid's results
-    trials, drifts = [], {}
-    for sign in (1, -1):
-        low, high = 0.0, DRIFT_TOP
-        for _ in range(DRIFT_STEPS):
-            middle = (low + high) / 2
-            known = passed.get(sign * middle)
-            ok = known if known is not None else await drift_passes(bench, ratio, sign * middle * hold, trials)
-            low, high = (middle, high) if ok else (low, middle)
-        drifts["fast" if sign > 0 else "slow"] = low * hold * 100 if passed[0.0] else 0.0
-    found.update(drift_trials=trials, relock_drift_fast_pct=drifts["fast"], relock_drift_slow_pct=drifts["slow"])
+        # Largest drift on each side that relocks, by bisection from the grid's results
+        for sign, side in ((1, "fast"), (-1, "slow")):
+            low, high = 0.0, DRIFT_TOP
+            for _ in range(DRIFT_STEPS):
+                middle = (low + high) / 2
+                known = passed.get(sign * middle)
+                ok = known if known is not None else await drift_passes(bench, ratio, sign * middle * hold, trials)
+                low, high = (middle, high) if ok else (low, middle)
+            found[f"relock_drift_{side}_pct"] = low * hold * 100 if passed[0.0] else 0.0
+    except Unlocked as error:
+        done = {(wake["drift_share"], wake["phase"]) for wake in relocks}
+        relocks += [{"drift_share": share, "phase": phase, "cycles": None} for phase in WAKE_PHASES
+                    for share in DRIFT_GRID if (share, phase) not in done]
+        found.update(relock_drift_fast_pct=0.0, relock_drift_slow_pct=0.0, stopped=str(error))
     return found
 
 
@@ -495,6 +525,33 @@ async def case_drift_past_end(bench, limit):
     return f"hop to band 0 {hop - first} cycles into the drift, cal_fail {out - hop} cycles later at band 0 fine 0"
 
 
+async def case_search_short(bench, limit):
+    """The ring's target between the top of a band whose fine range ends short of the next band's middle and that
+    middle, so that the band search keeps the lower band and the fine search ends at its top code. The logic must
+    lock there or at the next band."""
+    p = bench.parameters
+    short = [band for band in range(2**model.BAND_BITS - 1) if p.period(band, model.FINE_TOP) < p.period(band + 1, 128)]
+    expect(short, "no band's fine range ends short of the next band's middle code at these parameters")
+    lock_band = model.lock_codes(p, 18)[0]
+    band = min(short, key=lambda candidate: abs(candidate - lock_band))
+    scale = model.T_REF / 18 / ((p.period(band, model.FINE_TOP) + p.period(band + 1, 128)) / 2)
+    bench.ring.scale = scale
+    bench.drift = lambda cycle: scale
+    released = await bench.reset(18)
+    await bench.run(limit, until=lambda entry: entry["locked"] or entry["lost"])
+    ended = [entry for entry in bench.since(0) if entry["inj_en"] and entry["band"] == band and entry["fine"] >= 254]
+    expect(ended, f"the search did not end at the top of band {band}")
+    last = bench.history[-1]
+    expect(last["locked"], f"not locked within {limit} cycles of reset release: the search ended at band {band} "
+                           f"fine {ended[0]['fine']}, and the codes stand at band {last['band']} fine "
+                           f"{last['fine']} with lost {last['lost']}")
+    entries = await after_lock(bench)
+    reasons = final_state(bench, entries, 18)
+    expect(not reasons, "; ".join(reasons))
+    return f"search ended at band {band} fine {ended[0]['fine']}, locked at band {entries[-1]['band']} " \
+           f"{last['cycle'] - released:.0f} cycles after reset release"
+
+
 async def case_band_gap(bench, limit):
     await cold(bench, 18)
     entry = (await after_lock(bench))[-1]
@@ -657,6 +714,7 @@ CASE_RUNS = {
     "drift_slow_return": case_drift_slow_return,
     "drift_fast_return": case_drift_fast_return,
     "drift_past_end": case_drift_past_end,
+    "search_short": case_search_short,
     "band_gap": case_band_gap,
     "range_slow": lambda bench, limit: case_range(bench, limit, range_scale(bench.parameters, slow=True), 0, 0),
     "range_fast": lambda bench, limit: case_range(bench, limit, range_scale(bench.parameters, slow=False), 127,

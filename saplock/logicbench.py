@@ -62,6 +62,11 @@ CASES = [
     Case("drift_past_end", "ring locked at band 1 drifting slow at 0.9 of the tracking slew: a hop to band 0, cal_fail "
                            "without a search, and the codes left at band 0 and fine 0, the nearest the loop reached",
          16000),
+    Case("search_short", "ratio times the reference between the top of a band whose fine range ends short of the next "
+                         "band's middle and that middle: the search ends at the top fine code, locked and held at "
+                         "that band or the next, no lost or cal_fail", COLD_LIMIT,
+         "the fine code saturates at 255 with late one-sided, so lock is never declared, lost rises after "
+         "2048 cycles and the same search repeats; a hop from there lands beyond the hold range"),
     Case("band_gap", "a gap of 0.5% between the lock band's fine range and the next band's, and a drift that forces "
                      "a hop into it: the hop returns to the band just left and sets cal_fail", 30000),
     Case("range_slow", "ring 5% slower than the target at its fastest code: cal_fail, band 0 and fine 0 at the end, "

@@ -35,16 +35,15 @@ LOOP_LINE = re.compile(r"found logic loop in module", re.M)
 # Configurations of the logic testbench: extra defines and plusargs. The walk
 # back from a hop into a band gap reads late one-sided for about 4560 edges,
 # so gap raises the loss count above that; gap_product keeps the product rules.
-# kept_arm0 uses the lock run's tracking gain. The kept configurations compare the
-# logic with the lock run's, which starts a loop in lock, so the wake gear is off.
+# kept_arm0 uses the lock run's tracking gain.
 BENCH_CONFIGS = {
     "product": ({}, ()),
     "gap": ({"LOST_CYCLES": 8192}, ("gap",)),
     "gap_product": ({}, ("gap_product",)),
     "kept_arm4": ({"KEPT_BAND": 37, "KEPT_FINE": 200, "PRESET_BAND": 37, "PRESET_FINE": 200,
-                   "ARM_CYCLES": 4, "TRACK_HOLD": 16, "TRACK_FRAC": 5, "GEAR_CYCLES": 0}, ()),
+                   "ARM_CYCLES": 4, "TRACK_HOLD": 16, "TRACK_FRAC": 5}, ()),
     "kept_arm0": ({"KEPT_BAND": 37, "KEPT_FINE": 200, "PRESET_BAND": 37, "PRESET_FINE": 200,
-                   "ARM_CYCLES": 0, "TRACK_HOLD": 3, "TRACK_FRAC": 2, "GEAR_CYCLES": 0}, ()),
+                   "ARM_CYCLES": 0, "TRACK_HOLD": 3, "TRACK_FRAC": 2}, ()),
 }
 
 

@@ -51,8 +51,9 @@ def test_bench_passes(tmp_path):
 
 # Each mutation is a deliberate test bug written into a copy, never into rtl/
 MUTATIONS = {
-    "sign": ("track.sv", "if (lead && accumulator != '0)", "if (!lead && accumulator != '0)"),
-    "wrap": ("track.sv", "if (lead && accumulator != '0)", "if (lead)"),
+    "sign": ("track.sv", "            if (lead)\n", "            if (!lead)\n"),
+    "wrap": ("track.sv", "(accumulator > stride) ? accumulator - stride : '0", "accumulator - stride"),
+    "stride": ("track.sv", "gear ? WIDTH'(1) << SHIFT : WIDTH'(1)", "WIDTH'(1)"),
     "step": ("track.sv", "accumulator[WIDTH-1 -: 8]", "accumulator[WIDTH-2 -: 8]"),
     "unknown": ("track.sv", "accumulator <= (WIDTH'(RESET_CODE) << FRAC) | HALF;", "accumulator <= 'x;"),
     "arm_edge": ("lock_logic.sv", "`define ARM_CYCLES 4", "`define ARM_CYCLES 3"),

@@ -26,7 +26,8 @@ module track_tb;
     logic       enable = 1'b0;
     logic       lead   = 1'b0;
     logic [7:0] preset = 8'd0;
-    logic [7:0] fine_narrow, fine_wide;
+    logic       gear   = 1'b0;
+    logic [7:0] fine_narrow, fine_wide, fine_geared;
 
     logic        logic_rst_n = 1'b0;
     logic        logic_lead  = 1'b0;
@@ -42,6 +43,12 @@ module track_tb;
         .preset(preset), .fine(fine_wide)
     );
 
+    // A gear of one fraction bit steps this one half a code per decision
+    track #(.FRAC(4), .GEAR_FRAC(1), .RESET_CODE(8'd90)) geared (
+        .clk(clk), .rst_n(rst_n), .load(load), .enable(enable), .gear(gear), .lead(lead),
+        .preset(preset), .fine(fine_geared)
+    );
+
     lock_logic #(.PRESET_BAND(BAND), .PRESET_FINE(FINE), .RATIO(RATIO)) sequencer (
         .din  ({logic_lead, logic_rst_n, clk}),
         .dout (dout)
@@ -51,27 +58,29 @@ module track_tb;
     // Reference model of the accumulators
     // ---------------------------------------------------------------------------
 
-    int model_narrow, model_wide;
+    int model_narrow, model_wide, model_geared;
 
     function automatic int advance(int value, int frac, logic do_load, logic do_enable,
-                                   logic down, int code);
+                                   logic down, int code, int stride = 1);
         int top = (256 << frac) - 1;
         if (do_load)
             return code * (1 << frac) + (1 << frac) / 2;
         if (!do_enable)
             return value;
         if (down)
-            return (value > 0) ? value - 1 : 0;
-        return (value < top) ? value + 1 : top;
+            return (value > stride) ? value - stride : 0;
+        return (value < top - stride) ? value + stride : top;
     endfunction
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             model_narrow = 128 * 4 + 2;
             model_wide   = 17 * 16 + 8;
+            model_geared = 90 * 16 + 8;
         end else begin
             model_narrow = advance(model_narrow, 2, load, enable, lead, preset);
             model_wide   = advance(model_wide, 4, load, enable, lead, preset);
+            model_geared = advance(model_geared, 4, load, enable, lead, preset, gear ? 8 : 1);
         end
     end
 
@@ -105,6 +114,7 @@ module track_tb;
             expect_known("wide fine", fine_wide, 8);
             expect_equal("narrow fine", fine_narrow, model_narrow >> 2);
             expect_equal("wide fine", fine_wide, model_wide >> 4);
+            expect_equal("geared fine", fine_geared, model_geared >> 4);
         end
     end
 
@@ -196,6 +206,33 @@ module track_tb;
         expect_equal("wide code after 25 decisions down", fine_wide, 48);
         enable = 1'b0;
 
+        // the gear steps half a code a decision, and its own fraction returns when it drops
+        @(negedge clk);
+        preset = 8'd50;
+        load   = 1'b1;
+        @(negedge clk);
+        load   = 1'b0;
+        enable = 1'b1;
+        gear   = 1'b1;
+        lead   = 1'b1;
+        @(negedge clk);
+        expect_equal("geared code after 1 decision down", fine_geared, 50);
+        @(negedge clk);
+        expect_equal("geared code after 2 decisions down", fine_geared, 49);
+        lead = 1'b0;
+        repeat (4) @(negedge clk);
+        expect_equal("geared code after 4 decisions up", fine_geared, 51);
+        gear = 1'b0;
+        repeat (7) @(negedge clk);
+        expect_equal("geared code 7 decisions up after the gear", fine_geared, 51);
+        @(negedge clk);
+        expect_equal("geared code 8 decisions up after the gear", fine_geared, 52);
+        repeat (15) @(negedge clk);
+        expect_equal("geared code 23 decisions up after the gear", fine_geared, 52);
+        @(negedge clk);
+        expect_equal("geared code 24 decisions up after the gear", fine_geared, 53);
+        enable = 1'b0;
+
         // hold while disabled
         @(negedge clk);
         preset = 8'd77;
@@ -218,6 +255,10 @@ module track_tb;
         repeat (40) @(negedge clk);
         expect_equal("code saturated low", fine_narrow, 0);
         expect_equal("wide code saturated low", fine_wide, 0);
+        gear = 1'b1;
+        @(negedge clk);
+        expect_equal("geared code saturated low", fine_geared, 0);
+        gear = 1'b0;
         preset = 8'd254;
         load   = 1'b1;
         @(negedge clk);
@@ -227,6 +268,10 @@ module track_tb;
         expect_equal("code saturated high", fine_narrow, 255);
         repeat (40) @(negedge clk);
         expect_equal("wide code saturated high", fine_wide, 255);
+        gear = 1'b1;
+        repeat (2) @(negedge clk);
+        expect_equal("geared code saturated high", fine_geared, 255);
+        gear   = 1'b0;
         enable = 1'b0;
 
         // asynchronous reset between edges
@@ -244,6 +289,7 @@ module track_tb;
         repeat (3000) begin
             @(negedge clk);
             lead   = draw(2);
+            gear   = (draw(4) == 0);
             enable = (draw(8) != 0);
             load   = (draw(200) == 0);
             preset = draw(256);
