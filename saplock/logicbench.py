@@ -212,8 +212,12 @@ def relock_figures(data, ratios, cold_limit_us=None, wake_cycles=None):
     worst_cold, cold_ratio = model.worst_over(cold)
     worst_relock, relock_ratio = model.worst_over(relock)
     worst_drift, drift_ratio = model.worst_over(drift, bigger_is_worse=False)
+    # the drift that relocks as a share of that ratio's hold range, below 1 where the gear falls short
+    share = {ratio: drift[ratio] / hold[ratio] if ratio in hold else 0.0 for ratio in drift}
+    worst_share, share_ratio = model.worst_over(share, bigger_is_worse=False)
     return {"relock_cycles": worst_relock, "relock_ratio": relock_ratio, "relock_drift_pct": worst_drift,
             "relock_drift_ratio": drift_ratio, "relock_hold_pct": hold.get(drift_ratio, 0.0),
+            "relock_drift_share": worst_share, "relock_drift_share_ratio": share_ratio,
             "cold_start_us": worst_cold, "cold_start_ratio": cold_ratio, **found}
 
 

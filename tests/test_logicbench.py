@@ -54,9 +54,15 @@ def test_relock_drift_is_the_smallest_side_over_the_ratios_in_both_orders():
     found = logicbench.relock_figures(figures_data(cold, relock, {12: (0.16, 0.07), 18: (0.11, 0.12)}), [12, 18])
     assert (found["relock_drift_pct"], found["relock_drift_ratio"]) == (0.07, 12)
     assert found["relock_hold_pct"] == pytest.approx(0.15)
+    assert (found["relock_drift_share"], found["relock_drift_share_ratio"]) == (pytest.approx(0.07 / 0.15), 12)
     found = logicbench.relock_figures(figures_data(cold, relock, {12: (0.16, 0.17), 18: (0.05, 0.12)}), [12, 18])
     assert (found["relock_drift_pct"], found["relock_drift_ratio"]) == (0.05, 18)
     assert found["relock_hold_pct"] == pytest.approx(0.1)
+    assert (found["relock_drift_share"], found["relock_drift_share_ratio"]) == (pytest.approx(0.5), 18)
+    # the smallest drift in % and the smallest share of the hold range can fall at different ratios
+    found = logicbench.relock_figures(figures_data(cold, relock, {12: (0.14, 0.17), 18: (0.11, 0.12)}), [12, 18])
+    assert (found["relock_drift_pct"], found["relock_drift_ratio"]) == (0.11, 18)
+    assert (found["relock_drift_share"], found["relock_drift_share_ratio"]) == (pytest.approx(0.14 / 0.15), 12)
 
 
 def test_a_ratio_that_never_locks_or_relocks_counts_as_its_whole_run():
@@ -67,6 +73,7 @@ def test_a_ratio_that_never_locks_or_relocks_counts_as_its_whole_run():
     assert (found["cold_start_us"], found["cold_start_ratio"]) == (10.0, 12)
     assert (found["relock_cycles"], found["relock_ratio"]) == (80, 12)
     assert (found["relock_drift_pct"], found["relock_drift_ratio"]) == (0.0, 12)
+    assert (found["relock_drift_share"], found["relock_drift_share_ratio"]) == (0.0, 12)
 
 
 def test_figures_with_a_missing_ratio_wake_or_drift_fail():

@@ -1,0 +1,23 @@
+# Relock slower than 40 cycles near the edge of the hold range
+
+## 1. Failure
+
+With the relock figure taken over a standby drift of the ring's free-running frequency from minus to plus the smaller-side hold range at each ratio (N = 12 to 18), and read against the reference grid, the logic around the model at typical relocked within 40 cycles only up to a drift of 0.074 % at N = 12, against a hold range of 0.149 % there (`relock_drift_pct` 0.074). At one hold range of drift the phase error never came within 10 ps in the 80 cycles after wake at most ratios, so `relock_cycles` was 80.
+
+## 2. Cause
+
+The injection alone holds the edge within 10 ps of the reference grid only while the correction needed stays below about 55 % (N = 12) to 77 % (N = 18) of its peak. Beyond that the fine code must move towards the ring's new frequency, and the integrator moves it one LSB per 32 decisions, starting 16 cycles after the release. A hold range is 4 to 27 fine LSB, so the walk takes hundreds of cycles.
+
+## 3. Fix
+
+A wake from standby runs the integrator in a gear for its first 24 decisions: GEAR_FRAC 0, one fine LSB per decision. After that the accumulator's five fraction bits (TRACK_FRAC 5) return, so the tracking bandwidth in lock is unchanged. A gear of half an LSB per decision (GEAR_FRAC 1) was not enough at fast, where a hold range is up to 27 LSB: 65 cycles at N = 12. A cold start, a new search and a start from reset with bench codes preset keep the normal gain.
+
+The figures below come from the model parameters under tests/cases, with every drift, wake phase (0.1, 0.5 and 0.9 of a cycle) and ratio, the drift search bisecting four times over 0 to 2 hold ranges.
+
+| Corner  | Relock before (cycles) | Relock after (cycles) | relock_drift_pct after (%) | Smallest drift over hold range |
+|---------|------------------------|-----------------------|----------------------------|--------------------------------|
+| typical | 80 (no relock)         | 36                    | 0.112 (N = 18)             | 1.12                           |
+| slow    | not run                | 29                    | 0.118 (N = 17)             | 1.12                           |
+| fast    | not run                | 38                    | 0.106 (N = 18)             | 1.00 (N = 12, fast side)       |
+
+The runs are in build/runs/relock_nogear (GEAR_CYCLES 0) and build/runs/relock_typical, relock_slow and relock_fast of the logic branch. The directed bench checks the gear's steps and its end on a wake, and the integrator's own bench checks the stride.
