@@ -12,8 +12,8 @@ import numpy as np
 from cocotb.triggers import Timer
 
 from saplock import model
-from saplock.logicbench import (COLD_LIMIT, DRIFT_GRID, DRIFT_STEPS, DRIFT_TOP, HOP_CYCLES, RELOCK_LIMIT,
-                                WAKE_PHASES, WAKE_RUN)
+from saplock.logicbench import (COLD_LIMIT, DRIFT_GRID, DRIFT_STEPS, DRIFT_TOP, HOP_CYCLES, RATIO_BUDGET,
+                                RELOCK_LIMIT, WAKE_PHASES, WAKE_RUN)
 
 PERIOD_PS = 4000
 OUTPUTS = ("band", "fine", "n", "bias_en", "ring_en", "inj_en", "restart", "locked", "lost", "cal_fail")
@@ -49,6 +49,7 @@ class Bench:
         self.drift = None
         self.steps = {}              # reference phase steps (s) by the step whose pulse they reach first
         self.stuck = {}              # decisions held at a value whatever the model gives, by input name
+        self.began = 0               # cycle at which the figures of the current ratio began
 
     async def begin(self, ratio):
         self.dut.clk.value = 0
@@ -219,7 +220,10 @@ async def wake_trial(bench, ratio, drift, phase):
 
 async def trial(bench, ratio, drift, phase):
     """wake_trial, where a loop that cannot lock again after the wake is reset and locked at the ring's own
-    frequency, and the wake counts as never relocked. Unlocked when even that fails."""
+    frequency, and the wake counts as never relocked. Unlocked when even that fails, or when the ratio's trials
+    have spent RATIO_BUDGET cycles."""
+    if bench.cycle - bench.began > RATIO_BUDGET:
+        raise Unlocked(f"the ratio's trials spent their {RATIO_BUDGET} cycles")
     try:
         return await wake_trial(bench, ratio, drift, phase)
     except Unlocked:
@@ -247,10 +251,11 @@ async def ratio_figures(bench, ratio):
     """Cold start from reset, relock from standby over the wake phases and a standby drift of the ring across the
     hold range, and the largest drift on each side that relocks within RELOCK_LIMIT."""
     found = {"ratio": ratio}
+    bench.began = bench.cycle
     released = await bench.reset(ratio)
     taken = await bench.run(COLD_LIMIT * 2, until=lambda entry: entry["locked"])
     if taken is None:
-        found.update(cold_start_us=None, relock=[])
+        found.update(cold_start_us=None, relock=[], cycles=bench.cycle - bench.began)
         return found
     locked = bench.history[-1]
     found.update(cold_start_us=(locked["cycle"] - released) * model.T_REF * 1e6, lock_band=locked["band"],
@@ -284,6 +289,7 @@ async def ratio_figures(bench, ratio):
         relocks += [{"drift_share": share, "phase": phase, "cycles": None} for phase in WAKE_PHASES
                     for share in DRIFT_GRID if (share, phase) not in done]
         found.update(relock_drift_fast_pct=0.0, relock_drift_slow_pct=0.0, stopped=str(error))
+    found["cycles"] = bench.cycle - bench.began
     return found
 
 

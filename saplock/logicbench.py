@@ -26,6 +26,9 @@ RELOCK_LIMIT = 40            # the relock row's limit, which the drift search ho
 DRIFT_GRID = (0.0, 0.5, -0.5, 1.0, -1.0)
 DRIFT_TOP = 2.0              # the drift search spans 0 to this many hold ranges in DRIFT_STEPS halvings
 DRIFT_STEPS = 4
+# Cycles of one ratio's figures after which no further wake is tried, about 1.5 times what the committed
+# parameters need, so that a faulty design costs the blocks bench a bounded time
+RATIO_BUDGET = 12000
 HOP_CYCLES = 8192            # the logic's hop window, within which a hop back sets cal_fail
 
 
