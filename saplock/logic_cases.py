@@ -12,18 +12,15 @@ import numpy as np
 from cocotb.triggers import Timer
 
 from saplock import model
-from saplock.logicbench import COLD_LIMIT, HOP_CYCLES, WAKE_CYCLES
+from saplock.logicbench import (COLD_LIMIT, DRIFT_GRID, DRIFT_STEPS, DRIFT_TOP, HOP_CYCLES, RATIO_BUDGET,
+                                RELOCK_LIMIT, WAKE_PHASES, WAKE_RUN)
 
 PERIOD_PS = 4000
 OUTPUTS = ("band", "fine", "n", "bias_en", "ring_en", "inj_en", "restart", "locked", "lost", "cal_fail")
 PHASE_LIMIT = 10e-12         # the relock row's phase error
-SETTLED_WINDOW = 16          # cycles at the end of a run whose mean the phase error is read against
 HELD_WINDOW = 32             # cycles over which a held ring must stay within HELD_SPAN
 HELD_SPAN = 10e-12
 STANDBY_CYCLES = 20
-WAKE_PHASES = (0.1, 0.5, 0.9)
-RELOCK_LOCK_LIMIT = 400
-SIDE_LIMIT = 128
 
 
 class UnknownOutput(RuntimeError):
@@ -51,6 +48,8 @@ class Bench:
         self.history = []
         self.drift = None
         self.steps = {}              # reference phase steps (s) by the step whose pulse they reach first
+        self.stuck = {}              # decisions held at a value whatever the model gives, by input name
+        self.began = 0               # cycle at which the figures of the current ratio began
 
     async def begin(self, ratio):
         self.dut.clk.value = 0
@@ -101,9 +100,8 @@ class Bench:
         if self.drift is not None:
             self.ring.scale = self.drift(self.cycle)
         self.ring.interval(acting, current)
-        self.dut.lead.value = self.ring.lead
-        self.dut.late.value = self.ring.late
-        self.dut.outside.value = self.ring.outside
+        for name in ("lead", "late", "outside"):
+            getattr(self.dut, name).value = self.stuck.get(name, getattr(self.ring, name))
         self.acting = current
         entry = dict(current, cycle=self.cycle, arrival=record["arrival"], corrected=record["corrected"],
                      divider=record["divider"], released=record["released"], lead_in=self.ring.lead,
@@ -131,22 +129,6 @@ class Bench:
 
     def since(self, cycle):
         return [entry for entry in self.history if entry["cycle"] >= cycle]
-
-
-def settle_cycle(entries, limit=PHASE_LIMIT, window=SETTLED_WINDOW):
-    """The first cycle from which the ring's lateness, as each edge arrives and after its correction, stays within
-    limit of its mean over the last window cycles, or None. Cycles without a running ring never count."""
-    if len(entries) < window or any(entry["arrival"] is None for entry in entries[-window:]):
-        return None
-    mean = np.mean([(entry["arrival"] + entry["corrected"]) / 2 for entry in entries[-window:]])
-    found = None
-    for entry in entries:
-        inside = entry["arrival"] is not None and max(abs(entry["arrival"] - mean), abs(entry["corrected"] - mean)) <= limit
-        if inside and found is None:
-            found = entry["cycle"]
-        elif not inside:
-            found = None
-    return found
 
 
 def held(entries, window=HELD_WINDOW, span=HELD_SPAN):
@@ -187,39 +169,127 @@ def on_tap_p(entry):
 # Figures for the blocks bench
 # ------------------------------------------------------------------------------
 
+def relock_cycle(entries, fall, pulse_centre, limit=PHASE_LIMIT):
+    """Cycles from the wake (fall, in cycles) to the first pulse from which every edge to the end of entries lies
+    within limit of the reference grid, as it arrives and after its correction, or None. A loop that lost lock, or
+    moved its band, never relocked."""
+    if not entries or any(entry["lost"] for entry in entries):
+        return None
+    if any(entry["band"] != entries[0]["band"] for entry in entries):
+        return None
+    found = None
+    for entry in entries:
+        inside = entry["arrival"] is not None and max(abs(entry["arrival"]), abs(entry["corrected"])) <= limit
+        if inside and found is None:
+            found = entry["cycle"]
+        elif not inside:
+            found = None
+    return None if found is None else math.ceil(found + pulse_centre / model.T_REF - fall)
+
+
+class Unlocked(Exception):
+    """The loop did not lock again after a wake that lost lock."""
+
+
+async def wake_trial(bench, ratio, drift, phase):
+    """Standby, then a wake at phase of a cycle with the ring's free frequency at the kept codes drift (a fraction,
+    positive fast) off ratio times the reference. Cycles from wake to relock, or None. Unlocked when a loop that
+    lost lock does not lock again within its search limit."""
+    await bench.step([(0.5, "standby", 1)])
+    await bench.run(STANDBY_CYCLES - 1)
+    kept = bench.history[-1]
+    scale = model.T_REF / ratio / (bench.parameters.period(kept["band"], kept["fine"]) * (1 + drift))
+    bench.drift = lambda cycle: scale
+    fall = bench.cycle + phase
+    first = bench.cycle
+    await bench.step([(phase, "standby", 0)])
+    await bench.run(WAKE_RUN - 1)
+    cycles = relock_cycle(bench.since(first), fall, bench.parameters.pulse_centre)
+
+    # A loop that lost lock searches again, and the next trial starts from its new lock
+    if any(entry["lost"] for entry in bench.since(first)) or not bench.history[-1]["inj_en"]:
+        if await bench.run(2 * COLD_LIMIT, until=lambda entry: entry["locked"]) is None:
+            last = bench.history[-1]
+            searches = sum(entry["band"] == 64 and entry["released"] and not entry["inj_en"]
+                           for entry in bench.since(first))
+            raise Unlocked(f"not locked within {2 * COLD_LIMIT} cycles of a wake at {drift * 100:+.4f}% that lost "
+                           f"lock: {searches} searches, ending at band {last['band']} fine {last['fine']} with "
+                           f"cal_fail {last['cal_fail']}")
+    return cycles
+
+
+async def trial(bench, ratio, drift, phase):
+    """wake_trial, where a loop that cannot lock again after the wake is reset and locked at the ring's own
+    frequency, and the wake counts as never relocked. Unlocked when even that fails, or when the ratio's trials
+    have spent RATIO_BUDGET cycles."""
+    if bench.cycle - bench.began > RATIO_BUDGET:
+        raise Unlocked(f"the ratio's trials spent their {RATIO_BUDGET} cycles")
+    try:
+        return await wake_trial(bench, ratio, drift, phase)
+    except Unlocked:
+        bench.drift = lambda cycle: 1.0
+        await bench.reset(ratio)
+        if await bench.run(2 * COLD_LIMIT, until=lambda entry: entry["locked"]) is None:
+            raise Unlocked(f"not locked within {2 * COLD_LIMIT} cycles of the reset after a wake at "
+                           f"{drift * 100:+.4f}% that lost lock") from None
+        return None
+
+
+async def drift_passes(bench, ratio, drift, trials):
+    """Relock within RELOCK_LIMIT at every wake phase, stopping at the first that fails. Each wake is followed by
+    one with the opposite drift, which walks the fine code back, so that the codes stay near the lock codes."""
+    for phase in WAKE_PHASES:
+        cycles = await trial(bench, ratio, drift, phase)
+        back = await trial(bench, ratio, -drift, phase)
+        trials.append({"drift": drift, "phase": phase, "cycles": cycles, "back": back})
+        if cycles is None or cycles > RELOCK_LIMIT:
+            return False
+    return True
+
+
 async def ratio_figures(bench, ratio):
-    """Cold start from reset and relock from standby at both sides of the dither and at each wake phase."""
+    """Cold start from reset, relock from standby over the wake phases and a standby drift of the ring across the
+    hold range, and the largest drift on each side that relocks within RELOCK_LIMIT."""
     found = {"ratio": ratio}
+    bench.began = bench.cycle
     released = await bench.reset(ratio)
     taken = await bench.run(COLD_LIMIT * 2, until=lambda entry: entry["locked"])
     if taken is None:
-        found.update(cold_start_us=None, relock=[])
+        found.update(cold_start_us=None, relock=[], cycles=bench.cycle - bench.began)
         return found
     locked = bench.history[-1]
     found.update(cold_start_us=(locked["cycle"] - released) * model.T_REF * 1e6, lock_band=locked["band"],
                  lock_fine=locked["fine"], cal_fail=locked["cal_fail"])
-    await bench.run(64)
-    codes = [entry["fine"] for entry in bench.history[-64:]]
-    found["dither"] = [min(codes), max(codes)]
+    hold = model.hold_range_pct(bench.parameters, ratio) / 100
+    found["hold_range_pct"] = hold * 100
 
-    relocks = []
-    for side in found["dither"]:
+    # Relock over the grid of drifts, each at every wake phase
+    # The grid's drifts come in opposite pairs, so the fine code walks back after each pair. A loop that cannot
+    # lock again ends the ratio's trials, and the wakes left count as never relocked.
+    relocks, passed, trials = [], dict.fromkeys(DRIFT_GRID, True), []
+    found.update(relock=relocks, drift_trials=trials, relock_drift_fast_pct=0.0, relock_drift_slow_pct=0.0)
+    try:
         for phase in WAKE_PHASES:
-            if await bench.run(SIDE_LIMIT, until=lambda entry: entry["fine"] == side and entry["locked"]) is None:
-                relocks.append({"side": side, "phase": phase, "cycles": None, "reason": "never at that code"})
-                continue
-            await bench.step([(0.5, "standby", 1)])
-            await bench.run(STANDBY_CYCLES - 1)
-            fall = bench.cycle + phase
-            first = bench.cycle
-            await bench.step([(phase, "standby", 0)])
-            await bench.run(WAKE_CYCLES - 1)
-            settled = settle_cycle(bench.since(first))
-            relock = None if settled is None else math.ceil(settled + bench.parameters.pulse_centre / model.T_REF - fall)
-            relocks.append({"side": side, "phase": phase, "cycles": relock, "kept": bench.since(first)[0]["fine"],
-                            "band_kept": all(entry["band"] == locked["band"] for entry in bench.since(first))})
-            await bench.run(RELOCK_LOCK_LIMIT, until=lambda entry: entry["locked"])
-    found["relock"] = relocks
+            for share in DRIFT_GRID:
+                cycles = await trial(bench, ratio, share * hold, phase)
+                relocks.append({"drift_share": share, "phase": phase, "cycles": cycles})
+                passed[share] = passed[share] and cycles is not None and cycles <= RELOCK_LIMIT
+
+        # Largest drift on each side that relocks, by bisection from the grid's results
+        for sign, side in ((1, "fast"), (-1, "slow")):
+            low, high = 0.0, DRIFT_TOP
+            for _ in range(DRIFT_STEPS):
+                middle = (low + high) / 2
+                known = passed.get(sign * middle)
+                ok = known if known is not None else await drift_passes(bench, ratio, sign * middle * hold, trials)
+                low, high = (middle, high) if ok else (low, middle)
+            found[f"relock_drift_{side}_pct"] = low * hold * 100 if passed[0.0] else 0.0
+    except Unlocked as error:
+        done = {(wake["drift_share"], wake["phase"]) for wake in relocks}
+        relocks += [{"drift_share": share, "phase": phase, "cycles": None} for phase in WAKE_PHASES
+                    for share in DRIFT_GRID if (share, phase) not in done]
+        found.update(relock_drift_fast_pct=0.0, relock_drift_slow_pct=0.0, stopped=str(error))
+    found["cycles"] = bench.cycle - bench.began
     return found
 
 
@@ -319,10 +389,9 @@ async def case_wake_kept(bench, limit):
     await bench.step([(0.5, "standby", 0)])
     await bench.run(limit - 1)
     entries = bench.since(first)
-    settled = settle_cycle(entries)
-    expect(settled is not None, "the phase error never settles within 10 ps")
-    cycles = math.ceil(settled + bench.parameters.pulse_centre / model.T_REF - fall)
-    expect(cycles <= 40, f"the phase error settles within 10 ps {cycles} cycles after wake, the limit is 40")
+    cycles = relock_cycle(entries, fall, bench.parameters.pulse_centre)
+    expect(cycles is not None, "the phase error never settles within 10 ps of the reference grid")
+    expect(cycles <= RELOCK_LIMIT, f"the phase error settles within 10 ps {cycles} cycles after wake, the limit is 40")
     expect(all(entry["band"] == before["band"] for entry in entries), "the band code moved")
     expect(not releases(entries, injection=0), "a search window ran")
     expect(not any(entry["lost"] or entry["cal_fail"] for entry in entries), "lost or cal_fail was set")
@@ -331,9 +400,10 @@ async def case_wake_kept(bench, limit):
     return f"phase error within 10 ps {cycles} cycles after wake, locked again"
 
 
-async def case_wake_off(bench, limit, scale):
+async def case_wake_off(bench, limit, scale, stuck=None):
     await cold(bench, 18)
     await after_lock(bench)
+    bench.stuck = dict(stuck or {})
     await bench.step([(0.5, "standby", 1)])
     bench.ring.scale = scale
     bench.drift = lambda cycle: scale
@@ -430,6 +500,62 @@ async def case_drift_fast_return(bench, limit):
     expect(hops[1] - hops[0] <= HOP_CYCLES, f"the hop back came {hops[1] - hops[0]} cycles after the first")
     expect(failed, "cal_fail was not set")
     return f"hop back {how} {hops[1] - hops[0]} cycles after the first, cal_fail set"
+
+
+async def case_drift_past_end(bench, limit):
+    """The ring locked at band 1 drifts slow at 0.9 of the tracking slew, past the fastest code. The codes left at
+    cal_fail must be band 0, fine 0, the nearest to the ring that the loop reached."""
+    p = bench.parameters
+    scale = model.T_REF / 18 / p.period(1, 150)
+    bench.ring.scale = scale
+    bench.drift = lambda cycle: scale
+    await cold(bench, 18)
+    entry = (await after_lock(bench))[-1]
+    expect(entry["band"] == 1, f"locked at band {entry['band']} fine {entry['fine']}, not at band 1")
+    first = bench.cycle
+    slew = fine_rate(bench, entry) / 2**model.FRAC
+    out = await ramp(bench, 0.9 * slew, limit, lambda entry: entry["cal_fail"])
+    expect(out is not None, f"cal_fail not set within {limit} cycles of the drift's start")
+    hold(bench)
+    entries = bench.since(first)
+    hop = next((entry["cycle"] for entry in entries if entry["band"] == 0), None)
+    expect(hop is not None, "no hop to band 0 before cal_fail")
+    expect(not releases(entries, injection=0), "a search window ran before cal_fail")
+    reached = any(entry["band"] == 0 and entry["fine"] == 0 for entry in entries)
+    entries += await after_lock(bench, 32)
+    last = entries[-1]
+    expect((last["band"], last["fine"]) == (0, 0),
+           f"codes left at band {last['band']} fine {last['fine']} with cal_fail, "
+           f"{'after' if reached else 'and never'} reaching band 0 fine 0")
+    expect(last["cal_fail"] and not last["locked"], "cal_fail low or locked high at the end")
+    return f"hop to band 0 {hop - first} cycles into the drift, cal_fail {out - hop} cycles later at band 0 fine 0"
+
+
+async def case_search_short(bench, limit):
+    """The ring's target between the top of a band whose fine range ends short of the next band's middle and that
+    middle, so that the band search keeps the lower band and the fine search ends at its top code. The logic must
+    lock there or at the next band."""
+    p = bench.parameters
+    short = [band for band in range(2**model.BAND_BITS - 1) if p.period(band, model.FINE_TOP) < p.period(band + 1, 128)]
+    expect(short, "no band's fine range ends short of the next band's middle code at these parameters")
+    lock_band = model.lock_codes(p, 18)[0]
+    band = min(short, key=lambda candidate: abs(candidate - lock_band))
+    scale = model.T_REF / 18 / ((p.period(band, model.FINE_TOP) + p.period(band + 1, 128)) / 2)
+    bench.ring.scale = scale
+    bench.drift = lambda cycle: scale
+    released = await bench.reset(18)
+    await bench.run(limit, until=lambda entry: entry["locked"] or entry["lost"])
+    ended = [entry for entry in bench.since(0) if entry["inj_en"] and entry["band"] == band and entry["fine"] >= 254]
+    expect(ended, f"the search did not end at the top of band {band}")
+    last = bench.history[-1]
+    expect(last["locked"], f"not locked within {limit} cycles of reset release: the search ended at band {band} "
+                           f"fine {ended[0]['fine']}, and the codes stand at band {last['band']} fine "
+                           f"{last['fine']} with lost {last['lost']}")
+    entries = await after_lock(bench)
+    reasons = final_state(bench, entries, 18)
+    expect(not reasons, "; ".join(reasons))
+    return f"search ended at band {band} fine {ended[0]['fine']}, locked at band {entries[-1]['band']} " \
+           f"{last['cycle'] - released:.0f} cycles after reset release"
 
 
 async def case_band_gap(bench, limit):
@@ -589,9 +715,12 @@ CASE_RUNS = {
     "wake_kept": case_wake_kept,
     "wake_fast": lambda bench, limit: case_wake_off(bench, limit, 0.99),
     "wake_slow": lambda bench, limit: case_wake_off(bench, limit, 1.01),
+    "wake_outside_stuck": lambda bench, limit: case_wake_off(bench, limit, 1 / 1.015, {"outside": 0}),
     "ratio_in_standby": case_ratio_in_standby,
     "drift_slow_return": case_drift_slow_return,
     "drift_fast_return": case_drift_fast_return,
+    "drift_past_end": case_drift_past_end,
+    "search_short": case_search_short,
     "band_gap": case_band_gap,
     "range_slow": lambda bench, limit: case_range(bench, limit, range_scale(bench.parameters, slow=True), 0, 0),
     "range_fast": lambda bench, limit: case_range(bench, limit, range_scale(bench.parameters, slow=False), 127,
@@ -628,7 +757,7 @@ async def logic_cases(dut):
         if chosen and case.name not in chosen.split(","):
             continue
         bench.ring = model.Ring(parameters, noise)
-        bench.acting, bench.drift, bench.history = None, None, []
+        bench.acting, bench.drift, bench.history, bench.stuck = None, None, [], {}
         dut._log.info(f"case {case.name}: expect {case.expected} (limit {case.limit} cycles)")
         first = bench.cycle
         try:

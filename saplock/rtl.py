@@ -120,7 +120,8 @@ def compile(folder, top, defines=None, extra=(), root=ROOT):
 
 def simulate(compiled, plusargs=()):
     """Run a compiled bench with vvp; the log lands beside it."""
-    compiled = Path(compiled)
+    # vvp runs in the bench's own folder, so a relative path would no longer point at it
+    compiled = Path(compiled).resolve()
     command = [str(vvp()), "-n", str(compiled), *[f"+{arg}" for arg in plusargs]]
     try:
         done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
