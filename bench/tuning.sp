@@ -14,7 +14,8 @@
 * sources src_band<k> and src_fine<k> (at their own levels, through the output
 * resistance of a kit inverter), src_en, and src_arm, src_rel and
 * src_restart (inverted, through kit inverters), and the run length, .param
-* tstop and tmax.
+* tstop and tmax. A supply or temperature run also puts .param vdd or .temp
+* there, after the corner's own lines, which it then overrides.
 
 .include corner.spice
 .include stimulus.spice
@@ -114,10 +115,12 @@ Cw_lead_x lead_x 0 {0.15f*cap_scale*wire_scale}
 * The stop latch and the open bank plates keep the DC solution from
 * converging, so the run starts from zero with uic.
 .meas tran rel_rise when v(rel)={vdd/2} rise=1
+* The supply as the run applies it, since a run can move vdd in stimulus.spice
+.meas tran ring_supply find v(vdd_ring) at=1n
 
 .options method=trap
 * Only the vectors written out are kept, which cuts the run's memory and time.
-.save v(tap_p) v(tap_n) v(rel) v(arm) i(vring)
+.save v(tap_p) v(tap_n) v(rel) v(arm) i(vring) v(vdd_ring)
 .tran 1p {tstop} 0 {tmax} uic
 
 .control

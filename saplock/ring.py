@@ -4,6 +4,7 @@
 
 import argparse
 import hashlib
+import re
 import resource
 import time as clock
 
@@ -403,6 +404,14 @@ def _vdd(setup):
 def sweep(setup, codes, periods, name, settle_periods=1.2, measure_periods=2.3, max_step=MAX_STEP, lead=1.0e-9):
     """f (Hz) of each (band, fine) code, stepped in one transient of the tuning bench, with windows sized from
     estimated periods."""
+    steps, windows, settle, stop = sweep_plan(codes, periods, settle_periods, measure_periods, lead)
+    text = tuning_stimulus(_vdd(setup), steps, stop, max_step=max_step)
+    waves = run(setup, name, text, bench=TUNING_BENCH)
+    return window_frequencies(waves["time"], waves["v(tap_p)"], _level(setup), windows, settle)
+
+
+def sweep_plan(codes, periods, settle_periods, measure_periods, lead):
+    """Code steps, measuring windows, settling times and run length of a tuning sweep."""
     start = T_RELEASE + lead
     steps, windows, settle = [(codes[0][0], codes[0][1], 0.0)], [], []
     for k, (code, period) in enumerate(zip(codes, periods)):
@@ -416,9 +425,7 @@ def sweep(setup, codes, periods, name, settle_periods=1.2, measure_periods=2.3, 
         windows.append((start, start + length))
         settle.append(wait * period if k else 0.0)
         start += length
-    text = tuning_stimulus(_vdd(setup), steps, start, max_step=max_step)
-    waves = run(setup, name, text, bench=TUNING_BENCH)
-    return window_frequencies(waves["time"], waves["v(tap_p)"], _level(setup), windows, settle)
+    return steps, windows, settle, start
 
 
 _ENDS = {}
@@ -781,6 +788,510 @@ def _injection(setup, n, points, fine_points, f_ref, spacing, reach, power_frequ
 
 
 # ------------------------------------------------------------------------------
+# Lock codes of each ratio
+# ------------------------------------------------------------------------------
+
+RATIOS = (12, 15, 18)
+FINE_BANDS = 2.25            # a band's fine range is worth about this many band steps
+
+
+def fine_share(fast_end, slow_end, frequency):
+    """Where the target lies in a band's fine range, 0 at fine code 0 (fast_end, Hz) and 1 at the last code
+    (slow_end, Hz), with the period taken linear in the code. It lies outside 0 to 1 when the band misses it."""
+    for value, name in ((fast_end, "fast_end"), (slow_end, "slow_end"), (frequency, "frequency")):
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be a positive frequency, not {value!r}")
+    if not slow_end < fast_end:
+        raise ValueError("the band is not slower at its last fine code; the ends are swapped")
+    return (1 / frequency - 1 / fast_end) / (1 / slow_end - 1 / fast_end)
+
+
+def band_move(share, fine_bands=FINE_BANDS):
+    """Bands to move so that the target comes nearest the middle of the fine range (positive is slower)."""
+    if not np.isfinite(share):
+        raise ValueError("the share must be finite")
+    return int(round((share - 0.5) * fine_bands))
+
+
+def ratio_codes(setup, ratios=RATIOS, f_ref=250e6, points=()):
+    """Band and fine code of each ratio whose free-running frequency on the tuning bench is nearest N times the
+    reference, as {ratio: (band, fine)}. The band puts the target nearest the middle of its fine range, and the
+    fine code comes from the band's two fine ends with the period linear in the code. points are (band, fine, Hz)
+    measured before, such as the tuning run's, and spare the runs of the fine ends they hold."""
+    period_ends = ends(setup)
+    measured = {(int(band), int(fine)): float(hz) for band, fine, hz in points if fine in (0, FINES - 1)}
+    bands = {n: band_for(period_ends, n * f_ref) for n in ratios}
+    tried = {n: set() for n in ratios}
+    codes = {}
+    for attempt in range(4):
+        # fine ends still missing, snaking between them
+        wanted = sorted({band for n, band in bands.items() if n not in codes
+                         if (band, 0) not in measured or (band, FINES - 1) not in measured})
+        pairs = []
+        for k, band in enumerate(wanted):
+            pair = [(band, 0), (band, FINES - 1)]
+            pairs += pair if k % 2 == 0 else pair[::-1]
+        if pairs:
+            periods = [period_estimate(period_ends, band, fine) for band, fine in pairs]
+            freqs, _ = sweep(setup, pairs, periods, f"{setup.corner}_ratio_bands{attempt}", settle_periods=1.0,
+                             measure_periods=3.0, max_step=period_ends[0] / 32)
+            measured.update(zip(pairs, (float(hz) for hz in freqs)))
+
+        for n in ratios:
+            if n in codes:
+                continue
+            band = bands[n]
+            tried[n].add(band)
+            share = fine_share(measured[(band, 0)], measured[(band, FINES - 1)], n * f_ref)
+            move = band_move(share)
+            target = min(BANDS - 1, max(0, band + move))
+            if target == band or target in tried[n]:
+                if not 0 <= share <= 1:
+                    raise spice.SimulationError(f"no band holds {n * f_ref * 1e-9:.4g} GHz near band {band} at "
+                                                f"{setup.corner}")
+                codes[n] = (band, int(round(share * (FINES - 1))))
+            else:
+                bands[n] = target
+        if len(codes) == len(ratios):
+            break
+    else:
+        raise spice.SimulationError(f"the lock codes of ratios {sorted(set(ratios) - set(codes))} were not found "
+                                    f"in four rounds at {setup.corner}")
+
+    # The fine code is not quite linear in period, and the ends put it up to about 15 LSB off, so one run at
+    # the codes found moves each by the mean step of its band.
+    order = sorted(ratios, key=lambda n: codes[n])
+    found, _ = sweep(setup, [codes[n] for n in order], [1 / (n * f_ref) for n in order],
+                     f"{setup.corner}_ratio_fine", settle_periods=1.5, measure_periods=4.0,
+                     max_step=period_ends[0] / 50)
+    for n, hz in zip(order, found):
+        band, fine = codes[n]
+        codes[n] = (band, fine_refined(fine, float(hz), n * f_ref, measured[(band, 0)],
+                                       measured[(band, FINES - 1)]))
+    return codes
+
+
+def fine_refined(fine, frequency, target, fast_end, slow_end):
+    """The fine code that moves the ring from frequency (Hz, measured at fine) to the target, by the mean step
+    of the band from its ends (Hz), kept within the fine range."""
+    for value, name in ((frequency, "frequency"), (target, "target")):
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be a positive frequency, not {value!r}")
+    if not 0 <= fine < FINES:
+        raise ValueError(f"fine code {fine} lies outside the fine range")
+    step = (fine_share(fast_end, slow_end, target) - fine_share(fast_end, slow_end, frequency)) * (FINES - 1)
+    return int(min(FINES - 1, max(0, round(fine + step))))
+
+
+# ------------------------------------------------------------------------------
+# Unstable zeros of the correction curve
+# ------------------------------------------------------------------------------
+
+def unstable_zeros(delays, shifts, period, neutral, clear=0.0):
+    """Offsets (s) from a stable neutral point of the nearest points on its early and late sides where the
+    correction turns back through zero, by linear interpolation, as {"early": (zero, low, high), "late": ...}
+    with the offsets of the two measured points around each zero. Points at the neutral point, or within clear
+    (s) of it, are left out, where the scatter of single readings can turn the sign."""
+    delays, shifts = _sense_pairs(delays, shifts, "shifts")
+    if not (np.isfinite(period) and period > 0 and np.isfinite(neutral)):
+        raise ValueError("period and neutral must be finite, with a positive period")
+    if delays.size < 4:
+        raise ValueError("at least 4 points are needed to find the unstable zeros")
+    offset = (delays - neutral) % period
+    outside = np.abs(_wrap(offset, period)) > clear
+    offset, shifts = offset[outside], shifts[outside]
+    order = np.argsort(offset)
+    late_offsets, late_shifts = offset[order], shifts[order]
+    early_offsets, early_shifts = late_offsets[::-1] - period, late_shifts[::-1]
+
+    found = {}
+    for side, offsets, values, sign in (("late", late_offsets, late_shifts, 1),
+                                        ("early", early_offsets, early_shifts, -1)):
+        # Walking away from the neutral point, the correction has the sign that pulls the ring back (positive
+        # on the late side) until the unstable zero.
+        if not sign * values[0] > 0:
+            raise ValueError(f"the correction next to the neutral point does not pull back on the {side} side")
+        for k in range(offsets.size - 1):
+            if sign * values[k] > 0 >= sign * values[k + 1]:
+                zero = offsets[k] + values[k] * (offsets[k + 1] - offsets[k]) / (values[k] - values[k + 1])
+                low, high = sorted((offsets[k], offsets[k + 1]))
+                found[side] = (float(zero), float(low), float(high))
+                break
+        else:
+            raise ValueError(f"the correction never turns back through zero on the {side} side")
+    return found
+
+
+def zero_offsets(low, high, step):
+    """Offsets strictly between two measured points around an unstable zero, evenly spaced at most step apart."""
+    for value, name in ((low, "low"), (high, "high"), (step, "step")):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} must be finite")
+    if not (high > low and step > 0):
+        raise ValueError("the points must rise from low to high, with a positive step")
+    count = int(np.ceil((high - low) / step * (1 - 1e-9))) - 1
+    return [low + (high - low) * k / (count + 1) for k in range(1, count + 1)]
+
+
+# ------------------------------------------------------------------------------
+# Injection at each ratio
+# ------------------------------------------------------------------------------
+
+CYCLE_POINTS = 12            # pulses over the whole cycle
+CLOSE_POINTS = 7             # pulses around the neutral point
+CLOSE_REACH = 22e-12         # reach of those either side of the neutral point
+ZERO_STEP = 3e-12            # largest spacing of the pulses added around each unstable zero
+ZERO_CLEAR = 5e-12           # the unstable zeros are sought this far from the neutral point and beyond
+ZERO_REACH = 10e-12          # reach of the added pulses either side of the whole-cycle run's zero
+SENSE_POINTS = 3             # sensor grid pulses either side of the sensor's rough zero
+SENSE_STEP = 1e-12
+FREE_PERIODS = 8             # free-running periods ahead of the first pulse of a ratio
+SWEEP_STEP = 3e-12           # largest time step of the pulse sweeps
+
+
+class PulseRuns:
+    """Pulse sweeps on the ring bench at one code. Every run releases the ring on its first reference edge with
+    injection on and then places one pulse every spacing periods, at a fraction of the cycle after first."""
+
+    def __init__(self, setup, band, fine, period, first, spacing=5):
+        self.setup, self.band, self.fine = setup, band, fine
+        self.period, self.first, self.spacing = period, first, spacing
+        self.vdd, self.level = _vdd(setup), _level(setup)
+        self.release_edge = T_RELEASE - REF_TO_PULSE
+        self.lag = REF_TO_PULSE
+        self.widths, self.heights, self.refd = [], [], []
+
+    def sweep(self, fractions, name, expected=None):
+        """Delays, shifts and lead decisions of one run, and its waveforms."""
+        # Each pulse moves the ring for good, so later pulses are placed after the shifts the earlier ones should cause.
+        centres, moved = [], 0.0
+        for k, fraction in enumerate(fractions):
+            centres.append(self.first + (k * self.spacing + fraction % 1) * self.period + moved)
+            moved += expected(fraction % 1) if expected else 0.0
+        sources = [centre - self.lag for centre in centres]
+        stop = centres[-1] + (SHIFT_AFTER[1] + 1.5) * self.period
+        codes = [(self.band, self.fine, 0.0)]
+        text = stimulus(self.vdd, codes, stop, references=[self.release_edge] + sources, inj_en=True,
+                        max_step=SWEEP_STEP)
+        try:
+            waves = run(self.setup, name, text)
+        except spice.SimulationError as error:
+            # The sensor's latch can stall the step control at the fast corner, so the run is repeated once
+            # with a shorter largest step.
+            if "Timestep too small" not in str(error):
+                raise
+            text = stimulus(self.vdd, codes, stop, references=[self.release_edge] + sources, inj_en=True,
+                            max_step=RETRY_STEP)
+            waves = run(self.setup, f"{name}_retry", text)
+        time, tap, line = waves["time"], waves["v(tap_p)"], waves["v(pulse)"]
+        keep = time > max(self.first - 5.5 * self.period, T_RELEASE + 0.25e-9)
+        found, widths = _pulse_centres(time[keep], line[keep], self.level)
+        if found.size != len(sources):
+            raise spice.SimulationError(f"{name}: {found.size} pulses for {len(sources)} reference edges")
+        self.lag = float(np.mean(found - np.array(sources)))
+        self.widths += list(widths)
+        refd = measure.crossings(time, waves["v(refd)"], self.level, "rise")
+        for centre in found:
+            window = np.abs(time - centre) < 0.1e-9
+            self.heights.append(float(line[window].max()))
+            after = refd[(refd > centre - 0.1e-9) & (refd < centre + 0.3e-9)]
+            if after.size != 1:
+                raise spice.SimulationError(f"{name}: {after.size} refd rises near the pulse at {centre * 1e9:.3f} ns")
+            self.refd.append(after[0] - centre)
+        # lead is read up to the next reference edge
+        edges = np.append(np.array(sources[1:]), time[-1])
+        leads = sense_decisions(time, waves["v(lead_sense)"], found + widths / 2, edges, self.vdd)
+        delays, shifts = injection_shifts(time[keep], tap[keep], line[keep], self.level, self.period, SHIFT_BEFORE,
+                                          SHIFT_AFTER)
+        return delays, shifts, leads, waves
+
+
+def _curve_of(delays, shifts):
+    """The measured curve over three cycles (delays in cycles) for np.interp."""
+    order = np.argsort(delays)
+    return np.concatenate([delays[order] - 1, delays[order], delays[order] + 1]), np.tile(shifts[order], 3)
+
+
+def _tap_p_point(neutral, period):
+    if abs(_wrap(neutral, period)) >= period / 4:
+        raise ValueError(f"the neutral delay {neutral:.4g} s lies on the tap_n point, not near a tap_p rise")
+
+
+def ratio_injection(setup, n, band, fine, f_ref=250e6):
+    """Correction curve, beta, peaks, unstable zeros and sensor figures of the injection at ratio n, measured
+    at its lock codes. Three runs: the whole cycle, then pulses around the neutral point and around each
+    unstable zero that the first run places, then the sensor's grid across its flip."""
+    corner, period = setup.corner, 1 / (n * f_ref)
+    tag = f"{corner}_n{n}"
+    pulses = PulseRuns(setup, band, fine, period, T_RELEASE + 0.5e-9 + FREE_PERIODS * period)
+
+    # whole cycle, and the free-running ring ahead of it
+    delays, shifts, leads, waves = pulses.sweep([k / CYCLE_POINTS for k in range(CYCLE_POINTS)], f"{tag}_cycle")
+    rises = measure.crossings(waves["time"], waves["v(tap_p)"], pulses.level, "rise")
+    free = rises[(rises > T_RELEASE + 0.5e-9) & (rises < pulses.first)]
+    if free.size < FREE_PERIODS - 2:
+        raise spice.SimulationError(f"{tag}_cycle: {free.size} free-running tap_p rises ahead of the first pulse")
+    period = 1 / measure.frequency(free)
+    # Later runs share this run's ring up to their first pulse, so they place it from a free rise with four
+    # before it for the line of the first shift.
+    pulses.period, pulses.first = period, float(free[4])
+    # Pulses of this run land unevenly, since each moves the ring, so the line of a stable point takes the points
+    # within 2.5 spacings. With 1.5, the tap_p point of N = 15 at typical had two and lost to the tap_n point.
+    try:
+        coarse = injection_figures(delays, shifts, period, span=2.5 / CYCLE_POINTS, near=0.0)
+        _tap_p_point(coarse["neutral_s"], period)
+        zeros = unstable_zeros(delays, shifts, period, coarse["neutral_s"], clear=ZERO_CLEAR)
+    except ValueError as error:
+        raise spice.SimulationError(f"injection sweep at {tag}: {error}") from None
+
+    # around the neutral point, then around each unstable zero
+    neutral = coarse["neutral_s"]
+    half = (CLOSE_POINTS - 1) / 2
+    offsets = [CLOSE_REACH * (k - half) / half for k in range(CLOSE_POINTS)]
+    offsets += [offset for side in ("early", "late") for offset in zero_offsets(*zeros[side][1:], ZERO_STEP)
+                if abs(offset - zeros[side][0]) <= ZERO_REACH]
+    cycle, curve = _curve_of(delays / period, shifts)
+    close = pulses.sweep([(neutral + offset) / period for offset in offsets], f"{tag}_close",
+                         lambda x: np.interp(x, cycle, curve))
+    delays, shifts = np.concatenate([delays, close[0]]), np.concatenate([shifts, close[1]])
+    leads = np.concatenate([leads, close[2]])
+    try:
+        figures = injection_figures(delays, shifts, period, near=0.0)
+        _tap_p_point(figures["neutral_s"], period)
+        zeros = unstable_zeros(delays, shifts, period, figures["neutral_s"], clear=ZERO_CLEAR)
+    except ValueError as error:
+        raise spice.SimulationError(f"injection sweep at {tag}: {error}") from None
+
+    # The sensor's grid spans the pair of points where lead turns nearest the neutral point. It has a run of
+    # its own, because pulses placed from the whole-cycle curve alone land up to 0.7 ps off a 1 ps grid.
+    try:
+        rough, _ = sense_zero(delays, leads, figures["neutral_s"], period, reach=CLOSE_REACH)
+    except ValueError:
+        rough = figures["neutral_s"]
+    cycle, curve = _curve_of(delays / period, shifts)
+    grid = [(rough + k * SENSE_STEP) / period for k in range(-SENSE_POINTS, SENSE_POINTS + 1)]
+
+    # Errors of the whole-cycle curve add up over the pulses around the zeros, which landed up to 7 ps off their
+    # plan at slow. A gap still wider than ZERO_STEP is filled after the grid, from the curve of both runs.
+    fill = [(figures["neutral_s"] + offset) / period for side in ("early", "late")
+            if zeros[side][2] - zeros[side][1] > ZERO_STEP for offset in zero_offsets(*zeros[side][1:], ZERO_STEP)]
+    sensed = pulses.sweep(grid + fill, f"{tag}_sense", lambda x: np.interp(x, cycle, curve))
+    all_delays, all_shifts = np.concatenate([delays, sensed[0]]), np.concatenate([shifts, sensed[1]])
+    all_leads = np.concatenate([leads, sensed[2]])
+    delays = np.concatenate([delays, sensed[0][len(grid):]])
+    shifts = np.concatenate([shifts, sensed[1][len(grid):]])
+    try:
+        zeros = unstable_zeros(delays, shifts, period, figures["neutral_s"], clear=ZERO_CLEAR)
+    except ValueError as error:
+        raise spice.SimulationError(f"injection sweep at {tag}: {error}") from None
+    early, late = stable_peaks(delays, shifts, period, figures["neutral_s"])
+
+    # correction sensor against the neutral point of every point swept
+    try:
+        neutral = sense_neutral(all_delays, all_shifts, figures["neutral_s"], period)
+        zero, gap = sense_zero(all_delays, all_leads, neutral, period, reach=CLOSE_REACH)
+        errors, judged = sense_sign_errors(all_delays, all_shifts, all_leads, neutral, zero, period)
+        correction, balanced, ratio = sense_equilibrium(all_delays, all_shifts, zero, period, early, late,
+                                                        n * period)
+    except ValueError as error:
+        raise spice.SimulationError(f"sensor figures at {tag}: {error}") from None
+    return {
+        "ratio": n,
+        "beta": figures["beta"],
+        "neutral_ps": figures["neutral_s"] * 1e12,
+        "neutral_cycle": figures["neutral_s"] / period,
+        "neutral_lead_ps": -_wrap(figures["neutral_s"], period) * 1e12,
+        "correction_max_ps": figures["correction_max_s"] * 1e12,
+        "correction_early_ps": early * 1e12,
+        "correction_late_ps": late * 1e12,
+        "sign_changes": figures["sign_changes"],
+        "hold_range_pct": 100 * measure.hold_range(figures["beta"], n) if 0 < figures["beta"] <= 1 else 0.0,
+        "hold_range_peak_pct": 100 * min(early, late) / (n * period),
+        "zero_early_ps": zeros["early"][0] * 1e12,
+        "zero_late_ps": zeros["late"][0] * 1e12,
+        "zero_gap_early_ps": (zeros["early"][2] - zeros["early"][1]) * 1e12,
+        "zero_gap_late_ps": (zeros["late"][2] - zeros["late"][1]) * 1e12,
+        "pulse_width_ps": float(np.mean(pulses.widths)) * 1e12,
+        "pulse_height_v": float(np.min(pulses.heights)),
+        "pulse_lag_ps": pulses.lag * 1e12,
+        "refd_after_pulse_ps": float(np.mean(pulses.refd)) * 1e12,
+        "inject_band": band,
+        "inject_fine": fine,
+        "inject_freq_ghz": 1e-9 / period,
+        "inject_error_pct": 100 * (1 / (period * n * f_ref) - 1),
+        "sense_neutral_ps": neutral * 1e12,
+        "sense_zero_ps": zero * 1e12,
+        "sense_skew_ps": _wrap(zero - neutral, period) * 1e12,
+        "sense_zero_gap_ps": gap * 1e12,
+        "sense_sign_errors": errors,
+        "sense_sign_points": judged,
+        "sense_correction_ps": correction * 1e12,
+        "equilibrium_pct": balanced,
+        "equilibrium_ratio": ratio,
+        "points": int(delays.size),
+        "zero_fill_points": len(fill),
+        "curve": sorted(zip(delays / period, shifts * 1e12)),
+    }
+
+
+def release_run(setup, band, fine, neutral, period, power_frequency=4e9):
+    """Release figures at one code against the injection's tap_p neutral point (s) there, and the ring power near
+    power_frequency: the ring is released by one reference edge with injection on, runs free, steps to the
+    power band and stops when arm falls."""
+    period_ends = ends(setup)
+    power_band = band_for(period_ends, power_frequency)
+    power_period = period_estimate(period_ends, power_band, FINES // 2)
+    vdd, level = _vdd(setup), _level(setup)
+    release_edge = T_RELEASE - REF_TO_PULSE
+    step = T_RELEASE + 14 * period
+    arm_low = step + 14 * power_period
+    text = stimulus(vdd, [(band, fine, 0.0), (power_band, FINES // 2, step)], arm_low + 1.0e-9,
+                    references=[release_edge], inj_en=True, arm_low=arm_low, max_step=SWEEP_STEP)
+    waves = run(setup, f"{setup.corner}_release", text)
+    released = released_edges(waves, level, vdd, step, power_period)
+    try:
+        offset = release_offset(released["first_rise"], released["pulse_centre"], neutral, period)
+    except ValueError as error:
+        raise spice.SimulationError(f"release at {setup.corner}: {error}") from None
+    return {
+        "release_offset_ps": offset * 1e12,
+        "release_delay_ps": (released["first_rise"] - released["rel_rise"]) * 1e12 - released["rel_width_ps"] / 2,
+        "release_after_pulse_ps": (released["first_rise"] - released["pulse_centre"]) * 1e12,
+        "rel_lead_ps": (released["pulse_centre"] - released["rel_rise"]) * 1e12,
+        "rel_width_ps": released["rel_width_ps"],
+        "edges_before_release": released["edges_before_release"],
+        "tap_p_held_max_v": released["tap_p_held_max_v"],
+        "edges_after_arm_low": released["edges_after_arm_low"],
+        "power_band": power_band,
+        "power_freq_ghz": released["power_freq_ghz"],
+        "ring_power_mw": released["ring_power_mw"],
+    }
+
+
+_RATIO_INJECTED = {}
+
+
+def injections(setup, ratios=RATIOS, f_ref=250e6, codes=None, release_ratio=18):
+    """Injection figures of each ratio at its lock codes, as {ratio: figures}, each with the release figures
+    under "release", measured once at release_ratio. codes are {ratio: (band, fine)}, from ratio_codes when not
+    given. A second call on the same corner and cells within one process returns the first result."""
+    if release_ratio not in ratios:
+        raise ValueError(f"the release ratio {release_ratio} is not among the ratios {ratios}")
+    codes = dict(codes) if codes else None
+    key = (_design_key(setup), tuple(ratios), f_ref, release_ratio, tuple(sorted((codes or {}).items())))
+    if key not in _RATIO_INJECTED:
+        codes = codes or ratio_codes(setup, ratios, f_ref)
+        found = {}
+        for n in ratios:
+            began = _cpu_seconds()
+            found[n] = ratio_injection(setup, n, *codes[n], f_ref=f_ref)
+            found[n]["cpu_s"] = _cpu_seconds() - began
+        began = _cpu_seconds()
+        chosen = found[release_ratio]
+        released = release_run(setup, *codes[release_ratio], chosen["neutral_ps"] * 1e-12,
+                               1e-9 / chosen["inject_freq_ghz"])
+        released["cpu_s"] = _cpu_seconds() - began
+        for n in ratios:
+            found[n]["release"] = released
+        _RATIO_INJECTED[key] = found
+    return {n: dict(figures, release=dict(figures["release"])) for n, figures in _RATIO_INJECTED[key].items()}
+
+
+RATIO_FIGURES = ("beta", "hold_range_peak_pct", "correction_early_ps", "correction_late_ps", "zero_early_ps",
+                 "zero_late_ps", "zero_gap_early_ps", "zero_gap_late_ps", "neutral_lead_ps", "sense_skew_ps",
+                 "inject_band", "inject_fine", "inject_freq_ghz", "inject_error_pct")
+
+
+def ratio_figures(injected, keys=RATIO_FIGURES):
+    """Figures of injections() by ratio, named KEY_nRATIO (beta_n12, ...)."""
+    return {f"{key}_n{n}": figures[key] for n, figures in sorted(injected.items()) for key in keys}
+
+
+# ------------------------------------------------------------------------------
+# Supply and temperature
+# ------------------------------------------------------------------------------
+
+SUPPLY_STEP = -5e-3          # V
+TEMP_STEP = 5.0              # degrees C
+TEMP_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+
+
+def corner_temperature(setup):
+    """The temperature (degrees C) that the corner header sets."""
+    found = re.findall(r"(?im)^\s*\.temp\s+([-+0-9.eE]+)", setup.header.read_text())
+    if len(found) != 1:
+        raise spice.SimulationError(f"the corner header {setup.header} sets the temperature {len(found)} times, "
+                                    "not once")
+    return float(found[0])
+
+
+def analysis_temperature(log):
+    """The temperature (degrees C) that an ngspice log says its analysis ran at."""
+    found = {float(value) for value in TEMP_LINE.findall(log)}
+    if len(found) != 1:
+        raise ValueError(f"the log gives {len(found)} analysis temperatures, not one")
+    return found.pop()
+
+
+def drift_figures(f_nominal, f_supply, f_temp, supply_step, temp_step):
+    """Supply pushing (% per mV) and temperature coefficient (% per degree C) of the free-running frequency,
+    from runs with the supply moved by supply_step (V) and the temperature by temp_step (degrees C)."""
+    for value, name in ((f_nominal, "f_nominal"), (f_supply, "f_supply"), (f_temp, "f_temp")):
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be a positive frequency, not {value!r}")
+    for value, name in ((supply_step, "supply_step"), (temp_step, "temp_step")):
+        if not (np.isfinite(value) and value != 0):
+            raise ValueError(f"{name} must be finite and not zero")
+    return {"pushing_pct_per_mv": 100 * (f_supply / f_nominal - 1) / (supply_step * 1e3),
+            "tempco_pct_per_c": 100 * (f_temp / f_nominal - 1) / temp_step}
+
+
+def hold_equivalents(hold_pct, pushing_pct_per_mv, tempco_pct_per_c):
+    """Supply change (mV) and temperature change (degrees C) that move the free-running frequency across a hold
+    range of hold_pct (%)."""
+    if not (np.isfinite(hold_pct) and hold_pct >= 0):
+        raise ValueError(f"the hold range must be finite and not negative, not {hold_pct!r}")
+    for value, name in ((pushing_pct_per_mv, "pushing"), (tempco_pct_per_c, "tempco")):
+        if not (np.isfinite(value) and value != 0):
+            raise ValueError(f"the {name} must be finite and not zero")
+    return {"hold_supply_mv": hold_pct / abs(pushing_pct_per_mv), "hold_temp_c": hold_pct / abs(tempco_pct_per_c)}
+
+
+def drift(setup, band, fine, frequency, supply_step=SUPPLY_STEP, temp_step=TEMP_STEP, settle_periods=2.0,
+          measure_periods=6.0):
+    """Supply pushing and temperature coefficient of the free-running frequency at one code near frequency (Hz),
+    from three tuning-bench runs: at the corner, with the supply moved by supply_step (V) and with the
+    temperature moved by temp_step (degrees C). The moves are lines of stimulus.spice after the corner's."""
+    vdd, temp = _vdd(setup), corner_temperature(setup)
+    period = 1 / frequency
+    steps, windows, settle, stop = sweep_plan([(band, fine)], [period], settle_periods, measure_periods, 1.0e-9)
+    moved = {}
+    for name, supply, temperature in (("nominal", vdd, temp), ("supply", vdd + supply_step, temp),
+                                      ("temp", vdd, temp + temp_step)):
+        # One LSB is 0.03 ps of period, and steps coarser than about period/60 add period noise of that size
+        text = tuning_stimulus(supply, steps, stop, max_step=period / 70)
+        if supply != vdd:
+            text += f".param vdd={supply:.6g}\n"
+        if temperature != temp:
+            text += f".temp {temperature:.6g}\n"
+        result = spice.run_bench(setup, TUNING_BENCH, f"{setup.corner}_drift_{name}", text, parents=["ring"])
+        try:
+            seen = analysis_temperature(result.log)
+        except ValueError as error:
+            raise spice.SimulationError(f"{setup.corner}_drift_{name}: {error}") from None
+        if abs(seen - temperature) > 1e-6 or abs(result.values.get("ring_supply", np.nan) - supply) > 1e-5:
+            raise spice.SimulationError(f"{setup.corner}_drift_{name} ran at {seen} degrees C and "
+                                        f"{result.values.get('ring_supply')} V, not {temperature} and {supply}")
+        waves = result.waves()
+        freqs, _ = window_frequencies(waves["time"], waves["v(tap_p)"], supply / 2, windows, settle)
+        moved[name] = float(freqs[0])
+    figures = drift_figures(moved["nominal"], moved["supply"], moved["temp"], supply_step, temp_step)
+    figures.update(drift_band=band, drift_fine=fine, drift_freq_ghz=moved["nominal"] * 1e-9,
+                   drift_supply_mv=supply_step * 1e3, drift_temp_c=temp_step)
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -789,32 +1300,61 @@ def _cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def _print(figures, suffix=""):
+    for key, value in figures.items():
+        if isinstance(value, (dict, list, tuple)):
+            continue
+        print(f"{key}{suffix} = {value:.6g}" if isinstance(value, float) else f"{key}{suffix} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m saplock.ring", description="ring oscillator benches")
     parser.add_argument("corner", nargs="?", default=None)
-    parser.add_argument("--only", choices=["tuning", "injection", "release"], action="append")
+    parser.add_argument("--only", choices=["tuning", "injection", "release", "drift"], action="append")
     parser.add_argument("--folder", default=None, help="run folder, build/runs/CORNER when not given")
+    parser.add_argument("--fine-steps", action="store_true", help="tuning measures the fine steps at band 0 too")
     args = parser.parse_args(argv)
     setup = spice.setup(folder=args.folder, corner=args.corner)
-    chosen = args.only or ["tuning", "injection", "release"]
-    if "release" in chosen and "injection" not in chosen:
-        chosen.insert(chosen.index("release"), "injection")
+    chosen = set(args.only or ["tuning", "injection", "release", "drift"])
+    began, cpu = clock.time(), {}
 
-    # release reads the neutral point of the injection sweep
-    found, total = {}, 0.0
-    for name in ["tuning", "injection", "release"]:
-        if name not in chosen:
-            continue
-        began, cpu = clock.time(), _cpu_seconds()
-        found[name] = release(setup, found["injection"]) if name == "release" else globals()[name](setup)
-        for key, value in found[name].items():
-            if key not in ("curve", "release", "points", "ratio_bands"):
-                print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-        spent = _cpu_seconds() - cpu
-        total += spent
-        print(f"{name}_cpu_s = {spent:.1f}")
-        print(f"{name}_minutes = {(clock.time() - began) / 60:.3g}", flush=True)
-    print(f"ring_cpu_s = {total:.1f}")
+    def timed(label, job, *arguments, **options):
+        start = _cpu_seconds()
+        result = job(*arguments, **options)
+        cpu[label] = _cpu_seconds() - start
+        return result
+
+    # tuning, then the lock codes of every ratio from its band ends where it measured them
+    points = ()
+    if "tuning" in chosen:
+        tuned = timed("tuning", tuning, setup, ratios=RATIOS, fine_steps=args.fine_steps)
+        _print(tuned)
+        points = tuned["points"]
+    codes = timed("codes", ratio_codes, setup, points=points)
+    for n, (band, fine) in sorted(codes.items()):
+        print(f"lock_band_n{n} = {band}\nlock_fine_n{n} = {fine}")
+
+    # injection at every ratio, and release at 18, which reads its neutral point
+    injected = None
+    if chosen & {"injection", "release"}:
+        injected = timed("injection", injections, setup, codes=codes)
+        for n, figures in sorted(injected.items()):
+            _print(figures, f"_n{n}")
+            cpu[f"injection_n{n}"] = figures["cpu_s"]
+        _print(injected[18]["release"])
+
+    # supply and temperature at the lock codes of 18
+    if "drift" in chosen:
+        moved = timed("drift", drift, setup, *codes[18], 18 * 250e6)
+        _print(moved)
+        if injected:
+            _print(hold_equivalents(injected[18]["hold_range_peak_pct"], moved["pushing_pct_per_mv"],
+                                    moved["tempco_pct_per_c"]))
+
+    for label, seconds in cpu.items():
+        print(f"{label}_cpu_s = {seconds:.1f}")
+    print(f"ring_cpu_s = {sum(seconds for label, seconds in cpu.items() if '_n' not in label):.1f}")
+    print(f"ring_minutes = {(clock.time() - began) / 60:.3g}", flush=True)
 
 
 if __name__ == "__main__":

@@ -594,3 +594,287 @@ def test_tuning_stimulus_refuses_a_release_before_the_arm_or_after_the_end():
         ring.tuning_stimulus(0.7, [(0, 0, 0.0)], 2.0e-9)
     with pytest.raises(ValueError):
         ring.tuning_stimulus(0.7, [(0, 0, 1e-9)], 5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Lock codes of each ratio
+# ------------------------------------------------------------------------------
+
+def test_fine_share_known_answer_and_ends():
+    fast, slow = 1 / (200 * PS), 1 / (210 * PS)
+    assert ring.fine_share(fast, slow, 1 / (202.5 * PS)) == pytest.approx(0.25)
+    assert ring.fine_share(fast, slow, fast) == pytest.approx(0.0)
+    assert ring.fine_share(fast, slow, 1 / (215 * PS)) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("fast, slow, target", [(4.4e9, 4.6e9, 4.5e9), (4.6e9, 4.4e9, float("nan")),
+                                                (4.6e9, 0.0, 4.5e9), (4.6e9, 4.4e9, -1.0)])
+def test_fine_share_refuses_swapped_or_garbled_ends(fast, slow, target):
+    with pytest.raises(ValueError):
+        ring.fine_share(fast, slow, target)
+
+
+def test_band_move_goes_slower_above_the_middle_and_faster_below():
+    assert ring.band_move(0.5) == 0
+    assert ring.band_move(0.7) == 0
+    assert ring.band_move(0.8) == 1
+    assert ring.band_move(0.2) == -1
+    assert ring.band_move(1.9) == 3
+    with pytest.raises(ValueError):
+        ring.band_move(float("nan"))
+
+
+def fake_ring(band, fine, band_ps=3.0, fine_ps=7.0, fast_ps=145.0):
+    """Frequency (Hz) of a ring whose period is linear in band and fine code."""
+    return 1 / ((fast_ps + band_ps * band + fine_ps * fine / (ring.FINES - 1)) * PS)
+
+
+def codes_setup(monkeypatch, tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* typical\n.temp 25\n")
+    netlist.write_text("* cells\n")
+    runs = []
+
+    def sweep(setup, codes, periods, name, **options):
+        runs.append(list(codes))
+        return np.array([fake_ring(band, fine) for band, fine in codes]), 0.0
+
+    # The estimate of the ends puts every ratio one band fast of the band that holds it in the middle.
+    monkeypatch.setattr(ring, "ends", lambda setup: (141 * PS, (141 + 3.0 * 127 + 6.75) * PS))
+    monkeypatch.setattr(ring, "sweep", sweep)
+    return spice.Setup("typical", header, netlist, tmp_path), runs
+
+
+def test_ratio_codes_known_answer(monkeypatch, tmp_path):
+    setup, runs = codes_setup(monkeypatch, tmp_path)
+    codes = ring.ratio_codes(setup, ratios=(12, 18))
+    for n, (band, fine) in codes.items():
+        assert abs(1 / fake_ring(band, fine) - 1 / (n * 250e6)) <= 7.0 * PS / 255 / 2 + 1e-18
+        assert 0.25 * 255 <= fine <= 0.75 * 255
+    assert codes[18] == (25, 81)
+    assert [sorted({band for band, _ in codes}) for codes in runs] == [[26, 63], [25, 62], [25, 62]]
+
+
+def test_ratio_codes_take_the_ends_already_measured(monkeypatch, tmp_path):
+    setup, runs = codes_setup(monkeypatch, tmp_path)
+    points = [(band, fine, fake_ring(band, fine)) for band in range(20, 30) for fine in (0, ring.FINES - 1)]
+    assert ring.ratio_codes(setup, ratios=(18,), points=points) == {18: (25, 81)}
+    assert runs == [[(25, 81)]]
+
+
+def test_ratio_codes_refine_a_fine_code_that_the_ends_miss(monkeypatch, tmp_path):
+    setup, runs = codes_setup(monkeypatch, tmp_path)
+    points = [(band, fine, fake_ring(band, fine)) for band in range(20, 30) for fine in (0, ring.FINES - 1)]
+    # The ring runs 0.6 ps slow at the middle of its fine range, so the ends alone give a code 18 LSB high.
+    bowed = lambda band, fine: 1 / (1 / fake_ring(band, fine) + 0.6 * PS * np.sin(np.pi * fine / 255))
+    monkeypatch.setattr(ring, "sweep", lambda setup, codes, periods, name, **options: (
+        runs.append(list(codes)) or np.array([bowed(band, fine) for band, fine in codes]), 0.0))
+    band, fine = ring.ratio_codes(setup, ratios=(18,), points=points)[18]
+    assert (band, fine) == (25, 81 - 18)
+    assert abs(1 / bowed(band, fine) - 1 / 4.5e9) < 3 * 7 * PS / 255
+    assert runs == [[(25, 81)]]
+
+
+def test_fine_refined_known_answer_and_sign():
+    fast, slow = 1 / (200 * PS), 1 / (207 * PS)
+    target = 1 / (203.5 * PS)
+    assert ring.fine_refined(128, 1 / (203.5 * PS), target, fast, slow) == 128
+    assert ring.fine_refined(128, 1 / (204.5 * PS), target, fast, slow) == 128 - 36
+    assert ring.fine_refined(128, 1 / (202.5 * PS), target, fast, slow) == 128 + 36
+    assert ring.fine_refined(250, 1 / (202.5 * PS), target, fast, slow) == 255
+    assert ring.fine_refined(5, 1 / (204.5 * PS), target, fast, slow) == 0
+
+
+@pytest.mark.parametrize("fine, frequency", [(300, 4.9e9), (-1, 4.9e9), (128, float("nan")), (128, 0.0)])
+def test_fine_refined_refuses_garbled_input(fine, frequency):
+    with pytest.raises(ValueError):
+        ring.fine_refined(fine, frequency, 4.9e9, 5e9, 4.8e9)
+
+
+def test_ratio_codes_fail_where_no_band_holds_the_target(monkeypatch, tmp_path):
+    setup, _ = codes_setup(monkeypatch, tmp_path)
+    with pytest.raises(spice.SimulationError):
+        ring.ratio_codes(setup, ratios=(40,))
+
+
+# ------------------------------------------------------------------------------
+# Unstable zeros
+# ------------------------------------------------------------------------------
+
+def two_point_curve(period, neutral, points=12):
+    """A correction with stable points at neutral and half a cycle away, unstable zeros a quarter cycle off."""
+    delays = np.arange(points) / points * period
+    return delays, np.sin(4 * np.pi * (delays - neutral) / period) * PS
+
+
+@pytest.mark.parametrize("neutral", [0.3, 0.98])
+def test_unstable_zeros_known_answer_in_either_order(neutral):
+    period = 200 * PS
+    delays, shifts = two_point_curve(period, neutral * period, points=48)
+    zeros = ring.unstable_zeros(delays, shifts, period, neutral * period)
+    assert zeros["late"][0] == pytest.approx(50 * PS, abs=0.5 * PS)
+    assert zeros["early"][0] == pytest.approx(-50 * PS, abs=0.5 * PS)
+    for side in ("early", "late"):
+        zero, low, high = zeros[side]
+        assert low < zero < high and high - low == pytest.approx(period / 48, abs=1e-3 * PS)
+    order = np.random.default_rng(1).permutation(delays.size)
+    shuffled = ring.unstable_zeros(delays[order], shifts[order], period, neutral * period)
+    assert all(shuffled[side] == pytest.approx(zeros[side]) for side in zeros)
+
+
+def test_unstable_zeros_tell_the_sides_apart():
+    period = 300 * PS
+    delays = np.arange(60) / 60 * period
+    offset = (delays + period / 2) % period - period / 2
+    # rises through 0 at the neutral point, back through zero 40 ps early and 70 ps late
+    shifts = np.where(offset < 0, -np.sin(np.pi * np.clip(-offset / (40 * PS), 0, 2)),
+                      np.sin(np.pi * np.clip(offset / (70 * PS), 0, 2))) * PS
+    shifts[np.abs(offset) > 100 * PS] = 0.5 * PS
+    zeros = ring.unstable_zeros(delays, shifts, period, 0.0)
+    assert zeros["early"][0] == pytest.approx(-40 * PS, abs=0.1 * PS)
+    assert zeros["late"][0] == pytest.approx(70 * PS, abs=0.1 * PS)
+    mirrored = ring.unstable_zeros(-delays % period, -shifts, period, 0.0)
+    assert mirrored["early"][0] == pytest.approx(-70 * PS, abs=0.1 * PS)
+    assert mirrored["late"][0] == pytest.approx(40 * PS, abs=0.1 * PS)
+
+
+def test_unstable_zeros_take_the_nearest_turn_in_either_order():
+    period = 300 * PS
+    delays = np.arange(90) / 90 * period
+    shifts = np.sin(6 * np.pi * delays / period) * PS
+    zeros = ring.unstable_zeros(delays, shifts, period, 0.0)
+    assert zeros["late"][0] == pytest.approx(50 * PS, abs=0.5 * PS)
+    assert zeros["early"][0] == pytest.approx(-50 * PS, abs=0.5 * PS)
+    backward = ring.unstable_zeros(delays[::-1], shifts[::-1], period, 0.0)
+    assert all(backward[side] == pytest.approx(zeros[side]) for side in zeros)
+
+
+def test_unstable_zeros_leave_out_scatter_next_to_the_neutral_point():
+    period = 200 * PS
+    delays, shifts = two_point_curve(period, 0.0, points=48)
+    delays, shifts = np.append(delays, 1 * PS), np.append(shifts, -0.2 * PS)
+    assert ring.unstable_zeros(delays, shifts, period, 0.0, clear=5 * PS)["late"][0] == pytest.approx(50 * PS,
+                                                                                                       abs=0.5 * PS)
+    with pytest.raises(ValueError):
+        ring.unstable_zeros(delays, shifts, period, 0.0)
+
+
+def test_unstable_zeros_refuse_garbled_or_unturned_curves():
+    period = 200 * PS
+    delays, shifts = two_point_curve(period, 0.0)
+    with pytest.raises(ValueError):
+        ring.unstable_zeros(delays, -shifts, period, 0.0)
+    with pytest.raises(ValueError):
+        ring.unstable_zeros(delays, np.abs(shifts) + 0.1 * PS, period, 0.0)
+    with pytest.raises(ValueError):
+        ring.unstable_zeros(delays[:5], shifts, period, 0.0)
+    with pytest.raises(ValueError):
+        ring.unstable_zeros(delays, np.where(delays > 50 * PS, np.nan, shifts), period, 0.0)
+    with pytest.raises(ValueError):
+        ring.unstable_zeros(delays, shifts, 0.0, 0.0)
+
+
+def test_zero_offsets_fill_the_gap_at_most_a_step_apart():
+    offsets = ring.zero_offsets(40 * PS, 58.5 * PS, 3 * PS)
+    assert len(offsets) == 6
+    spaced = np.diff([40 * PS] + offsets + [58.5 * PS])
+    assert spaced == pytest.approx(np.full(7, 18.5 * PS / 7))
+    assert len(ring.zero_offsets(-60 * PS, -30 * PS, 3 * PS)) == 9
+    assert ring.zero_offsets(0.0, 2 * PS, 3 * PS) == []
+
+
+@pytest.mark.parametrize("low, high, step", [(50 * PS, 40 * PS, 3 * PS), (40 * PS, 50 * PS, 0.0),
+                                             (float("nan"), 50 * PS, 3 * PS)])
+def test_zero_offsets_refuse_garbled_input(low, high, step):
+    with pytest.raises(ValueError):
+        ring.zero_offsets(low, high, step)
+
+
+def test_ratio_figures_name_each_ratio():
+    injected = {18: {"beta": 0.33, "hold_range_peak_pct": 0.1}, 12: {"beta": 0.32, "hold_range_peak_pct": 0.12}}
+    assert ring.ratio_figures(injected, keys=("beta",)) == {"beta_n12": 0.32, "beta_n18": 0.33}
+
+
+def test_injections_release_once_and_run_once(monkeypatch, tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* typical\n")
+    netlist.write_text("* cells\n")
+    setup = spice.Setup("typical", header, netlist, tmp_path)
+    measured, released = [], []
+
+    def fake(setup, n, band, fine, f_ref):
+        measured.append((n, band, fine))
+        return {"beta": 0.3 + n / 1000, "neutral_ps": 210.0, "inject_freq_ghz": n * 0.25}
+
+    def release(setup, band, fine, neutral, period):
+        released.append((band, fine, neutral, period))
+        return {"release_offset_ps": -2.0}
+
+    monkeypatch.setattr(ring, "ratio_injection", fake)
+    monkeypatch.setattr(ring, "release_run", release)
+    monkeypatch.setattr(ring, "_RATIO_INJECTED", {})
+    codes = {12: (60, 100), 15: (40, 120), 18: (23, 137)}
+    found = ring.injections(setup, codes=codes)
+    assert sorted(found) == [12, 15, 18] and found[12]["beta"] == pytest.approx(0.312)
+    assert measured == [(12, 60, 100), (15, 40, 120), (18, 23, 137)]
+    assert released == [(23, 137, pytest.approx(210e-12), pytest.approx(1 / 4.5e9))]
+    assert found[12]["release"]["release_offset_ps"] == found[18]["release"]["release_offset_ps"] == -2.0
+    ring.injections(setup, codes=codes)
+    assert len(measured) == 3 and len(released) == 1
+    with pytest.raises(ValueError):
+        ring.injections(setup, ratios=(12, 15), codes=codes)
+
+
+# ------------------------------------------------------------------------------
+# Supply and temperature
+# ------------------------------------------------------------------------------
+
+def test_drift_figures_known_answer_and_sign():
+    # 4.568 GHz at the corner, 4.5094 GHz with 7 mV less supply, 4.5104 GHz at 10 degrees C more
+    figures = ring.drift_figures(4.568e9, 4.5094e9, 4.5104e9, -7e-3, 10.0)
+    assert figures["pushing_pct_per_mv"] == pytest.approx(0.18326, rel=1e-3)
+    assert figures["tempco_pct_per_c"] == pytest.approx(-0.12609, rel=1e-3)
+    swapped = ring.drift_figures(4.5094e9, 4.568e9, 4.568e9, -7e-3, 10.0)
+    assert swapped["pushing_pct_per_mv"] < 0 < swapped["tempco_pct_per_c"]
+
+
+@pytest.mark.parametrize("values", [(4.5e9, 4.4e9, 4.4e9, 0.0, 5.0), (4.5e9, 4.4e9, 4.4e9, -5e-3, 0.0),
+                                    (0.0, 4.4e9, 4.4e9, -5e-3, 5.0), (4.5e9, float("nan"), 4.4e9, -5e-3, 5.0)])
+def test_drift_figures_refuse_garbled_input(values):
+    with pytest.raises(ValueError):
+        ring.drift_figures(*values)
+
+
+def test_hold_equivalents_known_answer():
+    found = ring.hold_equivalents(0.099, 0.18326, -0.12609)
+    assert found["hold_supply_mv"] == pytest.approx(0.5402, rel=1e-3)
+    assert found["hold_temp_c"] == pytest.approx(0.7851, rel=1e-3)
+    assert ring.hold_equivalents(0.099, -0.18326, 0.12609) == pytest.approx(found)
+    assert ring.hold_equivalents(0.198, 0.18326, -0.12609)["hold_supply_mv"] == pytest.approx(1.0804, rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [(-0.1, 0.2, -0.1), (float("nan"), 0.2, -0.1), (0.1, 0.0, -0.1),
+                                    (0.1, 0.2, float("inf"))])
+def test_hold_equivalents_refuse_garbled_input(values):
+    with pytest.raises(ValueError):
+        ring.hold_equivalents(*values)
+
+
+def test_analysis_temperature_reads_the_log():
+    log = "Circuit: x\nDoing analysis at TEMP = 30.000000 and TNOM = 27.000000\nrel_rise = 1e-9\n"
+    assert ring.analysis_temperature(log) == 30.0
+    assert ring.analysis_temperature(log.replace("30.000000", "-35.000000")) == -35.0
+    with pytest.raises(ValueError):
+        ring.analysis_temperature("rel_rise = 1e-9\n")
+    with pytest.raises(ValueError):
+        ring.analysis_temperature(log + log.replace("30.0", "25.0"))
+
+
+def test_corner_temperature_reads_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.include models\n.temp 125\n.param vdd=0.665\n")
+    setup = spice.Setup("slow", header, header, tmp_path)
+    assert ring.corner_temperature(setup) == 125.0
+    header.write_text("* slow\n.param vdd=0.665\n")
+    with pytest.raises(spice.SimulationError):
+        ring.corner_temperature(setup)
