@@ -949,6 +949,9 @@ FREE_PERIODS = 8             # free-running periods ahead of the first pulse of 
 SWEEP_STEP = 3e-12           # largest time step of the pulse sweeps
 
 
+_SWEEP_STEPS = {}
+
+
 class PulseRuns:
     """Pulse sweeps on the ring bench at one code. Every run releases the ring on its first reference edge with
     injection on and then places one pulse every spacing periods, at a fraction of the cycle after first."""
@@ -971,15 +974,17 @@ class PulseRuns:
         sources = [centre - self.lag for centre in centres]
         stop = centres[-1] + (SHIFT_AFTER[1] + 1.5) * self.period
         codes = [(self.band, self.fine, 0.0)]
+        key = _design_key(self.setup)
         text = stimulus(self.vdd, codes, stop, references=[self.release_edge] + sources, inj_en=True,
-                        max_step=SWEEP_STEP)
+                        max_step=_SWEEP_STEPS.get(key, SWEEP_STEP))
         try:
             waves = run(self.setup, name, text)
         except spice.SimulationError as error:
             # The sensor's latch can stall the step control at the fast corner, so the run is repeated once
-            # with a shorter largest step.
-            if "Timestep too small" not in str(error):
+            # with a shorter largest step, which every later run of the same cells then takes from the start.
+            if "Timestep too small" not in str(error) or _SWEEP_STEPS.get(key) == RETRY_STEP:
                 raise
+            _SWEEP_STEPS[key] = RETRY_STEP
             text = stimulus(self.vdd, codes, stop, references=[self.release_edge] + sources, inj_en=True,
                             max_step=RETRY_STEP)
             waves = run(self.setup, f"{name}_retry", text)
