@@ -1101,7 +1101,7 @@ def ratio_injection(setup, n, band, fine, f_ref=250e6):
     except ValueError as error:
         raise spice.SimulationError(f"sensor figures at {tag}: {error}") from None
     return {
-        "ratio": n,
+        "inject_ratio": n,
         "beta": figures["beta"],
         "neutral_ps": figures["neutral_s"] * 1e12,
         "neutral_cycle": figures["neutral_s"] / period,
@@ -1133,7 +1133,7 @@ def ratio_injection(setup, n, band, fine, f_ref=250e6):
         "sense_correction_ps": correction * 1e12,
         "equilibrium_pct": balanced,
         "equilibrium_ratio": ratio,
-        "points": int(delays.size),
+        "curve_points": int(delays.size),
         "zero_fill_points": len(fill),
         "curve": sorted(zip(delays / period, shifts * 1e12)),
     }
@@ -1190,12 +1190,12 @@ def injections(setup, ratios=RATIOS, f_ref=250e6, codes=None, release_ratio=18):
         for n in ratios:
             began = _cpu_seconds()
             found[n] = ratio_injection(setup, n, *codes[n], f_ref=f_ref)
-            found[n]["cpu_s"] = _cpu_seconds() - began
+            found[n]["ratio_cpu_s"] = _cpu_seconds() - began
         began = _cpu_seconds()
         chosen = found[release_ratio]
         released = release_run(setup, *codes[release_ratio], chosen["neutral_ps"] * 1e-12,
                                1e-9 / chosen["inject_freq_ghz"])
-        released["cpu_s"] = _cpu_seconds() - began
+        released["release_cpu_s"] = _cpu_seconds() - began
         for n in ratios:
             found[n]["release"] = released
         _RATIO_INJECTED[key] = found
@@ -1345,7 +1345,7 @@ def main(argv=None):
         injected = timed("injection", injections, setup, codes=codes)
         for n, figures in sorted(injected.items()):
             _print(figures, f"_n{n}")
-            cpu[f"injection_n{n}"] = figures["cpu_s"]
+            cpu[f"injection_n{n}"] = figures["ratio_cpu_s"]
         _print(injected[18]["release"])
 
     # supply and temperature at the lock codes of 18
