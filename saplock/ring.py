@@ -945,6 +945,7 @@ ZERO_CLEAR = 5e-12           # the unstable zeros are sought this far from the n
 ZERO_REACH = 10e-12          # reach of the added pulses either side of the whole-cycle run's zero
 SENSE_POINTS = 3             # sensor grid pulses either side of the sensor's rough zero
 SENSE_STEP = 1e-12
+SENSE_ANCHOR = 12e-12        # the pulse ahead of the grid, this far early of it
 FREE_PERIODS = 8             # free-running periods ahead of the first pulse of a ratio
 SWEEP_STEP = 3e-12           # largest time step of the pulse sweeps
 
@@ -1068,13 +1069,18 @@ def ratio_injection(setup, n, band, fine, f_ref=250e6):
         raise spice.SimulationError(f"injection sweep at {tag}: {error}") from None
 
     # The sensor's grid spans the pair of points where lead turns nearest the neutral point. It has a run of
-    # its own, because pulses placed from the whole-cycle curve alone land up to 0.7 ps off a 1 ps grid.
+    # its own, because pulses placed from the whole-cycle curve alone land up to 0.7 ps off a 1 ps grid. The
+    # sensor holds its last decision over a band of inputs around its flip (1.6 ps wide at typical, 8 ps at
+    # slow), so its flip is read only from pulses in rising order after an early one: the close points and the
+    # grid, which an anchor SENSE_ANCHOR early of it sets to lead 1.
+    rising = CYCLE_POINTS + np.arange(CLOSE_POINTS)
     try:
-        rough, _ = sense_zero(delays, leads, figures["neutral_s"], period, reach=CLOSE_REACH)
+        rough, _ = sense_zero(delays[rising], leads[rising], figures["neutral_s"], period, reach=CLOSE_REACH)
     except ValueError:
         rough = figures["neutral_s"]
     cycle, curve = _curve_of(delays / period, shifts)
-    grid = [(rough + k * SENSE_STEP) / period for k in range(-SENSE_POINTS, SENSE_POINTS + 1)]
+    grid = [(rough - SENSE_ANCHOR) / period]
+    grid += [(rough + k * SENSE_STEP) / period for k in range(-SENSE_POINTS, SENSE_POINTS + 1)]
 
     # Errors of the whole-cycle curve add up over the pulses around the zeros, which landed up to 7 ps off their
     # plan at slow. A gap still wider than ZERO_STEP is filled after the grid, from the curve of both runs.
@@ -1083,6 +1089,7 @@ def ratio_injection(setup, n, band, fine, f_ref=250e6):
     sensed = pulses.sweep(grid + fill, f"{tag}_sense", lambda x: np.interp(x, cycle, curve))
     all_delays, all_shifts = np.concatenate([delays, sensed[0]]), np.concatenate([shifts, sensed[1]])
     all_leads = np.concatenate([leads, sensed[2]])
+    ordered = np.concatenate([rising, delays.size + np.arange(len(grid))])
     delays = np.concatenate([delays, sensed[0][len(grid):]])
     shifts = np.concatenate([shifts, sensed[1][len(grid):]])
     try:
@@ -1094,7 +1101,7 @@ def ratio_injection(setup, n, band, fine, f_ref=250e6):
     # correction sensor against the neutral point of every point swept
     try:
         neutral = sense_neutral(all_delays, all_shifts, figures["neutral_s"], period)
-        zero, gap = sense_zero(all_delays, all_leads, neutral, period, reach=CLOSE_REACH)
+        zero, gap = sense_zero(all_delays[ordered], all_leads[ordered], neutral, period, reach=CLOSE_REACH)
         errors, judged = sense_sign_errors(all_delays, all_shifts, all_leads, neutral, zero, period)
         correction, balanced, ratio = sense_equilibrium(all_delays, all_shifts, zero, period, early, late,
                                                         n * period)
