@@ -65,6 +65,14 @@ SEED ?= m01
 lock-seed:
 	$(PYTHON) -m saplock lock --corner typical --seed $(SEED) --folder build/runs/lock_$(SEED) | tee build/lock_$(SEED).log
 
+# The lock bench's step on transistors against the model, steps of +20, -20, +40 and -40 ps at ratios 18 and 12 at
+# typical, eight transistor runs, JOBS of them at a time
+JOBS ?= 1
+.PHONY: agreement
+agreement:
+	mkdir -p build
+	bash -o pipefail -c '$(PYTHON) -m saplock.lock agreement --corner typical --folder build/runs/agreement --jobs $(JOBS) | tee build/agreement.log'
+
 # The settling run alone, the logic around the model at a committed fit, from kept codes BAND and PRESET
 BAND   ?= 22
 PRESET ?= 237

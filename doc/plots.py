@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
 # plots.py    datasheet plots from a lock bench run
 # ------------------------------------------------------------------------------
-# Writes doc/img/lock_CORNER.png from the lock bench's run folder, for example
-#   python3 doc/plots.py build/signoff/saplock/spec/lock/typical typical
+# Writes doc/img/lock_CORNER.png and doc/img/step_CORNER.png from the lock
+# bench's run folder, or one of them with lock or step, for example
+#   python3 doc/plots.py build/signoff/saplock/spec/lock/typical typical step
 
 import json
 import sys
@@ -49,5 +50,37 @@ def main(folder, corner, ratio=18):
     print(out)
 
 
+def step(folder, corner, ratio=18):
+    """The step on transistors and in the model, from the step.json that the lock bench wrote."""
+    path = Path(folder) / f"{corner}_locked{ratio}" / "step.json"
+    if not path.is_file():
+        raise SystemExit(f"no step record {path}")
+    record = json.loads(path.read_text())
+    pulses = np.arange(len(record["arrival"]))
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for name, colour, label in (("", "C0", "schematic"), ("model_", "C1", "model")):
+        arrival = np.asarray(record[f"{name}arrival"]) * 1e12
+        corrected = np.asarray(record[f"{name}corrected"]) * 1e12
+        # each pulse moves the edge from its arrival to its corrected lateness
+        x = np.ravel(np.column_stack([pulses, pulses + 0.02]))
+        y = np.ravel(np.column_stack([arrival, corrected]))
+        axes.plot(x, y, color=colour, lw=0.9, marker="o" if not name else None, ms=3, label=label)
+    axes.axhline(0, color="grey", lw=0.6)
+    axes.set_xlabel("reference pulse after the step")
+    axes.set_ylabel("ring edge lateness (ps)")
+    axes.set_title(f"{record['step'] * 1e12:+.0f} ps reference step, schematic and model, {corner}, N = {ratio}")
+    axes.legend()
+    figure.tight_layout()
+    out = Path(__file__).resolve().parent / "img" / f"step_{corner}.png"
+    figure.savefig(out, dpi=90)
+    print(out)
+
+
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    # a third word, lock or step, makes that plot alone
+    which = sys.argv[3] if len(sys.argv) > 3 else "both"
+    if which in ("lock", "both"):
+        main(sys.argv[1], sys.argv[2])
+    if which in ("step", "both"):
+        step(sys.argv[1], sys.argv[2])

@@ -60,7 +60,7 @@ def run(setup):
 
     # phase-domain model fitted to the figures above, then run alone and around the logic
     began = _cpu_seconds()
-    parameters = model.fit(tuning, injection, release, pulser, lateness, setup.corner, setup.params["vdd"],
+    parameters = model.fit(tuning, {18: injection}, release, pulser, lateness, setup.corner, setup.params["vdd"],
                            setup.folder)
     path = Path(setup.folder) / f"model_{setup.corner}.json"
     model.save(parameters, path)

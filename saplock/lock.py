@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from saplock import cosim, measure, ring, spice, timing
+from saplock import cosim, measure, model, ring, settle, spice, timing
 from saplock.timing import cpu_seconds
 
 F_REF = 250e6
@@ -20,6 +20,7 @@ RELEASE_EDGE = 6             # the pulse of this edge releases the ring
 TRACK_EDGE = 22              # first tracking decision of the logic
 STEP_EDGE = 12               # first edge after the start-up phase step, once the release offset is pulled in
 FINE_NEAR = 1                # codes measured on each side of the lock code's estimate
+FINE_TRIES = 3               # sets of codes measured until they bracket the target
 # Periods over which the residual is read. The two halves of 24-period runs at a 1 ps step agreed to 0.0005%,
 # against a residual limit of 0.1% and a fine LSB near 0.02%.
 RESIDUAL_PERIODS = 12
@@ -38,15 +39,18 @@ LOCKED_HOLD = 3              # cycles between release and its first tracking dec
 # cycle on transistors costs about a minute of CPU. Their release comes on the second edge, 3.9 ns after bias_en.
 TRANSISTOR_ARM = 0
 TRANSISTOR_RELEASE = TRANSISTOR_ARM + 2
-# The transistor run started in lock takes a reference phase step two periods after its release and runs 20 periods
-# past it, for the comparison with the model. Its final window is the last ten of those; the step closes at the
-# correction curve's slew, and the sign-off run of bfbd448 left 1.3 to 2.0 ps of peak error there.
-STEP = 30e-12                # later reference edges, so the ring starts early of the new grid
-STEP_LEAD = 2                # reference periods from the release to the step
-STEP_CYCLES = 20             # reference periods compared with the model after the step
+# The transistor run started in lock takes a reference phase step on the first pulse after its release and runs 16
+# periods past it, for the comparison with the model. Its final window is the last ten of those. In the model a 20 ps
+# step closes to within 3 ps in six pulses at every corner, where a 30 ps step needed nine at the correction curve's
+# slew, so the shorter step keeps the final window settled with five fewer transistor cycles.
+STEP = 20e-12                # later reference edges, so the ring starts early of the new grid
+STEP_LEAD = 1                # reference periods from the release to the step
+STEP_CYCLES = 16             # reference periods compared with the model from the step on
 STEP_EDGE_LOCKED = TRANSISTOR_RELEASE + STEP_LEAD
 STEP_SKIP = 0.5e-9           # clk_out edges this soon after a reference edge are left out, the pulse moves them
 LOCKED_EDGES = TRANSISTOR_RELEASE - 1 + STEP_LEAD + STEP_CYCLES    # reference periods of the run started in lock
+DECAY_PULSES = 4             # pulses after the step whose ratios of successive errors give the decay
+PULSE_GRID_SPREAD = 1e-12    # largest spread of the pulse centres against their reference edges
 # The fine steps are ratios of the fine bank's capacitors, which every corner scales alike, so they are read at
 # typical alone.
 FINE_STEP_CORNER = "typical"
@@ -57,6 +61,9 @@ BAND = [f"band{bit}" for bit in range(7)]
 FINE = [f"fine{bit}" for bit in range(8)]
 RATIO = [f"n{bit}" for bit in range(5)]
 ENABLES = ["bias_en", "ring_en", "inj_en", "restart"]
+
+
+GENERATOR = "saplock.lock.fit (python3 -m saplock lock)"
 
 
 class LockError(RuntimeError):
@@ -184,17 +191,46 @@ def locked_figures(waves, ratio, rises, window_from, vdd):
     return figures
 
 
-def step_errors(edges, rises, ratio, first, cycles, final_cycles=FINAL_CYCLES, skip=STEP_SKIP):
-    """Phase error (s) in each of cycles reference periods from rises[first] on: the mean TIE of the edges from skip
-    after the period's reference edge to the next one, against the grid through the last of those reference edges,
-    less its mean over the last final_cycles periods. An edge is late when positive."""
-    rises = np.asarray(rises, float)
-    if not 0 <= first or first + cycles >= rises.size:
-        raise ValueError(f"{cycles} periods from reference edge {first} do not fit {rises.size} reference edges")
-    if not 1 <= final_cycles <= cycles:
-        raise ValueError("the final window must lie inside the periods read")
-    errors = np.array([float(tie.mean()) for _, tie in _periods(edges, rises, ratio, first, cycles, skip, ratio // 2)])
-    return errors - errors[-final_cycles:].mean()
+def pulse_lateness(time, tap, pulse, rises, first, count, ratio, neutral, level):
+    """The ring's lateness (s) at the injection pulses of count reference edges from rises[first] on, as each edge
+    arrives and after the pulse's correction, read as the injection bench reads its curve: each pulse's delay
+    after the tap_p rise it follows, on a line through the rises before it, and its shift from the rises after it.
+    The lateness is the neutral point (a delay in cycles) less that delay, so it holds no offset of the run's own.
+    The pulses must follow the reference edges, within PULSE_GRID_SPREAD, so that the lateness is against the
+    reference grid. Returns (arrival, corrected, pulse delay after the reference edge)."""
+    time, tap, pulse, rises = (np.asarray(value, float) for value in (time, tap, pulse, rises))
+    if not 0 <= first or first + count >= rises.size or count < 1:
+        raise ValueError(f"{count} pulses from reference edge {first} do not fit {rises.size} reference edges")
+    inside = (time > rises[first] - T_REF / 2) & (time < rises[first + count] - T_REF / 2)
+    if inside.sum() < 10:
+        raise ValueError("the waves do not cover the pulses read")
+    period = T_REF / ratio
+    try:
+        delays, shifts = ring.injection_shifts(time[inside], tap[inside], pulse[inside], level, period)
+    except spice.SimulationError as error:
+        raise ValueError(str(error)) from None
+    up = measure.crossings(time[inside], pulse[inside], level, "rise")
+    down = measure.crossings(time[inside], pulse[inside], level, "fall")
+    if delays.size != count or up.size != count:
+        raise ValueError(f"{delays.size} pulses between reference edges {first} and {first + count}, {count} expected")
+    lags = (up + down) / 2 - rises[first:first + count]
+    if np.ptp(lags) > PULSE_GRID_SPREAD:
+        raise ValueError(f"the pulses lag their reference edges by {lags.min() * 1e12:.2f} to {lags.max() * 1e12:.2f} ps, "
+                         "so they do not follow the reference grid")
+    arrival = (neutral * period - delays + period / 2) % period - period / 2
+    return arrival, arrival + shifts, float(np.mean(lags))
+
+
+def step_decay(errors, pulses=DECAY_PULSES):
+    """The per-pulse decay of a step: the mean ratio of each error to the one before over the first pulses after
+    the step (errors[1] / errors[0] to errors[pulses] / errors[pulses - 1]), 1 - beta in the linear range."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < pulses + 1 or pulses < 1:
+        raise ValueError(f"the decay over {pulses} pulses needs {pulses + 1} errors")
+    head = errors[:pulses + 1]
+    if not np.all(np.isfinite(head)) or np.any(np.abs(head[:-1]) < 0.1e-12):
+        raise ValueError("the decay needs finite errors, none of them under 0.1 ps before the last")
+    return float(np.mean(head[1:] / head[:-1]))
 
 
 def _periods(edges, rises, ratio, first, cycles, skip, least):
@@ -225,25 +261,20 @@ def agreement_pct(model, transistor, step):
     return float(100 * np.max(np.abs(model - transistor)) / abs(step))
 
 
-def model_step(parameters, ratio, band, start, scale=1.0, hold=LOCKED_HOLD, cycles=STEP_CYCLES, skip=STEP_SKIP):
-    """The model's phase error (s) in each of cycles reference periods after the step of the transistor run
-    started in lock, read as step_errors reads the transistor run.
+def model_step(parameters, ratio, band, start, scale=1.0, hold=LOCKED_HOLD, cycles=STEP_CYCLES, step=STEP):
+    """The model's lateness (s) at the pulses of the transistor run started in lock, from the step on, as each
+    edge arrives and after the pulse's correction: (arrival, corrected).
 
-    The model starts at the pulse after the release, with the released edge's offset and one period of the
-    preset code's drift, and takes the step on its second pulse. Its integrator takes its first decision hold
-    pulses after the release, as the logic does. A period's error is the lateness after its pulse's correction
-    plus the share of the period's drift that the mean position of the edges read gives (edges from skip after
-    the reference edge to the next one). scale multiplies the model's ring period at every code."""
-    from saplock import model
-
+    The model starts at the pulse after the release, with the released edge's
+    offset and one period of the preset code's drift, and takes the step
+    STEP_LEAD - 1 pulses later. Its integrator takes its first decision hold
+    pulses after the release, as the logic does. scale multiplies the model's
+    ring period at every code."""
     drift = ratio * parameters.period(band, start) * scale - T_REF
-    found = model.run(parameters, ratio, band, start, cycles + 2, start_error=parameters.release_offset + drift,
-                      steps={STEP_LEAD - 1: STEP}, hold=hold - 1, scale=scale)
-    corrected, arrival = found["corrected"], found["arrival"]
-    share = (skip + T_REF) / (2 * T_REF)
     first = STEP_LEAD - 1
-    errors = np.array([corrected[k] + share * (arrival[k + 1] - corrected[k]) for k in range(first, first + cycles)])
-    return errors - errors[-FINAL_CYCLES:].mean()
+    found = model.run(parameters, ratio, band, start, first + cycles, start_error=parameters.release_offset + drift,
+                      steps={first: step}, hold=hold - 1, scale=scale)
+    return found["arrival"][first:], found["corrected"][first:]
 
 
 def correction_proof(codes, decisions, preset, direction, track_from):
@@ -258,20 +289,6 @@ def correction_proof(codes, decisions, preset, direction, track_from):
     moved = int(np.max((codes[track_from:] - preset) * direction))
     expected = 0 if direction == 1 else 1
     return moved, bool(decisions[track_from] == expected)
-
-
-def code_turns(codes):
-    """Turns of a code sequence: reversals of its direction, with repeated values passed over.
-
-    The first run away from the preset is the approach, so a code that only walks
-    to its target has no turn, and a dither between two codes turns at each change.
-    """
-    codes = np.asarray(codes)
-    if codes.ndim != 1 or codes.size == 0 or not np.issubdtype(codes.dtype, np.integer):
-        raise ValueError("codes must be a non-empty list of integers")
-    steps = np.sign(np.diff(codes))
-    steps = steps[steps != 0]
-    return int(np.sum(steps[1:] != steps[:-1]))
 
 
 def dither(codes, window):
@@ -308,16 +325,181 @@ def equilibrium(centre, codes, frequencies, target):
 
 
 # ------------------------------------------------------------------------------
+# Start-up plan of the settling run
+# ------------------------------------------------------------------------------
+
+START_ERROR = 45e-12         # least phase step at the start of tracking
+START_REACH = 0.75           # share of the way to the unstable zero that a start-up step may go
+
+
+class Curve:
+    """The model's correction at one ratio and band, in seconds at the period of the band's lock code."""
+
+    def __init__(self, parameters, ratio, band):
+        self.p, self.ratio, self.band = parameters, int(ratio), int(band)
+        self.code = lock_code(parameters, ratio, band)
+        self.period = parameters.period(band, self.code)
+        found = parameters.at_ratio(ratio)
+        middle = found["delays"].size // 3
+        self.delays = found["delays"][middle:2 * middle]
+        self.shifts = found["shifts"][middle:2 * middle] * self.period
+        self.neutral = found["neutral"]
+        self.flip = parameters.sense_flip(self.period, ratio)
+
+    def shift(self, delay):
+        return self.p.correction_at(delay, self.ratio) * self.period
+
+    def drift(self, code):
+        """How much later (s) the free-running ring at this fine code ends each reference period."""
+        return self.ratio * self.p.period(self.band, code) - T_REF
+
+
+def lock_code(parameters, ratio, band):
+    """The fine code at this band whose model period is nearest the reference period over the ratio."""
+    return int(np.argmin([abs(ratio * parameters.period(band, fine) - T_REF) for fine in range(ring.FINES)]))
+
+
+def _wrap(cycles):
+    return (cycles + 0.5) % 1.0 - 0.5
+
+
+def nearest_zero(curve):
+    """Delay (cycles) of the upward zero of the correction nearest the neutral point."""
+    delays, shifts = np.append(curve.delays, curve.delays[0] + 1), np.append(curve.shifts, curve.shifts[0])
+    zeros = []
+    for k in range(curve.delays.size):
+        if shifts[k] < 0 <= shifts[k + 1]:
+            share = -shifts[k] / (shifts[k + 1] - shifts[k])
+            zeros.append(_wrap(delays[k] + share * (delays[k + 1] - delays[k])))
+    if not zeros:
+        raise LockError("the correction never turns upward through zero")
+    zeros = np.array(zeros)
+    zero = float(zeros[np.argmin(np.abs(_wrap(zeros - curve.neutral)))])
+    if abs(_wrap(curve.neutral - zero)) * curve.period > 2e-12:
+        raise LockError(f"the neutral point lies {abs(_wrap(curve.neutral - zero)) * curve.period * 1e12:.3g} ps "
+                        "from the rising zero of the correction")
+    return zero
+
+
+def _around(curve, zero):
+    offset = _wrap(curve.delays - zero)
+    order = np.argsort(offset)
+    return offset[order], curve.shifts[order]
+
+
+def stable_side(curve):
+    """Early (negative) and late (positive) peak of the correction around its neutral zero, as delays (cycles)
+    from that zero: the stretch where the correction rises through it."""
+    offset, shifts = _around(curve, nearest_zero(curve))
+    early = late = low = high = 0.0
+    for o, v in zip(offset[offset < 0][::-1], shifts[offset < 0][::-1]):
+        if v > low:
+            break
+        low, early = v, o
+    for o, v in zip(offset[offset > 0], shifts[offset > 0]):
+        if v < high:
+            break
+        high, late = v, o
+    if early == 0.0 or late == 0.0:
+        raise LockError("the correction has no points on one side of its neutral point")
+    return early, late
+
+
+def unstable_zeros(curve):
+    """Delays (cycles) from the neutral zero to the correction's next downward zero on each side (early negative,
+    late positive)."""
+    offset, shifts = _around(curve, nearest_zero(curve))
+    early = late = None
+    pairs = [(offset[k], offset[k + 1], shifts[k], shifts[k + 1]) for k in range(offset.size - 1)]
+    pairs.append((offset[-1], offset[0] + 1, shifts[-1], shifts[0]))
+    for left, right, a, b in pairs:
+        if a > 0 >= b:
+            where = _wrap(left + a / (a - b) * (right - left))
+            if where < 0 and (early is None or where > early):
+                early = where
+            elif where > 0 and (late is None or where < late):
+                late = where
+    if early is None or late is None:
+        raise LockError("the correction has no unstable zero on one side of its neutral point")
+    return early, late
+
+
+def held_point(curve, code):
+    """Pulse delay (cycles) from the neutral zero at which the injection alone holds the ring at this fine code:
+    where the correction cancels the drift, on the stable side."""
+    zero = nearest_zero(curve)
+    early, late = stable_side(curve)
+    target = -curve.drift(code)
+    offsets = np.linspace(early, late, 801)
+    values = np.array([curve.shift(zero + offset) for offset in offsets])
+    if not values.min() <= target <= values.max():
+        raise LockError(f"fine code {code} drifts {-target * 1e12:.3g} ps a reference period, beyond the "
+                        "correction's peak, so the injection cannot hold it")
+    return float(np.interp(target, values, offsets))
+
+
+def start_step(curve, preset=None, least=START_ERROR, reach=START_REACH):
+    """Start-up reference phase step (s). A positive step makes the reference edges later, so the pulse lands
+    later in the ring cycle and the ring edges are early of the reference.
+
+    The pulse must land least from the sensor's flip, where the loop settles, so the first reference period
+    after the step is that far off its final mean. It lands on the side of the neutral point whose unstable
+    zero leaves more room, at most reach of the way to that zero, and where the correction outweighs the drift
+    of the preset code (which holds the ring off neutral until tracking starts) towards that zero. The step
+    runs from the point where the injection holds the preset code to the landing point."""
+    if not least > 0 or not 0 < reach <= 1:
+        raise ValueError("least must be positive and reach between 0 and 1")
+    zero = nearest_zero(curve)
+    flip = _wrap(curve.flip - zero)
+    early, late = stable_side(curve)
+    if not early < flip < late:
+        raise LockError(f"the sensor's flip {flip * curve.period * 1e12:.3g} ps from neutral lies off the stable side "
+                        f"of the curve, {early * curve.period * 1e12:.3g} to {late * curve.period * 1e12:.3g} ps")
+    start = held_point(curve, preset) if preset is not None else 0.0
+    moved = curve.drift(preset) if preset is not None else 0.0
+    found = []
+    for side, unstable in zip((-1, 1), unstable_zeros(curve)):
+        land = flip + side * least / curve.period
+        found.append((land / unstable, side, land, side * (curve.shift(zero + land) + moved)))
+    found.sort()
+    for share, side, land, restoring in found:
+        if 0 < share <= reach and restoring > 0:
+            return (land - start) * curve.period
+    text = ", ".join(f"{'late' if side > 0 else 'early'} side {share * 100:.0f}% of the way to its unstable zero "
+                     f"with {restoring * 1e12:.2g} ps of pull back" for share, side, land, restoring in found)
+    raise LockError(f"no side has room to land a pulse {least * 1e12:.3g} ps from the flip: {text}")
+
+
+def start_plan(curve, offset):
+    """Preset fine code offset LSB off the lock code and the start-up step for it: the slow side first, then the
+    fast side, where the slow side leaves no landing point."""
+    errors = []
+    for preset in (curve.code + offset, curve.code - offset):
+        if not 0 <= preset < ring.FINES:
+            continue
+        try:
+            return preset, start_step(curve, preset)
+        except LockError as error:
+            errors.append(f"preset {preset}: {error}")
+    raise LockError("; ".join(errors) or f"no preset {offset} LSB off {curve.code} fits the fine code")
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def lock_codes(setup, frequency):
+def lock_codes(setup, frequency, tuning=None):
     """Band and fine code whose free-running ring frequency is nearest the target, by a search on the ring bench,
-    with the (fine code, Hz) points measured at that band. The band is taken so that the target lies in the middle
-    half of its fine range, which leaves the tracking loop room on both sides."""
+    with the (fine code, Hz) points measured next to that code. The band is taken so that the target lies in the
+    middle half of its fine range, which leaves the tracking loop room on both sides. The fine ends of the bands
+    in tuning's points (ring.tuning) serve the search without a new run."""
     ends = ring.ends(setup)
     band = ring.band_for(ends, frequency)
     measured = {}
+    if tuning is not None:
+        found = {(int(b), int(f)): hz for b, f, hz in tuning["points"]}
+        measured = {b: (found[(b, 0)], found[(b, ring.FINES - 1)]) for b, f in found
+                    if f == 0 and (b, ring.FINES - 1) in found}
     for _ in range(6):
         if band not in measured:
             periods = [ring.period_estimate(ends, band, 0), ring.period_estimate(ends, band, ring.FINES - 1)]
@@ -340,14 +522,26 @@ def lock_codes(setup, frequency):
     else:
         raise LockError(f"no band covers {frequency * 1e-9:.4g} GHz near band {band}")
 
-    # fine code from the two ends, period taken linear in the code, then the nearest of the codes around it
+    # fine code from the two ends, period taken linear in the code, then the codes around it until they bracket
+    # the target, moved by the ends' slope from the nearest measured code
     estimate = int(round((1 / frequency - 1 / fast_end) / (1 / slow_end - 1 / fast_end) * (ring.FINES - 1)))
-    codes = [(band, fine) for fine in range(estimate - FINE_NEAR, estimate + FINE_NEAR + 1) if 0 <= fine < ring.FINES]
-    found = ring.sweep(setup, codes, [1 / frequency] * len(codes), f"{setup.corner}_fine{estimate}",
-                       settle_periods=1.5, measure_periods=RESIDUAL_PERIODS / 2, max_step=1e-12)[0]
-    points = [(0, float(fast_end)), (ring.FINES - 1, float(slow_end))]
-    points += [(fine, float(hz)) for (_, fine), hz in zip(codes, found)]
-    return band, codes[int(np.argmin(np.abs(found - frequency)))][1], sorted(points)
+    slope = (slow_end - fast_end) / (ring.FINES - 1)
+    near = {}
+    for _ in range(FINE_TRIES):
+        estimate = min(ring.FINES - 1 - FINE_NEAR, max(FINE_NEAR, estimate))
+        codes = [fine for fine in range(estimate - FINE_NEAR, estimate + FINE_NEAR + 1) if fine not in near]
+        if codes:
+            found = ring.sweep(setup, [(band, fine) for fine in codes], [1 / frequency] * len(codes),
+                               f"{setup.corner}_fine{estimate}", settle_periods=1.5,
+                               measure_periods=RESIDUAL_PERIODS / 2, max_step=1e-12)[0]
+            near.update(zip(codes, (float(hz) for hz in found)))
+        best = min(near, key=lambda fine: abs(near[fine] - frequency))
+        if min(near.values()) <= frequency <= max(near.values()) or best in (0, ring.FINES - 1):
+            break
+        estimate = best + int(round((frequency - near[best]) / slope))
+    else:
+        raise LockError(f"the fine codes measured at band {band} do not bracket {frequency * 1e-9:.6g} GHz")
+    return band, best, sorted(near.items())
 
 
 def free_running(setup, band, fine, frequency, max_step=1e-12, name="residual"):
@@ -394,7 +588,7 @@ def settling_figures(result, ratio, preset, target, window=DITHER_WINDOW):
         "initial_error_ps": max(abs(after[step]), abs(before[step])) * 1e12,
         "settle_error_ps": float(np.max(np.abs(np.concatenate([after[-FINAL_CYCLES:],
                                                                before[-FINAL_CYCLES:]])))) * 1e12,
-        "track_turns": code_turns(tracked),
+        "track_turns": settle.code_turns(tracked),
         "fine_moved_lsb": moved,
         "lead_both": int(both),
         "dither_centre": centre,
@@ -445,12 +639,39 @@ def preset_offset(hold_range_pct, lsb_pct):
     return min(offset, PRESET_MAX)
 
 
-def run(setup, ratio=18):
-    """The two-run lock bench: the behavioural settling run from a preset off the lock code and a start-up phase
-    step, the ring bench at the codes it dithers between, and ten reference cycles on transistors started in
-    lock a few codes fast of the dither, that show the count and the sign of the correction."""
-    from saplock import behavioural, settle
+def fit(setup, ratio, lap):
+    """The phase-domain model at this corner from the lock bench's own runs, by model.fit as the blocks bench
+    fits it: the tuning sweep (which the lock codes' search shares), the injection bench at the run's ratio,
+    the pulser, the divider's delay and the detector. The fine codes measured next to the lock code anchor the
+    model's period at the lock band. Returns the parameters, the lock codes and the injection figures."""
+    from saplock import blocks
 
+    tuning = ring.tuning(setup, ratios=tuple(sorted({12, 18, ratio})), fine_steps=False)
+    lap("tuning")
+    band, fine, near = lock_codes(setup, ratio * F_REF, tuning)
+    lap("lock_codes")
+    injection = ring.injection(setup, n=ratio)
+    lap("injection")
+    pulser = timing.pulser_bench(setup)
+    divider = timing.divider_bench(setup, blocks.DELAY_RATIO, outputs=2)
+    detector = timing.detector_bench(setup, blocks.DETECTOR_SWEEP_PS)
+    try:
+        lateness = model.detector_lateness(detector, pulser, divider["delay_ps"])
+        parameters = model.fit(tuning, {ratio: injection}, injection["release"], pulser, lateness, setup.corner,
+                               setup.params.get("vdd", 0.7), setup.folder,
+                               anchors=[(band, code, hz) for code, hz in near], generator=GENERATOR)
+    except model.ModelError as error:
+        raise LockError(f"model fit at {setup.corner}: {error}") from None
+    model.save(parameters, Path(setup.folder) / f"model_{setup.corner}.json")
+    lap("pulser_detector")
+    return parameters, band, fine, injection
+
+
+def run(setup, ratio=18):
+    """The two-run lock bench: the settling run (the logic around the model fitted here) from a preset off the
+    lock code and a start-up phase step, the ring bench at the codes it dithers between, and a run on transistors
+    started in lock on the dither's code with a reference phase step, against the model, whose final ten cycles
+    show the count and the sign of the correction."""
     ratio = check_ratio(ratio)
     target = ratio * F_REF
     figures = {}
@@ -461,22 +682,18 @@ def run(setup, ratio=18):
         figures[f"{label}_cpu_s"] = now - clock[0]
         clock[0] = now
 
-    # fits at this corner
-    band, fine, points = lock_codes(setup, target)
-    injection = ring.injection(setup, n=ratio)
-    fit = behavioural.fit_from_benches(setup, ratio, points, injection)
+    # model at this corner
+    parameters, band, fine, injection = fit(setup, ratio, lap)
     vdd = setup.params.get("vdd", 0.7)
-    parameters = settle.parameters_from_lock(points, injection, setup.corner, vdd, setup.folder)
-    lsb_pct = 100 * abs(points[-1][1] / points[0][1] - 1) / (ring.FINES - 1)
+    lsb_pct = 100 * parameters.fine_step(band, fine) / parameters.period(band, fine)
     hold_pct = injection["hold_range_peak_pct"]
     figures.update(lock_band=band, lock_fine=fine, fine_lsb_pct=lsb_pct, hold_range_peak_pct=hold_pct,
-                   sense_skew_ps=injection["sense_skew_ps"])
-    lap("fit")
+                   sense_skew_ps=injection["sense_skew_ps"], model_lock_fine=lock_code(parameters, ratio, band))
 
     # settling run, the logic around the phase-domain model
     # The preset and the start-up step are chosen together, because the preset's drift moves the point where
     # the step lands; the slow side is taken first.
-    preset, step = behavioural.start_plan(fit, preset_offset(hold_pct, lsb_pct))
+    preset, step = start_plan(Curve(parameters, ratio, band), preset_offset(hold_pct, lsb_pct))
     for cycles in SETTLE_CYCLES:
         name = f"{setup.corner}_settle{ratio}_{cycles}"
         result = settle.run(Path(setup.folder) / name, parameters, ratio, band, preset, step, STEP_EDGE, cycles,
@@ -491,8 +708,7 @@ def run(setup, ratio=18):
             break
     else:
         raise LockError(f"the settling run did not turn twice and dither within {SETTLE_CYCLES[-1]} cycles")
-    figures.update(settled, settle_cycles=cycles, preset_offset_lsb=preset - fine, start_step_ps=step * 1e12,
-                   settle_run_cpu_s=result["cpu_s"])
+    figures.update(settled, settle_cycles=cycles, preset_offset_lsb=preset - fine, start_step_ps=step * 1e12)
     lap("settle")
 
     # ring bench at the two dither codes
@@ -502,42 +718,32 @@ def run(setup, ratio=18):
     figures.update(equilibrium_pct=at_centre, residual_pct=worse, equilibrium_ratio=abs(at_centre) / hold_pct)
     lap("residual")
 
-    # transistors alone, on the dither's nearer code, with a reference phase step two periods after the release
-    # A start a few codes fast of the dither left the slow corner on the weak flank of the correction curve, still
-    # 15 ps off in the final window, because the step and the fast code both push the ring early. The step's
-    # first decision has a known sign instead: the ring is 30 ps early, so late must be 0.
+    # transistors alone, on the dither's nearer code, with a reference phase step on the first pulse after release
+    # The step's first decision has a known sign: the ring is early of the new grid, so late must be 0.
     start = int(round(settled["dither_centre"]))
     plan = Plan(ratio, band, fine, start, STEP, LOCKED_EDGES)
     rises = reference_edges(LOCKED_EDGES, step=STEP, step_edge=STEP_EDGE_LOCKED)
-    began = cpu_seconds()
     waves = transistor_run(setup, plan, f"{setup.corner}_locked{ratio}", LOCKED_HOLD, rises)
-    seconds = cpu_seconds() - began
     figures.update(locked_figures(waves, ratio, rises, len(rises) - 1 - FINAL_CYCLES, vdd))
-
-    # the step against the model at the same corner and codes
-    # The transistor run's 2 ps step slows the ring by up to 0.04% against the tuning bench's 1 ps, which over a
-    # reference period is more than the drift of the start code itself, so the model's ring takes its period at
-    # the start code from the tuning bench at the transistor run's own step.
-    edges = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2, "rise")
-    transistor = step_errors(edges, rises, ratio, STEP_EDGE_LOCKED - 1, STEP_CYCLES)
-    at_step = free_running(setup, band, start, target, max_step=MAX_STEP, name="step_start")
-    scale = 1 / (at_step * parameters.period(band, start))
-    modelled = model_step(parameters, ratio, band, start, scale=scale)
-    figures.update(model_error_pct=agreement_pct(modelled, transistor, STEP),
-                   step_first_error_ps=transistor[0] * 1e12, step_model_first_error_ps=modelled[0] * 1e12,
-                   step_model_drift_ps=(ratio / at_step - T_REF) * 1e12,
-                   step_run_drift_ps=interval_drift(edges, rises, ratio, STEP_EDGE_LOCKED - 1, FINAL_CYCLES) * 1e12)
     moments = rises[:-1] + T_REF / 2
     codes = codes_at(waves["time"], [waves[f"v({bit}_b)"] for bit in FINE], moments, vdd / 2)
     decisions = decisions_at(waves["time"], waves["v(late)"], moments, vdd / 2)
     moved, right = correction_proof(codes, decisions, start, 1, TRANSISTOR_RELEASE + LOCKED_HOLD - 1)
     figures.update(locked_start=start, locked_end=int(codes[-1]), locked_moved_lsb=moved, locked_sign_right=int(right))
-    figures["transistor_s_per_cycle"] = seconds / LOCKED_EDGES
-    figures["settled_transistor_minutes"] = seconds / LOCKED_EDGES * (RELEASE_EDGE + cycles) / 60
     lap("locked")
+    figures["transistor_s_per_cycle"] = figures["locked_cpu_s"] / LOCKED_EDGES
+    figures["settled_transistor_minutes"] = figures["transistor_s_per_cycle"] * (RELEASE_EDGE + cycles) / 60
     if figures["count_errors"] or not right:
         raise LockError(f"the transistor run started in lock did not show the right count and correction: "
                         f"{figures['count_errors']} count errors, first decision {'right' if right else 'wrong'}")
+
+    # the step against the model fitted above, both read at each pulse against the reference grid
+    # The transistor run's 2 ps step slows the ring by up to 0.04% against the tuning bench's 1 ps, which over a
+    # reference period is more than the drift of the start code itself, so the model's ring takes its period at
+    # the start code from the tuning bench at the transistor run's own step.
+    figures.update(step_comparison(setup, parameters, waves, rises, ratio, band, start,
+                                   record=Path(setup.folder) / f"{setup.corner}_locked{ratio}" / "step.json"))
+    lap("step")
 
     # the divider's count at every ratio and the ring's fine steps around each carry
     figures.update(timing.divider_counts(setup))
@@ -551,3 +757,121 @@ def run(setup, ratio=18):
         figures["power_mw"] = power_run(setup) * 1e3
         lap("power")
     return figures
+
+
+def step_comparison(setup, parameters, waves, rises, ratio, band, start, step=STEP, at_step=None, record=None):
+    """Figures of the transistor run's step against the model: model_error_pct over the pulses from the step on,
+    the first errors and the decay of each, and the drift of the start code in both. at_step is the start code's
+    free-running frequency on the tuning bench at the transistor run's time step, measured here if not given.
+    record names a JSON file for the lateness at each pulse of both."""
+    vdd = setup.params.get("vdd", 0.7)
+    first = STEP_EDGE_LOCKED - 1
+    try:
+        arrival, corrected, lag = pulse_lateness(waves["time"], waves["v(xdut.tap_p)"], waves["v(xdut.pulse)"], rises,
+                                                 first, STEP_CYCLES, ratio, parameters.neutral(ratio), vdd / 2)
+    except ValueError as error:
+        raise LockError(f"step on transistors: {error}") from None
+    if at_step is None:
+        at_step = free_running(setup, band, start, ratio * F_REF, max_step=MAX_STEP, name="step_start")
+    scale = 1 / (at_step * parameters.period(band, start))
+    model_arrival, model_corrected = model_step(parameters, ratio, band, start, scale=scale, step=step)
+    edges = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2, "rise")
+    if record is not None:
+        Path(record).write_text(json.dumps({
+            "corner": setup.corner, "ratio": ratio, "step": step, "band": band, "start": start,
+            "arrival": arrival.tolist(), "corrected": corrected.tolist(), "model_arrival": model_arrival.tolist(),
+            "model_corrected": model_corrected.tolist()}) + "\n")
+    return {
+        "model_error_pct": agreement_pct(np.concatenate([model_arrival, model_corrected]),
+                                         np.concatenate([arrival, corrected]), step),
+        "step_first_error_ps": arrival[0] * 1e12, "step_model_first_error_ps": model_arrival[0] * 1e12,
+        "step_final_error_ps": arrival[-1] * 1e12, "step_model_final_error_ps": model_arrival[-1] * 1e12,
+        "step_decay": step_decay(arrival), "step_model_decay": step_decay(model_arrival),
+        "step_pulse_lag_ps": lag * 1e12,
+        "step_model_drift_ps": (ratio / at_step - T_REF) * 1e12,
+        "step_run_drift_ps": interval_drift(edges, rises, ratio, len(rises) - 1 - FINAL_CYCLES, FINAL_CYCLES) * 1e12,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Agreement over steps and ratios
+# ------------------------------------------------------------------------------
+
+AGREEMENT_STEPS = (20e-12, -20e-12, 40e-12, -40e-12)
+AGREEMENT_RATIOS = (18, 12)
+
+
+def step_name(ratio, step):
+    return f"n{ratio}_{'p' if step > 0 else 'm'}{abs(step) * 1e12:.0f}"
+
+
+def agreement(setup, ratios=AGREEMENT_RATIOS, steps=AGREEMENT_STEPS, report=print, jobs=1):
+    """The step of the lock bench at each ratio and step on transistors against the model fitted at the corner for
+    that ratio, started in lock on the measured lock code: the figures of step_comparison for each, under
+    nN_pS or nN_mS (a later or earlier step of S ps). report is given each case's figures as they come, and the
+    steps of one ratio run jobs at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    figures = {}
+    clock = [cpu_seconds()]
+
+    def lap(label):
+        now = cpu_seconds()
+        figures[f"{label}_cpu_s"] = now - clock[0]
+        clock[0] = now
+
+    vdd = setup.params.get("vdd", 0.7)
+    for ratio in ratios:
+        ratio = check_ratio(ratio)
+        parameters, band, fine, _ = fit(setup, ratio, lambda label: lap(f"n{ratio}_{label}"))
+        at_step = free_running(setup, band, fine, ratio * F_REF, max_step=MAX_STEP, name=f"step_start{ratio}")
+
+        def case(step):
+            name = step_name(ratio, step)
+            plan = Plan(ratio, band, fine, fine, step, LOCKED_EDGES)
+            rises = reference_edges(LOCKED_EDGES, step=step, step_edge=STEP_EDGE_LOCKED)
+            waves = transistor_run(setup, plan, f"{setup.corner}_{name}", LOCKED_HOLD, rises)
+            found = {"band": band, "start": fine}
+            found.update(locked_figures(waves, ratio, rises, len(rises) - 1 - FINAL_CYCLES, vdd))
+            found.update(step_comparison(setup, parameters, waves, rises, ratio, band, fine, step, at_step,
+                                         Path(setup.folder) / f"{setup.corner}_{name}" / "step.json"))
+            found = {f"{name}_{key}": value for key, value in found.items()}
+            report(found)
+            return found
+
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            for found in pool.map(case, steps):
+                figures.update(found)
+        lap(f"n{ratio}_steps")
+    return figures
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="python3 -m saplock.lock", description="lock bench parts outside sign-off")
+    parser.add_argument("part", choices=["agreement"])
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--folder", default="build/runs/agreement")
+    parser.add_argument("--jobs", type=int, default=1, help="transistor runs of one ratio at a time")
+    args = parser.parse_args(argv)
+
+    def report(found):
+        for key, value in found.items():
+            print(f"{key} = {value:.6g}")
+        sys.stdout.flush()
+
+    started = cpu_seconds()
+    try:
+        found = agreement(spice.setup(args.folder, args.corner), report=report, jobs=args.jobs)
+    except (spice.SimulationError, LockError, cosim.CosimError, ValueError) as error:
+        print(f"saplock lock agreement: {error}", file=sys.stderr)
+        return 1
+    report({key: value for key, value in found.items() if key.endswith("_cpu_s")})
+    print(f"cpu_s = {cpu_seconds() - started:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

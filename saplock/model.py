@@ -65,16 +65,25 @@ class Parameters:
     that they would add to the ring's period_base (band 0, fine 0) on their own.
     The period is a cubic of that capacitance c (over period_base), T =
     period_base * (1 + c + bend[0] c**2 + bend[1] c**3), which holds the ring's
-    growing delay per unit of load across the whole band range.
-    correction holds (pulse delay, shift) pairs over the whole ring cycle, both
-    as fractions of the ring period, measured at ratio 18 and taken as the same
-    fractions at every ratio. neutral is the tap_p neutral point as a delay
-    (-0.25 to 0.25). The sensor flips sense_skew after it, as a pulse delay in
-    seconds, so its zero in lateness is -sense_skew. detector_flip is the ring
-    edge's lateness against the pulse centre at which lead flips, and
-    release_offset the released edge's lateness against the neutral point. The
-    detector raises outside when the divider's edge, in that same lateness
-    against the pulse centre, lies above window_late or below -window_early.
+    growing delay per unit of load across the whole band range. anchors holds
+    (band, fine, Hz) points measured more finely at a few codes: at a band
+    that has anchors the period is scaled by the mean ratio of the measured to
+    the cubic's period there, so that the model meets the ring at its lock
+    codes.
+
+    injection holds the injection bench's figures at each measured ratio (the
+    keys are the ratios as text): correction as (pulse delay, shift) pairs over
+    the whole ring cycle, both as fractions of the ring period, neutral as the
+    tap_p neutral point as a delay (-0.25 to 0.25), beta, the smaller-side
+    hold range (%) and the sensor's skew (s). The sensor flips sense_skew after
+    the neutral point, as a pulse delay in seconds, so its zero in lateness is
+    -sense_skew. A ratio between two measured ratios takes both figures and
+    curves linearly in the ratio, and a ratio outside them the nearest.
+    detector_flip is the ring edge's lateness against the pulse centre at which
+    lead flips, and release_offset the released edge's lateness against the
+    neutral point. The detector raises outside when the divider's edge, in that
+    same lateness against the pulse centre, lies above window_late or below
+    -window_early.
     """
 
     corner: str
@@ -84,11 +93,8 @@ class Parameters:
     fine_weight: float
     bend: list
     tuning_error_pct: float
-    correction: list
-    neutral: float
-    beta: float
-    hold_range_pct: float
-    sense_skew: float
+    anchors: list
+    injection: dict
     release_offset: float
     detector_flip: float
     window_late: float
@@ -100,9 +106,13 @@ class Parameters:
 
     def __post_init__(self):
         check(self)
-        delays, shifts = correction_points(self.correction)
-        self._delays = np.concatenate([delays - 1, delays, delays + 1])
-        self._shifts = np.tile(shifts, 3)
+        self._measured = {int(ratio): figures for ratio, figures in self.injection.items()}
+        self._curves = {ratio: correction_points(figures["correction"]) for ratio, figures in self._measured.items()}
+        self._at_ratio = {}
+        self._trims = {}
+        for band in sorted({int(band) for band, _, _ in self.anchors}):
+            ratios = [self._smooth(band, int(fine)) * hz for b, fine, hz in self.anchors if int(b) == band]
+            self._trims[band] = 1 / float(np.mean(ratios))
 
     def capacitance(self, band, fine):
         """Bank capacitance at these codes, as a share of period_base."""
@@ -110,38 +120,95 @@ class Parameters:
         added = sum(weight for bit, weight in enumerate(self.band_weights) if band >> bit & 1)
         return (added + fine * self.fine_weight) / self.period_base
 
-    def period(self, band, fine):
-        """Free-running ring period (s) at these codes."""
+    def _smooth(self, band, fine):
         c = self.capacitance(band, fine)
         return self.period_base * (1 + c + self.bend[0] * c**2 + self.bend[1] * c**3)
+
+    def period(self, band, fine):
+        """Free-running ring period (s) at these codes."""
+        return self._smooth(band, fine) * self._trims.get(int(band), 1.0)
 
     def fine_step(self, band, fine=128):
         """Period (s) that one fine LSB adds at these codes."""
         c = self.capacitance(band, fine)
-        return self.fine_weight * (1 + 2 * self.bend[0] * c + 3 * self.bend[1] * c**2)
+        return self.fine_weight * (1 + 2 * self.bend[0] * c + 3 * self.bend[1] * c**2) * self._trims.get(int(band), 1.0)
 
-    def correction_at(self, delay):
+    def measured_ratios(self):
+        return sorted(self._measured)
+
+    def at_ratio(self, ratio):
+        """Injection figures at this ratio: correction as (delays, shifts) over three cycles, neutral, beta,
+        hold_range_pct and sense_skew, taken between the measured ratios."""
+        ratio = int(ratio)
+        if ratio not in self._at_ratio:
+            measured = self.measured_ratios()
+            low = max([r for r in measured if r <= ratio], default=measured[0])
+            high = min([r for r in measured if r >= ratio], default=measured[-1])
+            share = 0.0 if high == low else (ratio - low) / (high - low)
+            delays, shifts = interpolate_curve(self._curves[low], self._curves[high], share)
+            found = {"delays": np.concatenate([delays - 1, delays, delays + 1]), "shifts": np.tile(shifts, 3)}
+            for name in ("beta", "hold_range_pct", "sense_skew"):
+                found[name] = (1 - share) * self._measured[low][name] + share * self._measured[high][name]
+            found["neutral"] = _wrap(self._measured[low]["neutral"]
+                                     + share * _wrap(self._measured[high]["neutral"] - self._measured[low]["neutral"]))
+            self._at_ratio[ratio] = found
+        return self._at_ratio[ratio]
+
+    def neutral(self, ratio):
+        return self.at_ratio(ratio)["neutral"]
+
+    def beta(self, ratio):
+        return self.at_ratio(ratio)["beta"]
+
+    def sense_skew(self, ratio):
+        return self.at_ratio(ratio)["sense_skew"]
+
+    def hold_range_pct(self, ratio):
+        return self.at_ratio(ratio)["hold_range_pct"]
+
+    def correction_at(self, delay, ratio):
         """Shift of one pulse, as a fraction of the ring period, at a pulse delay in cycles."""
-        return float(np.interp(float(delay) % 1.0, self._delays, self._shifts))
+        found = self.at_ratio(ratio)
+        return float(np.interp(float(delay) % 1.0, found["delays"], found["shifts"]))
 
-    def sense_flip(self, period):
+    def sense_flip(self, period, ratio):
         """Pulse delay (cycles, -0.5 to 0.5) at which the sensor's decision flips."""
-        return _wrap(self.neutral + self.sense_skew / period)
+        return _wrap(self.neutral(ratio) + self.sense_skew(ratio) / period)
 
-    def lead_flip(self, period):
+    def lead_flip(self, period, ratio):
         """Lateness (s) of the divider's edge against the neutral point at which lead flips."""
-        return self.detector_flip + self.neutral * period
+        return self.detector_flip + self.neutral(ratio) * period
 
-    def outside_at(self, lateness, period):
+    def outside_at(self, lateness, period, ratio):
         """outside for a divider edge this late (s) against the neutral point. The detector pairs each div edge
         with the refd edge nearest it, so whole reference periods of slip are not seen."""
-        offset = _wrap((lateness - self.neutral * period) / T_REF) * T_REF
+        offset = _wrap((lateness - self.neutral(ratio) * period) / T_REF) * T_REF
         return int(offset > self.window_late or offset < -self.window_early)
 
 
-FIELDS = ["corner", "vdd", "period_base", "band_weights", "fine_weight", "bend", "tuning_error_pct",
-          "correction", "neutral", "beta", "hold_range_pct", "sense_skew", "release_offset", "detector_flip",
-          "window_late", "window_early", "pulse_centre", "generator", "source", "note"]
+FIELDS = ["corner", "vdd", "period_base", "band_weights", "fine_weight", "bend", "tuning_error_pct", "anchors",
+          "injection", "release_offset", "detector_flip", "window_late", "window_early", "pulse_centre", "generator",
+          "source", "note"]
+INJECTION_FIELDS = ["correction", "neutral", "beta", "hold_range_pct", "sense_skew"]
+
+
+def interpolate_curve(low, high, share):
+    """Correction curve (delays, shifts) a share of the way from curve low to curve high, both given as (delays,
+    shifts) in fractions of the ring period: each curve is read on the delays of both, and the shifts are mixed
+    linearly."""
+    if not 0.0 <= share <= 1.0:
+        raise ModelError(f"share {share!r} lies outside 0 to 1")
+    if share == 0.0:
+        return low
+    if share == 1.0:
+        return high
+    delays = np.unique(np.concatenate([low[0], high[0]]))
+
+    def read(curve):
+        around = np.concatenate([curve[0] - 1, curve[0], curve[0] + 1])
+        return np.interp(delays, around, np.tile(curve[1], 3))
+
+    return delays, (1 - share) * read(low) + share * read(high)
 
 
 def _code(value, bits, name):
@@ -210,10 +277,14 @@ def check(parameters):
     if np.any(1 + 2 * p.bend[0] * c + 3 * p.bend[1] * c**2 <= 0):
         raise ModelError("the period does not grow with the capacitance over the whole code range")
     _number(p.tuning_error_pct, "tuning_error_pct", 0.0, 100.0)
-    _number(p.neutral, "neutral", -0.25, 0.25)
-    _number(p.beta, "beta", 0.01, 1.0)
-    _number(p.hold_range_pct, "hold_range_pct", 1e-4, 10.0)
-    _number(p.sense_skew, "sense_skew", -50e-12, 50e-12)
+    if not isinstance(p.anchors, (list, tuple)):
+        raise ModelError("anchors must be a list of (band, fine, Hz) points")
+    for point in p.anchors:
+        if not isinstance(point, (list, tuple)) or len(point) != 3:
+            raise ModelError(f"anchor {point!r} is not a (band, fine, Hz) point")
+        _code(point[0], BAND_BITS, "anchor band")
+        _code(point[1], FINE_BITS, "anchor fine")
+        _number(point[2], "anchor frequency", 1e9, 20e9)
     _number(p.release_offset, "release_offset", -200e-12, 200e-12)
     _number(p.detector_flip, "detector_flip", -200e-12, 200e-12)
     _number(p.window_late, "window_late", 1e-12, 1e-9)
@@ -223,14 +294,35 @@ def check(parameters):
                          f"-{p.window_early * 1e12:.3g} to {p.window_late * 1e12:.3g} ps")
     _number(p.pulse_centre, "pulse_centre", 0.0, 500e-12)
 
-    delays, shifts = correction_points(p.correction)
-    if np.max(np.abs(shifts)) >= 0.25 or np.max(np.abs(shifts)) == 0:
-        raise ModelError("correction shifts are fractions of the ring period, below a quarter and not all zero")
-    if shifts.min() >= 0 or shifts.max() <= 0:
-        raise ModelError("the correction must take both signs over the cycle")
-    gaps = np.diff(np.append(delays, delays[0] + 1))
-    if gaps.max() > 0.25:
-        raise ModelError(f"the correction leaves {gaps.max():.2f} of the cycle without a point")
+    if not isinstance(p.injection, dict) or not p.injection:
+        raise ModelError("injection needs the figures of at least one measured ratio")
+    for ratio, figures in p.injection.items():
+        if not str(ratio).isdigit() or int(ratio) not in RATIOS:
+            raise ModelError(f"injection ratio {ratio!r} is not a ratio from {RATIOS[0]} to {RATIOS[-1]}")
+        if not isinstance(figures, dict):
+            raise ModelError(f"the injection figures at ratio {ratio} are not a set of fields")
+        missing = [name for name in INJECTION_FIELDS if name not in figures]
+        unknown = sorted(set(figures) - set(INJECTION_FIELDS))
+        if missing or unknown:
+            raise ModelError(f"injection at ratio {ratio}: " + "; ".join(filter(None, [
+                missing and f"no {', '.join(missing)}", unknown and f"unknown {', '.join(unknown)}"])))
+        where = f" at ratio {ratio}"
+        _number(figures["neutral"], "neutral" + where, -0.25, 0.25)
+        _number(figures["beta"], "beta" + where, 0.01, 1.0)
+        _number(figures["hold_range_pct"], "hold_range_pct" + where, 1e-4, 10.0)
+        _number(figures["sense_skew"], "sense_skew" + where, -50e-12, 50e-12)
+        try:
+            delays, shifts = correction_points(figures["correction"])
+        except ModelError as error:
+            raise ModelError(f"{error}{where}") from None
+        if np.max(np.abs(shifts)) >= 0.25 or np.max(np.abs(shifts)) == 0:
+            raise ModelError("correction shifts are fractions of the ring period, below a quarter and not all "
+                             "zero" + where)
+        if shifts.min() >= 0 or shifts.max() <= 0:
+            raise ModelError("the correction must take both signs over the cycle" + where)
+        gaps = np.diff(np.append(delays, delays[0] + 1))
+        if gaps.max() > 0.25:
+            raise ModelError(f"the correction leaves {gaps.max():.2f} of the cycle without a point" + where)
     return p
 
 
@@ -238,7 +330,10 @@ def save(parameters, path):
     data = {name: getattr(parameters, name) for name in FIELDS}
     data["band_weights"] = [float(w) for w in parameters.band_weights]
     data["bend"] = [float(b) for b in parameters.bend]
-    data["correction"] = [[float(d), float(s)] for d, s in parameters.correction]
+    data["anchors"] = [[int(band), int(fine), float(hz)] for band, fine, hz in parameters.anchors]
+    data["injection"] = {str(ratio): {"correction": [[float(d), float(s)] for d, s in figures["correction"]],
+                                      **{name: float(figures[name]) for name in INJECTION_FIELDS[1:]}}
+                         for ratio, figures in sorted(parameters.injection.items(), key=lambda item: int(item[0]))}
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
@@ -346,24 +441,52 @@ def detector_lateness(detector, pulser, divider_delay_ps):
     return {"flip_ps": detector["zero_ps"] + shift, "window_late_ps": late + shift, "window_early_ps": early - shift}
 
 
-def fit(tuning, injection, release, pulser, detector, corner, vdd, source, note=None):
-    """Parameters from the blocks bench's results at one corner: ring.tuning (with its points), ring.injection,
-    ring.release, timing.pulser_bench and the detector's flip and window from detector_lateness (ps)."""
+def injection_entry(injection):
+    """The model's figures of one injection bench run (ring.injection): the curve as fractions of the ring period
+    at the bench's own frequency."""
+    missing = [name for name in ("curve", "inject_freq_ghz", "neutral_cycle", "beta", "hold_range_peak_pct",
+                                 "sense_skew_ps") if name not in injection]
+    if missing:
+        raise ModelError(f"the injection figures give no {', '.join(missing)}")
+    period = 1e-9 / _number(injection["inject_freq_ghz"], "inject_freq_ghz", 1.0, 20.0)
+    try:
+        curve = [[float(delay) % 1.0, float(shift) * 1e-12 / period] for delay, shift in injection["curve"]]
+    except (TypeError, ValueError):
+        raise ModelError("the injection curve must be (delay, shift_ps) pairs") from None
+    return {"correction": curve, "neutral": _wrap(float(injection["neutral_cycle"])), "beta": float(injection["beta"]),
+            "hold_range_pct": float(injection["hold_range_peak_pct"]),
+            "sense_skew": float(injection["sense_skew_ps"]) * 1e-12}
+
+
+def fit(tuning, injections, release, pulser, detector, corner, vdd, source, anchors=(), note=None,
+        generator=GENERATOR):
+    """Parameters at one corner from ring.tuning (with its points), the injection bench's figures at each measured
+    ratio ({ratio: ring.injection figures}), ring.release, timing.pulser_bench and the detector's flip and window
+    from detector_lateness (ps). anchors are (band, fine, Hz) points measured more finely, which the period meets
+    at their bands."""
+    if not isinstance(injections, dict) or not injections:
+        raise ModelError("the fit needs the injection figures of at least one ratio, as {ratio: figures}")
+    for name in ("points", "ratio_bands"):
+        if name not in tuning:
+            raise ModelError(f"the tuning figures give no {name}")
+    if "release_offset_ps" not in release:
+        raise ModelError("the release figures give no release_offset_ps")
+    if "pulse_centre_ps" not in pulser:
+        raise ModelError("the pulser figures give no pulse_centre_ps")
     found = fit_tuning(tuning["points"], tuning["ratio_bands"].values())
-    period = 1e-9 / injection["inject_freq_ghz"]
-    curve = [[float(delay) % 1.0, float(shift) * 1e-12 / period] for delay, shift in injection["curve"]]
+    measured = {str(int(ratio)): injection_entry(figures) for ratio, figures in sorted(injections.items())}
+    ratios = ", ".join(measured)
     return Parameters(
         corner=corner, vdd=vdd,
         period_base=found["period_base"], band_weights=found["band_weights"], fine_weight=found["fine_weight"],
         bend=found["bend"], tuning_error_pct=found["tuning_error_pct"],
-        correction=curve, neutral=_wrap(injection["neutral_cycle"]), beta=injection["beta"],
-        hold_range_pct=injection["hold_range_peak_pct"], sense_skew=injection["sense_skew_ps"] * 1e-12,
+        anchors=[[int(band), int(fine), float(hz)] for band, fine, hz in anchors], injection=measured,
         release_offset=release["release_offset_ps"] * 1e-12, detector_flip=detector["flip_ps"] * 1e-12,
         window_late=detector["window_late_ps"] * 1e-12, window_early=detector["window_early_ps"] * 1e-12,
-        pulse_centre=pulser["pulse_centre_ps"] * 1e-12, generator=GENERATOR, source=str(source),
-        note=note or f"Phase-domain model parameters fitted by the blocks bench at the {corner} corner from the "
-                     f"block benches of the same run ({source}). A copy under tests/cases is taken unchanged from "
-                     "such a run and serves the logic bench.")
+        pulse_centre=pulser["pulse_centre_ps"] * 1e-12, generator=generator, source=str(source),
+        note=note or f"Phase-domain model parameters fitted at the {corner} corner from the block benches of one run "
+                     f"({source}), with the injection measured at ratio {ratios}"
+                     + (f" and the period anchored at {len(anchors)} points" if anchors else "") + ".")
 
 
 # ------------------------------------------------------------------------------
@@ -405,23 +528,25 @@ class Ring:
         self.expected = 0.0          # ring phase of the divider's edge paired with the coming pulse
         self.waiting = False         # divider out of restart while the ring is stopped
         self.period = parameters.period(0, 0)
+        self.ratio = parameters.measured_ratios()[-1]    # the ratio whose injection figures act
         self.lead = 0
         self.late = 0
         self.outside = 0
 
     def lateness(self):
         """Lateness (s) of the ring edge at the coming pulse against the reference grid since the release."""
-        return (self.ideal + self.p.neutral - self.theta) * self.period
+        return (self.ideal + self.p.neutral(self.ratio) - self.theta) * self.period
 
     def divider_lateness(self):
-        return (self.expected + self.p.neutral - self.theta) * self.period
+        return (self.expected + self.p.neutral(self.ratio) - self.theta) * self.period
 
-    def start(self, band, fine, error=0.0):
+    def start(self, band, fine, error=0.0, ratio=None):
         """A running ring with the divider counting, error (s) late at the coming pulse."""
+        self.ratio = self.ratio if ratio is None else int(ratio)
         self.period = self.p.period(band, fine) * self.scale
         self.running, self.counting, self.waiting = True, True, False
         self.ideal = self.expected = 0.0
-        self.theta = self.p.neutral - error / self.period
+        self.theta = self.p.neutral(self.ratio) - error / self.period
 
     def step_reference(self, step):
         """Reference edges from the coming pulse on come step (s) later."""
@@ -430,6 +555,7 @@ class Ring:
     def pulse(self, acting):
         """One reference pulse; a dict of what happened."""
         record = {"running": self.running, "released": False, "arrival": None, "corrected": None, "divider": None}
+        self.ratio = int(acting["n"])
         if not self.running:
             if acting["ring_en"] and acting["bias_en"]:
                 self._release(acting)
@@ -442,8 +568,8 @@ class Ring:
         record["arrival"] = self.lateness()
         if acting["inj_en"]:
             delay = self.theta % 1.0
-            self.late = int(_wrap(delay - self.p.sense_flip(self.period)) < 0)
-            self.theta -= self.p.correction_at(delay)
+            self.late = int(_wrap(delay - self.p.sense_flip(self.period, self.ratio)) < 0)
+            self.theta -= self.p.correction_at(delay, self.ratio)
         record["corrected"] = self.lateness()
         if self.counting:
             self._compare()
@@ -453,7 +579,7 @@ class Ring:
     def _release(self, acting):
         self.period = self.p.period(acting["band"], acting["fine"]) * self.scale
         frozen = self.theta
-        self.theta = self.p.neutral - self.p.release_offset / self.period + self.release_extra
+        self.theta = self.p.neutral(self.ratio) - self.p.release_offset / self.period + self.release_extra
         self.release_extra = 0.0
         self.running, self.ideal = True, 0.0
         if self.waiting:
@@ -467,8 +593,8 @@ class Ring:
 
     def _compare(self):
         divider = self.divider_lateness()
-        self.lead = int(divider > self.p.lead_flip(self.period))
-        self.outside = self.p.outside_at(divider, self.period)
+        self.lead = int(divider > self.p.lead_flip(self.period, self.ratio))
+        self.outside = self.p.outside_at(divider, self.period, self.ratio)
 
     def interval(self, previous, current):
         """From this pulse to the next, under the outputs set on this pulse's edge."""
@@ -534,7 +660,7 @@ def run(parameters, ratio, band, fine, cycles, start_error=0.0, total=None, step
     total = accumulator(fine, frac) if total is None else int(total)
     ring = Ring(parameters, noise_rms, seed)
     ring.scale = scale
-    ring.start(band, code(total, frac), start_error)
+    ring.start(band, code(total, frac), start_error, ratio)
     steps = steps or {}
     acting = outputs(band, code(total, frac), ratio, inj_en=int(injection))
     arrival, corrected, codes, decisions, leads, outside = [], [], [], [], [], []
@@ -573,6 +699,59 @@ def step_response(parameters, ratio, band, fine, start_error, step, cycles=20, t
     return found[read]
 
 
+# ------------------------------------------------------------------------------
+# Pull-in
+# ------------------------------------------------------------------------------
+
+PULL_IN_CYCLES = 200         # reference cycles after the step before the lateness is read
+PULL_IN_COUNT = 14           # halvings of the bracket, a ring period over 2**14 (about 0.015 ps at 4.5 GHz)
+
+
+def recovers(parameters, ratio, band, fine, step, cycles=PULL_IN_CYCLES):
+    """Whether a loop at rest on the sensor's zero comes back to the stepped reference grid without a slip after a
+    reference step (s): its lateness after the last correction lies within a quarter ring period of zero, where a
+    slip leaves it whole ring periods away."""
+    found = run(parameters, ratio, band, fine, cycles, start_error=-parameters.sense_skew(ratio), steps={0: step})
+    return abs(found["corrected"][-1]) < parameters.period(band, fine) / 4
+
+
+def pull_in(parameters, ratio, side, cycles=PULL_IN_CYCLES, count=PULL_IN_COUNT):
+    """Largest reference step (s) on one side (+1 later reference edges, -1 earlier) that the loop at the ratio's
+    lock codes recovers without a slip, by bisection over count halvings between no step and a whole ring
+    period, which always slips."""
+    if side not in (1, -1):
+        raise ModelError("side must be +1 (later reference edges) or -1 (earlier)")
+    band, fine = lock_codes(parameters, ratio)
+    low, high = 0.0, parameters.period(band, fine)
+    if not recovers(parameters, ratio, band, fine, 0.0, cycles):
+        raise ModelError(f"the loop at ratio {ratio} does not hold its lock codes without a step")
+    if recovers(parameters, ratio, band, fine, side * high, cycles):
+        raise ModelError(f"a whole ring period of step at ratio {ratio} reads as no slip")
+    for _ in range(count):
+        middle = (low + high) / 2
+        if recovers(parameters, ratio, band, fine, side * middle, cycles):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def pull_in_figures(parameters, ratios=RATIOS):
+    """pull_in_ps, the smallest pull-in over both sides and the ratios, with its ratio, and each side's worst."""
+    sides = {}
+    for side, name in ((1, "later"), (-1, "earlier")):
+        values = {ratio: pull_in(parameters, ratio, side) for ratio in ratios}
+        sides[name] = worst_over(values, bigger_is_worse=False)
+    worst = min(sides.values(), key=lambda pair: pair[0])
+    return {"pull_in_ps": worst[0] * 1e12, "pull_in_ratio": worst[1],
+            "pull_in_later_ps": sides["later"][0] * 1e12, "pull_in_earlier_ps": sides["earlier"][0] * 1e12}
+
+
+def beta_figures(parameters):
+    """beta_nN at each measured ratio N."""
+    return {f"beta_n{ratio}": parameters.beta(ratio) for ratio in parameters.measured_ratios()}
+
+
 def lock_codes(parameters, ratio, f_ref=F_REF):
     """Band and fine code whose free period is nearest ratio times the reference, the band taken with the target
     nearest the middle of its fine range."""
@@ -592,7 +771,7 @@ def dither(parameters, ratio, cycles=DITHER_CYCLES, settle=DITHER_SETTLE, frac=F
     """The tracking dither of a noiseless loop at the lock codes, after settle cycles: rms, half peak-to-peak
     (amplitude) and mean (s) of the arrival lateness, and the codes it visits."""
     band, fine = lock_codes(parameters, ratio)
-    found = run(parameters, ratio, band, fine, settle + cycles, start_error=-parameters.sense_skew, frac=frac)
+    found = run(parameters, ratio, band, fine, settle + cycles, start_error=-parameters.sense_skew(ratio), frac=frac)
     arrival = found["arrival"][settle:]
     return {"rms": float(np.std(arrival)), "amplitude": float(np.ptp(arrival) / 2), "mean": float(np.mean(arrival)),
             "band": band, "fine": fine, "codes": sorted(set(found["codes"][settle:].tolist()))}
@@ -616,7 +795,7 @@ def tracking_bandwidth(parameters, ratio, amplitude, codes=None, frac=FRAC):
         raise ModelError(f"the dither's amplitude must be positive, not {amplitude!r}")
     band, fine = lock_codes(parameters, ratio) if codes is None else codes
     gain = 2 * ratio * parameters.fine_step(band, fine) / (math.pi * amplitude * 2**frac)
-    return loop_bandwidth(parameters.beta, gain)
+    return loop_bandwidth(parameters.beta(ratio), gain)
 
 
 def loop_bandwidth(beta, gain, f_ref=F_REF, points=20001):

@@ -13,7 +13,6 @@ import numpy as np
 from saplock import logicbench, model
 from saplock.timing import cpu_seconds
 
-GENERATOR = "saplock.settle.parameters_from_lock"
 RESULTS = ("arrival", "corrected", "band", "fine", "late", "lead", "outside", "locked", "lost", "cal_fail", "inj_en",
            "ring_en", "restart", "released")
 # Names of the entries in the logic bench's history, where they differ
@@ -28,93 +27,6 @@ def _count(value, name, low, high):
     if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)) or not low <= value <= high:
         raise SettleError(f"{name} = {value!r} is not a whole number from {low} to {high}")
     return int(value)
-
-
-# ------------------------------------------------------------------------------
-# Parameters from the lock bench
-# ------------------------------------------------------------------------------
-
-def fine_fit(points):
-    """Period (s) against the fine code at one band, a quadratic fitted to (fine code, Hz) points by least squares
-    on the relative error: the coefficients from the constant up and the largest relative error (%)."""
-    try:
-        array = np.asarray(points, dtype=float)
-    except (TypeError, ValueError):
-        raise SettleError("the lock band's points must be (fine code, Hz) pairs") from None
-    if array.ndim != 2 or array.shape[1] != 2 or not np.all(np.isfinite(array)):
-        raise SettleError("the lock band's points must be finite (fine code, Hz) pairs")
-    codes, hz = array[:, 0], array[:, 1]
-    if np.any(codes != np.round(codes)) or np.any(codes < 0) or np.any(codes > model.FINE_TOP):
-        raise SettleError(f"fine codes must be whole numbers from 0 to {model.FINE_TOP}")
-    if len(set(codes.tolist())) < 3:
-        raise SettleError("the period against the fine code needs points at three codes or more")
-    if np.any(hz < 1e9) or np.any(hz > 20e9):
-        raise SettleError("the lock band's frequencies must lie between 1 and 20 GHz (give Hz)")
-    periods = 1 / hz
-    design = np.column_stack([np.ones_like(codes), codes, codes**2]) / periods[:, None]
-    coefficients = np.linalg.lstsq(design, np.ones_like(periods), rcond=None)[0]
-    fitted = np.polyval(coefficients[::-1], codes)
-    return coefficients, 100 * float(np.max(np.abs(fitted / periods - 1)))
-
-
-def _detector(corner, detector):
-    """The detector's flip and window (s) with their source: given, or from the committed model file."""
-    if detector is not None:
-        missing = [name for name in ("flip_ps", "window_late_ps", "window_early_ps", "source") if name not in detector]
-        if missing:
-            raise SettleError(f"the detector figures give no {', '.join(missing)}")
-        return (detector["flip_ps"] * 1e-12, detector["window_late_ps"] * 1e-12, detector["window_early_ps"] * 1e-12,
-                detector["source"])
-    path = model.CASES / f"model_{corner}.json"
-    try:
-        fitted = model.load(path)
-    except model.ModelError as error:
-        raise SettleError(f"no detector figures at {corner}: {error}") from None
-    return (fitted.detector_flip, fitted.window_late, fitted.window_early,
-            f"the blocks bench's model parameters at {corner} (tests/cases/model_{corner}.json, from {fitted.source})")
-
-
-def parameters_from_lock(points, injection, corner, vdd, source, detector=None):
-    """Model parameters for the settling run from the lock bench's own figures at one corner: the (fine code, Hz)
-    points that lock.lock_codes measured at the lock band, and the figures of ring.injection at the run's ratio.
-
-    Every band weight is zero and period_base is the lock band's period at fine
-    0, so the model gives the lock band's period at whichever band code it is
-    called with. The lock bench does not run the detector bench, so the
-    detector's flip and window (dict of flip_ps, window_late_ps,
-    window_early_ps and source, as ring edge lateness against the pulse centre)
-    come from the committed model parameters of the corner unless given. They
-    serve only the loss rules, which a settling run must not trip.
-    """
-    coefficients, error = fine_fit(points)
-    base, weight, square = (float(value) for value in coefficients)
-    if not (base > 0 and weight > 0):
-        raise SettleError("the period does not grow with the fine code at the lock band")
-    for name in ("curve", "inject_freq_ghz", "neutral_cycle", "beta", "hold_range_peak_pct", "sense_skew_ps",
-                 "pulse_lag_ps", "release"):
-        if name not in injection:
-            raise SettleError(f"the injection figures give no {name}")
-    if "release_offset_ps" not in injection["release"]:
-        raise SettleError("the injection figures give no release_offset_ps")
-    flip, late, early, where = _detector(corner, detector)
-
-    period = 1e-9 / injection["inject_freq_ghz"]
-    try:
-        curve = [[float(delay) % 1.0, float(shift) * 1e-12 / period] for delay, shift in injection["curve"]]
-        return model.Parameters(
-            corner=corner, vdd=vdd, period_base=base, band_weights=[0.0] * model.BAND_BITS, fine_weight=weight,
-            bend=[square * base / weight**2, 0.0], tuning_error_pct=error, correction=curve,
-            neutral=model._wrap(injection["neutral_cycle"]), beta=injection["beta"],
-            hold_range_pct=injection["hold_range_peak_pct"], sense_skew=injection["sense_skew_ps"] * 1e-12,
-            release_offset=injection["release"]["release_offset_ps"] * 1e-12, detector_flip=flip, window_late=late,
-            window_early=early, pulse_centre=injection["pulse_lag_ps"] * 1e-12, generator=GENERATOR,
-            source=str(source),
-            note=f"Settling-run parameters at the {corner} corner ({source}). The period is a quadratic in the fine "
-                 "code fitted to the ring bench's points at the lock band, every band weight is zero, and the "
-                 "model holds for that band alone. The injection, sensor, release and pulse centre figures come "
-                 f"from ring.injection. The detector's flip and window come from {where}.")
-    except (TypeError, ValueError) as error:
-        raise SettleError(f"the injection figures cannot be taken: {error}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -194,13 +106,25 @@ def read(data, cycles):
     return found
 
 
+def code_turns(codes):
+    """Turns of a code sequence: reversals of its direction, with repeated values passed over.
+
+    The first run away from the preset is the approach, so a code that only walks
+    to its target has no turn, and a dither between two codes turns at each change.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0 or not np.issubdtype(codes.dtype, np.integer):
+        raise ValueError("codes must be a non-empty list of integers")
+    steps = np.sign(np.diff(codes))
+    steps = steps[steps != 0]
+    return int(np.sum(steps[1:] != steps[:-1]))
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    from saplock.lock import code_turns
-
     parser = argparse.ArgumentParser(prog="python3 -m saplock.settle", description="settling run in the model")
     parser.add_argument("--parameters", default=str(model.CASES / "model_typical.json"), help="model parameters")
     parser.add_argument("--folder", default="build/settle", help="run folder")

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from saplock import lock
+from saplock import lock, model
 
 
 def test_reference_edges_are_4ns_apart_and_step_once():
@@ -88,22 +88,6 @@ def test_preset_equal_to_target_fails():
 # Settling
 # ------------------------------------------------------------------------------
 
-def test_code_turns_counts_reversals_after_the_approach():
-    approach = [212, 212, 211, 210, 209, 208, 208]
-    assert lock.code_turns(approach) == 0
-    assert lock.code_turns(approach + [209, 209, 208]) == 2
-    assert lock.code_turns(approach + [209, 208, 209, 208]) == 4
-
-
-def test_code_turns_from_below_and_refuses_garbage():
-    assert lock.code_turns([100, 101, 102, 101]) == 1
-    assert lock.code_turns([5]) == 0
-    with pytest.raises(ValueError):
-        lock.code_turns([])
-    with pytest.raises(ValueError):
-        lock.code_turns([1.5, 2.5])
-
-
 def test_dither_centre_and_codes():
     centre, codes = lock.dither(np.array([212, 210, 208, 209, 208, 209, 209, 208]), 6)
     assert centre == pytest.approx(8.5 / 1 + 200)
@@ -181,8 +165,11 @@ def test_transistor_run_reads_ten_cycles_that_start_after_the_release():
     release = lock.TRANSISTOR_RELEASE - 1
     step = lock.STEP_EDGE_LOCKED - 1
     assert step - release == lock.STEP_LEAD >= 1
-    assert window_from - step == lock.STEP_CYCLES - lock.FINAL_CYCLES == 10
+    # the final window starts six pulses after the step, where the model has closed a 20 ps step to 3 ps
+    assert window_from - step == lock.STEP_CYCLES - lock.FINAL_CYCLES == 6
     assert len(rises) - 1 - step == lock.STEP_CYCLES
+    # the pulses compared with the model, from the step on, lie inside the run
+    assert step + lock.STEP_CYCLES < len(rises)
     # the first tracking decision falls inside the run, with room for the code to move
     assert lock.TRANSISTOR_RELEASE + lock.LOCKED_HOLD - 1 <= len(rises) - 4
 
@@ -191,41 +178,72 @@ def test_transistor_run_reads_ten_cycles_that_start_after_the_release():
 # Step response
 # ------------------------------------------------------------------------------
 
-def step_run(errors, ratio=18, skip_jitter=0.0):
-    """Reference rises and output edges whose TIE in reference period k is errors[k] (s)."""
-    rises = lock.reference_edges(len(errors))
+def pulse_waves(lateness, shifts, ratio=18, neutral=-0.02, lag=64e-12, rise=2e-12, points=40):
+    """tap_p and pulse lines of a ring whose edge is lateness[k] late at the pulse of reference edge k, and
+    shifts[k] later after it: a square tap_p wave and 40 ps pulses lag after each reference edge."""
+    rises = lock.reference_edges(len(lateness) + 1)
     period = lock.T_REF / ratio
-    edges = []
-    for k, error in enumerate(errors):
-        slots = rises[k] + period * (np.arange(ratio) + 0.3)
-        # edges right after the reference edge carry the pulse's disturbance and must be left out
-        disturbed = np.where(np.arange(ratio) < 2, skip_jitter, 0.0)
-        edges += list(slots + error + disturbed)
-    return np.array(edges), rises
+    taps, centres = [], []
+    for k, (late, shift) in enumerate(zip(lateness, shifts)):
+        centre = rises[k] + lag
+        centres.append(centre)
+        # the rise before the pulse lies neutral + 1 cycles before it on a ring that is on time
+        first = centre - (1 + neutral) * period + late
+        before = first - period * np.arange(8, -1, -1)
+        after = first + period + shift + period * np.arange(ratio - 9)
+        taps += list(before) + list(after)
+    time = np.arange(rises[0] - 1e-9, rises[-1], 0.25e-12)
+
+    def square(edges, width):
+        wave = np.zeros_like(time)
+        for edge in edges:
+            wave += np.clip((time - edge) / rise + 0.5, 0, 1) - np.clip((time - edge - width) / rise + 0.5, 0, 1)
+        return 0.7 * wave
+
+    tap = square(taps, period / 2)
+    pulse = square(np.array(centres) - 20e-12, 40e-12)
+    return time, tap, pulse, rises
 
 
-def test_step_errors_read_each_period_less_the_final_mean():
-    errors = [-30e-12 * 0.66**k + 2e-12 for k in range(20)]
-    edges, rises = step_run(errors + [2e-12], skip_jitter=7e-12)
-    found = lock.step_errors(edges, rises, 18, 0, 20)
-    expected = np.array(errors) - np.mean(errors[-10:])
-    assert np.allclose(found, expected, atol=1e-15)
-    assert found[0] == pytest.approx(-30e-12 - np.mean(errors[-10:]) + 2e-12, abs=1e-15)
+def test_pulse_lateness_reads_each_pulse_against_the_neutral_point():
+    lateness = np.array([-20.0, -14.0, -9.5, -6.0, 4.0]) * 1e-12
+    shifts = np.array([6.0, 4.5, 3.5, 2.0, -1.5]) * 1e-12
+    time, tap, pulse, rises = pulse_waves(lateness, shifts)
+    arrival, corrected, lag = lock.pulse_lateness(time, tap, pulse, rises, 0, 5, 18, -0.02, 0.35)
+    assert arrival == pytest.approx(lateness, abs=0.05e-12)
+    assert corrected == pytest.approx(lateness + shifts, abs=0.05e-12)
+    assert lag == pytest.approx(64e-12, abs=0.5e-12)
+    # a neutral point 0.01 cycle later reads every edge 2.2 ps later, with no offset taken out
+    later, _, _ = lock.pulse_lateness(time, tap, pulse, rises, 0, 5, 18, -0.01, 0.35)
+    assert later - arrival == pytest.approx(np.full(5, 0.01 * lock.T_REF / 18), abs=0.01e-12)
 
 
-def test_step_errors_sign_follows_late_edges():
-    edges, rises = step_run([5e-12] + [0.0] * 12)
-    found = lock.step_errors(edges, rises, 18, 0, 12)
-    assert found[0] == pytest.approx(5e-12, abs=1e-15)
-    assert np.allclose(found[1:], 0.0, atol=1e-15)
+def test_pulse_lateness_refuses_missing_pulses_and_a_pulse_off_the_grid():
+    lateness, shifts = np.zeros(4), np.zeros(4)
+    time, tap, pulse, rises = pulse_waves(lateness, shifts)
+    with pytest.raises(ValueError, match="do not fit"):
+        lock.pulse_lateness(time, tap, pulse, rises, 0, 6, 18, -0.02, 0.35)
+    gone = np.where((time > rises[2] - 1e-9) & (time < rises[2] + 1e-9), 0.0, pulse)
+    with pytest.raises(ValueError, match="expected"):
+        lock.pulse_lateness(time, tap, gone, rises, 0, 4, 18, -0.02, 0.35)
+    moved = rises.copy()
+    moved[1] -= 3e-12
+    with pytest.raises(ValueError, match="do not follow the reference grid"):
+        lock.pulse_lateness(time, tap, pulse, moved, 0, 4, 18, -0.02, 0.35)
 
 
-def test_step_errors_refuse_a_short_run_or_missing_edges():
-    edges, rises = step_run([0.0] * 6)
-    with pytest.raises(ValueError):
-        lock.step_errors(edges, rises, 18, 0, 10)
-    with pytest.raises(ValueError):
-        lock.step_errors(edges[: 18 * 2], rises, 18, 0, 5, final_cycles=2)
+def test_step_decay_is_the_mean_ratio_of_successive_errors():
+    errors = -20e-12 * 0.66 ** np.arange(8)
+    assert lock.step_decay(errors) == pytest.approx(0.66)
+    # slew-limited first pulses decay more slowly: 20 -> 16 -> 12 -> 8 -> 5
+    assert lock.step_decay(np.array([20.0, 16.0, 12.0, 8.0, 5.0]) * 1e-12) == pytest.approx(
+        np.mean([0.8, 0.75, 8 / 12, 5 / 8]))
+    with pytest.raises(ValueError, match="needs 5"):
+        lock.step_decay(errors[:4])
+    with pytest.raises(ValueError, match="0.1 ps"):
+        lock.step_decay(np.array([20.0, 10.0, 0.0, 1.0, 1.0]) * 1e-12)
+    with pytest.raises(ValueError, match="finite"):
+        lock.step_decay(np.array([20.0, np.nan, 5.0, 3.0, 1.0]) * 1e-12)
 
 
 def test_agreement_is_the_largest_difference_over_the_step():
@@ -243,6 +261,20 @@ def test_agreement_refuses_garbage():
         lock.agreement_pct([0.0], [np.nan], 30e-12)
     with pytest.raises(ValueError):
         lock.agreement_pct([0.0], [0.0], 0.0)
+
+
+def test_agreement_fails_a_model_whose_resting_phase_is_off_and_one_scaled_down():
+    step = 20e-12
+    transistor = -step * 0.66 ** np.arange(16) + 1e-12
+    # the same curve 5 ps late everywhere: no offset is taken out, so it misses by 25%
+    assert lock.agreement_pct(transistor + 5e-12, transistor, step) == pytest.approx(25.0)
+    assert lock.agreement_pct(transistor + 5e-12, transistor, step) > 20
+    # a correction 0.8 as strong decays as 1 - 0.8 * 0.34 a pulse, and misses by more than 10% on the way
+    weaker = -step * (1 - 0.8 * 0.34) ** np.arange(16) + 1e-12
+    found = lock.agreement_pct(weaker, transistor, step)
+    assert found == pytest.approx(100 * np.max(np.abs(weaker - transistor)) / step)
+    assert found == pytest.approx(9.83, abs=0.01)
+    assert lock.agreement_pct(transistor, weaker, -step) == pytest.approx(found)
 
 
 def test_interval_drift_reads_the_slope_between_pulses():
@@ -272,3 +304,99 @@ def test_segment_errors_give_both_ends_of_each_period_less_the_final_mean():
         lock.segment_errors(arrival, corrected[:-1], window=2)
     with pytest.raises(ValueError):
         lock.segment_errors(np.array([np.nan, 1.0, 2.0, 3.0]), np.zeros(4), window=2)
+
+
+# ------------------------------------------------------------------------------
+# Start-up plan of the settling run
+# ------------------------------------------------------------------------------
+
+BAND, LOCK = 40, 200
+WEIGHTS = [1.5e-12 * 2**bit for bit in range(7)]
+
+
+def lopsided(late_zero, early_zero, sense_skew=0.0, fine_weight=0.0308e-12):
+    """Parameters whose ring runs at 18 times the reference at band 40, fine 200, with a correction that rises
+    through 0 at the neutral point and falls through zero late_zero and early_zero cycles away, 4 ps at its
+    peaks."""
+    period = model.T_REF / 18
+    values = []
+    for x in np.arange(40) / 40:
+        offset = (x + 0.5) % 1 - 0.5
+        if 0 <= offset <= late_zero:
+            shift = np.sin(np.pi * offset / late_zero)
+        elif early_zero <= offset < 0:
+            shift = -np.sin(np.pi * offset / early_zero)
+        else:
+            shift = -0.3 if offset > 0 else 0.3
+        values.append([float(x), float(4e-12 * shift / period)])
+    base = period - (WEIGHTS[3] + WEIGHTS[5]) - LOCK * fine_weight
+    return model.Parameters(
+        corner="typical", vdd=0.7, period_base=base, band_weights=WEIGHTS, fine_weight=fine_weight, bend=[0.0, 0.0],
+        tuning_error_pct=0.01, anchors=[],
+        injection={"18": dict(correction=values, neutral=0.0, beta=0.3, hold_range_pct=0.1, sense_skew=sense_skew)},
+        release_offset=-3e-12, detector_flip=0.0, window_late=50e-12, window_early=50e-12, pulse_centre=64e-12,
+        generator="tests/test_lock.py", source="synthetic", note="synthetic parameters for the unit tests")
+
+
+def curve(late_zero, early_zero, **changes):
+    return lock.Curve(lopsided(late_zero, early_zero, **changes), 18, BAND)
+
+
+def test_curve_zeros_and_stable_side():
+    found = curve(0.2, -0.3)
+    assert found.code == LOCK
+    assert lock.nearest_zero(found) == pytest.approx(0.0, abs=1e-9)
+    early, late = lock.unstable_zeros(found)
+    assert early == pytest.approx(-0.3, abs=0.02) and late == pytest.approx(0.2, abs=0.02)
+    assert lock.stable_side(found) == (pytest.approx(-0.15, abs=0.02), pytest.approx(0.1, abs=0.02))
+
+
+def test_start_step_takes_the_side_with_more_room():
+    late = curve(0.20, -0.35)
+    # 45 ps is 0.2 cycle, all the way to the late zero but 57% of the way to the early one
+    assert lock.start_step(late) == pytest.approx(-45e-12)
+    other = curve(0.35, -0.20)
+    assert lock.start_step(other) == pytest.approx(45e-12)
+    assert lock.start_step(other, least=50e-12) == pytest.approx(50e-12)
+
+
+def test_start_step_lands_off_the_flip_from_the_held_point():
+    found = curve(0.35, -0.20, sense_skew=-2e-12)
+    held = lock.held_point(found, LOCK + 2)
+    assert held < 0 and lock.held_point(found, LOCK - 2) > 0
+    assert lock.start_step(found, LOCK + 2) == pytest.approx(45e-12 - 2e-12 - held * found.period, rel=1e-6)
+
+
+def test_start_step_refuses_a_landing_that_the_drift_outweighs():
+    found = curve(0.20, -0.30)
+    # 7 LSB slow drifts 3.9 ps a period, more than the 3.5 ps pull back at the early landing point
+    assert found.drift(LOCK + 7) == pytest.approx(3.9e-12, rel=0.02)
+    with pytest.raises(lock.LockError, match="no side has room"):
+        lock.start_step(found, LOCK + 7)
+    assert lock.start_step(found, LOCK - 7) < 0
+    assert lock.start_plan(found, 7) == (LOCK - 7, lock.start_step(found, LOCK - 7))
+
+
+def test_start_step_refuses_a_basin_without_room_or_a_flip_off_the_stable_side():
+    narrow = curve(0.22, -0.22)
+    with pytest.raises(lock.LockError, match="no side has room"):
+        lock.start_step(narrow)
+    with pytest.raises(lock.LockError, match="cannot hold"):
+        lock.start_step(narrow, LOCK + 16)
+    with pytest.raises(ValueError):
+        lock.start_step(narrow, least=0.0)
+    with pytest.raises(ValueError):
+        lock.start_step(narrow, reach=1.5)
+    with pytest.raises(lock.LockError, match="off the stable side"):
+        lock.start_step(curve(0.35, -0.20, sense_skew=40e-12))
+
+
+def test_model_step_starts_from_the_release_and_takes_the_step_first():
+    p = lopsided(0.35, -0.35)
+    arrival, corrected = lock.model_step(p, 18, BAND, LOCK, cycles=8)
+    assert arrival.size == corrected.size == 8
+    # on its own code the ring comes out of the release 3 ps early and meets the stepped pulse 20 ps earlier still
+    assert arrival[0] == pytest.approx(-3e-12 - lock.STEP, abs=1e-18)
+    assert corrected[0] - arrival[0] == pytest.approx(p.correction_at(23e-12 / (model.T_REF / 18), 18)
+                                                      * model.T_REF / 18, rel=1e-9)
+    assert np.all(np.diff(arrival[:4]) > 0) and abs(arrival[-1]) < abs(arrival[0]) / 3

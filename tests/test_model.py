@@ -25,11 +25,17 @@ def linear_curve(beta=BETA, neutral=NEUTRAL, second=False):
     return [[(neutral + offset) % 1.0, shift] for offset, shift in zip(offsets, shifts)]
 
 
+INJECTION = ("correction", "neutral", "beta", "hold_range_pct", "sense_skew")
+
+
 def make_parameters(**changes):
+    """Synthetic parameters; the injection fields given alone go to ratio 18, the only measured ratio."""
+    injection = dict(correction=linear_curve(), neutral=NEUTRAL, beta=BETA, hold_range_pct=0.1, sense_skew=0.0)
+    injection.update({name: changes.pop(name) for name in INJECTION if name in changes})
     values = dict(corner="typical", vdd=0.7, period_base=150e-12, band_weights=[1.5e-12 * 2**bit for bit in range(7)],
-                  fine_weight=0.03e-12, bend=[0.0, 0.0], tuning_error_pct=0.01, correction=linear_curve(),
-                  neutral=NEUTRAL, beta=BETA, hold_range_pct=0.1, sense_skew=0.0, release_offset=-3e-12,
-                  detector_flip=10e-12, window_late=50e-12, window_early=40e-12, pulse_centre=64e-12, generator="tests/test_model.py", source="synthetic",
+                  fine_weight=0.03e-12, bend=[0.0, 0.0], tuning_error_pct=0.01, anchors=[],
+                  injection={"18": injection}, release_offset=-3e-12, detector_flip=10e-12, window_late=50e-12,
+                  window_early=40e-12, pulse_centre=64e-12, generator="tests/test_model.py", source="synthetic",
                   note="synthetic parameters for the unit tests")
     values.update(changes)
     return model.Parameters(**values)
@@ -122,14 +128,58 @@ def test_injection_closes_the_error_by_one_less_beta_each_pulse(start):
     assert found["arrival"] == pytest.approx(start * (1 - BETA) ** np.arange(6), rel=1e-9)
 
 
-def test_correction_is_the_same_fraction_of_the_period_at_every_ratio():
+def two_ratios(low=0.2, high=0.4, low_curve=None, high_curve=None):
+    entry = lambda beta, curve: dict(correction=curve or linear_curve(beta), neutral=NEUTRAL, beta=beta,
+                                     hold_range_pct=0.1, sense_skew=0.0)
+    return make_parameters(injection={"12": entry(low, low_curve), "18": entry(high, high_curve)})
+
+
+@pytest.mark.parametrize("ratio, beta", [(12, 0.2), (13, 0.2 + 0.2 / 6), (15, 0.3), (18, 0.4)])
+def test_each_ratio_takes_its_own_curve_linear_in_the_ratio_between_the_measured_ones(ratio, beta):
+    p = two_ratios()
+    band, fine = model.lock_codes(p, ratio)
+    scale = exact_scale(p, ratio, band, fine)
+    period = p.period(band, fine) * scale
+    found = model.run(p, ratio, band, fine, 2, start_error=0.05 * period, tracking=False, scale=scale)
+    assert found["arrival"][0] - found["corrected"][0] == pytest.approx(beta * 0.05 * period, rel=1e-9)
+    assert p.beta(ratio) == pytest.approx(beta)
+    # swapped, the ratios take each other's curves
+    swapped = two_ratios(low=0.4, high=0.2)
+    assert swapped.correction_at(NEUTRAL + 0.05, ratio) == pytest.approx((0.6 - beta) * 0.05, rel=1e-9)
+
+
+def test_a_ratio_outside_the_measured_ones_takes_the_nearest():
+    p = two_ratios()
+    assert p.measured_ratios() == [12, 18]
+    only = make_parameters(beta=0.25, correction=linear_curve(0.25))
+    for ratio in (12, 15, 18):
+        assert only.correction_at(NEUTRAL + 0.1, ratio) == pytest.approx(0.025, rel=1e-9)
+
+
+def test_curve_interpolation_known_answer_on_unequal_delays():
+    low = (np.array([0.0, 0.5]), np.array([0.0, 0.1]))
+    high = (np.array([0.25, 0.75]), np.array([0.2, -0.2]))
+    delays, shifts = model.interpolate_curve(low, high, 0.25)
+    assert delays.tolist() == [0.0, 0.25, 0.5, 0.75]
+    # low read at 0.25 and 0.75 is 0.05, high read at 0 and 0.5 is 0 (between its two points around the cycle)
+    assert shifts == pytest.approx([0.0, 0.75 * 0.05 + 0.25 * 0.2, 0.75 * 0.1, 0.75 * 0.05 - 0.25 * 0.2])
+    assert model.interpolate_curve(low, high, 0.0) is low and model.interpolate_curve(low, high, 1.0) is high
+    with pytest.raises(model.ModelError, match="share"):
+        model.interpolate_curve(low, high, 1.5)
+
+
+def test_anchors_scale_the_period_of_their_band_alone():
     p = make_parameters()
-    for ratio in (12, 18):
-        band, fine = model.lock_codes(p, ratio)
-        scale = exact_scale(p, ratio, band, fine)
-        period = p.period(band, fine) * scale
-        found = model.run(p, ratio, band, fine, 2, start_error=0.05 * period, tracking=False, scale=scale)
-        assert found["arrival"][0] - found["corrected"][0] == pytest.approx(BETA * 0.05 * period, rel=1e-9)
+    measured = 1.001 * p.period(40, 100)
+    anchored = make_parameters(anchors=[[40, 99, 1 / (1.001 * p.period(40, 99))], [40, 101, 1 / (1.001 * p.period(40, 101))]])
+    assert anchored.period(40, 100) == pytest.approx(measured, rel=1e-12)
+    assert anchored.period(40, 0) == pytest.approx(1.001 * p.period(40, 0), rel=1e-12)
+    assert anchored.fine_step(40, 100) == pytest.approx(1.001 * p.fine_step(40, 100), rel=1e-12)
+    assert anchored.period(41, 100) == p.period(41, 100)
+    with pytest.raises(model.ModelError, match="anchor"):
+        make_parameters(anchors=[[40, 300, 4.5e9]])
+    with pytest.raises(model.ModelError, match="anchor frequency"):
+        make_parameters(anchors=[[40, 100, 4.5]])
 
 
 def test_sensor_is_late_past_its_zero_and_reads_the_wrong_sign_at_the_second_point():
@@ -148,7 +198,7 @@ def test_sensor_is_late_past_its_zero_and_reads_the_wrong_sign_at_the_second_poi
 def test_detector_leads_when_the_divider_edge_is_late_of_its_flip():
     p = make_parameters(detector_flip=10e-12)
     period = p.period(40, 100)
-    flip = p.lead_flip(period)
+    flip = p.lead_flip(period, 18)
     assert flip == pytest.approx(10e-12 + NEUTRAL * period)
     for error, lead in ((flip + 0.5e-12, 1), (flip - 0.5e-12, 0)):
         ring = model.Ring(p)
@@ -168,8 +218,8 @@ def test_outside_rises_past_either_edge_of_the_window():
         ring.pulse(model.outputs(40, 100, 18, inj_en=0))
         assert (ring.outside, ring.lead) == (outside, lead), error * 1e12
     # a whole reference period of slip is not seen, half of one is
-    assert p.outside_at(centre + model.T_REF, period) == 0
-    assert p.outside_at(centre + model.T_REF / 2 - 1e-12, period) == 1
+    assert p.outside_at(centre + model.T_REF, period, 18) == 0
+    assert p.outside_at(centre + model.T_REF / 2 - 1e-12, period, 18) == 1
 
 
 def test_outside_follows_the_ring_on_the_second_point_and_restart_clears_it():
@@ -373,12 +423,16 @@ def test_parameter_file_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda d: d.pop("beta"), "no beta"),
-    (lambda d: d.update(beta="0.3"), "beta"),
-    (lambda d: d.update(sense_skew=float("nan")), "sense_skew"),
+    (lambda d: d["injection"]["18"].pop("beta"), "no beta"),
+    (lambda d: d["injection"]["18"].update(beta="0.3"), "beta"),
+    (lambda d: d["injection"]["18"].update(sense_skew=float("nan")), "sense_skew"),
     (lambda d: d.update(band_weights=[1e-12] * 6), "band_weights"),
-    (lambda d: d.update(correction=[[0.1, 0.01]] * 3), "correction"),
-    (lambda d: d.update(correction=[[d_, abs(s)] for d_, s in d["correction"]]), "both signs"),
+    (lambda d: d["injection"]["18"].update(correction=[[0.1, 0.01]] * 3), "correction"),
+    (lambda d: d["injection"]["18"].update(correction=[[d_, abs(s)] for d_, s in d["injection"]["18"]["correction"]]),
+     "both signs"),
+    (lambda d: d["injection"].update({"19": d["injection"]["18"]}), "ratio '19'"),
+    (lambda d: d.update(injection={}), "at least one"),
+    (lambda d: d.pop("anchors"), "no anchors"),
     (lambda d: d.update(extra=1), "unknown extra"),
     (lambda d: d.update(generator=""), "generator"),
 ])
@@ -419,30 +473,79 @@ def test_period_that_shrinks_with_capacitance_is_refused():
         make_parameters(bend=[-2.0, 0.0])
 
 
-def test_fit_converts_the_bench_figures():
+def bench_injection(frequency_ghz=4.5, beta=0.34, scale=1.0):
     shifts_ps = [2.6, 3.9, 0.9, -1.1, -3.1, -5.2, 2.1, 3.7, 0.4, -1.3, -3.7, -5.3, -2.3, 0.3]
     delays = [0.016, 0.046, 0.139, 0.218, 0.306, 0.401, 0.509, 0.584, 0.650, 0.731, 0.821, 0.879, 0.951, 0.984]
+    return {"curve": [(d, s * scale) for d, s in zip(delays, shifts_ps)], "inject_freq_ghz": frequency_ghz,
+            "neutral_cycle": 0.98, "beta": beta, "hold_range_peak_pct": 0.099, "sense_skew_ps": -1.3}
+
+
+def test_fit_converts_the_bench_figures():
     tuning = {"points": synthetic_points(WEIGHTS), "ratio_bands": {12: 70, 18: 23}}
-    injection = {"curve": list(zip(delays, shifts_ps)), "inject_freq_ghz": 4.5, "neutral_cycle": 0.98, "beta": 0.34,
-                 "hold_range_peak_pct": 0.099, "sense_skew_ps": -1.3}
     detector = {"flip_ps": 0.47, "window_late_ps": 51.0, "window_early_ps": 49.0}
-    p = model.fit(tuning, injection, {"release_offset_ps": -2.8}, {"pulse_centre_ps": 63.8}, detector, "typical", 0.7,
-                  "/tmp/run")
-    assert p.correction[1] == pytest.approx([0.046, 3.9e-12 * 4.5e9])
-    assert p.neutral == pytest.approx(-0.02)
-    assert (p.sense_skew, p.release_offset, p.detector_flip, p.pulse_centre) == pytest.approx(
+    injections = {18: bench_injection(), 12: bench_injection(3.0, 0.33, 1.2)}
+    p = model.fit(tuning, injections, {"release_offset_ps": -2.8}, {"pulse_centre_ps": 63.8}, detector, "typical",
+                  0.7, "/tmp/run", anchors=[(23, 128, 4.6e9)])
+    assert p.measured_ratios() == [12, 18]
+    assert p.injection["18"]["correction"][1] == pytest.approx([0.046, 3.9e-12 * 4.5e9])
+    assert p.injection["12"]["correction"][1] == pytest.approx([0.046, 1.2 * 3.9e-12 * 3.0e9])
+    assert p.neutral(18) == pytest.approx(-0.02) and p.beta(12) == pytest.approx(0.33)
+    assert (p.sense_skew(18), p.release_offset, p.detector_flip, p.pulse_centre) == pytest.approx(
         (-1.3e-12, -2.8e-12, 0.47e-12, 63.8e-12))
     assert (p.window_late, p.window_early) == pytest.approx((51e-12, 49e-12))
     assert p.band_weights == pytest.approx(WEIGHTS, rel=1e-5) and p.tuning_error_pct < 1e-5
+    assert p.period(23, 128) == pytest.approx(1 / 4.6e9, rel=1e-12)
     assert "/tmp/run" in p.source and "blocks" in p.generator
+    assert model.beta_figures(p) == pytest.approx({"beta_n12": 0.33, "beta_n18": 0.34})
     # the sensor's zero lies 1.3 ps late of the neutral point
     ring = model.Ring(p)
-    ring.start(23, 128, 1.2e-12)
+    ring.start(23, 128, 1.2e-12, 18)
     ring.pulse(model.outputs(23, 128, 18))
     assert ring.late == 0
-    ring.start(23, 128, 1.4e-12)
+    ring.start(23, 128, 1.4e-12, 18)
     ring.pulse(model.outputs(23, 128, 18))
     assert ring.late == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, i: i.clear(), "at least one ratio"),
+    (lambda t, i: i[18].pop("sense_skew_ps"), "sense_skew_ps"),
+    (lambda t, i: t.pop("points"), "points"),
+    (lambda t, i: i[18].update(curve="curve"), "pairs"),
+])
+def test_fit_with_a_missing_or_garbled_input_fails(change, message):
+    tuning = {"points": synthetic_points(WEIGHTS), "ratio_bands": {12: 70, 18: 23}}
+    injections = {18: bench_injection()}
+    change(tuning, injections)
+    with pytest.raises(model.ModelError, match=message):
+        model.fit(tuning, injections, {"release_offset_ps": -2.8}, {"pulse_centre_ps": 63.8},
+                  {"flip_ps": 0.47, "window_late_ps": 51.0, "window_early_ps": 49.0}, "typical", 0.7, "/tmp/run")
+
+
+# ------------------------------------------------------------------------------
+# Pull-in
+# ------------------------------------------------------------------------------
+
+def test_pull_in_reaches_the_unstable_zero_on_each_side():
+    # The linear curve's unstable zero lies half a cycle from neutral, the second curve's a quarter.
+    for curve, share in ((linear_curve(), 0.5), (linear_curve(second=True), 0.25)):
+        p = make_parameters(correction=curve)
+        band, fine = model.lock_codes(p, 18)
+        period = p.period(band, fine)
+        for side in (1, -1):
+            assert model.pull_in(p, 18, side) == pytest.approx(share * period, rel=0.03)
+    with pytest.raises(model.ModelError, match="side"):
+        model.pull_in(make_parameters(), 18, 0)
+
+
+def test_pull_in_is_the_worst_ratio_in_both_orders():
+    second = linear_curve(second=True)
+    for low_curve, high_curve, ratio in ((second, None, 12), (None, second, 18)):
+        p = two_ratios(0.3, 0.3, low_curve, high_curve)
+        found = model.pull_in_figures(p, ratios=(12, 18))
+        band, fine = model.lock_codes(p, ratio)
+        assert found["pull_in_ratio"] == ratio
+        assert found["pull_in_ps"] == pytest.approx(0.25 * p.period(band, fine) * 1e12, rel=0.03)
 
 
 def test_detector_figures_move_to_the_ring_edge_at_the_pulse_centre():

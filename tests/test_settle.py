@@ -30,8 +30,10 @@ def linear_curve():
 
 def make_parameters(**changes):
     values = dict(corner="typical", vdd=0.7, period_base=BASE, band_weights=WEIGHTS, fine_weight=FINE_WEIGHT,
-                  bend=[0.0, 0.0], tuning_error_pct=0.01, correction=linear_curve(), neutral=NEUTRAL, beta=BETA,
-                  hold_range_pct=0.1, sense_skew=0.0, release_offset=-3e-12, detector_flip=0.0, window_late=50e-12,
+                  bend=[0.0, 0.0], tuning_error_pct=0.01, anchors=[],
+                  injection={"18": dict(correction=linear_curve(), neutral=NEUTRAL, beta=BETA, hold_range_pct=0.1,
+                                        sense_skew=0.0)},
+                  release_offset=-3e-12, detector_flip=0.0, window_late=50e-12,
                   window_early=50e-12, pulse_centre=64e-12, generator="tests/test_settle.py", source="synthetic",
                   note="synthetic parameters for the unit tests")
     values.update(changes)
@@ -153,66 +155,20 @@ def test_short_or_garbled_record_fails(change, message):
 
 
 # ------------------------------------------------------------------------------
-# Parameters from the lock bench
+# Code turns
 # ------------------------------------------------------------------------------
 
-def lock_points(base=200e-12, weight=0.05e-12, square=2e-18, codes=(0, 120, 121, 122, 255)):
-    return [(code, 1 / (base + weight * code + square * code**2)) for code in codes]
+def test_code_turns_counts_reversals_after_the_approach():
+    approach = [212, 212, 211, 210, 209, 208, 208]
+    assert settle.code_turns(approach) == 0
+    assert settle.code_turns(approach + [209, 209, 208]) == 2
+    assert settle.code_turns(approach + [209, 208, 209, 208]) == 4
 
 
-INJECTION = {"curve": [[(NEUTRAL + offset) % 1.0, shift * 1e12 / 4.5e9] for offset, shift in
-                       zip([-0.5, -0.35, -0.2, -0.1, 0.0, 0.1, 0.2, 0.35],
-                           [0.0, -0.03, -0.06, -0.03, 0.0, 0.03, 0.06, 0.03])],
-             "inject_freq_ghz": 4.5, "neutral_cycle": 0.98, "beta": 0.34, "hold_range_peak_pct": 0.099,
-             "sense_skew_ps": -1.3, "pulse_lag_ps": 77.1, "release": {"release_offset_ps": -2.8}}
-DETECTOR = {"flip_ps": 0.5, "window_late_ps": 51.0, "window_early_ps": 49.0, "source": "a stated source"}
-
-
-def test_parameters_give_the_lock_band_period_at_every_code():
-    p = settle.parameters_from_lock(lock_points(), INJECTION, "typical", 0.7, "/tmp/lock", DETECTOR)
-    for code in (0, 37, 121, 255):
-        assert p.period(BAND, code) == pytest.approx(200e-12 + 0.05e-12 * code + 2e-18 * code**2, rel=1e-9)
-        assert p.period(0, code) == p.period(127, code)
-    assert p.tuning_error_pct < 1e-6
-    assert p.correction[5] == pytest.approx([(NEUTRAL + 0.1) % 1.0, 0.03])
-    assert (p.neutral, p.beta, p.sense_skew, p.release_offset, p.pulse_centre) == pytest.approx(
-        (-0.02, 0.34, -1.3e-12, -2.8e-12, 77.1e-12))
-    assert (p.detector_flip, p.window_late, p.window_early) == pytest.approx((0.5e-12, 51e-12, 49e-12))
-    assert "a stated source" in p.note and p.source == "/tmp/lock"
-
-
-def test_detector_figures_default_to_the_committed_model_parameters():
-    p = settle.parameters_from_lock(lock_points(), INJECTION, "slow", 0.665, "/tmp/lock")
-    committed = model.load(model.CASES / "model_slow.json")
-    assert (p.detector_flip, p.window_late, p.window_early) == (
-        committed.detector_flip, committed.window_late, committed.window_early)
-    assert "model_slow.json" in p.note
-
-
-@pytest.mark.parametrize("points, message", [
-    (lock_points(codes=(0, 255)), "three codes"),
-    ([(code, hz * 1e-9) for code, hz in lock_points()], "GHz"),
-    ([(0, math.nan)] + lock_points()[1:], "finite"),
-    ([(0.5, 4e9)] + lock_points()[1:], "whole numbers"),
-    ([(code, 1 / (200e-12 - 0.05e-12 * code)) for code in (0, 100, 255)], "does not grow"),
-    ("points", "pairs"),
-])
-def test_garbled_lock_points_fail(points, message):
-    with pytest.raises(settle.SettleError, match=message):
-        settle.parameters_from_lock(points, INJECTION, "typical", 0.7, "/tmp/lock", DETECTOR)
-
-
-@pytest.mark.parametrize("name", ["curve", "beta", "sense_skew_ps", "pulse_lag_ps", "release"])
-def test_missing_injection_figure_fails(name):
-    injection = dict(INJECTION)
-    injection.pop(name)
-    with pytest.raises(settle.SettleError, match=name):
-        settle.parameters_from_lock(lock_points(), injection, "typical", 0.7, "/tmp/lock", DETECTOR)
-
-
-def test_missing_detector_figures_fail():
-    with pytest.raises(settle.SettleError, match="source"):
-        settle.parameters_from_lock(lock_points(), INJECTION, "typical", 0.7, "/tmp/lock",
-                                    {key: value for key, value in DETECTOR.items() if key != "source"})
-    with pytest.raises(settle.SettleError, match="no detector figures at nominal"):
-        settle.parameters_from_lock(lock_points(), INJECTION, "nominal", 0.7, "/tmp/lock")
+def test_code_turns_from_below_and_refuses_garbage():
+    assert settle.code_turns([100, 101, 102, 101]) == 1
+    assert settle.code_turns([5]) == 0
+    with pytest.raises(ValueError):
+        settle.code_turns([])
+    with pytest.raises(ValueError):
+        settle.code_turns([1.5, 2.5])
