@@ -223,13 +223,17 @@ def pulse_lateness(time, tap, pulse, rises, first, count, ratio, neutral, level)
 
 def step_decay(errors, pulses=DECAY_PULSES):
     """The per-pulse decay of a step: the mean ratio of each error to the one before over the first pulses after
-    the step (errors[1] / errors[0] to errors[pulses] / errors[pulses - 1]), 1 - beta in the linear range."""
+    the step (errors[1] / errors[0] to errors[pulses] / errors[pulses - 1]), 1 - beta in the linear range. Each
+    error is taken against the last of the errors given, where the loop rests, because the start code's drift
+    holds the ring a few ps off the neutral point and a ratio of errors that pass through zero tells nothing."""
     errors = np.asarray(errors, float)
-    if errors.ndim != 1 or errors.size < pulses + 1 or pulses < 1:
-        raise ValueError(f"the decay over {pulses} pulses needs {pulses + 1} errors")
-    head = errors[:pulses + 1]
-    if not np.all(np.isfinite(head)) or np.any(np.abs(head[:-1]) < 0.1e-12):
-        raise ValueError("the decay needs finite errors, none of them under 0.1 ps before the last")
+    if errors.ndim != 1 or errors.size < pulses + 2 or pulses < 1:
+        raise ValueError(f"the decay over {pulses} pulses needs {pulses + 2} errors, the last of them at rest")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("the decay needs finite errors")
+    head = errors[:pulses + 1] - errors[-1]
+    if np.any(np.abs(head[:-1]) < 0.1e-12):
+        raise ValueError("the decay needs errors at least 0.1 ps off the rest before the last pulse read")
     return float(np.mean(head[1:] / head[:-1]))
 
 

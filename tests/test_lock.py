@@ -232,18 +232,20 @@ def test_pulse_lateness_refuses_missing_pulses_and_a_pulse_off_the_grid():
         lock.pulse_lateness(time, tap, pulse, moved, 0, 4, 18, -0.02, 0.35)
 
 
-def test_step_decay_is_the_mean_ratio_of_successive_errors():
-    errors = -20e-12 * 0.66 ** np.arange(8)
-    assert lock.step_decay(errors) == pytest.approx(0.66)
-    # slew-limited first pulses decay more slowly: 20 -> 16 -> 12 -> 8 -> 5
-    assert lock.step_decay(np.array([20.0, 16.0, 12.0, 8.0, 5.0]) * 1e-12) == pytest.approx(
+def test_step_decay_is_the_mean_ratio_of_successive_errors_from_the_rest():
+    errors = -20e-12 * 0.66 ** np.arange(30)
+    assert lock.step_decay(errors) == pytest.approx(0.66, abs=1e-4)
+    # a loop that rests 5 ps late decays at the same rate towards its rest
+    assert lock.step_decay(errors + 5e-12) == pytest.approx(0.66, abs=1e-4)
+    # slew-limited first pulses decay more slowly: 20 -> 16 -> 12 -> 8 -> 5, resting at 0
+    assert lock.step_decay(np.array([20.0, 16.0, 12.0, 8.0, 5.0, 0.0]) * 1e-12) == pytest.approx(
         np.mean([0.8, 0.75, 8 / 12, 5 / 8]))
-    with pytest.raises(ValueError, match="needs 5"):
-        lock.step_decay(errors[:4])
+    with pytest.raises(ValueError, match="needs 6"):
+        lock.step_decay(errors[:5])
     with pytest.raises(ValueError, match="0.1 ps"):
-        lock.step_decay(np.array([20.0, 10.0, 0.0, 1.0, 1.0]) * 1e-12)
+        lock.step_decay(np.array([20.0, 10.0, 1.0, 1.0, 1.0, 1.0]) * 1e-12)
     with pytest.raises(ValueError, match="finite"):
-        lock.step_decay(np.array([20.0, np.nan, 5.0, 3.0, 1.0]) * 1e-12)
+        lock.step_decay(np.array([20.0, np.nan, 5.0, 3.0, 1.0, 0.0]) * 1e-12)
 
 
 def test_agreement_is_the_largest_difference_over_the_step():
