@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import hashlib
 import re
 import resource
@@ -1193,16 +1194,21 @@ def injections(setup, ratios=RATIOS, f_ref=250e6, codes=None, release_ratio=18):
     key = (_design_key(setup), tuple(ratios), f_ref, release_ratio, tuple(sorted((codes or {}).items())))
     if key not in _RATIO_INJECTED:
         codes = codes or ratio_codes(setup, ratios, f_ref)
-        found = {}
-        for n in ratios:
-            began = _cpu_seconds()
-            found[n] = ratio_injection(setup, n, *codes[n], f_ref=f_ref)
-            found[n]["ratio_cpu_s"] = _cpu_seconds() - began
-        began = _cpu_seconds()
+
+        # the ratios side by side, each in its own simulator slot
+        def measured(n):
+            with spice.tally() as spent:
+                figures = ratio_injection(setup, n, *codes[n], f_ref=f_ref)
+            figures["ratio_cpu_s"] = spent.seconds
+            return figures
+
+        with ThreadPoolExecutor(max_workers=len(ratios)) as pool:
+            found = dict(zip(ratios, pool.map(measured, ratios)))
         chosen = found[release_ratio]
-        released = release_run(setup, *codes[release_ratio], chosen["neutral_ps"] * 1e-12,
-                               1e-9 / chosen["inject_freq_ghz"])
-        released["release_cpu_s"] = _cpu_seconds() - began
+        with spice.tally() as spent:
+            released = release_run(setup, *codes[release_ratio], chosen["neutral_ps"] * 1e-12,
+                                   1e-9 / chosen["inject_freq_ghz"])
+        released["release_cpu_s"] = spent.seconds
         for n in ratios:
             found[n]["release"] = released
         _RATIO_INJECTED[key] = found
