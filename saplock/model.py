@@ -814,10 +814,12 @@ def loop_bandwidth(beta, gain, f_ref=F_REF, points=20001):
 
 
 def hold_range_pct(parameters, ratio):
-    """Smaller-side hold range (%) at a ratio: the smaller of the correction's peaks on the early and late side of
-    the stable neutral point, over ratio free-running periods."""
-    delays, shifts = correction_points(parameters.correction)
-    offset = _wrap(delays - parameters.neutral)
+    """Smaller-side hold range (%) at a ratio: the smaller of the peaks of that ratio's correction curve on the
+    early and late side of its stable neutral point, over ratio free-running periods."""
+    found = parameters.at_ratio(ratio)
+    cycle = len(found["delays"]) // 3
+    delays, shifts = found["delays"][cycle:2 * cycle], found["shifts"][cycle:2 * cycle]
+    offset = _wrap(delays - found["neutral"])
     order = np.argsort(offset)
     offset, shifts = offset[order], shifts[order]
     late = early = 0.0

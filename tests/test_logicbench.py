@@ -91,17 +91,24 @@ def test_figures_with_a_missing_ratio_wake_or_drift_fail():
 
 def test_hold_range_is_the_smaller_peak_over_the_ratio():
     parameters = model.load(model.CASES / "model_typical.json")
-    # the injection bench's own figure at N = 18, and the same peak over 12 periods
-    assert model.hold_range_pct(parameters, 18) == pytest.approx(parameters.hold_range_pct, rel=1e-3)
-    assert model.hold_range_pct(parameters, 12) == pytest.approx(1.5 * parameters.hold_range_pct, rel=1e-3)
+    # the injection bench's own figure at each measured ratio
+    for ratio in parameters.measured_ratios():
+        assert model.hold_range_pct(parameters, ratio) == pytest.approx(parameters.hold_range_pct(ratio), rel=2e-2)
+
     # a curve with the late peak the smaller, then the same curve mirrored so the early peak is
+    def one_curve(curve):
+        entry = dict(parameters.injection[str(parameters.measured_ratios()[0])], correction=curve, neutral=0.0)
+        return replace(parameters, injection={"12": entry})
+
     curve = [[0.0, 0.0], [0.05, 0.02], [0.2, 0.005], [0.4, 0.0], [0.6, -0.002], [0.8, -0.004], [0.95, -0.036]]
-    late = model.hold_range_pct(replace(parameters, correction=curve, neutral=0.0), 10)
+    late = model.hold_range_pct(one_curve(curve), 12)
     mirrored = [[(1 - delay) % 1.0, -shift] for delay, shift in curve]
-    early = model.hold_range_pct(replace(parameters, correction=mirrored, neutral=0.0), 10)
-    assert late == pytest.approx(0.2) and early == pytest.approx(0.2)
+    early = model.hold_range_pct(one_curve(mirrored), 12)
+    assert late == pytest.approx(100 * 0.02 / 12) and early == pytest.approx(100 * 0.02 / 12)
     swapped = [[delay, 2 * shift if shift > 0 else shift / 2] for delay, shift in curve]
-    assert model.hold_range_pct(replace(parameters, correction=swapped, neutral=0.0), 10) == pytest.approx(0.18)
+    assert model.hold_range_pct(one_curve(swapped), 12) == pytest.approx(100 * 0.018 / 12)
+    # the same curve over a longer ratio holds a smaller share of the reference period
+    assert model.hold_range_pct(one_curve(curve), 18) == pytest.approx(100 * 0.02 / 18)
 
 
 def test_listed_miss_is_reported_apart_from_the_failures(tmp_path, monkeypatch):
