@@ -17,6 +17,9 @@ DETECTOR_SWEEP_PS = [-20, -2, -1, -0.5, 0, 0.5, 1, 2, 20]
 # ratio is the lock bench's, next to the loop that it closes.
 DELAY_RATIO = 16
 
+# Bookkeeping of one ratio's injection, which the per-ratio figures name
+RATIO_KEYS = ("inject_ratio", "curve_points", "zero_fill_points", "ratio_cpu_s")
+
 # The specification states jitter at the slow corner, and the estimate costs about two CPU minutes, so it runs there
 JITTER_CORNER = "slow"
 
@@ -31,27 +34,41 @@ def run(setup):
         return result
 
     # The block benches run side by side, each in its own simulator slot, once the ring's end periods that
-    # they all place their codes from are known.
+    # they all place their codes from are known. The ring's chain runs the tuning sweep, the lock codes of the
+    # measured ratios from it, then the injection at each ratio and the supply and temperature runs.
     ring.ends(setup)
-    with ThreadPoolExecutor(max_workers=5) as pool:
-        # The fine steps around each carry are the lock bench's, since no row or model parameter reads them.
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        def ring_chain():
+            tuning = timed("tuning", ring.tuning, ratios=ring.RATIOS, fine_steps=False)
+            codes = timed("codes", ring.ratio_codes, points=tuning["points"])
+            drift = pool.submit(timed, "drift", ring.drift, *codes[18], 18 * model.F_REF)
+            injected = timed("injection", ring.injections, codes=codes)
+            return tuning, codes, injected, drift.result()
+
         started = {
-            "tuning": pool.submit(timed, "tuning", ring.tuning, fine_steps=False),
-            "injection": pool.submit(timed, "injection", ring.injection),
             "pulser": pool.submit(timed, "pulser", timing.pulser_bench),
             "divider": pool.submit(timed, "divider", timing.divider_bench, DELAY_RATIO, outputs=2),
             "detector": pool.submit(timed, "detector", timing.detector_bench, DETECTOR_SWEEP_PS),
         }
+        tuning, codes, injected, drift = ring_chain()
         done = {name: job.result() for name, job in started.items()}
-    tuning, injection, pulser, detector = (done[name] for name in ("tuning", "injection", "pulser", "detector"))
+    pulser, detector = done["pulser"], done["detector"]
+    injection = injected[18]
 
-    # ring tuning, injection and release
+    # ring tuning, injection at each measured ratio and release
     figures.update({key: tuning[key] for key in ("f_high_ghz", "f_low_ghz", "overlap_pct", "band_step_max_pct",
                                                  "fine_lsb_max_pct", "fine_range_steps")})
-    figures.update({key: value for key, value in injection.items() if isinstance(value, (int, float))})
+    figures.update({key: value for key, value in injection.items()
+                    if isinstance(value, (int, float)) and key not in RATIO_KEYS})
+    figures.update(ring.ratio_figures(injected))
     release = ring.release(setup, injection)
     figures.update({key: release[key] for key in ("release_offset_ps", "release_delay_ps", "edges_before_release",
                                                   "edges_after_arm_low", "ring_power_mw")})
+
+    # supply pushing and temperature coefficient at the lock codes of N = 18, and what the hold range covers
+    figures.update(pushing_pct_per_mv=drift["pushing_pct_per_mv"], tempco_pct_per_c=drift["tempco_pct_per_c"])
+    figures.update(ring.hold_equivalents(injection["hold_range_peak_pct"], drift["pushing_pct_per_mv"],
+                                         drift["tempco_pct_per_c"]))
 
     # reference path, divider and detector
     figures.update({key: pulser[key] for key in ("pulse_width_ps", "pulse_centre_ps", "refd_delay_ps",
@@ -69,9 +86,9 @@ def run(setup):
     figures.update(window_late_ps=detector["window_late_ps"], window_early_ps=detector["window_early_ps"],
                    detector_flip_ps=lateness["flip_ps"])
 
-    # phase-domain model fitted to the figures above, then run alone and around the logic
+    # phase-domain model fitted to the figures above, with the correction curve of each measured ratio
     began = _cpu_seconds()
-    parameters = model.fit(tuning, {18: injection}, release, pulser, lateness, setup.corner, setup.params["vdd"],
+    parameters = model.fit(tuning, injected, release, pulser, lateness, setup.corner, setup.params["vdd"],
                            setup.folder)
     path = Path(setup.folder) / f"model_{setup.corner}.json"
     model.save(parameters, path)
@@ -79,7 +96,10 @@ def run(setup):
                    band_fit_residual_pct=model.tuning_error(parameters, tuning["points"]))
     linear = model.tracking_figures(parameters)
     figures.update(linear)
+    figures.update(model.pull_in_figures(parameters))
     cpu["model"] = _cpu_seconds() - began
+
+    # the logic around the model
     try:
         found = logicbench.figures(Path(setup.folder) / "logic", path)
     except logicbench.LogicBenchError as error:
@@ -87,14 +107,12 @@ def run(setup):
     cpu["logic"] = found.pop("logic_cpu_s")
     figures.update(found)
 
-    # random jitter, a model estimate from the ring's ISF and .noise at its bias points, with the model's dither
+    # random jitter, a model estimate from the ring's ISF and .noise at its bias points at the lock codes of
+    # N = 18, with beta of every measured ratio and the model's dither
     if setup.corner == JITTER_CORNER:
         dither = {ratio: figures[f"dither_rms_ps_{ratio}"] for ratio in model.RATIOS}
-        # A ratio that never locked in the model gives no lock codes, and the ring is then measured where its end
-        # periods put the ratio.
-        locked = figures["lock_band_18"] >= 0 and figures["lock_fine_18"] >= 0
-        codes = {18: (figures["lock_band_18"], figures["lock_fine_18"])} if locked else None
-        found = jitter.figures(setup, injection["beta"], dither, codes=codes)
+        beta = {ratio: entry["beta"] for ratio, entry in injected.items()}
+        found = timed("jitter", jitter.figures, beta, dither, codes={18: codes[18]})
         record = jitter.spectra_record(found, setup.folder, "saplock.blocks.run (python3 -m saplock blocks)")
         (Path(setup.folder) / f"phase_noise_{setup.corner}.json").write_text(json.dumps(record, indent=1) + "\n")
         # The estimate's ring power is the free-running ring's at the jitter code, not the release bench's
