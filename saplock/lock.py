@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -643,22 +644,24 @@ def preset_offset(hold_range_pct, lsb_pct):
     return min(offset, PRESET_MAX)
 
 
-def fit(setup, ratio, lap):
+def fit(setup, ratio, timed):
     """The phase-domain model at this corner from the lock bench's own runs, by model.fit as the blocks bench
-    fits it: the tuning sweep (which the lock codes' search shares), the injection bench at the run's ratio,
-    the pulser, the divider's delay and the detector. The fine codes measured next to the lock code anchor the
-    model's period at the lock band. Returns the parameters, the lock codes and the injection figures."""
+    fits it: the tuning sweep (which the lock codes' search shares), the injection bench at the run's ratio and
+    lock codes, the pulser, the divider's delay and the detector. The fine codes measured next to the lock code
+    anchor the model's period at the lock band. Returns the parameters, the lock codes and the injection figures.
+    timed(label, bench, *args) runs one bench and books its CPU."""
     from saplock import blocks
 
-    tuning = ring.tuning(setup, ratios=tuple(sorted({12, 18, ratio})), fine_steps=False)
-    lap("tuning")
-    band, fine, near = lock_codes(setup, ratio * F_REF, tuning)
-    lap("lock_codes")
-    injection = ring.injection(setup, n=ratio)
-    lap("injection")
-    pulser = timing.pulser_bench(setup)
-    divider = timing.divider_bench(setup, blocks.DELAY_RATIO, outputs=2)
-    detector = timing.detector_bench(setup, blocks.DETECTOR_SWEEP_PS)
+    # the reference path beside the ring's chain, each in its own simulator slot
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        pulser = pool.submit(timed, "pulser", timing.pulser_bench)
+        divider = pool.submit(timed, "divider_delay", timing.divider_bench, blocks.DELAY_RATIO, outputs=2)
+        detector = pool.submit(timed, "detector", timing.detector_bench, blocks.DETECTOR_SWEEP_PS)
+        tuning = timed("tuning", ring.tuning, ratios=tuple(sorted({12, 18, ratio})), fine_steps=False)
+        band, fine, near = timed("lock_codes", lock_codes, ratio * F_REF, tuning)
+        injection = timed("injection", ring.injections, ratios=(ratio,), codes={ratio: (band, fine)},
+                          release_ratio=ratio)[ratio]
+        pulser, divider, detector = pulser.result(), divider.result(), detector.result()
     try:
         lateness = model.detector_lateness(detector, pulser, divider["delay_ps"])
         parameters = model.fit(tuning, {ratio: injection}, injection["release"], pulser, lateness, setup.corner,
@@ -667,7 +670,6 @@ def fit(setup, ratio, lap):
     except model.ModelError as error:
         raise LockError(f"model fit at {setup.corner}: {error}") from None
     model.save(parameters, Path(setup.folder) / f"model_{setup.corner}.json")
-    lap("pulser_detector")
     return parameters, band, fine, injection
 
 
@@ -679,87 +681,97 @@ def run(setup, ratio=18):
     ratio = check_ratio(ratio)
     target = ratio * F_REF
     figures = {}
-    clock = [cpu_seconds()]
 
-    def lap(label):
-        now = cpu_seconds()
-        figures[f"{label}_cpu_s"] = now - clock[0]
-        clock[0] = now
+    def timed(label, bench, *args, **options):
+        with spice.tally() as spent:
+            result = bench(setup, *args, **options)
+        figures[f"{label}_cpu_s"] = spent.seconds
+        return result
 
-    # model at this corner
-    parameters, band, fine, injection = fit(setup, ratio, lap)
-    vdd = setup.params.get("vdd", 0.7)
-    lsb_pct = 100 * parameters.fine_step(band, fine) / parameters.period(band, fine)
-    hold_pct = injection["hold_range_peak_pct"]
-    figures.update(lock_band=band, lock_fine=fine, fine_lsb_pct=lsb_pct, hold_range_peak_pct=hold_pct,
-                   sense_skew_ps=injection["sense_skew_ps"], model_lock_fine=lock_code(parameters, ratio, band))
+    # Runs that need nothing from the fit go side by side with it, each in its own simulator slot: the divider's
+    # count at every ratio, the ring's fine steps around each carry, and power at 4 GHz at the corner that the
+    # specification names.
+    pool = ThreadPoolExecutor(max_workers=6)
+    try:
+        aside = {"divider": pool.submit(timed, "divider", timing.divider_counts)}
+        if setup.corner == FINE_STEP_CORNER:
+            aside["fine_steps"] = pool.submit(timed, "fine_steps", ring.fine_step_figures)
+        if setup.corner == "typical":
+            aside["power"] = pool.submit(timed, "power", power_run)
 
-    # settling run, the logic around the phase-domain model
-    # The preset and the start-up step are chosen together, because the preset's drift moves the point where
-    # the step lands; the slow side is taken first.
-    preset, step = start_plan(Curve(parameters, ratio, band), preset_offset(hold_pct, lsb_pct))
-    for cycles in SETTLE_CYCLES:
-        name = f"{setup.corner}_settle{ratio}_{cycles}"
-        result = settle.run(Path(setup.folder) / name, parameters, ratio, band, preset, step, STEP_EDGE, cycles,
-                            hold=TRACK_HOLD, arm=SETTLE_ARM)
-        record = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in result.items()}
-        (Path(setup.folder) / name / "settle.json").write_text(json.dumps(record) + "\n")
-        try:
-            settled = settling_figures(result, ratio, preset, fine)
-        except LockError:
-            continue
-        if settled["track_turns"] >= 2:
-            break
-    else:
-        raise LockError(f"the settling run did not turn twice and dither within {SETTLE_CYCLES[-1]} cycles")
-    figures.update(settled, settle_cycles=cycles, preset_offset_lsb=preset - fine, start_step_ps=step * 1e12)
-    lap("settle")
+        # model at this corner
+        parameters, band, fine, injection = fit(setup, ratio, timed)
+        vdd = setup.params.get("vdd", 0.7)
+        lsb_pct = 100 * parameters.fine_step(band, fine) / parameters.period(band, fine)
+        hold_pct = injection["hold_range_peak_pct"]
+        figures.update(lock_band=band, lock_fine=fine, fine_lsb_pct=lsb_pct, hold_range_peak_pct=hold_pct,
+                       sense_skew_ps=injection["sense_skew_ps"], model_lock_fine=lock_code(parameters, ratio, band))
 
-    # ring bench at the two dither codes
-    low, high = settled["dither_low"], settled["dither_high"]
-    frequencies = (free_running(setup, band, low, target), free_running(setup, band, high, target))
-    at_centre, worse = equilibrium(settled["dither_centre"], (low, high), frequencies, target)
-    figures.update(equilibrium_pct=at_centre, residual_pct=worse, equilibrium_ratio=abs(at_centre) / hold_pct)
-    lap("residual")
+        # settling run, the logic around the phase-domain model
+        # The preset and the start-up step are chosen together, because the preset's drift moves the point where
+        # the step lands; the slow side is taken first.
+        preset, step = start_plan(Curve(parameters, ratio, band), preset_offset(hold_pct, lsb_pct))
+        for cycles in SETTLE_CYCLES:
+            name = f"{setup.corner}_settle{ratio}_{cycles}"
+            result = settle.run(Path(setup.folder) / name, parameters, ratio, band, preset, step, STEP_EDGE, cycles,
+                                hold=TRACK_HOLD, arm=SETTLE_ARM)
+            record = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in result.items()}
+            (Path(setup.folder) / name / "settle.json").write_text(json.dumps(record) + "\n")
+            try:
+                settled = settling_figures(result, ratio, preset, fine)
+            except LockError:
+                continue
+            if settled["track_turns"] >= 2:
+                break
+        else:
+            raise LockError(f"the settling run did not turn twice and dither within {SETTLE_CYCLES[-1]} cycles")
+        figures.update(settled, settle_cycles=cycles, preset_offset_lsb=preset - fine, start_step_ps=step * 1e12)
 
-    # transistors alone, on the dither's nearer code, with a reference phase step on the first pulse after release
-    # The step's first decision has a known sign: the ring is early of the new grid, so late must be 0.
-    start = int(round(settled["dither_centre"]))
-    plan = Plan(ratio, band, fine, start, STEP, LOCKED_EDGES)
-    rises = reference_edges(LOCKED_EDGES, step=STEP, step_edge=STEP_EDGE_LOCKED)
-    waves = transistor_run(setup, plan, f"{setup.corner}_locked{ratio}", LOCKED_HOLD, rises)
-    figures.update(locked_figures(waves, ratio, rises, len(rises) - 1 - FINAL_CYCLES, vdd))
-    moments = rises[:-1] + T_REF / 2
-    codes = codes_at(waves["time"], [waves[f"v({bit}_b)"] for bit in FINE], moments, vdd / 2)
-    decisions = decisions_at(waves["time"], waves["v(late)"], moments, vdd / 2)
-    moved, right = correction_proof(codes, decisions, start, 1, TRANSISTOR_RELEASE + LOCKED_HOLD - 1)
-    figures.update(locked_start=start, locked_end=int(codes[-1]), locked_moved_lsb=moved, locked_sign_right=int(right))
-    lap("locked")
-    figures["transistor_s_per_cycle"] = figures["locked_cpu_s"] / LOCKED_EDGES
-    figures["settled_transistor_minutes"] = figures["transistor_s_per_cycle"] * (RELEASE_EDGE + cycles) / 60
-    if figures["count_errors"] or not right:
-        raise LockError(f"the transistor run started in lock did not show the right count and correction: "
-                        f"{figures['count_errors']} count errors, first decision {'right' if right else 'wrong'}")
+        # transistors alone, on the dither's nearer code, with a reference phase step on the first pulse after
+        # release, beside the ring bench at the two dither codes and at the start code with the transistor run's
+        # own time step, which the comparison with the model takes
+        # The step's first decision has a known sign: the ring is early of the new grid, so late must be 0.
+        low, high = settled["dither_low"], settled["dither_high"]
+        start = int(round(settled["dither_centre"]))
+        residual = [pool.submit(timed, f"residual_{code}", free_running, band, code, target, name=f"residual_{code}")
+                    for code in (low, high)]
+        at_step = pool.submit(timed, "step_start", free_running, band, start, target, max_step=MAX_STEP,
+                              name="step_start")
+        plan = Plan(ratio, band, fine, start, STEP, LOCKED_EDGES)
+        rises = reference_edges(LOCKED_EDGES, step=STEP, step_edge=STEP_EDGE_LOCKED)
+        waves = timed("locked", transistor_run, plan, f"{setup.corner}_locked{ratio}", LOCKED_HOLD, rises)
 
-    # the step against the model fitted above, both read at each pulse against the reference grid
-    # The transistor run's 2 ps step slows the ring by up to 0.04% against the tuning bench's 1 ps, which over a
-    # reference period is more than the drift of the start code itself, so the model's ring takes its period at
-    # the start code from the tuning bench at the transistor run's own step.
-    figures.update(step_comparison(setup, parameters, waves, rises, ratio, band, start,
-                                   record=Path(setup.folder) / f"{setup.corner}_locked{ratio}" / "step.json"))
-    lap("step")
+        at_centre, worse = equilibrium(settled["dither_centre"], (low, high), tuple(job.result() for job in residual),
+                                       target)
+        figures.update(equilibrium_pct=at_centre, residual_pct=worse, equilibrium_ratio=abs(at_centre) / hold_pct)
+        figures.update(locked_figures(waves, ratio, rises, len(rises) - 1 - FINAL_CYCLES, vdd))
+        moments = rises[:-1] + T_REF / 2
+        codes = codes_at(waves["time"], [waves[f"v({bit}_b)"] for bit in FINE], moments, vdd / 2)
+        decisions = decisions_at(waves["time"], waves["v(late)"], moments, vdd / 2)
+        moved, right = correction_proof(codes, decisions, start, 1, TRANSISTOR_RELEASE + LOCKED_HOLD - 1)
+        figures.update(locked_start=start, locked_end=int(codes[-1]), locked_moved_lsb=moved,
+                       locked_sign_right=int(right))
+        figures["transistor_s_per_cycle"] = figures["locked_cpu_s"] / LOCKED_EDGES
+        figures["settled_transistor_minutes"] = figures["transistor_s_per_cycle"] * (RELEASE_EDGE + cycles) / 60
+        if figures["count_errors"] or not right:
+            raise LockError(f"the transistor run started in lock did not show the right count and correction: "
+                            f"{figures['count_errors']} count errors, first decision {'right' if right else 'wrong'}")
 
-    # the divider's count at every ratio and the ring's fine steps around each carry
-    figures.update(timing.divider_counts(setup))
-    lap("divider")
-    if setup.corner == FINE_STEP_CORNER:
-        figures.update(ring.fine_step_figures(setup))
-        lap("fine_steps")
+        # the step against the model fitted above, both read at each pulse against the reference grid
+        # The transistor run's 2 ps step slows the ring by up to 0.04% against the tuning bench's 1 ps, which over
+        # a reference period is more than the drift of the start code itself, so the model's ring takes its period
+        # at the start code from the tuning bench at the transistor run's own step.
+        figures.update(step_comparison(setup, parameters, waves, rises, ratio, band, start, at_step=at_step.result(),
+                                       record=Path(setup.folder) / f"{setup.corner}_locked{ratio}" / "step.json"))
 
-    # power at 4 GHz, at the corner that the specification names
-    if setup.corner == "typical":
-        figures["power_mw"] = power_run(setup) * 1e3
-        lap("power")
+        # the runs beside the fit
+        figures.update(aside["divider"].result())
+        if "fine_steps" in aside:
+            figures.update(aside["fine_steps"].result())
+        if "power" in aside:
+            figures["power_mw"] = aside["power"].result() * 1e3
+    finally:
+        pool.shutdown(cancel_futures=True)
     return figures
 
 
@@ -814,8 +826,6 @@ def agreement(setup, ratios=AGREEMENT_RATIOS, steps=AGREEMENT_STEPS, report=prin
     that ratio, started in lock on the measured lock code: the figures of step_comparison for each, under
     nN_pS or nN_mS (a later or earlier step of S ps). report is given each case's figures as they come, and the
     steps of one ratio run jobs at a time."""
-    from concurrent.futures import ThreadPoolExecutor
-
     figures = {}
     clock = [cpu_seconds()]
 
@@ -824,10 +834,14 @@ def agreement(setup, ratios=AGREEMENT_RATIOS, steps=AGREEMENT_STEPS, report=prin
         figures[f"{label}_cpu_s"] = now - clock[0]
         clock[0] = now
 
+    def timed(label, bench, *args, **options):
+        return bench(setup, *args, **options)
+
     vdd = setup.params.get("vdd", 0.7)
     for ratio in ratios:
         ratio = check_ratio(ratio)
-        parameters, band, fine, _ = fit(setup, ratio, lambda label: lap(f"n{ratio}_{label}"))
+        parameters, band, fine, _ = fit(setup, ratio, timed)
+        lap(f"n{ratio}_fit")
         at_step = free_running(setup, band, fine, ratio * F_REF, max_step=MAX_STEP, name=f"step_start{ratio}")
 
         def case(step):
