@@ -482,3 +482,128 @@ ramp (0.04 to 0.11% a microsecond), the hop window out of reach of ordinary
 drift, outside low everywhere inside the hold range (7.4 ps of margin at
 worst), and no sequence of standby, ratio change, reset, loss and hop that
 leaves the logic stuck.
+
+7. Findings of the review of the logic and model
+================================================
+
+The logic, the phase-domain model and the jitter estimate were read again as
+a designer would at a review, with the logic and model cases run on the
+committed fits. Each finding was shown with a failing case. The table gives
+the case, the fix now in the design and the run or test that covers it. The
+figures of the covering runs are in the datasheet, from the sign-off run that
+it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LM-1
+     - The agreement figure took from each curve its own mean over the last
+       ten cycles, so a model resting at the wrong phase passed; a sensor
+       zero moved 5 ps changed it by 0 to 4 %. The model compared was a
+       separate fit at the lock band.
+     - misses a row
+     - Both curves are read at each pulse against the reference grid, the
+       transistor run's from the pulse's delay after the tap_p rise as the
+       injection bench reads its curve, with no offset removed. The lock
+       bench refits the model by model.fit from its own runs, as the blocks
+       bench does. The per-pulse decay is printed for both.
+     - Row model_agreement (``model_error_pct``, ``step_decay``,
+       ``step_model_decay``). The same run against a curve 0.8 times as
+       strong gives 14.7 % and against a curve moved 5 ps gives 24.7 to
+       25.5 % (doc/failures/lock-model-agreement.md). ``make agreement``
+       runs steps of ±20 and ±40 ps at N = 12 and 18. The sensor's zero does
+       not show in a 16-pulse run, since the integrator moves one code in 32
+       decisions.
+   * - LM-2
+     - Relock was read from a wake whose kept code matched the ring, so it
+       was the arming delay at every corner. A ring 0.08 % off its kept
+       frequency needed 34 to 35 cycles, and 0.09 % needed 65.
+     - misses a row
+     - Relock is read against the reference grid, worst over three wake
+       phases, N = 12 to 18 and a standby drift of up to one smaller-side
+       hold range either way. A wake from standby runs the integrator at one
+       fine LSB a decision for 24 decisions, then the normal gain returns.
+     - Row relock (``relock_cycles``) and ``relock_drift_pct`` in the blocks
+       bench at every corner; the directed bench checks the gear's steps and
+       its end; doc/failures/logic-relock-drift.md gives the figures before
+       the gear.
+   * - LM-3
+     - The correction curve measured at N = 18 stood for every ratio, which
+       overstated the correction at N = 12 by 20 to 27 %.
+     - misses a row
+     - The injection bench measures the curve, beta and the sensor at N = 12,
+       15 and 18, each at its own lock codes, and the model takes each
+       ratio's curve, interpolated between them for the others.
+     - ``beta_n12``, ``beta_n15``, ``beta_n18`` and the per-ratio hold
+       ranges in the blocks bench at every corner; every model row is worst
+       over N = 12 to 18.
+   * - LM-4
+     - The tracking bandwidth was a describing-function figure on the
+       noiseless dither, which is not a sine.
+     - degrades margin
+     - The row is read from the model's response to a half-LSB step of the
+       ring's period, on the integrator's state, averaged over 24 runs,
+       worst over ratio and sign, with the ring's walk over a cycle from the
+       jitter estimate at slow. The linearised figure is printed beside it.
+     - Row tracking_bandwidth (``tracking_bw_mhz``) and
+       ``tracking_bw_linear_mhz``; tests/test_tracking.py. Read on the fine
+       code itself, whose dither shifts its duty within about three cycles,
+       the first 70 % of a half-LSB step comes faster than on the
+       integrator's state; the row reads the integrator, as the design
+       review's own time-domain figures do.
+   * - LM-5
+     - The curve was sparse near its unstable zeros, where large steps land.
+     - misses a row
+     - Points about 3 ps apart within 10 ps of each unstable zero, at every
+       ratio. The model prints the largest step on either side that it
+       recovers without a slip.
+     - ``zero_early_ps_nN``, ``zero_late_ps_nN`` and ``pull_in_ps`` in the
+       blocks bench at every corner.
+   * - LM-6
+     - Most of the jitter figure was the tracking dither, read as random
+       jitter, and the random part was read at one ratio and on the injected
+       edge alone.
+     - misses a row
+     - ``jitter_random_ps`` (rms over every output edge of a reference
+       period, beta of each ratio, the pulser's noise windows from its
+       transient) and ``jitter_dither_ps`` are printed apart, and the row is
+       their sum in quadrature.
+     - Row jitter at slow; ``make jitter-flicker`` gives the random part
+       with flicker raised 10 and 100 times; tests/test_jitter.py.
+   * - LM-7
+     - With the window flag held low, a wake 1.5 % off was declared locked
+       and held while the ring slipped.
+     - degrades margin
+     - No guard fits that does not rest on the same flag: in a beat the fine
+       code stays within 2 LSB and the sensor's decision keeps turning. The
+       datasheet states the window flag as a single point of failure of the
+       lock indication.
+     - Logic bench case wake_outside_stuck, kept as a listed miss.
+   * - LM-8
+     - A loss just after a hop at the end band left the codes one band short
+       of the ring.
+     - degrades margin
+     - The loss rule keeps the codes it has when the fine code has gone past
+       the code the hop loaded.
+     - Logic bench case drift_past_end (doc/failures/logic-fail-codes.md).
+   * - LM-9
+     - The hold range is under a degree and under a millivolt of supply, and
+       nothing said what supply the IP needs.
+     - degrades margin
+     - The tuning bench prints the supply pushing and the temperature
+       coefficient at the lock codes of N = 18, and what the hold range
+       covers. The datasheet states the supply the IP needs.
+     - ``pushing_pct_per_mv``, ``tempco_pct_per_c``, ``hold_supply_mv`` and
+       ``hold_temp_c`` in the blocks bench at every corner.
+
+The review of the logic also found that the band search can end short of a
+band (search_gap) and that the model's detector does not wrap lead over whole
+reference periods (model_lead_wrap). The injection bench found that the
+correction sensor holds its decision over a band of inputs around its flip
+(sense_hysteresis). All three stand on the pending list.
