@@ -19,7 +19,7 @@
 `define GEAR_FRAC 0
 `endif
 `ifndef GEAR_CYCLES
-`define GEAR_CYCLES 24
+`define GEAR_CYCLES 40
 `endif
 `ifndef LOCK_CYCLES
 `define LOCK_CYCLES 64

@@ -301,9 +301,11 @@ async def model_figures(dut):
     results = {"job": "model_figures", "parameters": os.environ["SAPLOCK_MODEL_PARAMETERS"], "ratios": []}
     bench = Bench(dut, parameters, float(os.environ.get("SAPLOCK_NOISE_RMS", "0")))
     await bench.begin(ratios[0])
+    # Each ratio starts on a new ring, free of the standby drift that the last ratio's relock trials left
     for ratio in ratios:
         bench.ring = model.Ring(parameters, bench.ring.noise_rms)
         bench.acting = None
+        bench.drift = None
         results["ratios"].append(await ratio_figures(bench, ratio))
     results["cycles"] = bench.cycle
     with open(os.environ["SAPLOCK_LOGIC_RESULTS"], "w") as handle:

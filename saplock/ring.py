@@ -1204,6 +1204,7 @@ def injections(setup, ratios=RATIOS, f_ref=250e6, codes=None, release_ratio=18):
 
         with ThreadPoolExecutor(max_workers=len(ratios)) as pool:
             found = dict(zip(ratios, pool.map(measured, ratios)))
+        spice.book(sum(figures["ratio_cpu_s"] for figures in found.values()))
         chosen = found[release_ratio]
         with spice.tally() as spent:
             released = release_run(setup, *codes[release_ratio], chosen["neutral_ps"] * 1e-12,

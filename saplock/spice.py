@@ -316,6 +316,13 @@ class _Counter:
         self.seconds = 0.0
 
 
+def book(seconds):
+    """Add the CPU seconds of runs made in other threads to this thread's open tally."""
+    counter = getattr(_ledger, "open", None)
+    if counter is not None:
+        counter.seconds += seconds
+
+
 def _simulate(arguments, folder, environment, minutes):
     """Output, exit code and CPU seconds of one simulator run, killed past minutes."""
     process = subprocess.Popen(arguments, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
@@ -354,9 +361,7 @@ def run_file(folder, deck, name, minutes=60, expect=()):
         raise SimulationError("ngspice is not on the PATH") from None
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{folder.name}: ngspice ran past {minutes} minutes") from None
-    counter = getattr(_ledger, "open", None)
-    if counter is not None:
-        counter.seconds += seconds
+    book(seconds)
     log = output.decode(errors="replace")
     (folder / f"{name}.log").write_text(log)
     return check(log, name, folder, returncode, expect)

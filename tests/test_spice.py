@@ -210,3 +210,16 @@ def test_a_run_past_its_minutes_fails(tmp_path, monkeypatch):
 
 def test_slots_default_to_the_cores():
     assert spice.SIMULATORS == int(os.environ.get("SAPLOCK_SIMULATORS") or os.cpu_count())
+
+
+def test_book_adds_another_thread_s_runs_to_the_open_tally():
+    import threading
+
+    with spice.tally() as outer:
+        spice.book(2.5)
+        worker = threading.Thread(target=spice.book, args=(7.0,))
+        worker.start()
+        worker.join()
+    # the worker thread had no tally open, so only this thread's booking counts
+    assert outer.seconds == pytest.approx(2.5, rel=1e-9, abs=0)
+    spice.book(1.0)

@@ -21,3 +21,9 @@ The figures below come from the model parameters under tests/cases, with every d
 | fast    | not run                | 38                    | 0.106 (N = 18)             | 1.00 (N = 12, fast side)       |
 
 The runs are in build/runs/relock_nogear (GEAR_CYCLES 0) and build/runs/relock_typical, relock_slow and relock_fast of the logic branch. The directed bench checks the gear's steps and its end on a wake, and the integrator's own bench checks the stride.
+
+## 4. Second failure: the measured curve at N = 12
+
+With the correction curve measured at N = 12 at its own lock codes (the injection bench at three ratios), the hold range there is 0.122 % at typical, not the 0.149 % that the curve of N = 18 gave. In the blocks bench at typical the wakes at plus one hold range (a fast ring) at wake phases 0.5 and 0.9 never relocked at N = 12, and `relock_drift_pct` fell to 0.107 % (0.875 of the hold range). The gear of 24 decisions ended before the fine code had reached the ring's new frequency, and the loop then lost lock and searched again. The same run also left N = 16 without a cold start, because the relock trials of N = 15 left their standby drift on the ring model of the next ratio (a bench fault, mended in saplock/logic_cases.py).
+
+The gear now lasts 40 decisions. At N = 12 with the typical fit of that blocks bench run, relock is 30 cycles and the largest drift that relocks is 0.137 %, 1.125 hold ranges (logic around the model at GEAR_CYCLES 40 against 24, otherwise the same).
