@@ -21,6 +21,9 @@
 `ifndef GEAR_CYCLES
 `define GEAR_CYCLES 40
 `endif
+`ifndef GEAR_SETTLE
+`define GEAR_SETTLE 4
+`endif
 `ifndef LOCK_CYCLES
 `define LOCK_CYCLES 64
 `endif
@@ -62,6 +65,7 @@ module saplock_logic #(
     parameter int         FRAC           = `TRACK_FRAC,
     parameter int         GEAR_FRAC      = `GEAR_FRAC,
     parameter int         GEAR_CYCLES    = `GEAR_CYCLES,
+    parameter int         GEAR_SETTLE    = `GEAR_SETTLE,
     parameter int         WINDOW_CYCLES  = 16,
     parameter int         LOCK_CYCLES    = `LOCK_CYCLES,
     parameter int         LOST_CYCLES    = `LOST_CYCLES,
@@ -175,6 +179,7 @@ module saplock_logic #(
     track #(
         .FRAC       (FRAC),
         .GEAR_FRAC  (GEAR_FRAC),
+        .GEAR_SETTLE (GEAR_SETTLE),
         .RESET_CODE (KEPT_FINE)
     ) integrator (
         .clk    (clk),

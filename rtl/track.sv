@@ -7,6 +7,7 @@
 module track #(
     parameter int         FRAC       = 2,
     parameter int         GEAR_FRAC  = 0,
+    parameter int         GEAR_SETTLE = 4,
     parameter logic [7:0] RESET_CODE = 8'd128
 ) (
     input  logic       clk,
@@ -26,9 +27,33 @@ module track #(
 
     logic [WIDTH-1:0] accumulator;
     logic [WIDTH-1:0] stride;
+    logic [4:0]       seen;
+    logic             first, turned, geared;
 
-    // The gear steps GEAR_FRAC fraction bits at a time, so one decision moves the code 2^-GEAR_FRAC LSB
-    assign stride = gear ? WIDTH'(1) << SHIFT : WIDTH'(1);
+    // The gear steps GEAR_FRAC fraction bits at a time, so one decision moves the code 2^-GEAR_FRAC LSB. It ends
+    // at the first decision after the first GEAR_SETTLE that differs from the last of those, where the code has
+    // crossed the ring's frequency, because a whole-LSB step at a high ratio dithers the phase past the relock
+    // window. Decisions before that can still carry the released edge's offset from the sensor's flip and the
+    // injection's own pull-in, so they end nothing.
+    assign geared = gear && !turned && !(seen == 5'(GEAR_SETTLE) && lead != first);
+    assign stride = geared ? WIDTH'(1) << SHIFT : WIDTH'(1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            seen   <= '0;
+            first  <= 1'b0;
+            turned <= 1'b0;
+        end else if (!gear || load) begin
+            seen   <= '0;
+            turned <= 1'b0;
+        end else if (enable) begin
+            if (seen < 5'(GEAR_SETTLE)) begin
+                seen  <= seen + 5'd1;
+                first <= lead;
+            end else if (lead != first)
+                turned <= 1'b1;
+        end
+    end
 
     // lead = 1 means the ring is slow, so the code steps down to remove capacitance
     always_ff @(posedge clk or negedge rst_n) begin

@@ -317,13 +317,16 @@ module logic_tb;
         force_late = 1'b0;
     endtask
 
-    // After a wake the first GEAR decisions step the accumulator 2^-GEAR_LSB of a code each, then TRACK_FRAC
-    // returns. Each edge's step follows the late it sampled, which is still on the line when the outputs are read.
-    // The decisions are forced down for the first half of the gear and up after it, then down at the normal gain,
-    // with the stand-in's hold widened so that the walk does not slip the ring.
+    // After a wake the decisions step the accumulator 2^-GEAR_LSB of a code each, until GEAR decisions have passed
+    // or one after the sixteenth differs from the sixteenth, then TRACK_FRAC returns. Each edge's step follows the late it sampled, which
+    // is still on the line when the outputs are read. The decisions are forced down for the first nine decisions,
+    // up for the next eight and down after them, which ends the gear, with the stand-in's hold widened so that the
+    // walk does not slip the ring.
     task automatic expect_gear(string what, int release_edge, int code);
         int total = (code << FRAC) | ((FRAC > 0) ? 1 << (FRAC - 1) : 0);
         int stride;
+        int first_late = -1;
+        bit turned = 1'b0;
         hold_lsb    = 1 << 20;
         force_late  = 1'b1;
         force_value = 1'b1;
@@ -332,10 +335,14 @@ module logic_tb;
             step();
         end
         for (int decision = 1; decision <= GEAR + (1 << FRAC); decision++) begin
-            stride = (decision <= GEAR) ? 1 << (FRAC - GEAR_LSB) : 1;
+            if (decision <= 16)
+                first_late = late;
+            else if (late != first_late)
+                turned = 1'b1;
+            stride = (decision <= GEAR && !turned) ? 1 << (FRAC - GEAR_LSB) : 1;
             total += late ? -stride : stride;
             expect_equal($sformatf("%s: fine after decision %0d", what, decision), fine, total >> FRAC);
-            force_value = decision < GEAR / 2 || decision >= GEAR;
+            force_value = decision < 9 || decision >= 17;
             step();
         end
         expect_true({what, ": the gear walked the code down and back"}, (total >> FRAC) < code);

@@ -44,7 +44,7 @@ module track_tb;
     );
 
     // A gear of one fraction bit steps this one half a code per decision
-    track #(.FRAC(4), .GEAR_FRAC(1), .RESET_CODE(8'd90)) geared (
+    track #(.FRAC(4), .GEAR_FRAC(1), .GEAR_SETTLE(4), .RESET_CODE(8'd90)) geared (
         .clk(clk), .rst_n(rst_n), .load(load), .enable(enable), .gear(gear), .lead(lead),
         .preset(preset), .fine(fine_geared)
     );
@@ -59,6 +59,8 @@ module track_tb;
     // ---------------------------------------------------------------------------
 
     int model_narrow, model_wide, model_geared;
+    bit model_first, model_turned;
+    int model_seen;
 
     function automatic int advance(int value, int frac, logic do_load, logic do_enable,
                                    logic down, int code, int stride = 1);
@@ -77,10 +79,22 @@ module track_tb;
             model_narrow = 128 * 4 + 2;
             model_wide   = 17 * 16 + 8;
             model_geared = 90 * 16 + 8;
+            model_seen   = 0;
+            model_turned = 0;
         end else begin
             model_narrow = advance(model_narrow, 2, load, enable, lead, preset);
             model_wide   = advance(model_wide, 4, load, enable, lead, preset);
-            model_geared = advance(model_geared, 4, load, enable, lead, preset, gear ? 8 : 1);
+            // the gear ends at the first decision that differs from its fourth
+            if (gear && !load && enable && model_seen == 4 && lead != model_first)
+                model_turned = 1;
+            model_geared = advance(model_geared, 4, load, enable, lead, preset, (gear && !model_turned) ? 8 : 1);
+            if (!gear || load) begin
+                model_seen   = 0;
+                model_turned = 0;
+            end else if (enable && model_seen < 4) begin
+                model_seen  = model_seen + 1;
+                model_first = lead;
+            end
         end
     end
 
@@ -206,7 +220,8 @@ module track_tb;
         expect_equal("wide code after 25 decisions down", fine_wide, 48);
         enable = 1'b0;
 
-        // the gear steps half a code a decision, and its own fraction returns when it drops
+        // the gear steps half a code a decision, and the first decision that differs from its fourth ends it
+        // although gear stays high: 808 - 2 * 8 + 4 * 8 = 824, then one sixteenth of a code a decision
         @(negedge clk);
         preset = 8'd50;
         load   = 1'b1;
@@ -221,16 +236,19 @@ module track_tb;
         expect_equal("geared code after 2 decisions down", fine_geared, 49);
         lead = 1'b0;
         repeat (4) @(negedge clk);
-        expect_equal("geared code after 4 decisions up", fine_geared, 51);
+        expect_equal("geared code 824 after 4 decisions up", fine_geared, 51);
+        lead = 1'b1;
+        @(negedge clk);
+        lead = 1'b0;
+        repeat (3) @(negedge clk);
+        expect_equal("code 826 after the turn ended the gear", fine_geared, 51);
+        repeat (6) @(negedge clk);
+        expect_equal("code 832 six decisions later", fine_geared, 52);
         gear = 1'b0;
-        repeat (7) @(negedge clk);
-        expect_equal("geared code 7 decisions up after the gear", fine_geared, 51);
-        @(negedge clk);
-        expect_equal("geared code 8 decisions up after the gear", fine_geared, 52);
         repeat (15) @(negedge clk);
-        expect_equal("geared code 23 decisions up after the gear", fine_geared, 52);
+        expect_equal("code 847 after the gear", fine_geared, 52);
         @(negedge clk);
-        expect_equal("geared code 24 decisions up after the gear", fine_geared, 53);
+        expect_equal("code 848 after the gear", fine_geared, 53);
         enable = 1'b0;
 
         // hold while disabled
