@@ -19,6 +19,9 @@
 `ifndef GEAR_CYCLES
 `define GEAR_CYCLES 40
 `endif
+`ifndef GEAR_SETTLE
+`define GEAR_SETTLE 4
+`endif
 `ifndef LOCK_CYCLES
 `define LOCK_CYCLES 64
 `endif
@@ -36,6 +39,7 @@ module logic_tb;
     localparam int HOLD     = `TRACK_HOLD;
     localparam int FRAC     = `TRACK_FRAC;
     localparam int GEAR     = `GEAR_CYCLES;
+    localparam int SETTLE   = `GEAR_SETTLE;
     localparam int GEAR_LSB = `GEAR_FRAC;
     localparam int LOCK     = `LOCK_CYCLES;
     localparam int LOST     = `LOST_CYCLES;
@@ -318,7 +322,7 @@ module logic_tb;
     endtask
 
     // After a wake the decisions step the accumulator 2^-GEAR_LSB of a code each, until GEAR decisions have passed
-    // or one after the sixteenth differs from the sixteenth, then TRACK_FRAC returns. Each edge's step follows the late it sampled, which
+    // or one after the first SETTLE differs from the last of those, then TRACK_FRAC returns. Each edge's step follows the late it sampled, which
     // is still on the line when the outputs are read. The decisions are forced down for the first nine decisions,
     // up for the next eight and down after them, which ends the gear, with the stand-in's hold widened so that the
     // walk does not slip the ring.
@@ -335,7 +339,7 @@ module logic_tb;
             step();
         end
         for (int decision = 1; decision <= GEAR + (1 << FRAC); decision++) begin
-            if (decision <= 16)
+            if (decision <= SETTLE)
                 first_late = late;
             else if (late != first_late)
                 turned = 1'b1;
