@@ -99,7 +99,7 @@ Two commands set up and run a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `python3 -m pip install -r requirements.txt && make lock` | The closed loop at the typical corner, ratio 18: the settling run (the logic around the phase-domain model), the tuning bench at its dither codes, 23 cycles on transistors started in lock with a 30 ps reference step compared with the model, the divider at every ratio, the fine steps, and power at 4 GHz, printing its figures |
+| `python3 -m pip install -r requirements.txt && make lock` | The closed loop at the typical corner, ratio 18: the model fitted from the lock bench's own block runs, the settling run (the logic around that model), the tuning bench at its dither codes, 18 cycles on transistors started in lock with a 20 ps reference step compared pulse by pulse with the model against the reference grid, the divider at every ratio, the fine steps, and power at 4 GHz, printing its figures |
 | `bash .ci/run` | Installs what it uses, then runs the test command `make test`: the unit tests, then `signoff run` on each configuration in signoff/, then the CPU seconds of every bench |
 
 Other make targets are given below.
@@ -111,6 +111,8 @@ Other make targets are given below.
 | `make mismatch` | The mismatch bench, 16 fixed seeds at typical |
 | `make lock-seed SEED=m01` | The lock bench on the cells of one mismatch seed |
 | `make settle CORNER=slow BAND=3 PRESET=167` | The settling run alone (the logic around the model at the committed fit of that corner), from kept codes BAND and PRESET |
+| `make agreement` | Steps of +20, -20, +40 and -40 ps at N = 18 and 12 at typical on transistors, each against the model fitted at that corner |
+| `make jitter-flicker` | The random jitter at slow with every device's flicker raised 10 and 100 times |
 | `make logic` | The logic bench: the reset test of the whole logic in Icarus and its self-checking cases around the model at typical |
 | `make rtl-sim`, `make rtl-reset`, `make rtl-synth` | The directed logic benches, the reset test alone, and Yosys synthesis (fails on a latch) |
 | `make cost` | The CPU and wall seconds of each bench of the last sign-off run and of the planted faults' reruns, and their sum |
@@ -129,5 +131,5 @@ repeated by hand there with `ngspice -b $ROOT/bench/DECK.sp`.
 | rtl/ | SystemVerilog logic |
 | saplock/ | The bench scripts (blocks, lock, mismatch and logic benches), measurements, co-simulation, the phase-domain model (model.py), the jitter estimate (jitter.py), the cocotb logic bench (logicbench.py, logic_cases.py) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | Unit tests; tests/cases holds inputs written here (among them the model parameters that the logic bench reads, copied from blocks bench runs), tests/rtl the logic's testbenches, tests/faults the planted faults |
+| tests/ | Unit tests; tests/cases holds inputs written here (among them the model parameters that the logic bench reads, written by model.fit and converted by tests/cases/model_convert.py), tests/rtl the logic's testbenches, tests/faults the planted faults |
 | doc/ | Datasheet, design review findings, design failure notes |
