@@ -162,8 +162,14 @@ kept on. Standby turns the bias, ring and injection off and keeps the band,
 fine code and ratio. On wake with valid codes and the same ratio the bias
 starts, the ring is armed after four cycles and released by the next pulse
 with the divider restarted and injection on, and the integrator is held for
-16 cycles. A ratio changed in standby is searched for on wake, and a new
-valid ratio outside standby starts a new search at once.
+16 cycles. It then runs in a gear of one fine LSB a decision, because the
+ring's frequency moves while it is stopped (section 4.6 gives the supply and
+temperature change that the hold range covers). The gear ends at the first
+decision that differs from its fourth, where the code has crossed the ring's
+new frequency, or after 40 decisions, and the normal gain of one LSB per 32
+decisions returns. A cold start and a new search never use the gear. A ratio
+changed in standby is searched for on wake, and a new valid ratio outside
+standby starts a new search at once.
 
 lost is raised when outside stays high for eight cycles in a row, or late
 stays one-sided for 256 cycles, in INJECT or LOCKED after the hold. A loop on
@@ -176,7 +182,9 @@ outward at an end band (band 0 with fine 0 and the last window slow, or band
 127 with fine 255 and the last window fast), which leaves the codes there.
 The second is a band hop in LOCKED that returns to the band just left, or a
 loss of lock, within 8192 cycles of the previous hop. After a loss the codes
-go back to the end of the band left, the nearest that the ring reached. The
+go back to the end of the band left, unless the fine code had already gone on
+past the code that the hop loaded, in which case they stay where the loop
+reached. Either way they are the codes nearest the ring. The
 third is a refused ratio, which keeps the old ratio and codes. In the first
 two cases injection stays on and the integrator holds, and the flag stays
 until reset, a new valid ratio or a wake. A refused ratio clears the flag
