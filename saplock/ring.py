@@ -977,14 +977,16 @@ class PulseRuns:
         stop = centres[-1] + (SHIFT_AFTER[1] + 1.5) * self.period
         codes = [(self.band, self.fine, 0.0)]
         key = _design_key(self.setup)
+        # The step is read once, since the ratios run side by side and another may shorten it meanwhile
+        used = _SWEEP_STEPS.get(key, SWEEP_STEP)
         text = stimulus(self.vdd, codes, stop, references=[self.release_edge] + sources, inj_en=True,
-                        max_step=_SWEEP_STEPS.get(key, SWEEP_STEP))
+                        max_step=used)
         try:
             waves = run(self.setup, name, text)
         except spice.SimulationError as error:
             # The sensor's latch can stall the step control at the fast corner, so the run is repeated once
             # with a shorter largest step, which every later run of the same cells then takes from the start.
-            if "Timestep too small" not in str(error) or _SWEEP_STEPS.get(key) == RETRY_STEP:
+            if "Timestep too small" not in str(error) or used == RETRY_STEP:
                 raise
             _SWEEP_STEPS[key] = RETRY_STEP
             text = stimulus(self.vdd, codes, stop, references=[self.release_edge] + sources, inj_en=True,
