@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, signal
 
-from saplock import measure
+from saplock import measure, ring
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -819,18 +819,7 @@ def hold_range_pct(parameters, ratio):
     found = parameters.at_ratio(ratio)
     cycle = len(found["delays"]) // 3
     delays, shifts = found["delays"][cycle:2 * cycle], found["shifts"][cycle:2 * cycle]
-    offset = _wrap(delays - found["neutral"])
-    order = np.argsort(offset)
-    offset, shifts = offset[order], shifts[order]
-    late = early = 0.0
-    for value in shifts[offset > 0]:
-        if value <= 0:
-            break
-        late = max(late, value)
-    for value in shifts[offset < 0][::-1]:
-        if value >= 0:
-            break
-        early = max(early, -value)
+    early, late = ring.stable_peaks(delays, shifts, 1.0, found["neutral"])
     if not (early > 0 and late > 0):
         raise ModelError("the correction has no peak on one side of its neutral point")
     return float(100 * min(early, late) / int(ratio))

@@ -563,6 +563,23 @@ def released_edges(waves, level, vdd, step, power_period):
     }
 
 
+def release_figures(released, offset, power_band):
+    """Figures of a release run (released_edges) with the released edge's offset (s) from the neutral point."""
+    return {
+        "release_offset_ps": offset * 1e12,
+        "release_delay_ps": (released["first_rise"] - released["rel_rise"]) * 1e12 - released["rel_width_ps"] / 2,
+        "release_after_pulse_ps": (released["first_rise"] - released["pulse_centre"]) * 1e12,
+        "rel_lead_ps": (released["pulse_centre"] - released["rel_rise"]) * 1e12,
+        "rel_width_ps": released["rel_width_ps"],
+        "edges_before_release": released["edges_before_release"],
+        "tap_p_held_max_v": released["tap_p_held_max_v"],
+        "edges_after_arm_low": released["edges_after_arm_low"],
+        "power_band": power_band,
+        "power_freq_ghz": released["power_freq_ghz"],
+        "ring_power_mw": released["ring_power_mw"],
+    }
+
+
 def injection_shifts(time, tap, pulse, level, period, before=(-4, -2), after=(2, 4)):
     """Delay of each pulse centre after the tap rise it follows, and the shift (s, later positive) of the rises
     after it, from a line fitted through the rises before it."""
@@ -772,19 +789,7 @@ def _injection(setup, n, points, fine_points, f_ref, spacing, reach, power_frequ
         "equilibrium_pct": balanced,
         "equilibrium_ratio": ratio,
         "curve": sorted(zip(delays / period, shifts * 1e12)),
-        "release": {
-            "release_offset_ps": offset * 1e12,
-            "release_delay_ps": (released["first_rise"] - released["rel_rise"]) * 1e12 - released["rel_width_ps"] / 2,
-            "release_after_pulse_ps": (released["first_rise"] - released["pulse_centre"]) * 1e12,
-            "rel_lead_ps": (released["pulse_centre"] - released["rel_rise"]) * 1e12,
-            "rel_width_ps": released["rel_width_ps"],
-            "edges_before_release": released["edges_before_release"],
-            "tap_p_held_max_v": released["tap_p_held_max_v"],
-            "edges_after_arm_low": released["edges_after_arm_low"],
-            "power_band": power_band,
-            "power_freq_ghz": released["power_freq_ghz"],
-            "ring_power_mw": released["ring_power_mw"],
-        },
+        "release": release_figures(released, offset, power_band),
     }
 
 
@@ -1168,19 +1173,7 @@ def release_run(setup, band, fine, neutral, period, power_frequency=4e9):
         offset = release_offset(released["first_rise"], released["pulse_centre"], neutral, period)
     except ValueError as error:
         raise spice.SimulationError(f"release at {setup.corner}: {error}") from None
-    return {
-        "release_offset_ps": offset * 1e12,
-        "release_delay_ps": (released["first_rise"] - released["rel_rise"]) * 1e12 - released["rel_width_ps"] / 2,
-        "release_after_pulse_ps": (released["first_rise"] - released["pulse_centre"]) * 1e12,
-        "rel_lead_ps": (released["pulse_centre"] - released["rel_rise"]) * 1e12,
-        "rel_width_ps": released["rel_width_ps"],
-        "edges_before_release": released["edges_before_release"],
-        "tap_p_held_max_v": released["tap_p_held_max_v"],
-        "edges_after_arm_low": released["edges_after_arm_low"],
-        "power_band": power_band,
-        "power_freq_ghz": released["power_freq_ghz"],
-        "ring_power_mw": released["ring_power_mw"],
-    }
+    return release_figures(released, offset, power_band)
 
 
 _RATIO_INJECTED = {}
