@@ -100,7 +100,7 @@ rtl-sim: $(RTL_SOURCES) $(RTL_BENCH)
 	iverilog -g2012 -s track_tb -o $(RTL_BUILD)/track_tb.vvp tests/rtl/track_tb.sv rtl/track.sv tests/rtl/lock_logic.sv
 	vvp -n $(RTL_BUILD)/track_tb.vvp | tee $(RTL_BUILD)/track_tb.log
 	grep -q '^track_tb: PASS' $(RTL_BUILD)/track_tb.log
-	for config in product gap kept_arm4 kept_arm0; do \
+	for config in product gear_whole gap kept_arm4 kept_arm0; do \
 	    $(PYTHON) -m saplock.rtl bench --config $$config --folder $(RTL_BUILD)/bench || exit 1; \
 	done
 

@@ -165,9 +165,9 @@ with the divider restarted and injection on, and the integrator is held for
 16 cycles. It then runs in a gear of one fine LSB a decision, because the
 ring's frequency moves while it is stopped (section 4.6 gives the supply and
 temperature change that the hold range covers). The gear ends at the first
-decision that differs from its fourth, where the code has crossed the ring's
-new frequency, or after 40 decisions, and the normal gain of one LSB per 32
-decisions returns. A cold start and a new search never use the gear. A ratio
+decision after its twelfth that differs from the twelfth, where the code has
+crossed the ring's new frequency, or after 40 decisions, and the normal gain
+of one LSB per 32 decisions returns. A cold start and a new search never use the gear. A ratio
 changed in standby is searched for on wake, and a new valid ratio outside
 standby starts a new search at once.
 

@@ -13,8 +13,9 @@
 `ifndef TRACK_FRAC
 `define TRACK_FRAC 5
 `endif
-// Tracking gear after a wake: GEAR_FRAC fraction bits for GEAR_CYCLES decisions, so that a ring that drifted across
-// the hold range in standby is back within 10 ps in 40 cycles. The bandwidth in lock is that of TRACK_FRAC.
+// Tracking gear after a wake: GEAR_FRAC fraction bits for at most GEAR_CYCLES decisions, so that a ring that drifted
+// across the hold range in standby is back within 10 ps in 40 cycles. It ends early at the first decision after the
+// first GEAR_SETTLE that differs from the last of those. The bandwidth in lock is that of TRACK_FRAC.
 `ifndef GEAR_FRAC
 `define GEAR_FRAC 0
 `endif
@@ -22,7 +23,7 @@
 `define GEAR_CYCLES 40
 `endif
 `ifndef GEAR_SETTLE
-`define GEAR_SETTLE 4
+`define GEAR_SETTLE 12
 `endif
 `ifndef LOCK_CYCLES
 `define LOCK_CYCLES 64

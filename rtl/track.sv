@@ -7,7 +7,7 @@
 module track #(
     parameter int         FRAC       = 2,
     parameter int         GEAR_FRAC  = 0,
-    parameter int         GEAR_SETTLE = 4,
+    parameter int         GEAR_SETTLE = 12,
     parameter logic [7:0] RESET_CODE = 8'd128
 ) (
     input  logic       clk,

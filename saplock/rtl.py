@@ -35,9 +35,11 @@ LOOP_LINE = re.compile(r"found logic loop in module", re.M)
 # Configurations of the logic testbench: extra defines and plusargs. The walk
 # back from a hop into a band gap reads late one-sided for about 4560 edges,
 # so gap raises the loss count above that; gap_product keeps the product rules.
-# kept_arm0 uses the lock run's tracking gain.
+# kept_arm0 uses the lock run's tracking gain. gear_whole keeps the wake gear on for
+# all its decisions, so that its length shows.
 BENCH_CONFIGS = {
     "product": ({}, ()),
+    "gear_whole": ({"GEAR_SETTLE": 31, "GEAR_CYCLES": 24}, ()),
     "gap": ({"LOST_CYCLES": 8192}, ("gap",)),
     "gap_product": ({}, ("gap_product",)),
     "kept_arm4": ({"KEPT_BAND": 37, "KEPT_FINE": 200, "PRESET_BAND": 37, "PRESET_FINE": 200,

@@ -156,7 +156,7 @@ MUTATIONS = {
                 "fine_next = (hop_from < band) ? 8'd0 : 8'd255;", "gap_product"),
     "gear_off": ("sequencer.sv", "woke_d    = state == STANDBY;", "woke_d    = 1'b0;", "product"),
     "gear_long": ("sequencer.sv", "GEAR_END    = 8'(HOLD_CYCLES + GEAR_CYCLES)",
-                  "GEAR_END    = 8'(HOLD_CYCLES + GEAR_CYCLES + 1)", "product"),
+                  "GEAR_END    = 8'(HOLD_CYCLES + GEAR_CYCLES + 1)", "gear_whole"),
     "outward": ("sequencer.sv", "fine_kept == 8'd255 && !lead", "fine_kept == 8'd255 && lead", "product"),
     "lost_count": ("lock_detect.sv", "RUN_BITS'(LOST_CYCLES - 1)", "RUN_BITS'(LOST_CYCLES)", "product"),
     "outside_count": ("lock_detect.sv", "FAR_BITS'(OUTSIDE_CYCLES - 1)", "FAR_BITS'(OUTSIDE_CYCLES)", "product"),

@@ -20,7 +20,7 @@
 `define GEAR_CYCLES 40
 `endif
 `ifndef GEAR_SETTLE
-`define GEAR_SETTLE 4
+`define GEAR_SETTLE 12
 `endif
 `ifndef LOCK_CYCLES
 `define LOCK_CYCLES 64
@@ -346,7 +346,11 @@ module logic_tb;
             stride = (decision <= GEAR && !turned) ? 1 << (FRAC - GEAR_LSB) : 1;
             total += late ? -stride : stride;
             expect_equal($sformatf("%s: fine after decision %0d", what, decision), fine, total >> FRAC);
-            force_value = decision < 9 || decision >= 17;
+            // With no early end the walk goes down for half the gear and back up for the other half
+            if (SETTLE >= GEAR)
+                force_value = decision < GEAR / 2 || decision >= GEAR;
+            else
+                force_value = decision < 9 || decision >= 17;
             step();
         end
         expect_true({what, ": the gear walked the code down and back"}, (total >> FRAC) < code);

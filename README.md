@@ -131,5 +131,5 @@ repeated by hand there with `ngspice -b $ROOT/bench/DECK.sp`.
 | rtl/ | SystemVerilog logic |
 | saplock/ | The bench scripts (blocks, lock, mismatch and logic benches), measurements, co-simulation, the phase-domain model (model.py), the jitter estimate (jitter.py), the cocotb logic bench (logicbench.py, logic_cases.py) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | Unit tests; tests/cases holds inputs written here (among them the model parameters that the logic bench reads, written by model.fit and converted by tests/cases/model_convert.py), tests/rtl the logic's testbenches, tests/faults the planted faults |
+| tests/ | Unit tests; tests/cases holds inputs written here (among them the model parameters that the logic bench reads, written by model.fit in a blocks bench run at each corner and copied unchanged), tests/rtl the logic's testbenches, tests/faults the planted faults |
 | doc/ | Datasheet, design review findings, design failure notes |

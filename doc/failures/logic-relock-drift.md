@@ -27,3 +27,17 @@ The runs are in build/runs/relock_nogear (GEAR_CYCLES 0) and build/runs/relock_t
 With the correction curve measured at N = 12 at its own lock codes (the injection bench at three ratios), the hold range there is 0.122 % at typical, not the 0.149 % that the curve of N = 18 gave. In the blocks bench at typical the wakes at plus one hold range (a fast ring) at wake phases 0.5 and 0.9 never relocked at N = 12, and `relock_drift_pct` fell to 0.107 % (0.875 of the hold range). The gear of 24 decisions ended before the fine code had reached the ring's new frequency, and the loop then lost lock and searched again. The same run also left N = 16 without a cold start, because the relock trials of N = 15 left their standby drift on the ring model of the next ratio (a bench fault, mended in saplock/logic_cases.py).
 
 The gear now lasts 40 decisions. At N = 12 with the typical fit of that blocks bench run, relock is 30 cycles and the largest drift that relocks is 0.137 %, 1.125 hold ranges (logic around the model at GEAR_CYCLES 40 against 24, otherwise the same).
+
+## 5. Third failure: a gear that outlasts the crossing
+
+A gear of 40 decisions brought N = 12 back at typical but left N = 18 at plus one hold range beyond 40 cycles, because a whole-LSB step a decision after the code has crossed the ring's frequency dithers the phase past the 10 ps window. The gear now ends at the first decision after its twelfth that differs from the twelfth, or after 40 decisions. The settle count was chosen on the fits of the blocks bench at all three corners with the injection measured at N = 12, 15 and 18 (runs of this change outside the sign-off run, the logic around each fit with the count as a define):
+
+| Gear (decisions, settle count) | typical | slow | fast |
+|---|---|---|---|
+| 24, no early end | 80 (N = 12) | 28 | not run |
+| 40, 4 | 30 | 47 (N = 18) | 34 |
+| 40, 10 | 80 (N = 12) | 28 | 34 |
+| 40, 12 | 31 | 28 | 34 |
+| 40, 16 | 80 (N = 18) | 28 | 34 |
+
+Relock in cycles, worst over N = 12 to 18, three wake phases and a standby drift of up to one hold range either way. Only a settle count of 12 meets the row at every corner, and its neighbours each miss at one corner, so the relock row at a full hold range of drift has little margin. The pending list carries it (relock_margin).
