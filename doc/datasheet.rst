@@ -204,14 +204,16 @@ reference cycle on transistors costs about a minute of CPU.
 4. Results
 ==========
 
-Sections 4.1 to 4.3 give the figures of the whole sign-off run of commit
-305d3a6 (`.ci/run` on a clean clone), whose ring, pulser, sensor and divider
-are the circuits of this release; the detector has since gained its window
-flag. Sections 4.4 to 4.7 come from the whole sign-off run of commit
-bfbd448, whose spec check ended open (18 of 21 rows met, the three misses the flow's rows on the pending list). Figures are schematic (transistor) figures
-unless a row names the phase-domain model. The blocks and mismatch figures are
-printed by those benches (`signoff sim signoff/saplock.toml blocks --corner
-CORNER` gives the same figures at one corner).
+Sections 4.1 and 4.4 to 4.8 give the figures of the whole sign-off run of
+commit 809a37e (`.ci/run` on a clean clone), whose spec check ended open with
+18 of 21 rows met, the three misses being the flow's rows on the pending
+list. Sections 4.2 and 4.3 give the figures of the whole sign-off run of
+commit 305d3a6, whose sensor, pulser and divider are the circuits of this
+release; the detector has since gained its window flag. Figures are
+schematic (transistor) figures unless a row names the phase-domain model. The
+blocks and mismatch figures are printed by those benches (`signoff sim
+signoff/saplock.toml blocks --corner CORNER` gives the same figures at one
+corner).
 
 4.1 Oscillator and injection
 ----------------------------
@@ -219,7 +221,8 @@ CORNER` gives the same figures at one corner).
 The tuning bench (the ring with every load of its taps, released by one rel
 pulse) gives the range and the steps of the banks, and the ring bench (with
 the reference buffer, pulser and sensor) the injection's strength and the
-release, at every corner.
+release, at every corner. The injection is measured at N = 12, 15 and 18,
+each at its own lock codes.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +245,7 @@ release, at every corner.
    * - Smallest band overlap (%)
      - at least 0.5
      - 1.20
-     - 1.32
+     - 1.34
      - 1.03
    * - Largest band step (%)
      -
@@ -259,26 +262,44 @@ release, at every corner.
      - 0.79
      - not run
      - not run
-   * - Injection strength beta
+   * - Injection strength beta, N = 12 / 15 / 18
      -
-     - 0.337
-     - 0.338
-     - 0.310
-   * - Hold range from the smaller correction peak, N = 18 (%)
+     - 0.290 / 0.322 / 0.329
+     - 0.292 / 0.328 / 0.335
+     - 0.278 / 0.299 / 0.318
+   * - Hold range from the smaller correction peak, N = 12 / 15 / 18 (%)
      -
-     - 0.099
-     - 0.099
-     - 0.094
+     - 0.122 / 0.115 / 0.101
+     - 0.124 / 0.117 / 0.100
+     - 0.114 / 0.106 / 0.094
+   * - Correction peaks early / late, N = 18 (ps)
+     -
+     - 5.43 / 4.03
+     - 5.09 / 3.99
+     - 5.48 / 3.77
+   * - Unstable zeros from the neutral point, N = 18 (ps)
+     -
+     - -70.8 / +40.3
+     - -72.4 / +38.0
+     - -71.3 / +39.8
    * - Released edge against the neutral point (ps, late positive)
      - within ±10
-     - -2.82
-     - -2.76
-     - -1.97
+     - -2.68
+     - -2.73
+     - -1.47
    * - Ring power near 4 GHz (mW)
      -
      - 3.32
      - 2.10
      - 5.25
+
+The late unstable zero at N = 18 lies 38 to 40 ps from the neutral point, so a
+reference step of 40 ps later edges slips the ring, and the model's pull-in
+(section 4.6) is 41 to 45 ps on that side. The correction sensor holds its
+decision over a band of inputs around its flip, about 1.6 ps wide at typical
+and 8 ps at slow (sweeps of the injection bench in rising and falling order),
+which the model does not copy (pending row sense_hysteresis). Its flip is
+read from pulses in rising order after an early one.
 
 4.2 Tracking detection
 ----------------------
@@ -404,10 +425,11 @@ uses the specification's two-run scheme at every corner. Each figure below
 names its run.
 
 The settling run closes the logic (the RTL in Icarus through cocotb) around
-the phase-domain model, fitted at the same corner in the same run to the
-tuning bench (the period against the fine code at the lock band) and to the
-injection bench (the whole-cycle correction curve, the sensor's zero and the
-release). It starts from the wake path with the fine code 2 to 4 LSB off the
+the phase-domain model, fitted at the same corner by model.fit from the lock
+bench's own block runs (the tuning sweep, the injection bench at the run's
+ratio and lock codes, the pulser, the divider's delay and the detector, with
+the three fine codes next to the lock code anchoring the period at the lock
+band). It starts from the wake path with the fine code 2 to 4 LSB off the
 lock code, inside the hold range, and a start-up step of the reference phase
 chosen so that the run starts more than 40 ps off while the step stays inside
 the tap_p point's basin. It runs by count until the fine code has turned at
@@ -416,17 +438,19 @@ the last 16 cycles. The tuning bench is then run at the dither's two codes.
 
 The transistor run restarts the whole loop on transistors through the same
 logic, from kept codes at the dither's nearer code, with the ring armed
-together with the bias and released by the second reference edge. Two cycles
-after the release the reference steps 30 ps later, and the run goes on for
-20 cycles. Its phase error in those 20 cycles is compared with the model's
-at the same codes (row model_agreement), whose ring takes its period at the
+together with the bias and released by the second reference edge. On the
+first pulse after the release the reference steps 20 ps later, and the run
+goes on for 16 pulses. The ring edge's lateness is read at each pulse as the
+injection bench reads its curve, against the reference grid, and compared
+pulse by pulse with the model's at the same codes with no offset of either
+removed (row model_agreement). The model's ring takes its period at the
 start code from the tuning bench at the transistor run's own 2 ps step
-(design review ML-6). The last ten cycles are the lock-error window, by which
-the step has decayed to a few picoseconds. The run must show the divider's
-count in every cycle and a first tracking decision of the right sign. The
-lock bench then runs the divider bench at every ratio from 12 to 18 (and at
-slow, the 1 µs clock pause), at typical the fine steps around each carry of
-the fine code, and a short run at N = 16 for power.
+(design review ML-6). The last ten cycles are the lock-error window, by
+which the step has decayed to a few picoseconds. The run must show the
+divider's count in every cycle and a first tracking decision of the right
+sign. Beside these runs the lock bench runs the divider bench at every ratio
+from 12 to 18 (and at slow, the 1 µs clock pause), at typical the fine steps
+around each carry of the fine code, and a short run at N = 16 for power.
 
 The lock bench gave the figures below.
 
@@ -442,21 +466,21 @@ The lock bench gave the figures below.
    * - Phase error at the start (ps)
      - settling (model)
      - at least 40
-     - 44.3
-     - 42.8
+     - 44.6
      - 43.4
+     - 43.6
    * - Turns of the fine code after its approach
      - settling (model)
      - at least 2
-     - 27
      - 33
-     - 48
+     - 23
+     - 39
    * - Dither centre (fine code)
      - settling (model)
      - 
-     - 136.81
-     - 186.25
-     - 99.38
+     - 136.7
+     - 186.2
+     - 99.6
    * - Settling run locked at edge
      - settling (model)
      - 
@@ -466,9 +490,9 @@ The lock bench gave the figures below.
    * - Equilibrium error at the dither centre (%)
      - tuning bench
      - 
-     - -0.0113
-     - -0.0000
-     - -0.0126
+     - -0.0096
+     - +0.0014
+     - -0.0140
    * - Residual free-running error, worse dither code (%)
      - tuning bench
      - at most 0.1
@@ -478,57 +502,69 @@ The lock bench gave the figures below.
    * - Smaller-side hold range (%)
      - injection sweep
      - 
-     - 0.099
-     - 0.099
-     - 0.094
+     - 0.101
+     - 0.101
+     - 0.093
    * - Peak phase error, last 10 cycles (ps)
      - transistors
      - at most 10
-     - 1.29
-     - 2.00
-     - 1.42
+     - 1.94
+     - 1.21
+     - 2.31
    * - Reference spur (dBc)
      - transistors
      - at most -30
-     - -41.0
-     - -46.1
-     - -41.9
+     - -41.3
+     - -47.7
+     - -40.9
    * - Divider count errors in the run
      - transistors
      - 0
      - 0
      - 0
      - 0
-   * - First phase error after the 30 ps step (ps)
+   * - Lateness at the first pulse after the 20 ps step (ps)
      - transistors
      - 
-     - -28.4
-     - -28.3
-     - -29.1
+     - -19.9
+     - -19.8
+     - -19.6
    * - The same in the model (ps)
      - model
      - 
-     - -29.5
-     - -29.9
-     - -29.5
-   * - Model against transistors over 20 cycles (%)
+     - -20.8
+     - -21.6
+     - -19.6
+   * - Decay of the step a pulse
+     - transistors
+     - 
+     - 0.683
+     - 0.681
+     - 0.705
+   * - The same in the model
+     - model
+     - 
+     - 0.699
+     - 0.729
+     - 0.711
+   * - Model against transistors over 16 pulses (%)
      - model and transistors
      - at most 20
-     - 5.9
-     - 7.0
-     - 3.3
+     - 5.7
+     - 11.4
+     - 2.5
    * - Ring drift a period at the start code, model (ps)
      - tuning bench at 2 ps
      - 
      - +1.99
      - +1.20
-     - +1.80
+     - +2.12
    * - Ring drift a period, read between pulses (ps)
      - transistors
      - 
      - +2.04
-     - +1.08
-     - +1.87
+     - +1.00
+     - +2.18
    * - Divider count errors, N = 12 to 18
      - divider bench
      - 0
@@ -544,12 +580,12 @@ The lock bench gave the figures below.
    * - CPU of the lock bench (s)
      - 
      - 
-     - 1887
-     - 1588
-     - 1785
+     - 2354
+     - 2036
+     - 2110
 
 The loop was designed from the measured oscillator gain: one fine LSB is
-0.0137, 0.0226 and 0.0076% at the lock band,
+0.0139, 0.0227 and 0.0079% at the lock band in this run,
 which at beta of about 0.33 moves the ring's phase in lock by about 2.4 ps. The
 integrator takes 32 decisions a code step, so the dither spans one or two
 codes and its phase stays within a picosecond or so. The preset offset is as many
@@ -557,7 +593,14 @@ LSB as fit in three quarters of the smaller-side hold range, from 2 to 4.
 
 .. image:: img/lock_typical.png
 
-The plot above shows the settling run of the same sign-off run at typical.
+The plot above shows the settling run of the same sign-off run at typical, in
+the model.
+
+.. image:: img/step_typical.png
+
+The plot above shows the ring edge's lateness at each pulse after the 20 ps
+step in the transistor run of the same sign-off run at typical, with the
+model's beside it (generator doc/plots.py).
 
 
 4.6 Phase-domain model
@@ -627,71 +670,101 @@ runs at slow, the corner that the specification names.
      - Typical
      - Slow
      - Fast
-   * - Relock from wake, worst ratio and wake phase (cycles)
+   * - Relock from wake, worst ratio, wake phase and standby drift (cycles)
      - model around the RTL
      - at most 40
-     - 6
-     - 6
-     - 6
+     - 31
+     - 28
+     - 34
+   * - Largest standby drift that relocks within 40 cycles (%)
+     - model around the RTL
+     - 
+     - 0.113
+     - 0.112
+     - 0.106
    * - Cold start, worst ratio (µs)
      - model around the RTL
      - at most 5
      - 1.73
      - 1.48
-     - 1.98
+     - 1.73
    * - Tracking bandwidth, worst ratio (MHz)
-     - model, linearised
+     - model, step response
      - at most 5
-     - 3.22
-     - 3.22
-     - 3.31
+     - 2.37
+     - 2.25
+     - 2.49
+   * - Tracking bandwidth, linearised (MHz)
+     - model, describing function
+     - 
+     - 3.81
+     - 3.55
+     - 3.82
+   * - Pull-in, smaller side, worst ratio (ps)
+     - model
+     - 
+     - 41.1
+     - 45.3
+     - 41.7
    * - Tracking dither, worst ratio (ps rms)
      - model, noiseless
      - 
-     - 0.35
-     - 0.66
-     - 0.24
+     - 0.36
+     - 0.70
+     - 0.23
    * - Band fit error on held-out bands (%)
      - model fit
      - 
-     - 0.101
-     - 0.170
-     - 0.132
-   * - Detector window, late and early (ps)
+     - 0.147
+     - 0.173
+     - 0.162
+   * - Detector window, late (ps)
      - detector bench
      - 
      - 47.9
      - 77.9
      - 37.8
-   * - 
+   * - Detector window, early (ps)
      - detector bench
      - 
      - 52.1
      - 77.1
      - 37.2
-   * - Random jitter 10 kHz to 100 MHz, worst ratio (ps rms)
-     - model estimate
+   * - Integrated jitter 10 kHz to 100 MHz, worst ratio (ps rms)
+     - model estimate and dither
      - at most 3 (slow)
      - 
-     - 0.75
+     - 0.82
+     - 
+   * - Random part, rms over every edge (ps)
+     - model estimate
+     - 
+     - 
+     - 0.43
      - 
    * - Ring part after injection (ps)
      - model estimate
      - 
      - 
-     - 0.32
+     - 0.41
      - 
    * - Pulser and reference path part (ps)
      - model estimate
      - 
      - 
-     - 0.16
+     - 0.14
+     - 
+   * - Random part, worst edge / injected edge (ps)
+     - model estimate
+     - 
+     - 
+     - 0.50 / 0.35
      - 
    * - Tracking dither part (ps)
      - model, noiseless
      - 
      - 
-     - 0.66
+     - 0.70
      - 
    * - Ring phase noise at 1 MHz (dBc/Hz)
      - model estimate
@@ -708,9 +781,9 @@ runs at slow, the corner that the specification names.
    * - CPU of the blocks bench (s)
      - 
      - 
-     - 325
-     - 400
-     - 371
+     - 1197
+     - 1355
+     - 1723
 
 .. image:: img/phase_noise_slow.png
 

@@ -852,10 +852,14 @@ def ratio_codes(setup, ratios=RATIOS, f_ref=250e6, points=()):
             move = band_move(share)
             target = min(BANDS - 1, max(0, band + move))
             if target == band or target in tried[n]:
-                if not 0 <= share <= 1:
-                    raise spice.SimulationError(f"no band holds {n * f_ref * 1e-9:.4g} GHz near band {band} at "
+                # A target in a gap between two bands' fine ranges takes the nearer fine end, so that the
+                # injection is still measured next to it and the gap shows in the overlap row and in the
+                # printed inject_error_pct, rather than stopping the bench. Past the end bands no code is near.
+                outward = (share < 0 and band == 0) or (share > 1 and band == BANDS - 1)
+                if outward:
+                    raise spice.SimulationError(f"no band holds {n * f_ref * 1e-9:.4g} GHz, past band {band} at "
                                                 f"{setup.corner}")
-                codes[n] = (band, int(round(share * (FINES - 1))))
+                codes[n] = (band, int(round(min(1.0, max(0.0, share)) * (FINES - 1))))
             else:
                 bands[n] = target
         if len(codes) == len(ratios):

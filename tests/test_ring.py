@@ -693,8 +693,20 @@ def test_fine_refined_refuses_garbled_input(fine, frequency):
 
 def test_ratio_codes_fail_where_no_band_holds_the_target(monkeypatch, tmp_path):
     setup, _ = codes_setup(monkeypatch, tmp_path)
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(spice.SimulationError, match="no band holds"):
         ring.ratio_codes(setup, ratios=(40,))
+
+
+def test_ratio_codes_take_the_nearer_end_of_a_gap_between_bands(monkeypatch, tmp_path):
+    setup, _ = codes_setup(monkeypatch, tmp_path)
+    # Bands 4.4 ps apart with a fine range of 4 ps leave 0.4 ps gaps, and 222.2 ps lies in the gap between
+    # band 19 (218.0 to 222.0 ps) and band 20 (222.4 to 226.4 ps).
+    gapped = lambda band, fine: 1 / ((134.4 + 4.4 * band + 4 * fine / 255) * PS)
+    monkeypatch.setattr(ring, "ends", lambda setup: (134.4 * PS, (134.4 + 4.4 * 127 + 4) * PS))
+    monkeypatch.setattr(ring, "sweep", lambda setup, codes, periods, name, **options: (
+        np.array([gapped(band, fine) for band, fine in codes]), 0.0))
+    band, fine = ring.ratio_codes(setup, ratios=(18,))[18]
+    assert (band, fine) in ((19, 255), (20, 0))
 
 
 # ------------------------------------------------------------------------------

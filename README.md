@@ -50,31 +50,41 @@ point.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `.ci/run` on a clean clone
-of commit bfbd448, whose spec check ended open (18 of 21 rows met, the three misses the flow's rows on the pending list). They are schematic
-(transistor) figures from ngspice with the stated wire loads, except the rows
-marked model, which come from the phase-domain model fitted in the same run
-to the transistor benches at the same corner (cold start and relock run the
-logic itself around it), and the settling-run rows of the lock bench, which
-close the logic around the same model. No figure comes from a layout.
+of commit 809a37e, whose spec check ended open (18 of 21 rows met, the three
+misses the flow's rows on the pending list). They are schematic (transistor)
+figures from ngspice with the stated wire loads, except the rows marked model,
+which come from the phase-domain model fitted in the same run to the
+transistor benches at the same corner (cold start and relock run the logic
+itself around it), and the settling-run rows of the lock bench, which close
+the logic around the same model. No figure comes from a layout.
 
 | Row (specification) | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
 | Lowest frequency, last band (GHz) | at most 3.0 | 1.69 | 1.01 | 2.81 | blocks bench, tuning sweep |
 | Highest frequency, first band (GHz) | at least 4.5 | 6.94 | 5.04 | 8.95 | blocks bench, tuning sweep |
-| Band overlap (%) | at least 0.5 | 1.20 | 1.32 | 1.03 | blocks bench, tuning sweep |
-| Relock from standby, codes kept (cycles) | at most 40 | 6 | 6 | 6 | blocks bench, model around the logic |
-| Cold start with band search (µs) | at most 5 | 1.73 | 1.48 | 1.98 | blocks bench, model around the logic |
-| Tracking bandwidth (MHz) | at most 5 | 3.22 | 3.22 | 3.31 | blocks bench, model, linearised |
-| Random jitter, 10 kHz to 100 MHz (ps rms) | at most 3 (stretch 2.5) | | 0.75 | | blocks bench, model estimate from ISF and .noise |
-| Start of the lock run (ps) | at least 40 | 44.3 | 42.8 | 43.4 | lock bench, settling run (model around the logic) |
-| Lock, phase error over the last 10 cycles (ps) | at most 10 | 1.29 | 2.00 | 1.42 | lock bench, transistors |
+| Band overlap (%) | at least 0.5 | 1.20 | 1.34 | 1.03 | blocks bench, tuning sweep |
+| Relock from standby, codes kept, worst over N, wake phase and a standby drift of up to one hold range (cycles) | at most 40 | 31 | 28 | 34 | blocks bench, model around the logic |
+| Cold start with band search (µs) | at most 5 | 1.73 | 1.48 | 1.73 | blocks bench, model around the logic |
+| Tracking bandwidth (MHz) | at most 5 | 2.37 | 2.25 | 2.49 | blocks bench, model, step response |
+| Integrated jitter, 10 kHz to 100 MHz, random estimate and tracking dither (ps rms) | at most 3 (stretch 2.5) | | 0.82 | | blocks bench, model estimate from ISF and .noise (random 0.43) and noiseless model (dither 0.70) |
+| Start of the lock run (ps) | at least 40 | 44.6 | 43.4 | 43.6 | lock bench, settling run (model around the logic) |
+| Lock, phase error over the last 10 cycles (ps) | at most 10 | 1.94 | 1.21 | 2.31 | lock bench, transistors |
 | Residual free-running error (%) | at most 0.1 | 0.014 | 0.017 | 0.017 | lock bench, tuning bench at the dither's worse code |
-| Reference spur at N = 18 (dBc) | at most -30 | -41.0 | -46.1 | -41.9 | lock bench, transistors |
+| Reference spur at N = 18 (dBc) | at most -30 | -41.3 | -47.7 | -40.9 | lock bench, transistors |
 | Power at 4 GHz (mW) | at most 10 | 3.44 | | | lock bench, N = 16 on transistors |
-| Model against transistors, 30 ps step (%) | at most 20 | 5.9 | 7.0 | 3.3 | lock bench, transistors and model |
+| Model against transistors, 20 ps step against the reference grid (%) | at most 20 | 5.7 | 11.4 | 2.5 | lock bench, transistors and model |
 | Mismatch residual, worst of 16 seeds (%) | at most 0.1 | 0.0477 | | | mismatch bench |
-| Logic cases, failures, unknown outputs after reset | at least 6, 0, 0 | 16, 0, 0 | | | logic bench (Icarus, cocotb) |
+| Logic cases, failures, unknown outputs after reset | at least 6, 0, 0 | 19, 0, 0 | | | logic bench (Icarus, cocotb), 2 listed misses |
 | Flow violations and slack | | open | | | the OpenROAD flow is not run yet |
+
+The jitter row is integrated jitter: the random part is a model estimate
+(the ring's impulse sensitivity and .noise at its bias points, and the gate
+noise of the reference path, shaped by the injection's beta at each ratio and
+read over every output edge), and the tracking dither is the noiseless
+model's limit cycle. The row is the two in quadrature. The kit's model cards
+carry no noise parameters, so flicker comes from the BSIM-CMG defaults. With
+every device's flicker raised 10 and 100 times the random part at slow
+becomes 0.53 and 1.06 ps (`make jitter-flicker`, outside the sign-off run).
 
 The benches of the whole sign-off run, with the planted faults' reruns, took
 8819 CPU seconds, 147 CPU minutes (`make cost`), and the run took 59 minutes
