@@ -42,3 +42,19 @@ A 10 ns piece of the lock deck took 45 to 48 CPU s alone, 58 to 66 CPU s with fo
 - The settling run closes the logic around the phase-domain model in cocotb (saplock/settle.py) in about 9 CPU s instead of the behavioural ring in ngspice.
 
 In the sign-off run of `.ci/run` on a clean clone of bfbd448 the blocks bench took 325, 400 and 371 CPU seconds at typical, slow and fast (the slow one with the jitter estimate), the lock bench 1887, 1588 and 1785, the mismatch bench 1060 and the logic bench 16. The faults' reruns took 293 and 385 (band_weight at typical and fast), 302 and 399 (stop_swapped at typical and fast) and 9 (logic_reset); the two reruns at slow stopped early (doc/failures/blocks-fault-crash.md) and, run whole, would add about 800 more. In all 8819 CPU seconds, 147 CPU minutes, with about 160 expected once those two reruns complete, and 59 minutes of wall time, 46 of them for the spec check.
+
+## 6. Third failure: CI near its limit, and the injection at three ratios
+
+The whole CI run of 2b8e4e9 on a clean clone took 102 minutes of wall time against CI's limit of 120, and 241 CPU minutes. Three simulator slots kept most of the machine idle while the lock bench's transistor runs waited, and the faults reran the whole blocks bench at every corner.
+
+Fixes in this change:
+
+- One simulator slot a core (saplock/spice.py). A 10 ns piece of the lock deck took 130.7 CPU s alone and 129.8 to 132.6 CPU s each with six copies and three other simulators on eight cores, so more slots cost no CPU on this machine; the earlier measurement of a slowdown with eight was not reproduced.
+- The blocks bench runs its benches side by side (the ring's chain of tuning, lock codes and injection at the three ratios beside the pulser, divider and detector), and the lock bench runs the divider counts, fine steps and power beside its fit, and the residual and step-start runs beside the transistor run. The CPU of each part is the sum of its own simulator runs.
+- The transistor run started in lock is 18 reference periods instead of 23: the 20 ps step comes on the first pulse after the release, and 16 pulses are compared (1010 against 1427 CPU s at typical).
+
+The injection measured at N = 12, 15 and 18 at their own lock codes, with points around both unstable zeros, costs 840 to 1300 CPU s a blocks bench run against about 160 before, and the two circuit faults rerun it at every corner. In the sign-off run of `.ci/run` on a clean clone of 809a37e the blocks bench took 1197, 1355 and 1723 CPU s at typical, slow and fast, the lock bench 2354, 2036 and 2110, the mismatch bench 1672 and the logic bench 23; the faults' reruns took 1101, 1197 and 1612 (stop_swapped) and 1441 (band_weight at fast) and 13 (logic_reset). In all 17834 CPU seconds, 297 CPU minutes, and 63 minutes of wall time on 8 cores (`make cost`, and the wall time that .ci/run prints). The band_weight reruns at typical and slow stopped early, so their CPU, about 2500 s more, is not in the sum. The run stays inside CI's limit on this machine, but misses both the 150 CPU minutes and the 60 minutes of wall time, and on a machine with two cores it would take about 170 minutes. The figure stays on the pending list (cost).
+
+## 7. Fourth failure: the blocks bench stopped under the band_weight fault
+
+In the same run the band_weight fault's reruns of the blocks bench stopped at typical and slow ("no band holds 3 GHz near band 57"), so the faults check failed although the fast rerun caught the fault (overlap -0.84 %). The injection's lock-code search raised where the target of a ratio lay in the gap that the faulty bank opens between two bands. A target in a gap between two bands now takes the nearer fine end, so that the injection is measured next to it and the gap shows in the overlap row; only a target past the end bands stops the bench (saplock/ring.py, ratio_codes, with a unit test of a gap).
