@@ -86,15 +86,16 @@ carry no noise parameters, so flicker comes from the BSIM-CMG defaults. With
 every device's flicker raised 10 and 100 times the random part at slow
 becomes 0.53 and 1.06 ps (`make jitter-flicker`, outside the sign-off run).
 
-The benches of the whole sign-off run, with the planted faults' reruns, took
-8819 CPU seconds, 147 CPU minutes (`make cost`), and the run took 59 minutes
-on 8 cores. Two of the faults' reruns (band_weight and stop_swapped at slow)
-stopped early and are not in that sum: the blocks bench itself failed on the
-faulty circuits there, so the faults check of that run failed. The fix came
-after the run (doc/failures/blocks-fault-crash.md), and the whole run has not
-been repeated since. The
-datasheet (doc/datasheet.rst) gives the rest, and the design review findings
-(doc/design_review.rst) the cases behind the design's changes.
+The benches of that sign-off run, with the planted faults' reruns, took
+17834 CPU seconds, 297 CPU minutes (`make cost`), and the run took 63 minutes
+on 8 cores, both over the project's aim of 150 CPU minutes and 60 minutes
+(pending row cost). Its faults check failed: the band_weight fault's reruns of
+the blocks bench stopped at typical and slow where the faulty bank left a ratio
+in a gap between two bands, while the fast rerun caught the fault. The fix
+came after the run (doc/failures/ci-cost.md, section 7), and the whole run has
+not been repeated since. The datasheet (doc/datasheet.rst) gives the rest, and
+the design review findings (doc/design_review.rst) the cases behind the
+design's changes.
 
 ## 3. Running it
 
