@@ -41,8 +41,10 @@ def run(setup):
         def ring_chain():
             tuning = timed("tuning", ring.tuning, ratios=ring.RATIOS, fine_steps=False)
             codes = timed("codes", ring.ratio_codes, points=tuning["points"])
+            if 18 not in codes:
+                raise spice.SimulationError(f"no band holds N = 18 at {setup.corner}, so nothing is released")
             drift = pool.submit(timed, "drift", ring.drift, *codes[18], 18 * model.F_REF)
-            injected = timed("injection", ring.injections, codes=codes)
+            injected = timed("injection", ring.injections, ratios=tuple(sorted(codes)), codes=codes)
             return tuning, codes, injected, drift.result()
 
         started = {
@@ -61,7 +63,9 @@ def run(setup):
     figures.update({key: value for key, value in injection.items()
                     if isinstance(value, (int, float)) and key not in RATIO_KEYS})
     figures.update(ring.ratio_figures(injected))
-    release = ring.release(setup, injection)
+    # A ratio in a gap between two bands has no lock codes and no curve, and the model takes its neighbours'
+    figures["ratios_in_gap"] = len(ring.RATIOS) - len(injected)
+    release = injection["release"]
     figures.update({key: release[key] for key in ("release_offset_ps", "release_delay_ps", "edges_before_release",
                                                   "edges_after_arm_low", "ring_power_mw")})
 

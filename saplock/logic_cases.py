@@ -8,7 +8,6 @@ import os
 from dataclasses import replace
 
 import cocotb
-import numpy as np
 from cocotb.triggers import Timer
 
 from saplock import model

@@ -430,7 +430,6 @@ def sweep_plan(codes, periods, settle_periods, measure_periods, lead):
 
 
 _ENDS = {}
-_INJECTED = {}
 
 
 def _design_key(setup):
@@ -518,14 +517,6 @@ def fine_step_figures(setup, fine_codes=None):
     figures.update(fine_step_worst=worst, fine_step_worst_code=pairs[index][0], fine_step_max=float(ratios.max()),
                    fine_settle_drift_pct=fine_drift)
     return figures
-
-
-def release(setup, injected=None, n=18, f_ref=250e6):
-    """Release figures of the injection bench (injected, its figures at this corner, or a new run): the first
-    tap_p rise after the ring is released by a reference edge with injection on, against the injection's tap_p
-    neutral point, the stop before release and after arm falls, and ring power near 4 GHz."""
-    injected = injected or injection(setup, n=n, f_ref=f_ref)
-    return dict(injected["release"])
 
 
 def released_edges(waves, level, vdd, step, power_period):
@@ -633,166 +624,6 @@ def _pulse_centres(time, pulse, level):
     return (up + down) / 2, down - up
 
 
-def injection(setup, n=18, points=12, fine_points=7, f_ref=250e6, spacing=5, reach=0.1, power_frequency=4e9,
-              sense_points=3, sense_step=1e-12):
-    """Phase correction of one pulse from the real refbuf and pulser over the whole ring cycle near N times
-    the reference, then a closer sweep within reach cycles of the tap_p neutral point for beta and the peaks,
-    and a grid sense_step apart across the correction sensor's flip. The sensor's decision is read after every
-    pulse, and its zero is taken against the neutral point of every point swept. The first run releases the ring with injection on and gives the release figures and the ring power.
-    A second call on the same corner and cells within one process returns the first result, so that release()
-    and injection() cost one sweep together."""
-    key = (_design_key(setup), n, points, fine_points, f_ref, spacing, reach, power_frequency, sense_points,
-           sense_step)
-    if key not in _INJECTED:
-        _INJECTED[key] = _injection(setup, n, points, fine_points, f_ref, spacing, reach, power_frequency,
-                                    sense_points, sense_step)
-    found = dict(_INJECTED[key])
-    found["release"] = dict(found["release"])
-    return found
-
-
-def _injection(setup, n, points, fine_points, f_ref, spacing, reach, power_frequency, sense_points, sense_step):
-    period_ends = ends(setup)
-    band = band_for(period_ends, n * f_ref)
-    power_band = band_for(period_ends, power_frequency)
-    power_period = period_estimate(period_ends, power_band, FINES // 2)
-    vdd, level = _vdd(setup), _level(setup)
-    release_edge = T_RELEASE - REF_TO_PULSE
-    max_step = 3e-12
-
-    # release, free-running edges to place the pulses on, then the power band and arm low
-    step = T_RELEASE + 14 * period_estimate(period_ends, band, FINES // 2)
-    arm_low = step + 14 * power_period
-    text = stimulus(vdd, [(band, FINES // 2, 0.0), (power_band, FINES // 2, step)], arm_low + 1.0e-9,
-                    references=[release_edge], inj_en=True, arm_low=arm_low, max_step=max_step)
-    waves = run(setup, f"{setup.corner}_release", text)
-    released = released_edges(waves, level, vdd, step, power_period)
-    rises = measure.crossings(waves["time"], waves["v(tap_p)"], level, "rise")
-    rises = rises[(rises > T_RELEASE + 0.5e-9) & (rises < step)]
-    period = 1 / measure.frequency(rises)
-    first = rises[0] + 5 * period
-    pulse = {"lag": released["pulse_centre"] - release_edge, "width": [], "height": [], "refd": []}
-
-    def pulse_sweep(fractions, name, expected=None):
-        # Each pulse moves the ring for good, so later pulses are placed after the shifts the earlier ones should cause.
-        centres, moved = [], 0.0
-        for k, fraction in enumerate(fractions):
-            centres.append(first + (k * spacing + fraction % 1) * period + moved)
-            moved += expected(fraction % 1) if expected else 0.0
-        sources = [centre - pulse["lag"] for centre in centres]
-        stop = centres[-1] + (spacing + 1) * period
-        text = stimulus(vdd, [(band, FINES // 2, 0.0)], stop, references=[release_edge] + sources, inj_en=True,
-                        max_step=max_step)
-        try:
-            waves = run(setup, name, text)
-        except spice.SimulationError as error:
-            # The sensor's latch can stall the step control at the fast corner, so the run is repeated once
-            # with a shorter largest step.
-            if "Timestep too small" not in str(error):
-                raise
-            text = stimulus(vdd, [(band, FINES // 2, 0.0)], stop, references=[release_edge] + sources,
-                            inj_en=True, max_step=RETRY_STEP)
-            waves = run(setup, f"{name}_retry", text)
-        time, tap, line = waves["time"], waves["v(tap_p)"], waves["v(pulse)"]
-        keep = time > first - 5.5 * period
-        found, widths = _pulse_centres(time[keep], line[keep], level)
-        if found.size != len(sources):
-            raise spice.SimulationError(f"{name}: {found.size} pulses for {len(sources)} reference edges")
-        pulse["lag"] = float(np.mean(found - np.array(sources)))
-        pulse["width"] += list(widths)
-        refd = measure.crossings(time, waves["v(refd)"], level, "rise")
-        for centre in found:
-            window = np.abs(time - centre) < 0.1e-9
-            pulse["height"].append(float(line[window].max()))
-            after = refd[(refd > centre - 0.1e-9) & (refd < centre + 0.3e-9)]
-            if after.size != 1:
-                raise spice.SimulationError(f"{name}: {after.size} refd rises near the pulse at {centre * 1e9:.3f} ns")
-            pulse["refd"].append(after[0] - centre)
-        # lead is read up to the next reference edge
-        edges = np.append(np.array(sources[1:]), time[-1])
-        leads = sense_decisions(time, waves["v(lead_sense)"], found + widths / 2, edges, vdd)
-        delays, shifts = injection_shifts(time[keep], tap[keep], line[keep], level, period, SHIFT_BEFORE, SHIFT_AFTER)
-        return delays, shifts, leads
-
-    # whole cycle, then around the tap_p neutral point
-    delays, shifts, leads = pulse_sweep([k / points for k in range(points)], f"{setup.corner}_inject")
-    try:
-        coarse = injection_figures(delays, shifts, period, span=1.5 / points, near=0.0)
-    except ValueError as error:
-        raise spice.SimulationError(f"injection sweep at {setup.corner}: {error}") from None
-    order = np.argsort(delays)
-    cycle = np.concatenate([delays[order] - period, delays[order], delays[order] + period]) / period
-    curve = np.tile(shifts[order], 3)
-    half = (fine_points - 1) / 2
-    near = [coarse["neutral_s"] / period + reach * (k - half) / half for k in range(fine_points)]
-
-    close_delays, close_shifts, close_leads = pulse_sweep(near, f"{setup.corner}_neutral",
-                                                          lambda x: np.interp(x, cycle, curve))
-    delays, shifts = np.concatenate([delays, close_delays]), np.concatenate([shifts, close_shifts])
-    leads = np.concatenate([leads, close_leads])
-    try:
-        figures = injection_figures(delays, shifts, period, near=0.0)
-        offset = release_offset(released["first_rise"], released["pulse_centre"], figures["neutral_s"], period)
-    except ValueError as error:
-        raise spice.SimulationError(f"injection sweep at {setup.corner}: {error}") from None
-    early, late = stable_peaks(delays, shifts, period, figures["neutral_s"])
-
-    # The sensor's grid spans the pair of points where lead turns nearest the neutral point. It has a run of
-    # its own, because pulses placed from the whole-cycle curve alone land up to 0.7 ps off a 1 ps grid.
-    try:
-        rough, _ = sense_zero(delays, leads, figures["neutral_s"], period, reach=reach * period)
-    except ValueError:
-        rough = figures["neutral_s"]
-    order = np.argsort(delays)
-    swept = np.concatenate([delays[order] - period, delays[order], delays[order] + period]) / period
-    measured = np.tile(shifts[order], 3)
-    grid = [(rough + k * sense_step) / period for k in range(-sense_points, sense_points + 1)]
-    grid_delays, grid_shifts, grid_leads = pulse_sweep(grid, f"{setup.corner}_sense",
-                                                       lambda x: np.interp(x, swept, measured))
-    all_delays = np.concatenate([delays, grid_delays])
-    all_shifts = np.concatenate([shifts, grid_shifts])
-    all_leads = np.concatenate([leads, grid_leads])
-
-    # correction sensor against the neutral point of every point swept
-    try:
-        neutral = sense_neutral(all_delays, all_shifts, figures["neutral_s"], period)
-        zero, gap = sense_zero(all_delays, all_leads, neutral, period, reach=reach * period)
-        errors, judged = sense_sign_errors(all_delays, all_shifts, all_leads, neutral, zero, period)
-        correction, balanced, ratio = sense_equilibrium(all_delays, all_shifts, zero, period, early, late,
-                                                        n * period)
-    except ValueError as error:
-        raise spice.SimulationError(f"sensor figures at {setup.corner}: {error}") from None
-    return {
-        "beta": figures["beta"],
-        "neutral_ps": figures["neutral_s"] * 1e12,
-        "neutral_cycle": figures["neutral_s"] / period,
-        "neutral_lead_ps": -_wrap(figures["neutral_s"], period) * 1e12,
-        "correction_max_ps": figures["correction_max_s"] * 1e12,
-        "correction_early_ps": early * 1e12,
-        "correction_late_ps": late * 1e12,
-        "sign_changes": figures["sign_changes"],
-        "hold_range_pct": 100 * measure.hold_range(figures["beta"], n) if 0 < figures["beta"] <= 1 else 0.0,
-        "hold_range_peak_pct": 100 * min(early, late) / (n * period),
-        "pulse_width_ps": float(np.mean(pulse["width"])) * 1e12,
-        "pulse_height_v": float(np.min(pulse["height"])),
-        "pulse_lag_ps": pulse["lag"] * 1e12,
-        "refd_after_pulse_ps": float(np.mean(pulse["refd"])) * 1e12,
-        "inject_band": band,
-        "inject_freq_ghz": 1e-9 / period,
-        "sense_neutral_ps": neutral * 1e12,
-        "sense_zero_ps": zero * 1e12,
-        "sense_skew_ps": _wrap(zero - neutral, period) * 1e12,
-        "sense_zero_gap_ps": gap * 1e12,
-        "sense_sign_errors": errors,
-        "sense_sign_points": judged,
-        "sense_correction_ps": correction * 1e12,
-        "equilibrium_pct": balanced,
-        "equilibrium_ratio": ratio,
-        "curve": sorted(zip(delays / period, shifts * 1e12)),
-        "release": release_figures(released, offset, power_band),
-    }
-
-
 # ------------------------------------------------------------------------------
 # Lock codes of each ratio
 # ------------------------------------------------------------------------------
@@ -821,7 +652,7 @@ def band_move(share, fine_bands=FINE_BANDS):
 
 def ratio_codes(setup, ratios=RATIOS, f_ref=250e6, points=()):
     """Band and fine code of each ratio whose free-running frequency on the tuning bench is nearest N times the
-    reference, as {ratio: (band, fine)}. The band puts the target nearest the middle of its fine range, and the
+    reference, as {ratio: (band, fine)}, without a ratio that falls in a gap between two bands. The band puts the target nearest the middle of its fine range, and the
     fine code comes from the band's two fine ends with the period linear in the code. points are (band, fine, Hz)
     measured before, such as the tuning run's, and spare the runs of the fine ends they hold."""
     period_ends = ends(setup)
@@ -852,14 +683,20 @@ def ratio_codes(setup, ratios=RATIOS, f_ref=250e6, points=()):
             move = band_move(share)
             target = min(BANDS - 1, max(0, band + move))
             if target == band or target in tried[n]:
-                # A target in a gap between two bands' fine ranges takes the nearer fine end, so that the
-                # injection is still measured next to it and the gap shows in the overlap row and in the
-                # printed inject_error_pct, rather than stopping the bench. Past the end bands no code is near.
+                # A target in a gap between two bands' fine ranges has no lock codes, and the ratio is left out,
+                # so that the gap shows in the overlap row rather than stopping the bench. Past the end bands
+                # no code is near.
                 outward = (share < 0 and band == 0) or (share > 1 and band == BANDS - 1)
                 if outward:
                     raise spice.SimulationError(f"no band holds {n * f_ref * 1e-9:.4g} GHz, past band {band} at "
                                                 f"{setup.corner}")
-                codes[n] = (band, int(round(min(1.0, max(0.0, share)) * (FINES - 1))))
+                holding = {b: fine_share(measured[(b, 0)], measured[(b, FINES - 1)], n * f_ref) for b in tried[n]}
+                holding = {b: value for b, value in holding.items() if 0 <= value <= 1}
+                if holding:
+                    band = min(holding, key=lambda b: abs(holding[b] - 0.5))
+                    codes[n] = (band, int(round(holding[band] * (FINES - 1))))
+                else:
+                    codes[n] = None
             else:
                 bands[n] = target
         if len(codes) == len(ratios):
@@ -870,7 +707,10 @@ def ratio_codes(setup, ratios=RATIOS, f_ref=250e6, points=()):
 
     # The fine code is not quite linear in period, and the ends put it up to about 15 LSB off, so one run at
     # the codes found moves each by the mean step of its band.
-    order = sorted(ratios, key=lambda n: codes[n])
+    codes = {n: code for n, code in codes.items() if code is not None}
+    if not codes:
+        raise spice.SimulationError(f"no ratio of {sorted(ratios)} lies in a band at {setup.corner}")
+    order = sorted(codes, key=lambda n: codes[n])
     found, _ = sweep(setup, [codes[n] for n in order], [1 / (n * f_ref) for n in order],
                      f"{setup.corner}_ratio_fine", settle_periods=1.5, measure_periods=4.0,
                      max_step=period_ends[0] / 50)

@@ -417,27 +417,6 @@ def test_released_edges_refuse_a_missing_rel_pulse():
         ring.released_edges(waves, 0.35, 0.7, 4e-9, 220 * PS)
 
 
-def test_injection_runs_once_for_the_same_cells(monkeypatch, tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* typical\n")
-    netlist.write_text("* cells\n")
-    setup = spice.Setup("typical", header, netlist, tmp_path)
-    calls = []
-
-    def fake(*args):
-        calls.append(args)
-        return {"beta": 0.3, "release": {"release_offset_ps": -2.0}}
-
-    monkeypatch.setattr(ring, "_injection", fake)
-    monkeypatch.setattr(ring, "_INJECTED", {})
-    assert ring.release(setup) == {"release_offset_ps": -2.0}
-    assert ring.injection(setup)["beta"] == 0.3
-    assert len(calls) == 1
-    netlist.write_text("* cells with offsets\n")
-    ring.injection(setup)
-    assert len(calls) == 2
-
-
 # ------------------------------------------------------------------------------
 # Correction sensor
 # ------------------------------------------------------------------------------
@@ -697,16 +676,16 @@ def test_ratio_codes_fail_where_no_band_holds_the_target(monkeypatch, tmp_path):
         ring.ratio_codes(setup, ratios=(40,))
 
 
-def test_ratio_codes_take_the_nearer_end_of_a_gap_between_bands(monkeypatch, tmp_path):
+def test_ratio_codes_leave_out_a_ratio_in_a_gap_between_bands(monkeypatch, tmp_path):
     setup, _ = codes_setup(monkeypatch, tmp_path)
-    # Bands 4.4 ps apart with a fine range of 4 ps leave 0.4 ps gaps, and 222.2 ps lies in the gap between
-    # band 19 (218.0 to 222.0 ps) and band 20 (222.4 to 226.4 ps).
-    gapped = lambda band, fine: 1 / ((134.4 + 4.4 * band + 4 * fine / 255) * PS)
-    monkeypatch.setattr(ring, "ends", lambda setup: (134.4 * PS, (134.4 + 4.4 * 127 + 4) * PS))
+    # The ring of codes_setup with band 24 and below 6 ps faster and band 25 and above 6 ps slower leaves a gap
+    # from 218 to 226 ps, in which 222.2 ps (N = 18) lies, while N = 12 still has its band.
+    gapped = lambda band, fine: 1 / (1 / fake_ring(band, fine) + (-6 if band < 25 else 6) * PS)
     monkeypatch.setattr(ring, "sweep", lambda setup, codes, periods, name, **options: (
         np.array([gapped(band, fine) for band, fine in codes]), 0.0))
-    band, fine = ring.ratio_codes(setup, ratios=(18,))[18]
-    assert (band, fine) in ((19, 255), (20, 0))
+    assert ring.ratio_codes(setup, ratios=(12, 18)) == ring.ratio_codes(setup, ratios=(12,))
+    with pytest.raises(spice.SimulationError, match="no ratio"):
+        ring.ratio_codes(setup, ratios=(18,))
 
 
 # ------------------------------------------------------------------------------
