@@ -57,4 +57,4 @@ The injection measured at N = 12, 15 and 18 at their own lock codes, with points
 
 ## 7. Fourth failure: the blocks bench stopped under the band_weight fault
 
-In the same run the band_weight fault's reruns of the blocks bench stopped at typical and slow ("no band holds 3 GHz near band 57"), so the faults check failed although the fast rerun caught the fault (overlap -0.84 %). The injection's lock-code search raised where the target of a ratio lay in the gap that the faulty bank opens between two bands. A target in a gap between two bands now takes the nearer fine end, so that the injection is measured next to it and the gap shows in the overlap row; only a target past the end bands stops the bench (saplock/ring.py, ratio_codes, with a unit test of a gap).
+In the same run the band_weight fault's reruns of the blocks bench stopped at typical and slow ("no band holds 3 GHz near band 57"), so the faults check failed although the fast rerun caught the fault (overlap -0.84 %). The injection's lock-code search raised where the target of a ratio lay in the gap that the faulty bank opens between two bands. A first fix took the nearer fine end there, and the injection sweep at those codes then stopped in turn, because the ring ran 2 % off the period that the pulses were placed on (a rerun of the fault at typical and slow outside the sign-off run). A ratio in a gap between two bands now has no lock codes: it is left out of the injection, the model takes its curve from the neighbouring measured ratios, the bench prints how many ratios fell in a gap (`ratios_in_gap`), and the gap fails the overlap row. Only a target past the end bands, or N = 18 in a gap (it places the release), still stops the bench. The search also keeps a band that holds the target where it ended on one that does not. Unit tests cover a gap and the end bands.
