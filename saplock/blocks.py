@@ -41,10 +41,12 @@ def run(setup):
         def ring_chain():
             tuning = timed("tuning", ring.tuning, ratios=ring.RATIOS, fine_steps=False)
             codes = timed("codes", ring.ratio_codes, points=tuning["points"])
-            if 18 not in codes:
-                raise spice.SimulationError(f"no band holds N = 18 at {setup.corner}, so nothing is released")
-            drift = pool.submit(timed, "drift", ring.drift, *codes[18], 18 * model.F_REF)
-            injected = timed("injection", ring.injections, ratios=tuple(sorted(codes)), codes=codes)
+            # The release and the supply and temperature runs take N = 18, or the highest ratio that a band
+            # holds where 18 falls in a gap
+            anchor = max(codes)
+            drift = pool.submit(timed, "drift", ring.drift, *codes[anchor], anchor * model.F_REF)
+            injected = timed("injection", ring.injections, ratios=tuple(sorted(codes)), codes=codes,
+                             release_ratio=anchor)
             return tuning, codes, injected, drift.result()
 
         started = {
@@ -55,7 +57,7 @@ def run(setup):
         tuning, codes, injected, drift = ring_chain()
         done = {name: job.result() for name, job in started.items()}
     pulser, detector = done["pulser"], done["detector"]
-    injection = injected[18]
+    injection = injected[max(injected)]
 
     # ring tuning, injection at each measured ratio and release
     figures.update({key: tuning[key] for key in ("f_high_ghz", "f_low_ghz", "overlap_pct", "band_step_max_pct",
@@ -116,7 +118,8 @@ def run(setup):
     if setup.corner == JITTER_CORNER:
         dither = {ratio: figures[f"dither_rms_ps_{ratio}"] for ratio in model.RATIOS}
         beta = {ratio: entry["beta"] for ratio, entry in injected.items()}
-        found = timed("jitter", jitter.figures, beta, dither, codes={18: codes[18]})
+        anchor = max(codes)
+        found = timed("jitter", jitter.figures, beta, dither, codes={anchor: codes[anchor]}, measured=(anchor,))
         record = jitter.spectra_record(found, setup.folder, "saplock.blocks.run (python3 -m saplock blocks)")
         (Path(setup.folder) / f"phase_noise_{setup.corner}.json").write_text(json.dumps(record, indent=1) + "\n")
         # The estimate's ring power is the free-running ring's at the jitter code, not the release bench's
@@ -129,10 +132,15 @@ def run(setup):
     # fastest response and so the largest bandwidth against the row's maximum.
     noise = figures["jitter_within_cycle_ps"] * 1e-12 if setup.corner == JITTER_CORNER else 0.0
     began = _cpu_seconds()
+    # A loop whose response never settles tracks nothing, and is given half the reference rate as for a loop
+    # with no dither, which no limit passes, rather than stopping the bench.
     try:
         figures.update(tracking.figures(parameters, noise, linear=linear))
+        figures["tracking_settled"] = 1
     except tracking.TrackingError as error:
-        raise spice.SimulationError(f"tracking response at {setup.corner}: {error}") from None
+        print(f"# tracking response at {setup.corner}: {error}", flush=True)
+        figures.update(tracking_bw_mhz=model.F_REF / 2 * 1e-6, tracking_settled=0,
+                       tracking_bw_linear_mhz=linear["tracking_bw_mhz"])
     cpu["tracking"] = _cpu_seconds() - began
 
     figures.update({f"{label}_cpu_s": seconds for label, seconds in cpu.items()})

@@ -840,13 +840,17 @@ def tracking_figures(parameters, ratios=RATIOS, frac=FRAC):
     for ratio in ratios:
         found = dither(parameters, ratio, frac=frac)
         rms[ratio] = found["rms"]
-        # A loop with no dither sits on a code that cannot move, so it tracks nothing; its bandwidth is given as
-        # half the reference rate, which no limit passes, rather than stopping the bench.
+        # A loop with no dither sits on a code that cannot move, and a linearised loop that is unstable has no
+        # bandwidth either; both are given half the reference rate, which no limit passes, rather than stopping
+        # the bench.
+        bandwidth[ratio] = F_REF / 2
         if found["amplitude"] > 0:
-            bandwidth[ratio] = tracking_bandwidth(parameters, ratio, found["amplitude"], (found["band"], found["fine"]),
-                                                  frac)
-        else:
-            bandwidth[ratio] = F_REF / 2
+            try:
+                bandwidth[ratio] = tracking_bandwidth(parameters, ratio, found["amplitude"],
+                                                      (found["band"], found["fine"]), frac)
+            except ModelError as error:
+                if "unstable" not in str(error):
+                    raise
     worst_rms, rms_ratio = worst_over(rms)
     worst_bw, bw_ratio = worst_over(bandwidth)
     found = {"dither_rms_ps": worst_rms * 1e12, "dither_rms_ratio": rms_ratio, "tracking_bw_mhz": worst_bw * 1e-6,
