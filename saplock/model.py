@@ -723,8 +723,9 @@ def pull_in(parameters, ratio, side, cycles=PULL_IN_CYCLES, count=PULL_IN_COUNT)
         raise ModelError("side must be +1 (later reference edges) or -1 (earlier)")
     band, fine = lock_codes(parameters, ratio)
     low, high = 0.0, parameters.period(band, fine)
+    # A loop that slips without any step pulls in nothing
     if not recovers(parameters, ratio, band, fine, 0.0, cycles):
-        raise ModelError(f"the loop at ratio {ratio} does not hold its lock codes without a step")
+        return 0.0
     if recovers(parameters, ratio, band, fine, side * high, cycles):
         raise ModelError(f"a whole ring period of step at ratio {ratio} reads as no slip")
     for _ in range(count):
