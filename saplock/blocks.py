@@ -117,7 +117,8 @@ def run(setup):
     # N = 18, with beta of every measured ratio and the model's dither
     if setup.corner == JITTER_CORNER:
         dither = {ratio: figures[f"dither_rms_ps_{ratio}"] for ratio in model.RATIOS}
-        beta = {ratio: entry["beta"] for ratio, entry in injected.items()}
+        # beta of every ratio as the model takes it, so that a ratio left out in a band gap takes its neighbours'
+        beta = {ratio: parameters.beta(ratio) for ratio in model.RATIOS}
         anchor = max(codes)
         found = timed("jitter", jitter.figures, beta, dither, codes={anchor: codes[anchor]}, measured=(anchor,))
         record = jitter.spectra_record(found, setup.folder, "saplock.blocks.run (python3 -m saplock blocks)")
