@@ -584,6 +584,42 @@ The lock bench gave the figures below.
      - 2036
      - 2110
 
+Outside the sign-off run, ``make agreement`` compares larger steps at N = 18
+and 12 at typical on transistors with the model fitted at that corner, each
+started in lock on the measured lock code and read over 16 pulses. It was
+run on the model fit of this change before the three-ratio injection landed,
+and six of its eight cases were run; N = 12 at ±40 ps was not. The ±40 ps
+runs at N = 18 have not settled after 16 pulses, so their last-ten-cycle
+error says nothing of lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (make agreement, typical)
+     - Model against transistors (%)
+     - Decay a pulse, transistors / model
+   * - N = 18, +20 ps
+     - 7.19
+     - 0.695 / 0.714
+   * - N = 18, -20 ps
+     - 6.77
+     - 0.696 / 0.699
+   * - N = 18, +40 ps
+     - 9.26
+     - 0.950 / 0.952
+   * - N = 18, -40 ps
+     - 12.26
+     - 0.945 / 0.924
+   * - N = 12, +20 ps
+     - 11.87
+     - 0.681 / 0.681
+   * - N = 12, -20 ps
+     - 10.67
+     - 0.676 / 0.694
+   * - N = 12, ±40 ps
+     - not run
+     - 
+
 The loop was designed from the measured oscillator gain: one fine LSB is
 0.0139, 0.0227 and 0.0079% at the lock band in this run,
 which at beta of about 0.33 moves the ring's phase in lock by about 2.4 ps. The
