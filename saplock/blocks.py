@@ -47,17 +47,17 @@ def run(setup):
             drift = pool.submit(timed, "drift", ring.drift, *codes[anchor], anchor * model.F_REF)
             injected = timed("injection", ring.injections, ratios=tuple(sorted(codes)), codes=codes,
                              release_ratio=anchor)
-            return tuning, codes, injected, drift.result()
+            return tuning, codes, anchor, injected, drift.result()
 
         started = {
             "pulser": pool.submit(timed, "pulser", timing.pulser_bench),
             "divider": pool.submit(timed, "divider", timing.divider_bench, DELAY_RATIO, outputs=2),
             "detector": pool.submit(timed, "detector", timing.detector_bench, DETECTOR_SWEEP_PS),
         }
-        tuning, codes, injected, drift = ring_chain()
+        tuning, codes, anchor, injected, drift = ring_chain()
         done = {name: job.result() for name, job in started.items()}
     pulser, detector = done["pulser"], done["detector"]
-    injection = injected[max(injected)]
+    injection = injected[anchor]
 
     # ring tuning, injection at each measured ratio and release
     figures.update({key: tuning[key] for key in ("f_high_ghz", "f_low_ghz", "overlap_pct", "band_step_max_pct",
@@ -71,7 +71,7 @@ def run(setup):
     figures.update({key: release[key] for key in ("release_offset_ps", "release_delay_ps", "edges_before_release",
                                                   "edges_after_arm_low", "ring_power_mw")})
 
-    # supply pushing and temperature coefficient at the lock codes of N = 18, and what the hold range covers
+    # supply pushing and temperature coefficient at the anchor's lock codes, and what the hold range covers
     figures.update(pushing_pct_per_mv=drift["pushing_pct_per_mv"], tempco_pct_per_c=drift["tempco_pct_per_c"])
     figures.update(ring.hold_equivalents(injection["hold_range_peak_pct"], drift["pushing_pct_per_mv"],
                                          drift["tempco_pct_per_c"]))
@@ -113,13 +113,12 @@ def run(setup):
     cpu["logic"] = found.pop("logic_cpu_s")
     figures.update(found)
 
-    # random jitter, a model estimate from the ring's ISF and .noise at its bias points at the lock codes of
-    # N = 18, with beta of every measured ratio and the model's dither
+    # random jitter, a model estimate from the ring's ISF and .noise at its bias points at the anchor's lock
+    # codes, with beta of every ratio and the model's dither
     if setup.corner == JITTER_CORNER:
         dither = {ratio: figures[f"dither_rms_ps_{ratio}"] for ratio in model.RATIOS}
         # beta of every ratio as the model takes it, so that a ratio left out in a band gap takes its neighbours'
         beta = {ratio: parameters.beta(ratio) for ratio in model.RATIOS}
-        anchor = max(codes)
         found = timed("jitter", jitter.figures, beta, dither, codes={anchor: codes[anchor]}, measured=(anchor,))
         record = jitter.spectra_record(found, setup.folder, "saplock.blocks.run (python3 -m saplock blocks)")
         (Path(setup.folder) / f"phase_noise_{setup.corner}.json").write_text(json.dumps(record, indent=1) + "\n")

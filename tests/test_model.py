@@ -538,6 +538,34 @@ def test_pull_in_reaches_the_unstable_zero_on_each_side():
         model.pull_in(make_parameters(), 18, 0)
 
 
+def test_loop_that_slips_without_a_step_pulls_in_nothing():
+    # negated, the curve pushes the ring off its neutral point to the one half a cycle away
+    curve = [[offset, -shift] for offset, shift in linear_curve()]
+    p = make_parameters(correction=curve)
+    for side in (1, -1):
+        assert model.pull_in(p, 18, side) == 0.0
+    assert model.pull_in(make_parameters(), 18, 1) > 0.1 * p.period(*model.lock_codes(p, 18))
+
+
+def test_unstable_linearised_loop_is_given_half_the_reference_rate(monkeypatch):
+    p = make_parameters()
+    settled = model.tracking_figures(p, ratios=(18,))["tracking_bw_mhz"]
+    assert 0 < settled < model.F_REF / 2 * 1e-6
+
+    def unstable(*args, **options):
+        raise model.ModelError("the linearised tracking loop is unstable")
+
+    monkeypatch.setattr(model, "tracking_bandwidth", unstable)
+    assert model.tracking_figures(p, ratios=(18,))["tracking_bw_mhz"] == pytest.approx(model.F_REF / 2 * 1e-6)
+
+    def garbled(*args, **options):
+        raise model.ModelError("the dither amplitude must be positive")
+
+    monkeypatch.setattr(model, "tracking_bandwidth", garbled)
+    with pytest.raises(model.ModelError, match="positive"):
+        model.tracking_figures(p, ratios=(18,))
+
+
 def test_pull_in_is_the_worst_ratio_in_both_orders():
     second = linear_curve(second=True)
     for low_curve, high_curve, ratio in ((second, None, 12), (None, second, 18)):
