@@ -26,12 +26,15 @@ SUPPLY_RAMP = 0.1e-9         # the bench supplies ramp up over this time
 REF_TO_PULSE = 75e-12        # first guess of the source edge to pulse centre delay
 T_RESTART = 1.0e-9           # restart clears the sensor until here
 SENSE_SETTLE = 400e-12       # lead is read from this long after the pulse falls
-RETRY_STEP = 2e-12           # largest step of an injection run repeated after a stalled step
+# Largest steps of an injection run repeated after a stalled step, in turn. At fast, 2.5 ps stalled as well, in
+# the whole-cycle run of N = 18 and the close run of N = 12.
+RETRY_STEPS = (2e-12,)
 MAX_STEP = 1.5e-12
 # A pulse just after a tap_p rise disturbs that rise, and one just before a rise disturbs the rise after it. The
 # injection sweep fits its line through the fourth to second rises before a pulse and reads the shift on the second
 # to fourth rises after it, so pulses five periods apart leave each other's rises alone.
 SHIFT_BEFORE, SHIFT_AFTER = (-4, -2), (1, 3)
+SPACING = 5                  # ring periods from pulse to pulse
 BENCH = "ring"
 TUNING_BENCH = "tuning"
 REL_WIDTH = 38e-12           # the pulser's rel pulse, as its bench measures it at typical
@@ -772,6 +775,40 @@ def unstable_zeros(delays, shifts, period, neutral, clear=0.0):
     return found
 
 
+def curved_zero(delays, shifts, period, neutral, low, high):
+    """Offset (s) from a neutral point of the correction's zero between the neighbouring points at offsets low and
+    high, from the parabolas through each three neighbouring points that hold both, averaged, or by linear
+    interpolation where no parabola crosses zero between them."""
+    delays, shifts = _sense_pairs(delays, shifts, "shifts")
+    if not (np.isfinite(low) and np.isfinite(high) and high > low and period > 0):
+        raise ValueError("the points around the zero must rise from low to high, with a positive period")
+    # offsets on the zero's side of the neutral point, as unstable_zeros walks them
+    offset = (delays - neutral) % period - (period if high <= 0 else 0.0)
+    order = np.argsort(offset)
+    offset, shifts = offset[order], shifts[order]
+    k = int(np.argmin(np.abs(offset - low)))
+    tolerance = 1e-3 * (high - low)
+    if k + 1 >= offset.size or abs(offset[k] - low) > tolerance or abs(offset[k + 1] - high) > tolerance:
+        raise ValueError("low and high are not neighbouring points of the curve")
+    if not shifts[k] * shifts[k + 1] <= 0:
+        raise ValueError("the correction does not change sign between low and high")
+
+    # in ps around the pair, which keeps the fit well conditioned
+    middle, scale = (low + high) / 2, 1e-12
+    roots = []
+    for start in (k - 1, k):
+        if start < 0 or start + 3 > offset.size:
+            continue
+        curve = np.polyfit((offset[start:start + 3] - middle) / scale, shifts[start:start + 3] / scale, 2)
+        found = [root.real for root in np.roots(curve) if abs(root.imag) < 1e-9
+                 and (low - middle) / scale <= root.real <= (high - middle) / scale]
+        if len(found) == 1:
+            roots.append(middle + found[0] * scale)
+    if roots:
+        return float(np.mean(roots))
+    return float(low + shifts[k] * (high - low) / (shifts[k] - shifts[k + 1]))
+
+
 def zero_offsets(low, high, step):
     """Offsets strictly between two measured points around an unstable zero, evenly spaced at most step apart."""
     for value, name in ((low, "low"), (high, "high"), (step, "step")):
@@ -792,7 +829,7 @@ CLOSE_POINTS = 7             # pulses around the neutral point
 CLOSE_REACH = 22e-12         # reach of those either side of the neutral point
 ZERO_STEP = 3e-12            # largest spacing of the pulses added around each unstable zero
 ZERO_CLEAR = 5e-12           # the unstable zeros are sought this far from the neutral point and beyond
-ZERO_REACH = 10e-12          # reach of the added pulses either side of the whole-cycle run's zero
+ZERO_REACH = 5e-12           # reach of the added pulses either side of the whole-cycle run's zero
 SENSE_POINTS = 3             # sensor grid pulses either side of the sensor's rough zero
 SENSE_STEP = 1e-12
 SENSE_ANCHOR = 12e-12        # the pulse ahead of the grid, this far early of it
@@ -803,11 +840,34 @@ SWEEP_STEP = 3e-12           # largest time step of the pulse sweeps
 _SWEEP_STEPS = {}
 
 
+def stepped_run(setup, name, text_at):
+    """Waveforms of a ring bench run whose stimulus text_at(largest step) gives, at SWEEP_STEP or the shorter
+    step that an earlier run of the same cells stalled down to."""
+    key = _design_key(setup)
+    # The step is read once, since the ratios run side by side and another may shorten it meanwhile
+    used = _SWEEP_STEPS.get(key, SWEEP_STEP)
+    label = name
+    while True:
+        try:
+            return run(setup, label, text_at(used))
+        except spice.SimulationError as error:
+            # The sensor's latch stalls the step control at the fast corner as the pulse falls, at a 3 ps step
+            # within the first pulses of every run. The run is repeated at the next shorter step, which every
+            # later run of the same cells then takes from the start.
+            shorter = [step for step in RETRY_STEPS if step < used]
+            if "Timestep too small" not in str(error) or not shorter:
+                raise
+            used = shorter[0]
+            _SWEEP_STEPS[key] = min(used, _SWEEP_STEPS.get(key, SWEEP_STEP))
+            rank = RETRY_STEPS.index(used)
+            label = f"{name}_retry{rank + 1 if rank else ''}"
+
+
 class PulseRuns:
     """Pulse sweeps on the ring bench at one code. Every run releases the ring on its first reference edge with
     injection on and then places one pulse every spacing periods, at a fraction of the cycle after first."""
 
-    def __init__(self, setup, band, fine, period, first, spacing=5):
+    def __init__(self, setup, band, fine, period, first, spacing=SPACING):
         self.setup, self.band, self.fine = setup, band, fine
         self.period, self.first, self.spacing = period, first, spacing
         self.vdd, self.level = _vdd(setup), _level(setup)
@@ -825,22 +885,8 @@ class PulseRuns:
         sources = [centre - self.lag for centre in centres]
         stop = centres[-1] + (SHIFT_AFTER[1] + 1.5) * self.period
         codes = [(self.band, self.fine, 0.0)]
-        key = _design_key(self.setup)
-        # The step is read once, since the ratios run side by side and another may shorten it meanwhile
-        used = _SWEEP_STEPS.get(key, SWEEP_STEP)
-        text = stimulus(self.vdd, codes, stop, references=[self.release_edge] + sources, inj_en=True,
-                        max_step=used)
-        try:
-            waves = run(self.setup, name, text)
-        except spice.SimulationError as error:
-            # The sensor's latch can stall the step control at the fast corner, so the run is repeated once
-            # with a shorter largest step, which every later run of the same cells then takes from the start.
-            if "Timestep too small" not in str(error) or used == RETRY_STEP:
-                raise
-            _SWEEP_STEPS[key] = RETRY_STEP
-            text = stimulus(self.vdd, codes, stop, references=[self.release_edge] + sources, inj_en=True,
-                            max_step=RETRY_STEP)
-            waves = run(self.setup, f"{name}_retry", text)
+        waves = stepped_run(self.setup, name, lambda step: stimulus(
+            self.vdd, codes, stop, references=[self.release_edge] + sources, inj_en=True, max_step=step))
         time, tap, line = waves["time"], waves["v(tap_p)"], waves["v(pulse)"]
         keep = time > max(self.first - 5.5 * self.period, T_RELEASE + 0.25e-9)
         found, widths = _pulse_centres(time[keep], line[keep], self.level)
@@ -906,8 +952,15 @@ def ratio_injection(setup, n, band, fine, f_ref=250e6):
     neutral = coarse["neutral_s"]
     half = (CLOSE_POINTS - 1) / 2
     offsets = [CLOSE_REACH * (k - half) / half for k in range(CLOSE_POINTS)]
-    offsets += [offset for side in ("early", "late") for offset in zero_offsets(*zeros[side][1:], ZERO_STEP)
-                if abs(offset - zeros[side][0]) <= ZERO_REACH]
+    # The curve bends between the whole-cycle points, 28 ps apart at N = 12, where a line through two of them
+    # put the zeros 5 ps off and a parabola 3 ps.
+    for side in ("early", "late"):
+        try:
+            centre = curved_zero(delays, shifts, period, neutral, *zeros[side][1:])
+        except ValueError as error:
+            raise spice.SimulationError(f"injection sweep at {tag}: {error}") from None
+        offsets += [offset for offset in zero_offsets(*zeros[side][1:], ZERO_STEP)
+                    if abs(offset - centre) <= ZERO_REACH]
     cycle, curve = _curve_of(delays / period, shifts)
     close = pulses.sweep([(neutral + offset) / period for offset in offsets], f"{tag}_close",
                          lambda x: np.interp(x, cycle, curve))

@@ -235,6 +235,37 @@ def test_injection_shifts_known_answer(shift):
     assert shifts == pytest.approx([shift, shift], abs=0.05 * PS)
 
 
+def disturbed_clock(period, centres, shifts, kick=3 * PS, width=30 * PS):
+    """A clock moved by shifts[k] for good by the pulse at centres[k], whose rises nearest each pulse are
+    also kicked for one period only: the rise before it later by kick, the rise after it earlier."""
+    time = np.arange(0, (max(centres) / period + 8) * period, 0.25 * PS)
+    moved = np.zeros_like(time)
+    for centre, shift in zip(centres, shifts):
+        moved += np.where(time > centre + width, shift, 0.0)
+        before = np.floor(centre / period) * period
+        moved += np.where(np.abs(time - before) < period / 4, kick, 0.0)
+        moved -= np.where(np.abs(time - before - period) < period / 4, kick, 0.0)
+    tap = clock(time, period, lambda t: np.interp(t, time, moved))
+    pulse = np.zeros_like(time)
+    for centre in centres:
+        pulse = np.where(np.abs(time - centre) < width / 2, 0.7, pulse)
+    return time, tap, pulse
+
+
+def test_injection_shifts_at_the_sweep_spacing_skip_the_kicked_rises():
+    period = 220 * PS
+    fractions = [0.3, 0.95, 0.05, 0.6]
+    centres = [(6 + k * ring.SPACING + fraction) * period for k, fraction in enumerate(fractions)]
+    shifts = [2.5 * PS, -4 * PS, 1 * PS, -0.5 * PS]
+    time, tap, pulse = disturbed_clock(period, centres, shifts)
+    _, found = ring.injection_shifts(time, tap, pulse, 0.35, period, ring.SHIFT_BEFORE, ring.SHIFT_AFTER)
+    assert found == pytest.approx(shifts, abs=0.05 * PS)
+    # a line reaching one rise further back takes the rise that the pulse ahead kicked
+    wider = (ring.SHIFT_BEFORE[0] - 1, ring.SHIFT_BEFORE[1])
+    _, wide = ring.injection_shifts(time, tap, pulse, 0.35, period, wider, ring.SHIFT_AFTER)
+    assert np.max(np.abs(wide - shifts)) > 0.5 * PS
+
+
 def test_injection_shifts_refuse_a_cut_pulse():
     period = 220 * PS
     time, tap, pulse = pulsed_clock(period, [8.3 * period], 1 * PS)
@@ -784,6 +815,99 @@ def test_zero_offsets_refuse_garbled_input(low, high, step):
 def test_ratio_figures_name_each_ratio():
     injected = {18: {"beta": 0.33, "hold_range_peak_pct": 0.1}, 12: {"beta": 0.32, "hold_range_peak_pct": 0.12}}
     assert ring.ratio_figures(injected, keys=("beta",)) == {"beta_n12": 0.32, "beta_n18": 0.33}
+
+
+def stepped_setup(tmp_path, corner):
+    header, netlist = tmp_path / f"{corner}.spice", tmp_path / "cells.spice"
+    header.write_text(f"* {corner}\n")
+    netlist.write_text("* cells\n")
+    return spice.Setup(corner, header, netlist, tmp_path)
+
+
+def test_stepped_run_shortens_the_step_after_a_stall_for_every_later_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(ring, "_SWEEP_STEPS", {})
+    monkeypatch.setattr(ring, "RETRY_STEPS", (2.5e-12, 2e-12))
+    tried = []
+
+    def fake(setup, name, text, bench=ring.BENCH):
+        step = float(text)
+        tried.append((name, step))
+        if step > 2.2e-12:
+            raise spice.SimulationError("waves: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.3e-09")
+        return {"step": step}
+
+    monkeypatch.setattr(ring, "run", fake)
+    fast = stepped_setup(tmp_path, "fast")
+    assert ring.stepped_run(fast, "fast_n18_cycle", str) == {"step": 2e-12}
+    assert tried == [("fast_n18_cycle", 3e-12), ("fast_n18_cycle_retry", 2.5e-12),
+                     ("fast_n18_cycle_retry2", 2e-12)]
+    ring.stepped_run(fast, "fast_n18_close", str)
+    assert tried[-1] == ("fast_n18_close", 2e-12)
+    # other cells start again from the sweep step
+    ring.stepped_run(stepped_setup(tmp_path, "slow"), "slow_n18_cycle", str)
+    assert tried[-3][1] == ring.SWEEP_STEP
+
+
+def test_stepped_run_stops_past_the_last_step_and_on_other_errors(monkeypatch, tmp_path):
+    monkeypatch.setattr(ring, "_SWEEP_STEPS", {})
+    tried = []
+
+    def stalls(setup, name, text, bench=ring.BENCH):
+        tried.append(float(text))
+        raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(ring, "run", stalls)
+    with pytest.raises(spice.SimulationError):
+        ring.stepped_run(stepped_setup(tmp_path, "fast"), "fast_n12_cycle", str)
+    assert tried == [ring.SWEEP_STEP, *ring.RETRY_STEPS]
+
+    def broken(setup, name, text, bench=ring.BENCH):
+        tried.append(float(text))
+        raise spice.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(ring, "run", broken)
+    monkeypatch.setattr(ring, "_SWEEP_STEPS", {})
+    del tried[:]
+    with pytest.raises(spice.SimulationError):
+        ring.stepped_run(stepped_setup(tmp_path, "slow"), "slow_n12_cycle", str)
+    assert tried == [ring.SWEEP_STEP]
+
+
+def bent_curve(offsets_ps):
+    """A correction (s) that turns back through zero at -105 ps and 58 ps from a neutral point at 0, along
+    parabolas on each side."""
+    offsets_ps = np.asarray(offsets_ps, float)
+    early = 0.004 * (offsets_ps + 105) * (offsets_ps - 60)
+    late = -0.004 * (offsets_ps - 58) * (offsets_ps + 70)
+    return np.where(offsets_ps < 0, early, late) * PS
+
+
+def test_curved_zero_finds_the_zeros_of_a_bent_curve():
+    period, neutral = 333 * PS, 300 * PS
+    offsets = np.array([-160, -132, -104.5 - 24, -76, -48, -20, 8, 36, 64, 92, 120]) * 1.0
+    delays = (neutral + offsets * PS) % period
+    shifts = bent_curve(offsets)
+    zeros = ring.unstable_zeros(delays, shifts, period, neutral, clear=5 * PS)
+    late = ring.curved_zero(delays, shifts, period, neutral, *zeros["late"][1:])
+    early = ring.curved_zero(delays, shifts, period, neutral, *zeros["early"][1:])
+    assert late == pytest.approx(58 * PS, abs=0.01 * PS)
+    assert early == pytest.approx(-105 * PS, abs=0.01 * PS)
+    # a line through the two points around each zero misses it by more than half a picosecond
+    assert abs(zeros["late"][0] - 58 * PS) > 0.5 * PS and abs(zeros["early"][0] + 105 * PS) > 0.5 * PS
+
+
+def test_curved_zero_refuses_points_that_do_not_hold_a_zero():
+    period, neutral = 333 * PS, 300 * PS
+    offsets = np.array([-132, -76, -20, 8, 36, 64, 92]) * 1.0
+    delays, shifts = (neutral + offsets * PS) % period, bent_curve(offsets)
+    with pytest.raises(ValueError):
+        ring.curved_zero(delays, shifts, period, neutral, 36 * PS, 92 * PS)
+    with pytest.raises(ValueError):
+        ring.curved_zero(delays, shifts, period, neutral, 8 * PS, 36 * PS)
+    with pytest.raises(ValueError):
+        ring.curved_zero(delays, shifts, period, neutral, 64 * PS, 36 * PS)
+    with pytest.raises(ValueError):
+        ring.curved_zero(delays, np.where(offsets == 64, np.nan, shifts), period, neutral, 36 * PS, 64 * PS)
 
 
 def test_injections_release_once_and_run_once(monkeypatch, tmp_path):
