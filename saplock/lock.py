@@ -55,7 +55,10 @@ PULSE_GRID_SPREAD = 1e-12    # largest spread of the pulse centres against their
 # The fine steps are ratios of the fine bank's capacitors, which every corner scales alike, so they are read at
 # typical alone.
 FINE_STEP_CORNER = "typical"
-POWER_LEAD = 1               # reference periods from the release to the power window
+# The power window opens half a nanosecond after the releasing edge, once the release's own transient is over, and
+# the run ends with it. In the 14 ns run of 809a37e at typical a window opening 0.3 to 4 ns after that edge read
+# 3.4389 to 3.4392 mW, and the window one period later 3.4389 mW.
+POWER_SETTLE = 0.5e-9
 POWER_WINDOW = 1             # reference periods that the power is read over, each holding one pulse
 
 BAND = [f"band{bit}" for bit in range(7)]
@@ -126,15 +129,17 @@ def stimulus(rises, vdd, stop, max_step=MAX_STEP):
     ]) + "\n"
 
 
-def transistor_run(setup, plan, name, hold, rises):
-    """bench/lock.sp with the logic preset to plan's codes, tracking after hold cycles, on these reference rises."""
+def transistor_run(setup, plan, name, hold, rises, stop=None):
+    """bench/lock.sp with the logic preset to plan's codes, tracking after hold cycles, on these reference rises,
+    to stop or one source edge past the last rise."""
     folder = Path(setup.folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     compiled = cosim.build(folder, band=plan.band, fine=plan.preset, ratio=plan.ratio, hold=hold, arm=TRANSISTOR_ARM)
     compiled.replace(folder / "logic.vvp")
     vdd = setup.params.get("vdd", 0.7)
     # The run goes on one source edge past the last rise, so that a window that ends on it lies inside the waves.
-    result = spice.run_bench(setup, "lock", name, stimulus(rises, vdd, rises[-1] + EDGE, MAX_STEP),
+    stop = rises[-1] + EDGE if stop is None else stop
+    result = spice.run_bench(setup, "lock", name, stimulus(rises, vdd, stop, MAX_STEP),
                              parents=["ring", "saplock"], minutes=90)
     return result.waves()
 
@@ -500,11 +505,7 @@ def lock_codes(setup, frequency, tuning=None):
     in tuning's points (ring.tuning) serve the search without a new run."""
     ends = ring.ends(setup)
     band = ring.band_for(ends, frequency)
-    measured = {}
-    if tuning is not None:
-        found = {(int(b), int(f)): hz for b, f, hz in tuning["points"]}
-        measured = {b: (found[(b, 0)], found[(b, ring.FINES - 1)]) for b, f in found
-                    if f == 0 and (b, ring.FINES - 1) in found}
+    measured = tuned_ends(tuning) if tuning is not None else {}
     for _ in range(6):
         if band not in measured:
             periods = [ring.period_estimate(ends, band, 0), ring.period_estimate(ends, band, ring.FINES - 1)]
@@ -547,6 +548,18 @@ def lock_codes(setup, frequency, tuning=None):
     else:
         raise LockError(f"the fine codes measured at band {band} do not bracket {frequency * 1e-9:.6g} GHz")
     return band, best, sorted(near.items())
+
+
+def residual_frequencies(setup, band, codes, frequency, name="residual"):
+    """Free-running frequencies (Hz) on the tuning bench at these fine codes of one band, in one sweep at a 1 ps
+    step over RESIDUAL_PERIODS periods each.
+
+    A code after the first is read from two periods after its step, where the
+    first is read from a nanosecond after the release, over the last of the
+    ring's start-up drift (0.0003% at typical)."""
+    found = ring.sweep(setup, [(band, code) for code in codes], [1 / frequency] * len(codes), f"{setup.corner}_{name}",
+                       settle_periods=2, measure_periods=RESIDUAL_PERIODS, max_step=1e-12)[0]
+    return [float(hz) for hz in found]
 
 
 def free_running(setup, band, fine, frequency, max_step=1e-12, name="residual"):
@@ -604,11 +617,29 @@ def settling_figures(result, ratio, preset, target, window=DITHER_WINDOW):
     }
 
 
-def power_codes(setup, frequency):
+def tuned_ends(tuning):
+    """{band: (fast end, slow end)} in Hz of the bands whose two fine ends the tuning sweep holds."""
+    found = {(int(band), int(fine)): hz for band, fine, hz in tuning["points"]}
+    return {band: (found[(band, 0)], found[(band, ring.FINES - 1)]) for band, fine in found
+            if fine == 0 and (band, ring.FINES - 1) in found}
+
+
+def middle_band(ends, frequency):
+    """The band of ends ({band: (fast, slow)} in Hz) that holds the frequency nearest the middle of its fine range,
+    or None."""
+    shares = {band: (1 / frequency - 1 / fast) / (1 / slow - 1 / fast) for band, (fast, slow) in ends.items()
+              if slow <= frequency <= fast and fast > slow}
+    return min(shares, key=lambda band: abs(shares[band] - 0.5)) if shares else None
+
+
+def power_codes(setup, frequency, tuning=None):
     """Band and fine code near the target from sweeps of a band's two fine ends, the period taken linear in the
-    code. That lands within a few fine LSB, well inside the hold range, which is all a power run needs."""
+    code. That lands within a few fine LSB, well inside the hold range, which is all a power run needs. The first
+    band tried is the one of tuning's bands (ring.tuning) that holds the target nearest its middle, where one does."""
     ends = ring.ends(setup)
-    band = ring.band_for(ends, frequency)
+    band = middle_band(tuned_ends(tuning), frequency) if tuning is not None else None
+    if band is None:
+        band = ring.band_for(ends, frequency)
     for _ in range(4):
         periods = [ring.period_estimate(ends, band, 0), ring.period_estimate(ends, band, ring.FINES - 1)]
         fast_end, slow_end = ring.sweep(setup, [(band, 0), (band, ring.FINES - 1)], periods,
@@ -620,16 +651,18 @@ def power_codes(setup, frequency):
     raise LockError(f"no band near {band} runs across {frequency * 1e-9:.4g} GHz")
 
 
-def power_run(setup, ratio=16, lead=POWER_LEAD, window=POWER_WINDOW):
-    """Supply power (W) of the loop at this ratio on transistors, over window whole reference periods that start
-    lead periods after the release."""
-    band, fine = power_codes(setup, ratio * F_REF)
-    cycles = TRANSISTOR_RELEASE - 1 + lead + window
+def power_run(setup, ratio=16, tuning=None, settle=POWER_SETTLE, window=POWER_WINDOW):
+    """Supply power (W) of the loop at this ratio on transistors, over window whole reference periods from settle
+    after the releasing edge, where the run ends."""
+    band, fine = power_codes(setup, ratio * F_REF, tuning)
+    cycles = TRANSISTOR_RELEASE - 1 + window
     plan = Plan(ratio, band, fine, fine, 0.0, cycles)
     rises = reference_edges(cycles)
-    waves = transistor_run(setup, plan, f"{setup.corner}_power{ratio}", TRACK_HOLD, rises)
+    start = rises[TRANSISTOR_RELEASE - 1] + settle
+    stop = start + window * T_REF
+    waves = transistor_run(setup, plan, f"{setup.corner}_power{ratio}", TRACK_HOLD, rises, stop=stop + EDGE)
     vdd = setup.params.get("vdd", 0.7)
-    return measure.power(waves["time"], waves["i(vdd)"], vdd, rises[-1 - window], rises[-1])
+    return measure.power(waves["time"], waves["i(vdd)"], vdd, start, stop)
 
 
 def preset_offset(hold_range_pct, lsb_pct):
@@ -644,12 +677,13 @@ def preset_offset(hold_range_pct, lsb_pct):
     return min(offset, PRESET_MAX)
 
 
-def fit(setup, ratio, timed):
+def fit(setup, ratio, timed, tuned=None):
     """The phase-domain model at this corner from the lock bench's own runs, by model.fit as the blocks bench
     fits it: the tuning sweep (which the lock codes' search shares), the injection bench at the run's ratio and
     lock codes, the pulser, the divider's delay and the detector. The fine codes measured next to the lock code
     anchor the model's period at the lock band. Returns the parameters, the lock codes and the injection figures.
-    timed(label, bench, *args) runs one bench and books its CPU."""
+    timed(label, bench, *args) runs one bench and books its CPU, and tuned, where given, is handed the tuning
+    sweep's figures as soon as they are measured."""
     from saplock import blocks
 
     # the reference path beside the ring's chain, each in its own simulator slot
@@ -658,6 +692,8 @@ def fit(setup, ratio, timed):
         divider = pool.submit(timed, "divider_delay", timing.divider_bench, blocks.DELAY_RATIO, outputs=2)
         detector = pool.submit(timed, "detector", timing.detector_bench, blocks.DETECTOR_SWEEP_PS)
         tuning = timed("tuning", ring.tuning, ratios=tuple(sorted({12, 18, ratio})), fine_steps=False)
+        if tuned is not None:
+            tuned(tuning)
         band, fine, near = timed("lock_codes", lock_codes, ratio * F_REF, tuning)
         injection = timed("injection", ring.injections, ratios=(ratio,), codes={ratio: (band, fine)},
                           release_ratio=ratio)[ratio]
@@ -690,17 +726,18 @@ def run(setup, ratio=18):
 
     # Runs that need nothing from the fit go side by side with it, each in its own simulator slot: the divider's
     # count at every ratio, the ring's fine steps around each carry, and power at 4 GHz at the corner that the
-    # specification names.
+    # specification names. The power run waits for the fit's tuning sweep, whose band ends spare it a band search.
     pool = ThreadPoolExecutor(max_workers=6)
     try:
         aside = {"divider": pool.submit(timed, "divider", timing.divider_counts)}
         if setup.corner == FINE_STEP_CORNER:
             aside["fine_steps"] = pool.submit(timed, "fine_steps", ring.fine_step_figures)
-        if setup.corner == "typical":
-            aside["power"] = pool.submit(timed, "power", power_run)
+        def tuned(tuning):
+            if setup.corner == "typical":
+                aside["power"] = pool.submit(timed, "power", power_run, tuning=tuning)
 
         # model at this corner
-        parameters, band, fine, injection = fit(setup, ratio, timed)
+        parameters, band, fine, injection = fit(setup, ratio, timed, tuned)
         vdd = setup.params.get("vdd", 0.7)
         lsb_pct = 100 * parameters.fine_step(band, fine) / parameters.period(band, fine)
         hold_pct = injection["hold_range_peak_pct"]
@@ -733,16 +770,14 @@ def run(setup, ratio=18):
         # The step's first decision has a known sign: the ring is early of the new grid, so late must be 0.
         low, high = settled["dither_low"], settled["dither_high"]
         start = int(round(settled["dither_centre"]))
-        residual = [pool.submit(timed, f"residual_{code}", free_running, band, code, target, name=f"residual_{code}")
-                    for code in (low, high)]
+        residual = pool.submit(timed, "residual", residual_frequencies, band, (low, high), target)
         at_step = pool.submit(timed, "step_start", free_running, band, start, target, max_step=MAX_STEP,
                               name="step_start")
         plan = Plan(ratio, band, fine, start, STEP, LOCKED_EDGES)
         rises = reference_edges(LOCKED_EDGES, step=STEP, step_edge=STEP_EDGE_LOCKED)
         waves = timed("locked", transistor_run, plan, f"{setup.corner}_locked{ratio}", LOCKED_HOLD, rises)
 
-        at_centre, worse = equilibrium(settled["dither_centre"], (low, high), tuple(job.result() for job in residual),
-                                       target)
+        at_centre, worse = equilibrium(settled["dither_centre"], (low, high), tuple(residual.result()), target)
         figures.update(equilibrium_pct=at_centre, residual_pct=worse, equilibrium_ratio=abs(at_centre) / hold_pct)
         figures.update(locked_figures(waves, ratio, rises, len(rises) - 1 - FINAL_CYCLES, vdd))
         moments = rises[:-1] + T_REF / 2

@@ -390,19 +390,21 @@ def _divider_waves(setup, n, edges, period, release, stop, name, max_step, pause
     return waves, restart_fall[0], clock, div
 
 
-def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12):
+def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12, release=1e-9, spare=3):
     """Clock edges from release to the first div edge, the period in clock edges, and the clock-to-div delay.
 
     The first rising clk edge after restart falls is edge 0. The divider is
-    right when div first rises on edge N and then on every N-th edge.
+    right when div first rises on edge N and then on every N-th edge. restart
+    falls at release, and the clock runs spare edges past the last count.
     """
     ratio_bits(n)
+    if isinstance(spare, bool) or not isinstance(spare, int) or spare < 1:
+        raise ValueError(f"the clock needs at least one edge past the last count, not {spare!r}")
     vdd = _vdd(setup)
     frequency = frequency or n * F_REF
     period = 1 / frequency
-    release = 1e-9
     first = release + 0.5e-9
-    edges = [first + k * period for k in range(outputs * n + 3)]
+    edges = [first + k * period for k in range(outputs * n + spare)]
     stop = edges[-1] + period / 2
 
     name = f"divider_{n}_{frequency / 1e9:.2f}ghz"
@@ -430,6 +432,10 @@ def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12):
 # with a time step too small in the kit's clock inverter as restart falls.
 COUNT_STEP = 3e-12
 COUNT_RATIOS = range(12, 19)
+# The counts hold restart for half a nanosecond from the supply ramp, and end half a clock period after the edge
+# of the last count, which the slowest divided edge (63 ps at slow) clears by a wide margin.
+COUNT_RELEASE = 0.5e-9
+COUNT_SPARE = 1
 
 
 def divider_counts(setup, ratios=COUNT_RATIOS, max_step=COUNT_STEP):
@@ -437,7 +443,7 @@ def divider_counts(setup, ratios=COUNT_RATIOS, max_step=COUNT_STEP):
     slow corner, where leakage is worst, the count kept through a 1 us clock pause."""
     errors = 0
     for n in ratios:
-        result = divider_bench(setup, n, outputs=2, max_step=max_step)
+        result = divider_bench(setup, n, outputs=2, max_step=max_step, release=COUNT_RELEASE, spare=COUNT_SPARE)
         errors += int(result["first_count"] != n) + int(result["period_min"] != n) + int(result["period_max"] != n)
     figures = {"divider_count_errors": errors}
     if setup.corner == "slow":

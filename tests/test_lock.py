@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from saplock import lock, model
+from saplock import lock, model, spice
 
 
 def test_reference_edges_are_4ns_apart_and_step_once():
@@ -402,3 +402,62 @@ def test_model_step_starts_from_the_release_and_takes_the_step_first():
     assert corrected[0] - arrival[0] == pytest.approx(p.correction_at(23e-12 / (model.T_REF / 18), 18)
                                                       * model.T_REF / 18, rel=1e-9)
     assert np.all(np.diff(arrival[:4]) > 0) and abs(arrival[-1]) < abs(arrival[0]) / 3
+
+
+# ------------------------------------------------------------------------------
+# Runs beside the fit
+# ------------------------------------------------------------------------------
+
+TUNING = {"points": [(31, 0, 4.07e9), (31, 255, 3.94e9), (32, 255, 3.88e9), (32, 0, 4.01e9), (22, 0, 4.65e9),
+                     (22, 255, 4.48e9), (40, 0, 3.6e9)]}
+
+
+def test_tuned_ends_pair_the_fine_ends_of_each_band():
+    ends = lock.tuned_ends(TUNING)
+    assert ends == {31: (4.07e9, 3.94e9), 32: (4.01e9, 3.88e9), 22: (4.65e9, 4.48e9)}
+
+
+def test_middle_band_takes_the_band_that_holds_the_target_nearest_its_middle():
+    ends = lock.tuned_ends(TUNING)
+    assert lock.middle_band(ends, 4.0e9) == 31
+    assert lock.middle_band(ends, 3.9e9) == 32
+    assert lock.middle_band({32: (4.01e9, 3.88e9), 31: (4.07e9, 3.94e9)}, 4.0e9) == 31
+    assert lock.middle_band(ends, 4.57e9) == 22
+    assert lock.middle_band(ends, 5e9) is None
+    assert lock.middle_band({}, 4e9) is None
+
+
+def test_power_is_read_over_one_period_from_half_a_nanosecond_after_the_release(monkeypatch, tmp_path):
+    found = {}
+
+    def transistor_run(setup, plan, name, hold, rises, stop=None):
+        found.update(rises=rises, stop=stop, plan=plan)
+        time = np.linspace(0, stop, 20001)
+        # 1 mA drawn from the release on, and 9 mA during the first half nanosecond after it
+        current = np.where(time > rises[1], -1e-3, 0.0) - np.where((time > rises[1]) & (time < rises[1] + 0.5e-9),
+                                                                  8e-3, 0.0)
+        return {"time": time, "i(vdd)": current}
+
+    monkeypatch.setattr(lock, "power_codes", lambda setup, frequency, tuning=None: (31, 120))
+    monkeypatch.setattr(lock, "transistor_run", transistor_run)
+    setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path, params={"vdd": 0.7})
+    assert lock.power_run(setup) == pytest.approx(0.7e-3, rel=1e-3)
+    release = found["rises"][lock.TRANSISTOR_RELEASE - 1]
+    assert found["stop"] == pytest.approx(release + lock.POWER_SETTLE + lock.T_REF + lock.EDGE)
+    # the window holds one pulse, that of the last rise
+    assert release + lock.POWER_SETTLE < found["rises"][-1] < found["stop"] - lock.EDGE
+    assert len(found["rises"]) == lock.TRANSISTOR_RELEASE + 1
+    assert (found["plan"].ratio, found["plan"].band, found["plan"].preset) == (16, 31, 120)
+
+
+def test_residual_frequencies_read_both_codes_in_one_sweep(monkeypatch, tmp_path):
+    calls = []
+
+    def sweep(setup, codes, periods, name, settle_periods, measure_periods, max_step):
+        calls.append((codes, settle_periods, measure_periods, max_step))
+        return np.array([4.5e9 + code for _, code in codes]), 0.0
+
+    monkeypatch.setattr(lock.ring, "sweep", sweep)
+    setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path)
+    assert lock.residual_frequencies(setup, 23, (137, 136), 4.5e9) == [4.5e9 + 137, 4.5e9 + 136]
+    assert calls == [([(23, 137), (23, 136)], 2, lock.RESIDUAL_PERIODS, 1e-12)]
