@@ -405,3 +405,36 @@ def test_detector_bench_refuses_pairs_too_close_to_settle(tmp_path):
     setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path)
     with pytest.raises(ValueError):
         timing.detector_bench(setup, period=1.5e-9)
+
+
+def _counting_divider(found, counts):
+    """_divider_waves of a divider that rises 40 ps after each of the clock edges counts."""
+    def divider_waves(setup, n, edges, period, release, stop, name, max_step, pause=None):
+        found.update(edges=edges, release=release, stop=stop, max_step=max_step)
+        clock = np.array(edges) + 10e-12
+        time = np.linspace(0, stop, 1001)
+        return {"time": time, "i(vdut)": np.full(time.size, -1e-4)}, release + 20e-12, clock, clock[counts] + 40e-12
+    return divider_waves
+
+
+def test_divider_counts_end_half_a_period_past_the_last_count(monkeypatch, tmp_path):
+    found = {}
+    monkeypatch.setattr(timing, "_divider_waves", _counting_divider(found, [13, 26]))
+    setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path, params={"vdd": 0.7})
+    assert timing.divider_counts(setup, ratios=[13]) == {"divider_count_errors": 0}
+    edges, period = found["edges"], 1 / (13 * timing.F_REF)
+    assert len(edges) == 2 * 13 + timing.COUNT_SPARE == 27
+    assert found["release"] == timing.COUNT_RELEASE and edges[0] == pytest.approx(timing.COUNT_RELEASE + 0.5e-9)
+    assert found["stop"] == pytest.approx(edges[-1] + period / 2)
+    assert found["max_step"] == timing.COUNT_STEP
+
+    # one edge late on the first count, and so one short on the period after it
+    monkeypatch.setattr(timing, "_divider_waves", _counting_divider(found, [14, 26]))
+    assert timing.divider_counts(setup, ratios=[13]) == {"divider_count_errors": 3}
+
+
+def test_divider_bench_refuses_a_clock_that_stops_on_the_last_count(tmp_path):
+    setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path, params={"vdd": 0.7})
+    for spare in (0, -1, 1.0, True):
+        with pytest.raises(ValueError):
+            timing.divider_bench(setup, 16, outputs=2, spare=spare)
