@@ -25,9 +25,14 @@ FINE_TRIES = 3               # sets of codes measured until they bracket the tar
 # Periods over which the residual is read. The two halves of 24-period runs at a 1 ps step agreed to 0.0005%,
 # against a residual limit of 0.1% and a fine LSB near 0.02%.
 RESIDUAL_PERIODS = 12
+# The ring's period drifts for about two nanoseconds after its release, by 0.0015% at slow, so the residual is read
+# from 2.5 ns after it.
+RESIDUAL_LEAD = 2.5e-9
 PRESET_MIN = 2               # fine LSB between the preset and the lock code, at least
 PRESET_MAX = 4               # and at most
 FINAL_CYCLES = 10
+# At a 3 ps step the start code ran 4.3 ps slow a reference period, against 2.0 ps at 2 ps, which moved the loop's
+# rest from 5.4 to 12.5 ps late and its error_ps from 1.9 to 3.5 ps at typical.
 MAX_STEP = 2e-12
 TRACK_HOLD = 16              # cycles between release and the first tracking decision
 # Settling runs tried in turn until the code dithers. At one fine LSB per 32 decisions a preset 3 LSB off takes
@@ -44,6 +49,9 @@ TRANSISTOR_RELEASE = TRANSISTOR_ARM + 2
 # periods past it, for the comparison with the model. Its final window is the last ten of those. In the model a 20 ps
 # step closes to within 3 ps in six pulses at every corner, where a 30 ps step needed nine at the correction curve's
 # slew, so the shorter step keeps the final window settled with five fewer transistor cycles.
+# The model and the transistors differ most within four pulses of the step at every corner, so fewer pulses would
+# read the same model_error_pct. The final window would then hold more of the step's tail, though. Cut short, the
+# typical run of 809a37e reads an error_ps of 2.5, 3.4 and 7.2 ps over 15, 14 and 12 pulses, against 1.9 ps over 16.
 STEP = 20e-12                # later reference edges, so the ring starts early of the new grid
 STEP_LEAD = 1                # reference periods from the release to the step
 STEP_CYCLES = 16             # reference periods compared with the model from the step on
@@ -60,6 +68,11 @@ FINE_STEP_CORNER = "typical"
 # 3.4389 to 3.4392 mW, and the window one period later 3.4389 mW.
 POWER_SETTLE = 0.5e-9
 POWER_WINDOW = 1             # reference periods that the power is read over, each holding one pulse
+# The power run also comes out of reset sooner and releases the ring 2.35 ns after bias_en, where the bias settles
+# in 1.5 ns. The run started in lock keeps the longer start, since there this shift of the release moved the first
+# error after the step by 0.13 ps and model_error_pct by 0.6% at typical.
+POWER_FIRST = 1e-9
+POWER_ARM = 2.5e-9
 
 BAND = [f"band{bit}" for bit in range(7)]
 FINE = [f"fine{bit}" for bit in range(8)]
@@ -97,9 +110,12 @@ def check_ratio(ratio):
 # Stimulus
 # ------------------------------------------------------------------------------
 
-def reference_edges(cycles, step=0.0, step_edge=STEP_EDGE, late_step=0.0, late_edge=None):
-    """Rising reference edge times, shifted by step from step_edge on, and by late_step more from late_edge on."""
-    edges = T_FIRST + T_REF * np.arange(cycles + 1)
+def reference_edges(cycles, step=0.0, step_edge=STEP_EDGE, late_step=0.0, late_edge=None, first=T_FIRST,
+                    arm=T_REF):
+    """Rising reference edge times from first, the second arm after the first and the rest a period apart, shifted
+    by step from step_edge on, and by late_step more from late_edge on."""
+    edges = first + T_REF * np.arange(cycles + 1)
+    edges[1:] -= T_REF - arm
     edges[step_edge - 1:] += step
     if late_edge is not None:
         edges[late_edge - 1:] += late_step
@@ -552,13 +568,10 @@ def lock_codes(setup, frequency, tuning=None):
 
 def residual_frequencies(setup, band, codes, frequency, name="residual"):
     """Free-running frequencies (Hz) on the tuning bench at these fine codes of one band, in one sweep at a 1 ps
-    step over RESIDUAL_PERIODS periods each.
-
-    A code after the first is read from two periods after its step, where the
-    first is read from a nanosecond after the release, over the last of the
-    ring's start-up drift (0.0003% at typical)."""
+    step over RESIDUAL_PERIODS periods each, the first from RESIDUAL_LEAD after the release and each of the others
+    from two periods after its step."""
     found = ring.sweep(setup, [(band, code) for code in codes], [1 / frequency] * len(codes), f"{setup.corner}_{name}",
-                       settle_periods=2, measure_periods=RESIDUAL_PERIODS, max_step=1e-12)[0]
+                       settle_periods=2, measure_periods=RESIDUAL_PERIODS, max_step=1e-12, lead=RESIDUAL_LEAD)[0]
     return [float(hz) for hz in found]
 
 
@@ -657,7 +670,7 @@ def power_run(setup, ratio=16, tuning=None, settle=POWER_SETTLE, window=POWER_WI
     band, fine = power_codes(setup, ratio * F_REF, tuning)
     cycles = TRANSISTOR_RELEASE - 1 + window
     plan = Plan(ratio, band, fine, fine, 0.0, cycles)
-    rises = reference_edges(cycles)
+    rises = reference_edges(cycles, first=POWER_FIRST, arm=POWER_ARM)
     start = rises[TRANSISTOR_RELEASE - 1] + settle
     stop = start + window * T_REF
     waves = transistor_run(setup, plan, f"{setup.corner}_power{ratio}", TRACK_HOLD, rises, stop=stop + EDGE)

@@ -17,6 +17,13 @@ def test_reference_edges_are_4ns_apart_and_step_once():
     assert edges[0] == pytest.approx(lock.T_FIRST)
 
 
+def test_reference_edges_may_release_sooner():
+    edges = lock.reference_edges(3, first=1e-9, arm=2.5e-9)
+    assert edges == pytest.approx([1e-9, 3.5e-9, 7.5e-9, 11.5e-9])
+    stepped = lock.reference_edges(4, step=20e-12, step_edge=3, first=1e-9, arm=2.5e-9)
+    assert np.diff(stepped) == pytest.approx([2.5e-9, 4.02e-9, 4e-9, 4e-9])
+
+
 def test_reference_pwl_rises_at_the_edges():
     text = lock.reference_pwl([2e-9, 6e-9], 0.7)
     values = [float(word) for word in text.split()]
@@ -448,16 +455,17 @@ def test_power_is_read_over_one_period_from_half_a_nanosecond_after_the_release(
     assert release + lock.POWER_SETTLE < found["rises"][-1] < found["stop"] - lock.EDGE
     assert len(found["rises"]) == lock.TRANSISTOR_RELEASE + 1
     assert (found["plan"].ratio, found["plan"].band, found["plan"].preset) == (16, 31, 120)
+    assert release - found["rises"][0] == pytest.approx(lock.POWER_ARM) and found["rises"][0] == lock.POWER_FIRST
 
 
 def test_residual_frequencies_read_both_codes_in_one_sweep(monkeypatch, tmp_path):
     calls = []
 
-    def sweep(setup, codes, periods, name, settle_periods, measure_periods, max_step):
-        calls.append((codes, settle_periods, measure_periods, max_step))
+    def sweep(setup, codes, periods, name, settle_periods, measure_periods, max_step, lead):
+        calls.append((codes, settle_periods, measure_periods, max_step, lead))
         return np.array([4.5e9 + code for _, code in codes]), 0.0
 
     monkeypatch.setattr(lock.ring, "sweep", sweep)
     setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path)
     assert lock.residual_frequencies(setup, 23, (137, 136), 4.5e9) == [4.5e9 + 137, 4.5e9 + 136]
-    assert calls == [([(23, 137), (23, 136)], 2, lock.RESIDUAL_PERIODS, 1e-12)]
+    assert calls == [([(23, 137), (23, 136)], 2, lock.RESIDUAL_PERIODS, 1e-12, 2.5e-9)]
