@@ -390,12 +390,13 @@ def _divider_waves(setup, n, edges, period, release, stop, name, max_step, pause
     return waves, restart_fall[0], clock, div
 
 
-def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12, release=1e-9, spare=3):
+def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12, release=1e-9, spare=3, stem="divider"):
     """Clock edges from release to the first div edge, the period in clock edges, and the clock-to-div delay.
 
     The first rising clk edge after restart falls is edge 0. The divider is
     right when div first rises on edge N and then on every N-th edge. restart
-    falls at release, and the clock runs spare edges past the last count.
+    falls at release, and the clock runs spare edges past the last count. The
+    run folder is STEM_N_FGHZ.
     """
     ratio_bits(n)
     if isinstance(spare, bool) or not isinstance(spare, int) or spare < 1:
@@ -407,7 +408,7 @@ def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12, release=1
     edges = [first + k * period for k in range(outputs * n + spare)]
     stop = edges[-1] + period / 2
 
-    name = f"divider_{n}_{frequency / 1e9:.2f}ghz"
+    name = f"{stem}_{n}_{frequency / 1e9:.2f}ghz"
     waves, start, clock, div = _divider_waves(setup, n, edges, period, release, stop, name, max_step)
     try:
         counts, delays = edge_counts(clock, div, start)
@@ -436,6 +437,8 @@ COUNT_RATIOS = range(12, 19)
 # of the last count, which the slowest divided edge (63 ps at slow) clears by a wide margin.
 COUNT_RELEASE = 0.5e-9
 COUNT_SPARE = 1
+# The counts run in folders of their own, since the lock bench runs the delay at N = 16 beside them and a run
+# writes its stimulus before it waits for a simulator slot.
 
 
 def divider_counts(setup, ratios=COUNT_RATIOS, max_step=COUNT_STEP):
@@ -443,7 +446,8 @@ def divider_counts(setup, ratios=COUNT_RATIOS, max_step=COUNT_STEP):
     slow corner, where leakage is worst, the count kept through a 1 us clock pause."""
     errors = 0
     for n in ratios:
-        result = divider_bench(setup, n, outputs=2, max_step=max_step, release=COUNT_RELEASE, spare=COUNT_SPARE)
+        result = divider_bench(setup, n, outputs=2, max_step=max_step, release=COUNT_RELEASE, spare=COUNT_SPARE,
+                               stem="count")
         errors += int(result["first_count"] != n) + int(result["period_min"] != n) + int(result["period_max"] != n)
     figures = {"divider_count_errors": errors}
     if setup.corner == "slow":

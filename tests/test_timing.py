@@ -410,7 +410,7 @@ def test_detector_bench_refuses_pairs_too_close_to_settle(tmp_path):
 def _counting_divider(found, counts):
     """_divider_waves of a divider that rises 40 ps after each of the clock edges counts."""
     def divider_waves(setup, n, edges, period, release, stop, name, max_step, pause=None):
-        found.update(edges=edges, release=release, stop=stop, max_step=max_step)
+        found.update(edges=edges, release=release, stop=stop, max_step=max_step, name=name)
         clock = np.array(edges) + 10e-12
         time = np.linspace(0, stop, 1001)
         return {"time": time, "i(vdut)": np.full(time.size, -1e-4)}, release + 20e-12, clock, clock[counts] + 40e-12
@@ -427,6 +427,8 @@ def test_divider_counts_end_half_a_period_past_the_last_count(monkeypatch, tmp_p
     assert found["release"] == timing.COUNT_RELEASE and edges[0] == pytest.approx(timing.COUNT_RELEASE + 0.5e-9)
     assert found["stop"] == pytest.approx(edges[-1] + period / 2)
     assert found["max_step"] == timing.COUNT_STEP
+    # apart from the delay run at the same ratio, which shares the bench's folder
+    assert found["name"] == "count_13_3.25ghz"
 
     # one edge late on the first count, and so one short on the period after it
     monkeypatch.setattr(timing, "_divider_waves", _counting_divider(found, [14, 26]))
