@@ -6,7 +6,9 @@ import argparse
 import os
 import re
 import resource
+import subprocess
 import sys
+import threading
 import zlib
 from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
@@ -289,6 +291,10 @@ def tap_p_neutral(delays, shifts, period, span=1 / 16):
     return -neutral, beta
 
 
+class Unbracketed(ValueError):
+    """A correction peak that is the last point swept on its side."""
+
+
 def bracketed_peaks(delays, shifts, period, neutral_delay):
     """ring.stable_peaks (early, late) in s, refused where a side's largest correction is the last point swept."""
     early, late = ring.stable_peaks(delays, shifts, period, neutral_delay)
@@ -302,7 +308,7 @@ def bracketed_peaks(delays, shifts, period, neutral_delay):
         walked = np.flatnonzero(toward <= 0)
         end = walked[0] if walked.size else toward.size
         if np.argmax(toward[:end]) == toward.size - 1:
-            raise ValueError(f"the sweep ends at the {name} correction peak, so the peak is not bracketed")
+            raise Unbracketed(f"the sweep ends at the {name} correction peak, so the peak is not bracketed")
     return early, late
 
 
@@ -373,9 +379,12 @@ def summary(results):
 # point, and an error in that guess then stretches the grid evenly instead of
 # scattering it. The wider points follow, early and late in turn so that the
 # shifts they leave mostly cancel. The netlist without offsets is swept wider,
-# and its neutral point and sensor zero centre the sweeps of the seeds.
-SWEEP_WIDE_PS = [-10.0, 10.0, -17.0, 16.0, -24.0, 22.0, -31.0, 28.0, -40.0, 36.0, -50.0]
-SWEEP_PS = [-10.0, 10.0, -20.0, 18.0, -30.0, 28.0, -41.0]
+# and its neutral point and sensor zero centre the sweeps of the seeds. The
+# further points are only swept when a correction peak is not bracketed.
+SWEEP_WIDE_PS = [-10.0, 10.0, -17.0, 16.0, -24.0, 22.0, -31.0]
+SWEEP_WIDE_MORE_PS = [28.0, -40.0, 36.0, -50.0]
+SWEEP_PS = [-10.0, 10.0, -20.0, 18.0, -30.0, 28.0]
+SWEEP_MORE_PS = [-41.0, 38.0]
 NEUTRAL_GUESS_PS = 4.0        # neutral lateness expected without offsets, placement only
 SKEW_GUESS_PS = -1.0          # sensor zero less neutral delay without offsets, placement only
 GRID_STEP_PS = 1.0
@@ -397,7 +406,10 @@ SPACING = 4                   # ring periods from pulse to pulse
 # and third rises after it.
 BEFORE, AFTER = (-3, -2), (1, 2)
 FREE_RUN = 1.6e-9             # free-running time after release
+SETTLE = 0.5e-9               # release to the first rise read for the period
 MAX_STEP = 3e-12              # as on the ring bench
+RUN_LIMIT = 60e-9             # run length given to the deck; every run pauses well before it
+PAUSE_MARGIN = 10e-12         # a stage's first reference edge starts at least this long after the pause
 
 
 def cpu_seconds():
@@ -446,57 +458,243 @@ def grid_points(centre_ps, reach_ps=GRID_REACH_PS, step_ps=GRID_STEP_PS):
     return [centre_ps + k * step_ps for k in range(-count, count + 1)]
 
 
-def injection(setup, band, points_ps=SWEEP_PS, neutral_ps=NEUTRAL_GUESS_PS, nominal_width_ps=None, name="sweep"):
-    """Injection curve around the tap_p neutral point on the ring bench: one free run for the period and the
-    phase, then one pulse at each point from the neutral lateness neutral_ps. Returns delays, shifts (s) and the
-    sensor's decision after each pulse, the ring period, and the releasing pulse's width and the pulse
-    centre's lag after its source edge (ps)."""
-    vdd = setup.params.get("vdd", 0.7)
-    level = vdd / 2
-    release = ring.T_RELEASE - ring.REF_TO_PULSE
-    codes = [(band, ring.FINES // 2, 0.0)]
+# ------------------------------------------------------------------------------
+# Paused ring bench run
+# ------------------------------------------------------------------------------
+# The pulses of a sweep are placed from the ring's own free-running edges. The
+# run pauses after the free stretch, takes the reference edges placed from it,
+# and runs on, so the free stretch is simulated once. The deck is the ring
+# bench deck without its control block, and ngspice takes its commands through
+# a pipe.
+#
+# A PWL source that is altered in a paused run sets no further breakpoints, so
+# the run would step over the reference edges. Each corner of the new edges is
+# therefore made a breakpoint by a stop at it, which the run then resumes from.
 
-    # free run after the releasing pulse
-    start = ring.T_RELEASE + 0.5e-9
-    stop = ring.T_RELEASE + FREE_RUN
-    waves = ring.run(setup, f"{name}_free", ring.stimulus(vdd, codes, stop, references=[release], inj_en=True,
-                                                          max_step=MAX_STEP))
-    rises = measure.crossings(waves["time"], waves["v(tap_p)"], level, "rise")
-    rises = rises[rises > start]
-    if rises.size < 4:
-        raise spice.SimulationError(f"{setup.folder.name}: {rises.size} tap_p rises in the free run")
-    period = float(np.polyfit(np.arange(rises.size), rises, 1)[0])
-    found, widths = _pulses(waves, level)
-    if found.size != 1:
-        raise spice.SimulationError(f"{setup.folder.name}: {found.size} pulses for the releasing edge")
-    lag = float(found[0] - release)
-    width = float(widths[0]) * 1e12
-    points_ps = sweep_points(points_ps, width, nominal_width_ps)
+PROMPT = re.compile(r"^ngspice \d+ -> ", re.M)
 
-    # Each pulse lands at its point from the expected neutral delay. A pulse moves the later edges, so the
-    # next one is placed after a shift guessed from a line limited to 5 ps.
-    neutral = period - neutral_ps * 1e-12
-    first = rises[-1] + 2 * period
-    centres, moved = [], 0.0
-    for k, point in enumerate(points_ps):
-        delay = neutral + point * 1e-12
-        centres.append(first + k * SPACING * period + delay + moved)
-        moved += float(np.clip(SLOPE_GUESS * point, -5.0, 5.0)) * 1e-12
-    sources = [centre - lag for centre in centres]
-    stop = centres[-1] + (SPACING + AFTER[1] + 1) * period
-    waves = ring.run(setup, name, ring.stimulus(vdd, codes, stop, references=[release] + sources, inj_en=True,
-                                                max_step=MAX_STEP))
-    found, widths = _pulses(waves, level)
-    if found.size != len(sources) + 1:
-        raise spice.SimulationError(f"{setup.folder.name}: {found.size - 1} pulses for {len(sources)} reference edges")
-    time = waves["time"]
-    edges = np.append(np.array(sources[1:]), time[-1])
-    leads = ring.sense_decisions(time, waves["v(lead_sense)"], found[1:] + widths[1:] / 2, edges, vdd)
-    keep = time > first - 3 * period
-    delays, shifts = ring.injection_shifts(time[keep], waves["v(tap_p)"][keep], waves["v(pulse)"][keep], level,
-                                           period, before=BEFORE, after=AFTER)
-    return {"delays": delays, "shifts": shifts, "leads": leads, "period": period, "width_ps": width,
-            "lag_ps": float(np.mean(found[1:] - np.array(sources))) * 1e12}
+
+class PausedRun:
+    """One ring bench run in setup.folder/name, held in a simulator slot until closed."""
+
+    def __init__(self, setup, name, stimulus, minutes=60):
+        self.folder = Path(setup.folder) / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck = (spice.BENCH / f"{ring.BENCH}.sp").read_text()
+        control = re.search(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?", deck)
+        written = control and re.search(r"(?im)^\s*wrdata\s+\S+\s+(.+?)\s*$", control[0])
+        if not written:
+            raise spice.SimulationError(f"the {ring.BENCH} deck has no control block that writes its waveforms")
+        self.vectors = written[1]
+        settings = [line.strip() for line in control[0].splitlines()[1:]
+                    if re.match(r"(?i)\s*(set|option)\b", line)]
+        (self.folder / "bench.sp").write_text(deck.replace(control[0], ""))
+        (self.folder / "corner.spice").write_text(spice.corner_file(setup, ["ring"]))
+        (self.folder / "stimulus.spice").write_text(stimulus if stimulus.endswith("\n") else stimulus + "\n")
+        for stale in self.folder.glob("*.dat"):
+            stale.unlink()
+
+        environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+        if "SPICE_USERINIT_DIR" not in os.environ:
+            spice._init_file(self.folder)
+            environment["SPICE_USERINIT_DIR"] = str(self.folder)
+        self.log, self.commands, self.marks, self.now, self.started = [], [], 0, 0.0, False
+        self.slot = spice.simulator_slot()
+        self.slot.__enter__()
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", "bench.sp"], cwd=self.folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            self.slot.__exit__(None, None, None)
+            raise spice.SimulationError("ngspice is not on the PATH") from None
+        self.expired = threading.Event()
+        self.timer = threading.Timer(minutes * 60, self._expire)
+        self.timer.start()
+        self.minutes = minutes
+        self.send(settings)
+
+    def _expire(self):
+        self.expired.set()
+        self.process.kill()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close(failed=kind is not None)
+        return False
+
+    def send(self, lines):
+        """Feed command lines and wait until ngspice has carried them out."""
+        self.marks += 1
+        mark = f"@@pause{self.marks}"
+        text = "\n".join(list(lines) + [f"echo {mark}"]) + "\n"
+        self.commands.append(text)
+        try:
+            self.process.stdin.write(text.encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        done, output = re.compile(rf"(?m)^{mark}\s*$"), b""
+        while not done.search(output.decode(errors="replace")):
+            chunk = os.read(self.process.stdout.fileno(), 1 << 16)
+            if not chunk:
+                break
+            output += chunk
+        output = output.decode(errors="replace")
+        self.log.append(output)
+        if self.expired.is_set():
+            raise spice.SimulationError(f"{self.folder.name}: ngspice ran past {self.minutes} minutes")
+        spice.check(PROMPT.sub("", output), "run", self.folder)
+        if not done.search(output):
+            raise spice.SimulationError(f"{self.folder.name}: ngspice stopped before it had run every command; "
+                                        f"see {self.folder / 'run.log'}")
+
+    def advance(self, stop, stem, corners=()):
+        """Run on to just past stop, with a time point on each corner, and return every waveform so far."""
+        times = sorted(float(corner) for corner in corners)
+        if times and times[0] <= self.now:
+            raise spice.SimulationError(f"{self.folder.name}: a reference edge at {times[0] * 1e9:.4f} ns is not "
+                                        f"after the pause at {self.now * 1e9:.4f} ns")
+        lines = []
+        for corner in sorted(corners, key=float) + [f"{stop:.9g}"]:
+            lines += [f"stop when time > {corner}", "resume" if self.started else "run", "delete all"]
+            self.started = True
+        self.send(lines + [f"wrdata {stem}.dat {self.vectors}"])
+        waves = spice.read_waves(self.folder / f"{stem}.dat")
+        self.now = float(waves["time"][-1])
+        if self.now <= stop:
+            raise spice.SimulationError(f"{self.folder.name}: the run ended at {self.now * 1e9:.4f} ns, "
+                                        f"before {stop * 1e9:.4f} ns")
+        return waves
+
+    def alter(self, source, pwl):
+        self.send([f"alter @{source}[pwl] = [ {pwl} ]"])
+
+    def close(self, failed=False):
+        if self.process is None:
+            return
+        try:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            rest = self.process.stdout.read().decode(errors="replace")
+            self.process.stdout.close()
+            _, status, usage = os.wait4(self.process.pid, 0)
+        finally:
+            self.timer.cancel()
+            self.slot.__exit__(None, None, None)
+        spice.book(usage.ru_utime + usage.ru_stime)
+        self.log.append(rest)
+        (self.folder / "run.log").write_text("".join(self.log))
+        (self.folder / "commands.txt").write_text("".join(self.commands) + "quit\n")
+        self.process, returncode = None, os.waitstatus_to_exitcode(status)
+        if not failed:
+            spice.check(PROMPT.sub("", "".join(self.log)), "run", self.folder, returncode)
+
+
+def reference_pwl(vdd, codes, references):
+    """PWL text of the reference source for these rises, and its corner times as written."""
+    text = ring.stimulus(vdd, codes, RUN_LIMIT, references=references, inj_en=True, max_step=MAX_STEP)
+    found = re.search(r"(?m)^(Vsrc_ref)\s+\S+\s+\S+\s+PWL\((.*)\)\s*$", text)
+    if not found:
+        raise spice.SimulationError("the ring stimulus has no PWL reference source Vsrc_ref")
+    return found[1].lower(), found[2], found[2].split()[0::2]
+
+
+# ------------------------------------------------------------------------------
+# Injection sweeps
+# ------------------------------------------------------------------------------
+
+class Sweep:
+    """Injection pulses on one netlist in one paused run: the free stretch gives the period, the phase, and the
+    releasing pulse's width and lag, and each call of pulses() adds pulses after the last."""
+
+    def __init__(self, setup, band, name="sweep"):
+        self.vdd = setup.params.get("vdd", 0.7)
+        self.level = self.vdd / 2
+        self.codes = [(band, ring.FINES // 2, 0.0)]
+        self.release = ring.T_RELEASE - ring.REF_TO_PULSE
+        self.references = [self.release]
+        self.run = PausedRun(setup, name, ring.stimulus(self.vdd, self.codes, RUN_LIMIT, references=self.references,
+                                                        inj_en=True, max_step=MAX_STEP))
+        self.name = Path(setup.folder).name
+        try:
+            self._free()
+        except BaseException:
+            self.run.close(failed=True)
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.run.close(failed=kind is not None)
+        return False
+
+    def _free(self):
+        waves = self.run.advance(ring.T_RELEASE + FREE_RUN, "free")
+        rises = measure.crossings(waves["time"], waves["v(tap_p)"], self.level, "rise")
+        rises = rises[rises > ring.T_RELEASE + SETTLE]
+        if rises.size < 4:
+            raise spice.SimulationError(f"{self.name}: {rises.size} tap_p rises in the free run")
+        self.period = float(np.polyfit(np.arange(rises.size), rises, 1)[0])
+        found, widths = _pulses(waves, self.level)
+        if found.size != 1:
+            raise spice.SimulationError(f"{self.name}: {found.size} pulses for the releasing edge")
+        self.lag = float(found[0] - self.release)
+        self.width_ps = float(widths[0]) * 1e12
+        self.earliest = float(rises[-1])
+
+    def _place(self, points_ps, neutral_ps):
+        """Pulse centres for the points, from the earliest tap_p rise that leaves every reference edge after the
+        pause."""
+        neutral = self.period - neutral_ps * 1e-12
+        for later in range(SPACING + 1):
+            first = self.earliest + later * self.period
+            centres, moved = [], 0.0
+            for k, point in enumerate(points_ps):
+                centres.append(first + k * SPACING * self.period + neutral + point * 1e-12 + moved)
+                moved += float(np.clip(SLOPE_GUESS * point, -5.0, 5.0)) * 1e-12
+            if centres[0] - self.lag - ring.EDGE / 2 > self.run.now + PAUSE_MARGIN:
+                return first, centres
+        raise spice.SimulationError(f"{self.name}: no pulse placement clears the pause")
+
+    def pulses(self, points_ps, neutral_ps, nominal_width_ps=None, stem="sweep"):
+        """One pulse at each point from the neutral lateness neutral_ps. Returns delays, shifts (s) and the
+        sensor's decision after each pulse, the ring period, and the releasing pulse's width and the pulse
+        centre's lag after its source edge (ps)."""
+        points_ps = sweep_points(points_ps, self.width_ps, nominal_width_ps)
+        first, centres = self._place(points_ps, neutral_ps)
+        sources = [centre - self.lag for centre in centres]
+        self.references += sources
+        source, pwl, corners = reference_pwl(self.vdd, self.codes, self.references)
+        self.run.alter(source, pwl)
+
+        # The run pauses once the last pulse's sensor window, one spacing after its source edge, has closed.
+        end = sources[-1] + SPACING * self.period
+        waves = self.run.advance(end, stem, [corner for corner in corners if float(corner) > self.run.now])
+        found, widths = _pulses(waves, self.level)
+        mine = found > sources[0]
+        if mine.sum() != len(sources):
+            raise spice.SimulationError(f"{self.name}: {int(mine.sum())} pulses for {len(sources)} reference edges")
+        found, widths = found[mine], widths[mine]
+        time = waves["time"]
+        edges = np.append(np.array(sources[1:]), end)
+        leads = ring.sense_decisions(time, waves["v(lead_sense)"], found + widths / 2, edges, self.vdd)
+        keep = time > first - 2.5 * self.period
+        delays, shifts = ring.injection_shifts(time[keep], waves["v(tap_p)"][keep], waves["v(pulse)"][keep],
+                                               self.level, self.period, before=BEFORE, after=AFTER)
+        rises = measure.crossings(time, waves["v(tap_p)"], self.level, "rise")
+        rises = rises[rises > found[-1]]
+        if rises.size <= AFTER[1]:
+            raise spice.SimulationError(f"{self.name}: {rises.size} tap_p rises after the last pulse")
+        self.earliest = float(rises[AFTER[1]]) + self.period
+        return {"delays": delays, "shifts": shifts, "leads": leads, "period": self.period, "width_ps": self.width_ps,
+                "lag_ps": float(np.mean(found - np.array(sources))) * 1e12}
 
 
 def sensed(delays, shifts, leads, period):
@@ -519,36 +717,48 @@ def seed_figures(setup, band, lsb_pct=FINE_LSB_PCT, anchor=None):
     """Injection neutral point and peaks, the sensor's zero and the equilibrium of one netlist.
 
     The netlist without offsets (no anchor) is swept wider around a guessed neutral point. A seed's sweep is
-    centred on the anchor's neutral point, with its grid on the anchor's zero. A zero that falls outside the
-    grid gets a second grid, 1 ps apart, around where the first sweep put it.
+    centred on the anchor's neutral point, with its grid on the anchor's zero. A peak that is the last point on
+    its side gets the further points, and a zero that falls outside the grid gets a second grid, 1 ps apart,
+    around where the first sweep put it. Both follow in the same run.
     """
     if anchor is None:
-        injected = injection(setup, band, grid_points(SKEW_GUESS_PS) + SWEEP_WIDE_PS, NEUTRAL_GUESS_PS)
+        points, more, neutral_ps, width_ps = (grid_points(SKEW_GUESS_PS) + SWEEP_WIDE_PS, SWEEP_WIDE_MORE_PS,
+                                              NEUTRAL_GUESS_PS, None)
     else:
-        injected = injection(setup, band, grid_points(anchor["skew_ps"]) + SWEEP_PS, anchor["neutral_ps"],
-                             anchor["width_ps"])
-    delays, shifts, leads, period = (injected[key] for key in ("delays", "shifts", "leads", "period"))
-    try:
-        found = sensed(delays, shifts, leads, period)
-        refined = found["gap"] > REFINE_GAP_PS * 1e-12
-        if refined:
-            skew = -float(lateness(found["zero"] - found["neutral"], period)) * 1e12
-            neutral_ps = float(lateness(found["neutral"], period)) * 1e12
-            again = injection(setup, band, grid_points(skew, reach_ps=3.0), neutral_ps, name="grid")
-            delays = np.concatenate([delays, again["delays"]])
-            shifts = np.concatenate([shifts, again["shifts"]])
-            leads = np.concatenate([leads, again["leads"]])
-            found = sensed(delays, shifts, leads, period)
-        figures = equilibrium(delays, shifts, found["zero"], found["neutral"], period, found["early"],
-                              found["late"], lsb_pct)
-    except ValueError as error:
-        raise spice.SimulationError(f"{setup.folder.name}: injection: {error}") from None
+        points, more, neutral_ps, width_ps = (grid_points(anchor["skew_ps"]) + SWEEP_PS, SWEEP_MORE_PS,
+                                              anchor["neutral_ps"], anchor["width_ps"])
+    with Sweep(setup, band) as sweep:
+        parts = [sweep.pulses(points, neutral_ps, width_ps)]
+
+        def joined():
+            return tuple(np.concatenate([part[key] for part in parts]) for key in ("delays", "shifts", "leads"))
+
+        try:
+            try:
+                found = sensed(*joined(), sweep.period)
+            except Unbracketed:
+                if not more:
+                    raise
+                parts.append(sweep.pulses(more, neutral_ps, width_ps, "more"))
+                found = sensed(*joined(), sweep.period)
+            refined = found["gap"] > REFINE_GAP_PS * 1e-12
+            if refined:
+                skew = -float(lateness(found["zero"] - found["neutral"], sweep.period)) * 1e12
+                parts.append(sweep.pulses(grid_points(skew, reach_ps=3.0),
+                                          float(lateness(found["neutral"], sweep.period)) * 1e12, stem="grid"))
+                found = sensed(*joined(), sweep.period)
+            delays, shifts, _ = joined()
+            figures = equilibrium(delays, shifts, found["zero"], found["neutral"], sweep.period, found["early"],
+                                  found["late"], lsb_pct)
+        except ValueError as error:
+            raise spice.SimulationError(f"{setup.folder.name}: injection: {error}") from None
+    period = sweep.period
     figures.update(neutral_ps=float(lateness(found["neutral"], period)) * 1e12,
                    zero_ps=float(lateness(found["zero"], period)) * 1e12,
                    zero_gap_ps=found["gap"] * 1e12, refined=int(refined), sign_errors=found["errors"],
                    sign_points=found["judged"], beta=found["beta"], early_ps=found["early"] * 1e12,
-                   late_ps=found["late"] * 1e12, period_ps=period * 1e12, width_ps=injected["width_ps"],
-                   lag_ps=injected["lag_ps"])
+                   late_ps=found["late"] * 1e12, period_ps=period * 1e12, width_ps=sweep.width_ps,
+                   lag_ps=parts[0]["lag_ps"])
     return figures
 
 
