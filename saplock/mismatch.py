@@ -553,14 +553,8 @@ class PausedRun:
 
     def advance(self, stop, stem, corners=()):
         """Run on to just past stop, with a time point on each corner, and return every waveform so far."""
-        times = sorted(float(corner) for corner in corners)
-        if times and times[0] <= self.now:
-            raise spice.SimulationError(f"{self.folder.name}: a reference edge at {times[0] * 1e9:.4f} ns is not "
-                                        f"after the pause at {self.now * 1e9:.4f} ns")
-        lines = []
-        for corner in sorted(corners, key=float) + [f"{stop:.9g}"]:
-            lines += [f"stop when time > {corner}", "resume" if self.started else "run", "delete all"]
-            self.started = True
+        lines = pause_commands(corners, stop, self.now, self.started)
+        self.started = True
         self.send(lines + [f"wrdata {stem}.dat {self.vectors}"])
         waves = spice.read_waves(self.folder / f"{stem}.dat")
         self.now = float(waves["time"][-1])
@@ -594,6 +588,43 @@ class PausedRun:
         self.process, returncode = None, os.waitstatus_to_exitcode(status)
         if not failed:
             spice.check(PROMPT.sub("", "".join(self.log)), "run", self.folder, returncode)
+
+
+def pause_commands(corners, stop, now=0.0, started=True):
+    """Commands that run on from the pause at now to just past stop, pausing just past each corner (times as
+    written in the PWL) so that the run lands on it."""
+    stop = measure.number(stop, "stop")
+    times = [measure.number(float(corner), "corner") for corner in corners]
+    if any(time <= now for time in times) or stop <= max(times + [now]):
+        raise spice.SimulationError(f"the corners and the stop at {stop * 1e9:.4f} ns must all lie after the "
+                                    f"pause at {now * 1e9:.4f} ns, with the stop last")
+    lines = []
+    for corner in sorted(corners, key=float) + [f"{stop:.9g}"]:
+        lines += [f"stop when time > {corner}", "resume" if started else "run", "delete all"]
+        started = True
+    return lines
+
+
+def place(points_ps, neutral_ps, period, lag, earliest, pause):
+    """Rise that the first pulse follows and the pulse centres (s) for points (ps) from the neutral lateness
+    neutral_ps, from the earliest tap_p rise whose pulses all have their reference edges after the pause.
+
+    A pulse moves the later edges, so each next one is placed after a shift guessed from a line limited to 5 ps.
+    """
+    period, lag, earliest, pause = (measure.number(value, name) for value, name in
+                                    ((period, "period"), (lag, "lag"), (earliest, "earliest"), (pause, "pause")))
+    if not points_ps or period <= 0:
+        raise ValueError("the placement needs points and a positive period")
+    neutral = period - measure.number(neutral_ps, "neutral_ps") * 1e-12
+    for later in range(SPACING + 1):
+        first = earliest + later * period
+        centres, moved = [], 0.0
+        for k, point in enumerate(points_ps):
+            centres.append(first + k * SPACING * period + neutral + measure.number(point, "point") * 1e-12 + moved)
+            moved += float(np.clip(SLOPE_GUESS * point, -5.0, 5.0)) * 1e-12
+        if centres[0] - lag - ring.EDGE / 2 > pause + PAUSE_MARGIN:
+            return first, centres
+    raise ValueError("no placement within a spacing of the earliest rise clears the pause")
 
 
 def reference_pwl(vdd, codes, references):
@@ -649,32 +680,18 @@ class Sweep:
         self.width_ps = float(widths[0]) * 1e12
         self.earliest = float(rises[-1])
 
-    def _place(self, points_ps, neutral_ps):
-        """Pulse centres for the points, from the earliest tap_p rise that leaves every reference edge after the
-        pause."""
-        neutral = self.period - neutral_ps * 1e-12
-        for later in range(SPACING + 1):
-            first = self.earliest + later * self.period
-            centres, moved = [], 0.0
-            for k, point in enumerate(points_ps):
-                centres.append(first + k * SPACING * self.period + neutral + point * 1e-12 + moved)
-                moved += float(np.clip(SLOPE_GUESS * point, -5.0, 5.0)) * 1e-12
-            if centres[0] - self.lag - ring.EDGE / 2 > self.run.now + PAUSE_MARGIN:
-                return first, centres
-        raise spice.SimulationError(f"{self.name}: no pulse placement clears the pause")
-
     def pulses(self, points_ps, neutral_ps, nominal_width_ps=None, stem="sweep"):
         """One pulse at each point from the neutral lateness neutral_ps. Returns delays, shifts (s) and the
         sensor's decision after each pulse, the ring period, and the releasing pulse's width and the pulse
         centre's lag after its source edge (ps)."""
         points_ps = sweep_points(points_ps, self.width_ps, nominal_width_ps)
-        first, centres = self._place(points_ps, neutral_ps)
+        first, centres = place(points_ps, neutral_ps, self.period, self.lag, self.earliest, self.run.now)
         sources = [centre - self.lag for centre in centres]
         self.references += sources
         source, pwl, corners = reference_pwl(self.vdd, self.codes, self.references)
         self.run.alter(source, pwl)
 
-        # The run pauses once the last pulse's sensor window, one spacing after its source edge, has closed.
+        # The run pauses once the last pulse's sensor window, a spacing after its source edge, has closed.
         end = sources[-1] + SPACING * self.period
         waves = self.run.advance(end, stem, [corner for corner in corners if float(corner) > self.run.now])
         found, widths = _pulses(waves, self.level)

@@ -253,8 +253,10 @@ def test_peaks_are_read_on_each_side_and_must_be_bracketed():
     early, late = mismatch.bracketed_peaks(delays, shifts, PERIOD, PERIOD - 5e-12)
     assert early == pytest.approx(0.3 * 24e-12, rel=1e-6, abs=0) and late == pytest.approx(0.3 * 16e-12, rel=1e-6, abs=0)
     short = np.arange(-40.0, 17.0, 4.0)
-    with pytest.raises(ValueError, match="late correction peak"):
+    with pytest.raises(mismatch.Unbracketed, match="late correction peak"):
         mismatch.bracketed_peaks(*curve(short), PERIOD, PERIOD - 5e-12)
+    with pytest.raises(mismatch.Unbracketed, match="early correction peak"):
+        mismatch.bracketed_peaks(*curve(np.arange(-20.0, 41.0, 4.0)), PERIOD, PERIOD - 5e-12)
 
 
 # ------------------------------------------------------------------------------
@@ -355,3 +357,66 @@ def test_setup_includes_a_per_seed_parent_and_keeps_the_others(tmp_path):
     assert plain.includes(["ring"]).splitlines()[-1] == f".include {spice.SPICE / 'ring.sp'}"
     assert seeded.includes(["ring", "saplock"]).splitlines()[-2:] == [
         f".include {tmp_path / 'm01' / 'ring.sp'}", f".include {spice.SPICE / 'saplock.sp'}"]
+
+
+# ------------------------------------------------------------------------------
+# Pulse placement and the paused run
+# ------------------------------------------------------------------------------
+
+def test_pulses_follow_the_earliest_rise_a_spacing_apart():
+    period, lag = 220e-12, 80e-12
+    first, centres = mismatch.place([-2.0, 0.0, 10.0, -20.0], 4.0, period, lag, 3.5e-9, 3.3e-9)
+    assert first == pytest.approx(3.5e-9, abs=1e-18)
+    neutral = period - 4e-12
+    moved = np.cumsum([0.0, -0.7e-12, 0.0, 3.5e-12])
+    expected = [first + k * 4 * period + neutral + point * 1e-12 + shift
+                for k, (point, shift) in enumerate(zip([-2.0, 0.0, 10.0, -20.0], moved))]
+    assert centres == pytest.approx(expected, abs=1e-18)
+    assert np.diff(centres)[0] == pytest.approx(4 * period + 2e-12 - 0.7e-12, abs=1e-18)
+
+
+def test_pulses_wait_a_period_for_a_late_pause():
+    period, lag = 220e-12, 80e-12
+    first, centres = mismatch.place([0.0], 4.0, period, lag, 3.5e-9, 3.5e-9 + 125e-12)
+    assert first == pytest.approx(3.5e-9 + period, abs=1e-18)
+    assert centres[0] - lag - 10e-12 > 3.5e-9 + 125e-12 + mismatch.PAUSE_MARGIN
+    earlier, _ = mismatch.place([0.0], 4.0, period, lag, 3.5e-9, 3.5e-9 + 115e-12)
+    assert earlier == pytest.approx(3.5e-9, abs=1e-18)
+
+
+def test_placement_refuses_garbled_inputs():
+    with pytest.raises(ValueError):
+        mismatch.place([], 4.0, 220e-12, 80e-12, 3.5e-9, 3.3e-9)
+    with pytest.raises(ValueError):
+        mismatch.place([0.0], 4.0, float("nan"), 80e-12, 3.5e-9, 3.3e-9)
+    with pytest.raises(ValueError):
+        mismatch.place([0.0], 4.0, 220e-12, 80e-12, 3.5e-9, 5e-9)
+
+
+def test_each_corner_becomes_a_pause_before_the_stop():
+    lines = mismatch.pause_commands(["4.2e-09", "4.1e-09"], 5e-9, now=3.6e-9, started=False)
+    assert lines == ["stop when time > 4.1e-09", "run", "delete all",
+                     "stop when time > 4.2e-09", "resume", "delete all",
+                     "stop when time > 5e-09", "resume", "delete all"]
+    assert mismatch.pause_commands([], 5e-9, now=3.6e-9) == ["stop when time > 5e-09", "resume", "delete all"]
+
+
+def test_corners_at_or_before_the_pause_fail():
+    from saplock import spice
+    with pytest.raises(spice.SimulationError):
+        mismatch.pause_commands(["3.6e-09"], 5e-9, now=3.6e-9)
+    with pytest.raises(spice.SimulationError):
+        mismatch.pause_commands(["4.1e-09"], 4e-9, now=3.6e-9)
+    with pytest.raises(ValueError):
+        mismatch.pause_commands(["nan"], 5e-9, now=3.6e-9)
+
+
+def test_reference_corners_sit_on_each_edge():
+    source, pwl, corners = mismatch.reference_pwl(0.7, [(22, 128, 0.0)], [1.925e-9, 4.0e-9])
+    assert source == "vsrc_ref"
+    assert [float(corner) for corner in corners] == pytest.approx(
+        [0.0, 1.915e-9, 1.935e-9, 2.415e-9, 2.435e-9, 3.99e-9, 4.01e-9, 4.49e-9, 4.51e-9], abs=1e-15)
+    assert pwl.split()[0::2] == corners
+    # the source is driven through an inverter, so a reference rise is a falling source edge
+    assert [float(value) for value in pwl.split()[1::2][1:3]] == pytest.approx([0.7, 0.0])
+
