@@ -512,7 +512,11 @@ class PausedRun:
         self.timer = threading.Timer(minutes * 60, self._expire)
         self.timer.start()
         self.minutes = minutes
-        self.send(settings)
+        try:
+            self.send(settings)
+        except BaseException:
+            self.close(failed=True)
+            raise
 
     def _expire(self):
         self.expired.set()

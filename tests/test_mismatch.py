@@ -420,3 +420,68 @@ def test_reference_corners_sit_on_each_edge():
     # the source is driven through an inverter, so a reference rise is a falling source edge
     assert [float(value) for value in pwl.split()[1::2][1:3]] == pytest.approx([0.7, 0.0])
 
+
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import sys
+stop = 0.0
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    if words[0] == "echo":
+        print(" ".join(words[1:]), flush=True)
+    elif words[:3] == ["stop", "when", "time"]:
+        stop = float(words[4])
+    elif words[0] == "wrdata":
+        with open(words[1], "w") as out:
+            out.write("time v(tap_p)\\n")
+            for k in range(4):
+                out.write(f"{stop * k / 3 + (1e-12 if k == 3 else 0.0):.10e} 0.0\\n")
+    elif words[0] == "quit":
+        print("ngspice-45 done", flush=True)
+        break
+"""
+
+
+@pytest.fixture
+def bench_folder(tmp_path, monkeypatch):
+    from saplock import spice
+    (tmp_path / "header.spice").write_text("* corner\n")
+    (tmp_path / "cells.spice").write_text("* cells\n.subckt INVx1_ASAP7_75t_L a y vdd vss\n.ends\n")
+    monkeypatch.setattr(spice, "SLOT_DIR", tmp_path / "slots")
+    monkeypatch.setattr(spice, "SIMULATORS", 1)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    return spice.Setup("typical", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def fake_simulator(folder, monkeypatch, text):
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(text)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{__import__('os').environ['PATH']}")
+
+
+def test_paused_run_lands_past_each_stop(bench_folder, monkeypatch):
+    fake_simulator(bench_folder.folder, monkeypatch, FAKE_NGSPICE)
+    with mismatch.PausedRun(bench_folder, "sweep", ".param tstop=60n tmax=3p\n") as run:
+        waves = run.advance(3.6e-9, "free")
+        assert waves["time"][-1] == pytest.approx(3.601e-9, abs=1e-18)
+        waves = run.advance(5e-9, "sweep", ["4.1e-09"])
+        assert waves["time"][-1] > 5e-9
+    commands = (bench_folder.folder / "sweep" / "commands.txt").read_text()
+    assert "stop when time > 3.6e-09\nrun\n" in commands and "stop when time > 4.1e-09\nresume\n" in commands
+    assert ".control" not in (bench_folder.folder / "sweep" / "bench.sp").read_text()
+    assert commands.rstrip().endswith("quit")
+
+
+def test_paused_run_that_stops_early_fails(bench_folder, monkeypatch):
+    from saplock import spice
+    fake_simulator(bench_folder.folder, monkeypatch, "#!/bin/sh\necho 'Error: no circuit loaded'\nexit 1\n")
+    with pytest.raises(spice.SimulationError):
+        with mismatch.PausedRun(bench_folder, "sweep", "* stimulus\n") as run:
+            run.advance(3.6e-9, "free")
+    # the slot is free again
+    with spice.simulator_slot():
+        pass
