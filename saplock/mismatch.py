@@ -465,7 +465,8 @@ def grid_points(centre_ps, reach_ps=GRID_REACH_PS, step_ps=GRID_STEP_PS):
 # run pauses after the free stretch, takes the reference edges placed from it,
 # and runs on, so the free stretch is simulated once. The deck is the ring
 # bench deck without its control block, and ngspice takes its commands through
-# a pipe.
+# a pipe. The commands are kept in commands.txt beside the deck, so the run can
+# be repeated by hand (ngspice -p bench.sp < commands.txt).
 #
 # A PWL source that is altered in a paused run sets no further breakpoints, so
 # the run would step over the reference edges. Each corner of the new edges is
