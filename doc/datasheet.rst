@@ -205,7 +205,7 @@ reference cycle on transistors costs about a minute of CPU.
 ==========
 
 Sections 4.1 and 4.4 to 4.8 give the figures of the whole sign-off run of
-commit 809a37e (`.ci/run` on a clean clone), whose spec check ended open with
+commit 6a43c17 (`.ci/run` on a clean clone), whose spec check ended open with
 18 of 21 rows met, the three misses being the flow's rows on the pending
 list. Sections 4.2 and 4.3 give the figures of the whole sign-off run of
 commit 305d3a6, whose sensor, pulser and divider are the circuits of this
@@ -383,10 +383,10 @@ injection sweep. The residual adds one fine LSB (0.020%) for the dither.
      - Value
    * - Worst residual over 16 seeds (%)
      - at most 0.1
-     - 0.0477 (m01)
+     - 0.0476 (m01)
    * - Sensor skew range over the seeds (ps)
      -
-     - -4.32 (m11) to +1.32 (m10)
+     - -4.31 (m11) to +1.33 (m10)
    * - Worst equilibrium over the smaller-side hold range
      - at most 0.5
      - 0.31 (m01)
@@ -490,15 +490,15 @@ The lock bench gave the figures below.
    * - Equilibrium error at the dither centre (%)
      - tuning bench
      - 
-     - -0.0096
-     - +0.0014
-     - -0.0140
+     - -0.0100
+     - +0.0028
+     - -0.0145
    * - Residual free-running error, worse dither code (%)
      - tuning bench
      - at most 0.1
-     - 0.0140
-     - 0.0171
-     - 0.0174
+     - 0.0143
+     - 0.0152
+     - 0.0179
    * - Smaller-side hold range (%)
      - injection sweep
      - 
@@ -580,9 +580,9 @@ The lock bench gave the figures below.
    * - CPU of the lock bench (s)
      - 
      - 
-     - 2354
-     - 2036
-     - 2110
+     - 1964
+     - 1649
+     - 1982
 
 Outside the sign-off run, ``make agreement`` compares larger steps at N = 18
 and 12 at typical on transistors with the model fitted at that corner, each
@@ -727,9 +727,9 @@ runs at slow, the corner that the specification names.
    * - Tracking bandwidth, worst ratio (MHz)
      - model, step response
      - at most 5
-     - 2.37
-     - 2.25
-     - 2.49
+     - 2.36
+     - 2.23
+     - 2.42
    * - Tracking bandwidth, linearised (MHz)
      - model, describing function
      - 
@@ -740,8 +740,8 @@ runs at slow, the corner that the specification names.
      - model
      - 
      - 41.1
-     - 45.3
-     - 41.7
+     - 45.2
+     - 41.6
    * - Tracking dither, worst ratio (ps rms)
      - model, noiseless
      - 
@@ -817,9 +817,9 @@ runs at slow, the corner that the specification names.
    * - CPU of the blocks bench (s)
      - 
      - 
-     - 1197
-     - 1355
-     - 1723
+     - 963
+     - 1082
+     - 1365
 
 .. image:: img/phase_noise_slow.png
 

@@ -50,7 +50,7 @@ point.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `.ci/run` on a clean clone
-of commit 809a37e, whose spec check ended open (18 of 21 rows met, the three
+of commit 6a43c17, whose spec check ended open (18 of 21 rows met, the three
 misses the flow's rows on the pending list). They are schematic (transistor)
 figures from ngspice with the stated wire loads, except the rows marked model,
 which come from the phase-domain model fitted in the same run to the
@@ -65,15 +65,15 @@ the logic around the same model. No figure comes from a layout.
 | Band overlap (%) | at least 0.5 | 1.20 | 1.34 | 1.03 | blocks bench, tuning sweep |
 | Relock from standby, codes kept, worst over N, wake phase and a standby drift of up to one hold range (cycles) | at most 40 | 31 | 28 | 34 | blocks bench, model around the logic |
 | Cold start with band search (µs) | at most 5 | 1.73 | 1.48 | 1.73 | blocks bench, model around the logic |
-| Tracking bandwidth (MHz) | at most 5 | 2.37 | 2.25 | 2.49 | blocks bench, model, step response |
+| Tracking bandwidth (MHz) | at most 5 | 2.36 | 2.23 | 2.42 | blocks bench, model, step response |
 | Integrated jitter, 10 kHz to 100 MHz, random estimate and tracking dither (ps rms) | at most 3 (stretch 2.5) | | 0.82 | | blocks bench, model estimate from ISF and .noise (random 0.43) and noiseless model (dither 0.70) |
 | Start of the lock run (ps) | at least 40 | 44.6 | 43.4 | 43.6 | lock bench, settling run (model around the logic) |
 | Lock, phase error over the last 10 cycles (ps) | at most 10 | 1.94 | 1.21 | 2.31 | lock bench, transistors |
-| Residual free-running error (%) | at most 0.1 | 0.014 | 0.017 | 0.017 | lock bench, tuning bench at the dither's worse code |
+| Residual free-running error (%) | at most 0.1 | 0.014 | 0.015 | 0.018 | lock bench, tuning bench at the dither's worse code |
 | Reference spur at N = 18 (dBc) | at most -30 | -41.3 | -47.7 | -40.9 | lock bench, transistors |
 | Power at 4 GHz (mW) | at most 10 | 3.44 | | | lock bench, N = 16 on transistors |
 | Model against transistors, 20 ps step against the reference grid (%) | at most 20 | 5.7 | 11.4 | 2.5 | lock bench, transistors and model |
-| Mismatch residual, worst of 16 seeds (%) | at most 0.1 | 0.0477 | | | mismatch bench |
+| Mismatch residual, worst of 16 seeds (%) | at most 0.1 | 0.0476 | | | mismatch bench |
 | Logic cases, failures, unknown outputs after reset | at least 6, 0, 0 | 19, 0, 0 | | | logic bench (Icarus, cocotb), 2 listed misses |
 | Flow violations and slack | | open | | | the OpenROAD flow is not run yet |
 
@@ -87,13 +87,10 @@ every device's flicker raised 10 and 100 times the random part at slow
 becomes 0.53 and 1.06 ps (`make jitter-flicker`, outside the sign-off run).
 
 The benches of that sign-off run, with the planted faults' reruns, took
-17834 CPU seconds, 297 CPU minutes (`make cost`), and the run took 63 minutes
-on 8 cores, both over the project's aim of 150 CPU minutes and 60 minutes
-(pending row cost). Its faults check failed: the band_weight fault's reruns of
-the blocks bench stopped at typical and slow where the faulty bank left a ratio
-in a gap between two bands, while the fast rerun caught the fault. The fix
-came after the run (doc/failures/ci-cost.md, section 7), and the whole run has
-not been repeated since. The datasheet (doc/datasheet.rst) gives the rest, and
+15475 CPU seconds, 258 CPU minutes (`make cost`), over the project's aim of
+150 CPU minutes (pending row cost, after three recorded attempts), and the
+whole run took 49 minutes of wall time on 8 cores. All three planted faults
+were caught. The datasheet (doc/datasheet.rst) gives the rest, and
 the design review findings (doc/design_review.rst) the cases behind the
 design's changes.
 

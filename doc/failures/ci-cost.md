@@ -58,3 +58,23 @@ The injection measured at N = 12, 15 and 18 at their own lock codes, with points
 ## 7. Fourth failure: the blocks bench stopped under the band_weight fault
 
 In the same run the band_weight fault's reruns of the blocks bench stopped at typical and slow ("no band holds 3 GHz near band 57"), so the faults check failed although the fast rerun caught the fault (overlap -0.84 %). The injection's lock-code search raised where the target of a ratio lay in the gap that the faulty bank opens between two bands. A first fix took the nearer fine end there, and the injection sweep at those codes then stopped in turn, because the ring ran 2 % off the period that the pulses were placed on (a rerun of the fault at typical and slow outside the sign-off run). A ratio in a gap between two bands now has no lock codes: it is left out of the injection, the model takes its curve from the neighbouring measured ratios, the bench prints how many ratios fell in a gap (`ratios_in_gap`), and the gap fails the overlap row. Only a target past the end bands, or N = 18 in a gap (it places the release), still stops the bench. The search also keeps a band that holds the target where it ended on one that does not. Unit tests cover a gap and the end bands.
+
+## 8. Third attempt: time that no figure reads
+
+A third attempt cut simulated time inside each bench without moving a figure beyond its resolution, measured part by part at typical against reruns of 114d484 and the CI logs of 809a37e:
+
+- The injection places its pulses around each unstable zero within 5 ps of a parabola's zero from the whole-cycle run, rather than within 10 ps of a line's, which missed the final zero by up to 5.6 ps against 3.1. Accepted time steps fell by 7 to 10 % a corner (841, 859 and 1302 CPU s before against 541, 700 and 983 in the same machine's runs), with beta, the peaks, the neutral point and the release unchanged and the zeros within 0.41 ps.
+- The lock bench runs its deck on the KLU solver (the same time points, edges within 2e-16 s, 7 % less CPU on a 12 ns piece), takes the power run's band from the fit's tuning sweep and reads one period from 0.5 ns after the release (3.4390 against 3.4389 mW), reads both residual codes in one sweep from 2.5 ns after the release, and holds the divider counts' restart for 0.5 ns.
+- The mismatch bench simulates each seed's free-running stretch once: the ring bench run pauses after it, the pulses are placed from it, and the run goes on (ngspice fed its commands through a pipe, kept in the run folder). Points that no seed's figures read are left out unless a peak is left unbracketed. Simulated time fell by 28 %, and the worst residual moved from 0.0477 to 0.0476 %.
+
+Tried and not kept, each with its run:
+
+- Pulses four periods apart with the shift read on the first and second rises after a pulse (as the mismatch bench reads it) cut the injection's time steps by about a fifth, and the shifts were settled there (rises 1 and 2 match rise 3 within 0.05 ps), but relock at typical went from 31 to 80 cycles: beta moved by 0.0017 and the sensor's skew at N = 18 by 0.12 ps, and the two together move the worst case to N = 18 at 0.875 of the hold range (pending relock_margin). Three periods apart gave the same miss.
+- A largest step of 4 or 5 ps in the injection moved the release offset by 0.4 to 1.0 ps and beta at N = 12 from 0.290 to 0.306, and 3 ps in the lock bench's transistor run moved error_ps from 1.94 to 3.47 ps and the spur from -41.3 to -34.6 dBc.
+- A shorter transistor run: the last ten cycles are the tail of the 20 ps step, and cut at 14, 12 and 10 compared pulses the lock error at typical reads 3.4, 7.2 and 14.6 ps (from the waves of 809a37e).
+- Releasing the ring 1 ns after the start, where its bias has not settled (3.000 GHz read 2.998).
+- Options (gmin, rshunt, itl4, reltol) against the fast corner's step stall in the injection runs, which stalled at the same time to six digits, and a retry at 2.5 ps, which stalled again.
+
+In the sign-off run of `.ci/run` on a clean clone of 6a43c17 the blocks bench took 963, 1082 and 1365 CPU s at typical, slow and fast (the injection 619, 619 and 970), the lock bench 1964, 1649 and 1982, the mismatch bench 1164 and the logic bench 19. The faults' reruns took 513, 774 and 1075 (band_weight, which left the ratios in its gaps out of the injection and was caught at every corner, overlap -1.04, -1.15 and -0.84 %), 855, 913 and 1152 (stop_swapped, relock 80 cycles at every corner) and 3 (logic_reset). In all 15475 CPU seconds, 258 CPU minutes, against 297 before, and 49 minutes of wall time on 8 cores (the spec check 1867 s, the faults 946 s, the unit tests 149 s), which meets the 60 minutes. The 150 CPU minutes are still missed after three recorded attempts (sections 3 and 5, section 6 and this one), and on a machine with two cores the run would take about 130 minutes against CI's 120. The figure stays on the pending list (cost).
+
+What is left is structural. Every CPU second of the blocks bench counts nine times (three corners, each rerun by both circuit faults), and its largest part is the injection at three ratios, whose pulse spacing and time step are held by the relock figure's sensitivity (pending relock_margin). The lock bench's transistor run (815 to 960 s a corner) is held by its ten-cycle window on the step's tail, and its refit repeats about 560 to 790 CPU s a corner of the blocks bench's runs, because benches share no results.
