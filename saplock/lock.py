@@ -640,7 +640,7 @@ def tuned_ends(tuning):
 def middle_band(ends, frequency):
     """The band of ends ({band: (fast, slow)} in Hz) that holds the frequency nearest the middle of its fine range,
     or None."""
-    shares = {band: (1 / frequency - 1 / fast) / (1 / slow - 1 / fast) for band, (fast, slow) in ends.items()
+    shares = {band: ring.fine_share(fast, slow, frequency) for band, (fast, slow) in ends.items()
               if slow <= frequency <= fast and fast > slow}
     return min(shares, key=lambda band: abs(shares[band] - 0.5)) if shares else None
 

@@ -8,7 +8,6 @@ import re
 import resource
 import subprocess
 import sys
-import threading
 import zlib
 from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
@@ -479,8 +478,6 @@ class PausedRun:
     """One ring bench run in setup.folder/name, held in a simulator slot until closed."""
 
     def __init__(self, setup, name, stimulus, minutes=60):
-        self.folder = Path(setup.folder) / name
-        self.folder.mkdir(parents=True, exist_ok=True)
         deck = (spice.BENCH / f"{ring.BENCH}.sp").read_text()
         control = re.search(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?", deck)
         written = control and re.search(r"(?im)^\s*wrdata\s+\S+\s+(.+?)\s*$", control[0])
@@ -489,16 +486,12 @@ class PausedRun:
         self.vectors = written[1]
         settings = [line.strip() for line in control[0].splitlines()[1:]
                     if re.match(r"(?i)\s*(set|option)\b", line)]
+        self.folder = spice.bench_folder(setup, name, stimulus, ["ring"])
         (self.folder / "bench.sp").write_text(deck.replace(control[0], ""))
-        (self.folder / "corner.spice").write_text(spice.corner_file(setup, ["ring"]))
-        (self.folder / "stimulus.spice").write_text(stimulus if stimulus.endswith("\n") else stimulus + "\n")
         for stale in self.folder.glob("*.dat"):
             stale.unlink()
 
-        environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
-        if "SPICE_USERINIT_DIR" not in os.environ:
-            spice._init_file(self.folder)
-            environment["SPICE_USERINIT_DIR"] = str(self.folder)
+        environment = spice.simulator_environment(self.folder)
         self.log, self.commands, self.marks, self.now, self.started = [], [], 0, 0.0, False
         self.slot = spice.simulator_slot()
         self.slot.__enter__()
@@ -509,19 +502,13 @@ class PausedRun:
         except FileNotFoundError:
             self.slot.__exit__(None, None, None)
             raise spice.SimulationError("ngspice is not on the PATH") from None
-        self.expired = threading.Event()
-        self.timer = threading.Timer(minutes * 60, self._expire)
-        self.timer.start()
+        self.expired, self.timer = spice.watchdog(self.process, minutes)
         self.minutes = minutes
         try:
             self.send(settings)
         except BaseException:
             self.close(failed=True)
             raise
-
-    def _expire(self):
-        self.expired.set()
-        self.process.kill()
 
     def __enter__(self):
         return self

@@ -249,12 +249,18 @@ def run_bench(setup, bench, name, stimulus, parents=(), minutes=60, expect=()):
     deck = BENCH / f"{bench}.sp"
     if not deck.exists():
         raise SimulationError(f"no bench deck {deck}")
+    folder = bench_folder(setup, name, stimulus, parents)
+    (folder / "waves.dat").unlink(missing_ok=True)
+    return run_file(folder, str(deck), "waves", minutes, expect)
+
+
+def bench_folder(setup, name, stimulus, parents=()):
+    """setup.folder/NAME with the corner.spice and stimulus.spice that a bench deck includes."""
     folder = Path(setup.folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(corner_file(setup, parents))
     (folder / "stimulus.spice").write_text(stimulus if stimulus.endswith("\n") else stimulus + "\n")
-    (folder / "waves.dat").unlink(missing_ok=True)
-    return run_file(folder, str(deck), "waves", minutes, expect)
+    return folder
 
 
 # Simulators that the project's benches run at once on this machine, one a core. A sign-off run starts every
@@ -323,10 +329,8 @@ def book(seconds):
         counter.seconds += seconds
 
 
-def _simulate(arguments, folder, environment, minutes):
-    """Output, exit code and CPU seconds of one simulator run, killed past minutes."""
-    process = subprocess.Popen(arguments, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+def watchdog(process, minutes):
+    """An event that is set when the process is killed past minutes, and the started timer that kills it."""
     expired = threading.Event()
 
     def expire():
@@ -335,6 +339,24 @@ def _simulate(arguments, folder, environment, minutes):
 
     timer = threading.Timer(minutes * 60, expire)
     timer.start()
+    return expired, timer
+
+
+def simulator_environment(folder):
+    """Environment of an ngspice run in folder: one thread, and the project's .spiceinit there unless the caller's
+    own environment names one."""
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        _init_file(folder)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    return environment
+
+
+def _simulate(arguments, folder, environment, minutes):
+    """Output, exit code and CPU seconds of one simulator run, killed past minutes."""
+    process = subprocess.Popen(arguments, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    expired, timer = watchdog(process, minutes)
     try:
         output = process.stdout.read()
         _, status, usage = os.wait4(process.pid, 0)
@@ -350,10 +372,7 @@ def _simulate(arguments, folder, environment, minutes):
 def run_file(folder, deck, name, minutes=60, expect=()):
     """Run a deck file with folder as the working folder; the log is NAME.log and the waveforms NAME.dat."""
     folder = Path(folder)
-    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        _init_file(folder)
-        environment["SPICE_USERINIT_DIR"] = str(folder)
+    environment = simulator_environment(folder)
     try:
         with simulator_slot():
             output, returncode, seconds = _simulate(["ngspice", "-b", deck], folder, environment, minutes)
