@@ -78,3 +78,10 @@ Tried and not kept, each with its run:
 In the sign-off run of `.ci/run` on a clean clone of 6a43c17 the blocks bench took 963, 1082 and 1365 CPU s at typical, slow and fast (the injection 619, 619 and 970), the lock bench 1964, 1649 and 1982, the mismatch bench 1164 and the logic bench 19. The faults' reruns took 513, 774 and 1075 (band_weight, which left the ratios in its gaps out of the injection and was caught at every corner, overlap -1.04, -1.15 and -0.84 %), 855, 913 and 1152 (stop_swapped, relock 80 cycles at every corner) and 3 (logic_reset). In all 15475 CPU seconds, 258 CPU minutes, against 297 before, and 49 minutes of wall time on 8 cores (the spec check 1867 s, the faults 946 s, the unit tests 149 s), which meets the 60 minutes. The 150 CPU minutes are still missed after three recorded attempts (sections 3 and 5, section 6 and this one), and on a machine with two cores the run would take about 130 minutes against CI's 120. The figure stays on the pending list (cost).
 
 What is left is structural. Every CPU second of the blocks bench counts nine times (three corners, each rerun by both circuit faults), and its largest part is the injection at three ratios, whose pulse spacing and time step are held by the relock figure's sensitivity (pending relock_margin). The lock bench's transistor run (815 to 960 s a corner) is held by its ten-cycle window on the step's tail, and its refit repeats about 560 to 790 CPU s a corner of the blocks bench's runs, because benches share no results.
+
+Failures met on the way, each fixed in this change:
+
+- The first paused mismatch run altered the reference source's PWL while paused, and ngspice 45 sets no breakpoints for an altered PWL, so the run stepped over the new edges and the ring's rises drifted by up to 0.52 ps. Setting minbreak did not help. The run now stops just past every corner of the new edges and resumes from there, and its rises then match an uninterrupted run within 0.007 ps.
+- A shorter tail after a seed's last pulse, half a period past the last rise read, failed at seed m12 ("too few tap_p rises around the pulse"), because a late wide point has its third rise up to three periods after its pulse. The tail stays a spacing after the last source edge.
+- The lock bench's residual runs read a code's period from 1 ns after the ring's release, while the period still drifts for about 2 ns (0.0003 % at typical, up to 0.0019 % at slow). They now read from 2.5 ns. The ring sweeps elsewhere still read from 1 ns (pending sweep_start_drift).
+- The divider's counts and its delay run at N = 16 shared one run folder in the lock bench, where both run side by side and a run writes its stimulus before it waits for a simulator slot, so one could overwrite the other's. The counts now run in folders of their own. The figures of the runs compared here show no overwrite.
