@@ -75,7 +75,7 @@ Tried and not kept, each with its run:
 - Releasing the ring 1 ns after the start, where its bias has not settled (3.000 GHz read 2.998).
 - Options (gmin, rshunt, itl4, reltol) against the fast corner's step stall in the injection runs, which stalled at the same time to six digits, and a retry at 2.5 ps, which stalled again.
 
-In the sign-off run of `.ci/run` on a clean clone of 6a43c17 the blocks bench took 963, 1082 and 1365 CPU s at typical, slow and fast (the injection 619, 619 and 970), the lock bench 1964, 1649 and 1982, the mismatch bench 1164 and the logic bench 19. The faults' reruns took 513, 774 and 1075 (band_weight, which left the ratios in its gaps out of the injection and was caught at every corner, overlap -1.04, -1.15 and -0.84 %), 855, 913 and 1152 (stop_swapped, relock 80 cycles at every corner) and 3 (logic_reset). In all 15475 CPU seconds, 258 CPU minutes, against 297 before, and 49 minutes of wall time on 8 cores (the spec check 1867 s, the faults 946 s, the unit tests 149 s), which meets the 60 minutes. The 150 CPU minutes are still missed after three recorded attempts (sections 3 and 5, section 6 and this one), and on a machine with two cores the run would take about 130 minutes against CI's 120. The figure stays on the pending list (cost).
+In the sign-off run of `.ci/run` on a clean clone of 6a43c17 the blocks bench took 963, 1082 and 1365 CPU s at typical, slow and fast (the injection 619, 619 and 970), the lock bench 1964, 1649 and 1982, the mismatch bench 1164 and the logic bench 19. The faults' reruns took 513, 774 and 1075 (band_weight, which left the ratios in its gaps out of the injection and was caught at every corner, overlap -1.04, -1.15 and -0.84 %), 855, 913 and 1152 (stop_swapped, relock 80 cycles at every corner) and 3 (logic_reset). In all 15475 CPU seconds, 258 CPU minutes, against 297 before, and 49 minutes of wall time on 8 cores (the spec check 1867 s, the faults 946 s, the unit tests 149 s), which meets the 60 minutes. The 150 CPU minutes are still missed after three recorded attempts (sections 3 and 5, section 6 and this one), and on a machine with two cores the run would take about 130 minutes against CI's 120. The figure stays on the pending list (cost). A repeat of the whole run on a clean clone of 4f652c9, whose changes after 6a43c17 only share code between the simulator runs, gave the same figure in every row and took 16032 CPU seconds (267 CPU minutes) and 53 minutes of wall time, so the CPU sum varies by a few percent from run to run with the machine's load.
 
 What is left is structural. Every CPU second of the blocks bench counts nine times (three corners, each rerun by both circuit faults), and its largest part is the injection at three ratios, whose pulse spacing and time step are held by the relock figure's sensitivity (pending relock_margin). The lock bench's transistor run (815 to 960 s a corner) is held by its ten-cycle window on the step's tail, and its refit repeats about 560 to 790 CPU s a corner of the blocks bench's runs, because benches share no results.
 
