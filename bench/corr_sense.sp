@@ -54,21 +54,21 @@ Xdrv_fine5 0 vdd_aux src_fine5 fine5 INVx1_ASAP7_75t_L
 Xdrv_fine6 0 vdd_aux src_fine6 fine6 INVx1_ASAP7_75t_L
 Xdrv_fine7 0 vdd_aux src_fine7 fine7 INVx1_ASAP7_75t_L
 
-Cband0 band0 0 {2f*cap_scale*wire_scale}
-Cband1 band1 0 {2f*cap_scale*wire_scale}
-Cband2 band2 0 {2f*cap_scale*wire_scale}
-Cband3 band3 0 {2f*cap_scale*wire_scale}
-Cband4 band4 0 {2f*cap_scale*wire_scale}
-Cband5 band5 0 {2f*cap_scale*wire_scale}
-Cband6 band6 0 {2f*cap_scale*wire_scale}
-Cfine0 fine0 0 {2f*cap_scale*wire_scale}
-Cfine1 fine1 0 {2f*cap_scale*wire_scale}
-Cfine2 fine2 0 {2f*cap_scale*wire_scale}
-Cfine3 fine3 0 {2f*cap_scale*wire_scale}
-Cfine4 fine4 0 {2f*cap_scale*wire_scale}
-Cfine5 fine5 0 {2f*cap_scale*wire_scale}
-Cfine6 fine6 0 {2f*cap_scale*wire_scale}
-Cfine7 fine7 0 {2f*cap_scale*wire_scale}
+Cband0 band0 0 {w_band*cap_scale*wire_scale}
+Cband1 band1 0 {w_band*cap_scale*wire_scale}
+Cband2 band2 0 {w_band*cap_scale*wire_scale}
+Cband3 band3 0 {w_band*cap_scale*wire_scale}
+Cband4 band4 0 {w_band*cap_scale*wire_scale}
+Cband5 band5 0 {w_band*cap_scale*wire_scale}
+Cband6 band6 0 {w_band*cap_scale*wire_scale}
+Cfine0 fine0 0 {w_fine*cap_scale*wire_scale}
+Cfine1 fine1 0 {w_fine*cap_scale*wire_scale}
+Cfine2 fine2 0 {w_fine*cap_scale*wire_scale}
+Cfine3 fine3 0 {w_fine*cap_scale*wire_scale}
+Cfine4 fine4 0 {w_fine*cap_scale*wire_scale}
+Cfine5 fine5 0 {w_fine*cap_scale*wire_scale}
+Cfine6 fine6 0 {w_fine*cap_scale*wire_scale}
+Cfine7 fine7 0 {w_fine*cap_scale*wire_scale}
 
 * ------------------------------------------------------------------------------
 * Control lines
@@ -90,10 +90,10 @@ Xdrv_restart 0 vdd_aux src_restart restart INVx1_ASAP7_75t_L
 Xdrv_ref     0 vdd_aux src_ref     ref     INVx1_ASAP7_75t_L
 
 Cen      en      0 {2f*cap_scale*wire_scale}
-Cinj_en  inj_en  0 {2f*cap_scale*wire_scale}
-Carm     arm     0 {2f*cap_scale*wire_scale}
-Crel     rel     0 {1f*cap_scale*wire_scale}
-Crestart restart 0 {2f*cap_scale*wire_scale}
+Cinj_en  inj_en  0 {w_inj_en*cap_scale*wire_scale}
+Carm     arm     0 {w_ring_en*cap_scale*wire_scale}
+Crel     rel     0 {w_rel*cap_scale*wire_scale}
+Crestart restart 0 {w_restart*cap_scale*wire_scale}
 Cref     ref     0 {1f*cap_scale*wire_scale}
 
 * ------------------------------------------------------------------------------
@@ -106,17 +106,17 @@ Xrefbuf  ref refb vdd_aux 0 refbuf
 Xpulser  refb inj_en pulse rel_spare refd vdd_aux 0 pulser
 Xout     tap_n clk_out vdd_aux 0 outbuf
 
-Cvbp     vbp     0 {1f*cap_scale*wire_scale}
-Ctap_p   tap_p   0 {1f*cap_scale*wire_scale}
-Ctap_n   tap_n   0 {1f*cap_scale*wire_scale}
-Crefb    refb    0 {1f*cap_scale*wire_scale}
-Cpulse   pulse   0 {1f*cap_scale*wire_scale}
+Cvbp     vbp     0 {w_vbp*cap_scale*wire_scale}
+Ctap_p   tap_p   0 {w_tap_out*cap_scale*wire_scale}
+Ctap_n   tap_n   0 {w_tap_out*cap_scale*wire_scale}
+Crefb    refb    0 {w_refb*cap_scale*wire_scale}
+Cpulse   pulse   0 {w_pulse*cap_scale*wire_scale}
 Cclk_out clk_out 0 {10f*cap_scale}
 
 * loads of the pulser's other outputs and of tap_p
 Nrel_spare 0 rel_spare 0 0 nmos_lvt l=20n nfin=12
 Crel_spare rel_spare 0 {1f*cap_scale*wire_scale}
-Crefd      refd 0 {1f*cap_scale*wire_scale}
+Crefd      refd 0 {w_refd*cap_scale*wire_scale}
 Nrefd_p    refd_x refd vdd_aux vdd_aux pmos_lvt l=20n nfin=1
 Nrefd_n    refd_x refd 0 0 nmos_lvt l=20n nfin=1
 Crefd_x    refd_x 0 {0.15f*cap_scale*wire_scale}

@@ -44,7 +44,7 @@ Nload2 div_x div vdd vdd pmos_lvt l=20n nfin=1
 
 * wire loads
 Cw_clk  clk     0 {1f*cap_scale*wire_scale}
-Cw_rst  restart 0 {2f*cap_scale*wire_scale}
+Cw_rst  restart 0 {w_restart*cap_scale*wire_scale}
 Cw_n0   n0      0 {2f*cap_scale*wire_scale}
 Cw_n1   n1      0 {2f*cap_scale*wire_scale}
 Cw_n2   n2      0 {2f*cap_scale*wire_scale}

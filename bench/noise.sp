@@ -108,7 +108,7 @@ Xpoint24 sum23  sum24 band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine
 * Bias and its load
 * ------------------------------------------------------------------------------
 Xbias   en vbp_bias vdd 0 bias
-Cw_vbp  vbp_bias 0 {1f*cap_scale*wire_scale}
+Cw_vbp  vbp_bias 0 {w_vbp*cap_scale*wire_scale}
 
 Vl1_inp l1_inp 0 {inp_1}
 Vl1_inn l1_inn 0 {inn_1}

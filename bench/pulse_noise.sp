@@ -49,10 +49,10 @@ Nrel     vdd    rel  0   0   nmos_lvt l=20n nfin=12
 Nload1   refd_b refd 0   0   nmos_lvt l=20n nfin=1
 Nload2   refd_b refd vdd vdd pmos_lvt l=20n nfin=1
 
-Cw_refb  refb   0 {1f*cap_scale*wire_scale}
-Cw_pulse pulse  0 {1f*cap_scale*wire_scale}
-Cw_rel   rel    0 {1f*cap_scale*wire_scale}
-Cw_refd  refd   0 {1f*cap_scale*wire_scale}
+Cw_refb  refb   0 {w_refb*cap_scale*wire_scale}
+Cw_pulse pulse  0 {w_pulse*cap_scale*wire_scale}
+Cw_rel   rel    0 {w_rel*cap_scale*wire_scale}
+Cw_refd  refd   0 {w_refd*cap_scale*wire_scale}
 Cload    refd_b 0 {0.15f*cap_scale*wire_scale}
 
 * ------------------------------------------------------------------------------

@@ -49,16 +49,16 @@ Nload1 refd_b refd 0   0   nmos_lvt l=20n nfin=1
 Nload2 refd_b refd vdd vdd pmos_lvt l=20n nfin=1
 
 * wire loads
-Cw_en    inj_en   0 {2f*cap_scale*wire_scale}
-Cw_arm   arm      0 {2f*cap_scale*wire_scale}
-Cw_refb  refb     0 {1f*cap_scale*wire_scale}
-Cw_pulse pulse    0 {1f*cap_scale*wire_scale}
-Cw_rel   rel      0 {1f*cap_scale*wire_scale}
-Cw_refd  refd     0 {1f*cap_scale*wire_scale}
-Cw_tap_p tap_p    0 {1f*cap_scale*wire_scale}
-Cw_tap_n tap_n    0 {1f*cap_scale*wire_scale}
-Cw_on    band_on  0 {2f*cap_scale*wire_scale}
-Cw_off   band_off 0 {2f*cap_scale*wire_scale}
+Cw_en    inj_en   0 {w_inj_en*cap_scale*wire_scale}
+Cw_arm   arm      0 {w_ring_en*cap_scale*wire_scale}
+Cw_refb  refb     0 {w_refb*cap_scale*wire_scale}
+Cw_pulse pulse    0 {w_pulse*cap_scale*wire_scale}
+Cw_rel   rel      0 {w_rel*cap_scale*wire_scale}
+Cw_refd  refd     0 {w_refd*cap_scale*wire_scale}
+Cw_tap_p tap_p    0 {(w_tap+w_tap_out)*cap_scale*wire_scale}
+Cw_tap_n tap_n    0 {(w_tap+w_tap_out)*cap_scale*wire_scale}
+Cw_on    band_on  0 {w_band*cap_scale*wire_scale}
+Cw_off   band_off 0 {w_band*cap_scale*wire_scale}
 Cload    refd_b   0 {0.15f*cap_scale*wire_scale}
 
 * ------------------------------------------------------------------------------

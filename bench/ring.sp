@@ -49,26 +49,26 @@ Xdrv_arm    0 vdd_aux src_arm    arm    INVx1_ASAP7_75t_L
 Xdrv_ref    0 vdd_aux src_ref    ref    INVx1_ASAP7_75t_L
 Xdrv_restart 0 vdd_aux src_restart restart INVx1_ASAP7_75t_L
 
-Cw_band0    band0   0 {2f*cap_scale*wire_scale}
-Cw_band1    band1   0 {2f*cap_scale*wire_scale}
-Cw_band2    band2   0 {2f*cap_scale*wire_scale}
-Cw_band3    band3   0 {2f*cap_scale*wire_scale}
-Cw_band4    band4   0 {2f*cap_scale*wire_scale}
-Cw_band5    band5   0 {2f*cap_scale*wire_scale}
-Cw_band6    band6   0 {2f*cap_scale*wire_scale}
-Cw_fine0    fine0   0 {2f*cap_scale*wire_scale}
-Cw_fine1    fine1   0 {2f*cap_scale*wire_scale}
-Cw_fine2    fine2   0 {2f*cap_scale*wire_scale}
-Cw_fine3    fine3   0 {2f*cap_scale*wire_scale}
-Cw_fine4    fine4   0 {2f*cap_scale*wire_scale}
-Cw_fine5    fine5   0 {2f*cap_scale*wire_scale}
-Cw_fine6    fine6   0 {2f*cap_scale*wire_scale}
-Cw_fine7    fine7   0 {2f*cap_scale*wire_scale}
+Cw_band0    band0   0 {w_band*cap_scale*wire_scale}
+Cw_band1    band1   0 {w_band*cap_scale*wire_scale}
+Cw_band2    band2   0 {w_band*cap_scale*wire_scale}
+Cw_band3    band3   0 {w_band*cap_scale*wire_scale}
+Cw_band4    band4   0 {w_band*cap_scale*wire_scale}
+Cw_band5    band5   0 {w_band*cap_scale*wire_scale}
+Cw_band6    band6   0 {w_band*cap_scale*wire_scale}
+Cw_fine0    fine0   0 {w_fine*cap_scale*wire_scale}
+Cw_fine1    fine1   0 {w_fine*cap_scale*wire_scale}
+Cw_fine2    fine2   0 {w_fine*cap_scale*wire_scale}
+Cw_fine3    fine3   0 {w_fine*cap_scale*wire_scale}
+Cw_fine4    fine4   0 {w_fine*cap_scale*wire_scale}
+Cw_fine5    fine5   0 {w_fine*cap_scale*wire_scale}
+Cw_fine6    fine6   0 {w_fine*cap_scale*wire_scale}
+Cw_fine7    fine7   0 {w_fine*cap_scale*wire_scale}
 Cw_en       en      0 {2f*cap_scale*wire_scale}
-Cw_arm      arm     0 {2f*cap_scale*wire_scale}
-Cw_inj_en   inj_en  0 {2f*cap_scale*wire_scale}
+Cw_arm      arm     0 {w_ring_en*cap_scale*wire_scale}
+Cw_inj_en   inj_en  0 {w_inj_en*cap_scale*wire_scale}
 Cw_ref      ref     0 {1f*cap_scale*wire_scale}
-Cw_restart  restart 0 {2f*cap_scale*wire_scale}
+Cw_restart  restart 0 {w_restart*cap_scale*wire_scale}
 
 * ------------------------------------------------------------------------------
 * Reference path
@@ -76,10 +76,10 @@ Cw_restart  restart 0 {2f*cap_scale*wire_scale}
 Xrefbuf  ref refb vdd_aux 0 refbuf
 Xpulser  refb inj_en pulse rel refd vdd_aux 0 pulser
 
-Cw_refb  refb  0 {1f*cap_scale*wire_scale}
-Cw_pulse pulse 0 {1f*cap_scale*wire_scale}
-Cw_rel   rel   0 {1f*cap_scale*wire_scale}
-Cw_refd  refd  0 {1f*cap_scale*wire_scale}
+Cw_refb  refb  0 {w_refb*cap_scale*wire_scale}
+Cw_pulse pulse 0 {w_pulse*cap_scale*wire_scale}
+Cw_rel   rel   0 {w_rel*cap_scale*wire_scale}
+Cw_refd  refd  0 {w_refd*cap_scale*wire_scale}
 
 * detector input on refd
 Nrefd_p  refd_x refd vdd_aux vdd_aux pmos_lvt l=20n nfin=1
@@ -94,9 +94,9 @@ Xring    band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4
 +        vbp pulse rel arm tap_p tap_n vdd_ring 0 ring
 Xoutbuf  tap_n clk_out vdd_aux 0 outbuf
 
-Cw_vbp   vbp     0 {1f*cap_scale*wire_scale}
-Cw_tap_p tap_p   0 {1f*cap_scale*wire_scale}
-Cw_tap_n tap_n   0 {1f*cap_scale*wire_scale}
+Cw_vbp   vbp     0 {w_vbp*cap_scale*wire_scale}
+Cw_tap_p tap_p   0 {w_tap_out*cap_scale*wire_scale}
+Cw_tap_n tap_n   0 {w_tap_out*cap_scale*wire_scale}
 Cclk_out clk_out 0 {10f*cap_scale}
 
 * divider input inverter on tap_p
@@ -110,7 +110,7 @@ Cw_div_in div_in 0 {1f*cap_scale*wire_scale}
 * The sensor loads the taps, pulse and refb as in the top level, and its output
 * drives a wire and one logic input.
 Xsense   tap_p tap_n pulse refb restart lead_sense vdd_aux 0 corr_sense
-Cw_lead  lead_sense 0 {1f*cap_scale*wire_scale}
+Cw_lead  lead_sense 0 {w_late*cap_scale*wire_scale}
 Xlogic   0 vdd_aux lead_sense lead_x INVx1_ASAP7_75t_L
 Cw_lead_x lead_x 0 {0.15f*cap_scale*wire_scale}
 

@@ -65,27 +65,27 @@ Nload3 outside_x outside 0   0   nmos_lvt l=20n nfin=1
 Nload4 outside_x outside vdd vdd pmos_lvt l=20n nfin=1
 
 * wire loads
-Cw_refb  refb     0 {1f*cap_scale*wire_scale}
-Cw_pulse pulse    0 {1f*cap_scale*wire_scale}
-Cw_rel   rel      0 {1f*cap_scale*wire_scale}
-Cw_refd  refd     0 {1f*cap_scale*wire_scale}
-Cw_tap   tap_p    0 {1f*cap_scale*wire_scale}
+Cw_refb  refb     0 {w_refb*cap_scale*wire_scale}
+Cw_pulse pulse    0 {w_pulse*cap_scale*wire_scale}
+Cw_rel   rel      0 {w_rel*cap_scale*wire_scale}
+Cw_refd  refd     0 {w_refd*cap_scale*wire_scale}
+Cw_tap   tap_p    0 {w_tap_out*cap_scale*wire_scale}
 Cw_div   div      0 {1f*cap_scale*wire_scale}
 Cw_lead  lead     0 {2f*cap_scale*wire_scale}
 Cw_out   outside  0 {2f*cap_scale*wire_scale}
 Cw_out_x outside_x 0 {0.15f*cap_scale*wire_scale}
-Cw_rst   restart  0 {2f*cap_scale*wire_scale}
-Cw_en    inj_en   0 {2f*cap_scale*wire_scale}
-Cw_arm   arm      0 {2f*cap_scale*wire_scale}
+Cw_rst   restart  0 {w_restart*cap_scale*wire_scale}
+Cw_en    inj_en   0 {w_inj_en*cap_scale*wire_scale}
+Cw_arm   arm      0 {w_ring_en*cap_scale*wire_scale}
 Cw_n0    n0       0 {2f*cap_scale*wire_scale}
 Cw_n1    n1       0 {2f*cap_scale*wire_scale}
 Cw_n2    n2       0 {2f*cap_scale*wire_scale}
 Cw_n3    n3       0 {2f*cap_scale*wire_scale}
 Cw_n4    n4       0 {2f*cap_scale*wire_scale}
-Cw_sp    stage_p  0 {1f*cap_scale*wire_scale}
-Cw_sn    stage_n  0 {1f*cap_scale*wire_scale}
-Cw_on    band_on  0 {2f*cap_scale*wire_scale}
-Cw_off   band_off 0 {2f*cap_scale*wire_scale}
+Cw_sp    stage_p  0 {(w_tap+w_tap_out)*cap_scale*wire_scale}
+Cw_sn    stage_n  0 {(w_tap+w_tap_out)*cap_scale*wire_scale}
+Cw_on    band_on  0 {w_band*cap_scale*wire_scale}
+Cw_off   band_off 0 {w_band*cap_scale*wire_scale}
 Cload    lead_x   0 {0.15f*cap_scale*wire_scale}
 
 * ------------------------------------------------------------------------------

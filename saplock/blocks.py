@@ -115,7 +115,7 @@ def run(setup):
 
     # random jitter, a model estimate from the ring's ISF and .noise at its bias points at the anchor's lock
     # codes, with beta of every ratio and the model's dither
-    if setup.corner == JITTER_CORNER:
+    if setup.base == JITTER_CORNER:
         dither = {ratio: figures[f"dither_rms_ps_{ratio}"] for ratio in model.RATIOS}
         # beta of every ratio as the model takes it, so that a ratio left out in a band gap takes its neighbours'
         beta = {ratio: parameters.beta(ratio) for ratio in model.RATIOS}
@@ -130,7 +130,7 @@ def run(setup):
     # tracking bandwidth from the model's response to a step of the ring's period, with the ring's walk over a
     # reference cycle from the jitter estimate where it runs. Elsewhere the walk is left out, which gives the
     # fastest response and so the largest bandwidth against the row's maximum.
-    noise = figures["jitter_within_cycle_ps"] * 1e-12 if setup.corner == JITTER_CORNER else 0.0
+    noise = figures["jitter_within_cycle_ps"] * 1e-12 if setup.base == JITTER_CORNER else 0.0
     began = _cpu_seconds()
     # A loop whose response never settles tracks nothing, and is given half the reference rate as for a loop
     # with no dither, which no limit passes, rather than stopping the bench.

@@ -743,10 +743,10 @@ def run(setup, ratio=18):
     pool = ThreadPoolExecutor(max_workers=6)
     try:
         aside = {"divider": pool.submit(timed, "divider", timing.divider_counts)}
-        if setup.corner == FINE_STEP_CORNER:
+        if setup.base == FINE_STEP_CORNER:
             aside["fine_steps"] = pool.submit(timed, "fine_steps", ring.fine_step_figures)
         def tuned(tuning):
-            if setup.corner == "typical":
+            if setup.base == "typical":
                 aside["power"] = pool.submit(timed, "power", power_run, tuning=tuning)
 
         # model at this corner

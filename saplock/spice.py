@@ -25,6 +25,10 @@ OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi
 LEAF_CELLS = ["bias", "ring_stage", "band_bank", "fine_bank", "inj_switch", "ring_stop",
               "refbuf", "pulser", "divider", "detector", "corr_sense", "outbuf"]
 PARENTS = ["ring", "saplock"]
+# The wire loads between blocks, as .param values that the parents and the bench decks scale
+WIRES = SPICE / "wires.sp"
+# Corners outside sign-off: the doubled wire loads and the crossings of the ranges
+EXTRA_CORNERS = ROOT / "bench" / "corners.toml"
 KIT_CELLS = ["INVx1_ASAP7_75t_L"]
 
 # Lines of an ngspice log that void a run
@@ -44,8 +48,19 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def corners():
-    table = tomllib.loads(LIMITS.read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
+    """The sign-off corners, then the corners of the margins and crossings runs."""
+    found = {entry["name"]: dict(entry, base=entry["name"]) for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    for entry in tomllib.loads(EXTRA_CORNERS.read_text())["corner"]:
+        if entry["name"] in found or entry.get("base") not in found:
+            raise SimulationError(f"{EXTRA_CORNERS.name}: corner '{entry['name']}' repeats a name or has no sign-off base")
+        found[entry["name"]] = entry
+    return found
+
+
+def base_corner(name):
+    """The sign-off corner whose bench choices a corner takes; a name that signoff gives is its own base."""
+    known = corners()
+    return known[name]["base"] if name in known else name
 
 
 def corner_header(name):
@@ -94,8 +109,12 @@ class Setup:
     params: dict = field(default_factory=dict)
     parent_files: dict = field(default_factory=dict)
 
+    @property
+    def base(self):
+        return base_corner(self.corner)
+
     def includes(self, parents=()):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines = [f".include {self.header}", f".include {WIRES}", f".include {self.netlist}"]
         lines += [f".include {self.parent(name)}" for name in parents]
         return "\n".join(lines)
 

@@ -6,16 +6,16 @@
 
 * switched capacitors
 * Each capacitor is trimmed up by what its open plate load takes away, so the switched weights are binary.
-C0   node   plate0 {2.4840f*cap_scale}
-C1   node   plate1 {4.8484f*cap_scale}
-C2   node   plate2 {9.5729f*cap_scale}
-C3   node   plate3 {19.0195f*cap_scale}
-C4   node   plate4 {37.9116f*cap_scale}
-C5   node   plate5 {75.6952f*cap_scale}
-C6   node   plate6 {151.2621f*cap_scale}
+C0   node   plate0 {2.7324f*cap_scale}
+C1   node   plate1 {5.3332f*cap_scale}
+C2   node   plate2 {10.5302f*cap_scale}
+C3   node   plate3 {20.9215f*cap_scale}
+C4   node   plate4 {41.7028f*cap_scale}
+C5   node   plate5 {83.2647f*cap_scale}
+C6   node   plate6 {166.3883f*cap_scale}
 
 * switches
-Nsw0   plate0 band0 vss vss nmos_lvt l=20n nfin=3   ; 3 fins a unit keep R*C near 4 ps
+Nsw0   plate0 band0 vss vss nmos_lvt l=20n nfin=3   ; 3 fins a unit keep R*C near 4.4 ps
 Nsw1   plate1 band1 vss vss nmos_lvt l=20n nfin=6   ; 2 units, binary with its capacitor
 Nsw2   plate2 band2 vss vss nmos_lvt l=20n nfin=12  ; 4 units, binary with its capacitor
 Nsw3   plate3 band3 vss vss nmos_lvt l=20n nfin=24  ; 8 units, binary with its capacitor

@@ -10,22 +10,22 @@
 * The shunt of bits 0 and 1 is their plate wire and drain alone, so the capacitors were scaled down
 * for a smaller LSB with the ideal shunts kept, which keeps the ratio equal.
 * Bits 0 and 1 weigh the same here, because bit 0 is wired on one of the two fine nodes only.
-C0       node   plate0 {0.2674f*cap_scale}
-C1       node   plate1 {0.2674f*cap_scale}
-C2       node   plate2 {0.5350f*cap_scale}
-C3       node   plate3 {1.0700f*cap_scale}
-C4       node   plate4 {2.1399f*cap_scale}
-C5       node   plate5 {4.2797f*cap_scale}
-C6       node   plate6 {8.5595f*cap_scale}
-C7       node   plate7 {17.1190f*cap_scale}
+C0       node   plate0 {0.2941f*cap_scale}
+C1       node   plate1 {0.2941f*cap_scale}
+C2       node   plate2 {0.5885f*cap_scale}
+C3       node   plate3 {1.1770f*cap_scale}
+C4       node   plate4 {2.3539f*cap_scale}
+C5       node   plate5 {4.7077f*cap_scale}
+C6       node   plate6 {9.4154f*cap_scale}
+C7       node   plate7 {18.8309f*cap_scale}
 
 * plate shunts
-Cshunt2  plate2 vss    {0.1500f*cap_scale}
-Cshunt3  plate3 vss    {0.4500f*cap_scale}
-Cshunt4  plate4 vss    {1.0500f*cap_scale}
-Cshunt5  plate5 vss    {2.2500f*cap_scale}
-Cshunt6  plate6 vss    {4.6500f*cap_scale}
-Cshunt7  plate7 vss    {9.4500f*cap_scale}
+Cshunt2  plate2 vss    {0.1650f*cap_scale}
+Cshunt3  plate3 vss    {0.4950f*cap_scale}
+Cshunt4  plate4 vss    {1.1550f*cap_scale}
+Cshunt5  plate5 vss    {2.4750f*cap_scale}
+Cshunt6  plate6 vss    {5.1150f*cap_scale}
+Cshunt7  plate7 vss    {10.3950f*cap_scale}
 
 * switches
 Nsw0     plate0 fine0 vss vss nmos_lvt l=20n nfin=1   ; unit cell, its plate wire and drain are its whole shunt

@@ -32,13 +32,13 @@ Xinject tap_p tap_n pulse   vdd vss inj_switch
 Xstop   arm   rel   tap_p tap_n vdd vss ring_stop
 
 * wire loads
-Ctap_p tap_p vss {1f*cap_scale*wire_scale}
-Ctap_n tap_n vss {1f*cap_scale*wire_scale}
-Cp2    p2    vss {1f*cap_scale*wire_scale}
-Cn2    n2    vss {1f*cap_scale*wire_scale}
-Cp3    p3    vss {1f*cap_scale*wire_scale}
-Cn3    n3    vss {1f*cap_scale*wire_scale}
-Cp4    p4    vss {1f*cap_scale*wire_scale}
-Cn4    n4    vss {1f*cap_scale*wire_scale}
+Ctap_p tap_p vss {w_tap*cap_scale*wire_scale}
+Ctap_n tap_n vss {w_tap*cap_scale*wire_scale}
+Cp2    p2    vss {w_node*cap_scale*wire_scale}
+Cn2    n2    vss {w_node*cap_scale*wire_scale}
+Cp3    p3    vss {w_node3*cap_scale*wire_scale}
+Cn3    n3    vss {w_node3*cap_scale*wire_scale}
+Cp4    p4    vss {w_node*cap_scale*wire_scale}
+Cn4    n4    vss {w_node*cap_scale*wire_scale}
 
 .ends ring

@@ -7,10 +7,10 @@
 .subckt ring_stage inp inn outp outn vbp vdd vss
 
 * starving PMOS
-Nsn1  sn       vbp  vdd      vdd pmos_lvt l=20n nfin=440 ; wide so it starves lightly
-Nsn2  supply_n vbp  sn       vdd pmos_lvt l=20n nfin=440
-Nsp1  sp       vbp  vdd      vdd pmos_lvt l=20n nfin=440 ; matches Nsn
-Nsp2  supply_p vbp  sp       vdd pmos_lvt l=20n nfin=440
+Nsn1  sn       vbp  vdd      vdd pmos_lvt l=20n nfin=600 ; wide for headroom, which sets f_high at the slow corner with doubled wires
+Nsn2  supply_n vbp  sn       vdd pmos_lvt l=20n nfin=600
+Nsp1  sp       vbp  vdd      vdd pmos_lvt l=20n nfin=600 ; matches Nsn
+Nsp2  supply_p vbp  sp       vdd pmos_lvt l=20n nfin=600
 
 * main inverters
 Npn1  pn       inp  supply_n vdd pmos_lvt l=20n nfin=220 ; fins set f_high and the power

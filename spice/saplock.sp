@@ -34,30 +34,30 @@ Xdrv_ring_en  vss vdd ring_en_b ring_en  INVx1_ASAP7_75t_L
 Xdrv_inj_en   vss vdd inj_en_b inj_en   INVx1_ASAP7_75t_L
 Xdrv_restart  vss vdd restart_b restart  INVx1_ASAP7_75t_L
 
-Cw_band0    band0    vss {2f*cap_scale*wire_scale}
-Cw_band1    band1    vss {2f*cap_scale*wire_scale}
-Cw_band2    band2    vss {2f*cap_scale*wire_scale}
-Cw_band3    band3    vss {2f*cap_scale*wire_scale}
-Cw_band4    band4    vss {2f*cap_scale*wire_scale}
-Cw_band5    band5    vss {2f*cap_scale*wire_scale}
-Cw_band6    band6    vss {2f*cap_scale*wire_scale}
-Cw_fine0    fine0    vss {2f*cap_scale*wire_scale}
-Cw_fine1    fine1    vss {2f*cap_scale*wire_scale}
-Cw_fine2    fine2    vss {2f*cap_scale*wire_scale}
-Cw_fine3    fine3    vss {2f*cap_scale*wire_scale}
-Cw_fine4    fine4    vss {2f*cap_scale*wire_scale}
-Cw_fine5    fine5    vss {2f*cap_scale*wire_scale}
-Cw_fine6    fine6    vss {2f*cap_scale*wire_scale}
-Cw_fine7    fine7    vss {2f*cap_scale*wire_scale}
+Cw_band0    band0    vss {w_band*cap_scale*wire_scale}
+Cw_band1    band1    vss {w_band*cap_scale*wire_scale}
+Cw_band2    band2    vss {w_band*cap_scale*wire_scale}
+Cw_band3    band3    vss {w_band*cap_scale*wire_scale}
+Cw_band4    band4    vss {w_band*cap_scale*wire_scale}
+Cw_band5    band5    vss {w_band*cap_scale*wire_scale}
+Cw_band6    band6    vss {w_band*cap_scale*wire_scale}
+Cw_fine0    fine0    vss {w_fine*cap_scale*wire_scale}
+Cw_fine1    fine1    vss {w_fine*cap_scale*wire_scale}
+Cw_fine2    fine2    vss {w_fine*cap_scale*wire_scale}
+Cw_fine3    fine3    vss {w_fine*cap_scale*wire_scale}
+Cw_fine4    fine4    vss {w_fine*cap_scale*wire_scale}
+Cw_fine5    fine5    vss {w_fine*cap_scale*wire_scale}
+Cw_fine6    fine6    vss {w_fine*cap_scale*wire_scale}
+Cw_fine7    fine7    vss {w_fine*cap_scale*wire_scale}
 Cw_n0       n0       vss {2f*cap_scale*wire_scale}
 Cw_n1       n1       vss {2f*cap_scale*wire_scale}
 Cw_n2       n2       vss {2f*cap_scale*wire_scale}
 Cw_n3       n3       vss {2f*cap_scale*wire_scale}
 Cw_n4       n4       vss {2f*cap_scale*wire_scale}
 Cw_bias_en  bias_en  vss {2f*cap_scale*wire_scale}
-Cw_ring_en  ring_en  vss {2f*cap_scale*wire_scale}
-Cw_inj_en   inj_en   vss {2f*cap_scale*wire_scale}
-Cw_restart  restart  vss {2f*cap_scale*wire_scale}
+Cw_ring_en  ring_en  vss {w_ring_en*cap_scale*wire_scale}
+Cw_inj_en   inj_en   vss {w_inj_en*cap_scale*wire_scale}
+Cw_restart  restart  vss {w_restart*cap_scale*wire_scale}
 
 * ------------------------------------------------------------------------------
 * Reference path
@@ -87,16 +87,16 @@ Xsense   tap_p tap_n pulse refb restart late vdd vss corr_sense
 * ------------------------------------------------------------------------------
 * Wires between blocks
 * ------------------------------------------------------------------------------
-Cw_refb     refb     vss {1f*cap_scale*wire_scale}
-Cw_pulse    pulse    vss {1f*cap_scale*wire_scale}
-Cw_rel      rel      vss {1f*cap_scale*wire_scale}
-Cw_refd     refd     vss {1f*cap_scale*wire_scale}
-Cw_vbp      vbp      vss {1f*cap_scale*wire_scale}
-Cw_tap_p    tap_p    vss {1f*cap_scale*wire_scale}
-Cw_tap_n    tap_n    vss {1f*cap_scale*wire_scale}
+Cw_refb     refb     vss {w_refb*cap_scale*wire_scale}
+Cw_pulse    pulse    vss {w_pulse*cap_scale*wire_scale}
+Cw_rel      rel      vss {w_rel*cap_scale*wire_scale}
+Cw_refd     refd     vss {w_refd*cap_scale*wire_scale}
+Cw_vbp      vbp      vss {w_vbp*cap_scale*wire_scale}
+Cw_tap_p    tap_p    vss {w_tap_out*cap_scale*wire_scale}
+Cw_tap_n    tap_n    vss {w_tap_out*cap_scale*wire_scale}
 Cw_div      div      vss {1f*cap_scale*wire_scale}
 Cw_lead     lead     vss {1f*cap_scale*wire_scale}
-Cw_late     late     vss {1f*cap_scale*wire_scale}
+Cw_late     late     vss {w_late*cap_scale*wire_scale}
 Cw_outside  outside  vss {1f*cap_scale*wire_scale}
 
 .ends saplock
