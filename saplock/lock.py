@@ -3,6 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import json
+import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -85,6 +88,31 @@ GENERATOR = "saplock.lock.fit (python3 -m saplock lock)"
 
 class LockError(RuntimeError):
     """The loop did not do what the lock run requires."""
+
+
+class Progress:
+    """Comment lines on stdout as a bench's main steps finish."""
+
+    def __init__(self, title, total, write=None):
+        self.title, self.total, self.count = title, total, 0
+        self.write = write or (lambda line: (sys.stdout.write(line + "\n"), sys.stdout.flush()))
+        self.guard = threading.Lock()
+
+    def done(self, label, seconds):
+        # The lines start with '# ' and hold no ' = ', so no reader of the log takes them for figures.
+        with self.guard:
+            self.count += 1
+            self.write(f"# {self.title}: step {self.count} of {self.total} done ({label}, {seconds:.0f} s)")
+
+
+def lock_steps(base):
+    """Main steps of the lock bench at a corner of this base."""
+    steps = ["fit", "divider counts", "settle", "residual", "step start", "locked", "step against model"]
+    if base == FINE_STEP_CORNER:
+        steps.append("fine steps")
+    if base == "typical":
+        steps.append("power")
+    return steps
 
 
 @dataclass
@@ -737,20 +765,30 @@ def run(setup, ratio=18):
         figures[f"{label}_cpu_s"] = spent.seconds
         return result
 
+    progress = Progress(f"lock {setup.corner}", len(lock_steps(setup.base)))
+
+    def stepped(step, label, bench, *args, **options):
+        began = time.monotonic()
+        result = timed(label, bench, *args, **options)
+        progress.done(step, time.monotonic() - began)
+        return result
+
     # Runs that need nothing from the fit go side by side with it, each in its own simulator slot: the divider's
     # count at every ratio, the ring's fine steps around each carry, and power at 4 GHz at the corner that the
     # specification names. The power run waits for the fit's tuning sweep, whose band ends spare it a band search.
     pool = ThreadPoolExecutor(max_workers=6)
     try:
-        aside = {"divider": pool.submit(timed, "divider", timing.divider_counts)}
+        began = time.monotonic()
+        aside = {"divider": pool.submit(stepped, "divider counts", "divider", timing.divider_counts)}
         if setup.base == FINE_STEP_CORNER:
-            aside["fine_steps"] = pool.submit(timed, "fine_steps", ring.fine_step_figures)
+            aside["fine_steps"] = pool.submit(stepped, "fine steps", "fine_steps", ring.fine_step_figures)
         def tuned(tuning):
             if setup.base == "typical":
-                aside["power"] = pool.submit(timed, "power", power_run, tuning=tuning)
+                aside["power"] = pool.submit(stepped, "power", "power", power_run, tuning=tuning)
 
         # model at this corner
         parameters, band, fine, injection = fit(setup, ratio, timed, tuned)
+        progress.done("fit", time.monotonic() - began)
         vdd = setup.params.get("vdd", 0.7)
         lsb_pct = 100 * parameters.fine_step(band, fine) / parameters.period(band, fine)
         hold_pct = injection["hold_range_peak_pct"]
@@ -761,6 +799,7 @@ def run(setup, ratio=18):
         # The preset and the start-up step are chosen together, because the preset's drift moves the point where
         # the step lands; the slow side is taken first.
         preset, step = start_plan(Curve(parameters, ratio, band), preset_offset(hold_pct, lsb_pct))
+        began = time.monotonic()
         for cycles in SETTLE_CYCLES:
             name = f"{setup.corner}_settle{ratio}_{cycles}"
             result = settle.run(Path(setup.folder) / name, parameters, ratio, band, preset, step, STEP_EDGE, cycles,
@@ -776,6 +815,7 @@ def run(setup, ratio=18):
         else:
             raise LockError(f"the settling run did not turn twice and dither within {SETTLE_CYCLES[-1]} cycles")
         figures.update(settled, settle_cycles=cycles, preset_offset_lsb=preset - fine, start_step_ps=step * 1e12)
+        progress.done(f"settle{ratio}_{cycles}", time.monotonic() - began)
 
         # transistors alone, on the dither's nearer code, with a reference phase step on the first pulse after
         # release, beside the ring bench at the two dither codes and at the start code with the transistor run's
@@ -783,12 +823,12 @@ def run(setup, ratio=18):
         # The step's first decision has a known sign: the ring is early of the new grid, so late must be 0.
         low, high = settled["dither_low"], settled["dither_high"]
         start = int(round(settled["dither_centre"]))
-        residual = pool.submit(timed, "residual", residual_frequencies, band, (low, high), target)
-        at_step = pool.submit(timed, "step_start", free_running, band, start, target, max_step=MAX_STEP,
-                              name="step_start")
+        residual = pool.submit(stepped, "residual", "residual", residual_frequencies, band, (low, high), target)
+        at_step = pool.submit(stepped, "step start", "step_start", free_running, band, start, target,
+                              max_step=MAX_STEP, name="step_start")
         plan = Plan(ratio, band, fine, start, STEP, LOCKED_EDGES)
         rises = reference_edges(LOCKED_EDGES, step=STEP, step_edge=STEP_EDGE_LOCKED)
-        waves = timed("locked", transistor_run, plan, f"{setup.corner}_locked{ratio}", LOCKED_HOLD, rises)
+        waves = stepped("locked", "locked", transistor_run, plan, f"{setup.corner}_locked{ratio}", LOCKED_HOLD, rises)
 
         at_centre, worse = equilibrium(settled["dither_centre"], (low, high), tuple(residual.result()), target)
         figures.update(equilibrium_pct=at_centre, residual_pct=worse, equilibrium_ratio=abs(at_centre) / hold_pct)
@@ -809,8 +849,10 @@ def run(setup, ratio=18):
         # The transistor run's 2 ps step slows the ring by up to 0.04% against the tuning bench's 1 ps, which over
         # a reference period is more than the drift of the start code itself, so the model's ring takes its period
         # at the start code from the tuning bench at the transistor run's own step.
+        began = time.monotonic()
         figures.update(step_comparison(setup, parameters, waves, rises, ratio, band, start, at_step=at_step.result(),
                                        record=Path(setup.folder) / f"{setup.corner}_locked{ratio}" / "step.json"))
+        progress.done("step against model", time.monotonic() - began)
 
         # the runs beside the fit
         figures.update(aside["divider"].result())
