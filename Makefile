@@ -90,6 +90,30 @@ jitter-flicker:
 	    --flicker 10,100 --folder build/runs/jitter_flicker > build/jitter_flicker.log 2>&1; \
 	    status=$$?; cat build/jitter_flicker.log; exit $$status
 
+# The campaigns outside sign-off: blocks, lock and mismatch with every wire capacitor doubled, and blocks and lock at
+# the crossings of the specification's ranges. Each starts all its runs at once, the simulator slots share out the
+# cores, and its page is then written from the logs, after a failed run too. The reports alone rewrite the pages
+# from the logs that are there. LABEL names the sign-off run in SIGNOFF_SPEC whose figures the margins page takes at
+# wire_scale 1 (for example LABEL="sign-off run of 425c9ae").
+SIGNOFF_SPEC   ?= build/signoff/saplock/spec
+LABEL          ?=
+MARGINS_PAGE   := $(PYTHON) -m saplock.reports margins --signoff $(SIGNOFF_SPEC) $(if $(LABEL),--label "$(LABEL)")
+CROSSINGS_PAGE := $(PYTHON) -m saplock.reports crossings
+.PHONY: margins crossings margins-report crossings-report
+
+# The page is written without a nested make, which make -n would run.
+margins:
+	$(PYTHON) -m saplock.campaign margins; status=$$?; $(MARGINS_PAGE) || exit 1; exit $$status
+
+crossings:
+	$(PYTHON) -m saplock.campaign crossings; status=$$?; $(CROSSINGS_PAGE) || exit 1; exit $$status
+
+margins-report:
+	$(MARGINS_PAGE)
+
+crossings-report:
+	$(CROSSINGS_PAGE)
+
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
