@@ -31,7 +31,7 @@ EXTRA_FIGURES = {
 }
 THIN_MARGIN = 5.0            # percent
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) =(.*)$")
 
 
 class ReportError(RuntimeError):
