@@ -381,9 +381,9 @@ def margins_page(signoff, label, runs, command, config=CONFIG, limits=LIMITS, pe
     page += heading("1. Margins at each corner")
     page += [f"Figures at wire_scale 1 are from the {label}. Figures at wire_scale 2 are from the campaign's runs "
              f"at the corners typical_wire2, slow_wire2 and fast_wire2, which double every wire capacitor, at commit "
-             f"{commit}, and each line names the log of its run. The margin of a max row is (limit - figure) / "
-             f"\\|limit\\| and that of a min row (figure - limit) / \\|limit\\|, the smaller where a row has both, so a "
-             f"negative margin is a miss. A margin under {THIN_MARGIN:g} % is marked. The logic bench runs no "
+             f"{commit}, and each line names the log of its run. The margin of a max row is (limit - figure) "
+             "/ \\|limit\\| and that of a min row (figure - limit) / \\|limit\\|, the smaller where a row has both, "
+             f"so a negative margin is a miss. A margin under {THIN_MARGIN:g} % is marked. The logic bench runs no "
              "transistor corner, so the campaign does not rerun it.", ""]
     page += table("The figures and margins of every row at each of its corners are listed below.",
                   ["Row", "Corner", "Limit", "Wire 1", "Margin", "Wire 2", "Margin", "Wire 2 log", "Note"], lines)

@@ -11,8 +11,8 @@ import pytest
 from saplock import campaign, lock, reports, spice
 
 PASSING = [sys.executable, "-c", "print('x = 1')"]
-FAILING = [sys.executable, "-c", "import sys; print('y = 2'); print('saplock lock: no lock at nokit', file=sys.stderr); "
-                                 "sys.exit(1)"]
+FAILING = [sys.executable, "-c",
+           "import sys; print('y = 2'); print('saplock lock: no lock at nokit', file=sys.stderr); sys.exit(1)"]
 
 
 def stub_runs():
