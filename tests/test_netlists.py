@@ -32,7 +32,18 @@ def test_every_transistor_is_at_the_kit_gate_length(path):
 
 
 def test_every_block_has_transistors():
-    assert all(devices(path.read_text()) for path in spice.SPICE.glob("*.sp") if path.stem not in ("ring", "saplock"))
+    blocks = [path for path in spice.SPICE.glob("*.sp") if path.stem not in ("ring", "saplock", "wires")]
+    assert blocks and all(devices(path.read_text()) for path in blocks)
+
+
+def test_wire_loads_are_parameters_of_every_deck():
+    values = dict(re.findall(r"(?m)^\.param\s+(w_\w+)\s*=\s*([\d.]+)f", spice.WIRES.read_text()))
+    assert len(values) >= 10 and all(0.5 <= float(value) <= 20 for value in values.values())
+    used = set()
+    for path in list(spice.SPICE.glob("*.sp")) + list(spice.BENCH.glob("*.sp")):
+        for expression in re.findall(r"\{([^}]*\*wire_scale)\}", path.read_text()):
+            used |= set(re.findall(r"\bw_\w+", expression))
+    assert {"w_tap", "w_node", "w_node3", "w_band", "w_fine"} <= used <= set(values)
 
 
 def test_a_longer_gate_or_a_missing_length_is_found():
