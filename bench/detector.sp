@@ -37,7 +37,7 @@ Nload4 outside_x outside vdd vdd pmos_lvt l=20n nfin=1
 
 * wire loads
 Cw_refd refd      0 {w_refd*cap_scale*wire_scale}
-Cw_div  div       0 {1f*cap_scale*wire_scale}
+Cw_div  div       0 {w_div*cap_scale*wire_scale}
 Cw_rst  restart   0 {w_restart*cap_scale*wire_scale}
 Cw_lead lead      0 {2f*cap_scale*wire_scale}
 Cload   lead_x    0 {0.15f*cap_scale*wire_scale}

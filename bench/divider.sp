@@ -50,7 +50,7 @@ Cw_n1   n1      0 {2f*cap_scale*wire_scale}
 Cw_n2   n2      0 {2f*cap_scale*wire_scale}
 Cw_n3   n3      0 {2f*cap_scale*wire_scale}
 Cw_n4   n4      0 {2f*cap_scale*wire_scale}
-Cw_div  div     0 {1f*cap_scale*wire_scale}
+Cw_div  div     0 {w_div*cap_scale*wire_scale}
 Cload   div_x   0 {0.15f*cap_scale*wire_scale}
 
 * ------------------------------------------------------------------------------

@@ -70,7 +70,7 @@ Cw_pulse pulse    0 {w_pulse*cap_scale*wire_scale}
 Cw_rel   rel      0 {w_rel*cap_scale*wire_scale}
 Cw_refd  refd     0 {w_refd*cap_scale*wire_scale}
 Cw_tap   tap_p    0 {w_tap_out*cap_scale*wire_scale}
-Cw_div   div      0 {1f*cap_scale*wire_scale}
+Cw_div   div      0 {w_div*cap_scale*wire_scale}
 Cw_lead  lead     0 {2f*cap_scale*wire_scale}
 Cw_out   outside  0 {2f*cap_scale*wire_scale}
 Cw_out_x outside_x 0 {0.15f*cap_scale*wire_scale}

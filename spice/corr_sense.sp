@@ -70,19 +70,19 @@ Nrxb  xb    ck    vdd   vdd  pmos_lvt l=20n nfin=1 ; reset
 * Hold and output
 * ------------------------------------------------------------------------------
 * outa falls when a stayed above b, that is when the ring edge came late.
-Nsp1  q     outa  vdd   vdd  pmos_lvt l=20n nfin=1 ; set-reset NAND
-Nsp2  q     qn    vdd   vdd  pmos_lvt l=20n nfin=1 ; set-reset NAND
-Nsn1  q     outa  s1    vss  nmos_lvt l=20n nfin=1 ; set-reset NAND
-Nsn2  s1    qn    vss   vss  nmos_lvt l=20n nfin=1 ; set-reset NAND
-Nsp3  qn    outb  vdd   vdd  pmos_lvt l=20n nfin=1 ; set-reset NAND, loads outb like outa
-Nsp4  qn    q     vdd   vdd  pmos_lvt l=20n nfin=1 ; set-reset NAND
-Nsn3  qn    outb  s2    vss  nmos_lvt l=20n nfin=1 ; set-reset NAND, loads outb like outa
-Nsn4  s2    q     vss   vss  nmos_lvt l=20n nfin=1 ; set-reset NAND
+Nsp1  q     outa  vdd   vdd  pmos_lvt l=20n nfin=2 ; set-reset NAND, 2 fins for the NOR it drives
+Nsp2  q     qn    vdd   vdd  pmos_lvt l=20n nfin=2 ; set-reset NAND
+Nsn1  q     outa  s1    vss  nmos_lvt l=20n nfin=2 ; set-reset NAND
+Nsn2  s1    qn    vss   vss  nmos_lvt l=20n nfin=2 ; set-reset NAND
+Nsp3  qn    outb  vdd   vdd  pmos_lvt l=20n nfin=2 ; set-reset NAND, loads outb like outa
+Nsp4  qn    q     vdd   vdd  pmos_lvt l=20n nfin=2 ; set-reset NAND
+Nsn3  qn    outb  s2    vss  nmos_lvt l=20n nfin=2 ; set-reset NAND, loads outb like outa
+Nsn4  s2    q     vss   vss  nmos_lvt l=20n nfin=2 ; set-reset NAND
 
-Nop1  s3    qn    vdd   vdd  pmos_lvt l=20n nfin=4 ; NOR pull-up, settles lead within 100 ps at slow
-Nop2  lead  restart s3  vdd  pmos_lvt l=20n nfin=4 ; NOR pull-up
-Non1  lead  qn    vss   vss  nmos_lvt l=20n nfin=1 ; NOR
-Non2  lead  restart vss vss  nmos_lvt l=20n nfin=1 ; NOR, clears the decision with restart
+Nop1  s3    qn    vdd   vdd  pmos_lvt l=20n nfin=8 ; NOR pull-up, drives the 5.2 fF wire to the logic
+Nop2  lead  restart s3  vdd  pmos_lvt l=20n nfin=8 ; NOR pull-up
+Non1  lead  qn    vss   vss  nmos_lvt l=20n nfin=3 ; NOR, settles lead within 150 ps at slow with doubled wires
+Non2  lead  restart vss vss  nmos_lvt l=20n nfin=3 ; NOR, clears the decision with restart
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -94,7 +94,7 @@ Cw_refd     refd     vss {w_refd*cap_scale*wire_scale}
 Cw_vbp      vbp      vss {w_vbp*cap_scale*wire_scale}
 Cw_tap_p    tap_p    vss {w_tap_out*cap_scale*wire_scale}
 Cw_tap_n    tap_n    vss {w_tap_out*cap_scale*wire_scale}
-Cw_div      div      vss {1f*cap_scale*wire_scale}
+Cw_div      div      vss {w_div*cap_scale*wire_scale}
 Cw_lead     lead     vss {1f*cap_scale*wire_scale}
 Cw_late     late     vss {w_late*cap_scale*wire_scale}
 Cw_outside  outside  vss {1f*cap_scale*wire_scale}

@@ -23,6 +23,7 @@
 .param w_rel     = 1.0f  ; 3 um, pulser to the stop latch, kept at the earlier 1 fF
 .param w_refb    = 4.2f  ; 22.4 um, reference buffer outside to the pulser and sensor
 .param w_refd    = 4.2f  ; 22.4 um, pulser to the detector outside
+.param w_div     = 4.2f  ; divider to detector, routed as long as refd so the two inputs match
 .param w_late    = 5.2f  ; 27.4 um, sensor to the logic
 
 * lines from the logic
