@@ -14,8 +14,8 @@
 `define TRACK_FRAC 5
 `endif
 // Tracking gear after a wake: GEAR_FRAC fraction bits for at most GEAR_CYCLES decisions, so that a ring that drifted
-// across the hold range in standby is back within 10 ps in 40 cycles. It ends early at the first decision after the
-// first GEAR_SETTLE that differs from the last of those. The bandwidth in lock is that of TRACK_FRAC.
+// across the hold range in standby is back within 10 ps in 40 cycles. Its step halves at every reversal of the
+// decision after the first GEAR_SETTLE. The bandwidth in lock is that of TRACK_FRAC.
 `ifndef GEAR_FRAC
 `define GEAR_FRAC 0
 `endif
@@ -23,7 +23,7 @@
 `define GEAR_CYCLES 40
 `endif
 `ifndef GEAR_SETTLE
-`define GEAR_SETTLE 12
+`define GEAR_SETTLE 4
 `endif
 `ifndef LOCK_CYCLES
 `define LOCK_CYCLES 64

@@ -7,7 +7,7 @@
 module track #(
     parameter int         FRAC       = 2,
     parameter int         GEAR_FRAC  = 0,
-    parameter int         GEAR_SETTLE = 12,
+    parameter int         GEAR_SETTLE = 4,
     parameter logic [7:0] RESET_CODE = 8'd128
 ) (
     input  logic       clk,
@@ -28,30 +28,30 @@ module track #(
     logic [WIDTH-1:0] accumulator;
     logic [WIDTH-1:0] stride;
     logic [4:0]       seen;
-    logic             first, turned, geared;
+    logic [3:0]       level;
+    logic             previous;
 
-    // The gear steps GEAR_FRAC fraction bits at a time, so one decision moves the code 2^-GEAR_FRAC LSB. It ends
-    // at the first decision after the first GEAR_SETTLE that differs from the last of those, where the code has
-    // crossed the ring's frequency, because a whole-LSB step at a high ratio dithers the phase past the relock
-    // window. Decisions before that can still carry the released edge's offset from the sensor's flip and the
-    // injection's own pull-in, so they end nothing.
-    assign geared = gear && !turned && !(seen == 5'(GEAR_SETTLE) && lead != first);
-    assign stride = geared ? WIDTH'(1) << SHIFT : WIDTH'(1);
+    // The gear starts at 2^-GEAR_FRAC LSB a decision and halves its step at every reversal of the decision after
+    // the first GEAR_SETTLE, down to the one fraction bit of lock. A ring that drifted far is walked back at the
+    // full step, and one that did not is not dithered past the relock window by whole-LSB steps. Decisions before
+    // GEAR_SETTLE can still carry the released edge's offset from the sensor's flip and the injection's own
+    // pull-in, so their reversals halve nothing.
+    assign stride = (gear && level < 4'(SHIFT)) ? WIDTH'(1) << (SHIFT - int'(level)) : WIDTH'(1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            seen   <= '0;
-            first  <= 1'b0;
-            turned <= 1'b0;
+            seen     <= '0;
+            level    <= '0;
+            previous <= 1'b0;
         end else if (!gear || load) begin
-            seen   <= '0;
-            turned <= 1'b0;
+            seen  <= '0;
+            level <= '0;
         end else if (enable) begin
-            if (seen < 5'(GEAR_SETTLE)) begin
-                seen  <= seen + 5'd1;
-                first <= lead;
-            end else if (lead != first)
-                turned <= 1'b1;
+            previous <= lead;
+            if (seen < 5'(GEAR_SETTLE))
+                seen <= seen + 5'd1;
+            else if (lead != previous && level < 4'(SHIFT))
+                level <= level + 4'd1;
         end
     end
 

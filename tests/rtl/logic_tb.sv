@@ -20,7 +20,7 @@
 `define GEAR_CYCLES 40
 `endif
 `ifndef GEAR_SETTLE
-`define GEAR_SETTLE 12
+`define GEAR_SETTLE 4
 `endif
 `ifndef LOCK_CYCLES
 `define LOCK_CYCLES 64
@@ -321,16 +321,16 @@ module logic_tb;
         force_late = 1'b0;
     endtask
 
-    // After a wake the decisions step the accumulator 2^-GEAR_LSB of a code each, until GEAR decisions have passed
-    // or one after the first SETTLE differs from the last of those, then TRACK_FRAC returns. Each edge's step follows the late it sampled, which
-    // is still on the line when the outputs are read. The decisions are forced down for the first nine decisions,
-    // up for the next eight and down after them, which ends the gear, with the stand-in's hold widened so that the
-    // walk does not slip the ring.
+    // After a wake the decisions step the accumulator 2^-GEAR_LSB of a code each for GEAR decisions, and each
+    // reversal after the first SETTLE halves the step, down to the one fraction bit of TRACK_FRAC. Each edge's step
+    // follows the late it sampled, which is still on the line when the outputs are read. The decisions are forced
+    // down for the first six decisions, up for the next six and then alternately, which halves the step at every
+    // reversal, with the stand-in's hold widened so that the walk does not slip the ring.
     task automatic expect_gear(string what, int release_edge, int code);
         int total = (code << FRAC) | ((FRAC > 0) ? 1 << (FRAC - 1) : 0);
         int stride;
-        int first_late = -1;
-        bit turned = 1'b0;
+        int level = 0;
+        int previous = -1;
         hold_lsb    = 1 << 20;
         force_late  = 1'b1;
         force_value = 1'b1;
@@ -339,18 +339,19 @@ module logic_tb;
             step();
         end
         for (int decision = 1; decision <= GEAR + (1 << FRAC); decision++) begin
-            if (decision <= SETTLE)
-                first_late = late;
-            else if (late != first_late)
-                turned = 1'b1;
-            stride = (decision <= GEAR && !turned) ? 1 << (FRAC - GEAR_LSB) : 1;
+            stride = (decision <= GEAR && level < FRAC - GEAR_LSB) ? 1 << (FRAC - GEAR_LSB - level) : 1;
             total += late ? -stride : stride;
+            if (decision <= GEAR) begin
+                if (decision > SETTLE && late != previous && level < FRAC - GEAR_LSB)
+                    level++;
+                previous = late;
+            end
             expect_equal($sformatf("%s: fine after decision %0d", what, decision), fine, total >> FRAC);
             // With no early end the walk goes down for half the gear and back up for the other half
             if (SETTLE >= GEAR)
                 force_value = decision < GEAR / 2 || decision >= GEAR;
             else
-                force_value = decision < 9 || decision >= 17;
+                force_value = decision < 6 || (decision >= 12 && decision % 2 == 0);
             step();
         end
         expect_true({what, ": the gear walked the code down and back"}, (total >> FRAC) < code);

@@ -59,8 +59,8 @@ module track_tb;
     // ---------------------------------------------------------------------------
 
     int model_narrow, model_wide, model_geared;
-    bit model_first, model_turned;
-    int model_seen;
+    bit model_previous;
+    int model_seen, model_level;
 
     function automatic int advance(int value, int frac, logic do_load, logic do_enable,
                                    logic down, int code, int stride = 1);
@@ -79,21 +79,24 @@ module track_tb;
             model_narrow = 128 * 4 + 2;
             model_wide   = 17 * 16 + 8;
             model_geared = 90 * 16 + 8;
-            model_seen   = 0;
-            model_turned = 0;
+            model_seen     = 0;
+            model_level    = 0;
+            model_previous = 0;
         end else begin
             model_narrow = advance(model_narrow, 2, load, enable, lead, preset);
             model_wide   = advance(model_wide, 4, load, enable, lead, preset);
-            // the gear ends at the first decision that differs from its fourth
-            if (gear && !load && enable && model_seen == 4 && lead != model_first)
-                model_turned = 1;
-            model_geared = advance(model_geared, 4, load, enable, lead, preset, (gear && !model_turned) ? 8 : 1);
+            // the gear's half-code step halves at each reversal after its fourth decision, down to one sixteenth
+            model_geared = advance(model_geared, 4, load, enable, lead, preset,
+                                   (gear && model_level < 3) ? 8 >> model_level : 1);
             if (!gear || load) begin
-                model_seen   = 0;
-                model_turned = 0;
-            end else if (enable && model_seen < 4) begin
-                model_seen  = model_seen + 1;
-                model_first = lead;
+                model_seen  = 0;
+                model_level = 0;
+            end else if (enable) begin
+                if (model_seen < 4)
+                    model_seen = model_seen + 1;
+                else if (lead != model_previous && model_level < 3)
+                    model_level = model_level + 1;
+                model_previous = lead;
             end
         end
     end
@@ -220,8 +223,8 @@ module track_tb;
         expect_equal("wide code after 25 decisions down", fine_wide, 48);
         enable = 1'b0;
 
-        // the gear steps half a code a decision, and the first decision that differs from its fourth ends it
-        // although gear stays high: 808 - 2 * 8 + 4 * 8 = 824, then one sixteenth of a code a decision
+        // the gear steps half a code a decision, and each reversal after its fourth decision halves the step:
+        // 808 - 2 * 8 + 4 * 8 = 824, down 8 to 816, up 4 to 820, then up 2 a decision
         @(negedge clk);
         preset = 8'd50;
         load   = 1'b1;
@@ -239,13 +242,14 @@ module track_tb;
         expect_equal("geared code 824 after 4 decisions up", fine_geared, 51);
         lead = 1'b1;
         @(negedge clk);
+        expect_equal("code 816 after a reversal at the full step", fine_geared, 51);
         lead = 1'b0;
         repeat (3) @(negedge clk);
-        expect_equal("code 826 after the turn ended the gear", fine_geared, 51);
+        expect_equal("code 824 after steps of 4, 2 and 2", fine_geared, 51);
         repeat (6) @(negedge clk);
-        expect_equal("code 832 six decisions later", fine_geared, 52);
+        expect_equal("code 836 six decisions of 2 later", fine_geared, 52);
         gear = 1'b0;
-        repeat (15) @(negedge clk);
+        repeat (11) @(negedge clk);
         expect_equal("code 847 after the gear", fine_geared, 52);
         @(negedge clk);
         expect_equal("code 848 after the gear", fine_geared, 53);

@@ -41,3 +41,18 @@ A gear of 40 decisions brought N = 12 back at typical but left N = 18 at plus on
 | 40, 16 | 80 (N = 18) | 28 | 34 |
 
 Relock in cycles, worst over N = 12 to 18, three wake phases and a standby drift of up to one hold range either way. Only a settle count of 12 meets the row at every corner, and its neighbours each miss at one corner, so the relock row at a full hold range of drift has little margin. The pending list carries it (relock_margin).
+
+## 6. Fourth failure: whole-LSB overshoot with no drift
+
+With the ring's starving devices widened, the banks scaled up and the floorplan's wire loads, the blocks bench gave relock in 54 cycles at slow (N = 13 to 16) and 80 at fast (N = 13, one hold range of drift). At slow the wake with no drift at all was the slow one. The trace of the logic around the slow fit at N = 15 showed the gear stepping the fine code a whole LSB a decision from the kept code, overshooting by up to 4 LSB because the phase answers a code step over several cycles, and ending on the settle-count rule at 4 LSB off, where the phase error sat at 10.2 ps until the normal tracking walked it back.
+
+The gear now halves its step at every reversal of the decision after its first 4 decisions (GEAR_SETTLE 4), down to the one fraction bit of lock, and still lasts at most 40 decisions. A ring that drifted far is walked at a whole LSB a decision until the decision turns, and one that did not drift settles without a limit cycle. On the fits of the blocks bench at each corner (runs of this change outside the sign-off run, the logic around each fit with the gear rule swapped):
+
+| Gear rule | typical | slow | fast | fast, wire_scale 2 |
+|---|---|---|---|---|
+| settle count 12, whole LSB | 30 | 54 (N = 13) | 80 (N = 13) | 80 (N = 12) |
+| settle count 12, half LSB | 35 | 31 | 41 | 80 (N = 12) |
+| halving after 1, 4 or 8 decisions | 30 | 28 | 34 | 80 (N = 12) |
+| halving after 12 decisions | 30 | 28 | 40 (N = 14) | 80 (N = 12) |
+
+Relock in cycles, worst over N = 12 to 18, three wake phases and a standby drift of up to one hold range either way. The result no longer depends on the settle count between 1 and 8. At fast with doubled wires the wake at one hold range of drift at N = 12 still fails with every rule; the margins page records it.
