@@ -59,16 +59,16 @@ Xbit4 q3 q4 clr vdd vss divider_bit
 * t is high when every bit set in N is set in the count. Counting up from
 * zero, that first happens at N itself. The pull-up conducts only at the
 * terminal count, so the gate draws no current otherwise.
-Np10  t1    q4    vdd   vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
-Np11  t1    n4    vdd   vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
-Np12  t2    q3    t1    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
-Np13  t2    n3    t1    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
-Np14  t3    q2    t2    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
-Np15  t3    n2    t2    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
-Np16  t4    q1    t3    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
-Np17  t4    n1    t3    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
-Np18  t     q0    t4    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
-Np19  t     n0    t4    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises within one cycle
+Np10  t1    q4    vdd   vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
+Np11  t1    n4    vdd   vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
+Np12  t2    q3    t1    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
+Np13  t2    n3    t1    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
+Np14  t3    q2    t2    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
+Np15  t3    n2    t2    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
+Np16  t4    q1    t3    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
+Np17  t4    n1    t3    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
+Np18  t     q0    t4    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
+Np19  t     n0    t4    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
 Nn11  t     clr   vss   vss  nmos_lvt l=20n nfin=1 ; discharges t with the clear
 * The holder is a stack of five 20 nm gates, gated by tb. Once the pull-up
 * chain lifts t past the threshold of tb, the holder lets go and t reaches
@@ -78,8 +78,8 @@ Nn13  w1    vdd   w2    vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
 Nn23  w2    vdd   w3    vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
 Nn24  w3    vdd   w4    vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
 Nn25  w4    vdd   vss   vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
-Np20  tb    t     vdd   vdd  pmos_lvt l=20n nfin=1 ; retiming flop data
-Nn14  tb    t     vss   vss  nmos_lvt l=20n nfin=1 ; retiming flop data
+Np20  tb    t     vdd   vdd  pmos_lvt l=20n nfin=2 ; retiming flop data
+Nn14  tb    t     vss   vss  nmos_lvt l=20n nfin=2 ; retiming flop data
 
 * ------------------------------------------------------------------------------
 * Retiming and clear
@@ -97,10 +97,10 @@ Np23  clr   restartb vdd vdd pmos_lvt l=20n nfin=2 ; drives eight clear gates in
 Nn16  clr   y     s3    vss  nmos_lvt l=20n nfin=2 ; NAND stack
 Nn17  s3    restartb vss vss nmos_lvt l=20n nfin=2 ; NAND stack
 
-Np24  qb    q     vdd   vdd  pmos_lvt l=20n nfin=1 ; output buffer, copied in the pulser
-Nn18  qb    q     vss   vss  nmos_lvt l=20n nfin=1 ; output buffer, copied in the pulser
-Np25  div   qb    vdd   vdd  pmos_lvt l=20n nfin=2 ; output buffer, copied in the pulser
-Nn19  div   qb    vss   vss  nmos_lvt l=20n nfin=2 ; output buffer, copied in the pulser
+Np24  qb    q     vdd   vdd  pmos_lvt l=20n nfin=2 ; output buffer, copied in the pulser
+Nn18  qb    q     vss   vss  nmos_lvt l=20n nfin=2 ; output buffer, copied in the pulser
+Np25  div   qb    vdd   vdd  pmos_lvt l=20n nfin=4 ; output buffer, copied in the pulser, drives the 4.2 fF wire
+Nn19  div   qb    vss   vss  nmos_lvt l=20n nfin=4 ; output buffer, copied in the pulser, drives the 4.2 fF wire
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -159,12 +159,12 @@ Np2  x    ck   a    vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
 Nn1  x    q    vss  vss  nmos_lvt l=20n nfin=1 ; TSPC input stage
 Np3  b    clr  vdd  vdd  pmos_lvt l=20n nfin=2 ; blocks the precharge while cleared
 Np4  y    ck   b    vdd  pmos_lvt l=20n nfin=2 ; precharge
-Nn2  y    x    c    vss  nmos_lvt l=20n nfin=1 ; evaluate, at most 2.25 GHz here
-Nn3  c    ck   vss  vss  nmos_lvt l=20n nfin=1 ; evaluate, at most 2.25 GHz here
+Nn2  y    x    c    vss  nmos_lvt l=20n nfin=2 ; evaluate, 2 fins for the ripple of N = 16 at 4 GHz
+Nn3  c    ck   vss  vss  nmos_lvt l=20n nfin=2 ; evaluate, 2 fins for the ripple of N = 16 at 4 GHz
 Nn4  y    clr  vss  vss  nmos_lvt l=20n nfin=1 ; clear
-Np5  q    y    vdd  vdd  pmos_lvt l=20n nfin=2 ; drives the next bit clock and the count gate
-Nn5  q    ck   e    vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
-Nn6  e    y    vss  vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
+Np5  q    y    vdd  vdd  pmos_lvt l=20n nfin=3 ; drives the next bit clock and the count gate
+Nn5  q    ck   e    vss  nmos_lvt l=20n nfin=3 ; output stage pull-down
+Nn6  e    y    vss  vss  nmos_lvt l=20n nfin=3 ; output stage pull-down
 
 * keeper senses
 Np6  xb   x    vdd  vdd  pmos_lvt l=20n nfin=1 ; keeper sense, minimum load on x

@@ -98,10 +98,10 @@ Xflop ck vss q y d1 vdd vss pulser_flop
 Np15  vdd   y     vdd   vdd  pmos_lvt l=20n nfin=2 ; dummy gate, loads y like the divider reset NAND
 Nn17  vss   y     vss   vss  nmos_lvt l=20n nfin=2 ; dummy gate, loads y like the divider reset NAND
 
-Np16  qb    q     vdd   vdd  pmos_lvt l=20n nfin=1 ; same output buffer as div
-Nn18  qb    q     vss   vss  nmos_lvt l=20n nfin=1 ; same output buffer as div
-Np17  refd  qb    vdd   vdd  pmos_lvt l=20n nfin=2 ; same output buffer as div
-Nn19  refd  qb    vss   vss  nmos_lvt l=20n nfin=2 ; same output buffer as div
+Np16  qb    q     vdd   vdd  pmos_lvt l=20n nfin=2 ; same output buffer as div
+Nn18  qb    q     vss   vss  nmos_lvt l=20n nfin=2 ; same output buffer as div
+Np17  refd  qb    vdd   vdd  pmos_lvt l=20n nfin=4 ; same output buffer as div
+Nn19  refd  qb    vss   vss  nmos_lvt l=20n nfin=4 ; same output buffer as div
 
 * ------------------------------------------------------------------------------
 * Wire loads
