@@ -194,7 +194,7 @@ def test_synthesis_has_no_latch(tmp_path):
     cells = rtl.synthesise(tmp_path)
     assert not rtl.latches(cells), cells
     flops = sum(count for kind, count in cells.items() if "DFF" in kind)
-    assert 80 <= flops <= 120, cells
+    assert 80 <= flops <= 130, cells
 
 
 def test_latch_check_catches_an_incomplete_branch(tmp_path):

@@ -53,8 +53,8 @@ def test_bench_passes(tmp_path):
 MUTATIONS = {
     "sign": ("track.sv", "            if (lead)\n", "            if (!lead)\n"),
     "wrap": ("track.sv", "(accumulator > stride) ? accumulator - stride : '0", "accumulator - stride"),
-    "stride": ("track.sv", "geared ? WIDTH'(1) << SHIFT : WIDTH'(1)", "WIDTH'(1)"),
-    "gear_end": ("track.sv", "else if (lead != first)", "else if (1'b0)"),
+    "stride": ("track.sv", "(gear && level < 4'(SHIFT)) ? WIDTH'(1) << (SHIFT - int'(level)) : WIDTH'(1)", "WIDTH'(1)"),
+    "halving": ("track.sv", "else if (lead != previous && level < 4'(SHIFT))", "else if (1'b0)"),
     "step": ("track.sv", "accumulator[WIDTH-1 -: 8]", "accumulator[WIDTH-2 -: 8]"),
     "unknown": ("track.sv", "accumulator <= (WIDTH'(RESET_CODE) << FRAC) | HALF;", "accumulator <= 'x;"),
     "arm_edge": ("lock_logic.sv", "`define ARM_CYCLES 4", "`define ARM_CYCLES 3"),
