@@ -20,7 +20,7 @@
 `define GEAR_FRAC 0
 `endif
 `ifndef GEAR_CYCLES
-`define GEAR_CYCLES 40
+`define GEAR_CYCLES 48
 `endif
 `ifndef GEAR_SETTLE
 `define GEAR_SETTLE 4

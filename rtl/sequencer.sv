@@ -7,7 +7,7 @@
 module sequencer #(
     parameter int ARM_CYCLES    = 4,
     parameter int HOLD_CYCLES   = 16,
-    parameter int GEAR_CYCLES   = 40,
+    parameter int GEAR_CYCLES   = 48,
     parameter int WINDOW_CYCLES = 16,
     parameter int HOP_FINE      = 113,
     parameter int HOP_CYCLES    = 8192

@@ -399,8 +399,10 @@ def fit_tuning(points, held_out):
         raise ModelError("tuning points must be (band, fine, Hz) triples") from None
     if array.ndim != 2 or array.shape[1] != 3 or not np.all(np.isfinite(array)):
         raise ModelError("tuning points must be finite (band, fine, Hz) triples")
-    if np.any(array[:, 2] < 1e9) or np.any(array[:, 2] > 20e9):
-        raise ModelError("tuning frequencies must lie between 1 and 20 GHz (give Hz)")
+    # A frequency given in GHz, or a period, reads far outside this span. The last band reaches 0.99 GHz at slow
+    # with doubled wires.
+    if np.any(array[:, 2] < 0.5e9) or np.any(array[:, 2] > 20e9):
+        raise ModelError("tuning frequencies must lie between 0.5 and 20 GHz (give Hz)")
     bands, fines, periods = array[:, 0].astype(int), array[:, 1], 1 / array[:, 2]
 
     x = _tuning_least_squares(bands, fines, periods)

@@ -55,4 +55,14 @@ The gear now halves its step at every reversal of the decision after its first 4
 | halving after 1, 4 or 8 decisions | 30 | 28 | 34 | 80 (N = 12) |
 | halving after 12 decisions | 30 | 28 | 40 (N = 14) | 80 (N = 12) |
 
-Relock in cycles, worst over N = 12 to 18, three wake phases and a standby drift of up to one hold range either way. The result no longer depends on the settle count between 1 and 8. At fast with doubled wires the wake at one hold range of drift at N = 12 still fails with every rule; the margins page records it.
+Relock in cycles, worst over N = 12 to 18, three wake phases and a standby drift of up to one hold range either way. The result no longer depends on the settle count between 1 and 8.
+
+The blocks bench runs after the divider's resizing gave new fits, on which the halving gear of 40 decisions relocked in 40 cycles at fast (N = 14), on the row's limit. A gear of 48 decisions gives:
+
+| Gear (settle count, decisions) | typical | slow | fast | typical, wire_scale 2 | fast, wire_scale 2 |
+|---|---|---|---|---|---|
+| halving after 2, 4, 6 or 8, 40 | 30 | 28 | 40 (N = 14) | 37 | 80 (N = 12) |
+| halving after 2 or 4, 48 | 30 | 28 | 35 | 37 | 80 (N = 12) |
+| halving after 6 or 8, 48 | 30 | 28 | 35 or 40 | 80 (N = 18) | 80 (N = 12) |
+
+The gear now halves after 4 decisions and lasts at most 48. At fast with doubled wires the wake at one hold range of drift at N = 12 fails with every rule; the margins page records it.
