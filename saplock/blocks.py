@@ -20,6 +20,10 @@ DELAY_RATIO = 16
 # Bookkeeping of one ratio's injection, which the per-ratio figures name
 RATIO_KEYS = ("inject_ratio", "curve_points", "zero_fill_points", "ratio_cpu_s")
 
+# The hop sweep runs beside the ring's chain, two chains of codes at a time, so that it leaves the injection runs
+# their simulator slots and finishes ahead of them
+HOP_JOBS = 2
+
 # The specification states jitter at the slow corner, and the estimate costs about two CPU minutes, so it runs there
 JITTER_CORNER = "slow"
 
@@ -37,7 +41,7 @@ def run(setup):
     # they all place their codes from are known. The ring's chain runs the tuning sweep, the lock codes of the
     # measured ratios from it, then the injection at each ratio and the supply and temperature runs.
     ring.ends(setup)
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=5) as pool:
         def ring_chain():
             tuning = timed("tuning", ring.tuning, ratios=ring.RATIOS, fine_steps=False)
             codes = timed("codes", ring.ratio_codes, points=tuning["points"])
@@ -53,6 +57,7 @@ def run(setup):
             "pulser": pool.submit(timed, "pulser", timing.pulser_bench),
             "divider": pool.submit(timed, "divider", timing.divider_bench, DELAY_RATIO, outputs=2),
             "detector": pool.submit(timed, "detector", timing.detector_bench, DETECTOR_SWEEP_PS),
+            "hops": pool.submit(timed, "hops", ring.hops, jobs=HOP_JOBS),
         }
         tuning, codes, anchor, injected, drift = ring_chain()
         done = {name: job.result() for name, job in started.items()}
@@ -70,6 +75,15 @@ def run(setup):
     release = injection["release"]
     figures.update({key: release[key] for key in ("release_offset_ps", "release_delay_ps", "edges_before_release",
                                                   "edges_after_arm_low", "ring_power_mw")})
+
+    # band hops against half the smallest hold range of the measured ratios
+    hops = done["hops"]
+    try:
+        limit = ring.hop_limit({n: ratio["hold_range_peak_pct"] for n, ratio in injected.items()})
+    except ValueError as error:
+        raise spice.SimulationError(f"band hops at {setup.corner}: {error}") from None
+    figures.update({key: hops[key] for key in ("hop_max_pct", "hop_worst_band", "hop_worst_up", "hops_measured")})
+    figures.update(hop_limit_pct=limit, hop_hold_ratio=hops["hop_max_pct"] / limit)
 
     # supply pushing and temperature coefficient at the anchor's lock codes, and what the hold range covers
     figures.update(pushing_pct_per_mv=drift["pushing_pct_per_mv"], tempco_pct_per_c=drift["tempco_pct_per_c"])

@@ -1119,6 +1119,122 @@ def ratio_figures(injected, keys=RATIO_FIGURES):
 
 
 # ------------------------------------------------------------------------------
+# Band hops
+# ------------------------------------------------------------------------------
+
+LOGIC_TOP = spice.ROOT / "rtl" / "saplock_logic.sv"
+HOPS = 2 * (BANDS - 1)
+HOP_GROUPS = 4               # groups of neighbouring bands in each direction
+HOP_SETTLE = 1.2             # periods
+HOP_MEASURE = 2.3            # periods
+HOP_STEP_SHARE = 32          # largest step, as a share of the group's fastest period
+
+
+def hop_fine(text):
+    """The default of the parameter HOP_FINE in the text of the logic's top module."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    found = re.findall(r"\bparameter\s+(?:int\s+)?HOP_FINE\s*=\s*([^,;)\s]+)", text)
+    if len(found) != 1:
+        raise ValueError(f"the logic gives HOP_FINE {len(found)} defaults, not one")
+    if not re.fullmatch(r"\d+", found[0]):
+        raise ValueError(f"the default of HOP_FINE is {found[0]!r}, not a plain number")
+    value = int(found[0])
+    if not 0 < value < FINES - 1:
+        raise ValueError(f"HOP_FINE {value} lies outside the fine range")
+    return value
+
+
+def hop_chains(hop, groups=HOP_GROUPS):
+    """Up and down code chains of each group of neighbouring bands. An up chain steps (b, last fine) to
+    (b + 1, last fine - hop) for its bands b, a down chain (b + 1, 0) to (b, hop) from its top band down, and
+    every code comes once over all the chains."""
+    if not 1 <= groups <= BANDS - 1:
+        raise ValueError(f"{groups} groups for {BANDS - 1} hops each way")
+    chains = []
+    for bands in np.array_split(np.arange(BANDS - 1), groups):
+        up = [code for band in bands for code in ((int(band), FINES - 1), (int(band) + 1, FINES - 1 - hop))]
+        down = [code for band in bands[::-1] for code in ((int(band) + 1, 0), (int(band), hop))]
+        chains.append((up, down))
+    return chains
+
+
+def hop_jumps(freqs, hop):
+    """Jump (%) of the free-running frequency at every band hop, as {(band hopped from, 1 up or 0 down): %},
+    from f (Hz) at each (band, fine) code."""
+    def at(band, fine):
+        if (band, fine) not in freqs:
+            raise ValueError(f"no frequency at band {band}, fine {fine}")
+        value = freqs[(band, fine)]
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"the frequency at band {band}, fine {fine} is {value!r}")
+        return float(value)
+
+    jumps = {}
+    for band in range(BANDS - 1):
+        jumps[(band, 1)] = 100 * (at(band + 1, FINES - 1 - hop) / at(band, FINES - 1) - 1)
+    for band in range(1, BANDS):
+        jumps[(band, 0)] = 100 * (at(band - 1, hop) / at(band, 0) - 1)
+    return jumps
+
+
+def hop_figures(jumps):
+    """Largest jump (%) over every band hop both ways, the band hopped from and the direction, from hop_jumps."""
+    expected = {(band, 1) for band in range(BANDS - 1)} | {(band, 0) for band in range(1, BANDS)}
+    if set(jumps) != expected:
+        missing, extra = sorted(expected - set(jumps)), sorted(set(jumps) - expected)
+        raise ValueError(f"{len(jumps)} hops for {HOPS}: missing {missing[:4]}, extra {extra[:4]}")
+    values = np.array([jumps[key] for key in sorted(expected)], float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a hop jump is not finite")
+    worst = sorted(expected)[int(np.argmax(np.abs(values)))]
+    return {"hop_max_pct": float(abs(jumps[worst])), "hop_worst_band": worst[0], "hop_worst_up": worst[1],
+            "hop_worst_jump_pct": float(jumps[worst]), "hop_up_max_pct": float(max(jumps[key] for key in jumps
+                                                                                   if key[1] == 1)),
+            "hop_down_min_pct": float(min(jumps[key] for key in jumps if key[1] == 0)),
+            "hops_measured": len(jumps)}
+
+
+def hop_limit(hold_ranges):
+    """Half the smallest hold range (%) of {ratio: hold range}, the largest jump that a hop may make."""
+    values = np.array(list(hold_ranges.values()), float)
+    if values.size == 0:
+        raise ValueError("no hold range to judge the hops against")
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise ValueError(f"hold ranges must be finite and positive, not {list(hold_ranges.values())}")
+    return float(values.min() / 2)
+
+
+def hops(setup, hop=None, groups=HOP_GROUPS, jobs=None, settle_periods=HOP_SETTLE, measure_periods=HOP_MEASURE,
+         step_share=HOP_STEP_SHARE, tag="hops"):
+    """Jump of the free-running frequency at every band hop the logic makes at a fine end, hop the fine code
+    it loads (HOP_FINE of the logic when not given). The chains of hop_chains run side by side, jobs at a time,
+    each with its largest step from its own fastest period."""
+    hop = hop_fine(LOGIC_TOP.read_text()) if hop is None else hop
+    period_ends = ends(setup)
+    runs = []
+    for k, (up, down) in enumerate(hop_chains(hop, groups)):
+        runs += [(f"{setup.corner}_{tag}_up{k}", up), (f"{setup.corner}_{tag}_down{k}", down)]
+
+    def measured(run):
+        name, codes = run
+        periods = [period_estimate(period_ends, band, fine) for band, fine in codes]
+        with spice.tally() as spent:
+            freqs, drift = sweep(setup, codes, periods, name, settle_periods, measure_periods,
+                                 max_step=min(periods) / step_share)
+        return dict(zip(codes, (float(hz) for hz in freqs))), drift, spent.seconds
+
+    with ThreadPoolExecutor(max_workers=jobs or len(runs)) as pool:
+        found = list(pool.map(measured, runs))
+    spice.book(sum(seconds for _, _, seconds in found))
+    freqs = {code: hz for part, _, _ in found for code, hz in part.items()}
+    figures = hop_figures(hop_jumps(freqs, hop))
+    figures.update(hop_fine=hop, hop_settle_drift_pct=max(drift for _, drift, _ in found))
+    # raw points for a study of the hop code, not figures
+    figures["points"] = sorted((band, fine, hz) for (band, fine), hz in freqs.items())
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Supply and temperature
 # ------------------------------------------------------------------------------
 
