@@ -1124,10 +1124,13 @@ def ratio_figures(injected, keys=RATIO_FIGURES):
 
 LOGIC_TOP = spice.ROOT / "rtl" / "saplock_logic.sv"
 HOPS = 2 * (BANDS - 1)
-HOP_GROUPS = 4               # groups of neighbouring bands in each direction
+HOP_GROUPS = 8               # groups of neighbouring bands in each direction
 HOP_SETTLE = 1.2             # periods
-HOP_MEASURE = 2.3            # periods
-HOP_STEP_SHARE = 32          # largest step, as a share of the group's fastest period
+# A hop can be a few fine LSB, and the period that a run finds moves with where its time points fall on the
+# edges, so the step is a 64th of the fastest period and each window spans 4.6 periods. At a 32nd with 2.3
+# periods the hops of bands 0 to 15 at typical moved by up to 0.056 % against a 128th with 4.6 periods.
+HOP_MEASURE = 4.6            # periods
+HOP_STEP_SHARE = 64          # largest step, as a share of the group's fastest period
 
 
 def hop_fine(text):
