@@ -20,9 +20,8 @@ DELAY_RATIO = 16
 # Bookkeeping of one ratio's injection, which the per-ratio figures name
 RATIO_KEYS = ("inject_ratio", "curve_points", "zero_fill_points", "ratio_cpu_s")
 
-# The hop sweep runs beside the ring's chain, two chains of codes at a time, so that it leaves the injection runs
-# their simulator slots and finishes ahead of them
-HOP_JOBS = 2
+# Chains of codes that the hop sweep runs at a time, beside the ring's chain
+HOP_JOBS = 4
 
 # The specification states jitter at the slow corner, and the estimate costs about two CPU minutes, so it runs there
 JITTER_CORNER = "slow"
