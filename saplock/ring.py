@@ -1190,11 +1190,17 @@ def hop_figures(jumps):
     if not np.all(np.isfinite(values)):
         raise ValueError("a hop jump is not finite")
     worst = sorted(expected)[int(np.argmax(np.abs(values)))]
-    return {"hop_max_pct": float(abs(jumps[worst])), "hop_worst_band": worst[0], "hop_worst_up": worst[1],
-            "hop_worst_jump_pct": float(jumps[worst]), "hop_up_max_pct": float(max(jumps[key] for key in jumps
-                                                                                   if key[1] == 1)),
-            "hop_down_min_pct": float(min(jumps[key] for key in jumps if key[1] == 0)),
-            "hops_measured": len(jumps)}
+    up = [jumps[key] for key in expected if key[1] == 1]
+    down = [jumps[key] for key in expected if key[1] == 0]
+    return {
+        "hop_max_pct": float(abs(jumps[worst])),
+        "hop_worst_band": worst[0],
+        "hop_worst_up": worst[1],
+        "hop_worst_jump_pct": float(jumps[worst]),
+        "hop_up_max_pct": float(max(up)),
+        "hop_down_min_pct": float(min(down)),
+        "hops_measured": len(jumps),
+    }
 
 
 def hop_limit(hold_ranges):
