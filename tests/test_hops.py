@@ -188,3 +188,45 @@ def test_limit_is_half_the_smallest_hold_range(ranges):
 def test_limit_refuses_missing_or_bad_hold_ranges(ranges):
     with pytest.raises(ValueError):
         ring.hop_limit(ranges)
+
+
+# ------------------------------------------------------------------------------
+# Sweep plumbing, with the simulator replaced
+# ------------------------------------------------------------------------------
+
+def test_hops_run_every_chain_with_its_own_step(monkeypatch, tmp_path):
+    ends = (150e-12, 600e-12)
+    calls = {}
+
+    def fake_sweep(setup, codes, periods, name, settle_periods, measure_periods, max_step):
+        calls[name] = (list(codes), max_step, min(periods))
+        freqs = flat_freqs()
+        return [freqs[code] * (1.0005 if code == (3, LAST) else 1.0) for code in codes], 0.001
+
+    monkeypatch.setattr(ring, "ends", lambda setup: ends)
+    monkeypatch.setattr(ring, "sweep", fake_sweep)
+    setup = type("Setup", (), {"corner": "typical", "folder": tmp_path})()
+    figures = ring.hops(setup, hop=HOP, groups=4, jobs=2)
+
+    assert len(calls) == 8
+    assert sorted(calls) == sorted(f"typical_hops_{way}{k}" for way in ("up", "down") for k in range(4))
+    for codes, step, fastest in calls.values():
+        assert step == pytest.approx(fastest / ring.HOP_STEP_SHARE)
+    assert calls["typical_hops_up0"][1] < calls["typical_hops_up3"][1] / 2
+    # band 3 at its last fine code runs 0.05 % fast, so the hop up from it lands 0.05 % slow
+    assert figures["hop_max_pct"] == pytest.approx(100 * (1 / 1.0005 - 1) * -1, rel=1e-6)
+    assert (figures["hop_worst_band"], figures["hop_worst_up"]) == (3, 1)
+    assert figures["hops_measured"] == 254
+
+
+def test_hops_stop_when_a_chain_fails(monkeypatch, tmp_path):
+    def failing_sweep(setup, codes, periods, name, *args, **options):
+        if name.endswith("down2"):
+            raise ring.spice.SimulationError(f"{name}: ngspice stopped")
+        return [6e9] * len(codes), 0.0
+
+    monkeypatch.setattr(ring, "ends", lambda setup: (150e-12, 600e-12))
+    monkeypatch.setattr(ring, "sweep", failing_sweep)
+    setup = type("Setup", (), {"corner": "typical", "folder": tmp_path})()
+    with pytest.raises(ring.spice.SimulationError):
+        ring.hops(setup, hop=HOP, groups=4, jobs=2)
