@@ -1131,6 +1131,10 @@ HOP_SETTLE = 1.2             # periods
 # periods the hops of bands 0 to 15 at typical moved by up to 0.056 % against a 128th with 4.6 periods.
 HOP_MEASURE = 4.6            # periods
 HOP_STEP_SHARE = 64          # largest step, as a share of the group's fastest period
+# The ring's period falls for about 3 ns after its release, by 0.26 % at slow, so the first window of a chain
+# starts 3.5 ns after it. With 1 ns, the first window at slow read a period 0.1 % long against the next code's.
+HOP_LEAD = 3.5e-9
+HOP_RETRY_STEP = 0.8         # share of the step that a stalled chain is run again on
 
 
 def hop_fine(text):
@@ -1214,7 +1218,7 @@ def hop_limit(hold_ranges):
 
 
 def hops(setup, hop=None, groups=HOP_GROUPS, jobs=None, settle_periods=HOP_SETTLE, measure_periods=HOP_MEASURE,
-         step_share=HOP_STEP_SHARE, tag="hops"):
+         step_share=HOP_STEP_SHARE, lead=HOP_LEAD, tag="hops"):
     """Jump of the free-running frequency at every band hop the logic makes at a fine end, hop the fine code
     it loads (HOP_FINE of the logic when not given). The chains of hop_chains run side by side, jobs at a time,
     each with its largest step from its own fastest period."""
@@ -1227,9 +1231,18 @@ def hops(setup, hop=None, groups=HOP_GROUPS, jobs=None, settle_periods=HOP_SETTL
     def measured(run):
         name, codes = run
         periods = [period_estimate(period_ends, band, fine) for band, fine in codes]
+        step = min(periods) / step_share
         with spice.tally() as spent:
-            freqs, drift = sweep(setup, codes, periods, name, settle_periods, measure_periods,
-                                 max_step=min(periods) / step_share)
+            try:
+                freqs, drift = sweep(setup, codes, periods, name, settle_periods, measure_periods, max_step=step,
+                                     lead=lead)
+            except spice.SimulationError as error:
+                # At fast, the chain of bands 80 to 95 stopped 71 ps into the supply ramp with a time step too
+                # small on a band line. A chain that stops so is run once more on a shorter step.
+                if "Timestep too small" not in str(error):
+                    raise
+                freqs, drift = sweep(setup, codes, periods, f"{name}_retry", settle_periods, measure_periods,
+                                     max_step=step * HOP_RETRY_STEP, lead=lead)
         return dict(zip(codes, (float(hz) for hz in freqs))), drift, spent.seconds
 
     with ThreadPoolExecutor(max_workers=jobs or len(runs)) as pool:

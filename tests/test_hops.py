@@ -198,7 +198,8 @@ def test_hops_run_every_chain_with_its_own_step(monkeypatch, tmp_path):
     ends = (150e-12, 600e-12)
     calls = {}
 
-    def fake_sweep(setup, codes, periods, name, settle_periods, measure_periods, max_step):
+    def fake_sweep(setup, codes, periods, name, settle_periods, measure_periods, max_step, lead):
+        assert lead == ring.HOP_LEAD
         calls[name] = (list(codes), max_step, min(periods))
         freqs = flat_freqs()
         return [freqs[code] * (1.0005 if code == (3, LAST) else 1.0) for code in codes], 0.001
@@ -230,3 +231,21 @@ def test_hops_stop_when_a_chain_fails(monkeypatch, tmp_path):
     setup = type("Setup", (), {"corner": "typical", "folder": tmp_path})()
     with pytest.raises(ring.spice.SimulationError):
         ring.hops(setup, hop=HOP, groups=4, jobs=2)
+
+
+def test_hops_run_a_stalled_chain_again_on_a_shorter_step(monkeypatch, tmp_path):
+    steps = {}
+
+    def stalling_sweep(setup, codes, periods, name, settle_periods, measure_periods, max_step, lead):
+        steps[name] = max_step
+        if name == "typical_hops_up1":
+            raise ring.spice.SimulationError("waves: ngspice: doAnalyses: TRAN:  Timestep too small; time = 7e-11")
+        freqs = flat_freqs()
+        return [freqs[code] for code in codes], 0.0
+
+    monkeypatch.setattr(ring, "ends", lambda setup: (150e-12, 600e-12))
+    monkeypatch.setattr(ring, "sweep", stalling_sweep)
+    setup = type("Setup", (), {"corner": "typical", "folder": tmp_path})()
+    figures = ring.hops(setup, hop=HOP, groups=4, jobs=2)
+    assert steps["typical_hops_up1_retry"] == pytest.approx(steps["typical_hops_up1"] * ring.HOP_RETRY_STEP)
+    assert figures["hops_measured"] == 254
