@@ -21,4 +21,12 @@ The following table compares the up hops of bands 0 to 15 at typical with the ru
 | 1/128                 | 2.3              | 0.005              | 0.002          | 161     |
 | 1/64                  | 4.6              | 0.002              | 0.001          | 139     |
 
-The hop sweep now takes a 64th of the fastest period of each chain and measures 4.6 periods at each code.
+The hop sweep now takes a 64th of the fastest period of each chain and measures 4.6 periods at each code. With 9.2 measured periods, the hops of bands 48 to 63 (up) and 112 to 126 (down) at typical moved by up to 0.006 % and 0.004 %.
+
+## 4. First window of each chain
+
+The runs at typical and slow with these settings started the first window of each chain 1 ns after the release, as the tuning sweep does. The ring's period was still falling there, from 479.2 ps at 3.0 ns to 477.9 ps at 5.4 ns at band 48 at slow, and the first code of each chain read a frequency up to 0.08 % low. The hop up from band 0 at slow moved from 0.409 % to 0.339 % when the chain started 3.5 ns after the release, and the hop down from band 48 from 0.049 % to 0.011 %. The other hops of those two chains moved by up to 0.011 %. Every chain now starts its first window 3.5 ns after the release.
+
+## 5. Time step at fast
+
+At fast, the up chain of bands 80 to 95 stopped 71 ps into the supply ramp with "Timestep too small" on the band0 line, at a largest step of 4.13 ps, and stopped again at the same point when run alone. With a step 0.8 times as long it ran to the end. A chain that stops with a time step too small is now run once more on a step 0.8 times as long, in a folder whose name ends in _retry.
