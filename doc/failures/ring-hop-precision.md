@@ -29,4 +29,4 @@ The runs at typical and slow with these settings started the first window of eac
 
 ## 5. Time step at fast
 
-At fast, the up chain of bands 80 to 95 stopped 71 ps into the supply ramp with "Timestep too small" on the band0 line, at a largest step of 4.13 ps, and stopped again at the same point when run alone. With a step 0.8 times as long it ran to the end. A chain that stops with a time step too small is now run once more on a step 0.8 times as long, in a folder whose name ends in _retry.
+At fast, the up chain of bands 80 to 95 stopped 71 ps into the supply ramp with "Timestep too small" on the band0 line, at a largest step of 4.13 ps, and stopped again at the same point when run alone. The chain of bands 112 to 126 stopped the same way at 70 ps. With a step 0.8 times as long it ran to the end. A chain that stops with a time step too small is now run once more on a step 0.8 times as long, in a folder whose name ends in _retry.
