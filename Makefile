@@ -11,7 +11,7 @@ RTL_SOURCES  := rtl/track.sv rtl/registers.sv rtl/lock_detect.sv rtl/sequencer.s
 RTL_BENCH    := tests/rtl/track_tb.sv tests/rtl/lock_logic.sv
 RTL_BUILD    := build/rtl
 
-.PHONY: test unit signoff pending cost lock lock-seed settle blocks mismatch logic rtl-sim rtl-reset rtl-synth clean
+.PHONY: test unit signoff pending cost lock lock-seed settle blocks mismatch hops logic rtl-sim rtl-reset rtl-synth clean
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -59,6 +59,12 @@ blocks:
 
 mismatch:
 	$(PYTHON) -m saplock mismatch --corner typical
+
+# Every band hop of the logic at one corner, 254 hops in 16 chains (about 1600 to 2100 CPU s); the blocks bench
+# measures the hop of each band-bit pattern at its fastest band
+hops:
+	mkdir -p build
+	bash -o pipefail -c '$(PYTHON) -m saplock hops --corner $(CORNER) --folder build/runs/hops_$(CORNER) | tee build/hops_$(CORNER).log'
 
 # The lock bench on the cells of one mismatch seed, the worst by default
 SEED ?= m01

@@ -49,7 +49,7 @@ def mismatch(setup):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m saplock")
-    parser.add_argument("bench", choices=["blocks", "lock", "mismatch", "logic"])
+    parser.add_argument("bench", choices=["blocks", "lock", "mismatch", "logic", "hops"])
     parser.add_argument("--corner", help="corner outside signoff (default typical)")
     parser.add_argument("--ratio", type=int, default=int(os.environ.get("SAPLOCK_RATIO", 18)))
     parser.add_argument("--folder", help="run folder outside signoff")
@@ -82,6 +82,9 @@ def main(argv=None):
             setup = offsets.seed_setup(setup, args.seed, offsets.SEEDS[args.seed])
         if args.bench == "blocks":
             figures = blocks(setup)
+        elif args.bench == "hops":
+            from saplock import ring
+            figures = ring.hops(setup)
         elif args.bench == "mismatch":
             figures = mismatch(setup)
         else:

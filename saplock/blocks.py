@@ -20,7 +20,8 @@ DELAY_RATIO = 16
 # Bookkeeping of one ratio's injection, which the per-ratio figures name
 RATIO_KEYS = ("inject_ratio", "curve_points", "zero_fill_points", "ratio_cpu_s")
 
-# Chains of codes that the hop sweep runs at a time, beside the ring's chain
+# Chains of codes that the hop sweep runs at a time, beside the ring's chain. The bench measures the hop of
+# each band-bit pattern at its fastest band (ring.HOP_PATTERNS); make hops sweeps every band.
 HOP_JOBS = 4
 
 # The specification states jitter at the slow corner, and the estimate costs about two CPU minutes, so it runs there
@@ -56,7 +57,7 @@ def run(setup):
             "pulser": pool.submit(timed, "pulser", timing.pulser_bench),
             "divider": pool.submit(timed, "divider", timing.divider_bench, DELAY_RATIO, outputs=2),
             "detector": pool.submit(timed, "detector", timing.detector_bench, DETECTOR_SWEEP_PS),
-            "hops": pool.submit(timed, "hops", ring.hops, jobs=HOP_JOBS),
+            "hops": pool.submit(timed, "hops", ring.hops, jobs=HOP_JOBS, wanted=ring.HOP_PATTERNS),
         }
         tuning, codes, anchor, injected, drift = ring_chain()
         done = {name: job.result() for name, job in started.items()}

@@ -1151,6 +1151,28 @@ def hop_fine(text):
     return value
 
 
+# Every hop flips the band bits below and at the lowest 0 (up) or 1 (down) of the band hopped from, so there are
+# seven patterns each way. A pattern's capacitance step is the same at every band where it occurs, and it is the
+# largest share of the ring's node at the fastest such band, the first. The blocks bench measures these 14 hops;
+# the sweep of every band (make hops) gave the same worst hop at typical, slow and fast.
+HOP_PATTERNS = tuple((2**bit - 1, 1) for bit in range(BAND_BITS)) + tuple((2**bit, 0) for bit in range(BAND_BITS))
+
+
+def hop_pairs(hop, hops_wanted, groups=2):
+    """Chains of the hops in hops_wanted, (band hopped from, 1 up or 0 down) each, as pairs of codes, the up and
+    the down hops each split into groups of neighbouring bands."""
+    chains = []
+    for direction in (1, 0):
+        bands = sorted(band for band, up in hops_wanted if up == direction)
+        for part in np.array_split(np.array(bands, int), min(groups, len(bands))) if bands else []:
+            if direction:
+                chains.append([code for band in part for code in ((int(band), FINES - 1),
+                                                                  (int(band) + 1, FINES - 1 - hop))])
+            else:
+                chains.append([code for band in part for code in ((int(band), 0), (int(band) - 1, hop))])
+    return chains
+
+
 def hop_chains(hop, groups=HOP_GROUPS):
     """Up and down code chains of each group of neighbouring bands. An up chain steps (b, last fine) to
     (b + 1, last fine - hop) for its bands b, a down chain (b + 1, 0) to (b, hop) from its top band down, and
@@ -1165,9 +1187,9 @@ def hop_chains(hop, groups=HOP_GROUPS):
     return chains
 
 
-def hop_jumps(freqs, hop):
-    """Jump (%) of the free-running frequency at every band hop, as {(band hopped from, 1 up or 0 down): %},
-    from f (Hz) at each (band, fine) code."""
+def hop_jumps(freqs, hop, wanted=None):
+    """Jump (%) of the free-running frequency at every band hop, or at those in wanted, as {(band hopped from,
+    1 up or 0 down): %}, from f (Hz) at each (band, fine) code."""
     def at(band, fine):
         if (band, fine) not in freqs:
             raise ValueError(f"no frequency at band {band}, fine {fine}")
@@ -1176,20 +1198,27 @@ def hop_jumps(freqs, hop):
             raise ValueError(f"the frequency at band {band}, fine {fine} is {value!r}")
         return float(value)
 
+    every = [(band, 1) for band in range(BANDS - 1)] + [(band, 0) for band in range(1, BANDS)]
     jumps = {}
-    for band in range(BANDS - 1):
-        jumps[(band, 1)] = 100 * (at(band + 1, FINES - 1 - hop) / at(band, FINES - 1) - 1)
-    for band in range(1, BANDS):
-        jumps[(band, 0)] = 100 * (at(band - 1, hop) / at(band, 0) - 1)
+    for band, up in (every if wanted is None else sorted(wanted)):
+        if (band, up) not in every:
+            raise ValueError(f"no hop {'up' if up else 'down'} from band {band}")
+        if up:
+            jumps[(band, 1)] = 100 * (at(band + 1, FINES - 1 - hop) / at(band, FINES - 1) - 1)
+        else:
+            jumps[(band, 0)] = 100 * (at(band - 1, hop) / at(band, 0) - 1)
     return jumps
 
 
-def hop_figures(jumps):
-    """Largest jump (%) over every band hop both ways, the band hopped from and the direction, from hop_jumps."""
-    expected = {(band, 1) for band in range(BANDS - 1)} | {(band, 0) for band in range(1, BANDS)}
+def hop_figures(jumps, expected=None):
+    """Largest jump (%) over every band hop both ways, or over the hops expected, the band hopped from and the
+    direction, from hop_jumps."""
+    if expected is None:
+        expected = {(band, 1) for band in range(BANDS - 1)} | {(band, 0) for band in range(1, BANDS)}
+    expected = set(expected)
     if set(jumps) != expected:
         missing, extra = sorted(expected - set(jumps)), sorted(set(jumps) - expected)
-        raise ValueError(f"{len(jumps)} hops for {HOPS}: missing {missing[:4]}, extra {extra[:4]}")
+        raise ValueError(f"{len(jumps)} hops for {len(expected)}: missing {missing[:4]}, extra {extra[:4]}")
     values = np.array([jumps[key] for key in sorted(expected)], float)
     if not np.all(np.isfinite(values)):
         raise ValueError("a hop jump is not finite")
@@ -1218,15 +1247,18 @@ def hop_limit(hold_ranges):
 
 
 def hops(setup, hop=None, groups=HOP_GROUPS, jobs=None, settle_periods=HOP_SETTLE, measure_periods=HOP_MEASURE,
-         step_share=HOP_STEP_SHARE, lead=HOP_LEAD, tag="hops"):
-    """Jump of the free-running frequency at every band hop the logic makes at a fine end, hop the fine code
-    it loads (HOP_FINE of the logic when not given). The chains of hop_chains run side by side, jobs at a time,
-    each with its largest step from its own fastest period."""
+         step_share=HOP_STEP_SHARE, lead=HOP_LEAD, tag="hops", wanted=None):
+    """Jump of the free-running frequency at every band hop the logic makes at a fine end, or at the hops in
+    wanted, hop the fine code it loads (HOP_FINE of the logic when not given). The chains of hop_chains (or of
+    hop_pairs) run side by side, jobs at a time, each with its largest step from its own fastest period."""
     hop = hop_fine(LOGIC_TOP.read_text()) if hop is None else hop
     period_ends = ends(setup)
     runs = []
-    for k, (up, down) in enumerate(hop_chains(hop, groups)):
-        runs += [(f"{setup.corner}_{tag}_up{k}", up), (f"{setup.corner}_{tag}_down{k}", down)]
+    if wanted is None:
+        for k, (up, down) in enumerate(hop_chains(hop, groups)):
+            runs += [(f"{setup.corner}_{tag}_up{k}", up), (f"{setup.corner}_{tag}_down{k}", down)]
+    else:
+        runs = [(f"{setup.corner}_{tag}_{k}", chain) for k, chain in enumerate(hop_pairs(hop, wanted))]
 
     def measured(run):
         name, codes = run
@@ -1249,7 +1281,7 @@ def hops(setup, hop=None, groups=HOP_GROUPS, jobs=None, settle_periods=HOP_SETTL
         found = list(pool.map(measured, runs))
     spice.book(sum(seconds for _, _, seconds in found))
     freqs = {code: hz for part, _, _ in found for code, hz in part.items()}
-    figures = hop_figures(hop_jumps(freqs, hop))
+    figures = hop_figures(hop_jumps(freqs, hop, wanted), wanted)
     figures.update(hop_fine=hop, hop_settle_drift_pct=max(drift for _, drift, _ in found))
     # raw points for a study of the hop code, not figures
     figures["points"] = sorted((band, fine, hz) for (band, fine), hz in freqs.items())

@@ -249,3 +249,34 @@ def test_hops_run_a_stalled_chain_again_on_a_shorter_step(monkeypatch, tmp_path)
     figures = ring.hops(setup, hop=HOP, groups=4, jobs=2)
     assert steps["typical_hops_up1_retry"] == pytest.approx(steps["typical_hops_up1"] * ring.HOP_RETRY_STEP)
     assert figures["hops_measured"] == 254
+
+
+# ------------------------------------------------------------------------------
+# Hops of the band-bit patterns
+# ------------------------------------------------------------------------------
+
+def test_patterns_are_the_first_band_of_each_carry_both_ways():
+    assert ring.HOP_PATTERNS[:7] == ((0, 1), (1, 1), (3, 1), (7, 1), (15, 1), (31, 1), (63, 1))
+    assert ring.HOP_PATTERNS[7:] == ((1, 0), (2, 0), (4, 0), (8, 0), (16, 0), (32, 0), (64, 0))
+
+
+def test_pattern_pairs_hold_each_hop_as_two_codes():
+    chains = ring.hop_pairs(113, ring.HOP_PATTERNS)
+    codes = [code for chain in chains for code in chain]
+    assert len(chains) == 4 and len(codes) == 28
+    assert chains[0][:4] == [(0, 255), (1, 142), (1, 255), (2, 142)]
+    assert [(64, 0), (63, 113)] == chains[-1][-2:]
+
+
+def test_a_subset_of_hops_is_judged_alone():
+    freqs = {(0, 255): 5.0e9, (1, 142): 5.01e9, (2, 0): 4.0e9, (1, 113): 3.98e9}
+    jumps = ring.hop_jumps(freqs, 113, wanted={(0, 1), (2, 0)})
+    assert jumps[(0, 1)] == pytest.approx(0.2)
+    assert jumps[(2, 0)] == pytest.approx(-0.5)
+    figures = ring.hop_figures(jumps, {(0, 1), (2, 0)})
+    assert figures["hop_max_pct"] == pytest.approx(0.5) and figures["hop_worst_band"] == 2
+    assert figures["hop_worst_up"] == 0 and figures["hops_measured"] == 2
+    with pytest.raises(ValueError, match="missing"):
+        ring.hop_figures(jumps, {(0, 1), (2, 0), (4, 0)})
+    with pytest.raises(ValueError, match="no hop up from band 127"):
+        ring.hop_jumps(freqs, 113, wanted={(127, 1)})
