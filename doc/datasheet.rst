@@ -162,12 +162,12 @@ kept on. Standby turns the bias, ring and injection off and keeps the band,
 fine code and ratio. On wake with valid codes and the same ratio the bias
 starts, the ring is armed after four cycles and released by the next pulse
 with the divider restarted and injection on, and the integrator is held for
-16 cycles. It then runs in a gear of one fine LSB a decision, because the
-ring's frequency moves while it is stopped (section 4.6 gives the supply and
-temperature change that the hold range covers). The gear ends at the first
-decision after its twelfth that differs from the twelfth, where the code has
-crossed the ring's new frequency, or after 40 decisions, and the normal gain
-of one LSB per 32 decisions returns. A cold start and a new search never use the gear. A ratio
+16 cycles. It then runs in a gear that starts at one fine LSB a decision,
+because the ring's frequency moves while it is stopped (section 4.8 gives the
+supply and temperature change that the hold range covers). Every reversal of
+the decision after the fourth halves the gear's step, down to the normal gain
+of one LSB per 32 decisions, which also returns after 48 decisions. A cold
+start and a new search never use the gear. A ratio
 changed in standby is searched for on wake, and a new valid ratio outside
 standby starts a new search at once.
 
@@ -896,6 +896,120 @@ A wake after a larger change of supply or temperature in standby than the
 hold range covers ends in lost and a new search (logic bench cases wake_fast
 and wake_slow), which takes about as long as a cold start.
 
+4.9 Wire loads
+--------------
+
+Nothing analog is drawn on this kit, so every net between blocks carries a
+wire capacitor estimated from a floorplan sketch of the IP, and every net
+inside a block carries the 0.15 fF of a local net. All of them scale with
+cap_scale and wire_scale. The estimates are set once, in spice/wires.sp,
+which every bench includes through its corner file.
+
+The sketch takes the devices at the kit's gate pitch of 54 nm and fin pitch
+of 27 nm, or 2.5e-3 um² for each fin of each gate with its share of contacts
+and diffusion breaks (the standard-cell site of 0.054 by 0.270 um over its
+six fins). A ring stage has 4,864 fin-gates, about 12.2 um², so the four
+stages fit a square of 7.0 um. The capacitors are taken as metal-finger
+capacitors at 2 fF/um², so a band bank of 331 fF needs about 166 um², a tile
+of 12.9 um with its switches along the inner edge. The IP is then a square of
+3 by 3 tiles:
+
+* the eight outer tiles hold the band banks, and the tiles of p3 and n3 are
+  lengthened to 15.2 um for a fine bank each;
+* the middle tile holds the four stages, with the stop latch, the injection
+  switch, the pulser and the correction sensor beside stage 1;
+* the bias, reference buffer, divider, detector, output buffer and logic
+  sit outside, along one side.
+
+Wires are taken at 0.19 fF/um, the largest figure of M2 to M4 in the flow's
+RC table for the kit (0.185, 0.154 and 0.189 fF/um). The following table
+gives each estimate. Where the estimate fell below the earlier value, the
+earlier value is kept; the divider's output is routed beside refd at the same
+length, so that the detector's two inputs match.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Path
+     - Length (um)
+     - Wire (fF)
+     - Before (fF)
+   * - Ring nodes of stages 1, 2 and 4 (tap_p, tap_n, p2, n2, p4, n4)
+     - to the next stage 3.5, to a corner tile 5.9, along its bank 12.9
+     - 22.3
+     - 4.2
+     - 1.0
+   * - Ring nodes of stage 3 (p3, n3)
+     - as above, along a 15.2 um tile with the fine bank
+     - 24.6
+     - 4.7
+     - 1.0
+   * - tap_p, tap_n out of the ring
+     - across an edge tile to the divider and output buffer
+     - 18.9
+     - 3.6
+     - 1.0
+   * - vbp
+     - bias outside to the four stages
+     - 25.9
+     - 4.9
+     - 1.0
+   * - refb
+     - reference buffer outside to the pulser and sensor
+     - 22.4
+     - 4.2
+     - 1.0
+   * - refd, div
+     - pulser to the detector outside; divider to detector at the same length
+     - 22.4
+     - 4.2
+     - 1.0
+   * - late
+     - sensor to the logic
+     - 27.4
+     - 5.2
+     - 1.0
+   * - pulse
+     - pulser to the injection switch and sensor
+     - 5
+     - 1.0
+     - 1.0
+   * - rel
+     - pulser to the stop latch
+     - 3
+     - 1.0 (kept)
+     - 1.0
+   * - band0 to band6
+     - across an edge tile and once round the middle tile past all eight banks
+     - 69.5
+     - 13.2
+     - 2.0
+   * - fine0 to fine7
+     - to the tiles of p3 and n3
+     - 26
+     - 4.9
+     - 2.0
+   * - restart
+     - to the sensor, with a branch to the divider and detector
+     - 29.4
+     - 5.6
+     - 2.0
+   * - inj_en, ring_en
+     - to the pulser and to the stop latch
+     - 24.4
+     - 4.6
+     - 2.0
+
+The larger loads took the first band at slow to 4.81 GHz, and with every wire
+doubled to 4.46 GHz, under the 4.5 GHz of range_high. The starving devices
+were widened from 440 to 600 fins and the band and fine capacitors scaled by
+1.10 to keep the last band at fast under 3.0 GHz, the injection switch went
+from 23 to 25 fins to keep beta, and the sensor's output stage, the divider's
+ripple bits and the div and refd buffers were sized for their wires. Each
+change has its note under doc/failures/ (ring-wire-range, inject-beta-stages,
+sense-output-drive, timing-detector-inputs, timing-divider-ripple).
+
 5. Design choices after the first loop
 ======================================
 
@@ -917,11 +1031,14 @@ four the model's tracking bandwidth was 25 MHz. A band hop's return window
 is 8192 cycles, above the fastest return that tracking can make, and a loss
 of lock inside it fails on the end of the band left. These changes were
 reviewed again as an architecture change (doc/design_review.rst, sections 5
-and 6). A wake from standby runs the integrator in a gear of one LSB a
-decision until the code has crossed the ring's new frequency, because the
-ring drifts while it is stopped and 32 decisions a code cannot follow a drift
-of a whole hold range within the relock limit (doc/design_review.rst,
-section 7).
+and 6). A wake from standby runs the integrator in a gear that starts at one LSB a
+decision and halves its step at every reversal of the decision after its
+first four, for at most 48 decisions, because the ring drifts while it is
+stopped and 32 decisions a code cannot follow a drift of a whole hold range
+within the relock limit (doc/design_review.rst, section 7). An earlier gear
+of whole-LSB steps that ended at its first reversal after twelve decisions
+overshot by up to 4 LSB on a wake with no drift at slow once the ring had been
+resized for its wires (doc/failures/logic-relock-drift.md, section 6).
 
 6. Open items
 =============
