@@ -117,6 +117,9 @@ Other make targets are given below.
 | `make lock CORNER=slow RATIO=16` | The lock bench at another corner or ratio; a ratio outside 12 to 18 or an unknown corner is refused |
 | `make blocks CORNER=fast` | The block benches at one corner |
 | `make mismatch` | The mismatch bench, 16 fixed seeds at typical |
+| `make hops CORNER=slow` | Every band hop of the logic at one corner on the ring bench (254 hops, about 1600 to 2100 CPU s); the blocks bench measures the hop of each band-bit pattern at its fastest band |
+| `make margins LABEL="sign-off run of COMMIT"` | The blocks, lock and mismatch benches with every wire capacitor doubled (wire_scale 2) at typical, slow and fast, seven runs at once, then doc/margins.rst against the figures of the last sign-off run; `make margins-report` rewrites the page from the logs |
+| `make crossings` | The blocks and lock benches at the six crossings of the specification's ranges (bench/corners.toml), twelve runs at once, then doc/crossings.rst; `make crossings-report` rewrites the page |
 | `make lock-seed SEED=m01` | The lock bench on the cells of one mismatch seed |
 | `make settle CORNER=slow BAND=3 PRESET=167` | The settling run alone (the logic around the model at the committed fit of that corner), from kept codes BAND and PRESET |
 | `make agreement` | Steps of +20, -20, +40 and -40 ps at N = 18 and 12 at typical on transistors, each against the model fitted at that corner |
