@@ -1010,6 +1010,47 @@ ripple bits and the div and refd buffers were sized for their wires. Each
 change has its note under doc/failures/ (ring-wire-range, inject-beta-stages,
 sense-output-drive, timing-detector-inputs, timing-divider-ripple).
 
+4.11 Crossings of the ranges
+----------------------------
+
+The blocks bench and the lock run were run once at six crossings of the
+specification's ranges, outside the sign-off run (``make crossings`` at
+commit 8bd4dcf, every run side by side). doc/crossings.rst is the generated
+page with every figure and the log of each run. The crossings and what they
+gave are summarised below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Setting
+     - Result
+   * - ss_cold
+     - ss, 0.665 V, -40 °C, passives 1.2
+     - Both benches stopped: the sensor's output still moved (0 to 0.415 V)
+       400 ps after a pulse
+   * - ff_hot
+     - ff, 0.735 V, 125 °C, passives 0.8
+     - Both benches stopped: the sensor's lead never turned near the neutral
+       point at N = 12, and the lock bench's fine codes at band 41 did not
+       bracket 4.5 GHz
+   * - ss_hot_fast_passives
+     - ss, 0.665 V, 125 °C, passives 0.8
+     - Every row met except hop_size
+   * - ff_cold_slow_passives
+     - ff, 0.735 V, -40 °C, passives 1.2
+     - Relock 80 cycles, a cold start that did not lock at one ratio, the
+       model's agreement 33.8 %, and hop_size
+   * - tt_passives_low
+     - tt, 0.7 V, 25 °C, passives 0.8
+     - Every row met except hop_size
+   * - tt_passives_high
+     - tt, 0.7 V, 25 °C, passives 1.2
+     - The model's agreement 21.5 % and hop_size
+
+No mend has been tried at the crossings yet, and the misses stand on the
+pending list (crossing_misses).
+
 5. Design choices after the first loop
 ======================================
 
@@ -1045,10 +1086,13 @@ resized for its wires (doc/failures/logic-relock-drift.md, section 6).
 
 The rows and parts not met or not built yet are kept in signoff/pending,
 which CI prints. The chief ones are the OpenROAD flow with its planted
-layout fault, the doubled wire loads, the crossings of the specification's
-ranges, the hop size on the ring bench (a hop loads a fixed 113 LSB, and a
-landing beyond the hold range ends in cal_fail), the band search's gap at the
-end of a band's fine range, the sensor's mismatch spread and its hysteresis
-in the model, the small margin of relock at a full hold range of standby
-drift, the CPU of the whole sign-off run, and a settling run whose pulser and
-sensor are the model's.
+layout fault, the hop size (every band-bit pattern jumps several times half
+the hold range, because the band steps differ from one another by more than
+a hold range), the margins that doubled wires take away (relock at slow and
+fast, the lock run's start, the divider at N = 15 and the mismatch bench's
+injection points), the crossings at which the sensor stops (ss at -40 °C, ff
+at 125 °C) or relock and the model's agreement miss (ff at -40 °C with slow
+passives), the band search's gap at the end of a band's fine range, the
+sensor's mismatch spread and its hysteresis in the model, the small margin
+of relock at a full hold range of standby drift, the CPU of the whole
+sign-off run, and a settling run whose pulser and sensor are the model's.

@@ -94,6 +94,29 @@ were caught. The datasheet (doc/datasheet.rst) gives the rest, and
 the design review findings (doc/design_review.rst) the cases behind the
 design's changes.
 
+### 2.1 Wire loads, doubled wires and crossings
+
+Every net between blocks carries a wire capacitor from a floorplan sketch of
+the IP (3 by 3 tiles of 12.9 um, the band banks around the stages, wires at
+0.19 fF/um, the largest of M2 to M4 in the flow's RC table for the kit), set
+once in spice/wires.sp: 4.2 to 4.7 fF on the ring's nodes, 13.2 fF on each band
+line and 4.2 to 5.6 fF on the other lines between blocks. Nets inside a block
+keep the 0.15 fF of a local net. Holding the range with these loads, and with
+every wire doubled, took wider starving devices, banks scaled by 1.10 and a
+larger injection switch, sensor output stage and divider (datasheet section
+4.9 and the notes under doc/failures/).
+
+With every wire capacitor doubled (`make margins`, doc/margins.rst), range,
+overlap, tracking, jitter, the lock error, the residual, the spur, power and
+the model's agreement keep their margins. Relock falls to 80 cycles at slow
+and fast, the lock run's start keeps only 1.3 % of margin at typical, and the
+divider miscounts N = 15 at slow, which stops the lock bench there. The
+hardest row to hold is relock. At the six crossings of the ranges (`make
+crossings`, doc/crossings.rst) two corners stop in the correction sensor
+(ss at -40 °C and ff at 125 °C), and ff at -40 °C with the slow corner's
+passives misses relock, cold start and the model's agreement. Each of these
+stands on the pending list (wire_margins, crossing_misses).
+
 ## 3. Running it
 
 The project needs these tools on the PATH: ngspice 45 (with its Icarus
