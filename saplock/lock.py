@@ -25,12 +25,15 @@ TRACK_EDGE = 22              # first tracking decision of the logic
 STEP_EDGE = 12               # first edge after the start-up phase step, once the release offset is pulled in
 FINE_NEAR = 1                # codes measured on each side of the lock code's estimate
 FINE_TRIES = 3               # sets of codes measured until they bracket the target
+# The resized ring's period still moves by up to 0.5 % for about 3 ns after its release at slow, so the code
+# search reads its windows from 3.5 ns after it
+CODE_LEAD = 3.5e-9
 # Periods over which the residual is read. The two halves of 24-period runs at a 1 ps step agreed to 0.0005%,
 # against a residual limit of 0.1% and a fine LSB near 0.02%.
 RESIDUAL_PERIODS = 12
-# The ring's period drifts for about two nanoseconds after its release, by 0.0015% at slow, so the residual is read
-# from 2.5 ns after it.
-RESIDUAL_LEAD = 2.5e-9
+# The ring's period drifts after its release, by up to 0.5 % for about 3 ns at slow since the stages were widened,
+# so the residual is read from 3.5 ns after it.
+RESIDUAL_LEAD = 3.5e-9
 PRESET_MIN = 2               # fine LSB between the preset and the lock code, at least
 PRESET_MAX = 4               # and at most
 FINAL_CYCLES = 10
@@ -554,7 +557,8 @@ def lock_codes(setup, frequency, tuning=None):
         if band not in measured:
             periods = [ring.period_estimate(ends, band, 0), ring.period_estimate(ends, band, ring.FINES - 1)]
             measured[band] = ring.sweep(setup, [(band, 0), (band, ring.FINES - 1)], periods,
-                                        f"{setup.corner}_band{band}", settle_periods=1.5, measure_periods=6)[0]
+                                        f"{setup.corner}_band{band}", settle_periods=1.5, measure_periods=6,
+                                        lead=CODE_LEAD)[0]
         fast_end, slow_end = measured[band]
         if frequency > fast_end:
             band -= max(1, int(round((frequency / fast_end - 1) / 0.01)))
@@ -583,7 +587,7 @@ def lock_codes(setup, frequency, tuning=None):
         if codes:
             found = ring.sweep(setup, [(band, fine) for fine in codes], [1 / frequency] * len(codes),
                                f"{setup.corner}_fine{estimate}", settle_periods=1.5,
-                               measure_periods=RESIDUAL_PERIODS / 2, max_step=1e-12)[0]
+                               measure_periods=RESIDUAL_PERIODS / 2, max_step=1e-12, lead=CODE_LEAD)[0]
             near.update(zip(codes, (float(hz) for hz in found)))
         best = min(near, key=lambda fine: abs(near[fine] - frequency))
         if min(near.values()) <= frequency <= max(near.values()) or best in (0, ring.FINES - 1):

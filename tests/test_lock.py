@@ -468,4 +468,4 @@ def test_residual_frequencies_read_both_codes_in_one_sweep(monkeypatch, tmp_path
     monkeypatch.setattr(lock.ring, "sweep", sweep)
     setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path)
     assert lock.residual_frequencies(setup, 23, (137, 136), 4.5e9) == [4.5e9 + 137, 4.5e9 + 136]
-    assert calls == [([(23, 137), (23, 136)], 2, lock.RESIDUAL_PERIODS, 1e-12, 2.5e-9)]
+    assert calls == [([(23, 137), (23, 136)], 2, lock.RESIDUAL_PERIODS, 1e-12, 3.5e-9)]
