@@ -204,16 +204,18 @@ reference cycle on transistors costs about a minute of CPU.
 4. Results
 ==========
 
-Sections 4.1 and 4.4 to 4.8 give the figures of the whole sign-off run of
-commit 6a43c17 (`.ci/run` on a clean clone), whose spec check ended open with
-18 of 21 rows met, the three misses being the flow's rows on the pending
-list. Sections 4.2 and 4.3 give the figures of the whole sign-off run of
-commit 305d3a6, whose sensor, pulser and divider are the circuits of this
-release; the detector has since gained its window flag. Figures are
-schematic (transistor) figures unless a row names the phase-domain model. The
-blocks and mismatch figures are printed by those benches (`signoff sim
-signoff/saplock.toml blocks --corner CORNER` gives the same figures at one
-corner).
+Section 4.1 gives the figures of the whole sign-off run of commit 6bc60bb
+(`.ci/run` on a clean clone), on the circuits resized for the floorplan's
+wire loads (section 4.9). Sections 4.2 to 4.8 still give the figures of the
+sign-off runs of commits 6a43c17 and 305d3a6, made before that resizing (with
+440-fin starving devices, banks 1.10 times smaller, a 23-fin injection
+switch, and the smaller sensor output, divider and buffers), and are not
+refreshed in this release; the README's table gives the closed-loop rows of
+the new run. Sections 4.10 and 4.11 give the doubled wire loads and the
+crossings. Figures are schematic (transistor) figures unless a row names the
+phase-domain model. The blocks and mismatch figures are printed by those
+benches (`signoff sim signoff/saplock.toml blocks --corner CORNER` gives the
+same figures at one corner).
 
 4.1 Oscillator and injection
 ----------------------------
@@ -234,68 +236,79 @@ each at its own lock codes.
      - Fast
    * - Highest frequency, band 0, fine 0 (GHz)
      - at least 4.5
-     - 6.94
-     - 5.04
-     - 8.95
+     - 7.21
+     - 5.17
+     - 9.39
    * - Lowest frequency, band 127, fine 255 (GHz)
      - at most 3.0
      - 1.69
      - 1.01
-     - 2.81
+     - 2.82
    * - Smallest band overlap (%)
      - at least 0.5
-     - 1.20
-     - 1.34
-     - 1.03
+     - 1.27
+     - 1.40
+     - 1.08
    * - Largest band step (%)
      -
-     - 2.13
-     - 2.57
-     - 1.75
+     - 2.15
+     - 2.63
+     - 1.60
    * - Largest fine LSB (%)
      -
-     - 0.0201
-     - 0.0247
+     - 0.0211
+     - 0.0255
      - 0.0150
    * - Smallest fine step over the mean step (lock bench, typical only)
      -
-     - 0.79
+     - 0.46
      - not run
      - not run
+   * - Largest band hop (%) and half the smaller-side hold range (%)
+     - hop at most the half hold range (pending)
+     - 0.297 / 0.049
+     - 0.428 / 0.047
+     - 0.166 / 0.045
    * - Injection strength beta, N = 12 / 15 / 18
      -
-     - 0.290 / 0.322 / 0.329
-     - 0.292 / 0.328 / 0.335
-     - 0.278 / 0.299 / 0.318
+     - 0.290 / 0.309 / 0.321
+     - 0.286 / 0.318 / 0.327
+     - 0.291 / 0.318 / 0.310
    * - Hold range from the smaller correction peak, N = 12 / 15 / 18 (%)
      -
-     - 0.122 / 0.115 / 0.101
-     - 0.124 / 0.117 / 0.100
-     - 0.114 / 0.106 / 0.094
+     - 0.118 / 0.108 / 0.098
+     - 0.118 / 0.110 / 0.094
+     - 0.109 / 0.101 / 0.091
    * - Correction peaks early / late, N = 18 (ps)
      -
-     - 5.43 / 4.03
-     - 5.09 / 3.99
-     - 5.48 / 3.77
+     - 5.80 / 3.90
+     - 5.73 / 3.75
+     - 5.66 / 3.63
    * - Unstable zeros from the neutral point, N = 18 (ps)
      -
-     - -70.8 / +40.3
-     - -72.4 / +38.0
-     - -71.3 / +39.8
+     - -69.9 / +40.9
+     - -71.5 / +39.5
+     - -70.9 / +40.2
    * - Released edge against the neutral point (ps, late positive)
      - within ±10
-     - -2.68
-     - -2.73
-     - -1.47
+     - -3.33
+     - -3.45
+     - -2.21
    * - Ring power near 4 GHz (mW)
      -
-     - 3.32
-     - 2.10
-     - 5.25
+     - 3.57
+     - 2.25
+     - 5.62
 
-The late unstable zero at N = 18 lies 38 to 40 ps from the neutral point, so a
+The late unstable zero at N = 18 lies 39 to 41 ps from the neutral point, so a
 reference step of 40 ps later edges slips the ring, and the model's pull-in
-(section 4.6) is 41 to 45 ps on that side. The correction sensor holds its
+(section 4.6) is 42 to 45 ps on that side. The band hop is the jump of the
+free-running frequency when the logic moves the band by one and the fine code
+by 113 LSB the other way, measured for each of the 14 band-bit patterns at its
+fastest band. It is several times half the hold range, mostly where bit 0
+of the band turns off (band 1 to band 0, pending row hop_size), and the
+smallest fine step fell to 0.46 of the mean step once the fine capacitors were
+scaled with the banks. The correction sensor holds its
 decision over a band of inputs around its flip, about 1.6 ps wide at typical
 and 8 ps at slow (sweeps of the injection bench in rising and falling order),
 which the model does not copy (pending row sense_hysteresis). Its flip is
@@ -1009,6 +1022,60 @@ from 23 to 25 fins to keep beta, and the sensor's output stage, the divider's
 ripple bits and the div and refd buffers were sized for their wires. Each
 change has its note under doc/failures/ (ring-wire-range, inject-beta-stages,
 sense-output-drive, timing-detector-inputs, timing-divider-ripple).
+
+4.10 Doubled wire loads
+-----------------------
+
+The blocks, lock and mismatch benches were run with every wire capacitor of
+the IP doubled (wire_scale = 2), at typical, slow and fast, outside the
+sign-off run (``make margins`` at commit 8bd4dcf, whose circuits are those of
+the sign-off run of 6bc60bb). doc/margins.rst is the generated page with the
+limit, the figure and margin at wire_scale 1 (from that sign-off run) and 2,
+and the log of each run, for every row and for hold_range_peak_pct,
+relock_drift_pct, pull_in_ps and equilibrium_pct. The rows that move most
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Wire 1 (typical / slow / fast)
+     - Wire 2 (typical / slow / fast)
+   * - range_high (GHz)
+     - at least 4.5
+     - 7.21 / 5.17 / 9.39
+     - 6.77 / 4.78 / 8.96
+   * - range_low (GHz)
+     - at most 3.0
+     - 1.69 / 1.01 / 2.82
+     - 1.67 / 0.99 / 2.79
+   * - band_overlap (%)
+     - at least 0.5
+     - 1.27 / 1.40 / 1.08
+     - 0.90 / 1.00 / 0.79
+   * - relock (cycles)
+     - at most 40
+     - 30 / 28 / 35
+     - 37 / 80 / 80
+   * - lock_start (ps)
+     - at least 40
+     - 43.9 / 43.1 / 43.5
+     - 40.5 / not run / 41.3
+   * - hold range, smaller side (%)
+     - none
+     - 0.098 / 0.094 / 0.091
+     - 0.099 / 0.089 / 0.090
+
+The hardest row to hold is relock. With doubled wires a standby drift of
+about 0.9 of the hold range at N = 12 is no longer caught within 40 cycles at
+slow and fast. The lock run's start keeps only 1.3 % of margin at typical,
+because the start is a fixed count of fine LSB off the final code. At slow
+the divider miscounts N = 15 at 3.75 GHz, which stops the lock bench at its
+divider counts, and the mismatch bench cannot place four injection points
+within 6 ps of the neutral point for several seeds. range_high at slow keeps
+6.2 % after the ring's resizing. These stand on the pending list
+(wire_margins).
 
 4.11 Crossings of the ranges
 ----------------------------
