@@ -26,14 +26,12 @@ STEP_EDGE = 12               # first edge after the start-up phase step, once th
 FINE_NEAR = 1                # codes measured on each side of the lock code's estimate
 FINE_TRIES = 3               # sets of codes measured until they bracket the target
 # The resized ring's period still moves by up to 0.5 % for about 3 ns after its release at slow, so the code
-# search reads its windows from 3.5 ns after it
-CODE_LEAD = 3.5e-9
+# search and the residual runs read their windows from ring.RELEASE_LEAD after it
+CODE_LEAD = ring.RELEASE_LEAD
 # Periods over which the residual is read. The two halves of 24-period runs at a 1 ps step agreed to 0.0005%,
 # against a residual limit of 0.1% and a fine LSB near 0.02%.
 RESIDUAL_PERIODS = 12
-# The ring's period drifts after its release, by up to 0.5 % for about 3 ns at slow since the stages were widened,
-# so the residual is read from 3.5 ns after it.
-RESIDUAL_LEAD = 3.5e-9
+RESIDUAL_LEAD = ring.RELEASE_LEAD
 PRESET_MIN = 2               # fine LSB between the preset and the lock code, at least
 PRESET_MAX = 4               # and at most
 FINAL_CYCLES = 10

@@ -1123,7 +1123,9 @@ def ratio_figures(injected, keys=RATIO_FIGURES):
 # ------------------------------------------------------------------------------
 
 LOGIC_TOP = spice.ROOT / "rtl" / "saplock_logic.sv"
-HOPS = 2 * (BANDS - 1)
+# Every hop the logic can make, as (band hopped from, 1 up or 0 down)
+EVERY_HOP = tuple((band, 1) for band in range(BANDS - 1)) + tuple((band, 0) for band in range(1, BANDS))
+HOPS = len(EVERY_HOP)
 HOP_GROUPS = 8               # groups of neighbouring bands in each direction
 HOP_SETTLE = 1.2             # periods
 # A hop can be a few fine LSB, and the period that a run finds moves with where its time points fall on the
@@ -1131,9 +1133,11 @@ HOP_SETTLE = 1.2             # periods
 # periods the hops of bands 0 to 15 at typical moved by up to 0.056 % against a 128th with 4.6 periods.
 HOP_MEASURE = 4.6            # periods
 HOP_STEP_SHARE = 64          # largest step, as a share of the group's fastest period
-# The ring's period falls for about 3 ns after its release, by 0.26 % at slow, so the first window of a chain
-# starts 3.5 ns after it. With 1 ns, the first window at slow read a period 0.1 % long against the next code's.
-HOP_LEAD = 3.5e-9
+# The ring's period falls for about 3 ns after its release, by 0.26 % at slow, so a sweep that needs the settled
+# period starts its first window 3.5 ns after it. With 1 ns, the first window of a hop chain at slow read a period
+# 0.1 % long against the next code's.
+RELEASE_LEAD = 3.5e-9
+HOP_LEAD = RELEASE_LEAD
 HOP_RETRY_STEP = 0.8         # share of the step that a stalled chain is run again on
 
 
@@ -1198,10 +1202,9 @@ def hop_jumps(freqs, hop, wanted=None):
             raise ValueError(f"the frequency at band {band}, fine {fine} is {value!r}")
         return float(value)
 
-    every = [(band, 1) for band in range(BANDS - 1)] + [(band, 0) for band in range(1, BANDS)]
     jumps = {}
-    for band, up in (every if wanted is None else sorted(wanted)):
-        if (band, up) not in every:
+    for band, up in (EVERY_HOP if wanted is None else sorted(wanted)):
+        if (band, up) not in EVERY_HOP:
             raise ValueError(f"no hop {'up' if up else 'down'} from band {band}")
         if up:
             jumps[(band, 1)] = 100 * (at(band + 1, FINES - 1 - hop) / at(band, FINES - 1) - 1)
@@ -1213,9 +1216,7 @@ def hop_jumps(freqs, hop, wanted=None):
 def hop_figures(jumps, expected=None):
     """Largest jump (%) over every band hop both ways, or over the hops expected, the band hopped from and the
     direction, from hop_jumps."""
-    if expected is None:
-        expected = {(band, 1) for band in range(BANDS - 1)} | {(band, 0) for band in range(1, BANDS)}
-    expected = set(expected)
+    expected = set(EVERY_HOP if expected is None else expected)
     if set(jumps) != expected:
         missing, extra = sorted(expected - set(jumps)), sorted(set(jumps) - expected)
         raise ValueError(f"{len(jumps)} hops for {len(expected)}: missing {missing[:4]}, extra {extra[:4]}")
