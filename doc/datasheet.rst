@@ -921,24 +921,39 @@ which every bench includes through its corner file.
 The sketch takes the devices at the kit's gate pitch of 54 nm and fin pitch
 of 27 nm, or 2.5e-3 um² for each fin of each gate with its share of contacts
 and diffusion breaks (the standard-cell site of 0.054 by 0.270 um over its
-six fins). A ring stage has 4,864 fin-gates, about 12.2 um², so the four
-stages fit a square of 7.0 um. The capacitors are taken as metal-finger
-capacitors at 2 fF/um², so a band bank of 331 fF needs about 166 um², a tile
-of 12.9 um with its switches along the inner edge. The IP is then a square of
-3 by 3 tiles:
+six fins). A ring stage has 4,864 fin-gates, about 12.2 um², or a cell of
+3.5 um. The capacitors are taken as metal-finger capacitors at 2 fF/um², so a
+band bank of 331 fF needs about 166 um², a tile of 12.9 um. The IP is then a
+square of 3 by 3 tiles, with every bank at its own ring node:
 
-* the eight outer tiles hold the band banks, and the tiles of p3 and n3 are
-  lengthened to 15.2 um for a fine bank each;
-* the middle tile holds the four stages, with the stop latch, the injection
-  switch, the pulser and the correction sensor beside stage 1;
+* the middle tile holds the four stages, one in each of its corners, with
+  the stop latch, the injection switch, the pulser and the correction sensor
+  between them beside stage 1;
+* the two band banks of a stage take the corner tile and the edge tile that
+  meet at the stage's corner, turning as a pinwheel round the middle tile,
+  and their switch rows lie along the side that the two tiles share, so each
+  bank starts at its stage's output and runs 12.9 um out from it;
+* the tiles of p3 and n3 are lengthened to 15.2 um, and the fine cells take
+  the first 2.3 um of their rows, next to stage 3;
 * the bias, reference buffer, divider, detector, output buffer and logic
   sit outside, along one side.
 
+Both nodes of a stage run out along their banks' shared side and on to the
+next stage, 9.4 um along the edge of the middle tile. The earlier sketch had
+the stages in a 7.0 um square in the middle of that tile and routed each
+node 3.5 um to the next stage and 5.9 um to a corner tile before its bank
+began, so the ring nodes keep their lengths, while the feed from a stage to
+its bank's first cell falls from 9.4 um to none and to its last cell from
+22.3 um to 12.9 um. The band lines now reach the banks at the four stages,
+and the bias line reaches stages that are farther apart.
+
 Wires are taken at 0.19 fF/um, the largest figure of M2 to M4 in the flow's
 RC table for the kit (0.185, 0.154 and 0.189 fF/um). The following table
-gives each estimate. Where the estimate fell below the earlier value, the
+gives each estimate and the load that the netlist's wire file
+(spice/wires.sp) holds. Where the estimate fell below the earlier value, the
 earlier value is kept; the divider's output is routed beside refd at the same
-length, so that the detector's two inputs match.
+length, so that the detector's two inputs match. Before the floorplan every
+net between blocks carried 1.0 fF and every line from the logic 2.0 fF.
 
 .. list-table::
    :header-rows: 1
@@ -947,42 +962,43 @@ length, so that the detector's two inputs match.
      - Path
      - Length (um)
      - Wire (fF)
-     - Before (fF)
+     - Netlist (fF)
    * - Ring nodes of stages 1, 2 and 4 (tap_p, tap_n, p2, n2, p4, n4)
-     - to the next stage 3.5, to a corner tile 5.9, along its bank 12.9
+     - along its bank's switch row 12.9, to the next stage 9.4
      - 22.3
      - 4.2
-     - 1.0
+     - 4.2
    * - Ring nodes of stage 3 (p3, n3)
-     - as above, along a 15.2 um tile with the fine bank
+     - along a 15.2 um row with the fine cells, to the next stage 9.4
      - 24.6
      - 4.7
-     - 1.0
+     - 4.7
    * - tap_p, tap_n out of the ring
      - across an edge tile to the divider and output buffer
      - 18.9
      - 3.6
-     - 1.0
+     - 3.6
    * - vbp
-     - bias outside to the four stages
-     - 25.9
+     - bias outside across an edge tile 12.9, to the four corners of the
+       middle tile 38.7
+     - 51.6
+     - 9.8
      - 4.9
-     - 1.0
    * - refb
      - reference buffer outside to the pulser and sensor
      - 22.4
      - 4.2
-     - 1.0
+     - 4.2
    * - refd, div
      - pulser to the detector outside; divider to detector at the same length
      - 22.4
      - 4.2
-     - 1.0
+     - 4.2
    * - late
      - sensor to the logic
      - 27.4
      - 5.2
-     - 1.0
+     - 5.2
    * - pulse
      - pulser to the injection switch and sensor
      - 5
@@ -994,25 +1010,33 @@ length, so that the detector's two inputs match.
      - 1.0 (kept)
      - 1.0
    * - band0 to band6
-     - across an edge tile and once round the middle tile past all eight banks
-     - 69.5
+     - across an edge tile 12.9, round the middle tile to its four corners
+       38.7, out along the four switch rows 53.9
+     - 105.5
+     - 20.0
      - 13.2
-     - 2.0
    * - fine0 to fine7
-     - to the tiles of p3 and n3
-     - 26
+     - across an edge tile 12.9, along the middle tile to stage 3 19.4, over
+       the fine cells of p3 and n3 2.3
+     - 34.6
+     - 6.6
      - 4.9
-     - 2.0
    * - restart
      - to the sensor, with a branch to the divider and detector
      - 29.4
      - 5.6
-     - 2.0
+     - 5.6
    * - inj_en, ring_en
      - to the pulser and to the stop latch
      - 24.4
      - 4.6
-     - 2.0
+     - 4.6
+
+The netlist still holds the earlier sketch's vbp, band and fine lines
+(25.9, 69.5 and 26 um), and every figure of this release was simulated with
+those loads. Taking the new lengths moves the figures of every sign-off
+bench, since every bench includes the wire file, although the three lines
+are static or biased and the ring nodes are unchanged.
 
 The larger loads took the first band at slow to 4.81 GHz, and with every wire
 doubled to 4.46 GHz, under the 4.5 GHz of range_high. The starving devices
@@ -1022,6 +1046,61 @@ from 23 to 25 fins to keep beta, and the sensor's output stage, the divider's
 ripple bits and the div and refd buffers were sized for their wires. Each
 change has its note under doc/failures/ (ring-wire-range, inject-beta-stages,
 sense-output-drive, timing-detector-inputs, timing-divider-ripple).
+
+The wire loads carry no resistance, and a resistance between a ring node and
+its banks hides part of the bank from the node and raises the last band.
+Layout must therefore keep the series resistance from each ring node (the
+stage's output) to its band bank, and at stage 3 to its fine bank, at or below
+24 Ω as drawn. In the flow's RC table for the kit, minimum-width M4 is 20.3
+Ω/um and a via 17.2 Ω. A switch row fed at one end with its cells spread
+evenly counts as a third of its end-to-end resistance, so a 12.9 um row of
+minimum-width M4 alone counts 87 Ω. The rows of the sketch therefore need a
+feed strap of about five minimum widths (17 Ω on 12.9 um, 21 Ω on 15.2 um),
+reached from the stage through several vias in parallel. The limit is set by
+range_low at fast, where 25 Ω takes the last band to 3.006 GHz, and it
+includes that corner's res_scale of 0.8, which leaves 19.2 Ω in the circuit.
+The other corners allow 107 Ω (typical) and 132 Ω (slow), past which f_low
+climbs steeply, and from 200 Ω the last band runs faster than the first. The
+following table gives the schematic (transistor) figures of ``make bank-feed``
+at commit 32bdf8e, on the tuning bench for the range ends and the ring bench
+for beta at N = 18, with the resistance lumped between each node and its banks
+(doc/bank_feed.rst holds every run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Series resistance (Ω)
+     - f_low (GHz, typical / slow / fast)
+     - f_high (GHz, typical / slow / fast)
+     - beta at N = 18 (typical / slow / fast)
+   * - 0
+     - 1.690 / 1.008 / 2.820
+     - 7.237 / 5.198 / 9.408
+     - 0.321 / 0.327 / 0.310
+   * - 10
+     - 1.728 / 1.028 / 2.885
+     - 7.240 / 5.200 / 9.411
+     - not run
+   * - 20
+     - 1.773 / 1.051 / 2.962
+     - 7.243 / 5.203 / 9.415
+     - not run
+   * - 24 (limit)
+     - 1.793 / 1.062 / 2.997
+     - 7.244 / 5.204 / 9.416
+     - 0.328 / 0.326 / 0.322
+   * - 30
+     - 1.826 / 1.078 / 3.053
+     - 7.246 / 5.206 / 9.418
+     - not run
+   * - 50
+     - 1.958 / 1.143 / 3.283
+     - 7.255 / 5.212 / 9.425
+     - not run
+   * - 120
+     - 4.129 / 1.809 / 6.135
+     - 7.285 / 5.236 / 9.456
+     - not run
 
 4.10 Doubled wire loads
 -----------------------
