@@ -121,8 +121,9 @@ crossings-report:
 	$(CROSSINGS_PAGE)
 
 # The largest series resistance from a ring node to its banks that keeps range_low and range_high at typical, slow
-# and fast, on the tuning bench with bench/ring_feed.sp as the ring, then beta at N = 18 without it and at the limit
-# (about 50 tuning runs and 12 injection runs, two at a time). doc/bank_feed.rst records a run.
+# and fast, on the tuning bench with bench/ring_feed.sp as the ring, then the largest from each stage to the next
+# with that feed (bench/ring_link.sp), and beta at N = 18 without resistance and at the feed limit (about 80 tuning
+# runs and 12 injection runs, two at a time). doc/bank_feed.rst records a run.
 .PHONY: bank-feed
 bank-feed:
 	mkdir -p build

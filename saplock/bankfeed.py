@@ -14,8 +14,10 @@ import numpy as np
 from saplock import measure, ring, spice
 
 PARENT = spice.BENCH / "ring_feed.sp"
+LINK_PARENT = spice.BENCH / "ring_link.sp"
 CORNERS = ("typical", "slow", "fast")
 RESISTANCES = (0, 10, 20, 30, 50, 80, 120, 200, 280)   # ohms, drawn
+LINK_RESISTANCES = (0, 25, 50, 75, 100, 150, 200)       # ohms, drawn
 REFINE_STEPS = 8             # bisection steps at most, to 1 ohm
 F_LOW_MAX = 3.0              # GHz, range_low
 F_HIGH_MIN = 4.5             # GHz, range_high
@@ -105,18 +107,21 @@ def f_low_crossing(rows):
 # Runs
 # ------------------------------------------------------------------------------
 
-def feed_setup(folder, corner, resistance):
-    """A run folder of the corner whose ring has resistance (ohms, drawn) to its banks; without one, the ring
-    that sign-off runs."""
+def feed_setup(folder, corner, resistance, link=None):
+    """A run folder of the corner whose ring has resistance (ohms, drawn) to its banks and, with link, that
+    resistance (ohms, drawn) more from each stage to the next; without either, the ring that sign-off runs."""
     resistance = measure.number(resistance, "resistance")
-    if resistance < 0:
-        raise ValueError(f"the resistance must not be negative, not {resistance}")
+    link = 0.0 if link is None else measure.number(link, "link")
+    if resistance < 0 or link < 0:
+        raise ValueError(f"resistances must not be negative, not {resistance} and {link}")
     setup = spice.setup(folder, corner)
-    if resistance == 0:
+    if resistance == 0 and link == 0:
         return setup
+    if link and not resistance:
+        raise ValueError("the link parent needs a resistance to the banks as well")
     with open(setup.header, "a") as header:
-        header.write(f".param r_feed={resistance:g}\n")
-    return replace(setup, parent_files={"ring": PARENT})
+        header.write(f".param r_feed={resistance:g}\n" + (f".param r_link={link:g}\n" if link else ""))
+    return replace(setup, parent_files={"ring": LINK_PARENT if link else PARENT})
 
 
 def ends_run(setup, name):
@@ -146,30 +151,35 @@ def ends_run(setup, name):
     return row
 
 
-def feed_row(corner, root, resistance, report=print):
-    """One run of the ends at one corner and resistance (ohms) in root/CORNER/rRESISTANCE."""
-    setup = feed_setup(Path(root) / corner / f"r{resistance:g}", corner, resistance)
+def feed_row(corner, root, resistance, report=print, feed=None):
+    """One run of the ends at one corner and resistance (ohms) in root/CORNER/rRESISTANCE. With feed (ohms),
+    resistance is the link from stage to stage, with feed to the banks."""
+    name = f"r{resistance:g}" if feed is None else f"link{resistance:g}_r{feed:g}"
+    if feed is None:
+        setup = feed_setup(Path(root) / corner / name, corner, resistance)
+    else:
+        setup = feed_setup(Path(root) / corner / name, corner, feed, link=resistance)
     row = dict(ends_run(setup, "ends"), resistance=resistance, corner=corner)
-    report(row_line(row))
+    report(row_line(row, "r_feed" if feed is None else "r_link"))
     return row
 
 
-def corner_sweep(corner, root, resistances=RESISTANCES, refine_steps=REFINE_STEPS, report=print):
+def corner_sweep(corner, root, resistances=RESISTANCES, refine_steps=REFINE_STEPS, report=print, feed=None):
     """Runs of the grid of resistances at one corner, then a bisection to 1 ohm between the last that passes
-    and the first that fails."""
-    rows = [feed_row(corner, root, resistance, report) for resistance in resistances]
+    and the first that fails. With feed (ohms), the resistances are links from stage to stage."""
+    rows = [feed_row(corner, root, resistance, report, feed) for resistance in resistances]
     for _ in range(refine_steps):
         low, high = feed_limit(rows)
         probe = None if high is None else next_probe(low, high)
         if probe is None:
             break
-        rows.append(feed_row(corner, root, probe, report))
+        rows.append(feed_row(corner, root, probe, report, feed))
     return rows
 
 
-def row_line(row):
+def row_line(row, label="r_feed"):
     state = "pass" if passes(row) else ("out of mode" if not row["in_mode"] else "fail")
-    return (f"{row['corner']:8s} r_feed {row['resistance']:6g} ohm  f_low {row['f_low_ghz']:7.4f} GHz  "
+    return (f"{row['corner']:8s} {label} {row['resistance']:6g} ohm  f_low {row['f_low_ghz']:7.4f} GHz  "
             f"f_high {row['f_high_ghz']:7.4f} GHz  tap_n phase {row['phase']:.3f}  {state}"
             + (f"  ({row['note']})" if row.get("note") else ""))
 
@@ -235,6 +245,7 @@ def main(argv=None):
     parser.add_argument("--beta-at", type=float, nargs="+", default=None,
                         help="resistances (ohms) of the beta runs, 0 and the smallest limit of the corners when not given")
     parser.add_argument("--no-beta", action="store_true")
+    parser.add_argument("--no-link", action="store_true", help="no sweep of the links from stage to stage")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     print(f"commit {commit()}", flush=True)
@@ -261,6 +272,17 @@ def main(argv=None):
     for corner, rows in swept.items():
         if limit not in [row["resistance"] for row in rows]:
             failed |= not passes(feed_row(corner, args.folder, limit, report))
+    # links from stage to stage with the feed at its limit
+    if not args.no_link:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            linked = dict(zip(args.corners, pool.map(
+                lambda corner: corner_sweep(corner, args.folder, LINK_RESISTANCES, report=report, feed=limit),
+                args.corners)))
+        for corner, rows in linked.items():
+            low, high = feed_limit(rows)
+            print(f"link_limit_{corner} = {low:g}  (first failing {'none' if high is None else f'{high:g}'} ohm, "
+                  f"r_feed {limit:g} ohm)", flush=True)
+        print(f"link_limit_ohm = {min(feed_limit(rows)[0] for rows in linked.values()):g}", flush=True)
     if args.no_beta:
         return 1 if failed else 0
 

@@ -187,3 +187,26 @@ def test_a_stopped_ring_is_out_of_mode(monkeypatch):
     monkeypatch.setattr(bankfeed.ring, "run", fake_run(9.0e9, 1e6))
     found = bankfeed.ends_run(FakeSetup(), "ends")
     assert not found["in_mode"] and "tap_p" in found["note"]
+
+
+def test_link_runs_take_the_link_parent_with_both_resistances(tmp_path):
+    setup = bankfeed.feed_setup(tmp_path / "l50", "slow", 24, link=50)
+    text = setup.header.read_text()
+    assert ".param r_feed=24" in text and ".param r_link=50" in text
+    assert setup.parent("ring") == bankfeed.LINK_PARENT
+    assert bankfeed.feed_setup(tmp_path / "l0", "slow", 24, link=0).parent("ring") == bankfeed.PARENT
+    with pytest.raises(ValueError):
+        bankfeed.feed_setup(tmp_path / "bad", "slow", 0, link=50)
+
+
+def test_link_parent_is_the_feed_parent_with_a_resistor_into_every_stage_input():
+    feed = bankfeed.PARENT.read_text()
+    link = bankfeed.LINK_PARENT.read_text()
+    nodes = ("tap_p", "tap_n", "p2", "n2", "p3", "n3", "p4", "n4")
+    assert all(re.search(rf"(?m)^Rlink_{node}\s+{node}\s+in_{node}\s+\{{r_link\*res_scale\}}", link) for node in nodes)
+    inputs = re.findall(r"(?m)^Xstage\d\s+(\S+)\s+(\S+)", link)
+    assert inputs == [("in_n4", "in_p4"), ("in_tap_p", "in_tap_n"), ("in_p2", "in_n2"), ("in_p3", "in_n3")]
+    body = lambda text: [line for line in text.splitlines() if re.match(r"(?i)^(R|C|X(?!stage))", line)
+                         and not line.startswith(("Rlink", "Cin_"))]
+    assert body(link) == body(feed)
+    assert not re.search(r"(?im)^\.param\s+r_link", link)
