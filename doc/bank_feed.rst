@@ -3,7 +3,7 @@ saplock bank-feed resistance sweep
 ==================================
 
 This page records one run of ``make bank-feed`` (``python3 -m saplock.bankfeed
---folder build/runs/bank_feed``) at commit 32bdf8e, on 22 December 2026. Every
+--folder build/runs/bank_feed``) at commit dfadeb5, on 22 December 2026. Every
 figure is a schematic (transistor) figure from ngspice on the ASAP7 models.
 
 1. Circuit and runs
@@ -26,6 +26,13 @@ the last band runs slower than the first. Each corner runs 0, 10, 20, 30, 50,
 80, 120, 200 and 280 ohm, then bisects to 1 ohm between the last run that
 passes and the first that fails. The limit of a corner is the last
 resistance that passes below the first that fails.
+
+A second sweep adds a resistor of r_link between every stage output and the
+inputs of the next stage (bench/ring_link.sp), with r_feed held at the
+limit of the first sweep. It runs 0, 25, 50, 75, 100, 150 and 200 ohm at
+each corner and bisects in the same way. This link is the wire that runs
+along the middle tile from stage to stage in the floorplan sketch of the
+datasheet.
 
 beta at N = 18 is then measured at every corner without resistance and at
 the smallest limit of the three corners. The lock codes of N = 18 are found
@@ -202,3 +209,57 @@ beta at N = 18 is listed below. It does not fall at the limit.
      - 65, 180
      - 4.5001
      - 0.3223
+
+5. Links between stages
+=======================
+
+The runs with r_feed at 24 ohm and a link from each stage to the next are
+listed below in GHz. A link slows the first band most, and the slow corner
+sets the limit at 95 ohm, where f_high is 4.506 GHz (96 ohm gives 4.499 GHz).
+Typical and fast pass every run up to 200 ohm. Since a link lowers f_low as
+well, the bank-feed limit found without a link holds with one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - r_link (ohm)
+     - f_low typical / slow / fast
+     - f_high typical / slow / fast
+   * - 0
+     - 1.793 / 1.062 / 2.997
+     - 7.244 / 5.204 / 9.416
+   * - 25
+     - 1.766 / 1.051 / 2.932
+     - 6.912 / 5.003 / 8.933
+   * - 50
+     - 1.740 / 1.040 / 2.870
+     - 6.600 / 4.819 / 8.474
+   * - 75
+     - 1.715 / 1.030 / 2.810
+     - 6.302 / 4.642 / 8.032
+   * - 87
+     - not run / 1.025 / not run
+     - not run / 4.560 / not run
+   * - 93
+     - not run / 1.023 / not run
+     - not run / 4.519 / not run
+   * - 94
+     - not run / 1.022 / not run
+     - not run / 4.513 / not run
+   * - 95
+     - not run / 1.022 / not run
+     - not run / 4.506 / not run
+   * - 96
+     - not run / 1.022 / not run
+     - not run / 4.499 (fails) / not run
+   * - 100
+     - 1.691 / 1.020 / 2.751
+     - 6.017 / 4.473 (fails) / 7.612
+   * - 150
+     - 1.643 / 1.000 / 2.638
+     - 5.498 / 4.157 (fails) / 6.858
+   * - 200
+     - 1.597 / 0.981 / 2.531
+     - 5.046 / 3.876 (fails) / 6.220
+
+beta was not measured with a link.

@@ -1051,20 +1051,24 @@ The wire loads carry no resistance, and a resistance between a ring node and
 its banks hides part of the bank from the node and raises the last band.
 Layout must therefore keep the series resistance from each ring node (the
 stage's output) to its band bank, and at stage 3 to its fine bank, at or below
-24 Ω as drawn. In the flow's RC table for the kit, minimum-width M4 is 20.3
-Ω/um and a via 17.2 Ω. A switch row fed at one end with its cells spread
+24 Ω as drawn, and from each stage output to the inputs of the next stage at
+or below 95 Ω. In the flow's RC table for the kit, minimum-width M4 is
+20.3 Ω/um and a via 17.2 Ω. A switch row fed at one end with its cells spread
 evenly counts as a third of its end-to-end resistance, so a 12.9 um row of
 minimum-width M4 alone counts 87 Ω. The rows of the sketch therefore need a
 feed strap of about five minimum widths (17 Ω on 12.9 um, 21 Ω on 15.2 um),
-reached from the stage through several vias in parallel. The limit is set by
-range_low at fast, where 25 Ω takes the last band to 3.006 GHz, and it
+reached from the stage through several vias in parallel. The feed limit is set
+by range_low at fast, where 25 Ω takes the last band to 3.006 GHz, and it
 includes that corner's res_scale of 0.8, which leaves 19.2 Ω in the circuit.
 The other corners allow 107 Ω (typical) and 132 Ω (slow), past which f_low
 climbs steeply, and from 200 Ω the last band runs faster than the first. The
-following table gives the schematic (transistor) figures of ``make bank-feed``
-at commit 32bdf8e, on the tuning bench for the range ends and the ring bench
-for beta at N = 18, with the resistance lumped between each node and its banks
-(doc/bank_feed.rst holds every run).
+link between stages, 9.4 um in the sketch, is limited by f_high at slow, which
+falls to 4.506 GHz at 95 Ω with the feed at 24 Ω (three minimum widths of M4
+give 64 Ω). The following table gives the schematic (transistor) figures of
+``make bank-feed`` at commit dfadeb5, on the tuning bench for the range ends
+and the ring bench for beta at N = 18, with the resistance lumped between each
+node and its banks (doc/bank_feed.rst holds every run, the links among them).
+beta was not measured with a link.
 
 .. list-table::
    :header-rows: 1
