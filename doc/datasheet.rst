@@ -983,7 +983,7 @@ net between blocks carried 1.0 fF and every line from the logic 2.0 fF.
        middle tile 38.7
      - 51.6
      - 9.8
-     - 4.9
+     - 9.8
    * - refb
      - reference buffer outside to the pulser and sensor
      - 22.4
@@ -1014,13 +1014,13 @@ net between blocks carried 1.0 fF and every line from the logic 2.0 fF.
        38.7, out along the four switch rows 53.9
      - 105.5
      - 20.0
-     - 13.2
+     - 20.0
    * - fine0 to fine7
      - across an edge tile 12.9, along the middle tile to stage 3 19.4, over
        the fine cells of p3 and n3 2.3
      - 34.6
      - 6.6
-     - 4.9
+     - 6.6
    * - restart
      - to the sensor, with a branch to the divider and detector
      - 29.4
@@ -1032,11 +1032,8 @@ net between blocks carried 1.0 fF and every line from the logic 2.0 fF.
      - 4.6
      - 4.6
 
-The netlist still holds the earlier sketch's vbp, band and fine lines
-(25.9, 69.5 and 26 um), and every figure of this release was simulated with
-those loads. Taking the new lengths moves the figures of every sign-off
-bench, since every bench includes the wire file, although the three lines
-are static or biased and the ring nodes are unchanged.
+The earlier sketch routed the vbp, band and fine lines over 25.9, 69.5 and
+26 um (4.9, 13.2 and 4.9 fF). The netlist takes the new lengths.
 
 The larger loads took the first band at slow to 4.81 GHz, and with every wire
 doubled to 4.46 GHz, under the 4.5 GHz of range_high. The starving devices
