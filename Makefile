@@ -60,6 +60,12 @@ blocks:
 mismatch:
 	$(PYTHON) -m saplock mismatch --corner typical
 
+# The divider alone at one corner: counts at every ratio at N x 250 MHz, 4.5 GHz and the fastest band (5.2 GHz at
+# slow, 6 GHz at fast), the decode's slack, and at slow the count across a clock pause
+.PHONY: divider
+divider:
+	$(PYTHON) -m saplock.timing $(CORNER) --divider --folder build/runs/divider_$(CORNER)
+
 # Every band hop of the logic at one corner, 254 hops in 16 chains (about 1600 to 2100 CPU s); the blocks bench
 # measures the hop of each band-bit pattern at its fastest band
 hops:

@@ -63,7 +63,9 @@ Cload   div_x   0 {0.15f*cap_scale*wire_scale}
 * runs.
 .options method=gear
 * Only the vectors written out are kept, which cuts the run's memory and time.
-.save v(clk) v(div) v(restart) i(vdut)
+* decb and rd are the decode at the flop that samples it, decb at even ratios
+* and rd at odd ones, for the decode's slack to its clock edge.
+.save v(clk) v(div) v(restart) i(vdut) v(xdivider.decb) v(xdivider.rd)
 .tran 0.5p {tstop} 0 {tmax} uic
 
 .control
@@ -71,7 +73,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata waves.dat v(clk) v(div) v(restart) i(vdut)
+wrdata waves.dat v(clk) v(div) v(restart) i(vdut) v(xdivider.decb) v(xdivider.rd)
 quit
 .endc
 .end

@@ -196,6 +196,52 @@ def pause_errors(clock, output, start, pause, n):
     return int(np.count_nonzero(paused)) + abs(counts.size - expected.size) + wrong
 
 
+def sampling_edges(n, counts):
+    """Clock edges at which the decode of each of the first counts counts is sampled, edge 0 being the first.
+
+    An odd ratio retimes the decode on the edge that div rises on, every N-th.
+    An even ratio samples it one edge earlier, in the sample flop.
+    """
+    ratio_bits(n)
+    if isinstance(counts, bool) or not isinstance(counts, (int, np.integer)) or counts < 1:
+        raise ValueError(f"the number of counts must be a positive integer, not {counts!r}")
+    late = 0 if n % 2 else 1
+    return [k * int(n) - late for k in range(1, int(counts) + 1)]
+
+
+def decode_slack(clock, arrivals, start, samples):
+    """Slack (s) of the decode at each sampling edge: the clock rise less the decode's arrival at its flop.
+
+    clock holds the clock rises, arrivals the mid-rail crossings of the decode
+    at the flop that samples it, start the fall of restart and samples the
+    sampling edges (edge 0 is the first clock rise after start). The decode
+    of a count arrives after the edge before its sampling edge, so the first
+    arrival after that edge is taken, and one later than the sampling edge
+    gives a negative slack. No arrival within two cycles of that edge raises.
+    """
+    clock, arrivals = np.asarray(clock, dtype=float), np.asarray(arrivals, dtype=float)
+    for name, values in (("clock", clock), ("arrival", arrivals)):
+        if values.ndim != 1 or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} times must be a one-dimensional list of numbers")
+        if np.any(np.diff(values) <= 0):
+            raise ValueError(f"{name} times must be strictly increasing")
+    clock = clock[clock > float(start)]
+    if not samples:
+        raise ValueError("no sampling edge is given")
+    slacks = []
+    for edge in samples:
+        if isinstance(edge, bool) or not isinstance(edge, (int, np.integer)):
+            raise ValueError(f"a sampling edge must be an integer, not {edge!r}")
+        if not 1 <= edge < clock.size:
+            raise ValueError(f"sampling edge {edge} is not among clock edges 1 to {clock.size - 1}")
+        before, sampled = clock[edge - 1], clock[edge]
+        later = arrivals[(arrivals > before) & (arrivals < 2 * sampled - before)]
+        if later.size == 0:
+            raise ValueError(f"the decode never arrives in the two cycles after clock edge {edge - 1}")
+        slacks.append(sampled - later[0])
+    return np.array(slacks)
+
+
 # ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
@@ -390,13 +436,28 @@ def _divider_waves(setup, n, edges, period, release, stop, name, max_step, pause
     return waves, restart_fall[0], clock, div
 
 
-def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12, release=1e-9, spare=3, stem="divider"):
-    """Clock edges from release to the first div edge, the period in clock edges, and the clock-to-div delay.
+# The decode as its flop samples it: rd, the retiming flop's data, at odd ratios, and decb, the sample flop's, at
+# even ones. Both fall as the decode rises.
+DECODE_NODES = {1: "v(xdivider.rd)", 0: "v(xdivider.decb)"}
+
+
+def _decode_arrivals(waves, n, level, name):
+    node = DECODE_NODES[n % 2]
+    if node not in waves:
+        raise spice.SimulationError(f"{name}: the run wrote no {node}")
+    return measure.crossings(waves["time"], waves[node], level, "fall")
+
+
+def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12, release=1e-9, spare=3, stem="divider",
+                  tail=None):
+    """Clock edges from release to the first div edge, the period in clock edges, the clock-to-div delay, power,
+    and the decode's worst slack to the clock edge that samples it.
 
     The first rising clk edge after restart falls is edge 0. The divider is
     right when div first rises on edge N and then on every N-th edge. restart
-    falls at release, and the clock runs spare edges past the last count. The
-    run folder is STEM_N_FGHZ.
+    falls at release, the clock runs spare edges past the last count, and the
+    run ends tail seconds after the last clock edge (half a period if not
+    given). The run folder is STEM_N_FGHZ.
     """
     ratio_bits(n)
     if isinstance(spare, bool) or not isinstance(spare, int) or spare < 1:
@@ -404,9 +465,11 @@ def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12, release=1
     vdd = _vdd(setup)
     frequency = frequency or n * F_REF
     period = 1 / frequency
+    if tail is not None and not tail >= period / 2:
+        raise ValueError(f"the run must go on at least half a period past the last edge, not {tail!r} s")
     first = release + 0.5e-9
     edges = [first + k * period for k in range(outputs * n + spare)]
-    stop = edges[-1] + period / 2
+    stop = edges[-1] + (period / 2 if tail is None else tail)
 
     name = f"{stem}_{n}_{frequency / 1e9:.2f}ghz"
     waves, start, clock, div = _divider_waves(setup, n, edges, period, release, stop, name, max_step)
@@ -417,6 +480,11 @@ def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12, release=1
     if counts.size < outputs:
         raise spice.SimulationError(f"{name}: {counts.size} div edges, {outputs} expected")
     spans = np.diff(counts)
+    arrivals = _decode_arrivals(waves, n, vdd / 2, name)
+    try:
+        slack = decode_slack(clock, arrivals, start, sampling_edges(n, outputs))
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error}") from None
 
     first_edge = clock[clock > start][0]
     power = measure.power(waves["time"], waves["i(vdut)"], vdd, first_edge, clock[-1])
@@ -426,30 +494,42 @@ def divider_bench(setup, n, frequency=None, outputs=3, max_step=2e-12, release=1
         "period_max": int(spans.max()),
         "delay_ps": float(np.mean(delays)) * 1e12,
         "power_mw": power * 1e3,
+        "slack_ps": float(np.min(slack)) * 1e12,
     }
+
+
+def count_errors(n, result):
+    """Errors of one count run: a first count other than n, and a shortest or longest period other than n."""
+    return int(result["first_count"] != n) + int(result["period_min"] != n) + int(result["period_max"] != n)
 
 
 # A count needs no fine time step, and the delay is read elsewhere at 2 ps. At 4 ps and more the fast corner stops
 # with a time step too small in the kit's clock inverter as restart falls.
 COUNT_STEP = 3e-12
 COUNT_RATIOS = range(12, 19)
-# The counts hold restart for half a nanosecond from the supply ramp, and end half a clock period after the edge
-# of the last count, which the slowest divided edge (63 ps at slow) clears by a wide margin.
+# The counts hold restart for half a nanosecond from the supply ramp.
 COUNT_RELEASE = 0.5e-9
 COUNT_SPARE = 1
+# 2.8 times div's slowest clock-to-output (108 ps at slow with wires doubled), so the last div edge is read whole
+COUNT_TAIL = 300e-12
 # The counts run in folders of their own, since the lock bench runs the delay at N = 16 beside them and a run
 # writes its stimulus before it waits for a simulator slot.
 
 
-def divider_counts(setup, ratios=COUNT_RATIOS, max_step=COUNT_STEP):
-    """Count errors of the divider over every ratio (its first edge after restart and one period), and at the
-    slow corner, where leakage is worst, the count kept through a 1 us clock pause."""
-    errors = 0
-    for n in ratios:
-        result = divider_bench(setup, n, outputs=2, max_step=max_step, release=COUNT_RELEASE, spare=COUNT_SPARE,
-                               stem="count")
-        errors += int(result["first_count"] != n) + int(result["period_min"] != n) + int(result["period_max"] != n)
-    figures = {"divider_count_errors": errors}
+def divider_counts(setup, ratios=COUNT_RATIOS, max_step=COUNT_STEP, frequencies=(None,)):
+    """Count errors of the divider over every ratio and clock frequency (N times 250 MHz for None), its first edge
+    after restart and one period, the decode's worst slack over them all, and at the slow corner, where leakage
+    is worst, the count kept through a 1 us clock pause."""
+    errors, slacks = 0, []
+    for frequency in frequencies:
+        for n in ratios:
+            result = divider_bench(setup, n, frequency, outputs=2, max_step=max_step, release=COUNT_RELEASE,
+                                   spare=COUNT_SPARE, stem="count", tail=COUNT_TAIL)
+            errors += count_errors(n, result)
+            slacks.append(result["slack_ps"])
+    if not slacks:
+        raise ValueError("no ratio or frequency to count")
+    figures = {"divider_count_errors": errors, "divider_slack_ps": min(slacks)}
     if setup.corner == "slow":
         figures["divider_pause_errors"] = divider_pause(setup)["divider_pause_errors"]
     return figures
@@ -750,10 +830,46 @@ def skew_bench(setup, centre_ps, n=16, step_ps=0.5, span_ps=5.0, name="skew", ma
 # Entry
 # ------------------------------------------------------------------------------
 
+# Clock frequencies of the divider bench beyond N times 250 MHz: the top of the range at every corner, and the
+# fastest band of the ring at slow and fast
+DIVIDER_FREQUENCIES = {"typical": [4.5e9], "slow": [4.5e9, 5.2e9], "fast": [4.5e9, 6e9]}
+
+
+def divider_figures(setup, timed):
+    """Counts at every ratio and frequency, the decode's worst slack at each frequency, delay and power at N = 16,
+    and at slow the count across a clock pause."""
+    figures, errors, worst = {}, 0, None
+    for frequency in [None] + DIVIDER_FREQUENCIES.get(setup.base, [4.5e9]):
+        slacks = []
+        for n in RATIOS:
+            label = "divider" if frequency is None else f"divider_{frequency / 1e9:.1f}ghz"
+            result = timed(label, divider_bench, n, frequency)
+            tag = f"{n}" if frequency is None else f"{n}_{frequency / 1e9:.1f}ghz"
+            figures[f"divider.first_count_{tag}"] = result["first_count"]
+            low, high = result["period_min"], result["period_max"]
+            figures[f"divider.period_{tag}"] = low if low == high else f"{low} to {high}"
+            errors += count_errors(n, result)
+            slacks.append(result["slack_ps"])
+            if frequency is None and n == 16:
+                figures["divider.delay_ps"] = result["delay_ps"]
+                figures["divider.power_mw"] = result["power_mw"]
+        group = "" if frequency is None else f"_{frequency / 1e9:.1f}ghz"
+        figures[f"divider.slack{group}_ps"] = min(slacks)
+        worst = min(slacks) if worst is None else min(worst, min(slacks))
+    figures["divider_count_errors"] = errors
+    figures["divider_slack_ps"] = worst
+
+    # Leakage is worst hot, so the clock pause runs at the slow corner alone
+    if setup.corner == "slow":
+        figures["divider_pause_errors"] = timed("pause", divider_pause)["divider_pause_errors"]
+    return figures
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m saplock.timing")
     parser.add_argument("corner", nargs="?", default="typical")
     parser.add_argument("--folder", help="run folder, build/runs/CORNER by default")
+    parser.add_argument("--divider", action="store_true", help="the divider's counts, slack and pause alone")
     args = parser.parse_args(argv[1:])
     setup = spice.setup(args.folder, corner=args.corner)
     figures, cpu = {}, {}
@@ -764,52 +880,39 @@ def main(argv):
         cpu[label] = cpu.get(label, 0.0) + cpu_seconds() - started
         return result
 
-    pulser = timed("pulser", pulser_bench)
-    figures.update({f"pulser.{key}": value for key, value in pulser.items()})
+    if not args.divider:
+        pulser = timed("pulser", pulser_bench)
+        figures.update({f"pulser.{key}": value for key, value in pulser.items()})
 
-    # divider over every ratio, and at 6 GHz at the fast corner
-    errors = 0
-    frequencies = [None] + ([6e9] if setup.corner == "fast" else [])
-    for n in RATIOS:
-        for frequency in frequencies:
-            result = timed("divider" if frequency is None else "divider_6ghz", divider_bench, n, frequency)
-            tag = f"{n}" if frequency is None else f"{n}_{frequency / 1e9:.0f}ghz"
-            figures[f"divider.first_count_{tag}"] = result["first_count"]
-            low, high = result["period_min"], result["period_max"]
-            figures[f"divider.period_{tag}"] = low if low == high else f"{low} to {high}"
-            errors += int(result["first_count"] != n) + int(low != n) + int(high != n)
-            if frequency is None and n == 16:
-                figures["divider.delay_ps"] = result["delay_ps"]
-                figures["divider.power_mw"] = result["power_mw"]
-    figures["divider_count_errors"] = errors
+    figures.update(divider_figures(setup, timed))
 
-    # Leakage is worst hot, so the clock pause runs at the slow corner alone
-    if setup.corner == "slow":
-        figures["divider_pause_errors"] = timed("pause", divider_pause)["divider_pause_errors"]
+    if not args.divider:
+        detector = timed("detector", detector_bench)
+        figures["detector.zero_ps"] = detector["zero_ps"]
+        figures["detector.restart_clears"] = detector["restart_clears"]
+        figures["detector.power_mw"] = detector["power_mw"]
+        figures["detector.window_late_ps"] = detector["window_late_ps"]
+        figures["detector.window_early_ps"] = detector["window_early_ps"]
+        figures["detector.stalled_runs"] = detector["stalled_runs"]
 
-    detector = timed("detector", detector_bench)
-    figures["detector.zero_ps"] = detector["zero_ps"]
-    figures["detector.restart_clears"] = detector["restart_clears"]
-    figures["detector.power_mw"] = detector["power_mw"]
-    figures["detector.window_late_ps"] = detector["window_late_ps"]
-    figures["detector.window_early_ps"] = detector["window_early_ps"]
-    figures["detector.stalled_runs"] = detector["stalled_runs"]
-
-    # Ring edge lateness against the pulse centre at which lead flips, from the
-    # block figures and then from one run through all four blocks
-    figures["skew_sum_ps"] = (detector["zero_ps"] + pulser["refd_delay_ps"]
-                              - pulser["pulse_centre_ps"] - figures["divider.delay_ps"])
-    figures["skew_ps"] = timed("skew", skew_bench, pulser["pulse_centre_ps"], step_ps=1.5, span_ps=15.0)["skew_ps"]
+        # Ring edge lateness against the pulse centre at which lead flips, from the
+        # block figures and then from one run through all four blocks
+        figures["skew_sum_ps"] = (detector["zero_ps"] + pulser["refd_delay_ps"]
+                                  - pulser["pulse_centre_ps"] - figures["divider.delay_ps"])
+        figures["skew_ps"] = timed("skew", skew_bench, pulser["pulse_centre_ps"], step_ps=1.5,
+                                   span_ps=15.0)["skew_ps"]
 
     figures.update({f"cpu.{label}_s": seconds for label, seconds in cpu.items()})
-    figures["cpu.blocks_s"] = sum(seconds for label, seconds in cpu.items() if label != "divider_6ghz")
+    figures["cpu.blocks_s"] = sum(seconds for label, seconds in cpu.items() if not label.startswith("divider_"))
     for key, value in figures.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
     print(f"folder = {setup.folder}")
 
     failed = [key for key in ("divider_count_errors", "divider_pause_errors") if figures.get(key, 0) != 0]
+    if figures["divider_slack_ps"] <= 0:
+        failed.append("divider_slack_ps")
     if failed:
-        raise SystemExit(f"saplock.timing: {', '.join(failed)} not 0 at {setup.corner}")
+        raise SystemExit(f"saplock.timing: {', '.join(failed)} not met at {setup.corner}")
 
 
 if __name__ == "__main__":

@@ -17,13 +17,15 @@ Nn3   ck0   clkb  vss   vss  nmos_lvt l=20n nfin=2 ; first counter bit clock
 * ------------------------------------------------------------------------------
 * First bit, synchronous
 * ------------------------------------------------------------------------------
-* The terminal count forces this bit to one instead of toggling it, which
-* makes up one of the two clock edges lost while the upper bits are cleared.
+* At odd ratios the decode forces this bit to one on the edge that clears the
+* upper bits, so the next count starts from one, as it does after restart.
 Np4   e1    q0    vdd   vdd  pmos_lvt l=20n nfin=2 ; NOR input stack, settles in half a 6 GHz cycle
-Np5   e2    t     e1    vdd  pmos_lvt l=20n nfin=2 ; NOR input stack, settles in half a 6 GHz cycle
+Np5   e2    dec   e1    vdd  pmos_lvt l=20n nfin=2 ; NOR input stack, force from the decode
+Np29  e2    n0    e1    vdd  pmos_lvt l=20n nfin=2 ; even ratios leave the stack on
 Np6   x0    ck0   e2    vdd  pmos_lvt l=20n nfin=2 ; NOR input stack, settles in half a 6 GHz cycle
 Nn4   x0    q0    vss   vss  nmos_lvt l=20n nfin=1 ; NOR pull-down
-Nn5   x0    t     vss   vss  nmos_lvt l=20n nfin=1 ; NOR pull-down
+Nn5   x0    dec   e3    vss  nmos_lvt l=20n nfin=2 ; force, two in series as strong as one
+Nn23  e3    n0    vss   vss  nmos_lvt l=20n nfin=2 ; force at odd ratios only
 Np7   f0    restart vdd vdd  pmos_lvt l=20n nfin=2 ; blocks the precharge while held
 Np8   y0    ck0   f0    vdd  pmos_lvt l=20n nfin=2 ; precharge within half a 6 GHz cycle
 Nn6   y0    x0    g0    vss  nmos_lvt l=20n nfin=2 ; evaluate within half a 6 GHz cycle
@@ -34,10 +36,10 @@ Nn9   q0    ck0   h0    vss  nmos_lvt l=20n nfin=2 ; output stage, drives bit 1 
 Nn10  h0    y0    vss   vss  nmos_lvt l=20n nfin=2 ; output stage, drives bit 1 clock
 
 * q0 keeper
-* The ring stops with tap_p clamped low, so this bit and the retiming flop
-* rest with their clock low, where only q floats. The keeper acts in that
-* phase alone: its pull-up is gated by ck0 and its pull-down by clkb, which
-* falls one gate before ck0 rises.
+* The ring stops with tap_p clamped low, so this bit and the flops rest with
+* their clock low, where only q floats. The keeper acts in that phase alone:
+* its pull-up is gated by ck0 and its pull-down by clkb, which falls one gate
+* before ck0 rises.
 Np26  qk0   q0    vdd   vdd  pmos_lvt l=20n nfin=1 ; keeper sense, light load on the 6 GHz node
 Nn20  qk0   q0    vss   vss  nmos_lvt l=20n nfin=1 ; keeper sense, light load on the 6 GHz node
 Np27  k1    qk0   vdd   vdd  pmos_lvt l=20n nfin=1 ; keeps q0 high, clock low only
@@ -54,32 +56,93 @@ Xbit3 q2 q3 clr vdd vss divider_bit
 Xbit4 q3 q4 clr vdd vss divider_bit
 
 * ------------------------------------------------------------------------------
+* Upper bits to match
+* ------------------------------------------------------------------------------
+* The decode looks for (N - 1) / 2, rounded down, in bits 1 to 4. Over N = 12
+* to 18 that is m1 = n0 xnor n1, m2 = n3 if n0 or n1 is set and n4 if not,
+* m3 = not m4 and m4 = n4 and (n0 or n1), so n2 (equal to n3 there) is not
+* needed. The code is static, so these gates are minimum size.
+Np30  o1    n0    vdd   vdd  pmos_lvt l=20n nfin=1 ; static, ab = n0 nor n1
+Np31  ab    n1    o1    vdd  pmos_lvt l=20n nfin=1 ; static
+Nn30  ab    n0    vss   vss  nmos_lvt l=20n nfin=1 ; static
+Nn31  ab    n1    vss   vss  nmos_lvt l=20n nfin=1 ; static
+Np32  a     ab    vdd   vdd  pmos_lvt l=20n nfin=1 ; static, a = n0 or n1
+Nn32  a     ab    vss   vss  nmos_lvt l=20n nfin=1 ; static
+Np33  m3    n4    vdd   vdd  pmos_lvt l=20n nfin=1 ; static, m3 = n4 nand a
+Np34  m3    a     vdd   vdd  pmos_lvt l=20n nfin=1 ; static
+Nn33  m3    n4    o2    vss  nmos_lvt l=20n nfin=1 ; static
+Nn34  o2    a     vss   vss  nmos_lvt l=20n nfin=1 ; static
+Np35  m4    m3    vdd   vdd  pmos_lvt l=20n nfin=1 ; static
+Nn35  m4    m3    vss   vss  nmos_lvt l=20n nfin=1 ; static
+Np36  o5    n3    vdd   vdd  pmos_lvt l=20n nfin=1 ; static, m2b = not (n3 a or n4 ab)
+Np37  o5    a     vdd   vdd  pmos_lvt l=20n nfin=1 ; static
+Np38  m2b   n4    o5    vdd  pmos_lvt l=20n nfin=1 ; static
+Np39  m2b   ab    o5    vdd  pmos_lvt l=20n nfin=1 ; static
+Nn36  m2b   n3    o3    vss  nmos_lvt l=20n nfin=1 ; static
+Nn37  o3    a     vss   vss  nmos_lvt l=20n nfin=1 ; static
+Nn38  m2b   n4    o4    vss  nmos_lvt l=20n nfin=1 ; static
+Nn39  o4    ab    vss   vss  nmos_lvt l=20n nfin=1 ; static
+Np40  m2    m2b   vdd   vdd  pmos_lvt l=20n nfin=1 ; static
+Nn40  m2    m2b   vss   vss  nmos_lvt l=20n nfin=1 ; static
+Np41  o7    n0    vdd   vdd  pmos_lvt l=20n nfin=1 ; static, xr = not (n0 n1 or ab)
+Np42  o7    n1    vdd   vdd  pmos_lvt l=20n nfin=1 ; static
+Np43  xr    ab    o7    vdd  pmos_lvt l=20n nfin=1 ; static
+Nn41  xr    n0    o6    vss  nmos_lvt l=20n nfin=1 ; static
+Nn42  o6    n1    vss   vss  nmos_lvt l=20n nfin=1 ; static
+Nn43  xr    ab    vss   vss  nmos_lvt l=20n nfin=1 ; static
+Np44  m1    xr    vdd   vdd  pmos_lvt l=20n nfin=1 ; static
+Nn44  m1    xr    vss   vss  nmos_lvt l=20n nfin=1 ; static
+Np45  n0b   n0    vdd   vdd  pmos_lvt l=20n nfin=1 ; static
+Nn45  n0b   n0    vss   vss  nmos_lvt l=20n nfin=1 ; static
+
+* ------------------------------------------------------------------------------
+* Decode
+* ------------------------------------------------------------------------------
+* dec is high in the odd state whose upper bits hold every bit of m. Counting
+* up from one, that first happens at 2m + 1, which is N at odd ratios and
+* N - 1 at even ones. The upper bits last moved two clock edges before that
+* state ends, so only bit 0 and this gate lie between two edges.
+Np46  u1    q4    vdd   vdd  pmos_lvt l=20n nfin=3 ; series chain of five, rises well within a cycle
+Np47  u1    m4    vdd   vdd  pmos_lvt l=20n nfin=3 ; series chain of five
+Np48  u2    q3    u1    vdd  pmos_lvt l=20n nfin=3 ; series chain of five
+Np49  u2    m3    u1    vdd  pmos_lvt l=20n nfin=3 ; series chain of five
+Np50  u3    q2    u2    vdd  pmos_lvt l=20n nfin=3 ; series chain of five
+Np51  u3    m2    u2    vdd  pmos_lvt l=20n nfin=3 ; series chain of five
+Np52  u4    q1    u3    vdd  pmos_lvt l=20n nfin=3 ; series chain of five
+Np53  u4    m1    u3    vdd  pmos_lvt l=20n nfin=3 ; series chain of five
+Np54  dec   q0    u4    vdd  pmos_lvt l=20n nfin=3 ; series chain of five, bit 0 last for the fastest rise
+Nn46  dec   q0    vss   vss  nmos_lvt l=20n nfin=1 ; pull-down, falls as bit 0 leaves the state
+Nn47  dec   q1    v1    vss  nmos_lvt l=20n nfin=1 ; pull-down
+Nn48  v1    m1    vss   vss  nmos_lvt l=20n nfin=1 ; pull-down
+Nn49  dec   q2    v2    vss  nmos_lvt l=20n nfin=1 ; pull-down
+Nn50  v2    m2    vss   vss  nmos_lvt l=20n nfin=1 ; pull-down
+Nn51  dec   q3    v3    vss  nmos_lvt l=20n nfin=1 ; pull-down
+Nn52  v3    m3    vss   vss  nmos_lvt l=20n nfin=1 ; pull-down
+Nn53  dec   q4    v4    vss  nmos_lvt l=20n nfin=1 ; pull-down
+Nn54  v4    m4    vss   vss  nmos_lvt l=20n nfin=1 ; pull-down
+* The clear pulls dec down at once, so the force on bit 0 ends well before the
+* next edge without waiting for the upper bits to clear.
+Nn11  dec   clr   vss   vss  nmos_lvt l=20n nfin=1 ; ends the force with the clear
+
+* ------------------------------------------------------------------------------
 * Terminal count
 * ------------------------------------------------------------------------------
-* t is high when every bit set in N is set in the count. Counting up from
-* zero, that first happens at N itself. The pull-up conducts only at the
-* terminal count, so the gate draws no current otherwise.
-Np10  t1    q4    vdd   vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
-Np11  t1    n4    vdd   vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
-Np12  t2    q3    t1    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
-Np13  t2    n3    t1    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
-Np14  t3    q2    t2    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
-Np15  t3    n2    t2    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
-Np16  t4    q1    t3    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
-Np17  t4    n1    t3    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
-Np18  t     q0    t4    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
-Np19  t     n0    t4    vdd  pmos_lvt l=20n nfin=5 ; series chain of five, rises within one cycle
-Nn11  t     clr   vss   vss  nmos_lvt l=20n nfin=1 ; discharges t with the clear
-* The holder is a stack of five 20 nm gates, gated by tb. Once the pull-up
-* chain lifts t past the threshold of tb, the holder lets go and t reaches
-* the rail.
-Nn12  t     tb    w1    vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
-Nn13  w1    vdd   w2    vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
-Nn23  w2    vdd   w3    vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
-Nn24  w3    vdd   w4    vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
-Nn25  w4    vdd   vss   vss  nmos_lvt l=20n nfin=1 ; weak holder, stack of five
-Np20  tb    t     vdd   vdd  pmos_lvt l=20n nfin=2 ; retiming flop data
-Nn14  tb    t     vss   vss  nmos_lvt l=20n nfin=2 ; retiming flop data
+* Odd ratios retime dec on the edge that ends its state. Even ratios take it
+* one edge later through the sample flop, which runs on the counter clock.
+Np55  decb  dec   vdd   vdd  pmos_lvt l=20n nfin=1 ; sample flop data
+Nn55  decb  dec   vss   vss  nmos_lvt l=20n nfin=1 ; sample flop data
+Np56  ck0b  ck0   vdd   vdd  pmos_lvt l=20n nfin=1 ; sample flop keeper clock, minimum load on ck0
+Nn56  ck0b  ck0   vss   vss  nmos_lvt l=20n nfin=1 ; sample flop keeper clock, minimum load on ck0
+Xsample ck0 ck0b decb f1 restart vdd vss divider_sample
+
+Nn57  rd    n0    r1    vss  nmos_lvt l=20n nfin=2 ; rd = not (n0 dec or n0b f1)
+Nn58  r1    dec   vss   vss  nmos_lvt l=20n nfin=2 ; stack of two, as fast as the earlier tb inverter
+Nn59  rd    n0b   r2    vss  nmos_lvt l=20n nfin=2 ; stack of two
+Nn60  r2    f1    vss   vss  nmos_lvt l=20n nfin=2 ; stack of two
+Np57  r3    n0    vdd   vdd  pmos_lvt l=20n nfin=2 ; stack of two
+Np58  r3    dec   vdd   vdd  pmos_lvt l=20n nfin=2 ; stack of two
+Np59  rd    n0b   r3    vdd  pmos_lvt l=20n nfin=2 ; stack of two
+Np60  rd    f1    r3    vdd  pmos_lvt l=20n nfin=2 ; stack of two
 
 * ------------------------------------------------------------------------------
 * Retiming and clear
@@ -88,7 +151,7 @@ Nn14  tb    t     vss   vss  nmos_lvt l=20n nfin=2 ; retiming flop data
 * edge N, one clk period later falls, and rises again on every N-th edge.
 * y of the retiming flop is low only in the clock-high half after the
 * terminal count, which clears the ripple bits between two ring edges.
-Xretime ckr clkb tb q y restart vdd vss divider_flop
+Xretime ckr clkb rd q y restart vdd vss divider_flop
 
 Np21  restartb restart vdd vdd pmos_lvt l=20n nfin=1 ; static
 Nn15  restartb restart vss vss nmos_lvt l=20n nfin=1 ; static
@@ -110,6 +173,7 @@ Cckr  ckr   vss   {0.15f*cap_scale*wire_scale}
 Cck0  ck0   vss   {0.15f*cap_scale*wire_scale}
 Ce1   e1    vss   {0.15f*cap_scale*wire_scale}
 Ce2   e2    vss   {0.15f*cap_scale*wire_scale}
+Ce3   e3    vss   {0.15f*cap_scale*wire_scale}
 Cx0   x0    vss   {0.15f*cap_scale*wire_scale}
 Cf0   f0    vss   {0.15f*cap_scale*wire_scale}
 Cy0   y0    vss   {0.15f*cap_scale*wire_scale}
@@ -120,19 +184,41 @@ Cq1   q1    vss   {0.15f*cap_scale*wire_scale}
 Cq2   q2    vss   {0.15f*cap_scale*wire_scale}
 Cq3   q3    vss   {0.15f*cap_scale*wire_scale}
 Cq4   q4    vss   {0.15f*cap_scale*wire_scale}
-Ct1   t1    vss   {0.15f*cap_scale*wire_scale}
-Ct2   t2    vss   {0.15f*cap_scale*wire_scale}
-Ct3   t3    vss   {0.15f*cap_scale*wire_scale}
-Ct4   t4    vss   {0.15f*cap_scale*wire_scale}
-Cw1   w1    vss   {0.15f*cap_scale*wire_scale}
-Cw2   w2    vss   {0.15f*cap_scale*wire_scale}
-Cw3   w3    vss   {0.15f*cap_scale*wire_scale}
-Cw4   w4    vss   {0.15f*cap_scale*wire_scale}
 Cqk0  qk0   vss   {0.15f*cap_scale*wire_scale}
 Ck1   k1    vss   {0.15f*cap_scale*wire_scale}
 Ck2   k2    vss   {0.15f*cap_scale*wire_scale}
-Ct    t     vss   {0.15f*cap_scale*wire_scale}
-Ctb   tb    vss   {0.15f*cap_scale*wire_scale}
+Co1   o1    vss   {0.15f*cap_scale*wire_scale}
+Cab   ab    vss   {0.15f*cap_scale*wire_scale}
+Ca    a     vss   {0.15f*cap_scale*wire_scale}
+Co2   o2    vss   {0.15f*cap_scale*wire_scale}
+Cm3   m3    vss   {0.15f*cap_scale*wire_scale}
+Cm4   m4    vss   {0.15f*cap_scale*wire_scale}
+Co3   o3    vss   {0.15f*cap_scale*wire_scale}
+Co4   o4    vss   {0.15f*cap_scale*wire_scale}
+Co5   o5    vss   {0.15f*cap_scale*wire_scale}
+Cm2b  m2b   vss   {0.15f*cap_scale*wire_scale}
+Cm2   m2    vss   {0.15f*cap_scale*wire_scale}
+Co6   o6    vss   {0.15f*cap_scale*wire_scale}
+Co7   o7    vss   {0.15f*cap_scale*wire_scale}
+Cxr   xr    vss   {0.15f*cap_scale*wire_scale}
+Cm1   m1    vss   {0.15f*cap_scale*wire_scale}
+Cn0b  n0b   vss   {0.15f*cap_scale*wire_scale}
+Cu1   u1    vss   {0.15f*cap_scale*wire_scale}
+Cu2   u2    vss   {0.15f*cap_scale*wire_scale}
+Cu3   u3    vss   {0.15f*cap_scale*wire_scale}
+Cu4   u4    vss   {0.15f*cap_scale*wire_scale}
+Cdec  dec   vss   {0.15f*cap_scale*wire_scale}
+Cv1   v1    vss   {0.15f*cap_scale*wire_scale}
+Cv2   v2    vss   {0.15f*cap_scale*wire_scale}
+Cv3   v3    vss   {0.15f*cap_scale*wire_scale}
+Cv4   v4    vss   {0.15f*cap_scale*wire_scale}
+Cdecb decb  vss   {0.15f*cap_scale*wire_scale}
+Cck0b ck0b  vss   {0.15f*cap_scale*wire_scale}
+Cf1   f1    vss   {0.15f*cap_scale*wire_scale}
+Cr1   r1    vss   {0.15f*cap_scale*wire_scale}
+Cr2   r2    vss   {0.15f*cap_scale*wire_scale}
+Cr3   r3    vss   {0.15f*cap_scale*wire_scale}
+Crd   rd    vss   {0.15f*cap_scale*wire_scale}
 Cq    q     vss   {0.15f*cap_scale*wire_scale}
 Cy    y     vss   {0.15f*cap_scale*wire_scale}
 Crb   restartb vss {0.15f*cap_scale*wire_scale}
@@ -243,3 +329,40 @@ Cj   j    vss  {0.15f*cap_scale*wire_scale}
 Ck   k    vss  {0.15f*cap_scale*wire_scale}
 
 .ends divider_flop
+
+* ------------------------------------------------------------------------------
+* Sample flop
+* ------------------------------------------------------------------------------
+* The retiming flop at minimum size, for the even ratios' extra edge. Its
+* output only has to reach rd within a cycle.
+.subckt divider_sample ck ckb d q clr vdd vss
+
+Np1  a    d    vdd  vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
+Np2  x    ck   a    vdd  pmos_lvt l=20n nfin=1 ; TSPC input stage
+Nn1  x    d    vss  vss  nmos_lvt l=20n nfin=1 ; TSPC input stage
+Np3  y    ck   vdd  vdd  pmos_lvt l=20n nfin=1 ; precharge, light load on ck0
+Nn2  y    x    c    vss  nmos_lvt l=20n nfin=1 ; evaluate
+Nn3  c    ck   vss  vss  nmos_lvt l=20n nfin=1 ; evaluate, light load on ck0
+Np4  q    y    vdd  vdd  pmos_lvt l=20n nfin=1 ; output stage, drives the rd gate
+Nn4  q    ck   e    vss  nmos_lvt l=20n nfin=1 ; output stage pull-down
+Nn5  e    y    vss  vss  nmos_lvt l=20n nfin=1 ; output stage pull-down
+Nn6  q    clr  vss  vss  nmos_lvt l=20n nfin=1 ; clear
+
+* clock-low keeper
+Np5  qk   q    vdd  vdd  pmos_lvt l=20n nfin=1 ; keeper sense
+Nn7  qk   q    vss  vss  nmos_lvt l=20n nfin=1 ; keeper sense
+Np6  j    qk   vdd  vdd  pmos_lvt l=20n nfin=1 ; keeps q high, clock low only
+Np7  q    ck   j    vdd  pmos_lvt l=20n nfin=1 ; keeps q high, clock low only
+Nn8  q    qk   k    vss  nmos_lvt l=20n nfin=1 ; keeps q low, clock low only
+Nn9  k    ckb  vss  vss  nmos_lvt l=20n nfin=1 ; keeps q low, clock low only
+
+Ca   a    vss  {0.15f*cap_scale*wire_scale}
+Cx   x    vss  {0.15f*cap_scale*wire_scale}
+Cy   y    vss  {0.15f*cap_scale*wire_scale}
+Cc   c    vss  {0.15f*cap_scale*wire_scale}
+Ce   e    vss  {0.15f*cap_scale*wire_scale}
+Cqk  qk   vss  {0.15f*cap_scale*wire_scale}
+Cj   j    vss  {0.15f*cap_scale*wire_scale}
+Ck   k    vss  {0.15f*cap_scale*wire_scale}
+
+.ends divider_sample

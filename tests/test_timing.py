@@ -351,6 +351,68 @@ def test_pause_errors_refuse_garbled_input():
 
 
 # ------------------------------------------------------------------------------
+# Decode slack
+# ------------------------------------------------------------------------------
+
+def test_sampling_edges_of_odd_and_even_ratios():
+    assert timing.sampling_edges(13, 2) == [13, 26]
+    assert timing.sampling_edges(16, 2) == [15, 31]
+    assert timing.sampling_edges(18, 3) == [17, 35, 53]
+
+
+@pytest.mark.parametrize("n, counts", [(11, 2), (16, 0), (16, 1.0), (16, True), ("16", 2)])
+def test_sampling_edges_refuse_bad_input(n, counts):
+    with pytest.raises(ValueError):
+        timing.sampling_edges(n, counts)
+
+
+def test_decode_slack_known_answer():
+    clock = _clock(40)
+    start = clock[0] - 0.1e-9
+    arrivals = [clock[15] - 70e-12, clock[31] - 20e-12]
+    assert timing.decode_slack(clock, arrivals, start, [15, 31]) == pytest.approx([70e-12, 20e-12])
+
+
+def test_decode_slack_is_negative_for_a_late_arrival():
+    clock = _clock(40)
+    late = timing.decode_slack(clock, [clock[15] + 30e-12], clock[0] - 1e-12, [15])
+    assert late == pytest.approx([-30e-12])
+
+
+def test_decode_slack_takes_the_first_arrival_after_the_edge_before():
+    # an arrival in an earlier cycle is not the decode of this count
+    clock = _clock(40)
+    arrivals = [clock[10] - 100e-12, clock[15] - 60e-12]
+    assert timing.decode_slack(clock, arrivals, clock[0] - 1e-12, [15]) == pytest.approx([60e-12])
+
+
+def test_decode_slack_refuses_missing_or_garbled_input():
+    clock = _clock(40)
+    start = clock[0] - 1e-12
+    arrivals = [clock[15] - 70e-12, clock[31] - 20e-12]
+    with pytest.raises(ValueError):
+        timing.decode_slack(clock, [], start, [15])
+    with pytest.raises(ValueError):
+        timing.decode_slack(clock, [clock[5]], start, [15])
+    with pytest.raises(ValueError):
+        timing.decode_slack(clock, arrivals, start, [])
+    with pytest.raises(ValueError):
+        timing.decode_slack(clock, arrivals, start, [0])
+    with pytest.raises(ValueError):
+        timing.decode_slack(clock, arrivals, start, [40])
+    with pytest.raises(ValueError):
+        timing.decode_slack(clock, arrivals, start, [15.0])
+    with pytest.raises(ValueError):
+        timing.decode_slack(clock, arrivals[::-1], start, [15])
+    with pytest.raises(ValueError):
+        timing.decode_slack(clock[::-1], arrivals, start, [15])
+    with pytest.raises(ValueError):
+        timing.decode_slack(clock, [np.nan], start, [15])
+    with pytest.raises(ValueError):
+        timing.decode_slack(clock, ["x"], start, [15])
+
+
+# ------------------------------------------------------------------------------
 # Drawable devices
 # ------------------------------------------------------------------------------
 
@@ -407,32 +469,112 @@ def test_detector_bench_refuses_pairs_too_close_to_settle(tmp_path):
         timing.detector_bench(setup, period=1.5e-9)
 
 
-def _counting_divider(found, counts):
-    """_divider_waves of a divider that rises 40 ps after each of the clock edges counts."""
+def _decode_wave(time, arrivals, vdd=0.7):
+    """A decode at its flop, high but for a 40 ps low pulse whose falling edge crosses mid-rail at each arrival."""
+    points = [(0.0, vdd)]
+    for arrival in arrivals:
+        points += [(arrival - 5e-12, vdd), (arrival + 5e-12, 0.0), (arrival + 40e-12, 0.0), (arrival + 50e-12, vdd)]
+    moments, levels = zip(*points)
+    return np.interp(time, moments, levels)
+
+
+def _counting_divider(found, counts, slacks=(30e-12, 30e-12)):
+    """_divider_waves of a divider that rises 40 ps after each of the clock edges counts, with its decode arriving
+    slacks before each sampling edge, the edge of the count at odd ratios and the one before at even ones."""
     def divider_waves(setup, n, edges, period, release, stop, name, max_step, pause=None):
         found.update(edges=edges, release=release, stop=stop, max_step=max_step, name=name)
         clock = np.array(edges) + 10e-12
-        time = np.linspace(0, stop, 1001)
-        return {"time": time, "i(vdut)": np.full(time.size, -1e-4)}, release + 20e-12, clock, clock[counts] + 40e-12
+        time = np.arange(0.0, stop, 1e-12)
+        sampled = [count - (1 - n % 2) for count in counts]
+        arrivals = [clock[edge] - slack for edge, slack in zip(sampled, slacks)]
+        waves = {"time": time, "i(vdut)": np.full(time.size, -1e-4),
+                 timing.DECODE_NODES[n % 2]: _decode_wave(time, arrivals)}
+        return waves, release + 20e-12, clock, clock[counts] + 40e-12
     return divider_waves
 
 
-def test_divider_counts_end_half_a_period_past_the_last_count(monkeypatch, tmp_path):
+def _setup(tmp_path, corner="typical"):
+    return spice.Setup(corner, tmp_path / "h", tmp_path / "n", tmp_path, params={"vdd": 0.7})
+
+
+def test_divider_counts_end_a_stated_time_past_the_last_count(monkeypatch, tmp_path):
     found = {}
     monkeypatch.setattr(timing, "_divider_waves", _counting_divider(found, [13, 26]))
-    setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path, params={"vdd": 0.7})
-    assert timing.divider_counts(setup, ratios=[13]) == {"divider_count_errors": 0}
+    setup = _setup(tmp_path)
+    figures = timing.divider_counts(setup, ratios=[13])
+    assert figures["divider_count_errors"] == 0
+    assert figures["divider_slack_ps"] == pytest.approx(30, abs=0.5)
     edges, period = found["edges"], 1 / (13 * timing.F_REF)
     assert len(edges) == 2 * 13 + timing.COUNT_SPARE == 27
     assert found["release"] == timing.COUNT_RELEASE and edges[0] == pytest.approx(timing.COUNT_RELEASE + 0.5e-9)
-    assert found["stop"] == pytest.approx(edges[-1] + period / 2)
+    assert found["stop"] == pytest.approx(edges[-1] + timing.COUNT_TAIL)
     assert found["max_step"] == timing.COUNT_STEP
     # apart from the delay run at the same ratio, which shares the bench's folder
     assert found["name"] == "count_13_3.25ghz"
 
     # one edge late on the first count, and so one short on the period after it
     monkeypatch.setattr(timing, "_divider_waves", _counting_divider(found, [14, 26]))
-    assert timing.divider_counts(setup, ratios=[13]) == {"divider_count_errors": 3}
+    assert timing.divider_counts(setup, ratios=[13])["divider_count_errors"] == 3
+
+
+def test_count_tail_covers_the_slowest_divided_edge():
+    # div's clock-to-output is 108 ps at slow with every wire doubled
+    assert timing.COUNT_TAIL >= 2.5 * 108e-12
+    assert timing.COUNT_TAIL > 1 / (12 * timing.F_REF) / 2
+
+
+def test_divider_counts_run_each_frequency(monkeypatch, tmp_path):
+    found, names = {}, []
+    fake = _counting_divider(found, [16, 32])
+
+    def divider_waves(*args, **options):
+        result = fake(*args, **options)
+        names.append(found["name"])
+        return result
+    monkeypatch.setattr(timing, "_divider_waves", divider_waves)
+    timing.divider_counts(_setup(tmp_path), ratios=[16], frequencies=(None, 4.5e9))
+    assert names == ["count_16_4.00ghz", "count_16_4.50ghz"]
+    with pytest.raises(ValueError):
+        timing.divider_counts(_setup(tmp_path), ratios=[16], frequencies=())
+
+
+@pytest.mark.parametrize("slacks, worst", [((20e-12, 45e-12), 20), ((45e-12, 20e-12), 20)])
+def test_divider_bench_takes_the_worst_slack_of_its_counts(monkeypatch, tmp_path, slacks, worst):
+    for n, counts in ((16, [16, 32]), (13, [13, 26])):
+        monkeypatch.setattr(timing, "_divider_waves", _counting_divider({}, counts, slacks))
+        result = timing.divider_bench(_setup(tmp_path), n, outputs=2)
+        assert result["slack_ps"] == pytest.approx(worst, abs=0.5)
+        assert result["first_count"] == n and result["delay_ps"] == pytest.approx(40)
+
+
+def test_divider_counts_take_the_worst_slack_over_the_ratios(monkeypatch, tmp_path):
+    found = {}
+    for order in ([12, 13], [13, 12]):
+        def divider_waves(setup, n, *args, **options):
+            slack = 15e-12 if n == 13 else 60e-12
+            counts = [n, 2 * n]
+            return _counting_divider(found, counts, (slack, slack))(setup, n, *args, **options)
+        monkeypatch.setattr(timing, "_divider_waves", divider_waves)
+        assert timing.divider_counts(_setup(tmp_path), ratios=order)["divider_slack_ps"] == pytest.approx(15, abs=0.5)
+
+
+def test_divider_bench_fails_without_its_decode_wave(monkeypatch, tmp_path):
+    fake = _counting_divider({}, [16, 32])
+
+    def divider_waves(*args, **options):
+        waves, start, clock, div = fake(*args, **options)
+        del waves[timing.DECODE_NODES[0]]
+        return waves, start, clock, div
+    monkeypatch.setattr(timing, "_divider_waves", divider_waves)
+    with pytest.raises(spice.SimulationError):
+        timing.divider_bench(_setup(tmp_path), 16, outputs=2)
+
+
+def test_divider_bench_fails_when_the_decode_never_arrives(monkeypatch, tmp_path):
+    # an arrival a whole 4 GHz cycle before the edge belongs to no sampling edge
+    monkeypatch.setattr(timing, "_divider_waves", _counting_divider({}, [16, 32], (30e-12, 300e-12)))
+    with pytest.raises(spice.SimulationError):
+        timing.divider_bench(_setup(tmp_path), 16, outputs=2)
 
 
 def test_divider_bench_refuses_a_clock_that_stops_on_the_last_count(tmp_path):
