@@ -11,8 +11,8 @@ Np1   clkb  clk   vdd   vdd  pmos_lvt l=20n nfin=2 ; tap buffer, light load on t
 Nn1   clkb  clk   vss   vss  nmos_lvt l=20n nfin=2 ; tap buffer, light load on the ring node
 Np2   ckr   clkb  vdd   vdd  pmos_lvt l=20n nfin=2 ; retiming flop clock, copied in the pulser
 Nn2   ckr   clkb  vss   vss  nmos_lvt l=20n nfin=2 ; retiming flop clock, copied in the pulser
-Np3   ck0   clkb  vdd   vdd  pmos_lvt l=20n nfin=2 ; first counter bit clock
-Nn3   ck0   clkb  vss   vss  nmos_lvt l=20n nfin=2 ; first counter bit clock
+Np3   ck0   clkb  vdd   vdd  pmos_lvt l=20n nfin=2 ; clock of the first bit and the sample flop
+Nn3   ck0   clkb  vss   vss  nmos_lvt l=20n nfin=2 ; clock of the first bit and the sample flop
 
 * ------------------------------------------------------------------------------
 * First bit, synchronous
