@@ -16,10 +16,10 @@ Npa1  a1    refb  vdd   vdd  pmos_lvt l=20n nfin=2 ; drives the delay and the re
 Nna1  a1    refb  vss   vss  nmos_lvt l=20n nfin=2
 Npa2  a2    a1    vdd   vdd  pmos_lvt l=20n nfin=1 ; delay ahead of the pulse
 Nna2  a2    a1    vss   vss  nmos_lvt l=20n nfin=1
-Npa3  a3    a2    vdd   vdd  pmos_lvt l=20n nfin=1 ; delay ahead of the pulse
-Nna3  a3    a2    vss   vss  nmos_lvt l=20n nfin=1
-Npa4  late  a3    vdd   vdd  pmos_lvt l=20n nfin=4 ; same drive as refbuf, which keeps the pulse width
-Nna4  late  a3    vss   vss  nmos_lvt l=20n nfin=4
+Npa3  a3    a2    vdd   vdd  pmos_lvt l=20n nfin=2 ; into the wide late driver
+Nna3  a3    a2    vss   vss  nmos_lvt l=20n nfin=2
+Npa4  late  a3    vdd   vdd  pmos_lvt l=20n nfin=10 ; drives stage 1, the NAND and the rel chain, keeps the pulse centre
+Nna4  late  a3    vss   vss  nmos_lvt l=20n nfin=10
 
 * rel from refb high until late is four gates on, ungated by inj_en
 Npe1  e1    late  vdd   vdd  pmos_lvt l=20n nfin=1 ; sets the rel width
@@ -38,38 +38,47 @@ Nnr2  rel   e4    vss   vss  nmos_lvt l=20n nfin=2
 * ------------------------------------------------------------------------------
 * Delay line
 * ------------------------------------------------------------------------------
-* Stages 1 and 3 fall through a device biased near threshold from a resistor
-* ratio. Its current rises with temperature, which cancels most of the spread
-* of the plain stages between the slow (hot) and fast (cold) corners. The
-* bias sits at 30.5% of vdd, a little below full cancellation, so the fast
-* corner keeps a pulse near 38 ps and its injection a usable late-side peak.
-* Stage 1 is starved harder than stage 3, which moves the tap onto the pulse
-* centre without changing the width.
-Rtop  vdd   vb    {69.5k*res_scale}
-Rbot  vb    vss   {30.5k*res_scale}
-Cvb   vb    vss   {20f*cap_scale}
-Np1   d1    late  vdd   vdd  pmos_lvt l=20n nfin=1 ; starved stage, restores on the falling reference edge
-Nn1   d1    late  m1    vss  nmos_lvt l=20n nfin=2 ; starved stage, first half of the width
-Nn2   m1    vb    vss   vss  nmos_lvt l=20n nfin=30 ; near-threshold starving, slow corner runs hot and fast
-Np2   d2    d1    vdd   vdd  pmos_lvt l=20n nfin=1 ; plain stage between the starved halves
-Nn3   d2    d1    vss   vss  nmos_lvt l=20n nfin=1 ; plain stage between the starved halves
-Np3   d3    d2    vdd   vdd  pmos_lvt l=20n nfin=1 ; starved stage, restores on the falling reference edge
-Nn4   d3    d2    m3    vss  nmos_lvt l=20n nfin=2 ; starved stage, second half of the width
-Nn5   m3    vb    vss   vss  nmos_lvt l=20n nfin=46 ; near-threshold starving, slow corner runs hot and fast
+* Three plain stages set the width. Each is built as a ring stage is, every
+* device a stack of two 20 nm gates, and each node carries the next stage and
+* a dummy gate of about a third of it, as the cross pair loads a ring node.
+* With the load mostly gate capacitance the width spreads 1.8 times over the
+* corners and crossings, against 2.3 times with light loads, whose wires
+* follow cap_scale and wire_scale. Stage 3 carries a heavier dummy, which
+* places d2, and so the tap, at the pulse centre.
+Np1a  d1p   late  vdd   vdd  pmos_lvt l=20n nfin=6  ; stage 1
+Np1b  d1    late  d1p   vdd  pmos_lvt l=20n nfin=6
+Nn1a  d1    late  d1n   vss  nmos_lvt l=20n nfin=6
+Nn1b  d1n   late  vss   vss  nmos_lvt l=20n nfin=6
+Nx1p  vdd   d1    vdd   vdd  pmos_lvt l=20n nfin=4  ; dummy gate, the cross pair's share of a ring node
+Nx1n  vss   d1    vss   vss  nmos_lvt l=20n nfin=4
+
+Np2a  d2p   d1    vdd   vdd  pmos_lvt l=20n nfin=6  ; stage 2
+Np2b  d2    d1    d2p   vdd  pmos_lvt l=20n nfin=6
+Nn2a  d2    d1    d2n   vss  nmos_lvt l=20n nfin=6
+Nn2b  d2n   d1    vss   vss  nmos_lvt l=20n nfin=6
+Nx2p  vdd   d2    vdd   vdd  pmos_lvt l=20n nfin=4  ; dummy gate, as on d1
+Nx2n  vss   d2    vss   vss  nmos_lvt l=20n nfin=4
+
+Np3a  d3p   d2    vdd   vdd  pmos_lvt l=20n nfin=6  ; stage 3
+Np3b  d3    d2    d3p   vdd  pmos_lvt l=20n nfin=6
+Nn3a  d3    d2    d3n   vss  nmos_lvt l=20n nfin=6
+Nn3b  d3n   d2    vss   vss  nmos_lvt l=20n nfin=6
+Nx3p  vdd   d3    vdd   vdd  pmos_lvt l=20n nfin=12 ; dummy gate, sets the width 25 to 50 ps at every corner
+Nx3n  vss   d3    vss   vss  nmos_lvt l=20n nfin=12
 
 * ------------------------------------------------------------------------------
 * One-shot and outputs
 * ------------------------------------------------------------------------------
-Np4   pb    late  vdd   vdd  pmos_lvt l=20n nfin=2 ; NAND pull-up, ends the pulse
-Np5   pb    d3    vdd   vdd  pmos_lvt l=20n nfin=2 ; NAND pull-up, ends the pulse
-Nn6   pb    late  s1    vss  nmos_lvt l=20n nfin=3 ; NAND stack, starts the pulse
-Nn7   s1    d3    vss   vss  nmos_lvt l=20n nfin=3 ; NAND stack, starts the pulse
+Np4   pb    late  vdd   vdd  pmos_lvt l=20n nfin=6 ; NAND pull-up, ends the pulse
+Np5   pb    d3    vdd   vdd  pmos_lvt l=20n nfin=6 ; NAND pull-up, ends the pulse a few ps after d3
+Nn6   pb    late  s1    vss  nmos_lvt l=20n nfin=8 ; NAND stack, starts the pulse into the wide NOR
+Nn7   s1    d3    vss   vss  nmos_lvt l=20n nfin=8 ; NAND stack, starts the pulse
 
 Np7   enb   inj_en vdd  vdd  pmos_lvt l=20n nfin=1 ; static enable
 Nn9   enb   inj_en vss  vss  nmos_lvt l=20n nfin=1 ; static enable
-Np8   s2    enb   vdd   vdd  pmos_lvt l=20n nfin=16 ; NOR pull-up stack, full height into the 23-fin switch at slow
-Np9   pulse pb    s2    vdd  pmos_lvt l=20n nfin=16 ; NOR pull-up stack, full height into the 23-fin switch at slow
-Nn10  pulse pb    vss   vss  nmos_lvt l=20n nfin=4 ; NOR pull-down, ends the pulse into the 23-fin switch
+Np8   s2    enb   vdd   vdd  pmos_lvt l=20n nfin=16 ; NOR pull-up stack, full height into the 25-fin switch at slow
+Np9   pulse pb    s2    vdd  pmos_lvt l=20n nfin=16 ; NOR pull-up stack, full height into the 25-fin switch at slow
+Nn10  pulse pb    vss   vss  nmos_lvt l=20n nfin=16 ; NOR pull-down, a fast end that leaves the width to the delay line
 Nn11  pulse enb   vss   vss  nmos_lvt l=20n nfin=2 ; holds the switch off when disabled
 
 * ------------------------------------------------------------------------------
@@ -77,8 +86,8 @@ Nn11  pulse enb   vss   vss  nmos_lvt l=20n nfin=2 ; holds the switch off when d
 * ------------------------------------------------------------------------------
 * The tap rises at the pulse centre with the edge of a 3-fin driver into 1 fF,
 * so that the replica tap buffer sees the same input as the divider's does.
-Np10  tapn  d2    vdd   vdd  pmos_lvt l=20n nfin=2 ; sets the tap at mid-width
-Nn12  tapn  d2    vss   vss  nmos_lvt l=20n nfin=2 ; sets the tap at mid-width
+Np10  tapn  d2    vdd   vdd  pmos_lvt l=20n nfin=4 ; sets the tap at mid-width
+Nn12  tapn  d2    vss   vss  nmos_lvt l=20n nfin=4 ; sets the tap at mid-width
 Np11  tap   tapn  vdd   vdd  pmos_lvt l=20n nfin=3 ; drive of a kit INVx1 on the ring tap
 Nn13  tap   tapn  vss   vss  nmos_lvt l=20n nfin=3 ; drive of a kit INVx1 on the ring tap
 Ctap  tap   vss   {1f*cap_scale*wire_scale}
@@ -115,11 +124,15 @@ Ce2   e2    vss   {0.15f*cap_scale*wire_scale}
 Ce3   e3    vss   {0.15f*cap_scale*wire_scale}
 Ce4   e4    vss   {0.15f*cap_scale*wire_scale}
 Csr   sr    vss   {0.15f*cap_scale*wire_scale}
-Cm1   m1    vss   {0.15f*cap_scale*wire_scale}
 Cd1   d1    vss   {0.15f*cap_scale*wire_scale}
 Cd2   d2    vss   {0.15f*cap_scale*wire_scale}
-Cm3   m3    vss   {0.15f*cap_scale*wire_scale}
 Cd3   d3    vss   {0.15f*cap_scale*wire_scale}
+Cd1p  d1p   vss   {0.15f*cap_scale*wire_scale}
+Cd1n  d1n   vss   {0.15f*cap_scale*wire_scale}
+Cd2p  d2p   vss   {0.15f*cap_scale*wire_scale}
+Cd2n  d2n   vss   {0.15f*cap_scale*wire_scale}
+Cd3p  d3p   vss   {0.15f*cap_scale*wire_scale}
+Cd3n  d3n   vss   {0.15f*cap_scale*wire_scale}
 Cpb   pb    vss   {0.15f*cap_scale*wire_scale}
 Cs1   s1    vss   {0.15f*cap_scale*wire_scale}
 Cs2   s2    vss   {0.15f*cap_scale*wire_scale}
@@ -147,7 +160,7 @@ Nn1  x    d    vss  vss  nmos_lvt l=20n nfin=1 ; TSPC input stage
 Np3  y    ck   vdd  vdd  pmos_lvt l=20n nfin=2 ; precharge within half a 6 GHz cycle
 Nn2  y    x    c    vss  nmos_lvt l=20n nfin=2 ; evaluate within half a 6 GHz cycle
 Nn3  c    ck   vss  vss  nmos_lvt l=20n nfin=2 ; evaluate within half a 6 GHz cycle
-Np4  q    y    vdd  vdd  pmos_lvt l=20n nfin=2 ; sets the rising edge of the output
+Np4  q    y    vdd  vdd  pmos_lvt l=20n nfin=6 ; sets the rising edge of the output
 Nn4  q    ck   e    vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
 Nn5  e    y    vss  vss  nmos_lvt l=20n nfin=2 ; output stage pull-down
 Nn6  q    clr  vss  vss  nmos_lvt l=20n nfin=1 ; clear
