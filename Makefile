@@ -57,6 +57,16 @@ lock:
 blocks:
 	$(PYTHON) -m saplock blocks --corner $(CORNER)
 
+# The pulser bench at one corner, and its pulse width at the sign-off corners, with every wire doubled and at the
+# crossings, against the window
+PULSER = $(PYTHON) -c 'import sys; from saplock import timing; timing.pulser_main(sys.argv)'
+.PHONY: pulser pulse-widths
+pulser:
+	$(PULSER) --corner $(CORNER) --folder build/runs/pulser
+
+pulse-widths:
+	$(PULSER) --folder build/runs/pulse_widths
+
 mismatch:
 	$(PYTHON) -m saplock mismatch --corner typical
 

@@ -292,7 +292,7 @@ def pulser_bench(setup, name="pulser", max_step=1e-12):
     if ref.size != 5:
         raise spice.SimulationError(f"{name}: {ref.size} reference edges, 5 expected")
 
-    # The first edge comes while the bias of the delay line still settles
+    # The first edge follows the supply ramp and is left out
     ref = ref[1:]
 
     pulse_rise = measure.crossings(t, waves["v(pulse)"], level, "rise")
@@ -351,6 +351,88 @@ def pulser_bench(setup, name="pulser", max_step=1e-12):
         "rel_width_disabled_ps": float(np.mean(rel_widths[-len(disabled):])) * 1e12,
         "pulser_power_mw": power * 1e3,
     }
+
+
+# The pulse width must stay inside this window at every corner below. The injection switch and the sensor were
+# sized round a 40 ps pulse, and a pulse past 50 ps lowers the hold range.
+PULSE_WINDOW_PS = (25.0, 50.0)
+PULSE_CORNERS = ("typical", "slow", "fast", "typical_wire2", "slow_wire2", "fast_wire2",
+                 "ss_cold", "ff_hot", "ss_hot_fast_passives", "ff_cold_slow_passives",
+                 "tt_passives_low", "tt_passives_high")
+
+
+def pulse_window(widths, corners=PULSE_CORNERS, window=PULSE_WINDOW_PS):
+    """Each corner's pulse width (ps) against the window, and the corner nearest or furthest past an edge.
+
+    The margin is the distance to the nearer edge of the window, negative
+    outside it. Every corner named must have a finite width.
+    """
+    low, high = (measure.number(edge, "window edge") for edge in window)
+    if not low < high:
+        raise ValueError(f"the window {low} to {high} ps is empty")
+    if not corners:
+        raise ValueError("no corner to judge")
+    rows = []
+    for corner in corners:
+        if corner not in widths:
+            raise ValueError(f"no pulse width at {corner}")
+        width = widths[corner]
+        if isinstance(width, bool) or not isinstance(width, (int, float, np.integer, np.floating)):
+            raise ValueError(f"the pulse width at {corner} must be a number, not {width!r}")
+        width = measure.number(width, f"the pulse width at {corner}")
+        margin = min(width - low, high - width)
+        rows.append({"corner": corner, "width_ps": width, "margin_ps": margin, "inside": margin >= 0})
+    worst = min(rows, key=lambda row: row["margin_ps"])
+    return {"rows": rows, "worst": worst["corner"], "worst_margin_ps": worst["margin_ps"],
+            "misses": [row["corner"] for row in rows if not row["inside"]]}
+
+
+def pulse_window_lines(judged, window=PULSE_WINDOW_PS):
+    """One printed line a corner, then the worst margin."""
+    low, high = window
+    lines = [f"{row['corner']:<22} pulse_width_ps = {row['width_ps']:6.2f}   window {low:g} to {high:g}   "
+             f"{'pass' if row['inside'] else 'miss'}" for row in judged["rows"]]
+    lines.append(f"worst margin {judged['worst_margin_ps']:.2f} ps at {judged['worst']}, "
+                 f"{len(judged['rows']) - len(judged['misses'])} of {len(judged['rows'])} corners inside")
+    return lines
+
+
+def pulser_main(argv):
+    """The pulser bench at each corner given, every figure at one corner or the width window over several."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    parser = argparse.ArgumentParser(prog="saplock.timing.pulser_main")
+    parser.add_argument("--corner", action="append", help="a corner, repeated for several; all twelve by default")
+    parser.add_argument("--folder", default="build/runs/pulser", help="runs go to FOLDER/CORNER")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv[1:])
+    corners = args.corner or list(PULSE_CORNERS)
+    if args.jobs < 1:
+        raise SystemExit("saplock pulser: --jobs must be at least 1")
+
+    def bench(corner):
+        return pulser_bench(spice.setup(f"{args.folder}/{corner}", corner))
+
+    results, failures = {}, {}
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        running = {corner: pool.submit(bench, corner) for corner in corners}
+        for corner, future in running.items():
+            try:
+                results[corner] = future.result()
+            except (spice.SimulationError, ValueError) as error:
+                failures[corner] = str(error)
+
+    if len(corners) == 1 and results:
+        for key, value in results[corners[0]].items():
+            print(f"{key} = {value:.4g}")
+    for corner, error in failures.items():
+        print(f"{corner:<22} no pulse width: {error}")
+    judged = pulse_window({corner: figures["pulse_width_ps"] for corner, figures in results.items()},
+                          [corner for corner in corners if corner in results]) if results else None
+    if judged:
+        print("\n".join(pulse_window_lines(judged)))
+    if failures or judged is None or judged["misses"]:
+        raise SystemExit(1)
 
 
 # ------------------------------------------------------------------------------

@@ -351,6 +351,98 @@ def test_pause_errors_refuse_garbled_input():
 
 
 # ------------------------------------------------------------------------------
+# Pulse width window
+# ------------------------------------------------------------------------------
+
+def test_pulse_window_known_answer():
+    judged = timing.pulse_window({"a": 30.0, "b": 49.0, "c": 24.0}, ["a", "b", "c"], (25.0, 50.0))
+    assert [row["margin_ps"] for row in judged["rows"]] == pytest.approx([5.0, 1.0, -1.0])
+    assert [row["inside"] for row in judged["rows"]] == [True, True, False]
+    assert judged["misses"] == ["c"]
+    assert judged["worst"] == "c" and judged["worst_margin_ps"] == pytest.approx(-1.0)
+
+
+def test_pulse_window_reads_picoseconds_not_seconds():
+    judged = timing.pulse_window({"typical": 34.2e-12}, ["typical"])
+    assert judged["misses"] == ["typical"]
+    assert judged["worst_margin_ps"] == pytest.approx(-25.0)
+
+
+@pytest.mark.parametrize("order", [["narrow", "wide"], ["wide", "narrow"]])
+def test_pulse_window_worst_in_either_order(order):
+    widths = {"narrow": 26.0, "wide": 48.5}
+    judged = timing.pulse_window(widths, order, (25.0, 50.0))
+    assert judged["worst"] == "narrow" and judged["worst_margin_ps"] == pytest.approx(1.0)
+    assert judged["misses"] == []
+
+
+@pytest.mark.parametrize("order", [["short", "long"], ["long", "short"]])
+def test_pulse_window_worst_miss_in_either_order(order):
+    widths = {"short": 19.0, "long": 124.0}
+    judged = timing.pulse_window(widths, order, (25.0, 50.0))
+    assert judged["worst"] == "long" and judged["worst_margin_ps"] == pytest.approx(-74.0)
+    assert sorted(judged["misses"]) == ["long", "short"]
+
+
+def test_pulse_window_edges_are_inside():
+    judged = timing.pulse_window({"low": 25.0, "high": 50.0}, ["low", "high"], (25.0, 50.0))
+    assert judged["misses"] == [] and judged["worst_margin_ps"] == 0.0
+
+
+def test_pulse_window_covers_every_corner_by_default():
+    widths = {corner: 35.0 for corner in timing.PULSE_CORNERS}
+    judged = timing.pulse_window(widths)
+    assert [row["corner"] for row in judged["rows"]] == list(timing.PULSE_CORNERS)
+    assert len(judged["rows"]) == 12 and {"ss_cold", "ff_hot", "slow_wire2"} <= set(widths)
+
+
+@pytest.mark.parametrize("bad", [None, "34", float("nan"), float("inf"), True])
+def test_pulse_window_refuses_a_garbled_width(bad):
+    with pytest.raises(ValueError):
+        timing.pulse_window({"typical": 34.0, "slow": bad}, ["typical", "slow"])
+
+
+def test_pulse_window_refuses_a_missing_corner_or_window():
+    widths = {corner: 35.0 for corner in timing.PULSE_CORNERS if corner != "ff_hot"}
+    with pytest.raises(ValueError, match="ff_hot"):
+        timing.pulse_window(widths)
+    with pytest.raises(ValueError):
+        timing.pulse_window({}, [])
+    with pytest.raises(ValueError):
+        timing.pulse_window({"typical": 35.0}, ["typical"], (50.0, 25.0))
+    with pytest.raises(ValueError):
+        timing.pulse_window({"typical": 35.0}, ["typical"], (25.0, None))
+
+
+def test_pulse_window_lines_give_a_verdict_a_corner():
+    judged = timing.pulse_window({"fast": 27.3, "ff_hot": 19.0}, ["fast", "ff_hot"], (25.0, 50.0))
+    lines = timing.pulse_window_lines(judged, (25.0, 50.0))
+    assert lines[0].startswith("fast ") and lines[0].endswith("window 25 to 50   pass") and "27.30" in lines[0]
+    assert lines[1].startswith("ff_hot ") and lines[1].endswith("miss")
+    assert lines[2] == "worst margin -6.00 ps at ff_hot, 1 of 2 corners inside"
+
+
+def test_pulser_main_fails_on_a_run_that_cannot_finish(monkeypatch, tmp_path, capsys):
+    def bench(setup):
+        if setup.corner == "slow":
+            raise spice.SimulationError("slow: ngspice exited with 1")
+        return {"pulse_width_ps": 35.0}
+    monkeypatch.setattr(timing, "pulser_bench", bench)
+    with pytest.raises(SystemExit):
+        timing.pulser_main(["pulser", "--corner", "typical", "--corner", "slow", "--folder", str(tmp_path)])
+    printed = capsys.readouterr().out
+    assert "slow" in printed and "no pulse width" in printed and "typical" in printed
+
+
+def test_pulser_main_fails_on_a_width_outside_the_window(monkeypatch, tmp_path):
+    monkeypatch.setattr(timing, "pulser_bench", lambda setup: {"pulse_width_ps": 124.0})
+    with pytest.raises(SystemExit):
+        timing.pulser_main(["pulser", "--corner", "ss_cold", "--folder", str(tmp_path)])
+    monkeypatch.setattr(timing, "pulser_bench", lambda setup: {"pulse_width_ps": 37.0})
+    timing.pulser_main(["pulser", "--corner", "ss_cold", "--folder", str(tmp_path)])
+
+
+# ------------------------------------------------------------------------------
 # Drawable devices
 # ------------------------------------------------------------------------------
 
