@@ -18,8 +18,8 @@ Npa2  a2    a1    vdd   vdd  pmos_lvt l=20n nfin=1 ; delay ahead of the pulse
 Nna2  a2    a1    vss   vss  nmos_lvt l=20n nfin=1
 Npa3  a3    a2    vdd   vdd  pmos_lvt l=20n nfin=2 ; into the wide late driver
 Nna3  a3    a2    vss   vss  nmos_lvt l=20n nfin=2
-Npa4  late  a3    vdd   vdd  pmos_lvt l=20n nfin=10 ; drives stage 1, the NAND and the rel chain, keeps the pulse centre
-Nna4  late  a3    vss   vss  nmos_lvt l=20n nfin=10
+Npa4  late  a3    vdd   vdd  pmos_lvt l=20n nfin=12 ; drives stage 1, the NAND and the rel chain, keeps the pulse centre
+Nna4  late  a3    vss   vss  nmos_lvt l=20n nfin=12
 
 * rel from refb high until late is four gates on, ungated by inj_en
 Npe1  e1    late  vdd   vdd  pmos_lvt l=20n nfin=1 ; sets the rel width
@@ -40,31 +40,31 @@ Nnr2  rel   e4    vss   vss  nmos_lvt l=20n nfin=2
 * ------------------------------------------------------------------------------
 * Three plain stages set the width. Each is built as a ring stage is, every
 * device a stack of two 20 nm gates, and each node carries the next stage and
-* a dummy gate of about a third of it, as the cross pair loads a ring node.
-* With the load mostly gate capacitance the width spreads 1.8 times over the
-* corners and crossings, against 2.3 times with light loads, whose wires
-* follow cap_scale and wire_scale. Stage 3 carries a heavier dummy, which
-* places d2, and so the tap, at the pulse centre.
-Np1a  d1p   late  vdd   vdd  pmos_lvt l=20n nfin=6  ; stage 1
-Np1b  d1    late  d1p   vdd  pmos_lvt l=20n nfin=6
-Nn1a  d1    late  d1n   vss  nmos_lvt l=20n nfin=6
-Nn1b  d1n   late  vss   vss  nmos_lvt l=20n nfin=6
-Nx1p  vdd   d1    vdd   vdd  pmos_lvt l=20n nfin=4  ; dummy gate, the cross pair's share of a ring node
-Nx1n  vss   d1    vss   vss  nmos_lvt l=20n nfin=4
+* a dummy gate of 0.4 of it, as the cross pair loads a ring node. With the
+* load mostly gate capacitance the width spreads 1.7 times over the corners,
+* the crossings and the doubled wires, against 2.3 times with light loads,
+* whose wires follow cap_scale and wire_scale. Stage 3 carries a heavier
+* dummy, which places d2, and so the tap, at the pulse centre.
+Np1a  d1p   late  vdd   vdd  pmos_lvt l=20n nfin=8  ; stage 1
+Np1b  d1    late  d1p   vdd  pmos_lvt l=20n nfin=8
+Nn1a  d1    late  d1n   vss  nmos_lvt l=20n nfin=8
+Nn1b  d1n   late  vss   vss  nmos_lvt l=20n nfin=8
+Nx1p  vdd   d1    vdd   vdd  pmos_lvt l=20n nfin=6  ; dummy gate, the cross pair's share of a ring node
+Nx1n  vss   d1    vss   vss  nmos_lvt l=20n nfin=6
 
-Np2a  d2p   d1    vdd   vdd  pmos_lvt l=20n nfin=6  ; stage 2
-Np2b  d2    d1    d2p   vdd  pmos_lvt l=20n nfin=6
-Nn2a  d2    d1    d2n   vss  nmos_lvt l=20n nfin=6
-Nn2b  d2n   d1    vss   vss  nmos_lvt l=20n nfin=6
-Nx2p  vdd   d2    vdd   vdd  pmos_lvt l=20n nfin=4  ; dummy gate, as on d1
-Nx2n  vss   d2    vss   vss  nmos_lvt l=20n nfin=4
+Np2a  d2p   d1    vdd   vdd  pmos_lvt l=20n nfin=8  ; stage 2
+Np2b  d2    d1    d2p   vdd  pmos_lvt l=20n nfin=8
+Nn2a  d2    d1    d2n   vss  nmos_lvt l=20n nfin=8
+Nn2b  d2n   d1    vss   vss  nmos_lvt l=20n nfin=8
+Nx2p  vdd   d2    vdd   vdd  pmos_lvt l=20n nfin=6  ; dummy gate, as on d1
+Nx2n  vss   d2    vss   vss  nmos_lvt l=20n nfin=6
 
-Np3a  d3p   d2    vdd   vdd  pmos_lvt l=20n nfin=6  ; stage 3
-Np3b  d3    d2    d3p   vdd  pmos_lvt l=20n nfin=6
-Nn3a  d3    d2    d3n   vss  nmos_lvt l=20n nfin=6
-Nn3b  d3n   d2    vss   vss  nmos_lvt l=20n nfin=6
-Nx3p  vdd   d3    vdd   vdd  pmos_lvt l=20n nfin=12 ; dummy gate, sets the width 25 to 50 ps at every corner
-Nx3n  vss   d3    vss   vss  nmos_lvt l=20n nfin=12
+Np3a  d3p   d2    vdd   vdd  pmos_lvt l=20n nfin=8  ; stage 3
+Np3b  d3    d2    d3p   vdd  pmos_lvt l=20n nfin=8
+Nn3a  d3    d2    d3n   vss  nmos_lvt l=20n nfin=8
+Nn3b  d3n   d2    vss   vss  nmos_lvt l=20n nfin=8
+Nx3p  vdd   d3    vdd   vdd  pmos_lvt l=20n nfin=20 ; dummy gate, sets the width 25 to 50 ps at every corner
+Nx3n  vss   d3    vss   vss  nmos_lvt l=20n nfin=20
 
 * ------------------------------------------------------------------------------
 * One-shot and outputs
