@@ -607,3 +607,105 @@ band (search_gap) and that the model's detector does not wrap lead over whole
 reference periods (model_lead_wrap). The injection bench found that the
 correction sensor holds its decision over a band of inputs around its flip
 (sense_hysteresis). All three stand on the pending list.
+
+8. Review of the wire loads and crossings
+=========================================
+
+The wire loads, the margins and crossings campaigns and the circuit changes
+that followed them were read again with one whole sign-off run on a clean
+clone, the pages of both campaigns and runs of the project's own benches on
+cases that they do not run. Each finding was shown with a failing case. The
+table gives the case, the fix now in the design, or the reason for none, and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - WL-1
+     - With every wire doubled at slow, the lock bench's count run ended
+       107.8 ps after the last clock edge, before div (108 ps from clock)
+       crossed mid-rail, which read as a miscount at N = 15. The real limit
+       was the carry from 15 to 16 through four ripple bits, the terminal
+       count and its inverter before the next edge: N = 16 counted 17 at
+       4.5 GHz.
+     - misses a row
+     - The count runs end 300 ps after the last edge. The divider decodes
+       the odd state 2m + 1, m = (N - 1) / 2 rounded down, whose upper bits
+       settled two edges earlier, and retimes it directly at odd ratios and
+       through a sample flop at even ones, so only bit 0 and one gate lie
+       between two edges (doc/failures/divider-carry-chain.md).
+     - ``divider_count_errors`` and ``divider_slack_ps`` of the lock bench at
+       every corner; ``make divider CORNER=slow_wire2`` (N = 12 to 18 at
+       N x 250 MHz, 4.5 and 5.2 GHz); tests/test_timing.py.
+   * - WL-2
+     - The pulse width spanned 19 ps (ff, 0.735 V, 125 °C) to 124 ps (ss,
+       0.665 V, -40 °C), and the pulse clocked the sensor's latch: at ss and
+       -40 °C the decision came 416 ps after the pulse, at ff and 125 °C the
+       latch never recovered.
+     - blocks the design at two crossings
+     - The width comes from three plain stages built and loaded like ring
+       stages, within 25 to 50 ps at every corner and crossing
+       (doc/failures/pulser-width-tracking.md). The sensor's latch is held
+       in reset from the reference's fall until the pulse has ended and
+       fires on its own full-swing clock, and a floor refills both
+       integrator nodes alike once both fall low
+       (doc/failures/sense-latch-clock.md).
+     - ``make pulse-widths`` (twelve corners against the window);
+       ``pulse_width_ps`` of the blocks bench at every corner; the sensor
+       bench's decision time against its limit (``make sense``) at every
+       corner and crossing.
+   * - WL-3
+     - A wake with the ring 1.5 hold ranges off lost lock at slow and fast
+       and took 400 to 520 cycles through a full band search.
+     - misses a row
+     - Not fixed with the circuit changes. It belongs to the logic's wake
+       and stands on the pending list (wake_drift).
+     - ``relock_drift_share`` in the blocks bench shows the case at every
+       corner.
+   * - WL-4
+     - Every loss of lock restarts the whole band search, and a ring supply
+       step of -1 mV lost lock within 15 cycles on transistors.
+     - degrades margin
+     - Not fixed with the circuit changes. It belongs to the logic's loss
+       rule and stands on the pending list (loss_recovery).
+     - None yet.
+   * - WL-5
+     - Band hops jump 4 to 9 times half the hold range, because one hop code
+       serves every band-bit pattern.
+     - misses a row
+     - Not fixed with the circuit changes (pending hop_size).
+     - Row hop_size from the blocks bench at every corner; ``make hops``.
+   * - WL-6
+     - The model's agreement had 9 % of margin at slow and failed at two
+       crossings, because the model's sensor carries no hysteresis.
+     - misses a row at the crossings
+     - Not fixed with the circuit changes (pending sense_hysteresis). The
+       sensor's latch outputs are now buffered from its held state, which
+       narrows the band that the model leaves out.
+     - Row model_agreement from the lock bench at every corner; the sensor
+       bench's hold band in both sweep orders.
+   * - WL-7
+     - The whole hold range is about half a millivolt of ring supply,
+       because the stages run as supply-driven inverters.
+     - beyond the specification
+     - No fix in this release. A supply-independent starving current or a
+       regulated ring supply, with a wider injection switch, is the path
+       (pending supply_hold).
+     - ``hold_supply_mv`` and ``hold_temp_c`` in the blocks bench at every
+       corner.
+   * - WL-8
+     - 50 Ω between every ring node and its banks took f_low at fast to
+       3.33 GHz, over range_low.
+     - misses a row in layout
+     - The floorplan places every bank at its stage's output, and the
+       datasheet (section 4.9) states the limits for layout: at most 24 Ω
+       drawn from a ring node to its banks and 95 Ω from a stage to the next
+       (doc/failures/ring-bank-feed.md).
+     - ``make bank-feed`` and its record doc/bank_feed.rst;
+       tests/test_bankfeed.py.
