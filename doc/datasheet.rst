@@ -1151,8 +1151,10 @@ The hardest row to hold is relock. With doubled wires a standby drift of
 about 0.9 of the hold range at N = 12 is no longer caught within 40 cycles at
 slow and fast. The lock run's start keeps only 1.3 % of margin at typical,
 because the start is a fixed count of fine LSB off the final code. At slow
-the divider miscounts N = 15 at 3.75 GHz, which stops the lock bench at its
-divider counts, and the mismatch bench cannot place four injection points
+the lock bench's count run at N = 15 ended before div crossed mid-rail, which
+stopped the lock bench at its divider counts although the count was right
+(the divider's real limit was the carry from 15 to 16, now removed, section
+4.3), and the mismatch bench cannot place four injection points
 within 6 ps of the neutral point for several seeds. range_high at slow keeps
 6.2 % after the ring's resizing. These stand on the pending list
 (wire_margins).
@@ -1236,10 +1238,10 @@ which CI prints. The chief ones are the OpenROAD flow with its planted
 layout fault, the hop size (every band-bit pattern jumps several times half
 the hold range, because the band steps differ from one another by more than
 a hold range), the margins that doubled wires take away (relock at slow and
-fast, the lock run's start, the divider at N = 15 and the mismatch bench's
-injection points), the crossings at which the sensor stops (ss at -40 °C, ff
+fast, the lock run's start and the mismatch bench's injection points), the
+logic's wake past one hold range of standby drift and its recovery after a
+loss of lock, the crossings at which the sensor stops (ss at -40 °C, ff
 at 125 °C) or relock and the model's agreement miss (ff at -40 °C with slow
 passives), the band search's gap at the end of a band's fine range, the
 sensor's mismatch spread and its hysteresis in the model, the small margin
-of relock at a full hold range of standby drift, the CPU of the whole
-sign-off run, and a settling run whose pulser and sensor are the model's.
+of relock at a full hold range of standby drift, and a settling run whose pulser and sensor are the model's.
