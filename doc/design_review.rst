@@ -651,15 +651,16 @@ the test or run that covers it.
      - blocks the design at two crossings
      - The width comes from three plain stages built and loaded like ring
        stages, within 25 to 50 ps at every corner and crossing
-       (doc/failures/pulser-width-tracking.md). The sensor's latch is held
-       in reset from the reference's fall until the pulse has ended and
-       fires on its own full-swing clock, and a floor refills both
-       integrator nodes alike once both fall low
-       (doc/failures/sense-latch-clock.md).
+       (doc/failures/pulser-width-tracking.md). With it the sensor decides
+       53 ps after the pulse at ss and -40 °C and 43 ps at ff and 125 °C.
+       A latch clock of the sensor's own, with a stated reset time and a
+       floor on the integrator's common mode, was built and not kept: it
+       moved the model's agreement at slow to 20.1 % and stalled the fast
+       corner's time step (pending sense_clock).
      - ``make pulse-widths`` (twelve corners against the window);
-       ``pulse_width_ps`` of the blocks bench at every corner; the sensor
-       bench's decision time against its limit (``make sense``) at every
-       corner and crossing.
+       ``pulse_width_ps`` of the blocks bench at every corner;
+       ``lead_settle_ps`` of the sensor bench (``python3 -m saplock.sense
+       CORNER``) at the crossings.
    * - WL-3
      - A wake with the ring 1.5 hold ranges off lost lock at slow and fast
        and took 400 to 520 cycles through a full band search.
@@ -685,9 +686,7 @@ the test or run that covers it.
      - The model's agreement had 9 % of margin at slow and failed at two
        crossings, because the model's sensor carries no hysteresis.
      - misses a row at the crossings
-     - Not fixed with the circuit changes (pending sense_hysteresis). The
-       sensor's latch outputs are now buffered from its held state, which
-       narrows the band that the model leaves out.
+     - Not fixed with the circuit changes (pending sense_hysteresis).
      - Row model_agreement from the lock bench at every corner; the sensor
        bench's hold band in both sweep orders.
    * - WL-7

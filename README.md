@@ -98,10 +98,13 @@ design's changes.
 ### 2.1 Wire loads, doubled wires and crossings
 
 Every net between blocks carries a wire capacitor from a floorplan sketch of
-the IP (3 by 3 tiles of 12.9 um, the band banks around the stages, wires at
+the IP (3 by 3 tiles of 12.9 um, the stages in the corners of the middle tile with their band banks beside them, wires at
 0.19 fF/um, the largest of M2 to M4 in the flow's RC table for the kit), set
-once in spice/wires.sp: 4.2 to 4.7 fF on the ring's nodes, 13.2 fF on each band
-line and 4.2 to 5.6 fF on the other lines between blocks. Nets inside a block
+once in spice/wires.sp: 4.2 to 4.7 fF on the ring's nodes, 20.0 fF on each band
+line and 4.2 to 9.8 fF on the other lines between blocks. Every bank sits at
+its stage's output, and layout must keep the series resistance from a ring
+node to its banks at or below 24 Ω and from a stage to the next at or below
+95 Ω (`make bank-feed`, doc/bank_feed.rst). Nets inside a block
 keep the 0.15 fF of a local net. Holding the range with these loads, and with
 every wire doubled, took wider starving devices, banks scaled by 1.10 and a
 larger injection switch, sensor output stage and divider (datasheet section
@@ -141,6 +144,9 @@ Other make targets are given below.
 | `make lock CORNER=slow RATIO=16` | The lock bench at another corner or ratio; a ratio outside 12 to 18 or an unknown corner is refused |
 | `make blocks CORNER=fast` | The block benches at one corner |
 | `make mismatch` | The mismatch bench, 16 fixed seeds at typical |
+| `make divider CORNER=slow_wire2` | The divider alone at one corner (any corner of bench/corners.toml too): the count at every ratio at N x 250 MHz, 4.5 GHz and the fastest band (5.2 GHz at slow, 6 GHz at fast), the decode's worst slack, and at slow the count across a clock pause |
+| `make pulser CORNER=ss_cold`, `make pulse-widths` | The pulser bench at one corner, and its pulse width at the three sign-off corners, the three doubled-wire corners and the six crossings against the window of 25 to 50 ps |
+| `make bank-feed` | The largest series resistance from a ring node to its banks, and from a stage to the next, that keeps range_low, range_high and beta at typical, slow and fast (record in doc/bank_feed.rst) |
 | `make hops CORNER=slow` | Every band hop of the logic at one corner on the ring bench (254 hops, about 1600 to 2100 CPU s); the blocks bench measures the hop of each band-bit pattern at its fastest band |
 | `make margins LABEL="sign-off run of COMMIT"` | The blocks, lock and mismatch benches with every wire capacitor doubled (wire_scale 2) at typical, slow and fast, seven runs at once, then doc/margins.rst against the figures of the last sign-off run; `make margins-report` rewrites the page from the logs |
 | `make crossings` | The blocks and lock benches at the six crossings of the specification's ranges (bench/corners.toml), twelve runs at once, then doc/crossings.rst; `make crossings-report` rewrites the page |
