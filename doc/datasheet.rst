@@ -346,27 +346,36 @@ its ratio to the smaller correction peak must stay at or under 0.5.
 4.3 Reference path and divider
 ------------------------------
 
-The pulser bench loads pulse with the injection switch and rel with the ring
-stop. The divider counts right at every ratio, and at slow it keeps its count
-through a 1 µs pause of its clock mid-count; these counts run in the lock
-bench, and the blocks bench keeps the delay at N = 16.
+The pulse width is set by three plain stages built like ring stages (two
+20 nm gates in series, each node loaded like a ring node), so it follows the
+speed of the ring's own gates and stays within 25 to 50 ps at every corner,
+with every wire doubled and at the crossings of the ranges (``make
+pulse-widths``). The divider decodes the odd state 2m + 1, with m = (N - 1) / 2
+rounded down, whose upper bits settled two clock edges before, and retimes it
+at once at odd ratios and through a sample flop at even ones, so no carry
+chain lies between two clock edges. The pulser bench loads pulse with the
+injection switch and rel with the ring stop. The divider counts right at
+every ratio, and at slow it keeps its count through a 1 µs pause of its clock
+mid-count; these counts run in the lock bench, and the blocks bench keeps the
+delay at N = 16. The table gives the figures of the sign-off run of 3438e27
+(schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (blocks bench)
+   * - Figure
      - Typical
      - Slow
      - Fast
-   * - Pulse width (ps)
-     - 39.4
-     - 40.4
-     - 37.8
-   * - Pulse centre after the reference edge (ps)
-     - 63.8
-     - 83.1
-     - 51.1
-   * - Divider count errors, N = 12 to 18 (lock bench, at a 3 ps step)
+   * - Pulse width (ps, blocks bench)
+     - 34.0
+     - 45.2
+     - 27.4
+   * - Pulse centre after the reference edge (ps, blocks bench)
+     - 74.6
+     - 107.3
+     - 54.6
+   * - Divider count errors, N = 12 to 18 (lock bench)
      - 0
      - 0
      - 0
@@ -374,10 +383,22 @@ bench, and the blocks bench keeps the delay at N = 16.
      -
      - 0
      -
-   * - Divider clock-to-output delay, N = 16 (ps)
-     - 42.7
-     - 63.0
-     - 30.7
+   * - Divider decode slack, worst over N = 12 to 18 (ps, lock bench)
+     - 168.4
+     - 145.4
+     - 182.3
+   * - Divider clock-to-output delay, N = 16 (ps, blocks bench)
+     - 47.6
+     - 71.1
+     - 33.5
+
+The pulse width at the other corners (``make pulse-widths`` at 5f18e99 on the
+same pulser) is 35.1, 47.1 and 27.9 ps with every wire doubled at typical,
+slow and fast, and 36.7, 32.8, 44.4, 27.7, 33.8 and 34.3 ps at ss_cold,
+ff_hot, ss_hot_fast_passives, ff_cold_slow_passives, tt_passives_low and
+tt_passives_high. With every wire doubled at slow the divider still counts
+right at 5.2 GHz with 73 ps of decode slack (``make divider
+CORNER=slow_wire2``, doc/failures/divider-carry-chain.md).
 
 4.4 Mismatch
 ------------

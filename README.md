@@ -50,31 +50,33 @@ point.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `.ci/run` on a clean clone
-of commit 6bc60bb, with the wire loads of the floorplan sketch (section 2.1).
-It ended SIGNOFF OPEN (spec 18 of 22 rows met; the misses are the flow's three rows and hop_size, all on the pending list; faults 3 of 3 caught), in 55 minutes of wall time and 306 CPU minutes on 8 cores. They are schematic (transistor)
-figures from ngspice, except the rows marked model, which come from the
-phase-domain model fitted in the same run to the transistor benches at the
-same corner (cold start and relock run the logic itself around it), and the
-settling-run rows of the lock bench, which close the logic around the same
-model. No figure comes from a layout.
+of commit 3438e27, with the wire loads of the floorplan sketch (section 2.1).
+It ended SIGNOFF OPEN (spec 18 of 22 rows met; the misses are the flow's three
+rows and hop_size, all on the pending list; faults 3 of 3 caught), in 29
+minutes of wall time on 8 cores. They are schematic (transistor) figures from
+ngspice, except the rows marked model, which come from the phase-domain model
+fitted in the same run to the transistor benches at the same corner (cold
+start and relock run the logic itself around it), and the settling-run rows
+of the lock bench, which close the logic around the same model. No figure
+comes from a layout.
 
 | Row (specification) | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
 | Lowest frequency, last band (GHz) | at most 3.0 | 1.69 | 1.01 | 2.82 | blocks bench, tuning sweep |
 | Highest frequency, first band (GHz) | at least 4.5 | 7.21 | 5.17 | 9.39 | blocks bench, tuning sweep |
-| Band overlap (%) | at least 0.5 | 1.27 | 1.40 | 1.08 | blocks bench, tuning sweep |
-| Band hop, largest jump over half the smaller-side hold range (project row hop_size, pending) | at most 1 | 6.1 | 9.1 | 3.7 | blocks bench, the hop of each band-bit pattern at its fastest band (0.30, 0.43 and 0.17 %) |
-| Relock from standby, codes kept, worst over N, wake phase and a standby drift of up to one hold range (cycles) | at most 40 | 30 | 28 | 35 | blocks bench, model around the logic |
-| Cold start with band search (µs) | at most 5 | 1.73 | 1.48 | 1.98 | blocks bench, model around the logic |
-| Tracking bandwidth (MHz) | at most 5 | 2.44 | 2.18 | 2.45 | blocks bench, model, step response |
-| Integrated jitter, 10 kHz to 100 MHz, random estimate and tracking dither (ps rms) | at most 3 (stretch 2.5) | | 0.75 | | blocks bench, model estimate from ISF and .noise (random 0.43) and noiseless model (dither 0.61) |
-| Start of the lock run (ps) | at least 40 | 43.9 | 43.1 | 43.5 | lock bench, settling run (model around the logic) |
-| Lock, phase error over the last 10 cycles (ps) | at most 10 | 2.20 | 1.37 | 2.46 | lock bench, transistors |
-| Residual free-running error (%) | at most 0.1 | 0.022 | 0.019 | 0.020 | lock bench, tuning bench at the dither's worse code |
-| Reference spur at N = 18 (dBc) | at most -30 | -40.3 | -47.3 | -40.5 | lock bench, transistors |
+| Band overlap (%) | at least 0.5 | 1.26 | 1.40 | 1.08 | blocks bench, tuning sweep |
+| Band hop, largest jump over half the smaller-side hold range (project row hop_size, pending) | at most 1 | 6.4 | 8.5 | 4.3 | blocks bench, the hop of each band-bit pattern at its fastest band (0.30, 0.43 and 0.17 %) |
+| Relock from standby, codes kept, worst over N, wake phase and a standby drift of up to one hold range (cycles) | at most 40 | 30 | 29 | 31 | blocks bench, model around the logic |
+| Cold start with band search (µs) | at most 5 | 1.48 | 1.48 | 1.73 | blocks bench, model around the logic |
+| Tracking bandwidth (MHz) | at most 5 | 2.37 | 2.26 | 2.37 | blocks bench, model, step response |
+| Integrated jitter, 10 kHz to 100 MHz, random estimate and tracking dither (ps rms) | at most 3 (stretch 2.5) | | 0.76 | | blocks bench, model estimate from ISF and .noise (random 0.44) and noiseless model (dither 0.62) |
+| Start of the lock run (ps) | at least 40 | 43.7 | 42.4 | 44.2 | lock bench, settling run (model around the logic) |
+| Lock, phase error over the last 10 cycles (ps) | at most 10 | 1.98 | 2.73 | 2.47 | lock bench, transistors |
+| Residual free-running error (%) | at most 0.1 | 0.009 | 0.019 | 0.011 | lock bench, tuning bench at the dither's worse code |
+| Reference spur at N = 18 (dBc) | at most -30 | -46.8 | -48.6 | -42.3 | lock bench, transistors |
 | Power at 4 GHz (mW) | at most 10 | 3.68 | | | lock bench, N = 16 on transistors |
-| Model against transistors, 20 ps step against the reference grid (%) | at most 20 | 6.0 | 18.3 | 2.0 | lock bench, transistors and model |
-| Mismatch residual, worst of 16 seeds (%) | at most 0.1 | 0.0493 | | | mismatch bench |
+| Model against transistors, 20 ps step against the reference grid (%) | at most 20 | 4.1 | 19.6 | 5.5 | lock bench, transistors and model |
+| Mismatch residual, worst of 16 seeds (%) | at most 0.1 | 0.0607 | | | mismatch bench |
 | Logic cases, failures, unknown outputs after reset | at least 6, 0, 0 | 19, 0, 0 | | | logic bench (Icarus, cocotb), 2 listed misses |
 | Flow violations and slack | | open | | | the OpenROAD flow is not run yet |
 
@@ -87,10 +89,12 @@ carry no noise parameters, so flicker comes from the BSIM-CMG defaults. With
 every device's flicker raised 10 and 100 times the random part at slow
 becomes 0.53 and 1.06 ps (`make jitter-flicker`, outside the sign-off run).
 
-The benches of that sign-off run, with the planted faults' reruns, took
-18342 CPU seconds, 306 CPU minutes (`make cost`), over the project's aim of
-150 CPU minutes (pending row cost), and the whole run took 55 minutes of wall
-time on 8 cores. All three planted faults
+The model's agreement at slow keeps only 2 % of margin (19.6 % against 20);
+design review WL-6 traces the margin to the sensor's hold band, which the model's sensor leaves out (pending
+sense_hysteresis). The sign-off run, with the planted faults' reruns, made 376
+ngspice runs that wrote waveforms (177 in the spec check and 199 in the faults'
+reruns, counted from its run folders), and took 29 minutes of wall time on 8
+cores. All three planted faults
 were caught. The datasheet (doc/datasheet.rst) gives the rest, and
 the design review findings (doc/design_review.rst) the cases behind the
 design's changes.
