@@ -1129,12 +1129,12 @@ beta was not measured with a link.
 
 The blocks, lock and mismatch benches were run with every wire capacitor of
 the IP doubled (wire_scale = 2), at typical, slow and fast, outside the
-sign-off run (``make margins`` at commit 8bd4dcf, whose circuits are those of
-the sign-off run of 6bc60bb). doc/margins.rst is the generated page with the
+sign-off run (``make margins`` at commit 1c2df58, whose circuits are those of
+the sign-off run of 3438e27). doc/margins.rst is the generated page with the
 limit, the figure and margin at wire_scale 1 (from that sign-off run) and 2,
 and the log of each run, for every row and for hold_range_peak_pct,
 relock_drift_pct, pull_in_ps and equilibrium_pct. The rows that move most
-are listed below.
+are listed below (schematic, and model for relock).
 
 .. list-table::
    :header-rows: 1
@@ -1146,48 +1146,43 @@ are listed below.
    * - range_high (GHz)
      - at least 4.5
      - 7.21 / 5.17 / 9.39
-     - 6.77 / 4.78 / 8.96
-   * - range_low (GHz)
-     - at most 3.0
-     - 1.69 / 1.01 / 2.82
-     - 1.67 / 0.99 / 2.79
-   * - band_overlap (%)
-     - at least 0.5
-     - 1.27 / 1.40 / 1.08
-     - 0.90 / 1.00 / 0.79
+     - 6.77 / stopped / 8.96
    * - relock (cycles)
      - at most 40
-     - 30 / 28 / 35
-     - 37 / 80 / 80
+     - 30 / 29 / 31
+     - 30 / stopped / 31
    * - lock_start (ps)
      - at least 40
-     - 43.9 / 43.1 / 43.5
-     - 40.5 / not run / 41.3
-   * - hold range, smaller side (%)
+     - 43.7 / 42.4 / 44.2
+     - 43.8 / 39.3 / 44.9
+   * - model_agreement (%)
+     - at most 20
+     - 4.1 / 19.6 / 5.5
+     - 4.8 / 29.8 / 7.7
+   * - residual (%)
+     - at most 0.1
+     - 0.009 / 0.019 / 0.011
+     - 0.058 / 0.096 / 0.019
+   * - divider decode slack (ps)
      - none
-     - 0.098 / 0.094 / 0.091
-     - 0.099 / 0.089 / 0.090
+     - 168.4 / 145.4 / 182.3
+     - 152.2 / 115.6 / 173.4
 
-The hardest row to hold is relock. With doubled wires a standby drift of
-about 0.9 of the hold range at N = 12 is no longer caught within 40 cycles at
-slow and fast. The lock run's start keeps only 1.3 % of margin at typical,
-because the start is a fixed count of fine LSB off the final code. At slow
-the lock bench's count run at N = 15 ended before div crossed mid-rail, which
-stopped the lock bench at its divider counts although the count was right
-(the divider's real limit was the carry from 15 to 16, now removed, section
-4.3), and the mismatch bench cannot place four injection points
-within 6 ps of the neutral point for several seeds. range_high at slow keeps
-6.2 % after the ring's resizing. These stand on the pending list
-(wire_margins).
+The divider now counts right at every ratio with doubled wires, and relock
+holds at typical and fast. The hardest corner is slow, where the correction
+sensor turns more than 6 ps early of the injection's neutral point at N = 12,
+so the blocks bench stops there, and the lock bench misses its start and the
+model's agreement. The mismatch bench with doubled wires gives a worst
+residual of 0.092 %. These stand on the pending list (wire_margins).
 
 4.11 Crossings of the ranges
 ----------------------------
 
 The blocks bench and the lock run were run once at six crossings of the
 specification's ranges, outside the sign-off run (``make crossings`` at
-commit 8bd4dcf, every run side by side). doc/crossings.rst is the generated
+commit 1c2df58, every run side by side). doc/crossings.rst is the generated
 page with every figure and the log of each run. The crossings and what they
-gave are summarised below.
+gave are summarised below (schematic, and model for relock and cold start).
 
 .. list-table::
    :header-rows: 1
@@ -1197,29 +1192,30 @@ gave are summarised below.
      - Result
    * - ss_cold
      - ss, 0.665 V, -40 °C, passives 1.2
-     - Both benches stopped: the sensor's output still moved (0 to 0.415 V)
-       400 ps after a pulse
+     - Every row of the lock bench met (model agreement 5.7 %); the blocks
+       bench stopped in the jitter estimate's operating point, a singular
+       matrix at the pulser's dummy gates
    * - ff_hot
      - ff, 0.735 V, 125 °C, passives 0.8
-     - Both benches stopped: the sensor's lead never turned near the neutral
-       point at N = 12, and the lock bench's fine codes at band 41 did not
-       bracket 4.5 GHz
+     - Every row met except hop_size (relock 33 cycles, model agreement
+       10.6 %)
    * - ss_hot_fast_passives
      - ss, 0.665 V, 125 °C, passives 0.8
      - Every row met except hop_size
    * - ff_cold_slow_passives
      - ff, 0.735 V, -40 °C, passives 1.2
-     - Relock 80 cycles, a cold start that did not lock at one ratio, the
-       model's agreement 33.8 %, and hop_size
+     - Relock 80 cycles, a cold start that did not lock at one ratio, and
+       hop_size (model agreement 17.1 %)
    * - tt_passives_low
      - tt, 0.7 V, 25 °C, passives 0.8
      - Every row met except hop_size
    * - tt_passives_high
      - tt, 0.7 V, 25 °C, passives 1.2
-     - The model's agreement 21.5 % and hop_size
+     - Every row met except hop_size (model agreement 10.1 %)
 
-No mend has been tried at the crossings yet, and the misses stand on the
-pending list (crossing_misses).
+The pulse width that follows the ring's gates mended the sensor at ss_cold
+and ff_hot (section 4.3). The remaining misses stand on the pending list
+(crossing_misses).
 
 5. Design choices after the first loop
 ======================================

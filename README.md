@@ -114,16 +114,18 @@ every wire doubled, took wider starving devices, banks scaled by 1.10 and a
 larger injection switch, sensor output stage and divider (datasheet section
 4.9 and the notes under doc/failures/).
 
-With every wire capacitor doubled (`make margins`, doc/margins.rst), range,
-overlap, tracking, jitter, the lock error, the residual, the spur, power and
-the model's agreement keep their margins. Relock falls to 80 cycles at slow
-and fast, the lock run's start keeps only 1.3 % of margin at typical, and the
-divider miscounts N = 15 at slow, which stops the lock bench there. The
-hardest row to hold is relock. At the six crossings of the ranges (`make
-crossings`, doc/crossings.rst) two corners stop in the correction sensor
-(ss at -40 °C and ff at 125 °C), and ff at -40 °C with the slow corner's
-passives misses relock, cold start and the model's agreement. Each of these
-stands on the pending list (wire_margins, crossing_misses).
+With every wire capacitor doubled (`make margins`, doc/margins.rst, at
+1c2df58), the divider counts right at every ratio at slow and relock holds at
+30 and 31 cycles at typical and fast, but at slow the correction sensor turns
+more than 6 ps early of the injection's neutral point, so the blocks bench
+stops there, and the lock bench misses its start (39.3 ps) and the model's
+agreement (29.8 %). At the six crossings of the ranges (`make crossings`,
+doc/crossings.rst, at 1c2df58) the pulse width now stays within 25 to 50 ps
+and the sensor decides at every crossing. Every row but hop_size is met at
+four of them, the blocks bench at ss and -40 °C stops in the jitter
+estimate's operating point, and ff at -40 °C with the slow corner's passives
+misses relock and cold start. Each of these stands on the pending list
+(wire_margins, crossing_misses).
 
 ## 3. Running it
 
