@@ -1254,11 +1254,13 @@ The rows and parts not met or not built yet are kept in signoff/pending,
 which CI prints. The chief ones are the OpenROAD flow with its planted
 layout fault, the hop size (every band-bit pattern jumps several times half
 the hold range, because the band steps differ from one another by more than
-a hold range), the margins that doubled wires take away (relock at slow and
-fast, the lock run's start and the mismatch bench's injection points), the
-logic's wake past one hold range of standby drift and its recovery after a
-loss of lock, the crossings at which the sensor stops (ss at -40 °C, ff
-at 125 °C) or relock and the model's agreement miss (ff at -40 °C with slow
-passives), the band search's gap at the end of a band's fine range, the
-sensor's mismatch spread and its hysteresis in the model, the small margin
-of relock at a full hold range of standby drift, and a settling run whose pulser and sensor are the model's.
+a hold range), the margins that doubled wires take away at slow (the sensor's
+turn at N = 12, the lock run's start and the model's agreement), the logic's
+wake past one hold range of standby drift and its recovery after a loss of
+lock, the crossings at which the blocks bench stops (ss at -40 °C, in the
+jitter estimate's operating point) or relock and the cold start miss (ff at
+-40 °C with slow passives), the sensor's own latch clock, the band search's
+gap at the end of a band's fine range, the sensor's mismatch spread and its
+hysteresis in the model, the small margin of relock at a full hold range of
+standby drift and of the model's agreement at slow, and a settling run whose
+pulser and sensor are the model's.
