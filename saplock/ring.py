@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import hashlib
 import re
 import resource
+import threading
 import time as clock
 
 import numpy as np
@@ -433,6 +434,8 @@ def sweep_plan(codes, periods, settle_periods, measure_periods, lead):
 
 
 _ENDS = {}
+# Benches call ends from several threads at once, and two sweeps of the same folder would run together in it
+_ENDS_LOCK = threading.Lock()
 
 
 def _design_key(setup):
@@ -443,11 +446,13 @@ def ends(setup):
     """Periods (s) at the fast end (band 0, fine 0) and the slow end (last band, last fine)."""
     # Kept for the life of the process only, under the text of the corner and cells that made it
     key = _design_key(setup)
-    if key not in _ENDS:
+    with _ENDS_LOCK:
+        if key in _ENDS:
+            return _ENDS[key]
         freqs, _ = sweep(setup, [(0, 0), (BANDS - 1, FINES - 1)], [1 / 6e9, 1 / 1.5e9], f"{setup.corner}_ends",
                          settle_periods=1.0, measure_periods=3, max_step=3e-12)
         _ENDS[key] = (1 / freqs[0], 1 / freqs[1])
-    return _ENDS[key]
+        return _ENDS[key]
 
 
 def period_estimate(ends, band, fine, fine_bands=2.25):

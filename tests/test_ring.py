@@ -993,3 +993,30 @@ def test_corner_temperature_reads_the_header(tmp_path):
     header.write_text("* slow\n.param vdd=0.665\n")
     with pytest.raises(spice.SimulationError):
         ring.corner_temperature(setup)
+
+
+def test_ends_run_once_for_threads_at_once(monkeypatch, tmp_path):
+    import threading
+    import time as clock
+
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* typical\n.temp 25\n")
+    netlist.write_text("* cells, ends test\n")
+    runs = []
+
+    def sweep(setup, codes, periods, name, **options):
+        runs.append(name)
+        clock.sleep(0.05)
+        return np.array([6e9, 1.5e9]), 0.0
+
+    monkeypatch.setattr(ring, "sweep", sweep)
+    monkeypatch.setattr(ring, "_ENDS", {})
+    setup = spice.Setup("typical", header, netlist, tmp_path)
+    found = []
+    threads = [threading.Thread(target=lambda: found.append(ring.ends(setup))) for _ in range(3)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert runs == ["typical_ends"]
+    assert found == [(1 / 6e9, 1 / 1.5e9)] * 3
