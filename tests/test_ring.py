@@ -639,10 +639,14 @@ def fake_ring(band, fine, band_ps=3.0, fine_ps=7.0, fast_ps=145.0):
     return 1 / ((fast_ps + band_ps * band + fine_ps * fine / (ring.FINES - 1)) * PS)
 
 
-def codes_setup(monkeypatch, tmp_path):
+def bare_setup(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* typical\n.temp 25\n")
     netlist.write_text("* cells\n")
+    return spice.Setup("typical", header, netlist, tmp_path)
+
+
+def codes_setup(monkeypatch, tmp_path):
     runs = []
 
     def sweep(setup, codes, periods, name, **options):
@@ -652,7 +656,7 @@ def codes_setup(monkeypatch, tmp_path):
     # The estimate of the ends puts every ratio one band fast of the band that holds it in the middle.
     monkeypatch.setattr(ring, "ends", lambda setup: (141 * PS, (141 + 3.0 * 127 + 6.75) * PS))
     monkeypatch.setattr(ring, "sweep", sweep)
-    return spice.Setup("typical", header, netlist, tmp_path), runs
+    return bare_setup(tmp_path), runs
 
 
 def test_ratio_codes_known_answer(monkeypatch, tmp_path):
@@ -999,9 +1003,6 @@ def test_ends_run_once_for_threads_at_once(monkeypatch, tmp_path):
     import threading
     import time as clock
 
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* typical\n.temp 25\n")
-    netlist.write_text("* cells, ends test\n")
     runs = []
 
     def sweep(setup, codes, periods, name, **options):
@@ -1011,7 +1012,7 @@ def test_ends_run_once_for_threads_at_once(monkeypatch, tmp_path):
 
     monkeypatch.setattr(ring, "sweep", sweep)
     monkeypatch.setattr(ring, "_ENDS", {})
-    setup = spice.Setup("typical", header, netlist, tmp_path)
+    setup = bare_setup(tmp_path)
     found = []
     threads = [threading.Thread(target=lambda: found.append(ring.ends(setup))) for _ in range(3)]
     for thread in threads:
