@@ -20,9 +20,11 @@
 * For a held edge it holds ref high and the nodes of the edge by their
 * flattened names: the input holds, Vout on the output at the switching level
 * with ac 1, Hsense giving the noise current into Vout (1 V for 1 A) and the
-* next-stage holds. It also holds the refd replica's clock low, because the
-* replica flop's dynamic nodes have no DC path while its clock is high, and
-* the flop lies off the path of the pulse. For the transient it drives ref
+* next-stage holds. It also holds the refd replica's clock and output low,
+* because the replica flop's dynamic nodes have no DC path while its clock is
+* high, and its output none while the delay line is low. At ss and -40 C the
+* floating output alone sent the DC solution to NaN. The flop lies off the
+* path of the pulse. For the transient it drives ref
 * from the reference source ref_src through two kit inverters and sets the
 * constant tstop.
 

@@ -694,7 +694,8 @@ EDGE_RISE = 20e-12
 
 def pulse_stimulus(vdd, output, inputs, following, swing):
     """stimulus.spice of the pulse noise bench for one gate edge."""
-    lines = [".csparam transient=0", f"Vref ref 0 {vdd:.6g}", "Vck xpulser.ck 0 0", "Hsense sense 0 Vout 1"]
+    lines = [".csparam transient=0", f"Vref ref 0 {vdd:.6g}", "Vck xpulser.ck 0 0", "Vq xpulser.q 0 0",
+             "Hsense sense 0 Vout 1"]
     lines += [f"Vin{k} {node} 0 {vdd * level:.6g}" for k, (node, level) in enumerate(inputs.items())]
     lines.append(f"Vout {output} 0 {swing:.6g} ac 1")
     lines += [f"Vnext{k} {node} 0 {vdd * level:.6g}" for k, (node, level) in enumerate(following.items())]

@@ -513,11 +513,11 @@ def test_read_raw_and_device_noise(tmp_path):
 
 def test_pulse_stimulus_holds_one_edge():
     text = jitter.pulse_stimulus(0.7, "xpulser.d1", {"xpulser.late": 1}, {"xpulser.d2": 1}, 0.35)
-    assert text.split("\n")[:7] == [".csparam transient=0", "Vref ref 0 0.7", "Vck xpulser.ck 0 0",
-                                     "Hsense sense 0 Vout 1", "Vin0 xpulser.late 0 0.7",
+    assert text.split("\n")[:8] == [".csparam transient=0", "Vref ref 0 0.7", "Vck xpulser.ck 0 0",
+                                     "Vq xpulser.q 0 0", "Hsense sense 0 Vout 1", "Vin0 xpulser.late 0 0.7",
                                      "Vout xpulser.d1 0 0.35 ac 1", "Vnext0 xpulser.d2 0 0.7"]
     edges = jitter.edges_stimulus(0.7)
-    assert ".csparam transient=1" in edges and "Vout" not in edges and "Vck" not in edges
+    assert ".csparam transient=1" in edges and "Vout" not in edges and "Vck" not in edges and "Vq" not in edges
 
 
 @pytest.mark.parametrize("case", ["missing", "truncated", "complex", "no header"])

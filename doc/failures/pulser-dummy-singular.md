@@ -10,4 +10,6 @@ The operating point failed after gmin and source stepping, and ngspice named a s
 
 ## 3. Fix
 
-Not made yet. The load should become a gate whose channel has a defined node, such as an inverter driving a local net, with the pulse width checked again at every corner (`make pulse-widths`). The case stands on the pending list (crossing_misses).
+The dummy loads on the delay line and on the replica flop's y node are now inverters, each driving a local net with its wire load, so every channel has a defined node. The Miller share of an inverter load lengthened the pulse by about 2.5 ps, and the stage 3 dummy went from 20 to 14 fins to bring it back: `make pulse-widths` gives 34.2, 45.6 and 27.3 ps at typical, slow and fast and 37.1 ps at ss_cold, all twelve corners inside 25 to 50 ps.
+
+That alone did not mend the estimate. The operating point at ss_cold still went to NaN without naming a device. Taking the deck apart showed that it failed only with the refd replica flop in place. With the reference held high the delay line is low, so the flop's clear is off, its clock is held low and its output q has no path to either rail, only leakage, which at ss and -40 C is too small for the solver. Removing almost any gate elsewhere let it through, so the failure sat on the edge of convergence. The pulse noise bench now holds q low as it already held the replica's clock (stimulus line Vq), and the flop lies off the path of the pulse. All thirteen held edges then solve at ss_cold (`jitter.pulse_run` at ss_cold and slow by hand).
