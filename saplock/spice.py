@@ -257,18 +257,31 @@ def corner_file(setup, parents=()):
     return text
 
 
+DAMPED_TRAP = ".options xmu=0.4\n"
+
+
 def run_bench(setup, bench, name, stimulus, parents=(), minutes=60, expect=()):
     """Run the plain deck bench/BENCH.sp in its own folder, setup.folder/NAME.
 
     The folder receives corner.spice (corner and cells) and stimulus.spice (codes,
     sources and .param values of this run), which the deck includes, so the same
     deck can be run there again by hand: cd into the folder, ngspice BENCH.sp.
-    The deck writes its waveforms to waves.dat.
+    The deck writes its waveforms to waves.dat. A run stopped by a collapsed
+    time step is repeated once in NAME_damped with DAMPED_TRAP in its stimulus.
     """
     deck = BENCH / f"{bench}.sp"
     if not deck.exists():
         raise SimulationError(f"no bench deck {deck}")
     folder = bench_folder(setup, name, stimulus, parents)
+    (folder / "waves.dat").unlink(missing_ok=True)
+    try:
+        return run_file(folder, str(deck), "waves", minutes, expect)
+    except SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    # The trapezoidal rule rings on the rail overshoot of a ring released at the fast corner, and Newton then
+    # fails at a step near 1e-24 s. The run is repeated once in its own folder with the rule slightly damped.
+    folder = bench_folder(setup, f"{name}_damped", stimulus.rstrip("\n") + "\n" + DAMPED_TRAP, parents)
     (folder / "waves.dat").unlink(missing_ok=True)
     return run_file(folder, str(deck), "waves", minutes, expect)
 

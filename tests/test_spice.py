@@ -223,3 +223,53 @@ def test_book_adds_another_thread_s_runs_to_the_open_tally():
     # the worker thread had no tally open, so only this thread's booking counts
     assert outer.seconds == pytest.approx(2.5, rel=1e-9, abs=0)
     spice.book(1.0)
+
+
+# ------------------------------------------------------------------------------
+# Damped repeat of a stalled bench run
+# ------------------------------------------------------------------------------
+
+def _stalling_runs(monkeypatch, outcomes):
+    calls = []
+
+    def fake_run_file(folder, deck, name, minutes=60, expect=()):
+        calls.append((Path(folder).name, (Path(folder) / "stimulus.spice").read_text()))
+        outcome = outcomes[len(calls) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(spice, "run_file", fake_run_file)
+    return calls
+
+
+def _bare_setup(tmp_path):
+    return spice.Setup("typical", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+STALL = spice.SimulationError("waves: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.006e-09")
+
+
+def test_a_stalled_bench_run_is_repeated_damped_in_its_own_folder(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    calls = _stalling_runs(monkeypatch, [STALL, "second"])
+    assert spice.run_bench(_bare_setup(tmp_path), "ring", "fast_release", ".param tstop=1n\n") == "second"
+    assert [name for name, _ in calls] == ["fast_release", "fast_release_damped"]
+    assert "xmu" not in calls[0][1]
+    assert calls[1][1] == ".param tstop=1n\n.options xmu=0.4\n"
+
+
+def test_other_failures_are_not_repeated(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    calls = _stalling_runs(monkeypatch, [spice.SimulationError("waves: measure rel_rise failed")])
+    with pytest.raises(spice.SimulationError, match="rel_rise"):
+        spice.run_bench(_bare_setup(tmp_path), "ring", "fast_release", ".param tstop=1n\n")
+    assert len(calls) == 1
+
+
+def test_a_damped_repeat_that_stalls_again_fails(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    calls = _stalling_runs(monkeypatch, [STALL, STALL])
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.run_bench(_bare_setup(tmp_path), "ring", "fast_release", ".param tstop=1n\n")
+    assert len(calls) == 2
