@@ -49,22 +49,22 @@ Np1a  d1p   late  vdd   vdd  pmos_lvt l=20n nfin=8  ; stage 1
 Np1b  d1    late  d1p   vdd  pmos_lvt l=20n nfin=8
 Nn1a  d1    late  d1n   vss  nmos_lvt l=20n nfin=8
 Nn1b  d1n   late  vss   vss  nmos_lvt l=20n nfin=8
-Nx1p  x1    d1    vdd   vdd  pmos_lvt l=20n nfin=6  ; dummy inverter, the cross pair's share of a ring node
-Nx1n  x1    d1    vss   vss  nmos_lvt l=20n nfin=6
+Nx1p  vdd   d1    vdd   vdd  pmos_lvt l=20n nfin=6  ; dummy gate, the cross pair's share of a ring node
+Nx1n  vss   d1    vss   vss  nmos_lvt l=20n nfin=6
 
 Np2a  d2p   d1    vdd   vdd  pmos_lvt l=20n nfin=8  ; stage 2
 Np2b  d2    d1    d2p   vdd  pmos_lvt l=20n nfin=8
 Nn2a  d2    d1    d2n   vss  nmos_lvt l=20n nfin=8
 Nn2b  d2n   d1    vss   vss  nmos_lvt l=20n nfin=8
-Nx2p  x2    d2    vdd   vdd  pmos_lvt l=20n nfin=6  ; dummy inverter, as on d1
-Nx2n  x2    d2    vss   vss  nmos_lvt l=20n nfin=6
+Nx2p  vdd   d2    vdd   vdd  pmos_lvt l=20n nfin=6  ; dummy gate, as on d1
+Nx2n  vss   d2    vss   vss  nmos_lvt l=20n nfin=6
 
 Np3a  d3p   d2    vdd   vdd  pmos_lvt l=20n nfin=8  ; stage 3
 Np3b  d3    d2    d3p   vdd  pmos_lvt l=20n nfin=8
 Nn3a  d3    d2    d3n   vss  nmos_lvt l=20n nfin=8
 Nn3b  d3n   d2    vss   vss  nmos_lvt l=20n nfin=8
-Nx3p  x3    d3    vdd   vdd  pmos_lvt l=20n nfin=14 ; dummy inverter, sets the width 25 to 50 ps at every corner
-Nx3n  x3    d3    vss   vss  nmos_lvt l=20n nfin=14
+Nx3p  vdd   d3    vdd   vdd  pmos_lvt l=20n nfin=20 ; dummy gate, sets the width 25 to 50 ps at every corner
+Nx3n  vss   d3    vss   vss  nmos_lvt l=20n nfin=20
 
 * ------------------------------------------------------------------------------
 * One-shot and outputs
@@ -104,8 +104,8 @@ Np14  ckx   clkb  vdd   vdd  pmos_lvt l=20n nfin=2 ; dummy counter clock driver,
 Nn16  ckx   clkb  vss   vss  nmos_lvt l=20n nfin=2 ; dummy counter clock driver, tap buffer load
 
 Xflop ck vss q y d1 vdd vss pulser_flop
-Np15  yx    y     vdd   vdd  pmos_lvt l=20n nfin=2 ; dummy inverter, loads y like the divider reset NAND
-Nn17  yx    y     vss   vss  nmos_lvt l=20n nfin=2 ; dummy inverter, loads y like the divider reset NAND
+Np15  vdd   y     vdd   vdd  pmos_lvt l=20n nfin=2 ; dummy gate, loads y like the divider reset NAND
+Nn17  vss   y     vss   vss  nmos_lvt l=20n nfin=2 ; dummy gate, loads y like the divider reset NAND
 
 Np16  qb    q     vdd   vdd  pmos_lvt l=20n nfin=2 ; same output buffer as div
 Nn18  qb    q     vss   vss  nmos_lvt l=20n nfin=2 ; same output buffer as div
@@ -133,9 +133,6 @@ Cd2p  d2p   vss   {0.15f*cap_scale*wire_scale}
 Cd2n  d2n   vss   {0.15f*cap_scale*wire_scale}
 Cd3p  d3p   vss   {0.15f*cap_scale*wire_scale}
 Cd3n  d3n   vss   {0.15f*cap_scale*wire_scale}
-Cx1   x1    vss   {0.15f*cap_scale*wire_scale}
-Cx2   x2    vss   {0.15f*cap_scale*wire_scale}
-Cx3   x3    vss   {0.15f*cap_scale*wire_scale}
 Cpb   pb    vss   {0.15f*cap_scale*wire_scale}
 Cs1   s1    vss   {0.15f*cap_scale*wire_scale}
 Cs2   s2    vss   {0.15f*cap_scale*wire_scale}
@@ -146,7 +143,6 @@ Cck   ck    vss   {0.15f*cap_scale*wire_scale}
 Cckx  ckx   vss   {0.15f*cap_scale*wire_scale}
 Cq    q     vss   {0.15f*cap_scale*wire_scale}
 Cy    y     vss   {0.15f*cap_scale*wire_scale}
-Cyx   yx    vss   {0.15f*cap_scale*wire_scale}
 Cqb   qb    vss   {0.15f*cap_scale*wire_scale}
 
 .ends pulser

@@ -10,6 +10,8 @@ The operating point failed after gmin and source stepping, and ngspice named a s
 
 ## 3. Fix
 
-The dummy loads on the delay line and on the replica flop's y node are now inverters, each driving a local net with its wire load, so every channel has a defined node. The Miller share of an inverter load lengthened the pulse by about 2.5 ps, and the stage 3 dummy went from 20 to 14 fins to bring it back: `make pulse-widths` gives 34.2, 45.6 and 27.3 ps at typical, slow and fast and 37.1 ps at ss_cold, all twelve corners inside 25 to 50 ps.
+The pulse noise bench now holds the replica flop's output q low, as it already held the replica's clock (stimulus line Vq). With the reference held high the delay line is low, so the flop's clear is off, its clock is held low and q has no path to either rail, only leakage, which at ss and -40 C is too small for the solver. Taking the deck apart showed that the operating point failed only with the replica flop in place, and that removing almost any other gate let it through, so it sat on the edge of convergence. The flop lies off the path of the pulse. With the hold, all thirteen held edges solve at ss_cold and at slow (`jitter.pulse_run` by hand at a3fa630 and again with the dummies restored).
 
-That alone did not mend the estimate. The operating point at ss_cold still went to NaN without naming a device. Taking the deck apart showed that it failed only with the refd replica flop in place. With the reference held high the delay line is low, so the flop's clear is off, its clock is held low and its output q has no path to either rail, only leakage, which at ss and -40 C is too small for the solver. Removing almost any gate elsewhere let it through, so the failure sat on the edge of convergence. The pulse noise bench now holds q low as it already held the replica's clock (stimulus line Vq), and the flop lies off the path of the pulse. All thirteen held edges then solve at ss_cold (`jitter.pulse_run` at ss_cold and slow by hand).
+## 4. Tried and not kept
+
+The dummy loads were first made inverters, each driving a local net, so that every channel had a defined node, with the stage 3 dummy cut from 20 to 14 fins to keep the width (34.2, 45.6 and 27.3 ps at typical, slow and fast, twelve corners inside 25 to 50 ps). The operating point at ss_cold still went to NaN with them, now without naming a device, which led to the floating q. The change was reverted, because it moved the ring bench at fast into a stalled time step at the first pulse (blocks bench at fast at a3fa630, fast_release stopped at 1.9845 ns with "Timestep too small", trouble with node band0). That stall is described under doc/failures/fast-pulse-stall.md.
