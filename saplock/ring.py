@@ -838,11 +838,27 @@ ZERO_REACH = 5e-12           # reach of the added pulses either side of the whol
 SENSE_POINTS = 3             # sensor grid pulses either side of the sensor's rough zero
 SENSE_STEP = 1e-12
 SENSE_ANCHOR = 12e-12        # the pulse ahead of the grid, this far early of it
+NEUTRAL_POINTS = 2           # pulses either side of the neutral point where the sensor turns far from it
+NEUTRAL_STEP = 2e-12
+NEUTRAL_FAR = 4e-12          # sensor turn this far from the neutral point or more
 FREE_PERIODS = 8             # free-running periods ahead of the first pulse of a ratio
 SWEEP_STEP = 3e-12           # largest time step of the pulse sweeps
 
 
 _SWEEP_STEPS = {}
+
+
+def neutral_fill(rough, neutral, period, points=NEUTRAL_POINTS, step=NEUTRAL_STEP, far=NEUTRAL_FAR):
+    """Pulses (cycles) around the neutral point (s) when the sensor's rough turn (s) lies far from it.
+
+    The line through the neutral point takes the points within 6 ps of it, and the sensor's grid supplies them
+    while the turn lies near. With every wire doubled at slow the turn lay more than 6 ps early at N = 12.
+    """
+    if not period > 0:
+        raise ValueError("the period must be positive")
+    if abs(_wrap(rough - neutral, period)) < far:
+        return []
+    return [(neutral + k * step) / period for k in range(-points, points + 1)]
 
 
 def stepped_run(setup, name, text_at):
@@ -996,6 +1012,7 @@ def ratio_injection(setup, n, band, fine, f_ref=250e6):
     # plan at slow. A gap still wider than ZERO_STEP is filled after the grid, from the curve of both runs.
     fill = [(figures["neutral_s"] + offset) / period for side in ("early", "late")
             if zeros[side][2] - zeros[side][1] > ZERO_STEP for offset in zero_offsets(*zeros[side][1:], ZERO_STEP)]
+    fill += neutral_fill(rough, figures["neutral_s"], period)
     sensed = pulses.sweep(grid + fill, f"{tag}_sense", lambda x: np.interp(x, cycle, curve))
     all_delays, all_shifts = np.concatenate([delays, sensed[0]]), np.concatenate([shifts, sensed[1]])
     all_leads = np.concatenate([leads, sensed[2]])

@@ -1021,3 +1021,19 @@ def test_ends_run_once_for_threads_at_once(monkeypatch, tmp_path):
         thread.join()
     assert runs == ["typical_ends"]
     assert found == [(1 / 6e9, 1 / 1.5e9)] * 3
+
+
+def test_neutral_fill_only_where_the_sensor_turns_far_from_the_neutral_point():
+    period = 250e-12
+    assert ring.neutral_fill(-3e-12, 0.0, period) == []
+    assert ring.neutral_fill(3.9e-12, 0.0, period) == []
+    near_end = ring.neutral_fill(10e-12, 248e-12, period)
+    assert near_end == [(248e-12 + k * 2e-12) / period for k in range(-2, 3)]
+    early = ring.neutral_fill(-7e-12, 1e-12, period)
+    assert early == pytest.approx([(1e-12 + k * 2e-12) / period for k in range(-2, 3)])
+    assert ring.neutral_fill(5e-12, 0.0, period) == ring.neutral_fill(-5e-12, 0.0, period)
+
+
+def test_neutral_fill_refuses_a_bad_period():
+    with pytest.raises(ValueError):
+        ring.neutral_fill(10e-12, 0.0, 0.0)
