@@ -305,14 +305,20 @@ def _sense_pairs(delays, values, name):
     return delays, values
 
 
-def sense_neutral(delays, shifts, rough, period, span=6e-12):
+def sense_neutral(delays, shifts, rough, period, span=6e-12, widest=12e-12):
     """Zero (s) of a line through the shifts within span of a rough neutral delay, which averages the scatter
-    of single shift readings on a close grid."""
+    of single shift readings on a close grid. Where fewer than 4 points lie that near, the span grows by half
+    of itself up to widest, since pulses placed from the curve landed up to 7 ps off their plan at slow with
+    every wire doubled."""
     delays, shifts = _sense_pairs(delays, shifts, "shifts")
     offset = _wrap(delays - rough, period)
-    near = np.abs(offset) <= span
+    reach = span
+    near = np.abs(offset) <= reach
+    while near.sum() < 4 and reach * 1.5 <= widest * (1 + 1e-9):
+        reach *= 1.5
+        near = np.abs(offset) <= reach
     if near.sum() < 4 or np.ptp(offset[near]) <= 0:
-        raise ValueError(f"{int(near.sum())} points within {span:.3g} s of the neutral point, 4 are needed")
+        raise ValueError(f"{int(near.sum())} points within {reach:.3g} s of the neutral point, 4 are needed")
     slope, intercept = np.polyfit(offset[near], shifts[near], 1)
     if not slope > 0:
         raise ValueError("the correction does not rise through the neutral point")

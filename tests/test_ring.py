@@ -1037,3 +1037,18 @@ def test_neutral_fill_only_where_the_sensor_turns_far_from_the_neutral_point():
 def test_neutral_fill_refuses_a_bad_period():
     with pytest.raises(ValueError):
         ring.neutral_fill(10e-12, 0.0, 0.0)
+
+
+def test_sense_neutral_widens_its_span_only_when_too_few_points_lie_near():
+    period, neutral, beta = 220 * PS, 100 * PS, 0.3
+    # a far grid and three points near: the 6 ps span holds 3, the 9 ps span 5
+    offsets = np.array([-40, -22, -8, -5, 0, 5, 8, 22, 40]) * PS
+    delays, shifts = neutral + offsets, beta * offsets
+    assert ring.sense_neutral(delays, shifts, neutral + 1 * PS, period) == pytest.approx(neutral, abs=1e-16)
+    # a bend beyond 6 ps is left out when the near points suffice
+    near = np.array([-5, -3, -1, 2, 4, 10, 11]) * PS
+    bent = np.where(near > 6 * PS, 0.0, beta * near)
+    assert ring.sense_neutral(neutral + near, bent, neutral, period) == pytest.approx(neutral, abs=1e-16)
+    with pytest.raises(ValueError, match="4 are needed"):
+        ring.sense_neutral(neutral + np.array([-40, -22, 0, 22, 40]) * PS, beta * np.array([-40, -22, 0, 22, 40]) * PS,
+                           neutral, period)
