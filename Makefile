@@ -11,7 +11,7 @@ RTL_SOURCES  := rtl/track.sv rtl/registers.sv rtl/lock_detect.sv rtl/sequencer.s
 RTL_BENCH    := tests/rtl/track_tb.sv tests/rtl/lock_logic.sv
 RTL_BUILD    := build/rtl
 
-.PHONY: test unit signoff pending cost lock lock-seed settle blocks mismatch hops logic rtl-sim rtl-reset rtl-synth clean
+.PHONY: test unit signoff pending cost lock lock-seed settle blocks mismatch hops sense sense-decisions logic rtl-sim rtl-reset rtl-synth clean
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -75,6 +75,16 @@ mismatch:
 .PHONY: divider
 divider:
 	$(PYTHON) -m saplock.timing $(CORNER) --divider --folder build/runs/divider_$(CORNER)
+
+# The correction sensor's injection sweep at one corner, a sign-off corner or any corner of bench/corners.toml;
+# it fails when lead settles later than its limit after a pulse
+sense:
+	mkdir -p build
+	bash -o pipefail -c '$(PYTHON) -m saplock.sense $(CORNER) --folder build/runs/sense_$(CORNER) | tee build/sense_$(CORNER).log'
+
+# The sensor bench at N = 12 and 18 at the twelve corners of the pulse-width window, judged on the decision time
+sense-decisions:
+	$(PYTHON) -m saplock.sense decisions --folder build/runs/sense_decisions
 
 # Every band hop of the logic at one corner, 254 hops in 16 chains (about 1600 to 2100 CPU s); the blocks bench
 # measures the hop of each band-bit pattern at its fastest band

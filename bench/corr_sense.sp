@@ -135,7 +135,7 @@ Xsense   idle_p idle_n pulse refb restart lead vdd_sense 0 corr_sense
 Vidle_p  idle_p 0 0
 Vidle_n  idle_n 0 0
 .endif
-Clead    lead 0 {2f*cap_scale*wire_scale}
+Clead    lead 0 {w_late*cap_scale*wire_scale}
 Xlogic   0 vdd_aux lead lead_x INVx1_ASAP7_75t_L
 Clead_x  lead_x 0 {0.15f*cap_scale*wire_scale}
 
@@ -145,7 +145,7 @@ Clead_x  lead_x 0 {0.15f*cap_scale*wire_scale}
 * The stop latch and the open bank plates keep the DC solution from converging,
 * so the run starts from zero. quit keeps batch mode from running .tran again.
 * Only the vectors written out are kept, which cuts the run's memory and time.
-.save v(tap_p) v(tap_n) v(pulse) v(refb) v(lead) v(xsense.a) v(xsense.b) i(vsense)
+.save v(tap_p) v(tap_n) v(pulse) v(refb) v(lead) v(xsense.a) v(xsense.b) v(xsense.ck) i(vsense)
 .tran 1p {t_stop} 0 {t_step} uic
 
 .control
@@ -153,7 +153,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata waves.dat v(tap_p) v(tap_n) v(pulse) v(refb) v(lead) v(xsense.a) v(xsense.b) i(vsense)
+wrdata waves.dat v(tap_p) v(tap_n) v(pulse) v(refb) v(lead) v(xsense.a) v(xsense.b) v(xsense.ck) i(vsense)
 quit
 .endc
 

@@ -5,6 +5,7 @@
 import argparse
 import re
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -16,13 +17,14 @@ BLOCK = spice.SPICE / "corr_sense.sp"
 BAND_BITS = 7
 FINE_BITS = 8
 FINE = 128
-TARGET = 4.5e9               # N = 18 on a 250 MHz reference
 F_REF = 250e6
+RATIO = 18
+TARGET = RATIO * F_REF
 BAND_GUESS = 20
 BAND_PROBE = 12              # second band of the secant search
 
-# Band and period slope (s a band code) found at each corner; one free run then settles the band,
-# and the secant search is kept for any other corner.
+# Band and period slope (s a band code) found at each corner at N = 18; one free run then settles the band,
+# and the secant search is kept for any other corner or ratio.
 BAND_START = {
     "typical": (23, 3.4e-12),
     "slow":    (4,  5.8e-12),
@@ -37,9 +39,15 @@ REF_TO_PULSE = 50e-12        # first guess, replaced by the lag each run measure
 SPACING = 6                  # ring periods between pulses
 FREE_STOP = 5.5e-9
 STEP = 2e-12
+RETRY_STEP = 1e-12           # a run stopped by the time step is made once more on this largest step
+
+# The latch decides in the reference's high half and is reset at its fall. The limit leaves the decision
+# complete by 150 ps after the pulse, a third of the shortest high half in any bench (0.5 ns), and a decision
+# that takes longer has regenerated from a few millivolts, as the drained inputs of a 124 ps window did.
+DECISION_LIMIT = 150e-12
 
 CYCLE_POINTS = 9
-NEAR_OFFSETS = (-6, -3, -2, -1, 0, 1, 2, 3, 6)            # ps from the rough neutral point
+NEAR_OFFSETS = (-8, -5, -4, -3, -2, -1, 0, 1, 2, 5)       # ps from the rough neutral point, the zero lies early
 
 SIGMA_VT = 0.02
 DEVICE = re.compile(r"(?im)^(N\S+\s.*?)(\s*;.*)?$")
@@ -109,6 +117,36 @@ def decisions(time, lead, up, down, vdd, settle=400e-12, stop=None):
     The logic takes lead at the next reference edge, so settle is generous; lead_settle_ps gives the real time."""
     ends = np.append(np.asarray(up, float)[1:] - 20e-12, stop if stop is not None else np.asarray(time, float)[-1])
     return ring.sense_decisions(time, lead, down, ends, vdd, settle)
+
+
+def decision_times(time, lead, falls, level):
+    """Time (s) from the latest pulse fall to each crossing of level by lead after the first fall, with the
+    crossings' directions (1 rising, 0 falling)."""
+    time, lead, falls = np.asarray(time, float), np.asarray(lead, float), np.sort(np.asarray(falls, float))
+    if time.ndim != 1 or time.shape != lead.shape or time.size < 2 or falls.size == 0:
+        raise ValueError("decision times need one lead waveform and at least one pulse fall")
+    if not np.all(np.isfinite(lead)) or not np.all(np.isfinite(falls)):
+        raise ValueError("lead or the pulse falls hold NaN or infinite values")
+    turns = [(crossing, int(edge == "rise")) for edge in ("rise", "fall")
+             for crossing in measure.crossings(time, lead, level, edge)]
+    turns = sorted(turn for turn in turns if turn[0] > falls[0])
+    crossings = np.array([turn[0] for turn in turns])
+    directions = np.array([turn[1] for turn in turns], dtype=int)
+    return crossings - falls[np.searchsorted(falls, crossings) - 1], directions
+
+
+def decision_figure(times, directions, limit=DECISION_LIMIT):
+    """Worst decision time (s) and whether it meets limit. lead must have turned both ways, so that the
+    latch is seen deciding each sign."""
+    times, directions = np.asarray(times, float), np.asarray(directions)
+    if times.ndim != 1 or times.shape != directions.shape or not np.all(np.isfinite(times)):
+        raise ValueError("decision times and directions must be equal lists of finite numbers")
+    if not ({0, 1} <= set(directions.tolist())) or not set(directions.tolist()) <= {0, 1}:
+        raise ValueError("lead must turn both ways for a decision time")
+    if np.any(times <= 0) or not limit > 0:
+        raise ValueError("decision times and the limit must be positive")
+    worst, _ = measure.worst(times)
+    return float(worst), bool(worst <= limit)
 
 
 def stable_points(delays, shifts, period):
@@ -265,8 +303,12 @@ def _cpu():
 class Bench:
     """Runs of the sensor bench at one corner, with the sensor netlist of this bench (nominal or offset)."""
 
-    def __init__(self, setup, seed=None, block=BLOCK):
+    def __init__(self, setup, seed=None, block=BLOCK, ratio=RATIO):
+        if isinstance(ratio, bool) or ratio not in range(12, 19):
+            raise ValueError(f"the ratio must be a whole number from 12 to 18, not {ratio!r}")
         self.setup = setup
+        self.ratio = ratio
+        self.target = ratio * F_REF
         self.vdd = setup.params.get("vdd", 0.7)
         self.level = self.vdd / 2
         self.runs = {}
@@ -282,7 +324,14 @@ class Bench:
 
     def run(self, name, band, rises, stop, sensed=True):
         text = stimulus(band, FINE, rises, stop, self.vdd, sensed)
-        return spice.run_bench(self.cells, BENCH, name, text, parents=["ring"]).waves()
+        try:
+            return spice.run_bench(self.cells, BENCH, name, text, parents=["ring"]).waves()
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+        # the fast corners' latch edges can stop the step control, as on the ring bench
+        text = stimulus(band, FINE, rises, stop, self.vdd, sensed, step=RETRY_STEP)
+        return spice.run_bench(self.cells, BENCH, f"{name}_retry", text, parents=["ring"]).waves()
 
     def free(self, band, name, sensed=True):
         """Period (s) and tap_p rises of the free-running ring, with no reference edges. A band already run
@@ -296,19 +345,19 @@ class Bench:
         return self.runs[band, sensed]
 
     def band(self, name):
-        """The band nearest TARGET at the middle fine code: one step from the corner's known band and slope,
-        or a secant on period against band at any other corner."""
-        if self.setup.corner in BAND_START:
+        """The band nearest the ratio's frequency at the middle fine code: one step from the corner's known
+        band and slope at N = 18, or a secant on period against band at any other corner or ratio."""
+        if self.setup.corner in BAND_START and self.ratio == RATIO:
             guess, slope = BAND_START[self.setup.corner]
             period, _ = self.free(guess, f"{name}_band{guess}")
-            return nearest_band(guess, period, slope)
+            return nearest_band(guess, period, slope, self.target)
         first, _ = self.free(BAND_GUESS, f"{name}_band{BAND_GUESS}")
-        probe = BAND_GUESS + BAND_PROBE if first < 1 / TARGET else BAND_GUESS - BAND_PROBE
+        probe = BAND_GUESS + BAND_PROBE if first < 1 / self.target else BAND_GUESS - BAND_PROBE
         second, _ = self.free(probe, f"{name}_band{probe}")
         slope = (second - first) / (probe - BAND_GUESS)
         if not slope > 0:
             raise spice.SimulationError(f"the period does not grow with the band ({first:.4g} s, {second:.4g} s)")
-        return int(min(2**BAND_BITS - 1, max(0, round(BAND_GUESS + (1 / TARGET - first) / slope))))
+        return int(min(2**BAND_BITS - 1, max(0, round(BAND_GUESS + (1 / self.target - first) / slope))))
 
     def sweep(self, name, band, first, period, fractions, lag, expected=None):
         """One pulse a fraction of the cycle after a tap_p rise, SPACING periods apart; delay, shift, lead,
@@ -327,14 +376,22 @@ class Bench:
         delays, shifts = ring.injection_shifts(time, waves["v(tap_p)"], waves["v(pulse)"], self.level, period)
         leads = decisions(time, waves["v(lead)"], up, down, self.vdd)
         difference = np.interp(down, time, waves["v(xsense.b)"] - waves["v(xsense.a)"])
-        turns = np.sort(np.concatenate([measure.crossings(time, waves["v(lead)"], self.level, edge)
-                                        for edge in ("rise", "fall")]))
-        turns = turns[turns > down[0]]
-        settle = turns - down[np.searchsorted(down, turns) - 1]
-        return {"settle": float(settle.max()) if settle.size else 0.0,
+        settle, directions = decision_times(time, waves["v(lead)"], down, self.level)
+        return {"settle": settle, "directions": directions,
                 "delays": delays, "shifts": shifts, "leads": leads, "difference": difference,
                 "lag": float(np.mean((up + down) / 2 - np.array(sources))), "width": float(np.mean(down - up)),
                 "waves": waves, "up": up, "down": down, "stop": stop}
+
+
+def hold_band(rising, falling, neutral, period, reach):
+    """The flip of lead in a sweep of falling delays and its distance from the flip in rising delays, the band
+    over which the sensor holds its last decision (positive when it holds)."""
+    try:
+        up = decision_zero(rising["delays"], rising["leads"], neutral, period, reach)
+        down = decision_zero(falling["delays"], falling["leads"], neutral, period, reach)
+    except ValueError as error:
+        raise spice.SimulationError(f"hold band: {error}") from None
+    return {"sense_zero_falling_ps": down * 1e12, "sense_hysteresis_ps": (up - down) * 1e12}
 
 
 def seed_spread(skews, nominal, seeds=None):
@@ -405,14 +462,24 @@ def figures(points, period, reach, fit=6e-12, decided=None):
     return result, (own, own_shifts, leads, difference)
 
 
+def decision_report(sweeps, limit=DECISION_LIMIT):
+    """lead_settle_ps, the worst decision time over the sweeps, with its limit and verdict."""
+    try:
+        worst, met = decision_figure(np.concatenate([sweep["settle"] for sweep in sweeps]),
+                                     np.concatenate([sweep["directions"] for sweep in sweeps]), limit)
+    except ValueError as error:
+        raise spice.SimulationError(f"decision time: {error}") from None
+    return {"lead_settle_ps": worst * 1e12, "lead_settle_limit_ps": limit * 1e12, "lead_settle_met": int(met)}
+
+
 def characterize(setup, seeds=0, points=CYCLE_POINTS, offsets=NEAR_OFFSETS, block=BLOCK, bare=False,
-                 report=None):
+                 report=None, ratio=RATIO):
     """Figures of the nominal sensor, then of each offset seed (seeds 0 to seeds - 1, or those listed);
     report, where given, receives each group of figures as soon as it is known."""
     report = report or (lambda figures: None)
     began = _cpu()
-    bench = Bench(setup, block=block)
-    name = setup.corner
+    bench = Bench(setup, block=block, ratio=ratio)
+    name = setup.corner if ratio == RATIO else f"{setup.corner}_n{ratio}"
     band = bench.band(name)
     period, rises = bench.free(band, f"{name}_free")
     first = rises[0] + 3 * period
@@ -422,6 +489,8 @@ def characterize(setup, seeds=0, points=CYCLE_POINTS, offsets=NEAR_OFFSETS, bloc
     try:
         neutral = tap_p_neutral(coarse["delays"], coarse["shifts"], period)
     except ValueError as error:
+        # the decision time needs no neutral point, so it is given before the run stops
+        report(decision_report([coarse]))
         raise spice.SimulationError(f"{name}_cycle: {error}") from None
     order = np.argsort(coarse["delays"])
     cycle = np.concatenate([coarse["delays"][order] - period, coarse["delays"][order],
@@ -433,7 +502,11 @@ def characterize(setup, seeds=0, points=CYCLE_POINTS, offsets=NEAR_OFFSETS, bloc
         return np.interp(x, cycle, curve)
 
     close = bench.sweep(f"{name}_neutral", band, first, period, near, coarse["lag"], expected)
+    falling = bench.sweep(f"{name}_falling", band, first, period, near[::-1], coarse["lag"], expected)
+    decision = decision_report([coarse, close, falling])
+    report(decision)
     result, _ = figures([coarse, close], period, reach)
+    result.update(hold_band(close, falling, result["neutral_ps"] * 1e-12, period, reach))
 
     quiet = (T_RESTART + 0.3e-9, close["up"][0] - 0.1e-9)
     power, idle = sensor_power(close["waves"], close["up"], close["down"], bench.vdd, quiet)
@@ -441,7 +514,7 @@ def characterize(setup, seeds=0, points=CYCLE_POINTS, offsets=NEAR_OFFSETS, bloc
         "band": band,
         "freq_ghz": 1e-9 / period,
         "pulse_width_ps": close["width"] * 1e12,
-        "lead_settle_ps": max(coarse["settle"], close["settle"]) * 1e12,
+        **decision,
         "power_uw": power * 1e6,
         "idle_uw": idle * 1e6,
     })
@@ -454,7 +527,7 @@ def characterize(setup, seeds=0, points=CYCLE_POINTS, offsets=NEAR_OFFSETS, bloc
     # offsets on the sensor only, each seed on the same ring and pulses
     skews, done, failed = [], [], []
     for seed in (range(seeds) if isinstance(seeds, int) else seeds):
-        offset = Bench(setup, seed, block=block)
+        offset = Bench(setup, seed, block=block, ratio=ratio)
         run = offset.sweep(f"{name}_seed{seed}", band, first, period, near, coarse["lag"], expected)
         try:
             seeded, _ = figures([coarse, run], period, reach, decided=[run])
@@ -480,26 +553,125 @@ def characterize(setup, seeds=0, points=CYCLE_POINTS, offsets=NEAR_OFFSETS, bloc
 
 
 # ------------------------------------------------------------------------------
+# Decision time over the corners
+# ------------------------------------------------------------------------------
+
+DECISION_CORNERS = ("typical", "slow", "fast", "typical_wire2", "slow_wire2", "fast_wire2",
+                    "ss_cold", "ff_hot", "ss_hot_fast_passives", "ff_cold_slow_passives",
+                    "tt_passives_low", "tt_passives_high")
+DECISION_RATIOS = (12, 18)
+
+
+def decision_table(found, cases, limit=DECISION_LIMIT):
+    """Each case's (corner, ratio) worst decision time (ps) against the limit, the slowest case and the misses.
+    found maps a case to its lead_settle_ps, or to the error text of a run that gave none, which is a miss."""
+    limit_ps = measure.number(limit, "decision limit") * 1e12
+    if not limit_ps > 0:
+        raise ValueError("the decision limit must be positive")
+    if not cases:
+        raise ValueError("no case to judge")
+    rows = []
+    for case in cases:
+        if case not in found:
+            raise ValueError(f"no decision time at {case[0]}, N = {case[1]}")
+        value = found[case]
+        if isinstance(value, str):
+            rows.append({"case": case, "settle_ps": None, "met": False, "error": value})
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise ValueError(f"the decision time at {case[0]}, N = {case[1]} must be a number, not {value!r}")
+        settle = measure.number(value, f"the decision time at {case[0]}, N = {case[1]}")
+        if not settle > 0:
+            raise ValueError(f"the decision time at {case[0]}, N = {case[1]} must be positive")
+        rows.append({"case": case, "settle_ps": settle, "met": settle <= limit_ps, "error": None})
+    timed = [row for row in rows if row["settle_ps"] is not None]
+    slowest = max(timed, key=lambda row: row["settle_ps"])["case"] if timed else None
+    return {"rows": rows, "limit_ps": limit_ps, "slowest": slowest,
+            "misses": [row["case"] for row in rows if not row["met"]]}
+
+
+def decision_lines(table):
+    """One printed line a case, then the slowest case and the count met."""
+    lines = []
+    for row in table["rows"]:
+        corner, ratio = row["case"]
+        if row["settle_ps"] is None:
+            lines.append(f"{corner:<22} N = {ratio:<2}  no decision time: {row['error']}")
+        else:
+            lines.append(f"{corner:<22} N = {ratio:<2}  lead_settle_ps = {row['settle_ps']:6.1f}   "
+                         f"limit {table['limit_ps']:g}   {'pass' if row['met'] else 'miss'}")
+    met = len(table["rows"]) - len(table["misses"])
+    slowest = f", slowest at {table['slowest'][0]}, N = {table['slowest'][1]}" if table["slowest"] else ""
+    lines.append(f"{met} of {len(table['rows'])} cases within {table['limit_ps']:g} ps{slowest}")
+    return lines
+
+
+def decisions_main(argv=None):
+    """The sensor bench at each corner and ratio given, judged on its decision time alone."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    parser = argparse.ArgumentParser(prog="python3 -m saplock.sense decisions")
+    parser.add_argument("--corner", action="append", help="a corner, repeated for several; all twelve by default")
+    parser.add_argument("--ratio", type=int, action="append", help="a ratio, repeated; 12 and 18 by default")
+    parser.add_argument("--folder", default="build/runs/sense_decisions", help="runs go to FOLDER/CORNER_nN")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    ratios = args.ratio or list(DECISION_RATIOS)
+    if args.jobs < 1 or any(ratio not in range(12, 19) for ratio in ratios):
+        parser.error("--jobs must be at least 1 and every --ratio 12 to 18")
+    cases = [(corner, ratio) for corner in (args.corner or DECISION_CORNERS) for ratio in ratios]
+
+    def bench(case):
+        corner, ratio = case
+        figures = {}
+        setup = spice.setup(folder=f"{args.folder}/{corner}_n{ratio}", corner=corner)
+        try:
+            characterize(setup, ratio=ratio, report=figures.update)
+        except (spice.SimulationError, ValueError) as error:
+            # a run stopped after its decisions still gives its decision time
+            if "lead_settle_ps" not in figures:
+                return str(error)
+        return figures["lead_settle_ps"]
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        found = dict(zip(cases, pool.map(bench, cases)))
+    table = decision_table(found, cases)
+    print("\n".join(decision_lines(table)))
+    if table["misses"]:
+        raise SystemExit(1)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["decisions"]:
+        return decisions_main(argv[1:])
     parser = argparse.ArgumentParser(prog="python3 -m saplock.sense", description="correction sensor bench")
     parser.add_argument("corner", nargs="?", default=None)
     parser.add_argument("--folder", default=None, help="run folder, build/runs/CORNER when not given")
     parser.add_argument("--seeds", type=int, default=0, help="threshold offset seeds on the sensor, 0 to N-1")
     parser.add_argument("--block", default=str(BLOCK), help="sensor netlist, spice/corr_sense.sp when not given")
     parser.add_argument("--bare", action="store_true", help="also run the ring without the sensor for its load")
+    parser.add_argument("--ratio", type=int, default=RATIO, help="N of the ring frequency, 18 when not given")
     args = parser.parse_args(argv)
     if args.seeds < 0:
         parser.error("--seeds must not be negative")
+    if args.ratio not in range(12, 19):
+        parser.error("--ratio must be 12 to 18")
     setup = spice.setup(folder=args.folder, corner=args.corner)
 
     def report(figures):
         for key, value in figures.items():
             print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}", flush=True)
 
-    characterize(setup, seeds=args.seeds, block=args.block, bare=args.bare, report=report)
+    result = characterize(setup, seeds=args.seeds, block=args.block, bare=args.bare, report=report,
+                          ratio=args.ratio)
+    if not result["lead_settle_met"]:
+        raise SystemExit(f"lead settles {result['lead_settle_ps']:.1f} ps after the pulse, over the "
+                         f"{result['lead_settle_limit_ps']:.0f} ps limit")
 
 
 if __name__ == "__main__":

@@ -329,3 +329,169 @@ def test_sensor_pairs_are_built_of_separate_single_fins():
         pair = [line for line in text.splitlines()
                 if line.startswith("N") and line.split()[1:4] == [drain, gate, "sum"]]
         assert len(pair) == 4 and all("nfin=1 " in line + " " for line in pair)
+
+
+# ------------------------------------------------------------------------------
+# Decision time
+# ------------------------------------------------------------------------------
+
+def lead_wave(falls, turns, vdd=0.7, edge=10 * PS):
+    """lead starting low and crossing mid-rail at each time in turns, alternately up and down."""
+    time = np.arange(0, 4e-9, 0.5 * PS)
+    lead = np.zeros(time.size)
+    high = False
+    for turn in turns:
+        high = not high
+        ramp = np.clip((time - turn) / edge + 0.5, 0, 1)
+        lead = np.where(time >= turn - edge / 2, vdd * ramp if high else vdd * (1 - ramp), lead)
+    return time, lead
+
+
+def test_decision_times_run_from_the_latest_pulse_fall():
+    falls = np.array([1.0e-9, 2.0e-9, 3.0e-9])
+    time, lead = lead_wave(falls, [1.0e-9 + 60 * PS, 3.0e-9 + 95 * PS])
+    times, directions = sense.decision_times(time, lead, falls, 0.35)
+    assert times / PS == pytest.approx([60, 95], abs=0.5)
+    assert directions.tolist() == [1, 0]
+
+
+def test_decision_times_leave_out_turns_before_the_first_pulse():
+    falls = np.array([2.0e-9])
+    time, lead = lead_wave(falls, [0.5e-9, 2.0e-9 + 40 * PS])
+    times, directions = sense.decision_times(time, lead, falls, 0.35)
+    assert times / PS == pytest.approx([40], abs=0.5) and directions.tolist() == [0]
+
+
+@pytest.mark.parametrize("times, directions", [([60 * PS, 95 * PS], [1, 0]), ([95 * PS, 60 * PS], [0, 1])])
+def test_decision_figure_takes_the_worst_in_either_order(times, directions):
+    worst, met = sense.decision_figure(times, directions, limit=150 * PS)
+    assert worst == pytest.approx(95 * PS) and met
+    assert sense.decision_figure(times, directions, limit=80 * PS) == (pytest.approx(95 * PS), False)
+
+
+def test_decision_figure_fails_the_slow_latch_of_a_drained_window():
+    assert not sense.decision_figure([60 * PS, 416 * PS], [1, 0])[1]
+    assert sense.DECISION_LIMIT == pytest.approx(150 * PS)
+
+
+@pytest.mark.parametrize("times, directions", [([], []), ([60 * PS, 70 * PS], [1, 1]), ([60 * PS], [0]),
+                                               ([np.nan, 60 * PS], [1, 0]), ([0.0, 60 * PS], [1, 0]),
+                                               ([60 * PS, 70 * PS], [1, 2]), ([60 * PS], [1, 0])])
+def test_decision_figure_refuses_a_lead_that_never_turned_both_ways(times, directions):
+    with pytest.raises(ValueError):
+        sense.decision_figure(times, directions)
+
+
+def test_decision_times_refuse_missing_inputs():
+    time, lead = lead_wave([1e-9], [1.05e-9])
+    with pytest.raises(ValueError):
+        sense.decision_times(time, lead, [], 0.35)
+    with pytest.raises(ValueError):
+        sense.decision_times(time, lead[:-1], [1e-9], 0.35)
+    with pytest.raises(ValueError):
+        sense.decision_times(time, np.where(time > 2e-9, np.nan, lead), [1e-9], 0.35)
+
+
+def test_decision_report_raises_on_a_sweep_without_both_turns():
+    sweep = {"settle": np.array([50 * PS, 70 * PS]), "directions": np.array([1, 1])}
+    with pytest.raises(spice.SimulationError):
+        sense.decision_report([sweep])
+    other = {"settle": np.array([160 * PS]), "directions": np.array([0])}
+    report = sense.decision_report([sweep, other])
+    assert report["lead_settle_ps"] == pytest.approx(160) and report["lead_settle_met"] == 0
+    assert report["lead_settle_limit_ps"] == pytest.approx(150)
+
+
+@pytest.mark.parametrize("ratio", [11, 19, 15.5, True])
+def test_bench_refuses_a_ratio_outside_the_range(tmp_path, ratio):
+    setup = spice.Setup("typical", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(ValueError):
+        sense.Bench(setup, ratio=ratio)
+
+
+@pytest.mark.parametrize("held", [3 * PS, -1 * PS])
+def test_hold_band_is_the_rising_flip_less_the_falling_one(held):
+    delays = NEUTRAL + np.arange(-6, 7) * PS
+    rising = {"delays": delays, "leads": (delays < NEUTRAL + held / 2).astype(int)}
+    falling = {"delays": delays[::-1], "leads": (delays[::-1] < NEUTRAL - held / 2).astype(int)}
+    band = sense.hold_band(rising, falling, NEUTRAL, PERIOD, 7 * PS)
+    assert band["sense_hysteresis_ps"] == pytest.approx(held / PS, abs=0.01)
+    assert band["sense_zero_falling_ps"] == pytest.approx((NEUTRAL - held / 2) / PS, abs=0.51)
+
+
+def test_hold_band_refuses_a_sweep_that_never_flips():
+    delays = NEUTRAL + np.arange(-6, 7) * PS
+    rising = {"delays": delays, "leads": (delays < NEUTRAL).astype(int)}
+    falling = {"delays": delays[::-1], "leads": np.zeros(delays.size, int)}
+    with pytest.raises(spice.SimulationError):
+        sense.hold_band(rising, falling, NEUTRAL, PERIOD, 7 * PS)
+
+
+def test_a_run_stopped_by_the_time_step_is_made_once_more_on_a_shorter_step(tmp_path, monkeypatch):
+    bench = sense.Bench.__new__(sense.Bench)
+    bench.cells, bench.vdd = None, 0.7
+    calls = []
+
+    class Done:
+        def waves(self):
+            return {"time": np.zeros(2)}
+
+    def run_bench(cells, deck, name, text, parents=()):
+        calls.append((name, "t_step=1e-12" in text))
+        if len(calls) == 1:
+            raise spice.SimulationError("waves: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1e-8")
+        return Done()
+
+    monkeypatch.setattr(sense.spice, "run_bench", run_bench)
+    bench.run("fast_cycle", 20, [3e-9], 5e-9)
+    assert calls == [("fast_cycle", False), ("fast_cycle_retry", True)]
+
+    def broken(cells, deck, name, text, parents=()):
+        raise spice.SimulationError("waves: ngspice: Error: unknown subckt")
+
+    monkeypatch.setattr(sense.spice, "run_bench", broken)
+    with pytest.raises(spice.SimulationError):
+        bench.run("fast_cycle", 20, [3e-9], 5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Decision time over the corners
+# ------------------------------------------------------------------------------
+
+def test_decision_table_known_answer_and_slowest_in_either_order():
+    cases = [("slow", 12), ("fast", 18)]
+    for first, second in ((92.3, 34.6), (34.6, 92.3)):
+        table = sense.decision_table({cases[0]: first, cases[1]: second}, cases)
+        assert table["limit_ps"] == pytest.approx(150.0)
+        assert table["slowest"] == (cases[0] if first > second else cases[1])
+        assert table["misses"] == []
+    # 2 times 92.3 ps is over the limit, which a factor of 2 in the reading would show
+    table = sense.decision_table({cases[0]: 184.6, cases[1]: 34.6}, cases)
+    assert table["misses"] == [("slow", 12)]
+
+
+def test_decision_table_counts_a_run_without_a_time_as_a_miss():
+    cases = [("slow_wire2", 12), ("typical", 18)]
+    table = sense.decision_table({cases[0]: "lead never turns", cases[1]: 43.7}, cases)
+    assert table["misses"] == [("slow_wire2", 12)]
+    assert table["slowest"] == ("typical", 18)
+    lines = sense.decision_lines(table)
+    assert "no decision time: lead never turns" in lines[0]
+    assert lines[-1].startswith("1 of 2 cases within 150 ps")
+
+
+@pytest.mark.parametrize("found, message", [
+    ({}, "no decision time"),
+    ({("slow", 12): float("nan")}, "finite"),
+    ({("slow", 12): -5.0}, "positive"),
+    ({("slow", 12): None}, "must be a number"),
+    ({("slow", 12): True}, "must be a number"),
+])
+def test_decision_table_refuses_missing_or_garbled_times(found, message):
+    with pytest.raises(ValueError, match=message):
+        sense.decision_table(found, [("slow", 12)])
+
+
+def test_decision_table_needs_a_case():
+    with pytest.raises(ValueError, match="no case"):
+        sense.decision_table({}, [])
