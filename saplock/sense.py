@@ -47,7 +47,8 @@ RETRY_STEP = 1e-12           # a run stopped by the time step is made once more 
 DECISION_LIMIT = 150e-12
 
 CYCLE_POINTS = 9
-NEAR_OFFSETS = (-8, -5, -4, -3, -2, -1, 0, 1, 2, 5)       # ps from the rough neutral point, the zero lies early
+NEAR_OFFSETS = (-8, -5, -3, -2, -1, 0, 1, 2, 3, 5, 8, 11)  # ps from the rough neutral point
+# With every wire doubled at slow the zero lay 8.5 ps late at N = 18, past a close sweep that ended at 5 ps.
 
 SIGMA_VT = 0.02
 DEVICE = re.compile(r"(?im)^(N\S+\s.*?)(\s*;.*)?$")
@@ -614,12 +615,14 @@ def decisions_main(argv=None):
     parser.add_argument("--corner", action="append", help="a corner, repeated for several; all twelve by default")
     parser.add_argument("--ratio", type=int, action="append", help="a ratio, repeated; 12 and 18 by default")
     parser.add_argument("--folder", default="build/runs/sense_decisions", help="runs go to FOLDER/CORNER_nN")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=8)
     args = parser.parse_args(argv)
     ratios = args.ratio or list(DECISION_RATIOS)
     if args.jobs < 1 or any(ratio not in range(12, 19) for ratio in ratios):
         parser.error("--jobs must be at least 1 and every --ratio 12 to 18")
     cases = [(corner, ratio) for corner in (args.corner or DECISION_CORNERS) for ratio in ratios]
+
+    skews = {}
 
     def bench(case):
         corner, ratio = case
@@ -631,12 +634,18 @@ def decisions_main(argv=None):
             # a run stopped after its decisions still gives its decision time
             if "lead_settle_ps" not in figures:
                 return str(error)
+        if "sense_skew_ps" in figures:
+            skews[case] = figures["sense_skew_ps"]
         return figures["lead_settle_ps"]
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         found = dict(zip(cases, pool.map(bench, cases)))
     table = decision_table(found, cases)
     print("\n".join(decision_lines(table)))
+    # the skew is not judged here
+    for case in cases:
+        if case in skews:
+            print(f"{case[0]:<22} N = {case[1]:<2}  sense_skew_ps = {skews[case]:6.2f}")
     if table["misses"]:
         raise SystemExit(1)
 
