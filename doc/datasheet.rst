@@ -1129,12 +1129,12 @@ beta was not measured with a link.
 
 The blocks, lock and mismatch benches were run with every wire capacitor of
 the IP doubled (wire_scale = 2), at typical, slow and fast, outside the
-sign-off run (``make margins`` at commit 1c2df58, whose circuits are those of
+sign-off run (``make margins`` at commit 877d292, whose circuits are those of
 the sign-off run of 3438e27). doc/margins.rst is the generated page with the
 limit, the figure and margin at wire_scale 1 (from that sign-off run) and 2,
 and the log of each run, for every row and for hold_range_peak_pct,
 relock_drift_pct, pull_in_ps and equilibrium_pct. The rows that move most
-are listed below (schematic, and model for relock).
+are listed below (schematic, and model for relock and tracking bandwidth).
 
 .. list-table::
    :header-rows: 1
@@ -1146,11 +1146,15 @@ are listed below (schematic, and model for relock).
    * - range_high (GHz)
      - at least 4.5
      - 7.21 / 5.17 / 9.39
-     - 6.77 / stopped / 8.96
+     - 6.77 / 4.78 / 8.96
    * - relock (cycles)
      - at most 40
      - 30 / 29 / 31
-     - 30 / stopped / 31
+     - 30 / 80 / 31
+   * - tracking_bandwidth (MHz)
+     - at most 5
+     - 2.37 / 2.26 / 2.37
+     - 2.37 / 125 / 2.38
    * - lock_start (ps)
      - at least 40
      - 43.7 / 42.4 / 44.2
@@ -1168,19 +1172,21 @@ are listed below (schematic, and model for relock).
      - 168.4 / 145.4 / 182.3
      - 152.2 / 115.6 / 173.4
 
-The divider now counts right at every ratio with doubled wires, and relock
-holds at typical and fast. The hardest corner is slow, where the correction
-sensor turns more than 6 ps early of the injection's neutral point at N = 12,
-so the blocks bench stops there, and the lock bench misses its start and the
-model's agreement. The mismatch bench with doubled wires gives a worst
-residual of 0.092 %. These stand on the pending list (wire_margins).
+The divider counts right at every ratio with doubled wires, and typical and
+fast meet every row but hop_size. At slow the correction sensor's decision
+zero lies 15.8, 12.7 and 8.5 ps later than the injection's neutral point at
+N = 12, 15 and 18, against less than 2 ps with the stated wires. The model
+then relocks in 80 cycles and its tracking fit leaves its range, and the
+lock bench misses its start and the model's agreement. The mismatch bench
+with doubled wires gives a worst residual of 0.092 %. These stand on the
+pending list (wire_margins).
 
 4.11 Crossings of the ranges
 ----------------------------
 
 The blocks bench and the lock run were run once at six crossings of the
 specification's ranges, outside the sign-off run (``make crossings`` at
-commit 1c2df58, every run side by side). doc/crossings.rst is the generated
+commit 877d292, every run side by side). doc/crossings.rst is the generated
 page with every figure and the log of each run. The crossings and what they
 gave are summarised below (schematic, and model for relock and cold start).
 
@@ -1192,13 +1198,10 @@ gave are summarised below (schematic, and model for relock and cold start).
      - Result
    * - ss_cold
      - ss, 0.665 V, -40 °C, passives 1.2
-     - Every row of the lock bench met (model agreement 5.7 %); the blocks
-       bench stopped in the jitter estimate's operating point, a singular
-       matrix at the pulser's dummy gates
+     - Every row met except hop_size (jitter 0.66 ps, relock 29 cycles)
    * - ff_hot
      - ff, 0.735 V, 125 °C, passives 0.8
-     - Every row met except hop_size (relock 33 cycles, model agreement
-       10.6 %)
+     - Every row met except hop_size
    * - ss_hot_fast_passives
      - ss, 0.665 V, 125 °C, passives 0.8
      - Every row met except hop_size
@@ -1211,11 +1214,83 @@ gave are summarised below (schematic, and model for relock and cold start).
      - Every row met except hop_size
    * - tt_passives_high
      - tt, 0.7 V, 25 °C, passives 1.2
-     - Every row met except hop_size (model agreement 10.1 %)
+     - Every row met except hop_size
 
 The pulse width that follows the ring's gates mended the sensor at ss_cold
-and ff_hot (section 4.3). The remaining misses stand on the pending list
-(crossing_misses).
+and ff_hot (section 4.3). The jitter estimate at ss_cold solves since its
+bench holds the refd replica's output (doc/failures/pulser-dummy-singular.md).
+The remaining misses stand on the pending list (crossing_misses).
+
+4.12 Sensor decision time
+-------------------------
+
+The correction sensor must settle lead within 150 ps after the pulse, a
+third of the shortest reference high half in any bench. ``make
+sense-decisions`` runs the sensor bench at N = 12 and 18 at the three
+sign-off corners, the three corners with doubled wires and the six crossings.
+The table gives its slowest decisions (schematic, at commit c70a8e0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision at N = 12 (ps)
+     - Decision at N = 18 (ps)
+     - Skew at N = 12 / 18 (ps)
+   * - typical
+     - 52.1
+     - 57.0
+     - +0.53 / -0.08
+   * - slow
+     - 80.1
+     - 90.4
+     - +0.84 / -0.85
+   * - fast
+     - 38.7
+     - 39.0
+     - +0.53 / -1.32
+   * - typical_wire2
+     - 83.1
+     - 74.3
+     - +2.80 / +1.09
+   * - slow_wire2
+     - 111.1
+     - no decision time
+     - not read / not read
+   * - fast_wire2
+     - 51.0
+     - 53.4
+     - -0.10 / -0.82
+   * - ss_cold
+     - 74.0
+     - 68.5
+     - +3.26 / +1.87
+   * - ff_hot
+     - 42.0
+     - 41.6
+     - -1.03 / -1.11
+   * - ss_hot_fast_passives
+     - 68.0
+     - 70.8
+     - -0.76 / -1.21
+   * - ff_cold_slow_passives
+     - 41.5
+     - 41.7
+     - +0.33 / +0.34
+   * - tt_passives_low
+     - 52.0
+     - 48.8
+     - -0.22 / -0.61
+   * - tt_passives_high
+     - 60.0
+     - 57.2
+     - +0.65 / +0.17
+
+Every case decides within the limit except slow_wire2 at N = 18, where the
+sensor bench's sweeps never saw lead turn from 0 back to 1, so it gives no
+decision time there (its zero lay 8.5 ps late in the blocks bench). That case
+stands on the pending list (wire_margins). The skew is the sensor bench's
+own reading at its close grid and is not judged here.
 
 5. Design choices after the first loop
 ======================================
@@ -1255,11 +1330,11 @@ which CI prints. The chief ones are the OpenROAD flow with its planted
 layout fault, the hop size (every band-bit pattern jumps several times half
 the hold range, because the band steps differ from one another by more than
 a hold range), the margins that doubled wires take away at slow (the sensor's
-turn at N = 12, the lock run's start and the model's agreement), the logic's
-wake past one hold range of standby drift and its recovery after a loss of
-lock, the crossings at which the blocks bench stops (ss at -40 °C, in the
-jitter estimate's operating point) or relock and the cold start miss (ff at
--40 °C with slow passives), the sensor's own latch clock, the band search's
+zero 8.5 to 15.8 ps late, relock, the lock run's start and the model's
+agreement), the logic's wake past one hold range of standby drift and its
+recovery after a loss of lock, the crossing at which relock and the cold
+start miss (ff at -40 °C with slow passives), the sensor's own latch clock
+(three attempts, none kept), the band search's
 gap at the end of a band's fine range, the sensor's mismatch spread and its
 hysteresis in the model, the small margin of relock at a full hold range of
 standby drift and of the model's agreement at slow, and a settling run whose

@@ -652,15 +652,19 @@ the test or run that covers it.
      - The width comes from three plain stages built and loaded like ring
        stages, within 25 to 50 ps at every corner and crossing
        (doc/failures/pulser-width-tracking.md). With it the sensor decides
-       53 ps after the pulse at ss and -40 °C and 43 ps at ff and 125 °C.
-       A latch clock of the sensor's own, with a stated reset time and a
-       floor on the integrator's common mode, was built and not kept: it
-       moved the model's agreement at slow to 20.1 % and stalled the fast
-       corner's time step (pending sense_clock).
+       within the stated 150 ps at every corner and crossing, slowest 111 ps
+       at slow with doubled wires, except slow with doubled wires at N = 18,
+       where the sensor bench reads no decision time. A latch clock of the sensor's own was tried three times
+       and not kept: each put the sensor's zero 1.5 to 2.7 ps earlier at
+       slow and fast, and the first also moved the model's agreement at
+       slow to 20.1 % (doc/failures/sense-latch-clock.md, pending
+       sense_clock). The fast corner's time step stalls near a pulse with
+       no one device to blame, and a stalled bench run is repeated once
+       with a damped trapezoidal rule (doc/failures/fast-pulse-stall.md).
      - ``make pulse-widths`` (twelve corners against the window);
-       ``pulse_width_ps`` of the blocks bench at every corner;
-       ``lead_settle_ps`` of the sensor bench (``python3 -m saplock.sense
-       CORNER``) at the crossings.
+       ``pulse_width_ps`` of the blocks bench at every corner; ``make
+       sense-decisions`` (``lead_settle_ps`` of the sensor bench at N = 12
+       and 18 at twelve corners against 150 ps).
    * - WL-3
      - A wake with the ring 1.5 hold ranges off lost lock at slow and fast
        and took 400 to 520 cycles through a full band search.

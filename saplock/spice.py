@@ -279,8 +279,8 @@ def run_bench(setup, bench, name, stimulus, parents=(), minutes=60, expect=()):
     except SimulationError as error:
         if "Timestep too small" not in str(error):
             raise
-    # The trapezoidal rule rings on the rail overshoot of a ring released at the fast corner, and Newton then
-    # fails at a step near 1e-24 s. The run is repeated once in its own folder with the rule slightly damped.
+    # Near a pulse at the fast corner the step can collapse to about 1e-24 s with no one device or setting to
+    # blame (doc/failures/fast-pulse-stall.md). A slightly damped trapezoidal rule passed most such runs.
     folder = bench_folder(setup, f"{name}_damped", stimulus.rstrip("\n") + "\n" + DAMPED_TRAP, parents)
     (folder / "waves.dat").unlink(missing_ok=True)
     return run_file(folder, str(deck), "waves", minutes, expect)

@@ -115,16 +115,16 @@ larger injection switch, sensor output stage and divider (datasheet section
 4.9 and the notes under doc/failures/).
 
 With every wire capacitor doubled (`make margins`, doc/margins.rst, at
-1c2df58), the divider counts right at every ratio at slow and relock holds at
-30 and 31 cycles at typical and fast, but at slow the correction sensor turns
-more than 6 ps early of the injection's neutral point, so the blocks bench
-stops there, and the lock bench misses its start (39.3 ps) and the model's
-agreement (29.8 %). At the six crossings of the ranges (`make crossings`,
-doc/crossings.rst, at 1c2df58) the pulse width now stays within 25 to 50 ps
-and the sensor decides at every crossing. Every row but hop_size is met at
-four of them, the blocks bench at ss and -40 °C stops in the jitter
-estimate's operating point, and ff at -40 °C with the slow corner's passives
-misses relock and cold start. Each of these stands on the pending list
+877d292), the divider counts right at every ratio at slow, and typical and
+fast meet every row but hop_size. At slow the correction sensor's zero lies
+8.5 to 15.8 ps later than the injection's neutral point, so relock (80
+cycles), the lock run's start (39.3 ps) and the model's agreement (29.8 %)
+miss there. At the six crossings of the ranges (`make crossings`,
+doc/crossings.rst, at 877d292) the pulse width stays within 25 to 50 ps,
+every row but hop_size is met at five of them, and ff at -40 °C with the slow
+corner's passives misses relock and cold start. The sensor decides within
+its 150 ps at every corner and crossing that `make sense-decisions` runs
+(datasheet section 4.12). Each miss stands on the pending list
 (wire_margins, crossing_misses).
 
 ## 3. Running it
@@ -152,6 +152,7 @@ Other make targets are given below.
 | `make mismatch` | The mismatch bench, 16 fixed seeds at typical |
 | `make divider CORNER=slow_wire2` | The divider alone at one corner (any corner of bench/corners.toml too): the count at every ratio at N x 250 MHz, 4.5 GHz and the fastest band (5.2 GHz at slow, 6 GHz at fast), the decode's worst slack, and at slow the count across a clock pause |
 | `make pulser CORNER=ss_cold`, `make pulse-widths` | The pulser bench at one corner, and its pulse width at the three sign-off corners, the three doubled-wire corners and the six crossings against the window of 25 to 50 ps |
+| `make sense CORNER=slow`, `make sense-decisions` | The correction sensor bench at one corner (zero, gain, sign errors, hold band in both sweep orders, decision time against 150 ps), and its decision time at N = 12 and 18 at the twelve corners of the pulse-width window |
 | `make bank-feed` | The largest series resistance from a ring node to its banks, and from a stage to the next, that keeps range_low, range_high and beta at typical, slow and fast (record in doc/bank_feed.rst) |
 | `make hops CORNER=slow` | Every band hop of the logic at one corner on the ring bench (254 hops, about 1600 to 2100 CPU s); the blocks bench measures the hop of each band-bit pattern at its fastest band |
 | `make margins LABEL="sign-off run of COMMIT"` | The blocks, lock and mismatch benches with every wire capacitor doubled (wire_scale 2) at typical, slow and fast, seven runs at once, then doc/margins.rst against the figures of the last sign-off run; `make margins-report` rewrites the page from the logs |
