@@ -622,7 +622,7 @@ def decisions_main(argv=None):
         parser.error("--jobs must be at least 1 and every --ratio 12 to 18")
     cases = [(corner, ratio) for corner in (args.corner or DECISION_CORNERS) for ratio in ratios]
 
-    skews = {}
+    skews, stopped = {}, {}
 
     def bench(case):
         corner, ratio = case
@@ -634,6 +634,7 @@ def decisions_main(argv=None):
             # a run stopped after its decisions still gives its decision time
             if "lead_settle_ps" not in figures:
                 return str(error)
+            stopped[case] = str(error)
         if "sense_skew_ps" in figures:
             skews[case] = figures["sense_skew_ps"]
         return figures["lead_settle_ps"]
@@ -646,6 +647,8 @@ def decisions_main(argv=None):
     for case in cases:
         if case in skews:
             print(f"{case[0]:<22} N = {case[1]:<2}  sense_skew_ps = {skews[case]:6.2f}")
+        if case in stopped:
+            print(f"{case[0]:<22} N = {case[1]:<2}  stopped after its decisions: {stopped[case]}")
     if table["misses"]:
         raise SystemExit(1)
 
