@@ -41,6 +41,13 @@ def number(value, name):
     return value
 
 
+def reading(value, name):
+    """A figure read from a bench as a finite float; a bool, a string or None is refused, not converted."""
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise ValueError(f"{name} must be a number, not {value!r}")
+    return number(value, name)
+
+
 def _positive(value, name):
     value = number(value, name)
     if value <= 0:

@@ -858,7 +858,7 @@ def neutral_fill(rough, neutral, period, points=NEUTRAL_POINTS, step=NEUTRAL_STE
     """Pulses (cycles) around the neutral point (s) when the sensor's rough turn (s) lies far from it.
 
     The line through the neutral point takes the points within 6 ps of it, and the sensor's grid supplies them
-    while the turn lies near. With every wire doubled at slow the turn lay more than 6 ps early at N = 12.
+    while the turn lies near. With every wire doubled at slow it lay 8.5 to 15.8 ps late of the neutral point.
     """
     if not period > 0:
         raise ValueError("the period must be positive")

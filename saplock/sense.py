@@ -579,9 +579,7 @@ def decision_table(found, cases, limit=DECISION_LIMIT):
         if isinstance(value, str):
             rows.append({"case": case, "settle_ps": None, "met": False, "error": value})
             continue
-        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
-            raise ValueError(f"the decision time at {case[0]}, N = {case[1]} must be a number, not {value!r}")
-        settle = measure.number(value, f"the decision time at {case[0]}, N = {case[1]}")
+        settle = measure.reading(value, f"the decision time at {case[0]}, N = {case[1]}")
         if not settle > 0:
             raise ValueError(f"the decision time at {case[0]}, N = {case[1]} must be positive")
         rows.append({"case": case, "settle_ps": settle, "met": settle <= limit_ps, "error": None})

@@ -422,10 +422,7 @@ def pulse_window(widths, corners=PULSE_CORNERS, window=PULSE_WINDOW_PS):
     for corner in corners:
         if corner not in widths:
             raise ValueError(f"no pulse width at {corner}")
-        width = widths[corner]
-        if isinstance(width, bool) or not isinstance(width, (int, float, np.integer, np.floating)):
-            raise ValueError(f"the pulse width at {corner} must be a number, not {width!r}")
-        width = measure.number(width, f"the pulse width at {corner}")
+        width = measure.reading(widths[corner], f"the pulse width at {corner}")
         margin = min(width - low, high - width)
         rows.append({"corner": corner, "width_ps": width, "margin_ps": margin, "inside": margin >= 0})
     worst = min(rows, key=lambda row: row["margin_ps"])

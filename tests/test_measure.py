@@ -367,3 +367,16 @@ def test_hold_range():
     for beta, ratio in [(0, 18), (-0.2, 18), (1.5, 18), (0.2, 0), (0.2, -18), (float("nan"), 18)]:
         with pytest.raises(ValueError):
             measure.hold_range(beta, ratio)
+
+
+@pytest.mark.parametrize("value", [True, "3.1", None])
+def test_reading_refuses_what_is_not_a_number(value):
+    with pytest.raises(ValueError, match="the width must be a number"):
+        measure.reading(value, "the width")
+
+
+def test_reading_passes_a_plain_number_and_refuses_nan():
+    assert measure.reading(np.float64(34.2), "the width") == 34.2
+    assert measure.reading(3, "the width") == 3.0
+    with pytest.raises(ValueError, match="finite"):
+        measure.reading(float("nan"), "the width")
