@@ -1175,9 +1175,10 @@ are listed below (schematic, and model for relock and tracking bandwidth).
 The divider counts right at every ratio with doubled wires, and typical and
 fast meet every row but hop_size. At slow the correction sensor's decision
 zero lies 15.8, 12.7 and 8.5 ps later than the injection's neutral point at
-N = 12, 15 and 18, against less than 2 ps with the stated wires. The model
-then relocks in 80 cycles and its tracking fit leaves its range, and the
-lock bench misses its start and the model's agreement. The mismatch bench
+N = 12, 15 and 18, against less than 2 ps with the stated wires. At the same
+corner the model relocks in 80 cycles and its tracking fit leaves its range,
+and the lock bench misses its start and the model's agreement. Whether the
+skew causes these misses has not been traced. The mismatch bench
 with doubled wires gives a worst residual of 0.092 %. These stand on the
 pending list (wire_margins).
 

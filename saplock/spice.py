@@ -280,7 +280,7 @@ def run_bench(setup, bench, name, stimulus, parents=(), minutes=60, expect=()):
         if "Timestep too small" not in str(error):
             raise
     # Near a pulse at the fast corner the step can collapse to about 1e-24 s with no one device or setting to
-    # blame (doc/failures/fast-pulse-stall.md). A slightly damped trapezoidal rule passed most such runs.
+    # blame (doc/failures/fast-pulse-stall.md). A slightly damped trapezoidal rule passed some such runs.
     folder = bench_folder(setup, f"{name}_damped", stimulus.rstrip("\n") + "\n" + DAMPED_TRAP, parents)
     (folder / "waves.dat").unlink(missing_ok=True)
     return run_file(folder, str(deck), "waves", minutes, expect)

@@ -117,7 +117,7 @@ larger injection switch, sensor output stage and divider (datasheet section
 With every wire capacitor doubled (`make margins`, doc/margins.rst, at
 877d292), the divider counts right at every ratio at slow, and typical and
 fast meet every row but hop_size. At slow the correction sensor's zero lies
-8.5 to 15.8 ps later than the injection's neutral point, so relock (80
+8.5 to 15.8 ps later than the injection's neutral point, and relock (80
 cycles), the lock run's start (39.3 ps) and the model's agreement (29.8 %)
 miss there. At the six crossings of the ranges (`make crossings`,
 doc/crossings.rst, at 877d292) the pulse width stays within 25 to 50 ps,
