@@ -20,7 +20,8 @@ module lock_detect #(
     output logic       locked,
     output logic       lost,
     output logic       declare,
-    output logic       lose
+    output logic       lose,
+    output logic       steady
 );
 
     localparam int SPAN_BITS = $clog2(LOCK_CYCLES) + 1;
@@ -59,9 +60,10 @@ module lock_detect #(
     assign one_sided = started && !turned && run == RUN_LAST;
     assign slipped   = outside && far == OUTSIDE_LAST;
 
-    // Strobes for the sequencer on the edge that sets lost or locked
+    // Strobes for the sequencer on the edge that sets lost or locked, and on every settled window
     assign lose    = enable && (one_sided || slipped);
-    assign declare = enable && started && !locked && !outside && near && window_end && turns_next == 2'd2;
+    assign steady  = enable && started && !outside && near && window_end && turns_next == 2'd2;
+    assign declare = steady && !locked;
 
     // ---------------------------------------------------------------------------
     // Window and one-sided runs

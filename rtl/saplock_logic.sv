@@ -10,6 +10,11 @@
 `ifndef TRACK_HOLD
 `define TRACK_HOLD 16
 `endif
+// After a wake the integrator waits only for the released edge to settle, so that a ring that drifted past the
+// hold range in standby is walked back before the window flag gives up.
+`ifndef WAKE_HOLD
+`define WAKE_HOLD 4
+`endif
 `ifndef TRACK_FRAC
 `define TRACK_FRAC 5
 `endif
@@ -63,6 +68,7 @@
 module saplock_logic #(
     parameter int         ARM_CYCLES     = `ARM_CYCLES,
     parameter int         HOLD_CYCLES    = `TRACK_HOLD,
+    parameter int         WAKE_HOLD      = `WAKE_HOLD,
     parameter int         FRAC           = `TRACK_FRAC,
     parameter int         GEAR_FRAC      = `GEAR_FRAC,
     parameter int         GEAR_CYCLES    = `GEAR_CYCLES,
@@ -71,8 +77,10 @@ module saplock_logic #(
     parameter int         LOCK_CYCLES    = `LOCK_CYCLES,
     parameter int         LOST_CYCLES    = `LOST_CYCLES,
     parameter int         OUTSIDE_CYCLES = `OUTSIDE_CYCLES,
-    parameter int         HOP_FINE       = 113,
     parameter int         HOP_CYCLES     = 8192,
+    parameter int         RECOVER_MOVES  = 2,
+    parameter logic [55:0] HOP_UP        = {8'd113, 8'd113, 8'd113, 8'd113, 8'd113, 8'd113, 8'd113},
+    parameter logic [55:0] HOP_DOWN      = {8'd113, 8'd113, 8'd113, 8'd113, 8'd113, 8'd113, 8'd113},
     parameter bit         KEPT           = `SAPLOCK_KEPT,
     parameter logic [6:0] KEPT_BAND      = 7'(`SAPLOCK_KEPT_BAND),
     parameter logic [7:0] KEPT_FINE      = 8'(`SAPLOCK_KEPT_FINE),
@@ -102,7 +110,10 @@ module saplock_logic #(
     logic [6:0] band_next;
     logic [7:0] fine_next;
     logic       track_enable, track_gear, detect_enable, detect_clear;
-    logic       declare, lose, failed_next;
+    logic       declare, lose, steady, failed_next;
+    logic       hop_upward, learn, learn_up;
+    logic [2:0] hop_pattern, learn_pattern;
+    logic [7:0] hop_distance, learn_distance;
 
     // ---------------------------------------------------------------------------
     // Codes and ratio
@@ -138,10 +149,11 @@ module saplock_logic #(
     sequencer #(
         .ARM_CYCLES    (ARM_CYCLES),
         .HOLD_CYCLES   (HOLD_CYCLES),
+        .WAKE_HOLD     (WAKE_HOLD),
         .GEAR_CYCLES   (GEAR_CYCLES),
         .WINDOW_CYCLES (WINDOW_CYCLES),
-        .HOP_FINE      (HOP_FINE),
-        .HOP_CYCLES    (HOP_CYCLES)
+        .HOP_CYCLES    (HOP_CYCLES),
+        .RECOVER_MOVES (RECOVER_MOVES)
     ) control (
         .clk           (clk),
         .rst_n         (rst_n),
@@ -154,6 +166,9 @@ module saplock_logic #(
         .fine          (fine),
         .declare       (declare),
         .lose          (lose),
+        .steady        (steady),
+        .hop_pattern   (hop_pattern),
+        .hop_distance  (hop_distance),
         .bias_en       (bias_en),
         .ring_en       (ring_en),
         .inj_en        (inj_en),
@@ -168,7 +183,32 @@ module saplock_logic #(
         .track_enable  (track_enable),
         .track_gear    (track_gear),
         .detect_enable (detect_enable),
-        .detect_clear  (detect_clear)
+        .detect_clear  (detect_clear),
+        .hop_upward    (hop_upward),
+        .learn         (learn),
+        .learn_pattern (learn_pattern),
+        .learn_up      (learn_up),
+        .learn_distance (learn_distance)
+    );
+
+    // ---------------------------------------------------------------------------
+    // Hop distances
+    // ---------------------------------------------------------------------------
+
+    hop_table #(
+        .UP_RESET   (HOP_UP),
+        .DOWN_RESET (HOP_DOWN)
+    ) hops (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .band           (band),
+        .up             (hop_upward),
+        .pattern        (hop_pattern),
+        .distance       (hop_distance),
+        .learn          (learn),
+        .learn_pattern  (learn_pattern),
+        .learn_up       (learn_up),
+        .learn_distance (learn_distance)
     );
 
     // ---------------------------------------------------------------------------
@@ -216,7 +256,8 @@ module saplock_logic #(
         .locked  (locked),
         .lost    (lost),
         .declare (declare),
-        .lose    (lose)
+        .lose    (lose),
+        .steady  (steady)
     );
 
     // ---------------------------------------------------------------------------

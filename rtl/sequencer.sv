@@ -7,10 +7,11 @@
 module sequencer #(
     parameter int ARM_CYCLES    = 4,
     parameter int HOLD_CYCLES   = 16,
+    parameter int WAKE_HOLD     = 4,
     parameter int GEAR_CYCLES   = 48,
     parameter int WINDOW_CYCLES = 16,
-    parameter int HOP_FINE      = 113,
-    parameter int HOP_CYCLES    = 8192
+    parameter int HOP_CYCLES    = 8192,
+    parameter int RECOVER_MOVES = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -23,6 +24,9 @@ module sequencer #(
     input  logic [7:0] fine,
     input  logic       declare,
     input  logic       lose,
+    input  logic       steady,
+    input  logic [2:0] hop_pattern,
+    input  logic [7:0] hop_distance,
     output logic       bias_en,
     output logic       ring_en,
     output logic       inj_en,
@@ -37,7 +41,12 @@ module sequencer #(
     output logic       track_enable,
     output logic       track_gear,
     output logic       detect_enable,
-    output logic       detect_clear
+    output logic       detect_clear,
+    output logic       hop_upward,
+    output logic       learn,
+    output logic [2:0] learn_pattern,
+    output logic       learn_up,
+    output logic [7:0] learn_distance
 );
 
     typedef enum logic [2:0] {
@@ -54,9 +63,10 @@ module sequencer #(
     localparam logic [7:0] ARM_LAST    = 8'(ARM_CYCLES - 1);
     localparam logic [7:0] DECISION    = 8'(WINDOW_CYCLES + 1);
     localparam logic [7:0] HOLD        = 8'(HOLD_CYCLES);
-    localparam logic [7:0] GEAR_END    = 8'(HOLD_CYCLES + GEAR_CYCLES);
+    localparam logic [7:0] HOLD_WOKE   = 8'(WAKE_HOLD);
+    localparam logic [7:0] GEAR_END    = 8'(WAKE_HOLD + GEAR_CYCLES);
     localparam logic [7:0] MIDSCALE    = 8'd128;
-    localparam logic [7:0] HOP_UP_FINE = 8'(255 - HOP_FINE);
+    localparam logic [1:0] MOVES_LAST  = 2'(RECOVER_MOVES);
     localparam int         AGE_BITS    = $clog2(HOP_CYCLES) + 1;
     localparam logic [AGE_BITS-1:0] HOP_WINDOW = AGE_BITS'(HOP_CYCLES - 1);
 
@@ -70,7 +80,13 @@ module sequencer #(
     logic [AGE_BITS-1:0] hop_age, hop_age_d;
     logic       hopped, hopped_d;
     logic       hop_old;
-    logic       woke, woke_d;
+    logic       geared, geared_d;
+    logic       learning, learning_d;
+    logic [2:0] learn_pattern_d;
+    logic       learn_up_d;
+    logic       recover, recover_d;
+    logic [1:0] moves, moves_d;
+    logic       retried, retried_d;
 
     logic       tracking;
     logic       decision;
@@ -79,7 +95,11 @@ module sequencer #(
     logic       outward;
     logic       hop_down, hop_up;
     logic [6:0] hop_band;
-    logic       hop_followed;
+    logic [6:0] hop_to;
+    logic       hop_recent;
+    logic       fine_end;
+    logic       toward_from;
+    logic       beyond;
 
     // ---------------------------------------------------------------------------
     // Window timing
@@ -89,9 +109,12 @@ module sequencer #(
     // edge that reads the window's last decision sees WINDOW_CYCLES + 1.
     // FAILED keeps injection on but holds the integrator, so the codes stay at
     // the end that failed.
-    assign tracking      = armed && count >= HOLD && (state == INJECT || state == LOCKED);
+    // A wake or a hop runs the gear: after a wake the integrator waits only for
+    // the release to settle, and a hop sets count back to that hold so that
+    // tracking goes on without a pause.
+    assign tracking      = armed && count >= (geared ? HOLD_WOKE : HOLD) && (state == INJECT || state == LOCKED);
     assign track_enable  = tracking;
-    assign track_gear    = tracking && woke && state == INJECT && count < GEAR_END;
+    assign track_gear    = tracking && geared && count < GEAR_END;
     assign detect_enable = tracking;
     assign decision      = armed && count == DECISION;
     assign failed_next   = failed_d;
@@ -100,13 +123,27 @@ module sequencer #(
     assign fine_kept = lead ? fine & ~(8'd1 << bit_index) : fine;
     assign outward   = (band == 7'd0 && fine_kept == 8'd0 && lead) || (band == 7'd127 && fine_kept == 8'd255 && !lead);
 
-    assign hop_down = fine == 8'd0 && band != 7'd0;
-    assign hop_up   = fine == 8'd255 && band != 7'd127;
-    assign hop_band = hop_down ? band - 7'd1 : band + 7'd1;
-    assign hop_old  = hop_age[AGE_BITS-1];
+    assign hop_down   = fine == 8'd0 && band != 7'd0;
+    assign hop_up     = fine == 8'd255 && band != 7'd127;
+    assign hop_upward = hop_up;
+    assign hop_band   = hop_down ? band - 7'd1 : band + 7'd1;
+    assign hop_old    = hop_age[AGE_BITS-1];
+    assign hop_to     = learn_up ? hop_from + 7'd1 : hop_from - 7'd1;
+    assign hop_recent = hopped && hop_age <= HOP_WINDOW;
 
-    // The fine code went on past the code the hop loaded, so the ring followed into the band hopped to
-    assign hop_followed = (hop_from > band) ? fine < 8'(HOP_FINE) : fine > HOP_UP_FINE;
+    // Ends of a fine search. A search that ends at a fine end moves one band
+    // that way and searches again, since a band's fine range can end short of
+    // the next band's middle code. After a hop, the end toward the band it came
+    // from means the ring lies in a gap between the two bands' ranges.
+    assign fine_end    = fine_kept == 8'd0 || fine_kept == 8'd255;
+    assign toward_from = (hop_from < band) == (fine_kept == 8'd0);
+
+    // The codes at the outer end of the range, past which no search can help
+    assign beyond = (band == 7'd0 && fine == 8'd0) || (band == 7'd127 && fine == 8'd255);
+
+    // The distance the loop settled to after a hop, once the detector sees a settled window at the band hopped to
+    assign learn          = learning && steady && band == hop_to && (state == INJECT || state == LOCKED);
+    assign learn_distance = learn_up ? 8'd255 - fine : fine;
 
     // ---------------------------------------------------------------------------
     // Next state
@@ -125,7 +162,13 @@ module sequencer #(
         hop_from_d  = hop_from;
         hop_age_d   = hop_old ? hop_age : hop_age + 1'b1;
         hopped_d    = hopped;
-        woke_d      = woke;
+        geared_d    = geared;
+        learning_d      = learning && !learn;
+        learn_pattern_d = learn_pattern;
+        learn_up_d      = learn_up;
+        recover_d   = recover;
+        moves_d     = moves;
+        retried_d   = retried;
 
         band_load    = 1'b0;
         band_next    = band;
@@ -148,6 +191,9 @@ module sequencer #(
             inj_d        = 1'b0;
             restart_d    = 1'b1;
             detect_clear = 1'b1;
+            recover_d    = 1'b0;
+            retried_d    = 1'b0;
+            learning_d   = 1'b0;
 
         // Cold start or wake, bias first
         end else if (state == IDLE || state == STANDBY || (state == START && take)) begin
@@ -166,10 +212,10 @@ module sequencer #(
                 if (valid && !take) begin
                     inj_d     = 1'b1;
                     fine_load = 1'b1;
-                    woke_d    = state == STANDBY;
+                    geared_d  = state == STANDBY;
                 end else begin
                     inj_d       = 1'b0;
-                    woke_d      = 1'b0;
+                    geared_d    = 1'b0;
                     failed_d    = 1'b0;
                     discard     = 1'b1;
                     band_load   = 1'b1;
@@ -177,6 +223,7 @@ module sequencer #(
                     fine_load   = 1'b1;
                     fine_next   = MIDSCALE;
                     bit_index_d = 3'd6;
+                    moves_d     = '0;
                 end
 
                 if (ARM_CYCLES == 0) begin
@@ -187,24 +234,17 @@ module sequencer #(
                 end
             end
 
-        // New search with the bias already on
-        // A loss within the window of a hop fails instead of searching into the same gap again. The codes left are
-        // the nearest to the ring that the loop reached: the band hopped to if the fine code went on past the code
-        // the hop loaded, otherwise the end of the band it left.
-        end else if (lose && !take && hopped && hop_age <= HOP_WINDOW) begin
+        // A loss at the outer end of the range fails without a search, since no code is left to try
+        end else if (lose && !take && beyond) begin
             state_d      = FAILED;
             failed_d     = 1'b1;
-            woke_d       = 1'b0;
+            geared_d     = 1'b0;
             discard      = 1'b1;
             detect_clear = 1'b1;
-            if (!hop_followed) begin
-                band_load = 1'b1;
-                band_next = hop_from;
-                fine_load = 1'b1;
-                fine_next = (hop_from < band) ? 8'd255 : 8'd0;
-            end
+            learning_d   = 1'b0;
 
-        end else if (take || lose) begin
+        // New search with the bias already on, after a new ratio or a recovery that lost lock again
+        end else if (take || (lose && retried)) begin
             state_d      = BAND;
             armed_d      = 1'b0;
             count_d      = '0;
@@ -213,7 +253,10 @@ module sequencer #(
             inj_d        = 1'b0;
             failed_d     = 1'b0;
             hopped_d     = 1'b0;
-            woke_d       = 1'b0;
+            geared_d     = 1'b0;
+            recover_d    = 1'b0;
+            retried_d    = 1'b0;
+            learning_d   = 1'b0;
             discard      = 1'b1;
             detect_clear = 1'b1;
             band_load    = 1'b1;
@@ -221,6 +264,24 @@ module sequencer #(
             fine_load    = 1'b1;
             fine_next    = MIDSCALE;
             bit_index_d  = 3'd6;
+            moves_d      = '0;
+
+        // Recovery: a fine search at the kept band, and at most RECOVER_MOVES bands on either side
+        end else if (lose) begin
+            state_d      = FINE;
+            armed_d      = 1'b0;
+            count_d      = '0;
+            ring_d       = 1'b0;
+            restart_d    = 1'b1;
+            inj_d        = 1'b0;
+            geared_d     = 1'b0;
+            recover_d    = 1'b1;
+            moves_d      = '0;
+            discard      = 1'b1;
+            detect_clear = 1'b1;
+            fine_load    = 1'b1;
+            fine_next    = MIDSCALE;
+            bit_index_d  = 3'd7;
 
         // Arming edge, one edge after the stop
         end else if (!armed && state != START) begin
@@ -275,35 +336,76 @@ module sequencer #(
                             fine_next = fine_kept;
                             inj_d     = 1'b1;
                             if (outward) begin
-                                state_d  = FAILED;
-                                failed_d = 1'b1;
+                                state_d   = FAILED;
+                                failed_d  = 1'b1;
+                                recover_d = 1'b0;
+                            end else if (recover && fine_end && hop_recent) begin
+                                state_d    = FAILED;
+                                failed_d   = 1'b1;
+                                recover_d  = 1'b0;
+                                learning_d = 1'b0;
+                                if (toward_from) begin
+                                    band_load = 1'b1;
+                                    band_next = hop_from;
+                                    fine_next = (hop_from < band) ? 8'd255 : 8'd0;
+                                end
+                            end else if (fine_end && moves != MOVES_LAST) begin
+                                inj_d       = 1'b0;
+                                moves_d     = moves + 2'd1;
+                                band_load   = 1'b1;
+                                band_next   = (fine_kept == 8'd0) ? band - 7'd1 : band + 7'd1;
+                                fine_next   = MIDSCALE;
+                                bit_index_d = 3'd7;
+                            end else if (recover && fine_end) begin
+                                state_d     = BAND;
+                                inj_d       = 1'b0;
+                                recover_d   = 1'b0;
+                                moves_d     = '0;
+                                hopped_d    = 1'b0;
+                                learning_d  = 1'b0;
+                                band_load   = 1'b1;
+                                band_next   = 7'd64;
+                                fine_next   = MIDSCALE;
+                                bit_index_d = 3'd6;
                             end else begin
-                                state_d = INJECT;
-                                store   = 1'b1;
+                                state_d   = INJECT;
+                                store     = 1'b1;
+                                retried_d = recover;
+                                recover_d = 1'b0;
                             end
                         end
                     end
                 end
 
                 INJECT: begin
-                    if (declare)
-                        state_d = LOCKED;
+                    if (declare) begin
+                        state_d   = LOCKED;
+                        retried_d = 1'b0;
+                    end
                 end
 
-                // The fine code moves one band step the other way, and injection and tracking stay on
+                // The fine code moves one band step the other way by the distance kept for that band-bit
+                // pattern, and injection and tracking stay on
                 LOCKED: begin
                     if (tracking && (hop_down || hop_up)) begin
-                        band_load  = 1'b1;
-                        band_next  = hop_band;
-                        fine_load  = 1'b1;
-                        fine_next  = hop_down ? 8'(HOP_FINE) : HOP_UP_FINE;
-                        hop_from_d = band;
-                        hop_age_d  = '0;
-                        hopped_d   = 1'b1;
+                        band_load       = 1'b1;
+                        band_next       = hop_band;
+                        fine_load       = 1'b1;
+                        fine_next       = hop_down ? hop_distance : 8'd255 - hop_distance;
+                        hop_from_d      = band;
+                        hop_age_d       = '0;
+                        hopped_d        = 1'b1;
+                        geared_d        = 1'b1;
+                        count_d         = HOLD_WOKE;
+                        learning_d      = 1'b1;
+                        learn_pattern_d = hop_pattern;
+                        learn_up_d      = hop_up;
                         // A return within the window fails on the codes it hopped to
                         if (hopped && hop_band == hop_from && hop_age <= HOP_WINDOW) begin
                             state_d      = FAILED;
                             failed_d     = 1'b1;
+                            geared_d     = 1'b0;
+                            learning_d   = 1'b0;
                             discard      = 1'b1;
                             detect_clear = 1'b1;
                         end
@@ -333,7 +435,13 @@ module sequencer #(
             hop_from  <= '0;
             hop_age   <= '0;
             hopped    <= 1'b0;
-            woke      <= 1'b0;
+            geared    <= 1'b0;
+            learning      <= 1'b0;
+            learn_pattern <= '0;
+            learn_up      <= 1'b0;
+            recover   <= 1'b0;
+            moves     <= '0;
+            retried   <= 1'b0;
         end else begin
             state     <= state_d;
             armed     <= armed_d;
@@ -347,7 +455,13 @@ module sequencer #(
             hop_from  <= hop_from_d;
             hop_age   <= hop_age_d;
             hopped    <= hopped_d;
-            woke      <= woke_d;
+            geared    <= geared_d;
+            learning      <= learning_d;
+            learn_pattern <= learn_pattern_d;
+            learn_up      <= learn_up_d;
+            recover   <= recover_d;
+            moves     <= moves_d;
+            retried   <= retried_d;
         end
     end
 

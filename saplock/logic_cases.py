@@ -12,7 +12,7 @@ from cocotb.triggers import Timer
 
 from saplock import model
 from saplock.logicbench import (COLD_LIMIT, DRIFT_GRID, DRIFT_STEPS, DRIFT_TOP, HOP_CYCLES, RATIO_BUDGET,
-                                RELOCK_LIMIT, WAKE_PHASES, WAKE_RUN)
+                                RELOCK_LIMIT, STEP_SIZES, WAKE_PHASES, WAKE_RUN)
 
 PERIOD_PS = 4000
 OUTPUTS = ("band", "fine", "n", "bias_en", "ring_en", "inj_en", "restart", "locked", "lost", "cal_fail")
@@ -334,6 +334,21 @@ def searched(entries):
     return len(releases(entries, injection=0)) >= 15
 
 
+def recovered(entries, band):
+    """A recovery without a band search: fine searches of 8 windows each, released with injection off at the kept
+    band or its neighbours, and no more."""
+    windows = releases(entries, injection=0)
+    return bool(windows) and len(windows) % 8 == 0 and len(windows) <= 24 and \
+        all(abs(entry["band"] - band) <= 2 for entry in windows)
+
+
+def recovery_text(entries, band):
+    """How the loop searched after a loss, for a case's reason."""
+    windows = releases(entries, injection=0)
+    bands = sorted({entry["band"] for entry in windows})
+    return f"{len(windows)} search windows at bands {bands} against the kept band {band}"
+
+
 def final_state(bench, entries, ratio=None):
     """Reasons why the loop is not locked and held on the tap_p point at the end."""
     last = entries[-1]
@@ -403,7 +418,7 @@ async def case_wake_kept(bench, limit):
 
 async def case_wake_off(bench, limit, scale, stuck=None):
     await cold(bench, 18)
-    await after_lock(bench)
+    band = (await after_lock(bench))[-1]["band"]
     bench.stuck = dict(stuck or {})
     await bench.step([(0.5, "standby", 1)])
     bench.ring.scale = scale
@@ -411,16 +426,17 @@ async def case_wake_off(bench, limit, scale, stuck=None):
     await bench.run(STANDBY_CYCLES - 1)
     first = bench.cycle
     await bench.step([(0.5, "standby", 0)])
-    await bench.run(limit - 1, until=lambda entry: searched(bench.since(first)) and entry["locked"])
+    await bench.run(limit - 1, until=lambda entry: releases(bench.since(first), injection=0) and entry["locked"])
     entries = bench.since(first) + await after_lock(bench)
     lost = [entry["cycle"] - first for entry in entries if entry["lost"]]
     locked = [entry["cycle"] - first for entry in entries if entry["locked"]]
     expect(lost, "lost never rose after wake" + (f"; locked was declared {locked[0]} cycles after wake" if locked else "")
            + f"; {slips(entries)}")
-    expect(searched(entries), f"no new search after lost rose {lost[0]} cycles after wake")
+    expect(recovered(entries, band), f"lost rose {lost[0]} cycles after wake, then {recovery_text(entries, band)}")
     reasons = final_state(bench, entries, 18)
     expect(not reasons, "; ".join(reasons))
-    return f"lost {lost[0]} cycles after wake, searched, locked again"
+    again = next(cycle for cycle in locked if cycle > lost[0])
+    return f"lost {lost[0]} cycles after wake, {recovery_text(entries, band)}, locked again {again} cycles after wake"
 
 
 async def case_ratio_in_standby(bench, limit):
@@ -546,7 +562,7 @@ async def case_search_short(bench, limit):
     bench.drift = lambda cycle: scale
     released = await bench.reset(18)
     await bench.run(limit, until=lambda entry: entry["locked"] or entry["lost"])
-    ended = [entry for entry in bench.since(0) if entry["inj_en"] and entry["band"] == band and entry["fine"] >= 254]
+    ended = [entry for entry in bench.since(0) if entry["band"] == band and entry["fine"] >= 254]
     expect(ended, f"the search did not end at the top of band {band}")
     last = bench.history[-1]
     expect(last["locked"], f"not locked within {limit} cycles of reset release: the search ended at band {band} "
@@ -695,8 +711,9 @@ async def case_second_point(bench, limit):
         elif moved and not bench.ring.release_extra:
             break
     expect(moved, "INJECT never started")
+    band = bench.history[-1]["band"]
     first = bench.cycle
-    await bench.run(limit, until=lambda entry: searched(bench.since(first)) and entry["locked"])
+    await bench.run(limit, until=lambda entry: releases(bench.since(first), injection=0) and entry["locked"])
     entries = bench.since(first)
     lost = [entry["cycle"] - first for entry in entries if entry["lost"]]
     locked = [entry["cycle"] - first for entry in entries if entry["locked"]]
@@ -704,10 +721,98 @@ async def case_second_point(bench, limit):
     if not lost:
         raise Miss("lost never rose" + (f"; locked was declared {locked[0]} cycles after the release" if locked else "")
                    + f"; {slips(entries)}")
-    expect(searched(entries), f"no new search after lost rose {lost[0]} cycles after the release")
+    expect(recovered(entries, band), f"lost rose {lost[0]} cycles after the release, then "
+                                     f"{recovery_text(entries, band)}")
     reasons = final_state(bench, entries, 18)
     expect(not reasons, "; ".join(reasons))
-    return f"lost {lost[0]} cycles after the release, searched, locked on the tap_p point"
+    return f"lost {lost[0]} cycles after the release, {recovery_text(entries, band)}, locked on the tap_p point"
+
+
+def within_cycle(entries, limit=PHASE_LIMIT):
+    """The cycle of the first pulse from which every edge to the end of entries lies within limit of the reference
+    grid, as it arrives and after its correction, whatever the logic's flags say, or None."""
+    found = None
+    for entry in entries:
+        inside = entry["arrival"] is not None and max(abs(entry["arrival"]), abs(entry["corrected"])) <= limit
+        if inside and found is None:
+            found = entry["cycle"]
+        elif not inside:
+            found = None
+    return found
+
+
+def right_codes(bench, entry, ratio=18, spread=2):
+    """The codes' free period, scaled as the ring now runs, lies within spread fine LSB of ratio times the
+    reference period."""
+    p = bench.parameters
+    period = p.period(entry["band"], entry["fine"]) * bench.ring.scale
+    return abs(period - model.T_REF / ratio) <= spread * p.fine_step(entry["band"], entry["fine"]) * bench.ring.scale
+
+
+async def case_ring_step(bench, limit, step):
+    """A step of the ring's free period by step (a fraction, positive slow) while locked: lost, a recovery at the
+    kept band or next to it without a band search, and locked again at codes that fit the stepped ring."""
+    await cold(bench, 18)
+    band = (await after_lock(bench))[-1]["band"]
+    scale = bench.ring.scale * (1 + step)
+    bench.drift = lambda cycle: scale
+    first = bench.cycle
+    await bench.run(limit, until=lambda entry: releases(bench.since(first), injection=0) and entry["locked"])
+    entries = bench.since(first)
+    lost = [entry["cycle"] - first for entry in entries if entry["lost"]]
+    locked = [entry["cycle"] - first for entry in entries if entry["locked"] and entry["cycle"] - first > (lost or [0])[0]]
+    entries += await after_lock(bench)
+    expect(lost, f"lost never rose after a ring step of {step * 100:+.1f}%; {slips(entries)}")
+    expect(locked, f"not locked again within {limit} cycles of the step; {recovery_text(entries, band)}")
+    expect(recovered(entries, band), f"lost rose {lost[0]} cycles after the step, then {recovery_text(entries, band)}")
+    expect(not any(entry["cal_fail"] for entry in entries), "cal_fail was set")
+    reasons = final_state(bench, entries, 18)
+    expect(not reasons, "; ".join(reasons))
+    last = entries[-1]
+    expect(right_codes(bench, last), f"the codes end at band {last['band']} fine {last['fine']}, whose period is "
+                                     f"{(bench.parameters.period(last['band'], last['fine']) * scale * 18 / model.T_REF - 1) * 100:+.3f}% "
+                                     "off the target")
+    back = within_cycle(entries)
+    expect(back is not None, "the phase error never settles within 10 ps after the recovery")
+    return (f"lost {lost[0]} cycles after the step, {recovery_text(entries, band)}, within 10 ps "
+            f"{back - first} and locked {locked[0]} cycles after the step at band {last['band']} fine {last['fine']}")
+
+
+async def case_three_hops(bench, limit, share=0.5):
+    """A drift at share of the tracking slew, ring getting faster, across three band hops, then held for the hop
+    window and turned until three hops back: no loss of lock, no cal_fail, and held at the end."""
+    await cold(bench, 18)
+    entry = (await after_lock(bench))[-1]
+    start, first = entry["band"], bench.cycle
+    slew = fine_rate(bench, entry) / 2**model.FRAC
+    hops = []
+
+    def hopped(entry, toward):
+        previous = bench.history[-2]
+        if entry["band"] != previous["band"]:
+            hops.append((entry["cycle"] - first, previous["band"], entry["band"]))
+        return entry["lost"] or entry["cal_fail"] or (len([hop for hop in hops if (hop[2] - hop[1]) == toward]) >= 3)
+
+    await ramp(bench, -share * slew, limit, lambda entry: hopped(entry, 1))
+    hold(bench)
+    await bench.run(HOP_CYCLES + 64)
+    await ramp(bench, share * slew, limit - (bench.cycle - first), lambda entry: hopped(entry, -1))
+    hold(bench)
+    entries = bench.since(first) + await after_lock(bench, 256)
+    path = ", ".join(f"{hop[1]} to {hop[2]} at {hop[0]}" for hop in hops)
+    lost = [entry["cycle"] - first for entry in entries if entry["lost"]]
+    failed = [entry["cycle"] - first for entry in entries if entry["cal_fail"]]
+    if lost:
+        raise Miss(f"lost rose {lost[0]} cycles into the drift (hops {path})")
+    if failed:
+        raise Miss(f"cal_fail rose {failed[0]} cycles into the drift (hops {path})")
+    ups = sum(hop[2] > hop[1] for hop in hops)
+    downs = len(hops) - ups
+    expect(ups == 3 and downs == 3, f"{ups} hops up and {downs} down within {limit} cycles (hops {path})")
+    expect(entries[-1]["band"] == start, f"the band ends at {entries[-1]['band']}, not {start}")
+    reasons = final_state(bench, entries, 18)
+    expect(not reasons, "; ".join(reasons))
+    return f"hops {path}, locked throughout"
 
 
 CASE_RUNS = {
@@ -731,6 +836,10 @@ CASE_RUNS = {
     "reset_in_band": case_reset_in_band,
     "standby_in_fine": case_standby_in_fine,
     "second_point": case_second_point,
+    "three_hops": case_three_hops,
+    **{f"step_{corner}_{'p' if step > 0 else 'm'}{abs(step) * 1000:.0f}":
+       (lambda bench, limit, step=step: case_ring_step(bench, limit, step))
+       for corner in ("slow", "fast") for step in STEP_SIZES for step in (step, -step)},
 }
 
 
@@ -757,7 +866,8 @@ async def logic_cases(dut):
     for case in CASES:
         if chosen and case.name not in chosen.split(","):
             continue
-        bench.ring = model.Ring(parameters, noise)
+        bench.parameters = model.load(model.CASES / f"model_{case.corner}.json") if case.corner else parameters
+        bench.ring = model.Ring(bench.parameters, noise)
         bench.acting, bench.drift, bench.history, bench.stuck = None, None, [], {}
         dut._log.info(f"case {case.name}: expect {case.expected} (limit {case.limit} cycles)")
         first = bench.cycle

@@ -23,12 +23,13 @@ WAKE_PHASES = (0.1, 0.5, 0.9)
 WAKE_RUN = 80                # cycles run after each wake of the relock figures
 RELOCK_LIMIT = 40            # the relock row's limit, which the drift search holds to
 # Standby drifts of the relock figure, in hold ranges at the ratio (positive is a fast ring)
-DRIFT_GRID = (0.0, 0.5, -0.5, 1.0, -1.0)
+DRIFT_GRID = (0.0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5)
 DRIFT_TOP = 2.0              # the drift search spans 0 to this many hold ranges in DRIFT_STEPS halvings
 DRIFT_STEPS = 4
 # Cycles of one ratio's figures after which no further wake is tried, about 1.5 times what the committed
 # parameters need, so that a faulty design costs the blocks bench a bounded time
 RATIO_BUDGET = 12000
+STEP_SIZES = (0.002, 0.005, 0.01)     # ring steps of the recovery cases, as fractions of the period
 HOP_CYCLES = 8192            # the logic's hop window, within which a hop back sets cal_fail
 
 
@@ -38,6 +39,7 @@ class Case:
     expected: str
     limit: int               # reference cycles from the case's trigger
     known_miss: str = ""     # why the design misses this case, for a case listed as a miss
+    corner: str = ""         # the committed fit of this corner instead of the bench's parameters
 
 
 # The design's expectations, each checked on the logic's outputs and on the model's ring
@@ -48,12 +50,12 @@ CASES = [
                           "the tap_p point", COLD_LIMIT),
     Case("wake_kept", "codes kept through standby: phase error within 10 ps of its final mean within 40 cycles of "
                       "wake, band kept, no search window, no lost or cal_fail, locked again and held", 200),
-    Case("wake_fast", "ring 1% fast of its kept frequency on wake: lost, a new search, locked again and held, no "
-                      "cal_fail", 1500),
-    Case("wake_slow", "ring 1% slow of its kept frequency on wake: lost, a new search, locked again and held, no "
-                      "cal_fail", 1500),
-    Case("wake_outside_stuck", "window flag stuck low, ring 1.5% fast of its kept frequency on wake: lost, a new "
-                               "search, locked again and held, no cal_fail", 1500,
+    Case("wake_fast", "ring 1% fast of its kept frequency on wake: lost, a fine search at the kept band and no band "
+                      "search, locked again and held, no cal_fail", 1500),
+    Case("wake_slow", "ring 1% slow of its kept frequency on wake: lost, a fine search at the kept band and no band "
+                      "search, locked again and held, no cal_fail", 1500),
+    Case("wake_outside_stuck", "window flag stuck low, ring 1.5% fast of its kept frequency on wake: lost, a fine "
+                               "search at the kept band, locked again and held, no cal_fail", 1500,
          "the ring beats with the fine code within 2 LSB of its kept code and late turning, so only the window flag "
          "tells a beat from lock"),
     Case("ratio_in_standby", "ratio 18 changed to 12 in standby: a new search on wake, locked and held at n = 12, no "
@@ -66,10 +68,8 @@ CASES = [
                            "without a search, and the codes left at band 0 and fine 0, the nearest the loop reached",
          16000),
     Case("search_short", "ratio times the reference between the top of a band whose fine range ends short of the next "
-                         "band's middle and that middle: the search ends at the top fine code, locked and held at "
-                         "that band or the next, no lost or cal_fail", COLD_LIMIT,
-         "the fine code saturates at 255 with late one-sided, so lock is never declared, lost rises after "
-         "2048 cycles and the same search repeats; a hop from there lands beyond the hold range"),
+                         "band's middle and that middle: the fine search reaches the top fine code, moves on, and "
+                         "locks and holds at that band or the next, no lost or cal_fail", COLD_LIMIT),
     Case("band_gap", "a gap of 0.5% between the lock band's fine range and the next band's, and a drift that forces "
                      "a hop into it: the hop returns to the band just left and sets cal_fail", 30000),
     Case("range_slow", "ring 5% slower than the target at its fastest code: cal_fail, band 0 and fine 0 at the end, "
@@ -84,8 +84,15 @@ CASES = [
                           "lock within the limit of release, no cal_fail", COLD_LIMIT),
     Case("standby_in_fine", "standby in the middle of FINE: a whole search from the middle band on wake, locked and "
                             "held within the limit, no cal_fail", COLD_LIMIT),
-    Case("second_point", "INJECT released on the tap_n point, half a ring cycle off: lost, a new search, locked at "
-                         "the end on the tap_p point with the divider's edge there", 1500),
+    Case("three_hops", "drift at half the tracking slew across three band hops, held for the hop window, then back "
+                       "across three: no lost or cal_fail, the band back where it started, locked and held", 80000),
+    *[Case(f"step_{corner}_{'p' if step > 0 else 'm'}{abs(step) * 1000:.0f}",
+           f"ring period stepped {step * 100:+.1f}% in lock at {corner}: lost, a fine search at the kept band or "
+           "next to it and no band search, locked again at codes within 2 LSB of the stepped ring's, no cal_fail",
+           1500, corner=corner)
+      for corner in ("slow", "fast") for size in STEP_SIZES for step in (size, -size)],
+    Case("second_point", "INJECT released on the tap_n point, half a ring cycle off: lost, a fine search at the kept "
+                         "band, locked at the end on the tap_p point with the divider's edge there", 1500),
 ]
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "saplock_logic"
 WRAPPER = "saplock_cosim"
-LOGIC = ["track.sv", "registers.sv", "lock_detect.sv", "sequencer.sv", "saplock_logic.sv"]
+LOGIC = ["track.sv", "registers.sv", "lock_detect.sv", "hop_table.sv", "sequencer.sv", "saplock_logic.sv"]
 RESET_BENCH = "reset_tb"
 LOGIC_BENCH = "logic_tb"
 

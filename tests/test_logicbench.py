@@ -16,7 +16,7 @@ from saplock import logic_cases  # noqa: E402
 
 
 def wakes(cycles):
-    """Fifteen wakes over the drift grid and the phases, all at 6 cycles but the given {index: cycles}."""
+    """Twenty-one wakes over the drift grid and the phases, all at 6 cycles but the given {index: cycles}."""
     grid = [(share, phase) for phase in logicbench.WAKE_PHASES for share in logicbench.DRIFT_GRID]
     return [{"drift_share": share, "phase": phase, "cycles": cycles.get(k, 6)} for k, (share, phase) in enumerate(grid)]
 
@@ -81,7 +81,7 @@ def test_figures_with_a_missing_ratio_wake_or_drift_fail():
     with pytest.raises(logicbench.LogicBenchError, match="ratios"):
         logicbench.relock_figures(data, [12, 13, 18])
     data["ratios"][1]["relock"] = data["ratios"][1]["relock"][:4]
-    with pytest.raises(logicbench.LogicBenchError, match="4 wakes, 15 expected"):
+    with pytest.raises(logicbench.LogicBenchError, match="4 wakes, 21 expected"):
         logicbench.relock_figures(data, [12, 18])
     data = figures_data({12: 1.2, 18: 1.3}, {12: {}, 18: {}})
     del data["ratios"][0]["relock_drift_slow_pct"]

@@ -150,18 +150,29 @@ MUTATIONS = {
     "hop_window": ("sequencer.sv", "HOP_WINDOW = AGE_BITS'(HOP_CYCLES - 1)", "HOP_WINDOW = AGE_BITS'(HOP_CYCLES / 8)", "gap"),
     "hop_window_long": ("sequencer.sv", "HOP_WINDOW = AGE_BITS'(HOP_CYCLES - 1)",
                         "HOP_WINDOW = AGE_BITS'(2 * HOP_CYCLES - 1)", "product"),
-    "gap_search": ("sequencer.sv", "end else if (lose && !take && hopped && hop_age <= HOP_WINDOW) begin",
+    "gap_search": ("sequencer.sv", "end else if (recover && fine_end && hop_recent) begin",
                    "end else if (1'b0) begin", "gap_product"),
     "gap_end": ("sequencer.sv", "fine_next = (hop_from < band) ? 8'd255 : 8'd0;",
                 "fine_next = (hop_from < band) ? 8'd0 : 8'd255;", "gap_product"),
-    "gear_off": ("sequencer.sv", "woke_d    = state == STANDBY;", "woke_d    = 1'b0;", "product"),
-    "gear_long": ("sequencer.sv", "GEAR_END    = 8'(HOLD_CYCLES + GEAR_CYCLES)",
-                  "GEAR_END    = 8'(HOLD_CYCLES + GEAR_CYCLES + 1)", "gear_whole"),
+    "gear_off": ("sequencer.sv", "geared_d  = state == STANDBY;", "geared_d  = 1'b0;", "product"),
+    "gear_long": ("sequencer.sv", "GEAR_END    = 8'(WAKE_HOLD + GEAR_CYCLES)",
+                  "GEAR_END    = 8'(WAKE_HOLD + GEAR_CYCLES + 1)", "gear_whole"),
+    "wake_hold_long": ("sequencer.sv", "HOLD_WOKE   = 8'(WAKE_HOLD)", "HOLD_WOKE   = 8'(HOLD_CYCLES)", "product"),
+    "recovery_whole": ("sequencer.sv", "end else if (take || (lose && retried)) begin",
+                       "end else if (take || lose) begin", "product"),
+    "recovery_again": ("sequencer.sv", "end else if (take || (lose && retried)) begin",
+                       "end else if (take) begin", "product"),
+    "learn_off": ("sequencer.sv", "assign learn          = learning && steady",
+                  "assign learn          = 1'b0 && steady", "product"),
+    "learn_sense": ("sequencer.sv", "assign learn_distance = learn_up ? 8'd255 - fine : fine;",
+                    "assign learn_distance = learn_up ? fine : 8'd255 - fine;", "product"),
+    "pattern_bit": ("hop_table.sv", "for (int bit_index = 5; bit_index >= 0; bit_index--)",
+                    "for (int bit_index = 5; bit_index >= 1; bit_index--)", "product"),
     "outward": ("sequencer.sv", "fine_kept == 8'd255 && !lead", "fine_kept == 8'd255 && lead", "product"),
     "lost_count": ("lock_detect.sv", "RUN_BITS'(LOST_CYCLES - 1)", "RUN_BITS'(LOST_CYCLES)", "product"),
     "outside_count": ("lock_detect.sv", "FAR_BITS'(OUTSIDE_CYCLES - 1)", "FAR_BITS'(OUTSIDE_CYCLES)", "product"),
     "outside_window": ("lock_detect.sv", "if (outside) begin", "if (1'b0) begin", "product"),
-    "outside_declare": ("lock_detect.sv", "!locked && !outside && near", "!locked && near", "product"),
+    "outside_declare": ("lock_detect.sv", "started && !outside && near", "started && near", "product"),
     "outside_in_hold": ("sequencer.sv", "assign detect_enable = tracking;",
                         "assign detect_enable = armed && count >= HOLD - 1 && (state == INJECT || state == LOCKED);",
                         "product"),
@@ -194,7 +205,7 @@ def test_synthesis_has_no_latch(tmp_path):
     cells = rtl.synthesise(tmp_path)
     assert not rtl.latches(cells), cells
     flops = sum(count for kind, count in cells.items() if "DFF" in kind)
-    assert 80 <= flops <= 130, cells
+    assert 220 <= flops <= 270, cells
 
 
 def test_latch_check_catches_an_incomplete_branch(tmp_path):

@@ -10,6 +10,9 @@
 `ifndef TRACK_HOLD
 `define TRACK_HOLD 16
 `endif
+`ifndef WAKE_HOLD
+`define WAKE_HOLD 4
+`endif
 `ifndef TRACK_FRAC
 `define TRACK_FRAC 5
 `endif
@@ -37,6 +40,7 @@ module logic_tb;
     localparam int PERIOD   = 4000;
     localparam int ARM      = `ARM_CYCLES;
     localparam int HOLD     = `TRACK_HOLD;
+    localparam int WAKE     = `WAKE_HOLD;
     localparam int FRAC     = `TRACK_FRAC;
     localparam int GEAR     = `GEAR_CYCLES;
     localparam int SETTLE   = `GEAR_SETTLE;
@@ -46,12 +50,12 @@ module logic_tb;
     localparam int OUTSIDE  = `OUTSIDE_CYCLES;
     localparam int WINDOW   = 16;
     localparam int SPACING  = WINDOW + 3;
-    localparam int HOP_FINE = 113;
     localparam int HOP_AGE  = 8192;
     localparam int WINDOWS  = 15;
+    localparam int RECOVERY = 8;
 
     // Drift rates in edges per fine LSB. Tracking slews one LSB in 2^FRAC
-    // decisions, and a return hop needs 255 - HOP_FINE LSB of travel.
+    // decisions, and a return hop needs about 140 LSB of travel.
     localparam int DRIFT_OUT  = 64;
     localparam int DRIFT_SLOW = 96;
     localparam int DRIFT_FAST = 36;
@@ -154,6 +158,7 @@ module logic_tb;
 
     bit  running = 1'b0;
     int  age = 0;
+    int  hold_edges = HOLD;
     bit  stable = 1'b0;
     int  stop_pulse = 0;
     logic [6:0] release_band;
@@ -178,6 +183,19 @@ module logic_tb;
 
     function automatic int ring_error(logic [6:0] band_code, logic [7:0] fine_code, logic [4:0] ratio_code);
         return int'(band_code) * band_step + int'(fine_code) - target(ratio_code);
+    endfunction
+
+    // Distance that a hop between bands lower and lower + 1 loads, from the logic's reset tables
+    function automatic int pattern_of(int lower);
+        int count = 0;
+        while (count < 6 && lower[count])
+            count++;
+        return count;
+    endfunction
+
+    function automatic int reset_distance(int lower, bit up);
+        logic [55:0] table_bits = up ? dut.HOP_UP : dut.HOP_DOWN;
+        return int'(table_bits[8 * pattern_of(lower) +: 8]);
     endfunction
 
     function automatic bit ring_slow(logic [6:0] band_code, logic [7:0] fine_code, logic [4:0] ratio_code);
@@ -211,6 +229,7 @@ module logic_tb;
             slipped      = 1'b0;
             release_band = band;
             release_fine = fine;
+            hold_edges   = dut.control.geared ? WAKE : HOLD;
             expect_true("restart is low at the release", restart === 1'b0);
             if (inj_en === 1'b1) begin
                 inject_releases++;
@@ -247,10 +266,10 @@ module logic_tb;
         else
             next_late = wrong_point ? 1'b1 : slow;
 
-        // The edge at age HOLD - 1 is sampled by the first tracking edge
+        // The edge at the age of the hold less one is sampled by the first tracking edge
         if (force_outside)
             next_outside = outside_value;
-        else if (!running || inj_en !== 1'b1 || age < HOLD - 1)
+        else if (!running || inj_en !== 1'b1 || age < hold_edges - 1)
             next_outside = $random(seed);
         else
             next_outside = slipped || wrong_point;
@@ -306,6 +325,15 @@ module logic_tb;
         expect_equal({what, ": fine found"}, fine, fine_wanted);
     endtask
 
+    // A recovery: one fine search at the kept band, 8 windows 19 edges apart
+    task automatic expect_recovery(string what, int band_wanted, int fine_wanted);
+        expect_equal({what, ": search windows"}, search_releases, RECOVERY);
+        expect_equal({what, ": badly timed windows"}, window_faults, 0);
+        expect_equal({what, ": codes moved inside a window"}, moved_in_window, 0);
+        expect_equal({what, ": band found"}, band, band_wanted);
+        expect_equal({what, ": fine found"}, fine, fine_wanted);
+    endtask
+
     // Tracking held for HOLD edges after the release, then the code steps down on late
     task automatic expect_hold(string what, int release_edge, int code);
         int change = release_edge + HOLD + DOWN_STEPS - 1;
@@ -334,7 +362,7 @@ module logic_tb;
         hold_lsb    = 1 << 20;
         force_late  = 1'b1;
         force_value = 1'b1;
-        while (pulse < release_edge + HOLD) begin
+        while (pulse < release_edge + WAKE) begin
             expect_equal($sformatf("%s: fine held at edge %0d", what, pulse), fine, code);
             step();
         end
@@ -580,21 +608,33 @@ module logic_tb;
 
     // Up at half the tracking slew, back at a third of it after the hop window
     task automatic hop_cases;
-        int edges, start_band;
+        int edges, start_band, pattern;
 
+        // The distance kept for the first hop is set 3 LSB short of the stand-in's band step, so that learning
+        // shows whatever the reset tables hold
         start_band = band;
+        pattern    = pattern_of(start_band);
+        dut.hops.up_codes[pattern] = 110;
         clear_windows();
         drift(+1, DRIFT_OUT, start_band, 8000, edges);
         expect_equal("band after a hop up", band, start_band + 1);
-        expect_equal("fine after a hop up", fine, 255 - HOP_FINE);
+        expect_equal("fine after a hop up", fine, 255 - 110);
         expect_equal("cal_fail after a hop up", cal_fail, 0);
         expect_equal("locked after a hop up", locked, 1);
         $display("hop up after %0d edges of drift", edges);
 
+        // The stand-in's band step is 113 LSB, and with the drift's last LSB the loop settles within a code of 142
+        // at the band hopped to
+        step(300);
+        expect_true("distance learned after a hop up",
+                    dut.hops.up_codes[pattern] >= 112 && dut.hops.up_codes[pattern] <= 114);
+        expect_equal("down distance kept after a hop up", dut.hops.down_codes[pattern],
+                     reset_distance(start_band, 1'b0));
+
         drift(-1, DRIFT_SLOW, start_band + 1, 20000, edges);
         $display("slow return hop %0d edges after the hop up", edges);
         expect_equal("band after a slow return", band, start_band);
-        expect_equal("fine after a slow return", fine, HOP_FINE);
+        expect_equal("fine after a slow return", fine, reset_distance(start_band, 1'b0));
         expect_equal("cal_fail after a slow return", cal_fail, 0);
         expect_true("slow return later than the hop window", edges > HOP_AGE);
         expect_equal("search windows during hops", search_releases + inject_releases, 0);
@@ -604,23 +644,25 @@ module logic_tb;
 
     // Up as before, back at 0.9 of the tracking slew within the hop window
     task automatic fast_return_case;
-        int edges, start_band;
+        int edges, start_band, learned;
 
         start_band = band;
+        learned    = dut.hops.up_codes[pattern_of(start_band)];
         clear_windows();
         drift(+1, DRIFT_OUT, start_band, 8000, edges);
         expect_equal("band before the fast return", band, start_band + 1);
+        expect_equal("fine after a hop up on the learned distance", fine, 255 - learned);
         expect_equal("cal_fail before the fast return", cal_fail, 0);
 
         drift(-1, DRIFT_FAST, start_band + 1, 8000, edges);
         $display("fast return hop %0d edges after the hop up", edges);
         expect_true("fast return within the hop window", edges <= HOP_AGE);
         expect_equal("band after a fast return", band, start_band);
-        expect_equal("fine after a fast return", fine, HOP_FINE);
+        expect_equal("fine after a fast return", fine, dut.hops.down_codes[pattern_of(start_band)]);
         expect_equal("cal_fail after a fast return", cal_fail, 1);
         expect_equal("locked after a fast return", locked, 0);
         expect_equal("codes not valid after a fast return", dut.codes.valid, 0);
-        expect_held("after a fast return", start_band, HOP_FINE, 1'b0);
+        expect_held("after a fast return", start_band, dut.hops.down_codes[pattern_of(start_band)], 1'b0);
     endtask
 
     // ---------------------------------------------------------------------------
@@ -644,14 +686,15 @@ module logic_tb;
         expect_equal("edge on which lost rises on one-sided late", pulse, first + LOST - 1);
         expect_equal("locked with lost", locked, 0);
         expect_outputs("stop on lost", 1'b1, 1'b0, 1'b0, 1'b1);
-        expect_equal("first band trial on lost", band, 64);
+        expect_equal("band kept on lost", band, 78);
+        expect_equal("first fine trial on lost", fine, 128);
         force_late = 1'b0;
         offset     = 0;
 
-        // outside high through the search, the hold and OUTSIDE - 1 tracking edges
+        // outside high through the recovery, the hold and OUTSIDE - 1 tracking edges
         outside_value = 1'b1;
-        wait_injection("search on lost", WINDOWS * SPACING + 10);
-        expect_search("search on lost", 78, 186);
+        wait_injection("recovery on lost", RECOVERY * SPACING + 10);
+        expect_recovery("recovery on lost", 78, 186);
         expect_equal("lost during the new search", lost, 1);
         release_edge = last_inject;
         while (pulse + 2 < release_edge + HOLD + OUTSIDE - 1)
@@ -677,10 +720,11 @@ module logic_tb;
         outside_value = 1'b0;
         force_outside = 1'b0;
 
-        // INJECT released on the second stable point, half a ring cycle off
+        // INJECT after a recovery released on the second stable point, half a ring cycle off, searches the
+        // whole range on its loss
         clear_windows();
-        wait_injection("search on outside", WINDOWS * SPACING + 10);
-        expect_search("search on outside", 78, 186);
+        wait_injection("recovery on outside", RECOVERY * SPACING + 10);
+        expect_recovery("recovery on outside", 78, 186);
         wrong_point  = 1'b1;
         release_edge = last_inject;
         while (ring_en === 1'b1 && pulse < release_edge + HOLD + OUTSIDE + 10) begin
@@ -705,16 +749,16 @@ module logic_tb;
         clear_windows();
         step();
         release_edge = pulse + ARM + 1;
-        while (!(pulse > release_edge && ring_en !== 1'b1) && pulse < release_edge + HOLD + OUTSIDE + 20) begin
+        while (!(pulse > release_edge && ring_en !== 1'b1) && pulse < release_edge + WAKE + OUTSIDE + 20) begin
             step();
             expect_equal("locked after a wake with drift", locked, 0);
         end
-        expect_equal("stop after a wake with drift", pulse, release_edge + HOLD + OUTSIDE - 1);
+        expect_equal("stop after a wake with drift", pulse, release_edge + WAKE + OUTSIDE - 1);
         expect_equal("lost after a wake with drift", lost, 1);
         expect_equal("release on wake with drift", inject_releases, 1);
         clear_windows();
-        wait_injection("search after a wake with drift", WINDOWS * SPACING + 10);
-        expect_search("search after a wake with drift", 78, 206);
+        wait_injection("recovery after a wake with drift", RECOVERY * SPACING + 10);
+        expect_recovery("recovery after a wake with drift", 78, 206);
         wait_locked("relock after a wake with drift", HOLD + LOCK + 64, taken);
 
         // A wake 3 LSB off reads late one-sided on its approach, short of lost
@@ -857,7 +901,7 @@ module logic_tb;
         clear_windows();
         drift(+1, DRIFT_OUT, 16, 6000, edges);
         expect_equal("band after the hop into the gap", band, 17);
-        expect_equal("fine after the hop into the gap", fine, 255 - HOP_FINE);
+        expect_equal("fine after the hop into the gap", fine, 255 - reset_distance(16, 1'b1));
         expect_equal("cal_fail after the first hop", cal_fail, 0);
     endtask
 
@@ -876,12 +920,12 @@ module logic_tb;
         $display("return hop %0d edges after the first", edges);
         expect_true("return hop within the hop window", edges <= HOP_AGE);
         expect_equal("band after the return hop", band, 16);
-        expect_equal("fine after the return hop", fine, HOP_FINE);
+        expect_equal("fine after the return hop", fine, reset_distance(16, 1'b0));
         expect_equal("cal_fail after the return hop", cal_fail, 1);
         expect_equal("locked after the return hop", locked, 0);
         expect_equal("state after the return hop", dut.control.state, FAILED);
         expect_equal("codes not valid after the return hop", dut.codes.valid, 0);
-        expect_held("after the return hop", 16, HOP_FINE, 1'b0);
+        expect_held("after the return hop", 16, reset_distance(16, 1'b0), 1'b0);
     endtask
 
     // The same gap with the product's loss rules and a ring that slips
@@ -899,7 +943,7 @@ module logic_tb;
                  cal_fail, edges, search_releases, lost, locked, band, fine);
         expect_equal("cal_fail after a hop into a gap", cal_fail, 1);
         expect_true("cal_fail within the hop window of a hop into a gap", edges <= HOP_AGE);
-        expect_equal("search windows after a hop into a gap", search_releases, 0);
+        expect_equal("recovery windows after a hop into a gap", search_releases, RECOVERY);
         expect_equal("band held after a hop into a gap", band, 16);
         expect_equal("fine held after a hop into a gap", fine, 255);
         expect_equal("state after a hop into a gap", dut.control.state, FAILED);
