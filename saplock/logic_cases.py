@@ -749,9 +749,10 @@ def right_codes(bench, entry, ratio=18, spread=2):
     return abs(period - model.T_REF / ratio) <= spread * p.fine_step(entry["band"], entry["fine"]) * bench.ring.scale
 
 
-async def case_ring_step(bench, limit, step):
-    """A step of the ring's free period by step (a fraction, positive slow) while locked: lost, a recovery at the
-    kept band or next to it without a band search, and locked again at codes that fit the stepped ring."""
+async def ring_step(bench, limit, step):
+    """A step of the ring's free period by step (a fraction, positive slow) while locked at N = 18, run until the
+    loop locks again or limit cycles: the cycles from the step to lost, to the phase back within 10 ps and to locked,
+    the search windows and the codes at the end, and the entries."""
     await cold(bench, 18)
     band = (await after_lock(bench))[-1]["band"]
     scale = bench.ring.scale * (1 + step)
@@ -762,20 +763,52 @@ async def case_ring_step(bench, limit, step):
     lost = [entry["cycle"] - first for entry in entries if entry["lost"]]
     locked = [entry["cycle"] - first for entry in entries if entry["locked"] and entry["cycle"] - first > (lost or [0])[0]]
     entries += await after_lock(bench)
-    expect(lost, f"lost never rose after a ring step of {step * 100:+.1f}%; {slips(entries)}")
-    expect(locked, f"not locked again within {limit} cycles of the step; {recovery_text(entries, band)}")
-    expect(recovered(entries, band), f"lost rose {lost[0]} cycles after the step, then {recovery_text(entries, band)}")
+    back = within_cycle(entries)
+    last = entries[-1]
+    return {"step_pct": step * 100, "band": band, "lost": lost[0] if lost else None,
+            "within": None if back is None else back - first, "locked": locked[0] if locked else None,
+            "windows": len(releases(entries, injection=0)), "end_band": last["band"], "end_fine": last["fine"],
+            "period_error_pct": (bench.parameters.period(last["band"], last["fine"]) * scale * 18 / model.T_REF - 1)
+            * 100}, entries
+
+
+async def case_ring_step(bench, limit, step):
+    """A step of the ring's free period by step (a fraction, positive slow) while locked: lost, a recovery at the
+    kept band or next to it without a band search, and locked again at codes that fit the stepped ring."""
+    found, entries = await ring_step(bench, limit, step)
+    band = found["band"]
+    expect(found["lost"] is not None, f"lost never rose after a ring step of {step * 100:+.1f}%; {slips(entries)}")
+    expect(found["locked"] is not None, f"not locked again within {limit} cycles of the step; "
+                                        f"{recovery_text(entries, band)}")
+    expect(recovered(entries, band), f"lost rose {found['lost']} cycles after the step, then "
+                                     f"{recovery_text(entries, band)}")
     expect(not any(entry["cal_fail"] for entry in entries), "cal_fail was set")
     reasons = final_state(bench, entries, 18)
     expect(not reasons, "; ".join(reasons))
-    last = entries[-1]
-    expect(right_codes(bench, last), f"the codes end at band {last['band']} fine {last['fine']}, whose period is "
-                                     f"{(bench.parameters.period(last['band'], last['fine']) * scale * 18 / model.T_REF - 1) * 100:+.3f}% "
-                                     "off the target")
-    back = within_cycle(entries)
-    expect(back is not None, "the phase error never settles within 10 ps after the recovery")
-    return (f"lost {lost[0]} cycles after the step, {recovery_text(entries, band)}, within 10 ps "
-            f"{back - first} and locked {locked[0]} cycles after the step at band {last['band']} fine {last['fine']}")
+    expect(right_codes(bench, entries[-1]), f"the codes end at band {found['end_band']} fine {found['end_fine']}, "
+                                            f"whose period is {found['period_error_pct']:+.3f}% off the target")
+    expect(found["within"] is not None, "the phase error never settles within 10 ps after the recovery")
+    return (f"lost {found['lost']} cycles after the step, {recovery_text(entries, band)}, within 10 ps "
+            f"{found['within']} and locked {found['locked']} cycles after the step at band {found['end_band']} fine "
+            f"{found['end_fine']}")
+
+
+@cocotb.test()
+async def ring_steps(dut):
+    """ring_step at each step of SAPLOCK_RING_STEPS (fractions, comma separated), each on a new ring, written to
+    SAPLOCK_LOGIC_RESULTS."""
+    parameters = model.load(os.environ["SAPLOCK_MODEL_PARAMETERS"])
+    steps = [float(value) for value in os.environ["SAPLOCK_RING_STEPS"].split(",")]
+    results = {"job": "ring_steps", "parameters": os.environ["SAPLOCK_MODEL_PARAMETERS"], "steps": []}
+    bench = Bench(dut, parameters)
+    await bench.begin(18)
+    for step in steps:
+        bench.ring = model.Ring(parameters)
+        bench.acting, bench.drift, bench.history = None, None, []
+        found, _ = await ring_step(bench, 1500, step)
+        results["steps"].append(found)
+    with open(os.environ["SAPLOCK_LOGIC_RESULTS"], "w") as handle:
+        json.dump(results, handle, indent=1)
 
 
 async def case_three_hops(bench, limit, share=0.5):

@@ -280,6 +280,29 @@ def case_results(data, names):
 
 
 # ------------------------------------------------------------------------------
+# Ring steps in lock
+# ------------------------------------------------------------------------------
+
+STEP_FIELDS = ("step_pct", "lost", "within", "locked", "windows", "end_band", "end_fine", "period_error_pct")
+
+
+def ring_steps(folder, parameters, steps):
+    """The logic around the model locked at N = 18 and its ring's free period stepped by each of steps (fractions,
+    positive slow): per step the cycles from the step to lost, to the phase back within 10 ps and to locked, the
+    search windows and the codes at the end."""
+    if not steps or not all(isinstance(step, (int, float)) and not isinstance(step, bool) and step != 0
+                            and abs(step) < 0.1 for step in steps):
+        raise LogicBenchError(f"ring steps must be fractions of the period, not zero and under 0.1, not {steps!r}")
+    data = session(folder, "ring_steps", parameters, {"SAPLOCK_RING_STEPS": ",".join(map(repr, steps))})
+    found = data.get("steps")
+    if not isinstance(found, list) or len(found) != len(steps) or \
+            not all(isinstance(entry, dict) and set(STEP_FIELDS) <= set(entry) for entry in found):
+        raise LogicBenchError(f"the results hold {len(found) if isinstance(found, list) else 'no'} readable steps "
+                              f"for {len(steps)}")
+    return found
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -291,10 +314,16 @@ def main(argv=None):
     parser.add_argument("--case", action="append", help="run only this case (repeat for more)")
     parser.add_argument("--noise-ps", type=float, default=0.0, help="random phase of the ring a cycle, rms (ps)")
     parser.add_argument("--figures", action="store_true", help="cold start and relock figures instead of the cases")
+    parser.add_argument("--ring-step", type=float, action="append",
+                        help="step the ring's free period by this many percent in lock (repeat for more)")
     args = parser.parse_args(argv)
     began = cpu_seconds()
     try:
-        if args.figures:
+        if args.ring_step:
+            for found in ring_steps(args.folder, args.parameters, [step / 100 for step in args.ring_step]):
+                print("  ".join(f"{key} = {found[key]:.4g}" if isinstance(found[key], float) else
+                                f"{key} = {found[key]}" for key in STEP_FIELDS))
+        elif args.figures:
             for key, value in figures(args.folder, args.parameters).items():
                 print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
         else:

@@ -273,3 +273,36 @@ def test_ring_on_the_second_point_is_lost_through_outside_in_icarus(tmp_path):
     assert result["passed"], result["detail"]
     # the one-sided rule alone would take 256 cycles
     assert result["detail"].startswith("lost ") and int(result["detail"].split()[1]) < 64
+
+
+# ------------------------------------------------------------------------------
+# Ring steps in lock
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("steps", [[], [0.0], [0.2], [True], ["0.01"]])
+def test_ring_steps_refuse_a_step_that_is_not_a_fraction(tmp_path, steps):
+    with pytest.raises(logicbench.LogicBenchError, match="fractions"):
+        logicbench.ring_steps(tmp_path, logicbench.PARAMETERS, steps)
+
+
+def step_entry(step):
+    return {"step_pct": step * 100, "lost": 20, "within": 170, "locked": 250, "windows": 8, "end_band": 24,
+            "end_fine": 160, "period_error_pct": 0.01, "band": 24}
+
+
+@pytest.mark.parametrize("data", [
+    {"job": "ring_steps"},
+    {"job": "ring_steps", "steps": [step_entry(0.002)]},
+    {"job": "ring_steps", "steps": [step_entry(0.002), {"step_pct": 0.5}]},
+])
+def test_ring_steps_refuse_missing_or_garbled_results(tmp_path, monkeypatch, data):
+    monkeypatch.setattr(logicbench, "session", lambda *args, **kwargs: data)
+    with pytest.raises(logicbench.LogicBenchError, match="readable steps"):
+        logicbench.ring_steps(tmp_path, logicbench.PARAMETERS, [0.002, 0.005])
+
+
+def test_ring_steps_return_each_step_in_order(tmp_path, monkeypatch):
+    data = {"job": "ring_steps", "steps": [step_entry(0.002), step_entry(-0.005)]}
+    monkeypatch.setattr(logicbench, "session", lambda *args, **kwargs: data)
+    found = logicbench.ring_steps(tmp_path, logicbench.PARAMETERS, [0.002, -0.005])
+    assert [entry["step_pct"] for entry in found] == [0.2, -0.5]
