@@ -93,9 +93,10 @@ restores it at the block.
 ========
 
 The logic (rtl/) runs on the reference clock with an asynchronous active-low
-reset. It holds four parts: the sequencer (rtl/sequencer.sv), the tracking
-integrator (rtl/track.sv), the lock detector (rtl/lock_detect.sv) and the
-code registers (rtl/registers.sv), under the top level saplock_logic. Every
+reset. It holds five parts: the sequencer (rtl/sequencer.sv), the tracking
+integrator (rtl/track.sv), the lock detector (rtl/lock_detect.sv), the code
+registers (rtl/registers.sv) and the hop distances (rtl/hop_table.sv), under
+the top level saplock_logic. Every
 output is a flop on the rising reference edge and reaches the blocks about
 150 ps later, after that edge's own injection pulse. Its ports are given
 below.
@@ -156,35 +157,61 @@ locked when the fine code stays within ±2 LSB for 64 cycles, late turns at
 least twice and outside stays low throughout. Cold start takes about 370
 reference cycles (1.5 µs, section 4.6).
 
-In LOCKED a fine code that reaches an end moves the band by one and the fine
-code by 113 LSB (one band step) the other way, with injection and tracking
-kept on. Standby turns the bias, ring and injection off and keeps the band,
-fine code and ratio. On wake with valid codes and the same ratio the bias
+A fine search that ends at a fine end (0 or 255) without being outward at an
+end band moves the band one step that way and searches the fine code again,
+at most twice, because a band's fine range can end short of the next band's
+middle code, where the band search's decision sits.
+
+In LOCKED a fine code that reaches an end moves the band by one and loads the
+fine code one band step the other way, with injection and tracking kept on.
+The band step differs by band-bit pattern, because the binary band cells
+carry wires and switch drains that do not scale with their weights. The
+logic keeps a hop distance for each pattern (the count of trailing ones of
+the lower band, 0 to 6) and each direction, 14 registers of 8 bits whose
+reset values are the parameters HOP_UP and HOP_DOWN. After a hop the gear
+runs as after a wake, and at the first settled lock window at the band
+hopped to (the same window rule that declares lock) the logic replaces that
+pattern's distance with the one the loop settled to (255 less the fine code
+after a hop up, the fine code after a hop down). A distance below 64 or above
+191 is not learned. So the first hop of each pattern after reset lands with
+the reset value, and every later one with the distance learned.
+
+Standby turns the bias, ring and injection off and keeps the band, fine code,
+ratio and hop distances. On wake with valid codes and the same ratio the bias
 starts, the ring is armed after four cycles and released by the next pulse
-with the divider restarted and injection on, and the integrator is held for
-16 cycles. It then runs in a gear that starts at one fine LSB a decision,
-because the ring's frequency moves while it is stopped (section 4.8 gives the
-supply and temperature change that the hold range covers). Every reversal of
-the decision after the fourth halves the gear's step, down to the normal gain
-of one LSB per 32 decisions, which also returns after 48 decisions. A cold
-start and a new search never use the gear. A ratio
-changed in standby is searched for on wake, and a new valid ratio outside
-standby starts a new search at once.
+with the divider restarted and injection on, and the integrator is held for 4
+cycles, which is what the released edge needs to settle. It then runs in a
+gear that starts at one fine LSB a decision, because the ring's frequency
+moves while it is stopped (section 4.8 gives the supply and temperature
+change that the relock row holds for). Every reversal of the decision after
+the fourth halves the gear's step, down to the normal gain of one LSB per 32
+decisions, which also returns after 48 decisions. A cold start and a new
+search never use the gear. A ratio changed in standby is searched for on
+wake, and a new valid ratio outside standby starts a new search at once.
 
 lost is raised when outside stays high for eight cycles in a row, or late
-stays one-sided for 256 cycles, in INJECT or LOCKED after the hold. A loop on
+stays one-sided for 2048 cycles, in INJECT or LOCKED after the hold. A loop on
 the second stable point half a ring cycle away, a slip or a beat puts the
 divider a ring period or half of one off refd, so outside rises. lost starts
-a new BAND and FINE search with the divider restarted.
+a recovery at the kept band: the ring stops, a fine search of eight windows
+runs with injection off at the kept band (moving one band at a fine end, as
+above), and INJECT starts on the code it finds. Only when the recovery's
+search still ends at a fine end after two band moves, or when the loop loses
+lock again before lock is declared, does a whole band and fine search start.
+A loss at the outer end of the range (band 0 with fine 0, or band 127 with
+fine 255) sets cal_fail without a search. During a recovery the output runs
+free between the windows and is held for one reference period at the start
+of each window, as in the cold start's search.
 
 cal_fail is raised in three cases. The first is FINE ending saturated
 outward at an end band (band 0 with fine 0 and the last window slow, or band
 127 with fine 255 and the last window fast), which leaves the codes there.
-The second is a band hop in LOCKED that returns to the band just left, or a
-loss of lock, within 8192 cycles of the previous hop. After a loss the codes
-go back to the end of the band left, unless the fine code had already gone on
-past the code that the hop loaded, in which case they stay where the loop
-reached. Either way they are the codes nearest the ring. The
+The second is a band hop in LOCKED that returns to the band just left within
+8192 cycles of the previous hop, or a recovery within that time whose fine
+search ends at the fine end toward the band left, which means that the ring
+lies in a gap between the two bands' ranges. The codes then go back to the
+end of the band left, or stay where the search ended if the ring went on
+past the band hopped to. Either way they are the codes nearest the ring. The
 third is a refused ratio, which keeps the old ratio and codes. In the first
 two cases injection stays on and the integrator holds, and the flag stays
 until reset, a new valid ratio or a wake. A refused ratio clears the flag

@@ -66,3 +66,9 @@ The blocks bench runs after the divider's resizing gave new fits, on which the h
 | halving after 6 or 8, 48 | 30 | 28 | 35 or 40 | 80 (N = 18) | 80 (N = 12) |
 
 The gear now halves after 4 decisions and lasts at most 48. At fast with doubled wires the wake at one hold range of drift at N = 12 fails with every rule; the margins page records it.
+
+## 7. Fifth failure: a drift of 1.5 hold ranges loses lock on wake
+
+Around the fits of the sign-off run of 3438e27, a wake with the ring 1.5 hold ranges fast lost lock at slow and fast (outside 19 to 25 cycles after the wake, lost at 29 to 33) and searched the whole band range, 400 to 520 cycles. The integrator waited 16 cycles after the release before its first decision, so the ring beat for 16 cycles before the gear could move, and the window flag ran out soon after.
+
+After a wake the integrator now waits 4 cycles (WAKE_HOLD), which is what the released edge needs to settle; a cold start, a new search and the lock bench's preset keep the hold of 16. The gear's 48 decisions count from the shorter hold. The relock row is now the worst over a standby drift of 0, ±0.5, ±1.0 and ±1.5 hold ranges, at three wake phases and every ratio. Around the committed fits (logic bench --figures at 8a90723, tests/cases/model_*.json) it gives 24, 23 and 29 cycles at typical, slow and fast, and the largest drift that still relocks within 40 cycles is 1.75, 1.625 and 1.625 hold ranges. Around the crossing fits of doc/crossings.rst it gives 21 to 38 cycles (38 at ff, 125 °C, N = 12, the wake at +1.5 hold ranges), and at ff, -40 °C with the slow corner's passives 23 cycles where the 16-cycle hold gave 80. With every wire doubled at slow it still fails at every drift (the sensor's skew, pending wire_margins).

@@ -11,3 +11,7 @@ The band search decides each band bit with the fine code at its middle, so it re
 ## 3. Fix
 
 Not fixed. A hop out of INJECT was tried: from band 15, fine 255 it lands at band 16, fine 142, 0.224 % slow of the ring at typical, beyond the hold range, so the ring slipped and the hop's loss rule set cal_fail. By the model's tuning, the hop's fixed offset of 113 codes lands 0.15 % to 0.39 % off the code it left at several bands at typical and slow, also beyond the hold range, so the same hole can meet a drift in lock. Band weights that hold the overlap at every carry, or a hop offset taken per carry, are the levers.
+
+## 4. Fix, later
+
+A fine search that ends at a fine end (0 or 255, and not outward at an end band) now moves the band one step that way and searches the fine code again, at most twice, before injection starts. The logic bench's case search_short, with the target between the top of band 31 and the middle of band 32 at typical, reaches fine 254 at band 31, moves on, and locks at band 32 522 cycles after reset release (logic bench at 8a90723, around the typical fit). The case is no longer a listed miss. A cold start that meets such a band costs eight windows more, about 150 cycles.
