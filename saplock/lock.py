@@ -32,6 +32,9 @@ CODE_LEAD = ring.RELEASE_LEAD
 # against a residual limit of 0.1% and a fine LSB near 0.02%.
 RESIDUAL_PERIODS = 12
 RESIDUAL_LEAD = ring.RELEASE_LEAD
+# The start code's period that the model takes for the step comparison. Read from 1 ns it was 0.025 % long at
+# slow, which doubled the model's drift between pulses and gave a model_error_pct of 19.6 % against 12.3 %.
+START_LEAD = ring.RELEASE_LEAD
 PRESET_MIN = 2               # fine LSB between the preset and the lock code, at least
 PRESET_MAX = 4               # and at most
 FINAL_CYCLES = 10
@@ -321,13 +324,14 @@ def model_step(parameters, ratio, band, start, scale=1.0, hold=LOCKED_HOLD, cycl
     edge arrives and after the pulse's correction: (arrival, corrected).
 
     The model starts at the pulse after the release, with the released edge's
-    offset and one period of the preset code's drift, and takes the step
-    STEP_LEAD - 1 pulses later. Its integrator takes its first decision hold
-    pulses after the release, as the logic does. scale multiplies the model's
-    ring period at every code."""
-    drift = ratio * parameters.period(band, start) * scale - T_REF
+    offset, the releasing pulse's correction and one period of the preset
+    code's drift, and takes the step STEP_LEAD - 1 pulses later. Its integrator
+    takes its first decision hold pulses after the release, as the logic does.
+    scale multiplies the model's ring period at every code."""
+    period = parameters.period(band, start) * scale
+    released = parameters.release_offset + parameters.release_correction(period, ratio)
     first = STEP_LEAD - 1
-    found = model.run(parameters, ratio, band, start, first + cycles, start_error=parameters.release_offset + drift,
+    found = model.run(parameters, ratio, band, start, first + cycles, start_error=released + ratio * period - T_REF,
                       steps={first: step}, hold=hold - 1, scale=scale)
     return found["arrival"][first:], found["corrected"][first:]
 
@@ -605,10 +609,11 @@ def residual_frequencies(setup, band, codes, frequency, name="residual"):
     return [float(hz) for hz in found]
 
 
-def free_running(setup, band, fine, frequency, max_step=1e-12, name="residual"):
-    """Free-running frequency (Hz) on the tuning bench at these codes, over RESIDUAL_PERIODS periods."""
+def free_running(setup, band, fine, frequency, max_step=1e-12, name="residual", lead=START_LEAD):
+    """Free-running frequency (Hz) on the tuning bench at these codes, over RESIDUAL_PERIODS periods from two
+    periods after lead past the release."""
     found = ring.sweep(setup, [(band, fine)], [1 / frequency], f"{setup.corner}_{name}",
-                        settle_periods=2, measure_periods=RESIDUAL_PERIODS, max_step=max_step)[0]
+                        settle_periods=2, measure_periods=RESIDUAL_PERIODS, max_step=max_step, lead=lead)[0]
     return float(found[0])
 
 

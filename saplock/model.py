@@ -75,15 +75,18 @@ class Parameters:
     keys are the ratios as text): correction as (pulse delay, shift) pairs over
     the whole ring cycle, both as fractions of the ring period, neutral as the
     tap_p neutral point as a delay (-0.25 to 0.25), beta, the smaller-side
-    hold range (%) and the sensor's skew (s). The sensor flips sense_skew after
-    the neutral point, as a pulse delay in seconds, so its zero in lateness is
-    -sense_skew. A ratio between two measured ratios takes both figures and
-    curves linearly in the ratio, and a ratio outside them the nearest.
-    detector_flip is the ring edge's lateness against the pulse centre at which
-    lead flips, and release_offset the released edge's lateness against the
-    neutral point. The detector raises outside when the divider's edge, in that
-    same lateness against the pulse centre, lies above window_late or below
-    -window_early.
+    hold range (%), the sensor's skew (s) and its hysteresis (s). The sensor
+    flips from late to early sense_skew after the neutral point, as a pulse
+    delay in seconds, so its zero in lateness is -sense_skew. It holds its last
+    decision over sense_hysteresis below that point, so it flips back to late
+    only at a pulse delay of sense_skew - sense_hysteresis. A ratio between two
+    measured ratios takes both figures and curves linearly in the ratio, and a
+    ratio outside them the nearest. detector_flip is the ring edge's lateness
+    against the pulse centre at which lead flips, and release_offset the
+    released edge's lateness against the neutral point. The releasing pulse
+    corrects the edges after the released one as any pulse does. The detector
+    raises outside when the divider's edge, in that same lateness against the
+    pulse centre, lies above window_late or below -window_early.
     """
 
     corner: str
@@ -138,7 +141,7 @@ class Parameters:
 
     def at_ratio(self, ratio):
         """Injection figures at this ratio: correction as (delays, shifts) over three cycles, neutral, beta,
-        hold_range_pct and sense_skew, taken between the measured ratios."""
+        hold_range_pct, sense_skew and sense_hysteresis, taken between the measured ratios."""
         ratio = int(ratio)
         if ratio not in self._at_ratio:
             measured = self.measured_ratios()
@@ -147,7 +150,7 @@ class Parameters:
             share = 0.0 if high == low else (ratio - low) / (high - low)
             delays, shifts = interpolate_curve(self._curves[low], self._curves[high], share)
             found = {"delays": np.concatenate([delays - 1, delays, delays + 1]), "shifts": np.tile(shifts, 3)}
-            for name in ("beta", "hold_range_pct", "sense_skew"):
+            for name in ("beta", "hold_range_pct", "sense_skew", "sense_hysteresis"):
                 found[name] = (1 - share) * self._measured[low][name] + share * self._measured[high][name]
             found["neutral"] = _wrap(self._measured[low]["neutral"]
                                      + share * _wrap(self._measured[high]["neutral"] - self._measured[low]["neutral"]))
@@ -163,6 +166,9 @@ class Parameters:
     def sense_skew(self, ratio):
         return self.at_ratio(ratio)["sense_skew"]
 
+    def sense_hysteresis(self, ratio):
+        return self.at_ratio(ratio)["sense_hysteresis"]
+
     def hold_range_pct(self, ratio):
         return self.at_ratio(ratio)["hold_range_pct"]
 
@@ -172,8 +178,22 @@ class Parameters:
         return float(np.interp(float(delay) % 1.0, found["delays"], found["shifts"]))
 
     def sense_flip(self, period, ratio):
-        """Pulse delay (cycles, -0.5 to 0.5) at which the sensor's decision flips."""
+        """Pulse delay (cycles, -0.5 to 0.5) at which the sensor's decision flips from late to early as the
+        delay grows."""
         return _wrap(self.neutral(ratio) + self.sense_skew(ratio) / period)
+
+    def sense_decision(self, delay, period, ratio, last):
+        """late (1) or early (0) for a pulse at this delay (cycles), given the last decision: a late sensor turns
+        early at sense_flip, and an early one turns late only sense_hysteresis before it."""
+        offset = _wrap(delay - self.sense_flip(period, ratio))
+        if last:
+            return int(offset < 0)
+        return int(offset < -self.sense_hysteresis(ratio) / period)
+
+    def release_correction(self, period, ratio):
+        """Shift (s, later positive) that the releasing pulse gives the edges after the released one."""
+        delay = (self.neutral(ratio) - self.release_offset / period) % 1.0
+        return self.correction_at(delay, ratio) * period
 
     def lead_flip(self, period, ratio):
         """Lateness (s) of the divider's edge against the neutral point at which lead flips."""
@@ -189,7 +209,7 @@ class Parameters:
 FIELDS = ["corner", "vdd", "period_base", "band_weights", "fine_weight", "bend", "tuning_error_pct", "anchors",
           "injection", "release_offset", "detector_flip", "window_late", "window_early", "pulse_centre", "generator",
           "source", "note"]
-INJECTION_FIELDS = ["correction", "neutral", "beta", "hold_range_pct", "sense_skew"]
+INJECTION_FIELDS = ["correction", "neutral", "beta", "hold_range_pct", "sense_skew", "sense_hysteresis"]
 
 
 def interpolate_curve(low, high, share):
@@ -311,6 +331,7 @@ def check(parameters):
         _number(figures["beta"], "beta" + where, 0.01, 1.0)
         _number(figures["hold_range_pct"], "hold_range_pct" + where, 1e-4, 10.0)
         _number(figures["sense_skew"], "sense_skew" + where, -50e-12, 50e-12)
+        _number(figures["sense_hysteresis"], "sense_hysteresis" + where, 0.0, 50e-12)
         try:
             delays, shifts = correction_points(figures["correction"])
         except ModelError as error:
@@ -447,7 +468,7 @@ def injection_entry(injection):
     """The model's figures of one injection bench run (ring.injection): the curve as fractions of the ring period
     at the bench's own frequency."""
     missing = [name for name in ("curve", "inject_freq_ghz", "neutral_cycle", "beta", "hold_range_peak_pct",
-                                 "sense_skew_ps") if name not in injection]
+                                 "sense_skew_ps", "sense_hysteresis_ps") if name not in injection]
     if missing:
         raise ModelError(f"the injection figures give no {', '.join(missing)}")
     period = 1e-9 / _number(injection["inject_freq_ghz"], "inject_freq_ghz", 1.0, 20.0)
@@ -457,7 +478,8 @@ def injection_entry(injection):
         raise ModelError("the injection curve must be (delay, shift_ps) pairs") from None
     return {"correction": curve, "neutral": _wrap(float(injection["neutral_cycle"])), "beta": float(injection["beta"]),
             "hold_range_pct": float(injection["hold_range_peak_pct"]),
-            "sense_skew": float(injection["sense_skew_ps"]) * 1e-12}
+            "sense_skew": float(injection["sense_skew_ps"]) * 1e-12,
+            "sense_hysteresis": float(injection["sense_hysteresis_ps"]) * 1e-12}
 
 
 def fit(tuning, injections, release, pulser, detector, corner, vdd, source, anchors=(), note=None,
@@ -512,7 +534,8 @@ class Ring:
     the edge it starts on, and lead and outside compare its edge with refd:
     while it is held by restart both are 0, and while the ring is stopped under
     a running divider both are 1. The sensor decides only on injection pulses
-    and holds its decision between them. restart clears every decision.
+    and holds its decision between them and over its hysteresis band. restart
+    clears every decision.
     """
 
     def __init__(self, parameters, noise_rms=0.0, seed=SEED):
@@ -560,8 +583,8 @@ class Ring:
         self.ratio = int(acting["n"])
         if not self.running:
             if acting["ring_en"] and acting["bias_en"]:
-                self._release(acting)
-                record.update(running=True, released=True, arrival=self.lateness(), corrected=self.lateness(),
+                arrival = self._release(acting)
+                record.update(running=True, released=True, arrival=arrival, corrected=self.lateness(),
                               divider=self.divider_lateness() if self.counting else None)
             elif self.counting:
                 self.lead = self.outside = 1
@@ -570,7 +593,7 @@ class Ring:
         record["arrival"] = self.lateness()
         if acting["inj_en"]:
             delay = self.theta % 1.0
-            self.late = int(_wrap(delay - self.p.sense_flip(self.period, self.ratio)) < 0)
+            self.late = self.p.sense_decision(delay, self.period, self.ratio, self.late)
             self.theta -= self.p.correction_at(delay, self.ratio)
         record["corrected"] = self.lateness()
         if self.counting:
@@ -579,6 +602,7 @@ class Ring:
         return record
 
     def _release(self, acting):
+        """Starts the ring on a releasing pulse; the released edge's lateness."""
         self.period = self.p.period(acting["band"], acting["fine"]) * self.scale
         frozen = self.theta
         self.theta = self.p.neutral(self.ratio) - self.p.release_offset / self.period + self.release_extra
@@ -590,8 +614,14 @@ class Ring:
             # A divider that was not restarted keeps its count through the stop, so its next edge comes the rest
             # of its count after the released edge.
             self.expected = float((self.expected - (math.floor(frozen) + 1)) % acting["n"])
+        arrival = self.lateness()
+        # The transistor ring starts within the releasing pulse, which then pulls the edges after the first one
+        # as any pulse would (2.2 ps later at slow in the lock bench's run).
+        if acting["inj_en"]:
+            self.theta -= self.p.correction_at(self.theta % 1.0, self.ratio)
         if self.counting:
             self._compare()
+        return arrival
 
     def _compare(self):
         divider = self.divider_lateness()

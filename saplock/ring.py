@@ -844,6 +844,11 @@ ZERO_REACH = 5e-12           # reach of the added pulses either side of the whol
 SENSE_POINTS = 3             # sensor grid pulses either side of the sensor's rough zero
 SENSE_STEP = 1e-12
 SENSE_ANCHOR = 12e-12        # the pulse ahead of the grid, this far early of it
+# Falling pulses after a late anchor, SENSE_STEP apart from one step late of the rough zero to SENSE_FALL_FINE
+# early of it and two steps apart on to SENSE_FALL_REACH. The band held lay about 8 ps below the rising flip at
+# slow.
+SENSE_FALL_FINE = 10e-12
+SENSE_FALL_REACH = 16e-12
 NEUTRAL_POINTS = 2           # pulses either side of the neutral point where the sensor turns far from it
 NEUTRAL_STEP = 2e-12
 NEUTRAL_FAR = 4e-12          # sensor turn this far from the neutral point or more
@@ -937,6 +942,26 @@ class PulseRuns:
         return delays, shifts, leads, waves
 
 
+def falling_offsets(step=SENSE_STEP, fine=SENSE_FALL_FINE, reach=SENSE_FALL_REACH):
+    """Offsets (s) from the sensor's rough zero of the falling sweep, in the order swept."""
+    count = int(round(fine / step))
+    offsets = [k * step for k in range(1, -count - 1, -1)]
+    while offsets[-1] - 2 * step >= -reach * (1 + 1e-9):
+        offsets.append(offsets[-1] - 2 * step)
+    return offsets
+
+
+def hysteresis(rising, rising_gap, falling, falling_gap, period):
+    """The band (s) over which the sensor holds its last decision: its flip from lead 1 to 0 in rising order less
+    its flip in falling order, each read midway between two pulses. A band narrower than the pulse spacing can
+    read up to half the two gaps below zero, which is taken as none; further below, the flips are not those of
+    one sensor."""
+    band = _wrap(rising - falling, period)
+    if band < -(rising_gap + falling_gap) / 2:
+        raise ValueError(f"the falling flip lies {-band * 1e12:.2f} ps late of the rising one")
+    return {"band": max(band, 0.0), "falling_gap": falling_gap}
+
+
 def _curve_of(delays, shifts):
     """The measured curve over three cycles (delays in cycles) for np.interp."""
     order = np.argsort(delays)
@@ -1014,12 +1039,20 @@ def ratio_injection(setup, n, band, fine, f_ref=250e6):
     grid = [(rough - SENSE_ANCHOR) / period]
     grid += [(rough + k * SENSE_STEP) / period for k in range(-SENSE_POINTS, SENSE_POINTS + 1)]
 
+    # The same run then sweeps back down after a late anchor for the flip in falling order. Those pulses are
+    # left out of every other figure, since inside the band they hold a decision against the correction's sign.
+    falling = [(rough + SENSE_ANCHOR) / period] + [(rough + offset) / period for offset in falling_offsets()]
+
     # Errors of the whole-cycle curve add up over the pulses around the zeros, which landed up to 7 ps off their
     # plan at slow. A gap still wider than ZERO_STEP is filled after the grid, from the curve of both runs.
     fill = [(figures["neutral_s"] + offset) / period for side in ("early", "late")
             if zeros[side][2] - zeros[side][1] > ZERO_STEP for offset in zero_offsets(*zeros[side][1:], ZERO_STEP)]
     fill += neutral_fill(rough, figures["neutral_s"], period)
-    sensed = pulses.sweep(grid + fill, f"{tag}_sense", lambda x: np.interp(x, cycle, curve))
+    sensed = pulses.sweep(grid + falling + fill, f"{tag}_sense", lambda x: np.interp(x, cycle, curve))
+    down = slice(len(grid) + 1, len(grid) + len(falling))
+    kept = np.r_[0:len(grid), len(grid) + len(falling):len(sensed[0])]
+    fall_delays, fall_leads = sensed[0][down], sensed[2][down]
+    sensed = [values[kept] for values in sensed[:3]]
     all_delays, all_shifts = np.concatenate([delays, sensed[0]]), np.concatenate([shifts, sensed[1]])
     all_leads = np.concatenate([leads, sensed[2]])
     ordered = np.concatenate([rising, delays.size + np.arange(len(grid))])
@@ -1038,6 +1071,7 @@ def ratio_injection(setup, n, band, fine, f_ref=250e6):
         errors, judged = sense_sign_errors(all_delays, all_shifts, all_leads, neutral, zero, period)
         correction, balanced, ratio = sense_equilibrium(all_delays, all_shifts, zero, period, early, late,
                                                         n * period)
+        held = hysteresis(zero, gap, *sense_zero(fall_delays, fall_leads, neutral, period), period)
     except ValueError as error:
         raise spice.SimulationError(f"sensor figures at {tag}: {error}") from None
     return {
@@ -1068,6 +1102,8 @@ def ratio_injection(setup, n, band, fine, f_ref=250e6):
         "sense_zero_ps": zero * 1e12,
         "sense_skew_ps": _wrap(zero - neutral, period) * 1e12,
         "sense_zero_gap_ps": gap * 1e12,
+        "sense_zero_falling_ps": (zero - held["band"]) * 1e12,
+        "sense_hysteresis_ps": held["band"] * 1e12,
         "sense_sign_errors": errors,
         "sense_sign_points": judged,
         "sense_correction_ps": correction * 1e12,
@@ -1138,7 +1174,7 @@ def injections(setup, ratios=RATIOS, f_ref=250e6, codes=None, release_ratio=18):
 
 RATIO_FIGURES = ("beta", "hold_range_peak_pct", "correction_early_ps", "correction_late_ps", "zero_early_ps",
                  "zero_late_ps", "zero_gap_early_ps", "zero_gap_late_ps", "neutral_lead_ps", "sense_skew_ps",
-                 "inject_band", "inject_fine", "inject_freq_ghz", "inject_error_pct")
+                 "sense_hysteresis_ps", "inject_band", "inject_fine", "inject_freq_ghz", "inject_error_pct")
 
 
 def ratio_figures(injected, keys=RATIO_FIGURES):
