@@ -2,10 +2,12 @@
 # test_lock.py    lock run stimulus and tracking proof
 # ------------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
-from saplock import lock, model, spice
+from saplock import lock, model, ring, spice
 
 
 def test_reference_edges_are_4ns_apart_and_step_once():
@@ -342,7 +344,8 @@ def lopsided(late_zero, early_zero, sense_skew=0.0, fine_weight=0.0308e-12):
     return model.Parameters(
         corner="typical", vdd=0.7, period_base=base, band_weights=WEIGHTS, fine_weight=fine_weight, bend=[0.0, 0.0],
         tuning_error_pct=0.01, anchors=[],
-        injection={"18": dict(correction=values, neutral=0.0, beta=0.3, hold_range_pct=0.1, sense_skew=sense_skew)},
+        injection={"18": dict(correction=values, neutral=0.0, beta=0.3, hold_range_pct=0.1, sense_skew=sense_skew,
+                              sense_hysteresis=0.0)},
         release_offset=-3e-12, detector_flip=0.0, window_late=50e-12, window_early=50e-12, pulse_centre=64e-12,
         generator="tests/test_lock.py", source="synthetic", note="synthetic parameters for the unit tests")
 
@@ -404,10 +407,13 @@ def test_model_step_starts_from_the_release_and_takes_the_step_first():
     p = lopsided(0.35, -0.35)
     arrival, corrected = lock.model_step(p, 18, BAND, LOCK, cycles=8)
     assert arrival.size == corrected.size == 8
-    # on its own code the ring comes out of the release 3 ps early and meets the stepped pulse 20 ps earlier still
-    assert arrival[0] == pytest.approx(-3e-12 - lock.STEP, abs=1e-18)
-    assert corrected[0] - arrival[0] == pytest.approx(p.correction_at(23e-12 / (model.T_REF / 18), 18)
-                                                      * model.T_REF / 18, rel=1e-9)
+    # On its own code the ring comes out of the release 3 ps early, where the releasing pulse, 3 ps late of the
+    # neutral point, pulls it about 0.48 ps later. It then meets the stepped pulse 20 ps earlier still.
+    period = model.T_REF / 18
+    released = -3e-12 + p.release_correction(period, 18)
+    assert released == pytest.approx(-3e-12 + 0.48e-12, abs=0.03e-12)
+    assert arrival[0] == pytest.approx(released - lock.STEP, abs=1e-18)
+    assert corrected[0] - arrival[0] == pytest.approx(p.correction_at(-arrival[0] / period, 18) * period, rel=1e-9)
     assert np.all(np.diff(arrival[:4]) > 0) and abs(arrival[-1]) < abs(arrival[0]) / 3
 
 
@@ -469,3 +475,33 @@ def test_residual_frequencies_read_both_codes_in_one_sweep(monkeypatch, tmp_path
     setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path)
     assert lock.residual_frequencies(setup, 23, (137, 136), 4.5e9) == [4.5e9 + 137, 4.5e9 + 136]
     assert calls == [([(23, 137), (23, 136)], 2, lock.RESIDUAL_PERIODS, 1e-12, 3.5e-9)]
+
+
+def settling_ring(stop, period, excess=0.005, settle=1e-9, vdd=0.7):
+    """tap_p of a ring released at ring.T_RELEASE whose period starts excess long and settles with the time
+    constant settle, as the resized ring does at slow."""
+    rises = [ring.T_RELEASE]
+    while rises[-1] < stop:
+        rises.append(rises[-1] + period * (1 + excess * np.exp(-(rises[-1] - ring.T_RELEASE) / settle)))
+    edge = period / 20
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - edge, 0.0), (rise + edge, vdd), (rise + period / 2 - edge, vdd), (rise + period / 2 + edge, 0.0)]
+    time, value = (np.array(column) for column in zip(*points))
+    return {"time": time, "v(tap_p)": value}
+
+
+def test_start_code_is_read_once_the_ring_has_settled(monkeypatch, tmp_path):
+    period = 1 / 4.5e9
+
+    def run(setup, name, text, bench=ring.BENCH):
+        assert bench == ring.TUNING_BENCH
+        return settling_ring(float(re.search(r"tstop=(\S+)", text).group(1)), period)
+
+    monkeypatch.setattr(ring, "run", run)
+    setup = spice.Setup("slow", tmp_path / "h", tmp_path / "n", tmp_path, params={"vdd": 0.7})
+    # 0.5 % long at release, settling over a nanosecond: a read from 1 ns after the release is 0.05 % slow
+    settled = lock.free_running(setup, 4, 186, 4.5e9, max_step=2e-12, name="step_start")
+    assert settled * period == pytest.approx(1.0, abs=1e-4)
+    early = lock.free_running(setup, 4, 186, 4.5e9, max_step=2e-12, name="step_start", lead=1e-9)
+    assert 1 - early * period == pytest.approx(5.4e-4, rel=0.1)

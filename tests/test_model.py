@@ -25,12 +25,13 @@ def linear_curve(beta=BETA, neutral=NEUTRAL, second=False):
     return [[(neutral + offset) % 1.0, shift] for offset, shift in zip(offsets, shifts)]
 
 
-INJECTION = ("correction", "neutral", "beta", "hold_range_pct", "sense_skew")
+INJECTION = ("correction", "neutral", "beta", "hold_range_pct", "sense_skew", "sense_hysteresis")
 
 
 def make_parameters(**changes):
     """Synthetic parameters; the injection fields given alone go to ratio 18, the only measured ratio."""
-    injection = dict(correction=linear_curve(), neutral=NEUTRAL, beta=BETA, hold_range_pct=0.1, sense_skew=0.0)
+    injection = dict(correction=linear_curve(), neutral=NEUTRAL, beta=BETA, hold_range_pct=0.1, sense_skew=0.0,
+                     sense_hysteresis=0.0)
     injection.update({name: changes.pop(name) for name in INJECTION if name in changes})
     values = dict(corner="typical", vdd=0.7, period_base=150e-12, band_weights=[1.5e-12 * 2**bit for bit in range(7)],
                   fine_weight=0.03e-12, bend=[0.0, 0.0], tuning_error_pct=0.01, anchors=[],
@@ -128,10 +129,10 @@ def test_injection_closes_the_error_by_one_less_beta_each_pulse(start):
     assert found["arrival"] == pytest.approx(start * (1 - BETA) ** np.arange(6), rel=1e-9)
 
 
-def two_ratios(low=0.2, high=0.4, low_curve=None, high_curve=None):
-    entry = lambda beta, curve: dict(correction=curve or linear_curve(beta), neutral=NEUTRAL, beta=beta,
-                                     hold_range_pct=0.1, sense_skew=0.0)
-    return make_parameters(injection={"12": entry(low, low_curve), "18": entry(high, high_curve)})
+def two_ratios(low=0.2, high=0.4, low_curve=None, high_curve=None, held=(0.0, 0.0)):
+    entry = lambda beta, curve, band: dict(correction=curve or linear_curve(beta), neutral=NEUTRAL, beta=beta,
+                                           hold_range_pct=0.1, sense_skew=0.0, sense_hysteresis=band)
+    return make_parameters(injection={"12": entry(low, low_curve, held[0]), "18": entry(high, high_curve, held[1])})
 
 
 @pytest.mark.parametrize("ratio, beta", [(12, 0.2), (13, 0.2 + 0.2 / 6), (15, 0.3), (18, 0.4)])
@@ -193,6 +194,67 @@ def test_sensor_is_late_past_its_zero_and_reads_the_wrong_sign_at_the_second_poi
         ring.start(40, 100, error)
         ring.pulse(model.outputs(40, 100, 18))
         assert ring.late == late, error
+
+
+def sweep_decisions(p, errors, band=40, fine=100):
+    """The sensor's decisions for one pulse at each lateness in turn, the held decision carried from pulse to
+    pulse."""
+    ring = model.Ring(p)
+    found = []
+    for error in errors:
+        ring.start(band, fine, error, 18)
+        ring.pulse(model.outputs(band, fine, 18))
+        found.append(ring.late)
+    return np.array(found)
+
+
+def flips(errors, decisions):
+    """Lateness midway between the two pulses where the decision changed."""
+    k = int(np.flatnonzero(np.diff(decisions))[0])
+    return (errors[k] + errors[k + 1]) / 2
+
+
+def test_sensor_holds_its_decision_over_its_band_and_flips_at_each_end():
+    skew, band = -1e-12, 3e-12
+    p = make_parameters(sense_skew=skew, sense_hysteresis=band)
+    # pulse delays rising (lateness falling) from a late ring, then falling back
+    down = np.arange(10, -10.5, -0.5) * 1e-12
+    up = down[::-1]
+    rising = sweep_decisions(p, down)
+    falling = sweep_decisions(p, np.concatenate([down, up]))[down.size:]
+    assert rising[0] == 1 and rising[-1] == 0 and falling[-1] == 1
+    assert np.count_nonzero(np.diff(rising)) == 1 and np.count_nonzero(np.diff(falling)) == 1
+    # late turns early where the lateness falls past -skew, and early turns late only band past it
+    assert flips(down, rising) == pytest.approx(-skew + 0.25e-12, abs=1e-18)
+    assert flips(up, falling) == pytest.approx(-skew + band + 0.25e-12, abs=1e-18)
+    # inside the band either decision stays
+    assert sweep_decisions(p, [5e-12, 2e-12, 3e-12]).tolist() == [1, 1, 1]
+    assert sweep_decisions(p, [-5e-12, 2e-12, 3e-12]).tolist() == [0, 0, 0]
+
+
+def test_sensor_without_a_band_is_a_plain_comparator():
+    p = make_parameters(sense_skew=-1e-12, sense_hysteresis=0.0)
+    errors = np.array([5, 1.1, 0.9, 1.1, 3, 0.9, -4, 1.1]) * 1e-12
+    assert sweep_decisions(p, errors).tolist() == [1, 1, 0, 1, 1, 0, 0, 1]
+
+
+def test_sensor_band_is_taken_linearly_between_the_measured_ratios():
+    p = two_ratios(held=(6e-12, 0.0))
+    assert p.sense_hysteresis(12) == pytest.approx(6e-12)
+    assert p.sense_hysteresis(15) == pytest.approx(3e-12)
+    assert p.sense_hysteresis(18) == 0.0
+
+
+def test_releasing_pulse_corrects_the_released_edge_with_injection_on():
+    p = make_parameters()
+    period = p.period(40, 100)
+    # released 3 ps early, so the pulse lies 3 ps late of the neutral point and pulls the ring later by beta of it
+    assert p.release_correction(period, 18) == pytest.approx(BETA * 3e-12, rel=1e-6)
+    record = model.Ring(p).pulse(model.outputs(40, 100, 18))
+    assert record["released"] and record["arrival"] == pytest.approx(-3e-12, abs=1e-18)
+    assert record["corrected"] == pytest.approx(-3e-12 * (1 - BETA), rel=1e-6)
+    plain = model.Ring(p).pulse(model.outputs(40, 100, 18, inj_en=0))
+    assert plain["arrival"] == plain["corrected"] == pytest.approx(-3e-12, abs=1e-18)
 
 
 def test_detector_leads_when_the_divider_edge_is_late_of_its_flip():
@@ -426,6 +488,10 @@ def test_parameter_file_round_trip(tmp_path):
     (lambda d: d["injection"]["18"].pop("beta"), "no beta"),
     (lambda d: d["injection"]["18"].update(beta="0.3"), "beta"),
     (lambda d: d["injection"]["18"].update(sense_skew=float("nan")), "sense_skew"),
+    (lambda d: d["injection"]["18"].pop("sense_hysteresis"), "no sense_hysteresis"),
+    (lambda d: d["injection"]["18"].update(sense_hysteresis=-1e-12), "sense_hysteresis"),
+    (lambda d: d["injection"]["18"].update(sense_hysteresis=3.0), "sense_hysteresis"),
+    (lambda d: d["injection"]["18"].update(sense_hysteresis="2e-12"), "sense_hysteresis"),
     (lambda d: d.update(band_weights=[1e-12] * 6), "band_weights"),
     (lambda d: d["injection"]["18"].update(correction=[[0.1, 0.01]] * 3), "correction"),
     (lambda d: d["injection"]["18"].update(correction=[[d_, abs(s)] for d_, s in d["injection"]["18"]["correction"]]),
@@ -473,17 +539,18 @@ def test_period_that_shrinks_with_capacitance_is_refused():
         make_parameters(bend=[-2.0, 0.0])
 
 
-def bench_injection(frequency_ghz=4.5, beta=0.34, scale=1.0):
+def bench_injection(frequency_ghz=4.5, beta=0.34, scale=1.0, held_ps=2.0):
     shifts_ps = [2.6, 3.9, 0.9, -1.1, -3.1, -5.2, 2.1, 3.7, 0.4, -1.3, -3.7, -5.3, -2.3, 0.3]
     delays = [0.016, 0.046, 0.139, 0.218, 0.306, 0.401, 0.509, 0.584, 0.650, 0.731, 0.821, 0.879, 0.951, 0.984]
     return {"curve": [(d, s * scale) for d, s in zip(delays, shifts_ps)], "inject_freq_ghz": frequency_ghz,
-            "neutral_cycle": 0.98, "beta": beta, "hold_range_peak_pct": 0.099, "sense_skew_ps": -1.3}
+            "neutral_cycle": 0.98, "beta": beta, "hold_range_peak_pct": 0.099, "sense_skew_ps": -1.3,
+            "sense_hysteresis_ps": held_ps}
 
 
 def test_fit_converts_the_bench_figures():
     tuning = {"points": synthetic_points(WEIGHTS), "ratio_bands": {12: 70, 18: 23}}
     detector = {"flip_ps": 0.47, "window_late_ps": 51.0, "window_early_ps": 49.0}
-    injections = {18: bench_injection(), 12: bench_injection(3.0, 0.33, 1.2)}
+    injections = {18: bench_injection(), 12: bench_injection(3.0, 0.33, 1.2, 5.0)}
     p = model.fit(tuning, injections, {"release_offset_ps": -2.8}, {"pulse_centre_ps": 63.8}, detector, "typical",
                   0.7, "/tmp/run", anchors=[(23, 128, 4.6e9)])
     assert p.measured_ratios() == [12, 18]
@@ -493,23 +560,24 @@ def test_fit_converts_the_bench_figures():
     assert (p.sense_skew(18), p.release_offset, p.detector_flip, p.pulse_centre) == pytest.approx(
         (-1.3e-12, -2.8e-12, 0.47e-12, 63.8e-12))
     assert (p.window_late, p.window_early) == pytest.approx((51e-12, 49e-12))
+    assert (p.sense_hysteresis(18), p.sense_hysteresis(12)) == pytest.approx((2e-12, 5e-12))
     assert p.band_weights == pytest.approx(WEIGHTS, rel=1e-5) and p.tuning_error_pct < 1e-5
     assert p.period(23, 128) == pytest.approx(1 / 4.6e9, rel=1e-12)
     assert "/tmp/run" in p.source and "blocks" in p.generator
     assert model.beta_figures(p) == pytest.approx({"beta_n12": 0.33, "beta_n18": 0.34})
-    # the sensor's zero lies 1.3 ps late of the neutral point
-    ring = model.Ring(p)
-    ring.start(23, 128, 1.2e-12, 18)
-    ring.pulse(model.outputs(23, 128, 18))
-    assert ring.late == 0
-    ring.start(23, 128, 1.4e-12, 18)
-    ring.pulse(model.outputs(23, 128, 18))
-    assert ring.late == 1
+    # the sensor's zero lies 1.3 ps late of the neutral point, and an early sensor turns late 2 ps past it
+    for error, last, late in ((1.2e-12, 1, 0), (1.4e-12, 1, 1), (3.2e-12, 0, 0), (3.4e-12, 0, 1)):
+        ring = model.Ring(p)
+        ring.late = last
+        ring.start(23, 128, error, 18)
+        ring.pulse(model.outputs(23, 128, 18))
+        assert ring.late == late, (error, last)
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda t, i: i.clear(), "at least one ratio"),
     (lambda t, i: i[18].pop("sense_skew_ps"), "sense_skew_ps"),
+    (lambda t, i: i[18].pop("sense_hysteresis_ps"), "sense_hysteresis_ps"),
     (lambda t, i: t.pop("points"), "points"),
     (lambda t, i: i[18].update(curve="curve"), "pairs"),
 ])

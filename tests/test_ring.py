@@ -540,6 +540,45 @@ def test_sense_zero_refuses_garbled_or_unturned_leads():
         ring.sense_zero(np.where(delays == delays[3], np.nan, delays), np.ones(9), neutral, period)
 
 
+def held_sweep(rough, offsets, rising, falling):
+    """Decisions of a sensor that holds its last one: lead 1 turns 0 past the rising flip, 0 turns 1 below the
+    falling flip, from lead 0 after a late anchor."""
+    delays, leads, last = [], [], 0
+    for offset in offsets:
+        delay = rough + offset
+        last = int(delay < rising) if last else int(delay < falling)
+        delays.append(delay)
+        leads.append(last)
+    return np.array(delays), np.array(leads)
+
+
+def test_falling_sweep_steps_down_finely_then_coarsely():
+    offsets = np.array(ring.falling_offsets()) / PS
+    assert offsets[:3] == pytest.approx([1, 0, -1]) and offsets[-1] == pytest.approx(-16)
+    assert np.diff(offsets)[:11] == pytest.approx(-1) and np.diff(offsets)[11:] == pytest.approx(-2)
+
+
+@pytest.mark.parametrize("band", [8.2, 1.6, 0.0])
+def test_hold_band_is_the_rising_flip_less_the_falling_one(band):
+    period, neutral, rough = 222 * PS, 216 * PS, 217 * PS
+    rising = rough + 0.4 * PS
+    delays, leads = held_sweep(rough, ring.falling_offsets(), rising, rising - band * PS)
+    falling, gap = ring.sense_zero(delays, leads, neutral, period)
+    held = ring.hysteresis(rising, 1 * PS, falling, gap, period)
+    # each flip is read midway between two pulses 1 ps apart
+    assert held["band"] / PS == pytest.approx(band, abs=0.5)
+    assert held["falling_gap"] == pytest.approx(1 * PS)
+
+
+def test_hold_band_reads_a_small_negative_band_as_none_and_refuses_a_larger_one():
+    period = 222 * PS
+    assert ring.hysteresis(100 * PS, 1 * PS, 100.8 * PS, 1 * PS, period)["band"] == 0.0
+    with pytest.raises(ValueError, match="late of the rising"):
+        ring.hysteresis(100 * PS, 1 * PS, 103 * PS, 1 * PS, period)
+    # the flips may lie on either side of the tap_p rise
+    assert ring.hysteresis(1 * PS, 1 * PS, 219 * PS, 1 * PS, period)["band"] == pytest.approx(4 * PS)
+
+
 def test_sense_sign_errors_count_wrong_leads_between_the_peaks():
     period, neutral = 220 * PS, 100 * PS
     offsets = np.arange(-30, 31, 3) * PS
