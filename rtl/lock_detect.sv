@@ -5,10 +5,10 @@
 `timescale 1ps / 1ps
 
 module lock_detect #(
-    parameter int LOCK_CYCLES    = 64,
+    parameter int LOCK_CYCLES    = 256,
     parameter int LOST_CYCLES    = 2048,
     parameter int OUTSIDE_CYCLES = 8,
-    parameter int SPREAD         = 2
+    parameter int SPREAD         = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -37,12 +37,14 @@ module lock_detect #(
     logic [RUN_BITS-1:0]  run;
     logic [SPAN_BITS-1:0] span;
     logic [FAR_BITS-1:0]  far;
-    logic [7:0]           anchor;
-    logic [1:0]           turns;
+    logic [7:0]           lowest;
+    logic [7:0]           highest;
+    logic                 turns;
 
     logic       turned;
+    logic [7:0] lowest_next, highest_next;
     logic       near;
-    logic [1:0] turns_next;
+    logic       turns_next;
     logic       window_end;
     logic       one_sided;
     logic       slipped;
@@ -51,10 +53,17 @@ module lock_detect #(
     // Decisions of this edge
     // ---------------------------------------------------------------------------
 
-    assign turned     = late != previous;
-    assign near       = (fine >= anchor ? fine - anchor : anchor - fine) <= 8'(SPREAD);
-    assign turns_next = (turned && turns != 2'd2) ? turns + 2'd1 : turns;
-    assign window_end = span == WINDOW_LAST;
+    // The sensor holds its decision over a band of inputs, so in lock the code
+    // cycles over a few LSB and late turns only every 40 to 130 cycles. A
+    // window that spans more than that cycle, a code range of at most SPREAD
+    // over it and one turn tell lock from a walk, which moves 8 LSB in 256
+    // decisions.
+    assign turned       = late != previous;
+    assign lowest_next  = (fine < lowest) ? fine : lowest;
+    assign highest_next = (fine > highest) ? fine : highest;
+    assign near         = highest_next - lowest_next <= 8'(SPREAD);
+    assign turns_next   = turns || turned;
+    assign window_end   = span == WINDOW_LAST;
 
     // Loss of lock: late one-sided, or the divider's edge outside the coarse window
     assign one_sided = started && !turned && run == RUN_LAST;
@@ -62,7 +71,7 @@ module lock_detect #(
 
     // Strobes for the sequencer on the edge that sets lost or locked, and on every settled window
     assign lose    = enable && (one_sided || slipped);
-    assign steady  = enable && started && !outside && near && window_end && turns_next == 2'd2;
+    assign steady  = enable && started && !outside && near && window_end && turns_next;
     assign declare = steady && !locked;
 
     // ---------------------------------------------------------------------------
@@ -76,8 +85,9 @@ module lock_detect #(
             run      <= '0;
             span     <= '0;
             far      <= '0;
-            anchor   <= '0;
-            turns    <= '0;
+            lowest   <= '0;
+            highest  <= '0;
+            turns    <= 1'b0;
             locked   <= 1'b0;
             lost     <= 1'b0;
         end else if (lose) begin
@@ -107,16 +117,20 @@ module lock_detect #(
 
             // An edge outside the window starts the lock window again and does not count in it
             if (outside) begin
-                anchor <= fine;
-                span   <= '0;
-                turns  <= '0;
+                lowest  <= fine;
+                highest <= fine;
+                span    <= '0;
+                turns   <= 1'b0;
             end else if (!started || !near || window_end) begin
-                anchor <= fine;
-                span   <= SPAN_BITS'(1);
-                turns  <= '0;
+                lowest  <= fine;
+                highest <= fine;
+                span    <= SPAN_BITS'(1);
+                turns   <= 1'b0;
             end else begin
-                span  <= span + 1'b1;
-                turns <= turns_next;
+                lowest  <= lowest_next;
+                highest <= highest_next;
+                span    <= span + 1'b1;
+                turns   <= turns_next;
             end
 
             if (declare) begin

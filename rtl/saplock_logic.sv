@@ -31,7 +31,7 @@
 `define GEAR_SETTLE 4
 `endif
 `ifndef LOCK_CYCLES
-`define LOCK_CYCLES 64
+`define LOCK_CYCLES 256
 `endif
 // The sensor's one-sided count must outlast a walk across the whole hold range (up to 40 fine LSB, 1280
 // decisions at fast and N = 12), since a hop can land that far off and still be held; the window flag catches

@@ -741,9 +741,9 @@ def within_cycle(entries, limit=PHASE_LIMIT):
     return found
 
 
-def right_codes(bench, entry, ratio=18, spread=2):
+def right_codes(bench, entry, ratio=18, spread=4):
     """The codes' free period, scaled as the ring now runs, lies within spread fine LSB of ratio times the
-    reference period."""
+    reference period. The sensor's hold band keeps the code cycling over up to six LSB in lock."""
     p = bench.parameters
     period = p.period(entry["band"], entry["fine"]) * bench.ring.scale
     return abs(period - model.T_REF / ratio) <= spread * p.fine_step(entry["band"], entry["fine"]) * bench.ring.scale
@@ -786,7 +786,7 @@ async def case_ring_step(bench, limit, step):
     reasons = final_state(bench, entries, 18)
     expect(not reasons, "; ".join(reasons))
     expect(right_codes(bench, entries[-1]), f"the codes end at band {found['end_band']} fine {found['end_fine']}, "
-                                            f"whose period is {found['period_error_pct']:+.3f}% off the target")
+                                            f"whose period is {found['period_error_pct']:+.3f}% off the target, more than 4 LSB")
     expect(found["within"] is not None, "the phase error never settles within 10 ps after the recovery")
     return (f"lost {found['lost']} cycles after the step, {recovery_text(entries, band)}, within 10 ps "
             f"{found['within']} and locked {found['locked']} cycles after the step at band {found['end_band']} fine "

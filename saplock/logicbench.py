@@ -49,7 +49,7 @@ CASES = [
     Case("cold_start_18", "locked within the limit of reset release, lost and cal_fail low, n = 18, the ring held on "
                           "the tap_p point", COLD_LIMIT),
     Case("wake_kept", "codes kept through standby: phase error within 10 ps of its final mean within 40 cycles of "
-                      "wake, band kept, no search window, no lost or cal_fail, locked again and held", 200),
+                      "wake, band kept, no search window, no lost or cal_fail, locked again and held", 400),
     Case("wake_fast", "ring 1% fast of its kept frequency on wake: lost, a fine search at the kept band and no band "
                       "search, locked again and held, no cal_fail", 1500),
     Case("wake_slow", "ring 1% slow of its kept frequency on wake: lost, a fine search at the kept band and no band "
@@ -88,7 +88,7 @@ CASES = [
                        "across three: no lost or cal_fail, the band back where it started, locked and held", 80000),
     *[Case(f"step_{corner}_{'p' if step > 0 else 'm'}{abs(step) * 1000:.0f}",
            f"ring period stepped {step * 100:+.1f}% in lock at {corner}: lost, a fine search at the kept band or "
-           "next to it and no band search, locked again at codes within 2 LSB of the stepped ring's, no cal_fail",
+           "next to it and no band search, locked again at codes within 4 LSB of the stepped ring's, no cal_fail",
            1500, corner=corner)
       for corner in ("slow", "fast") for size in STEP_SIZES for step in (size, -size)],
     Case("second_point", "INJECT released on the tap_n point, half a ring cycle off: lost, a fine search at the kept "

@@ -9,9 +9,15 @@ import numpy as np
 from saplock import model
 
 STEP_LSB = 0.5               # ring period step, in fine LSBs at the lock codes
-RUNS = 24                    # ring offsets spread over one fine LSB, one noise seed each
-SETTLE = 256                 # cycles from the lock codes to the first step
-WINDOW = 240                 # cycles each step is held and read
+# The sensor's hold band makes the dither a slow cycle over 3 to 6 codes, in which the mean response to a step of
+# half an LSB settles at most ratios but not at all. A response that does not settle is read again at the next
+# step of the ladder. The loop slews one LSB in 32 decisions, so the smallest step that settles reads the
+# shortest time and the largest bandwidth.
+STEP_LADDER = (0.5, 1.0, 2.0)
+RUNS = 48                    # ring offsets spread over one fine LSB, one noise seed each
+SETTLE = 512                 # cycles from the lock codes to the first step
+WINDOW = 1920                # cycles each step is held and read, several cycles of the slowest dither
+STAGGER = 7                  # cycles between the first steps of successive runs, 329 over 48 runs
 STEPS = 8                    # steps a run, rising and falling alternately
 LEVEL = 1 - math.exp(-1)
 SETTLED = 0.15               # largest distance of the response's last quarter from 1
@@ -131,15 +137,17 @@ def step_response(parameters, ratio, noise_rms=0.0, step_lsb=STEP_LSB, runs=RUNS
     # A ring settled under +d is then the same set of runs as one settled under none, because +d moves the
     # shares onto each other (exactly so when the step is a whole number of their spacing, as half an LSB over an
     # even count is), so the falling steps serve as the negative steps.
-    cycles = settle + steps * window
-    onsets = [settle + k * window for k in range(steps)]
-    pattern = {cycle: -ratio * step_lsb * lsb for k, onset in enumerate(onsets) if k % 2 == 0
-               for cycle in range(onset, onset + window)}
+    # Each run starts its steps a different number of cycles after the lock codes, spread over the slowest dither
+    # cycle, so that the steps meet the dither at every phase rather than at the one a noiseless start gives.
     base = window // 4
     responses = {+1: [], -1: []}
     for run in range(runs):
+        start = settle + run * STAGGER
+        onsets = [start + k * window for k in range(steps)]
+        pattern = {cycle: -ratio * step_lsb * lsb for k, onset in enumerate(onsets) if k % 2 == 0
+                   for cycle in range(onset, onset + window)}
         scale = 1 + (run + 0.5) / runs * lsb / period
-        found = model.run(parameters, ratio, band, fine, cycles, steps=pattern, noise_rms=noise_rms,
+        found = model.run(parameters, ratio, band, fine, start + steps * window, steps=pattern, noise_rms=noise_rms,
                           seed=model.SEED + run, scale=scale, frac=frac)
         total = accumulator(found, fine, frac)
         for k, onset in enumerate(onsets):
@@ -169,6 +177,19 @@ def step_response(parameters, ratio, noise_rms=0.0, step_lsb=STEP_LSB, runs=RUNS
     return result
 
 
+def ladder_response(parameters, ratio, noise_rms=0.0, ladder=STEP_LADDER, **options):
+    """step_response at the smallest step of the ladder whose response settles, which gives the largest
+    bandwidth that the loop shows. TrackingError from the last step when none settles."""
+    if not ladder:
+        raise TrackingError("the step ladder is empty")
+    for step_lsb in ladder:
+        try:
+            return step_response(parameters, ratio, noise_rms, step_lsb=step_lsb, **options)
+        except TrackingError as error:
+            if step_lsb == ladder[-1] or not any(text in str(error) for text in ("not settled", "never", "already")):
+                raise
+
+
 # ------------------------------------------------------------------------------
 # Worst over the ratios
 # ------------------------------------------------------------------------------
@@ -193,8 +214,9 @@ def figures(parameters, noise_rms=0.0, ratios=model.RATIOS, linear=None, **optio
         raise TrackingError("no ratio to run")
     found, bandwidths = {}, {}
     for n in ratios:
-        response = step_response(parameters, n, noise_rms, **options)
+        response = ladder_response(parameters, n, noise_rms, **options)
         bandwidths[n] = response["bandwidth"]
+        found[f"tracking_step_lsb_{n}"] = response["step_lsb"]
         found[f"tracking_bw_mhz_{n}"] = response["bandwidth"] * 1e-6
         found[f"tracking_tau_cycles_{n}"] = response["tau_cycles"]
         found[f"tracking_tau_plus_cycles_{n}"] = response["plus"]["tau_cycles"]

@@ -32,7 +32,7 @@ def make_parameters(**changes):
     values = dict(corner="typical", vdd=0.7, period_base=BASE, band_weights=WEIGHTS, fine_weight=FINE_WEIGHT,
                   bend=[0.0, 0.0], tuning_error_pct=0.01, anchors=[],
                   injection={"18": dict(correction=linear_curve(), neutral=NEUTRAL, beta=BETA, hold_range_pct=0.1,
-                                        sense_skew=0.0)},
+                                        sense_skew=0.0, sense_hysteresis=0.0)},
                   release_offset=-3e-12, detector_flip=0.0, window_late=50e-12,
                   window_early=50e-12, pulse_centre=64e-12, generator="tests/test_settle.py", source="synthetic",
                   note="synthetic parameters for the unit tests")
@@ -60,8 +60,10 @@ def test_lock_code_holds_its_phase_and_a_step_shows_at_the_next_pulse(tmp_path):
     assert np.all(np.isnan(found["arrival"][:5]))
     assert set(found["band"].tolist()) == {BAND}
 
-    # the releasing pulse corrects nothing, then the release offset closes by 1 - beta a pulse while the code is held
-    assert found["arrival"][5:21] == pytest.approx([-3e-12] + list(-3e-12 * (1 - BETA) ** np.arange(15)), abs=1e-15)
+    # the releasing pulse corrects the release offset as any pulse does, so it closes by 1 - beta a pulse from the
+    # release on while the code is held
+    assert found["arrival"][5:21] == pytest.approx([-3e-12] + list(-3e-12 * (1 - BETA) ** np.arange(1, 16)),
+                                                   abs=1e-15)
     assert found["fine"][:21].tolist() == [LOCK] * 21
     assert np.max(np.abs(found["arrival"][5:39])) < 3.01e-12
     assert set(found["fine"][21:39].tolist()) <= {LOCK - 1, LOCK, LOCK + 1}

@@ -80,7 +80,7 @@ def test_figures_take_the_worst_ratio_in_both_orders(typical, monkeypatch):
             plus, minus = taus[ratio]
             tau = min(plus, minus)
             return {"plus": {"tau_cycles": plus}, "minus": {"tau_cycles": minus}, "tau_cycles": tau,
-                    "bandwidth": tracking.bandwidth(tau)}
+                    "bandwidth": tracking.bandwidth(tau), "step_lsb": options.get("step_lsb", 0.5)}
         return step_response
 
     linear = {"tracking_bw_mhz": 3.2, "tracking_bw_ratio": 13, "tracking_bw_mhz_12": 3.0, "tracking_bw_mhz_18": 2.9}
@@ -101,7 +101,7 @@ def test_figures_take_the_worst_ratio_in_both_orders(typical, monkeypatch):
 def test_figures_without_the_linearised_figure_fail(typical, monkeypatch):
     monkeypatch.setattr(tracking, "step_response", lambda *args, **options: {
         "plus": {"tau_cycles": 20.0}, "minus": {"tau_cycles": 20.0}, "tau_cycles": 20.0,
-        "bandwidth": tracking.bandwidth(20.0)})
+        "bandwidth": tracking.bandwidth(20.0), "step_lsb": 0.5})
     with pytest.raises(tracking.TrackingError, match="tracking_bw_mhz_18"):
         tracking.figures(typical, ratios=[18], linear={"tracking_bw_mhz": 3.2, "tracking_bw_ratio": 13})
 
@@ -111,21 +111,21 @@ def test_figures_without_the_linearised_figure_fail(typical, monkeypatch):
 # ------------------------------------------------------------------------------
 
 def test_noiseless_step_at_18_settles_in_about_16_cycles(noiseless):
-    # An integrator slewing one count a cycle needs 0.63 * 16 = 10 cycles at best, and the design review's run
-    # gave 16, so a factor of 2 either way fails.
+    # An integrator slewing one count a cycle needs 0.63 * 16 = 10 cycles at best, and the committed typical fit,
+    # whose sensor holds its decision over 1.4 ps at N = 18, gives 12 to 14, so a factor of 2 either way fails.
     for label in ("plus", "minus"):
-        assert 13 < noiseless[label]["tau_cycles"] < 22
+        assert 10 < noiseless[label]["tau_cycles"] < 22
         assert noiseless[label]["settled"] == pytest.approx(1.0, abs=tracking.SETTLED)
     assert noiseless["tau_cycles"] == min(noiseless["plus"]["tau_cycles"], noiseless["minus"]["tau_cycles"])
     assert noiseless["bandwidth"] == pytest.approx(250e6 / (2 * math.pi * noiseless["tau_cycles"]))
 
 
 def test_response_starts_at_zero_and_moves_towards_the_step(noiseless):
-    # The noiseless loop's dither moves the first sample by a few hundredths of the step (0.064 on the committed
-    # typical fit), far from the whole step that a sign or an edge error would give.
+    # The dither's slow cycle moves the first sample by a tenth of the step or so (0.09 and 0.30 for the two
+    # signs on the committed typical fit), far from the whole step that a sign or an edge error would give.
     for label in ("plus", "minus"):
         response = noiseless[label]["response"]
-        assert abs(response[0]) < 0.1
+        assert abs(response[0]) < 0.5
         assert response[40] > 0.9
 
 
@@ -137,8 +137,8 @@ def test_cycle_noise_slows_the_response(typical, noiseless):
 
 def test_integrator_fraction_scales_the_response(typical, noiseless):
     # One more fraction bit halves the integrator's slew
-    finer = tracking.step_response(typical, 18, frac=model.FRAC + 1, window=400)
-    assert 1.6 < finer["tau_cycles"] / noiseless["tau_cycles"] < 2.8
+    finer = tracking.step_response(typical, 18, frac=model.FRAC + 1)
+    assert 1.6 < finer["tau_cycles"] / noiseless["tau_cycles"] < 3.2
 
 
 # ------------------------------------------------------------------------------
@@ -176,3 +176,36 @@ def test_garbled_parameter_file_fails(tmp_path):
     path.write_text((CASES / "model_typical.json").read_text().replace('"beta"', '"beat"'))
     with pytest.raises(model.ModelError):
         tracking.figures(model.load(path))
+
+
+def test_ladder_reads_the_next_step_where_a_response_does_not_settle(typical, monkeypatch):
+    calls = []
+
+    def step_response(parameters, ratio, noise_rms=0.0, step_lsb=0.5, **options):
+        calls.append(step_lsb)
+        if step_lsb < 1.0:
+            raise tracking.TrackingError(f"ratio {ratio}: the response to a +{step_lsb} LSB step ends at 1.20 of the "
+                                         "step after 1920 cycles, not settled")
+        return {"step_lsb": step_lsb, "tau_cycles": 30.0, "bandwidth": tracking.bandwidth(30.0)}
+
+    monkeypatch.setattr(tracking, "step_response", step_response)
+    assert tracking.ladder_response(typical, 18)["step_lsb"] == 1.0
+    assert calls == [0.5, 1.0]
+
+
+def test_ladder_gives_up_after_its_last_step_or_on_another_error(typical, monkeypatch):
+    def never(parameters, ratio, noise_rms=0.0, step_lsb=0.5, **options):
+        raise tracking.TrackingError("not settled")
+
+    monkeypatch.setattr(tracking, "step_response", never)
+    with pytest.raises(tracking.TrackingError, match="not settled"):
+        tracking.ladder_response(typical, 18)
+
+    def garbled(parameters, ratio, noise_rms=0.0, step_lsb=0.5, **options):
+        raise tracking.TrackingError("the run's fine codes do not follow its decisions")
+
+    monkeypatch.setattr(tracking, "step_response", garbled)
+    with pytest.raises(tracking.TrackingError, match="do not follow"):
+        tracking.ladder_response(typical, 18)
+    with pytest.raises(tracking.TrackingError, match="empty"):
+        tracking.ladder_response(typical, 18, ladder=())

@@ -26,7 +26,7 @@
 `define GEAR_SETTLE 4
 `endif
 `ifndef LOCK_CYCLES
-`define LOCK_CYCLES 64
+`define LOCK_CYCLES 256
 `endif
 `ifndef LOST_CYCLES
 `define LOST_CYCLES 2048
@@ -491,7 +491,8 @@ module logic_tb;
         step();
         expect_equal("wake released on the edge after arming", last_inject, first + ARM + 1);
         expect_gear("wake", first + ARM + 1, kept_fine);
-        wait_locked("wake", LOCK + 64, taken);
+        // The gear's walk leaves the code a few LSB off, which the normal gain walks back before a lock window
+        wait_locked("wake", 3 * LOCK, taken);
         $display("wake to locked: %0d edges", pulse - first + 1);
         expect_equal("search windows on wake", search_releases, 0);
         expect_equal("band after wake", band, kept_band);
@@ -995,7 +996,7 @@ module logic_tb;
         expect_equal("codes valid from reset", dut.codes.valid, 1);
         #498;
         rst_n = 1'b1;
-        compare("wake after reset", 300);
+        compare("wake after reset", 500);
         expect_equal("search windows from kept codes", search_releases, 0);
         expect_equal("locked after the wake from kept codes", locked, 1);
         #(PERIOD / 4);
