@@ -72,6 +72,8 @@ module saplock_logic #(
     parameter int         LOST_CYCLES    = `LOST_CYCLES,
     parameter int         OUTSIDE_CYCLES = `OUTSIDE_CYCLES,
     parameter int         HOP_FINE       = 113,
+    parameter logic [55:0] HOP_UP   = {8'd113, 8'd113, 8'd113, 8'd113, 8'd113, 8'd113, 8'd113},
+    parameter logic [55:0] HOP_DOWN = {8'd113, 8'd113, 8'd113, 8'd113, 8'd113, 8'd113, 8'd113},
     parameter int         HOP_CYCLES     = 8192,
     parameter bit         KEPT           = `SAPLOCK_KEPT,
     parameter logic [6:0] KEPT_BAND      = 7'(`SAPLOCK_KEPT_BAND),
