@@ -86,11 +86,15 @@ sense:
 sense-decisions:
 	$(PYTHON) -m saplock.sense decisions --folder build/runs/sense_decisions
 
-# Every band hop of the logic at one corner, 254 hops in 16 chains (about 1600 to 2100 CPU s); the blocks bench
-# measures the hop of each band-bit pattern at its fastest band
+# Every band hop at one corner with the codes learned at each pattern's fastest band, 14 learning hops and then
+# 254 hops in 16 chains, and the page doc/hops.rst from the records of the corners run. The limit is half the
+# smaller-side hold range that the blocks bench measured at the corner.
+HOP_LIMIT_typical := 0.049
+HOP_LIMIT_slow    := 0.047
+HOP_LIMIT_fast    := 0.0455
 hops:
 	mkdir -p build
-	bash -o pipefail -c '$(PYTHON) -m saplock hops --corner $(CORNER) --folder build/runs/hops_$(CORNER) | tee build/hops_$(CORNER).log'
+	bash -o pipefail -c '$(PYTHON) -m saplock hops --corner $(CORNER) --limit $(HOP_LIMIT_$(CORNER)) --page doc/hops.rst --folder build/runs/hops_$(CORNER) | tee build/hops_$(CORNER).log'
 
 # The lock bench on the cells of one mismatch seed, the worst by default
 SEED ?= m01

@@ -41,6 +41,33 @@ def logic(folder):
     return figures
 
 
+def hops(setup, limit, page):
+    """Every band hop with learned codes at one corner, kept as a record in build and listed on the page beside the
+    other corners' records."""
+    import json
+    import subprocess
+
+    from saplock import ring
+    if limit is None or not 0 < limit < 1:
+        raise ValueError(f"the hop sweep needs --limit, half the hold range (%) at the corner, not {limit}")
+    started = cpu_seconds()
+    figures = ring.hop_sweep(setup)
+    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=spice.ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "saplock", "spice", "rtl", "Makefile"],
+                             cwd=spice.ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    record = dict(figures, corner=setup.corner, limit_pct=limit, cpu_s=cpu_seconds() - started,
+                  commit=commit + (" with uncommitted changes" if changed else ""))
+    records = spice.ROOT / "build"
+    (records / f"hops_{setup.corner}.json").write_text(json.dumps(record, indent=1))
+    if page:
+        found = [json.loads((records / f"hops_{corner}.json").read_text()) for corner in ring.HOP_PAGE_CORNERS
+                 if (records / f"hops_{corner}.json").exists()]
+        (spice.ROOT / page).write_text(ring.hop_page(found, "make hops CORNER=<corner>") + "\n")
+    figures.update(hop_limit_pct=limit, hop_hold_ratio=figures["hop_max_pct"] / limit)
+    return figures
+
+
 def mismatch(setup):
     from saplock import mismatch as bench
     # A seed a simulator slot; the slots, one a core, keep the other benches of a sign-off run in their share.
@@ -54,6 +81,8 @@ def main(argv=None):
     parser.add_argument("--ratio", type=int, default=int(os.environ.get("SAPLOCK_RATIO", 18)))
     parser.add_argument("--folder", help="run folder outside signoff")
     parser.add_argument("--seed", help="lock bench on the cells of one mismatch seed (m01 to m16)")
+    parser.add_argument("--limit", type=float, help="hop sweep: half the hold range (%%) that a hop may jump")
+    parser.add_argument("--page", help="hop sweep: page to list the corners' sweeps on")
     args = parser.parse_args(argv)
     if os.environ.get("SIGNOFF_HEADER") and args.corner:
         parser.error("--corner is set by signoff inside a sign-off run")
@@ -83,8 +112,7 @@ def main(argv=None):
         if args.bench == "blocks":
             figures = blocks(setup)
         elif args.bench == "hops":
-            from saplock import ring
-            figures = ring.hops(setup)
+            figures = hops(setup, args.limit, args.page)
         elif args.bench == "mismatch":
             figures = mismatch(setup)
         else:

@@ -20,8 +20,8 @@ DELAY_RATIO = 16
 # Bookkeeping of one ratio's injection, which the per-ratio figures name
 RATIO_KEYS = ("inject_ratio", "curve_points", "zero_fill_points", "ratio_cpu_s")
 
-# Chains of codes that the hop sweep runs at a time, beside the ring's chain. The bench measures the hop of
-# each band-bit pattern at its fastest band (ring.HOP_PATTERNS); make hops sweeps every band.
+# Chains of codes that the hop runs take at a time, beside the ring's chain. The bench measures each band-bit
+# pattern at its fastest and slowest band (ring.HOP_PATTERN_ENDS); make hops sweeps every band.
 HOP_JOBS = 4
 
 # The specification states jitter at the slow corner, and the estimate costs about two CPU minutes, so it runs there
@@ -57,7 +57,7 @@ def run(setup):
             "pulser": pool.submit(timed, "pulser", timing.pulser_bench),
             "divider": pool.submit(timed, "divider", timing.divider_bench, DELAY_RATIO, outputs=2),
             "detector": pool.submit(timed, "detector", timing.detector_bench, DETECTOR_SWEEP_PS),
-            "hops": pool.submit(timed, "hops", ring.hops, jobs=HOP_JOBS, wanted=ring.HOP_PATTERNS),
+            "hops": pool.submit(timed, "hops", ring.hops, jobs=HOP_JOBS),
         }
         tuning, codes, anchor, injected, drift = ring_chain()
         done = {name: job.result() for name, job in started.items()}
@@ -76,13 +76,14 @@ def run(setup):
     figures.update({key: release[key] for key in ("release_offset_ps", "release_delay_ps", "edges_before_release",
                                                   "edges_after_arm_low", "ring_power_mw")})
 
-    # band hops against half the smallest hold range of the measured ratios
+    # band hops with learned codes against half the smallest hold range of the measured ratios
     hops = done["hops"]
     try:
         limit = ring.hop_limit({n: ratio["hold_range_peak_pct"] for n, ratio in injected.items()})
     except ValueError as error:
         raise spice.SimulationError(f"band hops at {setup.corner}: {error}") from None
-    figures.update({key: hops[key] for key in ("hop_max_pct", "hop_worst_band", "hop_worst_up", "hops_measured")})
+    figures.update({key: hops[key] for key in ("hop_max_pct", "hop_worst_band", "hop_worst_up", "hops_measured",
+                                               "hop_first_max_pct")})
     figures.update(hop_limit_pct=limit, hop_hold_ratio=hops["hop_max_pct"] / limit)
 
     # supply pushing and temperature coefficient at the anchor's lock codes, and what the hold range covers

@@ -1167,130 +1167,111 @@ HOP_STEP_SHARE = 64          # largest step, as a share of the group's fastest p
 RELEASE_LEAD = 3.5e-9
 HOP_LEAD = RELEASE_LEAD
 HOP_RETRY_STEP = 0.8         # share of the step that a stalled chain is run again on
+# A learning hop lands at its reset code and at this many codes either side, so that two measured codes bracket
+# every code that the patterns needed at typical, slow and fast (about 96 to 119 with one code for every hop).
+HOP_PROBE = 12               # codes
+HOP_TABLE_NAMES = {1: "HOP_UP", 0: "HOP_DOWN"}
+HOP_PAGE_CORNERS = ("typical", "slow", "fast")
 
 
-def hop_fine(text):
-    """The default of the parameter HOP_FINE in the text of the logic's top module."""
+def hop_tables(text):
+    """Reset hop codes of the logic's top module as {1: HOP_UP, 0: HOP_DOWN}, each a tuple indexed by band-bit
+    pattern."""
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
-    found = re.findall(r"\bparameter\s+(?:int\s+)?HOP_FINE\s*=\s*([^,;)\s]+)", text)
-    if len(found) != 1:
-        raise ValueError(f"the logic gives HOP_FINE {len(found)} defaults, not one")
-    if not re.fullmatch(r"\d+", found[0]):
-        raise ValueError(f"the default of HOP_FINE is {found[0]!r}, not a plain number")
-    value = int(found[0])
-    if not 0 < value < FINES - 1:
-        raise ValueError(f"HOP_FINE {value} lies outside the fine range")
-    return value
+    tables = {}
+    for up, name in HOP_TABLE_NAMES.items():
+        found = re.findall(rf"\bparameter\s+logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*{name}\s*=\s*\{{([^}}]*)\}}", text)
+        if len(found) != 1 or len(re.findall(rf"\b{name}\s*=", text)) != 1:
+            raise ValueError(f"the logic gives the table {name} {len(found)} times in the packed format, not once")
+        width, body = found[0]
+        entries = [entry.strip() for entry in body.split(",")]
+        if int(width) != 8 * BAND_BITS - 1 or len(entries) != BAND_BITS:
+            raise ValueError(f"{name} holds {len(entries)} entries in {int(width) + 1} bits, not {BAND_BITS} bytes")
+        codes = []
+        for entry in entries:
+            match = re.fullmatch(r"8'd(\d+)", entry)
+            if not match:
+                raise ValueError(f"{name} entry {entry!r} is not a decimal byte (8'dN)")
+            if not 0 < int(match[1]) < FINES - 1:
+                raise ValueError(f"{name} entry {match[1]} lies outside the fine range")
+            codes.append(int(match[1]))
+        # pattern 6 is written first
+        tables[up] = tuple(reversed(codes))
+    return tables
 
 
-# Every hop flips the band bits below and at the lowest 0 (up) or 1 (down) of the band hopped from, so there are
-# seven patterns each way. A pattern's capacitance step is the same at every band where it occurs, and it is the
-# largest share of the ring's node at the fastest such band, the first. The blocks bench measures these 14 hops;
-# the sweep of every band (make hops) gave the same worst hop at typical, slow and fast.
-HOP_PATTERNS = tuple((2**bit - 1, 1) for bit in range(BAND_BITS)) + tuple((2**bit, 0) for bit in range(BAND_BITS))
+def hop_pattern(band, up):
+    """Band-bit pattern of a hop: the trailing ones of the lower of its two bands."""
+    if (band, up) not in EVERY_HOP:
+        raise ValueError(f"no hop {'up' if up else 'down'} from band {band}")
+    lower = band if up else band - 1
+    return (lower ^ (lower + 1)).bit_length() - 1
 
 
-def hop_pairs(hop, hops_wanted, groups=2):
-    """Chains of the hops in hops_wanted, (band hopped from, 1 up or 0 down) each, as pairs of codes, the up and
-    the down hops each split into groups of neighbouring bands."""
+def pattern_hops(pattern, up):
+    """Hops of one band-bit pattern and direction, fastest band first."""
+    return [hop for hop in EVERY_HOP if hop[1] == up and hop_pattern(*hop) == pattern]
+
+
+# The logic learns the code of each pattern and direction at the first hop that needs it, which is the pattern's
+# fastest band when the ring starts at the fast end. The blocks bench measures each pattern at its fastest and
+# slowest band (26 hops; pattern 6 has one band each way), and make hops sweeps every band.
+HOP_PATTERNS = tuple(pattern_hops(pattern, up)[0] for up in (1, 0) for pattern in range(BAND_BITS))
+HOP_PATTERN_ENDS = tuple(sorted({hops[end] for up in (1, 0) for pattern in range(BAND_BITS)
+                                 for hops in [pattern_hops(pattern, up)] for end in (0, -1)},
+                                key=lambda hop: (-hop[1], hop[0])))
+
+
+def hop_codes(hop, code):
+    """The (band, fine) codes that a hop leaves and lands on with the hop code given."""
+    band, up = hop
+    if up:
+        return (band, FINES - 1), (band + 1, FINES - 1 - code)
+    return (band, 0), (band - 1, code)
+
+
+def probe_codes(code):
+    """Hop codes of a learning hop around a reset code."""
+    return sorted({min(FINES - 2, max(1, code + shift)) for shift in (-HOP_PROBE, 0, HOP_PROBE)})
+
+
+def hop_chains(plan, groups=HOP_GROUPS):
+    """Chains of (hop, hop code) for {hop: hop codes}, a code of None being the band end that the hop leaves. The
+    up and the down hops are each split into groups of neighbouring bands, up chains climbing and down chains
+    descending, and every hop's end is followed by its landing codes."""
+    if groups < 1:
+        raise ValueError(f"{groups} groups of hops")
     chains = []
-    for direction in (1, 0):
-        bands = sorted(band for band, up in hops_wanted if up == direction)
-        for part in np.array_split(np.array(bands, int), min(groups, len(bands))) if bands else []:
-            if direction:
-                chains.append([code for band in part for code in ((int(band), FINES - 1),
-                                                                  (int(band) + 1, FINES - 1 - hop))])
-            else:
-                chains.append([code for band in part for code in ((int(band), 0), (int(band) - 1, hop))])
+    for up in (1, 0):
+        hops = sorted((hop for hop in plan if hop[1] == up), reverse=not up)
+        if not hops:
+            continue
+        for part in np.array_split(np.arange(len(hops)), min(groups, len(hops))):
+            chain = []
+            for index in part:
+                hop = hops[int(index)]
+                if not plan[hop]:
+                    raise ValueError(f"no hop code for the hop {'up' if up else 'down'} from band {hop[0]}")
+                chain += [(hop, None)] + [(hop, int(code)) for code in plan[hop]]
+            chains.append(chain)
     return chains
 
 
-def hop_chains(hop, groups=HOP_GROUPS):
-    """Up and down code chains of each group of neighbouring bands. An up chain steps (b, last fine) to
-    (b + 1, last fine - hop) for its bands b, a down chain (b + 1, 0) to (b, hop) from its top band down, and
-    every code comes once over all the chains."""
-    if not 1 <= groups <= BANDS - 1:
-        raise ValueError(f"{groups} groups for {BANDS - 1} hops each way")
-    chains = []
-    for bands in np.array_split(np.arange(BANDS - 1), groups):
-        up = [code for band in bands for code in ((int(band), FINES - 1), (int(band) + 1, FINES - 1 - hop))]
-        down = [code for band in bands[::-1] for code in ((int(band) + 1, 0), (int(band), hop))]
-        chains.append((up, down))
-    return chains
-
-
-def hop_jumps(freqs, hop, wanted=None):
-    """Jump (%) of the free-running frequency at every band hop, or at those in wanted, as {(band hopped from,
-    1 up or 0 down): %}, from f (Hz) at each (band, fine) code."""
-    def at(band, fine):
-        if (band, fine) not in freqs:
-            raise ValueError(f"no frequency at band {band}, fine {fine}")
-        value = freqs[(band, fine)]
-        if not (np.isfinite(value) and value > 0):
-            raise ValueError(f"the frequency at band {band}, fine {fine} is {value!r}")
-        return float(value)
-
-    jumps = {}
-    for band, up in (EVERY_HOP if wanted is None else sorted(wanted)):
-        if (band, up) not in EVERY_HOP:
-            raise ValueError(f"no hop {'up' if up else 'down'} from band {band}")
-        if up:
-            jumps[(band, 1)] = 100 * (at(band + 1, FINES - 1 - hop) / at(band, FINES - 1) - 1)
-        else:
-            jumps[(band, 0)] = 100 * (at(band - 1, hop) / at(band, 0) - 1)
-    return jumps
-
-
-def hop_figures(jumps, expected=None):
-    """Largest jump (%) over every band hop both ways, or over the hops expected, the band hopped from and the
-    direction, from hop_jumps."""
-    expected = set(EVERY_HOP if expected is None else expected)
-    if set(jumps) != expected:
-        missing, extra = sorted(expected - set(jumps)), sorted(set(jumps) - expected)
-        raise ValueError(f"{len(jumps)} hops for {len(expected)}: missing {missing[:4]}, extra {extra[:4]}")
-    values = np.array([jumps[key] for key in sorted(expected)], float)
-    if not np.all(np.isfinite(values)):
-        raise ValueError("a hop jump is not finite")
-    worst = sorted(expected)[int(np.argmax(np.abs(values)))]
-    up = [jumps[key] for key in expected if key[1] == 1]
-    down = [jumps[key] for key in expected if key[1] == 0]
-    return {
-        "hop_max_pct": float(abs(jumps[worst])),
-        "hop_worst_band": worst[0],
-        "hop_worst_up": worst[1],
-        "hop_worst_jump_pct": float(jumps[worst]),
-        "hop_up_max_pct": float(max(up)),
-        "hop_down_min_pct": float(min(down)),
-        "hops_measured": len(jumps),
-    }
-
-
-def hop_limit(hold_ranges):
-    """Half the smallest hold range (%) of {ratio: hold range}, the largest jump that a hop may make."""
-    values = np.array(list(hold_ranges.values()), float)
-    if values.size == 0:
-        raise ValueError("no hold range to judge the hops against")
-    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
-        raise ValueError(f"hold ranges must be finite and positive, not {list(hold_ranges.values())}")
-    return float(values.min() / 2)
-
-
-def hops(setup, hop=None, groups=HOP_GROUPS, jobs=None, settle_periods=HOP_SETTLE, measure_periods=HOP_MEASURE,
-         step_share=HOP_STEP_SHARE, lead=HOP_LEAD, tag="hops", wanted=None):
-    """Jump of the free-running frequency at every band hop the logic makes at a fine end, or at the hops in
-    wanted, hop the fine code it loads (HOP_FINE of the logic when not given). The chains of hop_chains (or of
-    hop_pairs) run side by side, jobs at a time, each with its largest step from its own fastest period."""
-    hop = hop_fine(LOGIC_TOP.read_text()) if hop is None else hop
+def hop_measure(setup, plan, tag, groups=HOP_GROUPS, jobs=None, settle_periods=HOP_SETTLE,
+                measure_periods=HOP_MEASURE, step_share=HOP_STEP_SHARE, lead=HOP_LEAD):
+    """Frequencies of the hops in {hop: hop codes} as {hop: {"end": f, "landing": {hop code: f}}} (Hz), with the
+    largest settling drift (%) and CPU seconds. The chains of hop_chains run side by side, jobs at a time, each with
+    its largest step from its own fastest period."""
     period_ends = ends(setup)
-    runs = []
-    if wanted is None:
-        for k, (up, down) in enumerate(hop_chains(hop, groups)):
-            runs += [(f"{setup.corner}_{tag}_up{k}", up), (f"{setup.corner}_{tag}_down{k}", down)]
-    else:
-        runs = [(f"{setup.corner}_{tag}_{k}", chain) for k, chain in enumerate(hop_pairs(hop, wanted))]
+    runs, counts = [], {1: 0, 0: 0}
+    for chain in hop_chains(plan, groups):
+        up = chain[0][0][1]
+        runs.append((f"{setup.corner}_{tag}_{'up' if up else 'down'}{counts[up]}", chain))
+        counts[up] += 1
 
     def measured(run):
-        name, codes = run
+        name, chain = run
+        codes = [hop_codes(hop, 0 if code is None else code)[0 if code is None else 1] for hop, code in chain]
         periods = [period_estimate(period_ends, band, fine) for band, fine in codes]
         step = min(periods) / step_share
         with spice.tally() as spent:
@@ -1304,17 +1285,236 @@ def hops(setup, hop=None, groups=HOP_GROUPS, jobs=None, settle_periods=HOP_SETTL
                     raise
                 freqs, drift = sweep(setup, codes, periods, f"{name}_retry", settle_periods, measure_periods,
                                      max_step=step * HOP_RETRY_STEP, lead=lead)
-        return dict(zip(codes, (float(hz) for hz in freqs))), drift, spent.seconds
+        if len(freqs) != len(chain):
+            raise spice.SimulationError(f"{name}: {len(freqs)} frequencies for {len(chain)} codes")
+        return list(zip(chain, (float(hz) for hz in freqs))), drift, spent.seconds
 
     with ThreadPoolExecutor(max_workers=jobs or len(runs)) as pool:
-        found = list(pool.map(measured, runs))
-    spice.book(sum(seconds for _, _, seconds in found))
-    freqs = {code: hz for part, _, _ in found for code, hz in part.items()}
-    figures = hop_figures(hop_jumps(freqs, hop, wanted), wanted)
-    figures.update(hop_fine=hop, hop_settle_drift_pct=max(drift for _, drift, _ in found))
-    # raw points for a study of the hop code, not figures
-    figures["points"] = sorted((band, fine, hz) for (band, fine), hz in freqs.items())
+        done = list(pool.map(measured, runs))
+    found = {}
+    for part, _, _ in done:
+        for (hop, code), hz in part:
+            entry = found.setdefault(hop, {"landing": {}})
+            if code is None:
+                entry["end"] = hz
+            else:
+                entry["landing"][code] = hz
+    return found, max(drift for _, drift, _ in done), sum(seconds for _, _, seconds in done)
+
+
+def _hop_entry(found, hop):
+    name = f"the hop {'up' if hop[1] else 'down'} from band {hop[0]}"
+    if hop not in found:
+        raise ValueError(f"{name} was not measured")
+    end, landing = found[hop].get("end"), found[hop].get("landing") or {}
+    values = [end] + list(landing.values())
+    if end is None or not landing:
+        raise ValueError(f"{name} lacks its band end or a landing code")
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"{name} has a frequency that is not finite and positive: {values}")
+    return name, float(end), {int(code): float(hz) for code, hz in sorted(landing.items())}
+
+
+def _line(codes, freqs, target, key):
+    """Two neighbouring measured points that bracket target in key (codes or freqs), else the two at its nearer
+    side."""
+    values = codes if key == "code" else freqs
+    for k in range(len(codes) - 1):
+        if min(values[k], values[k + 1]) <= target <= max(values[k], values[k + 1]):
+            return k
+    return 0 if abs(values[0] - target) < abs(values[-1] - target) else len(codes) - 2
+
+
+def needed_code(found, hop):
+    """The hop code (fractional) at which a hop lands on the frequency of the band end it leaves, linear between
+    the two measured landing codes that bracket it."""
+    name, end, landing = _hop_entry(found, hop)
+    if len(landing) < 2:
+        raise ValueError(f"{name} has {len(landing)} landing code, and the code it needs takes two")
+    codes, freqs = list(landing), list(landing.values())
+    if np.any(np.diff(freqs) == 0) or not (np.all(np.diff(freqs) > 0) or np.all(np.diff(freqs) < 0)):
+        raise ValueError(f"{name} lands on frequencies that are not monotonic in the hop code: {landing}")
+    k = _line(codes, freqs, end, "freq")
+    return codes[k] + (end - freqs[k]) * (codes[k + 1] - codes[k]) / (freqs[k + 1] - freqs[k])
+
+
+def hop_jump(found, hop, code):
+    """Jump (%) of the free-running frequency at a hop made with the hop code given, measured there or linear
+    between the two measured landing codes that bracket it."""
+    name, end, landing = _hop_entry(found, hop)
+    if code in landing:
+        return 100 * (landing[code] / end - 1)
+    if len(landing) < 2:
+        raise ValueError(f"{name} was not measured at the hop code {code}")
+    codes, freqs = list(landing), list(landing.values())
+    k = _line(codes, freqs, code, "code")
+    hz = freqs[k] + (code - codes[k]) * (freqs[k + 1] - freqs[k]) / (codes[k + 1] - codes[k])
+    return 100 * (hz / end - 1)
+
+
+def learned_code(found, hop):
+    """The hop code that tracking settles to after a hop, as the logic keeps it."""
+    code = int(round(needed_code(found, hop)))
+    if not 0 < code < FINES - 1:
+        raise ValueError(f"the hop {'up' if hop[1] else 'down'} from band {hop[0]} needs the code {code}, outside "
+                         "the fine range")
+    return code
+
+
+def hop_figures(jumps, expected=None):
+    """Largest jump (%) over every band hop both ways, or over the hops expected, the band hopped from and the
+    direction, from {hop: %}."""
+    expected = set(EVERY_HOP if expected is None else expected)
+    if set(jumps) != expected:
+        missing, extra = sorted(expected - set(jumps)), sorted(set(jumps) - expected)
+        raise ValueError(f"{len(jumps)} hops for {len(expected)}: missing {missing[:4]}, extra {extra[:4]}")
+    values = np.array([jumps[key] for key in sorted(expected)], float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a hop jump is not finite")
+    worst = sorted(expected)[int(np.argmax(np.abs(values)))]
+    return {
+        "hop_max_pct": float(abs(jumps[worst])),
+        "hop_worst_band": worst[0],
+        "hop_worst_up": worst[1],
+        "hop_worst_jump_pct": float(jumps[worst]),
+        "hops_measured": len(jumps),
+    }
+
+
+def first_figures(found, tables):
+    """Largest jump (%) of the hops measured when each is its pattern's first, made with the reset tables."""
+    jumps = {hop: hop_jump(found, hop, tables[hop[1]][hop_pattern(*hop)]) for hop in found}
+    first = hop_figures(jumps, set(found))
+    return {"hop_first_max_pct": first["hop_max_pct"], "hop_first_worst_band": first["hop_worst_band"],
+            "hop_first_worst_up": first["hop_worst_up"]}
+
+
+def learned_figures(found, expected=HOP_PATTERN_ENDS):
+    """Largest jump (%) of a hop made with the code learned at a measured band of the same pattern and direction,
+    over every ordered pair of those bands (a band with itself too), with the band it was made at, the direction
+    and the band that the code was learned at."""
+    if set(found) != set(expected):
+        missing, extra = sorted(set(expected) - set(found)), sorted(set(found) - set(expected))
+        raise ValueError(f"{len(found)} hops for {len(expected)}: missing {missing[:4]}, extra {extra[:4]}")
+    groups = {}
+    for hop in sorted(found):
+        groups.setdefault((hop_pattern(*hop), hop[1]), []).append(hop)
+    jumps = {}
+    for hops in groups.values():
+        for source in hops:
+            code = learned_code(found, source)
+            for target in hops:
+                jumps[(source, target)] = hop_jump(found, target, code)
+    pairs = sorted(jumps)
+    source, target = pairs[int(np.argmax([abs(jumps[pair]) for pair in pairs]))]
+    return {
+        "hop_max_pct": float(abs(jumps[(source, target)])),
+        "hop_worst_band": target[0],
+        "hop_worst_up": target[1],
+        "hop_worst_jump_pct": float(jumps[(source, target)]),
+        "hop_worst_learned_band": source[0],
+        "hops_measured": len(found),
+    }
+
+
+def hop_limit(hold_ranges):
+    """Half the smallest hold range (%) of {ratio: hold range}, the largest jump that a hop may make."""
+    values = np.array(list(hold_ranges.values()), float)
+    if values.size == 0:
+        raise ValueError("no hold range to judge the hops against")
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise ValueError(f"hold ranges must be finite and positive, not {list(hold_ranges.values())}")
+    return float(values.min() / 2)
+
+
+def _points(found):
+    return [[hop[0], hop[1], code, hz] for hop, entry in sorted(found.items())
+            for code, hz in [(None, entry["end"])] + sorted(entry["landing"].items())]
+
+
+def hops(setup, tables=None, jobs=None, wanted=HOP_PATTERN_ENDS, tag="hops"):
+    """Band hops of the blocks bench: each hop in wanted lands at its reset code and HOP_PROBE codes either side,
+    and is judged with the code learned at each measured band of its pattern and direction."""
+    tables = hop_tables(LOGIC_TOP.read_text()) if tables is None else tables
+    plan = {hop: probe_codes(tables[hop[1]][hop_pattern(*hop)]) for hop in wanted}
+    found, drift, seconds = hop_measure(setup, plan, tag, groups=2, jobs=jobs)
+    spice.book(seconds)
+    figures = learned_figures(found, wanted)
+    figures.update(first_figures(found, tables))
+    figures["hop_settle_drift_pct"] = drift
+    # needed codes and raw points for a study of the hop codes, not figures
+    figures["needed"] = [[band, up, needed_code(found, (band, up))] for band, up in sorted(found)]
+    figures["points"] = _points(found)
     return figures
+
+
+def hop_sweep(setup, tables=None, jobs=None, groups=HOP_GROUPS):
+    """Every band hop made with the code learned at its pattern's fastest band, after a learning hop there from
+    the reset tables: the jumps by pattern and direction, the learned tables and the first-hop jumps."""
+    tables = hop_tables(LOGIC_TOP.read_text()) if tables is None else tables
+    plan = {hop: probe_codes(tables[hop[1]][hop_pattern(*hop)]) for hop in HOP_PATTERNS}
+    learning, learn_drift, learn_seconds = hop_measure(setup, plan, "learn", groups=2, jobs=jobs)
+    learned = {(hop_pattern(*hop), hop[1]): learned_code(learning, hop) for hop in HOP_PATTERNS}
+
+    plan = {hop: [learned[(hop_pattern(*hop), hop[1])]] for hop in EVERY_HOP}
+    found, drift, seconds = hop_measure(setup, plan, "hops", groups=groups, jobs=jobs)
+    spice.book(learn_seconds + seconds)
+    jumps = {hop: hop_jump(found, hop, plan[hop][0]) for hop in EVERY_HOP}
+    figures = hop_figures(jumps)
+    figures.update(first_figures(learning, tables))
+    figures["hop_settle_drift_pct"] = max(learn_drift, drift)
+    figures["patterns"] = []
+    for up in (1, 0):
+        for pattern in range(BAND_BITS):
+            hops_of = pattern_hops(pattern, up)
+            worst = max(hops_of, key=lambda hop: abs(jumps[hop]))
+            figures["patterns"].append({
+                "pattern": pattern, "up": up, "bands": len(hops_of), "learned_band": hops_of[0][0],
+                "reset_code": tables[up][pattern], "needed_code": needed_code(learning, hops_of[0]),
+                "learned_code": learned[(pattern, up)], "first_jump_pct": hop_jump(learning, hops_of[0],
+                                                                                      tables[up][pattern]),
+                "worst_band": worst[0], "worst_jump_pct": jumps[worst]})
+    figures["jumps"] = [[band, up, jump] for (band, up), jump in sorted(jumps.items())]
+    figures["points"] = _points(learning) + _points(found)
+    return figures
+
+
+def hop_page(records, command):
+    """Text of the generated page of the hop sweeps, from the record of make hops at each corner."""
+    if not records:
+        raise ValueError("no hop sweep to list")
+    title = "saplock band hops with learned hop codes"
+    rule = "=" * len(title)
+    text = [rule, title, rule, "",
+            f"This page is generated by saplock.ring with the command ``{command}`` at each corner, from the "
+            "records that the runs leave in build. It is rewritten on each run, so it is not edited by hand.", "",
+            "The logic keeps one hop code a band-bit pattern and direction, the pattern being the trailing ones of "
+            "the lower band of the hop. The first hop of a pattern loads the reset table's code, and the code that "
+            "tracking settles to is kept for every later hop of that pattern. Each sweep learns the codes at the "
+            "fastest band of each pattern and makes every band hop with them. A jump is the change of the "
+            "free-running frequency (transistor figures) and the limit is half the smaller-side hold range of the "
+            "blocks bench at that corner.", ""]
+    for number, record in enumerate(sorted(records, key=lambda record: HOP_PAGE_CORNERS.index(record["corner"])), 1):
+        heading = f"{number}. {record['corner'].capitalize()} corner"
+        text += [heading, "=" * len(heading), "",
+                 f"Run at commit {record['commit']} in {record['cpu_s']:.0f} CPU s. The largest jump is "
+                 f"{record['hop_max_pct']:.4f} % ({'up' if record['hop_worst_up'] else 'down'} from band "
+                 f"{record['hop_worst_band']}) against a limit of {record['limit_pct']:.4f} %, a ratio of "
+                 f"{record['hop_max_pct'] / record['limit_pct']:.2f}. The first hop of a pattern, made with the "
+                 f"reset tables, jumps up to {record['hop_first_max_pct']:.4f} %.", "",
+                 "The following table lists each pattern and direction.", "",
+                 ".. list-table::", "   :header-rows: 1", ""]
+        header = ["Pattern", "Direction", "Bands", "Learned at band", "Needed code", "Learned code",
+                  "Largest jump (%)", "At band", "Jump over limit"]
+        lines = [header] + [[str(item["pattern"]), "up" if item["up"] else "down", str(item["bands"]),
+                             str(item["learned_band"]), f"{item['needed_code']:.2f}", str(item["learned_code"]),
+                             f"{item['worst_jump_pct']:+.4f}", str(item["worst_band"]),
+                             f"{abs(item['worst_jump_pct']) / record['limit_pct']:.2f}"]
+                            for item in record["patterns"]]
+        for cells in lines:
+            text += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+        text.append("")
+    return "\n".join(text)
 
 
 # ------------------------------------------------------------------------------

@@ -6,125 +6,208 @@ import math
 
 import pytest
 
+from saplock import __main__ as command
 from saplock import ring
 
-HOP = 113
 LAST = ring.FINES - 1
 
 
-def flat_freqs(hop=HOP):
-    """f (Hz) at every code a hop sweep measures, every hop landing on its starting frequency."""
-    slow_end = [6e9 - 20e6 * band for band in range(ring.BANDS)]
-    fast_end = [6.1e9 - 20e6 * band for band in range(ring.BANDS)]
-    freqs = {}
-    for band in range(ring.BANDS):
-        freqs[(band, LAST)], freqs[(band, 0)] = slow_end[band], fast_end[band]
-        if band > 0:
-            freqs[(band, LAST - hop)] = slow_end[band - 1]
-        if band < ring.BANDS - 1:
-            freqs[(band, hop)] = fast_end[band + 1]
-    return freqs
+def ring_capacitance(band, fine, extra=None):
+    """Capacitance (arbitrary units) of a ring whose band bits are a little off binary and whose fine code is
+    worth 1/110 of band bit 0, with extra capacitance by band where given."""
+    bits = [1.00, 2.02, 4.00, 8.03, 16.02, 31.97, 64.06]
+    weight = sum(value for bit, value in enumerate(bits) if band >> bit & 1)
+    return 60.0 + weight + fine / 110 + (extra(band) if extra else 0.0)
+
+
+def ring_freqs(extra=None):
+    return lambda band, fine: 1e12 / ring_capacitance(band, fine, extra)
+
+
+def needed_exactly(hop, extra=None):
+    """The hop code of the ring above at which a hop lands on the frequency it leaves."""
+    band, up = hop
+    if up:
+        return 110 * (ring_capacitance(band + 1, 0, extra) - ring_capacitance(band, 0, extra))
+    return 110 * (ring_capacitance(band, 0, extra) - ring_capacitance(band - 1, 0, extra))
+
+
+def linear_hop(hop, needed, slope, end=4e9, codes=(101, 113, 125)):
+    """A measured hop whose landing moves slope % a hop code, landing on its end frequency at needed."""
+    sign = 1 if hop[1] else -1
+    return {"end": end, "landing": {code: end * (1 + sign * slope * (code - needed) / 100) for code in codes}}
 
 
 def flat_jumps():
-    jumps = {(band, 1): 0.0 for band in range(ring.BANDS - 1)}
-    jumps.update({(band, 0): 0.0 for band in range(1, ring.BANDS)})
-    return jumps
+    return {hop: 0.0 for hop in ring.EVERY_HOP}
 
 
 # ------------------------------------------------------------------------------
-# HOP_FINE from the logic
+# Reset tables from the logic
 # ------------------------------------------------------------------------------
 
 LOGIC = """
 module saplock_logic #(
-    parameter int         LOST_CYCLES    = `LOST_CYCLES,
-    // parameter int      HOP_FINE       = 99,
-    parameter int         HOP_FINE       = 113,
-    parameter int         HOP_CYCLES     = 8192
+    parameter int         HOP_CYCLES     = 8192,
+    // parameter logic [55:0] HOP_UP   = {8'd1, 8'd1, 8'd1, 8'd1, 8'd1, 8'd1, 8'd1},
+    parameter logic [55:0] HOP_UP   = {8'd116, 8'd117, 8'd116, 8'd112, 8'd109, 8'd105, 8'd101},
+    parameter logic [55:0] HOP_DOWN = {8'd116, 8'd115, 8'd113, 8'd110, 8'd106, 8'd102, 8'd98},
+    parameter bit         KEPT           = `SAPLOCK_KEPT
 ) (
 """
 
 
-def test_hop_fine_reads_the_default_and_skips_comments():
-    assert ring.hop_fine(LOGIC) == 113
-    assert ring.hop_fine(LOGIC.replace("= 113", "= 97")) == 97
+def test_tables_read_pattern_0_from_the_last_byte():
+    tables = ring.hop_tables(LOGIC)
+    assert tables[1] == (101, 105, 109, 112, 116, 117, 116)
+    assert tables[0] == (98, 102, 106, 110, 113, 115, 116)
 
 
 @pytest.mark.parametrize("text", [
-    LOGIC.replace("HOP_FINE       = 113", "HOP_STEP       = 113"),
-    LOGIC.replace("= 113", "= `HOP"),
-    LOGIC.replace("= 113", "= 8'd113"),
-    LOGIC.replace("= 113", "= 300"),
-    LOGIC.replace("= 113", "= 0"),
-    LOGIC + "    parameter int HOP_FINE = 100,\n",
     "",
+    LOGIC.replace("HOP_DOWN", "HOP_DN"),
+    LOGIC.replace("8'd101}", "8'd101, 8'd100}"),
+    LOGIC.replace("8'd98}", "}"),
+    LOGIC.replace("8'd109", "8'h6d"),
+    LOGIC.replace("8'd109", "`HOP"),
+    LOGIC.replace("8'd109", "8'd255"),
+    LOGIC.replace("8'd98", "8'd0"),
+    LOGIC.replace("[55:0] HOP_UP", "[47:0] HOP_UP"),
+    LOGIC.replace("    parameter bit", "    parameter logic [55:0] HOP_UP = 56'd0,\n    parameter bit"),
+    LOGIC + "    localparam logic [55:0] HOP_DOWN = {8'd1, 8'd1, 8'd1, 8'd1, 8'd1, 8'd1, 8'd1};\n",
 ])
-def test_hop_fine_refuses_a_missing_or_garbled_default(text):
+def test_tables_refuse_a_missing_or_garbled_table(text):
     with pytest.raises(ValueError):
-        ring.hop_fine(text)
+        ring.hop_tables(text)
 
 
-def test_hop_fine_of_the_logic_source_is_in_the_fine_range():
-    assert 0 < ring.hop_fine(ring.LOGIC_TOP.read_text()) < LAST
+def test_tables_of_the_logic_source_are_in_the_fine_range():
+    tables = ring.hop_tables(ring.LOGIC_TOP.read_text())
+    assert sorted(tables) == [0, 1]
+    assert all(len(table) == ring.BAND_BITS and all(0 < code < LAST for code in table) for table in tables.values())
 
 
 # ------------------------------------------------------------------------------
-# Chains
+# Patterns and codes
 # ------------------------------------------------------------------------------
 
-def test_chains_hold_every_code_once_and_pair_each_hop():
-    chains = ring.hop_chains(HOP, groups=4)
-    codes = [code for up, down in chains for code in up + down]
-    assert len(codes) == len(set(codes)) == 2 * ring.HOPS
-    up, down = chains[0]
-    assert up[:4] == [(0, LAST), (1, LAST - HOP), (1, LAST), (2, LAST - HOP)]
-    assert down[-4:] == [(2, 0), (1, HOP), (1, 0), (0, HOP)]
-    assert chains[-1][0][-2:] == [(ring.BANDS - 2, LAST), (ring.BANDS - 1, LAST - HOP)]
-    assert chains[-1][1][:2] == [(ring.BANDS - 1, 0), (ring.BANDS - 2, HOP)]
+def test_pattern_is_the_trailing_ones_of_the_lower_band():
+    assert [ring.hop_pattern(band, 1) for band in (0, 1, 2, 3, 7, 15, 31, 63, 95, 126)] == [0, 1, 0, 2, 3, 4, 5, 6,
+                                                                                          5, 0]
+    assert [ring.hop_pattern(band, 0) for band in (1, 2, 4, 8, 64, 96, 127)] == [0, 1, 2, 3, 6, 5, 0]
+    with pytest.raises(ValueError):
+        ring.hop_pattern(127, 1)
+    with pytest.raises(ValueError):
+        ring.hop_pattern(0, 0)
+
+
+def test_every_hop_has_one_pattern():
+    counts = [len(ring.pattern_hops(pattern, up)) for up in (1, 0) for pattern in range(ring.BAND_BITS)]
+    assert counts == [64, 32, 16, 8, 4, 2, 1] * 2
+    assert sum(counts) == ring.HOPS
+
+
+def test_patterns_are_learned_at_their_fastest_band():
+    assert ring.HOP_PATTERNS[:7] == ((0, 1), (1, 1), (3, 1), (7, 1), (15, 1), (31, 1), (63, 1))
+    assert ring.HOP_PATTERNS[7:] == ((1, 0), (2, 0), (4, 0), (8, 0), (16, 0), (32, 0), (64, 0))
+
+
+def test_blocks_bench_hops_are_each_patterns_fastest_and_slowest_band():
+    ends = ring.HOP_PATTERN_ENDS
+    assert len(ends) == 26 and len(set(ends)) == 26
+    assert {(0, 1), (126, 1), (1, 0), (127, 0), (63, 1), (64, 0), (95, 1), (96, 0)} <= set(ends)
+    assert (62, 1) not in ends
+
+
+def test_hop_codes_leave_the_band_end_and_load_the_code():
+    assert ring.hop_codes((4, 1), 110) == ((4, LAST), (5, LAST - 110))
+    assert ring.hop_codes((4, 0), 110) == ((4, 0), (3, 110))
+
+
+def test_probe_codes_stay_inside_the_fine_range():
+    assert ring.probe_codes(113) == [101, 113, 125]
+    assert ring.probe_codes(5) == [1, 5, 17]
+    assert ring.probe_codes(250) == [238, 250, LAST - 1]
+
+
+def test_chains_hold_each_hop_once_with_its_end_first():
+    plan = {hop: [113] for hop in ring.EVERY_HOP}
+    chains = ring.hop_chains(plan, groups=4)
+    entries = [entry for chain in chains for entry in chain]
+    assert len(chains) == 8 and len(entries) == len(set(entries)) == 2 * ring.HOPS
+    assert chains[0][:4] == [((0, 1), None), ((0, 1), 113), ((1, 1), None), ((1, 1), 113)]
+    assert chains[4][:2] == [((127, 0), None), ((127, 0), 113)]
+    assert chains[-1][-2:] == [((1, 0), None), ((1, 0), 113)]
+    with pytest.raises(ValueError):
+        ring.hop_chains({(3, 1): []})
 
 
 # ------------------------------------------------------------------------------
-# Jumps and figures
+# Needed codes and jumps
 # ------------------------------------------------------------------------------
 
-def test_jumps_take_the_new_code_over_the_old():
-    freqs = flat_freqs()
-    freqs[(5, LAST - HOP)] *= 1.002       # up from band 4 lands 0.2 % fast
-    freqs[(8, HOP)] *= 0.999              # down from band 9 lands 0.1 % slow
-    jumps = ring.hop_jumps(freqs, HOP)
-    assert len(jumps) == ring.HOPS
-    assert jumps[(4, 1)] == pytest.approx(0.2, abs=1e-9)
-    assert jumps[(9, 0)] == pytest.approx(-0.1, abs=1e-9)
-    # the codes are shared with no other hop
-    assert jumps[(5, 1)] == pytest.approx(0.0, abs=1e-9)
-    assert jumps[(8, 0)] == pytest.approx(0.0, abs=1e-9)
-    assert jumps[(3, 1)] == pytest.approx(0.0, abs=1e-9)
+@pytest.mark.parametrize("hop", [(10, 1), (10, 0)])
+@pytest.mark.parametrize("needed", [104.3, 118.6, 97.5, 128.0])
+def test_needed_code_either_way_inside_and_outside_the_probes(hop, needed):
+    found = {hop: linear_hop(hop, needed, 0.02)}
+    assert ring.needed_code(found, hop) == pytest.approx(needed, abs=1e-6)
 
 
-def test_jumps_read_the_hop_code_given():
-    freqs = flat_freqs(hop=100)
-    freqs[(5, LAST - 100)] *= 1.002
-    assert ring.hop_jumps(freqs, 100)[(4, 1)] == pytest.approx(0.2, abs=1e-9)
+def test_needed_code_takes_the_bracketing_probes():
+    hop = (10, 1)
+    found = {hop: linear_hop(hop, 107.0, 0.02)}
+    found[hop]["landing"][125] *= 1.0004
+    assert ring.needed_code(found, hop) == pytest.approx(107.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["no hop", "no end", "one code", "flat", "not monotonic", "nan", "negative"])
+def test_needed_code_refuses_a_missing_or_garbled_hop(change):
+    hop = (10, 0)
+    found = {hop: linear_hop(hop, 107.0, 0.02)}
+    landing = found[hop]["landing"]
+    if change == "no hop":
+        found = {(12, 0): found[hop]}
+    elif change == "no end":
+        del found[hop]["end"]
+    elif change == "one code":
+        del landing[101], landing[125]
+    elif change == "flat":
+        landing[125] = landing[113]
+    elif change == "not monotonic":
+        landing[125] = landing[101]
+    elif change == "nan":
+        landing[113] = math.nan
+    else:
+        found[hop]["end"] = -4e9
     with pytest.raises(ValueError):
-        ring.hop_jumps(freqs, HOP)
+        ring.needed_code(found, hop)
 
 
-@pytest.mark.parametrize("code", [(0, LAST), (ring.BANDS - 1, LAST - HOP), (ring.BANDS - 1, 0), (0, HOP), (64, 0)])
-def test_jumps_refuse_a_missing_band(code):
-    freqs = flat_freqs()
-    del freqs[code]
+def test_jump_reads_a_measured_code_and_interpolates_the_others():
+    up, down = (20, 1), (20, 0)
+    found = {up: linear_hop(up, 106.0, 0.02), down: linear_hop(down, 106.0, 0.02)}
+    # a larger code lands faster going up and slower going down
+    assert ring.hop_jump(found, up, 110) == pytest.approx(0.08)
+    assert ring.hop_jump(found, down, 110) == pytest.approx(-0.08)
+    assert ring.hop_jump(found, up, 101) == pytest.approx(-0.10)
+    found[up]["landing"][113] *= 1.001
+    assert ring.hop_jump(found, up, 113) == pytest.approx(100 * (1.0014 * 1.001 - 1))
+    del found[up]["landing"][101], found[up]["landing"][125]
     with pytest.raises(ValueError):
-        ring.hop_jumps(freqs, HOP)
+        ring.hop_jump(found, up, 110)
 
 
-@pytest.mark.parametrize("value", [math.nan, math.inf, 0.0, -5e9])
-def test_jumps_refuse_a_bad_frequency(value):
-    freqs = flat_freqs()
-    freqs[(40, LAST)] = value
+def test_learned_code_rounds_and_stays_in_the_fine_range():
+    hop = (20, 1)
+    assert ring.learned_code({hop: linear_hop(hop, 106.6, 0.02)}, hop) == 107
+    assert ring.learned_code({hop: linear_hop(hop, 106.4, 0.02)}, hop) == 106
     with pytest.raises(ValueError):
-        ring.hop_jumps(freqs, HOP)
+        ring.learned_code({hop: linear_hop(hop, 254.7, 0.02)}, hop)
 
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("first, second", [(((10, 1), 0.03), ((20, 0), -0.04)),
                                            (((20, 0), -0.04), ((10, 1), 0.03))])
@@ -144,19 +227,8 @@ def test_figures_tell_up_from_down_at_one_band(up, down):
     jumps = flat_jumps()
     jumps[(30, 1)], jumps[(30, 0)] = up, down
     figures = ring.hop_figures(jumps)
-    assert figures["hop_max_pct"] == pytest.approx(0.05)
     assert figures["hop_worst_band"] == 30
     assert figures["hop_worst_up"] == (1 if up > down else 0)
-
-
-def test_figures_of_measured_frequencies():
-    freqs = flat_freqs()
-    freqs[(100, LAST - HOP)] *= 1.0003
-    freqs[(60, HOP)] *= 1.0006
-    figures = ring.hop_figures(ring.hop_jumps(freqs, HOP))
-    assert figures["hop_max_pct"] == pytest.approx(0.06, abs=1e-9)
-    assert (figures["hop_worst_band"], figures["hop_worst_up"]) == (61, 0)
-    assert figures["hop_up_max_pct"] == pytest.approx(0.03, abs=1e-9)
 
 
 @pytest.mark.parametrize("change", ["drop", "extra", "down from 0", "nan"])
@@ -175,6 +247,48 @@ def test_figures_refuse_a_wrong_set_of_hops(change):
         ring.hop_figures(jumps)
 
 
+def pattern_ends(special):
+    """Measured hops of the blocks bench, every one landing exactly at 113 but those in special, {hop: (needed,
+    slope)}."""
+    return {hop: linear_hop(hop, *special.get(hop, (113.0, 0.01))) for hop in ring.HOP_PATTERN_ENDS}
+
+
+@pytest.mark.parametrize("fast, slow", [((104.0, 0.02), (110.0, 0.006)), ((110.0, 0.006), (104.0, 0.02))])
+def test_learned_jump_is_the_worst_ordered_pair_of_a_pattern(fast, slow):
+    # pattern 2 up, learned at band 3 and made at band 123 and the other way
+    found = pattern_ends({(3, 1): fast, (123, 1): slow})
+    figures = ring.learned_figures(found)
+    assert figures["hop_max_pct"] == pytest.approx(0.12)
+    big = (3, 1) if fast[1] > slow[1] else (123, 1)
+    assert figures["hop_worst_band"] == big[0] and figures["hop_worst_up"] == 1
+    assert figures["hop_worst_learned_band"] == ({3, 123} - {big[0]}).pop()
+    # the larger code, learned where more is needed, lands fast at the band that needs less
+    assert figures["hop_worst_jump_pct"] == pytest.approx(0.12)
+    assert figures["hops_measured"] == 26
+
+
+def test_learned_jump_of_a_single_band_pattern_is_its_rounding():
+    found = pattern_ends({(64, 0): (112.6, 0.01)})
+    figures = ring.learned_figures(found)
+    assert figures["hop_max_pct"] == pytest.approx(0.004)
+    assert (figures["hop_worst_band"], figures["hop_worst_up"], figures["hop_worst_learned_band"]) == (64, 0, 64)
+
+
+def test_learned_figures_refuse_a_missing_hop():
+    found = pattern_ends({})
+    del found[(126, 1)]
+    with pytest.raises(ValueError, match="missing"):
+        ring.learned_figures(found)
+
+
+def test_first_hop_takes_each_patterns_reset_code():
+    tables = {1: (113,) * 7, 0: (113, 113, 100, 113, 113, 113, 113)}
+    found = pattern_ends({(4, 0): (106.0, 0.02), (124, 0): (110.0, 0.01)})
+    figures = ring.first_figures(found, tables)
+    assert figures["hop_first_max_pct"] == pytest.approx(0.12)
+    assert (figures["hop_first_worst_band"], figures["hop_first_worst_up"]) == (4, 0)
+
+
 # ------------------------------------------------------------------------------
 # Limit
 # ------------------------------------------------------------------------------
@@ -191,92 +305,124 @@ def test_limit_refuses_missing_or_bad_hold_ranges(ranges):
 
 
 # ------------------------------------------------------------------------------
-# Sweep plumbing, with the simulator replaced
+# Runs, with the simulator replaced
 # ------------------------------------------------------------------------------
 
-def test_hops_run_every_chain_with_its_own_step(monkeypatch, tmp_path):
-    ends = (150e-12, 600e-12)
+RESET = {1: (113,) * 7, 0: (113,) * 7}
+
+
+def fake_ring(monkeypatch, extra=None, stall=None, fail=None):
     calls = {}
+    frequency = ring_freqs(extra)
 
     def fake_sweep(setup, codes, periods, name, settle_periods, measure_periods, max_step, lead):
         assert lead == ring.HOP_LEAD
         calls[name] = (list(codes), max_step, min(periods))
-        freqs = flat_freqs()
-        return [freqs[code] * (1.0005 if code == (3, LAST) else 1.0) for code in codes], 0.001
+        if name == stall:
+            raise ring.spice.SimulationError("waves: ngspice: doAnalyses: TRAN:  Timestep too small; time = 7e-11")
+        if name == fail:
+            raise ring.spice.SimulationError(f"{name}: ngspice stopped")
+        return [frequency(*code) for code in codes], 0.001
 
-    monkeypatch.setattr(ring, "ends", lambda setup: ends)
+    monkeypatch.setattr(ring, "ends", lambda setup: (150e-12, 600e-12))
     monkeypatch.setattr(ring, "sweep", fake_sweep)
-    setup = type("Setup", (), {"corner": "typical", "folder": tmp_path})()
-    figures = ring.hops(setup, hop=HOP, groups=4, jobs=2)
+    return calls
 
-    assert len(calls) == 8
-    assert sorted(calls) == sorted(f"typical_hops_{way}{k}" for way in ("up", "down") for k in range(4))
+
+def setup_of(tmp_path):
+    return type("Setup", (), {"corner": "typical", "folder": tmp_path})()
+
+
+def test_blocks_hops_judge_learned_codes_at_both_ends_of_each_pattern(monkeypatch, tmp_path):
+    calls = fake_ring(monkeypatch)
+    figures = ring.hops(setup_of(tmp_path), tables=RESET, jobs=2)
+    assert sorted(calls) == sorted(f"typical_hops_{way}{k}" for way in ("up", "down") for k in range(2))
     for codes, step, fastest in calls.values():
         assert step == pytest.approx(fastest / ring.HOP_STEP_SHARE)
-    assert calls["typical_hops_up0"][1] < calls["typical_hops_up3"][1] / 2
-    # band 3 at its last fine code runs 0.05 % fast, so the hop up from it lands 0.05 % slow
-    assert figures["hop_max_pct"] == pytest.approx(100 * (1 / 1.0005 - 1) * -1, rel=1e-6)
-    assert (figures["hop_worst_band"], figures["hop_worst_up"]) == (3, 1)
+    assert figures["hops_measured"] == 26
+
+    needed = {hop: needed_exactly(hop) for hop in ring.HOP_PATTERN_ENDS}
+    for band, up, code in figures["needed"]:
+        assert code == pytest.approx(needed[(band, up)], abs=0.05)
+    # the largest change of needed code within a pattern, times about one LSB (%) of the fake ring at that band
+    worst = 0.0
+    for up in (1, 0):
+        for pattern in range(ring.BAND_BITS):
+            hops = [hop for hop in ring.HOP_PATTERN_ENDS if hop[1] == up and ring.hop_pattern(*hop) == pattern]
+            for source in hops:
+                for target in hops:
+                    lsb = 100 / 110 / ring_capacitance(*ring.hop_codes(target, 113)[1])
+                    worst = max(worst, abs(round(needed[source]) - needed[target]) * lsb)
+    assert figures["hop_max_pct"] == pytest.approx(worst, rel=0.02)
+    assert figures["hop_first_max_pct"] > figures["hop_max_pct"]
+
+
+def test_sweep_learns_at_the_fastest_band_and_hops_every_band(monkeypatch, tmp_path):
+    # a band-dependent extra load, so that later hops of a pattern need other codes than its first
+    def extra(band):
+        return 0.004 * min(band, 30)
+
+    calls = fake_ring(monkeypatch, extra)
+    figures = ring.hop_sweep(setup_of(tmp_path), tables=RESET, jobs=3, groups=4)
+    assert sorted(calls) == sorted([f"typical_learn_{way}{k}" for way in ("up", "down") for k in range(2)] +
+                                   [f"typical_hops_{way}{k}" for way in ("up", "down") for k in range(4)])
     assert figures["hops_measured"] == 254
+    learned = {(item["pattern"], item["up"]): item["learned_code"] for item in figures["patterns"]}
+    for hop in ring.HOP_PATTERNS:
+        assert learned[(ring.hop_pattern(*hop), hop[1])] == round(needed_exactly(hop, extra))
+    jumps = {(band, up): jump for band, up, jump in figures["jumps"]}
+    for hop in ((40, 1), (41, 0), (2, 1), (126, 1)):
+        code = learned[(ring.hop_pattern(*hop), hop[1])]
+        leave, land = ring.hop_codes(hop, code)
+        assert jumps[hop] == pytest.approx(100 * (ring_capacitance(*leave, extra) /
+                                                  ring_capacitance(*land, extra) - 1), rel=1e-9)
+    worst = max(jumps, key=lambda hop: abs(jumps[hop]))
+    assert (figures["hop_worst_band"], figures["hop_worst_up"]) == worst
+    assert len(figures["patterns"]) == 14
+
+
+def test_a_stalled_chain_runs_again_on_a_shorter_step(monkeypatch, tmp_path):
+    calls = fake_ring(monkeypatch, stall="typical_hops_up1")
+    figures = ring.hops(setup_of(tmp_path), tables=RESET, jobs=2)
+    assert calls["typical_hops_up1_retry"][1] == pytest.approx(calls["typical_hops_up1"][1] * ring.HOP_RETRY_STEP)
+    assert figures["hops_measured"] == 26
 
 
 def test_hops_stop_when_a_chain_fails(monkeypatch, tmp_path):
-    def failing_sweep(setup, codes, periods, name, *args, **options):
-        if name.endswith("down2"):
-            raise ring.spice.SimulationError(f"{name}: ngspice stopped")
-        return [6e9] * len(codes), 0.0
-
-    monkeypatch.setattr(ring, "ends", lambda setup: (150e-12, 600e-12))
-    monkeypatch.setattr(ring, "sweep", failing_sweep)
-    setup = type("Setup", (), {"corner": "typical", "folder": tmp_path})()
+    fake_ring(monkeypatch, fail="typical_hops_down1")
     with pytest.raises(ring.spice.SimulationError):
-        ring.hops(setup, hop=HOP, groups=4, jobs=2)
+        ring.hops(setup_of(tmp_path), tables=RESET, jobs=2)
 
 
-def test_hops_run_a_stalled_chain_again_on_a_shorter_step(monkeypatch, tmp_path):
-    steps = {}
-
-    def stalling_sweep(setup, codes, periods, name, settle_periods, measure_periods, max_step, lead):
-        steps[name] = max_step
-        if name == "typical_hops_up1":
-            raise ring.spice.SimulationError("waves: ngspice: doAnalyses: TRAN:  Timestep too small; time = 7e-11")
-        freqs = flat_freqs()
-        return [freqs[code] for code in codes], 0.0
-
-    monkeypatch.setattr(ring, "ends", lambda setup: (150e-12, 600e-12))
-    monkeypatch.setattr(ring, "sweep", stalling_sweep)
-    setup = type("Setup", (), {"corner": "typical", "folder": tmp_path})()
-    figures = ring.hops(setup, hop=HOP, groups=4, jobs=2)
-    assert steps["typical_hops_up1_retry"] == pytest.approx(steps["typical_hops_up1"] * ring.HOP_RETRY_STEP)
-    assert figures["hops_measured"] == 254
+def test_sweep_command_needs_a_limit(tmp_path):
+    with pytest.raises(ValueError):
+        command.hops(setup_of(tmp_path), None, None)
 
 
 # ------------------------------------------------------------------------------
-# Hops of the band-bit patterns
+# Page
 # ------------------------------------------------------------------------------
 
-def test_patterns_are_the_first_band_of_each_carry_both_ways():
-    assert ring.HOP_PATTERNS[:7] == ((0, 1), (1, 1), (3, 1), (7, 1), (15, 1), (31, 1), (63, 1))
-    assert ring.HOP_PATTERNS[7:] == ((1, 0), (2, 0), (4, 0), (8, 0), (16, 0), (32, 0), (64, 0))
+def record(corner, worst):
+    patterns = [{"pattern": pattern, "up": up, "bands": len(ring.pattern_hops(pattern, up)),
+                 "learned_band": ring.pattern_hops(pattern, up)[0][0], "reset_code": 113, "needed_code": 104.26,
+                 "learned_code": 104, "first_jump_pct": 0.2, "worst_band": 40, "worst_jump_pct": -0.01}
+                for up in (1, 0) for pattern in range(ring.BAND_BITS)]
+    patterns[3]["worst_jump_pct"], patterns[3]["worst_band"] = worst, 23
+    return {"corner": corner, "commit": "0123456789ab", "cpu_s": 1500.0, "hop_max_pct": abs(worst),
+            "hop_worst_up": 1, "hop_worst_band": 23, "limit_pct": 0.05, "hop_first_max_pct": 0.3,
+            "patterns": patterns}
 
 
-def test_pattern_pairs_hold_each_hop_as_two_codes():
-    chains = ring.hop_pairs(113, ring.HOP_PATTERNS)
-    codes = [code for chain in chains for code in chain]
-    assert len(chains) == 4 and len(codes) == 28
-    assert chains[0][:4] == [(0, 255), (1, 142), (1, 255), (2, 142)]
-    assert [(64, 0), (63, 113)] == chains[-1][-2:]
+def test_page_lists_each_corner_in_order():
+    text = ring.hop_page([record("slow", 0.1), record("typical", -0.025)], "make hops CORNER=<corner>")
+    assert text.index("1. Typical corner") < text.index("2. Slow corner")
+    assert "``make hops CORNER=<corner>``" in text
+    assert "a ratio of 2.00" in text and "a ratio of 0.50" in text
+    assert "     - -0.0250\n     - 23\n     - 0.50" in text
+    assert text.count("   * - 3\n     - up") == 2
 
 
-def test_a_subset_of_hops_is_judged_alone():
-    freqs = {(0, 255): 5.0e9, (1, 142): 5.01e9, (2, 0): 4.0e9, (1, 113): 3.98e9}
-    jumps = ring.hop_jumps(freqs, 113, wanted={(0, 1), (2, 0)})
-    assert jumps[(0, 1)] == pytest.approx(0.2)
-    assert jumps[(2, 0)] == pytest.approx(-0.5)
-    figures = ring.hop_figures(jumps, {(0, 1), (2, 0)})
-    assert figures["hop_max_pct"] == pytest.approx(0.5) and figures["hop_worst_band"] == 2
-    assert figures["hop_worst_up"] == 0 and figures["hops_measured"] == 2
-    with pytest.raises(ValueError, match="missing"):
-        ring.hop_figures(jumps, {(0, 1), (2, 0), (4, 0)})
-    with pytest.raises(ValueError, match="no hop up from band 127"):
-        ring.hop_jumps(freqs, 113, wanted={(127, 1)})
+def test_page_refuses_no_records():
+    with pytest.raises(ValueError):
+        ring.hop_page([], "make hops")
