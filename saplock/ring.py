@@ -1500,8 +1500,8 @@ def hop_page(records, command):
                  f"Run at commit {record['commit']} in {record['cpu_s']:.0f} CPU s. The largest jump is "
                  f"{record['hop_max_pct']:.4f} % ({'up' if record['hop_worst_up'] else 'down'} from band "
                  f"{record['hop_worst_band']}) against a limit of {record['limit_pct']:.4f} %, a ratio of "
-                 f"{record['hop_max_pct'] / record['limit_pct']:.2f}. The first hop of a pattern, made with the "
-                 f"reset tables, jumps up to {record['hop_first_max_pct']:.4f} %.", "",
+                 f"{record['hop_max_pct'] / record['limit_pct']:.2f}. The first hop of each pattern at its fastest "
+                 f"band, made with the reset tables, jumps up to {record['hop_first_max_pct']:.4f} %.", "",
                  "The following table lists each pattern and direction.", "",
                  ".. list-table::", "   :header-rows: 1", ""]
         header = ["Pattern", "Direction", "Bands", "Learned at band", "Needed code", "Learned code",

@@ -1,0 +1,41 @@
+# Band hops with learned codes still jump beyond half the hold range
+
+## 1. Failure
+
+The logic keeps one hop code for each band-bit pattern and direction, starts from the reset tables HOP_UP and HOP_DOWN (113 for every pattern) and replaces an entry with the code that tracking settles to after a hop. With the codes learned at each pattern's fastest band, make hops at 5ff0802 gave the following largest jumps over every band hop (schematic figures, doc/hops.rst).
+
+| Corner  | Largest jump (%) | Hop              | Half the hold range (%) | Ratio |
+|---------|------------------|------------------|-------------------------|-------|
+| typical | 0.107            | down from 31     | 0.049                   | 2.19  |
+| slow    | 0.173            | down from 23     | 0.047                   | 3.67  |
+| fast    | 0.061            | down from 47     | 0.0455                  | 1.33  |
+
+The blocks bench at typical (`python3 -m saplock blocks --corner typical` at 5ff0802), which judges the code learned at each end band of a pattern at the other, gave 0.238 % for the hop down from band 1 made with the code learned at band 127, a ratio of 5.1. The worst hops are those of patterns 0 to 2, the low band bits.
+
+## 2. Cause
+
+The code that a hop needs depends on the band as well as on the pattern. Every hop was measured at two codes 4 apart around its need, both in the chain that measures the band end it leaves, and the needed code was interpolated between them. The spread over the bands of each pattern is given in the following table (typical, slow and fast).
+
+| Pattern | Bands | Up, typical    | Up, slow       | Up, fast       | Down, typical  | Down, slow     | Down, fast     |
+|---------|-------|----------------|----------------|----------------|----------------|----------------|----------------|
+| 0       | 64    | 101.2 to 110.9 | 99.6 to 110.9  | 104.0 to 111.0 | 98.5 to 110.1  | 95.9 to 110.0  | 101.9 to 110.4 |
+| 1       | 32    | 104.8 to 111.5 | 103.8 to 111.5 | 106.6 to 111.5 | 102.0 to 110.6 | 100.3 to 110.5 | 104.7 to 110.9 |
+| 2       | 16    | 108.5 to 112.3 | 108.4 to 112.9 | 109.5 to 112.4 | 106.1 to 111.3 | 105.0 to 111.3 | 107.5 to 111.4 |
+| 3       | 8     | 111.9 to 113.4 | 112.0 to 114.0 | 112.1 to 113.1 | 109.9 to 111.9 | 110.0 to 112.1 | 110.4 to 112.1 |
+| 4       | 4     | 112.6 to 115.3 | 113.1 to 116.3 | 113.1 to 114.7 | 112.7 to 113.6 | 112.5 to 113.8 | 112.6 to 112.9 |
+| 5       | 2     | 113.8 to 116.3 | 114.1 to 117.0 | 113.9 to 115.6 | 114.1 to 115.1 | 113.9 to 115.7 | 113.7 to 114.5 |
+| 6       | 1     | 115.5          | 115.2          | 114.8          | 115.5          | 115.9          | 114.5          |
+
+The need rises by about 10 codes over bands 0 to 30 and is nearly flat above, and the lowest value of each pattern is at its fastest band. The fine LSB there is about 0.02 % against 0.006 % at the slowest bands, so a code learned at one end of a pattern lands far off at the other end, most of all at the fast bands.
+
+The band switches carry 3 fins for each 2.73 fF unit (R*C near 4.4 ps) and the fine switches an R*C of 2.4 ps, so at the short edges of the fast bands the band capacitors lose more of their weight through their switches than the fine ones. A study at typical measured 24 hops (bands 0 to 4, 24 to 28 and 60 to 64) with the band switches widened in a copy of the cells. With every band switch four times as wide, the need at bands 0 to 3 moved from 101 to 108 up to 116.6 to 117.2 and fell to 110 at band 63, so the trend reversed. With twice as wide, every need lay between 111.2 and 117.1, and the hops up from bands 0, 24 and 60 needed 114.7, 113.9 and 112.2. The wider switches also add drain capacitance, which this study does not separate.
+
+## 3. Fix
+
+No fix is tried yet. The following three changes would close most of the gap:
+
+- band switches about twice as wide, so that their R*C matches the fine cells'. The study above leaves about 5 codes of spread at typical, worth about 0.03 % at the learned codes, which a sweep of every band must confirm with the band weights trimmed again;
+- a hop table keyed on the band region as well as the pattern, for example bands below 32 apart from the rest;
+- a metric for the entry that the logic replaces at each hop, against the previous hop of the same pattern and direction. Interpolated from the two-code sweeps, that hop jumps at most 0.037, 0.068 and 0.022 % at typical, slow and fast.
+
+The hop that a code learned at the fastest band makes at the band of a pattern's largest need also bounds the first hop with reset tables taken from typical (HOP_UP 115, 116, 115, 112, 109, 105, 101 and HOP_DOWN 115, 115, 113, 110, 106, 102, 98, pattern 6 first). At the fastest bands those tables jump at most 0.012, 0.057 and 0.057 % at typical, slow and fast, and over every band 0.128, 0.140 and 0.109 %.
