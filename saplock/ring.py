@@ -1167,8 +1167,8 @@ HOP_STEP_SHARE = 64          # largest step, as a share of the group's fastest p
 RELEASE_LEAD = 3.5e-9
 HOP_LEAD = RELEASE_LEAD
 HOP_RETRY_STEP = 0.8         # share of the step that a stalled chain is run again on
-# A learning hop lands at its reset code and at this many codes either side, so that two measured codes bracket
-# every code that the patterns needed at typical, slow and fast (about 96 to 119 with one code for every hop).
+# A learning hop lands at its reset code and at this many codes either side. With the reset code at 113, the needs
+# of the fastest bands at typical, slow and fast (95.7 to 117.0) lie within 6 codes of the two nearest probes.
 HOP_PROBE = 12               # codes
 HOP_TABLE_NAMES = {1: "HOP_UP", 0: "HOP_DOWN"}
 HOP_PAGE_CORNERS = ("typical", "slow", "fast")
@@ -1213,9 +1213,8 @@ def pattern_hops(pattern, up):
     return [hop for hop in EVERY_HOP if hop[1] == up and hop_pattern(*hop) == pattern]
 
 
-# The logic learns the code of each pattern and direction at the first hop that needs it, which is the pattern's
-# fastest band when the ring starts at the fast end. The blocks bench measures each pattern at its fastest and
-# slowest band (26 hops; pattern 6 has one band each way), and make hops sweeps every band.
+# The sweep of every band learns each pattern's code at its fastest band, where the fine LSB is largest. The blocks
+# bench measures each pattern at its fastest and slowest band, 26 hops as pattern 6 has one band each way.
 HOP_PATTERNS = tuple(pattern_hops(pattern, up)[0] for up in (1, 0) for pattern in range(BAND_BITS))
 HOP_PATTERN_ENDS = tuple(sorted({hops[end] for up in (1, 0) for pattern in range(BAND_BITS)
                                  for hops in [pattern_hops(pattern, up)] for end in (0, -1)},
