@@ -32,10 +32,18 @@ The band switches carry 3 fins for each 2.73 fF unit (R*C near 4.4 ps) and the f
 
 ## 3. Fix
 
-No fix is tried yet. The following three changes would close most of the gap:
+No circuit change is made yet. The sweep of every band with learned codes (the procedure of make hops) was run at b563650 on copies of the cells whose band switches carry more fins a unit, the capacitors left as trimmed. The results are given in the following table as the largest jump (%) and its ratio to half the hold range. The R*C is scaled from the drawn 4.4 ps.
 
-- band switches about twice as wide, so that their R*C matches the fine cells'. The study above leaves about 5 codes of spread at typical, worth about 0.03 % at the learned codes, which a sweep of every band must confirm with the band weights trimmed again;
+| Band switch fins a unit | R*C (ps) | Typical      | Slow         | Fast         |
+|-------------------------|----------|--------------|--------------|--------------|
+| 3 (as drawn)            | 4.4      | 0.107 (2.19) | 0.173 (3.67) | 0.061 (1.33) |
+| 4                       | 3.3      | not run      | 0.080 (1.71) | not run      |
+| 5                       | 2.6      | 0.031 (0.63) | 0.052 (1.10) | 0.024 (0.54) |
+| 6                       | 2.2      | 0.042 (0.85) | 0.062 (1.33) | not run      |
+
+With 5 fins a unit the worst hop is up from band 55 (pattern 3) at typical and slow, learned at band 7, and the need of the low patterns no longer rises with the band. Slow is still 10 % over, and the band weights, range and overlap with wider switches are not checked. Two other changes would also help:
+
 - a hop table keyed on the band region as well as the pattern, for example bands below 32 apart from the rest;
-- a metric for the entry that the logic replaces at each hop, against the previous hop of the same pattern and direction. Interpolated from the two-code sweeps, that hop jumps at most 0.037, 0.068 and 0.022 % at typical, slow and fast.
+- judging the entry that the logic replaces at each hop against the previous hop of the same pattern and direction. Interpolated from the two-code sweeps with the switches as drawn, that hop jumps at most 0.037, 0.068 and 0.022 % at typical, slow and fast.
 
-The hop that a code learned at the fastest band makes at the band of a pattern's largest need also bounds the first hop with reset tables taken from typical (HOP_UP 115, 116, 115, 112, 109, 105, 101 and HOP_DOWN 115, 115, 113, 110, 106, 102, 98, pattern 6 first). At the fastest bands those tables jump at most 0.012, 0.057 and 0.057 % at typical, slow and fast, and over every band 0.128, 0.140 and 0.109 %.
+Reset tables taken from the needs at typical (HOP_UP 115, 116, 115, 112, 109, 105, 101 and HOP_DOWN 115, 115, 113, 110, 106, 102, 98, pattern 6 first) make a first hop at a pattern's fastest band of at most 0.012, 0.057 and 0.057 % at typical, slow and fast, and at any band of at most 0.128, 0.140 and 0.109 %.
