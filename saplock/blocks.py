@@ -21,7 +21,7 @@ DELAY_RATIO = 16
 RATIO_KEYS = ("inject_ratio", "curve_points", "zero_fill_points", "ratio_cpu_s")
 
 # Chains of codes that the hop runs take at a time, beside the ring's chain. The bench measures each band-bit
-# pattern at its fastest and slowest band (ring.HOP_PATTERN_ENDS); make hops sweeps every band.
+# pattern at its two fastest bands (ring.HOP_PATTERN_LEADS); make hops sweeps every band.
 HOP_JOBS = 4
 
 # The specification states jitter at the slow corner, and the estimate costs about two CPU minutes, so it runs there

@@ -1206,6 +1206,7 @@ HOP_RETRY_STEP = 0.8         # share of the step that a stalled chain is run aga
 # A learning hop lands at its reset code and at this many codes either side. With the reset code at 113, the needs
 # of the fastest bands at typical, slow and fast (95.7 to 117.0) lie within 6 codes of the two nearest probes.
 HOP_PROBE = 12               # codes
+SWEEP_SPAN = 3               # codes either side of the learned code at which the sweep of every band lands
 HOP_TABLE_NAMES = {1: "HOP_UP", 0: "HOP_DOWN"}
 HOP_PAGE_CORNERS = ("typical", "slow", "fast")
 
@@ -1249,12 +1250,14 @@ def pattern_hops(pattern, up):
     return [hop for hop in EVERY_HOP if hop[1] == up and hop_pattern(*hop) == pattern]
 
 
-# The sweep of every band learns each pattern's code at its fastest band, where the fine LSB is largest. The blocks
-# bench measures each pattern at its fastest and slowest band, 26 hops as pattern 6 has one band each way.
+# The logic replaces a pattern's entry at every hop of that pattern and direction, so a hop lands with the code
+# that the last such hop settled to, at the neighbouring band of the pattern in a steady drift. The code a hop needs
+# changes most with the band at the fast bands, so the blocks bench measures each pattern at its two fastest bands,
+# 26 hops as pattern 6 has one band each way. The sweep of every band learns its first codes at each pattern's
+# fastest band.
 HOP_PATTERNS = tuple(pattern_hops(pattern, up)[0] for up in (1, 0) for pattern in range(BAND_BITS))
-HOP_PATTERN_ENDS = tuple(sorted({hops[end] for up in (1, 0) for pattern in range(BAND_BITS)
-                                 for hops in [pattern_hops(pattern, up)] for end in (0, -1)},
-                                key=lambda hop: (-hop[1], hop[0])))
+HOP_PATTERN_LEADS = tuple(sorted({hop for up in (1, 0) for pattern in range(BAND_BITS)
+                                  for hop in pattern_hops(pattern, up)[:2]}, key=lambda hop: (-hop[1], hop[0])))
 
 
 def hop_codes(hop, code):
@@ -1424,10 +1427,19 @@ def first_figures(found, tables):
             "hop_first_worst_up": first["hop_worst_up"]}
 
 
-def learned_figures(found, expected=HOP_PATTERN_ENDS):
-    """Largest jump (%) of a hop made with the code learned at a measured band of the same pattern and direction,
-    over every ordered pair of those bands (a band with itself too), with the band it was made at, the direction
-    and the band that the code was learned at."""
+def neighbour_pairs(hops):
+    """(learned at, made at) pairs of neighbouring hops of one pattern and direction, both ways, in band order; a
+    pattern with one hop learns from itself."""
+    order = sorted(hops)
+    if len(order) == 1:
+        return [(order[0], order[0])]
+    return [pair for low, high in zip(order, order[1:]) for pair in ((low, high), (high, low))]
+
+
+def learned_figures(found, expected=HOP_PATTERN_LEADS):
+    """Largest jump (%) of a hop made with the code learned at the neighbouring measured band of the same pattern
+    and direction, on either side, with the band it was made at, the direction and the band that the code was
+    learned at."""
     if set(found) != set(expected):
         missing, extra = sorted(set(expected) - set(found)), sorted(set(found) - set(expected))
         raise ValueError(f"{len(found)} hops for {len(expected)}: missing {missing[:4]}, extra {extra[:4]}")
@@ -1436,10 +1448,8 @@ def learned_figures(found, expected=HOP_PATTERN_ENDS):
         groups.setdefault((hop_pattern(*hop), hop[1]), []).append(hop)
     jumps = {}
     for hops in groups.values():
-        for source in hops:
-            code = learned_code(found, source)
-            for target in hops:
-                jumps[(source, target)] = hop_jump(found, target, code)
+        for source, target in neighbour_pairs(hops):
+            jumps[(source, target)] = hop_jump(found, target, learned_code(found, source))
     pairs = sorted(jumps)
     source, target = pairs[int(np.argmax([abs(jumps[pair]) for pair in pairs]))]
     return {
@@ -1467,9 +1477,9 @@ def _points(found):
             for code, hz in [(None, entry["end"])] + sorted(entry["landing"].items())]
 
 
-def hops(setup, tables=None, jobs=None, wanted=HOP_PATTERN_ENDS, tag="hops"):
+def hops(setup, tables=None, jobs=None, wanted=HOP_PATTERN_LEADS, tag="hops"):
     """Band hops of the blocks bench: each hop in wanted lands at its reset code and HOP_PROBE codes either side,
-    and is judged with the code learned at each measured band of its pattern and direction."""
+    and is judged with the code learned at the neighbouring measured band of its pattern and direction."""
     tables = hop_tables(LOGIC_TOP.read_text()) if tables is None else tables
     plan = {hop: probe_codes(tables[hop[1]][hop_pattern(*hop)]) for hop in wanted}
     found, drift, seconds = hop_measure(setup, plan, tag, groups=2, jobs=jobs)
@@ -1484,18 +1494,30 @@ def hops(setup, tables=None, jobs=None, wanted=HOP_PATTERN_ENDS, tag="hops"):
 
 
 def hop_sweep(setup, tables=None, jobs=None, groups=HOP_GROUPS):
-    """Every band hop made with the code learned at its pattern's fastest band, after a learning hop there from
-    the reset tables: the jumps by pattern and direction, the learned tables and the first-hop jumps."""
+    """Every band hop made with the code learned at the neighbouring hop of its pattern and direction, on either
+    side, after a learning hop at each pattern's fastest band from the reset tables: the jumps by pattern and
+    direction, the jumps with the codes learned at the fastest bands alone, and the first-hop jumps."""
     tables = hop_tables(LOGIC_TOP.read_text()) if tables is None else tables
     plan = {hop: probe_codes(tables[hop[1]][hop_pattern(*hop)]) for hop in HOP_PATTERNS}
     learning, learn_drift, learn_seconds = hop_measure(setup, plan, "learn", groups=2, jobs=jobs)
     learned = {(hop_pattern(*hop), hop[1]): learned_code(learning, hop) for hop in HOP_PATTERNS}
 
-    plan = {hop: [learned[(hop_pattern(*hop), hop[1])]] for hop in EVERY_HOP}
+    # Two landing codes a hop, SWEEP_SPAN either side of the fastest band's code, give each hop's own need
+    plan = {hop: sorted({min(FINES - 2, max(1, learned[(hop_pattern(*hop), hop[1])] + shift))
+                         for shift in (-SWEEP_SPAN, SWEEP_SPAN)}) for hop in EVERY_HOP}
     found, drift, seconds = hop_measure(setup, plan, "hops", groups=groups, jobs=jobs)
     spice.book(learn_seconds + seconds)
-    jumps = {hop: hop_jump(found, hop, plan[hop][0]) for hop in EVERY_HOP}
+    jumps, sources = {}, {}
+    for up in (1, 0):
+        for pattern in range(BAND_BITS):
+            for source, target in neighbour_pairs(pattern_hops(pattern, up)):
+                jump = hop_jump(found, target, learned_code(found, source))
+                if target not in jumps or abs(jump) > abs(jumps[target]):
+                    jumps[target], sources[target] = jump, source[0]
     figures = hop_figures(jumps)
+    figures["hop_worst_learned_band"] = sources[(figures["hop_worst_band"], figures["hop_worst_up"])]
+    far = {hop: hop_jump(found, hop, learned[(hop_pattern(*hop), hop[1])]) for hop in EVERY_HOP}
+    figures["hop_far_max_pct"] = hop_figures(far)["hop_max_pct"]
     figures.update(first_figures(learning, tables))
     figures["hop_settle_drift_pct"] = max(learn_drift, drift)
     figures["patterns"] = []
@@ -1503,13 +1525,15 @@ def hop_sweep(setup, tables=None, jobs=None, groups=HOP_GROUPS):
         for pattern in range(BAND_BITS):
             hops_of = pattern_hops(pattern, up)
             worst = max(hops_of, key=lambda hop: abs(jumps[hop]))
+            needs = [needed_code(found, hop) for hop in hops_of]
             figures["patterns"].append({
-                "pattern": pattern, "up": up, "bands": len(hops_of), "learned_band": hops_of[0][0],
-                "reset_code": tables[up][pattern], "needed_code": needed_code(learning, hops_of[0]),
-                "learned_code": learned[(pattern, up)], "first_jump_pct": hop_jump(learning, hops_of[0],
-                                                                                      tables[up][pattern]),
-                "worst_band": worst[0], "worst_jump_pct": jumps[worst]})
+                "pattern": pattern, "up": up, "bands": len(hops_of), "reset_code": tables[up][pattern],
+                "needed_low": min(needs), "needed_high": max(needs),
+                "first_jump_pct": hop_jump(learning, hops_of[0], tables[up][pattern]),
+                "far_jump_pct": max((far[hop] for hop in hops_of), key=abs),
+                "worst_band": worst[0], "learned_band": sources[worst], "worst_jump_pct": jumps[worst]})
     figures["jumps"] = [[band, up, jump] for (band, up), jump in sorted(jumps.items())]
+    figures["needed"] = [[band, up, needed_code(found, (band, up))] for band, up in sorted(EVERY_HOP)]
     figures["points"] = _points(learning) + _points(found)
     return figures
 
@@ -1525,10 +1549,11 @@ def hop_page(records, command):
             "records that the runs leave in build. It is rewritten on each run, so it is not edited by hand.", "",
             "The logic keeps one hop code a band-bit pattern and direction, the pattern being the trailing ones of "
             "the lower band of the hop. The first hop of a pattern loads the reset table's code, and the code that "
-            "tracking settles to is kept for every later hop of that pattern. Each sweep learns the codes at the "
-            "fastest band of each pattern and makes every band hop with them. A jump is the change of the "
-            "free-running frequency (transistor figures) and the limit is half the smaller-side hold range of the "
-            "blocks bench at that corner.", ""]
+            "tracking settles to replaces it at every hop of that pattern and direction. Each sweep measures every "
+            "band hop at two codes around the code learned at the pattern's fastest band, and judges every hop made "
+            "with the code that the neighbouring hop of its pattern and direction needed, on either side, as a "
+            "steady drift would leave it. A jump is the change of the free-running frequency (transistor figures) "
+            "and the limit is half the smaller-side hold range of the blocks bench at that corner.", ""]
     for number, record in enumerate(sorted(records, key=lambda record: HOP_PAGE_CORNERS.index(record["corner"])), 1):
         heading = f"{number}. {record['corner'].capitalize()} corner"
         text += [heading, "=" * len(heading), "",
@@ -1536,14 +1561,15 @@ def hop_page(records, command):
                  f"{record['hop_max_pct']:.4f} % ({'up' if record['hop_worst_up'] else 'down'} from band "
                  f"{record['hop_worst_band']}) against a limit of {record['limit_pct']:.4f} %, a ratio of "
                  f"{record['hop_max_pct'] / record['limit_pct']:.2f}. The first hop of each pattern at its fastest "
-                 f"band, made with the reset tables, jumps up to {record['hop_first_max_pct']:.4f} %.", "",
+                 f"band, made with the reset tables, jumps up to {record['hop_first_max_pct']:.4f} %, and a hop made "
+                 f"with the code learned at its pattern's fastest band up to {record['hop_far_max_pct']:.4f} %.", "",
                  "The following table lists each pattern and direction.", "",
                  ".. list-table::", "   :header-rows: 1", ""]
-        header = ["Pattern", "Direction", "Bands", "Learned at band", "Needed code", "Learned code",
-                  "Largest jump (%)", "At band", "Jump over limit"]
+        header = ["Pattern", "Direction", "Bands", "Needed codes", "Largest jump (%)", "At band",
+                  "Learned at band", "Jump over limit"]
         lines = [header] + [[str(item["pattern"]), "up" if item["up"] else "down", str(item["bands"]),
-                             str(item["learned_band"]), f"{item['needed_code']:.2f}", str(item["learned_code"]),
-                             f"{item['worst_jump_pct']:+.4f}", str(item["worst_band"]),
+                             f"{item['needed_low']:.1f} to {item['needed_high']:.1f}",
+                             f"{item['worst_jump_pct']:+.4f}", str(item["worst_band"]), str(item["learned_band"]),
                              f"{abs(item['worst_jump_pct']) / record['limit_pct']:.2f}"]
                             for item in record["patterns"]]
         for cells in lines:

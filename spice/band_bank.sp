@@ -15,13 +15,13 @@ C5   node   plate5 {83.2647f*cap_scale}
 C6   node   plate6 {166.3883f*cap_scale}
 
 * switches
-Nsw0   plate0 band0 vss vss nmos_lvt l=20n nfin=3   ; 3 fins a unit keep R*C near 4.4 ps
-Nsw1   plate1 band1 vss vss nmos_lvt l=20n nfin=6   ; 2 units, binary with its capacitor
-Nsw2   plate2 band2 vss vss nmos_lvt l=20n nfin=12  ; 4 units, binary with its capacitor
-Nsw3   plate3 band3 vss vss nmos_lvt l=20n nfin=24  ; 8 units, binary with its capacitor
-Nsw4   plate4 band4 vss vss nmos_lvt l=20n nfin=48  ; 16 units, binary with its capacitor
-Nsw5   plate5 band5 vss vss nmos_lvt l=20n nfin=96  ; 32 units, binary with its capacitor
-Nsw6   plate6 band6 vss vss nmos_lvt l=20n nfin=192 ; 64 units, binary with its capacitor
+Nsw0   plate0 band0 vss vss nmos_lvt l=20n nfin=5   ; 5 fins a unit, R*C near 2.6 ps as the fine switches' 2.4 ps
+Nsw1   plate1 band1 vss vss nmos_lvt l=20n nfin=10  ; 2 units, binary with its capacitor
+Nsw2   plate2 band2 vss vss nmos_lvt l=20n nfin=20  ; 4 units, binary with its capacitor
+Nsw3   plate3 band3 vss vss nmos_lvt l=20n nfin=40  ; 8 units, binary with its capacitor
+Nsw4   plate4 band4 vss vss nmos_lvt l=20n nfin=80  ; 16 units, binary with its capacitor
+Nsw5   plate5 band5 vss vss nmos_lvt l=20n nfin=160 ; 32 units, binary with its capacitor
+Nsw6   plate6 band6 vss vss nmos_lvt l=20n nfin=320 ; 64 units, binary with its capacitor
 
 * wire loads
 Cplate0 plate0 vss {0.15f*cap_scale*wire_scale}

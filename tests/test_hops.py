@@ -112,11 +112,21 @@ def test_patterns_are_learned_at_their_fastest_band():
     assert ring.HOP_PATTERNS[7:] == ((1, 0), (2, 0), (4, 0), (8, 0), (16, 0), (32, 0), (64, 0))
 
 
-def test_blocks_bench_hops_are_each_patterns_fastest_and_slowest_band():
-    ends = ring.HOP_PATTERN_ENDS
-    assert len(ends) == 26 and len(set(ends)) == 26
-    assert {(0, 1), (126, 1), (1, 0), (127, 0), (63, 1), (64, 0), (95, 1), (96, 0)} <= set(ends)
-    assert (62, 1) not in ends
+def test_blocks_bench_hops_are_each_patterns_two_fastest_bands():
+    leads = ring.HOP_PATTERN_LEADS
+    assert len(leads) == 26 and len(set(leads)) == 26
+    assert {(0, 1), (2, 1), (1, 1), (5, 1), (1, 0), (3, 0), (63, 1), (64, 0), (31, 1), (95, 1), (32, 0),
+            (96, 0)} <= set(leads)
+    assert (4, 1) not in leads and (126, 1) not in leads
+
+
+@pytest.mark.parametrize("hops, pairs", [
+    ([(7, 1)], [((7, 1), (7, 1))]),
+    ([(11, 1), (3, 1)], [((3, 1), (11, 1)), ((11, 1), (3, 1))]),
+    ([(5, 0), (1, 0), (3, 0)], [((1, 0), (3, 0)), ((3, 0), (1, 0)), ((3, 0), (5, 0)), ((5, 0), (3, 0))]),
+])
+def test_neighbour_pairs_learn_from_the_next_band_either_side(hops, pairs):
+    assert ring.neighbour_pairs(hops) == pairs
 
 
 def test_hop_codes_leave_the_band_end_and_load_the_code():
@@ -250,18 +260,18 @@ def test_figures_refuse_a_wrong_set_of_hops(change):
 def pattern_ends(special):
     """Measured hops of the blocks bench, every one landing exactly at 113 but those in special, {hop: (needed,
     slope)}."""
-    return {hop: linear_hop(hop, *special.get(hop, (113.0, 0.01))) for hop in ring.HOP_PATTERN_ENDS}
+    return {hop: linear_hop(hop, *special.get(hop, (113.0, 0.01))) for hop in ring.HOP_PATTERN_LEADS}
 
 
 @pytest.mark.parametrize("fast, slow", [((104.0, 0.02), (110.0, 0.006)), ((110.0, 0.006), (104.0, 0.02))])
-def test_learned_jump_is_the_worst_ordered_pair_of_a_pattern(fast, slow):
-    # pattern 2 up, learned at band 3 and made at band 123 and the other way
-    found = pattern_ends({(3, 1): fast, (123, 1): slow})
+def test_learned_jump_is_the_worst_neighbour_pair_of_a_pattern(fast, slow):
+    # pattern 2 up, learned at band 3 and made at band 11 and the other way
+    found = pattern_ends({(3, 1): fast, (11, 1): slow})
     figures = ring.learned_figures(found)
     assert figures["hop_max_pct"] == pytest.approx(0.12)
-    big = (3, 1) if fast[1] > slow[1] else (123, 1)
+    big = (3, 1) if fast[1] > slow[1] else (11, 1)
     assert figures["hop_worst_band"] == big[0] and figures["hop_worst_up"] == 1
-    assert figures["hop_worst_learned_band"] == ({3, 123} - {big[0]}).pop()
+    assert figures["hop_worst_learned_band"] == ({3, 11} - {big[0]}).pop()
     # the larger code, learned where more is needed, lands fast at the band that needs less
     assert figures["hop_worst_jump_pct"] == pytest.approx(0.12)
     assert figures["hops_measured"] == 26
@@ -276,14 +286,14 @@ def test_learned_jump_of_a_single_band_pattern_is_its_rounding():
 
 def test_learned_figures_refuse_a_missing_hop():
     found = pattern_ends({})
-    del found[(126, 1)]
+    del found[(2, 1)]
     with pytest.raises(ValueError, match="missing"):
         ring.learned_figures(found)
 
 
 def test_first_hop_takes_each_patterns_reset_code():
     tables = {1: (113,) * 7, 0: (113, 113, 100, 113, 113, 113, 113)}
-    found = pattern_ends({(4, 0): (106.0, 0.02), (124, 0): (110.0, 0.01)})
+    found = pattern_ends({(4, 0): (106.0, 0.02), (12, 0): (110.0, 0.01)})
     figures = ring.first_figures(found, tables)
     assert figures["hop_first_max_pct"] == pytest.approx(0.12)
     assert (figures["hop_first_worst_band"], figures["hop_first_worst_up"]) == (4, 0)
@@ -333,7 +343,7 @@ def setup_of(tmp_path):
     return type("Setup", (), {"corner": "typical", "folder": tmp_path})()
 
 
-def test_blocks_hops_judge_learned_codes_at_both_ends_of_each_pattern(monkeypatch, tmp_path):
+def test_blocks_hops_judge_learned_codes_at_the_neighbouring_band(monkeypatch, tmp_path):
     calls = fake_ring(monkeypatch)
     figures = ring.hops(setup_of(tmp_path), tables=RESET, jobs=2)
     assert sorted(calls) == sorted(f"typical_hops_{way}{k}" for way in ("up", "down") for k in range(2))
@@ -341,23 +351,22 @@ def test_blocks_hops_judge_learned_codes_at_both_ends_of_each_pattern(monkeypatc
         assert step == pytest.approx(fastest / ring.HOP_STEP_SHARE)
     assert figures["hops_measured"] == 26
 
-    needed = {hop: needed_exactly(hop) for hop in ring.HOP_PATTERN_ENDS}
+    needed = {hop: needed_exactly(hop) for hop in ring.HOP_PATTERN_LEADS}
     for band, up, code in figures["needed"]:
         assert code == pytest.approx(needed[(band, up)], abs=0.05)
     # the largest change of needed code within a pattern, times about one LSB (%) of the fake ring at that band
     worst = 0.0
     for up in (1, 0):
         for pattern in range(ring.BAND_BITS):
-            hops = [hop for hop in ring.HOP_PATTERN_ENDS if hop[1] == up and ring.hop_pattern(*hop) == pattern]
-            for source in hops:
-                for target in hops:
-                    lsb = 100 / 110 / ring_capacitance(*ring.hop_codes(target, 113)[1])
-                    worst = max(worst, abs(round(needed[source]) - needed[target]) * lsb)
+            hops = [hop for hop in ring.HOP_PATTERN_LEADS if hop[1] == up and ring.hop_pattern(*hop) == pattern]
+            for source, target in ring.neighbour_pairs(hops):
+                lsb = 100 / 110 / ring_capacitance(*ring.hop_codes(target, 113)[1])
+                worst = max(worst, abs(round(needed[source]) - needed[target]) * lsb)
     assert figures["hop_max_pct"] == pytest.approx(worst, rel=0.02)
     assert figures["hop_first_max_pct"] > figures["hop_max_pct"]
 
 
-def test_sweep_learns_at_the_fastest_band_and_hops_every_band(monkeypatch, tmp_path):
+def test_sweep_judges_every_hop_with_its_neighbours_codes(monkeypatch, tmp_path):
     # a band-dependent extra load, so that later hops of a pattern need other codes than its first
     def extra(band):
         return 0.004 * min(band, 30)
@@ -367,17 +376,23 @@ def test_sweep_learns_at_the_fastest_band_and_hops_every_band(monkeypatch, tmp_p
     assert sorted(calls) == sorted([f"typical_learn_{way}{k}" for way in ("up", "down") for k in range(2)] +
                                    [f"typical_hops_{way}{k}" for way in ("up", "down") for k in range(4)])
     assert figures["hops_measured"] == 254
-    learned = {(item["pattern"], item["up"]): item["learned_code"] for item in figures["patterns"]}
-    for hop in ring.HOP_PATTERNS:
-        assert learned[(ring.hop_pattern(*hop), hop[1])] == round(needed_exactly(hop, extra))
+    needs = {(band, up): code for band, up, code in figures["needed"]}
+    for hop in ((0, 1), (40, 1), (41, 0), (126, 1)):
+        assert needs[hop] == pytest.approx(needed_exactly(hop, extra), abs=0.01)
+
+    # each hop with the rounded need of the pattern's next band either side, the worse of the two
     jumps = {(band, up): jump for band, up, jump in figures["jumps"]}
-    for hop in ((40, 1), (41, 0), (2, 1), (126, 1)):
-        code = learned[(ring.hop_pattern(*hop), hop[1])]
-        leave, land = ring.hop_codes(hop, code)
-        assert jumps[hop] == pytest.approx(100 * (ring_capacitance(*leave, extra) /
-                                                  ring_capacitance(*land, extra) - 1), rel=1e-9)
+    for hop, neighbours in (((40, 1), ((36, 1), (44, 1))), ((41, 0), ((39, 0), (43, 0))), ((0, 1), ((2, 1),)),
+                            ((63, 1), ((63, 1),))):
+        expected = []
+        for source in neighbours:
+            leave, land = ring.hop_codes(hop, round(needed_exactly(source, extra)))
+            expected.append(100 * (ring_capacitance(*leave, extra) / ring_capacitance(*land, extra) - 1))
+        # the sweep reads a landing between its two measured codes, linear in the code
+        assert jumps[hop] == pytest.approx(max(expected, key=abs), rel=1e-3, abs=1e-4)
     worst = max(jumps, key=lambda hop: abs(jumps[hop]))
     assert (figures["hop_worst_band"], figures["hop_worst_up"]) == worst
+    assert figures["hop_far_max_pct"] >= figures["hop_max_pct"]
     assert len(figures["patterns"]) == 14
 
 
@@ -404,14 +419,14 @@ def test_sweep_command_needs_a_limit(tmp_path):
 # ------------------------------------------------------------------------------
 
 def record(corner, worst):
-    patterns = [{"pattern": pattern, "up": up, "bands": len(ring.pattern_hops(pattern, up)),
-                 "learned_band": ring.pattern_hops(pattern, up)[0][0], "reset_code": 113, "needed_code": 104.26,
-                 "learned_code": 104, "first_jump_pct": 0.2, "worst_band": 40, "worst_jump_pct": -0.01}
+    patterns = [{"pattern": pattern, "up": up, "bands": len(ring.pattern_hops(pattern, up)), "reset_code": 113,
+                 "needed_low": 101.24, "needed_high": 110.96, "first_jump_pct": 0.2, "far_jump_pct": 0.1,
+                 "worst_band": 40, "learned_band": 36, "worst_jump_pct": -0.01}
                 for up in (1, 0) for pattern in range(ring.BAND_BITS)]
-    patterns[3]["worst_jump_pct"], patterns[3]["worst_band"] = worst, 23
+    patterns[3]["worst_jump_pct"], patterns[3]["worst_band"], patterns[3]["learned_band"] = worst, 23, 7
     return {"corner": corner, "commit": "0123456789ab", "cpu_s": 1500.0, "hop_max_pct": abs(worst),
             "hop_worst_up": 1, "hop_worst_band": 23, "limit_pct": 0.05, "hop_first_max_pct": 0.3,
-            "patterns": patterns}
+            "hop_far_max_pct": 0.2, "patterns": patterns}
 
 
 def test_page_lists_each_corner_in_order():
@@ -419,7 +434,8 @@ def test_page_lists_each_corner_in_order():
     assert text.index("1. Typical corner") < text.index("2. Slow corner")
     assert "``make hops CORNER=<corner>``" in text
     assert "a ratio of 2.00" in text and "a ratio of 0.50" in text
-    assert "     - -0.0250\n     - 23\n     - 0.50" in text
+    assert "     - -0.0250\n     - 23\n     - 7\n     - 0.50" in text
+    assert "     - 101.2 to 111.0" in text
     assert text.count("   * - 3\n     - up") == 2
 
 
