@@ -79,8 +79,10 @@ module saplock_logic #(
     parameter int         OUTSIDE_CYCLES = `OUTSIDE_CYCLES,
     parameter int         HOP_CYCLES     = 8192,
     parameter int         RECOVER_MOVES  = 2,
-    parameter logic [55:0] HOP_UP        = {8'd113, 8'd113, 8'd113, 8'd113, 8'd113, 8'd113, 8'd113},
-    parameter logic [55:0] HOP_DOWN      = {8'd113, 8'd113, 8'd113, 8'd113, 8'd113, 8'd113, 8'd113},
+    // Reset hop distances by band-bit pattern, 6 first: the mean of the needs at each pattern's two fastest
+    // bands at typical (blocks bench, transistors)
+    parameter logic [55:0] HOP_UP        = {8'd115, 8'd115, 8'd116, 8'd116, 8'd116, 8'd114, 8'd113},
+    parameter logic [55:0] HOP_DOWN      = {8'd114, 8'd114, 8'd114, 8'd114, 8'd114, 8'd112, 8'd110},
     parameter bit         KEPT           = `SAPLOCK_KEPT,
     parameter logic [6:0] KEPT_BAND      = 7'(`SAPLOCK_KEPT_BAND),
     parameter logic [7:0] KEPT_FINE      = 8'(`SAPLOCK_KEPT_FINE),
@@ -112,7 +114,7 @@ module saplock_logic #(
     logic       track_enable, track_gear, detect_enable, detect_clear;
     logic       declare, lose, steady, failed_next;
     logic       hop_upward, learn, learn_up;
-    logic [2:0] hop_pattern, learn_pattern;
+    logic [4:0] hop_entry, learn_entry;
     logic [7:0] hop_distance, learn_distance;
 
     // ---------------------------------------------------------------------------
@@ -167,7 +169,7 @@ module saplock_logic #(
         .declare       (declare),
         .lose          (lose),
         .steady        (steady),
-        .hop_pattern   (hop_pattern),
+        .hop_entry   (hop_entry),
         .hop_distance  (hop_distance),
         .bias_en       (bias_en),
         .ring_en       (ring_en),
@@ -186,7 +188,7 @@ module saplock_logic #(
         .detect_clear  (detect_clear),
         .hop_upward    (hop_upward),
         .learn         (learn),
-        .learn_pattern (learn_pattern),
+        .learn_entry (learn_entry),
         .learn_up      (learn_up),
         .learn_distance (learn_distance)
     );
@@ -203,10 +205,10 @@ module saplock_logic #(
         .rst_n          (rst_n),
         .band           (band),
         .up             (hop_upward),
-        .pattern        (hop_pattern),
+        .entry          (hop_entry),
         .distance       (hop_distance),
         .learn          (learn),
-        .learn_pattern  (learn_pattern),
+        .learn_entry  (learn_entry),
         .learn_up       (learn_up),
         .learn_distance (learn_distance)
     );

@@ -25,7 +25,7 @@ module sequencer #(
     input  logic       declare,
     input  logic       lose,
     input  logic       steady,
-    input  logic [2:0] hop_pattern,
+    input  logic [4:0] hop_entry,
     input  logic [7:0] hop_distance,
     output logic       bias_en,
     output logic       ring_en,
@@ -44,7 +44,7 @@ module sequencer #(
     output logic       detect_clear,
     output logic       hop_upward,
     output logic       learn,
-    output logic [2:0] learn_pattern,
+    output logic [4:0] learn_entry,
     output logic       learn_up,
     output logic [7:0] learn_distance
 );
@@ -82,7 +82,7 @@ module sequencer #(
     logic       hop_old;
     logic       geared, geared_d;
     logic       learning, learning_d;
-    logic [2:0] learn_pattern_d;
+    logic [4:0] learn_entry_d;
     logic       learn_up_d;
     logic       recover, recover_d;
     logic [1:0] moves, moves_d;
@@ -164,7 +164,7 @@ module sequencer #(
         hopped_d    = hopped;
         geared_d    = geared;
         learning_d      = learning && !learn;
-        learn_pattern_d = learn_pattern;
+        learn_entry_d = learn_entry;
         learn_up_d      = learn_up;
         recover_d   = recover;
         moves_d     = moves;
@@ -384,8 +384,8 @@ module sequencer #(
                     end
                 end
 
-                // The fine code moves one band step the other way by the distance kept for that band-bit
-                // pattern, and injection and tracking stay on
+                // The fine code moves one band step the other way by the distance kept for that hop's entry,
+                // and injection and tracking stay on
                 LOCKED: begin
                     if (tracking && (hop_down || hop_up)) begin
                         band_load       = 1'b1;
@@ -398,7 +398,7 @@ module sequencer #(
                         geared_d        = 1'b1;
                         count_d         = HOLD_WOKE;
                         learning_d      = 1'b1;
-                        learn_pattern_d = hop_pattern;
+                        learn_entry_d = hop_entry;
                         learn_up_d      = hop_up;
                         // A return within the window fails on the codes it hopped to
                         if (hopped && hop_band == hop_from && hop_age <= HOP_WINDOW) begin
@@ -437,7 +437,7 @@ module sequencer #(
             hopped    <= 1'b0;
             geared    <= 1'b0;
             learning      <= 1'b0;
-            learn_pattern <= '0;
+            learn_entry <= '0;
             learn_up      <= 1'b0;
             recover   <= 1'b0;
             moves     <= '0;
@@ -457,7 +457,7 @@ module sequencer #(
             hopped    <= hopped_d;
             geared    <= geared_d;
             learning      <= learning_d;
-            learn_pattern <= learn_pattern_d;
+            learn_entry <= learn_entry_d;
             learn_up      <= learn_up_d;
             recover   <= recover_d;
             moves     <= moves_d;

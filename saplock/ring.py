@@ -498,7 +498,8 @@ def tuning(setup, fine_codes=None, ratios=(12, 18), f_ref=250e6, fine_steps=True
         pair = [(band, 0), (band, FINES - 1)]
         codes += pair if k % 2 == 0 else pair[::-1]
     periods = [period_estimate(period_ends, band, fine) for band, fine in codes]
-    freqs, drift = sweep(setup, codes, periods, f"{setup.corner}_bands", settle_periods=0.5, measure_periods=2.0,
+    # Three periods a window, because two left one rise in a window at fast once the band switches were widened
+    freqs, drift = sweep(setup, codes, periods, f"{setup.corner}_bands", settle_periods=0.5, measure_periods=3.0,
                          max_step=period_ends[0] / 32)
     measured = dict(zip(codes, freqs))
     figures = tuning_figures([measured[(b, 0)] for b in bands], [measured[(b, FINES - 1)] for b in bands], bands)
@@ -1206,6 +1207,7 @@ HOP_RETRY_STEP = 0.8         # share of the step that a stalled chain is run aga
 # A learning hop lands at its reset code and at this many codes either side. With the reset code at 113, the needs
 # of the fastest bands at typical, slow and fast (95.7 to 117.0) lie within 6 codes of the two nearest probes.
 HOP_PROBE = 12               # codes
+SHARED_PATTERNS = 3          # band-bit patterns below this share a hop-table entry over all their hops
 SWEEP_SPAN = 3               # codes either side of the learned code at which the sweep of every band lands
 HOP_TABLE_NAMES = {1: "HOP_UP", 0: "HOP_DOWN"}
 HOP_PAGE_CORNERS = ("typical", "slow", "fast")
@@ -1243,6 +1245,24 @@ def hop_pattern(band, up):
         raise ValueError(f"no hop {'up' if up else 'down'} from band {band}")
     lower = band if up else band - 1
     return (lower ^ (lower + 1)).bit_length() - 1
+
+
+def hop_entry(band, up):
+    """Entry of the logic's hop table that a hop loads and learns: one for each of the three low band-bit patterns,
+    whose hops lie close together, and one for each hop of patterns 3 to 6, as rtl/hop_table.sv keeps them."""
+    pattern = hop_pattern(band, up)
+    lower = band if up else band - 1
+    if pattern < SHARED_PATTERNS:
+        return pattern
+    return {3: 3 + (lower >> 4), 4: 11 + (lower >> 5), 5: 15 + (lower >> 6)}.get(pattern, 17)
+
+
+def entry_groups(hops):
+    """Hops grouped by the table entry and direction they share, each group in band order."""
+    groups = {}
+    for hop in sorted(hops):
+        groups.setdefault((hop_entry(*hop), hop[1]), []).append(hop)
+    return list(groups.values())
 
 
 def pattern_hops(pattern, up):
@@ -1437,17 +1457,14 @@ def neighbour_pairs(hops):
 
 
 def learned_figures(found, expected=HOP_PATTERN_LEADS):
-    """Largest jump (%) of a hop made with the code learned at the neighbouring measured band of the same pattern
-    and direction, on either side, with the band it was made at, the direction and the band that the code was
-    learned at."""
+    """Largest jump (%) of a hop made with the code learned at the neighbouring measured band of the same table
+    entry and direction, on either side (at itself for a hop with an entry of its own), with the band it was made
+    at, the direction and the band that the code was learned at."""
     if set(found) != set(expected):
         missing, extra = sorted(set(expected) - set(found)), sorted(set(found) - set(expected))
         raise ValueError(f"{len(found)} hops for {len(expected)}: missing {missing[:4]}, extra {extra[:4]}")
-    groups = {}
-    for hop in sorted(found):
-        groups.setdefault((hop_pattern(*hop), hop[1]), []).append(hop)
     jumps = {}
-    for hops in groups.values():
+    for hops in entry_groups(found):
         for source, target in neighbour_pairs(hops):
             jumps[(source, target)] = hop_jump(found, target, learned_code(found, source))
     pairs = sorted(jumps)
@@ -1508,12 +1525,11 @@ def hop_sweep(setup, tables=None, jobs=None, groups=HOP_GROUPS):
     found, drift, seconds = hop_measure(setup, plan, "hops", groups=groups, jobs=jobs)
     spice.book(learn_seconds + seconds)
     jumps, sources = {}, {}
-    for up in (1, 0):
-        for pattern in range(BAND_BITS):
-            for source, target in neighbour_pairs(pattern_hops(pattern, up)):
-                jump = hop_jump(found, target, learned_code(found, source))
-                if target not in jumps or abs(jump) > abs(jumps[target]):
-                    jumps[target], sources[target] = jump, source[0]
+    for hops in entry_groups(EVERY_HOP):
+        for source, target in neighbour_pairs(hops):
+            jump = hop_jump(found, target, learned_code(found, source))
+            if target not in jumps or abs(jump) > abs(jumps[target]):
+                jumps[target], sources[target] = jump, source[0]
     figures = hop_figures(jumps)
     figures["hop_worst_learned_band"] = sources[(figures["hop_worst_band"], figures["hop_worst_up"])]
     far = {hop: hop_jump(found, hop, learned[(hop_pattern(*hop), hop[1])]) for hop in EVERY_HOP}

@@ -442,3 +442,29 @@ def test_page_lists_each_corner_in_order():
 def test_page_refuses_no_records():
     with pytest.raises(ValueError):
         ring.hop_page([], "make hops")
+
+
+# ------------------------------------------------------------------------------
+# Table entries
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("hop, entry", [((0, 1), 0), ((1, 0), 0), ((2, 0), 1), ((1, 1), 1), ((3, 1), 2), ((7, 1), 3),
+                                        ((24, 0), 4), ((119, 1), 10), ((15, 1), 11), ((112, 0), 14),
+                                        ((31, 1), 15), ((96, 0), 16), ((63, 1), 17), ((64, 0), 17)])
+def test_hop_entry_follows_the_logics_table(hop, entry):
+    assert ring.hop_entry(*hop) == entry
+
+
+def test_every_entry_of_patterns_3_to_6_holds_one_hop_each_way():
+    groups = ring.entry_groups(ring.EVERY_HOP)
+    sizes = sorted(len(group) for group in groups)
+    assert len(groups) == 36
+    assert sizes == [1] * 30 + [16, 16, 32, 32, 64, 64]
+
+
+def test_a_hop_with_its_own_entry_jumps_by_its_rounding_alone():
+    # pattern 4 up at bands 15 and 47 need 118.75 and 115.29, far apart, but each learns its own code
+    found = pattern_ends({(15, 1): (118.75, 0.02), (47, 1): (115.29, 0.01)})
+    figures = ring.learned_figures(found)
+    assert figures["hop_max_pct"] == pytest.approx(0.005, abs=1e-9)
+    assert (figures["hop_worst_band"], figures["hop_worst_learned_band"]) == (15, 15)

@@ -168,6 +168,9 @@ MUTATIONS = {
                     "assign learn_distance = learn_up ? fine : 8'd255 - fine;", "product"),
     "pattern_bit": ("hop_table.sv", "for (int bit_index = 5; bit_index >= 0; bit_index--)",
                     "for (int bit_index = 5; bit_index >= 1; bit_index--)", "product"),
+    "entry_shared": ("hop_table.sv", "3'd4:             entry = 5'd11 + 5'(lower[6:5]);",
+                     "3'd4:             entry = 5'd11;", "product"),
+    "entry_reset": ("hop_table.sv", "else if (index < 11)", "else if (index < 12)", "product"),
     "outward": ("sequencer.sv", "fine_kept == 8'd255 && !lead", "fine_kept == 8'd255 && lead", "product"),
     "lost_count": ("lock_detect.sv", "RUN_BITS'(LOST_CYCLES - 1)", "RUN_BITS'(LOST_CYCLES)", "product"),
     "outside_count": ("lock_detect.sv", "FAR_BITS'(OUTSIDE_CYCLES - 1)", "FAR_BITS'(OUTSIDE_CYCLES)", "product"),
@@ -205,7 +208,8 @@ def test_synthesis_has_no_latch(tmp_path):
     cells = rtl.synthesise(tmp_path)
     assert not rtl.latches(cells), cells
     flops = sum(count for kind, count in cells.items() if "DFF" in kind)
-    assert 220 <= flops <= 270, cells
+    # about 140 flops of sequencing, counting and tracking, and 288 of hop distances (36 entries of 8 bits)
+    assert 400 <= flops <= 460, cells
 
 
 def test_latch_check_catches_an_incomplete_branch(tmp_path):

@@ -421,6 +421,58 @@ module logic_tb;
     endtask
 
     // ---------------------------------------------------------------------------
+    // Hop entries
+    // ---------------------------------------------------------------------------
+
+    // A table of its own, read combinationally: the three low band-bit patterns share an entry each, and every
+    // hop of patterns 3 to 6 has its own, starting from its pattern's reset distance
+    logic [6:0] probe_band = 7'd0;
+    logic       probe_up   = 1'b1;
+    logic [4:0] probe_entry;
+    logic [7:0] probe_distance;
+
+    hop_table #(
+        .UP_RESET   ({8'd106, 8'd105, 8'd104, 8'd103, 8'd102, 8'd101, 8'd100}),
+        .DOWN_RESET ({8'd116, 8'd115, 8'd114, 8'd113, 8'd112, 8'd111, 8'd110})
+    ) probe (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .band           (probe_band),
+        .up             (probe_up),
+        .entry          (probe_entry),
+        .distance       (probe_distance),
+        .learn          (1'b0),
+        .learn_entry    (5'd0),
+        .learn_up       (1'b0),
+        .learn_distance (8'd0)
+    );
+
+    task automatic entry_cases;
+        int lower, pattern, wanted;
+        for (int up = 0; up < 2; up++) begin
+            for (lower = 0; lower < 127; lower++) begin
+                pattern = pattern_of(lower);
+                if (pattern < 3)
+                    wanted = pattern;
+                else if (pattern == 3)
+                    wanted = 3 + (lower >> 4);
+                else if (pattern == 4)
+                    wanted = 11 + (lower >> 5);
+                else if (pattern == 5)
+                    wanted = 15 + (lower >> 6);
+                else
+                    wanted = 17;
+                probe_up   = 1'(up);
+                probe_band = 7'(up ? lower : lower + 1);
+                #1;
+                expect_equal($sformatf("hop entry of band pair %0d, %0d", lower, lower + 1), probe_entry, wanted);
+                expect_equal($sformatf("reset distance of band pair %0d, %0d, %s", lower, lower + 1,
+                                       up ? "up" : "down"), probe_distance, (up ? 100 : 110) + pattern);
+            end
+        end
+    endtask
+
+    // ---------------------------------------------------------------------------
     // Product cases
     // ---------------------------------------------------------------------------
 
@@ -436,6 +488,8 @@ module logic_tb;
         expect_outputs("refused ratio at reset", 1'b0, 1'b0, 1'b0, 1'b1);
         expect_equal("cal_fail with a refused ratio at reset", cal_fail, 1);
         expect_equal("locked with a refused ratio at reset", locked, 0);
+
+        entry_cases();
 
         // Cold start at N = 18: band 43, fine 141
         at_negedge();
