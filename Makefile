@@ -86,9 +86,10 @@ sense:
 sense-decisions:
 	$(PYTHON) -m saplock.sense decisions --folder build/runs/sense_decisions
 
-# Every band hop at one corner with the codes learned at each pattern's fastest band, 14 learning hops and then
-# 254 hops in 16 chains, and the page doc/hops.rst from the records of the corners run. The limit is half the
-# smaller-side hold range that the blocks bench measured at the corner.
+# Every band hop at one corner, 14 learning hops from the reset tables and then 254 hops at two codes each in 16
+# chains, each judged with the code that the neighbouring hop of its table entry needed, and the page doc/hops.rst
+# from the records of the corners run. The limit is half the smaller-side hold range that the blocks bench
+# measured at the corner.
 HOP_LIMIT_typical := 0.049
 HOP_LIMIT_slow    := 0.047
 HOP_LIMIT_fast    := 0.0455

@@ -287,10 +287,10 @@ which are not built yet, it stands on the pending list.
        its lead and lost counts; lock needs the window held for 64 cycles.
      - Built as a window flag in the detector (outside), from the PFD's own
        up and dn pulses sampled a delay after refd and after div. Lock
-       needs the flag low for all 64 cycles of its window, and eight
-       cycles in a row with the flag high raise lost, which restarts the
-       search. The integrator does not take lead outside the window; the
-       new search does the coarse work instead. Logic bench cases
+       needs the flag low for all 256 cycles of its window, and eight
+       cycles in a row with the flag high raise lost, which starts a
+       recovery at the kept band. The integrator does not take lead outside
+       the window; the recovery's search does the coarse work instead. Logic bench cases
        wake_fast and wake_slow.
    * - SR-2
      - A lost rule that reads the replica detector's one-sided lead raises
@@ -387,8 +387,8 @@ the changed logic was read again as an architecture change (section 6).
      - A wake 1% off and a loop released on the second stable point were
        declared locked while the ring beat (the sensor's decision
        alternates, design review SR-1).
-     - The detector's window flag outside: lock needs it low for 64 cycles,
-       eight cycles high raise lost.
+     - The detector's window flag outside: lock needs it low for the 256
+       cycles of its window, eight cycles high raise lost.
      - Logic bench cases wake_fast, wake_slow and second_point; detector
        bench ``window_late_ps`` and ``window_early_ps``.
    * - ML-5
@@ -603,10 +603,12 @@ it names.
        ``hold_temp_c`` in the blocks bench at every corner.
 
 The review of the logic also found that the band search can end short of a
-band (search_gap) and that the model's detector does not wrap lead over whole
-reference periods (model_lead_wrap). The injection bench found that the
-correction sensor holds its decision over a band of inputs around its flip
-(sense_hysteresis). All three stand on the pending list.
+band, which a fine search that moves one band at a fine end now mends
+(doc/failures/logic-search-band-end.md, section 4), and that the model's
+detector does not wrap lead over whole reference periods (model_lead_wrap,
+on the pending list). The injection bench found that the correction sensor
+holds its decision over a band of inputs around its flip, which the model
+now copies (WL-6).
 
 8. Review of the wire loads and crossings
 =========================================
@@ -669,30 +671,64 @@ the test or run that covers it.
      - A wake with the ring 1.5 hold ranges off lost lock at slow and fast
        and took 400 to 520 cycles through a full band search.
      - misses a row
-     - Not fixed with the circuit changes. It belongs to the logic's wake
-       and stands on the pending list (wake_drift).
-     - ``relock_drift_share`` in the blocks bench shows the case at every
-       corner.
+     - After a wake the integrator waits 4 cycles (WAKE_HOLD) where it
+       waited 16, and the gear's 48 decisions count from there. The relock
+       row is the worst over a standby drift of 0, ±0.5, ±1.0 and ±1.5 hold
+       ranges at three wake phases and every ratio, at every corner
+       (doc/failures/logic-relock-drift.md, section 7).
+     - ``relock_cycles`` and ``relock_drift_share`` of the blocks bench at
+       every corner; the directed bench's wake checks and its planted bug
+       wake_hold_long (tests/test_rtl.py).
    * - WL-4
      - Every loss of lock restarts the whole band search, and a ring supply
        step of -1 mV lost lock within 15 cycles on transistors.
      - degrades margin
-     - Not fixed with the circuit changes. It belongs to the logic's loss
-       rule and stands on the pending list (loss_recovery).
-     - None yet.
+     - A loss starts a recovery at the kept band: a fine search of eight
+       windows with injection off, moving one band and searching again at
+       a fine end (at most twice), then injection on the code found. Only
+       a recovery that loses lock again before lock is declared, or still
+       ends at a fine end, searches the whole range. The output is held
+       for one reference period at the start of each window, which stands
+       on the pending list (loss_recovery).
+     - Logic bench cases step_slow_* and step_fast_* (ring steps of 0.2,
+       0.5 and 1 % either way in lock), wake_fast, wake_slow and
+       second_point; the directed bench's loss checks and its planted bugs
+       recovery_whole and recovery_again; the supply-step run on
+       transistors (``make supply-step``, doc/supply_step.rst).
    * - WL-5
      - Band hops jump 4 to 9 times half the hold range, because one hop code
        serves every band-bit pattern.
      - misses a row
-     - Not fixed with the circuit changes (pending hop_size).
-     - Row hop_size from the blocks bench at every corner; ``make hops``.
+     - The band switches carry 5 fins a unit (R*C near 2.6 ps, as the fine
+       switches' 2.4 ps) where they carried 3, so the code a hop needs no
+       longer climbs by 10 codes over the fast bands. The logic keeps a hop
+       distance in a table of 18 entries a direction, one for each of the
+       three low band-bit patterns and one for each hop of patterns 3 to 6,
+       and replaces an entry at every hop with the distance that tracking
+       settles to; a hop runs the gear as a wake does
+       (doc/failures/ring-hop-learned-codes.md).
+     - Row hop_size from the blocks bench at every corner (each entry's two
+       fastest hops, judged with the code of the neighbouring hop of the
+       entry); ``make hops`` and doc/hops.rst; logic bench case three_hops;
+       the directed bench's hop entries and learning, with the planted bugs
+       learn_off, learn_sense, pattern_bit, entry_shared and entry_reset.
    * - WL-6
      - The model's agreement had 9 % of margin at slow and failed at two
        crossings, because the model's sensor carries no hysteresis.
      - misses a row at the crossings
-     - Not fixed with the circuit changes (pending sense_hysteresis).
-     - Row model_agreement from the lock bench at every corner; the sensor
-       bench's hold band in both sweep orders.
+     - The model's sensor holds its decision over the band that the
+       injection bench's falling sweep measures at each corner and ratio.
+       The slow disagreement itself came from the lock bench's start code,
+       read 1 ns after the ring's release, and from the model leaving out
+       the releasing pulse's correction; both are mended
+       (doc/failures/lock-agreement-release.md). With the band the dither
+       became a slow cycle over 3 to 6 codes, so the lock detector's window
+       is 256 cycles over a code range of 6 LSB with one turn, and the
+       tracking response is read with staggered steps and a step ladder
+       (doc/failures/model-sense-hysteresis.md).
+     - Row model_agreement from the lock bench at every corner and at the
+       six crossings (doc/crossings.rst); ``sense_hysteresis`` in the model
+       files that the blocks bench writes.
    * - WL-7
      - The whole hold range is about half a millivolt of ring supply,
        because the stages run as supply-driven inverters.

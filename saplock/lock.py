@@ -529,18 +529,25 @@ def start_step(curve, preset=None, least=START_ERROR, reach=START_REACH):
     raise LockError(f"no side has room to land a pulse {least * 1e12:.3g} ps from the flip: {text}")
 
 
-def start_plan(curve, offset):
-    """Preset fine code offset LSB off the lock code and the start-up step for it: the slow side first, then the
-    fast side, where the slow side leaves no landing point."""
-    errors = []
+def start_plans(curve, offset):
+    """Presets offset LSB off the lock code with the start-up step for each, the slow side first, then the fast
+    side; a side that leaves no landing point is left out."""
+    plans, errors = [], []
     for preset in (curve.code + offset, curve.code - offset):
         if not 0 <= preset < ring.FINES:
             continue
         try:
-            return preset, start_step(curve, preset)
+            plans.append((preset, start_step(curve, preset)))
         except LockError as error:
             errors.append(f"preset {preset}: {error}")
-    raise LockError("; ".join(errors) or f"no preset {offset} LSB off {curve.code} fits the fine code")
+    if not plans:
+        raise LockError("; ".join(errors) or f"no preset {offset} LSB off {curve.code} fits the fine code")
+    return plans
+
+
+def start_plan(curve, offset):
+    """The first of start_plans."""
+    return start_plans(curve, offset)[0]
 
 
 # ------------------------------------------------------------------------------
@@ -805,12 +812,24 @@ def run(setup, ratio=18):
         # settling run, the logic around the phase-domain model
         # The preset and the start-up step are chosen together, because the preset's drift moves the point where
         # the step lands; the slow side is taken first.
-        preset, step = start_plan(Curve(parameters, ratio, band), preset_offset(hold_pct, lsb_pct))
+        # A plan whose start stays outside the detector's window past the loss rule loses lock in the settling
+        # run, and the other side's plan is run instead: at fast with the band switches widened, the slow side's
+        # start at 45 ps was pulled back 0.4 ps a cycle against a window of 37 ps.
+        plans = start_plans(Curve(parameters, ratio, band), preset_offset(hold_pct, lsb_pct))
         began = time.monotonic()
-        for cycles in SETTLE_CYCLES:
-            name = f"{setup.corner}_settle{ratio}_{cycles}"
-            result = settle.run(Path(setup.folder) / name, parameters, ratio, band, preset, step, STEP_EDGE, cycles,
-                                hold=TRACK_HOLD, arm=SETTLE_ARM)
+        dropped = set()
+        for cycles, (preset, step) in ((cycles, plan) for plan in plans for cycles in SETTLE_CYCLES):
+            if preset in dropped:
+                continue
+            name = f"{setup.corner}_settle{ratio}_{cycles}" + (f"_preset{preset}" if (preset, step) != plans[0] else "")
+            try:
+                result = settle.run(Path(setup.folder) / name, parameters, ratio, band, preset, step, STEP_EDGE,
+                                    cycles, hold=TRACK_HOLD, arm=SETTLE_ARM)
+            except settle.SettleError as error:
+                if "released" not in str(error) or (preset, step) == plans[-1]:
+                    raise
+                dropped.add(preset)
+                continue
             record = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in result.items()}
             (Path(setup.folder) / name / "settle.json").write_text(json.dumps(record) + "\n")
             try:

@@ -69,7 +69,8 @@ CASES = [
          16000),
     Case("search_short", "ratio times the reference between the top of a band whose fine range ends short of the next "
                          "band's middle and that middle: the fine search reaches the top fine code, moves on, and "
-                         "locks and holds at that band or the next, no lost or cal_fail", COLD_LIMIT),
+                         "locks and holds at that band or the next, no lost or cal_fail (slow fit, whose bands 15, 47, "
+                         "79 and 111 end short)", COLD_LIMIT, corner="slow"),
     Case("band_gap", "a gap of 0.5% between the lock band's fine range and the next band's, and a drift that forces "
                      "a hop into it: the hop returns to the band just left and sets cal_fail", 30000),
     Case("range_slow", "ring 5% slower than the target at its fastest code: cal_fail, band 0 and fine 0 at the end, "

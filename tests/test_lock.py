@@ -505,3 +505,19 @@ def test_start_code_is_read_once_the_ring_has_settled(monkeypatch, tmp_path):
     assert settled * period == pytest.approx(1.0, abs=1e-4)
     early = lock.free_running(setup, 4, 186, 4.5e9, max_step=2e-12, name="step_start", lead=1e-9)
     assert 1 - early * period == pytest.approx(5.4e-4, rel=0.1)
+
+
+def test_start_plans_give_the_slow_side_first_then_the_fast_side():
+    found = curve(0.20, -0.30)
+    plans = lock.start_plans(found, 3)
+    assert [preset for preset, _ in plans] == [LOCK + 3, LOCK - 3]
+    assert plans[0] == lock.start_plan(found, 3)
+    for preset, step in plans:
+        assert step == lock.start_step(found, preset)
+
+
+def test_start_plans_leave_out_a_side_without_a_landing_point():
+    found = curve(0.20, -0.30)
+    assert [preset for preset, _ in lock.start_plans(found, 7)] == [LOCK - 7]
+    with pytest.raises(lock.LockError, match="no side has room"):
+        lock.start_plans(curve(0.22, -0.22), 0)

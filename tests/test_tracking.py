@@ -2,7 +2,9 @@
 # test_tracking.py    tracking bandwidth from the model's step response
 # ------------------------------------------------------------------------------
 
+import copy
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -19,8 +21,17 @@ def typical():
 
 
 @pytest.fixture(scope="module")
-def noiseless(typical):
-    return tracking.step_response(typical, 18)
+def comparator(typical):
+    """The typical fit with a sensor that holds nothing, whose loop is the plain slewing integrator."""
+    injection = copy.deepcopy(typical.injection)
+    for figures in injection.values():
+        figures["sense_hysteresis"] = 0.0
+    return replace(typical, injection=injection)
+
+
+@pytest.fixture(scope="module")
+def noiseless(comparator):
+    return tracking.step_response(comparator, 18)
 
 
 # ------------------------------------------------------------------------------
@@ -111,34 +122,41 @@ def test_figures_without_the_linearised_figure_fail(typical, monkeypatch):
 # ------------------------------------------------------------------------------
 
 def test_noiseless_step_at_18_settles_in_about_16_cycles(noiseless):
-    # An integrator slewing one count a cycle needs 0.63 * 16 = 10 cycles at best, and the committed typical fit,
-    # whose sensor holds its decision over 1.4 ps at N = 18, gives 12 to 14, so a factor of 2 either way fails.
+    # An integrator slewing one count a cycle needs 0.63 * 16 = 10 cycles at best, and the design review's run
+    # gave 16, so a factor of 2 either way fails.
     for label in ("plus", "minus"):
-        assert 10 < noiseless[label]["tau_cycles"] < 22
+        assert 13 < noiseless[label]["tau_cycles"] < 22
         assert noiseless[label]["settled"] == pytest.approx(1.0, abs=tracking.SETTLED)
     assert noiseless["tau_cycles"] == min(noiseless["plus"]["tau_cycles"], noiseless["minus"]["tau_cycles"])
     assert noiseless["bandwidth"] == pytest.approx(250e6 / (2 * math.pi * noiseless["tau_cycles"]))
 
 
 def test_response_starts_at_zero_and_moves_towards_the_step(noiseless):
-    # The dither's slow cycle moves the first sample by a tenth of the step or so (0.09 and 0.30 for the two
-    # signs on the committed typical fit), far from the whole step that a sign or an edge error would give.
+    # The noiseless loop's dither moves the first sample by a few hundredths of the step (0.02 on the committed
+    # typical fit), far from the whole step that a sign or an edge error would give.
     for label in ("plus", "minus"):
         response = noiseless[label]["response"]
-        assert abs(response[0]) < 0.5
+        assert abs(response[0]) < 0.1
         assert response[40] > 0.9
 
 
-def test_cycle_noise_slows_the_response(typical, noiseless):
-    noisy = tracking.step_response(typical, 18, 1e-12)
+def test_cycle_noise_slows_the_response(comparator, noiseless):
+    noisy = tracking.step_response(comparator, 18, 1e-12)
     assert noisy["tau_cycles"] > 1.8 * noiseless["tau_cycles"]
     assert noisy["tau_cycles"] < 80
 
 
-def test_integrator_fraction_scales_the_response(typical, noiseless):
+def test_integrator_fraction_scales_the_response(comparator, noiseless):
     # One more fraction bit halves the integrator's slew
-    finer = tracking.step_response(typical, 18, frac=model.FRAC + 1)
-    assert 1.6 < finer["tau_cycles"] / noiseless["tau_cycles"] < 3.2
+    finer = tracking.step_response(comparator, 18, frac=model.FRAC + 1)
+    assert 1.6 < finer["tau_cycles"] / noiseless["tau_cycles"] < 2.8
+
+
+def test_sensor_hold_band_slows_the_response(typical, noiseless):
+    # The committed typical fit's sensor holds its decision over 2.4 ps at N = 18, and its loop settles in about
+    # 30 cycles against 17 for the same loop with a plain comparator
+    held = tracking.step_response(typical, 18)
+    assert 1.3 * noiseless["tau_cycles"] < held["tau_cycles"] < 4 * noiseless["tau_cycles"]
 
 
 # ------------------------------------------------------------------------------

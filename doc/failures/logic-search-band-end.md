@@ -14,4 +14,4 @@ Not fixed. A hop out of INJECT was tried: from band 15, fine 255 it lands at ban
 
 ## 4. Fix, later
 
-A fine search that ends at a fine end (0 or 255, and not outward at an end band) now moves the band one step that way and searches the fine code again, at most twice, before injection starts. The logic bench's case search_short, with the target between the top of band 31 and the middle of band 32 at typical, reaches fine 254 at band 31, moves on, and locks at band 32 522 cycles after reset release (logic bench at 8a90723, around the typical fit). The case is no longer a listed miss. A cold start that meets such a band costs eight windows more, about 150 cycles.
+A fine search that ends at a fine end (0 or 255, and not outward at an end band) now moves the band one step that way and searches the fine code again, at most twice, before injection starts. With the band switches widened, no band at typical or fast ends short of the next band's middle in the model any more, and bands 15, 47, 79 and 111 still do at slow, so the logic bench's case search_short now runs on the slow fit: the target between the top of band 15 and the middle of band 16, the fine search reaches 254 at band 15, moves on, and locks at band 16 714 cycles after reset release (logic bench at 1dc1744 with the model files of that commit). The case is no longer a listed miss. A cold start that meets such a band costs eight windows more, about 150 cycles.

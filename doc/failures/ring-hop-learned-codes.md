@@ -47,3 +47,9 @@ With 5 fins a unit the worst hop is up from band 55 (pattern 3) at typical and s
 - judging the entry that the logic replaces at each hop against the previous hop of the same pattern and direction. Interpolated from the two-code sweeps with the switches as drawn, that hop jumps at most 0.037, 0.068 and 0.022 % at typical, slow and fast.
 
 Reset tables taken from the needs at typical (HOP_UP 115, 116, 115, 112, 109, 105, 101 and HOP_DOWN 115, 115, 113, 110, 106, 102, 98, pattern 6 first) make a first hop at a pattern's fastest band of at most 0.012, 0.057 and 0.057 % at typical, slow and fast, and at any band of at most 0.128, 0.140 and 0.109 %.
+
+## 4. Fix
+
+The band switches now carry 5 fins a unit (R*C near 2.6 ps). With them the code a hop needs no longer climbs with the band at the fast bands, and instead falls by 1 to 3.5 codes from a pattern's first hop to its second for patterns 3 to 5 (blocks bench at 3fd7ed6: pattern 3 up needs 118.98 at band 7 and 116.66 at band 23 at slow, pattern 4 up 118.75 at band 15 and 115.29 at band 47). Those patterns' hops lie 16 to 64 bands apart, so one shared entry still missed at slow (ratio 1.38, up from band 15 with the code of band 47), while the neighbouring hops of patterns 0 to 2, 2 to 8 bands apart, stayed within 0.6 codes.
+
+The logic's table now keeps one entry for each of patterns 0 to 2 and one for each of the 15 hops a direction of patterns 3 to 6, 36 entries in all, each starting from its pattern's reset distance. The reset tables are the mean of the needs at each pattern's two fastest bands at typical with the widened switches. The blocks bench judges every entry's two fastest hops with the code of the neighbouring hop of the same entry (a hop with its own entry with its own code), and make hops every band hop so.
