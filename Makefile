@@ -90,9 +90,9 @@ sense-decisions:
 # chains, each judged with the code that the neighbouring hop of its table entry needed, and the page doc/hops.rst
 # from the records of the corners run. The limit is half the smaller-side hold range that the blocks bench
 # measured at the corner.
-HOP_LIMIT_typical := 0.049
-HOP_LIMIT_slow    := 0.047
-HOP_LIMIT_fast    := 0.0455
+HOP_LIMIT_typical := 0.0445
+HOP_LIMIT_slow    := 0.0489
+HOP_LIMIT_fast    := 0.0382
 hops:
 	mkdir -p build
 	bash -o pipefail -c '$(PYTHON) -m saplock hops --corner $(CORNER) --limit $(HOP_LIMIT_$(CORNER)) --page doc/hops.rst --folder build/runs/hops_$(CORNER) | tee build/hops_$(CORNER).log'
