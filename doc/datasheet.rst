@@ -152,10 +152,14 @@ starts with the same stop, arm and release with injection on, so that its
 first edge lands on the injection's neutral point, loads the integrator with
 the FINE result and holds it for 16 cycles. The integrator then moves its
 13-bit accumulator by one for each decision of late, and its top eight bits
-are the fine code, one LSB per 32 decisions. The lock detector declares
-locked when the fine code stays within ±2 LSB for 64 cycles, late turns at
-least twice and outside stays low throughout. Cold start takes about 370
-reference cycles (1.5 µs, section 4.6).
+are the fine code, one LSB per 32 decisions. The sensor holds its decision
+over a band of inputs below its flip (section 4.1), so in lock the fine code
+cycles over 3 to 6 codes and late turns every 40 to 130 cycles. The lock
+detector therefore declares locked when, over a window of 256 cycles, the
+fine code spans at most 6 LSB, late turns at least once and outside stays
+low throughout; a walk of the integrator covers 8 LSB in 256 decisions, so
+it never passes. Cold start takes about 560 reference cycles (2.2 µs at
+typical and slow, 3.1 µs at fast, blocks bench at 1dc1744).
 
 A fine search that ends at a fine end (0 or 255) without being outward at an
 end band moves the band one step that way and searches the fine code again,
@@ -231,18 +235,18 @@ reference cycle on transistors costs about a minute of CPU.
 4. Results
 ==========
 
-Section 4.1 gives the figures of the whole sign-off run of commit 6bc60bb
-(`.ci/run` on a clean clone), on the circuits resized for the floorplan's
-wire loads (section 4.9). Sections 4.2 to 4.8 still give the figures of the
-sign-off runs of commits 6a43c17 and 305d3a6, made before that resizing (with
-440-fin starving devices, banks 1.10 times smaller, a 23-fin injection
-switch, and the smaller sensor output, divider and buffers), and are not
+Section 4.1 gives the figures of the blocks bench runs at commit 1dc1744
+(`signoff sim signoff/saplock.toml blocks --corner CORNER`, one corner at a
+time), on the circuits resized for the floorplan's wire loads (section 4.9)
+and with the band switches widened to 5 fins a unit. Sections 4.2 to 4.8
+still give the figures of the sign-off runs of commits 6a43c17 and 305d3a6,
+made before that resizing (with 440-fin starving devices, banks 1.10 times
+smaller, a 23-fin injection switch, and the smaller sensor output, divider
+and buffers), except where a paragraph names a later run, and are not
 refreshed in this release; the README's table gives the closed-loop rows of
-the new run. Sections 4.10 and 4.11 give the doubled wire loads and the
-crossings. Figures are schematic (transistor) figures unless a row names the
-phase-domain model. The blocks and mismatch figures are printed by those
-benches (`signoff sim signoff/saplock.toml blocks --corner CORNER` gives the
-same figures at one corner).
+the runs at 1dc1744 and afa780f. Sections 4.10 and 4.11 give the doubled wire
+loads and the crossings. Figures are schematic (transistor) figures unless a
+row names the phase-domain model.
 
 4.1 Oscillator and injection
 ----------------------------
@@ -263,83 +267,94 @@ each at its own lock codes.
      - Fast
    * - Highest frequency, band 0, fine 0 (GHz)
      - at least 4.5
-     - 7.21
-     - 5.17
-     - 9.39
+     - 7.01
+     - 5.03
+     - 9.15
    * - Lowest frequency, band 127, fine 255 (GHz)
      - at most 3.0
-     - 1.69
-     - 1.01
-     - 2.82
+     - 1.67
+     - 1.00
+     - 2.79
    * - Smallest band overlap (%)
      - at least 0.5
-     - 1.27
-     - 1.40
-     - 1.08
+     - 1.22
+     - 1.34
+     - 1.06
    * - Largest band step (%)
      -
-     - 2.15
-     - 2.63
-     - 1.60
+     - 2.26
+     - 2.81
+     - 1.68
    * - Largest fine LSB (%)
      -
-     - 0.0211
-     - 0.0255
-     - 0.0150
-   * - Smallest fine step over the mean step (lock bench, typical only)
+     - 0.0204
+     - 0.0248
+     - 0.0151
+   * - Largest band hop with learned distances (%) and half the smaller-side hold range (%)
+     - hop at most the half hold range
+     - 0.0154 / 0.0445
+     - 0.0229 / 0.0489
+     - 0.0175 / 0.0382
+   * - First band hop with the reset distances (%)
      -
-     - 0.46
-     - not run
-     - not run
-   * - Largest band hop (%) and half the smaller-side hold range (%)
-     - hop at most the half hold range (pending)
-     - 0.297 / 0.049
-     - 0.428 / 0.047
-     - 0.166 / 0.045
+     - 0.0231
+     - 0.0613
+     - 0.0206
    * - Injection strength beta, N = 12 / 15 / 18
      -
-     - 0.290 / 0.309 / 0.321
-     - 0.286 / 0.318 / 0.327
-     - 0.291 / 0.318 / 0.310
+     - 0.275 / 0.289 / 0.309
+     - 0.323 / 0.329 / 0.299
+     - 0.233 / 0.273 / 0.310
    * - Hold range from the smaller correction peak, N = 12 / 15 / 18 (%)
      -
-     - 0.118 / 0.108 / 0.098
-     - 0.118 / 0.110 / 0.094
-     - 0.109 / 0.101 / 0.091
+     - 0.105 / 0.098 / 0.089
+     - 0.136 / 0.117 / 0.098
+     - 0.082 / 0.079 / 0.076
+   * - Sensor hold band, N = 12 / 15 / 18 (ps)
+     -
+     - 3.53 / 1.87 / 2.43
+     - 6.92 / 5.98 / 4.95
+     - 2.50 / 1.73 / 1.84
    * - Correction peaks early / late, N = 18 (ps)
      -
-     - 5.80 / 3.90
-     - 5.73 / 3.75
-     - 5.66 / 3.63
+     - 5.63 / 3.56
+     - 6.55 / 3.91
+     - 4.81 / 3.06
    * - Unstable zeros from the neutral point, N = 18 (ps)
      -
-     - -69.9 / +40.9
-     - -71.5 / +39.5
-     - -70.9 / +40.2
+     - -71.4 / +40.1
+     - -70.2 / +41.6
+     - -72.8 / +38.2
    * - Released edge against the neutral point (ps, late positive)
      - within ±10
-     - -3.33
-     - -3.45
-     - -2.21
+     - -2.53
+     - -6.74
+     - +0.26
    * - Ring power near 4 GHz (mW)
      -
-     - 3.57
-     - 2.25
-     - 5.62
+     - 3.51
+     - 2.22
+     - 5.56
 
-The late unstable zero at N = 18 lies 39 to 41 ps from the neutral point, so a
-reference step of 40 ps later edges slips the ring, and the model's pull-in
-(section 4.6) is 42 to 45 ps on that side. The band hop is the jump of the
-free-running frequency when the logic moves the band by one and the fine code
-by 113 LSB the other way, measured for each of the 14 band-bit patterns at its
-fastest band. It is several times half the hold range, mostly where bit 0
-of the band turns off (band 1 to band 0, pending row hop_size), and the
-smallest fine step fell to 0.46 of the mean step once the fine capacitors were
-scaled with the banks. The correction sensor holds its
-decision over a band of inputs around its flip, about 1.6 ps wide at typical
-and 8 ps at slow (sweeps of the injection bench in rising and falling order),
-which the model does not copy (pending row sense_hysteresis). Its flip is
-read from pulses in rising order after an early one.
+The late unstable zero at N = 18 lies 38 to 42 ps from the neutral point, so a
+reference step of 40 ps later edges slips the ring. The band hop is the jump
+of the free-running frequency when the logic moves the band by one and the
+fine code by the distance that its hop table holds for that hop (section 3.1).
+The blocks bench measures the two fastest hops of every table entry and
+direction and judges each with the distance that the neighbouring hop of the
+same entry needed, as a steady drift leaves the table; a hop with an entry of
+its own is judged with its own distance. ``make hops`` judges every band hop
+so (doc/hops.rst). The first hop of an entry after reset lands with the reset
+distance, up to 0.061 % off at slow, about 1.3 times half the hold range;
+the gear that a hop runs pulls that in (logic bench case three_hops). The
+widened band switches (R*C near 2.6 ps) keep a band cell's weight at the
+fast bands' short edges; with 3 fins a unit the code a hop needed climbed by
+about 10 codes over bands 0 to 30 (doc/failures/ring-hop-learned-codes.md).
+The correction sensor holds its decision over a band of inputs below its
+flip, which the injection bench reads from a falling sweep after the rising
+one and the model's sensor now copies; it makes the tracking dither a slow
+cycle over 3 to 6 fine codes (doc/failures/model-sense-hysteresis.md). Its
+flip is read from pulses in rising order after an early one.
 
 4.2 Tracking detection
 ----------------------
@@ -890,14 +905,14 @@ blocks bench of the same sign-off run (generator saplock.jitter.plot).
 4.7 Logic
 ---------
 
-The logic bench runs the reset test of the whole logic in Icarus and 19
-self-checking cases of the logic around the model at the typical corner's
-fitted parameters (tests/cases/model_typical.json, written by model.fit in a
-blocks bench run and copied unchanged). Every case states its expected result
+The logic bench runs the reset test of the whole logic in Icarus and 32
+self-checking cases of the logic around the model, at the typical corner's
+fitted parameters (tests/cases/model_typical.json, written by model.fit in
+the blocks bench run of 1dc1744 and copied unchanged) or, where a case names
+it, at the slow or fast corner's. Every case states its expected result
 before it runs. A case that is known to fail stays in the bench as a listed
-miss, which is printed with its reason and is not counted as a failure.
-
-The logic bench gave the figures below.
+miss, which is printed with its reason and is not counted as a failure. The
+figures below are those of the logic bench at afa780f.
 
 .. list-table::
    :header-rows: 1
@@ -907,55 +922,71 @@ The logic bench gave the figures below.
      - Value
    * - Cases run
      - at least 6
-     - 19
+     - 32
    * - Failed cases
      - 0
      - 0
    * - Listed misses
-     - 
-     - 2
+     -
+     - 1
    * - Output bits unknown after reset
      - 0
      - 0
 
 The cases are cold start at N = 12 and 18, wake with the codes kept, wake
-with the ring 1% fast and 1% slow of its kept frequency (lost, a new search,
-locked), a ratio changed in standby, a slow drift whose returning hop comes
-after the window (no cal_fail) and a faster one inside it (cal_fail), a band
-gap (cal_fail on the band left), a drift past band 0 (cal_fail with the codes
-at band 0, fine 0, the nearest the ring reached), a ring that cannot reach
-the target at either end (cal_fail at the end band), ratios 11 and 19
-(refused), reset in the middle of BAND, standby in the middle of FINE, and
-INJECT released on the second stable point (lost, a new search, locked on
-the right point).
+with the ring 1% fast and 1% slow of its kept frequency (lost, a recovery at
+the kept band, locked), a ratio changed in standby, a slow drift whose
+returning hop comes after the window (no cal_fail) and a faster one inside
+it (cal_fail), a drift across three band hops each way (locked throughout),
+a band gap (cal_fail on the band left), a drift past band 0 (cal_fail with
+the codes at band 0, fine 0, the nearest the ring reached), a target where a
+band's fine range ends short of the next band's middle (the search moves on
+and locks), a ring that cannot reach the target at either end (cal_fail at
+the end band), ratios 11 and 19 (refused), reset in the middle of BAND,
+standby in the middle of FINE, INJECT released on the second stable point
+(lost, a recovery, locked on the right point), and steps of the ring's
+period of ±0.2, ±0.5 and ±1 % in lock at slow and fast.
 
-Two cases are listed misses. In wake_outside_stuck the window flag is held
-low on a wake with the ring 1.5% off. The lock detector's window flag
-(outside) is the only guard against a ring that beats against the
-reference: in a beat the fine code stays within 2 LSB of its kept code and
-the sensor's decision keeps turning, so no other rule raises lost. A fault
-that holds outside low lets the loop declare and hold locked while the ring
-slips, so the window flag is a single point of failure of the lock
-indication. In search_short the target falls where a band's fine range ends
-short of the next band's middle, the search ends at fine 255 and lock is
-never declared (pending row search_gap).
+In every step case the loop loses lock 9 to 23 cycles after the step,
+recovers at the kept band (one band on for -1 % at fast) without a band
+search, has its phase back within 10 ps of the reference grid 163 to 177
+cycles after the step (316 where the search moves one band), and declares
+lock again 434 to 448 cycles after it (587), at codes within 4 LSB of the
+stepped ring's.
+
+One case is a listed miss. In wake_outside_stuck the window flag is held low
+on a wake with the ring 1.5% off. The lock detector's window flag (outside)
+is the only guard against a ring that beats against the reference: in a
+beat the fine code stays within a few LSB of its kept code and the sensor's
+decision keeps turning, so no other rule raises lost. A fault that holds
+outside low lets the loop declare and hold locked while the ring slips, so
+the window flag is a single point of failure of the lock indication.
 
 4.8 Supply and temperature
 --------------------------
 
 The tuning bench measures the free-running frequency at the lock codes of
 N = 18 at each corner, at the corner's supply and temperature, 5 mV lower and
-5 °C higher. The frequency rises by 0.16 to 0.18% per mV of supply and falls
-by 0.09 to 0.15% per °C over the corners, so the smaller side of the hold
-range at N = 18 (0.094 to 0.101%) covers a supply change of only about
-0.55 mV, or a temperature change of 0.6 °C at fast to 1.1 °C at slow (the
-blocks bench's ``hold_supply_mv`` and ``hold_temp_c``). Drifts slower than
-the tracking bandwidth (about 2.5 MHz) are followed by the fine code. Supply
-noise above the tracking bandwidth is not tracked, and the ring supply must
-hold it below about 0.5 mV peak, with margin for the phase error it leaves.
-A wake after a larger change of supply or temperature in standby than the
-hold range covers ends in lost and a new search (logic bench cases wake_fast
-and wake_slow), which takes about as long as a cold start.
+5 °C higher. In the blocks bench runs of 1dc1744 the frequency rises by 0.18%
+per mV of supply and falls by 0.09 to 0.12% per °C over the corners, so the
+smaller side of the hold range at N = 18 (0.076 to 0.098%) covers a supply
+change of only 0.47 to 0.54 mV, or a temperature change of 0.5 °C at fast to
+1.1 °C at slow (the blocks bench's ``hold_supply_mv`` and ``hold_temp_c``).
+Drifts slower than the tracking bandwidth (about 2 MHz) are followed by the
+fine code. Supply noise above the tracking bandwidth is not tracked, and the
+ring supply must hold it below about 0.5 mV peak, with margin for the phase
+error it leaves.
+
+The relock row holds for a standby drift of up to 1.5 hold ranges either
+way, at every ratio and wake phase: a supply change of 0.71 to 0.81 mV or a
+temperature change of 0.77 °C at fast to 1.6 °C at slow while the ring is
+stopped, relocked within 26, 31 and 29 cycles at typical, slow and fast
+(model around the logic, blocks bench at 1dc1744). The largest drift that
+still relocks within 40 cycles is 1.75 hold ranges at typical and 1.625 at
+slow and fast. A wake after a larger change loses lock and recovers at the
+kept band.
+
+SUPPLY_STEP_FIGURES
 
 4.9 Wire loads
 --------------
