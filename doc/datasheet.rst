@@ -1381,20 +1381,29 @@ of whole-LSB steps that ended at its first reversal after twelve decisions
 overshot by up to 4 LSB on a wake with no drift at slow once the ring had been
 resized for its wires (doc/failures/logic-relock-drift.md, section 6).
 
+After a wake the gear now starts 4 cycles after the release instead of 16,
+so that a ring 1.5 hold ranges off is walked back before the window flag
+gives up (doc/failures/logic-relock-drift.md, section 7). A loss of lock
+recovers at the kept band by a fine search instead of a whole band search,
+which would cost about 400 cycles where the kept band is nearly always the
+right one after a millivolt or a degree. The band hop loads a distance per
+table entry that the logic learns at every hop, since one distance for
+every hop missed by 4 to 9 times half the hold range, and the band switches
+were widened so that the distance a hop needs no longer depends on the band
+at the fast bands. With the sensor's hold band in the model, the dither is a
+slow cycle over several codes, and the lock detector's window grew from 64
+to 256 cycles (design review WL-3 to WL-6).
+
 6. Open items
 =============
 
 The rows and parts not met or not built yet are kept in signoff/pending,
 which CI prints. The chief ones are the OpenROAD flow with its planted
-layout fault, the hop size (every band-bit pattern jumps several times half
-the hold range, because the band steps differ from one another by more than
-a hold range), the margins that doubled wires take away at slow (the sensor's
+layout fault, the margins that doubled wires take away at slow (the sensor's
 zero 8.5 to 15.8 ps late, relock, the lock run's start and the model's
-agreement), the logic's wake past one hold range of standby drift and its
-recovery after a loss of lock, the crossing at which relock and the cold
-start miss (ff at -40 °C with slow passives), the sensor's own latch clock
-(three attempts, none kept), the band search's
-gap at the end of a band's fine range, the sensor's mismatch spread and its
-hysteresis in the model, the small margin of relock at a full hold range of
-standby drift and of the model's agreement at slow, and a settling run whose
-pulser and sensor are the model's.
+agreement, measured before the changes of this release), the misses at the
+crossings that doc/crossings.rst records, the first band hop after reset,
+which lands with the reset distance, a recovery that keeps the output
+running throughout, the sensor's own latch clock (three attempts, none
+kept), the sensor's mismatch spread, and a settling run whose pulser and
+sensor are the model's.
