@@ -1245,40 +1245,56 @@ pending list (wire_margins).
 
 The blocks bench and the lock run were run once at six crossings of the
 specification's ranges, outside the sign-off run (``make crossings`` at
-commit 877d292, every run side by side). doc/crossings.rst is the generated
-page with every figure and the log of each run. The crossings and what they
-gave are summarised below (schematic, and model for relock and cold start).
+commit 4a170dd, every run side by side). doc/crossings.rst is the generated
+page with every figure and the log of each run. Every row is met at every
+crossing, hop_size included. The figures that the changes of this release
+moved are summarised below (schematic, and model for relock).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Setting
-     - Result
+     - Relock (cycles)
+     - Model agreement (%)
+     - Start of the lock run (ps)
    * - ss_cold
      - ss, 0.665 V, -40 °C, passives 1.2
-     - Every row met except hop_size (jitter 0.66 ps, relock 29 cycles)
+     - 21
+     - 2.6
+     - 40.8
    * - ff_hot
      - ff, 0.735 V, 125 °C, passives 0.8
-     - Every row met except hop_size
+     - 34
+     - 9.5
+     - 43.2
    * - ss_hot_fast_passives
      - ss, 0.665 V, 125 °C, passives 0.8
-     - Every row met except hop_size
+     - 33
+     - 5.4
+     - 42.2
    * - ff_cold_slow_passives
      - ff, 0.735 V, -40 °C, passives 1.2
-     - Relock 80 cycles, a cold start that did not lock at one ratio, and
-       hop_size (model agreement 17.1 %)
+     - 24
+     - 7.0
+     - 43.7
    * - tt_passives_low
      - tt, 0.7 V, 25 °C, passives 0.8
-     - Every row met except hop_size
+     - 28
+     - 4.3
+     - 42.5
    * - tt_passives_high
      - tt, 0.7 V, 25 °C, passives 1.2
-     - Every row met except hop_size
+     - 22
+     - 4.2
+     - 43.3
 
-The pulse width that follows the ring's gates mended the sensor at ss_cold
-and ff_hot (section 4.3). The jitter estimate at ss_cold solves since its
-bench holds the refd replica's output (doc/failures/pulser-dummy-singular.md).
-The remaining misses stand on the pending list (crossing_misses).
+At ff, -40 °C with the slow corner's passives, relock took 80 cycles and one
+ratio's cold start never locked before the wake's shorter hold and the fine
+search that moves on at a fine end. The start of the lock run at ss_cold
+keeps 2.1 % of margin against its 40 ps. The jitter estimate is 2.08 ps at
+ss_cold and 0.92 ps at ss, 125 °C with fast passives, where the sensor's
+hold band makes most of it.
 
 4.12 Sensor decision time
 -------------------------
