@@ -70,6 +70,13 @@ pulse-widths:
 mismatch:
 	$(PYTHON) -m saplock mismatch --corner typical
 
+# The locked loop through a -1 mV and a -3 mV step of its supply, about two hours of one core each, side by side,
+# and the results page and plot under doc/ from them. MODEL is the lock bench's model at typical.
+MODEL ?= build/signoff/saplock/spec/lock/typical/model_typical.json
+.PHONY: supply-step
+supply-step:
+	$(PYTHON) -m saplock supply-step --corner typical --folder build/runs/supply --model $(MODEL) --page
+
 # The divider alone at one corner: counts at every ratio at N x 250 MHz, 4.5 GHz and the fastest band (5.2 GHz at
 # slow, 6 GHz at fast), the decode's slack, and at slow the count across a clock pause
 .PHONY: divider

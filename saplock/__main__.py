@@ -48,6 +48,12 @@ def mismatch(setup):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    # The supply step keeps its own options
+    if argv[:1] == ["supply-step"]:
+        from saplock import supply
+        return supply.main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="python3 -m saplock")
     parser.add_argument("bench", choices=["blocks", "lock", "mismatch", "logic", "hops"])
     parser.add_argument("--corner", help="corner outside signoff (default typical)")
