@@ -83,8 +83,9 @@ Cstatus_cal_fail cal_fail 0 {1f*cap_scale*wire_scale}
 + v(band0_b) v(band1_b) v(band2_b) v(band3_b) v(band4_b) v(band5_b) v(band6_b)
 + v(ring_en_b) v(inj_en_b) v(restart_b) v(vdd)
 * The run writes partial.dat every 10 reference cycles, so a run that is
-* stopped or still going can be read up to its last piece. waves.dat is
-* written once, at tstop.
+* stopped or still going can be read up to its last piece. Each piece is
+* written aside and moved in, so a reader never meets a file half written.
+* waves.dat is written once, at tstop.
 .tran 1p {tstop} 0 {maxstep} uic
 .control
 set wr_singlescale
@@ -95,11 +96,12 @@ let until = piece
 stop when time > $&until
 run
 while time[length(time) - 1] > until
-  wrdata partial.dat v(clk_out) v(ref) v(lead) v(late) v(fine0_b) v(fine1_b) v(fine2_b) v(fine3_b)
+  wrdata partial.tmp v(clk_out) v(ref) v(lead) v(late) v(fine0_b) v(fine1_b) v(fine2_b) v(fine3_b)
 + v(fine4_b) v(fine5_b) v(fine6_b) v(fine7_b) i(vdd) v(xdut.tap_p) v(xdut.pulse) v(xdut.refd) v(xdut.div)
 + v(locked) v(lost) v(cal_fail) v(outside)
 + v(band0_b) v(band1_b) v(band2_b) v(band3_b) v(band4_b) v(band5_b) v(band6_b)
 + v(ring_en_b) v(inj_en_b) v(restart_b) v(vdd)
+  shell mv partial.tmp partial.dat
   echo piece written at $&until s
   delete all
   let until = until + piece

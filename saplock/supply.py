@@ -5,6 +5,7 @@
 import argparse
 import json
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -71,8 +72,8 @@ def prepare(setup, step_mv, band, fine, cycles=CYCLES):
     folder = spice.bench_folder(setup, name, stimulus(rises, vdd, step_mv, start), parents=["ring", "saplock"])
     compiled = cosim.build(folder, band=band, fine=fine, ratio=RATIO, hold=TRACK_HOLD, arm=lock.TRANSISTOR_ARM)
     compiled.replace(folder / "logic.vvp")
-    plan = {"corner": setup.corner, "ratio": RATIO, "band": band, "fine": fine, "step_mv": step_mv,
-            "step_start": start, "step_ramp": STEP_RAMP, "step_edge": STEP_EDGE, "cycles": cycles,
+    plan = {"commit": commit_of(), "corner": setup.corner, "ratio": RATIO, "band": band, "fine": fine,
+            "step_mv": step_mv, "step_start": start, "step_ramp": STEP_RAMP, "step_edge": STEP_EDGE, "cycles": cycles,
             "vdd": vdd, "rises": rises.tolist()}
     (folder / "plan.json").write_text(json.dumps(plan) + "\n")
     return folder
@@ -222,7 +223,7 @@ def run_figures(plan, waves, neutral):
         return None if moment is None else (moment - start) / lock.T_REF
 
     figures = {"step_mv": plan["step_mv"], "band": plan["band"], "fine": plan["fine"],
-               "covered_cycles": cycles(time[-1])}
+               "commit": plan.get("commit"), "covered_cycles": cycles(time[-1])}
     lost_at = first_rise(time, waves["v(lost)"], level, start)
     figures["lost_cycles"] = cycles(lost_at)
     ring_b, inj_b = waves["v(ring_en_b)"], waves["v(inj_en_b)"]
@@ -297,7 +298,11 @@ def _table(header, rows):
     return "\n".join(lines + [rule])
 
 
-def page(runs, commit, command, model_source):
+def _paragraph(text, width=110):
+    return textwrap.fill(" ".join(text.split()), width)
+
+
+def page(runs, command, model_source):
     """doc/supply_step.rst from the figures of each run, keyed by its folder."""
     ordered = sorted(runs.items(), key=lambda item: -item[1]["step_mv"])
     rows = []
@@ -308,57 +313,70 @@ def page(runs, commit, command, model_source):
                      _cell(found["covered_cycles"])])
     frequency = [[f"{found['step_mv']:g}", str(found["freq_code"]),
                   f"{found['freq_cycles_before']} / {found['freq_cycles_after']}",
-                  f"{found['freq_change_pct']:.3f}", f"{found['freq_change_pct_per_mv']:.3f}"]
+                  _cell(found["freq_change_pct"], 3), _cell(found["freq_change_pct_per_mv"], 3)]
                  for _, found in ordered]
-    folders = [[f"{found['step_mv']:g}", f"``{folder}``", "partial" if found.get("partial") else "complete",
-                f"{found['pulse_lag_spread_ps']:.2f}"] for folder, found in ordered]
+    folders = [[f"{found['step_mv']:g}", f"``{folder}``", found.get("commit") or "not recorded",
+                "partial" if found.get("partial") else "complete", f"{found['pulse_lag_spread_ps']:.2f}"]
+               for folder, found in ordered]
     first = ordered[0][1]
+    partial = any(found.get("partial") for found in runs.values())
     lines = [
         "Supply-step recovery on transistors",
         "===================================",
         "",
-        f"This page is written by ``{GENERATOR}``. Every figure is a schematic (transistor) figure at the typical",
-        f"corner and N = {RATIO}, from ``{command}`` at commit {commit}.",
+        _paragraph(f"""This page is written by ``{GENERATOR}``, here as ``{command}``. Every figure is a schematic
+                   (transistor) figure at the typical corner and N = {RATIO}, read from the waves of the runs
+                   listed in section 4."""),
         "",
         "1. Run",
         "------",
         "",
-        "The lock bench's deck runs with the IP supply stepped (bench ``supply_step.sp``), while the reference",
-        "drivers stay on their own fixed supply. The logic starts in lock on the kept codes of the sign-off lock",
-        f"bench (band {first['band']}, fine {first['fine']}), releases the ring on the second reference edge and",
-        f"starts tracking {TRACK_HOLD} cycles later. The supply step begins {STEP_OFFSET * 1e9:g} ns after reference",
-        f"edge {STEP_EDGE} with a ramp of {STEP_RAMP * 1e9:g} ns and holds to the end of the run, which is",
-        f"{CYCLES} reference cycles long. The step comes before the lock detector's first declaration, so",
-        "``locked`` below is its first rise after the loss.",
+        _paragraph(f"""The lock bench's deck runs with the IP supply stepped (bench/{DECK}.sp), while the
+                   reference drivers stay on their own fixed supply. The logic starts in lock on the kept codes of
+                   the sign-off lock bench (band {first['band']}, fine {first['fine']}), releases the ring on the
+                   second reference edge and starts tracking {TRACK_HOLD} cycles later. The supply step begins
+                   {STEP_OFFSET * 1e9:g} ns after reference edge {STEP_EDGE} with a ramp of {STEP_RAMP * 1e9:g} ns
+                   and holds to the end of the run, {CYCLES} reference cycles after its start. The step comes before
+                   the lock detector's first declaration, so the cycles to locked are those to its first
+                   declaration after the loss."""),
         "",
         "2. Recovery",
         "-----------",
         "",
-        "Cycles are reference periods from the start of the step. A pulse is back within the reference grid when",
-        f"its arrival lateness and that of every later pulse stay within {WITHIN * 1e12:g} ps, over at least",
-        f"{WITHIN_PULSES} pulses. The end codes are band / fine as injection comes back. The recovery figures o",
-        "each step are given in the following table.",
+        _paragraph(f"""Cycles are reference periods from the start of the step. A pulse is back within the
+                   reference grid when its arrival lateness and that of every later pulse stay within
+                   {WITHIN * 1e12:g} ps, over at least {WITHIN_PULSES} pulses. The end codes are band / fine as
+                   injection comes back. The recovery figures of each step are given in the following table, with
+                   the last cycle that its waves reach."""),
         "",
         _table(["Step (mV)", "To lost", "Search windows", "End codes", "Back within 10 ps", "To locked",
-                "Cycles run"], rows),
+                "Waves reach"], rows),
         "",
+    ]
+    if partial:
+        lines += [_paragraph("""A figure marked not reached lies beyond the waves read so far, which come from a
+                             run that had not yet ended (section 4). The search windows of such a run are those
+                             counted up to the end of its waves."""), ""]
+    lines += [
         "3. Ring frequency",
         "-----------------",
         "",
-        "The ring's frequency change is read from its free-running period between the pulses, before the step and",
-        "after the ramp until the loss, in cycles at the same fine code. It is given in the following table.",
+        _paragraph("""The ring's frequency change is read from its free-running period between the pulses at the
+                   tap, before the step and from one cycle after the ramp until the loss, over the cycles at the
+                   fine code held at the step. A positive change per mV means that the ring runs faster at a
+                   higher supply. The figures are given in the following table."""),
         "",
         _table(["Step (mV)", "Fine code", "Cycles before / after", "Change (%)", "Change (%/mV)"], frequency),
         "",
-        "4. Run folders",
-        "--------------",
+        "4. Runs",
+        "-------",
         "",
-        "The lateness is read against the neutral point of the model fitted by the lock bench at typical",
-        f"({model_source}). The pulses follow the reference edges, and the spread of their lag over the run is",
-        "given with each run folder in the following table. Waves marked partial were read from a run that had",
-        "not reached its last cycle.",
+        _paragraph(f"""The lateness is read against the neutral point of the lock bench's model at typical
+                   ({model_source}). The pulser moves with the supply, so the spread of the pulses' lag behind
+                   their reference edges over each run is given with its folder and commit in the following
+                   table. Waves marked partial were read from partial.dat of a run that had not ended."""),
         "",
-        _table(["Step (mV)", "Folder", "Waves", "Pulse lag spread (ps)"], folders),
+        _table(["Step (mV)", "Folder", "Commit", "Waves", "Pulse lag spread (ps)"], folders),
         "",
     ]
     return "\n".join(lines)
@@ -392,8 +410,8 @@ def plot(runs, path=PLOT):
 
 def commit_of(root=spice.ROOT):
     import subprocess
-    done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], stdout=subprocess.PIPE,
-                          stderr=subprocess.DEVNULL, text=True)
+    done = subprocess.run(["git", "-C", str(root), "describe", "--always", "--dirty", "--abbrev=7"],
+                          stdout=subprocess.PIPE, stderr=subprocess.DEVNULL, text=True)
     if done.returncode != 0 or not done.stdout.strip():
         raise SupplyError(f"{root} is not a git work tree, so the page cannot name its commit")
     return done.stdout.strip()
@@ -445,11 +463,11 @@ def main(argv=None):
             for key, value in found.items():
                 if isinstance(value, (int, float)) and not isinstance(value, bool):
                     print(f"{name}_{key} = {value:.6g}")
-                elif value is None:
+                elif value is None and key != "commit":
                     print(f"# {name}_{key}: not reached")
         if args.page:
             command = "python3 -m saplock supply-step " + " ".join(argv if argv is not None else sys.argv[1:])
-            PAGE.write_text(page(runs, commit_of(), command.strip(), args.model))
+            PAGE.write_text(page(runs, command.strip(), args.model))
             print(f"# {PAGE}\n# {plot(runs)}")
     except (SupplyError, spice.SimulationError, cosim.CosimError, model.ModelError, ValueError) as error:
         print(f"saplock supply-step: {error}", file=sys.stderr)

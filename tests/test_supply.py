@@ -282,8 +282,8 @@ def test_load_reads_partial_waves_and_fails_without_them(tmp_path):
 def test_page_names_its_generator_and_unreached_figures(run):
     _, _, found = run
     other = dict(found, step_mv=-3.0, locked_cycles=None, partial=True)
-    text = supply.page({"build/a": found, "build/b": other}, "abc1234", "python3 -m saplock supply-step --read",
-                       "model.json")
-    assert supply.GENERATOR in text and "abc1234" in text
+    found = dict(found, commit="abc1234")
+    text = supply.page({"build/a": found, "build/b": other}, "python3 -m saplock supply-step --read", "model.json")
+    assert supply.GENERATOR in text and "abc1234" in text and "not recorded" in text
     assert "not reached" in text and "partial" in text
     assert text.index("build/a") < text.index("build/b")
