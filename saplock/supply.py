@@ -102,6 +102,13 @@ def load(folder):
         plan = json.loads((folder / "plan.json").read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise SupplyError(f"{folder}: no readable plan.json ({error})") from None
+    # ngspice can abort with exit code 0 and leave the pieces written so far, so the log is read first
+    log = folder / "waves.log"
+    if log.exists():
+        try:
+            spice.check(log.read_text(errors="replace"), "waves", folder)
+        except spice.SimulationError as error:
+            raise SupplyError(str(error)) from None
     final = folder / "waves.dat"
     path = final if final.exists() else folder / "partial.dat"
     try:

@@ -287,3 +287,13 @@ def test_page_names_its_generator_and_unreached_figures(run):
     assert supply.GENERATOR in text and "abc1234" in text and "not recorded" in text
     assert "not reached" in text and "partial" in text
     assert text.index("build/a") < text.index("build/b")
+
+
+def test_load_fails_on_an_aborted_run(tmp_path):
+    names = supply.NEEDED
+    row = " ".join(["1e-9"] + ["0.35"] * (len(names) - 1))
+    (tmp_path / "plan.json").write_text(json.dumps({"vdd": VDD}))
+    (tmp_path / "partial.dat").write_text(" ".join(names) + "\n" + row + "\n")
+    (tmp_path / "waves.log").write_text("Doing analysis\nTimestep too small; time = 1e-7\nngspice-45 done\n")
+    with pytest.raises(supply.SupplyError, match="Timestep too small"):
+        supply.load(tmp_path)
