@@ -153,15 +153,16 @@ def search(time, ring_en_b, inj_en_b, lost_at, level):
 
 
 def injected_edges(time, ring_en_b, inj_en_b, rises, level):
-    """Reference edges (indices into rises) whose pulse reaches a ring that runs through the whole cycle before
-    and after it, with injection on. The logic moves its lines 150 ps after an edge, so the states are read in
-    the middles of the cycles around each edge."""
+    """Reference edges (indices into rises) whose pulse reaches a running ring with injection on, in the cycles
+    before and after it. The logic moves its lines 150 ps after an edge, so the states are read in the middles
+    of the cycles. The first pulse after ring_en rises releases the ring rather than correcting it, so it needs
+    ring_en for a further cycle before."""
     rises = np.asarray(rises, float)
     middles = rises[:-1] + lock.T_REF / 2
     ring, injection = running(time, ring_en_b, inj_en_b, middles, level)
     on = ring & injection
     inside = middles < time[-1]
-    return np.flatnonzero(on[:-1] & on[1:] & inside[1:]) + 1
+    return np.flatnonzero(ring[:-2] & on[1:-1] & on[2:] & inside[2:]) + 2
 
 
 def lateness(waves, rises, edges, neutral, ratio, level):

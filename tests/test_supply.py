@@ -146,11 +146,11 @@ def test_lateness_is_read_at_every_injected_pulse(run):
     at = {edge: round((rises[edge] - plan["step_start"]) / T_REF, 6) for edge in (3, 10, 26, 27, 40)}
     assert arrival[at[3]] == pytest.approx(2.0, abs=0.01)
     assert arrival[at[10]] == pytest.approx(8.0, abs=0.5)
-    assert arrival[at[26]] == pytest.approx(15.0, abs=0.5)
     assert arrival[at[27]] == pytest.approx(-12.0, abs=0.5)
     assert arrival[at[40]] == pytest.approx(1.0, abs=0.5)
-    # no pulse of the search is read, and none before the release
-    assert len(found["pulse_cycles"]) == (11 - 2) + (59 - 25)
+    # no pulse of the search is read, nor a pulse that releases the ring
+    assert at[26] not in arrival
+    assert len(found["pulse_cycles"]) == (11 - 2) + (59 - 26)
     assert min(found["pulse_cycles"]) == pytest.approx(at[3])
 
 

@@ -6,7 +6,7 @@ On transistors at typical and N = 18 (bench/supply_step.sp, kept codes band 24 a
 
 ## 2. Cause
 
-The ring's free-running period between the pulses follows the supply at 0.184 to 0.185 % of frequency per mV (slower for a lower supply), against a peak hold range of 0.094 % at these codes. A -1 mV step thus moves the ring about four times past the half hold range, and the pulses cannot hold it. At tap_p the arrival lateness grew from 3.5 ps to 7.6, 13.5 and 17.6 ps over the first three pulses after a -1 mV step and reached 100 ps on the 16th, where the ring slipped a period. At -3 mV it grew by 12 to 25 ps a pulse and slipped on the 6th. The integrator moves the fine code one LSB (0.014 %) per 32 decisions, while the new frequency lies 13 LSB (-1 mV) to 38 LSB (-3 mV) away, so the divided edge left the detector's window and stayed outside it for 8 cycles long before tracking could follow.
+The ring's free-running period between the pulses follows the supply at 0.184 to 0.185 % of frequency per mV (slower for a lower supply), against a peak hold range of 0.094 % at these codes. A -1 mV step thus moves the ring about four times past the half hold range, and the pulses cannot hold it. At tap_p the arrival lateness grew from 3.5 ps to 7.6, 13.5 and 17.6 ps over the first three pulses after a -1 mV step and reached 100 ps on the 16th, where the ring slipped a period. At -3 mV it grew by 12 to 25 ps a pulse and slipped on the 6th. The integrator moves the fine code one LSB (0.014 %) per 32 decisions, while the code that the recovery found lies 16 LSB (-1 mV) to 41 LSB (-3 mV) away, so the divided edge left the detector's window and stayed outside it for 8 cycles long before tracking could follow.
 
 ## 3. Fix
 
