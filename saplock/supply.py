@@ -258,6 +258,8 @@ def run_figures(plan, waves, neutral):
     after = -1 if returned is None else int(np.searchsorted(rises, returned)) - 1
     back = back_within(edges, arrivals, after) if returned is not None else None
     figures["back_within_cycles"] = None if back is None else cycles(rises[back])
+    recovered = arrivals[edges > after] if returned is not None else np.array([])
+    figures["recovered_peak_ps"] = float(np.max(np.abs(recovered))) * 1e12 if recovered.size else None
     figures["pulse_lag_spread_ps"] = float(np.ptp(lags)) * 1e12
     figures["pulse_cycles"] = [cycles(rises[edge]) for edge in edges]
     figures["arrival_ps"] = (arrivals * 1e12).tolist()
@@ -317,8 +319,8 @@ def page(runs, command, model_source):
     for folder, found in ordered:
         codes = "not reached" if "end_band" not in found else f"{found['end_band']} / {found['end_fine']}"
         rows.append([f"{found['step_mv']:g}", _cell(found["lost_cycles"]), _cell(found.get("search_windows")),
-                     codes, _cell(found["back_within_cycles"]), _cell(found["locked_cycles"]),
-                     _cell(found["covered_cycles"])])
+                     codes, _cell(found["back_within_cycles"]), _cell(found["recovered_peak_ps"]),
+                     _cell(found["locked_cycles"]), _cell(found["covered_cycles"])])
     frequency = [[f"{found['step_mv']:g}", str(found["freq_code"]),
                   f"{found['freq_cycles_before']} / {found['freq_cycles_after']}",
                   _cell(found["freq_change_pct"], 3), _cell(found["freq_change_pct_per_mv"], 3)]
@@ -353,18 +355,21 @@ def page(runs, command, model_source):
         "",
         _paragraph(f"""Cycles are reference periods from the start of the step. A pulse is back within the
                    reference grid when its arrival lateness and that of every later pulse stay within
-                   {WITHIN * 1e12:g} ps, over at least {WITHIN_PULSES} pulses. The end codes are band / fine as
-                   injection comes back. The recovery figures of each step are given in the following table, with
-                   the last cycle that its waves reach."""),
+                   {WITHIN * 1e12:g} ps, over at least {WITHIN_PULSES} pulses. The first pulse after each arm of
+                   the ring releases it and is not read. The end codes are band / fine as injection comes back, and
+                   the peak is the largest lateness of any pulse read after that. The recovery figures of each step
+                   are given in the following table, with the last cycle that its waves reach."""),
         "",
-        _table(["Step (mV)", "To lost", "Search windows", "End codes", "Back within 10 ps", "To locked",
-                "Waves reach"], rows),
+        _table(["Step (mV)", "To lost", "Search windows", "End codes", "Back within 10 ps", "Peak after (ps)",
+                "To locked", "Waves reach"], rows),
         "",
     ]
     if partial:
         lines += [_paragraph("""A figure marked not reached lies beyond the waves read so far, which come from a
                              run that had not yet ended (section 4). The search windows of such a run are those
                              counted up to the end of its waves."""), ""]
+    elif any("not reached" in row for row in rows):
+        lines += [_paragraph("""A figure marked not reached did not occur before the run's last cycle."""), ""]
     lines += [
         "3. Ring frequency",
         "-----------------",

@@ -132,6 +132,7 @@ def test_search_windows_and_end_codes(run):
 def test_back_within_starts_after_the_last_pulse_outside(run):
     _, _, found = run
     assert found["back_within_cycles"] == pytest.approx((84e-9 - 1e-9) / T_REF)
+    assert found["recovered_peak_ps"] == pytest.approx(12.0, abs=0.5)
 
 
 def test_cycles_to_locked(run):
@@ -182,7 +183,8 @@ def test_a_run_cut_before_the_loss_reaches_nothing():
     end = np.searchsorted(waves["time"], plan["rises"][11])
     cut = {name: value[:end] for name, value in waves.items()}
     found = supply.run_figures(plan, cut, neutral=0.0)
-    for key in ("lost_cycles", "injection_back_cycles", "back_within_cycles", "locked_cycles", "freq_change_pct"):
+    for key in ("lost_cycles", "injection_back_cycles", "back_within_cycles", "locked_cycles", "freq_change_pct",
+                "recovered_peak_ps"):
         assert found[key] is None
     assert "search_windows" not in found
 
