@@ -10,4 +10,10 @@ The ring's free-running period between the pulses follows the supply at 0.184 to
 
 ## 3. Fix
 
-No loop of this bandwidth can hold such a step, so the logic recovers instead: on `lost` a fine search at the kept band, with the figures of both runs on the supply-step results page.
+No loop of this bandwidth can hold such a step, so the logic recovers instead. On `lost` it searches the fine code at the kept band over eight windows with injection off. In both runs the search stayed at band 24 and ended at fine 166 (-1 mV) and 141 (-3 mV), injection came back 169.8 and 162.8 cycles after the step, and every pulse read after the ring's release was within 3.4 ps of the reference grid (back within 10 ps at 172.8 and 165.8 cycles). The figures and the runs are on the supply-step results page.
+
+## 4. Second failure: `locked` is not declared again within the run
+
+Neither run declared `locked` again before its end, 268.8 cycles after the step and about 100 cycles after injection returned, although the phase held within 3.4 ps. The search ends two to three fine LSB fast of the code that tracking rests at. After a -1 mV step, late stayed 0 at every decision but one while the integrator walked the code from 166 to 169. After -3 mV it walked from 141 to 143 and late first turned on edge 253. The lock detector needs two turns of late inside one window of 64 cycles with the code within 2 LSB of its anchor, so at one LSB per 32 decisions `locked` comes more than 100 cycles after injection returns.
+
+Not fixed yet. The candidates are the wake gear (one LSB per decision for its first decisions) after a recovery as after a wake, or a search whose last decision allows for the offset between the detector's free-running zero and the loop's rest.
