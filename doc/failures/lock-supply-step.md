@@ -14,6 +14,6 @@ No loop of this bandwidth can hold such a step, so the logic recovers instead. O
 
 ## 4. Second failure: `locked` is not declared again within the run
 
-Neither run declared `locked` again before its end, 268.8 cycles after the step and about 100 cycles after injection returned, although the phase held within 3.4 ps. The search ends two to three fine LSB fast of the code that tracking rests at. After a -1 mV step, late stayed 0 at every decision but one while the integrator walked the code from 166 to 169. After -3 mV it walked from 141 to 143 and late first turned on edge 253. The lock detector needs two turns of late inside one window of 64 cycles with the code within 2 LSB of its anchor, so at one LSB per 32 decisions `locked` comes more than 100 cycles after injection returns.
+Neither run declared `locked` again before its end, 268.8 cycles after the step and about 100 cycles after injection returned, although the phase held within 3.4 ps. The search ends on a code faster than the one tracking rests at. After a -1 mV step late stayed 0 (early) at every decision but one while the integrator walked the code from 166 to 169, and it had not turned by the end. After -3 mV the code walked from 141 to 143, late first turned on edge 253, and the code was back at 141 at the end. The lock detector needs two turns of late inside one window of 64 cycles with the code within 2 LSB of its anchor, so at one LSB per 32 decisions `locked` comes more than 100 cycles after injection returns.
 
 Not fixed yet. The candidates are the wake gear (one LSB per decision for its first decisions) after a recovery as after a wake, or a search whose last decision allows for the offset between the detector's free-running zero and the loop's rest.
