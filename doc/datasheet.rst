@@ -986,7 +986,24 @@ still relocks within 40 cycles is 1.75 hold ranges at typical and 1.625 at
 slow and fast. A wake after a larger change loses lock and recovers at the
 kept band.
 
-SUPPLY_STEP_FIGURES
+A step of the IP's supply in lock loses lock and recovers at the kept band.
+On transistors at typical and N = 18 (``make supply-step``, doc/supply_step.rst,
+runs of the logic of 829b60a on the circuits before the band switches were
+widened), a step of -1 mV in 1 ns slows the ring by 0.185 % and loses lock
+17.8 cycles after the step starts, and -3 mV (0.553 %) 10.8 cycles after. In
+both the recovery's eight windows find a code at the kept band (fine 166 and
+141 from 182), injection returns 169.8 and 162.8 cycles after the step, and
+the phase is back within 10 ps of the reference grid from 172.8 and 165.8
+cycles on, within 3.4 ps thereafter. The model around the logic, with the
+ring's period stepped by the same 0.185 and 0.554 % (logic bench
+``--ring-step`` at afa780f, the typical fit of 1dc1744), loses lock 20 and 11
+cycles after the step and is back within 10 ps 174 and 165 cycles after it,
+so the model loses lock 2 cycles later than the transistors at -1 mV and at
+the same cycle at -3 mV. The recovery time after a loss of lock is therefore
+about 165 to 175 cycles (0.66 to 0.70 µs) to the phase within 10 ps, and
+locked is declared about 270 cycles later, when the lock detector's first
+256-cycle window has passed (logic bench step cases). The output is held for
+one reference period at the start of each of the eight windows.
 
 4.9 Wire loads
 --------------

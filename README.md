@@ -97,7 +97,13 @@ became 0.53 and 1.06 ps (`make jitter-flicker`, before this release's
 changes).
 
 The logic recovers from a loss of lock at the kept band: on transistors at
-typical and N = 18, SUPPLY_SUMMARY The datasheet (doc/datasheet.rst) gives
+typical and N = 18, a supply step of -1 mV and -3 mV loses lock
+17.8 and 10.8 cycles after it and has the phase back within 10 ps of the
+reference grid 172.8 and 165.8 cycles after it (`make supply-step`,
+doc/supply_step.rst), against 20 and 11, and 174 and 165, in the model. The
+relock row holds for a standby drift of 1.5 hold ranges, 0.71 to 0.81 mV of
+supply or 0.8 to 1.6 °C. The planted faults are three of the four that the
+specification asks for; the layout's comes with the flow. The datasheet (doc/datasheet.rst) gives
 the rest, and the design review findings (doc/design_review.rst) the cases
 behind the design's changes.
 
@@ -161,6 +167,7 @@ Other make targets are given below.
 | `make hops CORNER=slow` | Every band hop of the logic at one corner on the ring bench (14 learning hops, then 254 hops at two codes each, about 1800 to 1900 CPU s), each judged with the distance that the neighbouring hop of its table entry needed, and the page doc/hops.rst; the blocks bench measures each entry's two fastest hops |
 | `make margins LABEL="sign-off run of COMMIT"` | The blocks, lock and mismatch benches with every wire capacitor doubled (wire_scale 2) at typical, slow and fast, seven runs at once, then doc/margins.rst against the figures of the last sign-off run; `make margins-report` rewrites the page from the logs |
 | `make crossings` | The blocks and lock benches at the six crossings of the specification's ranges (bench/corners.toml), twelve runs at once, then doc/crossings.rst; `make crossings-report` rewrites the page |
+| `make supply-step` | Two runs of the whole IP on transistors at typical and N = 18 with the supply stepped by -1 and -3 mV in lock (about 290 reference cycles each, 33 to 36 CPU s a cycle), and the page doc/supply_step.rst with the cycles to lost, the recovery's search and the cycles back within 10 ps |
 | `make lock-seed SEED=m01` | The lock bench on the cells of one mismatch seed |
 | `make settle CORNER=slow BAND=3 PRESET=167` | The settling run alone (the logic around the model at the committed fit of that corner), from kept codes BAND and PRESET |
 | `make agreement` | Steps of +20, -20, +40 and -40 ps at N = 18 and 12 at typical on transistors, each against the model fitted at that corner |
