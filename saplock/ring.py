@@ -1208,6 +1208,7 @@ HOP_RETRY_STEP = 0.8         # share of the step that a stalled chain is run aga
 # of the fastest bands at typical, slow and fast (95.7 to 117.0) lie within 6 codes of the two nearest probes.
 HOP_PROBE = 12               # codes
 SHARED_PATTERNS = 3          # band-bit patterns below this share a hop-table entry over all their hops
+LEARN_LOW, LEARN_HIGH = 64, 191    # distances that the logic's hop table learns (rtl/hop_table.sv)
 SWEEP_SPAN = 3               # codes either side of the learned code at which the sweep of every band lands
 HOP_TABLE_NAMES = {1: "HOP_UP", 0: "HOP_DOWN"}
 HOP_PAGE_CORNERS = ("typical", "slow", "fast")
@@ -1410,12 +1411,15 @@ def hop_jump(found, hop, code):
     return 100 * (hz / end - 1)
 
 
-def learned_code(found, hop):
-    """The hop code that tracking settles to after a hop, as the logic keeps it."""
+def learned_code(found, hop, kept=None):
+    """The hop code that tracking settles to after a hop, as the logic keeps it. The logic learns no distance
+    outside LEARN_LOW to LEARN_HIGH and keeps the entry it had, given as kept; without kept such a need fails."""
     code = int(round(needed_code(found, hop)))
-    if not 0 < code < FINES - 1:
-        raise ValueError(f"the hop {'up' if hop[1] else 'down'} from band {hop[0]} needs the code {code}, outside "
-                         "the fine range")
+    if not LEARN_LOW <= code <= LEARN_HIGH:
+        if kept is None:
+            raise ValueError(f"the hop {'up' if hop[1] else 'down'} from band {hop[0]} needs the code {code}, outside "
+                             f"the {LEARN_LOW} to {LEARN_HIGH} that the logic learns")
+        return int(kept)
     return code
 
 
@@ -1456,17 +1460,19 @@ def neighbour_pairs(hops):
     return [pair for low, high in zip(order, order[1:]) for pair in ((low, high), (high, low))]
 
 
-def learned_figures(found, expected=HOP_PATTERN_LEADS):
+def learned_figures(found, expected=HOP_PATTERN_LEADS, tables=None):
     """Largest jump (%) of a hop made with the code learned at the neighbouring measured band of the same table
     entry and direction, on either side (at itself for a hop with an entry of its own), with the band it was made
-    at, the direction and the band that the code was learned at."""
+    at, the direction and the band that the code was learned at. tables gives the reset distances that an entry
+    keeps where a need lies outside what the logic learns."""
     if set(found) != set(expected):
         missing, extra = sorted(set(expected) - set(found)), sorted(set(found) - set(expected))
         raise ValueError(f"{len(found)} hops for {len(expected)}: missing {missing[:4]}, extra {extra[:4]}")
     jumps = {}
     for hops in entry_groups(found):
         for source, target in neighbour_pairs(hops):
-            jumps[(source, target)] = hop_jump(found, target, learned_code(found, source))
+            kept = tables[source[1]][hop_pattern(*source)] if tables else None
+            jumps[(source, target)] = hop_jump(found, target, learned_code(found, source, kept))
     pairs = sorted(jumps)
     source, target = pairs[int(np.argmax([abs(jumps[pair]) for pair in pairs]))]
     return {
@@ -1501,7 +1507,7 @@ def hops(setup, tables=None, jobs=None, wanted=HOP_PATTERN_LEADS, tag="hops"):
     plan = {hop: probe_codes(tables[hop[1]][hop_pattern(*hop)]) for hop in wanted}
     found, drift, seconds = hop_measure(setup, plan, tag, groups=2, jobs=jobs)
     spice.book(seconds)
-    figures = learned_figures(found, wanted)
+    figures = learned_figures(found, wanted, tables)
     figures.update(first_figures(found, tables))
     figures["hop_settle_drift_pct"] = drift
     # needed codes and raw points for a study of the hop codes, not figures
@@ -1517,7 +1523,8 @@ def hop_sweep(setup, tables=None, jobs=None, groups=HOP_GROUPS):
     tables = hop_tables(LOGIC_TOP.read_text()) if tables is None else tables
     plan = {hop: probe_codes(tables[hop[1]][hop_pattern(*hop)]) for hop in HOP_PATTERNS}
     learning, learn_drift, learn_seconds = hop_measure(setup, plan, "learn", groups=2, jobs=jobs)
-    learned = {(hop_pattern(*hop), hop[1]): learned_code(learning, hop) for hop in HOP_PATTERNS}
+    learned = {(hop_pattern(*hop), hop[1]): learned_code(learning, hop, tables[hop[1]][hop_pattern(*hop)])
+               for hop in HOP_PATTERNS}
 
     # Two landing codes a hop, SWEEP_SPAN either side of the fastest band's code, give each hop's own need
     plan = {hop: sorted({min(FINES - 2, max(1, learned[(hop_pattern(*hop), hop[1])] + shift))
@@ -1527,7 +1534,7 @@ def hop_sweep(setup, tables=None, jobs=None, groups=HOP_GROUPS):
     jumps, sources = {}, {}
     for hops in entry_groups(EVERY_HOP):
         for source, target in neighbour_pairs(hops):
-            jump = hop_jump(found, target, learned_code(found, source))
+            jump = hop_jump(found, target, learned_code(found, source, tables[source[1]][hop_pattern(*source)]))
             if target not in jumps or abs(jump) > abs(jumps[target]):
                 jumps[target], sources[target] = jump, source[0]
     figures = hop_figures(jumps)

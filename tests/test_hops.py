@@ -468,3 +468,13 @@ def test_a_hop_with_its_own_entry_jumps_by_its_rounding_alone():
     figures = ring.learned_figures(found)
     assert figures["hop_max_pct"] == pytest.approx(0.005, abs=1e-9)
     assert (figures["hop_worst_band"], figures["hop_worst_learned_band"]) == (15, 15)
+
+
+def test_a_need_outside_what_the_logic_learns_keeps_the_reset_distance():
+    # the hop up from band 3 of a bank whose bit 2 lost its weight needs -95; the entry keeps 113, which jumps far
+    found = pattern_ends({(3, 1): (-95.0, 0.01)})
+    with pytest.raises(ValueError, match="learns"):
+        ring.learned_figures(found)
+    figures = ring.learned_figures(found, tables=RESET)
+    assert figures["hop_max_pct"] == pytest.approx(0.01 * (113 + 95), rel=1e-6)
+    assert figures["hop_worst_band"] in (3, 11)
