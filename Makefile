@@ -11,7 +11,7 @@ RTL_SOURCES  := rtl/track.sv rtl/registers.sv rtl/lock_detect.sv rtl/sequencer.s
 RTL_BENCH    := tests/rtl/track_tb.sv tests/rtl/lock_logic.sv
 RTL_BUILD    := build/rtl
 
-.PHONY: test unit signoff pending cost lock lock-seed settle blocks mismatch hops sense sense-decisions logic rtl-sim rtl-reset rtl-synth clean
+.PHONY: test unit signoff pending cost lock lock-seed settle blocks mismatch hops sense sense-decisions logic rtl-sim rtl-reset rtl-synth flow clean
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -191,6 +191,11 @@ rtl-synth: $(RTL_SOURCES)
 # The reset test and the self-checking cases around the model at typical
 logic:
 	$(PYTHON) -m saplock logic --folder build/runs/logic
+
+# The logic through the stock OpenROAD flow in build/flow, its violations and slacks, and the picture of the routed
+# logic for the datasheet
+flow:
+	$(PYTHON) flow/run.py --folder build/flow --picture doc/img/logic_layout.png
 
 clean:
 	rm -rf build
