@@ -67,6 +67,7 @@ def run(setup):
     # ring tuning, injection at each measured ratio and release
     figures.update({key: tuning[key] for key in ("f_high_ghz", "f_low_ghz", "overlap_pct", "band_step_max_pct",
                                                  "fine_lsb_max_pct", "fine_range_steps")})
+    save_tuning(tuning["points"], setup.corner, setup.folder)
     figures.update({key: value for key, value in injection.items()
                     if isinstance(value, (int, float)) and key not in RATIO_KEYS})
     figures.update(ring.ratio_figures(injected))
@@ -160,6 +161,21 @@ def run(setup):
 
     figures.update({f"{label}_cpu_s": seconds for label, seconds in cpu.items()})
     return figures
+
+
+def save_tuning(points, corner, folder):
+    """tuning_CORNER.json in folder, the measured (band, fine, Hz) points of the tuning sweep for the plots."""
+    record = {
+        "generator": model.GENERATOR,
+        "run": str(folder),
+        "kind": "free-running ring on transistors, ngspice tuning sweep",
+        "corner": corner,
+        "columns": ["band", "fine", "hz"],
+        "points": [[int(band), int(fine), float(hz)] for band, fine, hz in points],
+    }
+    path = Path(folder) / f"tuning_{corner}.json"
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
 
 
 def _cpu_seconds():
