@@ -76,9 +76,13 @@ Cstatus_cal_fail cal_fail 0 {1f*cap_scale*wire_scale}
 * converging, so the run starts from zero. The control block ends in quit
 * because batch mode would otherwise run the .tran a second time.
 * Only the vectors written out are kept, which cuts the run's memory and time.
+* Only the power run reads the block ammeters, but one list serves every run
+* of the deck.
 .save v(clk_out) v(ref) v(lead) v(late) v(fine0_b) v(fine1_b) v(fine2_b) v(fine3_b)
 + v(fine4_b) v(fine5_b) v(fine6_b) v(fine7_b) i(vdd) v(xdut.tap_p) v(xdut.pulse) v(xdut.refd) v(xdut.div)
 + v(locked) v(lost) v(cal_fail) v(outside)
++ i(v.xdut.vmeter_drivers) i(v.xdut.vmeter_reference) i(v.xdut.vmeter_bias) i(v.xdut.vmeter_ring)
++ i(v.xdut.vmeter_output) i(v.xdut.vmeter_divider) i(v.xdut.vmeter_detector) i(v.xdut.vmeter_sensor)
 .tran 1p {tstop} 0 {maxstep} uic
 .control
 run
@@ -88,6 +92,8 @@ option numdgt=10
 wrdata waves.dat v(clk_out) v(ref) v(lead) v(late) v(fine0_b) v(fine1_b) v(fine2_b) v(fine3_b)
 + v(fine4_b) v(fine5_b) v(fine6_b) v(fine7_b) i(vdd) v(xdut.tap_p) v(xdut.pulse) v(xdut.refd) v(xdut.div)
 + v(locked) v(lost) v(cal_fail) v(outside)
++ i(v.xdut.vmeter_drivers) i(v.xdut.vmeter_reference) i(v.xdut.vmeter_bias) i(v.xdut.vmeter_ring)
++ i(v.xdut.vmeter_output) i(v.xdut.vmeter_divider) i(v.xdut.vmeter_detector) i(v.xdut.vmeter_sensor)
 quit
 .endc
 .end

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import math
 import sys
 import threading
 import time
@@ -80,6 +81,11 @@ POWER_WINDOW = 1             # reference periods that the power is read over, ea
 # error after the step by 0.13 ps and model_error_pct by 0.6% at typical.
 POWER_FIRST = 1e-9
 POWER_ARM = 2.5e-9
+# Block groups of saplock.sp, each on its own ammeter, and how far their sum may stray from the supply (the tighter
+# of the two). The ammeters carry the supply's whole current, so the sums differ only by rounding.
+POWER_BLOCKS = ("drivers", "reference", "bias", "ring", "output", "divider", "detector", "sensor")
+POWER_SUM_MW = 0.01
+POWER_SUM_PCT = 1.0
 
 BAND = [f"band{bit}" for bit in range(7)]
 FINE = [f"fine{bit}" for bit in range(8)]
@@ -706,9 +712,40 @@ def power_codes(setup, frequency, tuning=None):
     raise LockError(f"no band near {band} runs across {frequency * 1e-9:.4g} GHz")
 
 
+def block_current(block):
+    """The wrdata name of a block group's ammeter current in bench/lock.sp."""
+    return f"i(v.xdut.vmeter_{block})"
+
+
+def check_power_sum(whole_mw, parts_mw):
+    """The sum of the block powers (mW), refused where it strays from the whole by more than POWER_SUM_MW or
+    POWER_SUM_PCT of the whole, whichever is tighter."""
+    whole = measure.number(whole_mw, "the supply power")
+    total = math.fsum(measure.number(part, "a block power") for part in parts_mw)
+    allowed = min(POWER_SUM_MW, POWER_SUM_PCT / 100 * abs(whole))
+    if not abs(total - whole) <= allowed:
+        raise LockError(f"the blocks draw {total:.6g} mW together and the supply delivers {whole:.6g} mW, more than "
+                        f"{allowed:.3g} mW apart, so a supply branch is missed or counted twice")
+    return total
+
+
+def power_figures(waves, vdd, start, stop, blocks=POWER_BLOCKS):
+    """power_mw from the supply and power_BLOCK_mw from each block's ammeter, all over [start, stop], refused
+    where a current is missing or the blocks do not add up to the supply."""
+    names = ["i(vdd)"] + [block_current(block) for block in blocks]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise LockError(f"the power run wrote no {', '.join(missing)}")
+    figures = {"power_mw": measure.power(waves["time"], waves["i(vdd)"], vdd, start, stop) * 1e3}
+    for block in blocks:
+        figures[f"power_{block}_mw"] = measure.power(waves["time"], waves[block_current(block)], vdd, start, stop) * 1e3
+    check_power_sum(figures["power_mw"], [figures[f"power_{block}_mw"] for block in blocks])
+    return figures
+
+
 def power_run(setup, ratio=16, tuning=None, settle=POWER_SETTLE, window=POWER_WINDOW):
-    """Supply power (W) of the loop at this ratio on transistors, over window whole reference periods from settle
-    after the releasing edge, where the run ends."""
+    """Supply power of the loop at this ratio on transistors, in all and by block (power_figures), over window
+    whole reference periods from settle after the releasing edge, where the run ends."""
     band, fine = power_codes(setup, ratio * F_REF, tuning)
     cycles = TRANSISTOR_RELEASE - 1 + window
     plan = Plan(ratio, band, fine, fine, 0.0, cycles)
@@ -717,7 +754,7 @@ def power_run(setup, ratio=16, tuning=None, settle=POWER_SETTLE, window=POWER_WI
     stop = start + window * T_REF
     waves = transistor_run(setup, plan, f"{setup.corner}_power{ratio}", TRACK_HOLD, rises, stop=stop + EDGE)
     vdd = setup.params.get("vdd", 0.7)
-    return measure.power(waves["time"], waves["i(vdd)"], vdd, start, stop)
+    return power_figures(waves, vdd, start, stop)
 
 
 def preset_offset(hold_range_pct, lsb_pct):
@@ -885,7 +922,7 @@ def run(setup, ratio=18):
         if "fine_steps" in aside:
             figures.update(aside["fine_steps"].result())
         if "power" in aside:
-            figures["power_mw"] = aside["power"].result() * 1e3
+            figures.update(aside["power"].result())
     finally:
         pool.shutdown(cancel_futures=True)
     return figures

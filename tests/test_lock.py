@@ -449,12 +449,19 @@ def test_power_is_read_over_one_period_from_half_a_nanosecond_after_the_release(
         # 1 mA drawn from the release on, and 9 mA during the first half nanosecond after it
         current = np.where(time > rises[1], -1e-3, 0.0) - np.where((time > rises[1]) & (time < rises[1] + 0.5e-9),
                                                                   8e-3, 0.0)
-        return {"time": time, "i(vdd)": current}
+        # the ring draws three quarters of it and the other blocks share the rest
+        waves = {"time": time, "i(vdd)": current, lock.block_current("ring"): 0.75 * current}
+        others = [block for block in lock.POWER_BLOCKS if block != "ring"]
+        waves.update({lock.block_current(block): 0.25 * current / len(others) for block in others})
+        return waves
 
     monkeypatch.setattr(lock, "power_codes", lambda setup, frequency, tuning=None: (31, 120))
     monkeypatch.setattr(lock, "transistor_run", transistor_run)
     setup = spice.Setup("typical", tmp_path / "h", tmp_path / "n", tmp_path, params={"vdd": 0.7})
-    assert lock.power_run(setup) == pytest.approx(0.7e-3, rel=1e-3)
+    figures = lock.power_run(setup)
+    assert figures["power_mw"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["power_ring_mw"] == pytest.approx(0.525, rel=1e-3)
+    assert len(figures) == 1 + len(lock.POWER_BLOCKS)
     release = found["rises"][lock.TRANSISTOR_RELEASE - 1]
     assert found["stop"] == pytest.approx(release + lock.POWER_SETTLE + lock.T_REF + lock.EDGE)
     # the window holds one pulse, that of the last rise
@@ -462,6 +469,67 @@ def test_power_is_read_over_one_period_from_half_a_nanosecond_after_the_release(
     assert len(found["rises"]) == lock.TRANSISTOR_RELEASE + 1
     assert (found["plan"].ratio, found["plan"].band, found["plan"].preset) == (16, 31, 120)
     assert release - found["rises"][0] == pytest.approx(lock.POWER_ARM) and found["rises"][0] == lock.POWER_FIRST
+
+
+def block_waves(parts_ma, whole_ma=None):
+    """Constant currents (mA drawn) of the supply and of each block, over 10 ns."""
+    time = np.linspace(0, 10e-9, 11)
+    whole = sum(parts_ma) if whole_ma is None else whole_ma
+    waves = {"time": time, "i(vdd)": np.full(11, -whole * 1e-3)}
+    waves.update({lock.block_current(block): np.full(11, -part * 1e-3)
+                  for block, part in zip(lock.POWER_BLOCKS, parts_ma)})
+    return waves
+
+
+def test_block_powers_are_read_like_the_supply_and_add_up_to_it():
+    parts = [0.01, 0.3, 0.05, 3.0, 0.2, 0.9, 0.4, 0.31]
+    figures = lock.power_figures(block_waves(parts), 0.7, 2e-9, 6e-9)
+    assert figures["power_mw"] == pytest.approx(0.7 * 5.17, rel=1e-9)
+    assert figures["power_ring_mw"] == pytest.approx(2.1, rel=1e-9)
+    assert figures["power_drivers_mw"] == pytest.approx(0.007, rel=1e-9)
+    flipped = lock.power_figures(block_waves(parts[::-1]), 0.7, 2e-9, 6e-9)
+    assert flipped["power_mw"] == pytest.approx(figures["power_mw"], rel=1e-12)
+    assert flipped["power_ring_mw"] == pytest.approx(0.7 * 0.2, rel=1e-9)
+
+
+def test_power_sum_takes_unequal_parts_in_either_order():
+    assert lock.check_power_sum(3.62, [3.0, 0.62]) == pytest.approx(3.62)
+    assert lock.check_power_sum(3.62, [0.62, 3.0]) == pytest.approx(3.62)
+    assert lock.check_power_sum(3.62, [0.615, 3.0]) == pytest.approx(3.615)
+    for parts in ([0.6, 3.0], [3.0, 0.6]):
+        with pytest.raises(lock.LockError, match=r"3\.6 mW together and the supply delivers 3\.62 mW"):
+            lock.check_power_sum(3.62, parts)
+
+
+def test_power_sum_tolerance_is_the_tighter_of_its_two():
+    # 1 % of 0.5 mW is tighter than 0.01 mW
+    lock.check_power_sum(0.5, [0.3, 0.196])
+    with pytest.raises(lock.LockError):
+        lock.check_power_sum(0.5, [0.3, 0.194])
+    # 0.01 mW is tighter than 1 % of 3.62 mW
+    with pytest.raises(lock.LockError):
+        lock.check_power_sum(3.62, [3.0, 0.6])
+
+
+def test_block_power_fails_on_a_missing_current_or_a_missed_branch():
+    waves = block_waves([0.01, 0.3, 0.05, 3.0, 0.2, 0.9, 0.4, 0.31])
+    del waves[lock.block_current("sensor")]
+    with pytest.raises(lock.LockError, match=re.escape("wrote no i(v.xdut.vmeter_sensor)")):
+        lock.power_figures(waves, 0.7, 2e-9, 6e-9)
+    with pytest.raises(lock.LockError, match="supply branch"):
+        lock.power_figures(block_waves([0.01, 0.3, 0.05, 3.0, 0.2, 0.9, 0.4, 0.31], whole_ma=5.5), 0.7, 2e-9, 6e-9)
+
+
+def test_every_block_of_the_top_level_draws_through_an_ammeter_that_the_deck_writes():
+    top = (spice.SPICE / "saplock.sp").read_text().replace("\n+", " ")
+    meters = re.findall(r"(?im)^Vmeter_(\w+)\s+vdd_\1\s+vdd\s+0\s*$", top)
+    assert sorted(meters) == sorted(lock.POWER_BLOCKS)
+    instances = [line.split() for line in top.splitlines() if line[:1].upper() == "X"]
+    assert instances and all("vdd" not in words for words in instances)
+    assert {f"vdd_{block}" for block in lock.POWER_BLOCKS} <= {word for words in instances for word in words}
+    deck = (spice.BENCH / "lock.sp").read_text().replace("\n+", " ")
+    for line in (line for line in deck.splitlines() if line.startswith((".save", "wrdata"))):
+        assert all(lock.block_current(block) in line.split() for block in lock.POWER_BLOCKS)
 
 
 def test_residual_frequencies_read_both_codes_in_one_sweep(monkeypatch, tmp_path):
