@@ -10,17 +10,53 @@ multiplied by an integer ratio N of 12 to 18 into a 3.0 to 4.5 GHz clock on the
 ASAP7 low-threshold FinFET models, at 0.7 V ±5% from -40 to 125 °C. This
 datasheet describes the pre-layout design. Every figure below is from a
 schematic (transistor) simulation in ngspice unless it is marked as coming from
-the phase-domain model (fitted to those simulations), and no figure comes
-from a layout.
+the phase-domain model (fitted to those simulations). Only the logic's
+figures of section 4.14 come from a layout, its routed layout in the stock
+OpenROAD flow; nothing analog is drawn, so no figure comes from an extracted
+analog layout.
 
-A four-stage pseudo-differential ring sets the frequency. Every device is at the
-kit's 20 nm gate length; the ring's inverters, cross-coupled pairs and starving
-PMOS are stacks of two gates. Its band bank (7 bits, all eight ring nodes) and
-fine bank (8 bits, stage 3 only) are ideal capacitors scaled by cap_scale behind
-NMOS switches, so a band step is worth the same number of fine steps at every
-corner. Each rising reference edge makes a pulse of about 40 ps that shorts
-stage 1's outputs through a 23-fin NMOS switch and pulls the ring edge towards
-the reference.
+The blocks and the signals between them are shown below.
+
+::
+
+    ref -> refbuf -> pulser ---- pulse (gated by inj_en) ---> inj_switch across stage 1, corr_sense
+             |         |-------- rel (ungated) -------------> ring_stop (armed by ring_en)
+             |         '-------- refd (pulse centre replica) ------------------.
+             '-- refb ---------> corr_sense (precharge)                        |
+                                                                               |
+    bias_en -> bias -- vbp --> ring: 4 stages,                                 |
+                               band bank 7 b on all 8 nodes,                   |
+                               fine bank 8 b on stage 3                        |
+                                 | tap_p          | tap_n                      |
+                                 +--> corr_sense <+                            v
+                                 |         '-- late ------------.   detector (TSPC PFD)
+                                 v                              |      ^          | lead, outside
+                      divider /N (TSPC, keepers) ----- div -----|------'          |
+                                                                |                 |
+                                                                v                 v
+                    logic (rtl/): sequencer, tracking integrator, lock detector, registers
+                                           | band, fine, n, bias_en, ring_en, inj_en, restart,
+                                           v every line inverted
+                    kit inverters (INVx1_ASAP7_75t_L), one a line, at the blocks they drive
+
+    tap_n -> outbuf -> clk_out (10 fF)
+
+A four-stage pseudo-differential ring sets the frequency. Stage 1 takes stage
+4's outputs crossed, which gives the ring its inversion, and its own outputs
+(tap_p, tap_n) feed the divider, the sensor and the output buffer. Every device
+is at the kit's 20 nm gate length, and the ring's inverters, cross-coupled
+pairs and 600-fin starving PMOS are stacks of two gates. The starving PMOS
+mirror a resistor-referenced bias (vbp), which bias_en turns on. The band bank
+(7 bits, on all eight ring nodes, with switches of 5 fins a unit) and the fine
+bank (8 bits, on stage 3 only, with bit 0 on p3 alone) are ideal capacitors
+scaled by cap_scale behind NMOS switches, so a band step is worth the same
+number of fine steps at every corner.
+
+Each rising reference edge makes a pulse that shorts stage 1's outputs through
+a 25-fin NMOS switch and pulls the ring edge towards the reference. The pulse
+is 34.0, 45.2 and 27.4 ps wide at typical, slow and fast (blocks bench,
+sign-off run of 3438e27, section 4.3). Its width is set by three delay stages
+built like ring stages, which keep it within 25 to 50 ps at every corner.
 
 The free-running frequency is kept at N times the reference by a tracking
 integrator that moves the fine code once a reference cycle. Its decision comes
@@ -29,17 +65,25 @@ injection pulse and latches the sign at the pulse's fall. The decision (late)
 is 1 when the ring's edge came after the point where one pulse moves the ring
 by nothing, so the loop settles where the injection corrects almost nothing,
 and its equilibrium rests on no delay matched between two paths. A TSPC
-divider and a TSPC phase-frequency detector compare the divided ring with
-refd, a copy of the pulse centre, and give lead, which serves the calibration
-windows with injection off.
+divider clocked by tap_p and a TSPC phase-frequency detector compare the
+divided ring with refd. The pulser makes refd from a tap at the pulse centre
+through copies of the divider's tap buffer and retiming flop, which place it
+on the injection's neutral point, 4 to 5 ps after the pulse centre. The
+detector gives lead, which serves the calibration windows with injection off,
+and the window flag outside, which the lock detector reads.
 
-The ring is held by a stop device while ring_en is low. Once ring_en rises the
-ring is armed, and the next reference edge releases it through rel, which
-rises one gate after the buffered reference and is never gated by inj_en. The
+The ring is held by a stop latch while ring_en is low, with clamps that hold
+tap_p low and tap_n high. Once ring_en rises the ring is armed, and the next
+reference edge releases it through rel, which rises two gates after the
+buffered reference (an inverter and a NOR) and is never gated by inj_en. The
 pulse and refd follow a copy of the same edge four inverters later, so the
 released edge lands within a few picoseconds of the injection's neutral point.
 The divider and detector leave restart on the edge before, so the divider
 counts from the released edge.
+
+The output buffer, two tapered inverters on tap_n, drives clk_out into 10 fF.
+The logic (section 3) runs on the reference clock and sets the codes and
+enables.
 
 2. Pins
 =======
@@ -88,6 +132,34 @@ restores it at the block.
    * - vdd, vss
      - supply
      - 0.7 V ±5%
+
+The supply pin vdd feeds eight internal supply branches, each through a 0 V
+ammeter (spice/saplock.sp, section Supply branches). The ammeters let a bench
+read the power of each block group, and the lock bench's power run checks
+that the groups add up to the power that the supply delivers. They change
+nothing at the pins. The branches are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch (ammeter)
+     - Blocks
+   * - Vmeter_drivers
+     - The 24 kit inverters on the code and enable lines
+   * - Vmeter_reference
+     - Reference buffer and pulser
+   * - Vmeter_bias
+     - Bias
+   * - Vmeter_ring
+     - Ring stages, band and fine banks, injection switch and stop latch
+   * - Vmeter_output
+     - Output buffer
+   * - Vmeter_divider
+     - Divider
+   * - Vmeter_detector
+     - Phase-frequency detector
+   * - Vmeter_sensor
+     - Correction sensor
 
 3. Logic
 ========
@@ -138,8 +210,323 @@ below.
      - out
      - Status
 
+The registers that a user or a verification engineer sees are given below.
+Every one is reset by rst_n alone and takes the reset value shown unless the
+bench presets of section 3.2 are compiled in. The sequencer's own state, its
+window count and its record of the last hop are internal and are not listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Reset
+     - Standby
+     - Function
+   * - band
+     - 7 bits
+     - 0
+     - kept
+     - Band code. A band search starts at 64, and the searches, the band moves
+       at a fine end and the band hops load it.
+   * - fine
+     - 8 bits, the top of a 13-bit accumulator
+     - 128 (accumulator 4112)
+     - kept
+     - Fine code, the top eight bits of the integrator's accumulator of
+       8 + TRACK_FRAC bits. A load sets the accumulator half an LSB above the
+       code. Each tracking decision moves it by one, or by the gear's step,
+       down when late is 1 and up when late is 0.
+   * - n
+     - 5 bits
+     - 0
+     - kept
+     - Ratio. It takes ratio[4:0] when that lies within 12 to 18 and differs
+       from n, or when no ratio has been taken yet. A refused value leaves it
+       as it was.
+   * - have_ratio
+     - 1 bit
+     - 0
+     - kept
+     - Set by the first valid ratio. Until then the logic waits in IDLE.
+   * - valid
+     - 1 bit
+     - 0
+     - kept
+     - Codes valid. Set when a fine search ends in INJECT, and cleared by a
+       new ratio, the start of a search, a loss of lock and a failure. A wake
+       with valid set takes the wake path, and one without it makes a cold
+       start.
+   * - Hop up distances, entries 0 to 17
+     - 18 registers of 8 bits
+     - HOP_UP, by pattern
+     - kept
+     - Distance of a hop up, which loads the fine code with 255 less the
+       distance. Learned in use (section 3.1).
+   * - Hop down distances, entries 0 to 17
+     - 18 registers of 8 bits
+     - HOP_DOWN, by pattern
+     - kept
+     - Distance of a hop down, which loads the fine code with the distance.
+       Learned in use (section 3.1).
+   * - bias_en, ring_en, inj_en, restart
+     - 1 bit each
+     - 0, 0, 0, 1
+     - set to 0, 0, 0, 1
+     - Block enables (section 3.1)
+   * - locked
+     - 1 bit
+     - 0
+     - cleared
+     - Set when lock is declared. Cleared by a loss of lock, standby, a start,
+       a new search and a failure.
+   * - lost
+     - 1 bit
+     - 0
+     - kept
+     - Set by a loss of lock and cleared when lock is declared again.
+   * - cal_fail
+     - 1 bit
+     - 0
+     - kept
+     - Calibration failure or refused ratio (section 3.1)
+
+A band hop between bands b and b + 1 is filed by its pattern, the count of
+trailing ones of b (0 to 6), because the band step follows the band bits that
+the hop flips. The three low patterns (112 of the 127 hops) share one entry
+each, and every hop of patterns 3 to 6 has an entry of its own, which makes 18
+entries for each direction. Each entry resets to its pattern's byte of HOP_UP
+or HOP_DOWN, with pattern 0 in the low byte, as given below. A distance is
+learned only when it lies within 64 to 191 (LEARN_LOW and LEARN_HIGH of
+hop_table).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern
+     - Lower band b (binary)
+     - Hops
+     - Entries
+     - HOP_UP reset
+     - HOP_DOWN reset
+   * - 0
+     - ends in 0
+     - 64
+     - 0
+     - 113
+     - 110
+   * - 1
+     - ends in 01
+     - 32
+     - 1
+     - 114
+     - 112
+   * - 2
+     - ends in 011
+     - 16
+     - 2
+     - 116
+     - 114
+   * - 3
+     - ends in 0111
+     - 8
+     - 3 to 10, 3 plus bits 6 to 4 of b
+     - 116
+     - 114
+   * - 4
+     - ends in 01111
+     - 4
+     - 11 to 14, 11 plus bits 6 and 5 of b
+     - 116
+     - 114
+   * - 5
+     - ends in 011111
+     - 2
+     - 15 and 16, 15 plus bit 6 of b
+     - 115
+     - 114
+   * - 6
+     - 0111111 (band 63)
+     - 1
+     - 17
+     - 115
+     - 114
+
+The timing is set by the parameters of saplock_logic below. Those marked
+define can also be set by a compile-time define of the same name, which is
+how the benches change them. Parameters are fixed when the logic is built, so
+they have no reset value and standby does not affect them. A cycle is one
+reference period of 4 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Set by
+     - Function
+   * - ARM_CYCLES
+     - 4
+     - define
+     - Cycles in START from bias_en to ring_en at a cold start or a wake. At 0
+       the ring is armed with the bias.
+   * - TRACK_HOLD
+     - 16
+     - define (parameter HOLD_CYCLES)
+     - Cycles from the release in INJECT to the first tracking decision, after
+       a search. The lock detector starts with the first decision.
+   * - WAKE_HOLD
+     - 4
+     - define
+     - The same hold after a wake. A band hop sets the hold count to it, so
+       tracking goes on without a pause.
+   * - TRACK_FRAC
+     - 5
+     - define (parameter FRAC)
+     - Fraction bits of the integrator, 32 decisions a fine LSB.
+   * - GEAR_FRAC
+     - 0
+     - define
+     - Fraction bits of the gear's first step, one fine LSB a decision.
+   * - GEAR_CYCLES
+     - 48
+     - define
+     - Decisions after a wake or a band hop for which the gear runs at most.
+   * - GEAR_SETTLE
+     - 4
+     - define
+     - Decisions at the start of the gear whose reversals do not halve its
+       step.
+   * - WINDOW_CYCLES
+     - 16
+     - parameter
+     - Calibration window. lead is read 17 cycles (WINDOW_CYCLES + 1) after
+       the release, and a window with its stop and arming takes 19 cycles.
+   * - LOCK_CYCLES
+     - 256
+     - define
+     - Lock window, over which the fine code must span at most 6 LSB (SPREAD
+       of lock_detect), late must turn and outside must stay low.
+   * - LOST_CYCLES
+     - 2048
+     - define
+     - One-sided decisions of late in a row that raise lost.
+   * - OUTSIDE_CYCLES
+     - 8
+     - define
+     - Cycles of outside in a row that raise lost.
+   * - HOP_CYCLES
+     - 8192
+     - parameter
+     - Return window of a band hop. A hop back to the band just left, or a
+       recovery whose search ends at the fine end toward it, within this time
+       sets cal_fail.
+   * - RECOVER_MOVES
+     - 2
+     - parameter
+     - Band moves of a fine search that ends at a fine end. A recovery still
+       at a fine end after them starts a whole band and fine search.
+   * - HOP_UP, HOP_DOWN
+     - as in the hop table
+     - parameter
+     - Reset distances of the hop table by pattern, pattern 6 in the high
+       byte.
+
 3.1 Operating modes
 -------------------
+
+The modes of the logic are given below, with the levels of the enables and
+status outputs in each and its timing. A timing set by a parameter says so,
+and a measured one names its run. The paragraphs after the table describe
+each mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode (state)
+     - Entered
+     - bias_en / ring_en / inj_en
+     - Status
+     - Timing, cycles of 4 ns
+   * - Reset (IDLE)
+     - rst_n low, asynchronously. The logic then waits in IDLE until
+       ratio[4:0] is valid.
+     - 0 / 0 / 0, restart 1
+     - locked 0, lost 0, cal_fail 0. cal_fail is 1 from the first edge while
+       the ratio is refused.
+     - The cold start begins on the first edge with a valid ratio.
+   * - Cold start (START, BAND, FINE, INJECT)
+     - A valid ratio after reset, or a wake without valid codes or with a new
+       ratio. A new valid ratio outside standby starts at BAND with the bias
+       kept on.
+     - START 1 / 0 / 0. BAND and FINE 1 / 1 / 0, with ring_en low for one
+       cycle at the start of each window. INJECT 1 / 1 / 1.
+     - locked 0, lost unchanged, cal_fail 0
+     - Set by parameters: ARM_CYCLES (4) in START, seven BAND and eight FINE
+       windows of 19 cycles (WINDOW_CYCLES + 3), a hold of TRACK_HOLD (16)
+       after the release in INJECT and a lock window of LOCK_CYCLES (256). Each
+       band move at a fine end adds eight windows. Measured: about 560 cycles,
+       2.2 µs at typical and slow and 3.1 µs at fast (model around the logic,
+       blocks bench at 1dc1744).
+   * - Locked (LOCKED)
+     - From INJECT, when the lock detector declares lock.
+     - 1 / 1 / 1
+     - locked 1, lost 0, cal_fail 0
+     - One decision a cycle, 32 a fine LSB (TRACK_FRAC). late turns every 40
+       to 130 cycles.
+   * - Standby (STANDBY)
+     - standby high, from any mode, on the next edge.
+     - 0 / 0 / 0, restart 1
+     - locked 0. lost and cal_fail keep their values.
+     - No limit. The codes, ratio, valid flag and hop distances are kept.
+   * - Wake (START, then INJECT)
+     - standby low with valid codes and the ratio unchanged.
+     - START 1 / 0 / 1, then 1 / 1 / 1
+     - locked 0 and lost unchanged until lock is declared.
+     - Set by parameters: ARM_CYCLES (4) to the arming, the release on the
+       next edge, a hold of WAKE_HOLD (4) and the gear for at most
+       GEAR_CYCLES (48) decisions. Measured: relocked within 26, 31 and 29
+       cycles (0.10 to 0.12 µs) at typical, slow and fast after a standby
+       drift of up to 1.5 hold ranges, against a limit of 40 cycles (model
+       around the logic, blocks bench at 1dc1744). locked follows at the end
+       of the first settled window of LOCK_CYCLES.
+   * - Loss of lock and recovery (FINE at the kept band, then INJECT)
+     - In INJECT or LOCKED after the hold, when outside stays high for
+       OUTSIDE_CYCLES (8) cycles in a row (32 ns) or late stays one-sided for
+       LOST_CYCLES (2048) cycles (8.2 µs).
+     - 1 / 1 / 0, with ring_en low for one cycle at the start of each window,
+       then 1 / 1 / 1 in INJECT
+     - lost 1 and locked 0 from the loss until lock is declared again
+     - Set by parameters: eight FINE windows of 19 cycles, eight more for
+       each of up to RECOVER_MOVES (2) band moves, and a hold of TRACK_HOLD
+       (16) in INJECT. Measured in the logic bench (model around the logic)
+       after a step of the ring's period in lock: lost 9 to 23 cycles after
+       the step, the phase back within 10 ps of the reference grid after 163
+       to 177 cycles (0.65 to 0.71 µs, or 316 where the search moves one
+       band) and locked after 434 to 448 cycles (1.74 to 1.79 µs, or 587).
+       On transistors at typical and N = 18, supply steps of -1 and -3 mV
+       lose lock after 17.8 and 10.8 cycles and are back within 10 ps after
+       172.8 and 165.8 cycles (``make supply-step``, section 4.8).
+   * - Band hop (LOCKED)
+     - In LOCKED, when the fine code reaches 0 with the band above 0, or 255
+       with the band below 127.
+     - 1 / 1 / 1 throughout
+     - locked stays 1.
+     - The band and fine code load on one edge, and tracking goes on without
+       a pause, in the gear for at most GEAR_CYCLES (48) decisions. The
+       distance is learned at the end of the first settled window of
+       LOCK_CYCLES at the new band. A return within HOP_CYCLES (8192 cycles,
+       32.8 µs) sets cal_fail. These times are set by parameters.
+   * - Calibration failure (FAILED)
+     - A fine search that ends saturated outward at an end band, a return to
+       the band just left within HOP_CYCLES by a hop or a recovery, or a loss
+       of lock at the outer end of the range. A refused ratio raises cal_fail
+       alone, and the mode in progress goes on.
+     - 1 / 1 / 1, with the integrator held
+     - cal_fail 1, locked 0, lost 1 where a loss led to the failure
+     - Held until reset, a new valid ratio or a wake, which searches again
+       because the codes are not valid. After a refused ratio cal_fail falls
+       on the first edge with a valid ratio.
 
 After reset the codes are not valid, and the sequencer makes a cold start.
 START turns the bias on and waits four cycles. BAND finds the band by
@@ -170,15 +557,16 @@ In LOCKED a fine code that reaches an end moves the band by one and loads the
 fine code one band step the other way, with injection and tracking kept on.
 The band step differs by band-bit pattern, because the binary band cells
 carry wires and switch drains that do not scale with their weights. The
-logic keeps a hop distance for each pattern (the count of trailing ones of
-the lower band, 0 to 6) and each direction, 14 registers of 8 bits whose
-reset values are the parameters HOP_UP and HOP_DOWN. After a hop the gear
-runs as after a wake, and at the first settled lock window at the band
-hopped to (the same window rule that declares lock) the logic replaces that
-pattern's distance with the one the loop settled to (255 less the fine code
-after a hop up, the fine code after a hop down). A distance below 64 or above
-191 is not learned. So the first hop of each pattern after reset lands with
-the reset value, and every later one with the distance learned.
+logic keeps hop distances by pattern (the count of trailing ones of the
+lower band, 0 to 6) and direction, in 18 entries of 8 bits for each
+direction whose reset values come from the parameters HOP_UP and HOP_DOWN
+(section 3). After a hop the gear runs as after a wake, and at the first
+settled lock window at the band hopped to (the same window rule that
+declares lock) the logic replaces that entry's distance with the one the
+loop settled to (255 less the fine code after a hop up, the fine code after
+a hop down). A distance below 64 or above 191 is not learned. So the first
+hop of each entry after reset lands with the reset value, and every later
+one with the distance learned.
 
 Standby turns the bias, ring and injection off and keeps the band, fine code,
 ratio and hop distances. On wake with valid codes and the same ratio the bias
@@ -226,14 +614,169 @@ when a valid ratio comes back.
 
 The lock bench on transistors runs the same logic through d_cosim, compiled
 with the defines KEPT_BAND, KEPT_FINE and KEPT_RATIO, so that its registers
-leave reset holding the codes as kept through standby and its first start is
-the wake. Its transistor runs arm the ring with the bias (ARM_CYCLES 0, so
-the second edge releases the ring, 3.9 ns after bias_en) and take their first
-decision three cycles after the release (TRACK_HOLD 3), because each
-reference cycle on transistors costs about a minute of CPU.
+leave reset holding the codes as kept through standby, with valid set, and
+its first start takes the wake path. Because that start comes from reset and
+not from standby, it runs without the gear and holds the integrator for
+TRACK_HOLD cycles. The settling run keeps the product's ARM_CYCLES and
+TRACK_HOLD. The transistor runs arm the ring with the bias (ARM_CYCLES 0, so
+the second edge releases the ring, 3.9 ns after bias_en), because each
+reference cycle on transistors costs about a minute of CPU. The runs started
+in lock take their first decision three cycles after the release
+(TRACK_HOLD 3), and the power run and the supply-step runs (``make
+supply-step``) sixteen cycles after it.
 
 4. Results
 ==========
+
+The table below gives every row of the specification at typical, slow and
+fast from the release sign-off run of commit ebf90fb (`signoff run
+signoff/saplock.toml --release`, whole, with its four planted faults), whose
+last line was SIGNOFF PASS. The circuits and logic of that commit are those of
+the runs that the sections below name, apart from the supply ammeters of
+section 4.13, which carry no voltage. Rows marked model come from the
+phase-domain model fitted in the same run to the transistor benches at the
+same corner (relock and cold start run the logic itself around it). Rows
+marked logic come from Icarus, and rows marked flow from the stock OpenROAD
+flow at its own slow and fast corners. Every other row is schematic
+(transistors in ngspice). No figure comes from an extracted layout, because
+nothing analog is drawn on ASAP7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Source
+   * - Lowest frequency, last band (GHz)
+     - at most 3.0
+     - 1.67
+     - 1.00
+     - 2.79
+     - schematic, tuning bench
+   * - Highest frequency, first band (GHz)
+     - at least 4.5
+     - 7.01
+     - 5.03
+     - 9.15
+     - schematic, tuning bench
+   * - Band overlap (%)
+     - at least 0.5
+     - 1.22
+     - 1.34
+     - 1.06
+     - schematic, tuning bench
+   * - Band hop over half the hold range (project row)
+     - at most 1
+     - 0.35
+     - 0.47
+     - 0.46
+     - schematic, ring bench
+   * - Relock from standby (cycles)
+     - at most 40
+     - 26
+     - 31
+     - 29
+     - model around the logic
+   * - Cold start with band search (µs)
+     - at most 5
+     - 2.25
+     - 2.25
+     - 3.08
+     - model around the logic
+   * - Tracking bandwidth (MHz)
+     - at most 5
+     - 2.00
+     - 2.00
+     - 2.32
+     - model
+   * - Integrated jitter, 10 kHz to 100 MHz (ps rms)
+     - at most 3.0
+     -
+     - 2.35
+     -
+     - model estimate (random 0.41, dither 2.32)
+   * - Integrated jitter, stretch (ps rms)
+     - at most 2.5
+     -
+     - 2.35
+     -
+     - model estimate, gates nothing
+   * - Mismatch residual, worst of 16 seeds (%)
+     - at most 0.1
+     - 0.0619
+     -
+     -
+     - schematic and model
+   * - Start of the lock run (ps)
+     - at least 40
+     - 44.1
+     - 42.9
+     - 44.0
+     - settling run, model around the logic
+   * - Lock, peak phase error over the last ten cycles (ps)
+     - at most 10
+     - 2.26
+     - 2.79
+     - 2.49
+     - schematic, lock bench
+   * - Residual free-running error (%)
+     - at most 0.1
+     - 0.0098
+     - 0.0251
+     - 0.0181
+     - schematic, tuning bench at the lock run's codes
+   * - Reference spur at N = 18 (dBc)
+     - at most -30
+     - -42.2
+     - -41.3
+     - -41.9
+     - schematic, lock bench
+   * - Power at 4 GHz, N = 16 (mW)
+     - at most 10
+     - 3.62
+     -
+     -
+     - schematic, lock bench
+   * - Model against transistors, 20 ps step (%)
+     - at most 20
+     - 4.1
+     - 6.5
+     - 4.1
+     - schematic and model
+   * - Logic cases, failures
+     - at least 6, 0
+     - 32, 0
+     -
+     -
+     - logic, around the model
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - logic, Icarus
+   * - Violations after routing
+     - 0
+     - 0
+     -
+     -
+     - flow
+   * - Worst setup and hold slack, slow and fast, 5% derate (ns)
+     - at least 0
+     - 2.180, 0.018
+     -
+     -
+     - flow
+
+The planted faults of that run were all caught: a band cell of the wrong
+weight (band_overlap, -1.72 % at slow), the ring's stop device wired to the
+tap pair the wrong way round (relock, 80 cycles), the lock detector's lost flag left out
+of reset (logic_reset, one unknown output), and the logic's constraints
+written with the output clock's 250 ps period in place of the reference's
+4000 ps (flow_setup, -1.077 ns).
 
 Section 4.1 gives the figures of the blocks bench runs at commit 1dc1744
 (`signoff sim signoff/saplock.toml blocks --corner CORNER`, one corner at a
@@ -256,6 +799,15 @@ pulse) gives the range and the steps of the banks, and the ring bench (with
 the reference buffer, pulser and sensor) the injection's strength and the
 release, at every corner. The injection is measured at N = 12, 15 and 18,
 each at its own lock codes.
+
+.. image:: img/tuning.png
+
+The plot above shows the free-running frequency of every band at the two ends
+of the fine code at typical, slow and fast. The strips are the model's fit
+to the tuning bench, and the markers the tuning bench's own points on
+transistors, from the blocks benches of the release run of ebf90fb. The fit
+lies within 0.14, 0.30 and 0.07 % of the measured points (generator
+``python3 doc/plots.py tuning``).
 
 .. list-table::
    :header-rows: 1
@@ -705,13 +1257,13 @@ LSB as fit in three quarters of the smaller-side hold range, from 2 to 4.
 
 .. image:: img/lock_typical.png
 
-The plot above shows the settling run of the same sign-off run at typical, in
-the model.
+The plot above shows the settling run at typical of the release run of
+ebf90fb, the logic around the model.
 
 .. image:: img/step_typical.png
 
 The plot above shows the ring edge's lateness at each pulse after the 20 ps
-step in the transistor run of the same sign-off run at typical, with the
+step in the transistor run of the release run of ebf90fb at typical, with the
 model's beside it (generator doc/plots.py).
 
 
@@ -899,8 +1451,11 @@ runs at slow, the corner that the specification names.
 
 .. image:: img/phase_noise_slow.png
 
-The plot above shows the output phase noise by source at slow, from the
-blocks bench of the same sign-off run (generator saplock.jitter.plot).
+The plot above shows the output phase noise by source at slow, at N = 14,
+the ratio with the worst jitter, from the blocks bench of the release
+run of ebf90fb (generator ``python3 -m saplock.jitter plot``). It is a model
+estimate from the ring's impulse sensitivity and .noise, shaped by the
+injection.
 
 4.7 Logic
 ---------
@@ -1384,6 +1939,97 @@ decision time there (its zero lay 8.5 ps late in the blocks bench). That case
 stands on the pending list (wire_margins). The skew is the sensor bench's
 own reading at its close grid and is not judged here.
 
+4.13 Power by block
+-------------------
+
+Each block group draws its supply through its own 0 V ammeter in the top
+level (section 2), and the lock bench's power run reads every branch over the
+same reference period as the whole supply. The parts must add up to the
+supply's power within 0.01 mW, or the run fails. The table below gives the
+power at typical, N = 16 (4 GHz), from the release run of ebf90fb
+(schematic). The logic is not in the transistor deck, so its power is the
+OpenROAD flow's estimate at its slow and fast corners (section 4.14).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+     - Share (%)
+   * - Ring: stages, band and fine banks, injection switch, stop
+     - 3.510
+     - 96.9
+   * - Bias
+     - 0.066
+     - 1.8
+   * - Output buffer into 10 fF
+     - 0.025
+     - 0.7
+   * - Divider
+     - 0.015
+     - 0.4
+   * - Reference buffer and pulser
+     - 0.0056
+     - 0.15
+   * - Detector
+     - 0.0020
+     - 0.05
+   * - Correction sensor
+     - 0.0004
+     - 0.01
+   * - Code and enable drivers (24 kit inverters)
+     - 0.00001
+     - 0.0
+   * - Whole IP (supply)
+     - 3.623
+     - 100
+
+4.14 Logic layout
+-----------------
+
+The logic (rtl/) is taken through the kit's stock OpenROAD flow by
+flow/run.py with the design configuration flow/config.mk and the
+constraints flow/constraint.sdc. Synthesis maps to the slow Liberty corner,
+and the flow repairs and times the design at its slow and fast corners with
+a derate of 5% on every cell and net delay. The reference clock has a period
+of 4000 ps with 20 ps of uncertainty. Every input is given a fifth of the
+period behind the clock and a BUFx2 driver, and every output a fifth of the
+period and a load of 25 fF, the kit inverter at the block and the band line
+at slow. The floorplan takes a core utilisation of 40% and a placement density
+of 0.60, with the flow's only seed fixed.
+
+The table below gives the figures of the release run of ebf90fb, read from
+the flow's own reports (the detailed router's DRC report, checked against
+the router's log, and the final timing report at slow and fast).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells after synthesis
+     - 3108
+   * - Violations after detailed routing
+     - 0
+   * - Worst setup slack, slow and fast (ns)
+     - 2.180 (slow)
+   * - Worst hold slack, slow and fast (ns)
+     - 0.018 (fast)
+   * - Shortest clock period, worse corner (ps)
+     - 1820
+   * - Power at 250 MHz, flow estimate (mW)
+     - 0.29 (slow), 0.45 (fast)
+
+The flow's make lvs fails as installed, so the flow ends at its final report
+and no LVS of the logic is run. The hold slack of 18 ps at fast is small
+against the 20 ps of hold margin that the flow repairs to, and it is met.
+
+.. image:: img/logic_layout.png
+
+The plot above shows the routed logic, metal 2 and above, drawn from the
+flow's final GDS by flow/layout_png.py through the klayout module of
+$PYTHON_EXE (``make flow`` redraws it).
+
 5. Design choices after the first loop
 ======================================
 
@@ -1431,12 +2077,13 @@ to 256 cycles (design review WL-3 to WL-6).
 =============
 
 The rows and parts not met or not built yet are kept in signoff/pending,
-which CI prints. The chief ones are the OpenROAD flow with its planted
-layout fault, the margins that doubled wires take away at slow (the sensor's
-zero 8.5 to 15.8 ps late, relock, the lock run's start and the model's
-agreement, measured before the changes of this release), the misses at the
-crossings that doc/crossings.rst records, the first band hop after reset,
-which lands with the reset distance, a recovery that keeps the output
-running throughout, the sensor's own latch clock (three attempts, none
-kept), the sensor's mismatch spread, and a settling run whose pulser and
-sensor are the model's.
+which CI prints. Every row of the specification is met in the release run
+of ebf90fb. The open parts are the margins that doubled wires take away at
+slow (the sensor's zero 8.5 to 15.8 ps late, relock, the lock run's start
+and the model's agreement, measured before the changes of this release), the
+first band hop after reset, which lands with the reset distance, a recovery
+that keeps the output running throughout, the sensor's own latch clock
+(three attempts, none kept), the sensor's mismatch spread, the hold range of
+about half a millivolt of supply, and a settling run whose pulser and sensor
+are the model's. Sections 4.2 to 4.8 still give figures of earlier runs, as
+section 4 says.

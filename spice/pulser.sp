@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Release and delay ahead of the pulse
 * ------------------------------------------------------------------------------
-* rel rises one gate after refb, and the pulse, the tap and refd all follow
+* rel rises two gates after refb (a1 and the NOR), and the pulse, the tap and refd all follow
 * the delayed edge late. The stop latch and clamps then let the ring go while
 * the pulse is still on its way, so the first released edge lands on the
 * injection's neutral point. The delay is of plain gates, which track the

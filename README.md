@@ -31,7 +31,7 @@ point.
 
 ```
  ref -> refbuf -> pulser ------ pulse (gated by inj_en) -------> inj_switch across stage 1
-                   |  |-------- rel (ungated, one gate after ref) -> ring_stop (armed by ring_en)
+                   |  |-------- rel (ungated, two gates after refb) -> ring_stop (armed by ring_en)
                    |  '-------- refd (mid-width tap, replica) --.
                    |                                             v
     bias -> vbp -> ring: 4 stages, band bank 7 b, fine bank 8 b    detector (TSPC PFD) -> lead, outside
@@ -49,19 +49,20 @@ point.
 
 ## 2. Results
 
-The figures below come from the bench runs of commits 1dc1744 (blocks, and
-lock at typical and slow), afa780f (lock at fast) and 4a170dd (mismatch),
-each `signoff sim signoff/saplock.toml BENCH --corner CORNER` at one corner,
-with the wire loads of the floorplan sketch (section 2.1) and the band
-switches widened to 5 fins a unit. Between those commits only the lock
-bench's choice of start plan changed (it runs the other plan where the first
-loses lock in the settling run, which fast needed), with the model files of
-the logic bench and the documents. They are schematic (transistor) figures from
-ngspice, except the rows marked model, which come from the phase-domain model
+The figures below come from the release sign-off run of commit ebf90fb,
+`signoff run signoff/saplock.toml --release`, run whole on a clean clone with
+its four planted faults. Its last line was SIGNOFF PASS: every row of the
+specification was met at every corner and every fault was caught. That
+verdict covers the rows and faults that `signoff` judges. The project's own
+open parts (section 2.2 and signoff/pending) stay open. The figures are the
+same as those of the earlier single-bench runs of 1dc1744, afa780f and 4a170dd
+on the same circuits, within the last digit. They are schematic (transistor)
+figures from ngspice with the wire loads of the floorplan sketch (section
+2.1), except the rows marked model, which come from the phase-domain model
 fitted in the same run to the transistor benches at the same corner (cold
-start and relock run the logic itself around it), and the settling-run rows
-of the lock bench, which close the logic around the same model. No figure
-comes from a layout.
+start and relock run the logic itself around it), the settling-run rows of
+the lock bench, which close the logic around the same model, and the logic
+and flow rows. No figure comes from an extracted layout.
 
 | Row (specification) | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -74,14 +75,14 @@ comes from a layout.
 | Tracking bandwidth (MHz) | at most 5 | 2.00 | 2.00 | 2.32 | blocks bench, model, step response |
 | Integrated jitter, 10 kHz to 100 MHz, random estimate and tracking dither (ps rms) | at most 3 (stretch 2.5) | | 2.35 | | blocks bench, model estimate from ISF and .noise (random 0.41) and noiseless model (dither 2.32) |
 | Start of the lock run (ps) | at least 40 | 44.1 | 42.9 | 44.0 | lock bench, settling run (model around the logic) |
-| Lock, phase error over the last 10 cycles (ps) | at most 10 | 2.26 | 2.78 | 2.48 | lock bench, transistors |
+| Lock, phase error over the last 10 cycles (ps) | at most 10 | 2.26 | 2.79 | 2.49 | lock bench, transistors |
 | Residual free-running error (%) | at most 0.1 | 0.010 | 0.025 | 0.018 | lock bench, tuning bench at the dither's worse code |
-| Reference spur at N = 18 (dBc) | at most -30 | -42.3 | -41.3 | -41.9 | lock bench, transistors |
-| Power at 4 GHz (mW) | at most 10 | 3.62 | | | lock bench, N = 16 on transistors |
-| Model against transistors, 20 ps step against the reference grid (%) | at most 20 | 4.2 | 6.6 | 4.1 | lock bench, transistors and model |
+| Reference spur at N = 18 (dBc) | at most -30 | -42.2 | -41.3 | -41.9 | lock bench, transistors |
+| Power at 4 GHz (mW) | at most 10 | 3.62 | | | lock bench, N = 16 on transistors (ring 3.51, bias 0.066, output buffer 0.025, divider 0.015, the rest 0.008) |
+| Model against transistors, 20 ps step against the reference grid (%) | at most 20 | 4.1 | 6.5 | 4.1 | lock bench, transistors and model |
 | Mismatch residual, worst of 16 seeds (%) | at most 0.1 | 0.0619 | | | mismatch bench |
 | Logic cases, failures, unknown outputs after reset | at least 6, 0, 0 | 32, 0, 0 | | | logic bench (Icarus, cocotb), 1 listed miss |
-| Flow violations and slack | | open | | | the OpenROAD flow is not run yet |
+| Flow: violations after routing, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, at least 0, at least 0 | 0, 2.180, 0.018 | | | flow bench, the stock OpenROAD flow on the logic (3108 cells) |
 
 The jitter row is integrated jitter: the random part is a model estimate
 (the ring's impulse sensitivity and .noise at its bias points, and the gate
@@ -102,9 +103,14 @@ typical and N = 18, a supply step of -1 mV and -3 mV loses lock
 reference grid 172.8 and 165.8 cycles after it (`make supply-step`,
 doc/supply_step.rst), against 20 and 11, and 174 and 165, in the model. The
 relock row holds for a standby drift of 1.5 hold ranges, 0.71 to 0.81 mV of
-supply or 0.8 to 1.6 °C. The planted faults are three of the four that the
-specification asks for; the layout's comes with the flow. The datasheet (doc/datasheet.rst) gives
-the rest, and the design review findings (doc/design_review.rst) the cases
+supply or 0.8 to 1.6 °C. The four planted faults were caught in the release
+run: a band cell of the wrong weight (band_overlap), the ring stop wired to
+the wrong tap pair (relock), the lost flag left out of reset (logic_reset),
+and the logic's constraints written with the output clock's 250 ps period
+in place of the reference's 4000 ps (flow_setup). The
+datasheet (doc/datasheet.rst) gives the rest, with the tuning curves, the
+lock transient, the phase noise by source at slow, power by block and the
+routed logic, and the design review findings (doc/design_review.rst) the cases
 behind the design's changes.
 
 ### 2.1 Wire loads, doubled wires and crossings
@@ -137,12 +143,25 @@ decides within its 150 ps at every corner and crossing that `make
 sense-decisions` runs (datasheet section 4.12, before this release's
 changes).
 
+### 2.2 Open parts
+
+Every row of the specification is met, and signoff/pending lists no row of
+`signoff run`. It keeps the project's own open parts, each with its best
+figure: the doubled-wire margins at slow (wire_margins), the sensor's latch
+clock after three recorded attempts (sense_clock), the sensor's mismatch
+budget and spread, the refd replica's keeper, the model's detector in a
+beat, the pulser and sensor in the settling run, the drift of a sweep's
+first code, a recovery that keeps the output running (loss_recovery), the
+first hop of a table entry after reset (hop_first) and the hold range of
+about half a millivolt of supply (supply_hold).
+
 ## 3. Running it
 
 The project needs these tools on the PATH: ngspice 45 (with its Icarus
-bridge), Icarus Verilog, Yosys, Python 3.11 with the packages in
-requirements.txt, and `signoff`, the sign-off command installed on this
-machine. `signoff run` judges every row of the specification, and only its
+bridge), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in
+$FLOW_HOME (their ASAP7 platform), a Python in $PYTHON_EXE with the klayout
+module, Python 3.11 with the packages in requirements.txt, and `signoff`, the
+sign-off command installed on this machine. `signoff run` judges every row of the specification, and only its
 last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every miss is
 on the pending list, signoff/pending, which CI prints.
 
@@ -174,6 +193,7 @@ Other make targets are given below.
 | `make jitter-flicker` | The random jitter at slow with every device's flicker raised 10 and 100 times |
 | `make logic` | The logic bench: the reset test of the whole logic in Icarus and its self-checking cases around the model at typical (and at slow or fast where a case names it); `python3 -m saplock.logicbench --ring-step 0.5` steps the ring's period in lock around the model and prints the cycles to lost, back within 10 ps and locked again |
 | `make rtl-sim`, `make rtl-reset`, `make rtl-synth` | The directed logic benches, the reset test alone, and Yosys synthesis (fails on a latch) |
+| `make flow` | The logic through the kit's stock OpenROAD flow in build/flow (flow/config.mk and flow/constraint.sdc): synthesis at the slow corner, repair and timing at slow and fast with a 5% derate, routing, and the violations and the worst setup and hold slack read from the flow's own reports; it redraws doc/img/logic_layout.png. The flow's `make lvs` fails as installed, so the flow stops at its final report and no LVS is run |
 | `make cost` | The CPU and wall seconds of each bench of the last sign-off run and of the planted faults' reruns, and their sum |
 
 Every bench is a plain ngspice deck under bench/. A run leaves a folder per
@@ -188,6 +208,7 @@ repeated by hand there with `ngspice -b $ROOT/bench/DECK.sp`.
 | spice/ | One subcircuit a block, and the parents ring and saplock |
 | bench/ | Plain ngspice decks, one a bench |
 | rtl/ | SystemVerilog logic |
+| flow/ | The OpenROAD flow's design configuration and constraints for the logic, the script that runs it and reads its reports (run.py), and the layout picture's generator |
 | saplock/ | The bench scripts (blocks, lock, mismatch and logic benches), measurements, co-simulation, the phase-domain model (model.py), the jitter estimate (jitter.py), the cocotb logic bench (logicbench.py, logic_cases.py) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests; tests/cases holds inputs written here (among them the model parameters that the logic bench reads, written by model.fit in a blocks bench run at each corner and copied unchanged), tests/rtl the logic's testbenches, tests/faults the planted faults |
