@@ -8,9 +8,11 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -164,6 +166,7 @@ def main(argv=None):
     parser.add_argument("--picture", help="PNG of the routed logic (default: logic_layout.png in the folder)")
     parser.add_argument("--cores", type=int, default=CORES)
     arguments = parser.parse_args(argv)
+    began = time.time()
     try:
         work = run_flow(arguments.folder, cores=arguments.cores)
         found = figures(work)
@@ -171,6 +174,10 @@ def main(argv=None):
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
+
+    # cost of the run for make cost, the flow's tools included
+    tools = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found.update(cpu_s=tools.ru_utime + tools.ru_stime, wall_s=time.time() - began)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

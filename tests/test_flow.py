@@ -176,3 +176,22 @@ def test_flow_fails_without_flow_home(tmp_path, monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(flow.FlowError, match="FLOW_HOME"):
         flow.run_flow(tmp_path)
+
+
+def test_main_prints_figures_and_cost(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(flow, "run_flow", lambda folder, cores: Path(folder))
+    monkeypatch.setattr(flow, "figures", lambda work: {"violations": 0, "setup_slack_ns": 2.18, "hold_slack_ns": 0.018})
+    monkeypatch.setattr(flow, "picture", lambda work, out: None)
+    assert flow.main(["--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    for name in ("violations = 0", "setup_slack_ns = 2.18", "hold_slack_ns = 0.018", "cpu_s = ", "wall_s = "):
+        assert name in printed
+
+
+def test_main_fails_on_a_flow_error(tmp_path, monkeypatch, capsys):
+    def broken(folder, cores):
+        raise flow.FlowError("the flow exited with 2")
+    monkeypatch.setattr(flow, "run_flow", broken)
+    assert flow.main(["--folder", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "exited with 2" in captured.err and "violations" not in captured.out
