@@ -100,7 +100,7 @@ def _paths(text):
 
 
 def figures(work):
-    """Figures of a finished flow in work: violations, slacks in ns, and the cell count of the final netlist."""
+    """Figures of a finished flow in work: violations, slacks in ns, and the cell count after synthesis."""
     reports = Path(work) / "reports" / PLATFORM / DESIGN / "base"
     logs = Path(work) / "logs" / PLATFORM / DESIGN / "base"
     setup, hold = slacks(reports / "6_finish.rpt")
